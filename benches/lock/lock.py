@@ -1,0 +1,353 @@
+#!/usr/bin/env python3
+"""Closed-loop lock run on transistors with the loop filter RTL in d_cosim.
+
+Run by signoff as a command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST,
+$SIGNOFF_DIR), or by hand with --header, --netlist and --dir.
+"""
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches" / "lib"))
+
+import kitcells  # noqa: E402
+import measure  # noqa: E402
+import rawfile  # noqa: E402
+
+REFERENCE_PERIOD = 4e-9
+DCO_TARGET = 6.0e9
+START_OFFSET_CODES = 2
+START_ERROR = 20e-12
+RUN_CYCLES = 160
+PRE_CYCLES = 16
+RESET_RELEASE = 2e-9
+TRACK_BETA = 32
+TRACK_ALPHA = 32
+# the reference source puts breakpoints at its edges, and the step control
+# refines every fast edge, so the cap of 50 points a DCO cycle sets the
+# oscillator's frequency error; the sweep uses the same cap, so that its lock
+# code is the loop's own
+MAX_STEP = 1 / DCO_TARGET / 50
+ERROR_PATTERN = re.compile(r"error|simulation interrupted|timestep too small|singular matrix|aborted",
+                           re.IGNORECASE)
+KIT_CELLS = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
+LOGIC_SOURCES = ["rtl/loop_filter.sv", "tb/cosim/lock_logic.sv"]
+OSDI = "/asap7/models/osdi/bsimcmg.osdi"
+
+# power-up from zero: with every node at 0 V the operating point is trivial,
+# where the enabled circuit's operating point failed now and then on the
+# enable net (the cold oscillator bench met it first)
+# minbreak: a detector decision near metastability right after a reference
+# breakpoint collapsed the time step in the first closed-loop run
+SUPPLY = ["Vdd vdd 0 pwl 0 0 500p {vdd}",
+          "Ven en_in 0 pwl 0 {vdd} 600p {vdd} 650p 0"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def code_bits(value, width):
+    return [(value >> bit) & 1 for bit in range(width)]
+
+
+def driven_codes(prefix, value, width, vdd):
+    """Static code lines, each driven by a kit inverter from a DC level."""
+    lines = []
+    for bit, level in enumerate(code_bits(value, width)):
+        lines.append(f"V{prefix}{bit} {prefix}{bit}_in 0 {0 if level else vdd}")
+        lines.append(f"X{prefix}{bit} 0 vdd {prefix}{bit}_in {prefix}{bit} INVx1_ASAP7_75t_R")
+    return lines
+
+
+def control(raw, vectors, stop, step):
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return [
+        ".option method=trap minbreak=1e-15",
+        ".control",
+        f"pre_osdi {pdk}{OSDI}",
+        "set num_threads=1",
+        "set filetype=binary",
+        f"save {' '.join(vectors)}",
+        f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+        f"write {raw} {' '.join(vectors)}",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+
+
+def run_ngspice(deck_path, log_path, raw_path):
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=log, stderr=subprocess.STDOUT,
+                                cwd=deck_path.parent)
+    end = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (end.ru_utime - start.ru_utime) + (end.ru_stime - start.ru_stime)
+    text = Path(log_path).read_text(errors="replace")
+    problems = [line for line in text.splitlines() if ERROR_PATTERN.search(line)
+                and "warning" not in line.lower()]
+    if result.returncode != 0 or problems:
+        raise BenchError(f"ngspice failed on {deck_path.name} (exit {result.returncode}): "
+                         + "; ".join(problems[:5]))
+    if not Path(raw_path).exists():
+        raise BenchError(f"ngspice wrote no {raw_path}")
+    return rawfile.read(raw_path), cpu
+
+
+class Bench:
+    def __init__(self, header, netlist, folder, vdd, corner, top):
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        self.folder = Path(folder)
+        self.vdd = vdd
+        self.corner = corner
+        self.top = top
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.kit = self.folder / "kit.sp"
+        self.kit.write_text(kitcells.extract(KIT_CELLS))
+        self.cpu = {}
+
+    def includes(self):
+        lines = [f".include {self.header}", f".include {self.netlist}", f".include {self.kit}"]
+        if self.top == "transistor":
+            lines.append(f".include {ROOT / 'blocks' / 'pll_top.sp'}")
+        else:
+            lines.append(f".include {ROOT / 'benches' / 'behavioural' / 'pll_top_behavioural.sp'}")
+        return lines
+
+    # oscillator sweep
+    def dco_frequency(self, band, fine, name):
+        deck = [f"dco point band {band} fine {fine}", *self.includes(),
+                *SUPPLY,
+                "Xen 0 vdd en_in en INVx1_ASAP7_75t_R"]
+        deck += driven_codes("band", band, 7, "{vdd}")
+        deck += driven_codes("fine", fine, 9, "{vdd}")
+        deck += ["Xdco vdd 0 en band0 band1 band2 band3 band4 band5 band6",
+                 "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 ring dco",
+                 "Xc2d vdd 0 ring ckp ckn c2d",
+                 "Cw_ring ring 0 {1f*wire_scale*cap_scale}",
+                 "Cw_ckp ckp 0 {1f*wire_scale*cap_scale}",
+                 "Cw_ckn ckn 0 {1f*wire_scale*cap_scale}"]
+        stop = 4.5e-9
+        raw = self.folder / f"{name}.raw"
+        deck += control(raw, ["v(ring)"], stop, MAX_STEP)
+        path = self.folder / f"{name}.sp"
+        path.write_text("\n".join(deck) + "\n")
+        vectors, cpu = run_ngspice(path, self.folder / f"{name}.log", raw)
+        self.cpu[name] = cpu
+        edges = measure.crossings(vectors["time"], vectors["v(ring)"], self.vdd / 2)
+        edges = edges[edges > 2e-9]
+        if len(edges) < 11:
+            raise BenchError(f"{name}: the oscillator gave {len(edges)} edges after 2 ns")
+        return (len(edges) - 1) / (edges[-1] - edges[0])
+
+    def find_lock_code(self):
+        low, high = 0, 127
+        points = {}
+        while low < high:
+            band = (low + high) // 2
+            points[band] = self.dco_frequency(band, 256, f"sweep_band{band}")
+            if points[band] > DCO_TARGET:
+                low = band + 1
+            else:
+                high = band
+        candidates = [b for b in (low - 1, low) if 0 <= b <= 127]
+        for band in candidates:
+            if band not in points:
+                points[band] = self.dco_frequency(band, 256, f"sweep_band{band}")
+        band = min(candidates, key=lambda b: abs(points[b] - DCO_TARGET))
+        low_f = self.dco_frequency(band, 128, "sweep_fine128")
+        high_f = self.dco_frequency(band, 384, "sweep_fine384")
+        slope = (high_f - low_f) / 256
+        if slope <= 0:
+            raise BenchError(f"fine bank does not raise the frequency ({low_f:.4e} to {high_f:.4e} Hz)")
+        code = 128 + (DCO_TARGET - low_f) / slope
+        if not 0 <= code <= 511:
+            raise BenchError(f"6 GHz needs fine code {code:.1f} at band {band}")
+        code = int(round(code))
+        check = self.dco_frequency(band, code, f"sweep_fine{code}")
+        code = int(round(code + (DCO_TARGET - check) / slope))
+        return band, code, slope, points
+
+    # closed loop
+    def logic(self, start_fine):
+        output = self.folder / "logic.vvp"
+        command = ["iverilog", "-g2012", "-o", str(output),
+                   f"-Pokapi_lock_logic.START_FINE={start_fine}",
+                   f"-Pokapi_lock_logic.TRACK_BETA={TRACK_BETA}",
+                   f"-Pokapi_lock_logic.TRACK_ALPHA={TRACK_ALPHA}",
+                   *[str(ROOT / source) for source in LOGIC_SOURCES]]
+        result = subprocess.run(command, capture_output=True, text=True)
+        if result.returncode != 0:
+            raise BenchError("iverilog failed: " + result.stderr.strip())
+        return output
+
+    def loop_deck(self, name, band, vvp, reference_delay, release, stop, top_params=""):
+        vdd = "{vdd}"
+        deck = [f"closed loop {name}", *self.includes(), *SUPPLY,
+                "Xen 0 vdd en_in en INVx1_ASAP7_75t_R",
+                f"Vrstb rstb_in 0 pwl 0 {vdd} {RESET_RELEASE:.6g} {vdd} {RESET_RELEASE + 20e-12:.6g} 0",
+                "Xrstb 0 vdd rstb_in rstb INVx1_ASAP7_75t_R"]
+        deck += driven_codes("band", band, 7, vdd)
+        deck += driven_codes("trim", 8, 4, vdd)
+
+        # reference: 20 ps edges through a source resistance into kit buffers
+        deck += [f"Vref ref_src 0 pulse 0 {vdd} {reference_delay:.6g} 20p 20p "
+                 f"{REFERENCE_PERIOD / 2 - 20e-12:.6g} {REFERENCE_PERIOD:.6g}",
+                 "Rref ref_src ref_in {100*res_scale}",
+                 "Xref1 0 vdd ref_in ref_b INVx2_ASAP7_75t_R",
+                 "Xref2 0 vdd ref_b ref INVx2_ASAP7_75t_R"]
+
+        # logic in d_cosim, its fine outputs through kit inverters
+        deck += [f"Vlogic_rst rst_src 0 pwl 0 0 {release:.6g} 0 {release + 20e-12:.6g} {vdd}",
+                 "Xearly_load 0 vdd early early_b INVx1_ASAP7_75t_R",
+                 "Ain [ref early rst_src] [ref_d early_d rst_d] to_digital",
+                 ".model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} "
+                 "rise_delay=1e-12 fall_delay=1e-12",
+                 "Alogic [ref_d early_d rst_d] [" + " ".join(f"~fine_d{b}" for b in range(8, -1, -1))
+                 + "] logic",
+                 f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=1e-12",
+                 "Aout [" + " ".join(f"fine_d{b}" for b in range(9)) + "] ["
+                 + " ".join(f"fine{b}_in" for b in range(9)) + "] to_analog",
+                 ".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=10e-12 t_fall=10e-12"]
+        deck += [f"Xfine{b} 0 vdd fine{b}_in fine{b} INVx1_ASAP7_75t_R" for b in range(9)]
+
+        cell = "pll_top" if self.top == "transistor" else "pll_top_behavioural"
+        deck += ["Xtop vdd 0 en band0 band1 band2 band3 band4 band5 band6",
+                 "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 trim0 trim1 trim2 trim3",
+                 "+ rstb ref early fcnt fdiv lane0p lane0n lane1p lane1n lane2p lane2n lane3p lane3n",
+                 f"+ {cell} {top_params}".rstrip()]
+        raw = self.folder / f"{name}.raw"
+        vectors = ["v(ref)", "v(fdiv)", "v(fcnt)", "v(early)"] + [f"v(fine{b})" for b in range(9)]
+        deck += control(raw, vectors, stop, MAX_STEP)
+        path = self.folder / f"{name}.sp"
+        path.write_text("\n".join(deck) + "\n")
+        return path, raw
+
+    def open_loop(self, band, start_fine, top_params):
+        """Run the whole deck with the logic held, for the divider's edges."""
+        vvp = self.logic(start_fine)
+        never = 1e-6
+        stop = RESET_RELEASE + (PRE_CYCLES + 2) * REFERENCE_PERIOD
+        name = f"open_loop_{start_fine}"
+        path, raw = self.loop_deck(name, band, vvp, 1e-9, never, stop, top_params)
+        vectors, self.cpu[name] = run_ngspice(path, self.folder / f"{name}.log", raw)
+        half = self.vdd / 2
+        divider = measure.crossings(vectors["time"], vectors["v(fdiv)"], half)
+        reference = measure.crossings(vectors["time"], vectors["v(ref)"], half)
+        if len(divider) < PRE_CYCLES or len(reference) < 2:
+            raise BenchError(f"open loop: {len(divider)} divider and {len(reference)} reference edges")
+        settled = divider[PRE_CYCLES // 3:]
+        frequency = 24 * (len(settled) - 1) / (settled[-1] - settled[0])
+        return vvp, divider, reference, frequency
+
+    def run(self, band, lock_code, slope, top_params=""):
+        # the sweep loads the oscillator with c2d alone, so the start code is
+        # checked on the whole deck and moved until it is 2 codes fast
+        target = DCO_TARGET + START_OFFSET_CODES * slope
+        start_fine = lock_code + START_OFFSET_CODES
+        for attempt in range(3):
+            vvp, divider, reference, frequency = self.open_loop(band, start_fine, top_params)
+            move = int(round((target - frequency) / slope))
+            if abs(move) <= 1 and attempt > 0 or move == 0:
+                break
+            start_fine += move
+            if not 0 <= start_fine <= 511:
+                raise BenchError(f"start code {start_fine} is outside the fine range")
+        else:
+            raise BenchError(f"start code did not settle: {frequency:.6e} Hz at {start_fine}")
+        self.start_fine = start_fine
+        self.start_offset = frequency - DCO_TARGET
+
+        # place the reference edge 20 ps after a divider edge
+        buffer_delay = float(np.median((reference - 1e-9) % REFERENCE_PERIOD))
+        start = divider[PRE_CYCLES - 2] + START_ERROR
+        reference_delay = (start - buffer_delay) % REFERENCE_PERIOD
+        release = start - REFERENCE_PERIOD / 4
+
+        # closed loop from the first reference edge after release
+        stop = start + RUN_CYCLES * REFERENCE_PERIOD + REFERENCE_PERIOD / 2
+        path, raw = self.loop_deck("lock", band, vvp, reference_delay, release, stop, top_params)
+        vectors, self.cpu["lock"] = run_ngspice(path, self.folder / "lock.log", raw)
+        return self.figures(vectors, start)
+
+    def figures(self, vectors, start):
+        half = self.vdd / 2
+        t = vectors["time"]
+        reference = measure.crossings(t, vectors["v(ref)"], half)
+        reference = reference[reference > start - REFERENCE_PERIOD / 4]
+        divider = measure.crossings(t, vectors["v(fdiv)"], half)
+        fcnt = measure.crossings(t, vectors["v(fcnt)"], half)
+        errors = measure.phase_errors(reference, divider, REFERENCE_PERIOD)
+        early = measure.decisions(t, vectors["v(early)"], reference + REFERENCE_PERIOD / 2, half)
+        counts = measure.edges_per_cycle(fcnt, reference + REFERENCE_PERIOD / 12)
+        figures = measure.lock_figures(reference, errors, early, counts, start_time=reference[0])
+        codes = np.zeros(len(reference))
+        for bit in range(9):
+            level = np.interp(reference - REFERENCE_PERIOD / 4, t, vectors[f"v(fine{bit})"]) > half
+            codes += level * (1 << bit)
+        return figures, errors, codes, reference
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "0")))
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--top", choices=["transistor", "behavioural"], default="transistor")
+    parser.add_argument("--band", type=int, help="skip the sweep: band of the lock code")
+    parser.add_argument("--fine", type=int, help="skip the sweep: fine lock code")
+    parser.add_argument("--slope", type=float, default=0.5, help="with --fine: MHz a fine code")
+    parser.add_argument("--top-params", default="", help="parameters of the behavioural top")
+    args = parser.parse_args()
+    if not (args.header and args.netlist and args.dir and args.vdd > 0):
+        raise SystemExit("lock.py: needs a header, a netlist, a run folder and vdd")
+
+    wall = time.time()
+    bench = Bench(args.header, args.netlist, args.dir, args.vdd, args.corner, args.top)
+    try:
+        if args.band is not None and args.fine is not None:
+            band, code, slope = args.band, args.fine, args.slope * 1e6
+        else:
+            band, code, slope, _ = bench.find_lock_code()
+        print(f"lock_band = {band}")
+        print(f"sweep_lock_code = {code}")
+        print(f"fine_mhz_per_code = {slope / 1e6:.4f}")
+        figures, errors, codes, reference = bench.run(band, code, slope, args.top_params)
+        print(f"start_code = {bench.start_fine}")
+        print(f"start_offset_mhz = {bench.start_offset / 1e6:.3f}")
+    except (BenchError, measure.MeasureError, rawfile.RawFileError) as error:
+        print(f"lock.py: {error}", file=sys.stderr)
+        return 1
+
+    np.savetxt(Path(args.dir) / "cycles.csv",
+               np.column_stack([reference, errors * 1e12, codes]),
+               delimiter=",", header="reference_s,error_ps,fine", comments="")
+    print(f"locked = {figures.locked}")
+    print(f"settle_ns = {figures.settle_ns:.3f}")
+    print(f"peak_error_ps = {figures.peak_error_ps:.3f}")
+    print(f"initial_error_ps = {figures.initial_error_ps:.3f}")
+    print(f"hold_cycles = {figures.hold_cycles}")
+    print(f"early_in_hold = {figures.early_in_hold}")
+    print(f"late_in_hold = {figures.late_in_hold}")
+    print(f"fcnt_bad_cycles = {figures.fcnt_bad_cycles}")
+    print(f"cpu_s = {bench.cpu['lock']:.1f}")
+    print(f"setup_cpu_s = {sum(v for k, v in bench.cpu.items() if k != 'lock'):.1f}")
+    print(f"wall_s = {time.time() - wall:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

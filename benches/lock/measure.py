@@ -1,0 +1,122 @@
+"""Figures of the closed-loop lock run, from its waveforms."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+WINDOW_PS = 10.0
+HOLD_CYCLES = 64
+FCNT_PER_REFERENCE = 6
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def crossings(time, voltage, level, rising=True):
+    """Times at which voltage crosses level, by linear interpolation."""
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if time.shape != voltage.shape or time.size < 2:
+        raise MeasureError("time and voltage must be arrays of equal length, two points at least")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not monotonic")
+    above = voltage >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = voltage[index], voltage[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def phase_errors(reference_edges, divider_edges, period):
+    """Reference edge time minus the nearest divider edge: positive when the divider leads."""
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    divider_edges = np.asarray(divider_edges, dtype=float)
+    if divider_edges.size == 0:
+        raise MeasureError("the divider has no rising edge")
+    nearest = np.searchsorted(divider_edges, reference_edges)
+    before = divider_edges[np.clip(nearest - 1, 0, divider_edges.size - 1)]
+    after = divider_edges[np.clip(nearest, 0, divider_edges.size - 1)]
+    chosen = np.where(np.abs(reference_edges - before) <= np.abs(after - reference_edges), before, after)
+    errors = reference_edges - chosen
+    if np.any(np.abs(errors) > period / 2):
+        worst = float(np.max(np.abs(errors)))
+        raise MeasureError(f"a reference edge has no divider edge within half a period ({worst:.3e} s)")
+    return errors
+
+
+def edges_per_cycle(edges, window_starts):
+    """Edges counted in each interval between consecutive window starts.
+
+    In lock the fcnt edges line up with the reference edges, so the windows
+    should start half an fcnt period after them to count each edge once.
+    """
+    counts = np.histogram(np.asarray(edges, dtype=float), bins=np.asarray(window_starts, dtype=float))[0]
+    return counts
+
+
+def decisions(time, voltage, sample_times, level):
+    """Detector output at each sample time: +1 for early, -1 for late."""
+    values = np.interp(sample_times, time, voltage)
+    return np.where(values >= level, 1, -1)
+
+
+@dataclass
+class LockFigures:
+    locked: int
+    settle_ns: float
+    peak_error_ps: float
+    initial_error_ps: float
+    hold_cycles: int
+    early_in_hold: int
+    late_in_hold: int
+    fcnt_bad_cycles: int
+    cycles: int
+
+
+def settle_index(errors_ps, window_ps=WINDOW_PS):
+    """First cycle from which every later error lies within the window, or None."""
+    outside = np.nonzero(np.abs(np.asarray(errors_ps)) > window_ps)[0]
+    if outside.size == 0:
+        return 0
+    last = int(outside[-1]) + 1
+    return last if last < len(errors_ps) else None
+
+
+def lock_figures(reference_edges, errors, early, fcnt_counts, start_time,
+                 window_ps=WINDOW_PS, hold=HOLD_CYCLES):
+    """Lock holds when the error stays in the window for at least `hold` cycles to the end,
+    with decisions of both signs there, and fcnt counted 6 edges in every cycle."""
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    errors_ps = np.asarray(errors, dtype=float) * 1e12
+    early = np.asarray(early)
+    fcnt_counts = np.asarray(fcnt_counts)
+    if not (len(reference_edges) == len(errors_ps) == len(early)):
+        raise MeasureError("edges, errors and decisions differ in length")
+    if len(fcnt_counts) != len(reference_edges) - 1:
+        raise MeasureError("fcnt counts must cover each interval between reference edges")
+    if len(errors_ps) == 0:
+        raise MeasureError("no reference cycle after the start")
+    index = settle_index(errors_ps, window_ps)
+    hold_cycles = 0 if index is None else len(errors_ps) - index
+    in_hold = early[index:] if index is not None else early[:0]
+    early_count = int(np.sum(in_hold > 0))
+    late_count = int(np.sum(in_hold < 0))
+    bad = int(np.sum(fcnt_counts != FCNT_PER_REFERENCE))
+    locked = int(index is not None and hold_cycles >= hold and early_count > 0
+                 and late_count > 0 and bad == 0)
+    settle = float("nan") if index is None else (reference_edges[index] - start_time) * 1e9
+    return LockFigures(
+        locked=locked,
+        settle_ns=settle,
+        peak_error_ps=float(np.max(np.abs(errors_ps))),
+        initial_error_ps=float(errors_ps[0]),
+        hold_cycles=hold_cycles,
+        early_in_hold=early_count,
+        late_in_hold=late_count,
+        fcnt_bad_cycles=bad,
+        cycles=len(errors_ps),
+    )

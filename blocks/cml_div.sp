@@ -1,0 +1,59 @@
+* master-slave cml divide-by-2 with unbalanced latches and a q trim
+.subckt cml_div vdd vss vbn ckp ckn trim0 trim1 trim2 trim3 ip in qp qn
+
+* latch a, transparent while ckp is high, output i
+Rap vdd ip {1.2k*res_scale} $ 0.3 V swing at 250 uA
+Ran vdd in {1.2k*res_scale}
+Nai1 in qn sa vss nmos_slvt l=20n nfin=40 $ qn into ip closes the loop, twice the tail fins for headroom
+Nai2 ip qp sa vss nmos_slvt l=20n nfin=40
+Nah1 in ip ha vss nmos_slvt l=20n nfin=30
+Nah2 ip in ha vss nmos_slvt l=20n nfin=30
+Nac1 sa ckp ta vss nmos_slvt l=20n nfin=40 $ low drop keeps the tail in saturation at ss
+Nac2 ha ckn ta vss nmos_slvt l=20n nfin=40
+Nat ta vbn vss vss nmos_slvt l=20n nfin=20 $ 250 uA against 238 uA in latch b, for the tspc_div input stage on i
+
+* latch b, transparent while ckn is high, output q
+Rbp vdd qp {1.26k*res_scale} $ same swing at 238 uA
+Rbn vdd qn {1.26k*res_scale}
+Nbi1 qn ip sb vss nmos_slvt l=20n nfin=38
+Nbi2 qp in sb vss nmos_slvt l=20n nfin=38
+Nbh1 qn qp hb vss nmos_slvt l=20n nfin=28
+Nbh2 qp qn hb vss nmos_slvt l=20n nfin=28
+Nbc1 sb ckn tb vss nmos_slvt l=20n nfin=38
+Nbc2 hb ckp tb vss nmos_slvt l=20n nfin=38
+Nbt tb vbn vss vss nmos_slvt l=20n nfin=19 $ 238 uA
+
+* binary trim on q and qb, switch fins scale with the capacitor
+Ctp0 qp tp0 {0.1f*cap_scale}
+Ntp0 tp0 trim0 vss vss nmos_slvt l=20n nfin=1
+Ctp1 qp tp1 {0.2f*cap_scale}
+Ntp1 tp1 trim1 vss vss nmos_slvt l=20n nfin=2
+Ctp2 qp tp2 {0.4f*cap_scale}
+Ntp2 tp2 trim2 vss vss nmos_slvt l=20n nfin=4
+Ctp3 qp tp3 {0.8f*cap_scale}
+Ntp3 tp3 trim3 vss vss nmos_slvt l=20n nfin=8
+Ctn0 qn tn0 {0.1f*cap_scale}
+Ntn0 tn0 trim0 vss vss nmos_slvt l=20n nfin=1
+Ctn1 qn tn1 {0.2f*cap_scale}
+Ntn1 tn1 trim1 vss vss nmos_slvt l=20n nfin=2
+Ctn2 qn tn2 {0.4f*cap_scale}
+Ntn2 tn2 trim2 vss vss nmos_slvt l=20n nfin=4
+Ctn3 qn tn3 {0.8f*cap_scale}
+Ntn3 tn3 trim3 vss vss nmos_slvt l=20n nfin=8
+
+* wire loads
+Cw1 sa vss {0.15f*wire_scale*cap_scale}
+Cw2 ha vss {0.15f*wire_scale*cap_scale}
+Cw3 ta vss {0.15f*wire_scale*cap_scale}
+Cw4 sb vss {0.15f*wire_scale*cap_scale}
+Cw5 hb vss {0.15f*wire_scale*cap_scale}
+Cw6 tb vss {0.15f*wire_scale*cap_scale}
+Cw7 tp0 vss {0.15f*wire_scale*cap_scale}
+Cw8 tp1 vss {0.15f*wire_scale*cap_scale}
+Cw9 tp2 vss {0.15f*wire_scale*cap_scale}
+Cw10 tp3 vss {0.15f*wire_scale*cap_scale}
+Cw11 tn0 vss {0.15f*wire_scale*cap_scale}
+Cw12 tn1 vss {0.15f*wire_scale*cap_scale}
+Cw13 tn2 vss {0.15f*wire_scale*cap_scale}
+Cw14 tn3 vss {0.15f*wire_scale*cap_scale}
+.ends cml_div

@@ -1,0 +1,431 @@
+* three-stage ring DCO with switched-capacitor bands and varactor fine tuning
+.subckt dco vdd vss en band0 band1 band2 band3 band4 band5 band6
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 out
+
+* ring
+Nn1a n1 out sn1a vss nmos_slvt l=20n nfin=300 $ two in series make the 40 nm channel, fins set 3 mW at 6 GHz
+Nn1b sn1a out sn1b vss nmos_slvt l=20n nfin=300
+Nn1e sn1b en vss vss nmos_slvt l=20n nfin=600 $ enable footer, twice the fins so the stack loses little
+Np1a n1 out sp1 vdd pmos_slvt l=20n nfin=300 $ equal to the nmos stack, which gives 50% duty at tt
+Np1b sp1 out vdd vdd pmos_slvt l=20n nfin=300
+Np1e n1 en vdd vdd pmos_lvt l=20n nfin=2 $ holds n1 high while disabled, so the ring stops in one state
+Nn2a n2 n1 sn2a vss nmos_slvt l=20n nfin=300
+Nn2b sn2a n1 sn2b vss nmos_slvt l=20n nfin=300
+Nn2e sn2b vdd vss vss nmos_slvt l=20n nfin=600 $ always-on copy of the enable footer keeps the stages equal
+Np2a n2 n1 sp2 vdd pmos_slvt l=20n nfin=300
+Np2b sp2 n1 vdd vdd pmos_slvt l=20n nfin=300
+Nn3a out n2 sn3a vss nmos_slvt l=20n nfin=300
+Nn3b sn3a n2 sn3b vss nmos_slvt l=20n nfin=300
+Nn3e sn3b vdd vss vss nmos_slvt l=20n nfin=600
+Np3a out n2 sp3 vdd pmos_slvt l=20n nfin=300
+Np3b sp3 n2 vdd vdd pmos_slvt l=20n nfin=300
+
+* fixed load
+Cf1 n1 vss {74f*cap_scale} $ sets band 0 at 11.2 GHz, so the bank spans 4.4 to 1
+Cf2 n2 vss {74f*cap_scale}
+Cf3 out vss {74f*cap_scale}
+
+* band decode, seven equal cells from band0..band2
+Nbd1pa bd1_m1 band0 vdd vdd pmos_lvt l=20n nfin=2
+Nbd1pb bd1_m2 band1 bd1_m1 vdd pmos_lvt l=20n nfin=2
+Nbd1pc bt1b band2 bd1_m2 vdd pmos_lvt l=20n nfin=2
+Nbd1na bt1b band0 vss vss nmos_lvt l=20n nfin=2
+Nbd1nb bt1b band1 vss vss nmos_lvt l=20n nfin=2
+Nbd1nc bt1b band2 vss vss nmos_lvt l=20n nfin=2
+Nbi1p bt1 bt1b vdd vdd pmos_lvt l=20n nfin=2
+Nbi1n bt1 bt1b vss vss nmos_lvt l=20n nfin=2
+Nbd2pa bd2_m band1 vdd vdd pmos_lvt l=20n nfin=2
+Nbd2pb bt2b band2 bd2_m vdd pmos_lvt l=20n nfin=2
+Nbd2na bt2b band1 vss vss nmos_lvt l=20n nfin=2
+Nbd2nb bt2b band2 vss vss nmos_lvt l=20n nfin=2
+Nbi2p bt2 bt2b vdd vdd pmos_lvt l=20n nfin=2
+Nbi2n bt2 bt2b vss vss nmos_lvt l=20n nfin=2
+Nbd3pa bd3_m band0 vdd vdd pmos_lvt l=20n nfin=2
+Nbd3pb bd3_m band1 vdd vdd pmos_lvt l=20n nfin=2
+Nbd3pc bt3b band2 bd3_m vdd pmos_lvt l=20n nfin=2
+Nbd3na bt3b band0 bd3_k vss nmos_lvt l=20n nfin=2
+Nbd3nb bd3_k band1 vss vss nmos_lvt l=20n nfin=2
+Nbd3nc bt3b band2 vss vss nmos_lvt l=20n nfin=2
+Nbi3p bt3 bt3b vdd vdd pmos_lvt l=20n nfin=2
+Nbi3n bt3 bt3b vss vss nmos_lvt l=20n nfin=2
+Nbi4p bt4b band2 vdd vdd pmos_lvt l=20n nfin=2
+Nbi4n bt4b band2 vss vss nmos_lvt l=20n nfin=2
+Nbd5pa bd5_m band0 vdd vdd pmos_lvt l=20n nfin=2
+Nbd5pb bt5b band1 bd5_m vdd pmos_lvt l=20n nfin=2
+Nbd5pc bt5b band2 vdd vdd pmos_lvt l=20n nfin=2
+Nbd5na bt5b band2 bd5_k vss nmos_lvt l=20n nfin=2
+Nbd5nb bd5_k band0 vss vss nmos_lvt l=20n nfin=2
+Nbd5nc bd5_k band1 vss vss nmos_lvt l=20n nfin=2
+Nbi5p bt5 bt5b vdd vdd pmos_lvt l=20n nfin=2
+Nbi5n bt5 bt5b vss vss nmos_lvt l=20n nfin=2
+Nbd6pa bt6b band1 vdd vdd pmos_lvt l=20n nfin=2
+Nbd6pb bt6b band2 vdd vdd pmos_lvt l=20n nfin=2
+Nbd6na bt6b band1 bd6_m vss nmos_lvt l=20n nfin=2
+Nbd6nb bd6_m band2 vss vss nmos_lvt l=20n nfin=2
+Nbi6p bt6 bt6b vdd vdd pmos_lvt l=20n nfin=2
+Nbi6n bt6 bt6b vss vss nmos_lvt l=20n nfin=2
+Nbd7pa bt7b band0 vdd vdd pmos_lvt l=20n nfin=2
+Nbd7pb bt7b band1 vdd vdd pmos_lvt l=20n nfin=2
+Nbd7pc bt7b band2 vdd vdd pmos_lvt l=20n nfin=2
+Nbd7na bt7b band0 bd7_m1 vss nmos_lvt l=20n nfin=2
+Nbd7nb bd7_m1 band1 bd7_m2 vss nmos_lvt l=20n nfin=2
+Nbd7nc bd7_m2 band2 vss vss nmos_lvt l=20n nfin=2
+Nbi7p bt7 bt7b vdd vdd pmos_lvt l=20n nfin=2
+Nbi7n bt7 bt7b vss vss nmos_lvt l=20n nfin=2
+
+* band3..band6 complements for the plate pull-ups
+Nbi8p bb3b band3 vdd vdd pmos_lvt l=20n nfin=2
+Nbi8n bb3b band3 vss vss nmos_lvt l=20n nfin=2
+Nbi9p bb4b band4 vdd vdd pmos_lvt l=20n nfin=2
+Nbi9n bb4b band4 vss vss nmos_lvt l=20n nfin=2
+Nbi10p bb5b band5 vdd vdd pmos_lvt l=20n nfin=2
+Nbi10n bb5b band5 vss vss nmos_lvt l=20n nfin=2
+Nbi11p bb6b band6 vdd vdd pmos_lvt l=20n nfin=2
+Nbi11n bb6b band6 vss vss nmos_lvt l=20n nfin=2
+
+* band cells on every ring node
+Cb1t1 n1 p1t1 {4.9f*cap_scale} $ unit step, 1.4% near 6 GHz
+Nb1t1 p1t1 bt1 vss vss nmos_slvt l=20n nfin=6 $ 6 fins a unit keep the on resistance small against the stage delay
+Rb1t1 p1t1 bt1b {240k*res_scale} $ holds an off plate at vdd so the swing never turns its switch on, 1 ns with every cell
+Cb1t2 n1 p1t2 {4.9f*cap_scale}
+Nb1t2 p1t2 bt2 vss vss nmos_slvt l=20n nfin=6
+Rb1t2 p1t2 bt2b {240k*res_scale}
+Cb1t3 n1 p1t3 {4.9f*cap_scale}
+Nb1t3 p1t3 bt3 vss vss nmos_slvt l=20n nfin=6
+Rb1t3 p1t3 bt3b {240k*res_scale}
+Cb1t4 n1 p1t4 {4.9f*cap_scale}
+Nb1t4 p1t4 band2 vss vss nmos_slvt l=20n nfin=6
+Rb1t4 p1t4 bt4b {240k*res_scale}
+Cb1t5 n1 p1t5 {4.9f*cap_scale}
+Nb1t5 p1t5 bt5 vss vss nmos_slvt l=20n nfin=6
+Rb1t5 p1t5 bt5b {240k*res_scale}
+Cb1t6 n1 p1t6 {4.9f*cap_scale}
+Nb1t6 p1t6 bt6 vss vss nmos_slvt l=20n nfin=6
+Rb1t6 p1t6 bt6b {240k*res_scale}
+Cb1t7 n1 p1t7 {4.9f*cap_scale}
+Nb1t7 p1t7 bt7 vss vss nmos_slvt l=20n nfin=6
+Rb1t7 p1t7 bt7b {240k*res_scale}
+Cb1b3 n1 p1b3 {39.2f*cap_scale}
+Nb1b3 p1b3 band3 vss vss nmos_slvt l=20n nfin=48
+Rb1b3 p1b3 bb3b {30k*res_scale}
+Cb1b4 n1 p1b4 {78.4f*cap_scale}
+Nb1b4 p1b4 band4 vss vss nmos_slvt l=20n nfin=96
+Rb1b4 p1b4 bb4b {15k*res_scale}
+Cb1b5 n1 p1b5 {156.8f*cap_scale}
+Nb1b5 p1b5 band5 vss vss nmos_slvt l=20n nfin=192
+Rb1b5 p1b5 bb5b {7.5k*res_scale}
+Cb1b6 n1 p1b6 {313.6f*cap_scale}
+Nb1b6 p1b6 band6 vss vss nmos_slvt l=20n nfin=384
+Rb1b6 p1b6 bb6b {3.75k*res_scale}
+Cb2t1 n2 p2t1 {4.9f*cap_scale}
+Nb2t1 p2t1 bt1 vss vss nmos_slvt l=20n nfin=6
+Rb2t1 p2t1 bt1b {240k*res_scale}
+Cb2t2 n2 p2t2 {4.9f*cap_scale}
+Nb2t2 p2t2 bt2 vss vss nmos_slvt l=20n nfin=6
+Rb2t2 p2t2 bt2b {240k*res_scale}
+Cb2t3 n2 p2t3 {4.9f*cap_scale}
+Nb2t3 p2t3 bt3 vss vss nmos_slvt l=20n nfin=6
+Rb2t3 p2t3 bt3b {240k*res_scale}
+Cb2t4 n2 p2t4 {4.9f*cap_scale}
+Nb2t4 p2t4 band2 vss vss nmos_slvt l=20n nfin=6
+Rb2t4 p2t4 bt4b {240k*res_scale}
+Cb2t5 n2 p2t5 {4.9f*cap_scale}
+Nb2t5 p2t5 bt5 vss vss nmos_slvt l=20n nfin=6
+Rb2t5 p2t5 bt5b {240k*res_scale}
+Cb2t6 n2 p2t6 {4.9f*cap_scale}
+Nb2t6 p2t6 bt6 vss vss nmos_slvt l=20n nfin=6
+Rb2t6 p2t6 bt6b {240k*res_scale}
+Cb2t7 n2 p2t7 {4.9f*cap_scale}
+Nb2t7 p2t7 bt7 vss vss nmos_slvt l=20n nfin=6
+Rb2t7 p2t7 bt7b {240k*res_scale}
+Cb2b3 n2 p2b3 {39.2f*cap_scale}
+Nb2b3 p2b3 band3 vss vss nmos_slvt l=20n nfin=48
+Rb2b3 p2b3 bb3b {30k*res_scale}
+Cb2b4 n2 p2b4 {78.4f*cap_scale}
+Nb2b4 p2b4 band4 vss vss nmos_slvt l=20n nfin=96
+Rb2b4 p2b4 bb4b {15k*res_scale}
+Cb2b5 n2 p2b5 {156.8f*cap_scale}
+Nb2b5 p2b5 band5 vss vss nmos_slvt l=20n nfin=192
+Rb2b5 p2b5 bb5b {7.5k*res_scale}
+Cb2b6 n2 p2b6 {313.6f*cap_scale}
+Nb2b6 p2b6 band6 vss vss nmos_slvt l=20n nfin=384
+Rb2b6 p2b6 bb6b {3.75k*res_scale}
+Cb3t1 out p3t1 {4.9f*cap_scale}
+Nb3t1 p3t1 bt1 vss vss nmos_slvt l=20n nfin=6
+Rb3t1 p3t1 bt1b {240k*res_scale}
+Cb3t2 out p3t2 {4.9f*cap_scale}
+Nb3t2 p3t2 bt2 vss vss nmos_slvt l=20n nfin=6
+Rb3t2 p3t2 bt2b {240k*res_scale}
+Cb3t3 out p3t3 {4.9f*cap_scale}
+Nb3t3 p3t3 bt3 vss vss nmos_slvt l=20n nfin=6
+Rb3t3 p3t3 bt3b {240k*res_scale}
+Cb3t4 out p3t4 {4.9f*cap_scale}
+Nb3t4 p3t4 band2 vss vss nmos_slvt l=20n nfin=6
+Rb3t4 p3t4 bt4b {240k*res_scale}
+Cb3t5 out p3t5 {4.9f*cap_scale}
+Nb3t5 p3t5 bt5 vss vss nmos_slvt l=20n nfin=6
+Rb3t5 p3t5 bt5b {240k*res_scale}
+Cb3t6 out p3t6 {4.9f*cap_scale}
+Nb3t6 p3t6 bt6 vss vss nmos_slvt l=20n nfin=6
+Rb3t6 p3t6 bt6b {240k*res_scale}
+Cb3t7 out p3t7 {4.9f*cap_scale}
+Nb3t7 p3t7 bt7 vss vss nmos_slvt l=20n nfin=6
+Rb3t7 p3t7 bt7b {240k*res_scale}
+Cb3b3 out p3b3 {39.2f*cap_scale}
+Nb3b3 p3b3 band3 vss vss nmos_slvt l=20n nfin=48
+Rb3b3 p3b3 bb3b {30k*res_scale}
+Cb3b4 out p3b4 {78.4f*cap_scale}
+Nb3b4 p3b4 band4 vss vss nmos_slvt l=20n nfin=96
+Rb3b4 p3b4 bb4b {15k*res_scale}
+Cb3b5 out p3b5 {156.8f*cap_scale}
+Nb3b5 p3b5 band5 vss vss nmos_slvt l=20n nfin=192
+Rb3b5 p3b5 bb5b {7.5k*res_scale}
+Cb3b6 out p3b6 {313.6f*cap_scale}
+Nb3b6 p3b6 band6 vss vss nmos_slvt l=20n nfin=384
+Rb3b6 p3b6 bb6b {3.75k*res_scale}
+
+* fine decode, fifteen equal cells from fine5..fine8
+Nfd1pa fd1_m fine5 vdd vdd pmos_lvt l=20n nfin=2
+Nfd1pb fl1b fine6 fd1_m vdd pmos_lvt l=20n nfin=2
+Nfd1na fl1b fine5 vss vss nmos_lvt l=20n nfin=2
+Nfd1nb fl1b fine6 vss vss nmos_lvt l=20n nfin=2
+Nfi1p fl1 fl1b vdd vdd pmos_lvt l=20n nfin=2
+Nfi1n fl1 fl1b vss vss nmos_lvt l=20n nfin=2
+Nfd3pa fl3b fine5 vdd vdd pmos_lvt l=20n nfin=2
+Nfd3pb fl3b fine6 vdd vdd pmos_lvt l=20n nfin=2
+Nfd3na fl3b fine5 fd3_m vss nmos_lvt l=20n nfin=2
+Nfd3nb fd3_m fine6 vss vss nmos_lvt l=20n nfin=2
+Nfi3p fl3 fl3b vdd vdd pmos_lvt l=20n nfin=2
+Nfi3n fl3 fl3b vss vss nmos_lvt l=20n nfin=2
+Nfh1pa fh1_m fine7 vdd vdd pmos_lvt l=20n nfin=2
+Nfh1pb fh1b fine8 fh1_m vdd pmos_lvt l=20n nfin=2
+Nfh1na fh1b fine7 vss vss nmos_lvt l=20n nfin=2
+Nfh1nb fh1b fine8 vss vss nmos_lvt l=20n nfin=2
+Nfj1p fh1 fh1b vdd vdd pmos_lvt l=20n nfin=2
+Nfj1n fh1 fh1b vss vss nmos_lvt l=20n nfin=2
+Nfh3pa fh3b fine7 vdd vdd pmos_lvt l=20n nfin=2
+Nfh3pb fh3b fine8 vdd vdd pmos_lvt l=20n nfin=2
+Nfh3na fh3b fine7 fh3_m vss nmos_lvt l=20n nfin=2
+Nfh3nb fh3_m fine8 vss vss nmos_lvt l=20n nfin=2
+Nfj3p fh3 fh3b vdd vdd pmos_lvt l=20n nfin=2
+Nfj3n fh3 fh3b vss vss nmos_lvt l=20n nfin=2
+Nfc1pa fc1_m fh1 vdd vdd pmos_lvt l=20n nfin=16 $ 16 fins hold the line against the varactor charge each cycle
+Nfc1pb fc1b fl1 fc1_m vdd pmos_lvt l=20n nfin=16
+Nfc1na fc1b fh1 vss vss nmos_lvt l=20n nfin=16
+Nfc1nb fc1b fl1 vss vss nmos_lvt l=20n nfin=16
+Nfc2pa fc2_m fh1 vdd vdd pmos_lvt l=20n nfin=16
+Nfc2pb fc2b fine6 fc2_m vdd pmos_lvt l=20n nfin=16
+Nfc2na fc2b fh1 vss vss nmos_lvt l=20n nfin=16
+Nfc2nb fc2b fine6 vss vss nmos_lvt l=20n nfin=16
+Nfc3pa fc3_m fh1 vdd vdd pmos_lvt l=20n nfin=16
+Nfc3pb fc3b fl3 fc3_m vdd pmos_lvt l=20n nfin=16
+Nfc3na fc3b fh1 vss vss nmos_lvt l=20n nfin=16
+Nfc3nb fc3b fl3 vss vss nmos_lvt l=20n nfin=16
+Nfc5pa fc5_m fh1 vdd vdd pmos_lvt l=20n nfin=16
+Nfc5pb fc5_m fl1 vdd vdd pmos_lvt l=20n nfin=16
+Nfc5pc fc5b fine8 fc5_m vdd pmos_lvt l=20n nfin=16
+Nfc5na fc5b fh1 fc5_k vss nmos_lvt l=20n nfin=16
+Nfc5nb fc5_k fl1 vss vss nmos_lvt l=20n nfin=16
+Nfc5nc fc5b fine8 vss vss nmos_lvt l=20n nfin=16
+Nfc6pa fc6_m fh1 vdd vdd pmos_lvt l=20n nfin=16
+Nfc6pb fc6_m fine6 vdd vdd pmos_lvt l=20n nfin=16
+Nfc6pc fc6b fine8 fc6_m vdd pmos_lvt l=20n nfin=16
+Nfc6na fc6b fh1 fc6_k vss nmos_lvt l=20n nfin=16
+Nfc6nb fc6_k fine6 vss vss nmos_lvt l=20n nfin=16
+Nfc6nc fc6b fine8 vss vss nmos_lvt l=20n nfin=16
+Nfc7pa fc7_m fh1 vdd vdd pmos_lvt l=20n nfin=16
+Nfc7pb fc7_m fl3 vdd vdd pmos_lvt l=20n nfin=16
+Nfc7pc fc7b fine8 fc7_m vdd pmos_lvt l=20n nfin=16
+Nfc7na fc7b fh1 fc7_k vss nmos_lvt l=20n nfin=16
+Nfc7nb fc7_k fl3 vss vss nmos_lvt l=20n nfin=16
+Nfc7nc fc7b fine8 vss vss nmos_lvt l=20n nfin=16
+Nfc8p fc8b fine8 vdd vdd pmos_lvt l=20n nfin=16
+Nfc8n fc8b fine8 vss vss nmos_lvt l=20n nfin=16
+Nfc9pa fc9_m fine8 vdd vdd pmos_lvt l=20n nfin=16
+Nfc9pb fc9_m fl1 vdd vdd pmos_lvt l=20n nfin=16
+Nfc9pc fc9b fh3 fc9_m vdd pmos_lvt l=20n nfin=16
+Nfc9na fc9b fine8 fc9_k vss nmos_lvt l=20n nfin=16
+Nfc9nb fc9_k fl1 vss vss nmos_lvt l=20n nfin=16
+Nfc9nc fc9b fh3 vss vss nmos_lvt l=20n nfin=16
+Nfc10pa fc10_m fine8 vdd vdd pmos_lvt l=20n nfin=16
+Nfc10pb fc10_m fine6 vdd vdd pmos_lvt l=20n nfin=16
+Nfc10pc fc10b fh3 fc10_m vdd pmos_lvt l=20n nfin=16
+Nfc10na fc10b fine8 fc10_k vss nmos_lvt l=20n nfin=16
+Nfc10nb fc10_k fine6 vss vss nmos_lvt l=20n nfin=16
+Nfc10nc fc10b fh3 vss vss nmos_lvt l=20n nfin=16
+Nfc11pa fc11_m fine8 vdd vdd pmos_lvt l=20n nfin=16
+Nfc11pb fc11_m fl3 vdd vdd pmos_lvt l=20n nfin=16
+Nfc11pc fc11b fh3 fc11_m vdd pmos_lvt l=20n nfin=16
+Nfc11na fc11b fine8 fc11_k vss nmos_lvt l=20n nfin=16
+Nfc11nb fc11_k fl3 vss vss nmos_lvt l=20n nfin=16
+Nfc11nc fc11b fh3 vss vss nmos_lvt l=20n nfin=16
+Nfc13pa fc13b fh3 vdd vdd pmos_lvt l=20n nfin=16
+Nfc13pb fc13b fl1 vdd vdd pmos_lvt l=20n nfin=16
+Nfc13na fc13b fh3 fc13_m vss nmos_lvt l=20n nfin=16
+Nfc13nb fc13_m fl1 vss vss nmos_lvt l=20n nfin=16
+Nfc14pa fc14b fh3 vdd vdd pmos_lvt l=20n nfin=16
+Nfc14pb fc14b fine6 vdd vdd pmos_lvt l=20n nfin=16
+Nfc14na fc14b fh3 fc14_m vss nmos_lvt l=20n nfin=16
+Nfc14nb fc14_m fine6 vss vss nmos_lvt l=20n nfin=16
+Nfc15pa fc15b fh3 vdd vdd pmos_lvt l=20n nfin=16
+Nfc15pb fc15b fl3 vdd vdd pmos_lvt l=20n nfin=16
+Nfc15na fc15b fh3 fc15_m vss nmos_lvt l=20n nfin=16
+Nfc15nb fc15_m fl3 vss vss nmos_lvt l=20n nfin=16
+
+* fine0..fine4 line drivers
+Nfb0p fb0b fine0 vdd vdd pmos_lvt l=20n nfin=2
+Nfb0n fb0b fine0 vss vss nmos_lvt l=20n nfin=2
+Nfb1p fb1b fine1 vdd vdd pmos_lvt l=20n nfin=2
+Nfb1n fb1b fine1 vss vss nmos_lvt l=20n nfin=2
+Nfb2p fb2b fine2 vdd vdd pmos_lvt l=20n nfin=2
+Nfb2n fb2b fine2 vss vss nmos_lvt l=20n nfin=2
+Nfb3p fb3b fine3 vdd vdd pmos_lvt l=20n nfin=4
+Nfb3n fb3b fine3 vss vss nmos_lvt l=20n nfin=4
+Nfb4p fb4b fine4 vdd vdd pmos_lvt l=20n nfin=8
+Nfb4n fb4b fine4 vss vss nmos_lvt l=20n nfin=8
+
+* varactors on n2
+* body joins source and drain on the code line. The model gives the same capacitance
+* with the body at vdd, but the operating point then fails on a singular internal drain node.
+Nv1 fc1b n2 fc1b fc1b pmos_slvt l=20n nfin=128 $ 32 units of 4 fins, a unit near 0.5 MHz at 6 GHz
+Nv2 fc2b n2 fc2b fc2b pmos_slvt l=20n nfin=128
+Nv3 fc3b n2 fc3b fc3b pmos_slvt l=20n nfin=128
+Nv4 fh1b n2 fh1b fh1b pmos_slvt l=20n nfin=128
+Nv5 fc5b n2 fc5b fc5b pmos_slvt l=20n nfin=128
+Nv6 fc6b n2 fc6b fc6b pmos_slvt l=20n nfin=128
+Nv7 fc7b n2 fc7b fc7b pmos_slvt l=20n nfin=128
+Nv8 fc8b n2 fc8b fc8b pmos_slvt l=20n nfin=128
+Nv9 fc9b n2 fc9b fc9b pmos_slvt l=20n nfin=128
+Nv10 fc10b n2 fc10b fc10b pmos_slvt l=20n nfin=128
+Nv11 fc11b n2 fc11b fc11b pmos_slvt l=20n nfin=128
+Nv12 fh3b n2 fh3b fh3b pmos_slvt l=20n nfin=128
+Nv13 fc13b n2 fc13b fc13b pmos_slvt l=20n nfin=128
+Nv14 fc14b n2 fc14b fc14b pmos_slvt l=20n nfin=128
+Nv15 fc15b n2 fc15b fc15b pmos_slvt l=20n nfin=128
+Nvb0 fb0b n2 fb0b fb0b pmos_slvt l=20n nfin=4
+Nvb1 fb1b n2 fb1b fb1b pmos_slvt l=20n nfin=8
+Nvb2 fb2b n2 fb2b fb2b pmos_slvt l=20n nfin=16
+Nvb3 fb3b n2 fb3b fb3b pmos_slvt l=20n nfin=32
+Nvb4 fb4b n2 fb4b fb4b pmos_slvt l=20n nfin=64
+
+* wire loads
+Cw1 sn1a vss {0.15f*wire_scale*cap_scale}
+Cw2 sn1b vss {0.15f*wire_scale*cap_scale}
+Cw3 sp1 vss {0.15f*wire_scale*cap_scale}
+Cw4 sn2a vss {0.15f*wire_scale*cap_scale}
+Cw5 sn2b vss {0.15f*wire_scale*cap_scale}
+Cw6 sp2 vss {0.15f*wire_scale*cap_scale}
+Cw7 sn3a vss {0.15f*wire_scale*cap_scale}
+Cw8 sn3b vss {0.15f*wire_scale*cap_scale}
+Cw9 sp3 vss {0.15f*wire_scale*cap_scale}
+Cw10 n1 vss {0.15f*wire_scale*cap_scale}
+Cw11 n2 vss {0.15f*wire_scale*cap_scale}
+Cw12 bd1_m1 vss {0.15f*wire_scale*cap_scale}
+Cw13 bd1_m2 vss {0.15f*wire_scale*cap_scale}
+Cw14 bd2_m vss {0.15f*wire_scale*cap_scale}
+Cw15 bd3_m vss {0.15f*wire_scale*cap_scale}
+Cw16 bd3_k vss {0.15f*wire_scale*cap_scale}
+Cw17 bd5_m vss {0.15f*wire_scale*cap_scale}
+Cw18 bd5_k vss {0.15f*wire_scale*cap_scale}
+Cw19 bd6_m vss {0.15f*wire_scale*cap_scale}
+Cw20 bd7_m1 vss {0.15f*wire_scale*cap_scale}
+Cw21 bd7_m2 vss {0.15f*wire_scale*cap_scale}
+Cw22 bt1b vss {0.15f*wire_scale*cap_scale}
+Cw23 bt1 vss {0.15f*wire_scale*cap_scale}
+Cw24 bt2b vss {0.15f*wire_scale*cap_scale}
+Cw25 bt2 vss {0.15f*wire_scale*cap_scale}
+Cw26 bt3b vss {0.15f*wire_scale*cap_scale}
+Cw27 bt3 vss {0.15f*wire_scale*cap_scale}
+Cw28 bt4b vss {0.15f*wire_scale*cap_scale}
+Cw29 bt5b vss {0.15f*wire_scale*cap_scale}
+Cw30 bt5 vss {0.15f*wire_scale*cap_scale}
+Cw31 bt6b vss {0.15f*wire_scale*cap_scale}
+Cw32 bt6 vss {0.15f*wire_scale*cap_scale}
+Cw33 bt7b vss {0.15f*wire_scale*cap_scale}
+Cw34 bt7 vss {0.15f*wire_scale*cap_scale}
+Cw35 bb3b vss {0.15f*wire_scale*cap_scale}
+Cw36 bb4b vss {0.15f*wire_scale*cap_scale}
+Cw37 bb5b vss {0.15f*wire_scale*cap_scale}
+Cw38 bb6b vss {0.15f*wire_scale*cap_scale}
+Cw39 p1t1 vss {0.15f*wire_scale*cap_scale}
+Cw40 p1t2 vss {0.15f*wire_scale*cap_scale}
+Cw41 p1t3 vss {0.15f*wire_scale*cap_scale}
+Cw42 p1t4 vss {0.15f*wire_scale*cap_scale}
+Cw43 p1t5 vss {0.15f*wire_scale*cap_scale}
+Cw44 p1t6 vss {0.15f*wire_scale*cap_scale}
+Cw45 p1t7 vss {0.15f*wire_scale*cap_scale}
+Cw46 p1b3 vss {0.15f*wire_scale*cap_scale}
+Cw47 p1b4 vss {0.15f*wire_scale*cap_scale}
+Cw48 p1b5 vss {0.15f*wire_scale*cap_scale}
+Cw49 p1b6 vss {0.15f*wire_scale*cap_scale}
+Cw50 p2t1 vss {0.15f*wire_scale*cap_scale}
+Cw51 p2t2 vss {0.15f*wire_scale*cap_scale}
+Cw52 p2t3 vss {0.15f*wire_scale*cap_scale}
+Cw53 p2t4 vss {0.15f*wire_scale*cap_scale}
+Cw54 p2t5 vss {0.15f*wire_scale*cap_scale}
+Cw55 p2t6 vss {0.15f*wire_scale*cap_scale}
+Cw56 p2t7 vss {0.15f*wire_scale*cap_scale}
+Cw57 p2b3 vss {0.15f*wire_scale*cap_scale}
+Cw58 p2b4 vss {0.15f*wire_scale*cap_scale}
+Cw59 p2b5 vss {0.15f*wire_scale*cap_scale}
+Cw60 p2b6 vss {0.15f*wire_scale*cap_scale}
+Cw61 p3t1 vss {0.15f*wire_scale*cap_scale}
+Cw62 p3t2 vss {0.15f*wire_scale*cap_scale}
+Cw63 p3t3 vss {0.15f*wire_scale*cap_scale}
+Cw64 p3t4 vss {0.15f*wire_scale*cap_scale}
+Cw65 p3t5 vss {0.15f*wire_scale*cap_scale}
+Cw66 p3t6 vss {0.15f*wire_scale*cap_scale}
+Cw67 p3t7 vss {0.15f*wire_scale*cap_scale}
+Cw68 p3b3 vss {0.15f*wire_scale*cap_scale}
+Cw69 p3b4 vss {0.15f*wire_scale*cap_scale}
+Cw70 p3b5 vss {0.15f*wire_scale*cap_scale}
+Cw71 p3b6 vss {0.15f*wire_scale*cap_scale}
+Cw72 fd1_m vss {0.15f*wire_scale*cap_scale}
+Cw73 fd3_m vss {0.15f*wire_scale*cap_scale}
+Cw74 fh1_m vss {0.15f*wire_scale*cap_scale}
+Cw75 fh3_m vss {0.15f*wire_scale*cap_scale}
+Cw76 fl1b vss {0.15f*wire_scale*cap_scale}
+Cw77 fl1 vss {0.15f*wire_scale*cap_scale}
+Cw78 fl3b vss {0.15f*wire_scale*cap_scale}
+Cw79 fl3 vss {0.15f*wire_scale*cap_scale}
+Cw80 fh1b vss {0.15f*wire_scale*cap_scale}
+Cw81 fh1 vss {0.15f*wire_scale*cap_scale}
+Cw82 fh3b vss {0.15f*wire_scale*cap_scale}
+Cw83 fh3 vss {0.15f*wire_scale*cap_scale}
+Cw84 fc1_m vss {0.15f*wire_scale*cap_scale}
+Cw85 fc2_m vss {0.15f*wire_scale*cap_scale}
+Cw86 fc3_m vss {0.15f*wire_scale*cap_scale}
+Cw87 fc5_m vss {0.15f*wire_scale*cap_scale}
+Cw88 fc5_k vss {0.15f*wire_scale*cap_scale}
+Cw89 fc6_m vss {0.15f*wire_scale*cap_scale}
+Cw90 fc6_k vss {0.15f*wire_scale*cap_scale}
+Cw91 fc7_m vss {0.15f*wire_scale*cap_scale}
+Cw92 fc7_k vss {0.15f*wire_scale*cap_scale}
+Cw93 fc9_m vss {0.15f*wire_scale*cap_scale}
+Cw94 fc9_k vss {0.15f*wire_scale*cap_scale}
+Cw95 fc10_m vss {0.15f*wire_scale*cap_scale}
+Cw96 fc10_k vss {0.15f*wire_scale*cap_scale}
+Cw97 fc11_m vss {0.15f*wire_scale*cap_scale}
+Cw98 fc11_k vss {0.15f*wire_scale*cap_scale}
+Cw99 fc13_m vss {0.15f*wire_scale*cap_scale}
+Cw100 fc14_m vss {0.15f*wire_scale*cap_scale}
+Cw101 fc15_m vss {0.15f*wire_scale*cap_scale}
+Cw102 fc1b vss {0.15f*wire_scale*cap_scale}
+Cw103 fc2b vss {0.15f*wire_scale*cap_scale}
+Cw104 fc3b vss {0.15f*wire_scale*cap_scale}
+Cw105 fc5b vss {0.15f*wire_scale*cap_scale}
+Cw106 fc6b vss {0.15f*wire_scale*cap_scale}
+Cw107 fc7b vss {0.15f*wire_scale*cap_scale}
+Cw108 fc8b vss {0.15f*wire_scale*cap_scale}
+Cw109 fc9b vss {0.15f*wire_scale*cap_scale}
+Cw110 fc10b vss {0.15f*wire_scale*cap_scale}
+Cw111 fc11b vss {0.15f*wire_scale*cap_scale}
+Cw112 fc13b vss {0.15f*wire_scale*cap_scale}
+Cw113 fc14b vss {0.15f*wire_scale*cap_scale}
+Cw114 fc15b vss {0.15f*wire_scale*cap_scale}
+Cw115 fb0b vss {0.15f*wire_scale*cap_scale}
+Cw116 fb1b vss {0.15f*wire_scale*cap_scale}
+Cw117 fb2b vss {0.15f*wire_scale*cap_scale}
+Cw118 fb3b vss {0.15f*wire_scale*cap_scale}
+Cw119 fb4b vss {0.15f*wire_scale*cap_scale}
+.ends dco

@@ -1,0 +1,159 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reviewers who had only the
+requirements and the plan. Each finding below was worked as a concrete failing
+case, and each fix went into the architecture without easing a limit. The last
+column names the test or run that covers the finding in this project, and says
+plainly where that test is not built yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 27 35
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Band search counting the 250 MHz ``fdiv`` over 8 to 128 cycles ends 4 to
+       8 bands off at TT, outside the fine range.
+     - serious
+     - Count the 1.5 GHz ``fcnt`` tap in Gray code over 32-cycle windows and
+       finish with a count of the two nearest bands.
+     - Not built yet: model ``lock_time`` over many start phases and the
+       logic-bench case with the target within one count of a tested band
+       (pending ``pll:spec:lock_time``, ``pll:spec:logic_bench``). ``tspc_div``
+       brings out ``fcnt``, and the ``lock`` bench counts 6 ``fcnt`` edges in
+       every reference cycle.
+   * - R2
+     - The wide gear hands over 10 to 14 codes from lock and the tracking
+       integral takes 1,000 to 3,000 cycles, so lock from reset takes 5.8 to
+       15 µs.
+     - serious
+     - Step through gears 64/4, 16/1 and 4/¼ for 32 cycles each and load the
+       integrator at each shift. The load rule was changed again after the
+       second review (S1).
+     - The gear table and the shift rule are in the loop filter and its
+       Icarus testbench (``tests/test_loop_filter.py``). Model ``lock_time``
+       and the logic-bench case timing ACQUIRE to lock are not built yet.
+   * - R3
+     - The fine unit in hertz spreads 2.3 to 2.6 over the corners against the
+       2 to 1 bandwidth window, and α/β = 1/32 with 1.5 cycles of latency gives
+       1.04 dB of peaking.
+     - serious
+     - Count the fine unit after the search and scale the tracking β and α.
+       Design from a self-consistent σ, with α/β between 1/64 and 1/128.
+     - Not built yet: the GAIN state, model ``tracking_bandwidth`` and
+       ``jitter_peaking``, and the logic-bench case with the DCO gain halved
+       and doubled. The loop filter takes the tracking β and α as inputs for
+       that scaling.
+   * - R4
+     - A 50 ± 1% ring duty target alone is 1.67 ps of I-to-Q error, the
+       converter skew had no budget line, and the spacing budget summed to 3.7
+       to 4.7 ps.
+     - serious
+     - ``c2d`` couples the ring through a capacitor into a self-biased
+       inverter, and duty error plus skew at the clock pairs stays within
+       0.8 ps.
+     - ``c2d`` is built that way. The ``phases`` bench with 16 seeds,
+       printing ``duty_error_ps``, is not built yet
+       (pending ``pll:spec:phase_spacing``).
+   * - R5
+     - At FF, -40 °C and cap_scale 0.8 the lowest band runs at 5.1 to
+       5.5 GHz, and doubled wire loads take 1% more.
+     - serious
+     - Span 2.55 to 11.2 GHz at TT with 128 bands.
+     - The ``dco`` block's sweep script reports the span. The sign-off rows
+       ``dco_low_end`` and ``dco_high_end`` are pending until the ``dco``
+       bench is a sign-off bench.
+   * - R6
+     - A switched 34 aF fine capacitor shares its node with the wire load, so
+       its weight falls 36% at wire_scale 2, and a fixed BAND_STEP is off by
+       about 90 codes after a drift move.
+     - serious
+     - MOS varactor fine units in 15 equal cells and 5 binary bits, a
+       thermometer-coded low band, and BAND_STEP learned after each move.
+     - The fine and band banks are built that way. ``band_step_codes`` and
+       ``fine_dnl_codes`` in the ``dco`` bench and model ``temperature_ramp``
+       are not built yet.
+   * - R7
+     - A transistor lock run starting 16 codes off takes about 8,600 cycles,
+       or 4.6 hours a corner.
+     - serious
+     - Start in the tracking gear at the lock code plus 2 with a 20 ps error,
+       print the CPU time, and keep a two-run fallback beyond 20 minutes.
+     - ``lock`` bench, which prints ``cpu_s`` at every corner.
+   * - R8
+     - A ÷3 output high for a third of its period makes the detector say late
+       two times in three while the DCO slips, so the wide gear never locks
+       from 20 to 90 MHz off.
+     - serious
+     - ``tspc_div`` combines the ÷3 with a copy retimed on the opposite edge,
+       so ``fdiv`` has a 50% duty cycle.
+     - ``tspc_div`` is built that way and its block bench prints the duty
+       error. The ``phases`` print and the model cold starts are not built
+       yet.
+   * - R9
+     - With the DCO 100 MHz fast in the tracking gear, lock is declared on a
+       slipping loop, and a calibration that cannot succeed loops forever.
+     - serious
+     - Lock needs 384 ± 1 ``fcnt`` edges in each of two 64-cycle windows, and
+       three searches without lock set ``cal_fail``.
+     - Not built yet: lock detect and the logic-bench cases with a fixed
+       100 MHz offset and an unreachable target (pending
+       ``pll:spec:logic_cases``).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 27 35
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - A search that ends 84 codes off, loaded at each gear shift with the
+       integrator's 32-cycle mean, starts the tracking gear about 15 codes
+       off, because the mean averages in the slew. The phase error grows to
+       about 0.8 ns and first returns near cycle 1200.
+     - serious
+     - At a gear shift the integrator takes the mean of its values at the
+       last two decision reversals of the gear that ends (the centre of its
+       limit cycle), and keeps its value where that gear saw fewer than two
+       reversals.
+     - Closed-loop case of the loop-filter testbench: from 84.4 codes off
+       either way the tracking gear starts within 1 code of lock (a
+       32-cycle mean gives 14.7 and 19.1 codes off). The same rule after band
+       moves comes with drift tracking, not built yet.
+   * - S2
+     - The divider free-runs through SEARCH and GAIN, so its edge can start
+       1.9 ns from the reference. Gear 64/4 then drives the integrator 128
+       codes off, and the tracking gear starts about 70 codes off and slips,
+       so lock takes about 5 µs.
+     - serious
+     - On entering ACQUIRE the sequencer restarts ``tspc_div`` from a
+       reference edge, and the model includes that release and its timing
+       uncertainty.
+     - Not built yet: the sequencer and the model (pending row
+       ``divider_restart``). ``tspc_div`` has the ``rstb`` input and a fixed
+       delay from release to its first edge.
+   * - S3
+     - A frozen loop passes a lock check that needs only 16 cycles within
+       ±10 ps, where the 20 ps start error and the +2-code frequency step
+       have opposite signs.
+     - serious
+     - The divider starts 20 ps ahead of the reference, so the DCO's +2-code
+       step drives the error further out, and lock needs the error within
+       ±10 ps for at least 64 cycles to the end of the run, with decisions of
+       both signs there.
+     - ``lock`` bench, and the frozen-loop, one-sided and short-hold cases
+       of ``tests/test_lock_measure.py``.

@@ -1,0 +1,555 @@
+`timescale 1ps/1ps
+
+module tb_loop_filter;
+
+  localparam int PERIOD = 4000;
+  localparam int ONE = 1024;
+  localparam int INTEGRATOR_MAX = 512 * ONE - 1;
+  localparam real PS_PER_CODE = 0.33;
+
+  logic        clk = 1'b0;
+  logic        rst_n = 1'b1;
+  logic        early = 1'b0;
+  logic        run = 1'b0;
+  logic [1:0]  gear = 2'd0;
+  logic [10:0] track_beta = 11'd32;
+  logic [13:0] track_alpha = 14'd32;
+  logic        load = 1'b0;
+  logic [8:0]  load_fine = 9'd256;
+  logic [8:0]  fine;
+  logic [18:0] integrator;
+
+  int passed = 0;
+  int failed = 0;
+
+  okapi_loop_filter dut (.*);
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  // checks and printing
+
+  task automatic check(input bit ok, input string name);
+    if (ok) begin
+      passed++;
+      $display("ok    %s", name);
+    end else begin
+      failed++;
+      $display("FAIL  %s", name);
+    end
+  endtask
+
+  task automatic expect_state(input int want_integrator, input int want_fine, input string name);
+    check(integrator === 19'(want_integrator) && fine === 9'(want_fine),
+          $sformatf("%s: integrator %0d fine %0d (expected %0d, %0d)",
+                    name, integrator, fine, want_integrator, want_fine));
+  endtask
+
+  // $isunknown on a concatenation misreports in this Icarus, so reduce instead
+  function automatic bit known(input logic [127:0] value);
+    return (^value) !== 1'bx;
+  endfunction
+
+  function automatic real codes(input int raw);
+    return $itor(raw) / ONE;
+  endfunction
+
+  // stimulus
+  // every task is entered and left 1 ps after a rising edge, where the
+  // detector would have just updated its decision
+
+  task automatic next_edge();
+    @(posedge clk);
+    #1;
+  endtask
+
+  task automatic decide(input bit is_early);
+    early = is_early;
+    next_edge();
+  endtask
+
+  task automatic preset(input logic [1:0] new_gear, input int code);
+    run = 1'b0;
+    gear = new_gear;
+    load_fine = 9'(code);
+    load = 1'b1;
+    next_edge();
+    load = 1'b0;
+    run = 1'b1;
+  endtask
+
+  // reference model
+  // it holds the same fixed-point formats and either gear-shift rule, so the
+  // closed loop can compare the reversal rule with a mean over the gear window
+
+  int  model_integrator;
+  int  model_fine;
+  int  model_gear_last;
+  bit  model_valid;
+  bit  model_early_last;
+  int  model_reversals;
+  int  model_turn_last;
+  int  model_turn_previous;
+  int  model_window_sum;
+  int  model_window_count;
+
+  task automatic model_preset(input int code, input int model_gear);
+    model_integrator = code * ONE;
+    model_fine = code;
+    model_gear_last = model_gear;
+    model_valid = 1'b0;
+    model_reversals = 0;
+    model_window_sum = 0;
+    model_window_count = 0;
+  endtask
+
+  task automatic model_step(input bit is_early, input int model_gear, input bit window_mean);
+    int beta;
+    int alpha;
+    int base;
+    int sum;
+    int step_sign;
+
+    case (model_gear)
+      0:       begin beta = 64 * 16; alpha = 4 * ONE; end
+      1:       begin beta = 16 * 16; alpha = ONE;     end
+      2:       begin beta = 4 * 16;  alpha = ONE / 4; end
+      default: begin beta = int'(track_beta); alpha = int'(track_alpha); end
+    endcase
+    step_sign = is_early ? -1 : 1;
+
+    base = model_integrator;
+    if (model_gear != model_gear_last) begin
+      if (window_mean) begin
+        if (model_window_count > 0) base = model_window_sum / model_window_count;
+      end else if (model_reversals >= 2) begin
+        base = (model_turn_last + model_turn_previous) / 2;
+      end
+    end
+
+    sum = base + step_sign * alpha;
+    if (sum < 0) sum = 0;
+    if (sum > INTEGRATOR_MAX) sum = INTEGRATOR_MAX;
+
+    if (model_gear != model_gear_last) begin
+      model_reversals = 0;
+      model_window_sum = 0;
+      model_window_count = 0;
+    end else if (model_valid && is_early != model_early_last) begin
+      model_turn_previous = model_turn_last;
+      model_turn_last = model_integrator;
+      if (model_reversals < 2) model_reversals++;
+    end
+    model_valid = 1'b1;
+    model_early_last = is_early;
+    model_gear_last = model_gear;
+
+    model_integrator = sum;
+    model_window_sum += sum;
+    model_window_count++;
+
+    sum = sum + step_sign * beta * 64;
+    model_fine = sum < 0 ? 0 : sum / ONE;
+    if (model_fine > 511) model_fine = 511;
+  endtask
+
+  // closed loop
+  // the phase error moves by (fine - lock code) times 0.33 ps each cycle and
+  // the decision is its sign; gears 0, 1 and 2 run 32 cycles each
+
+  localparam int ACQUIRE_CYCLES = 96;
+  localparam int TRACK_CYCLES = 800;
+  localparam int SETTLE_WINDOW = 256;
+  localparam real SETTLE_PS = 5.0;
+
+  function automatic int gear_at(input int cycle);
+    return cycle < ACQUIRE_CYCLES ? cycle / 32 : 3;
+  endfunction
+
+  function automatic string settle_text(input int cycle);
+    if (cycle < 0) return $sformatf("phase error not within %.0f ps by cycle %0d", SETTLE_PS, ACQUIRE_CYCLES + TRACK_CYCLES);
+    return $sformatf("phase error within %.0f ps from cycle %0d on", SETTLE_PS, cycle);
+  endfunction
+
+  task automatic closed_loop_model(input real lock_code, input int start_code, input bit window_mean,
+                                   output real track_start, output int settle_cycle);
+    real phase;
+    bit  decision;
+    bit  detector;
+
+    model_preset(start_code, 0);
+    phase = 0.0;
+    detector = 1'b0;
+    settle_cycle = -1;
+    track_start = 0.0;
+    for (int cycle = 0; cycle < ACQUIRE_CYCLES + TRACK_CYCLES; cycle++) begin
+      decision = detector;
+      phase = phase + ($itor(model_fine) - lock_code) * PS_PER_CODE;
+      detector = phase > 0.0;
+      model_step(decision, gear_at(cycle), window_mean);
+      if (cycle == ACQUIRE_CYCLES) track_start = codes(model_integrator);
+      if (phase > SETTLE_PS || phase < -SETTLE_PS) settle_cycle = -1;
+      else if (settle_cycle < 0) settle_cycle = cycle;
+    end
+  endtask
+
+  task automatic closed_loop(input real lock_code, input int start_code);
+    string name;
+    real   phase;
+    real   worst_phase;
+    real   track_start;
+    real   mean_track_start;
+    real   model_track_start;
+    int    mean_settle;
+    int    model_settle;
+    int    settle_cycle;
+    int    mismatches;
+    bit    decision;
+
+    name = $sformatf("closed loop, lock code %.1f from %0d", lock_code, start_code);
+
+    closed_loop_model(lock_code, start_code, 1'b1, mean_track_start, mean_settle);
+    closed_loop_model(lock_code, start_code, 1'b0, model_track_start, model_settle);
+
+    track_beta = 11'd32;
+    track_alpha = 14'd32;
+    early = 1'b0;
+    preset(2'd0, start_code);
+    model_preset(start_code, 0);
+    phase = 0.0;
+    worst_phase = 0.0;
+    mismatches = 0;
+    settle_cycle = -1;
+    track_start = 0.0;
+
+    for (int cycle = 0; cycle < ACQUIRE_CYCLES + TRACK_CYCLES; cycle++) begin
+      gear = 2'(gear_at(cycle));
+      decision = early;
+
+      // fine still holds the code of the cycle that just ended
+      @(posedge clk);
+      phase = phase + ($itor(fine) - lock_code) * PS_PER_CODE;
+      early <= phase > 0.0;
+      #1;
+
+      model_step(decision, gear_at(cycle), 1'b0);
+      if (integrator !== 19'(model_integrator) || fine !== 9'(model_fine)) mismatches++;
+      if (cycle == ACQUIRE_CYCLES) track_start = codes(integrator);
+      if (cycle >= ACQUIRE_CYCLES + TRACK_CYCLES - SETTLE_WINDOW && (phase > worst_phase || -phase > worst_phase))
+        worst_phase = phase < 0.0 ? -phase : phase;
+      if (phase > SETTLE_PS || phase < -SETTLE_PS) settle_cycle = -1;
+      else if (settle_cycle < 0) settle_cycle = cycle;
+    end
+
+    $display("      %s, tracking from cycle %0d", name, ACQUIRE_CYCLES);
+    $display("      last two reversals: integrator %.3f at the start of tracking (%+.3f codes), %s",
+             track_start, track_start - lock_code, settle_text(settle_cycle));
+    $display("      32-cycle mean:      integrator %.3f at the start of tracking (%+.3f codes), %s",
+             mean_track_start, mean_track_start - lock_code, settle_text(mean_settle));
+
+    check(mismatches == 0, $sformatf("%s: filter matches the reference model (%0d mismatched cycles)", name, mismatches));
+    check(track_start - lock_code < 3.0 && lock_code - track_start < 3.0,
+          $sformatf("%s: tracking starts within 3 codes (%.3f)", name, track_start));
+    check(worst_phase < SETTLE_PS,
+          $sformatf("%s: phase error within %.0f ps over the last %0d cycles (worst %.2f ps)",
+                    name, SETTLE_PS, SETTLE_WINDOW, worst_phase));
+    run = 1'b0;
+  endtask
+
+  // cases
+
+  task automatic case_reset();
+    #500;
+    rst_n = 1'b0;
+    #500;
+    check(known({fine, integrator}), "reset: no output is X or Z");
+    check(known({dut.early_captured, dut.gear_last, dut.decision_valid, dut.early_last,
+                       dut.reversals, dut.turn_last, dut.turn_previous}),
+          "reset: no internal register is X or Z");
+    expect_state(256 * ONE, 256, "reset: asynchronous, before any clock edge");
+    #500;
+    rst_n = 1'b1;
+    next_edge();
+    expect_state(256 * ONE, 256, "reset: held with run low");
+  endtask
+
+  task automatic case_reset_running();
+    preset(2'd0, 100);
+    decide(1'b0);
+    decide(1'b0);
+    #1000;
+    rst_n = 1'b0;
+    #10;
+    expect_state(256 * ONE, 256, "reset while running: asynchronous return to 256");
+    check(known({fine, integrator}), "reset while running: no output is X or Z");
+    next_edge();
+    expect_state(256 * ONE, 256, "reset while running: held through a clock edge");
+    rst_n = 1'b1;
+    run = 1'b0;
+  endtask
+
+  // proportional and integral steps from 256 in each gear
+  task automatic case_steps(input logic [1:0] new_gear, input int alpha, input int late_fine,
+                            input int early_fine, input int eight_late, input string name);
+    int previous;
+    bit ok;
+
+    preset(new_gear, 256);
+    decide(1'b0);
+    expect_state(256 * ONE + alpha, late_fine, {name, ": one late decision"});
+
+    preset(new_gear, 256);
+    decide(1'b1);
+    expect_state(256 * ONE - alpha, early_fine, {name, ": one early decision"});
+
+    preset(new_gear, 256);
+    ok = 1'b1;
+    for (int i = 0; i < 8; i++) begin
+      previous = int'(integrator);
+      decide(1'b0);
+      if (int'(integrator) - previous != alpha) ok = 1'b0;
+    end
+    check(ok && int'(integrator) == eight_late,
+          $sformatf("%s: eight late decisions step by alpha to %0d (%0d)", name, eight_late, integrator));
+
+    ok = 1'b1;
+    for (int i = 0; i < 8; i++) begin
+      previous = int'(integrator);
+      decide(1'b1);
+      if (previous - int'(integrator) != alpha) ok = 1'b0;
+    end
+    check(ok && int'(integrator) == 256 * ONE,
+          $sformatf("%s: eight early decisions step back to 256.0 (%0d)", name, integrator));
+    run = 1'b0;
+  endtask
+
+  task automatic case_latency();
+    preset(2'd0, 256);
+    decide(1'b0);
+    expect_state(260 * ONE, 324, "latency: late decision applied");
+
+    // changed after the falling edge, 100 ps ahead of edge k
+    #(PERIOD - 101);
+    early = 1'b1;
+    next_edge();
+    expect_state(264 * ONE, 328, "latency: decision changed before edge k is not used at edge k");
+    next_edge();
+    expect_state(260 * ONE, 196, "latency: decision changed before edge k reaches fine at edge k+1");
+
+    // changed on the rising edge itself, as the detector does
+    @(posedge clk);
+    early <= 1'b0;
+    #1;
+    expect_state(256 * ONE, 192, "latency: decision updated on edge k is not used at edge k");
+    check(fine === 9'd192, "latency: no hold race with the detector's update");
+    next_edge();
+    expect_state(260 * ONE, 324, "latency: decision updated on edge k reaches fine at edge k+1");
+    run = 1'b0;
+  endtask
+
+  task automatic case_saturation();
+    preset(2'd0, 510);
+    decide(1'b0);
+    expect_state(INTEGRATOR_MAX, 511, "saturation: top, 510 + 4 stops at 511 + 1023/1024");
+    decide(1'b0);
+    expect_state(INTEGRATOR_MAX, 511, "saturation: top, held with further late decisions");
+    decide(1'b1);
+    expect_state(INTEGRATOR_MAX - 4 * ONE, 443, "saturation: top, early decision leaves without wrap");
+
+    preset(2'd0, 2);
+    decide(1'b1);
+    expect_state(0, 0, "saturation: bottom, 2 - 4 stops at 0");
+    decide(1'b1);
+    expect_state(0, 0, "saturation: bottom, held with further early decisions");
+    decide(1'b0);
+    expect_state(4 * ONE, 68, "saturation: bottom, late decision leaves without wrap");
+
+    preset(2'd0, 500);
+    decide(1'b0);
+    expect_state(504 * ONE, 511, "saturation: fine clamps at 511 with the integrator inside");
+    preset(2'd0, 30);
+    decide(1'b1);
+    expect_state(26 * ONE, 0, "saturation: fine clamps at 0 with the integrator inside");
+
+    track_beta = 11'h7ff;
+    track_alpha = 14'h3fff;
+    preset(2'd3, 490);
+    decide(1'b0);
+    expect_state(490 * ONE + 16383, 511, "saturation: largest tracking beta and alpha at the top");
+    decide(1'b0);
+    expect_state(INTEGRATOR_MAX, 511, "saturation: largest tracking alpha stops at the top");
+    preset(2'd3, 10);
+    decide(1'b1);
+    expect_state(0, 0, "saturation: largest tracking alpha stops at the bottom");
+    track_beta = 11'd32;
+    track_alpha = 14'd32;
+    run = 1'b0;
+  endtask
+
+  task automatic case_load();
+    preset(2'd2, 256);
+    decide(1'b0);
+    decide(1'b0);
+    decide(1'b0);
+    expect_state(256 * ONE + 768, 260, "load: fractional integrator before the load");
+
+    early = 1'b0;
+    load_fine = 9'd123;
+    load = 1'b1;
+    next_edge();
+    load = 1'b0;
+    expect_state(123 * ONE, 123, "load: overrides run and clears the fraction");
+    decide(1'b1);
+    expect_state(123 * ONE - 256, 118, "load: loop continues from the loaded code");
+
+    run = 1'b0;
+    load_fine = 9'd400;
+    load = 1'b1;
+    next_edge();
+    load = 1'b0;
+    expect_state(400 * ONE, 400, "load: acts with run low");
+  endtask
+
+  task automatic case_hold();
+    bit ok;
+
+    preset(2'd0, 256);
+    decide(1'b0);
+    decide(1'b0);
+    run = 1'b0;
+    ok = 1'b1;
+    for (int i = 0; i < 6; i++) begin
+      decide(i % 2 == 0);
+      if (integrator !== 19'(264 * ONE) || fine !== 9'd328) ok = 1'b0;
+    end
+    check(ok, "hold: integrator and fine held with run low");
+    run = 1'b1;
+    decide(1'b1);
+    expect_state(260 * ONE, 196, "hold: loop resumes with the next decision");
+    run = 1'b0;
+  endtask
+
+  task automatic case_gear_shift();
+    // late 3, early 2, late 3, early 1 turns at 268, 260 and 272
+    preset(2'd0, 256);
+    repeat (3) decide(1'b0);
+    repeat (2) decide(1'b1);
+    repeat (3) decide(1'b0);
+    decide(1'b1);
+    expect_state(268 * ONE, 204, "gear shift: gear 0 before the shift");
+    gear = 2'd1;
+    decide(1'b1);
+    expect_state(265 * ONE, 249, "gear shift: three reversals, mean of the last two (266) less alpha 1");
+
+    // mean with an odd sum truncates
+    track_alpha = 14'd1;
+    track_beta = 11'd0;
+    preset(2'd3, 256);
+    repeat (3) decide(1'b0);
+    decide(1'b1);
+    decide(1'b0);
+    gear = 2'd2;
+    decide(1'b0);
+    expect_state(256 * ONE + 2 + 256, 260, "gear shift: mean of 256+3/1024 and 256+2/1024 floors to 256+2/1024");
+    track_alpha = 14'd32;
+    track_beta = 11'd32;
+
+    // one reversal keeps the present value
+    preset(2'd1, 256);
+    repeat (4) decide(1'b0);
+    repeat (2) decide(1'b1);
+    gear = 2'd2;
+    decide(1'b0);
+    expect_state(258 * ONE + 256, 262, "gear shift: one reversal keeps the present value");
+
+    // no reversal keeps the present value
+    preset(2'd2, 256);
+    repeat (5) decide(1'b0);
+    gear = 2'd3;
+    decide(1'b0);
+    expect_state(257 * ONE + 256 + 32, 259, "gear shift: no reversal keeps the present value");
+
+    // load clears the history
+    preset(2'd0, 256);
+    decide(1'b0);
+    decide(1'b0);
+    decide(1'b1);
+    decide(1'b0);
+    early = 1'b0;
+    load_fine = 9'd300;
+    load = 1'b1;
+    next_edge();
+    load = 1'b0;
+    decide(1'b0);
+    decide(1'b0);
+    decide(1'b1);
+    gear = 2'd1;
+    decide(1'b0);
+    expect_state(305 * ONE, 321, "gear shift: load clears the history, one reversal since keeps");
+
+    // history belongs to the gear that ends
+    preset(2'd0, 256);
+    repeat (3) decide(1'b0);
+    repeat (2) decide(1'b1);
+    decide(1'b0);
+    gear = 2'd1;
+    decide(1'b0);
+    expect_state(265 * ONE, 281, "gear shift: two reversals in gear 0 load their mean 264");
+    decide(1'b0);
+    decide(1'b0);
+    decide(1'b1);
+    gear = 2'd2;
+    decide(1'b1);
+    expect_state(266 * ONE - 256, 261, "gear shift: gear 0 history is not used by the next shift");
+
+    // a change while held loads nothing
+    preset(2'd0, 256);
+    repeat (3) decide(1'b0);
+    repeat (2) decide(1'b1);
+    repeat (3) decide(1'b0);
+    decide(1'b1);
+    run = 1'b0;
+    gear = 2'd1;
+    next_edge();
+    next_edge();
+    expect_state(268 * ONE, 204, "gear shift: change with run low holds");
+    run = 1'b1;
+    decide(1'b0);
+    expect_state(269 * ONE, 285, "gear shift: change with run low loads nothing when run returns");
+    run = 1'b0;
+  endtask
+
+  // watchdog
+  initial begin
+    #(PERIOD * 20000);
+    failed++;
+    $display("FAIL  watchdog: bench did not finish");
+    $fatal(1, "watchdog");
+  end
+
+  initial begin
+    case_reset();
+    case_steps(2'd0, 4 * ONE, 324, 188, 288 * ONE, "gear 0 (beta 64, alpha 4)");
+    case_steps(2'd1, ONE, 273, 239, 264 * ONE, "gear 1 (beta 16, alpha 1)");
+    case_steps(2'd2, ONE / 4, 260, 251, 258 * ONE, "gear 2 (beta 4, alpha 1/4)");
+    case_steps(2'd3, 32, 258, 253, 256 * ONE + 256, "tracking (beta 2, alpha 1/32)");
+    track_beta = 11'd40;
+    track_alpha = 14'd16;
+    case_steps(2'd3, 16, 258, 253, 256 * ONE + 128, "tracking (beta 2.5, alpha 1/64)");
+    track_beta = 11'd32;
+    track_alpha = 14'd32;
+    case_latency();
+    case_saturation();
+    case_load();
+    case_hold();
+    case_gear_shift();
+    closed_loop(340.4, 256);
+    closed_loop(171.6, 256);
+    case_reset_running();
+
+    if (failed != 0) $fatal(1, "%0d checks failed", failed);
+    $finish;
+  end
+
+  final $display("%0d passed, %0d failed", passed, failed);
+
+endmodule

@@ -1,0 +1,138 @@
+import numpy as np
+import pytest
+
+import measure
+from measure import MeasureError
+
+PERIOD = 4e-9
+
+
+def square(edges_up, edges_down, stop, step=1e-12, low=0.0, high=0.7, ramp=20e-12):
+    time = np.arange(0.0, stop, step)
+    voltage = np.full_like(time, low)
+    for up, down in zip(edges_up, edges_down):
+        rise = np.clip((time - up) / ramp + 0.5, 0, 1)
+        fall = np.clip((time - down) / ramp + 0.5, 0, 1)
+        voltage += (high - low) * (rise - fall)
+    return time, voltage
+
+
+def test_crossings_known_edges():
+    time, voltage = square([1e-9, 5e-9], [3e-9, 7e-9], 9e-9)
+    assert measure.crossings(time, voltage, 0.35) == pytest.approx([1e-9, 5e-9], abs=1e-14)
+    assert measure.crossings(time, voltage, 0.35, rising=False) == pytest.approx([3e-9, 7e-9], abs=1e-14)
+
+
+def test_crossings_interpolate_between_points():
+    time = np.array([0.0, 1e-12, 2e-12])
+    voltage = np.array([0.0, 0.2, 0.6])
+    assert measure.crossings(time, voltage, 0.35)[0] == pytest.approx(1.375e-12)
+
+
+def test_crossings_reject_garbled_input():
+    with pytest.raises(MeasureError):
+        measure.crossings([0.0, 1.0], [0.0], 0.35)
+    with pytest.raises(MeasureError):
+        measure.crossings([0.0, 2.0, 1.0], [0.0, 1.0, 0.0], 0.35)
+
+
+def test_phase_error_sign_and_size():
+    reference = np.array([1e-9, 5e-9, 9e-9]) + 20e-12
+    leading = np.array([1e-9, 5e-9, 9e-9])
+    lagging = np.array([1e-9, 5e-9, 9e-9]) + 50e-12
+    assert measure.phase_errors(reference, leading, PERIOD) == pytest.approx([20e-12] * 3)
+    assert measure.phase_errors(reference, lagging, PERIOD) == pytest.approx([-30e-12] * 3)
+
+
+def test_phase_error_catches_a_factor_of_two():
+    reference = np.array([1e-9, 5e-9])
+    divider = np.array([1e-9, 5e-9]) - np.array([10e-12, 20e-12])
+    errors = measure.phase_errors(reference, divider, PERIOD)
+    assert errors[1] == pytest.approx(2 * errors[0])
+    assert errors[1] != pytest.approx(errors[0])
+
+
+def test_phase_error_needs_a_divider_edge_nearby():
+    with pytest.raises(MeasureError):
+        measure.phase_errors([1e-9, 5e-9], [1e-9], PERIOD)
+    with pytest.raises(MeasureError):
+        measure.phase_errors([1e-9], [], PERIOD)
+
+
+def test_edges_per_cycle():
+    reference = np.array([0.0, 4e-9, 8e-9])
+    fcnt = np.concatenate([np.arange(6) * PERIOD / 6 + 0.1e-9, np.arange(5) * PERIOD / 5 + 4.1e-9])
+    assert list(measure.edges_per_cycle(fcnt, reference)) == [6, 5]
+
+
+def test_decisions_follow_the_level():
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    voltage = np.array([0.7, 0.7, 0.0, 0.0])
+    assert list(measure.decisions(time, voltage, [0.5e-9, 2.5e-9], 0.35)) == [1, -1]
+
+
+def settled_case(errors_ps, early=None):
+    count = len(errors_ps)
+    reference = np.arange(count) * PERIOD
+    if early is None:
+        early = np.where(np.asarray(errors_ps) > 0, 1, -1)
+    fcnt = np.full(count - 1, 6)
+    return reference, np.asarray(errors_ps) * 1e-12, np.asarray(early), fcnt
+
+
+def test_lock_holds_with_both_decisions():
+    errors = [20, 25, 15, 5] + [2, -2] * 40
+    figures = measure.lock_figures(*settled_case(errors), start_time=0.0)
+    assert figures.locked == 1
+    assert figures.settle_ns == pytest.approx(3 * 4.0)
+    assert figures.peak_error_ps == pytest.approx(25)
+    assert figures.initial_error_ps == pytest.approx(20)
+
+
+def test_peak_error_picks_the_worst_in_both_orders():
+    first = measure.lock_figures(*settled_case([30, -45, 5] + [1, -1] * 40), start_time=0.0)
+    second = measure.lock_figures(*settled_case([-45, 30, 5] + [1, -1] * 40), start_time=0.0)
+    assert first.peak_error_ps == pytest.approx(45)
+    assert second.peak_error_ps == pytest.approx(45)
+
+
+def test_a_frozen_loop_is_not_locked():
+    drifting = list(20 - 0.67 * np.arange(100))
+    reference, errors, _, fcnt = settled_case(drifting)
+    figures = measure.lock_figures(reference, errors, np.ones(100), fcnt, start_time=0.0)
+    assert figures.locked == 0
+
+
+def test_one_sided_decisions_are_not_locked():
+    reference, errors, _, fcnt = settled_case([20] + [3] * 80)
+    figures = measure.lock_figures(reference, errors, np.ones(81), fcnt, start_time=0.0)
+    assert figures.hold_cycles == 80
+    assert figures.locked == 0
+
+
+def test_short_hold_is_not_locked():
+    figures = measure.lock_figures(*settled_case([20] * 40 + [1, -1] * 30), start_time=0.0)
+    assert figures.hold_cycles == 60
+    assert figures.locked == 0
+
+
+def test_a_missed_fcnt_edge_is_not_locked():
+    reference, errors, early, fcnt = settled_case([5] + [1, -1] * 40)
+    fcnt[30] = 7
+    figures = measure.lock_figures(reference, errors, early, fcnt, start_time=0.0)
+    assert figures.fcnt_bad_cycles == 1
+    assert figures.locked == 0
+
+
+def test_error_outside_at_the_end_never_settles():
+    figures = measure.lock_figures(*settled_case([1, -1] * 40 + [12]), start_time=0.0)
+    assert figures.locked == 0
+    assert np.isnan(figures.settle_ns)
+
+
+def test_lock_figures_reject_mismatched_lengths():
+    reference, errors, early, fcnt = settled_case([1, -1] * 40)
+    with pytest.raises(MeasureError):
+        measure.lock_figures(reference, errors[:-1], early, fcnt, start_time=0.0)
+    with pytest.raises(MeasureError):
+        measure.lock_figures(reference, errors, early, fcnt[:-1], start_time=0.0)
