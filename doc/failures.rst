@@ -31,6 +31,68 @@ Transient stall on the enable net
    tens of milliohms. The benches now take the kit's schematic inverters,
    and the same points run at -40 °C.
 
+Operating point and cold transients of the oscillator bench (open)
+   The oscillator bench's operating point fails at -40 °C and at some 25 °C
+   points with every node at NaN, and with a supply ramp its transient stops
+   at a fixed time with a time step too small. The bare ring runs clean, and
+   so does the ring with no kit inverter on its enable and code lines, while
+   any kit inverter on those lines brings the stop back. A tighter relative
+   tolerance (1e-4) or a transient tolerance factor of 1 lets the same deck
+   run. The cause in the device evaluation is not found, so the cold sweep is
+   not run yet.
+
+Converter and CML divider
+-------------------------
+
+Divider tail in triode
+   With input and clock pairs at the tail's fin count, the tail of latch A
+   sat at 0.11 V, because SLVT fins carry little current at the small
+   gate-source voltage left at the top of the stack. The input and clock
+   pairs have twice the tail's fins.
+
+Divider held at its balanced point
+   The symmetric divider stayed at the operating point where all four
+   outputs are equal. Its bench starts from zero with the bias block's own
+   start-up and lets the oscillator's edges break the symmetry.
+
+Latch B slower than latch A
+   With latch A at 200 µA and 1.5 kΩ and latch B at 150 µA and 2 kΩ, latch B
+   was 2.3 ps slower at trim 8, because Q carries latch A's large input pair
+   and the trim capacitor at mid-code while the real load on I is small.
+   Latch B is now 238 µA against 250 µA, and the trim unit is halved, which
+   leaves +0.26 ps at TT.
+
+Feedback divider
+----------------
+
+Operating point at -40 °C
+   The divider bench's operating point failed with NaN at -40 °C, because
+   internal nodes at femtovolts met the 1 µV node tolerance. Its decks set
+   the node tolerance to 100 µV, which moves the TT delay and duty by under
+   0.01 ps.
+
+Phase detector
+--------------
+
+Latch did not finish regenerating
+   When ``div`` moved after a decision, the losing side's input device
+   switched off and its output stuck at 0.25 to 0.65 V. An always-on shorting
+   device between the input-device drains keeps a discharge path.
+
+Decision depended on the previous state
+   The NAND SR latch loaded the two latch outputs unequally, depending on its
+   own state. Inverter buffers on the latch outputs and a NOR SR latch remove
+   the dependence.
+
+Threshold 6.8 ps from zero
+   The latch samples about 5 ps after its clock edge. An extra stage in the
+   data path and trimmed sizes bring the threshold to +0.15 ps at TT.
+
+Time step collapse at a reference breakpoint
+   A decision near metastability just after a reference PULSE breakpoint
+   stopped a detector run with a time step too small. The detector bench sets
+   a minimum breakpoint interval of 1e-15 s.
+
 Bias and lane buffer
 --------------------
 
@@ -64,6 +126,37 @@ Edge counts of 5 and 7 in a locked loop
    In lock the ``fcnt`` edges line up with the reference edges, so a count
    between consecutive reference edges gave 5 and 7 in turn. The bench counts
    in windows that start half an ``fcnt`` period after each reference edge.
+
+Closed loop stopped with a time step too small
+   The first transistor lock runs at TT stopped with a time step too small
+   about 30 ps after a reference edge, at 115 ns and 103 ns, where the
+   detector decides and the logic takes its clock edge. A small deck of the
+   detector and its kit drivers stops the same way at a 5 ps step, and the
+   cold oscillator sweep at FF stops during start-up. Both run clean when the
+   kit's gate tunnelling current is switched off in a scratch copy of the model
+   card, and both run clean with a relative tolerance of 1e-4, which halves
+   the speed. The kit's cards are used unchanged. The cause inside the model
+   evaluation is not found. The ``lock`` bench sets the absolute current
+   tolerance to 100 pA, far below the loop's signal currents, and starts from
+   the operating point (LOCK_NUMERICS).
+
+Supply ramp led to a stalled time step
+   A supply ramp from zero was tried, to avoid the operating point that fails
+   in the cold oscillator bench. On the whole deck at TT the run then stopped
+   at 4.3 ns, while ``c2d`` and the divider switched, whatever the solver
+   options, and the same deck started from the operating point ran clean.
+   The ``lock`` bench starts from the operating point with the enable low.
+
+Oscillator frequency differed between the sweep and the loop
+   Band 36 gave 6.0 GHz near fine code 270 with ``c2d`` alone as the load, and
+   5.865 GHz on the whole deck. The ``lock`` bench now sweeps the band and fine
+   code on the whole deck with the logic held, and checks the start code on a
+   longer run of the same deck.
+
+Transient that ended early without an error
+   With a 5 ps step cap, one open-loop run of the whole deck stopped at
+   2.9 ns of 24 ns with exit code 0 and no error line. The ``lock`` bench now
+   fails a run whose waveforms end before the stop time.
 
 Lock run of 17 minutes with behavioural blocks
    At 200 points a DCO cycle the behavioural loop took 1.3 million time

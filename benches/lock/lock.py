@@ -27,15 +27,15 @@ REFERENCE_PERIOD = 4e-9
 DCO_TARGET = 6.0e9
 START_OFFSET_CODES = 2
 START_ERROR = 20e-12
-RUN_CYCLES = 160
-PRE_CYCLES = 16
+RUN_CYCLES = 108
+PRE_CYCLES = 12
+START_EDGE = 4
 RESET_RELEASE = 2e-9
 TRACK_BETA = 32
 TRACK_ALPHA = 32
 # the reference source puts breakpoints at its edges, and the step control
 # refines every fast edge, so the cap of 50 points a DCO cycle sets the
-# oscillator's frequency error; the sweep uses the same cap, so that its lock
-# code is the loop's own
+# oscillator's frequency error, the same in the sweep and the loop
 MAX_STEP = 1 / DCO_TARGET / 50
 ERROR_PATTERN = re.compile(r"error|simulation interrupted|timestep too small|singular matrix|aborted",
                            re.IGNORECASE)
@@ -43,13 +43,10 @@ KIT_CELLS = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
 LOGIC_SOURCES = ["rtl/loop_filter.sv", "tb/cosim/lock_logic.sv"]
 OSDI = "/asap7/models/osdi/bsimcmg.osdi"
 
-# power-up from zero: with every node at 0 V the operating point is trivial,
-# where the enabled circuit's operating point failed now and then on the
-# enable net (the cold oscillator bench met it first)
-# minbreak: a detector decision near metastability right after a reference
-# breakpoint collapsed the time step in the first closed-loop run
-SUPPLY = ["Vdd vdd 0 pwl 0 0 500p {vdd}",
-          "Ven en_in 0 pwl 0 {vdd} 600p {vdd} 650p 0"]
+# enable released after the operating point, so that the ring starts from its
+# stopped state; a supply ramp from zero stalled the time step on the way up
+SUPPLY = ["Vdd vdd 0 {vdd}",
+          "Ven en_in 0 pwl 0 {vdd} 50p {vdd} 70p 0"]
 
 
 class BenchError(RuntimeError):
@@ -70,9 +67,12 @@ def driven_codes(prefix, value, width, vdd):
 
 
 def control(raw, vectors, stop, step):
+    # the kit's gate tunnelling current has a step that Newton cannot settle
+    # to 1 pA, which collapsed the time step at detector decisions; 100 pA of
+    # absolute tolerance is far below the loop's signal currents
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     return [
-        ".option method=trap minbreak=1e-15",
+        ".option method=trap minbreak=1e-15 abstol=1e-10",
         ".control",
         f"pre_osdi {pdk}{OSDI}",
         "set num_threads=1",
@@ -86,7 +86,23 @@ def control(raw, vectors, stop, step):
     ]
 
 
-def run_ngspice(deck_path, log_path, raw_path):
+# each retry caps the step a little lower, and the last one also loosens the
+# node tolerance for the operating point
+RETRIES = [(1.0, ""), (0.97, ""), (0.94, " vntol=1e-4")]
+STALL_PATTERN = re.compile(r"timestep too small|operating point could not|ended at", re.IGNORECASE)
+
+
+class NumericalStall(BenchError):
+    pass
+
+
+def failure(kind, message, cpu):
+    error = kind(message)
+    error.cpu = cpu
+    return error
+
+
+def run_once(deck_path, log_path, raw_path, stop):
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=log, stderr=subprocess.STDOUT,
@@ -97,11 +113,49 @@ def run_ngspice(deck_path, log_path, raw_path):
     problems = [line for line in text.splitlines() if ERROR_PATTERN.search(line)
                 and "warning" not in line.lower()]
     if result.returncode != 0 or problems:
-        raise BenchError(f"ngspice failed on {deck_path.name} (exit {result.returncode}): "
-                         + "; ".join(problems[:5]))
+        message = (f"ngspice failed on {deck_path.name} (exit {result.returncode}): "
+                   + "; ".join(problem[-200:] for problem in problems[:5]))
+        raise failure(NumericalStall if STALL_PATTERN.search(message) else BenchError, message, cpu)
     if not Path(raw_path).exists():
-        raise BenchError(f"ngspice wrote no {raw_path}")
-    return rawfile.read(raw_path), cpu
+        raise failure(BenchError, f"ngspice wrote no {raw_path}", cpu)
+    vectors = rawfile.read(raw_path)
+
+    # ngspice can end a transient early with no error line and exit code 0
+    if vectors["time"][-1] < stop * (1 - 1e-6):
+        raise failure(NumericalStall, f"{deck_path.name} ended at {vectors['time'][-1]:.4e} s of {stop:.4e} s",
+                      cpu)
+    return vectors, cpu
+
+
+def run_ngspice(deck_path, log_path, raw_path, stop):
+    """Run a deck, and rerun it with a slightly smaller step cap where the
+    kit's BSIM-CMG cards stall the time step (see the design failures).
+    Returns the vectors, the CPU seconds of the run that finished, and the
+    CPU seconds of every attempt."""
+    deck = Path(deck_path).read_text()
+    total = 0.0
+    failures = []
+    for attempt, (factor, options) in enumerate(RETRIES):
+        path = Path(deck_path)
+        if attempt:
+            path = path.with_name(f"{path.stem}_retry{attempt}{path.suffix}")
+            text = re.sub(r"(?m)^tran (\S+) (\S+) 0 (\S+)$",
+                          lambda m: f"tran {float(m.group(1)) * factor:.4g} {m.group(2)} 0 "
+                                    f"{float(m.group(3)) * factor:.4g}", deck)
+            text = text.replace("abstol=1e-10", "abstol=1e-10" + options, 1)
+            path.write_text(text)
+        try:
+            outcome = run_once(path, Path(log_path).with_name(f"{path.stem}.log"), raw_path, stop)
+        except BenchError as error:
+            total += getattr(error, "cpu", 0.0)
+            failures.append(str(error))
+            if isinstance(error, NumericalStall) and attempt + 1 < len(RETRIES):
+                continue
+            raise BenchError(" / ".join(failures)) from None
+        vectors, cpu = outcome
+        total += cpu
+        return vectors, cpu, total, attempt
+    raise BenchError(" / ".join(failures))
 
 
 class Bench:
@@ -116,6 +170,8 @@ class Bench:
         self.kit = self.folder / "kit.sp"
         self.kit.write_text(kitcells.extract(KIT_CELLS))
         self.cpu = {}
+        self.total_cpu = {}
+        self.retries = {}
 
     def includes(self):
         lines = [f".include {self.header}", f".include {self.netlist}", f".include {self.kit}"]
@@ -125,38 +181,32 @@ class Bench:
             lines.append(f".include {ROOT / 'benches' / 'behavioural' / 'pll_top_behavioural.sp'}")
         return lines
 
-    # oscillator sweep
-    def dco_frequency(self, band, fine, name):
-        deck = [f"dco point band {band} fine {fine}", *self.includes(),
-                *SUPPLY,
-                "Xen 0 vdd en_in en INVx1_ASAP7_75t_R"]
-        deck += driven_codes("band", band, 7, "{vdd}")
-        deck += driven_codes("fine", fine, 9, "{vdd}")
-        deck += ["Xdco vdd 0 en band0 band1 band2 band3 band4 band5 band6",
-                 "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 ring dco",
-                 "Xc2d vdd 0 ring ckp ckn c2d",
-                 "Cw_ring ring 0 {1f*wire_scale*cap_scale}",
-                 "Cw_ckp ckp 0 {1f*wire_scale*cap_scale}",
-                 "Cw_ckn ckn 0 {1f*wire_scale*cap_scale}"]
-        stop = 4.5e-9
-        raw = self.folder / f"{name}.raw"
-        deck += control(raw, ["v(ring)"], stop, MAX_STEP)
-        path = self.folder / f"{name}.sp"
-        path.write_text("\n".join(deck) + "\n")
-        vectors, cpu = run_ngspice(path, self.folder / f"{name}.log", raw)
-        self.cpu[name] = cpu
-        edges = measure.crossings(vectors["time"], vectors["v(ring)"], self.vdd / 2)
+    # oscillator sweep on the whole deck, logic held at the code under test
+    def dco_frequency(self, band, fine, name, top_params=""):
+        stop = 6e-9
+        vvp = self.logic(fine)
+        path, raw = self.loop_deck(name, band, vvp, 1e-9, 1e-6, stop, top_params, ["v(xtop.ring)"])
+        vectors, self.cpu[name], self.total_cpu[name], self.retries[name] = run_ngspice(
+            path, self.folder / f"{name}.log", raw, stop)
+        edges = measure.crossings(vectors["time"], vectors["v(xtop.ring)"], self.vdd / 2)
         edges = edges[edges > 2e-9]
-        if len(edges) < 11:
+        if len(edges) < 8:
             raise BenchError(f"{name}: the oscillator gave {len(edges)} edges after 2 ns")
         return (len(edges) - 1) / (edges[-1] - edges[0])
 
-    def find_lock_code(self):
+    def find_lock_code(self, top_params=""):
         low, high = 0, 127
         points = {}
         while low < high:
             band = (low + high) // 2
-            points[band] = self.dco_frequency(band, 256, f"sweep_band{band}")
+            try:
+                points[band] = self.dco_frequency(band, 256, f"sweep_band{band}", top_params)
+            except BenchError:
+                # a neighbour serves the search where a point stalls
+                band = band + 1 if band + 1 < high else band - 1
+                if band < low:
+                    raise
+                points[band] = self.dco_frequency(band, 256, f"sweep_band{band}", top_params)
             if points[band] > DCO_TARGET:
                 low = band + 1
             else:
@@ -164,10 +214,10 @@ class Bench:
         candidates = [b for b in (low - 1, low) if 0 <= b <= 127]
         for band in candidates:
             if band not in points:
-                points[band] = self.dco_frequency(band, 256, f"sweep_band{band}")
+                points[band] = self.dco_frequency(band, 256, f"sweep_band{band}", top_params)
         band = min(candidates, key=lambda b: abs(points[b] - DCO_TARGET))
-        low_f = self.dco_frequency(band, 128, "sweep_fine128")
-        high_f = self.dco_frequency(band, 384, "sweep_fine384")
+        low_f = self.dco_frequency(band, 128, "sweep_fine128", top_params)
+        high_f = self.dco_frequency(band, 384, "sweep_fine384", top_params)
         slope = (high_f - low_f) / 256
         if slope <= 0:
             raise BenchError(f"fine bank does not raise the frequency ({low_f:.4e} to {high_f:.4e} Hz)")
@@ -175,7 +225,7 @@ class Bench:
         if not 0 <= code <= 511:
             raise BenchError(f"6 GHz needs fine code {code:.1f} at band {band}")
         code = int(round(code))
-        check = self.dco_frequency(band, code, f"sweep_fine{code}")
+        check = self.dco_frequency(band, code, f"sweep_fine{code}", top_params)
         code = int(round(code + (DCO_TARGET - check) / slope))
         return band, code, slope, points
 
@@ -192,7 +242,7 @@ class Bench:
             raise BenchError("iverilog failed: " + result.stderr.strip())
         return output
 
-    def loop_deck(self, name, band, vvp, reference_delay, release, stop, top_params=""):
+    def loop_deck(self, name, band, vvp, reference_delay, release, stop, top_params="", extra=()):
         vdd = "{vdd}"
         deck = [f"closed loop {name}", *self.includes(), *SUPPLY,
                 "Xen 0 vdd en_in en INVx1_ASAP7_75t_R",
@@ -228,7 +278,7 @@ class Bench:
                  "+ rstb ref early fcnt fdiv lane0p lane0n lane1p lane1n lane2p lane2n lane3p lane3n",
                  f"+ {cell} {top_params}".rstrip()]
         raw = self.folder / f"{name}.raw"
-        vectors = ["v(ref)", "v(fdiv)", "v(fcnt)", "v(early)"] + [f"v(fine{b})" for b in range(9)]
+        vectors = ["v(ref)", "v(fdiv)", "v(fcnt)", "v(early)"] + [f"v(fine{b})" for b in range(9)] + list(extra)
         deck += control(raw, vectors, stop, MAX_STEP)
         path = self.folder / f"{name}.sp"
         path.write_text("\n".join(deck) + "\n")
@@ -241,7 +291,8 @@ class Bench:
         stop = RESET_RELEASE + (PRE_CYCLES + 2) * REFERENCE_PERIOD
         name = f"open_loop_{start_fine}"
         path, raw = self.loop_deck(name, band, vvp, 1e-9, never, stop, top_params)
-        vectors, self.cpu[name] = run_ngspice(path, self.folder / f"{name}.log", raw)
+        vectors, self.cpu[name], self.total_cpu[name], self.retries[name] = run_ngspice(
+            path, self.folder / f"{name}.log", raw, stop)
         half = self.vdd / 2
         divider = measure.crossings(vectors["time"], vectors["v(fdiv)"], half)
         reference = measure.crossings(vectors["time"], vectors["v(ref)"], half)
@@ -252,33 +303,45 @@ class Bench:
         return vvp, divider, reference, frequency
 
     def run(self, band, lock_code, slope, top_params=""):
-        # the sweep loads the oscillator with c2d alone, so the start code is
-        # checked on the whole deck and moved until it is 2 codes fast
+        # the fine bank's steps are uneven, so the start code is checked on a
+        # longer run, the next code comes from the slope between the runs so
+        # far, and the run nearest the target is kept
         target = DCO_TARGET + START_OFFSET_CODES * slope
-        start_fine = lock_code + START_OFFSET_CODES
-        for attempt in range(3):
-            vvp, divider, reference, frequency = self.open_loop(band, start_fine, top_params)
-            move = int(round((target - frequency) / slope))
-            if abs(move) <= 1 and attempt > 0 or move == 0:
+        runs = {}
+        code = lock_code + START_OFFSET_CODES
+        for _ in range(3):
+            if not 0 <= code <= 511:
+                raise BenchError(f"start code {code} is outside the fine range")
+            runs[code] = self.open_loop(band, code, top_params)
+            if abs(runs[code][3] - target) <= slope / 2:
                 break
-            start_fine += move
-            if not 0 <= start_fine <= 511:
-                raise BenchError(f"start code {start_fine} is outside the fine range")
-        else:
-            raise BenchError(f"start code did not settle: {frequency:.6e} Hz at {start_fine}")
+            measured = sorted(runs)
+            local = slope
+            if len(measured) > 1:
+                first, last = measured[0], measured[-1]
+                local = (runs[last][3] - runs[first][3]) / (last - first)
+                if local <= 0:
+                    local = slope
+            step = int(round((target - runs[code][3]) / local))
+            if step == 0 or code + step in runs:
+                break
+            code += step
+        start_fine = min(runs, key=lambda c: abs(runs[c][3] - target))
+        vvp, divider, reference, frequency = runs[start_fine]
         self.start_fine = start_fine
         self.start_offset = frequency - DCO_TARGET
 
         # place the reference edge 20 ps after a divider edge
         buffer_delay = float(np.median((reference - 1e-9) % REFERENCE_PERIOD))
-        start = divider[PRE_CYCLES - 2] + START_ERROR
+        start = divider[START_EDGE] + START_ERROR
         reference_delay = (start - buffer_delay) % REFERENCE_PERIOD
         release = start - REFERENCE_PERIOD / 4
 
         # closed loop from the first reference edge after release
         stop = start + RUN_CYCLES * REFERENCE_PERIOD + REFERENCE_PERIOD / 2
         path, raw = self.loop_deck("lock", band, vvp, reference_delay, release, stop, top_params)
-        vectors, self.cpu["lock"] = run_ngspice(path, self.folder / "lock.log", raw)
+        vectors, self.cpu["lock"], self.total_cpu["lock"], self.retries["lock"] = run_ngspice(
+            path, self.folder / "lock.log", raw, stop)
         return self.figures(vectors, start)
 
     def figures(self, vectors, start):
@@ -321,7 +384,7 @@ def main():
         if args.band is not None and args.fine is not None:
             band, code, slope = args.band, args.fine, args.slope * 1e6
         else:
-            band, code, slope, _ = bench.find_lock_code()
+            band, code, slope, _ = bench.find_lock_code(args.top_params)
         print(f"lock_band = {band}")
         print(f"sweep_lock_code = {code}")
         print(f"fine_mhz_per_code = {slope / 1e6:.4f}")
@@ -344,7 +407,9 @@ def main():
     print(f"late_in_hold = {figures.late_in_hold}")
     print(f"fcnt_bad_cycles = {figures.fcnt_bad_cycles}")
     print(f"cpu_s = {bench.cpu['lock']:.1f}")
-    print(f"setup_cpu_s = {sum(v for k, v in bench.cpu.items() if k != 'lock'):.1f}")
+    print(f"lock_retries = {bench.retries['lock']}")
+    print(f"setup_cpu_s = {sum(v for k, v in bench.total_cpu.items() if k != 'lock'):.1f}")
+    print(f"retries = {sum(bench.retries.values())}")
     print(f"wall_s = {time.time() - wall:.1f}")
     return 0
 

@@ -1,0 +1,115 @@
+import shutil
+
+import numpy as np
+import pytest
+
+import lock
+
+DECK = """short run
+V1 a 0 pulse 0 0.7 100p 10p 10p 200p 500p
+R1 a 0 1k
+.control
+set filetype=binary
+tran 1p 1n
+write {raw} v(a)
+quit
+.endc
+.end
+"""
+
+
+@pytest.fixture
+def deck(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    raw = tmp_path / "short.raw"
+    path = tmp_path / "short.sp"
+    path.write_text(DECK.format(raw=raw))
+    return path, raw
+
+
+def test_a_full_run_is_read(deck):
+    path, raw = deck
+    vectors, cpu, total, retries = lock.run_ngspice(path, path.with_suffix(".log"), raw, 1e-9)
+    assert vectors["time"][-1] == pytest.approx(1e-9)
+    assert 0 <= cpu <= total
+    assert retries == 0
+
+
+def test_a_run_that_ends_early_fails_after_its_retries(deck):
+    path, raw = deck
+    with pytest.raises(lock.BenchError) as caught:
+        lock.run_ngspice(path, path.with_suffix(".log"), raw, 2e-9)
+    assert caught.value.args[0].count("ended at") == len(lock.RETRIES)
+    assert (path.parent / "short_retry2.sp").exists()
+
+
+def test_an_error_line_fails_without_a_retry(deck):
+    path, raw = deck
+    path.write_text(path.read_text().replace("R1 a 0 1k", "R1 a 0 1k\nX1 a b nosuchcell"))
+    with pytest.raises(lock.BenchError):
+        lock.run_ngspice(path, path.with_suffix(".log"), raw, 1e-9)
+    assert not (path.parent / "short_retry1.sp").exists()
+
+
+def test_code_lines_are_inverted_by_their_driver():
+    lines = lock.driven_codes("fine", 5, 9, "{vdd}")
+    sources = [line for line in lines if line.startswith("V")]
+    assert sources[0].endswith(" 0")
+    assert sources[1].endswith(" {vdd}")
+    assert sources[2].endswith(" 0")
+    assert all(line.endswith(" {vdd}") for line in sources[3:])
+    assert len(sources) == 9
+
+
+def square(time, edges, width, vdd=0.7, ramp=20e-12):
+    voltage = np.zeros_like(time)
+    for edge in edges:
+        voltage += vdd * (np.clip((time - edge) / ramp + 0.5, 0, 1)
+                          - np.clip((time - edge - width) / ramp + 0.5, 0, 1))
+    return voltage
+
+
+def synthetic(errors_ps, codes):
+    period = lock.REFERENCE_PERIOD
+    count = len(errors_ps)
+    time = np.arange(0.0, (count + 1) * period, 4e-12)
+    reference = 2e-9 + np.arange(count) * period
+    divider = reference - np.asarray(errors_ps) * 1e-12
+    fcnt = np.concatenate([edge + np.arange(6) * period / 6 for edge in divider])
+    vectors = {"time": time,
+               "v(ref)": square(time, reference, period / 2),
+               "v(fdiv)": square(time, divider, period / 2),
+               "v(fcnt)": square(time, fcnt, period / 12),
+               "v(early)": square(time, [r for r, e in zip(reference, errors_ps) if e > 0], period * 0.9)}
+    for bit in range(9):
+        vectors[f"v(fine{bit})"] = np.full_like(time, 0.7 if (codes >> bit) & 1 else 0.0)
+    return vectors, reference
+
+
+def figures(errors_ps, codes=277):
+    bench = lock.Bench.__new__(lock.Bench)
+    bench.vdd = 0.7
+    vectors, reference = synthetic(errors_ps, codes)
+    return bench.figures(vectors, reference[0])
+
+
+def test_figures_of_a_settling_run():
+    errors = [20, 18, 14, 9] + [2, -2] * 33
+    result, measured, codes, _ = figures(errors)
+    assert measured * 1e12 == pytest.approx(errors, abs=0.05)
+    assert result.locked == 1
+    assert result.settle_ns == pytest.approx(3 * 4.0, abs=0.01)
+    assert result.peak_error_ps == pytest.approx(20, abs=0.05)
+    assert set(codes) == {277}
+
+
+def test_figures_keep_the_sign_of_a_lagging_divider():
+    result, measured, _, _ = figures([-30, -20, -5] + [1, -1] * 33)
+    assert measured[0] * 1e12 == pytest.approx(-30, abs=0.05)
+    assert result.initial_error_ps == pytest.approx(-30, abs=0.05)
+
+
+def test_figures_of_a_drifting_run_are_not_locked():
+    result, _, _, _ = figures(list(20 + 0.67 * np.arange(70)))
+    assert result.locked == 0
