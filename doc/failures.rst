@@ -135,10 +135,13 @@ Closed loop stopped with a time step too small
    cold oscillator sweep at FF stops during start-up. Both run clean when the
    kit's gate tunnelling current is switched off in a scratch copy of the model
    card, and both run clean with a relative tolerance of 1e-4, which halves
-   the speed. The kit's cards are used unchanged. The cause inside the model
-   evaluation is not found. The ``lock`` bench sets the absolute current
-   tolerance to 100 pA, far below the loop's signal currents, and starts from
-   the operating point (LOCK_NUMERICS).
+   the speed. The kit's cards are used unchanged, and the cause inside the
+   model evaluation is not found. Stalls also came at operating points, at
+   some band codes only (31, 34, 35, 39 and 40 at TT). The ``lock`` bench
+   therefore sets absolute tolerances of 100 pA and 100 µV, takes every
+   operating point at band 64 and moves the band code at 20 ps, before the
+   oscillator is enabled, and reruns a run that stalls with the step cap 3%,
+   6% and 9% lower. It prints how many runs needed a rerun.
 
 Supply ramp led to a stalled time step
    A supply ramp from zero was tried, to avoid the operating point that fails

@@ -113,3 +113,11 @@ def test_figures_keep_the_sign_of_a_lagging_divider():
 def test_figures_of_a_drifting_run_are_not_locked():
     result, _, _, _ = figures(list(20 + 0.67 * np.arange(70)))
     assert result.locked == 0
+
+
+def test_code_lines_move_from_the_start_code():
+    lines = lock.driven_codes("band", 36, 7, "{vdd}", start=64)
+    sources = {line.split()[0]: line for line in lines if line.startswith("V")}
+    assert sources["Vband2"].endswith("pwl 0 {vdd} 20p {vdd} 30p 0")
+    assert sources["Vband6"].endswith("pwl 0 0 20p 0 30p {vdd}")
+    assert sources["Vband0"].endswith(" {vdd}") and "pwl" not in sources["Vband0"]

@@ -31,6 +31,7 @@ RUN_CYCLES = 108
 PRE_CYCLES = 12
 START_EDGE = 4
 RESET_RELEASE = 2e-9
+SAFE_BAND = 64
 TRACK_BETA = 32
 TRACK_ALPHA = 32
 # the reference source puts breakpoints at its edges, and the step control
@@ -57,22 +58,26 @@ def code_bits(value, width):
     return [(value >> bit) & 1 for bit in range(width)]
 
 
-def driven_codes(prefix, value, width, vdd):
-    """Static code lines, each driven by a kit inverter from a DC level."""
+def driven_codes(prefix, value, width, vdd, start=None):
+    """Code lines, each driven by a kit inverter from a level that moves from
+    the start code to the code at 20 ps, before the oscillator is enabled."""
     lines = []
+    begin = code_bits(value if start is None else start, width)
     for bit, level in enumerate(code_bits(value, width)):
-        lines.append(f"V{prefix}{bit} {prefix}{bit}_in 0 {0 if level else vdd}")
+        first, final = (0 if begin[bit] else vdd), (0 if level else vdd)
+        source = str(final) if first == final else f"pwl 0 {first} 20p {first} 30p {final}"
+        lines.append(f"V{prefix}{bit} {prefix}{bit}_in 0 {source}")
         lines.append(f"X{prefix}{bit} 0 vdd {prefix}{bit}_in {prefix}{bit} INVx1_ASAP7_75t_R")
     return lines
 
 
 def control(raw, vectors, stop, step):
-    # the kit's gate tunnelling current has a step that Newton cannot settle
-    # to 1 pA, which collapsed the time step at detector decisions; 100 pA of
-    # absolute tolerance is far below the loop's signal currents
+    # looser absolute tolerances than the defaults (100 pA, 100 uV) get the
+    # operating point and more runs past the kit cards' stalls (see the design
+    # failures), and stay far below the loop's signal currents and swings
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     return [
-        ".option method=trap minbreak=1e-15 abstol=1e-10",
+        ".option method=trap minbreak=1e-15 abstol=1e-10 vntol=1e-4",
         ".control",
         f"pre_osdi {pdk}{OSDI}",
         "set num_threads=1",
@@ -86,9 +91,8 @@ def control(raw, vectors, stop, step):
     ]
 
 
-# each retry caps the step a little lower, and the last one also loosens the
-# node tolerance for the operating point
-RETRIES = [(1.0, ""), (0.97, ""), (0.94, " vntol=1e-4")]
+# each retry caps the step a little lower
+RETRIES = [1.0, 0.97, 0.94, 0.91]
 STALL_PATTERN = re.compile(r"timestep too small|operating point could not|ended at", re.IGNORECASE)
 
 
@@ -135,14 +139,13 @@ def run_ngspice(deck_path, log_path, raw_path, stop):
     deck = Path(deck_path).read_text()
     total = 0.0
     failures = []
-    for attempt, (factor, options) in enumerate(RETRIES):
+    for attempt, factor in enumerate(RETRIES):
         path = Path(deck_path)
         if attempt:
             path = path.with_name(f"{path.stem}_retry{attempt}{path.suffix}")
             text = re.sub(r"(?m)^tran (\S+) (\S+) 0 (\S+)$",
                           lambda m: f"tran {float(m.group(1)) * factor:.4g} {m.group(2)} 0 "
                                     f"{float(m.group(3)) * factor:.4g}", deck)
-            text = text.replace("abstol=1e-10", "abstol=1e-10" + options, 1)
             path.write_text(text)
         try:
             outcome = run_once(path, Path(log_path).with_name(f"{path.stem}.log"), raw_path, stop)
@@ -183,15 +186,15 @@ class Bench:
 
     # oscillator sweep on the whole deck, logic held at the code under test
     def dco_frequency(self, band, fine, name, top_params=""):
-        stop = 6e-9
+        stop = 8e-9
         vvp = self.logic(fine)
         path, raw = self.loop_deck(name, band, vvp, 1e-9, 1e-6, stop, top_params, ["v(xtop.ring)"])
         vectors, self.cpu[name], self.total_cpu[name], self.retries[name] = run_ngspice(
             path, self.folder / f"{name}.log", raw, stop)
         edges = measure.crossings(vectors["time"], vectors["v(xtop.ring)"], self.vdd / 2)
-        edges = edges[edges > 2e-9]
+        edges = edges[edges > 4e-9]
         if len(edges) < 8:
-            raise BenchError(f"{name}: the oscillator gave {len(edges)} edges after 2 ns")
+            raise BenchError(f"{name}: the oscillator gave {len(edges)} edges after 4 ns")
         return (len(edges) - 1) / (edges[-1] - edges[0])
 
     def find_lock_code(self, top_params=""):
@@ -214,7 +217,13 @@ class Bench:
         candidates = [b for b in (low - 1, low) if 0 <= b <= 127]
         for band in candidates:
             if band not in points:
-                points[band] = self.dco_frequency(band, 256, f"sweep_band{band}", top_params)
+                try:
+                    points[band] = self.dco_frequency(band, 256, f"sweep_band{band}", top_params)
+                except BenchError:
+                    pass
+        candidates = [b for b in candidates if b in points]
+        if not candidates:
+            raise BenchError(f"no band next to {low} could be simulated")
         band = min(candidates, key=lambda b: abs(points[b] - DCO_TARGET))
         low_f = self.dco_frequency(band, 128, "sweep_fine128", top_params)
         high_f = self.dco_frequency(band, 384, "sweep_fine384", top_params)
@@ -248,7 +257,9 @@ class Bench:
                 "Xen 0 vdd en_in en INVx1_ASAP7_75t_R",
                 f"Vrstb rstb_in 0 pwl 0 {vdd} {RESET_RELEASE:.6g} {vdd} {RESET_RELEASE + 20e-12:.6g} 0",
                 "Xrstb 0 vdd rstb_in rstb INVx1_ASAP7_75t_R"]
-        deck += driven_codes("band", band, 7, vdd)
+        # the operating point is taken at band 64, where it converges, because
+        # at some bands it fails on the kit cards (see the design failures)
+        deck += driven_codes("band", band, 7, vdd, start=SAFE_BAND)
         deck += driven_codes("trim", 8, 4, vdd)
 
         # reference: 20 ps edges through a source resistance into kit buffers
