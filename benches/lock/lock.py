@@ -38,8 +38,8 @@ TRACK_ALPHA = 32
 # refines every fast edge, so the cap of 50 points a DCO cycle sets the
 # oscillator's frequency error, the same in the sweep and the loop
 MAX_STEP = 1 / DCO_TARGET / 50
-ERROR_PATTERN = re.compile(r"error|simulation interrupted|timestep too small|singular matrix|aborted",
-                           re.IGNORECASE)
+ERROR_PATTERN = re.compile(r"error|simulation interrupted|timestep too small|singular matrix|aborted"
+                           r"|unable to open|cannot open|not found", re.IGNORECASE)
 KIT_CELLS = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
 LOGIC_SOURCES = ["rtl/loop_filter.sv", "tb/cosim/lock_logic.sv"]
 OSDI = "/asap7/models/osdi/bsimcmg.osdi"
@@ -277,7 +277,9 @@ class Bench:
                  "rise_delay=1e-12 fall_delay=1e-12",
                  "Alogic [ref_d early_d rst_d] [" + " ".join(f"~fine_d{b}" for b in range(8, -1, -1))
                  + "] logic",
-                 f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=1e-12",
+                 # ngspice lower-cases the path in sim_args, so the compiled logic
+                 # is named relative to the run folder, where ngspice runs
+                 f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{Path(vvp).name}\"] delay=1e-12",
                  "Aout [" + " ".join(f"fine_d{b}" for b in range(9)) + "] ["
                  + " ".join(f"fine{b}_in" for b in range(9)) + "] to_analog",
                  ".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=10e-12 t_fall=10e-12"]
