@@ -137,7 +137,7 @@ Closed loop stopped with a time step too small
    card, and both run clean with a relative tolerance of 1e-4, which halves
    the speed. The kit's cards are used unchanged, and the cause inside the
    model evaluation is not found. Stalls also came at operating points, at
-   some band codes only (31, 34, 35, 39 and 40 at TT). The ``lock`` bench
+   some band codes only. The ``lock`` bench
    therefore sets absolute tolerances of 100 pA and 100 µV, takes every
    operating point at band 64 and moves the band code at 20 ps, before the
    oscillator is enabled, and reruns a run that stalls with the step cap 3%,
@@ -150,11 +150,14 @@ Supply ramp led to a stalled time step
    options, and the same deck started from the operating point ran clean.
    The ``lock`` bench starts from the operating point with the enable low.
 
-Oscillator frequency differed between the sweep and the loop
-   Band 36 gave 6.0 GHz near fine code 270 with ``c2d`` alone as the load, and
-   5.865 GHz on the whole deck. The ``lock`` bench now sweeps the band and fine
-   code on the whole deck with the logic held, and checks the start code on a
-   longer run of the same deck.
+Logic missing from the loop without an error
+   ngspice lower-cases the path that ``d_cosim`` passes to Icarus, so a run
+   folder with a capital letter gave "Unable to open input file" in the log,
+   no error, and a fine code of 0 on every line, which read for a while as an
+   oscillator 2.3% slow on the whole deck. The deck names the compiled logic
+   relative to its run folder, and the bench fails on that message. The
+   oscillator sweep runs on the whole deck with the logic held, so that it
+   sees the loop's own loads.
 
 Transient that ended early without an error
    With a 5 ps step cap, one open-loop run of the whole deck stopped at

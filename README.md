@@ -35,21 +35,30 @@ of them stands in `signoff/pending` with its reason.
 
 ## Results
 
-| Figure | Value | Source |
+| Figure | tt | Source |
 | --- | --- | --- |
-| closed loop reaches and holds lock at tt (`lock.locked`) | RESULT_LOCKED | transistors, `lock` bench at tt |
-| settling time after a +2-code step and a 20 ps start error (`lock.settle_ns`) | RESULT_SETTLE ns | transistors, `lock` bench at tt |
-| peak phase error in that run (`lock.peak_error_ps`) | RESULT_PEAK ps | transistors, `lock` bench at tt |
-| CPU time of the closed-loop run (`lock.cpu_s`) | RESULT_CPU s | `lock` bench at tt, one core |
+| closed loop reaches and holds lock (`lock.locked`) | RESULT_LOCKED | transistors, `lock` bench |
+| settling time after a +2-code step and a 20 ps start error (`lock.settle_ns`) | RESULT_SETTLE ns | transistors, `lock` bench |
+| peak phase error in that run (`lock.peak_error_ps`) | RESULT_PEAK ps | transistors, `lock` bench |
+| CPU time of the closed-loop run, one core (`lock.cpu_s`) | RESULT_CPU s | `lock` bench |
 
-The `lock` bench finds the band and fine code of 6.0 GHz by a short oscillator
-sweep at the corner, checks the start code on the whole deck, and starts the
-tracking gear 2 codes fast with the divider edge 20 ps ahead of the reference,
-so that the frequency step drives the error further out. Lock is declared only
-when the error stays within ±10 ps for at least 64 reference cycles to the end
-of the run, with decisions of both signs there, and `fcnt` gives 6 edges in
-every reference cycle. The first-cut block figures, each with the bench that
-made it, are in the datasheet (`doc/datasheet.rst`).
+RESULT_SOURCE The `lock` bench finds the band and fine code of 6.0 GHz by a
+short sweep of the whole deck with the logic held, checks the start code on a
+longer run, and starts the tracking gear 2 codes fast (about 1 MHz) with the
+divider edge 20 ps ahead of the reference, so that the frequency step drives
+the error further out. Lock is declared only when the error stays within
+±10 ps for at least 64 reference cycles to the end of the run, with decisions
+of both signs there, and `fcnt` gives 6 edges in every reference cycle.
+
+![lock transient at tt](doc/plots/lock_tt.png)
+
+The plot is made by `benches/lock/plot.py` from the `cycles.csv` of that run.
+The first-cut block figures, each with the bench that made it, are in the
+datasheet (`doc/datasheet.rst`).
+
+The kit's BSIM-CMG cards stall ngspice's time step now and then in this
+design (see `doc/failures.rst`). The `lock` bench reruns a stalled run with
+the step cap 3%, 6% and 9% lower and prints how many reruns it needed.
 
 ## Sign-off
 
