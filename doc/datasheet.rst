@@ -94,19 +94,19 @@ Closed loop
      - tt
      - Source
    * - lock reached and held (``lock.locked``)
-     - LOCK_LOCKED
+     - 1
      - transistors, ``lock`` bench
    * - settling time (``lock.settle_ns``)
-     - LOCK_SETTLE ns
+     - 176.000 ns
      - transistors, ``lock`` bench
    * - peak phase error (``lock.peak_error_ps``)
-     - LOCK_PEAK ps
+     - 25.015 ps
      - transistors, ``lock`` bench
    * - start: band, fine code, frequency offset
-     - LOCK_START
+     - band 36, fine 275, 0.948 MHz
      - transistors, ``lock`` bench
    * - CPU time of the closed-loop run, one core (``lock.cpu_s``)
-     - LOCK_CPU s
+     - 1132.2 s
      - ``lock`` bench
 
 The run starts in the tracking gear (β 2 codes, α 1/32 code) at the lock code
@@ -114,7 +114,18 @@ plus 2 with the divider edge 20 ps ahead of the reference. It counts as locked
 when the phase error stays within ±10 ps for at least 64 reference cycles to
 the end of the run, with decisions of both signs there, and ``fcnt`` gives 6
 edges in every reference cycle. The time step is capped at 50 points a DCO
-cycle. The ss and ff results of the same bench are LOCK_CORNERS.
+cycle. The TT run above is the bench run by hand on this revision; its error
+entered the window 44 cycles after the start, which left 65 of the 64 cycles
+that lock needs, so the run length of 108 cycles has little margin. It is held
+there by the 20-minute ceiling on the run's CPU time. Its closed-loop run
+stalled twice (see the design failures) and finished on its second rerun, with
+the step cap 6% lower.
+
+A development run of the same bench at SS, on the same blocks with an earlier
+revision of the bench (no node-tolerance option and no start band for the
+operating point), locked in 72 ns from band 11, fine code 280 (1.0 MHz fast),
+with a peak error of 20.6 ps and 1230 s of CPU. At FF the oscillator sweep
+stops on a stalled time step at -40 °C, so the loop is not run there yet.
 
 The same bench with the behavioural oscillator and dividers
 (``benches/behavioural/pll_top_behavioural.sp``, 6.0 GHz at fine 256,
