@@ -213,7 +213,7 @@ def measure(bench, resolution):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--run", default="/tmp/okapi/run/bbpd")
+    parser.add_argument("--run", default="build/run/bbpd")
     parser.add_argument("--corner", choices=["tt", "ss", "ff"])
     parser.add_argument("--temp", type=float)
     parser.add_argument("--maxstep", type=float, default=0.5e-12)

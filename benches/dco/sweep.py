@@ -224,7 +224,7 @@ def main():
     parser.add_argument("--wire-scale", type=float, default=1)
     parser.add_argument("--point", nargs=2, type=int, metavar=("BAND", "FINE"),
                         help="run one code and print its raw figures")
-    parser.add_argument("--run-dir", default="/tmp/okapi/run/dco")
+    parser.add_argument("--run-dir", default="build/run/dco")
     parser.add_argument("--blocks", default=str(ROOT / "blocks"))
     args = parser.parse_args()
     corners = args.corner or ["tt", "ss", "ff"]

@@ -74,6 +74,7 @@ which CI prints.
 | `make test` | the project's tests (pytest: measurement code, loop filter testbench, lint and synthesis) |
 | `make lock CORNER=tt` | the closed-loop `lock` bench at one corner (`signoff sim`) |
 | `make logic` | the loop filter's Icarus testbenches |
+| `make blocks CORNER=tt` | the block benches (`dco`, `bias`, `cml_buf`, `cml_div`, `tspc_div`, `bbpd` one at a time) in `build/run` |
 | `make signoff` | `signoff run signoff/pll.toml`, every check at every corner |
 
 The test command is `make test`. `.ci/run` installs the Python packages of
