@@ -1,4 +1,3 @@
-* constant-gm bias with start-up and enable
 .subckt bias vdd vss en vbn
 
 * enable buffer

@@ -1,4 +1,3 @@
-* ring node to rail-to-rail differential clock
 .subckt c2d vdd vss in ckp ckn
 
 * self-biased input

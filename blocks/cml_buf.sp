@@ -1,4 +1,3 @@
-* cml lane buffer
 .subckt cml_buf vdd vss vbn inp inn outp outn
 
 * loads

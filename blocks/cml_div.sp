@@ -1,4 +1,3 @@
-* master-slave cml divide-by-2 with unbalanced latches and a q trim
 .subckt cml_div vdd vss vbn ckp ckn trim0 trim1 trim2 trim3 ip in qp qn
 
 * latch a, transparent while ckp is high, output i

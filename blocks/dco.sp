@@ -1,4 +1,3 @@
-* three-stage ring DCO with switched-capacitor bands and varactor fine tuning
 .subckt dco vdd vss en band0 band1 band2 band3 band4 band5 band6
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 out
 

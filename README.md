@@ -38,17 +38,22 @@ of them stands in `signoff/pending` with its reason.
 | Figure | tt | Source |
 | --- | --- | --- |
 | closed loop reaches and holds lock (`lock.locked`) | 1 | transistors, `lock` bench |
-| settling time after a +2-code step and a 20 ps start error (`lock.settle_ns`) | 176.000 ns | transistors, `lock` bench |
-| peak phase error in that run (`lock.peak_error_ps`) | 25.015 ps | transistors, `lock` bench |
-| CPU time of the closed-loop run, one core (`lock.cpu_s`) | 1132.2 s | `lock` bench |
+| settling time after a +2-code step and a 20 ps start error (`lock.settle_ns`) | 176 ns | transistors, `lock` bench |
+| peak phase error in that run (`lock.peak_error_ps`) | 25.0 ps | transistors, `lock` bench |
+| CPU time of the closed-loop run, one core (`lock.cpu_s`) | 1132 s | `lock` bench |
 
-The figures come from the `lock` bench at tt run by hand on this revision (`python3 benches/lock/lock.py` with the corner's header), which started at band 36 and fine code 275 (0.948 MHz fast) with a 23.430 ps error, and needed 2 reruns of its closed-loop run after stalled time steps (5 reruns in all). The `lock` bench finds the band and fine code of 6.0 GHz by a
-short sweep of the whole deck with the logic held, checks the start code on a
-longer run, and starts the tracking gear 2 codes fast (about 1 MHz) with the
-divider edge 20 ps ahead of the reference, so that the frequency step drives
-the error further out. Lock is declared only when the error stays within
-±10 ps for at least 64 reference cycles to the end of the run, with decisions
-of both signs there, and `fcnt` gives 6 edges in every reference cycle.
+The figures come from the `lock` bench at tt, run by hand on this revision
+(`python3 benches/lock/lock.py` with the corner's header). It started at band
+36 and fine code 275, 0.95 MHz fast. Its closed-loop run stalled twice and
+finished on the second rerun, with a step cap 6% lower, so the divider edge
+that the open-loop run had placed 20 ps ahead started 23.4 ps ahead. The bench
+finds the band and fine code of 6.0 GHz by a short sweep of the whole deck
+with the logic held, checks the start code on a longer run, and starts the
+tracking gear 2 codes fast with the divider edge ahead of the reference, so
+that the frequency step drives the error further out. Lock is declared only
+when the error stays within ±10 ps for at least 64 reference cycles to the end
+of the run, with decisions of both signs there, and `fcnt` gives 6 edges in
+every reference cycle. The tt run held 65 cycles.
 
 ![lock transient at tt](doc/plots/lock_tt.png)
 
