@@ -106,7 +106,7 @@ Closed loop
      - band 36, fine 275, 0.948 MHz
      - transistors, ``lock`` bench
    * - CPU time of the closed-loop run, one core (``lock.cpu_s``)
-     - 1132.2 s
+     - 1132 s by hand, 1460 s in the CI sign-off run
      - ``lock`` bench
 
 The run starts in the tracking gear (β 2 codes, α 1/32 code) at the lock code
@@ -121,11 +121,11 @@ there by the 20-minute ceiling on the run's CPU time. Its closed-loop run
 stalled twice (see the design failures) and finished on its second rerun, with
 the step cap 6% lower.
 
-A development run of the same bench at SS, on the same blocks with an earlier
-revision of the bench (no node-tolerance option and no start band for the
-operating point), locked in 72 ns from band 11, fine code 280 (1.0 MHz fast),
-with a peak error of 20.6 ps and 1230 s of CPU. At FF the oscillator sweep
-stops on a stalled time step at -40 °C, so the loop is not run there yet.
+The sign-off run of CI on the same revision, with the three corners at once,
+gave the TT figures to the digit, with 1460 s of CPU. At SS it locked in 76 ns
+from band 11, fine code 280 (1.0 MHz fast), with a peak error of 20.1 ps and
+1375 s of CPU. At FF the oscillator sweep stops on a stalled time step at
+-40 °C, so the loop is not run there yet.
 
 The same bench with the behavioural oscillator and dividers
 (``benches/behavioural/pll_top_behavioural.sp``, 6.0 GHz at fine 256,

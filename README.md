@@ -40,7 +40,7 @@ of them stands in `signoff/pending` with its reason.
 | closed loop reaches and holds lock (`lock.locked`) | 1 | transistors, `lock` bench |
 | settling time after a +2-code step and a 20 ps start error (`lock.settle_ns`) | 176 ns | transistors, `lock` bench |
 | peak phase error in that run (`lock.peak_error_ps`) | 25.0 ps | transistors, `lock` bench |
-| CPU time of the closed-loop run, one core (`lock.cpu_s`) | 1132 s | `lock` bench |
+| CPU time of the closed-loop run, one core (`lock.cpu_s`) | 1132 s run by hand, 1460 s in the CI sign-off run | `lock` bench |
 
 The figures come from the `lock` bench at tt, run by hand on this revision
 (`python3 benches/lock/lock.py` with the corner's header). It started at band
@@ -53,7 +53,10 @@ tracking gear 2 codes fast with the divider edge ahead of the reference, so
 that the frequency step drives the error further out. Lock is declared only
 when the error stays within ±10 ps for at least 64 reference cycles to the end
 of the run, with decisions of both signs there, and `fcnt` gives 6 edges in
-every reference cycle. The tt run held 65 cycles.
+every reference cycle. The tt run held 65 cycles. The sign-off run of CI, with
+the three corners at once, gave the same figures to the digit, but 1460 s of
+CPU, over the 20-minute ceiling, where the run by hand took 1132 s. At ss the
+same sign-off run locked in 76 ns with a peak error of 20.1 ps.
 
 ![lock transient at tt](doc/plots/lock_tt.png)
 
