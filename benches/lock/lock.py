@@ -31,6 +31,7 @@ RUN_CYCLES = 108
 PRE_CYCLES = 12
 START_EDGE = 4
 RESET_RELEASE = 2e-9
+NEVER = 1e-6
 SAFE_BAND = 64
 TRACK_BETA = 32
 TRACK_ALPHA = 32
@@ -45,7 +46,8 @@ LOGIC_SOURCES = ["rtl/loop_filter.sv", "tb/cosim/lock_logic.sv"]
 OSDI = "/asap7/models/osdi/bsimcmg.osdi"
 
 # enable released after the operating point, so that the ring starts from its
-# stopped state; a supply ramp from zero stalled the time step on the way up
+# stopped state; with a supply ramp from zero the whole deck stalled its time
+# step a few ns later
 SUPPLY = ["Vdd vdd 0 {vdd}",
           "Ven en_in 0 pwl 0 {vdd} 50p {vdd} 70p 0"]
 
@@ -134,8 +136,8 @@ def run_once(deck_path, log_path, raw_path, stop):
 def run_ngspice(deck_path, log_path, raw_path, stop):
     """Run a deck, and rerun it with a slightly smaller step cap where the
     kit's BSIM-CMG cards stall the time step (see the design failures).
-    Returns the vectors, the CPU seconds of the run that finished, and the
-    CPU seconds of every attempt."""
+    Returns the vectors, the CPU seconds of the run that finished, the CPU
+    seconds of every attempt, and the number of reruns."""
     deck = Path(deck_path).read_text()
     total = 0.0
     failures = []
@@ -158,7 +160,6 @@ def run_ngspice(deck_path, log_path, raw_path, stop):
         vectors, cpu = outcome
         total += cpu
         return vectors, cpu, total, attempt
-    raise BenchError(" / ".join(failures))
 
 
 class Bench:
@@ -176,6 +177,12 @@ class Bench:
         self.total_cpu = {}
         self.retries = {}
 
+    def simulate(self, name, path, raw, stop):
+        """Run one deck and record its CPU time, every attempt's and its reruns."""
+        vectors, self.cpu[name], self.total_cpu[name], self.retries[name] = run_ngspice(
+            path, self.folder / f"{name}.log", raw, stop)
+        return vectors
+
     def includes(self):
         lines = [f".include {self.header}", f".include {self.netlist}", f".include {self.kit}"]
         if self.top == "transistor":
@@ -188,9 +195,8 @@ class Bench:
     def dco_frequency(self, band, fine, name, top_params=""):
         stop = 8e-9
         vvp = self.logic(fine)
-        path, raw = self.loop_deck(name, band, vvp, 1e-9, 1e-6, stop, top_params, ["v(xtop.ring)"])
-        vectors, self.cpu[name], self.total_cpu[name], self.retries[name] = run_ngspice(
-            path, self.folder / f"{name}.log", raw, stop)
+        path, raw = self.loop_deck(name, band, vvp, 1e-9, NEVER, stop, top_params, ["v(xtop.ring)"])
+        vectors = self.simulate(name, path, raw, stop)
         edges = measure.crossings(vectors["time"], vectors["v(xtop.ring)"], self.vdd / 2)
         edges = edges[edges > 4e-9]
         if len(edges) < 8:
@@ -300,12 +306,10 @@ class Bench:
     def open_loop(self, band, start_fine, top_params):
         """Run the whole deck with the logic held, for the divider's edges."""
         vvp = self.logic(start_fine)
-        never = 1e-6
         stop = RESET_RELEASE + (PRE_CYCLES + 2) * REFERENCE_PERIOD
         name = f"open_loop_{start_fine}"
-        path, raw = self.loop_deck(name, band, vvp, 1e-9, never, stop, top_params)
-        vectors, self.cpu[name], self.total_cpu[name], self.retries[name] = run_ngspice(
-            path, self.folder / f"{name}.log", raw, stop)
+        path, raw = self.loop_deck(name, band, vvp, 1e-9, NEVER, stop, top_params)
+        vectors = self.simulate(name, path, raw, stop)
         half = self.vdd / 2
         divider = measure.crossings(vectors["time"], vectors["v(fdiv)"], half)
         reference = measure.crossings(vectors["time"], vectors["v(ref)"], half)
@@ -353,8 +357,7 @@ class Bench:
         # closed loop from the first reference edge after release
         stop = start + RUN_CYCLES * REFERENCE_PERIOD + REFERENCE_PERIOD / 2
         path, raw = self.loop_deck("lock", band, vvp, reference_delay, release, stop, top_params)
-        vectors, self.cpu["lock"], self.total_cpu["lock"], self.retries["lock"] = run_ngspice(
-            path, self.folder / "lock.log", raw, stop)
+        vectors = self.simulate("lock", path, raw, stop)
         return self.figures(vectors, start)
 
     def figures(self, vectors, start):
