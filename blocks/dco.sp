@@ -183,113 +183,154 @@ Cb3b6 out p3b6 {313.6f*cap_scale}
 Nb3b6 p3b6 band6 vss vss nmos_slvt l=20n nfin=384
 Rb3b6 p3b6 bb6b {3.75k*res_scale}
 
-* fine decode, fifteen equal cells from fine5..fine8
-Nfd1pa fd1_m fine5 vdd vdd pmos_lvt l=20n nfin=2
-Nfd1pb fl1b fine6 fd1_m vdd pmos_lvt l=20n nfin=2
-Nfd1na fl1b fine5 vss vss nmos_lvt l=20n nfin=2
-Nfd1nb fl1b fine6 vss vss nmos_lvt l=20n nfin=2
-Nfi1p fl1 fl1b vdd vdd pmos_lvt l=20n nfin=2
-Nfi1n fl1 fl1b vss vss nmos_lvt l=20n nfin=2
-Nfd3pa fl3b fine5 vdd vdd pmos_lvt l=20n nfin=2
-Nfd3pb fl3b fine6 vdd vdd pmos_lvt l=20n nfin=2
-Nfd3na fl3b fine5 fd3_m vss nmos_lvt l=20n nfin=2
-Nfd3nb fd3_m fine6 vss vss nmos_lvt l=20n nfin=2
-Nfi3p fl3 fl3b vdd vdd pmos_lvt l=20n nfin=2
-Nfi3n fl3 fl3b vss vss nmos_lvt l=20n nfin=2
-Nfh1pa fh1_m fine7 vdd vdd pmos_lvt l=20n nfin=2
+* fine decode
+* the cell gates read complements, so one stage gives each cell's term (ftN high
+* once the code reaches cell N) and one inverter then drives its varactor line
+Nfh1pa fh1_m fine7 vdd vdd pmos_lvt l=20n nfin=2 $ decode is static and only drives gates, so 2 fins
 Nfh1pb fh1b fine8 fh1_m vdd pmos_lvt l=20n nfin=2
 Nfh1na fh1b fine7 vss vss nmos_lvt l=20n nfin=2
 Nfh1nb fh1b fine8 vss vss nmos_lvt l=20n nfin=2
-Nfj1p fh1 fh1b vdd vdd pmos_lvt l=20n nfin=2
-Nfj1n fh1 fh1b vss vss nmos_lvt l=20n nfin=2
+Nfh1ip fh1 fh1b vdd vdd pmos_lvt l=20n nfin=2
+Nfh1in fh1 fh1b vss vss nmos_lvt l=20n nfin=2
+Nfh2p fh2b fine8 vdd vdd pmos_lvt l=20n nfin=2
+Nfh2n fh2b fine8 vss vss nmos_lvt l=20n nfin=2
 Nfh3pa fh3b fine7 vdd vdd pmos_lvt l=20n nfin=2
 Nfh3pb fh3b fine8 vdd vdd pmos_lvt l=20n nfin=2
 Nfh3na fh3b fine7 fh3_m vss nmos_lvt l=20n nfin=2
 Nfh3nb fh3_m fine8 vss vss nmos_lvt l=20n nfin=2
-Nfj3p fh3 fh3b vdd vdd pmos_lvt l=20n nfin=2
-Nfj3n fh3 fh3b vss vss nmos_lvt l=20n nfin=2
-Nfc1pa fc1_m fh1 vdd vdd pmos_lvt l=20n nfin=16 $ 16 fins hold the line against the varactor charge each cycle
-Nfc1pb fc1b fl1 fc1_m vdd pmos_lvt l=20n nfin=16
-Nfc1na fc1b fh1 vss vss nmos_lvt l=20n nfin=16
-Nfc1nb fc1b fl1 vss vss nmos_lvt l=20n nfin=16
-Nfc2pa fc2_m fh1 vdd vdd pmos_lvt l=20n nfin=16
-Nfc2pb fc2b fine6 fc2_m vdd pmos_lvt l=20n nfin=16
-Nfc2na fc2b fh1 vss vss nmos_lvt l=20n nfin=16
-Nfc2nb fc2b fine6 vss vss nmos_lvt l=20n nfin=16
-Nfc3pa fc3_m fh1 vdd vdd pmos_lvt l=20n nfin=16
-Nfc3pb fc3b fl3 fc3_m vdd pmos_lvt l=20n nfin=16
-Nfc3na fc3b fh1 vss vss nmos_lvt l=20n nfin=16
-Nfc3nb fc3b fl3 vss vss nmos_lvt l=20n nfin=16
-Nfc5pa fc5_m fh1 vdd vdd pmos_lvt l=20n nfin=16
-Nfc5pb fc5_m fl1 vdd vdd pmos_lvt l=20n nfin=16
-Nfc5pc fc5b fine8 fc5_m vdd pmos_lvt l=20n nfin=16
-Nfc5na fc5b fh1 fc5_k vss nmos_lvt l=20n nfin=16
-Nfc5nb fc5_k fl1 vss vss nmos_lvt l=20n nfin=16
-Nfc5nc fc5b fine8 vss vss nmos_lvt l=20n nfin=16
-Nfc6pa fc6_m fh1 vdd vdd pmos_lvt l=20n nfin=16
-Nfc6pb fc6_m fine6 vdd vdd pmos_lvt l=20n nfin=16
-Nfc6pc fc6b fine8 fc6_m vdd pmos_lvt l=20n nfin=16
-Nfc6na fc6b fh1 fc6_k vss nmos_lvt l=20n nfin=16
-Nfc6nb fc6_k fine6 vss vss nmos_lvt l=20n nfin=16
-Nfc6nc fc6b fine8 vss vss nmos_lvt l=20n nfin=16
-Nfc7pa fc7_m fh1 vdd vdd pmos_lvt l=20n nfin=16
-Nfc7pb fc7_m fl3 vdd vdd pmos_lvt l=20n nfin=16
-Nfc7pc fc7b fine8 fc7_m vdd pmos_lvt l=20n nfin=16
-Nfc7na fc7b fh1 fc7_k vss nmos_lvt l=20n nfin=16
-Nfc7nb fc7_k fl3 vss vss nmos_lvt l=20n nfin=16
-Nfc7nc fc7b fine8 vss vss nmos_lvt l=20n nfin=16
-Nfc8p fc8b fine8 vdd vdd pmos_lvt l=20n nfin=16
-Nfc8n fc8b fine8 vss vss nmos_lvt l=20n nfin=16
-Nfc9pa fc9_m fine8 vdd vdd pmos_lvt l=20n nfin=16
-Nfc9pb fc9_m fl1 vdd vdd pmos_lvt l=20n nfin=16
-Nfc9pc fc9b fh3 fc9_m vdd pmos_lvt l=20n nfin=16
-Nfc9na fc9b fine8 fc9_k vss nmos_lvt l=20n nfin=16
-Nfc9nb fc9_k fl1 vss vss nmos_lvt l=20n nfin=16
-Nfc9nc fc9b fh3 vss vss nmos_lvt l=20n nfin=16
-Nfc10pa fc10_m fine8 vdd vdd pmos_lvt l=20n nfin=16
-Nfc10pb fc10_m fine6 vdd vdd pmos_lvt l=20n nfin=16
-Nfc10pc fc10b fh3 fc10_m vdd pmos_lvt l=20n nfin=16
-Nfc10na fc10b fine8 fc10_k vss nmos_lvt l=20n nfin=16
-Nfc10nb fc10_k fine6 vss vss nmos_lvt l=20n nfin=16
-Nfc10nc fc10b fh3 vss vss nmos_lvt l=20n nfin=16
-Nfc11pa fc11_m fine8 vdd vdd pmos_lvt l=20n nfin=16
-Nfc11pb fc11_m fl3 vdd vdd pmos_lvt l=20n nfin=16
-Nfc11pc fc11b fh3 fc11_m vdd pmos_lvt l=20n nfin=16
-Nfc11na fc11b fine8 fc11_k vss nmos_lvt l=20n nfin=16
-Nfc11nb fc11_k fl3 vss vss nmos_lvt l=20n nfin=16
-Nfc11nc fc11b fh3 vss vss nmos_lvt l=20n nfin=16
-Nfc13pa fc13b fh3 vdd vdd pmos_lvt l=20n nfin=16
-Nfc13pb fc13b fl1 vdd vdd pmos_lvt l=20n nfin=16
-Nfc13na fc13b fh3 fc13_m vss nmos_lvt l=20n nfin=16
-Nfc13nb fc13_m fl1 vss vss nmos_lvt l=20n nfin=16
-Nfc14pa fc14b fh3 vdd vdd pmos_lvt l=20n nfin=16
-Nfc14pb fc14b fine6 vdd vdd pmos_lvt l=20n nfin=16
-Nfc14na fc14b fh3 fc14_m vss nmos_lvt l=20n nfin=16
-Nfc14nb fc14_m fine6 vss vss nmos_lvt l=20n nfin=16
-Nfc15pa fc15b fh3 vdd vdd pmos_lvt l=20n nfin=16
-Nfc15pb fc15b fl3 vdd vdd pmos_lvt l=20n nfin=16
-Nfc15na fc15b fh3 fc15_m vss nmos_lvt l=20n nfin=16
-Nfc15nb fc15_m fl3 vss vss nmos_lvt l=20n nfin=16
+Nfh3ip fh3 fh3b vdd vdd pmos_lvt l=20n nfin=2
+Nfh3in fh3 fh3b vss vss nmos_lvt l=20n nfin=2
+Nfl1pa fl1_m fine5 vdd vdd pmos_lvt l=20n nfin=2
+Nfl1pb fl1b fine6 fl1_m vdd pmos_lvt l=20n nfin=2
+Nfl1na fl1b fine5 vss vss nmos_lvt l=20n nfin=2
+Nfl1nb fl1b fine6 vss vss nmos_lvt l=20n nfin=2
+Nfl2p fl2b fine6 vdd vdd pmos_lvt l=20n nfin=2
+Nfl2n fl2b fine6 vss vss nmos_lvt l=20n nfin=2
+Nfl3pa fl3b fine5 vdd vdd pmos_lvt l=20n nfin=2
+Nfl3pb fl3b fine6 vdd vdd pmos_lvt l=20n nfin=2
+Nfl3na fl3b fine5 fl3_m vss nmos_lvt l=20n nfin=2
+Nfl3nb fl3_m fine6 vss vss nmos_lvt l=20n nfin=2
 
-* fine0..fine4 line drivers
-Nfb0p fb0b fine0 vdd vdd pmos_lvt l=20n nfin=2
-Nfb0n fb0b fine0 vss vss nmos_lvt l=20n nfin=2
+* cells 1 to 3
+Nft1pa ft1 fh1b vdd vdd pmos_lvt l=20n nfin=2
+Nft1pb ft1 fl1b vdd vdd pmos_lvt l=20n nfin=2
+Nft1na ft1 fh1b ft1_m vss nmos_lvt l=20n nfin=2
+Nft1nb ft1_m fl1b vss vss nmos_lvt l=20n nfin=2
+Nft2pa ft2 fh1b vdd vdd pmos_lvt l=20n nfin=2
+Nft2pb ft2 fl2b vdd vdd pmos_lvt l=20n nfin=2
+Nft2na ft2 fh1b ft2_m vss nmos_lvt l=20n nfin=2
+Nft2nb ft2_m fl2b vss vss nmos_lvt l=20n nfin=2
+Nft3pa ft3 fh1b vdd vdd pmos_lvt l=20n nfin=2
+Nft3pb ft3 fl3b vdd vdd pmos_lvt l=20n nfin=2
+Nft3na ft3 fh1b ft3_m vss nmos_lvt l=20n nfin=2
+Nft3nb ft3_m fl3b vss vss nmos_lvt l=20n nfin=2
+
+* cells 5 to 7
+Nft5pa ft5_m fh1b vdd vdd pmos_lvt l=20n nfin=2
+Nft5pb ft5 fl1b ft5_m vdd pmos_lvt l=20n nfin=2
+Nft5pc ft5 fh2b vdd vdd pmos_lvt l=20n nfin=2
+Nft5nc ft5 fh2b ft5_k vss nmos_lvt l=20n nfin=2
+Nft5na ft5_k fh1b vss vss nmos_lvt l=20n nfin=2
+Nft5nb ft5_k fl1b vss vss nmos_lvt l=20n nfin=2
+Nft6pa ft6_m fh1b vdd vdd pmos_lvt l=20n nfin=2
+Nft6pb ft6 fl2b ft6_m vdd pmos_lvt l=20n nfin=2
+Nft6pc ft6 fh2b vdd vdd pmos_lvt l=20n nfin=2
+Nft6nc ft6 fh2b ft6_k vss nmos_lvt l=20n nfin=2
+Nft6na ft6_k fh1b vss vss nmos_lvt l=20n nfin=2
+Nft6nb ft6_k fl2b vss vss nmos_lvt l=20n nfin=2
+Nft7pa ft7_m fh1b vdd vdd pmos_lvt l=20n nfin=2
+Nft7pb ft7 fl3b ft7_m vdd pmos_lvt l=20n nfin=2
+Nft7pc ft7 fh2b vdd vdd pmos_lvt l=20n nfin=2
+Nft7nc ft7 fh2b ft7_k vss nmos_lvt l=20n nfin=2
+Nft7na ft7_k fh1b vss vss nmos_lvt l=20n nfin=2
+Nft7nb ft7_k fl3b vss vss nmos_lvt l=20n nfin=2
+
+* cells 9 to 11
+Nft9pa ft9_m fh2b vdd vdd pmos_lvt l=20n nfin=2
+Nft9pb ft9 fl1b ft9_m vdd pmos_lvt l=20n nfin=2
+Nft9pc ft9 fh3b vdd vdd pmos_lvt l=20n nfin=2
+Nft9nc ft9 fh3b ft9_k vss nmos_lvt l=20n nfin=2
+Nft9na ft9_k fh2b vss vss nmos_lvt l=20n nfin=2
+Nft9nb ft9_k fl1b vss vss nmos_lvt l=20n nfin=2
+Nft10pa ft10_m fh2b vdd vdd pmos_lvt l=20n nfin=2
+Nft10pb ft10 fl2b ft10_m vdd pmos_lvt l=20n nfin=2
+Nft10pc ft10 fh3b vdd vdd pmos_lvt l=20n nfin=2
+Nft10nc ft10 fh3b ft10_k vss nmos_lvt l=20n nfin=2
+Nft10na ft10_k fh2b vss vss nmos_lvt l=20n nfin=2
+Nft10nb ft10_k fl2b vss vss nmos_lvt l=20n nfin=2
+Nft11pa ft11_m fh2b vdd vdd pmos_lvt l=20n nfin=2
+Nft11pb ft11 fl3b ft11_m vdd pmos_lvt l=20n nfin=2
+Nft11pc ft11 fh3b vdd vdd pmos_lvt l=20n nfin=2
+Nft11nc ft11 fh3b ft11_k vss nmos_lvt l=20n nfin=2
+Nft11na ft11_k fh2b vss vss nmos_lvt l=20n nfin=2
+Nft11nb ft11_k fl3b vss vss nmos_lvt l=20n nfin=2
+
+* cells 13 to 15
+Nft13pa ft13_m fh3b vdd vdd pmos_lvt l=20n nfin=2
+Nft13pb ft13 fl1b ft13_m vdd pmos_lvt l=20n nfin=2
+Nft13na ft13 fh3b vss vss nmos_lvt l=20n nfin=2
+Nft13nb ft13 fl1b vss vss nmos_lvt l=20n nfin=2
+Nft14pa ft14_m fh3b vdd vdd pmos_lvt l=20n nfin=2
+Nft14pb ft14 fl2b ft14_m vdd pmos_lvt l=20n nfin=2
+Nft14na ft14 fh3b vss vss nmos_lvt l=20n nfin=2
+Nft14nb ft14 fl2b vss vss nmos_lvt l=20n nfin=2
+Nft15pa ft15_m fh3b vdd vdd pmos_lvt l=20n nfin=2
+Nft15pb ft15 fl3b ft15_m vdd pmos_lvt l=20n nfin=2
+Nft15na ft15 fh3b vss vss nmos_lvt l=20n nfin=2
+Nft15nb ft15 fl3b vss vss nmos_lvt l=20n nfin=2
+
+* varactor line drivers
+* every line has one inverter of one fin for every 4 varactor fins. The varactor charge
+* then moves every line by the same fraction, so the weights keep their binary ratios.
+* Drivers twice as large gave only 3% more fine range at tt.
+Nfc1p fc1b ft1 vdd vdd pmos_lvt l=20n nfin=32 $ 128 varactor fins
+Nfc1n fc1b ft1 vss vss nmos_lvt l=20n nfin=32
+Nfc2p fc2b ft2 vdd vdd pmos_lvt l=20n nfin=32
+Nfc2n fc2b ft2 vss vss nmos_lvt l=20n nfin=32
+Nfc3p fc3b ft3 vdd vdd pmos_lvt l=20n nfin=32
+Nfc3n fc3b ft3 vss vss nmos_lvt l=20n nfin=32
+Nfc4p fc4b fh1 vdd vdd pmos_lvt l=20n nfin=32
+Nfc4n fc4b fh1 vss vss nmos_lvt l=20n nfin=32
+Nfc5p fc5b ft5 vdd vdd pmos_lvt l=20n nfin=32
+Nfc5n fc5b ft5 vss vss nmos_lvt l=20n nfin=32
+Nfc6p fc6b ft6 vdd vdd pmos_lvt l=20n nfin=32
+Nfc6n fc6b ft6 vss vss nmos_lvt l=20n nfin=32
+Nfc7p fc7b ft7 vdd vdd pmos_lvt l=20n nfin=32
+Nfc7n fc7b ft7 vss vss nmos_lvt l=20n nfin=32
+Nfc8p fc8b fine8 vdd vdd pmos_lvt l=20n nfin=32
+Nfc8n fc8b fine8 vss vss nmos_lvt l=20n nfin=32
+Nfc9p fc9b ft9 vdd vdd pmos_lvt l=20n nfin=32
+Nfc9n fc9b ft9 vss vss nmos_lvt l=20n nfin=32
+Nfc10p fc10b ft10 vdd vdd pmos_lvt l=20n nfin=32
+Nfc10n fc10b ft10 vss vss nmos_lvt l=20n nfin=32
+Nfc11p fc11b ft11 vdd vdd pmos_lvt l=20n nfin=32
+Nfc11n fc11b ft11 vss vss nmos_lvt l=20n nfin=32
+Nfc12p fc12b fh3 vdd vdd pmos_lvt l=20n nfin=32
+Nfc12n fc12b fh3 vss vss nmos_lvt l=20n nfin=32
+Nfc13p fc13b ft13 vdd vdd pmos_lvt l=20n nfin=32
+Nfc13n fc13b ft13 vss vss nmos_lvt l=20n nfin=32
+Nfc14p fc14b ft14 vdd vdd pmos_lvt l=20n nfin=32
+Nfc14n fc14b ft14 vss vss nmos_lvt l=20n nfin=32
+Nfc15p fc15b ft15 vdd vdd pmos_lvt l=20n nfin=32
+Nfc15n fc15b ft15 vss vss nmos_lvt l=20n nfin=32
+Nfb0p fb0b fine0 vdd vdd pmos_lvt l=20n nfin=1 $ 4 varactor fins
+Nfb0n fb0b fine0 vss vss nmos_lvt l=20n nfin=1
 Nfb1p fb1b fine1 vdd vdd pmos_lvt l=20n nfin=2
 Nfb1n fb1b fine1 vss vss nmos_lvt l=20n nfin=2
-Nfb2p fb2b fine2 vdd vdd pmos_lvt l=20n nfin=2
-Nfb2n fb2b fine2 vss vss nmos_lvt l=20n nfin=2
-Nfb3p fb3b fine3 vdd vdd pmos_lvt l=20n nfin=4
-Nfb3n fb3b fine3 vss vss nmos_lvt l=20n nfin=4
-Nfb4p fb4b fine4 vdd vdd pmos_lvt l=20n nfin=8
-Nfb4n fb4b fine4 vss vss nmos_lvt l=20n nfin=8
+Nfb2p fb2b fine2 vdd vdd pmos_lvt l=20n nfin=4
+Nfb2n fb2b fine2 vss vss nmos_lvt l=20n nfin=4
+Nfb3p fb3b fine3 vdd vdd pmos_lvt l=20n nfin=8
+Nfb3n fb3b fine3 vss vss nmos_lvt l=20n nfin=8
+Nfb4p fb4b fine4 vdd vdd pmos_lvt l=20n nfin=16
+Nfb4n fb4b fine4 vss vss nmos_lvt l=20n nfin=16
 
 * varactors on n2
 * body joins source and drain on the code line. The model gives the same capacitance
 * with the body at vdd, but the operating point then fails on a singular internal drain node.
-Nv1 fc1b n2 fc1b fc1b pmos_slvt l=20n nfin=128 $ 32 units of 4 fins, a unit near 0.5 MHz at 6 GHz
+Nv1 fc1b n2 fc1b fc1b pmos_slvt l=20n nfin=128 $ 32 units of 4 fins, a unit near 0.65 MHz at 6 GHz at tt
 Nv2 fc2b n2 fc2b fc2b pmos_slvt l=20n nfin=128
 Nv3 fc3b n2 fc3b fc3b pmos_slvt l=20n nfin=128
-Nv4 fh1b n2 fh1b fh1b pmos_slvt l=20n nfin=128
+Nv4 fc4b n2 fc4b fc4b pmos_slvt l=20n nfin=128
 Nv5 fc5b n2 fc5b fc5b pmos_slvt l=20n nfin=128
 Nv6 fc6b n2 fc6b fc6b pmos_slvt l=20n nfin=128
 Nv7 fc7b n2 fc7b fc7b pmos_slvt l=20n nfin=128
@@ -297,7 +338,7 @@ Nv8 fc8b n2 fc8b fc8b pmos_slvt l=20n nfin=128
 Nv9 fc9b n2 fc9b fc9b pmos_slvt l=20n nfin=128
 Nv10 fc10b n2 fc10b fc10b pmos_slvt l=20n nfin=128
 Nv11 fc11b n2 fc11b fc11b pmos_slvt l=20n nfin=128
-Nv12 fh3b n2 fh3b fh3b pmos_slvt l=20n nfin=128
+Nv12 fc12b n2 fc12b fc12b pmos_slvt l=20n nfin=128
 Nv13 fc13b n2 fc13b fc13b pmos_slvt l=20n nfin=128
 Nv14 fc14b n2 fc14b fc14b pmos_slvt l=20n nfin=128
 Nv15 fc15b n2 fc15b fc15b pmos_slvt l=20n nfin=128
@@ -379,52 +420,66 @@ Cw68 p3b3 vss {0.15f*wire_scale*cap_scale}
 Cw69 p3b4 vss {0.15f*wire_scale*cap_scale}
 Cw70 p3b5 vss {0.15f*wire_scale*cap_scale}
 Cw71 p3b6 vss {0.15f*wire_scale*cap_scale}
-Cw72 fd1_m vss {0.15f*wire_scale*cap_scale}
-Cw73 fd3_m vss {0.15f*wire_scale*cap_scale}
-Cw74 fh1_m vss {0.15f*wire_scale*cap_scale}
-Cw75 fh3_m vss {0.15f*wire_scale*cap_scale}
-Cw76 fl1b vss {0.15f*wire_scale*cap_scale}
-Cw77 fl1 vss {0.15f*wire_scale*cap_scale}
-Cw78 fl3b vss {0.15f*wire_scale*cap_scale}
-Cw79 fl3 vss {0.15f*wire_scale*cap_scale}
-Cw80 fh1b vss {0.15f*wire_scale*cap_scale}
-Cw81 fh1 vss {0.15f*wire_scale*cap_scale}
-Cw82 fh3b vss {0.15f*wire_scale*cap_scale}
-Cw83 fh3 vss {0.15f*wire_scale*cap_scale}
-Cw84 fc1_m vss {0.15f*wire_scale*cap_scale}
-Cw85 fc2_m vss {0.15f*wire_scale*cap_scale}
-Cw86 fc3_m vss {0.15f*wire_scale*cap_scale}
-Cw87 fc5_m vss {0.15f*wire_scale*cap_scale}
-Cw88 fc5_k vss {0.15f*wire_scale*cap_scale}
-Cw89 fc6_m vss {0.15f*wire_scale*cap_scale}
-Cw90 fc6_k vss {0.15f*wire_scale*cap_scale}
-Cw91 fc7_m vss {0.15f*wire_scale*cap_scale}
-Cw92 fc7_k vss {0.15f*wire_scale*cap_scale}
-Cw93 fc9_m vss {0.15f*wire_scale*cap_scale}
-Cw94 fc9_k vss {0.15f*wire_scale*cap_scale}
-Cw95 fc10_m vss {0.15f*wire_scale*cap_scale}
-Cw96 fc10_k vss {0.15f*wire_scale*cap_scale}
-Cw97 fc11_m vss {0.15f*wire_scale*cap_scale}
-Cw98 fc11_k vss {0.15f*wire_scale*cap_scale}
-Cw99 fc13_m vss {0.15f*wire_scale*cap_scale}
-Cw100 fc14_m vss {0.15f*wire_scale*cap_scale}
-Cw101 fc15_m vss {0.15f*wire_scale*cap_scale}
-Cw102 fc1b vss {0.15f*wire_scale*cap_scale}
-Cw103 fc2b vss {0.15f*wire_scale*cap_scale}
-Cw104 fc3b vss {0.15f*wire_scale*cap_scale}
-Cw105 fc5b vss {0.15f*wire_scale*cap_scale}
-Cw106 fc6b vss {0.15f*wire_scale*cap_scale}
-Cw107 fc7b vss {0.15f*wire_scale*cap_scale}
-Cw108 fc8b vss {0.15f*wire_scale*cap_scale}
-Cw109 fc9b vss {0.15f*wire_scale*cap_scale}
-Cw110 fc10b vss {0.15f*wire_scale*cap_scale}
-Cw111 fc11b vss {0.15f*wire_scale*cap_scale}
-Cw112 fc13b vss {0.15f*wire_scale*cap_scale}
-Cw113 fc14b vss {0.15f*wire_scale*cap_scale}
-Cw114 fc15b vss {0.15f*wire_scale*cap_scale}
-Cw115 fb0b vss {0.15f*wire_scale*cap_scale}
-Cw116 fb1b vss {0.15f*wire_scale*cap_scale}
-Cw117 fb2b vss {0.15f*wire_scale*cap_scale}
-Cw118 fb3b vss {0.15f*wire_scale*cap_scale}
-Cw119 fb4b vss {0.15f*wire_scale*cap_scale}
+Cw72 fh1_m vss {0.15f*wire_scale*cap_scale}
+Cw73 fh1b vss {0.15f*wire_scale*cap_scale}
+Cw74 fh1 vss {0.15f*wire_scale*cap_scale}
+Cw75 fh2b vss {0.15f*wire_scale*cap_scale}
+Cw76 fh3b vss {0.15f*wire_scale*cap_scale}
+Cw77 fh3_m vss {0.15f*wire_scale*cap_scale}
+Cw78 fh3 vss {0.15f*wire_scale*cap_scale}
+Cw79 fl1_m vss {0.15f*wire_scale*cap_scale}
+Cw80 fl1b vss {0.15f*wire_scale*cap_scale}
+Cw81 fl2b vss {0.15f*wire_scale*cap_scale}
+Cw82 fl3b vss {0.15f*wire_scale*cap_scale}
+Cw83 fl3_m vss {0.15f*wire_scale*cap_scale}
+Cw84 ft1 vss {0.15f*wire_scale*cap_scale}
+Cw85 ft1_m vss {0.15f*wire_scale*cap_scale}
+Cw86 ft2 vss {0.15f*wire_scale*cap_scale}
+Cw87 ft2_m vss {0.15f*wire_scale*cap_scale}
+Cw88 ft3 vss {0.15f*wire_scale*cap_scale}
+Cw89 ft3_m vss {0.15f*wire_scale*cap_scale}
+Cw90 ft5_m vss {0.15f*wire_scale*cap_scale}
+Cw91 ft5 vss {0.15f*wire_scale*cap_scale}
+Cw92 ft5_k vss {0.15f*wire_scale*cap_scale}
+Cw93 ft6_m vss {0.15f*wire_scale*cap_scale}
+Cw94 ft6 vss {0.15f*wire_scale*cap_scale}
+Cw95 ft6_k vss {0.15f*wire_scale*cap_scale}
+Cw96 ft7_m vss {0.15f*wire_scale*cap_scale}
+Cw97 ft7 vss {0.15f*wire_scale*cap_scale}
+Cw98 ft7_k vss {0.15f*wire_scale*cap_scale}
+Cw99 ft9_m vss {0.15f*wire_scale*cap_scale}
+Cw100 ft9 vss {0.15f*wire_scale*cap_scale}
+Cw101 ft9_k vss {0.15f*wire_scale*cap_scale}
+Cw102 ft10_m vss {0.15f*wire_scale*cap_scale}
+Cw103 ft10 vss {0.15f*wire_scale*cap_scale}
+Cw104 ft10_k vss {0.15f*wire_scale*cap_scale}
+Cw105 ft11_m vss {0.15f*wire_scale*cap_scale}
+Cw106 ft11 vss {0.15f*wire_scale*cap_scale}
+Cw107 ft11_k vss {0.15f*wire_scale*cap_scale}
+Cw108 ft13_m vss {0.15f*wire_scale*cap_scale}
+Cw109 ft13 vss {0.15f*wire_scale*cap_scale}
+Cw110 ft14_m vss {0.15f*wire_scale*cap_scale}
+Cw111 ft14 vss {0.15f*wire_scale*cap_scale}
+Cw112 ft15_m vss {0.15f*wire_scale*cap_scale}
+Cw113 ft15 vss {0.15f*wire_scale*cap_scale}
+Cw114 fc1b vss {0.15f*wire_scale*cap_scale}
+Cw115 fc2b vss {0.15f*wire_scale*cap_scale}
+Cw116 fc3b vss {0.15f*wire_scale*cap_scale}
+Cw117 fc4b vss {0.15f*wire_scale*cap_scale}
+Cw118 fc5b vss {0.15f*wire_scale*cap_scale}
+Cw119 fc6b vss {0.15f*wire_scale*cap_scale}
+Cw120 fc7b vss {0.15f*wire_scale*cap_scale}
+Cw121 fc8b vss {0.15f*wire_scale*cap_scale}
+Cw122 fc9b vss {0.15f*wire_scale*cap_scale}
+Cw123 fc10b vss {0.15f*wire_scale*cap_scale}
+Cw124 fc11b vss {0.15f*wire_scale*cap_scale}
+Cw125 fc12b vss {0.15f*wire_scale*cap_scale}
+Cw126 fc13b vss {0.15f*wire_scale*cap_scale}
+Cw127 fc14b vss {0.15f*wire_scale*cap_scale}
+Cw128 fc15b vss {0.15f*wire_scale*cap_scale}
+Cw129 fb0b vss {0.15f*wire_scale*cap_scale}
+Cw130 fb1b vss {0.15f*wire_scale*cap_scale}
+Cw131 fb2b vss {0.15f*wire_scale*cap_scale}
+Cw132 fb3b vss {0.15f*wire_scale*cap_scale}
+Cw133 fb4b vss {0.15f*wire_scale*cap_scale}
 .ends dco

@@ -1,7 +1,7 @@
 .subckt tspc_div vdd vss rstb inp inn fcnt out
 
 * cml to cmos, one self-biased inverter pair a side
-Ccp inp gp {2f*cap_scale} $ passes 0.9 of the swing into the gate, blocks the cml common mode
+Ccp inp gp {2f*cap_scale} $ passes about 0.8 of the i swing to the gate on a full edge (0.6 small-signal at the threshold), blocks the cml common mode
 Rbp gp ap {1meg*res_scale} $ holds the gate at the inverter threshold, corner well under 2.5 ghz
 N1pn ap gp vss vss nmos_lvt l=20n nfin=2 $ gain stage, small so the coupling cap stays the larger
 N1pp ap gp vdd vdd pmos_lvt l=20n nfin=2 $ matches n1pn

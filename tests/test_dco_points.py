@@ -1,0 +1,354 @@
+import math
+import subprocess
+from pathlib import Path
+
+import pytest
+
+import dco_points
+
+CODES = dco_points.fine_boundary_codes()
+UNIT = 0.6e6
+
+
+def linear(code):
+    return 5.8e9 + UNIT * code
+
+
+def frequencies(law=linear, codes=CODES):
+    return [law(code) for code in codes]
+
+
+def test_boundary_codes():
+    assert CODES[:11] == [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32]
+    assert CODES[11:13] == [63, 64] and CODES[-3:] == [479, 480, 511]
+    assert len(CODES) == 40
+    assert all(32 * cell - 1 in CODES and 32 * cell in CODES for cell in range(1, 16))
+
+
+def test_linear_bank():
+    result = dco_points.fine_linearity(CODES, frequencies())
+    assert result["mean_step_hz"] == pytest.approx(UNIT, rel=1e-12)
+    assert result["dnl_codes"] == pytest.approx(0, abs=1e-9)
+    assert result["min_step_codes"] == pytest.approx(1, abs=1e-9)
+
+
+def test_backward_step_at_a_cell():
+    # every code from 128 up loses 1.5 units, so 127 -> 128 goes half a unit backwards
+    result = dco_points.fine_linearity(CODES, frequencies(lambda code: linear(code) - UNIT * 1.5 * (code >= 128)))
+    mean = (linear(511) - 1.5 * UNIT - linear(0)) / 511
+    assert result["min_step_codes"] == pytest.approx(-0.5 * UNIT / mean, rel=1e-9)
+    assert result["min_step_codes"] < 0
+
+
+def test_double_step_is_caught():
+    result = dco_points.fine_linearity(CODES, frequencies(lambda code: linear(code) + UNIT * (code >= 256)))
+    mean = 512 * UNIT / 511
+    assert result["dnl_codes"] == pytest.approx(2 * UNIT / mean - 1, rel=1e-9)
+    assert result["dnl_codes"] > 0.9
+
+
+@pytest.mark.parametrize("first, second", [(0.4, 1.7), (1.7, 0.4)])
+def test_unequal_steps_in_both_orders(first, second):
+    def law(code):
+        return linear(code) + UNIT * ((first - 1) * (code >= 64) + (second - 1) * (code >= 384))
+    result = dco_points.fine_linearity(CODES, frequencies(law))
+    mean = (law(511) - law(0)) / 511
+    assert result["min_step_codes"] == pytest.approx(0.4 * UNIT / mean, rel=1e-9)
+    assert result["dnl_codes"] == pytest.approx(1.7 * UNIT / mean - 1, rel=1e-9)
+
+
+def test_bank_tuning_backwards_gives_a_negative_step():
+    result = dco_points.fine_linearity(CODES, frequencies(lambda code: 6.2e9 - UNIT * code))
+    assert result["mean_step_hz"] == pytest.approx(-UNIT, rel=1e-12)
+    assert result["min_step_codes"] == pytest.approx(-1, rel=1e-9)
+
+
+def test_flat_bank_raises():
+    with pytest.raises(ValueError):
+        dco_points.fine_linearity(CODES, [6e9] * len(CODES))
+
+
+@pytest.mark.parametrize("codes", [CODES[1:], CODES[:-1], CODES[::-1], CODES[:5] + CODES[4:],
+                                   [0, 2, 4, 511], [float(code) for code in CODES]])
+def test_bad_codes_raise(codes):
+    with pytest.raises(ValueError):
+        dco_points.fine_linearity(codes, frequencies(codes=codes))
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf, -1.0, "6e9x"])
+def test_bad_frequency_raises(bad):
+    values = frequencies()
+    values[7] = bad
+    with pytest.raises(ValueError):
+        dco_points.fine_linearity(CODES, values)
+
+
+def test_fine_steps_name_the_lower_code():
+    law = lambda code: linear(code) + 0.5 * UNIT * (code >= 160) - 0.25 * UNIT * (code >= 64)
+    mean, steps = dco_points.fine_steps(CODES, frequencies(law))
+    assert mean == pytest.approx(UNIT * (1 + 0.25 / 511), rel=1e-9)
+    table = dict(steps)
+    assert table[159] == pytest.approx(1.5 * UNIT / mean, rel=1e-9)
+    assert table[63] == pytest.approx(0.75 * UNIT / mean, rel=1e-9)
+    assert table[0] == pytest.approx(UNIT / mean, rel=1e-9)
+    assert [code for code, _ in steps] == [code for code in CODES if code + 1 in CODES]
+    with pytest.raises(ValueError):
+        dco_points.fine_steps([0, 2, 511], [5.8e9, 5.9e9, 6.1e9])
+
+
+def test_length_mismatch_raises():
+    with pytest.raises(ValueError):
+        dco_points.fine_linearity(CODES, frequencies()[:-1])
+
+
+# log parsing
+PERIOD = 1 / 6e9
+CYCLES = dco_points.LAST_RISE - dco_points.FIRST_RISE
+MEASURES = {"tstart": 1.3e-9, "tstop": 1.3e-9 + CYCLES * PERIOD, "tfall": 1.3e-9 + 0.46 * PERIOD, "power": 3.1e-3}
+
+
+def log_text(measures=MEASURES, extra=""):
+    lines = ["Warning: Model issue on line 35 :", "unrecognized parameter (version) - ignored",
+             "Note: Starting dynamic gmin stepping", "tstart              =  1.300000e-09"]
+    lines += [f"result_{name} = {value}" for name, value in measures.items()]
+    return "\n".join(lines) + "\n" + extra
+
+
+def test_parse_reads_every_measure():
+    assert dco_points.parse_log(log_text()) == pytest.approx(MEASURES, rel=1e-12)
+
+
+def test_figures_from_known_measures():
+    point = dco_points.figures(MEASURES)
+    assert point["f"] == pytest.approx(6e9, rel=1e-9)
+    assert point["duty"] == pytest.approx(0.46, abs=1e-9)
+    assert point["power"] == pytest.approx(3.1e-3)
+
+
+def test_swapped_edges_raise():
+    with pytest.raises(dco_points.PointError):
+        dco_points.figures(dict(MEASURES, tstart=MEASURES["tstop"], tstop=MEASURES["tstart"]))
+
+
+@pytest.mark.parametrize("name", sorted(MEASURES))
+def test_missing_measure_raises(name):
+    measures = {key: value for key, value in MEASURES.items() if key != name}
+    with pytest.raises(dco_points.PointError, match=f"missing measures: {name}"):
+        dco_points.parse_log(log_text(measures))
+
+
+@pytest.mark.parametrize("text", ["1.2e-9x", "nan", "-NAN", "inf", ""])
+def test_garbled_measure_raises(text):
+    with pytest.raises(dco_points.PointError, match="tstop"):
+        dco_points.parse_log(log_text(dict(MEASURES, tstop=text)))
+
+
+@pytest.mark.parametrize("line", [
+    "Error: measure  tstop  when(WHEN) : out of interval",
+    "doAnalyses: TRAN:  Timestep too small; time = 2.5806e-10",
+    "Error: Could not find include file header.sp",
+    "run simulation(s) aborted",
+])
+def test_simulator_error_raises(line):
+    with pytest.raises(dco_points.PointError):
+        dco_points.parse_log(log_text(extra=line + "\n"))
+
+
+def corner_files(tmp_path, temperature=25):
+    header = tmp_path / "header.sp"
+    header.write_text(f"* tt\n.include /models.pm\n.option seed=1\n.temp {temperature}\n.param vdd=0.7\n")
+    netlist = tmp_path / "netlist.sp"
+    netlist.write_text(".include /blocks/c2d.sp\n.include /blocks/dco.sp\n")
+    return header, netlist
+
+
+def fake_ngspice(monkeypatch, logs):
+    decks = []
+
+    def run(command, cwd, **kwargs):
+        decks.append(Path(cwd) / command[-1])
+        return subprocess.CompletedProcess(command, 0, logs[len(decks) - 1], "")
+    monkeypatch.setattr(dco_points.subprocess, "run", run)
+    monkeypatch.setattr(dco_points.kitcells, "extract", lambda cells: "* kit\n")
+    return decks
+
+
+def test_run_point_deck_and_result(monkeypatch, tmp_path):
+    header, netlist = corner_files(tmp_path)
+    decks = fake_ngspice(monkeypatch, [log_text()])
+    point = dco_points.run_point(header, netlist, tmp_path / "run", 40, 300, temperature=-40)
+    assert point["f"] == pytest.approx(6e9, rel=1e-9) and point["power"] == pytest.approx(3.1e-3)
+    deck = decks[0].read_text()
+    copy = (tmp_path / "run" / "header_-40.sp").read_text()
+    assert ".temp -40" in copy and ".temp 25" not in copy and ".option seed=1" in copy
+    assert f".include {netlist.resolve()}" in deck and "header_-40.sp" in deck
+    assert "Xc2d vdd 0 out ckp ckn c2d" in deck and "reltol=2e-4" in deck
+    assert "set num_threads=1" in deck
+    # 300 is fine bits 2, 3, 5 and 8, held low at the inverter inputs
+    high = {line.split()[0][1:] for line in deck.splitlines() if line.startswith(("Vband", "Vfine")) and line.endswith(" 0 0")}
+    assert {f"fine{bit}" for bit in (2, 3, 5, 8)} | {"band3", "band5"} == high
+
+
+def test_run_point_fails_on_a_missing_measure(monkeypatch, tmp_path):
+    header, netlist = corner_files(tmp_path)
+    measures = {key: value for key, value in MEASURES.items() if key != "power"}
+    decks = fake_ngspice(monkeypatch, [log_text(measures)] * 3)
+    with pytest.raises(dco_points.PointError, match="power"):
+        dco_points.run_point(header, netlist, tmp_path / "run", 40, 300)
+    assert len(decks) == 1
+
+
+def test_run_point_fails_on_a_missing_netlist(monkeypatch, tmp_path):
+    header, netlist = corner_files(tmp_path)
+    fake_ngspice(monkeypatch, [log_text()])
+    with pytest.raises(dco_points.PointError, match="no file"):
+        dco_points.run_point(header, tmp_path / "absent.sp", tmp_path / "run", 40, 300)
+
+
+def test_run_point_fails_on_a_header_without_temperature(monkeypatch, tmp_path):
+    header, netlist = corner_files(tmp_path)
+    header.write_text(".include /models.pm\n")
+    fake_ngspice(monkeypatch, [log_text()])
+    with pytest.raises(dco_points.PointError, match=".temp"):
+        dco_points.run_point(header, netlist, tmp_path / "run", 40, 300, temperature=125)
+
+
+def test_run_point_retries_a_ring_slower_than_guessed(monkeypatch, tmp_path):
+    header, netlist = corner_files(tmp_path)
+    decks = fake_ngspice(monkeypatch, ["Error: measure  tstop  when(WHEN) : out of interval\n", log_text()])
+    point = dco_points.run_point(header, netlist, tmp_path / "run", 40, 300, guess_hz=12e9)
+    assert len(decks) == 2 and point["f"] == pytest.approx(6e9, rel=1e-9)
+
+
+def test_fixed_step_is_kept(monkeypatch, tmp_path):
+    header, netlist = corner_files(tmp_path)
+    fast = dict(MEASURES, tstop=MEASURES["tstart"] + CYCLES / 9e9)
+    decks = fake_ngspice(monkeypatch, [log_text(fast)] * 3)
+    point = dco_points.run_point(header, netlist, tmp_path / "run", 40, 300, step=3e-12)
+    assert len(decks) == 1 and point["step"] == 3e-12
+    point = dco_points.run_point(header, netlist, tmp_path / "run", 40, 300, guess_hz=6e9)
+    assert len(decks) == 3 and point["step"] == pytest.approx(1 / (50 * 9e9), rel=1e-6)
+
+
+def band_law(band, top=11.2e9, fine=256):
+    return top / (1 + 0.0268 * band) + fine * 1e6
+
+
+def fake_points(monkeypatch, law):
+    calls = []
+
+    def run_point(header, netlist, run_dir, band, fine, temperature=None, guess_hz=None, step=None):
+        calls.append((band, fine, temperature))
+        return {"f": law(band, fine, temperature), "power": 3e-3, "duty": 0.5, "cpu_s": 1.0,
+                "run": f"b{band}_f{fine}_t{temperature}", "step": step}
+    monkeypatch.setattr(dco_points, "run_point", run_point)
+    return calls
+
+
+# 6 GHz lies nearer the lower band code in the first case and nearer the upper in the second
+@pytest.mark.parametrize("top, nearest", [(11.2e9, 35), (11.25e9, 36)])
+def test_nearest_band_both_sides(monkeypatch, tmp_path, top, nearest):
+    fake_points(monkeypatch, lambda band, fine, temperature: band_law(band, top))
+    points = {}
+    band = dco_points.nearest_band("h", "n", tmp_path, None, points)
+    assert band == nearest
+    assert min(points, key=lambda code: abs(points[code]["f"] - 6e9)) == nearest
+
+
+def test_nearest_band_out_of_range_raises(monkeypatch, tmp_path):
+    fake_points(monkeypatch, lambda band, fine, temperature: band_law(band, 30e9))
+    with pytest.raises(dco_points.PointError, match="outside"):
+        dco_points.nearest_band("h", "n", tmp_path, None, {})
+
+
+@pytest.mark.parametrize("low, high", [(80e6, 90e6), (90e6, 80e6)])
+def test_band_step_takes_the_larger_neighbour(low, high):
+    points = {9: {"f": 6.1e9 + low}, 10: {"f": 6.1e9}, 11: {"f": 6.1e9 - high}}
+    assert dco_points.band_step_codes(points, 10, 0.5e6) == pytest.approx(180, rel=1e-9)
+
+
+def test_tuning_table(monkeypatch, tmp_path):
+    def law(band, fine, temperature):
+        return band_law(band) * (1 - 2e-4 * temperature) + UNIT * (fine - 256)
+    calls = fake_points(monkeypatch, law)
+    header, netlist = corner_files(tmp_path)
+    table = dco_points.tuning_table(header, netlist, tmp_path, [-40, 25, 125], [-40, 125])
+    band = table["fine_band"]
+    assert abs(law(band, 256, 25) - 6e9) <= min(abs(law(other, 256, 25) - 6e9) for other in range(128))
+    assert table["band_codes"] == sorted(set(table["band_codes"]))
+    assert {0, 16, 112, 127, band - 1, band, band + 1} <= set(table["band_codes"])
+    assert set(table["band_freq_hz"]) == {-40.0, 25.0, 125.0}
+    assert table["band_freq_hz"][125.0][0] == pytest.approx(law(0, 256, 125), rel=1e-12)
+    assert table["fine_codes"] == CODES and set(table["fine_freq_hz"]) == {-40.0, 125.0}
+    assert table["fine_freq_hz"][-40.0][-1] == pytest.approx(law(band, 511, -40), rel=1e-12)
+    figures = table["fine_linearity"][125.0]
+    assert figures["min_step_codes"] == pytest.approx(1, abs=1e-6)
+    step = law(band - 1, 256, 125) - law(band, 256, 125)
+    assert figures["band_step_codes"] == pytest.approx(step / UNIT, rel=1e-6)
+    assert table["cpu_s"] == len(calls)
+    assert all(fine == 256 for _, fine, temperature in calls if temperature == 25.0)
+
+
+def test_tuning_table_needs_the_own_temperature(monkeypatch, tmp_path):
+    fake_points(monkeypatch, lambda band, fine, temperature: band_law(band))
+    header, netlist = corner_files(tmp_path)
+    with pytest.raises(ValueError, match="own temperature"):
+        dco_points.tuning_table(header, netlist, tmp_path, [-40, 125])
+
+
+def test_run_point_fails_on_a_hung_simulator(monkeypatch, tmp_path):
+    header, netlist = corner_files(tmp_path)
+    fake_ngspice(monkeypatch, [])
+
+    def hang(command, cwd, **kwargs):
+        raise subprocess.TimeoutExpired(command, kwargs.get("timeout"))
+    monkeypatch.setattr(dco_points.subprocess, "run", hang)
+    with pytest.raises(dco_points.PointError, match="ran past"):
+        dco_points.run_point(header, netlist, tmp_path / "run", 40, 300)
+
+
+def load_fine_bank():
+    import importlib.util
+    root = Path(__file__).resolve().parents[1]
+    spec = importlib.util.spec_from_file_location("fine_bank", root / "benches/dco/fine_bank.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_fine_bank_row(monkeypatch, tmp_path):
+    fine_bank = load_fine_bank()
+
+    def law(band, fine, temperature):
+        return band_law(band) + UNIT * (fine - 256) - 0.5 * UNIT * (fine >= 128)
+    fake_points(monkeypatch, law)
+    row = dict(zip(fine_bank.HEAD, fine_bank.measure("tt", 125.0, tmp_path / "blocks", tmp_path / "run")))
+    band = int(row["band"])
+    assert abs(law(band, 256, None) - 6e9) < abs(law(band + 1, 256, None) - 6e9)
+    assert float(row["f256_mhz"]) == pytest.approx(law(band, 256, None) / 1e6, abs=0.1)
+    mean = (law(band, 511, None) - law(band, 0, None)) / 511
+    assert float(row["min_step"]) == pytest.approx(0.5 * UNIT / mean, abs=1e-3)
+    assert ".temp 125" in (tmp_path / "run" / "header.sp").read_text()
+    assert "dco.sp" in (tmp_path / "run" / "netlist.sp").read_text()
+
+
+def test_fine_bank_fails_on_a_failed_point(monkeypatch, tmp_path, capsys):
+    fine_bank = load_fine_bank()
+
+    def fail(*args, **kwargs):
+        raise dco_points.PointError("dco_b0_f256.sp: missing measures: power")
+    monkeypatch.setattr(fine_bank.dco_points, "run_point", fail)
+    monkeypatch.setattr("sys.argv", ["fine_bank.py", "--corner", "tt", "--temp", "25", "--run-dir", str(tmp_path)])
+    assert fine_bank.main() == 1
+    assert "missing measures" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("guess, step", [(5.5e9, 1 / 300e9), (6.5e9, 1 / 325e9), (3e9, 1 / 200e9)])
+def test_step_follows_the_guess(monkeypatch, tmp_path, guess, step):
+    header, netlist = corner_files(tmp_path)
+    measures = dict(MEASURES, tstop=MEASURES["tstart"] + CYCLES / guess)
+    decks = fake_ngspice(monkeypatch, [log_text(measures)])
+    point = dco_points.run_point(header, netlist, tmp_path / "run", 40, 300, guess_hz=guess)
+    assert point["step"] == pytest.approx(step, rel=1e-9)
+    tran = next(line for line in decks[0].read_text().splitlines() if line.startswith(".tran"))
+    assert float(tran.split()[1]) == pytest.approx(step, rel=1e-5)
