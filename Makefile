@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 RUN ?= build/run
 
-.PHONY: test logic lock blocks dco bias cml_buf cml_div tspc_div bbpd signoff clean
+.PHONY: test logic logic-bench reset model lock blocks dco fine-bank bias cml_buf cml_div tspc_div tspc-chain bbpd signoff clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -11,6 +11,15 @@ logic:
 	bash tb/loop_filter/run.sh $(RUN)/logic loop_filter
 	bash tb/loop_filter/run.sh $(RUN)/logic lock_logic
 
+logic-bench:
+	$(PYTHON) benches/logic/logic_bench.py --dir $(RUN)/logic_bench
+
+reset:
+	$(PYTHON) benches/reset/reset_bench.py --dir $(RUN)/reset
+
+model:
+	signoff sim signoff/pll.toml model --corner $(CORNER)
+
 lock:
 	signoff sim signoff/pll.toml lock --corner $(CORNER)
 
@@ -18,6 +27,9 @@ blocks: dco bias cml_buf cml_div tspc_div bbpd
 
 dco:
 	$(PYTHON) benches/dco/sweep.py --run-dir $(RUN)/dco --corner $(CORNER)
+
+fine-bank:
+	$(PYTHON) benches/dco/fine_bank.py --run-dir $(RUN)/fine_bank --corner $(CORNER) --temp -40 --temp 125
 
 bias:
 	$(PYTHON) benches/bias/run_bias.py $(RUN)/bias
@@ -30,6 +42,9 @@ cml_div:
 
 tspc_div:
 	bash benches/tspc_div/sweep.sh $(RUN)/tspc_div
+
+tspc-chain:
+	$(PYTHON) benches/tspc_div/chain.py --run $(RUN)/tspc_chain --corner ss --temp -40 --cut 0 0.2 0.3 0.4 0.5
 
 bbpd:
 	$(PYTHON) benches/bbpd/bbpd_bench.py --run $(RUN)/bbpd --corner $(CORNER)

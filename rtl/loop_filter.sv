@@ -13,25 +13,38 @@ module okapi_loop_filter #(
   input  logic [13:0] track_alpha,
   input  logic        load,
   input  logic [8:0]  load_fine,
+  // instances that never pull in leave hold_integral unconnected
+  input  logic        hold_integral = 1'b0,
   output logic [8:0]  fine,
-  output logic [18:0] integrator
+  output logic [18:0] integrator,
+  output logic        reversal
 );
 
   localparam int FRACTION = 10;
   localparam logic [18:0] INTEGRATOR_MAX = '1;
 
+  // a run of SLEW_RUN equal decisions in the tracking gear multiplies alpha
+  // by 2^SLEW_SHIFT, so that the integrator outruns a temperature drift
+  // that the small tracking alpha alone cannot follow
+  localparam int SLEW_RUN = 16;
+  localparam int SLEW_SHIFT = 2;
+
   // gear table, beta with 4 and alpha with 10 fractional bits
+  // the acquisition gears scale with the tracking beta, so that they keep
+  // their width in hertz when the oscillator gain moves over the corners
+  logic [18:0] beta_wide;
   logic [10:0] beta;
-  logic [13:0] alpha;
 
   always_comb begin
     case (gear)
-      2'd0:    begin beta = 11'd1024; alpha = 14'd4096; end
-      2'd1:    begin beta = 11'd256;  alpha = 14'd1024; end
-      2'd2:    begin beta = 11'd64;   alpha = 14'd256;  end
-      default: begin beta = track_beta; alpha = track_alpha; end
+      2'd0:    beta_wide = {track_beta, 8'd0};
+      2'd1:    beta_wide = {2'd0, track_beta, 6'd0};
+      2'd2:    beta_wide = {4'd0, track_beta, 4'd0};
+      default: beta_wide = {8'd0, track_beta};
     endcase
   end
+
+  assign beta = beta_wide[18:11] != 8'd0 ? 11'd2047 : beta_wide[10:0];
 
   // the detector's latch changes just after the rising edge, so the decision
   // is taken on the falling edge, half a cycle away from any hold race
@@ -51,11 +64,27 @@ module okapi_loop_filter #(
   logic [18:0] turn_previous;
 
   logic        shift;
-  logic        reversal;
   logic [18:0] turn_mean;
 
   assign shift    = gear != gear_last;
   assign reversal = decision_valid && (early_captured != early_last);
+
+  // runs of equal decisions
+  logic [4:0]  run_count;
+  logic [4:0]  run_count_next;
+  logic        slewing;
+  logic [15:0] alpha;
+
+  assign run_count_next = !decision_valid || reversal  ? 5'd1
+                        : run_count == 5'(SLEW_RUN)    ? run_count
+                        :                                run_count + 5'd1;
+  assign slewing = gear == 2'd3 && run_count_next == 5'(SLEW_RUN);
+
+  always_comb begin
+    if (gear != 2'd3) alpha = {3'd0, beta, 2'b00};
+    else if (slewing) alpha = {2'd0, track_alpha} << SLEW_SHIFT;
+    else              alpha = {2'd0, track_alpha};
+  end
 
   // floor of the mean, summed from halves so that no carry bit is needed
   assign turn_mean = (turn_last >> 1) + (turn_previous >> 1)
@@ -66,29 +95,42 @@ module okapi_loop_filter #(
   logic signed [20:0] alpha_step;
   logic signed [20:0] beta_step;
   logic signed [20:0] integrator_sum;
+  logic [18:0]        integrator_step;
   logic [18:0]        integrator_next;
   logic signed [20:0] fine_sum;
+  logic signed [20:0] dithered;
   logic [8:0]         fine_next;
+  logic [9:0]         residue;
+  logic [9:0]         residue_next;
 
   // a shift starts the next gear from the mean of the last two turning points
   // rather than a window mean, which would still hold part of the slew
   assign base       = (shift && reversals == 2'd2) ? turn_mean : integrator;
-  assign alpha_step = $signed({7'd0, alpha});
+  assign alpha_step = $signed({5'd0, alpha});
   assign beta_step  = $signed({4'd0, beta, 6'd0});
 
   assign integrator_sum = early_captured ? $signed({2'b00, base}) - alpha_step
                                          : $signed({2'b00, base}) + alpha_step;
 
-  assign integrator_next = integrator_sum < 0                   ? '0
+  assign integrator_step = integrator_sum < 0                   ? '0
                          : integrator_sum[20:19] != 2'b00       ? INTEGRATOR_MAX
                          :                                        integrator_sum[18:0];
+
+  // a held integrator leaves the proportional path alone, so the phase is
+  // pulled in without winding the frequency up
+  assign integrator_next = hold_integral ? integrator : integrator_step;
 
   assign fine_sum = early_captured ? $signed({2'b00, integrator_next}) - beta_step
                                    : $signed({2'b00, integrator_next}) + beta_step;
 
-  assign fine_next = fine_sum < 0               ? '0
-                   : fine_sum[20:19] != 2'b00   ? '1
-                   :                              fine_sum[18:FRACTION];
+  // first-order sigma-delta on the fraction, so that a tracking beta below
+  // one code still moves the oscillator on average
+  assign dithered = fine_sum + $signed({11'd0, residue});
+
+  assign fine_next    = dithered < 0               ? '0
+                      : dithered[20:19] != 2'b00   ? '1
+                      :                              dithered[18:FRACTION];
+  assign residue_next = dithered < 0 || dithered[20:19] != 2'b00 ? '0 : dithered[FRACTION-1:0];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -100,9 +142,13 @@ module okapi_loop_filter #(
       reversals      <= 2'd0;
       turn_last      <= '0;
       turn_previous  <= '0;
+      residue        <= '0;
+      run_count      <= '0;
     end else if (load) begin
       integrator     <= {load_fine, 10'd0};
       fine           <= load_fine;
+      residue        <= '0;
+      run_count      <= '0;
       gear_last      <= gear;
       decision_valid <= 1'b0;
       reversals      <= 2'd0;
@@ -112,6 +158,8 @@ module okapi_loop_filter #(
       if (run) begin
         integrator     <= integrator_next;
         fine           <= fine_next;
+        residue        <= residue_next;
+        run_count      <= run_count_next;
         decision_valid <= 1'b1;
         early_last     <= early_captured;
 

@@ -86,6 +86,6 @@ def test_loop_filter_synthesis(tmp_path):
     assert cells and int(cells.group(1)) > 0, stat
 
     # integrator 19, fine 9, turning points 2 x 19, gear 2, reversals 2,
-    # decision capture, last decision and history valid
+    # decision capture, last decision, history valid, residue 10 and run 5
     flops = sum(int(count) for count in re.findall(r"^\s*(\d+)\s+\$_DFF\w*$", stat, re.MULTILINE))
-    assert flops == 73, stat
+    assert flops == 88, stat

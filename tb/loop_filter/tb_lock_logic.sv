@@ -77,7 +77,8 @@ module tb_lock_logic;
 
     // free instance from 40 with beta 3 and alpha 1/16, which holds on the
     // first edge because no falling edge has captured a decision yet
-    check(fine_free === 9'(36) && free.filter.integrator === 19'(40 * 1024 - 7 * 64),
+    // the fraction carried by the sigma-delta lifts fine to 37
+    check(fine_free === 9'(37) && free.filter.integrator === 19'(40 * 1024 - 7 * 64),
           $sformatf("free instance: first edge held, then seven early steps (fine %0d, integrator %0d)",
                     fine_free, free.filter.integrator));
 
@@ -95,7 +96,7 @@ module tb_lock_logic;
     early_held = 1'b0;
     next_edge();
     next_edge();
-    check(fine_held === 9'd302 && held.filter.integrator === 19'(300 * 1024 + 32),
+    check(fine_held === 9'd303 && held.filter.integrator === 19'(300 * 1024 + 32),
           $sformatf("late decisions step up: fine %0d, integrator %0d", fine_held, held.filter.integrator));
 
     rst_n_held = 1'b0;

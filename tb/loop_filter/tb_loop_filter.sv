@@ -12,12 +12,14 @@ module tb_loop_filter;
   logic        early = 1'b0;
   logic        run = 1'b0;
   logic [1:0]  gear = 2'd0;
-  logic [10:0] track_beta = 11'd32;
+  logic [10:0] track_beta = 11'd4;
   logic [13:0] track_alpha = 14'd32;
   logic        load = 1'b0;
   logic [8:0]  load_fine = 9'd256;
+  logic        hold_integral = 1'b0;
   logic [8:0]  fine;
   logic [18:0] integrator;
+  logic        reversal;
 
   int passed = 0;
   int failed = 0;
@@ -91,6 +93,8 @@ module tb_loop_filter;
   int  model_turn_previous;
   int  model_window_sum;
   int  model_window_count;
+  int  model_residue;
+  int  model_run;
 
   task automatic model_preset(input int code, input int model_gear);
     model_integrator = code * ONE;
@@ -100,6 +104,8 @@ module tb_loop_filter;
     model_reversals = 0;
     model_window_sum = 0;
     model_window_count = 0;
+    model_residue = 0;
+    model_run = 0;
   endtask
 
   task automatic model_step(input bit is_early, input int model_gear, input bit window_mean);
@@ -109,12 +115,18 @@ module tb_loop_filter;
     int sum;
     int step_sign;
 
-    case (model_gear)
-      0:       begin beta = 64 * 16; alpha = 4 * ONE; end
-      1:       begin beta = 16 * 16; alpha = ONE;     end
-      2:       begin beta = 4 * 16;  alpha = ONE / 4; end
-      default: begin beta = int'(track_beta); alpha = int'(track_alpha); end
-    endcase
+    if (model_valid && is_early == model_early_last) model_run = model_run < 16 ? model_run + 1 : 16;
+    else model_run = 1;
+
+    if (model_gear == 3) begin
+      beta = int'(track_beta);
+      alpha = int'(track_alpha);
+      if (model_run == 16) alpha = alpha * 4;
+    end else begin
+      beta = int'(track_beta) << (8 - 2 * model_gear);
+      if (beta > 2047) beta = 2047;
+      alpha = 4 * beta;
+    end
     step_sign = is_early ? -1 : 1;
 
     base = model_integrator;
@@ -147,9 +159,17 @@ module tb_loop_filter;
     model_window_sum += sum;
     model_window_count++;
 
-    sum = sum + step_sign * beta * 64;
-    model_fine = sum < 0 ? 0 : sum / ONE;
-    if (model_fine > 511) model_fine = 511;
+    sum = sum + step_sign * beta * 64 + model_residue;
+    if (sum < 0) begin
+      model_fine = 0;
+      model_residue = 0;
+    end else if (sum > INTEGRATOR_MAX) begin
+      model_fine = 511;
+      model_residue = 0;
+    end else begin
+      model_fine = sum / ONE;
+      model_residue = sum % ONE;
+    end
   endtask
 
   // closed loop
@@ -163,6 +183,12 @@ module tb_loop_filter;
 
   function automatic int gear_at(input int cycle);
     return cycle < ACQUIRE_CYCLES ? cycle / 32 : 3;
+  endfunction
+
+  // the stand-in's gain is high, so the tracking gear runs at 2 codes while
+  // the acquisition gears keep their widths from a quarter code
+  function automatic logic [10:0] loop_beta(input int cycle);
+    return gear_at(cycle) == 3 ? 11'd32 : 11'd4;
   endfunction
 
   function automatic string settle_text(input int cycle);
@@ -185,6 +211,7 @@ module tb_loop_filter;
       decision = detector;
       phase = phase + ($itor(model_fine) - lock_code) * PS_PER_CODE;
       detector = phase > 0.0;
+      track_beta = loop_beta(cycle);
       model_step(decision, gear_at(cycle), window_mean);
       if (cycle == ACQUIRE_CYCLES) track_start = codes(model_integrator);
       if (phase > SETTLE_PS || phase < -SETTLE_PS) settle_cycle = -1;
@@ -210,7 +237,7 @@ module tb_loop_filter;
     closed_loop_model(lock_code, start_code, 1'b1, mean_track_start, mean_settle);
     closed_loop_model(lock_code, start_code, 1'b0, model_track_start, model_settle);
 
-    track_beta = 11'd32;
+    track_beta = 11'd4;
     track_alpha = 14'd32;
     early = 1'b0;
     preset(2'd0, start_code);
@@ -223,6 +250,7 @@ module tb_loop_filter;
 
     for (int cycle = 0; cycle < ACQUIRE_CYCLES + TRACK_CYCLES; cycle++) begin
       gear = 2'(gear_at(cycle));
+      track_beta = loop_beta(cycle);
       decision = early;
 
       // fine still holds the code of the cycle that just ended
@@ -253,6 +281,7 @@ module tb_loop_filter;
           $sformatf("%s: phase error within %.0f ps over the last %0d cycles (worst %.2f ps)",
                     name, SETTLE_PS, SETTLE_WINDOW, worst_phase));
     run = 1'b0;
+    track_beta = 11'd4;
   endtask
 
   // cases
@@ -380,7 +409,7 @@ module tb_loop_filter;
     preset(2'd3, 10);
     decide(1'b1);
     expect_state(0, 0, "saturation: largest tracking alpha stops at the bottom");
-    track_beta = 11'd32;
+    track_beta = 11'd4;
     track_alpha = 14'd32;
     run = 1'b0;
   endtask
@@ -390,7 +419,7 @@ module tb_loop_filter;
     decide(1'b0);
     decide(1'b0);
     decide(1'b0);
-    expect_state(256 * ONE + 768, 260, "load: fractional integrator before the load");
+    expect_state(256 * ONE + 768, 261, "load: fractional integrator before the load, fine dithered");
 
     early = 1'b0;
     load_fine = 9'd123;
@@ -447,11 +476,12 @@ module tb_loop_filter;
     repeat (3) decide(1'b0);
     decide(1'b1);
     decide(1'b0);
+    track_beta = 11'd4;
     gear = 2'd2;
     decide(1'b0);
     expect_state(256 * ONE + 2 + 256, 260, "gear shift: mean of 256+3/1024 and 256+2/1024 floors to 256+2/1024");
     track_alpha = 14'd32;
-    track_beta = 11'd32;
+    track_beta = 11'd4;
 
     // one reversal keeps the present value
     preset(2'd1, 256);
@@ -466,7 +496,7 @@ module tb_loop_filter;
     repeat (5) decide(1'b0);
     gear = 2'd3;
     decide(1'b0);
-    expect_state(257 * ONE + 256 + 32, 259, "gear shift: no reversal keeps the present value");
+    expect_state(257 * ONE + 256 + 32, 258, "gear shift: no reversal keeps the present value");
 
     // load clears the history
     preset(2'd0, 256);
@@ -518,6 +548,125 @@ module tb_loop_filter;
     run = 1'b0;
   endtask
 
+  // integrator held, proportional path and reversal history running
+  task automatic case_hold_integral();
+    bit ok;
+
+    preset(2'd0, 256);
+    hold_integral = 1'b1;
+    decide(1'b0);
+    expect_state(256 * ONE, 320, "held integrator: late decision moves fine by beta only");
+    decide(1'b0);
+    expect_state(256 * ONE, 320, "held integrator: second late decision adds nothing");
+    decide(1'b1);
+    expect_state(256 * ONE, 192, "held integrator: early decision moves fine by beta only");
+
+    // the reversal output follows the falling-edge capture
+    early = 1'b0;
+    @(negedge clk);
+    #1;
+    ok = reversal === 1'b1;
+    next_edge();
+    early = 1'b0;
+    @(negedge clk);
+    #1;
+    check(ok && reversal === 1'b0, "held integrator: reversal output high for a changed decision only");
+    next_edge();
+
+    // turning points recorded while held are the held value
+    preset(2'd0, 300);
+    hold_integral = 1'b1;
+    decide(1'b0);
+    decide(1'b1);
+    decide(1'b0);
+    hold_integral = 1'b0;
+    gear = 2'd1;
+    decide(1'b0);
+    expect_state(301 * ONE, 317, "held integrator: shift starts from the held turning points");
+
+    // released, the integrator steps by alpha again
+    preset(2'd0, 256);
+    hold_integral = 1'b1;
+    decide(1'b0);
+    hold_integral = 1'b0;
+    decide(1'b0);
+    expect_state(260 * ONE, 324, "held integrator: release steps by alpha on the next decision");
+
+    // rails, run low and load
+    preset(2'd0, 480);
+    hold_integral = 1'b1;
+    decide(1'b0);
+    expect_state(480 * ONE, 511, "held integrator: fine clamps at 511");
+    run = 1'b0;
+    decide(1'b1);
+    expect_state(480 * ONE, 511, "held integrator: nothing moves with run low");
+    load_fine = 9'd77;
+    load = 1'b1;
+    decide(1'b1);
+    load = 1'b0;
+    expect_state(77 * ONE, 77, "held integrator: load still loads");
+    early = 1'b0;
+    @(negedge clk);
+    #1;
+    check(reversal === 1'b0, "held integrator: no reversal output after a load");
+    next_edge();
+    hold_integral = 1'b0;
+  endtask
+
+  // pull-in of a phase error from the lock code: held, the integrator stays
+  // at the code, and integrating it winds past it by about
+  // (alpha / beta) * phase / (0.33 ps a code)
+  localparam real PULLIN_PS = 500.0;
+  localparam int  PULLIN_CYCLES = 64;
+
+  task automatic pull_in(input int lock_code, input bit held, output int reversal_cycle,
+                         output real worst_codes, output int mismatches);
+    real phase;
+    bit  decision;
+
+    preset(2'd0, lock_code);
+    model_preset(lock_code, 0);
+    hold_integral = held;
+    phase = -PULLIN_PS;
+    early = 1'b0;
+    reversal_cycle = -1;
+    worst_codes = 0.0;
+    mismatches = 0;
+    for (int cycle = 0; cycle < PULLIN_CYCLES && reversal_cycle < 0; cycle++) begin
+      decision = early;
+      @(posedge clk);
+      phase = phase + ($itor(fine) - lock_code) * PS_PER_CODE;
+      early <= phase > 0.0;
+      #1;
+      if (!held) model_step(decision, 0, 1'b0);
+      if (!held && (integrator !== 19'(model_integrator) || fine !== 9'(model_fine))) mismatches++;
+      if (held && integrator !== 19'(lock_code * ONE)) mismatches++;
+      if (codes(integrator) - lock_code > worst_codes) worst_codes = codes(integrator) - lock_code;
+      if (early) reversal_cycle = cycle;
+    end
+    hold_integral = 1'b0;
+    run = 1'b0;
+  endtask
+
+  task automatic case_pull_in();
+    int  held_cycle;
+    int  free_cycle;
+    int  held_mismatches;
+    int  free_mismatches;
+    real held_codes;
+    real free_codes;
+
+    pull_in(252, 1'b1, held_cycle, held_codes, held_mismatches);
+    pull_in(252, 1'b0, free_cycle, free_codes, free_mismatches);
+    $display("      %.0f ps late at lock code 252: held reverses at cycle %0d with the integrator %.2f codes off,",
+             PULLIN_PS, held_cycle, held_codes);
+    $display("      integrating reverses at cycle %0d after winding %.2f codes up", free_cycle, free_codes);
+    check(held_cycle > 0 && held_mismatches == 0 && held_codes == 0.0,
+          "pull-in: held integrator reverses with the integrator at the lock code");
+    check(free_cycle > 0 && free_mismatches == 0 && free_codes > 30.0,
+          "pull-in: integrating the same error winds the integrator more than 30 codes up");
+  endtask
+
   // watchdog
   initial begin
     #(PERIOD * 20000);
@@ -531,17 +680,28 @@ module tb_loop_filter;
     case_steps(2'd0, 4 * ONE, 324, 188, 288 * ONE, "gear 0 (beta 64, alpha 4)");
     case_steps(2'd1, ONE, 273, 239, 264 * ONE, "gear 1 (beta 16, alpha 1)");
     case_steps(2'd2, ONE / 4, 260, 251, 258 * ONE, "gear 2 (beta 4, alpha 1/4)");
+    track_beta = 11'd32;
     case_steps(2'd3, 32, 258, 253, 256 * ONE + 256, "tracking (beta 2, alpha 1/32)");
     track_beta = 11'd40;
     track_alpha = 14'd16;
     case_steps(2'd3, 16, 258, 253, 256 * ONE + 128, "tracking (beta 2.5, alpha 1/64)");
-    track_beta = 11'd32;
     track_alpha = 14'd32;
+
+    // acquisition gears follow the tracking beta
+    track_beta = 11'd1;
+    case_steps(2'd0, ONE, 273, 239, 264 * ONE, "gear 0 at tracking beta 1/16 (beta 16, alpha 1)");
+    case_steps(2'd1, ONE / 4, 260, 251, 258 * ONE, "gear 1 at tracking beta 1/16 (beta 4, alpha 1/4)");
+    track_beta = 11'd100;
+    case_steps(2'd0, 8188, 391, 120, 256 * ONE + 8 * 8188, "gear 0 at tracking beta 6.25 (beta clamps at 2047/16)");
+    case_steps(2'd2, 6400, 362, 149, 256 * ONE + 8 * 6400, "gear 2 at tracking beta 6.25 (beta 100, alpha 6400/1024)");
+    track_beta = 11'd4;
     case_latency();
     case_saturation();
     case_load();
     case_hold();
     case_gear_shift();
+    case_hold_integral();
+    case_pull_in();
     closed_loop(340.4, 256);
     closed_loop(171.6, 256);
     case_reset_running();

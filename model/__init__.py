@@ -1,0 +1,1 @@
+"""Edge-by-edge model of the okapi-quad clock loop."""

@@ -1,0 +1,438 @@
+"""Runners of the loop model.
+
+Every runner is deterministic for its seed and bounded by a cycle count.
+Phase errors are the reference edge minus the nearest divider edge, positive
+when the divider leads, as in the lock bench.
+"""
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+from numba import njit
+
+from . import analog as an
+from .analog import Analog, analog_cycle
+from .filter import filter_edge, filter_fine, filter_state
+from .logic import C, LOCKED, LogicTwin, tracking_gains as logic_gains
+from .params import REFERENCE_PERIOD_S
+from .tuning import Tuning
+
+TRACK_GEAR = 3
+TARGET_HZ = 6.0e9
+FDIV_BUFFER = 8
+# shorter transfer runs scatter the -3 dB point by a factor of ten between seeds
+SHORTEST_TRANSFER = 1 << 18
+
+
+@njit(cache=True)
+def store_fdiv(fdiv_out, sizes, start, fdiv_times, stored):
+    for i in range(sizes[1]):
+        if stored < fdiv_times.size:
+            fdiv_times[stored] = start + fdiv_out[i]
+            stored += 1
+    return stored
+
+
+@njit(cache=True)
+def tracking_core(state, counts, flicker, constants, tables, band, start_fine, beta, alpha, temperature,
+                  perturbations, cycles, reference, decisions, fines, fdiv_times):
+    """Tracking gear from a released filter, as in the lock bench: the
+    filter's first step at edge 1 takes the decision made at edge 0.
+    Reference edge k is reference[k], the decision made there decisions[k]
+    (1 early, 0 late), the fine code in force there fines[k]. Divider edges
+    go to fdiv_times; returns their number."""
+    fcnt_out = np.zeros(an.EDGE_BUFFER)
+    fdiv_out = np.zeros(an.EDGE_BUFFER)
+    sizes = np.zeros(3, dtype=np.int64)
+    fstate = filter_state(start_fine)
+
+    # edge -1 to edge 0 at the start code
+    start = state[an.T_NOW]
+    decision, _ = analog_cycle(state, counts, flicker, constants, tables, band, float(start_fine), 1, 1,
+                               temperature, perturbations[0], fcnt_out, fdiv_out, sizes)
+    stored = store_fdiv(fdiv_out, sizes, start, fdiv_times, 0)
+    fine = start_fine
+    for k in range(cycles):
+        reference[k] = state[an.T_NOW]
+        decisions[k] = decision
+        fines[k] = fine
+
+        # the filter is held on edge 0 and steps from edge 1 on the decision
+        # of the edge before
+        if k == 0:
+            filter_edge(fstate, 0, 0, TRACK_GEAR, beta, alpha, 0, 0)
+        else:
+            filter_edge(fstate, decisions[k - 1], 1, TRACK_GEAR, beta, alpha, 0, 0)
+        fine = filter_fine(fstate)
+        decision, _ = analog_cycle(state, counts, flicker, constants, tables, band, float(fine), 1, 1,
+                                   temperature, perturbations[k + 1], fcnt_out, fdiv_out, sizes)
+        stored = store_fdiv(fdiv_out, sizes, reference[k], fdiv_times, stored)
+    return stored
+
+
+def nearest_errors(reference, divider, period=REFERENCE_PERIOD_S):
+    """Reference edge minus the nearest divider edge, NaN where none lies
+    within half a period."""
+    reference = np.asarray(reference, dtype=float)
+    divider = np.sort(np.asarray(divider, dtype=float))
+    if divider.size == 0:
+        return np.full(reference.shape, np.nan)
+    index = np.searchsorted(divider, reference)
+    before = divider[np.clip(index - 1, 0, divider.size - 1)]
+    after = divider[np.clip(index, 0, divider.size - 1)]
+    chosen = np.where(np.abs(reference - before) <= np.abs(after - reference), before, after)
+    errors = reference - chosen
+    errors[np.abs(errors) > period / 2] = np.nan
+    return errors
+
+
+@dataclass
+class TrackingRun:
+    reference_s: np.ndarray
+    phase_error_s: np.ndarray
+    decisions: np.ndarray
+    fine: np.ndarray
+    band: int
+    beta: int
+    alpha: int
+
+
+def tracking_run(params, band, start_fine, phase_error_s, beta, alpha, cycles, seed, noise=True,
+                 temperature=None, perturbation_s=None):
+    """The loop preset into the tracking gear at band and start_fine, with
+    the divider edge phase_error_s ahead of reference edge 0.
+
+    Returns per reference edge its time, the phase error, the decision made
+    there (+1 early, -1 late, as the lock bench reads them) and the fine code
+    in force there. perturbation_s, if given, moves reference edges 0 to
+    cycles (cycles + 1 values)."""
+    if cycles < 1:
+        raise ValueError("cycles must be positive")
+    if not 0 <= start_fine <= 511 or not 0 <= band <= 127:
+        raise ValueError("band or fine code out of range")
+    model = Analog(params, seed, temperature=temperature, start_phase_s=phase_error_s, noise=noise,
+                   first_cycle=-1)
+    perturbations = np.zeros(cycles + 1) if perturbation_s is None else np.asarray(perturbation_s, dtype=float)
+    if perturbations.shape != (cycles + 1,):
+        raise ValueError(f"perturbation_s needs {cycles + 1} values")
+    reference = np.zeros(cycles)
+    decisions = np.zeros(cycles, dtype=np.int64)
+    fines = np.zeros(cycles, dtype=np.int64)
+    fdiv = np.zeros(cycles + FDIV_BUFFER)
+    stored = tracking_core(model.state, model.counts, model.flicker, model.constants, model.tuning.tables,
+                           float(band), int(start_fine), int(beta), int(alpha), float(model.temperature),
+                           perturbations, cycles, reference, decisions, fines, fdiv)
+    errors = nearest_errors(reference, fdiv[:stored])
+    return TrackingRun(reference_s=reference, phase_error_s=errors, decisions=np.where(decisions > 0, 1, -1),
+                       fine=fines, band=band, beta=beta, alpha=alpha)
+
+
+# jitter transfer
+
+def welch_transfer(source, output, segment, rate, smooth=1):
+    """Transfer from source to output by Welch's cross-spectrum over Hann
+    windowed segments with half overlap. With smooth > 1 both spectra are
+    summed over that many neighbouring bins before the ratio."""
+    window = np.hanning(segment)
+    starts = range(0, len(source) - segment + 1, segment // 2)
+    cross = np.zeros(segment // 2 + 1, dtype=complex)
+    auto = np.zeros(segment // 2 + 1)
+    for start in starts:
+        a = np.fft.rfft(window * (source[start:start + segment] - np.mean(source[start:start + segment])))
+        b = np.fft.rfft(window * (output[start:start + segment] - np.mean(output[start:start + segment])))
+        cross += np.conj(a) * b
+        auto += np.abs(a) ** 2
+    frequency = np.fft.rfftfreq(segment, 1 / rate)
+    if smooth > 1:
+        kernel = np.ones(smooth)
+        cross = np.convolve(cross, kernel, mode="same")
+        auto = np.convolve(auto, kernel, mode="same")
+    return frequency[1:], cross[1:] / auto[1:]
+
+
+def bandwidth_and_peaking(frequency, transfer):
+    """-3 dB point of |H| (the first fall below 1/sqrt 2, interpolated in
+    dB) and its peak in dB."""
+    gain_db = 20 * np.log10(np.abs(transfer))
+    below = np.nonzero(gain_db < -3.0103)[0]
+    if below.size == 0 or below[0] == 0:
+        raise ValueError("the transfer has no -3 dB point inside the analysed band")
+    i = below[0]
+    share = (gain_db[i - 1] + 3.0103) / (gain_db[i - 1] - gain_db[i])
+    bandwidth = frequency[i - 1] + share * (frequency[i] - frequency[i - 1])
+    return float(bandwidth), float(np.max(gain_db[:i + 1]))
+
+
+@dataclass
+class Transfer:
+    bandwidth_mhz: float
+    peaking_db: float
+    frequency_hz: np.ndarray = field(repr=False)
+    transfer: np.ndarray = field(repr=False)
+    sigma_s: float = 0.0
+
+
+def jitter_transfer_detail(params, beta, alpha, seed, cycles, perturbation_s=0.1e-12, segment=1024,
+                           smooth=9, settle=2000, band=None):
+    """Jitter transfer of the locked tracking gear, with noise on. The input
+    is each reference edge's deviation, its own jitter plus a white
+    perturbation of perturbation_s rms; the output is the divider edge's."""
+    if cycles < SHORTEST_TRANSFER:
+        raise ValueError(f"a jitter-transfer run needs {SHORTEST_TRANSFER} cycles at least, not {cycles}")
+    tuning = Tuning(params)
+    if band is None:
+        band, fine = tuning.lock_code(TARGET_HZ)
+    else:
+        fine = int(np.argmin([abs(tuning.frequency(band, c) - TARGET_HZ) for c in range(512)]))
+    rng = np.random.default_rng(seed)
+    total = settle + cycles
+    perturbation = perturbation_s * rng.standard_normal(total + 1)
+    run = tracking_run(params, band, fine, 0.0, beta, alpha, total, seed, perturbation_s=perturbation)
+    errors = run.phase_error_s[settle:]
+    if np.any(np.isnan(errors)):
+        raise ValueError("the loop slipped during the jitter-transfer run")
+    reference = run.reference_s[settle:] - np.arange(settle, total) * REFERENCE_PERIOD_S
+    divider = reference - errors
+    frequency, transfer = welch_transfer(reference, divider, segment, 1 / REFERENCE_PERIOD_S, smooth)
+    bandwidth, peaking = bandwidth_and_peaking(frequency, transfer)
+    return Transfer(bandwidth / 1e6, peaking, frequency, transfer, float(np.std(errors)))
+
+
+def jitter_transfer(params, beta, alpha, seed, cycles):
+    """(-3 dB bandwidth in MHz, peaking in dB) of the tracking gear."""
+    result = jitter_transfer_detail(params, beta, alpha, seed, cycles)
+    return result.bandwidth_mhz, result.peaking_db
+
+
+def modulation_spur_dbc(starts, frequencies, offset_hz):
+    """Single-sideband spur at offset_hz of an oscillator that holds
+    frequencies[i] from starts[i] to starts[i + 1], summed segment by segment
+    under a Hann window."""
+    starts = np.asarray(starts, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if starts.size != frequencies.size + 1 or frequencies.size < 8:
+        raise ValueError("needs one more start than frequencies, and eight segments at least")
+    mean = np.mean(frequencies)
+    drift = frequencies / mean - 1
+    low, high = starts[:-1], starts[1:]
+    omega = 2 * math.pi * offset_hz
+    window = np.hanning(drift.size + 2)[1:-1]
+    # transform of the fractional frequency, then of the phase 2 pi f0 x
+    segments = (np.exp(-1j * omega * low) - np.exp(-1j * omega * high)) / (1j * omega)
+    phase = 2 * math.pi * mean * np.sum(window * drift * segments) / (1j * omega)
+    amplitude = 2 * abs(phase) / np.sum(window * (high - low))
+    return 20 * math.log10(max(amplitude / 2, 1e-30))
+
+
+def spur_dbc(params, beta, alpha, seed, cycles, harmonic=1):
+    """Spur of the locked DCO at harmonic times the reference rate, from the
+    code sequence of a tracking run with noise. The DCO holds each code from
+    its edge plus the logic delay to the next. Period and reference noise
+    add no line and are left out of the sum, and the model holds no other
+    coupling at the reference rate, such as the detector's kick or supply."""
+    tuning = Tuning(params)
+    band, fine = tuning.lock_code(TARGET_HZ)
+    run = tracking_run(params, band, fine, 0.0, beta, alpha, cycles + 1, seed)
+    starts = run.reference_s + params.logic_delay_s
+    # fine[k] is in force at edge k, so it ran from edge k-1 plus the delay
+    frequencies = np.array([tuning.frequency(band, code) for code in run.fine[1:]])
+    return modulation_spur_dbc(starts, frequencies, harmonic / REFERENCE_PERIOD_S)
+
+
+# lock from reset
+
+@dataclass
+class LockRun:
+    lock_us: float
+    states: np.ndarray
+    bands: np.ndarray
+    fines: np.ndarray
+    phase_error_s: np.ndarray
+    cycles: int
+    settled_us: float = None
+
+
+SETTLE_WINDOW_S = 10e-12
+SETTLE_HOLD = 64
+
+
+def settled_time(errors, window_s=SETTLE_WINDOW_S, hold=SETTLE_HOLD):
+    """Edge from which every later phase error lies within the window, when
+    at least hold edges follow it, else None."""
+    errors = np.asarray(errors, dtype=float)
+    outside = np.nonzero(~(np.abs(errors) <= window_s))[0]
+    first = 0 if outside.size == 0 else int(outside[-1]) + 1
+    return first if len(errors) - first >= hold else None
+
+
+def lock_from_reset(params, seed, start_phase_s, horizon_cycles, registers=None, temperature=None,
+                    after_lock_cycles=0):
+    """LogicTwin and the analog model from reset until lock. Returns the lock
+    time in microseconds from the edge that takes the enable write (None
+    when not locked within the horizon) and the state trace. With
+    after_lock_cycles the run goes on past lock, and settled_us is the time
+    from which the phase error stays within 10 ps to the end."""
+    twin = LogicTwin(registers)
+    twin.write("CTRL", 1)
+    model = Analog(params, seed, temperature=temperature, start_phase_s=start_phase_s)
+    states, bands, fines, errors = [], [], [], [np.nan]
+
+    # fcnt totals at the last three edges, the oldest reaching the logic
+    counts = [0, 0, 0]
+    early = 0
+    next_early = 0
+    lock_edge = None
+    for j in range(horizon_cycles):
+        out = twin.edge(early, counts[0] % 4096)
+        states.append(out.state)
+        bands.append(out.band)
+        fines.append(out.fine)
+        if out.lock and lock_edge is None:
+            lock_edge = j
+        if lock_edge is not None and j >= lock_edge + after_lock_cycles:
+            break
+        result = model.cycle(out.band, out.fine, out.dco_en, out.div_rstb)
+        errors.append(result.phase_error_s)
+        early, next_early = next_early, result.early
+        counts = [counts[1], counts[2], result.fcnt_total]
+    errors = np.array(errors[:len(states)])
+    settled = None
+    if lock_edge is not None and after_lock_cycles:
+        first = settled_time(errors)
+        settled = None if first is None else first * REFERENCE_PERIOD_S * 1e6
+    lock_us = None if lock_edge is None else lock_edge * REFERENCE_PERIOD_S * 1e6
+    return LockRun(lock_us, np.array(states), np.array(bands), np.array(fines), errors, len(states), settled)
+
+
+def start_phases(seeds, span=REFERENCE_PERIOD_S):
+    """A fixed start phase for each seed, spread over the span."""
+    golden = (math.sqrt(5) - 1) / 2
+    return [((seed * golden) % 1.0) * span for seed in seeds]
+
+
+def lock_runs(params, seeds, horizon_cycles=2500, registers=None, after_lock_cycles=0):
+    """lock_from_reset for each seed at its fixed start phase."""
+    return [lock_from_reset(params, seed, phase, horizon_cycles, registers, after_lock_cycles=after_lock_cycles)
+            for seed, phase in zip(seeds, start_phases(seeds))]
+
+
+def lock_time_worst(params, seeds, horizon_cycles=2500, registers=None):
+    """Worst lock time in microseconds over the seeds (inf when one fails to
+    lock), with each seed's time."""
+    times = [math.inf if run.lock_us is None else run.lock_us
+             for run in lock_runs(params, seeds, horizon_cycles, registers)]
+    return max(times), times
+
+
+# temperature ramp
+
+def count_slips(differences):
+    """Slips in a sequence of divider edge counts minus reference edge
+    counts: every step of the difference is as many whole periods gained or
+    lost. Returns their number and the indices where they happen."""
+    differences = np.asarray(differences, dtype=np.int64)
+    if differences.size == 0:
+        return 0, []
+    steps = np.diff(differences)
+    where = np.nonzero(steps)[0] + 1
+    return int(np.sum(np.abs(steps))), [int(i) for i in where]
+
+
+@dataclass
+class RampRun:
+    slips: int
+    band_moves: int
+    lock_us: float
+    unlocked_cycles: int
+    cycles: int
+    end_band: int
+    final_state: int
+    slip_edges: list = field(default_factory=list)
+    move_edges: list = field(default_factory=list)
+
+
+def temperature_ramp(params, seed, ramp_s=1e-3, start_c=-40.0, end_c=125.0, registers=None,
+                     lock_horizon=3000):
+    """Lock at start_c, then ramp to end_c in ramp_s with drift tracking on.
+    A slip is a change of the divider's edge count against the reference's,
+    counted in windows centred on the reference edges."""
+    twin = LogicTwin(registers)
+    twin.write("CTRL", 1)
+    model = Analog(params, seed, temperature=start_c, start_phase_s=0.0)
+    ramp_cycles = int(round(ramp_s / REFERENCE_PERIOD_S))
+    counts = [0, 0, 0]
+    early = next_early = 0
+    half = REFERENCE_PERIOD_S / 2
+    lock_edge = None
+    moves = lost = 0
+    move_edges, differences = [], []
+    band = None
+    fdiv_total = 0
+    j = 0
+    out = None
+    while j < lock_horizon + ramp_cycles:
+        out = twin.edge(early, counts[0] % 4096)
+        if lock_edge is None and out.lock:
+            lock_edge = j
+        if lock_edge is not None and j > lock_edge + ramp_cycles:
+            break
+        if lock_edge is None and j >= lock_horizon:
+            break
+        temperature = start_c
+        if lock_edge is not None:
+            temperature = start_c + (end_c - start_c) * min((j - lock_edge) / ramp_cycles, 1.0)
+            if band is not None and out.band != band:
+                moves += 1
+                move_edges.append(j)
+            if not out.lock and out.state != LOCKED:
+                lost += 1
+        band = out.band
+        result = model.cycle(out.band, out.fine, out.dco_en, out.div_rstb, temperature=temperature)
+        early, next_early = next_early, result.early
+        counts = [counts[1], counts[2], result.fcnt_total]
+
+        # divider edges before t_k + T/2 against reference edges up to t_k
+        window = fdiv_total + int(np.sum(result.fdiv_edges < half))
+        fdiv_total += len(result.fdiv_edges)
+        if lock_edge is not None:
+            differences.append(window - j)
+        j += 1
+    slips, slip_edges = count_slips(differences)
+    slip_edges = [edge + lock_edge for edge in slip_edges]
+    return RampRun(slips=slips, band_moves=moves,
+                   lock_us=None if lock_edge is None else lock_edge * REFERENCE_PERIOD_S * 1e6,
+                   unlocked_cycles=lost, cycles=j, end_band=out.band, final_state=out.state,
+                   slip_edges=slip_edges, move_edges=move_edges)
+
+
+# tracking gains
+
+@dataclass
+class Gains:
+    c0: int
+    c511: int
+    spread: int
+    beta: int
+    alpha: int
+
+
+def tracking_gains(params, band, gain_target=None, shift=None, seed=1, temperature=None):
+    """The GAIN state's counts at fine 0 and 511, each over GAIN_WINDOW
+    cycles after COUNT_SETTLE, and the tracking beta and alpha the logic
+    derives from them."""
+    gain_target = C["GAIN_TARGET_DEFAULT"] if gain_target is None else gain_target
+    shift = C["TRACK_SHIFT_DEFAULT"] if shift is None else shift
+    model = Analog(params, seed, temperature=temperature, start_phase_s=0.0)
+    totals = []
+    for fine in (0, 511):
+        for _ in range(C["COUNT_SETTLE"]):
+            model.cycle(band, fine, 1, 1)
+        start = model.cycle(band, fine, 1, 1).fcnt_total
+        for _ in range(C["GAIN_WINDOW"]):
+            end = model.cycle(band, fine, 1, 1).fcnt_total
+        totals.append(end - start)
+    c0, c511 = totals
+    spread = c511 - c0
+    beta, alpha = logic_gains(gain_target, spread, shift)
+    return Gains(c0, c511, spread, beta, alpha)

@@ -1,0 +1,164 @@
+// rtl file names drop the okapi_ prefix of their modules
+/* verilator lint_off DECLFILENAME */
+module okapi_pll_logic
+/* verilator lint_on DECLFILENAME */
+  import okapi_pll_pkg::*;
+(
+  input  logic        ref_clk,
+  input  logic        rst_n,
+  input  logic        early,
+  input  logic        fcnt,
+  input  logic [3:0]  reg_addr,
+  input  logic [15:0] reg_wdata,
+  input  logic        reg_we,
+  output logic [15:0] reg_rdata,
+  output logic        dco_en,
+  output logic        div_rstb,
+  output logic [6:0]  band,
+  output logic [8:0]  fine,
+  output logic [3:0]  trim,
+  output logic        lock,
+  output logic        cal_fail
+);
+
+  // reset, asserted at once and released on the second ref_clk edge
+  // the counter takes this reset too, so that it clears on the first ref_clk
+  // edge even while fcnt is stopped
+  logic [1:0] reset_sync;
+  logic       core_rst_n;
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+  end
+
+  assign core_rst_n = reset_sync[1];
+
+  // frequency counter
+  logic [11:0] count_ref;
+
+  okapi_freq_counter counter (
+    .fcnt      (fcnt),
+    .fcnt_rst_n(core_rst_n),
+    .clk       (ref_clk),
+    .rst_n     (core_rst_n),
+    .count_ref (count_ref)
+  );
+
+  // registers
+  logic        enable;
+  logic        manual;
+  logic        hold;
+  logic [6:0]  band_manual;
+  logic [8:0]  fine_manual;
+  logic [7:0]  acq_cycles;
+  logic [7:0]  drift_cycles;
+  logic [3:0]  alpha_shift;
+  logic [11:0] gain_target;
+  logic [9:0]  band_step;
+  logic        lol_clear;
+  logic        band_step_write;
+  logic [9:0]  band_step_learned;
+  logic        lol;
+  state_t      state;
+  logic [11:0] count;
+
+  okapi_registers registers (
+    .clk              (ref_clk),
+    .rst_n            (core_rst_n),
+    .reg_addr         (reg_addr),
+    .reg_wdata        (reg_wdata),
+    .reg_we           (reg_we),
+    .reg_rdata        (reg_rdata),
+    .enable           (enable),
+    .manual           (manual),
+    .hold             (hold),
+    .band_manual      (band_manual),
+    .fine_manual      (fine_manual),
+    .acq_cycles       (acq_cycles),
+    .drift_cycles     (drift_cycles),
+    .alpha_shift      (alpha_shift),
+    .gain_target      (gain_target),
+    .band_step        (band_step),
+    .trim             (trim),
+    .lol_clear        (lol_clear),
+    .band_step_write  (band_step_write),
+    .band_step_learned(band_step_learned),
+    .lock             (lock),
+    .lol              (lol),
+    .cal_fail         (cal_fail),
+    .state            (state),
+    .band             (band),
+    .fine             (fine),
+    .count            (count)
+  );
+
+  // sequencer and loop filter
+  logic        run;
+  logic [1:0]  gear;
+  logic        load;
+  logic [8:0]  load_fine;
+  logic [10:0] track_beta;
+  logic [13:0] track_alpha;
+  logic [8:0]  filter_fine;
+  logic [18:0] integrator;
+  logic        reversal;
+  logic        hold_integral;
+
+  okapi_sequencer sequencer (
+    .clk              (ref_clk),
+    .rst_n            (core_rst_n),
+    .enable           (enable),
+    .manual           (manual),
+    .hold             (hold),
+    .band_manual      (band_manual),
+    .fine_manual      (fine_manual),
+    .acq_cycles       (acq_cycles),
+    .drift_cycles     (drift_cycles),
+    .alpha_shift      (alpha_shift),
+    .gain_target      (gain_target),
+    .band_step        (band_step),
+    .lol_clear        (lol_clear),
+    .band_step_write  (band_step_write),
+    .band_step_learned(band_step_learned),
+    .count_ref        (count_ref),
+    .integrator       (integrator),
+    .filter_fine      (filter_fine),
+    .reversal         (reversal),
+    .run              (run),
+    .hold_integral    (hold_integral),
+    .gear             (gear),
+    .load             (load),
+    .load_fine        (load_fine),
+    .track_beta       (track_beta),
+    .track_alpha      (track_alpha),
+    .state            (state),
+    .dco_en           (dco_en),
+    .div_rstb         (div_rstb),
+    .band             (band),
+    .fine             (fine),
+    .lock             (lock),
+    .lol              (lol),
+    .cal_fail         (cal_fail),
+    .count            (count)
+  );
+
+  okapi_loop_filter #(
+    .RESET_FINE(9'(START_FINE))
+  ) filter (
+    .clk          (ref_clk),
+    .rst_n        (core_rst_n),
+    .early        (early),
+    .run          (run),
+    .gear         (gear),
+    .track_beta   (track_beta),
+    .track_alpha  (track_alpha),
+    .load         (load),
+    .load_fine    (load_fine),
+    .hold_integral(hold_integral),
+    .fine         (filter_fine),
+    .integrator   (integrator),
+    .reversal     (reversal)
+  );
+
+endmodule

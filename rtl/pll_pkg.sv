@@ -1,0 +1,100 @@
+// rtl file names drop the okapi_ prefix of their modules
+/* verilator lint_off DECLFILENAME */
+package okapi_pll_pkg;
+/* verilator lint_on DECLFILENAME */
+
+  // the python twin reads these lines by pattern, so keep one constant a line
+
+  // counts
+  localparam int COUNT_SETTLE = 4;
+  localparam int SEARCH_WINDOW = 32;
+  localparam int SEARCH_TARGET = 192;
+  localparam int SEARCH_RANGE = 6;
+  localparam int GAIN_WINDOW = 64;
+  localparam int SPREAD_MIN = 4;
+
+  // lock detect
+  localparam int LOCK_WINDOW = 64;
+  localparam int LOCK_TARGET = 384;
+  localparam int LOCK_TOLERANCE = 1;
+  localparam int LOCK_WINDOWS = 2;
+  localparam int LOCK_PHASE_LIMIT = 2;
+  localparam int SEARCH_ATTEMPTS = 3;
+
+  // phase lengths
+  localparam int START_CYCLES = 32;
+  localparam int RESTART_CYCLES = 2;
+  localparam int DECISION_DELAY = 2;
+  localparam int PULLIN_MAX = 64;
+  localparam int DIVIDE_CYCLES = 13;
+
+  // drift tracking
+  localparam int DRIFT_LOW = 128;
+  localparam int DRIFT_HIGH = 383;
+  localparam int DRIFT_DWELL = 16;
+
+  // register reset values
+  localparam int GAIN_TARGET_DEFAULT = 92;
+  localparam int BAND_STEP_DEFAULT = 125;
+  localparam int TRACK_SHIFT_DEFAULT = 6;
+  localparam int ACQ_CYCLES_DEFAULT = 32;
+  localparam int DRIFT_CYCLES_DEFAULT = 32;
+  localparam int BAND_MANUAL_DEFAULT = 64;
+  localparam int FINE_MANUAL_DEFAULT = 256;
+  localparam int TRIM_DEFAULT = 8;
+
+  // codes at start
+  localparam int START_BAND = 64;
+  localparam int START_FINE = 256;
+
+  // state encoding
+  typedef enum logic [2:0] {
+    STATE_RESET   = 3'd0,
+    STATE_START   = 3'd1,
+    STATE_SEARCH  = 3'd2,
+    STATE_GAIN    = 3'd3,
+    STATE_ACQUIRE = 3'd4,
+    STATE_TRACK   = 3'd5,
+    STATE_LOCKED  = 3'd6,
+    STATE_FAIL    = 3'd7
+  } state_t;
+
+  // the fine preset is the code at which the gain counts reach LOCK_TARGET,
+  // from c0 (the count at fine 0) and spread (c511 - c0, at least SPREAD_MIN),
+  // rounded half up as (1022 * offset + spread) / (2 * spread) with
+  // offset = LOCK_TARGET - c0
+  // between the clamps the offset is below the spread, so the quotient has
+  // nine bits and the numerator's top ten bits start the long division
+  function automatic logic [18:0] preset_numerator(input logic [11:0] c0, input logic [11:0] spread);
+    logic [8:0] offset;
+    offset = 9'(14'(LOCK_TARGET) - {2'b00, c0});
+    return {offset, 10'd0} - {9'd0, offset, 1'b0} + {7'd0, spread};
+  endfunction
+
+  // one restoring step of a long division: the next remainder and quotient bit
+  // the remainder stays below the divisor, so it needs no more bits than it
+  function automatic logic [13:0] divide_step(input logic [12:0] remainder, input logic bit_in,
+                                              input logic [12:0] divisor);
+    logic [13:0] shifted;
+    logic [12:0] reduced;
+    shifted = {remainder, bit_in};
+    reduced = 13'(shifted - {1'b0, divisor});
+    if (shifted >= {1'b0, divisor}) return {reduced, 1'b1};
+    return {shifted[12:0], 1'b0};
+  endfunction
+
+  // register addresses
+  localparam int ADDR_CTRL = 0;
+  localparam int ADDR_BAND_MANUAL = 1;
+  localparam int ADDR_FINE_MANUAL = 2;
+  localparam int ADDR_ACQ_GEARS = 3;
+  localparam int ADDR_TRACK_GEAR = 4;
+  localparam int ADDR_GAIN_TARGET = 5;
+  localparam int ADDR_BAND_STEP = 6;
+  localparam int ADDR_TRIM = 7;
+  localparam int ADDR_STATUS = 8;
+  localparam int ADDR_BAND = 9;
+  localparam int ADDR_FINE = 10;
+  localparam int ADDR_COUNT = 11;
+
+endpackage

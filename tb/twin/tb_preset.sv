@@ -1,0 +1,72 @@
+`timescale 1ps/1ps
+
+// prints the fine preset and the tracking beta for every "c0 spread target"
+// line of a file, by the package's long-division steps in the sequencer's order
+module tb_preset;
+  import okapi_pll_pkg::*;
+
+  string  path;
+  int     pairs;
+  int     fields;
+  integer c0;
+  integer spread;
+  integer target;
+  int     lines;
+
+  function automatic int preset_of(input logic [11:0] first, input logic [11:0] divisor);
+    logic [18:0] numerator;
+    logic [12:0] remainder;
+    logic [8:0]  quotient;
+    logic [13:0] next;
+    if (first >= 12'(LOCK_TARGET)) return 0;
+    if ({1'b0, first} + {1'b0, divisor} <= 13'(LOCK_TARGET)) return 511;
+    numerator = preset_numerator(first, divisor);
+    remainder = {3'd0, numerator[18:9]};
+    quotient  = numerator[8:0];
+    repeat (9) begin
+      next      = divide_step(remainder, quotient[8], {divisor, 1'b0});
+      remainder = next[13:1];
+      quotient  = {quotient[7:0], next[0]};
+    end
+    return int'(quotient);
+  endfunction
+
+  function automatic int beta_of(input logic [11:0] gain_target, input logic [11:0] divisor);
+    logic [11:0] remainder;
+    logic [11:0] quotient;
+    logic [13:0] next;
+    remainder = '0;
+    quotient  = gain_target;
+    repeat (12) begin
+      next      = divide_step({1'b0, remainder}, quotient[11], {1'b0, divisor});
+      remainder = next[12:1];
+      quotient  = {quotient[10:0], next[0]};
+    end
+    if (quotient == 12'd0) return 1;
+    if (quotient > 12'd2047) return 2047;
+    return int'(quotient);
+  endfunction
+
+  initial begin
+    if (!$value$plusargs("pairs=%s", path)) $fatal(1, "no +pairs=FILE");
+    pairs = $fopen(path, "r");
+    if (pairs == 0) $fatal(1, "cannot open %s", path);
+
+    lines = 0;
+    while (!$feof(pairs)) begin
+      fields = $fscanf(pairs, "%d %d %d\n", c0, spread, target);
+      if (fields <= 0) break;
+      if (fields != 3) $fatal(1, "line %0d has %0d fields", lines, fields);
+      // %d reads x and z digits, so reduce to catch them
+      if ((^c0) === 1'bx || (^spread) === 1'bx || (^target) === 1'bx) $fatal(1, "line %0d is not a number", lines);
+      if (c0 < 0 || c0 > 4095 || spread < 1 || spread > 4095 || target < 0 || target > 4095)
+        $fatal(1, "line %0d: %0d %0d %0d", lines, c0, spread, target);
+      $display("%0d %0d %0d %0d %0d", c0, spread, target, preset_of(12'(c0), 12'(spread)),
+               beta_of(12'(target), 12'(spread)));
+      lines++;
+    end
+    $display("done %0d", lines);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,544 @@
+import math
+import random
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import logic  # noqa: E402
+from model.logic import LogicTwin, frequency_preset, tracking_gains  # noqa: E402
+
+SOURCES = [
+    ROOT / "tb" / "twin" / "tb_twin.sv",
+    *(ROOT / "rtl" / name for name in (
+        "pll_pkg.sv", "loop_filter.sv", "freq_counter.sv", "registers.sv", "sequencer.sv", "pll_logic.sv",
+    )),
+]
+
+PRESET_BENCH = ROOT / "tb" / "twin" / "tb_preset.sv"
+
+PERIOD_PS = 4000
+RESTART_PS = 300
+EARLIEST_PS = 20
+LATEST_PS = 3800
+SPACING_PS = 120
+COLUMNS = "cycle band fine dco_en div_rstb lock cal_fail trim rdata state lol gear count".split()
+
+# once locked, decisions that alternate whatever the phase, so that the
+# integrator stays put: with no offset the phase holds, and with a small
+# period step it walks by less than one count a window
+HOLD_START = 980
+SLIP_START = 980
+SLIP_STEP_PS = 0.12
+
+CTRL_ENABLE = 1
+CTRL_MANUAL = 2
+CTRL_HOLD = 4
+
+
+class Oscillator:
+    """Stand-in ring: period linear in band and fine, plus a drift and a step."""
+
+    def __init__(self, base_ps=120.0, band_ps=1.1, fine_ps=1.1 / 168, ramp_ps=0.0, ramp_start=0,
+                 step_ps=0.0, step_at=None):
+        self.base_ps = base_ps
+        self.band_ps = band_ps
+        self.fine_ps = fine_ps
+        self.ramp_ps = ramp_ps
+        self.ramp_start = ramp_start
+        self.step_ps = step_ps
+        self.step_at = step_at
+
+    def period(self, band, fine, cycle):
+        period = self.base_ps + self.band_ps * band - self.fine_ps * (fine - 256)
+        period += self.ramp_ps * max(cycle - self.ramp_start, 0)
+        if self.step_at is not None and cycle >= self.step_at:
+            period += self.step_ps
+        return period
+
+
+def spaced(times):
+    """Round fcnt edge times into the window the testbench accepts, keeping their order."""
+    placed = [min(max(int(round(time)), EARLIEST_PS), LATEST_PS) for time in times]
+    for i in range(1, len(placed)):
+        placed[i] = max(placed[i], placed[i - 1] + SPACING_PS)
+    for i in range(len(placed) - 1, -1, -1):
+        upper = LATEST_PS if i == len(placed) - 1 else placed[i + 1] - SPACING_PS
+        placed[i] = min(placed[i], upper)
+    assert not placed or placed[0] >= EARLIEST_PS, times
+    return placed
+
+
+def closed_loop(oscillator, cycles, schedule, detector=None):
+    """Run the twin against the stand-in and return the stimulus lines and the expected outputs.
+
+    Line k is the reference cycle that ends on twin edge k, played with the codes
+    the twin presented after edge k - 1.
+    """
+    twin = LogicTwin()
+    out = twin.outputs()
+    theta = 0.0
+    running = False
+    totals = []
+    lines = []
+    expected = []
+
+    for k in range(cycles):
+        times = []
+        early = 0
+        if out.dco_en and out.div_rstb:
+            period = oscillator.period(out.band, out.fine, k)
+            if not running:
+                theta = -RESTART_PS / period
+                running = True
+            edge = math.floor(theta / 4) + 1
+            while (4 * edge - theta) * period < PERIOD_PS:
+                times.append((4 * edge - theta) * period)
+                edge += 1
+            theta += PERIOD_PS / period
+            early = int(theta % 24 < 12)
+        else:
+            running = False
+        if detector is not None:
+            early = detector(k, early)
+        times = spaced(times)
+        totals.append((totals[-1] if totals else 0) + len(times))
+
+        write = schedule(k, twin)
+        if write is None:
+            we, address, data = 0, k % 16, 0
+        else:
+            we, (address, data) = 1, write
+        rdata = twin.read(address)
+        if we:
+            twin.write(address, data)
+        count_ref = totals[k - 2] % 4096 if k >= 2 else 0
+        out = twin.edge(early, count_ref)
+
+        lines.append(f"{early} {we} {address} {data} {len(times)} " + " ".join(map(str, times)))
+        expected.append((k, out.band, out.fine, out.dco_en, out.div_rstb, out.lock, out.cal_fail,
+                         twin.trim, rdata, out.state, out.lol, out.gear, out.count))
+    return lines, expected
+
+
+def once(condition, address, data, delay=0):
+    """A schedule entry that writes once, delay cycles after the twin first meets condition."""
+    seen = {}
+
+    def entry(k, twin):
+        if "at" not in seen and condition(k, twin):
+            seen["at"] = k + delay
+        if seen.get("at") == k:
+            seen["at"] = -1
+            return logic.ADDRESSES[address] if isinstance(address, str) else address, data
+        return None
+
+    return entry
+
+
+def at_cycle(cycle):
+    return lambda k, twin: k == cycle
+
+
+def in_state(state, after=0):
+    return lambda k, twin: twin.state == state and k >= after
+
+
+def combine(*entries):
+    def schedule(k, twin):
+        for entry in entries:
+            write = entry(k, twin)
+            if write is not None:
+                return write
+        return None
+
+    return schedule
+
+
+def enable():
+    return once(at_cycle(3), "CTRL", CTRL_ENABLE)
+
+
+def stuck(start, end, value, otherwise=None):
+    """A detector held at one decision over a span of cycles."""
+    def detector(k, early):
+        if start <= k < end:
+            return value
+        return early if otherwise is None else otherwise(k, early)
+
+    return detector
+
+
+def alternating(start):
+    """Decisions that change every cycle from the start on."""
+    def detector(k, early):
+        return early if k < start else k % 2
+
+    return detector
+
+
+def scenarios():
+    return {
+        # the write entries keep state, so every run builds its own
+        "lock": dict(
+            oscillator=Oscillator(),
+            cycles=1400,
+            schedule=combine(
+                once(at_cycle(1), "TRIM", 0x5A3),
+                once(at_cycle(2), "STATUS", 0xFFFF),
+                enable(),
+                once(at_cycle(5), "TRACK_GEAR", 0x07),
+                once(at_cycle(6), 13, 0xFFFF),
+                once(in_state(logic.LOCKED), "TRACK_GEAR", 0x06, delay=20),
+                once(in_state(logic.LOCKED), "FINE", 0x0000, delay=30),
+            ),
+        ),
+        "drift_and_loss": dict(
+            oscillator=Oscillator(ramp_ps=0.0012, ramp_start=800, step_ps=3.5, step_at=2600),
+            cycles=3400,
+            schedule=combine(
+                once(at_cycle(1), "GAIN_TARGET", 4095),
+                enable(),
+                once(in_state(logic.SEARCH, after=2700), "STATUS", 0x0002, delay=5),
+                once(in_state(logic.SEARCH, after=2700), "BAND_STEP", 100, delay=9),
+            ),
+        ),
+        "out_of_range": dict(
+            oscillator=Oscillator(base_ps=185.0),
+            cycles=500,
+            schedule=combine(enable(), once(at_cycle(420), "CTRL", 0), once(at_cycle(440), "CTRL", CTRL_ENABLE)),
+        ),
+        "gain_failure": dict(
+            oscillator=Oscillator(fine_ps=0.0),
+            cycles=600,
+            schedule=enable(),
+        ),
+        "stuck_detector": dict(
+            oscillator=Oscillator(),
+            cycles=2100,
+            schedule=enable(),
+            detector=lambda k, early: 1,
+        ),
+        "held_phase": dict(
+            oscillator=Oscillator(),
+            cycles=1800,
+            schedule=enable(),
+            detector=alternating(HOLD_START),
+        ),
+        "slow_slip": dict(
+            oscillator=Oscillator(step_ps=SLIP_STEP_PS, step_at=SLIP_START),
+            cycles=1800,
+            schedule=enable(),
+            detector=alternating(SLIP_START),
+        ),
+        "manual_and_hold": dict(
+            oscillator=Oscillator(),
+            cycles=2300,
+            schedule=combine(
+                once(at_cycle(3), "CTRL", CTRL_ENABLE | CTRL_MANUAL),
+                once(at_cycle(20), "BAND_MANUAL", 0x3FF),
+                once(at_cycle(40), "FINE_MANUAL", 0xFF00),
+                once(at_cycle(70), "CTRL", CTRL_MANUAL),
+                once(at_cycle(80), "ACQ_GEARS", 0x1008),
+                once(at_cycle(90), "CTRL", CTRL_ENABLE),
+                once(in_state(logic.SEARCH), "CTRL", CTRL_ENABLE | CTRL_HOLD, delay=50),
+                once(in_state(logic.SEARCH), "CTRL", CTRL_ENABLE, delay=90),
+                once(in_state(logic.ACQUIRE), "CTRL", CTRL_ENABLE | CTRL_HOLD, delay=10),
+                once(in_state(logic.ACQUIRE), "CTRL", CTRL_ENABLE, delay=30),
+                once(in_state(logic.TRACK), "ACQ_GEARS", 0x2020, delay=5),
+                once(in_state(logic.TRACK), "CTRL", 0, delay=20),
+                once(in_state(logic.TRACK), "CTRL", CTRL_ENABLE, delay=30),
+                once(in_state(logic.LOCKED), "CTRL", CTRL_ENABLE | CTRL_HOLD, delay=40),
+                once(in_state(logic.LOCKED), "CTRL", CTRL_ENABLE, delay=100),
+            ),
+        ),
+    }
+
+
+def require(*tools):
+    for tool in tools:
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on PATH")
+
+
+@pytest.fixture(scope="module")
+def simulator(tmp_path_factory):
+    require("iverilog", "vvp")
+    build = tmp_path_factory.mktemp("twin")
+    binary = build / "tb_twin.vvp"
+    result = subprocess.run(
+        ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(binary), *map(str, SOURCES)],
+        capture_output=True, text=True, timeout=300,
+    )
+    assert result.returncode == 0, result.stdout + result.stderr
+    return build, binary
+
+
+def run_rtl(simulator, name, lines):
+    build, binary = simulator
+    stimulus = build / f"{name}.stim"
+    output = build / f"{name}.out"
+    stimulus.write_text("\n".join(lines) + "\n")
+    result = subprocess.run(
+        ["vvp", "-n", str(binary), f"+stimulus={stimulus}", f"+output={output}"],
+        capture_output=True, text=True, timeout=300, cwd=build,
+    )
+    log = result.stdout + result.stderr
+    assert result.returncode == 0 and "FATAL" not in log.upper(), log
+    assert f"cycles {len(lines)}" in log, log
+    rows = []
+    for number, text in enumerate(output.read_text().splitlines()):
+        fields = text.split()
+        assert len(fields) == len(COLUMNS), f"line {number}: {text!r}"
+        assert all(field.isdigit() for field in fields), f"unknown bits on line {number}: {text!r}"
+        rows.append(tuple(int(field) for field in fields))
+    return rows
+
+
+def first_mismatch(rows, expected):
+    for rtl, twin in zip(rows, expected):
+        if rtl != twin:
+            columns = [f"{name} rtl {a} twin {b}" for name, a, b in zip(COLUMNS, rtl, twin) if a != b]
+            return f"cycle {twin[0]}: " + ", ".join(columns)
+    return None
+
+
+def states_of(expected):
+    return [row[COLUMNS.index("state")] for row in expected]
+
+
+@pytest.mark.parametrize("name", list(scenarios()))
+def test_rtl_matches_twin(simulator, name):
+    scenario = scenarios()[name]
+    lines, expected = closed_loop(scenario["oscillator"], scenario["cycles"], scenario["schedule"],
+                                  scenario.get("detector"))
+    rows = run_rtl(simulator, name, lines)
+    assert len(rows) == len(expected)
+    mismatch = first_mismatch(rows, expected)
+    assert mismatch is None, f"{name}: {mismatch}"
+    COVERAGE[name](expected)
+
+
+# what each scenario must have reached, so that agreement is not agreement on idling
+
+def column(expected, name):
+    return [row[COLUMNS.index(name)] for row in expected]
+
+
+def covers_lock(expected):
+    states = states_of(expected)
+    for state in (logic.START, logic.SEARCH, logic.GAIN, logic.ACQUIRE, logic.TRACK, logic.LOCKED):
+        assert state in states
+    assert states[-1] == logic.LOCKED
+    assert 0 in column(expected, "div_rstb")[states.index(logic.ACQUIRE):]
+    assert set(column(expected, "gear")) == {0, 1, 2, 3}
+    covers_pull_in(expected)
+
+
+def covers_drift_and_loss(expected):
+    states = states_of(expected)
+    bands = column(expected, "band")
+    locked = states.index(logic.LOCKED)
+    tracking = [k for k in range(locked, 2600) if states[k] in (logic.TRACK, logic.LOCKED)]
+    assert any(bands[k] != bands[k - 1] for k in tracking[1:]), "no drift move"
+    band_steps = {row[COLUMNS.index("rdata")] for row in expected[:2600] if row[0] % 16 == logic.ADDRESSES["BAND_STEP"]}
+    assert band_steps - {logic.C["BAND_STEP_DEFAULT"]}, "no band step learned"
+    lol = column(expected, "lol")
+    assert 1 in lol and lol[-1] == 0, "loss of lock not seen or not cleared"
+    assert states[-1] == logic.LOCKED
+
+
+def acquisitions(expected):
+    """Entry row and pull-in edges of every acquisition: the schedule after
+    the pull-in is the fixed one, so its length gives the pull-in."""
+    states = states_of(expected)
+    fixed = logic.RUN_START + 3 * logic.C["ACQ_CYCLES_DEFAULT"]
+    found = []
+    for k in range(1, len(states)):
+        if states[k] == logic.ACQUIRE != states[k - 1]:
+            end = k
+            while end < len(states) and states[end] == logic.ACQUIRE:
+                end += 1
+            found.append((k, end - k - fixed))
+    return found
+
+
+def covers_pull_in(expected):
+    """The first acquisition starts at the preset of its gain counts and
+    pulls in until a reversal, short of PULLIN_MAX."""
+    counts, fines = column(expected, "count"), column(expected, "fine")
+    (entry, pull_in), *_ = acquisitions(expected)
+    # c511 stays in COUNT over the division, so c0 is the count before it
+    c511 = counts[entry]
+    changed = max(k for k in range(entry) if counts[k] != c511)
+    assert entry - changed - 1 == logic.C["DIVIDE_CYCLES"]
+    c0 = counts[changed]
+    assert fines[entry] == frequency_preset(c0, c511 - c0) != logic.C["START_FINE"]
+    assert 2 <= pull_in < logic.C["PULLIN_MAX"]
+
+
+def covers_held_phase(expected):
+    states = states_of(expected)
+    assert states.index(logic.LOCKED) < HOLD_START
+    assert set(states[HOLD_START:]) == {logic.LOCKED}
+    assert 1 not in column(expected, "lol")
+
+    # the counts still move by one now and then
+    counts = set(column(expected, "count")[HOLD_START:])
+    assert logic.C["LOCK_TARGET"] in counts and len(counts) > 1
+
+
+def covers_slow_slip(expected):
+    states = states_of(expected)
+    assert states.index(logic.LOCKED) < SLIP_START
+
+    # loss of lock by the phase sum alone: every window after the step is
+    # within the tolerance, and the loss comes after several of them
+    lol = column(expected, "lol")
+    lost = lol.index(1)
+    assert lost > SLIP_START + 2 * logic.C["LOCK_WINDOW"]
+    counts = column(expected, "count")[SLIP_START:lost + 1]
+    assert all(abs(count - logic.C["LOCK_TARGET"]) <= logic.C["LOCK_TOLERANCE"] for count in counts)
+    assert states[lost - 1] == logic.LOCKED and states[lost] == logic.SEARCH
+
+
+def covers_failure(expected):
+    assert states_of(expected)[-1] == logic.FAIL
+    assert column(expected, "cal_fail")[-1] == 1
+
+
+def covers_stuck_detector(expected):
+    states = states_of(expected)
+    entries = sum(1 for k in range(1, len(states)) if states[k] == logic.SEARCH != states[k - 1])
+    assert entries == 3 and states[-1] == logic.FAIL
+
+    # no decision ever reverses, so every pull-in runs to its limit
+    pull_ins = [pull_in for _, pull_in in acquisitions(expected)]
+    assert pull_ins == [logic.C["PULLIN_MAX"]] * 3
+
+
+def covers_manual_and_hold(expected):
+    states = states_of(expected)
+    assert column(expected, "band")[60] == 127 and column(expected, "fine")[60] == 256
+    assert column(expected, "dco_en")[60] == 1 and column(expected, "dco_en")[85] == 0
+    assert states.count(logic.START) >= 2 * 32
+    assert states[-1] == logic.LOCKED
+
+    # the window held over the hold counts the held cycles' edges too
+    assert column(expected, "lol")[-1] == 1
+
+
+COVERAGE = {
+    "lock": covers_lock,
+    "drift_and_loss": covers_drift_and_loss,
+    "out_of_range": covers_failure,
+    "gain_failure": covers_failure,
+    "stuck_detector": covers_stuck_detector,
+    "manual_and_hold": covers_manual_and_hold,
+    "held_phase": covers_held_phase,
+    "slow_slip": covers_slow_slip,
+}
+
+
+def test_tracking_gains_arithmetic():
+    assert tracking_gains(512, 8, 6) == (64, 64)
+    assert tracking_gains(512, 8, 7) == (64, 32)
+    assert tracking_gains(512, 9, 6) == (56, 56)
+    assert tracking_gains(512, 1000, 6) == (1, 1)
+    assert tracking_gains(512, 8, 15) == (64, 1)
+    assert tracking_gains(4095, 1, 0) == (2047, 16383)
+    with pytest.raises(ValueError):
+        tracking_gains(512, 0, 6)
+
+
+def test_frequency_preset_arithmetic():
+    # 511 * offset / spread, rounded half up and clamped
+    assert frequency_preset(382, 8) == 128
+    assert frequency_preset(377, 8) == 447
+    assert frequency_preset(380, 8) == 256
+    assert frequency_preset(383, 6) == 85
+    assert frequency_preset(0, 4095) == 48
+    assert frequency_preset(384, 8) == 0
+    assert frequency_preset(390, 8) == 0
+    assert frequency_preset(376, 8) == 511
+    assert frequency_preset(300, 8) == 511
+    with pytest.raises(ValueError):
+        frequency_preset(380, 0)
+
+
+def run_preset_bench(folder, text):
+    require("iverilog", "vvp")
+    stimulus = folder / "pairs.txt"
+    stimulus.write_text(text)
+    binary = folder / "tb_preset.vvp"
+    result = subprocess.run(
+        ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(binary), str(ROOT / "rtl" / "pll_pkg.sv"),
+         str(PRESET_BENCH)],
+        capture_output=True, text=True, timeout=300,
+    )
+    assert result.returncode == 0 and not result.stderr.strip(), result.stdout + result.stderr
+    return subprocess.run(["vvp", "-n", str(binary), f"+pairs={stimulus}"], capture_output=True, text=True,
+                          timeout=300, cwd=folder)
+
+
+def test_rtl_preset_matches_twin(tmp_path):
+    pairs = [(c0, spread) for c0 in range(300, 400) for spread in range(1, 48)]
+    pairs += [(c0, spread) for c0 in (0, 1, 127, 383, 384, 385, 4095) for spread in (1, 2, 4, 385, 2047, 4095)]
+    generator = random.Random(7)
+    pairs += [(generator.randrange(4096), generator.randrange(1, 4096)) for _ in range(3000)]
+    targets = [0, 1, 92, 4095] + [generator.randrange(4096) for _ in range(12)]
+    cases = [(c0, spread, targets[i % len(targets)]) for i, (c0, spread) in enumerate(pairs)]
+    result = run_preset_bench(tmp_path, "".join(f"{c0} {spread} {target}\n" for c0, spread, target in cases))
+    lines = result.stdout.splitlines()
+    assert result.returncode == 0 and f"done {len(cases)}" in lines, result.stdout[-2000:] + result.stderr
+    rows = [tuple(map(int, line.split())) for line in lines[:len(cases)]]
+    assert [row[:3] for row in rows] == cases
+    misses = [row for row in rows
+              if (row[3], row[4]) != (frequency_preset(row[0], row[1]), tracking_gains(row[2], row[1], 6)[0])]
+    assert not misses, misses[:10]
+
+
+@pytest.mark.parametrize("text", ["382 8 92\n383 8\n", "382 8 92\n383 x 92\n", "382 0 92\n"],
+                         ids=["short", "garbled", "zero"])
+def test_preset_bench_rejects_a_bad_line(tmp_path, text):
+    result = run_preset_bench(tmp_path, text)
+    assert result.returncode != 0 or "FATAL" in (result.stdout + result.stderr).upper()
+    assert "done" not in result.stdout
+
+
+def test_twin_reads_the_package(tmp_path):
+    constants, states = logic.read_package()
+    assert constants["LOCK_TARGET"] == 2 * constants["SEARCH_TARGET"]
+    assert states["LOCKED"] == logic.LOCKED
+    garbled = tmp_path / "pll_pkg.sv"
+    garbled.write_text("package okapi_pll_pkg;\nendpackage\n")
+    with pytest.raises(ValueError):
+        logic.read_package(garbled)
+
+
+def test_twin_registers():
+    twin = LogicTwin({"BAND_STEP": 0xFFFF, "trim": 3})
+    assert twin.read("BAND_STEP") == 1023 and twin.trim == 3
+    assert twin.read(14) == 0
+    with pytest.raises(KeyError):
+        LogicTwin().write("NO_SUCH_REGISTER", 1)
+    with pytest.raises(KeyError):
+        LogicTwin({"STATUS": 1})
+
+    # a write lands on the edge, so the edge itself still sees the old value
+    twin.write("CTRL", 1)
+    assert twin.read("CTRL") == 0
+    assert twin.edge(0, 0).state == logic.RESET
+    assert twin.read("CTRL") == 1
+    assert twin.edge(0, 0).state == logic.START
+
+
+def test_comparison_catches_a_changed_output():
+    expected = [(0, 64, 256, 0, 0, 0, 0, 8, 0, 0, 0, 0, 0)]
+    changed = [(0, 64, 256, 0, 0, 1, 0, 8, 0, 0, 0, 0, 0)]
+    assert first_mismatch(changed, expected) == "cycle 0: lock rtl 1 twin 0"

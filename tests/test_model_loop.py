@@ -1,0 +1,209 @@
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import loop  # noqa: E402
+from model.logic import C, tracking_gains as logic_gains  # noqa: E402
+from model.params import CornerParams, load_corner  # noqa: E402
+from model.tuning import Tuning  # noqa: E402
+
+T_REF = 4e-9
+
+
+@pytest.fixture(scope="module")
+def tt():
+    return load_corner("tt")
+
+
+def lock_code(params):
+    return Tuning(params).lock_code(6e9)
+
+
+@pytest.mark.parametrize("lead, sign", [(20e-12, 1), (-20e-12, -1)])
+def test_tracking_run_starts_like_the_lock_bench(tt, lead, sign):
+    band, fine = lock_code(tt)
+    run = loop.tracking_run(tt, band, fine, lead, 32, 32, 6, seed=1, noise=False)
+    assert run.phase_error_s[0] == pytest.approx(lead, abs=1e-15)
+    assert list(run.decisions[:4]) == [sign] * 4
+    # the start code holds at edges 0 and 1, the first step is seen at edge 2
+    assert list(run.fine[:2]) == [fine, fine]
+    assert run.fine[2] == fine - sign * 2 - (1 if sign > 0 else 0)
+
+
+def test_tracking_run_settles_without_noise(tt):
+    band, fine = lock_code(tt)
+    run = loop.tracking_run(tt, band, fine + 2, 20e-12, 32, 32, 150, seed=1, noise=False)
+    assert np.all(np.abs(run.phase_error_s[80:]) < 5e-12)
+    assert set(run.decisions[80:]) == {1, -1}
+
+
+def test_frequency_error_ramps_the_phase(tt):
+    band, fine = lock_code(tt)
+    tuning = Tuning(tt)
+    run = loop.tracking_run(tt, band, fine + 10, 0.0, 0, 0, 20, seed=1, noise=False)
+    offset = tuning.frequency(band, fine + 10) / 6e9 - 1
+    slope = np.polyfit(np.arange(20), run.phase_error_s, 1)[0]
+    assert slope == pytest.approx(offset * T_REF / (1 + offset), rel=0.01)
+    assert slope > 0
+
+
+def test_tracking_run_repeats_for_a_seed(tt):
+    band, fine = lock_code(tt)
+    first, again, other = (loop.tracking_run(tt, band, fine, 0.0, 8, 8, 300, seed=s) for s in (4, 4, 5))
+    assert np.array_equal(first.phase_error_s, again.phase_error_s)
+    assert np.array_equal(first.fine, again.fine)
+    assert not np.array_equal(first.phase_error_s, other.phase_error_s)
+
+
+def test_nearest_errors():
+    divider = np.array([0.0, 4e-9, 8.1e-9])
+    errors = loop.nearest_errors([0.5e-12, 4e-9 - 1e-12, 8e-9, 20e-9], divider)
+    assert errors[:3] == pytest.approx([0.5e-12, -1e-12, -0.1e-9])
+    assert math.isnan(errors[3])
+
+
+def first_order(source, gain):
+    output = np.zeros_like(source)
+    for k in range(1, len(source)):
+        output[k] = output[k - 1] + gain * (source[k - 1] - output[k - 1])
+    return output
+
+
+def test_transfer_of_a_known_low_pass():
+    rng = np.random.default_rng(1)
+    source = rng.standard_normal(1 << 16)
+    gain = 0.2
+    output = first_order(source, gain)
+    frequency, transfer = loop.welch_transfer(source, output, 512, 250e6)
+    bandwidth, peaking = loop.bandwidth_and_peaking(frequency, transfer)
+    # |H| = g / |z - 1 + g| reaches 1/sqrt(2) at cos w = 1 - g^2 / (2 (1 - g))
+    exact = math.acos(1 - gain ** 2 / (2 * (1 - gain))) / (2 * math.pi) * 250e6
+    assert bandwidth == pytest.approx(exact, rel=0.02)
+    assert abs(peaking) < 0.2
+
+
+def test_peaking_of_a_resonant_loop():
+    rng = np.random.default_rng(2)
+    source = rng.standard_normal(1 << 16)
+    output = np.zeros_like(source)
+    # second order with a known resonance: x_k = 2 r cos(t) x_k-1 - r^2 x_k-2 + b s_k
+    r, theta = 0.93, 0.2
+    a1, a2 = 2 * r * math.cos(theta), -r * r
+    b = 1 - a1 - a2
+    for k in range(2, len(source)):
+        output[k] = a1 * output[k - 1] + a2 * output[k - 2] + b * source[k]
+    frequency, transfer = loop.welch_transfer(source, output, 1024, 250e6)
+    z = np.exp(1j * 2 * math.pi * frequency / 250e6)
+    exact = np.abs(b / (1 - a1 / z - a2 / z ** 2))
+    _, peaking = loop.bandwidth_and_peaking(frequency, transfer)
+    assert peaking == pytest.approx(20 * math.log10(exact.max()), abs=0.3)
+    assert peaking > 3
+
+
+def test_transfer_without_a_corner_fails():
+    frequency = np.linspace(1e6, 100e6, 100)
+    with pytest.raises(ValueError):
+        loop.bandwidth_and_peaking(frequency, np.ones(100))
+    with pytest.raises(ValueError):
+        loop.bandwidth_and_peaking(frequency, np.full(100, 0.1))
+
+
+def test_jitter_transfer_repeats(tt):
+    first = loop.jitter_transfer(tt, 32, 32, seed=3, cycles=1 << 18)
+    again = loop.jitter_transfer(tt, 32, 32, seed=3, cycles=1 << 18)
+    other = loop.jitter_transfer(tt, 32, 32, seed=4, cycles=1 << 18)
+    assert first == again
+    assert other[0] == pytest.approx(first[0], rel=0.05)
+    assert 20 < first[0] < 125
+
+
+def test_jitter_transfer_refuses_a_short_run(tt):
+    with pytest.raises(ValueError, match="cycles"):
+        loop.jitter_transfer(tt, 32, 32, seed=3, cycles=1 << 14)
+
+
+def test_modulation_spur_of_a_known_tone():
+    f0, rate, deviation = 6e9, 250e6, 1e-5
+    tone = rate / 8
+    starts = np.arange(4097) / rate
+    centres = starts[:-1] + 0.5 / rate
+    frequencies = f0 * (1 + deviation * np.cos(2 * math.pi * tone * centres))
+    # held segments add a sinc of the tone over the hold
+    index = f0 * deviation / tone * np.sinc(tone / rate)
+    expected = 20 * math.log10(index / 2)
+    assert loop.modulation_spur_dbc(starts, frequencies, tone) == pytest.approx(expected, abs=0.1)
+    assert loop.modulation_spur_dbc(starts, frequencies, 2 * tone) < expected - 40
+    with pytest.raises(ValueError):
+        loop.modulation_spur_dbc(starts[:-1], frequencies, tone)
+
+
+def test_count_slips():
+    assert loop.count_slips([0, 0, 0, 1, 1, 1, -1, -1]) == (3, [3, 6])
+    assert loop.count_slips([2, 2, 2]) == (0, [])
+    assert loop.count_slips([]) == (0, [])
+
+
+def test_tracking_gains_count_like_the_rtl(tt):
+    band, _ = lock_code(tt)
+    tuning = Tuning(tt)
+    gains = loop.tracking_gains(tt, band, gain_target=512, shift=6)
+    for count, fine in ((gains.c0, 0), (gains.c511, 511)):
+        assert abs(count - tuning.frequency(band, fine) * C["GAIN_WINDOW"] * T_REF / 4) <= 1
+    assert gains.spread == gains.c511 - gains.c0
+    assert (gains.beta, gains.alpha) == logic_gains(512, gains.spread, 6)
+
+
+def test_lock_from_reset_at_tt(tt):
+    run = loop.lock_from_reset(tt, seed=1, start_phase_s=1e-10, horizon_cycles=2000)
+    assert run.lock_us is not None and 2.0 < run.lock_us < 4.0
+    assert run.states[-1] == 6
+    again = loop.lock_from_reset(tt, seed=1, start_phase_s=1e-10, horizon_cycles=2000)
+    assert np.array_equal(run.fines, again.fines)
+
+
+def test_lock_from_reset_out_of_range_fails(tt):
+    data = json.loads(tt.to_json())
+    data["band_freq_hz"] = {t: [f / 2 for f in row] for t, row in data["band_freq_hz"].items()}
+    run = loop.lock_from_reset(CornerParams.from_json(json.dumps(data)), 1, 0.0, 1200)
+    assert run.lock_us is None
+    assert run.states[-1] == 7
+
+
+def test_settled_time():
+    errors = np.r_[np.full(10, 50e-12), np.zeros(64)]
+    assert loop.settled_time(errors) == 10
+    assert loop.settled_time(errors[:70]) is None
+    assert loop.settled_time(np.r_[errors, np.nan]) is None
+
+
+def test_lock_time_worst_takes_the_worst(tt):
+    worst, times = loop.lock_time_worst(tt, [1, 2, 3], horizon_cycles=1500)
+    assert len(times) == 3 and worst == max(times) and all(2.0 < t < 4.0 for t in times)
+    worst, times = loop.lock_time_worst(tt, [1, 2], horizon_cycles=400)
+    assert worst == math.inf and times == [math.inf, math.inf]
+
+
+def test_steady_temperature_holds_lock(tt):
+    run = loop.temperature_ramp(tt, 1, ramp_s=8e-6, start_c=25.0, end_c=25.0)
+    assert run.lock_us is not None
+    assert (run.slips, run.band_moves, run.unlocked_cycles) == (0, 0, 0)
+    assert run.cycles >= 2000
+
+
+def test_a_ramp_too_fast_to_follow_slips(tt):
+    data = json.loads(tt.to_json())
+    # the DCO falls by a third from -40 to 125 C
+    for table in ("band_freq_hz", "fine_freq_hz"):
+        rows = data[table]
+        rows[max(rows, key=float)] = [f * 2 / 3 for f in rows[min(rows, key=float)]]
+    params = CornerParams.from_json(json.dumps(data))
+    run = loop.temperature_ramp(params, 1, ramp_s=8e-6)
+    assert run.lock_us is not None
+    assert run.slips > 0 and run.slip_edges[0] > 0
