@@ -157,3 +157,78 @@ Second review
        both signs there.
      - ``lock`` bench, and the frozen-loop, one-sided and short-hold cases
        of ``tests/test_lock_measure.py``.
+
+Review of the first cut
+-----------------------
+
+The first cut was read and run again before the logic and the model were
+built. These findings were repaired first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 27 35
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - The fine bank was not monotonic. At tt, 25 °C and band 36 the step
+       from code 127 to 128 fell from 5944.8 to 5915.2 MHz (about 60 mean
+       steps backwards), and the steps at 256, 288 and 384 were backwards
+       too. The same step fell at ss, 125 °C and at ff, -40 °C, and drift
+       tracking keeps the fine code between 128 and 384, across exactly
+       these steps. Cells 4 and 12 hung on 2-fin decode outputs while the
+       others sat on stacks of 16-fin devices, and a weakly held line let
+       the varactor charge dilute its capacitance.
+     - serious
+     - The decode only drives gates, and every varactor line has one final
+       inverter with one fin for each 4 varactor fins, so every line moves
+       by the same fraction of its swing and the binary weights hold.
+     - ``benches/dco/fine_bank.py`` steps across every 32-code boundary and
+       every low-bit boundary at -40 and 125 °C. Smallest step in mean
+       steps (tt, ss, ff): 0.82, 0.83 and 0.78 at the worse end, largest
+       DNL 0.25 code. The model bench prints ``fine_min_step_codes`` and
+       ``fine_dnl_codes`` at every corner and both wire scales, and the
+       project row ``fine_monotonic`` holds the step at 0.25 or more. The
+       fault ``fine_polarity`` inverts the code lines.
+   * - C2
+     - The ``lock`` verdict hung on one cycle. At tt the error entered the
+       ±10 ps window at cycle 44 of 108 and held 65 of the 64 cycles
+       needed, the start step was set in codes (so it scaled with the
+       corner's fine step), and the start code was accepted within ±½
+       code.
+     - serious
+     - The run is sized from the model's settling time for the same start,
+       with 64 cycles of hold and 32 more. The start step is 1 MHz, the
+       start code is accepted within ±¼ code, the start edge is taken from
+       the run that finished, and a loop whose integrator does not move by
+       the start step within 1 code fails.
+     - Not finished: the ``lock`` bench with these rules and the
+       specification's two-run form is being built, because with the
+       tracking gains of the sigma-delta loop the model settles the start
+       error in 317 to 1034 reference cycles, far beyond a transistor run of
+       20 minutes (about 18 s of CPU a cycle).
+   * - C3
+     - The whole deck at ff and -40 °C stopped on a stalled time step
+       between 1.0 and 2.3 ns at every step cap, and the tt lock run
+       stalled twice in a CI run.
+     - serious
+     - ``.option reltol=2e-4`` in every deck of every bench, never chosen
+       per corner. The ff decks then run through.
+     - Not finished: the setting is in the block benches' decks and the
+       ``lock`` bench's, which has not yet run ff through in a committed
+       revision.
+   * - C4
+     - The ``tspc_div`` input coupling comment claimed 0.9 of the swing
+       where 2 fF into about 1.3 fF of gate passes about 0.6 at the
+       inverter threshold, and at ss and -40 °C the I swing is about
+       250 mV, while the divider's bench drove it from a stand-in stage.
+     - moderate
+     - The comment gives the measured ratio. The divider was run from the
+       real ``cml_div`` and ``bias`` and kept at its size.
+     - ``benches/tspc_div/chain.py`` at ss and -40 °C: the divider still
+       counts 12 I cycles and 6 ``fcnt`` edges for every ``fdiv`` period
+       with the I swing cut by 20, 30, 40 and 50% (126 mV, gate swing
+       111 mV).

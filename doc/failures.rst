@@ -19,6 +19,15 @@ Fine tuning collapsed and reversed
    cycle, which diluted the capacitance of the high state. 16-fin line
    drivers restored about 0.5 MHz a code.
 
+Fine bank steps backwards at 32-code boundaries
+   Codes 127 to 128 fell by about 60 mean steps at tt and 25 °C, and the
+   steps at 256, 288 and 384 were backwards too. Cells 4 and 12 hung on
+   2-fin decode outputs while the other cells sat on 16-fin series stacks,
+   so their lines sagged under the varactor charge and lost weight. The
+   decode now drives only gates, and each line has one final inverter of one
+   fin for every 4 varactor fins. The smallest step is now 0.78 to 0.83 mean
+   steps at every corner and both temperature ends.
+
 Singular varactor nodes at the operating point
    With the varactor body at vdd, the operating point failed with a singular
    matrix on the varactor internal nodes. The body is tied to the code line,
@@ -112,6 +121,67 @@ Tail squeezed at SS and 125 °C
    The 32-fin RVT pair held the tail node at 0.188 V, below the tail's
    saturation voltage of 0.197 V, and the tail current fell 14%. A 48-fin
    pair lowers the gate-source voltage and raises the tail node to 0.221 V.
+
+Logic and loop model
+--------------------
+
+Frequency count unknown after reset
+   The frequency counter on ``fcnt`` was cleared only on the falling edge of
+   ``rst_n``, so its Gray count came out of reset unknown when ``fcnt`` did not
+   run during reset. The counter now takes its own reset, synchronised to its
+   clock, and the reset bench counts every output at x or z.
+
+Acquisition wound the integrator up
+   With the divider restarted from a reference edge, its first edge lags by
+   0.43 to 0.53 ns, and gear 0 wound the integrator to 360 codes against a
+   lock code of 252 at ff. Tracking then started 42 codes off and slipped
+   about every 400 cycles. The sequencer now presets the fine code from the
+   two gain counts and pulls the phase in with the integrator held, until
+   the first decision reversal, before acquisition starts.
+
+Acquisition gears fixed in codes
+   The fixed gear table gave gear 0 a slew of about 18 MHz at ff, less than
+   the error left by the preset, because the fine step in hertz moves with
+   the corner. Every acquisition gear is now a power-of-two multiple of the
+   tracking β that the gain count sets, so its width in hertz is the same at
+   every corner.
+
+Combinational dividers in the gain path
+   The division of GAIN_TARGET by the counted spread and the fine preset
+   were single-cycle dividers, with about -2.4 ns of setup slack at the slow
+   corner in a first timing estimate. Both are now long divisions of one
+   quotient bit a reference cycle.
+
+Tracking bandwidth held up by fine-code truncation
+   With the integrator's 10 fractional bits truncated to the fine code, a
+   tracking β below one code reached the oscillator only as whole-code
+   steps, and the model gave 47 to 49 MHz of bandwidth and 3.9 to 6.5 dB of
+   peaking at tt and ss however small β was set. A first-order
+   sigma-delta on the fraction carries the small β to the oscillator.
+
+Acquisition gears too narrow for a quarter-code tracking β
+   Gear 0 at 32 times the tracking β was only 8 codes wide once the
+   sigma-delta allowed a tracking β of a quarter code. The pull-in could not
+   cancel the 420 ps restart delay, the integrator wound up by about 6
+   codes, and the tracking gear could not unwind it, so the model slipped
+   thousands of times in the temperature ramp. The gears are now 256, 64 and
+   16 times the tracking β (64/4, 16/1 and 4/¼ codes at a tracking β of 4).
+
+Tracking α below the temperature drift
+   The α that keeps the peaking under 1 dB (4/1024 code a cycle) is below
+   the drift of the ramp from -40 to 125 °C in 1 ms (about 6/1024 code a
+   cycle), and α four times larger gave 2.1 to 2.3 dB of peaking. The
+   tracking gear now multiplies α by 4 after 16 equal decisions, until the
+   run breaks, and a band move runs gears 0, 1 and 2, because the first
+   move at ss is 60 to 80 codes off the default band step. The model then
+   gives no slip at tt, ss and ff up to twice the specified ramp.
+
+Lock declared on a slowly slipping loop
+   A loop that slips one DCO cycle in several hundred reference cycles still
+   counts 384 ± 1 edges in every 64-cycle window. A rule on the run length
+   of equal decisions tripped in the normal temperature ramp. Lock detect
+   now sums the window errors since lock and drops lock when the sum leaves
+   ±2 (a slip is 6 counts).
 
 Closed loop and its bench
 -------------------------
