@@ -1,3 +1,4 @@
+import math
 import importlib.util
 from pathlib import Path
 
@@ -193,3 +194,32 @@ def test_slowest_decision_near_threshold(rise, fall):
 def test_inner_kick_is_the_larger_cycle(kicks):
     figures = bbpd_bench.measure(Detector(1.2e-12, 3e-12, 60e-12, 45e-12, kicks), 0.05e-12)
     assert figures["kick_inner_mv"] == pytest.approx(5.0, rel=0.02)
+
+
+class HistoryDetector(Detector):
+    """Ideal detector whose threshold moves by shift in the eight-cycle check deck."""
+
+    def __init__(self, shift):
+        super().__init__(1.2e-12, 3e-12, 60e-12, 45e-12, {})
+        self.base, self.shift = 1.2e-12, shift
+
+    def simulate(self, offsets):
+        self.port_threshold = self.base - (self.shift if len(offsets) == 8 else 0.0)
+        return super().simulate(offsets)
+
+
+@pytest.mark.parametrize("shift, margin", [(0.0, 0.1), (0.15, 0.2), (-0.15, 0.2), (0.3, 0.4)])
+def test_check_widens_for_a_history_dependent_threshold(shift, margin):
+    figures = bbpd_bench.measure(HistoryDetector(shift * 1e-12), 0.05e-12)
+    assert figures["check_margin_ps"] == pytest.approx(margin)
+    if margin > 0.1:
+        assert figures["resolved_ps"] == pytest.approx(margin)
+    else:
+        assert figures["resolved_ps"] <= 0.03
+    assert figures["decks"] == 10 + round(math.log2(margin / 0.1)) + 1
+
+
+@pytest.mark.parametrize("shift", [0.5, -0.5])
+def test_check_fails_beyond_the_widest_margin(shift):
+    with pytest.raises(BenchError, match="0.4 ps from the threshold"):
+        bbpd_bench.measure(HistoryDetector(shift * 1e-12), 0.05e-12)

@@ -22,6 +22,9 @@ CONDITIONS = [("tt", 25), ("tt", -40), ("tt", 125),
               ("ss", 125), ("ss", -40), ("ff", -40), ("ff", 125)]
 FATAL = re.compile(r"error|abort|singular|timestep too small|no such|unknown|not found",
                    re.IGNORECASE)
+STALL = re.compile(r"timestep too small", re.IGNORECASE)
+STEP_RETRIES = (1.0, 0.95, 0.9)
+CHECK_MARGINS = (0.1e-12, 0.2e-12, 0.4e-12)
 
 
 class BenchError(RuntimeError):
@@ -48,13 +51,16 @@ def sample(time, wave, at):
 
 
 class Bench:
-    def __init__(self, run, name, temp, maxstep, wire_scale, vdd=None):
+    def __init__(self, run, header, netlist, vdd, tag, maxstep):
         self.run = Path(run).resolve()
         self.run.mkdir(parents=True, exist_ok=True)
-        self.vdd = float(corner.corner(name)["vdd"] if vdd is None else vdd)
-        self.tag = f"{name}_{int(temp)}_{int(round(self.vdd * 1000))}"
-        self.header = self.run / f"hdr_{self.tag}.sp"
-        self.header.write_text(corner.header(name, temp=temp, wire_scale=wire_scale, vdd=vdd))
+        self.header = Path(header).resolve()
+        self.netlist = Path(netlist).resolve()
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"no file {path}")
+        self.vdd = float(vdd)
+        self.tag = tag
         self.kit = self.run / "kit.sp"
         if not self.kit.exists():
             cells = subprocess.run(
@@ -65,6 +71,20 @@ class Bench:
         self.template = (HERE / "bbpd_tb.sp").read_text()
         self.maxstep = maxstep
         self.count = 0
+        self.retries = 0
+
+    @classmethod
+    def at_corner(cls, run, name, temp, maxstep, wire_scale, vdd=None):
+        """A bench on blocks/bbpd.sp with a header written for one corner."""
+        run = Path(run).resolve()
+        run.mkdir(parents=True, exist_ok=True)
+        vdd = float(corner.corner(name)["vdd"] if vdd is None else vdd)
+        tag = f"{name}_{int(temp)}_{int(round(vdd * 1000))}"
+        header = run / f"hdr_{tag}.sp"
+        header.write_text(corner.header(name, temp=temp, wire_scale=wire_scale, vdd=vdd))
+        netlist = run / "cells.sp"
+        netlist.write_text(f".include {ROOT / 'blocks' / 'bbpd.sp'}\n")
+        return cls(run, header, netlist, vdd, tag, maxstep)
 
     def simulate(self, offsets):
         """Run one deck with a divider edge offset (s) for each reference cycle."""
@@ -79,25 +99,31 @@ class Bench:
                        (fall - EDGE / 2, 0.0), (fall + EDGE / 2, self.vdd)]
         pwl = " ".join(f"{t * 1e12:.4f}p {v:.4f}" for t, v in points)
         stop = FIRST_EDGE + len(offsets) * PERIOD - 0.05e-9
-        deck = (self.template
-                .replace("@HEADER@", str(self.header))
-                .replace("@KIT@", str(self.kit))
-                .replace("@BLOCK@", str(ROOT / "blocks" / "bbpd.sp"))
-                .replace("@REFDELAY@", f"{(FIRST_EDGE - EDGE / 2) * 1e12:.4f}p")
-                .replace("@DIVPWL@", pwl)
-                .replace("@STOP@", f"{stop * 1e9:.4f}n")
-                .replace("@MAXSTEP@", f"{self.maxstep * 1e12:.3f}p")
-                .replace("@OUT@", str(stem) + ".dat"))
-        deck_path = stem.with_suffix(".sp")
-        deck_path.write_text(deck)
-        log = stem.with_suffix(".log")
-        with open(log, "w") as handle:
-            result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=self.run,
-                                    stdout=handle, stderr=subprocess.STDOUT)
-        text = log.read_text()
-        bad = [line for line in text.splitlines() if FATAL.search(line)]
-        if result.returncode or bad:
-            raise BenchError(f"{log}: ngspice failed: {bad[:3] or result.returncode}")
+        # the kit's cards can stall the time step at one step cap and run at a slightly smaller one
+        for attempt, factor in enumerate(STEP_RETRIES):
+            deck = (self.template
+                    .replace("@HEADER@", str(self.header))
+                    .replace("@KIT@", str(self.kit))
+                    .replace("@NETLIST@", str(self.netlist))
+                    .replace("@REFDELAY@", f"{(FIRST_EDGE - EDGE / 2) * 1e12:.4f}p")
+                    .replace("@DIVPWL@", pwl)
+                    .replace("@STOP@", f"{stop * 1e9:.4f}n")
+                    .replace("@MAXSTEP@", f"{self.maxstep * factor * 1e12:.3f}p")
+                    .replace("@OUT@", str(stem) + ".dat"))
+            deck_path = stem.with_suffix(".sp")
+            deck_path.write_text(deck)
+            log = stem.with_suffix(".log")
+            with open(log, "w") as handle:
+                result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=self.run,
+                                        stdout=handle, stderr=subprocess.STDOUT)
+            text = log.read_text()
+            bad = [line for line in text.splitlines() if FATAL.search(line)]
+            if bad and STALL.search(text) and attempt + 1 < len(STEP_RETRIES):
+                self.retries += 1
+                continue
+            if result.returncode or bad:
+                raise BenchError(f"{log}: ngspice failed: {bad[:3] or result.returncode}")
+            break
         data_path = stem.with_suffix(".dat")
         if not data_path.exists():
             raise BenchError(f"{log}: no waveform written")
@@ -184,21 +210,30 @@ class Bench:
 def measure(bench, resolution):
     found = bench.threshold(resolution)
     threshold, skew = found["threshold"], found["skew"]
-    targets = [-500e-12, 500e-12, -20e-12, 20e-12,
-               threshold - 0.1e-12, threshold + 0.1e-12, -0.1e-12, 0.1e-12]
-    cycles, power = bench.simulate([t - skew for t in targets])
-    for k, cycle in enumerate(cycles):
-        expected = targets[k] < (0.0 if k >= 6 else threshold)
-        cycle["expected"] = expected
-    bad = [k for k, c in enumerate(cycles[:6]) if c["decision"] != c["expected"]]
-    if bad:
-        raise BenchError(f"{bench.tag}: wrong or unsettled decision in cycles {bad}")
+
+    # the check deck reaches the threshold from other states than the bisection did, and near
+    # ff at -40 C its decision 0.1 ps off the threshold can differ, so the check widens a
+    # bounded number of times and the window reported grows with it
+    for margin in CHECK_MARGINS:
+        targets = [-500e-12, 500e-12, -20e-12, 20e-12,
+                   threshold - margin, threshold + margin, -0.1e-12, 0.1e-12]
+        cycles, power = bench.simulate([t - skew for t in targets])
+        for k, cycle in enumerate(cycles):
+            cycle["expected"] = targets[k] < (0.0 if k >= 6 else threshold)
+        bad = [k for k, c in enumerate(cycles[:6]) if c["decision"] != c["expected"]]
+        if not bad:
+            break
+        if any(k < 4 for k in bad) or margin == CHECK_MARGINS[-1]:
+            raise BenchError(f"{bench.tag}: wrong or unsettled decision in cycles {bad} "
+                             f"at {margin * 1e12:g} ps from the threshold")
+    resolved = found["resolved"] if margin == CHECK_MARGINS[0] else max(found["resolved"], margin)
     rise, fall = cycles[2]["delay"], cycles[3]["delay"]
     if rise is None or fall is None:
         raise BenchError(f"{bench.tag}: no clock-to-early edge at 20 ps")
     return dict(
         threshold_ps=threshold * 1e12,
-        resolved_ps=found["resolved"] * 1e12,
+        resolved_ps=resolved * 1e12,
+        check_margin_ps=margin * 1e12,
         slowest_near_threshold_ps=found["slowest"] * 1e12,
         near_zero_correct=int(all(c["decision"] == c["expected"] for c in cycles[6:])),
         clk_to_early_rise_ps=rise * 1e12,
@@ -208,6 +243,7 @@ def measure(bench, resolution):
         kick_inner_mv=max(c["kick_inner"] for c in cycles[:2]) * 1e3,
         power_uw=power * 1e6,
         decks=bench.count,
+        step_retries=getattr(bench, "retries", 0),
     )
 
 
@@ -228,7 +264,7 @@ def main():
         conditions = CONDITIONS
     failed = False
     for name, temp in conditions:
-        bench = Bench(args.run, name, temp, args.maxstep, args.wire_scale, args.vdd)
+        bench = Bench.at_corner(args.run, name, temp, args.maxstep, args.wire_scale, args.vdd)
         try:
             figures = measure(bench, args.resolution)
         except BenchError as error:

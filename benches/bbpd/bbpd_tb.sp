@@ -1,7 +1,7 @@
 * bbpd testbench
 .include @HEADER@
 .include @KIT@
-.include @BLOCK@
+.include @NETLIST@
 
 * supplies
 Vddb vddb 0 {vdd}
@@ -25,7 +25,7 @@ Xpd vddb 0 ref div early bbpd
 Xload 0 vddd early loadout INVx1_ASAP7_75t_R
 Cload early 0 {1f*cap_scale}
 
-.option method=trap minbreak=1e-15
+.option method=trap minbreak=1e-15 reltol=2e-4
 .tran 0.1p @STOP@ 0 @MAXSTEP@
 
 .control

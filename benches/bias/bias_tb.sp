@@ -20,7 +20,7 @@ Cw_vbn vbn 0 {1f*cap_scale}
 Vtail tail 0 0.25
 Ntail tail vbn 0 0 nmos_slvt l=20n nfin=200 $ stated copy of every cml tail in the design
 
-.option method=trap
+.option method=trap reltol=2e-4
 .tran 5p 300n
 
 .control

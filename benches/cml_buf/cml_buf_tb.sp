@@ -43,7 +43,7 @@ Cr_outn outn 0 {5f*wire_scale*cap_scale}
 Cl_outp outp 0 {4f*cap_scale}
 Cl_outn outn 0 {4f*cap_scale}
 
-.option method=trap
+.option method=trap reltol=2e-4
 .tran 0.2p 3.4n 0 0.8p
 
 .control

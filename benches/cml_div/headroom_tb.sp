@@ -31,6 +31,7 @@ Xbuf0 vdd 0 vbn ip in l0p l0n cml_buf
 Xbuf1 vdd 0 vbn qp qn l1p l1n cml_buf
 
 .nodeset v(ip)={vdd} v(in)={vdd-0.3} v(qp)={vdd} v(qn)={vdd-0.3}
+.option reltol=2e-4
 
 .control
 pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi

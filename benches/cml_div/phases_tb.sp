@@ -44,7 +44,7 @@ Cwqn qn 0 {1f*cap_scale}
 * block's own start-up, and the divider is given a state to break its symmetry
 .ic v(ip)={vdd} v(in)={vdd-0.3}
 
-.option method=trap
+.option method=trap reltol=2e-4
 .control
 pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
 set num_threads=1

@@ -28,7 +28,7 @@ Xdco vdd_dco 0 en band0 band1 band2 band3 band4 band5 band6
 Cwout out 0 {1f*cap_scale}
 @LOAD@
 
-.option method=trap
+.option method=trap reltol=2e-4
 .tran @STEP@ @STOP@ 0 @STEP@
 
 .control

@@ -13,7 +13,7 @@ Vrstb rstb 0 0
 
 Xdut vdut vss rstb inp inn fcnt out tspc_div
 
-.option vntol=1e-4
+.option vntol=1e-4 reltol=2e-4
 .ac lin 3 2.5g 3.5g
 
 .control

@@ -54,7 +54,7 @@ Cw_out out vss {1f*wire_scale*cap_scale}
 Cw_fcnt fcnt vss {1f*wire_scale*cap_scale}
 Cw_rstb rstb vss {1f*wire_scale*cap_scale}
 
-.option method=trap
+.option method=trap reltol=2e-4
 * the -40 c operating points return nan at the default 1 uv node tolerance, and 100 uv moves tt timing by under 0.01 ps
 .option vntol=1e-4
 .tran {tstep} {tstop} 0 {tstep}
