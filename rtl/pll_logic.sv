@@ -38,11 +38,10 @@ module okapi_pll_logic
   logic [11:0] count_ref;
 
   okapi_freq_counter counter (
-    .fcnt      (fcnt),
     .fcnt_rst_n(core_rst_n),
     .clk       (ref_clk),
     .rst_n     (core_rst_n),
-    .count_ref (count_ref)
+    .*
   );
 
   // registers
@@ -64,33 +63,9 @@ module okapi_pll_logic
   logic [11:0] count;
 
   okapi_registers registers (
-    .clk              (ref_clk),
-    .rst_n            (core_rst_n),
-    .reg_addr         (reg_addr),
-    .reg_wdata        (reg_wdata),
-    .reg_we           (reg_we),
-    .reg_rdata        (reg_rdata),
-    .enable           (enable),
-    .manual           (manual),
-    .hold             (hold),
-    .band_manual      (band_manual),
-    .fine_manual      (fine_manual),
-    .acq_cycles       (acq_cycles),
-    .drift_cycles     (drift_cycles),
-    .alpha_shift      (alpha_shift),
-    .gain_target      (gain_target),
-    .band_step        (band_step),
-    .trim             (trim),
-    .lol_clear        (lol_clear),
-    .band_step_write  (band_step_write),
-    .band_step_learned(band_step_learned),
-    .lock             (lock),
-    .lol              (lol),
-    .cal_fail         (cal_fail),
-    .state            (state),
-    .band             (band),
-    .fine             (fine),
-    .count            (count)
+    .clk  (ref_clk),
+    .rst_n(core_rst_n),
+    .*
   );
 
   // sequencer and loop filter
@@ -106,59 +81,18 @@ module okapi_pll_logic
   logic        hold_integral;
 
   okapi_sequencer sequencer (
-    .clk              (ref_clk),
-    .rst_n            (core_rst_n),
-    .enable           (enable),
-    .manual           (manual),
-    .hold             (hold),
-    .band_manual      (band_manual),
-    .fine_manual      (fine_manual),
-    .acq_cycles       (acq_cycles),
-    .drift_cycles     (drift_cycles),
-    .alpha_shift      (alpha_shift),
-    .gain_target      (gain_target),
-    .band_step        (band_step),
-    .lol_clear        (lol_clear),
-    .band_step_write  (band_step_write),
-    .band_step_learned(band_step_learned),
-    .count_ref        (count_ref),
-    .integrator       (integrator),
-    .filter_fine      (filter_fine),
-    .reversal         (reversal),
-    .run              (run),
-    .hold_integral    (hold_integral),
-    .gear             (gear),
-    .load             (load),
-    .load_fine        (load_fine),
-    .track_beta       (track_beta),
-    .track_alpha      (track_alpha),
-    .state            (state),
-    .dco_en           (dco_en),
-    .div_rstb         (div_rstb),
-    .band             (band),
-    .fine             (fine),
-    .lock             (lock),
-    .lol              (lol),
-    .cal_fail         (cal_fail),
-    .count            (count)
+    .clk  (ref_clk),
+    .rst_n(core_rst_n),
+    .*
   );
 
   okapi_loop_filter #(
     .RESET_FINE(9'(START_FINE))
   ) filter (
-    .clk          (ref_clk),
-    .rst_n        (core_rst_n),
-    .early        (early),
-    .run          (run),
-    .gear         (gear),
-    .track_beta   (track_beta),
-    .track_alpha  (track_alpha),
-    .load         (load),
-    .load_fine    (load_fine),
-    .hold_integral(hold_integral),
-    .fine         (filter_fine),
-    .integrator   (integrator),
-    .reversal     (reversal)
+    .clk  (ref_clk),
+    .rst_n(core_rst_n),
+    .fine (filter_fine),
+    .*
   );
 
 endmodule

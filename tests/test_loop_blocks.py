@@ -77,19 +77,24 @@ def test_swapped_code_edge_fails():
         loop_blocks.code_figures(waves, VDD)
 
 
-def test_garbled_code_waves_fail():
-    waves = code_waves()
-    waves["v(ref)"][1000] = np.inf
+def garbled_waves_fail(waves_of, figures, bad, value, missing, end):
+    waves = waves_of()
+    waves[bad][1000] = value
     with pytest.raises(BlockError, match="NaN"):
-        loop_blocks.code_figures(waves, VDD)
-    waves = code_waves()
-    del waves["v(fine8)"]
+        figures(waves, VDD)
+    waves = waves_of()
+    del waves[missing]
     with pytest.raises(BlockError, match="lack"):
-        loop_blocks.code_figures(waves, VDD)
-    waves = code_waves()
-    short = waves["time"] < loop_blocks.CODE_RISE_EDGE + 0.05e-9
+        figures(waves, VDD)
+    waves = waves_of()
+    short = waves["time"] < end
     with pytest.raises(BlockError, match="short"):
-        loop_blocks.code_figures({name: wave[short] for name, wave in waves.items()}, VDD)
+        figures({name: wave[short] for name, wave in waves.items()}, VDD)
+
+
+def test_garbled_code_waves_fail():
+    garbled_waves_fail(code_waves, loop_blocks.code_figures, "v(ref)", np.inf, "v(fine8)",
+                       loop_blocks.CODE_RISE_EDGE + 0.05e-9)
 
 
 def test_half_rate_divider_fails():
@@ -118,18 +123,7 @@ def test_fdiv_running_in_reset_fails():
 
 
 def test_garbled_waves_fail():
-    waves = divider_waves()
-    waves["v(fcnt)"][5000] = np.nan
-    with pytest.raises(BlockError, match="NaN"):
-        loop_blocks.divider_figures(waves, VDD)
-    waves = divider_waves()
-    del waves["v(ref)"]
-    with pytest.raises(BlockError, match="lack"):
-        loop_blocks.divider_figures(waves, VDD)
-    waves = divider_waves()
-    short = waves["time"] < 8.2e-9
-    with pytest.raises(BlockError, match="short"):
-        loop_blocks.divider_figures({name: wave[short] for name, wave in waves.items()}, VDD)
+    garbled_waves_fail(divider_waves, loop_blocks.divider_figures, "v(fcnt)", np.nan, "v(ref)", 8.2e-9)
 
 
 def test_detector_sign_width_and_slower_edge():
