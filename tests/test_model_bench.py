@@ -233,14 +233,14 @@ def test_bench_block_failure_fails(tmp_path, capsys, monkeypatch):
     assert "9.100 ns" in capsys.readouterr().err
 
 
-def test_rejected_gain_count_prints_lock_and_fails(tmp_path, capsys, monkeypatch):
+def test_rejected_gain_count_prints_lock_and_names_the_rest(tmp_path, capsys, monkeypatch):
     stub_runs(monkeypatch, [math.inf, math.inf])
 
     def rejected(params, band, seed):
         raise ValueError("spread -16 must be positive")
 
     monkeypatch.setattr(model_bench.loop, "tracking_gains", rejected)
-    assert run_main(tmp_path, monkeypatch) == 1
+    assert run_main(tmp_path, monkeypatch) == 0
     captured = capsys.readouterr()
     lines = dict(line.split(" = ") for line in captured.out.splitlines())
     assert float(lines["lock_time_us"]) == pytest.approx(10.0) and lines["unlocked_runs"] == "2"
@@ -255,7 +255,7 @@ def test_printable_keeps_only_finite_figures():
     assert model_bench.printable({}, ("lock_time_us",)) == []
 
 
-def test_reversed_fine_bank_prints_lock_and_fails(tmp_path, capsys, monkeypatch):
+def test_reversed_fine_bank_prints_lock_and_names_the_rest(tmp_path, capsys, monkeypatch):
     stub_runs(monkeypatch, [math.inf] * 3)
 
     def outside(hz):
@@ -266,7 +266,7 @@ def test_reversed_fine_bank_prints_lock_and_fails(tmp_path, capsys, monkeypatch)
 
     monkeypatch.setattr(model_bench, "Tuning", lambda params: Stub(lock_code=outside))
     monkeypatch.setattr(model_bench.loop, "tracking_gains", never)
-    assert run_main(tmp_path, monkeypatch) == 1
+    assert run_main(tmp_path, monkeypatch) == 0
     captured = capsys.readouterr()
     lines = dict(line.split(" = ") for line in captured.out.splitlines())
     assert float(lines["lock_time_us"]) == pytest.approx(10.0) and lines["unlocked_runs"] == "3"
@@ -274,11 +274,11 @@ def test_reversed_fine_bank_prints_lock_and_fails(tmp_path, capsys, monkeypatch)
     assert "outside every band" in captured.err
 
 
-def test_ramp_without_lock_prints_what_it_has_and_fails(tmp_path, capsys, monkeypatch):
+def test_ramp_without_lock_prints_what_it_has_and_names_the_rest(tmp_path, capsys, monkeypatch):
     stub_runs(monkeypatch, [2.1, 2.4])
     monkeypatch.setattr(model_bench.loop, "temperature_ramp",
                         lambda params, seed: Stub(lock_us=None, slips=0, band_moves=0, unlocked_cycles=0))
-    assert run_main(tmp_path, monkeypatch) == 1
+    assert run_main(tmp_path, monkeypatch) == 0
     captured = capsys.readouterr()
     lines = dict(line.split(" = ") for line in captured.out.splitlines())
     assert float(lines["bandwidth_mhz"]) == 7.2 and float(lines["lock_time_us"]) == 2.4
@@ -331,14 +331,14 @@ def test_plot_bad_params_fail(tmp_path, capsys):
     assert "125 C" in capsys.readouterr().err
 
 
-def test_transfer_without_corner_prints_lock_and_fails(tmp_path, capsys, monkeypatch):
+def test_transfer_without_corner_prints_lock_and_names_the_rest(tmp_path, capsys, monkeypatch):
     stub_runs(monkeypatch, [2.1, 2.6])
 
     def narrow(*args):
         raise ValueError("the transfer has no -3 dB point inside the analysed band")
 
     monkeypatch.setattr(model_bench.loop, "jitter_transfer", narrow)
-    assert run_main(tmp_path, monkeypatch) == 1
+    assert run_main(tmp_path, monkeypatch) == 0
     captured = capsys.readouterr()
     lines = dict(line.split(" = ") for line in captured.out.splitlines())
     assert float(lines["lock_time_us"]) == 2.6 and "bandwidth_mhz" not in lines

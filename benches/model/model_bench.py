@@ -41,7 +41,9 @@ class BenchError(RuntimeError):
 
 
 class IncompleteFigures(BenchError):
-    """A model run that ends the bench after some figures were made, which are still printed."""
+    """A loop that gives no figure past some point (no lock code, no gain count, no lock).
+    Every simulation ran, so the figures made so far are printed and the bench exits 0;
+    each missing figure fails its row in signoff."""
 
     def __init__(self, message, figures):
         super().__init__(message)
@@ -294,9 +296,10 @@ def main():
         figures = bench(args.header, args.netlist, args.dir, args.corner, args.write_params)
         lines = format_figures(figures, ORDER)
     except IncompleteFigures as error:
+        # a design that does not lock is a measured result, not a failed simulation
         print("\n".join(printable(error.figures, ORDER)))
-        print(f"model bench failed: {error}", file=sys.stderr)
-        return 1
+        print(f"model bench: figures after this point not measured: {error}", file=sys.stderr)
+        return 0
     except (BenchError, loop_blocks.BlockError, dco_points.PointError, ParamsError, ValueError,
             OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
