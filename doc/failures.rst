@@ -183,6 +183,26 @@ Lock declared on a slowly slipping loop
    now sums the window errors since lock and drops lock when the sum leaves
    ±2 (a slip is 6 counts).
 
+Tracking bandwidth low at the slow corner (open)
+   The gain count sets the tracking β from the oscillator's gain alone, but
+   the detector's gain falls as the jitter at its input rises, and the
+   model's DCO period jitter is 63 fs at ss against 43 fs at tt and 30 fs
+   at ff. The model bench gives 2.4 and 2.2 MHz with 2.7 and 1.7 dB of
+   peaking at ss (wire scales 1 and 2), where tt gives 7.8 MHz and ff 9.6
+   and 6.7 MHz. In nine attempts at the loop's gains in the model, tt and
+   ff met both rows and ss met neither, because one fixed gain cannot span
+   a detector gain that moves by two over the corners. The mend is a tracking gain set from
+   the statistics of the decisions themselves, which is not built.
+
+Planted fault read as a crash
+   With the fine bank reversed, the model bench printed the lock time at
+   its 10 µs horizon and then exited 1 because no fine code gives 6 GHz.
+   signoff counts a bench that exits with an error as a crash, not as a
+   caught fault. A loop that does not lock is a measured result, so the
+   bench now prints every figure it made and exits 0, and each figure it
+   could not make fails its row as a missing value. Failed simulations
+   still exit 1.
+
 Closed loop and its bench
 -------------------------
 
@@ -240,6 +260,51 @@ Lock run of 17 minutes with behavioural blocks
    reference source sets breakpoints at its edges and the step control
    refines every fast edge, and the oscillator sweep uses the same cap so
    that its lock code is the loop's own.
+
+Operating point lost after the fine bank repair
+   After the fine bank's line drivers were added, the sweep decks of the
+   ``lock`` bench at bands 63 and 64 failed their operating point at tt at
+   every step cap ("trouble with node en"), so the CI run gave no lock
+   figure. The block decks already ramp the supply from zero for the same
+   reason. The ``lock`` decks now ramp the supply over 500 ps and release
+   the enable at 720 ps, with the project's relative tolerance of 2e-4. At
+   that tolerance the ramped deck no longer stops at 4.3 ns as it did in
+   the first cut, and the band 63 sweep ran its 8 ns in 35 s of CPU. An enable
+   released at 920 ps instead ran the tt sweeps too, but its closed-loop run
+   stalled at 143 ns and its first rerun at 243 ns, where the 720 ps deck
+   stalled at 147 ns and its first rerun ran through, so the release stays
+   at 720 ps.
+
+Stalls at the reference edge at ff and -40 °C (open)
+   At ff and -40 °C the ``lock`` bench's sweep decks stop on a time step
+   too small 20 to 60 ps after a reference edge, at every step cap of the
+   rerun ladder: at bands 63, 72, 76 and 96 and at fine code 128 of band 79
+   with the enable released at 920 ps, and at fine code 384 with the
+   enable released at 720 ps. With every node saved, the last points before
+   the stop show the detector's clock, tail and input nodes changing sign
+   from one step to the next while its latch regenerates: the ringing of
+   the trapezoidal rule on stiff nodes. On the fine code 128 deck, with
+   the logic replaced by fixed code lines, the stop stays at the first
+   reference edge with ``minbreak`` at its default, with ``trtol=1``, with
+   the default absolute tolerances, with ``gmin=1e-10`` and with ``xmu`` of
+   0.3, 0.2 and 0.1 (0.3 and 0.2 moved it to a later edge), and moves to
+   the second edge with ``reltol=1e-4``. The deck runs through with
+   ``method=gear``, with the step capped at 1 ps instead of 3.33 ps, or
+   with the reference delayed by 0.5 ns, so the stop depends on where the
+   reference edge falls in the oscillator's cycle. Gear still stops the
+   band 63 and band 96 decks at the same edges and costs 57% more CPU at tt
+   (41 s against 26 s for an 8 ns sweep deck), and a 1 ps cap costs about
+   three times the CPU, so neither is adopted. The cause is not found, and
+   the closed loop is not run at ff.
+
+Settling run of the two-run form did not settle (open)
+   A settling run with the behavioural oscillator and dividers fitted at the
+   corner, followed by ten reference cycles on transistors, was built to
+   size the run from the model's settling time. With the tracking gains of
+   the sigma-delta loop the settling run swung with peaks of 43 ps at tt and
+   56 ps at ss and never held the ±10 ps window, and at ff it stalled in the
+   detector latch. The ``lock`` bench stays a single transistor run until
+   the settling run holds lock.
 
 Listed test misses
 ------------------

@@ -6,8 +6,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "lib"))
+sys.path.insert(0, str(ROOT / "benches" / "lock"))
 
 import dco_points  # noqa: E402
+import lock  # noqa: E402
 import loop_blocks  # noqa: E402
 
 DECK_FILES = ["benches/bbpd/bbpd_tb.sp", "benches/bias/bias_tb.sp", "benches/cml_buf/cml_buf_tb.sp",
@@ -32,7 +34,8 @@ def test_reltols_reads_option_lines_only():
 
 
 @pytest.mark.parametrize("text", [(ROOT / name).read_text() for name in DECK_FILES]
-                         + [dco_points.DECK, loop_blocks.DIVIDER_DECK, loop_blocks.CODE_DECK],
-                         ids=DECK_FILES + ["dco_points", "divider", "code"])
+                         + [dco_points.DECK, loop_blocks.DIVIDER_DECK, loop_blocks.CODE_DECK,
+                            "\n".join(lock.control("lock.raw", ["v(ref)"], 1e-9, 1e-12))],
+                         ids=DECK_FILES + ["dco_points", "divider", "code", "lock"])
 def test_every_block_deck_has_the_one_solver_setting(text):
     assert reltols(text) == [RELTOL]

@@ -87,9 +87,11 @@ def synthetic(errors_ps, codes):
     return vectors, reference
 
 
-def figures(errors_ps, codes=277):
+def figures(errors_ps, codes=277, start_fine=279, start_step_codes=2.0):
     bench = lock.Bench.__new__(lock.Bench)
     bench.vdd = 0.7
+    bench.start_fine = start_fine
+    bench.start_step_codes = start_step_codes
     vectors, reference = synthetic(errors_ps, codes)
     return bench.figures(vectors, reference[0])
 
@@ -113,6 +115,19 @@ def test_figures_keep_the_sign_of_a_lagging_divider():
 def test_figures_of_a_drifting_run_are_not_locked():
     result, _, _, _ = figures(list(20 + 0.67 * np.arange(70)))
     assert result.locked == 0
+
+
+def test_figures_read_the_integrator_move_from_the_code_lines():
+    errors = [20, 18, 14, 9] + [2, -2] * 33
+    result = figures(errors, codes=277)[0]
+    assert result.integrator_move_codes == pytest.approx(2.0)
+    assert result.locked == 1
+    # the code lines never left the start code
+    result = figures(errors, codes=279)[0]
+    assert result.integrator_move_codes == pytest.approx(0.0)
+    assert result.locked == 0
+    # a bit line read the wrong way round moves the code by 256
+    assert figures(errors, codes=277 ^ 256)[0].locked == 0
 
 
 def test_code_lines_move_from_the_start_code():

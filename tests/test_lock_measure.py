@@ -71,18 +71,30 @@ def test_decisions_follow_the_level():
     assert list(measure.decisions(time, voltage, [0.5e-9, 2.5e-9], 0.35)) == [1, -1]
 
 
+START_CODE = 258
+STEP = 2.0
+
+
 def settled_case(errors_ps, early=None):
+    """Reference edges, errors, decisions, fcnt counts and fine codes of a run whose
+    code falls from the start code by the start step once the error is in the window."""
     count = len(errors_ps)
     reference = np.arange(count) * PERIOD
     if early is None:
         early = np.where(np.asarray(errors_ps) > 0, 1, -1)
     fcnt = np.full(count - 1, 6)
-    return reference, np.asarray(errors_ps) * 1e-12, np.asarray(early), fcnt
+    codes = np.where(np.abs(np.asarray(errors_ps)) > 10, START_CODE, START_CODE - STEP)
+    return reference, np.asarray(errors_ps) * 1e-12, np.asarray(early), fcnt, codes
+
+
+def figures_of(reference, errors, early, fcnt, codes, start_code=START_CODE, step=STEP):
+    return measure.lock_figures(reference, errors, early, fcnt, codes, start_time=0.0,
+                                start_code=start_code, start_step_codes=step)
 
 
 def test_lock_holds_with_both_decisions():
     errors = [20, 25, 15, 5] + [2, -2] * 40
-    figures = measure.lock_figures(*settled_case(errors), start_time=0.0)
+    figures = figures_of(*settled_case(errors))
     assert figures.locked == 1
     assert figures.settle_ns == pytest.approx(3 * 4.0)
     assert figures.peak_error_ps == pytest.approx(25)
@@ -90,49 +102,90 @@ def test_lock_holds_with_both_decisions():
 
 
 def test_peak_error_picks_the_worst_in_both_orders():
-    first = measure.lock_figures(*settled_case([30, -45, 5] + [1, -1] * 40), start_time=0.0)
-    second = measure.lock_figures(*settled_case([-45, 30, 5] + [1, -1] * 40), start_time=0.0)
+    first = figures_of(*settled_case([30, -45, 5] + [1, -1] * 40))
+    second = figures_of(*settled_case([-45, 30, 5] + [1, -1] * 40))
     assert first.peak_error_ps == pytest.approx(45)
     assert second.peak_error_ps == pytest.approx(45)
 
 
 def test_a_frozen_loop_is_not_locked():
     drifting = list(20 - 0.67 * np.arange(100))
-    reference, errors, _, fcnt = settled_case(drifting)
-    figures = measure.lock_figures(reference, errors, np.ones(100), fcnt, start_time=0.0)
+    reference, errors, _, fcnt, codes = settled_case(drifting)
+    figures = figures_of(reference, errors, np.ones(100), fcnt, codes)
     assert figures.locked == 0
 
 
 def test_one_sided_decisions_are_not_locked():
-    reference, errors, _, fcnt = settled_case([20] + [3] * 80)
-    figures = measure.lock_figures(reference, errors, np.ones(81), fcnt, start_time=0.0)
+    reference, errors, _, fcnt, codes = settled_case([20] + [3] * 80)
+    figures = figures_of(reference, errors, np.ones(81), fcnt, codes)
     assert figures.hold_cycles == 80
     assert figures.locked == 0
 
 
 def test_short_hold_is_not_locked():
-    figures = measure.lock_figures(*settled_case([20] * 40 + [1, -1] * 30), start_time=0.0)
+    figures = figures_of(*settled_case([20] * 40 + [1, -1] * 30))
     assert figures.hold_cycles == 60
     assert figures.locked == 0
 
 
 def test_a_missed_fcnt_edge_is_not_locked():
-    reference, errors, early, fcnt = settled_case([5] + [1, -1] * 40)
+    reference, errors, early, fcnt, codes = settled_case([5] + [1, -1] * 40)
     fcnt[30] = 7
-    figures = measure.lock_figures(reference, errors, early, fcnt, start_time=0.0)
+    figures = figures_of(reference, errors, early, fcnt, codes)
     assert figures.fcnt_bad_cycles == 1
     assert figures.locked == 0
 
 
 def test_error_outside_at_the_end_never_settles():
-    figures = measure.lock_figures(*settled_case([1, -1] * 40 + [12]), start_time=0.0)
+    figures = figures_of(*settled_case([1, -1] * 40 + [12]))
     assert figures.locked == 0
     assert np.isnan(figures.settle_ns)
 
 
 def test_lock_figures_reject_mismatched_lengths():
-    reference, errors, early, fcnt = settled_case([1, -1] * 40)
+    reference, errors, early, fcnt, codes = settled_case([1, -1] * 40)
     with pytest.raises(MeasureError):
-        measure.lock_figures(reference, errors[:-1], early, fcnt, start_time=0.0)
+        figures_of(reference, errors[:-1], early, fcnt, codes)
     with pytest.raises(MeasureError):
-        measure.lock_figures(reference, errors, early, fcnt[:-1], start_time=0.0)
+        figures_of(reference, errors, early, fcnt[:-1], codes)
+    with pytest.raises(MeasureError):
+        figures_of(reference, errors, early, fcnt, codes[:-1])
+    garbled = codes.copy()
+    garbled[5] = np.nan
+    with pytest.raises(MeasureError):
+        figures_of(reference, errors, early, fcnt, garbled)
+
+
+def test_integrator_move_known_answer():
+    errors = [20, 15] + [2, -2] * 40
+    reference, errors, early, fcnt, _ = settled_case(errors)
+    codes = np.array([258, 258] + [256, 257] * 40, dtype=float)
+    figures = figures_of(reference, errors, early, fcnt, codes, step=1.5)
+    assert figures.integrator_move_codes == pytest.approx(1.5)
+    assert figures.locked == 1
+
+
+def test_a_loop_whose_integrator_never_moves_is_not_locked():
+    reference, errors, early, fcnt, codes = settled_case([20, 15] + [2, -2] * 40)
+    figures = figures_of(reference, errors, early, fcnt, np.full_like(codes, START_CODE))
+    assert figures.integrator_move_codes == pytest.approx(0.0)
+    assert figures.locked == 0
+
+
+def test_a_move_of_twice_the_step_or_of_the_wrong_sign_is_not_locked():
+    reference, errors, early, fcnt, codes = settled_case([20, 15] + [2, -2] * 40)
+    doubled = np.where(codes < START_CODE, START_CODE - 2 * STEP, START_CODE)
+    assert figures_of(reference, errors, early, fcnt, doubled).locked == 0
+    raised = np.where(codes < START_CODE, START_CODE + STEP, START_CODE)
+    figures = figures_of(reference, errors, early, fcnt, raised)
+    assert figures.integrator_move_codes == pytest.approx(-STEP)
+    assert figures.locked == 0
+    # a start below the target: the code must rise by the step
+    assert figures_of(reference, errors, early, fcnt, raised, step=-STEP).locked == 1
+
+
+def test_integrator_move_counts_only_the_settled_cycles():
+    codes = np.array([300, 280, 256, 256, 256, 256])
+    assert measure.integrator_move(codes, 2, 258) == pytest.approx(2.0)
+    assert measure.integrator_move(codes, 0, 258) == pytest.approx(258 - np.mean(codes))
+    assert np.isnan(measure.integrator_move(codes, None, 258))

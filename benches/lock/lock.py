@@ -45,11 +45,11 @@ KIT_CELLS = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
 LOGIC_SOURCES = ["rtl/loop_filter.sv", "tb/cosim/lock_logic.sv"]
 OSDI = "/asap7/models/osdi/bsimcmg.osdi"
 
-# enable released after the operating point, so that the ring starts from its
-# stopped state; with a supply ramp from zero the whole deck stalled its time
-# step a few ns later
-SUPPLY = ["Vdd vdd 0 {vdd}",
-          "Ven en_in 0 pwl 0 {vdd} 50p {vdd} 70p 0"]
+# the supply ramps from zero, because the powered operating point of the
+# fine bank's line drivers fails at some bands; the enable follows once the
+# supply is up, so that the ring starts from its stopped state
+SUPPLY = ["Vdd vdd 0 pwl 0 0 500p {vdd}",
+          "Ven en_in 0 pwl 0 0 500p {vdd} 700p {vdd} 720p 0"]
 
 
 class BenchError(RuntimeError):
@@ -79,7 +79,7 @@ def control(raw, vectors, stop, step):
     # failures), and stay far below the loop's signal currents and swings
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     return [
-        ".option method=trap minbreak=1e-15 abstol=1e-10 vntol=1e-4",
+        ".option method=trap minbreak=1e-15 abstol=1e-10 vntol=1e-4 reltol=2e-4",
         ".control",
         f"pre_osdi {pdk}{OSDI}",
         "set num_threads=1",
@@ -347,6 +347,8 @@ class Bench:
         vvp, divider, reference, frequency = runs[start_fine]
         self.start_fine = start_fine
         self.start_offset = frequency - DCO_TARGET
+        # the step that the integrator must take back, in codes of the sweep's slope
+        self.start_step_codes = self.start_offset / slope
 
         # place the reference edge 20 ps after a divider edge
         buffer_delay = float(np.median((reference - 1e-9) % REFERENCE_PERIOD))
@@ -370,11 +372,12 @@ class Bench:
         errors = measure.phase_errors(reference, divider, REFERENCE_PERIOD)
         early = measure.decisions(t, vectors["v(early)"], reference + REFERENCE_PERIOD / 2, half)
         counts = measure.edges_per_cycle(fcnt, reference + REFERENCE_PERIOD / 12)
-        figures = measure.lock_figures(reference, errors, early, counts, start_time=reference[0])
         codes = np.zeros(len(reference))
         for bit in range(9):
             level = np.interp(reference - REFERENCE_PERIOD / 4, t, vectors[f"v(fine{bit})"]) > half
             codes += level * (1 << bit)
+        figures = measure.lock_figures(reference, errors, early, counts, codes, start_time=reference[0],
+                                       start_code=self.start_fine, start_step_codes=self.start_step_codes)
         return figures, errors, codes, reference
 
 
@@ -422,6 +425,8 @@ def main():
     print(f"early_in_hold = {figures.early_in_hold}")
     print(f"late_in_hold = {figures.late_in_hold}")
     print(f"fcnt_bad_cycles = {figures.fcnt_bad_cycles}")
+    print(f"start_step_codes = {bench.start_step_codes:.3f}")
+    print(f"integrator_move_codes = {figures.integrator_move_codes:.3f}")
     print(f"cpu_s = {bench.cpu['lock']:.1f}")
     print(f"lock_retries = {bench.retries['lock']}")
     print(f"setup_cpu_s = {sum(v for k, v in bench.total_cpu.items() if k != 'lock'):.1f}")

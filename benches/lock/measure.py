@@ -7,6 +7,10 @@ import numpy as np
 WINDOW_PS = 10.0
 HOLD_CYCLES = 64
 FCNT_PER_REFERENCE = 6
+# after settling, the fine code must have moved from the start code by the
+# start step within this many codes, so that a loop whose integrator never
+# moves (its proportional path alone holding the window) is not locked
+MOVE_TOLERANCE_CODES = 1.0
 
 
 class MeasureError(ValueError):
@@ -75,6 +79,7 @@ class LockFigures:
     late_in_hold: int
     fcnt_bad_cycles: int
     cycles: int
+    integrator_move_codes: float
 
 
 def settle_index(errors_ps, window_ps=WINDOW_PS):
@@ -86,28 +91,44 @@ def settle_index(errors_ps, window_ps=WINDOW_PS):
     return last if last < len(errors_ps) else None
 
 
-def lock_figures(reference_edges, errors, early, fcnt_counts, start_time,
-                 window_ps=WINDOW_PS, hold=HOLD_CYCLES):
+def integrator_move(codes, index, start_code):
+    """Start code minus the mean fine code from the settling cycle on: how far
+    the integrator has taken the code, positive for a code lowered."""
+    codes = np.asarray(codes, dtype=float)
+    if index is None or index >= len(codes):
+        return float("nan")
+    return float(start_code - np.mean(codes[index:]))
+
+
+def lock_figures(reference_edges, errors, early, fcnt_counts, codes, start_time, start_code,
+                 start_step_codes, window_ps=WINDOW_PS, hold=HOLD_CYCLES):
     """Lock holds when the error stays in the window for at least `hold` cycles to the end,
-    with decisions of both signs there, and fcnt counted 6 edges in every cycle."""
+    with decisions of both signs there, fcnt counted 6 edges in every cycle, and the
+    mean fine code there moved from the start code by the start step (in codes, positive
+    for a start above the target) within MOVE_TOLERANCE_CODES."""
     reference_edges = np.asarray(reference_edges, dtype=float)
     errors_ps = np.asarray(errors, dtype=float) * 1e12
     early = np.asarray(early)
     fcnt_counts = np.asarray(fcnt_counts)
-    if not (len(reference_edges) == len(errors_ps) == len(early)):
-        raise MeasureError("edges, errors and decisions differ in length")
+    codes = np.asarray(codes, dtype=float)
+    if not (len(reference_edges) == len(errors_ps) == len(early) == len(codes)):
+        raise MeasureError("edges, errors, decisions and fine codes differ in length")
     if len(fcnt_counts) != len(reference_edges) - 1:
         raise MeasureError("fcnt counts must cover each interval between reference edges")
     if len(errors_ps) == 0:
         raise MeasureError("no reference cycle after the start")
+    if not (np.all(np.isfinite(codes)) and np.isfinite(start_code) and np.isfinite(start_step_codes)):
+        raise MeasureError("a fine code, the start code or the start step is not a number")
     index = settle_index(errors_ps, window_ps)
     hold_cycles = 0 if index is None else len(errors_ps) - index
     in_hold = early[index:] if index is not None else early[:0]
     early_count = int(np.sum(in_hold > 0))
     late_count = int(np.sum(in_hold < 0))
     bad = int(np.sum(fcnt_counts != FCNT_PER_REFERENCE))
+    move = integrator_move(codes, index, start_code)
+    moved = bool(np.isfinite(move) and abs(move - start_step_codes) <= MOVE_TOLERANCE_CODES)
     locked = int(index is not None and hold_cycles >= hold and early_count > 0
-                 and late_count > 0 and bad == 0)
+                 and late_count > 0 and bad == 0 and moved)
     settle = float("nan") if index is None else (reference_edges[index] - start_time) * 1e9
     return LockFigures(
         locked=locked,
@@ -119,4 +140,5 @@ def lock_figures(reference_edges, errors, early, fcnt_counts, start_time,
         late_in_hold=late_count,
         fcnt_bad_cycles=bad,
         cycles=len(errors_ps),
+        integrator_move_codes=move,
     )

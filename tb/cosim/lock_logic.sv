@@ -34,6 +34,10 @@ module okapi_lock_logic #(
 
   logic       core_rst_n;
   logic [8:0] core_fine;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [18:0] core_integrator;
+  logic        core_reversal;
+  /* verilator lint_on UNUSEDSIGNAL */
 
   assign core_rst_n = power_on_done ? rst_n === 1'b1 : !power_on_reset;
 
@@ -49,17 +53,19 @@ module okapi_lock_logic #(
   okapi_loop_filter #(
     .RESET_FINE(9'(START_FINE))
   ) filter (
-    .clk        (ref_clk),
-    .rst_n      (core_rst_n),
-    .early      (early),
-    .run        (decision_ready),
-    .gear       (2'd3),
-    .track_beta (11'(TRACK_BETA)),
-    .track_alpha(14'(TRACK_ALPHA)),
-    .load       (1'b0),
-    .load_fine  (9'd0),
-    .fine       (core_fine),
-    .integrator ()
+    .clk          (ref_clk),
+    .rst_n        (core_rst_n),
+    .early        (early),
+    .run          (decision_ready),
+    .gear         (2'd3),
+    .track_beta   (11'(TRACK_BETA)),
+    .track_alpha  (14'(TRACK_ALPHA)),
+    .load         (1'b0),
+    .load_fine    (9'd0),
+    .hold_integral(1'b0),
+    .fine         (core_fine),
+    .integrator   (core_integrator),
+    .reversal     (core_reversal)
   );
 
   // the start code reaches ngspice from time 0, before the filter is reset
