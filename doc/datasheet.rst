@@ -7,14 +7,15 @@ three-stage inverter-ring DCO at 6.0 GHz, a CML divide-by-2 gives the I, Q, Ib
 and Qb phases, and four CML buffers drive the lanes. The design is pre-layout
 on the ASAP7 predictive kit at 0.7 V ±5% from -40 to 125 °C.
 
-This is the first cut. Every block is transistors and the loop locks on
-transistors at the typical corner, but the blocks are not yet tuned for the
-specification's rows, and the figures of the specification that need the
-model, the phases bench or the power bench are not measured yet. Every figure
-below names the run that made it and says whether it comes from transistors
-(the schematic netlists of ``blocks/``) or a behavioural run. Nothing here is
-extracted from a layout. Doubled wire loads have been run only where a row says
-so.
+Every block is transistors, and the whole logic is synthesisable
+SystemVerilog with a bit-exact Python twin that runs in the loop model. The
+model takes its block figures from transistor runs at each corner and wire
+scale. The closed loop on transistors locks at tt and ss and is not run at
+ff (see Closed loop). Every
+figure below names the run that made it and says whether it comes from
+transistors (the schematic netlists of ``blocks/``), the model or a
+behavioural run. Nothing here is extracted from a layout, and doubled wire
+loads (``wire_scale`` 2) stand in for it where a figure gives both scales.
 
 Operating conditions
 --------------------
@@ -84,54 +85,429 @@ Ports
      - output
      - detector decision, high when ``fdiv`` leads ``ref``
 
+Logic
+-----
+
+The logic (``rtl/``) is clocked from ``ref`` and runs the whole calibration
+and the loop. The sequencer searches the band by counting ``fcnt`` edges,
+counts the fine gain, presets the fine code, pulls the phase in through three
+acquisition gears, tracks, and declares lock. The frequency counter runs on
+``fcnt`` and reaches the reference domain in Gray code. After lock the loop
+follows temperature by moving the band when the integrator leaves the middle
+half of the fine range, and it learns the band step from each move.
+
+Verilator lints the logic clean, and Yosys (``read_slang``) maps it to
+3502 ASAP7 cells with 439 flip-flops, no latch, and 415 µm² of cell area
+(``tests/test_logic_rtl.py``, before placement). The logic bench closes the
+loop around the model at parameters measured at each corner, and passes 18
+of 18 cases: lock at tt, ss and ff, a fine gain halved and doubled, 6 GHz
+below, at and above a band boundary, the temperature drift, loss of lock and
+relock after a half-period phase step, eight start phases, the register
+block, calibration failure with the oscillator out of range low and high,
+with no fine gain, and with the nearest band 100 MHz off and too short a fine
+range to reach 6 GHz, and the gear schedule at
+its default and written lengths. The reset bench leaves 0 outputs unknown after
+reset (``signoff sim signoff/pll.toml logic`` and ``reset`` on this
+revision).
+
+.. list-table:: Ports of ``okapi_pll_logic``
+   :header-rows: 1
+
+   * - Port
+     - Width
+     - Direction
+     - Meaning
+   * - ``ref_clk``
+     - 1
+     - input
+     - 250 MHz reference, every register's clock except the counter's
+   * - ``rst_n``
+     - 1
+     - input
+     - reset, asserted at once and released on the second ``ref_clk`` edge
+   * - ``early``
+     - 1
+     - input
+     - detector decision, taken on the falling edge of ``ref_clk``
+   * - ``fcnt``
+     - 1
+     - input
+     - 1.5 GHz tap of the feedback divider, the frequency counter's clock
+   * - ``reg_addr``, ``reg_wdata``, ``reg_we``
+     - 4, 16, 1
+     - input
+     - register bus, written on the ``ref_clk`` edge
+   * - ``reg_rdata``
+     - 16
+     - output
+     - register read, one cycle after the address
+   * - ``dco_en``
+     - 1
+     - output
+     - oscillator and bias enable
+   * - ``div_rstb``
+     - 1
+     - output
+     - feedback divider reset, low for two cycles on entering ACQUIRE
+   * - ``band``
+     - 7
+     - output
+     - band code
+   * - ``fine``
+     - 9
+     - output
+     - fine code, dithered by a first-order sigma-delta in the loop
+   * - ``trim``
+     - 4
+     - output
+     - Q-pair trim of ``cml_div``
+   * - ``lock``, ``cal_fail``
+     - 1, 1
+     - output
+     - lock detected, calibration failed
+
+.. list-table:: States
+   :header-rows: 1
+
+   * - State
+     - Code
+     - Action
+     - Leaves
+   * - RESET
+     - 0
+     - enables the oscillator at band 64, fine 256
+     - on the next edge
+   * - START
+     - 1
+     - lets the bias and the ring settle
+     - after 32 cycles
+   * - SEARCH
+     - 2
+     - binary search of the band over 7 trials of a 32-cycle count (target
+       192 edges), then the nearer of the last two bands
+     - to GAIN, or to FAIL when the count is more than 6 from 192
+   * - GAIN
+     - 3
+     - counts 64 cycles at fine 0 and fine 511, divides GAIN_TARGET by the
+       spread for the tracking β and presets the fine code for 384 edges,
+       one quotient bit a cycle
+     - to ACQUIRE, or to FAIL on a spread below 4 counts
+   * - ACQUIRE
+     - 4
+     - restarts the feedback divider from a reference edge, pulls the phase
+       in with the integrator held, then runs gears 0, 1 and 2 for ACQ cycles
+       each
+     - to TRACK
+   * - TRACK
+     - 5
+     - tracking gear, drift moves, lock windows
+     - to LOCKED after two good 64-cycle windows, to SEARCH on a count
+       outside 384 ± 1
+   * - LOCKED
+     - 6
+     - as TRACK, with ``lock`` high and the window errors summed since lock
+     - to SEARCH with ``lol`` on a window outside 384 ± 1 or a sum
+       outside ±2
+   * - FAIL
+     - 7
+     - holds the codes where the failure found them, ``cal_fail`` high
+     - on ``enable`` low
+
+A return to SEARCH is an attempt, and the fourth attempt goes to FAIL.
+
+The gears share one proportional path (β, 4 fractional bits of a fine code)
+and one integrator (α, 10 fractional bits). The tracking β is
+GAIN_TARGET / spread, where the spread is the count difference between fine
+511 and fine 0, so the tracking gear has the same loop gain in hertz at every
+corner. Gear k of acquisition uses β shifted up by 8 - 2k bits, saturated at
+2047, and α = β / 16 in fine codes. The tracking α is β / 2^ALPHA_SHIFT, 1/64 of β by
+default. In the tracking gear, 16 equal
+decisions in a row multiply α by 4 until the run breaks, so that the
+integrator can follow the temperature ramp.
+
+.. list-table:: Registers (16-bit bus, address in ``reg_addr``)
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Bits
+     - Reset
+     - Meaning
+   * - 0
+     - CTRL
+     - [0] ENABLE, [1] MANUAL, [2] HOLD
+     - 0
+     - ENABLE starts calibration; MANUAL drives BAND_MANUAL and FINE_MANUAL
+       with the loop open; HOLD freezes the logic
+   * - 1
+     - BAND_MANUAL
+     - [6:0]
+     - 64
+     - band in manual mode
+   * - 2
+     - FINE_MANUAL
+     - [8:0]
+     - 256
+     - fine code in manual mode
+   * - 3
+     - ACQ_GEARS
+     - [7:0] ACQ, [15:8] DRIFT
+     - 32, 32
+     - cycles of each acquisition gear, and of each gear after a drift move
+   * - 4
+     - TRACK_GEAR
+     - [3:0] ALPHA_SHIFT
+     - 6
+     - tracking α = β / 2^ALPHA_SHIFT, in fine codes
+   * - 5
+     - GAIN_TARGET
+     - [11:0]
+     - 92
+     - tracking β times the spread, 4 fractional bits
+   * - 6
+     - BAND_STEP
+     - [9:0]
+     - 125
+     - fine codes a band move shifts the integrator by; rewritten after
+       each drift move with the step learned from it
+   * - 7
+     - TRIM
+     - [3:0]
+     - 8
+     - Q-pair trim of ``cml_div``
+   * - 8
+     - STATUS
+     - [0] LOCK, [1] LOL, [2] CAL_FAIL, [6:4] STATE
+     - 0
+     - read only, but a write of 1 to bit 1 clears LOL
+   * - 9
+     - BAND
+     - [6:0]
+     - 64
+     - band in use, read only
+   * - 10
+     - FINE
+     - [8:0]
+     - 256
+     - fine code in use, read only
+   * - 11
+     - COUNT
+     - [11:0]
+     - 0
+     - last count of ``fcnt`` edges (search, gain or lock window), read only
+
+Loop model
+----------
+
+The model (``model/``) steps the loop edge by edge: the oscillator's period
+from the tuning table at the code and temperature, the feedback divider and
+its restart delay, the detector's offset and decision spread, and the logic
+through a bit-exact twin of the RTL. The ``model`` bench measures the blocks
+on transistors at its corner and wire scale (the DCO at 11 bands and across
+every 32-code and low-bit fine boundary at both temperature ends, the
+detector, the divider's restart and the code path's delay), writes them to a
+parameter file and runs the model on them. Lock time is the worst of 200
+runs from reset with fixed seeds and random start phases. The jitter
+transfer is taken in the tracking gear with 0.1 ps rms of white jitter added
+to the reference. The temperature ramp runs from -40 to 125 °C in 1 ms.
+
+The DCO's period jitter and the reference's edge jitter in the model are
+estimates from device thermal noise (Hajimiri, Limotyrakis and Lee, Jitter
+and phase noise in ring oscillators, 1999) and from a -150 dBc/Hz floor, not
+simulated noise. The estimate from the ring's impulse sensitivity function
+is not built, so the model prints no integrated jitter yet.
+
+.. list-table:: Model figures, wire scale 1 / 2 (``model`` bench on this revision, block parameters from transistors)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - tracking bandwidth (``model.bandwidth_mhz``)
+     - 5 to 10 MHz
+     - 7.79 / 7.82
+     - 2.40 / 2.18 (missed)
+     - 9.60 / 6.65
+   * - jitter peaking (``model.peaking_db``)
+     - at most 1.0 dB
+     - 0.24 / 0.72
+     - 2.71 / 1.70 (missed)
+     - 0.33 / 0.31
+   * - lock time from reset (``model.lock_time_us``)
+     - at most 4.0 µs
+     - 2.92 / 2.93
+     - 2.99 / 2.92
+     - 2.92 / 2.94
+   * - slips in the temperature ramp (``model.slips``)
+     - 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - band moves in the ramp
+     -
+     - 11 / 10
+     - 7 / 7
+     - 15 / 16
+   * - reference spur (``model.spur_dbc``, stretch)
+     - at most -35 dBc
+     - -167 / -182
+     - -173 / -174
+     - -171 / -177
+   * - smallest fine step (``model.fine_min_step_codes``)
+     - at least 0.25 mean steps
+     - 0.80 / 0.85
+     - 0.83 / 0.85
+     - 0.62 / 0.83
+   * - largest fine DNL (``model.fine_dnl_codes``)
+     -
+     - 0.20 / 0.27 code
+     - 0.24 / 0.25 code
+     - 0.42 / 0.45 code
+   * - band step (``model.band_step_codes``)
+     -
+     - 126 / 122 codes
+     - 181 / 174 codes
+     - 97 / 114 codes
+   * - fine gain at the lock band
+     -
+     - 0.679 / 0.675 MHz
+     - 0.760 / 0.750 MHz
+     - 0.607 / 0.606 MHz
+   * - tracking β, α (set by the gain count)
+     -
+     - 4, 4
+     - 3, 3
+     - 4, 4
+   * - divider restart delay
+     -
+     - 421 / 453 ps
+     - 465 / 353 ps
+     - 391 / 410 ps
+   * - detector offset
+     -
+     - -0.21 / +0.33 ps
+     - +0.57 / +1.73 ps
+     - -0.53 / -0.29 ps
+   * - detector clock to ``early``
+     -
+     - 56 / 71 ps
+     - 81 / 106 ps
+     - 41 / 50 ps
+   * - reference edge to fine code line
+     -
+     - 44 / 49 ps
+     - 62 / 72 ps
+     - 32 / 35 ps
+   * - DCO period jitter (estimate, wire scale 1)
+     -
+     - 43 fs
+     - 63 fs
+     - 30 fs
+   * - CPU, blocks / model, one core
+     -
+     - 1499 / 34 s
+     - 1289 / 34 s
+     - 1411 / 36 s
+
+β is in sixteenths of a fine code and α in 1/1024 of a code. The CPU times
+are wire scale 1, with eight simulations sharing 8 cores.
+
+The bandwidth at ss misses because the bang-bang detector's gain falls as
+the jitter at its input rises, while the gain count corrects only for the
+oscillator's gain (see the design failures). The fine step and DNL come from
+the bench's fine curve at both temperature ends, and the figure given is the
+worse end.
+
 Closed loop
 -----------
 
-.. list-table::
+.. list-table:: Closed loop on transistors (``signoff sim signoff/pll.toml lock --corner C`` on this revision)
    :header-rows: 1
 
    * - Figure
      - tt
-     - Source
+     - ss
    * - lock reached and held (``lock.locked``)
      - 1
-     - transistors, ``lock`` bench
+     - 1
    * - settling time (``lock.settle_ns``)
-     - 176.000 ns
-     - transistors, ``lock`` bench
+     - 128.0 ns
+     - 116.0 ns
    * - peak phase error (``lock.peak_error_ps``)
-     - 25.015 ps
-     - transistors, ``lock`` bench
-   * - start: band, fine code, frequency offset
-     - band 36, fine 275, 0.948 MHz
-     - transistors, ``lock`` bench
-   * - CPU time of the closed-loop run, one core (``lock.cpu_s``)
-     - 1132 s by hand, 1460 s in the CI sign-off run
-     - ``lock`` bench
+     - 21.6 ps
+     - 21.2 ps
+   * - hold in the ±10 ps window, of 64 needed (``lock.hold_cycles``)
+     - 77 cycles
+     - 80 cycles
+   * - decisions early / late in the hold
+     - 27 / 50
+     - 33 / 47
+   * - start: band, fine code, offset from 6 GHz
+     - band 35, fine 243, +1.094 MHz
+     - band 10, fine 241, +1.549 MHz
+   * - sweep's lock code and fine step
+     - 242, 0.6726 MHz
+     - 238, 0.7587 MHz
+   * - integrator move against the start step (``lock.integrator_move_codes``, ``lock.start_step_codes``)
+     - 2.36 / 1.63 codes
+     - 2.16 / 2.04 codes
+   * - CPU of the closed-loop run that finished, one core (``lock.cpu_s``)
+     - 1740 s
+     - 1145 s
+   * - reruns of a stalled run (``lock.retries``)
+     - 1
+     - 0
+   * - CPU of the sweeps and open-loop runs (``lock.setup_cpu_s``)
+     - 544 s
+     - 506 s
+   * - wall time of the bench (``lock.wall_s``)
+     - 2770 s
+     - 1656 s
 
-The run starts in the tracking gear (β 2 codes, α 1/32 code) at the lock code
-plus 2 with the divider edge 20 ps ahead of the reference. It counts as locked
-when the phase error stays within ±10 ps for at least 64 reference cycles to
-the end of the run, with decisions of both signs there, and ``fcnt`` gives 6
-edges in every reference cycle. The time step is capped at 50 points a DCO
-cycle. The TT run above is the bench run by hand on this revision; its error
-entered the window 44 cycles after the start, which left 65 of the 64 cycles
-that lock needs, so the run length of 108 cycles has little margin. It is held
-there by the 20-minute ceiling on the run's CPU time. Its closed-loop run
-stalled twice (see the design failures) and finished on its second rerun, with
-the step cap 6% lower.
+The run starts in the tracking gear (β 2 codes, α 1/32 code) with the
+divider edge 20 ps ahead of the reference and the oscillator two sweep codes
+fast, and runs 108 reference cycles. It counts as locked when the phase error
+stays within ±10 ps for at least 64 cycles to the end of the run, with
+decisions of both signs there, ``fcnt`` gives 6 edges in every reference
+cycle, and the mean fine code in the hold has moved from the start code by
+the start step within 1 code, so that a loop whose integrator never moves is
+not locked. The start step in codes is the start's measured offset over the
+sweep's fine step. The time step is capped at 50 points a DCO cycle, and the
+relative tolerance is 2e-4, as in every deck of the project.
 
-The sign-off run of CI on the same revision, with the three corners at once,
-gave the TT figures to the digit, with 1460 s of CPU. At SS it locked in 76 ns
-from band 11, fine code 280 (1.0 MHz fast), with a peak error of 20.1 ps and
-1375 s of CPU. At FF the oscillator sweep stops on a stalled time step at
--40 °C, so the loop is not run there yet.
+Margins, from the table: the hold leaves 13 cycles at tt and
+16 at ss beyond the 64 needed, short of the 32 spare cycles that the
+design review asks for (C2, open). The mean fine code in the tt hold lies
+0.74 code beyond the start step, against a tolerance of 1 code: the
+sweep's two-point slope and the open-loop check put 6 GHz at code 241.4 to
+242, while the closed loop holds it at a mean of 240.6, with its code
+dithering across 237 to 243.
+
+At tt the closed-loop run stopped on a time step too small at 147 ns, about
+8 minutes into the run, and finished on its first rerun with the step cap 3% lower.
+Both runs used the decks of this revision. The tt run was made before the
+integrator check was added to the bench, so its move was taken from its
+``cycles.csv`` with the committed measurement code; the ss run printed it
+itself. The tt run's phase error and fine code are in
+``doc/plots/lock_tt.png``, drawn by ``benches/lock/plot.py``.
+
+.. image:: plots/lock_tt.png
+
+At ff and -40 °C the bench's oscillator sweep stops on a time step too small
+just after a reference edge at every step cap of the rerun ladder (see the
+design failures), so the closed loop is not run there, and
+``lock_every_corner`` is not met. The comparison of the model with the
+transistor run (``model_settling``, ``model_peak_error``) is not built.
 
 The same bench with the behavioural oscillator and dividers
 (``benches/behavioural/pll_top_behavioural.sp``, 6.0 GHz at fine 256,
 0.5 MHz a code) and the detector's behavioural flip-flop locked at tt in
-132 ns with a peak error of 20.8 ps, in 107 s of CPU. That run checked the
-d_cosim plumbing of the loop filter before the transistor blocks were joined.
+132 ns with a peak error of 20.8 ps, in 107 s of CPU, on the first cut. That
+run checked the d_cosim plumbing of the loop filter before the transistor
+blocks were joined.
+
 
 Blocks
 ------
@@ -158,8 +534,12 @@ Oscillator (``dco``, ``benches/dco/sweep.py``, TT at 25 °C only)
    * - duty cycle of ``out`` at vdd/2, at its mean
      - 49.4%, 50.0%
 
-The top band (band 0, fine 511) was measured at 11.1 GHz on a version of the
-ring with 77 fF of fixed load a node, against 74 fF now. The sweep does not
+These oscillator figures were measured on the first cut, before the fine
+bank's line drivers of design review C1; on this revision the ``lock``
+bench's sweep at tt puts 6 GHz at band 35, fine 242, with 0.67 MHz a code
+between fine codes 128 and 384. The top band (band 0, fine 511) was measured
+at 11.1 GHz on a version of the ring with 77 fF of fixed load a node,
+against 74 fF now. The sweep does not
 run yet at -40 °C (see the design failures), so the span over corners and
 temperature is not measured.
 
@@ -315,7 +695,39 @@ not the ``power`` row, whose bench is not written yet.
 Specification rows
 ------------------
 
-Every row of the specification other than ``lock_typical`` is open, with its
-reason, in ``signoff/pending``. Random jitter and phase noise, when they are
-given, will be estimates from device noise and simulated sensitivities,
-because ngspice has no periodic noise analysis.
+Each row's state on this revision, from the runs named in the sections
+above. A row that is not met stands in ``signoff/pending`` with its reason.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - State
+   * - ``lock_typical``
+     - met at tt (transistors, ``lock`` bench)
+   * - ``lock_every_corner``
+     - met at tt and ss; not run at ff, where the oscillator sweep stops on
+       a time step too small
+   * - ``lock_time``, ``temperature_ramp``, ``reference_spur``
+     - met at tt, ss and ff, wire scales 1 and 2 (model)
+   * - ``tracking_bandwidth``, ``jitter_peaking``
+     - met at tt and ff, missed at ss (model)
+   * - ``fine_monotonic`` (the project's row of design review C1)
+     - met at tt, ss and ff, wire scales 1 and 2 (transistor sweeps in the
+       ``model`` bench)
+   * - ``logic_bench``, ``logic_cases``, ``logic_reset``
+     - met (Icarus, with the model's analog side)
+   * - ``random_jitter``
+     - not built: the estimate from the ring's impulse sensitivity is not
+       written
+   * - ``model_settling``, ``model_peak_error``
+     - not built: the ``lock`` bench does not run the model for its start
+   * - ``dco_low_end``, ``dco_high_end``, ``band_overlap``,
+       ``phase_spacing``, ``swing_match``, ``power``
+     - not built: their benches are not written
+   * - ``flow_violations``, ``flow_slack_slow``, ``flow_slack_fast``
+     - not built: the logic has no OpenROAD flow yet
+
+Random jitter and phase noise, when they are given, will be estimates from
+device noise and simulated sensitivities, because ngspice has no periodic
+noise analysis.

@@ -205,21 +205,37 @@ built. These findings were repaired first.
        start code is accepted within ±¼ code, the start edge is taken from
        the run that finished, and a loop whose integrator does not move by
        the start step within 1 code fails.
-     - Not finished: the ``lock`` bench with these rules and the
-       specification's two-run form is being built, because with the
-       tracking gains of the sigma-delta loop the model settles the start
-       error in 317 to 1034 reference cycles, far beyond a transistor run of
-       20 minutes (about 18 s of CPU a cycle).
+     - Partly done. The integrator check is in the ``lock`` bench: after
+       settling, the mean fine code must have moved from the start code by
+       the start step (the start's measured offset over the sweep's slope)
+       within 1 code, and ``tests/test_lock_measure.py`` and
+       ``tests/test_lock_bench.py`` cover a frozen code, a move of twice the
+       step, a move of the wrong sign and a misread code line. The run
+       sized from the model's settling time, the 1 MHz start step, the
+       quarter-code start window and the start edge from the finished run
+       are not built. A ``lock`` bench in the specification's two-run form
+       was built, but with the tracking gains of the sigma-delta loop the
+       model settles the start error in 317 to 1034 reference cycles, and
+       the behavioural settling run did not settle (see the design
+       failures). The repair stays open in ``signoff/pending``
+       (``review_c2``).
    * - C3
      - The whole deck at ff and -40 °C stopped on a stalled time step
        between 1.0 and 2.3 ns at every step cap, and the tt lock run
        stalled twice in a CI run.
      - serious
      - ``.option reltol=2e-4`` in every deck of every bench, never chosen
-       per corner. The ff decks then run through.
-     - Not finished: the setting is in the block benches' decks and the
-       ``lock`` bench's, which has not yet run ff through in a committed
-       revision.
+       per corner. It ran the first cut's ff decks through, but not those
+       of this revision.
+     - Not finished. The setting is in every deck of every bench, and the
+       ``lock`` decks ramp the supply from zero. At ff and -40 °C the
+       ``lock`` bench's sweep decks still stop 20 to 60 ps after a reference
+       edge while the detector's latch regenerates, and the tt closed-loop
+       run stopped at 147 ns and finished on a rerun; ``method=gear``,
+       ``xmu``, ``trtol``, ``gmin`` and the default absolute tolerances did
+       not cure it (see the design failures). ``lock_every_corner`` is not
+       met at ff, and the repair stays open in ``signoff/pending``
+       (``review_c3``).
    * - C4
      - The ``tspc_div`` input coupling comment claimed 0.9 of the swing
        where 2 fF into about 1.3 fF of gate passes about 0.6 at the

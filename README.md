@@ -14,10 +14,10 @@ synthesisable SystemVerilog clocked from the reference.
            v                        v
        ┌───────┐  early   ┌──────────────────────┐  band, fine  ┌─────┐
        │ bbpd  ├─────────>│ logic                ├─────────────>│ dco │
-       └───^───┘          │ loop filter (built), │              └──┬──┘
-           │ fdiv         │ sequencer, counter,  │                 │ 6 GHz
-       ┌───┴──────┐ fcnt  │ lock detect, regs    │              ┌──v──┐
-       │ tspc_div ├──────>│ (not built yet)      │              │ c2d │
+       └───^───┘          │ sequencer, counter,  │              └──┬──┘
+           │ fdiv         │ loop filter, lock    │                 │ 6 GHz
+       ┌───┴──────┐ fcnt  │ detect, registers    │              ┌──v──┐
+       │ tspc_div ├──────>│                      │              │ c2d │
        └───^──────┘       └──────────┬───────────┘              └──┬──┘
            │ I/Ib                    │ trim                        │ ckp/ckn
            │              ┌──────────v─────────────────────────────v──┐
@@ -27,46 +27,64 @@ synthesisable SystemVerilog clocked from the reference.
                              lane 0     lane 1     lane 2     lane 3
 ```
 
-This is the first cut of the whole loop. Every block exists as transistors and
-the loop locks in ngspice at the typical corner with the loop filter RTL acting
-in the run. The blocks are not yet tuned for the specification's rows, and the
-model, the rest of the logic and most sign-off benches are still to come; each
-of them stands in `signoff/pending` with its reason.
+Every analog block exists as transistors, and the whole logic is in
+SystemVerilog: band search by frequency count, fine-gain count, fine preset,
+geared acquisition, tracking with a sigma-delta fine code, drift tracking
+across bands, lock and loss-of-lock detection, and a register block. An
+edge-by-edge loop model in Python takes the blocks' figures from transistor
+runs at each corner and runs the same logic through a bit-exact twin. The
+loop locks in the model at every corner and both wire scales, but its
+tracking bandwidth and peaking miss the specification at the slow corner.
+The closed loop on transistors, with the loop filter's RTL in the
+tracking gear, locks at the typical and slow corners; at the fast corner
+and -40 °C its sweep stops on a stalled time step. Every open item stands
+in `signoff/pending` with its reason.
 
 ## Results
 
-| Figure | tt | Source |
-| --- | --- | --- |
-| closed loop reaches and holds lock (`lock.locked`) | 1 | transistors, `lock` bench |
-| settling time after a +2-code step and a 20 ps start error (`lock.settle_ns`) | 176 ns | transistors, `lock` bench |
-| peak phase error in that run (`lock.peak_error_ps`) | 25.0 ps | transistors, `lock` bench |
-| CPU time of the closed-loop run, one core (`lock.cpu_s`) | 1132 s run by hand, 1460 s in the CI sign-off run | `lock` bench |
+Model figures come from the `model` bench (`signoff sim signoff/pll.toml
+model --corner C`) on this revision, with block parameters measured on
+transistors at the corner and the wire scale. Each cell gives wire scale 1 /
+wire scale 2.
 
-The figures come from the `lock` bench at tt, run by hand on this revision
-(`python3 benches/lock/lock.py` with the corner's header). It started at band
-36 and fine code 275, 0.95 MHz fast. Its closed-loop run stalled twice and
-finished on the second rerun, with a step cap 6% lower, so the divider edge
-that the open-loop run had placed 20 ps ahead started 23.4 ps ahead. The bench
-finds the band and fine code of 6.0 GHz by a short sweep of the whole deck
-with the logic held, checks the start code on a longer run, and starts the
-tracking gear 2 codes fast with the divider edge ahead of the reference, so
-that the frequency step drives the error further out. Lock is declared only
-when the error stays within ±10 ps for at least 64 reference cycles to the end
-of the run, with decisions of both signs there, and `fcnt` gives 6 edges in
-every reference cycle. The tt run held 65 cycles. The sign-off run of CI, with
-the three corners at once, gave the same figures to the digit, but 1460 s of
-CPU, over the 20-minute ceiling, where the run by hand took 1132 s. At ss the
-same sign-off run locked in 76 ns with a peak error of 20.1 ps.
+| Figure | Limit | tt | ss | ff |
+| --- | --- | --- | --- | --- |
+| tracking bandwidth, MHz | 5 to 10 | 7.79 / 7.82 | **2.40 / 2.18** | 9.60 / 6.65 |
+| jitter peaking, dB | at most 1.0 | 0.24 / 0.72 | **2.71 / 1.70** | 0.33 / 0.31 |
+| lock time from reset, worst of 200 runs, µs | at most 4.0 | 2.92 / 2.93 | 2.99 / 2.92 | 2.92 / 2.94 |
+| cycle slips in the -40 to 125 °C ramp | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| smallest fine step, mean steps | at least 0.25 | 0.80 / 0.85 | 0.83 / 0.85 | 0.62 / 0.83 |
+| reference spur, dBc (stretch) | at most -35 | -167 / -182 | -173 / -174 | -171 / -177 |
 
-![lock transient at tt](doc/plots/lock_tt.png)
+Misses are in bold. The logic bench (`signoff sim signoff/pll.toml logic`)
+passes 18 of 18 cases with 0 failures, and the reset bench gives 0 unknown
+outputs after reset. The random-jitter estimate, the phase spacing, the
+oscillator's range over corners and the power are not measured yet.
 
-The plot is made by `benches/lock/plot.py` from the `cycles.csv` of that run.
-The first-cut block figures, each with the bench that made it, are in the
+On transistors, the whole deck with the loop filter's RTL in d_cosim locks
+at tt and ss (`signoff sim signoff/pll.toml lock --corner C` with this
+revision's decks). At tt it settles into the ±10 ps window 128 ns after the
+start, with a peak error of 21.6 ps, and holds 77 cycles of the 64 needed;
+at ss it settles in 116 ns with a peak of 21.2 ps and holds
+80 cycles. Both margins are short of the 32 spare cycles that the
+design review asks for. At ff and -40 °C the bench's oscillator sweep stops
+on a time step too small just after a reference edge, so the loop is not
+run there. The tt closed-loop run took 1740 s of CPU after an attempt that
+stalled at 147 ns, and the tt bench took 2770 s of wall.
+
+![lock at tt](doc/plots/lock_tt.png)
+
+![tuning at tt](doc/plots/tuning_tt.png)
+
+The tuning plots (`doc/plots/tuning_*.png`) are drawn by
+`benches/model/plot.py` from the model bench's parameter files. The block
+figures, the logic's ports and registers and each figure's run are in the
 datasheet (`doc/datasheet.rst`).
 
 The kit's BSIM-CMG cards stall ngspice's time step now and then in this
-design (see `doc/failures.rst`). The `lock` bench reruns a stalled run with
-the step cap 3%, 6% and 9% lower and prints how many reruns it needed.
+design, just after a reference edge while the detector's latch regenerates
+(see `doc/failures.rst`). The `lock` bench reruns a stalled run with the
+step cap 3%, 6% and 9% lower and prints how many reruns it needed.
 
 ## Sign-off
 
@@ -79,10 +97,15 @@ which CI prints.
 
 | Command | What it does |
 | --- | --- |
-| `make test` | the project's tests (pytest: measurement code, loop filter testbench, lint and synthesis) |
+| `make test` | the project's tests (pytest: measurement code, logic twin, lint and synthesis) |
 | `make lock CORNER=tt` | the closed-loop `lock` bench at one corner (`signoff sim`) |
+| `make model CORNER=tt` | the `model` bench at one corner, both wire scales (`signoff sim`) |
+| `make logic-bench` | the self-checking logic bench around the model, in Icarus |
+| `make reset` | the logic's reset bench in Icarus |
 | `make logic` | the loop filter's Icarus testbenches |
 | `make blocks CORNER=tt` | the block benches (`dco`, `bias`, `cml_buf`, `cml_div`, `tspc_div`, `bbpd` one at a time) in `build/run` |
+| `make fine-bank CORNER=tt` | the fine bank's steps across every 32-code and low-bit boundary at -40 and 125 °C |
+| `make tspc-chain` | the feedback divider from the real `cml_div` at ss and -40 °C with the I swing cut |
 | `make signoff` | `signoff run signoff/pll.toml`, every check at every corner |
 
 The test command is `make test`. `.ci/run` installs the Python packages of
@@ -94,12 +117,13 @@ and fails unless the verdict is PASS or OPEN.
 | Folder | Contents |
 | --- | --- |
 | `blocks/` | one subcircuit a file: `bias`, `dco`, `c2d`, `cml_div`, `cml_buf`, `tspc_div`, `bbpd`, and the analog top `pll_top` |
-| `benches/` | block benches, the `lock` bench, the behavioural oscillator and dividers for the fallback settling run |
-| `rtl/` | the loop filter |
-| `tb/` | Icarus testbenches and the d_cosim wrapper of the lock run |
+| `benches/` | block benches, the `lock` and `model` benches, the logic and reset benches, the behavioural oscillator and dividers |
+| `rtl/` | the logic: sequencer, frequency counter, loop filter, registers and their top `okapi_pll_logic` |
+| `model/` | the loop model: tuning tables, analog edges, the logic's twin, noise |
+| `tb/` | Icarus and cocotb testbenches and the d_cosim wrapper of the lock run |
 | `signoff/` | `pll.toml`, the locked `pll.limits.toml`, and `pending` |
-| `doc/` | datasheet, design review, design failures |
-| `tests/` | pytest |
+| `doc/` | datasheet, design review, design failures, plots |
+| `tests/` | pytest, with `cases/` (model parameters written by the model bench) and `faults/` |
 
 The tools are those of the machine: ngspice 45 with OSDI and d_cosim, Icarus
 Verilog, Verilator, Yosys with `read_slang`, and the ASAP7 kit under
