@@ -407,12 +407,14 @@ is not built, so the model prints no integrated jitter yet.
      - 30 fs
    * - CPU, blocks / model, one core
      -
-     - 1499 / 34 s
-     - 1289 / 34 s
-     - 1411 / 36 s
+     - 674 / 10 s
+     - 600 / 9 s
+     - 634 / 8 s
 
 β is in sixteenths of a fine code and α in 1/1024 of a code. The CPU times
-are wire scale 1, with eight simulations sharing 8 cores.
+are wire scale 1, from the clean-clone CI run of commit 57482c1, with the
+three ``lock`` runs and six ``model`` runs sharing 8 cores; the model
+figures of that run equal those in the table.
 
 The bandwidth at ss misses because the bang-bang detector's gain falls as
 the jitter at its input rises, while the gain count corrects only for the

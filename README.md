@@ -108,6 +108,22 @@ which CI prints.
 | `make tspc-chain` | the feedback divider from the real `cml_div` at ss and -40 °C with the I swing cut |
 | `make signoff` | `signoff run signoff/pll.toml`, every check at every corner |
 
+The clean-clone run of `.ci/run` on commit 57482c1, with an empty HOME on
+8 cores, took 63 min 38 s of wall and 207 min of CPU and ended SIGNOFF OPEN,
+with both planted faults caught. The tests took 24 s. In the sign-off, the
+`lock` bench took 2511 s of wall at tt (615 s of CPU for the sweeps and
+open-loop runs, an attempt that stalled, then 1434 s for the closed-loop
+run that finished), 1635 s at ss (520 s and 1107 s), and 6 minutes at ff
+until its sweep stopped. The six `model` runs ran at once in about 12
+minutes each (600 to 674 s of CPU for the block measurements, 8 to 10 s for
+the model). The `logic` bench takes 55 s and the `reset` bench 1 s when run
+alone. The fault runs took 1280 s, nearly all of it the `fine_polarity`
+reruns of the `model` bench. Two parts push the run past the 30 minutes
+aimed at: the `lock` bench at tt, whose 108-cycle closed-loop run on
+transistors takes 24 minutes of CPU by itself and is rerun when its time
+step stalls, and the `fine_polarity` fault, which repeats the model bench's
+block measurements after the benches finish.
+
 The test command is `make test`. `.ci/run` installs the Python packages of
 `requirements.txt`, runs `make test` and then `signoff run signoff/pll.toml`,
 and fails unless the verdict is PASS or OPEN.
