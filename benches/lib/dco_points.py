@@ -25,7 +25,7 @@ BAND_GRID = [0, 8, 16, 24, 32, 48, 64, 80, 96, 112, BAND_TOP]
 FIRST_RISE = 5
 LAST_RISE = 13
 SETTLE = 0.5e-9
-STEPS_PER_CYCLE = 50
+STEPS_PER_CYCLE = 100
 SEARCH_LIMIT = 8
 RUN_LIMIT_S = 600
 
@@ -192,9 +192,9 @@ def simulate(deck, run_dir):
 def run_point(header, netlist, run_dir, band, fine, temperature=None, guess_hz=None, step=None):
     """Frequency (Hz), DCO supply power (W) and duty at one code, from one ngspice run.
 
-    The time step is capped at 1/50 of a 6 GHz cycle, as in the loop run, so that the step's own
-    frequency error (about 0.1%) is the same there and here. A faster ring gets 50 steps of its
-    own cycle, and one below 4.5 GHz about 67. A given step is used as it is."""
+    The time step is capped at 1/100 of a 6 GHz cycle, as in the loop run, so that the step's own
+    frequency error is the same there and here. A faster ring gets 100 steps of its own cycle,
+    and one below 4.5 GHz about 133. A given step is used as it is."""
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     for path in (header, netlist):

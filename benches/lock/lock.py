@@ -36,9 +36,11 @@ SAFE_BAND = 64
 TRACK_BETA = 32
 TRACK_ALPHA = 32
 # the reference source puts breakpoints at its edges, and the step control
-# refines every fast edge, so the cap of 50 points a DCO cycle sets the
-# oscillator's frequency error, the same in the sweep and the loop
-MAX_STEP = 1 / DCO_TARGET / 50
+# refines every fast edge, so the cap of 100 points a DCO cycle sets the
+# oscillator's frequency error, the same in the sweep and the loop; at 50
+# points (3.3 ps) and at 2.5 ps the kit cards stall the step at ff and -40 C
+# while the detector regenerates (see the design failures)
+MAX_STEP = 1 / DCO_TARGET / 100
 ERROR_PATTERN = re.compile(r"error|simulation interrupted|timestep too small|singular matrix|aborted"
                            r"|unable to open|cannot open|not found", re.IGNORECASE)
 KIT_CELLS = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
