@@ -13,7 +13,7 @@ from numba import njit
 
 from . import analog as an
 from .analog import Analog, analog_cycle
-from .filter import filter_edge, filter_fine, filter_state
+from .filter import INTEGRATOR, filter_edge, filter_fine, filter_state
 from .logic import C, LOCKED, LogicTwin, tracking_gains as logic_gains
 from .params import REFERENCE_PERIOD_S
 from .tuning import Tuning
@@ -35,17 +35,19 @@ def store_fdiv(fdiv_out, sizes, start, fdiv_times, stored):
 
 
 @njit(cache=True)
-def tracking_core(state, counts, flicker, constants, tables, band, start_fine, beta, alpha, temperature,
-                  perturbations, cycles, reference, decisions, fines, fdiv_times):
+def tracking_core(state, counts, flicker, constants, tables, band, start_fine, start_fraction, beta, alpha,
+                  temperature, perturbations, cycles, reference, decisions, fines, fdiv_times):
     """Tracking gear from a released filter, as in the lock bench: the
     filter's first step at edge 1 takes the decision made at edge 0.
     Reference edge k is reference[k], the decision made there decisions[k]
     (1 early, 0 late), the fine code in force there fines[k]. Divider edges
-    go to fdiv_times; returns their number."""
+    go to fdiv_times; returns their number. The integrator starts at
+    start_fine plus start_fraction/1024, the fine code at start_fine."""
     fcnt_out = np.zeros(an.EDGE_BUFFER)
     fdiv_out = np.zeros(an.EDGE_BUFFER)
     sizes = np.zeros(3, dtype=np.int64)
     fstate = filter_state(start_fine)
+    fstate[INTEGRATOR] += start_fraction
 
     # edge -1 to edge 0 at the start code
     start = state[an.T_NOW]
@@ -99,18 +101,21 @@ class TrackingRun:
 
 
 def tracking_run(params, band, start_fine, phase_error_s, beta, alpha, cycles, seed, noise=True,
-                 temperature=None, perturbation_s=None):
+                 temperature=None, perturbation_s=None, start_fraction=0):
     """The loop preset into the tracking gear at band and start_fine, with
     the divider edge phase_error_s ahead of reference edge 0.
 
     Returns per reference edge its time, the phase error, the decision made
     there (+1 early, -1 late, as the lock bench reads them) and the fine code
     in force there. perturbation_s, if given, moves reference edges 0 to
-    cycles (cycles + 1 values)."""
+    cycles (cycles + 1 values). start_fraction, in 1/1024 of a code, starts
+    the integrator above start_fine, as the lock bench's logic does."""
     if cycles < 1:
         raise ValueError("cycles must be positive")
     if not 0 <= start_fine <= 511 or not 0 <= band <= 127:
         raise ValueError("band or fine code out of range")
+    if not 0 <= start_fraction <= 1023 or (start_fine == 511 and start_fraction):
+        raise ValueError("start fraction out of range")
     model = Analog(params, seed, temperature=temperature, start_phase_s=phase_error_s, noise=noise,
                    first_cycle=-1)
     perturbations = np.zeros(cycles + 1) if perturbation_s is None else np.asarray(perturbation_s, dtype=float)
@@ -121,7 +126,8 @@ def tracking_run(params, band, start_fine, phase_error_s, beta, alpha, cycles, s
     fines = np.zeros(cycles, dtype=np.int64)
     fdiv = np.zeros(cycles + FDIV_BUFFER)
     stored = tracking_core(model.state, model.counts, model.flicker, model.constants, model.tuning.tables,
-                           float(band), int(start_fine), int(beta), int(alpha), float(model.temperature),
+                           float(band), int(start_fine), int(start_fraction), int(beta), int(alpha),
+                           float(model.temperature),
                            perturbations, cycles, reference, decisions, fines, fdiv)
     errors = nearest_errors(reference, fdiv[:stored])
     return TrackingRun(reference_s=reference, phase_error_s=errors, decisions=np.where(decisions > 0, 1, -1),

@@ -1,4 +1,5 @@
 import shutil
+import subprocess
 
 import numpy as np
 import pytest
@@ -136,3 +137,96 @@ def test_code_lines_move_from_the_start_code():
     assert sources["Vband2"].endswith("pwl 0 {vdd} 20p {vdd} 30p 0")
     assert sources["Vband6"].endswith("pwl 0 0 20p 0 30p {vdd}")
     assert sources["Vband0"].endswith(" {vdd}") and "pwl" not in sources["Vband0"]
+
+
+MHZ = 1e6
+TARGET = 6.001e9
+
+
+def test_the_start_lies_between_the_bracketing_codes():
+    frequencies = {240: 5999.5 * MHZ, 241: 6000.8 * MHZ, 242: 6001.4 * MHZ}
+    code, fraction, step, start = lock.start_point(frequencies, TARGET)
+    assert code == 241
+    assert step == pytest.approx(0.6 * MHZ)
+    assert fraction == round(0.2 / 0.6 * 1024)
+    assert start == pytest.approx(TARGET, abs=step / 2048)
+    # the same codes listed in the other order
+    assert lock.start_point(dict(reversed(list(frequencies.items()))), TARGET) == (code, fraction, step, start)
+
+
+def test_a_start_next_to_the_upper_code_takes_that_code():
+    code, fraction, _, start = lock.start_point({10: TARGET - 0.5 * MHZ, 11: TARGET + 0.0001}, TARGET)
+    assert (code, fraction) == (11, 0)
+    assert start == pytest.approx(TARGET + 0.0001)
+
+
+def test_no_start_without_a_bracketing_pair():
+    assert lock.start_point({240: 5999.5 * MHZ, 241: 6000.2 * MHZ}, TARGET) is None
+    # bracketing codes that are not neighbours give no start either
+    assert lock.start_point({240: 5999.5 * MHZ, 242: 6001.4 * MHZ}, TARGET) is None
+
+
+@pytest.mark.parametrize("frequencies", [{240: 6001.5 * MHZ, 241: 6000.5 * MHZ},
+                                         {240: float("nan"), 241: 6001.5 * MHZ}])
+def test_a_falling_or_garbled_pair_fails(frequencies):
+    with pytest.raises(lock.BenchError):
+        lock.start_point(frequencies, TARGET)
+
+
+def test_the_next_pair_moves_towards_the_target():
+    slope = 0.6 * MHZ
+    # both codes above the target: step down by the codes needed, at least one
+    assert lock.next_start_code({241: 6001.3 * MHZ, 242: 6001.9 * MHZ}, TARGET, slope) == 240
+    assert lock.next_start_code({241: 6002.3 * MHZ, 242: 6002.9 * MHZ}, TARGET, slope) == 238
+    # both below: the pair starts at the highest code or beyond it
+    assert lock.next_start_code({241: 5999.9 * MHZ, 242: 6000.5 * MHZ}, TARGET, slope) == 242
+    assert lock.next_start_code({241: 5998.3 * MHZ, 242: 5998.9 * MHZ}, TARGET, slope) == 245
+    with pytest.raises(lock.BenchError):
+        lock.next_start_code({}, TARGET, slope)
+    with pytest.raises(lock.BenchError):
+        lock.next_start_code({241: 6001.3 * MHZ}, TARGET, -slope)
+
+
+def test_the_run_covers_the_model_settling_and_the_spare_hold():
+    assert lock.run_cycles(32) == 40 + 64 + 32
+    assert lock.run_cycles(0) == 96
+    assert lock.run_cycles(33) == 42 + 96
+    with pytest.raises(lock.BenchError):
+        lock.run_cycles(None)
+
+
+def comparison(settle_ns, peak_ps, model_index, model_peak_ps, cycles=100):
+    figures = lock.measure.LockFigures(locked=1, settle_ns=settle_ns, peak_error_ps=peak_ps, initial_error_ps=20,
+                                       hold_cycles=70, early_in_hold=30, late_in_hold=40, fcnt_bad_cycles=0,
+                                       cycles=cycles, integrator_move_codes=1.5)
+    errors = np.zeros(cycles)
+    errors[0] = model_peak_ps * 1e-12
+    return lock.model_comparison(figures, model_index, errors)
+
+
+def test_the_model_is_compared_in_percent_of_the_transistors():
+    result = comparison(128.0, 21.6, 30, 20.0)
+    assert result["model_settle_ns"] == pytest.approx(120.0)
+    assert result["settle_error_pct"] == pytest.approx(100 * 8 / 128)
+    assert result["peak_error_pct"] == pytest.approx(100 * 1.6 / 21.6)
+    # a model slower than the transistors counts the same way
+    assert comparison(120.0, 20.0, 32, 21.6)["settle_error_pct"] == pytest.approx(100 * 8 / 120)
+    # a factor of two shows as 100%
+    assert comparison(64.0, 20.0, 32, 20.0)["settle_error_pct"] == pytest.approx(100.0)
+
+
+def test_a_comparison_without_a_figure_gives_no_number():
+    assert np.isnan(comparison(float("nan"), 21.6, 30, 20.0)["settle_error_pct"])
+    assert np.isnan(comparison(128.0, 21.6, None, 20.0)["settle_error_pct"])
+    with pytest.raises(lock.BenchError):
+        comparison(128.0, 21.6, 30, float("nan"))
+
+
+def test_the_logic_takes_a_fractional_start(tmp_path):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not installed")
+    bench = lock.Bench.__new__(lock.Bench)
+    bench.folder = tmp_path
+    # run on its own, with no ports driven, the logic stops at its range checks or runs out of events
+    assert subprocess.run(["vvp", "-n", str(bench.logic(241, 341))], capture_output=True).returncode == 0
+    assert subprocess.run(["vvp", "-n", str(bench.logic(511, 1))], capture_output=True).returncode != 0

@@ -54,6 +54,25 @@ def test_frequency_error_ramps_the_phase(tt):
     assert slope > 0
 
 
+@pytest.mark.parametrize("fraction, share", [(0, 0.0), (256, 0.25), (768, 0.75)])
+def test_a_fractional_start_dithers_the_code(tt, fraction, share):
+    band, fine = lock_code(tt)
+    run = loop.tracking_run(tt, band, fine, 0.0, 0, 0, 402, seed=1, noise=False, start_fraction=fraction)
+    # edges 0 and 1 hold the whole code, then the sigma-delta averages the fraction
+    assert list(run.fine[:2]) == [fine, fine]
+    assert set(run.fine[2:]) <= {fine, fine + 1}
+    assert np.mean(run.fine[2:] - fine) == pytest.approx(share, abs=0.01)
+
+
+def test_a_fraction_out_of_range_fails(tt):
+    band, fine = lock_code(tt)
+    for fraction in (-1, 1024):
+        with pytest.raises(ValueError):
+            loop.tracking_run(tt, band, fine, 0.0, 0, 0, 4, seed=1, noise=False, start_fraction=fraction)
+    with pytest.raises(ValueError):
+        loop.tracking_run(tt, band, 511, 0.0, 0, 0, 4, seed=1, noise=False, start_fraction=1)
+
+
 def test_tracking_run_repeats_for_a_seed(tt):
     band, fine = lock_code(tt)
     first, again, other = (loop.tracking_run(tt, band, fine, 0.0, 8, 8, 300, seed=s) for s in (4, 4, 5))

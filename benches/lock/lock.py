@@ -20,14 +20,33 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches" / "lib"))
 
 import kitcells  # noqa: E402
+import loop_blocks  # noqa: E402
 import measure  # noqa: E402
 import rawfile  # noqa: E402
 
+sys.path.insert(0, str(ROOT))
+from model import loop as model_loop  # noqa: E402
+from model.params import CornerParams, ParamsError  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "benches" / "model"))
+import model_bench  # noqa: E402
+
 REFERENCE_PERIOD = 4e-9
 DCO_TARGET = 6.0e9
-START_OFFSET_CODES = 2
+# the start: 1 MHz above 6 GHz, set between two whole codes by the
+# sigma-delta, accepted within a quarter of the local code step, with the
+# divider 20 ps ahead of the reference
+START_OFFSET_HZ = 1e6
+START_WINDOW_CODES = 0.25
+FRACTION_STEPS = 1024
+START_RUNS = 6
 START_ERROR = 20e-12
-RUN_CYCLES = 108
+# the run lasts the model's settling time for that start, a quarter more for
+# the model's error, then the 64 cycles of the lock verdict and 32 to spare
+HOLD_SPARE = 32
+SETTLE_MARGIN = 1.25
+MODEL_CYCLES = 400
+MODEL_SEED = 1
 PRE_CYCLES = 12
 START_EDGE = 4
 RESET_RELEASE = 2e-9
@@ -104,6 +123,73 @@ class NumericalStall(BenchError):
     pass
 
 
+def start_point(frequencies, target):
+    """The start between two neighbouring whole codes whose open-loop
+    frequencies bracket the target: (code, fraction in 1/1024 of a code,
+    the pair's step in Hz, the start frequency that the sigma-delta's mean
+    gives), or None when no measured pair brackets it."""
+    for code in sorted(frequencies):
+        if code + 1 not in frequencies:
+            continue
+        low, high = float(frequencies[code]), float(frequencies[code + 1])
+        if not (np.isfinite(low) and np.isfinite(high)):
+            raise BenchError(f"open-loop frequency at code {code} or {code + 1} is not a number")
+        if high <= low:
+            raise BenchError(f"fine code {code + 1} does not raise the frequency over code {code}")
+        if low <= target < high:
+            fraction = int(round((target - low) / (high - low) * FRACTION_STEPS))
+            if fraction == FRACTION_STEPS:
+                return code + 1, 0, high - low, high
+            return code, fraction, high - low, low + fraction / FRACTION_STEPS * (high - low)
+    return None
+
+
+def next_start_code(frequencies, target, slope):
+    """The lower code of the next pair to measure: from the measured code
+    nearest the target, by the sweep's slope, at least one code on."""
+    if not frequencies:
+        raise BenchError("no open-loop frequency to start from")
+    if not slope > 0:
+        raise BenchError("the sweep's fine slope is not positive")
+    lowest, highest = min(frequencies), max(frequencies)
+    if target < frequencies[lowest]:
+        return lowest - max(1, int(np.ceil((frequencies[lowest] - target) / slope)))
+    if target >= frequencies[highest]:
+        return highest + max(0, int(np.floor((target - frequencies[highest]) / slope)))
+    # bracketed by codes that are not neighbours: the code below the target
+    below = max(code for code, f in frequencies.items() if f <= target)
+    return below
+
+
+def run_cycles(model_settle_cycles, hold=measure.HOLD_CYCLES, spare=HOLD_SPARE, margin=SETTLE_MARGIN):
+    """Reference cycles of the closed loop: the model's settling for the
+    start with a margin for the model's error, the hold of the lock verdict
+    and the cycles to spare."""
+    if model_settle_cycles is None or not model_settle_cycles >= 0:
+        raise BenchError("the model gives no settling time for the start")
+    return int(np.ceil(model_settle_cycles * margin)) + hold + spare
+
+
+def model_comparison(figures, model_index, model_errors):
+    """Settling time and peak phase error of the model against the
+    transistors, in percent of the transistors' figure, and the model's own
+    figures; a figure that the transistors do not give is NaN."""
+    model_errors = np.asarray(model_errors, dtype=float)
+    if model_errors.size == 0 or not np.all(np.isfinite(model_errors)):
+        raise BenchError("the model's phase errors are missing or not numbers")
+    model_settle_ns = float("nan") if model_index is None else model_index * REFERENCE_PERIOD * 1e9
+    model_peak_ps = float(np.max(np.abs(model_errors)) * 1e12)
+    settle, peak = figures.settle_ns, figures.peak_error_ps
+    return {
+        "model_settle_ns": model_settle_ns,
+        "model_peak_error_ps": model_peak_ps,
+        "settle_error_pct": (abs(model_settle_ns - settle) / settle * 100
+                             if np.isfinite(settle) and settle > 0 else float("nan")),
+        "peak_error_pct": (abs(model_peak_ps - peak) / peak * 100 if np.isfinite(peak) and peak > 0
+                           else float("nan")),
+    }
+
+
 def failure(kind, message, cpu):
     error = kind(message)
     error.cpu = cpu
@@ -135,15 +221,16 @@ def run_once(deck_path, log_path, raw_path, stop):
     return vectors, cpu
 
 
-def run_ngspice(deck_path, log_path, raw_path, stop):
+def run_ngspice(deck_path, log_path, raw_path, stop, factors=RETRIES):
     """Run a deck, and rerun it with a slightly smaller step cap where the
     kit's BSIM-CMG cards stall the time step (see the design failures).
     Returns the vectors, the CPU seconds of the run that finished, the CPU
-    seconds of every attempt, and the number of reruns."""
+    seconds of every attempt, and the number of reruns. A single factor
+    runs the deck once."""
     deck = Path(deck_path).read_text()
     total = 0.0
     failures = []
-    for attempt, factor in enumerate(RETRIES):
+    for attempt, factor in enumerate(factors):
         path = Path(deck_path)
         if attempt:
             path = path.with_name(f"{path.stem}_retry{attempt}{path.suffix}")
@@ -156,9 +243,10 @@ def run_ngspice(deck_path, log_path, raw_path, stop):
         except BenchError as error:
             total += getattr(error, "cpu", 0.0)
             failures.append(str(error))
-            if isinstance(error, NumericalStall) and attempt + 1 < len(RETRIES):
+            if isinstance(error, NumericalStall) and attempt + 1 < len(factors):
                 continue
-            raise BenchError(" / ".join(failures)) from None
+            kind = NumericalStall if isinstance(error, NumericalStall) else BenchError
+            raise failure(kind, " / ".join(failures), total) from None
         vectors, cpu = outcome
         total += cpu
         return vectors, cpu, total, attempt
@@ -179,10 +267,10 @@ class Bench:
         self.total_cpu = {}
         self.retries = {}
 
-    def simulate(self, name, path, raw, stop):
+    def simulate(self, name, path, raw, stop, factors=RETRIES):
         """Run one deck and record its CPU time, every attempt's and its reruns."""
         vectors, self.cpu[name], self.total_cpu[name], self.retries[name] = run_ngspice(
-            path, self.folder / f"{name}.log", raw, stop)
+            path, self.folder / f"{name}.log", raw, stop, factors)
         return vectors
 
     def includes(self):
@@ -243,14 +331,15 @@ class Bench:
             raise BenchError(f"6 GHz needs fine code {code:.1f} at band {band}")
         code = int(round(code))
         check = self.dco_frequency(band, code, f"sweep_fine{code}", top_params)
-        code = int(round(code + (DCO_TARGET - check) / slope))
-        return band, code, slope, points
+        fine_points = {128: low_f, 384: high_f, code: check}
+        return band, code, check, slope, points, fine_points
 
     # closed loop
-    def logic(self, start_fine):
+    def logic(self, start_fine, start_fraction=0):
         output = self.folder / "logic.vvp"
         command = ["iverilog", "-g2012", "-o", str(output),
                    f"-Pokapi_lock_logic.START_FINE={start_fine}",
+                   f"-Pokapi_lock_logic.START_FRACTION={start_fraction}",
                    f"-Pokapi_lock_logic.TRACK_BETA={TRACK_BETA}",
                    f"-Pokapi_lock_logic.TRACK_ALPHA={TRACK_ALPHA}",
                    *[str(ROOT / source) for source in LOGIC_SOURCES]]
@@ -259,7 +348,8 @@ class Bench:
             raise BenchError("iverilog failed: " + result.stderr.strip())
         return output
 
-    def loop_deck(self, name, band, vvp, reference_delay, release, stop, top_params="", extra=()):
+    def loop_deck(self, name, band, vvp, reference_delay, release, stop, top_params="", extra=(),
+                  step=MAX_STEP):
         vdd = "{vdd}"
         deck = [f"closed loop {name}", *self.includes(), *SUPPLY,
                 "Xen 0 vdd en_in en INVx1_ASAP7_75t_R",
@@ -300,18 +390,20 @@ class Bench:
                  f"+ {cell} {top_params}".rstrip()]
         raw = self.folder / f"{name}.raw"
         vectors = ["v(ref)", "v(fdiv)", "v(fcnt)", "v(early)"] + [f"v(fine{b})" for b in range(9)] + list(extra)
-        deck += control(raw, vectors, stop, MAX_STEP)
+        deck += control(raw, vectors, stop, step)
         path = self.folder / f"{name}.sp"
         path.write_text("\n".join(deck) + "\n")
         return path, raw
 
-    def open_loop(self, band, start_fine, top_params):
-        """Run the whole deck with the logic held, for the divider's edges."""
+    def open_loop(self, band, start_fine, top_params, attempt=0):
+        """Run the whole deck with the logic held at a whole code, for the
+        divider's edges and its frequency, at the step of the given attempt."""
         vvp = self.logic(start_fine)
         stop = RESET_RELEASE + (PRE_CYCLES + 2) * REFERENCE_PERIOD
-        name = f"open_loop_{start_fine}"
-        path, raw = self.loop_deck(name, band, vvp, 1e-9, NEVER, stop, top_params)
-        vectors = self.simulate(name, path, raw, stop)
+        name = f"open_loop_{start_fine}" + (f"_retry{attempt}" if attempt else "")
+        path, raw = self.loop_deck(name, band, vvp, 1e-9, NEVER, stop, top_params,
+                                   step=MAX_STEP * RETRIES[attempt])
+        vectors = self.simulate(name, path, raw, stop, factors=(1.0,))
         half = self.vdd / 2
         divider = measure.crossings(vectors["time"], vectors["v(fdiv)"], half)
         reference = measure.crossings(vectors["time"], vectors["v(ref)"], half)
@@ -319,50 +411,140 @@ class Bench:
             raise BenchError(f"open loop: {len(divider)} divider and {len(reference)} reference edges")
         settled = divider[PRE_CYCLES // 3:]
         frequency = 24 * (len(settled) - 1) / (settled[-1] - settled[0])
-        return vvp, divider, reference, frequency
+        return divider, reference, frequency
 
-    def run(self, band, lock_code, slope, top_params=""):
-        # the fine bank's steps are uneven, so the start code is checked on a
-        # longer run, the next code comes from the slope between the runs so
-        # far, and the run nearest the target is kept
-        target = DCO_TARGET + START_OFFSET_CODES * slope
+    def find_start(self, band, estimate, slope, top_params, attempt):
+        """Open-loop runs at whole codes around the estimate until two
+        neighbouring codes bracket 6 GHz plus the start offset."""
+        target = DCO_TARGET + START_OFFSET_HZ
         runs = {}
-        code = lock_code + START_OFFSET_CODES
-        for _ in range(3):
-            if not 0 <= code <= 511:
-                raise BenchError(f"start code {code} is outside the fine range")
-            runs[code] = self.open_loop(band, code, top_params)
-            if abs(runs[code][3] - target) <= slope / 2:
+        code = int(np.floor(estimate))
+        for _ in range(START_RUNS):
+            for fine in (code, code + 1):
+                if not 0 <= fine <= 511:
+                    raise BenchError(f"start code {fine} is outside the fine range")
+                if fine not in runs and len(runs) < START_RUNS:
+                    runs[fine] = self.open_loop(band, fine, top_params, attempt)
+            frequencies = {fine: run[2] for fine, run in runs.items()}
+            found = start_point(frequencies, target)
+            if found is not None:
+                return found, runs
+            if len(runs) >= START_RUNS:
                 break
-            measured = sorted(runs)
-            local = slope
-            if len(measured) > 1:
-                first, last = measured[0], measured[-1]
-                local = (runs[last][3] - runs[first][3]) / (last - first)
-                if local <= 0:
-                    local = slope
-            step = int(round((target - runs[code][3]) / local))
-            if step == 0 or code + step in runs:
-                break
-            code += step
-        start_fine = min(runs, key=lambda c: abs(runs[c][3] - target))
-        vvp, divider, reference, frequency = runs[start_fine]
-        self.start_fine = start_fine
-        self.start_offset = frequency - DCO_TARGET
+            code = next_start_code(frequencies, target, slope)
+        raise BenchError(f"no two neighbouring fine codes of {sorted(runs)} bracket "
+                         f"{target / 1e9:.6f} GHz in {len(runs)} open-loop runs")
+
+    def block_figures(self):
+        """Detector, divider and code-path figures for the model, from the
+        model bench's own block runs at this corner."""
+        started = loop_blocks.children_cpu()
+        detector = loop_blocks.detector(self.header, self.netlist, self.folder)
+        divider = loop_blocks.divider(self.header, self.netlist, self.folder)
+        code = loop_blocks.logic_delay(self.header, self.netlist, self.folder)
+        self.blocks_cpu = loop_blocks.children_cpu() - started
+        return {"detector": detector, "divider": divider, "code": code}
+
+    def model_params(self, band, band_points, fine_points, blocks):
+        """The model's corner: the band law from this bench's sweep at fine
+        256, the fine law at the lock band from its sweep and open-loop runs,
+        and the blocks' delays and offset. No noise: the transistor run has none."""
+        facts = model_bench.header_facts(self.header.read_text())
+        temp = facts["temp"]
+        bands = sorted(band_points)
+        fines = sorted(fine_points)
+        detector, divider, code = blocks["detector"], blocks["divider"], blocks["code"]
+        sources = {
+            "band_freq_hz": f"lock bench sweep decks at fine 256, bands {bands}",
+            "fine_freq_hz": f"lock bench sweep and open-loop decks at band {band}, codes {fines}",
+            "detector_offset_s": "loop_blocks.detector: " + detector["run"],
+            "detector_sigma_s": "loop_blocks.detector: " + detector["run"],
+            "restart_delay_s": "loop_blocks.divider: " + divider["run"],
+            "logic_delay_s": "loop_blocks.logic_delay: " + code["run"],
+            "dco_period_jitter_s": "none: the transistor transient has no device noise",
+            "dco_flicker_corner_hz": "none: the transistor transient has no device noise",
+            "reference_jitter_s": "none: the transistor transient has no device noise",
+        }
+        try:
+            return CornerParams(
+                corner=self.corner, process=facts["process"], vdd=facts["vdd"], temp=temp,
+                wire_scale=facts["wire_scale"], band_codes=bands,
+                band_freq_hz={temp: [band_points[b] for b in bands]}, fine_band=band,
+                fine_codes=fines, fine_freq_hz={temp: [fine_points[f] for f in fines]},
+                detector_offset_s=detector["offset_s"], detector_sigma_s=detector["sigma_s"],
+                restart_delay_s=divider["restart_delay_s"], logic_delay_s=code["logic_delay_s"],
+                dco_period_jitter_s=0.0, dco_flicker_corner_hz=0.0, reference_jitter_s=0.0,
+                sources=sources, comment="Written by benches/lock/lock.py for its own model run.")
+        except ParamsError as error:
+            raise BenchError(f"model corner: {error}") from None
+
+    def model_run(self, params, band, start, phase_error_s, cycles):
+        """The model from the transistor start: settling index and errors."""
+        code, fraction = start[0], start[1]
+        run = model_loop.tracking_run(params, band, code, phase_error_s, TRACK_BETA, TRACK_ALPHA, cycles,
+                                      MODEL_SEED, noise=False, start_fraction=fraction)
+        errors = np.asarray(run.phase_error_s, dtype=float)
+        if not np.all(np.isfinite(errors)):
+            raise BenchError("the model lost a divider edge from the transistor start")
+        return measure.settle_index(errors * 1e12), errors
+
+    def run(self, band, lock_code, check_hz, slope, band_points, fine_points, blocks, top_params=""):
+        """Start search, model and closed loop at one step cap; a stall in any
+        of them reruns all three at the next cap, so the start edge and the
+        start frequency always come from the step of the run that finished."""
+        estimate = lock_code + (DCO_TARGET + START_OFFSET_HZ - check_hz) / slope
+        failures = []
+        for attempt in range(len(RETRIES)):
+            try:
+                return self.run_at(band, estimate, slope, band_points, fine_points, blocks, top_params, attempt)
+            except NumericalStall as error:
+                failures.append(str(error))
+        raise BenchError(" / ".join(failures))
+
+    def run_at(self, band, estimate, slope, band_points, fine_points, blocks, top_params, attempt):
+        (code, fraction, step_hz, start_hz), runs = self.find_start(band, estimate, slope, top_params, attempt)
+        if abs(start_hz - DCO_TARGET - START_OFFSET_HZ) > START_WINDOW_CODES * step_hz:
+            raise BenchError(f"start {start_hz / 1e9:.6f} GHz is outside a quarter code of the offset")
+        divider, reference, _ = runs[code]
+        self.start_fine = code + fraction / FRACTION_STEPS
+        self.start_code, self.start_fraction = code, fraction
+        self.start_offset = start_hz - DCO_TARGET
+        self.start_step_hz = step_hz
         # the step that the integrator must take back, in codes of the sweep's slope
         self.start_step_codes = self.start_offset / slope
 
-        # place the reference edge 20 ps after a divider edge
+        # the model from this start sizes the run
+        points = dict(fine_points)
+        points.update({fine: run[2] for fine, run in runs.items()})
+        self.params = self.model_params(band, band_points, points, blocks)
+        settle, _ = self.model_run(self.params, band, (code, fraction), START_ERROR, MODEL_CYCLES)
+        if settle is None:
+            raise BenchError(f"the model does not settle within {MODEL_CYCLES} cycles from the start")
+        self.model_plan_cycles = settle
+        self.run_cycles = run_cycles(settle)
+
+        # place the reference edge 20 ps after a divider edge of the held run
+        # at this code, which the closed loop repeats until its release
         buffer_delay = float(np.median((reference - 1e-9) % REFERENCE_PERIOD))
         start = divider[START_EDGE] + START_ERROR
         reference_delay = (start - buffer_delay) % REFERENCE_PERIOD
         release = start - REFERENCE_PERIOD / 4
 
         # closed loop from the first reference edge after release
-        stop = start + RUN_CYCLES * REFERENCE_PERIOD + REFERENCE_PERIOD / 2
-        path, raw = self.loop_deck("lock", band, vvp, reference_delay, release, stop, top_params)
-        vectors = self.simulate("lock", path, raw, stop)
-        return self.figures(vectors, start)
+        stop = start + self.run_cycles * REFERENCE_PERIOD + REFERENCE_PERIOD / 2
+        vvp = self.logic(code, fraction)
+        name = "lock" + (f"_retry{attempt}" if attempt else "")
+        path, raw = self.loop_deck(name, band, vvp, reference_delay, release, stop, top_params,
+                                   step=MAX_STEP * RETRIES[attempt])
+        vectors = self.simulate(name, path, raw, stop, factors=(1.0,))
+        self.lock_run = name
+        self.lock_attempt = attempt
+        figures, errors, codes, edges = self.figures(vectors, start)
+
+        # the model again from the start that the finished run measured
+        index, model_errors = self.model_run(self.params, band, (code, fraction), float(errors[0]), len(errors))
+        self.comparison = model_comparison(figures, index, model_errors)
+        return figures, errors, codes, edges
 
     def figures(self, vectors, start):
         half = self.vdd / 2
@@ -391,9 +573,6 @@ def main():
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "0")))
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--top", choices=["transistor", "behavioural"], default="transistor")
-    parser.add_argument("--band", type=int, help="skip the sweep: band of the lock code")
-    parser.add_argument("--fine", type=int, help="skip the sweep: fine lock code")
-    parser.add_argument("--slope", type=float, default=0.5, help="with --fine: MHz a fine code")
     parser.add_argument("--top-params", default="", help="parameters of the behavioural top")
     args = parser.parse_args()
     if not (args.header and args.netlist and args.dir and args.vdd > 0):
@@ -402,37 +581,50 @@ def main():
     wall = time.time()
     bench = Bench(args.header, args.netlist, args.dir, args.vdd, args.corner, args.top)
     try:
-        if args.band is not None and args.fine is not None:
-            band, code, slope = args.band, args.fine, args.slope * 1e6
-        else:
-            band, code, slope, _ = bench.find_lock_code(args.top_params)
+        band, code, check, slope, band_points, fine_points = bench.find_lock_code(args.top_params)
         print(f"lock_band = {band}")
         print(f"sweep_lock_code = {code}")
         print(f"fine_mhz_per_code = {slope / 1e6:.4f}")
-        figures, errors, codes, reference = bench.run(band, code, slope, args.top_params)
-        print(f"start_code = {bench.start_fine}")
-        print(f"start_offset_mhz = {bench.start_offset / 1e6:.3f}")
-    except (BenchError, measure.MeasureError, rawfile.RawFileError) as error:
+        blocks = bench.block_figures()
+        figures, errors, codes, reference = bench.run(band, code, check, slope, band_points, fine_points,
+                                                      blocks, args.top_params)
+    except (BenchError, measure.MeasureError, rawfile.RawFileError, loop_blocks.BlockError,
+            model_bench.BenchError, ValueError) as error:
         print(f"lock.py: {error}", file=sys.stderr)
         return 1
 
     np.savetxt(Path(args.dir) / "cycles.csv",
                np.column_stack([reference, errors * 1e12, codes]),
                delimiter=",", header="reference_s,error_ps,fine", comments="")
+    bench.params.save(Path(args.dir) / "model_params.json")
+    comparison = bench.comparison
+    print(f"start_code = {bench.start_code}")
+    print(f"start_fraction = {bench.start_fraction / FRACTION_STEPS:.4f}")
+    print(f"start_offset_mhz = {bench.start_offset / 1e6:.4f}")
+    print(f"start_pair_step_mhz = {bench.start_step_hz / 1e6:.4f}")
+    print(f"model_plan_settle_cycles = {bench.model_plan_cycles}")
+    print(f"run_cycles = {bench.run_cycles}")
     print(f"locked = {figures.locked}")
     print(f"settle_ns = {figures.settle_ns:.3f}")
     print(f"peak_error_ps = {figures.peak_error_ps:.3f}")
     print(f"initial_error_ps = {figures.initial_error_ps:.3f}")
     print(f"hold_cycles = {figures.hold_cycles}")
+    print(f"hold_spare_cycles = {figures.hold_cycles - measure.HOLD_CYCLES}")
     print(f"early_in_hold = {figures.early_in_hold}")
     print(f"late_in_hold = {figures.late_in_hold}")
     print(f"fcnt_bad_cycles = {figures.fcnt_bad_cycles}")
     print(f"start_step_codes = {bench.start_step_codes:.3f}")
     print(f"integrator_move_codes = {figures.integrator_move_codes:.3f}")
-    print(f"cpu_s = {bench.cpu['lock']:.1f}")
-    print(f"lock_retries = {bench.retries['lock']}")
-    print(f"setup_cpu_s = {sum(v for k, v in bench.total_cpu.items() if k != 'lock'):.1f}")
-    print(f"retries = {sum(bench.retries.values())}")
+    # a figure that the run could not give is left out, so that its row fails as missing
+    for key in ("model_settle_ns", "model_peak_error_ps", "settle_error_pct", "peak_error_pct"):
+        if np.isfinite(comparison[key]):
+            print(f"{key} = {comparison[key]:.3f}")
+    print(f"lock_run = {bench.lock_run}")
+    print(f"cpu_s = {bench.cpu[bench.lock_run]:.1f}")
+    print(f"lock_attempts = {bench.lock_attempt + 1}")
+    print(f"blocks_cpu_s = {bench.blocks_cpu:.1f}")
+    print(f"setup_cpu_s = {sum(v for k, v in bench.total_cpu.items() if k != bench.lock_run):.1f}")
+    print(f"retries = {sum(bench.retries.values()) + bench.lock_attempt}")
     print(f"wall_s = {time.time() - wall:.1f}")
     return 0
 

@@ -4,6 +4,8 @@
 // the output as fine8 down to fine0
 module okapi_lock_logic #(
   parameter int START_FINE = 256,
+  // a start between two codes, in 1/1024 of a code above START_FINE
+  parameter int START_FRACTION = 0,
   parameter int TRACK_BETA = 32,
   parameter int TRACK_ALPHA = 32
 ) (
@@ -15,6 +17,8 @@ module okapi_lock_logic #(
 
   initial begin
     if (START_FINE < 0 || START_FINE > 511) $fatal(1, "START_FINE %0d is outside 0 to 511", START_FINE);
+    if (START_FRACTION < 0 || START_FRACTION > 1023 || (START_FINE == 511 && START_FRACTION != 0))
+      $fatal(1, "START_FRACTION %0d is outside 0 to 1023, or above code 511", START_FRACTION);
     if (TRACK_BETA < 0 || TRACK_BETA > 2047) $fatal(1, "TRACK_BETA %0d is outside 0 to 2047", TRACK_BETA);
     if (TRACK_ALPHA < 0 || TRACK_ALPHA > 16383) $fatal(1, "TRACK_ALPHA %0d is outside 0 to 16383", TRACK_ALPHA);
   end
@@ -67,6 +71,21 @@ module okapi_lock_logic #(
     .integrator   (core_integrator),
     .reversal     (core_reversal)
   );
+
+  // the filter resets to the whole start code; when the reset is released
+  // the integrator takes the fraction as well, and it holds it until the
+  // first edge that runs the filter, so the sigma-delta starts the code
+  // between START_FINE and START_FINE + 1 on average
+  initial begin
+    if (START_FRACTION != 0) begin
+      wait (power_on_done);
+      forever begin
+        @(posedge core_rst_n);
+        force filter.integrator = {9'(START_FINE), 10'(START_FRACTION)};
+        #1 release filter.integrator;
+      end
+    end
+  end
 
   // the start code reaches ngspice from time 0, before the filter is reset
   assign fine = power_on_done && rst_n === 1'b1 ? core_fine : 9'(START_FINE);

@@ -11,6 +11,9 @@ module tb_lock_logic;
   logic rst_n_free;
   logic [8:0] fine_held;
   logic [8:0] fine_free;
+  logic       early_frac;
+  logic       rst_n_frac;
+  logic [8:0] fine_frac;
 
   int passed = 0;
   int failed = 0;
@@ -25,14 +28,19 @@ module tb_lock_logic;
     .ref_clk(ref_clk), .early(early_free), .rst_n(rst_n_free), .fine(fine_free)
   );
 
+  // a start a quarter code above 200
+  okapi_lock_logic #(.START_FINE(200), .START_FRACTION(256)) frac (
+    .ref_clk(ref_clk), .early(early_frac), .rst_n(rst_n_frac), .fine(fine_frac)
+  );
+
   always #(PERIOD / 2) ref_clk = ~ref_clk;
 
   function automatic bit known(input logic [127:0] value);
     return (^value) !== 1'bx;
   endfunction
 
-  always @(fine_held or fine_free)
-    if (!known({fine_held, fine_free})) unknown_events++;
+  always @(fine_held or fine_free or fine_frac)
+    if (!known({fine_held, fine_free, fine_frac})) unknown_events++;
 
   task automatic check(input bit ok, input string name);
     if (ok) begin
@@ -57,6 +65,8 @@ module tb_lock_logic;
     early_held = 1'b0;
     rst_n_free = 1'b1;
     early_free = 1'b1;
+    rst_n_frac = 1'b0;
+    early_frac = 1'b0;
 
     #1;
     check(fine_held === 9'd300, $sformatf("start code 300 on fine at 1 ps, in reset (%0d)", fine_held));
@@ -118,6 +128,32 @@ module tb_lock_logic;
     check(fine_held === 9'd297 && held.filter.integrator === 19'(300 * 1024 - 32),
           $sformatf("release after the falling edge: the first edge's decision reaches fine one edge later (fine %0d)",
                     fine_held));
+
+    // fractional start: whole code in reset, the fraction from the release on
+    check(fine_frac === 9'd200 && frac.filter.integrator === 19'(200 * 1024),
+          $sformatf("fractional start held in reset at 200.0 (fine %0d, integrator %0d)",
+                    fine_frac, frac.filter.integrator));
+    #(PERIOD / 4);
+    rst_n_frac = 1'b1;
+    #2;
+    check(fine_frac === 9'd200 && frac.filter.integrator === 19'(200 * 1024 + 256),
+          $sformatf("release loads 200.25 and keeps fine at 200 (fine %0d, integrator %0d)",
+                    fine_frac, frac.filter.integrator));
+    // early then late decisions alternate: the proportional path cancels on
+    // average and the integrator returns to 200.25 every second edge
+    for (int i = 0; i < 8; i++) begin
+      early_frac = i % 2 == 0;
+      next_edge();
+    end
+    next_edge();
+    check(frac.filter.integrator > 19'(200 * 1024) && frac.filter.integrator < 19'(201 * 1024),
+          $sformatf("fractional start: integrator stays between 200 and 201 (%0d)", frac.filter.integrator));
+    rst_n_frac = 1'b0;
+    #1;
+    check(frac.filter.integrator === 19'(200 * 1024), "reset again returns the integrator to 200.0");
+    rst_n_frac = 1'b1;
+    #2;
+    check(frac.filter.integrator === 19'(200 * 1024 + 256), "a second release loads the fraction again");
 
     check(unknown_events == 0, $sformatf("no x or z reached fine (%0d events)", unknown_events));
 
