@@ -275,27 +275,44 @@ Operating point lost after the fine bank repair
    stalled at 147 ns and its first rerun ran through, so the release stays
    at 720 ps.
 
-Stalls at the reference edge at ff and -40 °C (open)
-   At ff and -40 °C the ``lock`` bench's sweep decks stop on a time step
+Stalls at the reference edge at ff and -40 °C
+   At ff and -40 °C the ``lock`` bench's sweep decks stopped on a time step
    too small 20 to 60 ps after a reference edge, at every step cap of the
    rerun ladder: at bands 63, 72, 76 and 96 and at fine code 128 of band 79
    with the enable released at 920 ps, and at fine code 384 with the
    enable released at 720 ps. With every node saved, the last points before
    the stop show the detector's clock, tail and input nodes changing sign
-   from one step to the next while its latch regenerates: the ringing of
-   the trapezoidal rule on stiff nodes. On the fine code 128 deck, with
-   the logic replaced by fixed code lines, the stop stays at the first
-   reference edge with ``minbreak`` at its default, with ``trtol=1``, with
-   the default absolute tolerances, with ``gmin=1e-10`` and with ``xmu`` of
-   0.3, 0.2 and 0.1 (0.3 and 0.2 moved it to a later edge), and moves to
-   the second edge with ``reltol=1e-4``. The deck runs through with
-   ``method=gear``, with the step capped at 1 ps instead of 3.33 ps, or
-   with the reference delayed by 0.5 ns, so the stop depends on where the
-   reference edge falls in the oscillator's cycle. Gear still stops the
-   band 63 and band 96 decks at the same edges and costs 57% more CPU at tt
-   (41 s against 26 s for an 8 ns sweep deck), and a 1 ps cap costs about
-   three times the CPU, so neither is adopted. The cause is not found, and
-   the closed loop is not run at ff.
+   from one step to the next while its latch regenerates. On the fine code
+   128 deck the stop stayed with ``minbreak`` at its default, ``trtol=1``,
+   the default absolute tolerances, ``gmin=1e-10``, ``xmu`` of 0.1 to 0.3,
+   ``cshunt=1e-18`` and the Sparse solver in place of KLU; ``cshunt=1e-17``
+   and ``reltol=1e-4`` moved it to a later reference edge.
+
+   Cause: the detector's own bench deck at ff and -40 °C, which runs clean
+   at its 0.5 ps cap, stops the same way at a 3 ps cap ("trouble with node
+   refin", the gate of the kit buffer that drives the reference), in 1.5 s
+   of CPU. That deck runs clean with the cap at 2 ps or 1 ps, and at 3 ps
+   with the kit's gate-to-channel tunnelling current (``igcmod``) switched
+   off in a scratch copy of the model card; ``gidlmod`` switched off did
+   not help. The kit's cards are used unchanged, and the fault inside the
+   tunnelling current's evaluation is not traced further. A smaller
+   charge tolerance (``chgtol`` of
+   1e-15 or 1e-16, which tightens the truncation error on the kit's
+   sub-femtofarad charges) also ran the decks, at 2.5 and 4.3 times the
+   CPU.
+
+   Fix: every deck that runs the oscillator caps the step at 100 points a
+   6 GHz cycle (1.67 ps), as the divider decks already did; the detector
+   decks are at 2 ps and 0.5 ps. On the whole deck at ff the sweep decks of
+   bands 63, 72 and 96 and fine code 128, which had stopped at 3.33 ps,
+   ran through at 2 ps, and band 63 still stopped at 2.5 ps, so 1.67 ps
+   leaves a margin of 1.5 in step. An 8 ns tt sweep deck costs 35.5 s of
+   CPU at 1.67 ps against 24.9 s at 3.33 ps (both timed on the same machine
+   under the same load). The finer step also moves the oscillator: the
+   sweep's tt lock code fell from 242 to 234, since the step's own
+   frequency error at 50 points a cycle was about 5 MHz. The model bench's
+   DCO runs use the same cap, so the model and the ``lock`` bench see the
+   same oscillator.
 
 Settling run of the two-run form did not settle (open)
    A settling run with the behavioural oscillator and dividers fitted at the

@@ -39,3 +39,11 @@ def test_reltols_reads_option_lines_only():
                          ids=DECK_FILES + ["dco_points", "divider", "code", "lock"])
 def test_every_block_deck_has_the_one_solver_setting(text):
     assert reltols(text) == [RELTOL]
+
+
+def test_every_deck_that_runs_the_oscillator_has_the_one_step_cap():
+    # 100 points a 6 GHz cycle: at 50 points and at 2.5 ps the kit cards stall
+    # the step at ff and -40 C (see the design failures)
+    assert dco_points.STEPS_PER_CYCLE == loop_blocks.STEPS_PER_CYCLE == 100
+    assert lock.MAX_STEP == pytest.approx(1 / (100 * 6e9))
+    assert loop_blocks.DETECTOR_MAX_STEP <= 2e-12

@@ -227,7 +227,7 @@ def test_fixed_step_is_kept(monkeypatch, tmp_path):
     point = dco_points.run_point(header, netlist, tmp_path / "run", 40, 300, step=3e-12)
     assert len(decks) == 1 and point["step"] == 3e-12
     point = dco_points.run_point(header, netlist, tmp_path / "run", 40, 300, guess_hz=6e9)
-    assert len(decks) == 3 and point["step"] == pytest.approx(1 / (50 * 9e9), rel=1e-6)
+    assert len(decks) == 3 and point["step"] == pytest.approx(1 / (100 * 9e9), rel=1e-6)
 
 
 def band_law(band, top=11.2e9, fine=256):
@@ -343,7 +343,7 @@ def test_fine_bank_fails_on_a_failed_point(monkeypatch, tmp_path, capsys):
     assert "missing measures" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("guess, step", [(5.5e9, 1 / 300e9), (6.5e9, 1 / 325e9), (3e9, 1 / 200e9)])
+@pytest.mark.parametrize("guess, step", [(5.5e9, 1 / 600e9), (6.5e9, 1 / 650e9), (3e9, 1 / 400e9)])
 def test_step_follows_the_guess(monkeypatch, tmp_path, guess, step):
     header, netlist = corner_files(tmp_path)
     measures = dict(MEASURES, tstop=MEASURES["tstart"] + CYCLES / guess)
