@@ -230,3 +230,32 @@ def test_the_logic_takes_a_fractional_start(tmp_path):
     # run on its own, with no ports driven, the logic stops at its range checks or runs out of events
     assert subprocess.run(["vvp", "-n", str(bench.logic(241, 341))], capture_output=True).returncode == 0
     assert subprocess.run(["vvp", "-n", str(bench.logic(511, 1))], capture_output=True).returncode != 0
+
+
+def test_a_stall_reruns_the_start_search_and_the_loop_at_the_next_cap(monkeypatch):
+    bench = lock.Bench.__new__(lock.Bench)
+    attempts = []
+
+    def run_at(band, estimate, slope, band_points, fine_points, blocks, top_params, attempt):
+        attempts.append((attempt, estimate))
+        if attempt < 2:
+            raise lock.NumericalStall(f"stall {attempt}")
+        return "figures"
+
+    monkeypatch.setattr(bench, "run_at", run_at)
+    assert bench.run(35, 242, 6.0e9, 0.5e6, {}, {}, {}) == "figures"
+    # every attempt searches the start again from the same estimate, 2 codes above 242
+    assert attempts == [(0, 244.0), (1, 244.0), (2, 244.0)]
+
+    def always(*args):
+        raise lock.NumericalStall("stall")
+
+    monkeypatch.setattr(bench, "run_at", always)
+    with pytest.raises(lock.BenchError) as caught:
+        bench.run(35, 242, 6.0e9, 0.5e6, {}, {}, {})
+    assert caught.value.args[0].count("stall") == len(lock.RETRIES)
+
+
+def test_each_attempt_caps_the_step_lower():
+    assert lock.RETRIES[0] == 1.0
+    assert all(b < a for a, b in zip(lock.RETRIES, lock.RETRIES[1:]))
