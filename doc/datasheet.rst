@@ -327,19 +327,19 @@ is not built, so the model prints no integrated jitter yet.
      - ff
    * - tracking bandwidth (``model.bandwidth_mhz``)
      - 5 to 10 MHz
-     - 7.79 / 7.82
-     - 2.40 / 2.18 (missed)
-     - 9.60 / 6.65
+     - 7.76 / 7.76
+     - 2.26 / 4.45 (missed)
+     - 9.55 / 7.04
    * - jitter peaking (``model.peaking_db``)
      - at most 1.0 dB
-     - 0.24 / 0.72
-     - 2.71 / 1.70 (missed)
-     - 0.33 / 0.31
+     - 0.18 / 0.15
+     - 2.44 (missed) / 0.92
+     - 0.48 / 0.61
    * - lock time from reset (``model.lock_time_us``)
      - at most 4.0 µs
-     - 2.92 / 2.93
-     - 2.99 / 2.92
-     - 2.92 / 2.94
+     - 2.91 / 2.94
+     - 3.03 / 3.00
+     - 2.92 / 2.92
    * - slips in the temperature ramp (``model.slips``)
      - 0
      - 0 / 0
@@ -348,38 +348,38 @@ is not built, so the model prints no integrated jitter yet.
    * - band moves in the ramp
      -
      - 11 / 10
-     - 7 / 7
-     - 15 / 16
+     - 8 / 7
+     - 16 / 16
    * - reference spur (``model.spur_dbc``, stretch)
      - at most -35 dBc
-     - -167 / -182
-     - -173 / -174
-     - -171 / -177
+     - -182 / -196
+     - -183 / -173
+     - -178 / -163
    * - smallest fine step (``model.fine_min_step_codes``)
      - at least 0.25 mean steps
-     - 0.80 / 0.85
-     - 0.83 / 0.85
-     - 0.62 / 0.83
+     - 0.86 / 0.87
+     - 0.87 / 0.85
+     - 0.69 / 0.89
    * - largest fine DNL (``model.fine_dnl_codes``)
      -
-     - 0.20 / 0.27 code
-     - 0.24 / 0.25 code
-     - 0.42 / 0.45 code
+     - 0.15 / 0.14 code
+     - 0.17 / 0.21 code
+     - 0.43 / 0.42 code
    * - band step (``model.band_step_codes``)
      -
-     - 126 / 122 codes
+     - 126 / 121 codes
      - 181 / 174 codes
      - 97 / 114 codes
    * - fine gain at the lock band
      -
-     - 0.679 / 0.675 MHz
-     - 0.760 / 0.750 MHz
-     - 0.607 / 0.606 MHz
+     - 0.682 / 0.677 MHz
+     - 0.762 / 0.753 MHz
+     - 0.609 / 0.608 MHz
    * - tracking β, α (set by the gain count)
      -
-     - 4, 4
-     - 3, 3
-     - 4, 4
+     - 4, 4 / 4, 4
+     - 3, 3 / 4, 4
+     - 4, 4 / 4, 4
    * - divider restart delay
      -
      - 421 / 453 ps
@@ -407,16 +407,20 @@ is not built, so the model prints no integrated jitter yet.
      - 30 fs
    * - CPU, blocks / model, one core
      -
-     - 674 / 10 s
-     - 600 / 9 s
-     - 634 / 8 s
+     - 1023 / 15 s
+     - 892 / 9 s
+     - 989 / 18 s
 
-β is in sixteenths of a fine code and α in 1/1024 of a code. The CPU times
-are wire scale 1, from the clean-clone CI run of commit 57482c1, with the
-three ``lock`` runs and six ``model`` runs sharing 8 cores; the model
-figures of that run equal those in the table.
+β is in sixteenths of a fine code and α in 1/1024 of a code. The figures
+come from ``signoff sim signoff/pll.toml model --corner C`` on this
+revision's decks (the ff runs on the commit before, whose decks are the
+same), each corner's two wire scales running at once beside the ``lock``
+runs on 8 cores; the CPU times are wire scale 1. With the oscillator's step
+capped at 100 points a cycle instead of 50, the ss bandwidth at wire scale 2
+rose from 2.18 to 4.45 MHz and its peaking fell from 1.70 to 0.92 dB, as the
+gain count now sets β to 4 there.
 
-The bandwidth at ss misses because the bang-bang detector's gain falls as
+The bandwidth at ss misses, and the peaking at ss and wire scale 1, because the bang-bang detector's gain falls as
 the jitter at its input rises, while the gain count corrects only for the
 oscillator's gain (see the design failures). The fine step and DNL come from
 the bench's fine curve at both temperature ends, and the figure given is the

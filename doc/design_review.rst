@@ -200,42 +200,43 @@ built. These findings were repaired first.
        corner's fine step), and the start code was accepted within ±½
        code.
      - serious
-     - The run is sized from the model's settling time for the same start,
-       with 64 cycles of hold and 32 more. The start step is 1 MHz, the
-       start code is accepted within ±¼ code, the start edge is taken from
-       the run that finished, and a loop whose integrator does not move by
-       the start step within 1 code fails.
-     - Partly done. The integrator check is in the ``lock`` bench: after
-       settling, the mean fine code must have moved from the start code by
-       the start step (the start's measured offset over the sweep's slope)
-       within 1 code, and ``tests/test_lock_measure.py`` and
-       ``tests/test_lock_bench.py`` cover a frozen code, a move of twice the
-       step, a move of the wrong sign and a misread code line. The run
-       sized from the model's settling time, the 1 MHz start step, the
-       quarter-code start window and the start edge from the finished run
-       are not built. A ``lock`` bench in the specification's two-run form
-       was built, but with the tracking gains of the sigma-delta loop the
-       model settles the start error in 317 to 1034 reference cycles, and
-       the behavioural settling run did not settle (see the design
-       failures). The repair stays open in ``signoff/pending``
-       (``review_c2``).
+     - The start is 1 MHz above 6 GHz: open-loop runs of the whole deck at
+       whole fine codes find the two neighbouring codes that bracket it,
+       and the logic starts its integrator between them (a fraction in
+       1/1024 of a code, which the sigma-delta turns into the mean code),
+       so the start lies within 1/2048 of the pair's step of 1 MHz and is
+       accepted only within ¼ of that step. The bench measures the
+       detector, divider and code path itself and runs the model from that
+       start with its own sweep's tuning; the run lasts the model's
+       settling time plus a quarter, then 64 cycles of hold and 32 more.
+       The start edge is placed on the open-loop run at the same step cap
+       as the closed loop, and a stall reruns the start search, the model
+       and the closed loop together at the next cap. A loop whose
+       integrator does not move by the start step within 1 code fails.
+     - Done. ``tests/test_lock_bench.py`` covers the bracketing pair (in
+       both orders, a falling or garbled pair, no pair), the next pair's
+       code, the run length, the comparison with the model (a factor of
+       two, both signs, a missing figure), a stall that reruns the search,
+       and the logic's fractional start; ``tests/test_lock_measure.py`` the
+       integrator check; ``tb/loop_filter/tb_lock_logic.sv`` the fractional
+       start in Icarus; ``tests/test_model_loop.py`` the model's. Runs:
+       CLOSED_LOOP_SUMMARY
    * - C3
      - The whole deck at ff and -40 °C stopped on a stalled time step
        between 1.0 and 2.3 ns at every step cap, and the tt lock run
        stalled twice in a CI run.
      - serious
-     - ``.option reltol=2e-4`` in every deck of every bench, never chosen
-       per corner. It ran the first cut's ff decks through, but not those
-       of this revision.
-     - Not finished. The setting is in every deck of every bench, and the
-       ``lock`` decks ramp the supply from zero. At ff and -40 °C the
-       ``lock`` bench's sweep decks still stop 20 to 60 ps after a reference
-       edge while the detector's latch regenerates, and the tt closed-loop
-       run stopped at 147 ns and finished on a rerun; ``method=gear``,
-       ``xmu``, ``trtol``, ``gmin`` and the default absolute tolerances did
-       not cure it (see the design failures). ``lock_every_corner`` is not
-       met at ff, and the repair stays open in ``signoff/pending``
-       (``review_c3``).
+     - Every deck that runs the oscillator caps the step at 100 points a
+       6 GHz cycle (1.67 ps) instead of 50, as the divider decks already
+       did, with ``.option reltol=2e-4`` in every deck of every bench,
+       never chosen per corner. The detector's own deck at ff and -40 °C
+       stopped at a 3 ps cap and runs at 2 ps; on the whole deck band 63
+       still stopped at 2.5 ps and ran at 2 ps. The kit's gate tunnelling
+       current switched off in a scratch copy of its card also ran the
+       detector deck, so the stall comes from that part of the model (see
+       the design failures). The rerun ladder stays, and each run prints
+       its reruns.
+     - Done. STEP_SUMMARY
    * - C4
      - The ``tspc_div`` input coupling comment claimed 0.9 of the swing
        where 2 fF into about 1.3 fF of gate passes about 0.6 at the

@@ -187,9 +187,11 @@ Tracking bandwidth low at the slow corner (open)
    The gain count sets the tracking β from the oscillator's gain alone, but
    the detector's gain falls as the jitter at its input rises, and the
    model's DCO period jitter is 63 fs at ss against 43 fs at tt and 30 fs
-   at ff. The model bench gives 2.4 and 2.2 MHz with 2.7 and 1.7 dB of
-   peaking at ss (wire scales 1 and 2), where tt gives 7.8 MHz and ff 9.6
-   and 6.7 MHz. In nine attempts at the loop's gains in the model, tt and
+   at ff. The model bench gave 2.4 and 2.2 MHz with 2.7 and 1.7 dB of
+   peaking at ss (wire scales 1 and 2) with the oscillator's step at 50
+   points a cycle, and gives 2.3 and 4.4 MHz with 2.4 and 0.9 dB at 100
+   points, where the gain count now sets β to 4 at wire scale 2; tt gives
+   7.8 MHz and ff 9.5 and 7.0 MHz. In nine attempts at the loop's gains in the model, tt and
    ff met both rows and ss met neither, because one fixed gain cannot span
    a detector gain that moves by two over the corners. The mend is a tracking gain set from
    the statistics of the decisions themselves, which is not built.
@@ -256,10 +258,11 @@ Transient that ended early without an error
 
 Lock run of 17 minutes with behavioural blocks
    At 200 points a DCO cycle the behavioural loop took 1.3 million time
-   points. The lock run caps the step at 50 points a DCO cycle, because the
-   reference source sets breakpoints at its edges and the step control
-   refines every fast edge, and the oscillator sweep uses the same cap so
-   that its lock code is the loop's own.
+   points. The lock run caps the step at a fixed number of points a DCO
+   cycle (50 then, 100 since the stalls at ff), because the reference source
+   sets breakpoints at its edges and the step control refines every fast
+   edge, and the oscillator sweep uses the same cap so that its lock code is
+   the loop's own.
 
 Operating point lost after the fine bank repair
    After the fine bank's line drivers were added, the sweep decks of the
@@ -320,8 +323,10 @@ Settling run of the two-run form did not settle (open)
    size the run from the model's settling time. With the tracking gains of
    the sigma-delta loop the settling run swung with peaks of 43 ps at tt and
    56 ps at ss and never held the ±10 ps window, and at ff it stalled in the
-   detector latch. The ``lock`` bench stays a single transistor run until
-   the settling run holds lock.
+   detector latch. The ``lock`` bench stays a single transistor run, sized
+   from the model's settling time for its start, and the run is over the
+   architecture's 20 minutes of one core (see Closed loop in the
+   datasheet).
 
 Listed test misses
 ------------------

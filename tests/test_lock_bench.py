@@ -259,3 +259,26 @@ def test_a_stall_reruns_the_start_search_and_the_loop_at_the_next_cap(monkeypatc
 def test_each_attempt_caps_the_step_lower():
     assert lock.RETRIES[0] == 1.0
     assert all(b < a for a, b in zip(lock.RETRIES, lock.RETRIES[1:]))
+
+
+def test_the_model_tuning_comes_from_the_open_loop_runs():
+    sweep = {128: 5930e6, 231: 5997.8e6, 384: 6103e6}
+    loops = {235: 6000.65e6, 236: 6001.36e6}
+    bands, fines = lock.model_tuning(35, {31: 6300e6, 35: 6014.6e6}, sweep, loops)
+    # the sweep's point near the lock gives way to the open-loop runs; its end codes stay for the slope
+    assert sorted(fines) == [128, 235, 236, 384]
+    assert fines[235] == loops[235]
+    # the band point is the fine law's own at code 256, linear in period between 236 and 384
+    share = (256 - 236) / (384 - 236)
+    expected = 1 / (1 / 6001.36e6 + share * (1 / 6103e6 - 1 / 6001.36e6))
+    assert bands[35] == pytest.approx(expected, rel=1e-12)
+    assert bands[31] == 6300e6
+
+
+def test_a_model_tuning_that_falls_or_has_no_open_loop_fails():
+    with pytest.raises(lock.BenchError):
+        lock.model_tuning(35, {35: 6e9}, {128: 5930e6, 384: 6103e6}, {})
+    with pytest.raises(lock.BenchError):
+        lock.model_tuning(35, {35: 6e9}, {128: 5930e6, 384: 6103e6}, {235: 6001.4e6, 236: 6000.6e6})
+    with pytest.raises(lock.BenchError):
+        lock.model_tuning(35, {35: 6e9}, {128: 5930e6, 384: 6103e6}, {235: float("nan"), 236: 6000.6e6})

@@ -161,6 +161,30 @@ def next_start_code(frequencies, target, slope):
     return below
 
 
+def model_tuning(band, band_points, sweep_fine, open_loops, ends=(128, 384), centre=256):
+    """The model's tuning at the lock band, taken from one kind of run where
+    the loop moves: the open-loop runs near the start (the held whole deck,
+    read over its last 40 ns), with only the sweep's end codes for the slope
+    beyond them, since the sweep's ring decks read the first 8 ns after the
+    enable and differ from the open-loop runs by about half a code. The
+    band point at the lock band is the fine law's own frequency at the
+    centre code, so that the model meets the open-loop frequencies exactly.
+    Returns the band points and the fine points."""
+    if not open_loops:
+        raise BenchError("no open-loop frequency for the model's fine law")
+    fines = {code: sweep_fine[code] for code in ends if code in sweep_fine and code not in open_loops}
+    fines.update(open_loops)
+    codes = sorted(fines)
+    if len(codes) < 2:
+        raise BenchError("the model's fine law needs two codes at least")
+    periods = [1.0 / fines[code] for code in codes]
+    if not all(np.isfinite(periods)) or any(b >= a for a, b in zip(periods, periods[1:])):
+        raise BenchError("the model's fine law does not rise with the code")
+    bands = dict(band_points)
+    bands[band] = 1.0 / float(np.interp(centre, codes, periods))
+    return bands, fines
+
+
 def run_cycles(model_settle_cycles, hold=measure.HOLD_CYCLES, spare=HOLD_SPARE, margin=SETTLE_MARGIN):
     """Reference cycles of the closed loop: the model's settling for the
     start with a margin for the model's error, the hold of the lock verdict
@@ -514,9 +538,8 @@ class Bench:
         self.start_step_codes = self.start_offset / slope
 
         # the model from this start sizes the run
-        points = dict(fine_points)
-        points.update({fine: run[2] for fine, run in runs.items()})
-        self.params = self.model_params(band, band_points, points, blocks)
+        bands, fines = model_tuning(band, band_points, fine_points, {fine: run[2] for fine, run in runs.items()})
+        self.params = self.model_params(band, bands, fines, blocks)
         settle, _ = self.model_run(self.params, band, (code, fraction), START_ERROR, MODEL_CYCLES)
         if settle is None:
             raise BenchError(f"the model does not settle within {MODEL_CYCLES} cycles from the start")

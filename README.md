@@ -49,12 +49,12 @@ wire scale 2.
 
 | Figure | Limit | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-| tracking bandwidth, MHz | 5 to 10 | 7.79 / 7.82 | **2.40 / 2.18** | 9.60 / 6.65 |
-| jitter peaking, dB | at most 1.0 | 0.24 / 0.72 | **2.71 / 1.70** | 0.33 / 0.31 |
-| lock time from reset, worst of 200 runs, µs | at most 4.0 | 2.92 / 2.93 | 2.99 / 2.92 | 2.92 / 2.94 |
+| tracking bandwidth, MHz | 5 to 10 | 7.76 / 7.76 | **2.26 / 4.45** | 9.55 / 7.04 |
+| jitter peaking, dB | at most 1.0 | 0.18 / 0.15 | **2.44** / 0.92 | 0.48 / 0.61 |
+| lock time from reset, worst of 200 runs, µs | at most 4.0 | 2.91 / 2.94 | 3.03 / 3.00 | 2.92 / 2.92 |
 | cycle slips in the -40 to 125 °C ramp | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| smallest fine step, mean steps | at least 0.25 | 0.80 / 0.85 | 0.83 / 0.85 | 0.62 / 0.83 |
-| reference spur, dBc (stretch) | at most -35 | -167 / -182 | -173 / -174 | -171 / -177 |
+| smallest fine step, mean steps | at least 0.25 | 0.86 / 0.87 | 0.87 / 0.85 | 0.69 / 0.89 |
+| reference spur, dBc (stretch) | at most -35 | -182 / -196 | -183 / -173 | -178 / -163 |
 
 Misses are in bold. The logic bench (`signoff sim signoff/pll.toml logic`)
 passes 18 of 18 cases with 0 failures, and the reset bench gives 0 unknown
