@@ -10,8 +10,8 @@ on the ASAP7 predictive kit at 0.7 V ±5% from -40 to 125 °C.
 Every block is transistors, and the whole logic is synthesisable
 SystemVerilog with a bit-exact Python twin that runs in the loop model. The
 model takes its block figures from transistor runs at each corner and wire
-scale. The closed loop on transistors locks at tt and ss and is not run at
-ff (see Closed loop). Every
+scale. The closed loop on transistors locks at tt, ss and ff (see Closed
+loop). Every
 figure below names the run that made it and says whether it comes from
 transistors (the schematic netlists of ``blocks/``), the model or a
 behavioural run. Nothing here is extracted from a layout, and doubled wire
@@ -407,15 +407,15 @@ is not built, so the model prints no integrated jitter yet.
      - 30 fs
    * - CPU, blocks / model, one core
      -
-     - 1023 / 15 s
-     - 892 / 9 s
-     - 989 / 18 s
+     - 1233 / 13 s
+     - 1084 / 8 s
+     - 1145 / 8 s
 
 β is in sixteenths of a fine code and α in 1/1024 of a code. The figures
 come from ``signoff sim signoff/pll.toml model --corner C`` on this
-revision's decks (the ff runs on the commit before, whose decks are the
-same), each corner's two wire scales running at once beside the ``lock``
-runs on 8 cores; the CPU times are wire scale 1. With the oscillator's step
+revision's decks, and the clean-clone CI run of commit f594bcb gave the
+same figures to the digit. The CPU times are that CI run's at wire scale
+1, with the three ``lock`` runs and six ``model`` runs sharing 8 cores. With the oscillator's step
 capped at 100 points a cycle instead of 50, the ss bandwidth at wire scale 2
 rose from 2.18 to 4.45 MHz and its peaking fell from 1.70 to 0.92 dB, as the
 gain count now sets β to 4 there.
@@ -429,83 +429,137 @@ worse end.
 Closed loop
 -----------
 
-.. list-table:: Closed loop on transistors (``signoff sim signoff/pll.toml lock --corner C`` on this revision)
+.. list-table:: Closed loop on transistors (``lock`` bench in the clean-clone CI run of commit f594bcb)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss
+     - ff
    * - lock reached and held (``lock.locked``)
      - 1
      - 1
-   * - settling time (``lock.settle_ns``)
-     - 128.0 ns
-     - 116.0 ns
-   * - peak phase error (``lock.peak_error_ps``)
-     - 21.6 ps
-     - 21.2 ps
-   * - hold in the ±10 ps window, of 64 needed (``lock.hold_cycles``)
-     - 77 cycles
-     - 80 cycles
-   * - decisions early / late in the hold
-     - 27 / 50
-     - 33 / 47
-   * - start: band, fine code, offset from 6 GHz
-     - band 35, fine 243, +1.094 MHz
-     - band 10, fine 241, +1.549 MHz
-   * - sweep's lock code and fine step
-     - 242, 0.6726 MHz
-     - 238, 0.7587 MHz
-   * - integrator move against the start step (``lock.integrator_move_codes``, ``lock.start_step_codes``)
-     - 2.36 / 1.63 codes
-     - 2.16 / 2.04 codes
-   * - CPU of the closed-loop run that finished, one core (``lock.cpu_s``)
-     - 1740 s
-     - 1145 s
-   * - reruns of a stalled run (``lock.retries``)
      - 1
+   * - settling time (``lock.settle_ns``)
+     - 100 ns
+     - 84 ns
+     - 108 ns
+   * - peak phase error (``lock.peak_error_ps``)
+     - 20.30 ps
+     - 20.39 ps
+     - 20.40 ps
+   * - hold in the ±10 ps window, of 64 needed (``lock.hold_cycles``)
+     - 102 cycles
+     - 103 cycles
+     - 104 cycles
+   * - spare hold beyond the 64 (``lock.hold_spare_cycles``)
+     - 38 cycles
+     - 39 cycles
+     - 40 cycles
+   * - decisions early / late in the hold
+     - 41 / 61
+     - 45 / 58
+     - 40 / 64
+   * - start: band, whole code + fraction
+     - band 35, 235 + 0.489
+     - band 10, 232 + 0.621
+     - band 79, 273 + 0.707
+   * - start offset from 6 GHz, and the step of its code pair (``lock.start_offset_mhz``, ``lock.start_pair_step_mhz``)
+     - +0.9997 / 0.710 MHz
+     - +1.0000 / 0.749 MHz
+     - +0.9999 / 0.615 MHz
+   * - initial phase error (``lock.initial_error_ps``)
+     - 19.87 ps
+     - 19.99 ps
+     - 20.00 ps
+   * - sweep's lock code and fine step
+     - 231, 0.6736 MHz
+     - 227, 0.7610 MHz
+     - 269, 0.6081 MHz
+   * - integrator move against the start step (``lock.integrator_move_codes``, ``lock.start_step_codes``)
+     - 1.74 / 1.48 codes
+     - 1.42 / 1.31 codes
+     - 1.85 / 1.64 codes
+   * - model's settling for the start, planned (``lock.model_plan_settle_cycles``) and run length (``lock.run_cycles``)
+     - 24 / 126 cycles
+     - 21 / 123 cycles
+     - 27 / 130 cycles
+   * - model from the measured start: settling, peak error
+     - 96 ns, 20.30 ps
+     - 84 ns, 20.35 ps
+     - 108 ns, 20.38 ps
+   * - model against transistors, settling (``lock.settle_error_pct``, at most 20%)
+     - 4.0%
+     - 0.0%
+     - 0.0%
+   * - model against transistors, peak error (``lock.peak_error_pct``, at most 20%)
+     - 0.00%
+     - 0.21%
+     - 0.09%
+   * - CPU of the closed-loop run, one core (``lock.cpu_s``)
+     - 2596 s
+     - 2448 s
+     - 3211 s
+   * - reruns of a stalled run (``lock.retries``)
+     - 0
+     - 0
      - 0
    * - CPU of the sweeps and open-loop runs (``lock.setup_cpu_s``)
-     - 544 s
-     - 506 s
+     - 1034 s
+     - 1251 s
+     - 999 s
+   * - CPU of the block runs for the model (``lock.blocks_cpu_s``)
+     - 87 s
+     - 83 s
+     - 85 s
    * - wall time of the bench (``lock.wall_s``)
-     - 2770 s
-     - 1656 s
+     - 3736 s
+     - 3803 s
+     - 4310 s
 
-The run starts in the tracking gear (β 2 codes, α 1/32 code) with the
-divider edge 20 ps ahead of the reference and the oscillator two sweep codes
-fast, and runs 108 reference cycles. It counts as locked when the phase error
-stays within ±10 ps for at least 64 cycles to the end of the run, with
-decisions of both signs there, ``fcnt`` gives 6 edges in every reference
-cycle, and the mean fine code in the hold has moved from the start code by
-the start step within 1 code, so that a loop whose integrator never moves is
-not locked. The start step in codes is the start's measured offset over the
-sweep's fine step. The time step is capped at 50 points a DCO cycle, and the
-relative tolerance is 2e-4, as in every deck of the project.
+The bench first sweeps the oscillator on the whole deck with the logic
+held: bands by bisection at fine code 256, then fine codes 128 and 384 and
+a check code near 6 GHz, each an 8 ns run read from the ring. It then
+measures the detector's offset and window, the divider's restart delay and
+the code path's delay on their own decks, as the model bench does, and runs
+the whole deck held at whole fine codes near 1 MHz above 6 GHz (open-loop
+runs, each read from ``fdiv`` over its last 40 ns) until two neighbouring
+codes bracket that frequency. The logic starts its integrator between the
+two codes, with the fraction in 1/1024 of a code that the sigma-delta turns
+into the mean code, so the start lies within 1/2048 of the pair's step of
+1 MHz above 6 GHz; it is accepted only within ¼ of that step. The model then
+runs from the same start, with the open-loop frequencies as its fine law
+near the lock code and the sweep's codes 128 and 384 beyond them (the
+sweep's ring runs read about half a code away from the open-loop runs; see
+the design failures). The run lasts the model's settling time plus a
+quarter, then the 64 cycles of the verdict and 32 more.
 
-Margins, from the table: the hold leaves 13 cycles at tt and
-16 at ss beyond the 64 needed, short of the 32 spare cycles that the
-design review asks for (C2, open). The mean fine code in the tt hold lies
-0.74 code beyond the start step, against a tolerance of 1 code: the
-sweep's two-point slope and the open-loop check put 6 GHz at code 241.4 to
-242, while the closed loop holds it at a mean of 240.6, with its code
-dithering across 237 to 243.
+The closed loop starts in the tracking gear (β 2 codes, α 1/32 code) with
+the divider edge 20 ps ahead of the reference, placed on the open-loop run
+at the start code, which the closed-loop deck repeats until the logic's
+release. It counts as locked when the phase error stays within ±10 ps for
+at least 64 cycles to the end of the run, with decisions of both signs
+there, ``fcnt`` gives 6 edges in every reference cycle, and the mean fine
+code in the hold has moved from the start by the start step within 1 code.
+The time step is capped at 100 points a 6 GHz cycle (1.67 ps) and the
+relative tolerance is 2e-4, as in every deck that runs the oscillator; a
+run that stalls would rerun the start search, the model and the closed loop
+together at a cap 3%, 6% or 9% lower, and none did.
 
-At tt the closed-loop run stopped on a time step too small at 147 ns, about
-8 minutes into the run, and finished on its first rerun with the step cap 3% lower.
-Both runs used the decks of this revision. The tt run was made before the
-integrator check was added to the bench, so its move was taken from its
-``cycles.csv`` with the committed measurement code; the ss run printed it
-itself. The tt run's phase error and fine code are in
-``doc/plots/lock_tt.png``, drawn by ``benches/lock/plot.py``.
+Margins, from the table: the hold leaves 38, 39 and 40 cycles beyond the 64
+needed at tt, ss and ff, against the 32 that the design review asks for.
+The integrator moves 1.74, 1.42 and 1.85 codes against start steps of
+1.48, 1.31 and 1.64, inside the tolerance of 1 code. The model's settling
+time lies 4.0%, 0.0% and 0.0% from the transistors' and its peak
+error 0.00%, 0.21% and 0.09%, against limits of 20%; the settling time
+counts whole reference cycles, so one cycle at tt is 4%. Both sides run
+without device noise. The closed-loop run takes 2596, 2448 and 3211 s of
+CPU, over the architecture's 20 minutes of one core at every corner
+(``lock_cpu`` in ``signoff/pending``). The tt run's phase error and fine
+code are in ``doc/plots/lock_tt.png``, drawn by ``benches/lock/plot.py``
+from the CI run's ``cycles.csv``.
 
 .. image:: plots/lock_tt.png
-
-At ff and -40 °C the bench's oscillator sweep stops on a time step too small
-just after a reference edge at every step cap of the rerun ladder (see the
-design failures), so the closed loop is not run there, and
-``lock_every_corner`` is not met. The comparison of the model with the
-transistor run (``model_settling``, ``model_peak_error``) is not built.
 
 The same bench with the behavioural oscillator and dividers
 (``benches/behavioural/pll_top_behavioural.sp``, 6.0 GHz at fine 256,
@@ -712,12 +766,15 @@ above. A row that is not met stands in ``signoff/pending`` with its reason.
    * - ``lock_typical``
      - met at tt (transistors, ``lock`` bench)
    * - ``lock_every_corner``
-     - met at tt and ss; not run at ff, where the oscillator sweep stops on
-       a time step too small
+     - met at tt, ss and ff (transistors, ``lock`` bench), with 38 to 40
+       cycles of hold to spare
    * - ``lock_time``, ``temperature_ramp``, ``reference_spur``
      - met at tt, ss and ff, wire scales 1 and 2 (model)
-   * - ``tracking_bandwidth``, ``jitter_peaking``
-     - met at tt and ff, missed at ss (model)
+   * - ``tracking_bandwidth``
+     - met at tt and ff, missed at ss at both wire scales (model)
+   * - ``jitter_peaking``
+     - met at tt and ff, and at ss at wire scale 2; missed at ss at wire
+       scale 1 (model)
    * - ``fine_monotonic`` (the project's row of design review C1)
      - met at tt, ss and ff, wire scales 1 and 2 (transistor sweeps in the
        ``model`` bench)
@@ -727,7 +784,7 @@ above. A row that is not met stands in ``signoff/pending`` with its reason.
      - not built: the estimate from the ring's impulse sensitivity is not
        written
    * - ``model_settling``, ``model_peak_error``
-     - not built: the ``lock`` bench does not run the model for its start
+     - met at tt, ss and ff (model against transistors, ``lock`` bench)
    * - ``dco_low_end``, ``dco_high_end``, ``band_overlap``,
        ``phase_spacing``, ``swing_match``, ``power``
      - not built: their benches are not written

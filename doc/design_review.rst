@@ -220,7 +220,14 @@ built. These findings were repaired first.
        and the logic's fractional start; ``tests/test_lock_measure.py`` the
        integrator check; ``tb/loop_filter/tb_lock_logic.sv`` the fractional
        start in Icarus; ``tests/test_model_loop.py`` the model's. Runs:
-       CLOSED_LOOP_SUMMARY
+       the ``lock`` bench in the clean-clone CI run of commit f594bcb
+       starts +0.9997, +1.0000 and +0.9999 MHz from 6 GHz at tt, ss
+       and ff, runs 126, 123 and 130 cycles from model settling times of
+       24, 21 and 27 cycles, and holds 38, 39 and 40 cycles beyond the 64
+       needed. The first runs of this form took the model's band point
+       from the sweep, and the model settled 32% and 52% away from the
+       transistors at tt and ss, with 30 spare cycles at tt (see the
+       design failures).
    * - C3
      - The whole deck at ff and -40 °C stopped on a stalled time step
        between 1.0 and 2.3 ns at every step cap, and the tt lock run
@@ -233,10 +240,17 @@ built. These findings were repaired first.
        stopped at a 3 ps cap and runs at 2 ps; on the whole deck band 63
        still stopped at 2.5 ps and ran at 2 ps. The kit's gate tunnelling
        current switched off in a scratch copy of its card also ran the
-       detector deck, so the stall comes from that part of the model (see
+       detector deck, so the stall is tied to that part of the model (see
        the design failures). The rerun ladder stays, and each run prints
        its reruns.
-     - Done. STEP_SUMMARY
+     - Done. The ``lock`` bench locks at tt, ss and ff in the clean-clone
+       CI run of commit f594bcb, with 0 reruns, and the model bench's
+       oscillator runs at both temperature ends of every corner run at
+       the same cap. ``tests/test_bench_solver.py`` holds the one
+       relative tolerance and the one step cap in every deck. Cost: an
+       8 ns tt sweep deck takes 35.5 s of CPU against 24.9 s at 50
+       points, and the closed-loop runs take 2596 to 3211 s
+       (``lock_cpu`` in ``signoff/pending``).
    * - C4
      - The ``tspc_div`` input coupling comment claimed 0.9 of the swing
        where 2 fF into about 1.3 fF of gate passes about 0.6 at the

@@ -317,6 +317,25 @@ Stalls at the reference edge at ff and -40 °C
    DCO runs use the same cap, so the model and the ``lock`` bench see the
    same oscillator.
 
+Model settling a third to a half away from the transistors
+   The first ``lock`` runs that compared the model with the transistors
+   (``signoff sim signoff/pll.toml lock`` on commit 7d3fa95) gave the model
+   a settling time of 68 ns against 100 ns at tt and 128 ns against 84 ns
+   at ss (32% and 52%, against a limit of 20%), though the model's code
+   sequence matched the transistors' edge for edge for the first 29
+   cycles: only the rate at which the phase error fell differed. The
+   model's band point at the lock band came from the sweep's ring run at
+   code 256, read 4 to 8 ns after the enable, and its fine law near the
+   lock from the open-loop runs, read over their last 40 ns; at code 256
+   the two disagreed by 0.34 MHz at tt and 0.42 MHz at ss, about half a
+   code, which set the model's frequency off the transistors' by that
+   much. The short run also left 30 spare hold cycles at tt, since the
+   run is sized from the model. The model's law at the lock band now comes
+   from the open-loop runs near the start, with the sweep's codes 128 and
+   384 only for the slope beyond them, and its band point is that law's own
+   frequency at code 256. Rerun on the same runs' figures, the model then
+   settled within one cycle of the transistors at all three corners.
+
 Settling run of the two-run form did not settle (open)
    A settling run with the behavioural oscillator and dividers fitted at the
    corner, followed by ten reference cycles on transistors, was built to

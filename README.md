@@ -36,9 +36,9 @@ runs at each corner and runs the same logic through a bit-exact twin. The
 loop locks in the model at every corner and both wire scales, but its
 tracking bandwidth and peaking miss the specification at the slow corner.
 The closed loop on transistors, with the loop filter's RTL in the
-tracking gear, locks at the typical and slow corners; at the fast corner
-and -40 °C its sweep stops on a stalled time step. Every open item stands
-in `signoff/pending` with its reason.
+tracking gear, locks at the typical, slow and fast corners, and the model
+run from the same start settles within a cycle of it. Every open item
+stands in `signoff/pending` with its reason.
 
 ## Results
 
@@ -62,15 +62,15 @@ outputs after reset. The random-jitter estimate, the phase spacing, the
 oscillator's range over corners and the power are not measured yet.
 
 On transistors, the whole deck with the loop filter's RTL in d_cosim locks
-at tt and ss (`signoff sim signoff/pll.toml lock --corner C` with this
-revision's decks). At tt it settles into the ±10 ps window 128 ns after the
-start, with a peak error of 21.6 ps, and holds 77 cycles of the 64 needed;
-at ss it settles in 116 ns with a peak of 21.2 ps and holds
-80 cycles. Both margins are short of the 32 spare cycles that the
-design review asks for. At ff and -40 °C the bench's oscillator sweep stops
-on a time step too small just after a reference edge, so the loop is not
-run there. The tt closed-loop run took 1740 s of CPU after an attempt that
-stalled at 147 ns, and the tt bench took 2770 s of wall.
+at tt, ss and ff (the `lock` bench in the clean-clone CI run of commit
+f594bcb). Started 1 MHz above 6 GHz with a 20 ps phase error, it settles
+into the ±10 ps window in 100, 84 and 108 ns with peak errors of
+20.3, 20.4 and 20.4 ps, and holds 38, 39 and 40 cycles beyond the 64
+needed. The model, run by the same bench from the same start on block
+figures that the bench measures itself, settles 4%, 0% and 0% away from
+the transistors and peaks 0.0%, 0.2% and 0.1% away (limits 20%). The
+closed-loop runs take 2596 to 3211 s of CPU, over the architecture's 20
+minutes of one core.
 
 ![lock at tt](doc/plots/lock_tt.png)
 
@@ -81,10 +81,13 @@ The tuning plots (`doc/plots/tuning_*.png`) are drawn by
 figures, the logic's ports and registers and each figure's run are in the
 datasheet (`doc/datasheet.rst`).
 
-The kit's BSIM-CMG cards stall ngspice's time step now and then in this
-design, just after a reference edge while the detector's latch regenerates
-(see `doc/failures.rst`). The `lock` bench reruns a stalled run with the
-step cap 3%, 6% and 9% lower and prints how many reruns it needed.
+With a step cap of 50 points a DCO cycle, the kit's BSIM-CMG cards
+stalled ngspice's time step just after a reference edge at ff and -40 °C,
+and a scratch copy of the cards without the gate tunnelling current ran
+clean (see `doc/failures.rst`). Every deck that runs the oscillator now caps
+the step at 100 points a 6 GHz cycle, about 1.4 times the CPU. The `lock`
+bench would still rerun a stalled run with the step cap 3%, 6% and 9% lower,
+and prints how many reruns it needed.
 
 ## Sign-off
 
@@ -108,21 +111,24 @@ which CI prints.
 | `make tspc-chain` | the feedback divider from the real `cml_div` at ss and -40 °C with the I swing cut |
 | `make signoff` | `signoff run signoff/pll.toml`, every check at every corner |
 
-The clean-clone run of `.ci/run` on commit 57482c1, with an empty HOME on
-8 cores, took 63 min 38 s of wall and 207 min of CPU and ended SIGNOFF OPEN,
-with both planted faults caught. The tests took 24 s. In the sign-off, the
-`lock` bench took 2511 s of wall at tt (615 s of CPU for the sweeps and
-open-loop runs, an attempt that stalled, then 1434 s for the closed-loop
-run that finished), 1635 s at ss (520 s and 1107 s), and 6 minutes at ff
-until its sweep stopped. The six `model` runs ran at once in about 12
-minutes each (600 to 674 s of CPU for the block measurements, 8 to 10 s for
-the model). The `logic` bench takes 55 s and the `reset` bench 1 s when run
-alone. The fault runs took 1280 s, nearly all of it the `fine_polarity`
-reruns of the `model` bench. Two parts push the run past the 30 minutes
-aimed at: the `lock` bench at tt, whose 108-cycle closed-loop run on
-transistors takes 24 minutes of CPU by itself and is rerun when its time
-step stalls, and the `fine_polarity` fault, which repeats the model bench's
-block measurements after the benches finish.
+The clean-clone run of `.ci/run` on commit f594bcb, with an empty HOME on
+8 cores, took 127 min 25 s of wall and ended SIGNOFF OPEN, with 10 of the 22
+specification rows met, everything else on `signoff/pending`, and both
+planted faults caught; its total CPU was not recorded. The tests took 25 s.
+In the sign-off the benches took 5424 s. The `lock` bench took 3736 s of
+wall at tt (1034 s of CPU for the sweeps and open-loop runs, 87 s for the
+block runs of its model, 2596 s for the closed-loop run), 3803 s at ss
+(1251, 83 and 2448 s) and 4310 s at ff (999, 85 and 3211 s), with no rerun.
+The six `model` runs ran at once beside them, with 1084 to 1259 s of CPU
+each for the block measurements and 8 to 13 s for the model. The `logic`
+bench takes 55 s and the `reset` bench 1 s when run alone. The fault runs
+took 2192 s after the benches, nearly all of it the `fine_polarity` reruns
+of the `model` bench. Two parts push the run past the 30 minutes aimed at:
+the `lock` bench, whose closed-loop runs on transistors of 123 to 130
+reference cycles take 41 to 54 minutes of CPU each at a step cap of 100
+points a DCO cycle, which the stalls at ff need, and the `fine_polarity`
+fault, which repeats the model bench's block measurements after the
+benches finish.
 
 The test command is `make test`. `.ci/run` installs the Python packages of
 `requirements.txt`, runs `make test` and then `signoff run signoff/pll.toml`,
