@@ -239,13 +239,15 @@ def test_a_stall_reruns_the_start_search_and_the_loop_at_the_next_cap(monkeypatc
     def run_at(band, estimate, slope, band_points, fine_points, blocks, top_params, attempt):
         attempts.append((attempt, estimate))
         if attempt < 2:
-            raise lock.NumericalStall(f"stall {attempt}")
+            raise lock.failure(lock.NumericalStall, f"stall {attempt}", 5.0 + attempt)
         return "figures"
 
     monkeypatch.setattr(bench, "run_at", run_at)
     assert bench.run(35, 242, 6.0e9, 0.5e6, {}, {}, {}) == "figures"
     # every attempt searches the start again from the same estimate, 2 codes above 242
     assert attempts == [(0, 244.0), (1, 244.0), (2, 244.0)]
+    # the stalled attempts' CPU is kept for the setup figure
+    assert bench.stalled_cpu == pytest.approx(11.0)
 
     def always(*args):
         raise lock.NumericalStall("stall")

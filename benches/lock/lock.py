@@ -461,7 +461,8 @@ class Bench:
 
     def block_figures(self):
         """Detector, divider and code-path figures for the model, from the
-        model bench's own block runs at this corner."""
+        same block runs (loop_blocks) that the model bench makes, here at this
+        bench's corner."""
         started = loop_blocks.children_cpu()
         detector = loop_blocks.detector(self.header, self.netlist, self.folder)
         divider = loop_blocks.divider(self.header, self.netlist, self.folder)
@@ -470,8 +471,7 @@ class Bench:
         return {"detector": detector, "divider": divider, "code": code}
 
     def model_params(self, band, band_points, fine_points, blocks):
-        """The model's corner: the band law from this bench's sweep at fine
-        256, the fine law at the lock band from its sweep and open-loop runs,
+        """The model's corner from the band and fine points of model_tuning,
         and the blocks' delays and offset. No noise: the transistor run has none."""
         facts = model_bench.header_facts(self.header.read_text())
         temp = facts["temp"]
@@ -479,8 +479,10 @@ class Bench:
         fines = sorted(fine_points)
         detector, divider, code = blocks["detector"], blocks["divider"], blocks["code"]
         sources = {
-            "band_freq_hz": f"lock bench sweep decks at fine 256, bands {bands}",
-            "fine_freq_hz": f"lock bench sweep and open-loop decks at band {band}, codes {fines}",
+            "band_freq_hz": (f"lock bench sweep decks at fine 256, bands {bands}, but band {band} "
+                             "from the fine law's own frequency at code 256 (lock.model_tuning)"),
+            "fine_freq_hz": (f"lock bench open-loop decks near the start and sweep decks at codes 128 "
+                             f"and 384 (lock.model_tuning), band {band}, codes {fines}"),
             "detector_offset_s": "loop_blocks.detector: " + detector["run"],
             "detector_sigma_s": "loop_blocks.detector: " + detector["run"],
             "restart_delay_s": "loop_blocks.divider: " + divider["run"],
@@ -518,11 +520,14 @@ class Bench:
         start frequency always come from the step of the run that finished."""
         estimate = lock_code + (DCO_TARGET + START_OFFSET_HZ - check_hz) / slope
         failures = []
+        # the CPU of attempts that stalled, which no finished run records
+        self.stalled_cpu = 0.0
         for attempt in range(len(RETRIES)):
             try:
                 return self.run_at(band, estimate, slope, band_points, fine_points, blocks, top_params, attempt)
             except NumericalStall as error:
                 failures.append(str(error))
+                self.stalled_cpu += getattr(error, "cpu", 0.0)
         raise BenchError(" / ".join(failures))
 
     def run_at(self, band, estimate, slope, band_points, fine_points, blocks, top_params, attempt):
@@ -646,7 +651,8 @@ def main():
     print(f"cpu_s = {bench.cpu[bench.lock_run]:.1f}")
     print(f"lock_attempts = {bench.lock_attempt + 1}")
     print(f"blocks_cpu_s = {bench.blocks_cpu:.1f}")
-    print(f"setup_cpu_s = {sum(v for k, v in bench.total_cpu.items() if k != bench.lock_run):.1f}")
+    setup = sum(v for k, v in bench.total_cpu.items() if k != bench.lock_run) + bench.stalled_cpu
+    print(f"setup_cpu_s = {setup:.1f}")
     print(f"retries = {sum(bench.retries.values()) + bench.lock_attempt}")
     print(f"wall_s = {time.time() - wall:.1f}")
     return 0
