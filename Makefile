@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 RUN ?= build/run
 
-.PHONY: test logic logic-bench reset model lock blocks dco fine-bank bias cml_buf cml_div tspc_div tspc-chain bbpd signoff clean
+.PHONY: test logic logic-bench reset model lock lock-full blocks dco fine-bank bias cml_buf cml_div tspc_div tspc-chain bbpd signoff clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -22,6 +22,10 @@ model:
 
 lock:
 	signoff sim signoff/pll.toml lock --corner $(CORNER)
+
+# the whole settling on transistors, about an hour of one core a corner
+lock-full:
+	signoff sim signoff/pll.toml lock_full --corner $(CORNER)
 
 blocks: dco bias cml_buf cml_div tspc_div bbpd
 

@@ -336,16 +336,44 @@ Model settling a third to a half away from the transistors
    frequency at code 256. Rerun on the same runs' figures, the model then
    settled within one cycle of the transistors at all three corners.
 
-Settling run of the two-run form did not settle (open)
-   A settling run with the behavioural oscillator and dividers fitted at the
-   corner, followed by ten reference cycles on transistors, was built to
-   size the run from the model's settling time. With the tracking gains of
-   the sigma-delta loop the settling run swung with peaks of 43 ps at tt and
-   56 ps at ss and never held the ±10 ps window, and at ff it stalled in the
-   detector latch. The ``lock`` bench stays a single transistor run, sized
-   from the model's settling time for its start, and the run is over the
-   architecture's 20 minutes of one core (see Closed loop in the
-   datasheet).
+Settling run of the two-run form did not settle
+   A settling run with the behavioural oscillator and dividers, followed by
+   ten reference cycles on transistors, was first built with XSPICE's
+   ``d_osc`` as the oscillator, on a straight law of 0.5 MHz a code around
+   fine code 256 rather than the corner's measured law. With the tracking
+   gains of the sigma-delta loop that settling run swung with peaks of 43 ps
+   at tt and 56 ps at ss and never held the ±10 ps window, and at ff it
+   stalled in the detector latch (at the step cap of that time, 50 points a
+   cycle). Which difference caused the swing was not isolated. The
+   ``lock`` bench then ran the whole settling on transistors.
+
+   Fix: the behavioural oscillator is now its phase, 6 GHz times the time
+   plus a deviation that a capacitor integrates from the frequency that the
+   fine ports set, through the period law that the model uses at the lock
+   band (the open-loop runs near the start and the sweep's codes 128 and
+   384), and the dividers are exact fractions of that phase. At tt
+   (``signoff sim signoff/pll.toml lock --corner tt``, the change that
+   brought the two-run form back) the settling run locked in 96 ns with a
+   peak error of 20.5 ps, where the whole transistor run of commit f594bcb
+   gave 100 ns and 20.3 ps from the same kind of start, and over the ten
+   cycles of the transistor check its phase error stayed within 0.18 ps of
+   the transistors'.
+
+CI past its time limit
+   The clean-clone CI run of commit f594bcb took 127 min 25 s of wall,
+   past the 120 minutes that the project's CI allows, so that revision did
+   not land. The ``lock`` bench's whole settling on transistors took 41 to
+   54 minutes of CPU a corner, and the ff run could start only when one of
+   the six ``model`` runs ended, because signoff runs eight jobs at once in
+   the order of the specification's rows; the ``fine_polarity`` fault then
+   repeated the six ``model`` runs, four at a time, for 36 minutes. The
+   specification's two-run form serves where a settling run on transistors
+   would take over 30 minutes, so the ``lock`` bench now runs it: the
+   settling run with the behavioural oscillator and dividers and the
+   transistor detector, and ten reference cycles on transistors from the
+   same start. The whole transistor run stays as ``make lock-full``. The
+   ``lock`` and ``model`` benches also run their independent ngspice runs
+   three at a time, one thread each.
 
 Listed test misses
 ------------------

@@ -1,5 +1,4 @@
 import math
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -165,10 +164,11 @@ def corner_files(tmp_path, temperature=25):
 def fake_ngspice(monkeypatch, logs):
     decks = []
 
-    def run(command, cwd, **kwargs):
+    def run(command, cwd, stdout, limit_s=None):
         decks.append(Path(cwd) / command[-1])
-        return subprocess.CompletedProcess(command, 0, logs[len(decks) - 1], "")
-    monkeypatch.setattr(dco_points.subprocess, "run", run)
+        stdout.write(logs[len(decks) - 1])
+        return 0, 1.0
+    monkeypatch.setattr(dco_points.spice_run, "run_counted", run)
     monkeypatch.setattr(dco_points.kitcells, "extract", lambda cells: "* kit\n")
     return decks
 
@@ -300,9 +300,9 @@ def test_run_point_fails_on_a_hung_simulator(monkeypatch, tmp_path):
     header, netlist = corner_files(tmp_path)
     fake_ngspice(monkeypatch, [])
 
-    def hang(command, cwd, **kwargs):
-        raise subprocess.TimeoutExpired(command, kwargs.get("timeout"))
-    monkeypatch.setattr(dco_points.subprocess, "run", hang)
+    def hang(command, cwd, stdout, limit_s=None):
+        raise dco_points.spice_run.RunTimeout(f"{command[-1]} ran past {limit_s} s")
+    monkeypatch.setattr(dco_points.spice_run, "run_counted", hang)
     with pytest.raises(dco_points.PointError, match="ran past"):
         dco_points.run_point(header, netlist, tmp_path / "run", 40, 300)
 

@@ -227,6 +227,7 @@ def test_the_logic_takes_a_fractional_start(tmp_path):
         pytest.fail("iverilog is not installed")
     bench = lock.Bench.__new__(lock.Bench)
     bench.folder = tmp_path
+    bench.compiled = set()
     # run on its own, with no ports driven, the logic stops at its range checks or runs out of events
     assert subprocess.run(["vvp", "-n", str(bench.logic(241, 341))], capture_output=True).returncode == 0
     assert subprocess.run(["vvp", "-n", str(bench.logic(511, 1))], capture_output=True).returncode != 0
@@ -236,7 +237,7 @@ def test_a_stall_reruns_the_start_search_and_the_loop_at_the_next_cap(monkeypatc
     bench = lock.Bench.__new__(lock.Bench)
     attempts = []
 
-    def run_at(band, estimate, slope, band_points, fine_points, blocks, top_params, attempt):
+    def run_at(band, estimate, slope, band_points, fine_points, blocks, attempt):
         attempts.append((attempt, estimate))
         if attempt < 2:
             raise lock.failure(lock.NumericalStall, f"stall {attempt}", 5.0 + attempt)
@@ -284,3 +285,106 @@ def test_a_model_tuning_that_falls_or_has_no_open_loop_fails():
         lock.model_tuning(35, {35: 6e9}, {128: 5930e6, 384: 6103e6}, {235: 6001.4e6, 236: 6000.6e6})
     with pytest.raises(lock.BenchError):
         lock.model_tuning(35, {35: 6e9}, {128: 5930e6, 384: 6103e6}, {235: float("nan"), 236: 6000.6e6})
+
+
+def evaluate_law(expression, code):
+    """The period law's ngspice expression, evaluated in Python."""
+    return eval(expression, {"uramp": lambda x: max(x, 0.0), "code": code})
+
+
+def test_the_period_law_is_the_models_interpolation():
+    from model.tuning import interpolate_code
+    points = {384: 6.1032e9, 128: 5.9307e9, 236: 6.00136e9, 235: 6.00065e9}
+    expression = lock.period_law(points)
+    codes = np.array(sorted(points), dtype=float)
+    periods = np.array([1 / points[c] for c in sorted(points)])
+    # at the points, between them, and on the extended end segments
+    for code in (0.0, 128.0, 200.0, 235.0, 235.49, 236.0, 300.0, 384.0, 511.0):
+        assert evaluate_law(expression, code) == pytest.approx(interpolate_code(codes, periods, code), rel=1e-12)
+    # a step of one code between 235 and 236 is that pair's, not the sweep's slope
+    step = evaluate_law(expression, 235.0) - evaluate_law(expression, 236.0)
+    assert step == pytest.approx(1 / 6.00065e9 - 1 / 6.00136e9, rel=1e-9)
+
+
+def test_a_period_law_without_two_good_points_fails():
+    with pytest.raises(lock.BenchError):
+        lock.period_law({235: 6e9})
+    with pytest.raises(lock.BenchError):
+        lock.period_law({235: 6e9, 236: 0.0})
+    with pytest.raises(lock.BenchError):
+        lock.period_law({235: 6e9, 236: float("nan")})
+
+
+def test_the_behavioural_deck_defines_its_law_and_starts_its_phase_at_zero(tmp_path):
+    bench = lock.Bench.__new__(lock.Bench)
+    bench.folder, bench.header, bench.netlist, bench.kit = tmp_path, tmp_path / "h", tmp_path / "n", tmp_path / "k"
+    law = {128: 5.93e9, 384: 6.10e9}
+    path, _ = bench.loop_deck("settling", 35, tmp_path / "logic.vvp", 1e-9, 20e-9, 40e-9,
+                              top="behavioural", law=law)
+    text = path.read_text()
+    assert f".func dco_period(code) {{{lock.period_law(law)}}}" in text
+    assert ".ic v(xtop.xosc.dev)=0" in text
+    assert "pll_top_behavioural.sp" in text and "+ pll_top_behavioural" in text
+    path, _ = bench.loop_deck("check", 35, tmp_path / "logic.vvp", 1e-9, 20e-9, 40e-9)
+    text = path.read_text()
+    assert ".func" not in text and ".ic" not in text and "pll_top_behavioural" not in text
+    assert "blocks/pll_top.sp" in text and "+ pll_top\n" in text
+
+
+def two_run_bench(monkeypatch, form, settling_locked, check_ok):
+    """A Bench whose runs are stand-ins: a start pair at codes 235 and 236, a
+    model that settles in 20 cycles, and settling and check runs of given verdicts."""
+    bench = lock.Bench.__new__(lock.Bench)
+    bench.form = form
+    calls = []
+    runs = {235: (np.arange(8) * 4e-9, np.arange(8) * 4e-9 + 1e-9, 6.0005e9),
+            236: (np.arange(8) * 4e-9 + 1e-12, np.arange(8) * 4e-9 + 1e-9, 6.0012e9)}
+    held = (np.arange(8) * 4e-9 + 2e-12, np.arange(8) * 4e-9 + 1e-9)
+    monkeypatch.setattr(bench, "find_start", lambda *args: ((235, 731, 0.7e6, 6.001e9), runs))
+    monkeypatch.setattr(bench, "model_params", lambda *args: "params")
+    monkeypatch.setattr(bench, "model_run", lambda params, band, start, error, cycles:
+                        (20, np.full(max(cycles, 1), 20e-12)))
+    monkeypatch.setattr(bench, "behavioural_edges", lambda band, code, attempt: held)
+
+    def closed_loop(name, band, code, fraction, divider, reference, cycles, attempt, top="transistor"):
+        source = ("held behavioural run" if divider is held[0] else
+                  "open loop at 235" if divider is runs[235][0] else "another run")
+        calls.append((name, top, cycles, source, code, fraction))
+        return {"run": name}, 0.0
+    monkeypatch.setattr(bench, "closed_loop", closed_loop)
+    settling = lock.measure.LockFigures(locked=int(settling_locked), settle_ns=80.0, peak_error_ps=20.5,
+                                        initial_error_ps=20.0, hold_cycles=100, early_in_hold=40,
+                                        late_in_hold=60, fcnt_bad_cycles=0, cycles=126,
+                                        integrator_move_codes=1.6)
+    errors = np.full(126, 5e-12)
+    monkeypatch.setattr(bench, "figures", lambda vectors, start: (settling, errors, np.zeros(126), np.zeros(126)))
+    check_errors = np.full(11, 5.1e-12)
+    monkeypatch.setattr(bench, "cycles", lambda vectors, start: (None, check_errors, None, None, None))
+    verdict = lock.measure.CheckFigures(ok=int(check_ok), cycles=10, fcnt_bad_cycles=0, decided_cycles=10,
+                                        wrong_decisions=0, code_move_codes=2.0, error_drop_ps=2.0)
+    monkeypatch.setattr(lock.measure, "check_figures", lambda *args: verdict)
+    return bench, calls
+
+
+@pytest.mark.parametrize("settling_locked, check_ok, locked", [(1, 1, 1), (1, 0, 0), (0, 1, 0)])
+def test_the_two_run_form_locks_only_when_both_runs_pass(monkeypatch, settling_locked, check_ok, locked):
+    bench, calls = two_run_bench(monkeypatch, "two-run", settling_locked, check_ok)
+    figures, *_ = bench.run_at(35, 235.7, 0.7e6, {35: 6e9}, {128: 5.93e9, 384: 6.1e9}, {}, 0)
+    assert figures.locked == locked
+    assert bench.settling_locked == settling_locked
+    # the settling run is behavioural from its own held run, for the model's cycles;
+    # the check is on transistors from the open-loop run at the start code, for ten;
+    # both start at the same code and fraction
+    assert sorted(calls) == sorted([("settling", "behavioural", bench.run_cycles, "held behavioural run", 235, 731),
+                                    ("check", "transistor", lock.measure.CHECK_CYCLES, "open loop at 235", 235, 731)])
+    assert bench.run_cycles == lock.run_cycles(20)
+    assert bench.lock_run == "check" and bench.settle_run == "settling"
+    assert bench.check_difference_ps == pytest.approx(0.1)
+
+
+def test_the_full_form_runs_the_settling_on_transistors(monkeypatch):
+    bench, calls = two_run_bench(monkeypatch, "full", 1, 0)
+    figures, *_ = bench.run_at(35, 235.7, 0.7e6, {35: 6e9}, {128: 5.93e9, 384: 6.1e9}, {}, 2)
+    assert figures.locked == 1
+    assert calls == [("lock_retry2", "transistor", bench.run_cycles, "open loop at 235", 235, 731)]
+    assert bench.lock_run == "lock_retry2"

@@ -189,3 +189,86 @@ def test_integrator_move_counts_only_the_settled_cycles():
     assert measure.integrator_move(codes, 2, 258) == pytest.approx(2.0)
     assert measure.integrator_move(codes, 0, 258) == pytest.approx(258 - np.mean(codes))
     assert np.isnan(measure.integrator_move(codes, None, 258))
+
+
+# the transistor check of the two-run form
+
+def check_case(first_ps=20.0, drop_ps=0.4, start_code=235.5, codes=None, early=None, cycles=10):
+    """A start with the divider 20 ps ahead that the loop pulls in by drop_ps a cycle,
+    its code two below the start, every decision early."""
+    errors = (first_ps - drop_ps * np.arange(cycles + 1)) * 1e-12
+    codes = np.full(cycles + 1, start_code - 2.0) if codes is None else np.asarray(codes, dtype=float)
+    early = np.ones(cycles + 1, dtype=int) if early is None else np.asarray(early)
+    counts = np.full(cycles, measure.FCNT_PER_REFERENCE)
+    return errors, early, counts, codes
+
+
+def test_a_check_that_pulls_in_the_right_way_passes():
+    result = measure.check_figures(*check_case(), start_code=235.5)
+    assert result.ok == 1
+    assert result.cycles == 10
+    assert result.code_move_codes == pytest.approx(2.0)
+    assert result.error_drop_ps == pytest.approx(4.0)
+    assert result.decided_cycles == 10 and result.wrong_decisions == 0 and result.fcnt_bad_cycles == 0
+
+
+def test_a_check_with_the_divider_behind_wants_late_decisions_and_a_rising_code():
+    errors, _, counts, _ = check_case()
+    errors = -errors
+    late = -np.ones(11, dtype=int)
+    up = np.full(11, 237.5)
+    assert measure.check_figures(errors, late, counts, up, 235.5).ok == 1
+    # the same run with early decisions or a falling code has the wrong sign
+    assert measure.check_figures(errors, -late, counts, up, 235.5).wrong_decisions == 10
+    falling = measure.check_figures(errors, late, counts, np.full(11, 233.5), 235.5)
+    assert falling.ok == 0 and falling.code_move_codes == pytest.approx(-2.0)
+
+
+def test_a_code_that_moves_the_wrong_way_fails():
+    errors, early, counts, _ = check_case()
+    result = measure.check_figures(errors, early, counts, np.full(11, 237.5), 235.5)
+    assert result.ok == 0 and result.code_move_codes < 0
+
+
+def test_an_error_that_grows_fails():
+    result = measure.check_figures(*check_case(drop_ps=-0.4), start_code=235.5)
+    assert result.ok == 0 and result.error_drop_ps == pytest.approx(-4.0)
+
+
+def test_a_wrong_count_or_decision_fails():
+    errors, early, counts, codes = check_case()
+    counts[7] = 5
+    assert measure.check_figures(errors, early, counts, codes, 235.5).fcnt_bad_cycles == 1
+    assert measure.check_figures(errors, early, counts, codes, 235.5).ok == 0
+    errors, early, counts, codes = check_case()
+    early[3] = -1
+    result = measure.check_figures(errors, early, counts, codes, 235.5)
+    assert result.ok == 0 and result.wrong_decisions == 1
+
+
+def test_decisions_near_zero_error_are_not_held_to_a_sign():
+    # from 20 ps down by 2 ps a cycle: the errors of cycles 8 and 9 are 4 and 2 ps
+    errors, early, counts, codes = check_case(drop_ps=2.0)
+    early[8:] = -1
+    result = measure.check_figures(errors, early, counts, codes, 235.5)
+    assert result.decided_cycles == 8 and result.wrong_decisions == 0 and result.ok == 1
+
+
+def test_only_the_first_cycles_count():
+    errors, early, counts, codes = check_case(cycles=14)
+    counts[12] = 0
+    assert measure.check_figures(errors, early, counts, codes, 235.5).ok == 1
+
+
+def test_a_short_garbled_or_undecided_check_raises():
+    errors, early, counts, codes = check_case()
+    with pytest.raises(MeasureError):
+        measure.check_figures(errors[:10], early[:10], counts, codes[:10], 235.5)
+    with pytest.raises(MeasureError):
+        measure.check_figures(errors, early[:5], counts, codes, 235.5)
+    codes[4] = np.nan
+    with pytest.raises(MeasureError):
+        measure.check_figures(errors, early, counts, codes, 235.5)
+    errors, early, counts, codes = check_case(first_ps=2.0, drop_ps=0.1)
+    with pytest.raises(MeasureError):
+        measure.check_figures(errors, early, counts, codes, 235.5)

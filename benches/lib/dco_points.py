@@ -8,11 +8,11 @@ import math
 import numbers
 import os
 import re
-import resource
-import subprocess
+import threading
 from pathlib import Path
 
 import kitcells
+import spice_run
 
 TARGET_HZ = 6.0e9
 FINE_MIDDLE = 256
@@ -27,6 +27,8 @@ LAST_RISE = 13
 SETTLE = 0.5e-9
 STEPS_PER_CYCLE = 100
 SEARCH_LIMIT = 8
+# the fine curves' points run side by side, one ngspice thread each
+WORKERS = 3
 RUN_LIMIT_S = 600
 
 MEASURES = ("tstart", "tstop", "tfall", "power")
@@ -114,7 +116,7 @@ def header_at(header, temperature, run_dir):
     if temperature is None:
         return Path(header)
     copy = Path(run_dir) / f"header_{temperature:g}.sp"
-    copy.write_text(re.sub(r"(?im)^\s*\.temp\s.*$", f".temp {temperature:g}", text))
+    write_once(copy, re.sub(r"(?im)^\s*\.temp\s.*$", f".temp {temperature:g}", text))
     return copy
 
 
@@ -174,19 +176,24 @@ def default_guess(band):
 
 def simulate(deck, run_dir):
     """Run one deck, keep its log, return the log text and the CPU seconds."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log_path = deck.with_suffix(".log")
     try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, capture_output=True, text=True,
-                                timeout=RUN_LIMIT_S)
-    except subprocess.TimeoutExpired:
+        with open(log_path, "w") as stream:
+            returncode, cpu = spice_run.run_counted(["ngspice", "-b", deck.name], run_dir, stream, RUN_LIMIT_S)
+    except spice_run.RunTimeout:
         raise PointError(f"{deck.name}: ngspice ran past {RUN_LIMIT_S} s") from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    log = result.stdout + result.stderr
-    deck.with_suffix(".log").write_text(log)
-    if result.returncode != 0:
-        log += f"\nerror: ngspice exit code {result.returncode}\n"
+    log = log_path.read_text(errors="replace")
+    if returncode != 0:
+        log += f"\nerror: ngspice exit code {returncode}\n"
     return log, cpu
+
+
+def write_once(path, text):
+    """Write a file that runs side by side may each write with the same text:
+    through a spare of this thread's own, renamed over it."""
+    spare = path.with_name(f"{path.name}.{os.getpid()}.{threading.get_ident()}")
+    spare.write_text(text)
+    os.replace(spare, path)
 
 
 def run_point(header, netlist, run_dir, band, fine, temperature=None, guess_hz=None, step=None):
@@ -202,9 +209,7 @@ def run_point(header, netlist, run_dir, band, fine, temperature=None, guess_hz=N
             raise PointError(f"no file {path}")
     guess = guess_hz or default_guess(band)
     kit = run_dir / "kit.sp"
-    spare = run_dir / f"kit.sp.{os.getpid()}"
-    spare.write_text(kitcells.extract(KIT_CELLS))
-    os.replace(spare, kit)
+    write_once(kit, kitcells.extract(KIT_CELLS))
     hdr = header_at(header, temperature, run_dir)
     tag = "" if temperature is None else f"_t{temperature:g}"
     name = f"dco_b{band}_f{fine}{tag}"
@@ -326,10 +331,21 @@ def band_step_codes(points, band, mean_step_hz):
 def fine_curve(header, netlist, run_dir, band, temperature, guess_hz):
     """Frequencies at the boundary codes, all on the step of a 6 GHz cycle, so that the step's
     own error cancels between neighbouring codes."""
+    return fine_curves(header, netlist, lambda temperature: Path(run_dir), band, {temperature: guess_hz})[temperature]
+
+
+def fine_curves(header, netlist, folder_of, band, guesses):
+    """fine_curve at each temperature of guesses ({temperature: Hz}), every point side by side,
+    in the folder folder_of(temperature)."""
     step = 1 / (STEPS_PER_CYCLE * TARGET_HZ)
-    points = [run_point(header, netlist, run_dir, band, code, temperature, guess_hz, step)
-              for code in fine_boundary_codes()]
-    return points
+    jobs = [(temperature, code) for temperature in guesses for code in fine_boundary_codes()]
+    points = spice_run.side_by_side(
+        [lambda t=t, c=c: run_point(header, netlist, folder_of(t), band, c, t, guesses[t], step) for t, c in jobs],
+        WORKERS)
+    curves = {temperature: [] for temperature in guesses}
+    for (temperature, _), point in zip(jobs, points):
+        curves[temperature].append(point)
+    return curves
 
 
 def tuning_table(header, netlist, run_dir, temperatures, fine_temperatures=None):
@@ -374,9 +390,10 @@ def tuning_table(header, netlist, run_dir, temperatures, fine_temperatures=None)
     # fine curve
     codes = fine_boundary_codes()
     fine_freq, linearity, fine_runs = {}, {}, {}
+    curves = fine_curves(header, netlist, lambda temperature: run_dir / f"t{temperature:g}", fine_band,
+                         {temperature: points[temperature][fine_band]["f"] for temperature in fine_temperatures})
     for temperature in fine_temperatures:
-        curve = fine_curve(header, netlist, run_dir / f"t{temperature:g}", fine_band, temperature,
-                           points[temperature][fine_band]["f"])
+        curve = curves[temperature]
         cpu += sum(point["cpu_s"] for point in curve)
         fine_freq[temperature] = [point["f"] for point in curve]
         figures_here = fine_linearity(codes, fine_freq[temperature])

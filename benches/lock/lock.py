@@ -8,9 +8,9 @@ $SIGNOFF_DIR), or by hand with --header, --netlist and --dir.
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -23,6 +23,7 @@ import kitcells  # noqa: E402
 import loop_blocks  # noqa: E402
 import measure  # noqa: E402
 import rawfile  # noqa: E402
+import spice_run  # noqa: E402
 
 sys.path.insert(0, str(ROOT))
 from model import loop as model_loop  # noqa: E402
@@ -47,6 +48,14 @@ HOLD_SPARE = 32
 SETTLE_MARGIN = 1.25
 MODEL_CYCLES = 400
 MODEL_SEED = 1
+# the two-run form: the settling run with the behavioural oscillator and
+# dividers, and measure.CHECK_CYCLES reference cycles on transistors alone from
+# the same start, which must show six fcnt edges a cycle and a correction of
+# the right sign; the full form runs the whole settling on transistors
+FORMS = ("two-run", "full")
+# ngspice runs that do not depend on each other run side by side, one thread each
+WORKERS = 3
+LOGIC_LOCK = threading.Lock()
 PRE_CYCLES = 12
 START_EDGE = 4
 RESET_RELEASE = 2e-9
@@ -185,6 +194,24 @@ def model_tuning(band, band_points, sweep_fine, open_loops, ends=(128, 384), cen
     return bands, fines
 
 
+def period_law(points):
+    """The oscillator's period in seconds as an ngspice expression of `code`:
+    piecewise linear in the code through the points ({code: Hz}), with the end
+    segments extended, as model.tuning interpolates the fine law."""
+    codes = sorted(points)
+    if len(codes) < 2:
+        raise BenchError("the period law needs two codes at least")
+    frequencies = [float(points[code]) for code in codes]
+    if not all(np.isfinite(frequencies)) or not all(value > 0 for value in frequencies):
+        raise BenchError("a point of the period law is not a positive frequency")
+    periods = [1.0 / value for value in frequencies]
+    slopes = [(b - a) / (cb - ca) for a, b, ca, cb in zip(periods, periods[1:], codes, codes[1:])]
+    terms = [f"{periods[0]!r}", f"({slopes[0]!r}) * (code - {codes[0]})"]
+    for code, before, after in zip(codes[1:-1], slopes, slopes[1:]):
+        terms.append(f"({after - before!r}) * uramp(code - {code})")
+    return " + ".join(terms)
+
+
 def run_cycles(model_settle_cycles, hold=measure.HOLD_CYCLES, spare=HOLD_SPARE, margin=SETTLE_MARGIN):
     """Reference cycles of the closed loop: the model's settling for the
     start with a margin for the model's error, the hold of the lock verdict
@@ -220,18 +247,25 @@ def failure(kind, message, cpu):
     return error
 
 
-def run_once(deck_path, log_path, raw_path, stop):
-    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+def ngspice_batch(deck_path, log_path):
+    """Run ngspice on one deck; its exit code and its own CPU seconds."""
     with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=log, stderr=subprocess.STDOUT,
-                                cwd=deck_path.parent)
-    end = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (end.ru_utime - start.ru_utime) + (end.ru_stime - start.ru_stime)
+        return spice_run.run_counted(["ngspice", "-b", str(deck_path)], deck_path.parent, log)
+
+
+def side_by_side(calls):
+    """Each call in a thread, WORKERS at once, results in order; a stall is
+    raised only where no call failed otherwise."""
+    return spice_run.side_by_side(calls, WORKERS, last=(NumericalStall,))
+
+
+def run_once(deck_path, log_path, raw_path, stop):
+    returncode, cpu = ngspice_batch(deck_path, log_path)
     text = Path(log_path).read_text(errors="replace")
     problems = [line for line in text.splitlines() if ERROR_PATTERN.search(line)
                 and "warning" not in line.lower()]
-    if result.returncode != 0 or problems:
-        message = (f"ngspice failed on {deck_path.name} (exit {result.returncode}): "
+    if returncode != 0 or problems:
+        message = (f"ngspice failed on {deck_path.name} (exit {returncode}): "
                    + "; ".join(problem[-200:] for problem in problems[:5]))
         raise failure(NumericalStall if STALL_PATTERN.search(message) else BenchError, message, cpu)
     if not Path(raw_path).exists():
@@ -277,19 +311,22 @@ def run_ngspice(deck_path, log_path, raw_path, stop, factors=RETRIES):
 
 
 class Bench:
-    def __init__(self, header, netlist, folder, vdd, corner, top):
+    def __init__(self, header, netlist, folder, vdd, corner, form="two-run"):
         self.header = Path(header)
         self.netlist = Path(netlist)
         self.folder = Path(folder)
         self.vdd = vdd
         self.corner = corner
-        self.top = top
+        if form not in FORMS:
+            raise BenchError(f"no form {form}")
+        self.form = form
         self.folder.mkdir(parents=True, exist_ok=True)
         self.kit = self.folder / "kit.sp"
         self.kit.write_text(kitcells.extract(KIT_CELLS))
         self.cpu = {}
         self.total_cpu = {}
         self.retries = {}
+        self.compiled = set()
 
     def simulate(self, name, path, raw, stop, factors=RETRIES):
         """Run one deck and record its CPU time, every attempt's and its reruns."""
@@ -297,19 +334,19 @@ class Bench:
             path, self.folder / f"{name}.log", raw, stop, factors)
         return vectors
 
-    def includes(self):
+    def includes(self, top):
         lines = [f".include {self.header}", f".include {self.netlist}", f".include {self.kit}"]
-        if self.top == "transistor":
+        if top == "transistor":
             lines.append(f".include {ROOT / 'blocks' / 'pll_top.sp'}")
         else:
             lines.append(f".include {ROOT / 'benches' / 'behavioural' / 'pll_top_behavioural.sp'}")
         return lines
 
     # oscillator sweep on the whole deck, logic held at the code under test
-    def dco_frequency(self, band, fine, name, top_params=""):
+    def dco_frequency(self, band, fine, name):
         stop = 8e-9
         vvp = self.logic(fine)
-        path, raw = self.loop_deck(name, band, vvp, 1e-9, NEVER, stop, top_params, ["v(xtop.ring)"])
+        path, raw = self.loop_deck(name, band, vvp, 1e-9, NEVER, stop, extra=["v(xtop.ring)"])
         vectors = self.simulate(name, path, raw, stop)
         edges = measure.crossings(vectors["time"], vectors["v(xtop.ring)"], self.vdd / 2)
         edges = edges[edges > 4e-9]
@@ -317,36 +354,41 @@ class Bench:
             raise BenchError(f"{name}: the oscillator gave {len(edges)} edges after 4 ns")
         return (len(edges) - 1) / (edges[-1] - edges[0])
 
-    def find_lock_code(self, top_params=""):
+    def find_lock_code(self):
         low, high = 0, 127
         points = {}
         while low < high:
             band = (low + high) // 2
             try:
-                points[band] = self.dco_frequency(band, 256, f"sweep_band{band}", top_params)
+                points[band] = self.dco_frequency(band, 256, f"sweep_band{band}")
             except BenchError:
                 # a neighbour serves the search where a point stalls
                 band = band + 1 if band + 1 < high else band - 1
                 if band < low:
                     raise
-                points[band] = self.dco_frequency(band, 256, f"sweep_band{band}", top_params)
+                points[band] = self.dco_frequency(band, 256, f"sweep_band{band}")
             if points[band] > DCO_TARGET:
                 low = band + 1
             else:
                 high = band
         candidates = [b for b in (low - 1, low) if 0 <= b <= 127]
-        for band in candidates:
-            if band not in points:
-                try:
-                    points[band] = self.dco_frequency(band, 256, f"sweep_band{band}", top_params)
-                except BenchError:
-                    pass
+
+        def neighbour(band):
+            try:
+                return self.dco_frequency(band, 256, f"sweep_band{band}")
+            except BenchError:
+                return None
+
+        missing = [band for band in candidates if band not in points]
+        for band, frequency in zip(missing, side_by_side([lambda b=b: neighbour(b) for b in missing])):
+            if frequency is not None:
+                points[band] = frequency
         candidates = [b for b in candidates if b in points]
         if not candidates:
             raise BenchError(f"no band next to {low} could be simulated")
         band = min(candidates, key=lambda b: abs(points[b] - DCO_TARGET))
-        low_f = self.dco_frequency(band, 128, "sweep_fine128", top_params)
-        high_f = self.dco_frequency(band, 384, "sweep_fine384", top_params)
+        low_f, high_f = side_by_side([lambda: self.dco_frequency(band, 128, "sweep_fine128"),
+                                      lambda: self.dco_frequency(band, 384, "sweep_fine384")])
         slope = (high_f - low_f) / 256
         if slope <= 0:
             raise BenchError(f"fine bank does not raise the frequency ({low_f:.4e} to {high_f:.4e} Hz)")
@@ -354,13 +396,22 @@ class Bench:
         if not 0 <= code <= 511:
             raise BenchError(f"6 GHz needs fine code {code:.1f} at band {band}")
         code = int(round(code))
-        check = self.dco_frequency(band, code, f"sweep_fine{code}", top_params)
+        check = self.dco_frequency(band, code, f"sweep_fine{code}")
         fine_points = {128: low_f, 384: high_f, code: check}
         return band, code, check, slope, points, fine_points
 
     # closed loop
     def logic(self, start_fine, start_fraction=0):
-        output = self.folder / "logic.vvp"
+        # one compiled logic for each start, compiled once, since runs side by
+        # side may hold the same start or different ones
+        output = self.folder / f"logic_{start_fine}_{start_fraction}.vvp"
+        with LOGIC_LOCK:
+            if output not in self.compiled:
+                self.compile_logic(output, start_fine, start_fraction)
+                self.compiled.add(output)
+        return output
+
+    def compile_logic(self, output, start_fine, start_fraction):
         command = ["iverilog", "-g2012", "-o", str(output),
                    f"-Pokapi_lock_logic.START_FINE={start_fine}",
                    f"-Pokapi_lock_logic.START_FRACTION={start_fraction}",
@@ -370,12 +421,13 @@ class Bench:
         result = subprocess.run(command, capture_output=True, text=True)
         if result.returncode != 0:
             raise BenchError("iverilog failed: " + result.stderr.strip())
-        return output
 
-    def loop_deck(self, name, band, vvp, reference_delay, release, stop, top_params="", extra=(),
-                  step=MAX_STEP):
+    def loop_deck(self, name, band, vvp, reference_delay, release, stop, extra=(),
+                  step=MAX_STEP, top="transistor", law=None):
+        """The whole deck, on transistors or with the behavioural oscillator
+        and dividers, whose period law (points {fine code: Hz}) it defines."""
         vdd = "{vdd}"
-        deck = [f"closed loop {name}", *self.includes(), *SUPPLY,
+        deck = [f"closed loop {name}", *self.includes(top), *SUPPLY,
                 "Xen 0 vdd en_in en INVx1_ASAP7_75t_R",
                 f"Vrstb rstb_in 0 pwl 0 {vdd} {RESET_RELEASE:.6g} {vdd} {RESET_RELEASE + 20e-12:.6g} 0",
                 "Xrstb 0 vdd rstb_in rstb INVx1_ASAP7_75t_R"]
@@ -407,11 +459,14 @@ class Bench:
                  ".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=10e-12 t_fall=10e-12"]
         deck += [f"Xfine{b} 0 vdd fine{b}_in fine{b} INVx1_ASAP7_75t_R" for b in range(9)]
 
-        cell = "pll_top" if self.top == "transistor" else "pll_top_behavioural"
+        cell = "pll_top"
+        if top == "behavioural":
+            cell = "pll_top_behavioural"
+            deck += [f".func dco_period(code) {{{period_law(law)}}}", ".ic v(xtop.xosc.dev)=0"]
         deck += ["Xtop vdd 0 en band0 band1 band2 band3 band4 band5 band6",
                  "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 trim0 trim1 trim2 trim3",
                  "+ rstb ref early fcnt fdiv lane0p lane0n lane1p lane1n lane2p lane2n lane3p lane3n",
-                 f"+ {cell} {top_params}".rstrip()]
+                 f"+ {cell}"]
         raw = self.folder / f"{name}.raw"
         vectors = ["v(ref)", "v(fdiv)", "v(fcnt)", "v(early)"] + [f"v(fine{b})" for b in range(9)] + list(extra)
         deck += control(raw, vectors, stop, step)
@@ -419,13 +474,13 @@ class Bench:
         path.write_text("\n".join(deck) + "\n")
         return path, raw
 
-    def open_loop(self, band, start_fine, top_params, attempt=0):
+    def open_loop(self, band, start_fine, attempt=0):
         """Run the whole deck with the logic held at a whole code, for the
         divider's edges and its frequency, at the step of the given attempt."""
         vvp = self.logic(start_fine)
         stop = RESET_RELEASE + (PRE_CYCLES + 2) * REFERENCE_PERIOD
         name = f"open_loop_{start_fine}" + (f"_retry{attempt}" if attempt else "")
-        path, raw = self.loop_deck(name, band, vvp, 1e-9, NEVER, stop, top_params,
+        path, raw = self.loop_deck(name, band, vvp, 1e-9, NEVER, stop,
                                    step=MAX_STEP * RETRIES[attempt])
         vectors = self.simulate(name, path, raw, stop, factors=(1.0,))
         half = self.vdd / 2
@@ -437,18 +492,22 @@ class Bench:
         frequency = 24 * (len(settled) - 1) / (settled[-1] - settled[0])
         return divider, reference, frequency
 
-    def find_start(self, band, estimate, slope, top_params, attempt):
-        """Open-loop runs at whole codes around the estimate until two
-        neighbouring codes bracket 6 GHz plus the start offset."""
+    def find_start(self, band, estimate, slope, attempt):
+        """Open-loop runs at whole codes around the estimate, a neighbouring
+        pair side by side, until two neighbouring codes bracket 6 GHz plus
+        the start offset."""
         target = DCO_TARGET + START_OFFSET_HZ
         runs = {}
         code = int(np.floor(estimate))
         for _ in range(START_RUNS):
+            wanted = []
             for fine in (code, code + 1):
                 if not 0 <= fine <= 511:
                     raise BenchError(f"start code {fine} is outside the fine range")
-                if fine not in runs and len(runs) < START_RUNS:
-                    runs[fine] = self.open_loop(band, fine, top_params, attempt)
+                if fine not in runs and len(runs) + len(wanted) < START_RUNS:
+                    wanted.append(fine)
+            results = side_by_side([lambda f=f: self.open_loop(band, f, attempt) for f in wanted])
+            runs.update(zip(wanted, results))
             frequencies = {fine: run[2] for fine, run in runs.items()}
             found = start_point(frequencies, target)
             if found is not None:
@@ -458,6 +517,42 @@ class Bench:
             code = next_start_code(frequencies, target, slope)
         raise BenchError(f"no two neighbouring fine codes of {sorted(runs)} bracket "
                          f"{target / 1e9:.6f} GHz in {len(runs)} open-loop runs")
+
+    def behavioural_edges(self, band, code, attempt):
+        """Divider and reference edges of the behavioural deck with the logic
+        held at the start code, up to the start edge and one more cycle."""
+        vvp = self.logic(code)
+        stop = RESET_RELEASE + (START_EDGE + 2) * REFERENCE_PERIOD
+        name = "settling_held" + (f"_retry{attempt}" if attempt else "")
+        path, raw = self.loop_deck(name, band, vvp, 1e-9, NEVER, stop, step=MAX_STEP * RETRIES[attempt],
+                                   top="behavioural", law=self.law)
+        vectors = self.simulate(name, path, raw, stop, factors=(1.0,))
+        half = self.vdd / 2
+        divider = measure.crossings(vectors["time"], vectors["v(fdiv)"], half)
+        # the behavioural dividers run from time zero: the edges before the
+        # reset's release fall in the supply's ramp and are not counted
+        divider = divider[divider > RESET_RELEASE]
+        reference = measure.crossings(vectors["time"], vectors["v(ref)"], half)
+        if len(divider) <= START_EDGE or len(reference) < 2:
+            raise BenchError(f"behavioural held run: {len(divider)} divider and {len(reference)} reference edges")
+        return divider, reference
+
+    def closed_loop(self, name, band, code, fraction, divider, reference, cycles, attempt, top="transistor"):
+        """The closed loop from the start: the reference edge 20 ps after the
+        START_EDGE divider edge of the held run at the start code (divider and
+        reference edges of that run, same top), which the closed loop repeats
+        until its release, then `cycles` reference cycles. Returns the
+        vectors and the start time."""
+        buffer_delay = float(np.median((reference - 1e-9) % REFERENCE_PERIOD))
+        start = divider[START_EDGE] + START_ERROR
+        reference_delay = (start - buffer_delay) % REFERENCE_PERIOD
+        release = start - REFERENCE_PERIOD / 4
+        stop = start + cycles * REFERENCE_PERIOD + REFERENCE_PERIOD / 2
+        vvp = self.logic(code, fraction)
+        path, raw = self.loop_deck(name, band, vvp, reference_delay, release, stop,
+                                   step=MAX_STEP * RETRIES[attempt], top=top,
+                                   law=self.law if top == "behavioural" else None)
+        return self.simulate(name, path, raw, stop, factors=(1.0,)), start
 
     def block_figures(self):
         """Detector, divider and code-path figures for the model, from the
@@ -514,7 +609,7 @@ class Bench:
             raise BenchError("the model lost a divider edge from the transistor start")
         return measure.settle_index(errors * 1e12), errors
 
-    def run(self, band, lock_code, check_hz, slope, band_points, fine_points, blocks, top_params=""):
+    def run(self, band, lock_code, check_hz, slope, band_points, fine_points, blocks):
         """Start search, model and closed loop at one step cap; a stall in any
         of them reruns all three at the next cap, so the start edge and the
         start frequency always come from the step of the run that finished."""
@@ -524,14 +619,14 @@ class Bench:
         self.stalled_cpu = 0.0
         for attempt in range(len(RETRIES)):
             try:
-                return self.run_at(band, estimate, slope, band_points, fine_points, blocks, top_params, attempt)
+                return self.run_at(band, estimate, slope, band_points, fine_points, blocks, attempt)
             except NumericalStall as error:
                 failures.append(str(error))
                 self.stalled_cpu += getattr(error, "cpu", 0.0)
         raise BenchError(" / ".join(failures))
 
-    def run_at(self, band, estimate, slope, band_points, fine_points, blocks, top_params, attempt):
-        (code, fraction, step_hz, start_hz), runs = self.find_start(band, estimate, slope, top_params, attempt)
+    def run_at(self, band, estimate, slope, band_points, fine_points, blocks, attempt):
+        (code, fraction, step_hz, start_hz), runs = self.find_start(band, estimate, slope, attempt)
         if abs(start_hz - DCO_TARGET - START_OFFSET_HZ) > START_WINDOW_CODES * step_hz:
             raise BenchError(f"start {start_hz / 1e9:.6f} GHz is outside a quarter code of the offset")
         divider, reference, _ = runs[code]
@@ -545,36 +640,54 @@ class Bench:
         # the model from this start sizes the run
         bands, fines = model_tuning(band, band_points, fine_points, {fine: run[2] for fine, run in runs.items()})
         self.params = self.model_params(band, bands, fines, blocks)
+        # the behavioural oscillator's period law: the model's at the lock band
+        self.law = fines
         settle, _ = self.model_run(self.params, band, (code, fraction), START_ERROR, MODEL_CYCLES)
         if settle is None:
             raise BenchError(f"the model does not settle within {MODEL_CYCLES} cycles from the start")
         self.model_plan_cycles = settle
         self.run_cycles = run_cycles(settle)
 
-        # place the reference edge 20 ps after a divider edge of the held run
-        # at this code, which the closed loop repeats until its release
-        buffer_delay = float(np.median((reference - 1e-9) % REFERENCE_PERIOD))
-        start = divider[START_EDGE] + START_ERROR
-        reference_delay = (start - buffer_delay) % REFERENCE_PERIOD
-        release = start - REFERENCE_PERIOD / 4
-
-        # closed loop from the first reference edge after release
-        stop = start + self.run_cycles * REFERENCE_PERIOD + REFERENCE_PERIOD / 2
-        vvp = self.logic(code, fraction)
-        name = "lock" + (f"_retry{attempt}" if attempt else "")
-        path, raw = self.loop_deck(name, band, vvp, reference_delay, release, stop, top_params,
-                                   step=MAX_STEP * RETRIES[attempt])
-        vectors = self.simulate(name, path, raw, stop, factors=(1.0,))
-        self.lock_run = name
         self.lock_attempt = attempt
-        figures, errors, codes, edges = self.figures(vectors, start)
+        suffix = f"_retry{attempt}" if attempt else ""
+        if self.form == "full":
+            # the whole settling on transistors
+            self.lock_run = "lock" + suffix
+            vectors, start = self.closed_loop(self.lock_run, band, code, fraction, divider, reference,
+                                              self.run_cycles, attempt)
+            figures, errors, codes, edges = self.figures(vectors, start)
+        else:
+            # the two-run form: the settling run and the transistor check side by side
+            self.settle_run, self.lock_run = "settling" + suffix, "check" + suffix
+
+            def settling():
+                held = self.behavioural_edges(band, code, attempt)
+                return self.closed_loop(self.settle_run, band, code, fraction, *held, self.run_cycles,
+                                        attempt, top="behavioural")
+
+            def check():
+                return self.closed_loop(self.lock_run, band, code, fraction, divider, reference,
+                                        measure.CHECK_CYCLES, attempt)
+
+            (settle_vectors, settle_start), (check_vectors, check_start) = side_by_side([settling, check])
+            figures, errors, codes, edges = self.figures(settle_vectors, settle_start)
+            _, check_errors, check_early, check_counts, check_codes = self.cycles(check_vectors, check_start)
+            self.check = measure.check_figures(check_errors, check_early, check_counts, check_codes,
+                                               self.start_fine)
+            span = min(len(errors), len(check_errors), measure.CHECK_CYCLES + 1)
+            # the settling run against the transistors over the check's cycles
+            self.check_difference_ps = float(np.max(np.abs(check_errors[:span] - errors[:span])) * 1e12)
+            self.settling_locked = figures.locked
+            figures.locked = int(figures.locked and self.check.ok)
 
         # the model again from the start that the finished run measured
         index, model_errors = self.model_run(self.params, band, (code, fraction), float(errors[0]), len(errors))
         self.comparison = model_comparison(figures, index, model_errors)
         return figures, errors, codes, edges
 
-    def figures(self, vectors, start):
+    def cycles(self, vectors, start):
+        """Reference edges from the start, phase errors, decisions, fcnt counts
+        and fine codes, one a reference cycle."""
         half = self.vdd / 2
         t = vectors["time"]
         reference = measure.crossings(t, vectors["v(ref)"], half)
@@ -588,6 +701,10 @@ class Bench:
         for bit in range(9):
             level = np.interp(reference - REFERENCE_PERIOD / 4, t, vectors[f"v(fine{bit})"]) > half
             codes += level * (1 << bit)
+        return reference, errors, early, counts, codes
+
+    def figures(self, vectors, start):
+        reference, errors, early, counts, codes = self.cycles(vectors, start)
         figures = measure.lock_figures(reference, errors, early, counts, codes, start_time=reference[0],
                                        start_code=self.start_fine, start_step_codes=self.start_step_codes)
         return figures, errors, codes, reference
@@ -600,22 +717,23 @@ def main():
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "0")))
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--top", choices=["transistor", "behavioural"], default="transistor")
-    parser.add_argument("--top-params", default="", help="parameters of the behavioural top")
+    parser.add_argument("--form", choices=FORMS, default="two-run",
+                        help="two-run: the behavioural settling run and the transistor check; "
+                             "full: the whole settling on transistors")
     args = parser.parse_args()
     if not (args.header and args.netlist and args.dir and args.vdd > 0):
         raise SystemExit("lock.py: needs a header, a netlist, a run folder and vdd")
 
     wall = time.time()
-    bench = Bench(args.header, args.netlist, args.dir, args.vdd, args.corner, args.top)
+    bench = Bench(args.header, args.netlist, args.dir, args.vdd, args.corner, args.form)
     try:
-        band, code, check, slope, band_points, fine_points = bench.find_lock_code(args.top_params)
+        band, code, check, slope, band_points, fine_points = bench.find_lock_code()
         print(f"lock_band = {band}")
         print(f"sweep_lock_code = {code}")
         print(f"fine_mhz_per_code = {slope / 1e6:.4f}")
         blocks = bench.block_figures()
         figures, errors, codes, reference = bench.run(band, code, check, slope, band_points, fine_points,
-                                                      blocks, args.top_params)
+                                                      blocks)
     except (BenchError, measure.MeasureError, rawfile.RawFileError, loop_blocks.BlockError,
             model_bench.BenchError, ValueError) as error:
         print(f"lock.py: {error}", file=sys.stderr)
@@ -626,13 +744,29 @@ def main():
                delimiter=",", header="reference_s,error_ps,fine", comments="")
     bench.params.save(Path(args.dir) / "model_params.json")
     comparison = bench.comparison
+    print(f"form = {bench.form}")
     print(f"start_code = {bench.start_code}")
     print(f"start_fraction = {bench.start_fraction / FRACTION_STEPS:.4f}")
     print(f"start_offset_mhz = {bench.start_offset / 1e6:.4f}")
     print(f"start_pair_step_mhz = {bench.start_step_hz / 1e6:.4f}")
     print(f"model_plan_settle_cycles = {bench.model_plan_cycles}")
     print(f"run_cycles = {bench.run_cycles}")
+    # the settling figures name their run: the transistor run of the full
+    # form, or the behavioural settling run of the two-run form
+    settle_run = bench.lock_run if bench.form == "full" else bench.settle_run
+    print(f"settle_run = {settle_run}")
     print(f"locked = {figures.locked}")
+    if bench.form == "two-run":
+        print(f"settling_locked = {bench.settling_locked}")
+        check_figures = bench.check
+        print(f"check_ok = {check_figures.ok}")
+        print(f"check_cycles = {check_figures.cycles}")
+        print(f"check_fcnt_bad_cycles = {check_figures.fcnt_bad_cycles}")
+        print(f"check_decided_cycles = {check_figures.decided_cycles}")
+        print(f"check_wrong_decisions = {check_figures.wrong_decisions}")
+        print(f"check_code_move_codes = {check_figures.code_move_codes:.3f}")
+        print(f"check_error_drop_ps = {check_figures.error_drop_ps:.3f}")
+        print(f"check_difference_ps = {bench.check_difference_ps:.3f}")
     print(f"settle_ns = {figures.settle_ns:.3f}")
     print(f"peak_error_ps = {figures.peak_error_ps:.3f}")
     print(f"initial_error_ps = {figures.initial_error_ps:.3f}")
@@ -647,11 +781,16 @@ def main():
     for key in ("model_settle_ns", "model_peak_error_ps", "settle_error_pct", "peak_error_pct"):
         if np.isfinite(comparison[key]):
             print(f"{key} = {comparison[key]:.3f}")
+    # cpu_s is the transistor run's: the whole settling, or the check
     print(f"lock_run = {bench.lock_run}")
     print(f"cpu_s = {bench.cpu[bench.lock_run]:.1f}")
+    loops = [bench.lock_run]
+    if bench.form == "two-run":
+        print(f"settling_cpu_s = {bench.cpu[bench.settle_run]:.1f}")
+        loops.append(bench.settle_run)
     print(f"lock_attempts = {bench.lock_attempt + 1}")
     print(f"blocks_cpu_s = {bench.blocks_cpu:.1f}")
-    setup = sum(v for k, v in bench.total_cpu.items() if k != bench.lock_run) + bench.stalled_cpu
+    setup = sum(v for k, v in bench.total_cpu.items() if k not in loops) + bench.stalled_cpu
     print(f"setup_cpu_s = {setup:.1f}")
     print(f"retries = {sum(bench.retries.values()) + bench.lock_attempt}")
     print(f"wall_s = {time.time() - wall:.1f}")

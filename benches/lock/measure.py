@@ -11,6 +11,10 @@ FCNT_PER_REFERENCE = 6
 # start step within this many codes, so that a loop whose integrator never
 # moves (its proportional path alone holding the window) is not locked
 MOVE_TOLERANCE_CODES = 1.0
+# the transistor check of the two-run form: reference cycles from the start,
+# and the error above which a decision must have the error's sign
+CHECK_CYCLES = 10
+DECIDED_PS = 5.0
 
 
 class MeasureError(ValueError):
@@ -142,3 +146,48 @@ def lock_figures(reference_edges, errors, early, fcnt_counts, codes, start_time,
         cycles=len(errors_ps),
         integrator_move_codes=move,
     )
+
+
+@dataclass
+class CheckFigures:
+    ok: int
+    cycles: int
+    fcnt_bad_cycles: int
+    decided_cycles: int
+    wrong_decisions: int
+    code_move_codes: float
+    error_drop_ps: float
+
+
+def check_figures(errors, early, fcnt_counts, codes, start_code, cycles=CHECK_CYCLES, decided_ps=DECIDED_PS):
+    """The short transistor run of the two-run form, over its first `cycles`
+    reference cycles (cycles + 1 edges): fcnt counts 6 edges in every cycle;
+    every decision taken where the error is at least decided_ps has the
+    error's sign (early, +1, while the divider leads); the mean fine code after
+    the first edge has moved from the start code against the start error's
+    sign (code_move_codes is positive for the right way); and the error has
+    shrunk (error_drop_ps, first minus last in magnitude, is positive)."""
+    errors_ps = np.asarray(errors, dtype=float) * 1e12
+    early = np.asarray(early)
+    fcnt_counts = np.asarray(fcnt_counts)
+    codes = np.asarray(codes, dtype=float)
+    if not (len(errors_ps) == len(early) == len(codes)):
+        raise MeasureError("errors, decisions and fine codes differ in length")
+    if len(errors_ps) < cycles + 1 or len(fcnt_counts) < cycles:
+        raise MeasureError(f"the check needs {cycles + 1} reference edges and {cycles} fcnt counts, "
+                           f"and has {len(errors_ps)} and {len(fcnt_counts)}")
+    if not (np.all(np.isfinite(errors_ps)) and np.all(np.isfinite(codes)) and np.isfinite(start_code)):
+        raise MeasureError("an error, a fine code or the start code is not a number")
+    errors_ps, early, codes = errors_ps[:cycles + 1], early[:cycles], codes[:cycles + 1]
+    fcnt_counts = fcnt_counts[:cycles]
+    if abs(errors_ps[0]) < decided_ps:
+        raise MeasureError(f"a start error of {errors_ps[0]:.2f} ps is too small to show a correction's sign")
+    sign = 1.0 if errors_ps[0] > 0 else -1.0
+    decided = np.abs(errors_ps[:cycles]) >= decided_ps
+    wrong = int(np.sum(decided & (early != np.sign(errors_ps[:cycles]))))
+    move = sign * (start_code - float(np.mean(codes[1:])))
+    drop = float(abs(errors_ps[0]) - abs(errors_ps[cycles]))
+    bad = int(np.sum(fcnt_counts != FCNT_PER_REFERENCE))
+    ok = int(bad == 0 and int(np.sum(decided)) > 0 and wrong == 0 and move > 0 and drop > 0)
+    return CheckFigures(ok=ok, cycles=cycles, fcnt_bad_cycles=bad, decided_cycles=int(np.sum(decided)),
+                        wrong_decisions=wrong, code_move_codes=move, error_drop_ps=drop)
