@@ -10,9 +10,10 @@ on the ASAP7 predictive kit at 0.7 V ±5% from -40 to 125 °C.
 Every block is transistors, and the whole logic is synthesisable
 SystemVerilog with a bit-exact Python twin that runs in the loop model. The
 model takes its block figures from transistor runs at each corner and wire
-scale. The closed loop on transistors locks at tt, ss and ff (see Closed
-loop). Every
-figure below names the run that made it and says whether it comes from
+scale. The closed loop locks at tt, ss and ff in the specification's
+two-run form (a settling run with the behavioural oscillator and dividers
+and the transistor detector, and ten cycles on transistors), and with the
+whole settling on transistors (see Closed loop). Every figure below names the run that made it and says whether it comes from
 transistors (the schematic netlists of ``blocks/``), the model or a
 behavioural run. Nothing here is extracted from a layout, and doubled wire
 loads (``wire_scale`` 2) stand in for it where a figure gives both scales.
@@ -429,7 +430,203 @@ worse end.
 Closed loop
 -----------
 
-.. list-table:: Closed loop on transistors (``lock`` bench in the clean-clone CI run of commit f594bcb)
+The whole settling on transistors takes 41 to 54 minutes of CPU a corner
+(see The whole settling on transistors, below), over the specification's
+30 minutes, so CI runs the specification's two-run form in its place:
+
+- the settling run: the whole deck with the behavioural oscillator and
+  dividers of ``benches/behavioural/pll_top_behavioural.sp`` fitted at the
+  corner, the detector (``bbpd``) on transistors behind kit buffers, and
+  the loop filter's RTL in d_cosim. The oscillator's period is piecewise
+  linear in the fine code through the bench's own open-loop runs near the
+  start and its sweep's codes 128 and 384 at the lock band, the same law
+  as the model's there; its phase is 6 GHz times the time plus a
+  deviation that a capacitor integrates, and the dividers are exact
+  fractions of that phase (÷24 for ``fdiv``, ÷4 for ``fcnt``).
+- the check: every block on transistors, from the same start for ten
+  reference cycles. It must show six ``fcnt`` edges in every cycle, every
+  decision taken where the error is at least 5 ps with the error's sign,
+  the mean fine code moving against the start error, and the error
+  shrinking.
+
+``lock.locked`` is 1 only when the settling run holds lock and the check
+passes. The settling figures, the hold and the model comparison come from
+the settling run; ``lock.cpu_s`` is the check's CPU, the run on transistors.
+
+.. list-table:: Closed loop, two-run form (``lock`` bench in the clean-clone CI run of commit 458d444)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - lock reached and held, both runs (``lock.locked``)
+     - 1
+     - 1
+     - 1
+   * - settling run locked (``lock.settling_locked``)
+     - 1
+     - 1
+     - 1
+   * - check on transistors passed (``lock.check_ok``)
+     - 1
+     - 1
+     - 1
+   * - check: cycles with a wrong fcnt count, decisions of the wrong sign / decided cycles
+     - 0, 0 / 10
+     - 0, 0 / 10
+     - 0, 0 / 10
+   * - check: code move against the error, drop of the error (``lock.check_code_move_codes``, ``lock.check_error_drop_ps``)
+     - 2.09 codes, 2.45 ps
+     - 2.02 codes, 3.41 ps
+     - 2.11 codes, 1.93 ps
+   * - settling run against the check over its ten cycles, largest difference (``lock.check_difference_ps``)
+     - 0.18 ps
+     - 0.14 ps
+     - 0.13 ps
+   * - settling time, settling run (``lock.settle_ns``)
+     - 96 ns
+     - 84 ns
+     - 108 ns
+   * - peak phase error, settling run (``lock.peak_error_ps``)
+     - 20.48 ps
+     - 20.37 ps
+     - 20.38 ps
+   * - hold in the ±10 ps window, of 64 needed (``lock.hold_cycles``)
+     - 103 cycles
+     - 103 cycles
+     - 104 cycles
+   * - spare hold beyond the 64 (``lock.hold_spare_cycles``)
+     - 39 cycles
+     - 39 cycles
+     - 40 cycles
+   * - decisions early / late in the hold
+     - 41 / 62
+     - 44 / 59
+     - 38 / 66
+   * - start: band, whole code + fraction
+     - band 35, 235 + 0.489
+     - band 10, 232 + 0.621
+     - band 79, 273 + 0.707
+   * - start offset from 6 GHz, and the step of its code pair (``lock.start_offset_mhz``, ``lock.start_pair_step_mhz``)
+     - +0.9997 / 0.710 MHz
+     - +1.0000 / 0.749 MHz
+     - +0.9999 / 0.615 MHz
+   * - initial phase error, settling run (``lock.initial_error_ps``)
+     - 20.05 ps
+     - 20.01 ps
+     - 20.00 ps
+   * - sweep's lock code and fine step
+     - 231, 0.6736 MHz
+     - 227, 0.7610 MHz
+     - 269, 0.6081 MHz
+   * - integrator move against the start step (``lock.integrator_move_codes``, ``lock.start_step_codes``)
+     - 1.70 / 1.48 codes
+     - 1.54 / 1.31 codes
+     - 1.93 / 1.64 codes
+   * - model's settling for the start, planned (``lock.model_plan_settle_cycles``) and run length (``lock.run_cycles``)
+     - 24 / 126 cycles
+     - 21 / 123 cycles
+     - 27 / 130 cycles
+   * - model from the measured start: settling, peak error
+     - 96 ns, 20.49 ps
+     - 84 ns, 20.37 ps
+     - 108 ns, 20.38 ps
+   * - model against the settling run, settling (``lock.settle_error_pct``, at most 20%)
+     - 0.0%
+     - 0.0%
+     - 0.0%
+   * - model against the settling run, peak error (``lock.peak_error_pct``, at most 20%)
+     - 0.04%
+     - 0.01%
+     - 0.04%
+   * - CPU of the check on transistors, one core (``lock.cpu_s``, at most 20 minutes)
+     - 254 s
+     - 258 s
+     - 280 s
+   * - CPU of the settling run (``lock.settling_cpu_s``)
+     - 287 s
+     - 289 s
+     - 295 s
+   * - reruns of a stalled run (``lock.retries``)
+     - 0
+     - 0
+     - 0
+   * - CPU of the sweeps, open-loop runs and held behavioural run (``lock.setup_cpu_s``)
+     - 953 s
+     - 1142 s
+     - 929 s
+   * - CPU of the block runs for the model (``lock.blocks_cpu_s``)
+     - 81 s
+     - 79 s
+     - 78 s
+   * - wall time of the bench (``lock.wall_s``)
+     - 1427 s
+     - 1631 s
+     - 1014 s
+
+
+The bench first sweeps the oscillator on the whole transistor deck with the
+logic held: bands by bisection at fine code 256, then fine codes 128 and 384
+and a check code near 6 GHz, each an 8 ns run read from the ring. It then
+measures the detector's offset and window, the divider's restart delay and
+the code path's delay on their own decks, as the model bench does, and runs
+the whole deck held at whole fine codes near 1 MHz above 6 GHz (open-loop
+runs, each read from ``fdiv`` over its last 40 ns, a neighbouring pair side
+by side) until two neighbouring codes bracket that frequency. The logic
+starts its integrator between the two codes, with the fraction in 1/1024 of
+a code that the sigma-delta turns into the mean code, so the start lies
+within 1/2048 of the pair's step of 1 MHz above 6 GHz; it is accepted only
+within ¼ of that step. The model then runs from the same start, with the
+open-loop frequencies as its fine law near the lock code and the sweep's
+codes 128 and 384 beyond them (the sweep's ring runs read about half a code
+away from the open-loop runs; see the design failures). The settling run
+lasts the model's settling time plus a quarter, then the 64 cycles of the
+verdict and 32 more.
+
+Both runs start in the tracking gear (β 2 codes, α 1/32 code) with the
+divider edge 20 ps ahead of the reference, each placed on its own held run
+at the start code (the transistor open-loop run for the check, a short
+behavioural run for the settling run), which the closed-loop deck repeats
+until the logic's release. The settling run and the check run side by side.
+The settling run counts as locked when the phase error stays within
+±10 ps for at least 64 cycles to the end of the run, with decisions of both
+signs there, ``fcnt`` gives 6 edges in every reference cycle, and the mean
+fine code in the hold has moved from the start by the start step within 1
+code. The time step is capped at 100 points a 6 GHz cycle (1.67 ps) and the
+relative tolerance is 2e-4 in both runs, as in every deck that runs the
+oscillator; a run that stalls would rerun the start search, the model and
+both runs together at a cap 3%, 6% or 9% lower, and none did.
+
+Margins, from the table: the hold leaves 39, 39 and 40 cycles beyond the 64
+needed at tt, ss and ff, against the 32 that the design review asks for.
+The integrator moves within the tolerance of 1 code of the start step. The
+model's settling time and peak error lie within 0.04% of the settling run's,
+against limits of 20%; both share the fine law, so this compares the
+model's detector, divider and code path with the transistor detector and
+kit buffers of the settling run, not the oscillator. Over the check's ten
+cycles the settling run's phase error stays within 0.18 ps of the
+transistors', so the behavioural oscillator and dividers stand in for the
+transistor ones to that figure at the start. No run has device noise. The
+check on transistors takes 254 to 280 s of CPU, inside the architecture's
+20 minutes of one core, and the whole bench 1014 to 1631 s of wall in CI
+with the six ``model`` runs sharing the cores. The tt settling run's phase
+error and fine code are in ``doc/plots/lock_tt.png``, drawn by
+``benches/lock/plot.py`` from the CI run's ``cycles.csv``.
+
+.. image:: plots/lock_tt.png
+
+The whole settling on transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make lock-full CORNER=C`` runs the same bench with ``--form full``: the
+settling run with every block on transistors, for the same length, with
+``lock.cpu_s`` that run's CPU. CI ran this form on commit f594bcb, before
+the two-run form; the figures below come from that run. Its settling times
+equal the two-run form's settling run at ss and ff and are 4 ns (one
+reference cycle) longer at tt, and its peak errors lie within 0.2 ps.
+
+.. list-table:: The whole settling on transistors (``lock`` bench in the clean-clone CI run of commit f594bcb, when CI ran this form)
    :header-rows: 1
 
    * - Figure
@@ -488,15 +685,15 @@ Closed loop
      - 96 ns, 20.30 ps
      - 84 ns, 20.35 ps
      - 108 ns, 20.38 ps
-   * - model against transistors, settling (``lock.settle_error_pct``, at most 20%)
+   * - model against the transistor run, settling (``lock.settle_error_pct``, at most 20%)
      - 4.0%
      - 0.0%
      - 0.0%
-   * - model against transistors, peak error (``lock.peak_error_pct``, at most 20%)
+   * - model against the transistor run, peak error (``lock.peak_error_pct``, at most 20%)
      - 0.00%
      - 0.21%
      - 0.09%
-   * - CPU of the closed-loop run, one core (``lock.cpu_s``)
+   * - CPU of the closed-loop run, one core (``lock.cpu_s`` of that form)
      - 2596 s
      - 2448 s
      - 3211 s
@@ -517,56 +714,10 @@ Closed loop
      - 3803 s
      - 4310 s
 
-The bench first sweeps the oscillator on the whole deck with the logic
-held: bands by bisection at fine code 256, then fine codes 128 and 384 and
-a check code near 6 GHz, each an 8 ns run read from the ring. It then
-measures the detector's offset and window, the divider's restart delay and
-the code path's delay on their own decks, as the model bench does, and runs
-the whole deck held at whole fine codes near 1 MHz above 6 GHz (open-loop
-runs, each read from ``fdiv`` over its last 40 ns) until two neighbouring
-codes bracket that frequency. The logic starts its integrator between the
-two codes, with the fraction in 1/1024 of a code that the sigma-delta turns
-into the mean code, so the start lies within 1/2048 of the pair's step of
-1 MHz above 6 GHz; it is accepted only within ¼ of that step. The model then
-runs from the same start, with the open-loop frequencies as its fine law
-near the lock code and the sweep's codes 128 and 384 beyond them (the
-sweep's ring runs read about half a code away from the open-loop runs; see
-the design failures). The run lasts the model's settling time plus a
-quarter, then the 64 cycles of the verdict and 32 more.
-
-The closed loop starts in the tracking gear (β 2 codes, α 1/32 code) with
-the divider edge 20 ps ahead of the reference, placed on the open-loop run
-at the start code, which the closed-loop deck repeats until the logic's
-release. It counts as locked when the phase error stays within ±10 ps for
-at least 64 cycles to the end of the run, with decisions of both signs
-there, ``fcnt`` gives 6 edges in every reference cycle, and the mean fine
-code in the hold has moved from the start by the start step within 1 code.
-The time step is capped at 100 points a 6 GHz cycle (1.67 ps) and the
-relative tolerance is 2e-4, as in every deck that runs the oscillator; a
-run that stalls would rerun the start search, the model and the closed loop
-together at a cap 3%, 6% or 9% lower, and none did.
-
-Margins, from the table: the hold leaves 38, 39 and 40 cycles beyond the 64
-needed at tt, ss and ff, against the 32 that the design review asks for.
-The integrator moves 1.74, 1.42 and 1.85 codes against start steps of
-1.48, 1.31 and 1.64, inside the tolerance of 1 code. The model's settling
-time lies 4.0%, 0.0% and 0.0% from the transistors' and its peak
-error 0.00%, 0.21% and 0.09%, against limits of 20%; the settling time
-counts whole reference cycles, so one cycle at tt is 4%. Both sides run
-without device noise. The closed-loop run takes 2596, 2448 and 3211 s of
-CPU, over the architecture's 20 minutes of one core at every corner
-(``lock_cpu`` in ``signoff/pending``). The tt run's phase error and fine
-code are in ``doc/plots/lock_tt.png``, drawn by ``benches/lock/plot.py``
-from the CI run's ``cycles.csv``.
-
-.. image:: plots/lock_tt.png
-
-The same bench with the behavioural oscillator and dividers
-(``benches/behavioural/pll_top_behavioural.sp``, 6.0 GHz at fine 256,
-0.5 MHz a code) and the detector's behavioural flip-flop locked at tt in
-132 ns with a peak error of 20.8 ps, in 107 s of CPU, on the first cut. That
-run checked the d_cosim plumbing of the loop filter before the transistor
-blocks were joined.
+At 2596 to 3211 s of CPU a corner this form is over the architecture's 20
+minutes of one core and the specification's 30 minutes, and with the ff
+run waiting for a free core it held CI to 127 minutes (see the design
+failures), which is why CI runs the two-run form.
 
 
 Blocks
@@ -764,10 +915,12 @@ above. A row that is not met stands in ``signoff/pending`` with its reason.
    * - Row
      - State
    * - ``lock_typical``
-     - met at tt (transistors, ``lock`` bench)
+     - met at tt (two-run form: behavioural settling run and ten cycles on
+       transistors, ``lock`` bench in the CI run of commit 458d444)
    * - ``lock_every_corner``
-     - met at tt, ss and ff (transistors, ``lock`` bench), with 38 to 40
-       cycles of hold to spare
+     - met at tt, ss and ff (two-run form, as above), with 39 to 40
+       cycles of hold to spare; also met with the whole settling on
+       transistors in the CI run of commit f594bcb
    * - ``lock_time``, ``temperature_ramp``, ``reference_spur``
      - met at tt, ss and ff, wire scales 1 and 2 (model)
    * - ``tracking_bandwidth``
@@ -784,7 +937,10 @@ above. A row that is not met stands in ``signoff/pending`` with its reason.
      - not built: the estimate from the ring's impulse sensitivity is not
        written
    * - ``model_settling``, ``model_peak_error``
-     - met at tt, ss and ff (model against transistors, ``lock`` bench)
+     - met at tt, ss and ff (model against the settling run of the two-run
+       form, ``lock`` bench in the CI run of commit 458d444; against the
+       whole transistor settling of commit f594bcb, 4%, 0% and 0% and
+       0.00%, 0.21% and 0.09%)
    * - ``dco_low_end``, ``dco_high_end``, ``band_overlap``,
        ``phase_spacing``, ``swing_match``, ``power``
      - not built: their benches are not written

@@ -87,7 +87,12 @@ First review
      - serious
      - Start in the tracking gear at the lock code plus 2 with a 20 ps error,
        print the CPU time, and keep a two-run fallback beyond 20 minutes.
-     - ``lock`` bench, which prints ``cpu_s`` at every corner.
+     - ``lock`` bench, which prints ``cpu_s`` at every corner. The whole
+       settling on transistors took 2596 to 3211 s of CPU, so CI runs the
+       two-run form: a settling run with the behavioural oscillator and
+       dividers fitted at the corner, and ten cycles on transistors, whose
+       CPU was 254 to 280 s in the clean-clone CI run of commit 458d444.
+       The whole transistor settling is ``make lock-full``.
    * - R8
      - A ÷3 output high for a third of its period makes the detector say late
        two times in three while the DCO slips, so the wide gear never locks
@@ -227,7 +232,9 @@ built. These findings were repaired first.
        needed. The first runs of this form took the model's band point
        from the sweep, and the model settled 32% and 52% away from the
        transistors at tt and ss, with 30 spare cycles at tt (see the
-       design failures).
+       design failures). In the two-run form that CI now runs (commit
+       458d444), the settling run starts from the same codes, runs the same
+       lengths and holds 39, 39 and 40 cycles beyond the 64.
    * - C3
      - The whole deck at ff and -40 °C stopped on a stalled time step
        between 1.0 and 2.3 ns at every step cap, and the tt lock run
@@ -249,8 +256,8 @@ built. These findings were repaired first.
        the same cap. ``tests/test_bench_solver.py`` holds the one
        relative tolerance and the one step cap in every deck. Cost: an
        8 ns tt sweep deck takes 35.5 s of CPU against 24.9 s at 50
-       points, and the closed-loop runs take 2596 to 3211 s
-       (``lock_cpu`` in ``signoff/pending``).
+       points, and the whole settling on transistors took 2596 to
+       3211 s, which is why CI runs the two-run form (see R7).
    * - C4
      - The ``tspc_div`` input coupling comment claimed 0.9 of the swing
        where 2 fF into about 1.3 fF of gate passes about 0.6 at the

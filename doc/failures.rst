@@ -351,13 +351,13 @@ Settling run of the two-run form did not settle
    plus a deviation that a capacitor integrates from the frequency that the
    fine ports set, through the period law that the model uses at the lock
    band (the open-loop runs near the start and the sweep's codes 128 and
-   384), and the dividers are exact fractions of that phase. At tt
-   (``signoff sim signoff/pll.toml lock --corner tt``, the change that
-   brought the two-run form back) the settling run locked in 96 ns with a
-   peak error of 20.5 ps, where the whole transistor run of commit f594bcb
-   gave 100 ns and 20.3 ps from the same kind of start, and over the ten
-   cycles of the transistor check its phase error stayed within 0.18 ps of
-   the transistors'.
+   384), and the dividers are exact fractions of that phase. In the
+   clean-clone CI run of commit 458d444 the settling run locked in 96, 84
+   and 108 ns at tt, ss and ff with peak errors of 20.5, 20.4 and 20.4 ps,
+   where the whole transistor run of commit f594bcb gave 100, 84 and 108 ns
+   and 20.3, 20.4 and 20.4 ps from the same starts, and over the ten cycles
+   of the transistor check its phase error stayed within 0.18 ps of the
+   transistors'.
 
 CI past its time limit
    The clean-clone CI run of commit f594bcb took 127 min 25 s of wall,
@@ -373,7 +373,8 @@ CI past its time limit
    transistor detector, and ten reference cycles on transistors from the
    same start. The whole transistor run stays as ``make lock-full``. The
    ``lock`` and ``model`` benches also run their independent ngspice runs
-   three at a time, one thread each.
+   three at a time, one thread each. The clean-clone CI run of commit
+   458d444 took 54 min 56 s.
 
 Listed test misses
 ------------------

@@ -35,10 +35,13 @@ edge-by-edge loop model in Python takes the blocks' figures from transistor
 runs at each corner and runs the same logic through a bit-exact twin. The
 loop locks in the model at every corner and both wire scales, but its
 tracking bandwidth and peaking miss the specification at the slow corner.
-The closed loop on transistors, with the loop filter's RTL in the
-tracking gear, locks at the typical, slow and fast corners, and the model
-run from the same start settles within a cycle of it. Every open item
-stands in `signoff/pending` with its reason.
+The closed loop, with the loop filter's RTL in the tracking gear, locks at
+the typical, slow and fast corners in the specification's two-run form
+(a settling run with the behavioural oscillator and dividers fitted at the
+corner and the detector on transistors, and ten reference cycles with every
+block on transistors), and also with the whole settling on transistors.
+The model run from the same start settles within a cycle of both. Every
+open item stands in `signoff/pending` with its reason.
 
 ## Results
 
@@ -61,16 +64,20 @@ passes 18 of 18 cases with 0 failures, and the reset bench gives 0 unknown
 outputs after reset. The random-jitter estimate, the phase spacing, the
 oscillator's range over corners and the power are not measured yet.
 
-On transistors, the whole deck with the loop filter's RTL in d_cosim locks
-at tt, ss and ff (the `lock` bench in the clean-clone CI run of commit
-f594bcb). Started 1 MHz above 6 GHz with a 20 ps phase error, it settles
-into the ±10 ps window in 100, 84 and 108 ns with peak errors of
-20.3, 20.4 and 20.4 ps, and holds 38, 39 and 40 cycles beyond the 64
-needed. The model, run by the same bench from the same start on block
-figures that the bench measures itself, settles 4%, 0% and 0% away from
-the transistors and peaks 0.0%, 0.2% and 0.1% away (limits 20%). The
-closed-loop runs take 2596 to 3211 s of CPU, over the architecture's 20
-minutes of one core.
+The `lock` bench runs the two-run form in CI, since the whole settling on
+transistors takes 41 to 54 minutes of CPU a corner. In the clean-clone CI
+run of commit 458d444, started 1 MHz above 6 GHz with a 20 ps phase error,
+the settling run (behavioural oscillator and dividers, transistor detector)
+settles into the ±10 ps window in 96, 84 and 108 ns at tt, ss and ff, with
+peak errors of 20.5, 20.4 and 20.4 ps, and holds 39, 39 and 40 cycles
+beyond the 64 needed. The ten cycles on transistors from the same start
+give six `fcnt` edges in every cycle and move the code down by about 2
+codes at every corner, and their phase error stays within 0.18 ps of the
+settling run's; they take 254 to 280 s of CPU. The model, run by the same
+bench from the same start, settles within 0.0% of the settling run and
+peaks within 0.04% (limits 20%). With every block on transistors for the
+whole settling (`make lock-full`, run by CI on commit f594bcb), the loop
+settled in 100, 84 and 108 ns with peaks of 20.3, 20.4 and 20.4 ps.
 
 ![lock at tt](doc/plots/lock_tt.png)
 
@@ -101,7 +108,8 @@ which CI prints.
 | Command | What it does |
 | --- | --- |
 | `make test` | the project's tests (pytest: measurement code, logic twin, lint and synthesis) |
-| `make lock CORNER=tt` | the closed-loop `lock` bench at one corner (`signoff sim`) |
+| `make lock CORNER=tt` | the closed-loop `lock` bench at one corner, two-run form (`signoff sim`) |
+| `make lock-full CORNER=tt` | the same bench with the whole settling on transistors, about an hour of one core |
 | `make model CORNER=tt` | the `model` bench at one corner, both wire scales (`signoff sim`) |
 | `make logic-bench` | the self-checking logic bench around the model, in Icarus |
 | `make reset` | the logic's reset bench in Icarus |
@@ -111,24 +119,27 @@ which CI prints.
 | `make tspc-chain` | the feedback divider from the real `cml_div` at ss and -40 °C with the I swing cut |
 | `make signoff` | `signoff run signoff/pll.toml`, every check at every corner |
 
-The clean-clone run of `.ci/run` on commit f594bcb, with an empty HOME on
-8 cores, took 127 min 25 s of wall and ended SIGNOFF OPEN, with 10 of the 22
+The clean-clone run of `.ci/run` on commit 458d444, with an empty HOME on
+8 cores, took 54 min 56 s of wall and ended SIGNOFF OPEN, with 10 of the 22
 specification rows met, everything else on `signoff/pending`, and both
-planted faults caught; its total CPU was not recorded. The tests took 25 s.
-In the sign-off the benches took 5424 s. The `lock` bench took 3736 s of
-wall at tt (1034 s of CPU for the sweeps and open-loop runs, 87 s for the
-block runs of its model, 2596 s for the closed-loop run), 3803 s at ss
-(1251, 83 and 2448 s) and 4310 s at ff (999, 85 and 3211 s), with no rerun.
-The six `model` runs ran at once beside them, with 1084 to 1259 s of CPU
-each for the block measurements and 8 to 13 s for the model. The `logic`
+planted faults caught; its total CPU was not recorded. The tests took 29 s.
+In the sign-off the benches took 2020 s. signoff runs eight jobs at once in
+the order of the specification's rows, so the six `model` runs and the
+`lock` runs at tt and ss started together and the ff `lock` run started
+when the first `model` run ended, 17 minutes in. The `model` runs took 1004
+to 1140 s of wall each, with 1031 to 1149 s of CPU for the block
+measurements and 8 s for the model. The `lock` bench took 1428 s of wall
+at tt (953 s of CPU for the sweeps, open-loop runs and held behavioural
+run, 81 s for the block runs of its model, 287 s for the settling run and
+254 s for the check on transistors), 1632 s at ss (1142, 79, 289 and 258 s)
+and 1015 s at ff (929, 78, 295 and 280 s), with no rerun. The `logic`
 bench takes 55 s and the `reset` bench 1 s when run alone. The fault runs
-took 2192 s after the benches, nearly all of it the `fine_polarity` reruns
-of the `model` bench. Two parts push the run past the 30 minutes aimed at:
-the `lock` bench, whose closed-loop runs on transistors of 123 to 130
-reference cycles take 41 to 54 minutes of CPU each at a step cap of 100
-points a DCO cycle, which the stalls at ff need, and the `fine_polarity`
-fault, which repeats the model bench's block measurements after the
-benches finish.
+took 1245 s after the benches, nearly all of it the `fine_polarity` reruns
+of the `model` bench, four at a time. The run is past the 30 minutes aimed
+at because the `model` bench's oscillator runs (about 1100 s of CPU at
+each corner and wire scale) come twice, in the benches and in the fault.
+The earlier run on commit f594bcb, with the whole settling on transistors
+in the `lock` bench, took 127 min 25 s (see `doc/failures.rst`).
 
 The test command is `make test`. `.ci/run` installs the Python packages of
 `requirements.txt`, runs `make test` and then `signoff run signoff/pll.toml`,
