@@ -474,18 +474,23 @@ class Bench:
         path.write_text("\n".join(deck) + "\n")
         return path, raw
 
+    def held_edges(self, name, band, code, stop, attempt, top="transistor"):
+        """Divider and reference edges of the whole deck with the logic held
+        at a whole code, at the step of the given attempt."""
+        vvp = self.logic(code)
+        name += f"_retry{attempt}" if attempt else ""
+        path, raw = self.loop_deck(name, band, vvp, 1e-9, NEVER, stop, step=MAX_STEP * RETRIES[attempt],
+                                   top=top, law=self.law if top == "behavioural" else None)
+        vectors = self.simulate(name, path, raw, stop, factors=(1.0,))
+        half = self.vdd / 2
+        return (measure.crossings(vectors["time"], vectors["v(fdiv)"], half),
+                measure.crossings(vectors["time"], vectors["v(ref)"], half))
+
     def open_loop(self, band, start_fine, attempt=0):
         """Run the whole deck with the logic held at a whole code, for the
         divider's edges and its frequency, at the step of the given attempt."""
-        vvp = self.logic(start_fine)
         stop = RESET_RELEASE + (PRE_CYCLES + 2) * REFERENCE_PERIOD
-        name = f"open_loop_{start_fine}" + (f"_retry{attempt}" if attempt else "")
-        path, raw = self.loop_deck(name, band, vvp, 1e-9, NEVER, stop,
-                                   step=MAX_STEP * RETRIES[attempt])
-        vectors = self.simulate(name, path, raw, stop, factors=(1.0,))
-        half = self.vdd / 2
-        divider = measure.crossings(vectors["time"], vectors["v(fdiv)"], half)
-        reference = measure.crossings(vectors["time"], vectors["v(ref)"], half)
+        divider, reference = self.held_edges(f"open_loop_{start_fine}", band, start_fine, stop, attempt)
         if len(divider) < PRE_CYCLES or len(reference) < 2:
             raise BenchError(f"open loop: {len(divider)} divider and {len(reference)} reference edges")
         settled = divider[PRE_CYCLES // 3:]
@@ -521,18 +526,11 @@ class Bench:
     def behavioural_edges(self, band, code, attempt):
         """Divider and reference edges of the behavioural deck with the logic
         held at the start code, up to the start edge and one more cycle."""
-        vvp = self.logic(code)
         stop = RESET_RELEASE + (START_EDGE + 2) * REFERENCE_PERIOD
-        name = "settling_held" + (f"_retry{attempt}" if attempt else "")
-        path, raw = self.loop_deck(name, band, vvp, 1e-9, NEVER, stop, step=MAX_STEP * RETRIES[attempt],
-                                   top="behavioural", law=self.law)
-        vectors = self.simulate(name, path, raw, stop, factors=(1.0,))
-        half = self.vdd / 2
-        divider = measure.crossings(vectors["time"], vectors["v(fdiv)"], half)
+        divider, reference = self.held_edges("settling_held", band, code, stop, attempt, top="behavioural")
         # the behavioural dividers run from time zero: the edges before the
         # reset's release fall in the supply's ramp and are not counted
         divider = divider[divider > RESET_RELEASE]
-        reference = measure.crossings(vectors["time"], vectors["v(ref)"], half)
         if len(divider) <= START_EDGE or len(reference) < 2:
             raise BenchError(f"behavioural held run: {len(divider)} divider and {len(reference)} reference edges")
         return divider, reference
