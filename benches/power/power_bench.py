@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
-"""Power of the analog blocks from one transistor run of the loaded loop at 6 GHz, each block on
-its own supply source, and the logic's estimate from its Yosys netlist in OpenSTA.
+"""Power of the analog blocks from one transistor run of the loaded loop at the code nearest 6 GHz,
+each block instance on its own supply source, and the logic's estimate from its Yosys netlist in
+OpenSTA. The codes are held by kit inverters, so the loop is open and the detector's decisions
+load only the logic's input.
 
 Run by signoff as a command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR), or by hand
 with --header, --netlist and --dir.
@@ -41,8 +43,8 @@ TRIM = 8
 MAX_STEP = 1 / DCO_TARGET / 100
 FIRST_REFERENCE = 1e-9
 RESET_RELEASE = 2e-9
-# the bias and the divider settle within 8 ns of the release, and three divider cycles after
-# that are averaged
+# at tt every supply's power agrees within 0.1% from one divider cycle to the next once 10 ns
+# have passed, and three divider cycles after that are averaged
 SETTLE = 10e-9
 CYCLES = 3
 STOP = SETTLE + (CYCLES + 1.5) * REFERENCE_PERIOD
