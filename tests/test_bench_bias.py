@@ -112,3 +112,12 @@ def test_simulate_fails_on_an_exit_code(monkeypatch, tmp_path):
     fake_tools(monkeypatch, LOG, returncode=1)
     with pytest.raises(SystemExit, match="simulation failed"):
         bias.simulate(bias.HERE / "bias_tb.sp", tmp_path, "ff", -40)
+
+
+def test_singular_matrix_solved_by_gmin_stepping_is_no_failure():
+    solved = ("Warning: singular matrix:  check nodes n.xbias.np1b#t and vdds#branch\n\n"
+              "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    assert bias.failures(solved + LOG) == []
+    unsolved = ("Warning: singular matrix:  check nodes n.xbias.np1b#t and vdds#branch\n\n"
+                "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n")
+    assert bias.failures(unsolved + LOG) == [unsolved.splitlines()[0], unsolved.splitlines()[3]]

@@ -84,3 +84,17 @@ def test_main_stops_on_a_nan_figure(monkeypatch, tmp_path):
     monkeypatch.setattr(sys, "argv", ["run_cml_buf.py", str(tmp_path)])
     with pytest.raises(SystemExit, match="tt 25: no value for delay_ps"):
         buf.main()
+
+
+def test_main_runs_one_crossing(monkeypatch, capsys, tmp_path):
+    seen = []
+
+    def simulate(deck, rundir, corner, temp, extra):
+        seen.append((corner, temp, extra))
+        return bias.figures(LOG)
+
+    monkeypatch.setattr(buf, "simulate", simulate)
+    monkeypatch.setattr(sys, "argv", ["run_cml_buf.py", str(tmp_path), "--crossing", "ff_slow_rc"])
+    buf.main()
+    assert seen == [("ff", -40.0, ["--vdd", "0.735", "--res-scale", "1.2", "--cap-scale", "1.2"])]
+    assert capsys.readouterr().out.splitlines()[1].startswith("ff -40.0 ")

@@ -13,6 +13,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "lib"))
 import corner  # noqa: E402
+import crossing as corner_crossing  # noqa: E402
 
 PERIOD = 4e-9
 FIRST_EDGE = 1e-9
@@ -74,14 +75,17 @@ class Bench:
         self.retries = 0
 
     @classmethod
-    def at_corner(cls, run, name, temp, maxstep, wire_scale, vdd=None):
+    def at_corner(cls, run, name, temp, maxstep, wire_scale, vdd=None, res_scale=None, cap_scale=None):
         """A bench on blocks/bbpd.sp with a header written for one corner."""
         run = Path(run).resolve()
         run.mkdir(parents=True, exist_ok=True)
         vdd = float(corner.corner(name)["vdd"] if vdd is None else vdd)
         tag = f"{name}_{int(temp)}_{int(round(vdd * 1000))}"
+        if res_scale is not None or cap_scale is not None:
+            tag += f"_r{res_scale:g}_c{cap_scale:g}"
         header = run / f"hdr_{tag}.sp"
-        header.write_text(corner.header(name, temp=temp, wire_scale=wire_scale, vdd=vdd))
+        header.write_text(corner.header(name, temp=temp, wire_scale=wire_scale, vdd=vdd,
+                                        res_scale=res_scale, cap_scale=cap_scale))
         netlist = run / "cells.sp"
         netlist.write_text(f".include {ROOT / 'blocks' / 'bbpd.sp'}\n")
         return cls(run, header, netlist, vdd, tag, maxstep)
@@ -256,15 +260,20 @@ def main():
     parser.add_argument("--resolution", type=float, default=0.05e-12)
     parser.add_argument("--wire-scale", type=float)
     parser.add_argument("--vdd", type=float)
+    corner_crossing.add_option(parser)
     args = parser.parse_args()
-    if args.corner:
+    spread = {"vdd": args.vdd}
+    if args.crossing:
+        spread = corner_crossing.settings(args.crossing)
+        conditions = [(spread.pop("corner"), spread.pop("temp"))]
+    elif args.corner:
         temp = args.temp if args.temp is not None else corner.corner(args.corner)["temp"]
         conditions = [(args.corner, temp)]
     else:
         conditions = CONDITIONS
     failed = False
     for name, temp in conditions:
-        bench = Bench.at_corner(args.run, name, temp, args.maxstep, args.wire_scale, args.vdd)
+        bench = Bench.at_corner(args.run, name, temp, args.maxstep, args.wire_scale, **spread)
         try:
             figures = measure(bench, args.resolution)
         except BenchError as error:

@@ -10,6 +10,8 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 LIB = HERE.parent / "lib"
+sys.path.insert(0, str(LIB))
+import crossing  # noqa: E402
 CASES = [("tt", 25), ("tt", -40), ("tt", 125), ("ss", 125), ("ss", -40), ("ff", -40), ("ff", 125)]
 FIGURES = ["ibias_out", "vbn_final", "startup_ns", "restart_ns", "vbn_off", "p_uw"]
 
@@ -34,8 +36,17 @@ def simulate(deck, rundir, corner, temp, extra=()):
 
 
 def failures(log):
-    return [line for line in log.splitlines()
-            if re.search(r"error|failed|aborted|singular|timestep too small", line, re.I)]
+    lines = log.splitlines()
+    found = []
+    for k, line in enumerate(lines):
+        if not re.search(r"error|failed|aborted|singular|timestep too small", line, re.I):
+            continue
+        # a singular matrix at the first operating point that gmin stepping then solves is no failure
+        after = " ".join(lines[k + 1:k + 5])
+        if re.search(r"singular", line, re.I) and re.search(r"(gmin|source) stepping completed", after, re.I):
+            continue
+        found.append(line)
+    return found
 
 
 def figures(log):
@@ -54,14 +65,28 @@ def row(values, names, corner, temp):
     return f"{corner} {temp} " + " ".join(f"{values[name]:.4g}" for name in names)
 
 
-def main():
+def cases(args):
+    """Corner and temperature list, and the extra corner.py options, from the command line."""
+    extra = ["--wire-scale", str(args.wire_scale)] if args.wire_scale else []
+    if args.crossing is None:
+        return CASES, extra
+    options = crossing.corner_options(args.crossing)
+    return [(options[0], float(options[2]))], extra + options[3:]
+
+
+def parser():
     parser = argparse.ArgumentParser()
     parser.add_argument("rundir", type=Path)
     parser.add_argument("--wire-scale", type=float)
-    args = parser.parse_args()
-    extra = ["--wire-scale", str(args.wire_scale)] if args.wire_scale else []
+    crossing.add_option(parser)
+    return parser
+
+
+def main():
+    args = parser().parse_args()
+    conditions, extra = cases(args)
     print("corner temp " + " ".join(FIGURES))
-    for corner, temp in CASES:
+    for corner, temp in conditions:
         values = simulate(HERE / "bias_tb.sp", args.rundir, corner, temp, extra)
         print(row(values, FIGURES, corner, temp), flush=True)
 

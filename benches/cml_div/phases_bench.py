@@ -15,6 +15,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "lib"))
 import corner  # noqa: E402
+import crossing  # noqa: E402
 import kitcells  # noqa: E402
 
 CONDITIONS = [("tt", 25), ("tt", -40), ("tt", 125),
@@ -67,9 +68,9 @@ def source_deck(freq, dco):
             "Xring 0 vdd srcr ring INVx1_ASAP7_75t_R\n")
 
 
-def write_run(folder, name, temp, freq, code, wire_scale, dco, loads):
+def write_run(folder, name, temp, freq, code, wire_scale, dco, loads, overrides=None):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "hdr.sp").write_text(corner.header(name, temp=temp, wire_scale=wire_scale))
+    (folder / "hdr.sp").write_text(corner.header(name, temp=temp, wire_scale=wire_scale, **(overrides or {})))
     (folder / "kit.sp").write_text(kitcells.extract(["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]))
     (folder / "blocks.sp").write_text("".join(
         ".include %s\n" % (ROOT / "blocks" / f"{block}.sp") for block in BLOCKS[loads]))
@@ -183,12 +184,15 @@ def measure(waves, freq, stop, vdd):
     }
 
 
-def run_one(root, name, temp, freq, code, wire_scale=1, dco=None, loads="blocks"):
+def run_one(root, name, temp, freq, code, wire_scale=1, dco=None, loads="blocks", overrides=None):
+    """overrides holds vdd, res_scale and cap_scale for a crossing, or nothing for the corner's own."""
+    overrides = overrides or {}
     source = "pulse" if dco is None else "dco%d_%d" % tuple(dco)
-    folder = root / f"{name}_{temp:g}_{freq / 1e9:g}_{code}_w{wire_scale:g}_{loads}_{source}"
-    stop = write_run(folder, name, temp, freq, code, wire_scale, dco, loads)
+    spread = "".join(f"_{key[0]}{value:g}" for key, value in sorted(overrides.items()))
+    folder = root / f"{name}_{temp:g}{spread}_{freq / 1e9:g}_{code}_w{wire_scale:g}_{loads}_{source}"
+    stop = write_run(folder, name, temp, freq, code, wire_scale, dco, loads, overrides)
     waves = simulate(folder)
-    vdd = corner.corner(name)["vdd"]
+    vdd = overrides.get("vdd", corner.corner(name)["vdd"])
     return measure(waves, freq, stop, vdd)
 
 
@@ -203,14 +207,20 @@ def main():
     parser.add_argument("--loads", choices=sorted(BLOCKS), default="blocks")
     parser.add_argument("--dco", type=int, nargs=2, metavar=("BAND", "FINE"),
                         help="drive c2d from blocks/dco.sp at these codes instead of the pulse stand-in")
+    crossing.add_option(parser)
     args = parser.parse_args()
     conditions = CONDITIONS if args.corner is None else \
         [(args.corner, args.temp if args.temp is not None else corner.corner(args.corner)["temp"])]
+    overrides = {}
+    if args.crossing:
+        entry = crossing.settings(args.crossing)
+        conditions = [(entry.pop("corner"), entry.pop("temp"))]
+        overrides = entry
     failed = False
     for name, temp in conditions:
         try:
             figures = run_one(args.run, name, temp, args.freq, args.trim, args.wire_scale,
-                              dco=args.dco, loads=args.loads)
+                              dco=args.dco, loads=args.loads, overrides=overrides)
         except BenchError as error:
             print(json.dumps({"corner": name, "temp": temp, "error": str(error)}))
             failed = True

@@ -12,6 +12,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "lib"))
 import corner as corner_lib  # noqa: E402
+import crossing  # noqa: E402
 import kitcells  # noqa: E402
 
 FIRST, LAST = 6, 17
@@ -54,13 +55,25 @@ ENABLE = "0 0 500p {vdd} 700p {vdd} 720p 0"
 SETTLE = 0.72e-9
 
 
+def supply(args):
+    vdd = getattr(args, "vdd", None)
+    return corner_lib.corner(args.corner)["vdd"] if vdd is None else vdd
+
+
+def run_tag(args):
+    tag = f"{args.corner}_{args.temp:g}_w{args.wire_scale:g}"
+    spread = [(key, getattr(args, key, None)) for key in ("vdd", "res_scale", "cap_scale")]
+    return tag + "".join(f"_{key[0]}{value:g}" for key, value in spread if value is not None)
+
+
 def write_deck(run_dir, tag, args, band, fine, fguess, enable=ENABLE, settle=SETTLE):
     hdr = run_dir / f"hdr_{tag}.sp"
-    hdr.write_text(corner_lib.header(args.corner, args.temp, args.wire_scale))
+    hdr.write_text(corner_lib.header(args.corner, args.temp, args.wire_scale, supply(args),
+                                     getattr(args, "res_scale", None), getattr(args, "cap_scale", None)))
     kit = run_dir / "kit.sp"
     if not kit.exists():
         kit.write_text(kitcells.extract(["INVx1_ASAP7_75t_R"]))
-    vdd = corner_lib.corner(args.corner)["vdd"]
+    vdd = supply(args)
     step = 1.0 / (50 * fguess)
     stop = settle + 0.3e-9 + (LAST + 3) / (0.6 * fguess)
     blocks = Path(args.blocks)
@@ -105,7 +118,7 @@ def parse(log):
 def simulate(args, band, fine, fguess):
     run_dir = Path(args.run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    tag = f"{args.corner}_{args.temp:g}_w{args.wire_scale:g}"
+    tag = run_tag(args)
     for attempt in range(3):
         deck = write_deck(run_dir, tag, args, band, fine, fguess)
         proc = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir,
@@ -121,8 +134,7 @@ def simulate(args, band, fine, fguess):
             fguess /= 2.5
             continue
         break
-    vdd = corner_lib.corner(args.corner)["vdd"]
-    return figures(values, band, fine, vdd)
+    return figures(values, band, fine, supply(args))
 
 
 def figures(values, band, fine, vdd):
@@ -197,6 +209,16 @@ class Corner:
         return result
 
 
+def print_ends(args):
+    """Lowest and highest frequency of the bank, as figure lines."""
+    low = simulate(args, 127, 0, 11.2e9 / (1 + 0.0268 * 127))
+    high = simulate(args, 0, 511, 11.2e9)
+    print(f"# {args.corner} {args.temp:g} C")
+    print(f"fmin_ghz = {low['f'] / 1e9:.6g}")
+    print(f"fmax_ghz = {high['f'] / 1e9:.6g}")
+    print(f"power_fmax_mw = {high['power'] * 1e3:.6g}", flush=True)
+
+
 def print_table(rows):
     head = ("corner", "temp", "wire", "fmin", "fmin_f511", "fmax_f0", "fmax",
             "band", "fine", "f_lock", "step%", "step_codes", "MHz/code", "avg",
@@ -224,10 +246,18 @@ def main():
     parser.add_argument("--wire-scale", type=float, default=1)
     parser.add_argument("--point", nargs=2, type=int, metavar=("BAND", "FINE"),
                         help="run one code and print its raw figures")
+    parser.add_argument("--ends", action="store_true",
+                        help="run only band 127 fine 0 and band 0 fine 511, and print the range")
     parser.add_argument("--run-dir", default="build/run/dco")
     parser.add_argument("--blocks", default=str(ROOT / "blocks"))
+    crossing.add_option(parser)
     args = parser.parse_args()
+    args.vdd = args.res_scale = args.cap_scale = None
     corners = args.corner or ["tt", "ss", "ff"]
+    if args.crossing:
+        entry = crossing.settings(args.crossing)
+        corners, args.temp = [entry["corner"]], [entry["temp"]]
+        args.vdd, args.res_scale, args.cap_scale = entry["vdd"], entry["res_scale"], entry["cap_scale"]
     rows = []
     try:
         for name in corners:
@@ -236,6 +266,9 @@ def main():
             for temp in temps:
                 one = argparse.Namespace(**vars(args))
                 one.corner, one.temp = name, temp
+                if args.ends:
+                    print_ends(one)
+                    continue
                 if args.point:
                     band, fine = args.point
                     print(name, temp, simulate(one, band, fine, 11.2e9 / (1 + 0.0268 * band)))
