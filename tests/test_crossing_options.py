@@ -74,6 +74,7 @@ def test_detector_bench_at_a_crossing(tmp_path, monkeypatch):
 def test_detector_header_at_a_crossing(tmp_path, monkeypatch):
     (tmp_path / "kit.sp").write_text("* kit\n")
     bench = bbpd.Bench.at_corner(tmp_path, "ss", -40.0, 0.5e-12, None, vdd=0.665, res_scale=1.2, cap_scale=1.2)
-    assert bench.tag == "ss_-40_665_r1.2_c1.2"
+    assert bench.tag == "ss_-40_665_r120_c120"
+    assert "." not in bench.tag
     header = bench.header.read_text().splitlines()
     assert ".param res_scale=1.2" in header and ".temp -40.0" in header

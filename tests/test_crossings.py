@@ -99,12 +99,14 @@ def test_tspc_lines():
 
 
 def test_bbpd_line_and_failure():
-    values = bench.read_bbpd("ss_-40_665_r1.2_c1.2 threshold_ps=0.120 slowest_near_threshold_ps=113.000 "
-                             "near_zero_correct=1 decks=12\n")
+    values = bench.read_bbpd("ss_-40_665_r120_c120 threshold_ps=0.120 check_margin_ps=0.100 "
+                             "slowest_near_threshold_ps=113.000 near_zero_correct=0 decks=12\n")
     assert values["threshold_ps"] == pytest.approx(0.12)
     assert all(passed for _, passed, _ in bench.checks("bbpd", values))
     slow = bench.checks("bbpd", dict(values, slowest_near_threshold_ps=2100.0))
     assert [passed for _, passed, _ in slow] == [True, False]
+    wide = bench.checks("bbpd", dict(values, check_margin_ps=0.8))
+    assert [passed for _, passed, _ in wide] == [False, True]
     with pytest.raises(bench.ReadError):
         bench.read_bbpd("ss_-40_665 FAIL wrong decision at 20 ps\n")
     with pytest.raises(bench.ReadError):
@@ -147,3 +149,24 @@ def test_table_marks_failures_and_missing_results():
     rows = bench.table(entries).splitlines()[2:]
     assert rows[0].split("|")[4:7] == [" - ", " FAIL ", " reaches 7.0 GHz "]
     assert rows[1].split("|")[3:7] == [" no output ", " FAIL ", " - ", " bench ran "]
+
+
+def test_dco_ends_on_the_point_deck(tmp_path, monkeypatch):
+    calls = []
+
+    def run_point(header, netlist, folder, band, fine):
+        calls.append((band, fine))
+        return {(127, 0): {"f": 2.1e9, "power": 1e-3}, (0, 511): {"f": 9.5e9, "power": 4e-3}}[(band, fine)]
+
+    monkeypatch.setattr(bench.dco_points, "run_point", run_point)
+    output, errors, code = bench.dco_ends("ff_slow_rc", tmp_path)
+    assert calls == [(127, 0), (0, 511)] and code == 0 and errors == ""
+    assert bench.read_dco(output) == {"fmin_ghz": 2.1, "fmax_ghz": 9.5, "power_fmax_mw": 4.0}
+    assert ".param res_scale=1.2" in (tmp_path / "hdr.sp").read_text().splitlines()
+
+    def stalls(*args):
+        raise bench.dco_points.PointError("dco_b127_f0.sp: time step too small")
+
+    monkeypatch.setattr(bench.dco_points, "run_point", stalls)
+    output, errors, code = bench.dco_ends("ff_slow_rc", tmp_path)
+    assert (output, code) == ("", 1) and "too small" in errors

@@ -82,7 +82,8 @@ class Bench:
         vdd = float(corner.corner(name)["vdd"] if vdd is None else vdd)
         tag = f"{name}_{int(temp)}_{int(round(vdd * 1000))}"
         if res_scale is not None or cap_scale is not None:
-            tag += f"_r{res_scale:g}_c{cap_scale:g}"
+            # no dot in the tag, because each run's files are named by swapping the stem's suffix
+            tag += f"_r{int(round(res_scale * 100))}_c{int(round(cap_scale * 100))}"
         header = run / f"hdr_{tag}.sp"
         header.write_text(corner.header(name, temp=temp, wire_scale=wire_scale, vdd=vdd,
                                         res_scale=res_scale, cap_scale=cap_scale))

@@ -14,8 +14,10 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "lib"))
 import crossing  # noqa: E402
+import dco_points  # noqa: E402
 
-BLOCKS = ("bias", "cml_buf", "tspc_div", "cml_div", "dco", "bbpd")
+# dco runs the sweep bench's two end codes, dco_points the same codes on the deck of the model bench
+BLOCKS = ("bias", "cml_buf", "tspc_div", "cml_div", "dco", "dco_points", "bbpd")
 TSPC_INPUT_HZ = 3.0e9
 RUN_LIMIT_S = 3600
 
@@ -108,7 +110,7 @@ def read_dco(text):
 
 
 READERS = {"bias": read_row, "cml_buf": read_row, "cml_div": read_json,
-           "tspc_div": read_tspc, "bbpd": read_bbpd, "dco": read_dco}
+           "tspc_div": read_tspc, "bbpd": read_bbpd, "dco": read_dco, "dco_points": read_dco}
 
 # figures shown in the table, with their format
 SHOWN = {
@@ -127,6 +129,7 @@ SHOWN = {
              ("clk_to_early_fall_ps", "/ fall {:.0f} ps"), ("near_zero_correct", "near zero {:g}")],
     "dco": [("fmin_ghz", "fmin {:.3f} GHz"), ("fmax_ghz", "fmax {:.3f} GHz")],
 }
+SHOWN["dco_points"] = SHOWN["dco"]
 
 
 def derived(block, figures):
@@ -164,9 +167,11 @@ def checks(block, f):
     if block == "tspc_div":
         return [("divides by 12, 6 fcnt, held in reset", f["divides"] == 1, "block")]
     if block == "bbpd":
-        return [("decisions right near zero", f["near_zero_correct"] == 1, "block"),
+        # the bench stops on a wrong decision at 20 or 500 ps or beside the threshold, and the
+        # threshold itself is a static phase offset with no target
+        return [("decisions right beside the threshold", f["check_margin_ps"] <= 0.4, "block"),
                 ("settles before the reference falls", f["slowest_near_threshold_ps"] < 2000, "block")]
-    if block == "dco":
+    if block in ("dco", "dco_points"):
         low, high = f["fmin_ghz"], f["fmax_ghz"]
         return [("6.0 GHz inside the bands", low < 6.0 < high, "spec"),
                 ("reaches 5.0 GHz", low <= 5.0, "spec"),
@@ -193,6 +198,20 @@ def command(block, name, folder):
     raise KeyError(block)
 
 
+def dco_ends(name, folder):
+    """Band 127 fine 0 and band 0 fine 511 on the model bench's DCO point deck, as figure lines."""
+    header, netlist = folder / "hdr.sp", folder / "cells.sp"
+    header.write_text(crossing.header(name))
+    netlist.write_text("".join(f".include {ROOT / 'blocks' / block}.sp\n" for block in ("dco", "c2d")))
+    try:
+        low = dco_points.run_point(header, netlist, folder, 127, 0)
+        high = dco_points.run_point(header, netlist, folder, 0, 511)
+    except dco_points.PointError as error:
+        return "", str(error), 1
+    return (f"fmin_ghz = {low['f'] / 1e9:.6g}\nfmax_ghz = {high['f'] / 1e9:.6g}\n"
+            f"power_fmax_mw = {high['power'] * 1e3:.6g}\n", "", 0)
+
+
 def children_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -204,10 +223,13 @@ def run(block, name, root):
     folder.mkdir(parents=True, exist_ok=True)
     start = children_cpu()
     try:
-        result = subprocess.run(command(block, name, folder), capture_output=True, text=True,
-                                timeout=RUN_LIMIT_S)
-        output, errors, code = result.stdout, result.stderr, result.returncode
-        (folder / "bench.out").write_text(result.stdout + result.stderr)
+        if block == "dco_points":
+            output, errors, code = dco_ends(name, folder)
+        else:
+            result = subprocess.run(command(block, name, folder), capture_output=True, text=True,
+                                    timeout=RUN_LIMIT_S)
+            output, errors, code = result.stdout, result.stderr, result.returncode
+        (folder / "bench.out").write_text(output + errors)
     except subprocess.TimeoutExpired:
         output, errors, code = "", f"no result within {RUN_LIMIT_S} s", None
     entry = {"block": block, "crossing": name, "cpu_s": children_cpu() - start, "exit": code}
