@@ -125,9 +125,10 @@ def test_dco_range(low, high, expected):
     assert [passed for _, passed, _ in bench.checks("dco", values)] == expected
 
 
-def test_dco_garbled_value_fails():
+@pytest.mark.parametrize("text", ["fmin_ghz = nan\nfmax_ghz = 9\n", "fmin_ghz = 2\n", ""])
+def test_dco_missing_or_garbled_value_fails(text):
     with pytest.raises(bench.ReadError):
-        bench.read_dco("fmin_ghz = nan\n")
+        bench.read_dco(text)
 
 
 def test_buffer_checks():

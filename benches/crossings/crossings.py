@@ -106,6 +106,9 @@ def read_dco(text):
         match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
         if match:
             values[match.group(1)] = number(match.group(2), match.group(1))
+    missing = [name for name in ("fmin_ghz", "fmax_ghz") if name not in values]
+    if missing:
+        raise ReadError("no " + " or ".join(missing))
     return values
 
 
