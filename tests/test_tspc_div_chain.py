@@ -83,3 +83,21 @@ def test_latch_load_from_the_block():
     assert chain.latch_load_kohm("Rap vdd ip {1.2k*res_scale} $ load\n") == 1.2
     with pytest.raises(chain.BenchError):
         chain.latch_load_kohm("Rbp vdd qp {1.26k*res_scale}\n")
+
+
+def test_a_crossing_sets_the_header_and_the_supply(tmp_path, monkeypatch):
+    seen = {}
+    monkeypatch.setattr(chain.kitcells, "extract", lambda cells: "* kit\n")
+
+    def run(command, cwd, **kwargs):
+        (cwd / "wave.txt").write_text("")
+        seen["header"] = (cwd / "hdr.sp").read_text().splitlines()
+        return type("Result", (), {"returncode": 0, "stdout": "", "stderr": ""})()
+
+    monkeypatch.setattr(chain.subprocess, "run", run)
+    monkeypatch.setattr(chain, "read_wave", lambda path: {"time": [chain.RELEASE + chain.RUN_AFTER_RELEASE]})
+    monkeypatch.setattr(chain, "measure", lambda waves, vdd, release: {"vdd": vdd})
+    spread = {"vdd": 0.735, "res_scale": 1.2, "cap_scale": 1.2}
+    assert chain.run_case(tmp_path, "ff", -40.0, 0.2, 6e9, 1, spread) == {"vdd": 0.735}
+    assert ".param vdd=0.735" in seen["header"] and ".param res_scale=1.2" in seen["header"]
+    assert ".temp -40.0" in seen["header"]

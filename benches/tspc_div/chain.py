@@ -15,6 +15,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "lib"))
 import corner  # noqa: E402
+import crossing  # noqa: E402
 import kitcells  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("tspc_div_measure", HERE / "measure.py")
@@ -94,9 +95,11 @@ def read_wave(path):
     return {name: data[:, k] for k, name in enumerate(names)}
 
 
-def run_case(folder, name, temp, cut, fclk, wire_scale):
+def run_case(folder, name, temp, cut, fclk, wire_scale, spread=None):
+    """spread holds vdd, res_scale and cap_scale for a corner crossing, or nothing for the corner's own."""
+    spread = spread or {}
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "hdr.sp").write_text(corner.header(name, temp=temp, wire_scale=wire_scale))
+    (folder / "hdr.sp").write_text(corner.header(name, temp=temp, wire_scale=wire_scale, **spread))
     (folder / "kit.sp").write_text(kitcells.extract(["INVx1_ASAP7_75t_R"]))
     (folder / "cells.sp").write_text("".join(
         f".include {ROOT / 'blocks' / block}.sp\n" for block in BLOCKS))
@@ -119,7 +122,7 @@ def run_case(folder, name, temp, cut, fclk, wire_scale):
     waves = read_wave(wave)
     if waves["time"][-1] < stop * 0.999:
         raise BenchError(f"{folder}: run stopped at {waves['time'][-1] * 1e9:.2f} ns")
-    vdd = float(corner.corner(name)["vdd"])
+    vdd = float(spread.get("vdd", corner.corner(name)["vdd"]))
     return measure(waves, vdd, RELEASE)
 
 
@@ -132,12 +135,18 @@ def main():
                         help="fractions of the latch A swing removed, one run each")
     parser.add_argument("--fclk", type=float, default=6e9)
     parser.add_argument("--wire-scale", type=float, default=1)
+    crossing.add_option(parser)
     args = parser.parse_args()
+    spread, label = {}, f"{args.corner}_{args.temp:g}"
+    if args.crossing:
+        spread = crossing.settings(args.crossing)
+        args.corner, args.temp = spread.pop("corner"), spread.pop("temp")
+        label = args.crossing
     failed = False
     for cut in args.cut:
-        folder = args.run / f"{args.corner}_{args.temp:g}_cut{cut:g}_w{args.wire_scale:g}"
+        folder = args.run / f"{label}_cut{cut:g}_w{args.wire_scale:g}"
         try:
-            figures = run_case(folder, args.corner, args.temp, cut, args.fclk, args.wire_scale)
+            figures = run_case(folder, args.corner, args.temp, cut, args.fclk, args.wire_scale, spread)
         except BenchError as error:
             print(f"{args.corner} {args.temp:g} cut={cut:g} FAIL {error}", flush=True)
             failed = True

@@ -30,5 +30,10 @@ The transient testbench drives `inp`/`inn` from a stand-in for latch A of the CM
 | ss, -40 °C | 0.4 | 149.8 | 129.4 | 0.86 | 12 | 6 |
 | ss, -40 °C | 0.5 | 126.0 | 110.7 | 0.88 | 12 | 6 |
 | tt, 25 °C | 0 | 318.8 | 254.3 | 0.80 | 12 | 6 |
+| ss, -40 °C | 0.6 | 103.4 | 88.7 | 0.86 | 12 | 6 |
+| ss, -40 °C | 0.7 | 78.4 | 64.1 | 0.82 | 12 | 6 |
+| ss, -40 °C | 0.8 | no `fdiv` edge after release | | | | |
+| ff_slow_rc | 0 | 230.2 | 186.5 | 0.81 | 12 | 6 |
+| ff_slow_rc | 0.2 | 189.3 | 152.5 | 0.81 | 12 | 6 |
 
-On a full edge the 2 fF coupling capacitor passes about 0.8 of the I swing to the gate. The small-signal ratio at the inverter threshold is lower (about 0.6 at tt from `cin.sh`), because the self-biased inverter's input capacitance is largest where both of its devices conduct. The divider still divides with half of the I swing removed at ss and -40 °C, so the input stage was kept at its size. Each case takes about 95 s of one core at ss and 130 s at tt.
+On a full edge the 2 fF coupling capacitor passes about 0.8 of the I swing to the gate. The small-signal ratio at the inverter threshold is lower (about 0.6 at tt from `cin.sh`), because the self-biased inverter's input capacitance is largest where both of its devices conduct. The divider still divides with 70% of the I swing removed at ss and -40 °C (78 mV of I, 64 mV at the gate) and stops at 80%, so the 20% cut leaves 2.6 times the smallest I swing that divides and the input stage was kept at its size. `--crossing NAME` runs a corner crossing of `benches/lib/crossing.py` instead of `--corner` and `--temp`. ff_slow_rc gives the smallest I swing of the crossings, because the constant-gm tail current falls with the +20% resistors. Each case takes about 95 s of one core at ss and 130 s at tt.
