@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 RUN ?= build/run
 
-.PHONY: test logic logic-bench reset model lock lock-full blocks dco fine-bank bias cml_buf cml_div tspc_div tspc-chain bbpd signoff clean
+.PHONY: test logic logic-bench reset model lock lock-full blocks dco fine-bank bias cml_buf cml_div tspc_div tspc-chain bbpd crossings junctions power phases dco-bench signoff clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -52,6 +52,21 @@ tspc-chain:
 
 bbpd:
 	$(PYTHON) benches/bbpd/bbpd_bench.py --run $(RUN)/bbpd --corner $(CORNER)
+
+crossings:
+	$(PYTHON) benches/crossings/crossings.py --run $(RUN)/crossings
+
+junctions:
+	$(PYTHON) benches/junctions/junctions.py --run $(RUN)/junctions
+
+power:
+	signoff sim signoff/pll.toml power --corner tt
+
+phases:
+	signoff sim signoff/pll.toml phases --corner $(CORNER)
+
+dco-bench:
+	signoff sim signoff/pll.toml dco --corner $(CORNER)
 
 signoff:
 	signoff run signoff/pll.toml
