@@ -1,0 +1,431 @@
+#!/usr/bin/env python3
+"""Lane phase spacing, lane swings and converter duty of the clock path over 16 mismatch seeds.
+
+The deck is pll_top on transistors with the loop open: bias, dco at the code nearest 6.0 GHz,
+c2d, cml_div at trim 8, the four cml_buf lanes with their loads, and tspc_div with bbpd
+behind it on a 250 MHz reference. Every device of the cells carries a threshold offset
+delvtrand drawn from a fixed seed.
+
+Spacing is taken against a quarter of the measured lane period, not against 83.33 ps. The
+DCO runs open loop at a code found on the oscillator deck alone, which puts the whole deck a
+few tenths of a percent off 6.0 GHz, and each seed's offsets in the ring move it further. The
+locked loop holds the DCO at exactly 6.0 GHz, so that period error never reaches the lanes,
+while the spacing errors of the converter, the latches and the buffers are delays that stay
+as they are. The four spacings of a cycle add up to the period.
+
+Run by signoff as a command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR), or by
+hand with --header, --netlist and --dir.
+"""
+
+import argparse
+import json
+import math
+import os
+import re
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "lib"))
+
+import dco_points  # noqa: E402
+import kitcells  # noqa: E402
+import rawfile  # noqa: E402
+import spice_run  # noqa: E402
+
+SEEDS = range(1, 17)
+TARGET_HZ = 6.0e9
+LANE_PERIOD = 2 / TARGET_HZ
+STEP = 1 / (200 * TARGET_HZ)
+TRIM_CODE = 8
+FINE_LOW, FINE_HIGH = 128, 384
+
+# threshold mismatch of the architecture, 1.1 mV um over the root of the gate area
+VT_AREA_COEFFICIENT = 1.1e-3 * 1e-6
+FIN_WIDTH = 70.5e-9
+
+# the divider runs from 0.3 ns and the spacing holds to 0.05 ps from 1.2 ns, while
+# the swings still grow slowly with vbn, which dips as the bias core starts
+SETTLE = 2e-9
+MEASURE_CYCLES = 6
+MIN_CYCLES = 3
+# the code is found on the oscillator deck, so the whole deck runs a little off 6 GHz
+PERIOD_TOLERANCE = 0.02
+
+# seeds run side by side, one ngspice thread each; PHASES_WORKERS can only lower it
+WORKERS = 3
+RUN_LIMIT_S = 1800
+
+LANES = [(f"v(lane{lane}p)", f"v(lane{lane}n)") for lane in range(4)]
+CLOCK = ("v(xtop.ckp)", "v(xtop.ckn)")
+KIT_CELLS = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
+ERROR_PATTERN = re.compile(r"\berror\b|fatal|abort|too small|interrupted|cannot open|unable to open"
+                           r"|could not find|no such vector|singular|not found", re.IGNORECASE)
+SI_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# mismatch
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", text.lower())
+    if not match:
+        raise BenchError(f"not a plain number: {text!r}")
+    return float(match.group(1)) * SI_SCALE.get(match.group(2), 1.0)
+
+
+def vt_sigma(nfin, length):
+    """Threshold sigma in volts of a device of nfin fins and gate length in metres."""
+    if not (nfin > 0 and length > 0):
+        raise BenchError(f"no gate area: nfin {nfin}, l {length}")
+    return VT_AREA_COEFFICIENT / math.sqrt(nfin * FIN_WIDTH * length)
+
+
+def with_mismatch(text, seed):
+    """The netlist with delvtrand on every N device inside a subcircuit, drawn in the order of
+    the lines from numpy's default_rng(seed). Returns the text and the number of devices."""
+    rng = np.random.default_rng(seed)
+    lines = text.splitlines()
+    out = []
+    inside = False
+    count = 0
+    for index, line in enumerate(lines):
+        word = line.strip().lower()
+        if word.startswith(".subckt"):
+            inside = True
+        elif word.startswith(".ends"):
+            inside = False
+        elif inside and re.match(r"n\S*\s", word):
+            if index + 1 < len(lines) and lines[index + 1].lstrip().startswith("+"):
+                raise BenchError(f"device line continued on the next line: {line.strip()}")
+            code, comment = re.split(r"\s\$", line, maxsplit=1) if re.search(r"\s\$", line) else (line, None)
+            params = dict(re.findall(r"(\w+)\s*=\s*(\S+)", code.lower()))
+            if "delvtrand" in params:
+                raise BenchError(f"device already has delvtrand: {line.strip()}")
+            if "nfin" not in params or "l" not in params:
+                raise BenchError(f"device without nfin or l: {line.strip()}")
+            sigma = vt_sigma(spice_number(params["nfin"]), spice_number(params["l"]))
+            line = f"{code.rstrip()} delvtrand={rng.normal(0.0, sigma):.6e}"
+            if comment is not None:
+                line += f" ${comment}"
+            count += 1
+        out.append(line)
+    if not count:
+        raise BenchError("the netlist holds no N device inside a subcircuit")
+    return "\n".join(out) + "\n", count
+
+
+# measurement
+
+def crossings(time, wave, rising=True, level=0.0):
+    """Interpolated times at which wave crosses level in one direction."""
+    before, after = wave[:-1] - level, wave[1:] - level
+    hits = np.nonzero((before < 0) & (after >= 0))[0] if rising else \
+        np.nonzero((before > 0) & (after <= 0))[0]
+    fraction = before[hits] / (before[hits] - after[hits])
+    return time[hits] + fraction * (time[hits + 1] - time[hits])
+
+
+def differential(waves, pair):
+    missing = [name for name in ("time", *pair) if name not in waves]
+    if missing:
+        raise BenchError("missing waves: " + " ".join(missing))
+    time = np.asarray(waves["time"], dtype=float)
+    wave = np.asarray(waves[pair[0]], dtype=float) - np.asarray(waves[pair[1]], dtype=float)
+    if len(time) < 2 or len(time) != len(wave) or not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
+        raise BenchError(f"garbled waves {pair[0]}, {pair[1]}")
+    if np.any(np.diff(time) <= 0):
+        raise BenchError("time does not rise")
+    return time, wave
+
+
+def lane_cycles(waves, start):
+    """Lane 0 rising crossings after start that open a whole measured cycle, and each lane's
+    differential wave."""
+    lanes = [differential(waves, pair) for pair in LANES]
+    time = lanes[0][0]
+    rises = crossings(time, lanes[0][1])
+    rises = rises[rises >= start]
+    if len(rises) < MIN_CYCLES + 1:
+        raise BenchError(f"lane 0 crosses {len(rises)} times after {start * 1e9:.2f} ns")
+    return time, [wave for _, wave in lanes], rises
+
+
+def lane_spacing(waves, start):
+    """Mean spacing of lanes 0 to 1, 1 to 2, 2 to 3 and 3 to the next cycle's 0 (s), and the
+    mean lane period (s), from the rising differential crossings after start. Each step goes to
+    the next lane's first crossing, so lanes out of order give spacings far from a quarter."""
+    time, lanes, rises = lane_cycles(waves, start)
+    edges = [crossings(time, wave) for wave in lanes]
+    spacings = []
+    for begin in rises:
+        chain = [begin]
+        for lane in (1, 2, 3, 0):
+            later = edges[lane][edges[lane] > chain[-1]]
+            if not len(later):
+                break
+            chain.append(later[0])
+        else:
+            spacings.append(np.diff(chain))
+    if len(spacings) < MIN_CYCLES:
+        raise BenchError(f"{len(spacings)} whole lane cycles after {start * 1e9:.2f} ns")
+    return np.mean(spacings, axis=0), float(np.mean(np.diff(rises)))
+
+
+def spacing_error(spacing, period):
+    """Largest deviation (s) of the four spacings from a quarter of the period."""
+    spacing = np.asarray(spacing, dtype=float)
+    if spacing.shape != (4,) or not period > 0:
+        raise BenchError("spacing needs four lane pairs and a period")
+    return float(np.max(np.abs(spacing - period / 4)))
+
+
+def lane_swings(waves, start):
+    """Differential peak-to-peak swing of each lane (V), the mean over the measured cycles."""
+    time, lanes, rises = lane_cycles(waves, start)
+    swings = []
+    for wave in lanes:
+        cycles = []
+        for begin, end in zip(rises, rises[1:]):
+            part = wave[(time >= begin) & (time < end)]
+            if len(part) < 4:
+                raise BenchError("too few points in a lane cycle")
+            cycles.append(np.max(part) - np.min(part))
+        swings.append(float(np.mean(cycles)))
+    return swings
+
+
+def swing_spread(swings):
+    """(largest / smallest - 1) of the lane swings, in percent."""
+    swings = np.asarray(swings, dtype=float)
+    if swings.shape != (4,) or not np.all(swings > 0):
+        raise BenchError(f"lane swings {swings} are not four positive values")
+    return float((np.max(swings) / np.min(swings) - 1) * 100)
+
+
+def duty_error(waves, start):
+    """(T_high - T_low) / 2 of ckp - ckn (s), the mean over the whole clock cycles after start."""
+    time, clock = differential(waves, CLOCK)
+    rises = crossings(time, clock)
+    rises = rises[rises >= start]
+    falls = crossings(time, clock, rising=False)
+    if len(rises) < 2 * MIN_CYCLES + 1:
+        raise BenchError(f"the clock crosses {len(rises)} times after {start * 1e9:.2f} ns")
+    highs = []
+    for begin, end in zip(rises, rises[1:]):
+        fall = falls[(falls > begin) & (falls < end)]
+        if len(fall) != 1:
+            raise BenchError(f"the clock falls {len(fall)} times in the cycle at {begin * 1e9:.3f} ns")
+        highs.append(fall[0] - begin)
+    period = np.mean(np.diff(rises))
+    high = np.mean(highs)
+    return float((high - (period - high)) / 2)
+
+
+def seed_figures(waves, start):
+    spacing, period = lane_spacing(waves, start)
+    swings = lane_swings(waves, start)
+    return {"spacing_ps": [float(value * 1e12) for value in spacing],
+            "lane_period_ps": period * 1e12,
+            "spacing_error_ps": spacing_error(spacing, period) * 1e12,
+            "swings_mv": [value * 1e3 for value in swings],
+            "swing_spread_pct": swing_spread(swings),
+            "duty_error_ps": duty_error(waves, start) * 1e12}
+
+
+def worst(by_seed, key):
+    """The seed with the largest magnitude of a figure, and that figure."""
+    if not by_seed:
+        raise BenchError("no seed to pick from")
+    values = {seed: figures[key] for seed, figures in by_seed.items()}
+    if not all(math.isfinite(value) for value in values.values()):
+        raise BenchError(f"{key} is not a number at some seed")
+    seed = max(sorted(values), key=lambda item: abs(values[item]))
+    return seed, values[seed]
+
+
+# decks
+
+def code_drivers(name, code, width):
+    """Code lines, each held by a kit inverter; a bit of 0 ramps its input with the supply."""
+    lines = []
+    for bit in range(width):
+        source = "0" if (code >> bit) & 1 else "pwl 0 0 100p {vdd}"
+        lines.append(f"V{name}{bit} {name}{bit}_in 0 {source}")
+        lines.append(f"X{name}{bit} 0 vdd {name}{bit}_in {name}{bit} INVx1_ASAP7_75t_R")
+    return lines
+
+
+def stop_time():
+    return SETTLE + (MEASURE_CYCLES + 0.5) * LANE_PERIOD
+
+
+def write_seed(folder, header, netlist_text, kit_text, band, fine, seed):
+    folder.mkdir(parents=True, exist_ok=True)
+    cells, count = with_mismatch(netlist_text, seed)
+    (folder / "hdr.sp").write_text(f".include {Path(header).resolve()}\n")
+    (folder / "cells.sp").write_text(cells)
+    (folder / "kit.sp").write_text(kit_text)
+    (folder / "top.sp").write_text(f".include {ROOT / 'blocks' / 'pll_top.sp'}\n")
+    codes = code_drivers("band", band, 7) + code_drivers("fine", fine, 9) + code_drivers("trim", TRIM_CODE, 4)
+    (folder / "codes.sp").write_text("\n".join(codes) + "\n")
+    for deck in ("bias_op.sp", "phases_tb.sp"):
+        shutil.copy(HERE / deck, folder / deck)
+    return count
+
+
+def ngspice(folder, deck):
+    """Run one deck in its folder; the log text and the CPU seconds. An error in the log raises."""
+    log_path = folder / Path(deck).with_suffix(".log").name
+    try:
+        with open(log_path, "w") as log:
+            returncode, cpu = spice_run.run_counted(["ngspice", "-b", deck], folder, log, RUN_LIMIT_S)
+    except spice_run.RunTimeout:
+        raise BenchError(f"{folder.name}/{deck}: ngspice ran past {RUN_LIMIT_S} s") from None
+    text = log_path.read_text(errors="replace")
+    problems = [line.strip() for line in text.splitlines()
+                if ERROR_PATTERN.search(line) and "warning" not in line.lower()]
+    if returncode or problems:
+        raise BenchError(f"{folder.name}/{deck}: ngspice exit {returncode}: " + "; ".join(problems[:3]))
+    return text, cpu
+
+
+def bias_start(text):
+    """vbn from the bias deck's log."""
+    found = re.findall(r"(?m)^v\(vbn\) = (\S+)$", text)
+    if len(found) != 1:
+        raise BenchError(f"the bias deck printed vbn {len(found)} times")
+    value = spice_number(found[0])
+    if not 0.1 < value < 0.7:
+        raise BenchError(f"the bias deck gave vbn = {value:.4g} V")
+    return value
+
+
+def run_seed(folder):
+    """Run one seed's bias and lane decks; the lane waves and the CPU seconds of both."""
+    text, bias_cpu = ngspice(folder, "bias_op.sp")
+    (folder / "run.sp").write_text(f".param vbn_start={bias_start(text):.6g}\n"
+                                   f".tran {STEP:.6g} {stop_time():.6g} 0 {STEP:.6g}\n")
+    raw = folder / "phases.raw"
+    if raw.exists():
+        raw.unlink()
+    _, cpu = ngspice(folder, "phases_tb.sp")
+    if not raw.exists():
+        raise BenchError(f"{folder.name}: ngspice wrote no waves")
+    try:
+        waves = rawfile.read(raw)
+    except rawfile.RawFileError as error:
+        raise BenchError(str(error)) from None
+    if waves["time"][-1] < stop_time() * (1 - 1e-6):
+        raise BenchError(f"{folder.name}: the run ended at {waves['time'][-1] * 1e9:.3f} ns")
+    return waves, bias_cpu + cpu
+
+
+def measure_seed(folder):
+    waves, cpu = run_seed(folder)
+    try:
+        figures = seed_figures(waves, SETTLE)
+    except BenchError as error:
+        raise BenchError(f"{folder.name}: {error}") from None
+    figures["cpu_s"] = cpu
+    return figures
+
+
+# dco code
+
+def dco_code(header, netlist, folder, workers):
+    """Band nearest 6 GHz at fine 256, then the fine code from the slope between two codes."""
+    points = {}
+    band = dco_points.nearest_band(header, netlist, folder, None, points)
+    low, high = spice_run.side_by_side(
+        [lambda code=code: dco_points.run_point(header, netlist, folder, band, code, None, points[band]["f"])
+         for code in (FINE_LOW, FINE_HIGH)], workers)
+    slope = (high["f"] - low["f"]) / (FINE_HIGH - FINE_LOW)
+    if not slope > 0:
+        raise BenchError(f"the fine bank does not raise the frequency at band {band}")
+    fine = int(round(FINE_LOW + (TARGET_HZ - low["f"]) / slope))
+    if not 0 <= fine <= dco_points.FINE_TOP:
+        raise BenchError(f"6 GHz needs fine code {fine} at band {band}")
+    cpu = sum(point["cpu_s"] for point in points.values()) + low["cpu_s"] + high["cpu_s"]
+    estimate = low["f"] + (fine - FINE_LOW) * slope
+    return band, fine, estimate, cpu
+
+
+def bench(header, netlist, folder, workers, band=None, fine=None, seeds=SEEDS):
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    for path in (header, netlist):
+        if not path or not Path(path).is_file():
+            raise BenchError(f"no file {path}")
+    netlist_text = Path(netlist).read_text()
+    search_cpu = 0.0
+    estimate = float("nan")
+    if band is None or fine is None:
+        band, fine, estimate, search_cpu = dco_code(header, netlist, folder / "dco", workers)
+
+    kit_text = kitcells.extract(KIT_CELLS)
+    folders = {seed: folder / f"seed{seed:02d}" for seed in seeds}
+    devices = {write_seed(path, header, netlist_text, kit_text, band, fine, seed) for seed, path in folders.items()}
+    results = spice_run.side_by_side([lambda path=path: measure_seed(path) for path in folders.values()], workers)
+    by_seed = dict(zip(folders, results))
+    (folder / "phases.json").write_text(json.dumps(
+        {"band": band, "fine": fine, "estimate_hz": estimate, "seeds": by_seed}, indent=1) + "\n")
+
+    far = [seed for seed, figures in by_seed.items()
+           if abs(figures["lane_period_ps"] * 1e-12 / LANE_PERIOD - 1) > PERIOD_TOLERANCE]
+    if far:
+        raise BenchError("lane period more than 2% from 333.33 ps at seeds " + " ".join(map(str, far)))
+    spacing_seed, spacing = worst(by_seed, "spacing_error_ps")
+    swing_seed, swing = worst(by_seed, "swing_spread_pct")
+    duty_seed, duty = worst(by_seed, "duty_error_ps")
+    periods = [figures["lane_period_ps"] for figures in by_seed.values()]
+    return {
+        "spacing_error_ps": spacing,
+        "spacing_seed": spacing_seed,
+        "swing_spread_pct": swing,
+        "swing_seed": swing_seed,
+        "duty_error_ps": abs(duty),
+        "duty_seed": duty_seed,
+        "seeds": len(by_seed),
+        "devices": devices.pop() if len(devices) == 1 else float("nan"),
+        "band": band,
+        "fine": fine,
+        "lane_period_min_ps": min(periods),
+        "lane_period_max_ps": max(periods),
+        "search_cpu_s": search_cpu,
+        "cpu_s": search_cpu + sum(figures["cpu_s"] for figures in by_seed.values()),
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--band", type=int, help="skip the search and use this band")
+    parser.add_argument("--fine", type=int, help="and this fine code")
+    parser.add_argument("--seeds", type=int, nargs="+", default=list(SEEDS))
+    args = parser.parse_args()
+    if not args.dir:
+        print("phases bench: no run folder (--dir or SIGNOFF_DIR)", file=sys.stderr)
+        return 1
+    workers = max(1, min(WORKERS, int(os.environ.get("PHASES_WORKERS", WORKERS))))
+    try:
+        figures = bench(args.header, args.netlist, args.dir, workers, args.band, args.fine, args.seeds)
+    except (BenchError, dco_points.PointError, OSError, ValueError) as error:
+        print(f"phases bench failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

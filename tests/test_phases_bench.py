@@ -1,0 +1,155 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("phases_lanes", ROOT / "benches/phases/phases_bench.py")
+phases = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(phases)
+
+PERIOD = 1 / 3.0e9
+CLOCK_PERIOD = PERIOD / 2
+STOP = 3.2e-9
+START = 0.5e-9
+STEP = 0.5e-12
+
+
+def square(time, rises, high, ramp=15e-12):
+    """A 0 to 1 wave with linear edges, rising at each of rises and falling high later."""
+    wave = np.zeros_like(time)
+    for at in rises:
+        wave += np.clip((time - at) / ramp + 0.5, 0.0, 1.0)
+        wave -= np.clip((time - at - high) / ramp + 0.5, 0.0, 1.0)
+    return wave
+
+
+def waves(offsets=(0.0, 0.0, 0.0, 0.0), swings=(0.3, 0.3, 0.3, 0.3), period=PERIOD, order=(0, 1, 2, 3),
+          clock_high=CLOCK_PERIOD / 2):
+    """Lanes rising a quarter period apart plus their offsets, and a clock at twice the lane rate."""
+    time = np.arange(0.0, STOP, STEP)
+    result = {"time": time}
+    cycles = 30e-12 + period * np.arange(int(STOP / period) + 1)
+    for slot, lane in enumerate(order):
+        wave = 2 * square(time, cycles + slot * period / 4 + offsets[lane], period / 2) - 1
+        result[f"v(lane{lane}p)"] = 0.45 + swings[lane] / 4 * wave
+        result[f"v(lane{lane}n)"] = 0.45 - swings[lane] / 4 * wave
+    clock = 2 * square(time, 10e-12 + (period / 2) * np.arange(int(2 * STOP / period) + 1), clock_high) - 1
+    result["v(xtop.ckp)"] = 0.35 + 0.35 * clock
+    result["v(xtop.ckn)"] = 0.35 - 0.35 * clock
+    return result
+
+
+def test_known_spacing():
+    spacing, period = phases.lane_spacing(waves(offsets=(0.0, 1e-12, -0.5e-12, 2e-12)), START)
+    quarter = PERIOD / 4
+    expected = np.array([quarter + 1e-12, quarter - 1.5e-12, quarter + 2.5e-12, quarter - 2e-12])
+    assert period == pytest.approx(PERIOD, abs=0.01e-12)
+    assert spacing == pytest.approx(expected, abs=0.02e-12)
+    assert phases.spacing_error(spacing, period) == pytest.approx(2.5e-12, abs=0.02e-12)
+
+
+def test_spacing_against_measured_period():
+    slow = PERIOD * 1.01
+    spacing, period = phases.lane_spacing(waves(period=slow), START)
+    assert period == pytest.approx(slow, abs=0.01e-12)
+    assert phases.spacing_error(spacing, period) < 0.02e-12
+
+
+def test_swapped_lane():
+    spacing, period = phases.lane_spacing(waves(order=(0, 2, 1, 3)), START)
+    assert phases.spacing_error(spacing, period) > PERIOD / 8
+
+
+def test_swing_factor_of_two():
+    swings = phases.lane_swings(waves(swings=(0.3, 0.3, 0.6, 0.3)), START)
+    assert swings == pytest.approx([0.3, 0.3, 0.6, 0.3], rel=1e-3)
+    assert phases.swing_spread(swings) == pytest.approx(100, abs=0.5)
+    assert phases.swing_spread([0.3, 0.33, 0.3, 0.3]) == pytest.approx(10, abs=1e-9)
+
+
+def test_duty_error():
+    long_high = phases.duty_error(waves(clock_high=CLOCK_PERIOD / 2 + 2e-12), START)
+    short_high = phases.duty_error(waves(clock_high=CLOCK_PERIOD / 2 - 2e-12), START)
+    assert long_high == pytest.approx(2e-12, abs=0.02e-12)
+    assert short_high == pytest.approx(-2e-12, abs=0.02e-12)
+    assert abs(phases.duty_error(waves(), START)) < 0.02e-12
+
+
+@pytest.mark.parametrize("values", [(0.5, -2.0), (-2.0, 0.5)])
+def test_worst_seed_either_order(values):
+    by_seed = {3: {"figure": values[0]}, 7: {"figure": values[1]}}
+    seed, value = phases.worst(by_seed, "figure")
+    assert value == -2.0
+    assert seed == (7 if values[1] == -2.0 else 3)
+
+
+def test_worst_rejects_nan_and_nothing():
+    with pytest.raises(phases.BenchError):
+        phases.worst({1: {"figure": float("nan")}, 2: {"figure": 1.0}}, "figure")
+    with pytest.raises(phases.BenchError):
+        phases.worst({}, "figure")
+
+
+@pytest.mark.parametrize("name", ["v(lane2n)", "v(xtop.ckp)", "time"])
+def test_missing_wave(name):
+    data = waves()
+    del data[name]
+    with pytest.raises(phases.BenchError):
+        phases.seed_figures(data, START)
+
+
+def test_garbled_and_short_waves():
+    data = waves()
+    data["v(lane1p)"][100] = np.nan
+    with pytest.raises(phases.BenchError):
+        phases.seed_figures(data, START)
+    with pytest.raises(phases.BenchError):
+        phases.seed_figures(waves(), STOP - 0.4e-9)
+    flat = waves()
+    flat["v(lane3p)"] = flat["v(lane3n)"].copy()
+    with pytest.raises(phases.BenchError):
+        phases.seed_figures(flat, START)
+
+
+NETLIST = """* two cells
+.subckt one vdd vss a y
+Np y a vdd vdd pmos_lvt l=20n nfin=2 $ pull-up
+Nn y a vss vss nmos_slvt l=20n nfin=8
+Rl y vss 1k
+.ends one
+Ntop y a 0 0 nmos_lvt l=20n nfin=1
+"""
+
+
+def test_sigma_of_the_architecture():
+    assert phases.vt_sigma(1, 20e-9) == pytest.approx(1.1e-3 / np.sqrt(0.0705 * 0.02), rel=1e-9)
+    assert phases.vt_sigma(4, 20e-9) == pytest.approx(phases.vt_sigma(1, 20e-9) / 2, rel=1e-9)
+
+
+def test_mismatch_lines():
+    text, count = phases.with_mismatch(NETLIST, 5)
+    lines = text.splitlines()
+    rng = np.random.default_rng(5)
+    first = rng.normal(0.0, phases.vt_sigma(2, 20e-9))
+    second = rng.normal(0.0, phases.vt_sigma(8, 20e-9))
+    assert count == 2
+    assert lines[2] == f"Np y a vdd vdd pmos_lvt l=20n nfin=2 delvtrand={first:.6e} $ pull-up"
+    assert lines[3] == f"Nn y a vss vss nmos_slvt l=20n nfin=8 delvtrand={second:.6e}"
+    assert lines[4] == "Rl y vss 1k"
+    assert lines[6] == "Ntop y a 0 0 nmos_lvt l=20n nfin=1"
+    assert phases.with_mismatch(NETLIST, 5)[0] == text
+    assert phases.with_mismatch(NETLIST, 6)[0] != text
+
+
+@pytest.mark.parametrize("broken", [
+    NETLIST.replace(" nfin=8", ""),
+    NETLIST.replace("nfin=8", "nfin=8 delvtrand=0.01"),
+    NETLIST.replace("l=20n nfin=2", "l={len} nfin=2"),
+    NETLIST.replace("nfin=8", "\n+ nfin=8"),
+    "* no devices\n.subckt one a y\nRl a y 1k\n.ends\n",
+])
+def test_mismatch_rejects(broken):
+    with pytest.raises(phases.BenchError):
+        phases.with_mismatch(broken, 1)
