@@ -153,3 +153,21 @@ def test_mismatch_lines():
 def test_mismatch_rejects(broken):
     with pytest.raises(phases.BenchError):
         phases.with_mismatch(broken, 1)
+
+
+def test_flattened_includes(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "one.sp").write_text(NETLIST)
+    top = tmp_path / "top.sp"
+    top.write_text(f'* cells\n.include "{tmp_path / "cells" / "one.sp"}"\n.INCLUDE cells/one.sp\n')
+    text = phases.flattened(top)
+    assert text.count("Nn y a vss vss nmos_slvt") == 2
+    assert ".include" not in text.lower()
+    assert phases.with_mismatch(text, 1)[1] == 4
+
+
+def test_flattened_missing_file(tmp_path):
+    top = tmp_path / "top.sp"
+    top.write_text(".include gone.sp\n")
+    with pytest.raises(phases.BenchError):
+        phases.flattened(top)

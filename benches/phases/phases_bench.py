@@ -88,6 +88,23 @@ def vt_sigma(nfin, length):
     return VT_AREA_COEFFICIENT / math.sqrt(nfin * FIN_WIDTH * length)
 
 
+def flattened(path, depth=0):
+    """The text of a netlist with every .include replaced by the included file's text."""
+    path = Path(path)
+    if depth > 8:
+        raise BenchError(f"includes nest too deep at {path}")
+    if not path.is_file():
+        raise BenchError(f"no file {path}")
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"""(?i)\s*\.include\s+["']?([^"'\s]+)["']?\s*$""", line)
+        if match:
+            lines.append(flattened(path.parent / match.group(1), depth + 1).rstrip("\n"))
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def with_mismatch(text, seed):
     """The netlist with delvtrand on every N device inside a subcircuit, drawn in the order of
     the lines from numpy's default_rng(seed). Returns the text and the number of devices."""
@@ -364,7 +381,8 @@ def bench(header, netlist, folder, workers, band=None, fine=None, seeds=SEEDS):
     for path in (header, netlist):
         if not path or not Path(path).is_file():
             raise BenchError(f"no file {path}")
-    netlist_text = Path(netlist).read_text()
+    netlist_text = flattened(netlist)
+    with_mismatch(netlist_text, min(seeds))
     search_cpu = 0.0
     estimate = float("nan")
     if band is None or fine is None:
