@@ -107,10 +107,49 @@ def test_garbled_and_short_waves():
         phases.seed_figures(data, START)
     with pytest.raises(phases.BenchError):
         phases.seed_figures(waves(), STOP - 0.4e-9)
+
+
+
+def test_stopped_lanes():
     flat = waves()
-    flat["v(lane3p)"] = flat["v(lane3n)"].copy()
+    flat["v(lane0p)"] = flat["v(lane0n)"].copy()
+    figures = phases.seed_figures(flat, START)
+    assert "lane 0" in figures["stopped"]
+    assert "spacing_error_ps" not in figures
+    assert figures["duty_error_ps"] == pytest.approx(0, abs=0.02)
+    other = waves()
+    other["v(lane3p)"] = other["v(lane3n)"].copy()
+    assert "lane 3" in phases.seed_figures(other, START)["stopped"]
+
+
+def seed(spacing, swing, duty, period=333.4):
+    return {"spacing_error_ps": spacing, "swing_spread_pct": swing, "duty_error_ps": duty,
+            "lane_period_ps": period}
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_summary_picks_worst_in_either_order(first):
+    small, large = seed(1.0, 2.0, 0.3, 333.0), seed(2.5, 0.5, -0.9, 335.0)
+    by_seed = {4: small, 9: large} if first else {4: large, 9: small}
+    result = phases.summary(by_seed)
+    assert result["spacing_error_ps"] == 2.5 and result["spacing_seed"] == (9 if first else 4)
+    assert result["swing_spread_pct"] == 2.0 and result["swing_seed"] == (4 if first else 9)
+    assert result["duty_error_ps"] == 0.9 and result["duty_seed"] == (9 if first else 4)
+    assert (result["lane_period_min_ps"], result["lane_period_max_ps"]) == (333.0, 335.0)
+    assert result["seeds"] == 2 and result["stopped_seeds"] == 0
+
+
+def test_summary_with_a_stopped_seed():
+    result = phases.summary({1: seed(1.0, 2.0, 0.3), 14: {"stopped": "lane 0 crosses 0 times",
+                                                          "duty_error_ps": 0.2}})
+    assert "spacing_error_ps" not in result and "swing_spread_pct" not in result
+    assert result["duty_error_ps"] == 0.3
+    assert result["stopped_seeds"] == 1 and result["first_stopped_seed"] == 14
+
+
+def test_summary_rejects_a_far_period():
     with pytest.raises(phases.BenchError):
-        phases.seed_figures(flat, START)
+        phases.summary({1: seed(1.0, 2.0, 0.3, 333.4 * 1.03)})
 
 
 NETLIST = """* two cells

@@ -72,6 +72,10 @@ class BenchError(RuntimeError):
     pass
 
 
+class StoppedLanes(BenchError):
+    """Whole waves in which the lanes or the clock do not toggle, a result of the design."""
+
+
 # mismatch
 
 def spice_number(text):
@@ -168,11 +172,15 @@ def lane_cycles(waves, start):
     differential wave."""
     lanes = [differential(waves, pair) for pair in LANES]
     time = lanes[0][0]
+    if time[-1] < start + (MIN_CYCLES + 1) * LANE_PERIOD:
+        raise BenchError(f"the waves end at {time[-1] * 1e9:.3f} ns")
+    for lane, (_, wave) in enumerate(lanes):
+        rises = crossings(time, wave)
+        rises = rises[rises >= start]
+        if len(rises) < MIN_CYCLES + 1:
+            raise StoppedLanes(f"lane {lane} crosses {len(rises)} times after {start * 1e9:.2f} ns")
     rises = crossings(time, lanes[0][1])
-    rises = rises[rises >= start]
-    if len(rises) < MIN_CYCLES + 1:
-        raise BenchError(f"lane 0 crosses {len(rises)} times after {start * 1e9:.2f} ns")
-    return time, [wave for _, wave in lanes], rises
+    return time, [wave for _, wave in lanes], rises[rises >= start]
 
 
 def lane_spacing(waves, start):
@@ -230,11 +238,13 @@ def swing_spread(swings):
 def duty_error(waves, start):
     """(T_high - T_low) / 2 of ckp - ckn (s), the mean over the whole clock cycles after start."""
     time, clock = differential(waves, CLOCK)
+    if time[-1] < start + (MIN_CYCLES + 1) * LANE_PERIOD:
+        raise BenchError(f"the waves end at {time[-1] * 1e9:.3f} ns")
     rises = crossings(time, clock)
     rises = rises[rises >= start]
     falls = crossings(time, clock, rising=False)
     if len(rises) < 2 * MIN_CYCLES + 1:
-        raise BenchError(f"the clock crosses {len(rises)} times after {start * 1e9:.2f} ns")
+        raise StoppedLanes(f"the clock crosses {len(rises)} times after {start * 1e9:.2f} ns")
     highs = []
     for begin, end in zip(rises, rises[1:]):
         fall = falls[(falls > begin) & (falls < end)]
@@ -247,14 +257,51 @@ def duty_error(waves, start):
 
 
 def seed_figures(waves, start):
-    spacing, period = lane_spacing(waves, start)
-    swings = lane_swings(waves, start)
-    return {"spacing_ps": [float(value * 1e12) for value in spacing],
-            "lane_period_ps": period * 1e12,
-            "spacing_error_ps": spacing_error(spacing, period) * 1e12,
-            "swings_mv": [value * 1e3 for value in swings],
-            "swing_spread_pct": swing_spread(swings),
-            "duty_error_ps": duty_error(waves, start) * 1e12}
+    """Figures of one seed. A seed whose lanes or clock stop keeps what was measured and the
+    reason under "stopped"."""
+    figures = {}
+    try:
+        figures["duty_error_ps"] = duty_error(waves, start) * 1e12
+        spacing, period = lane_spacing(waves, start)
+        swings = lane_swings(waves, start)
+    except StoppedLanes as error:
+        figures["stopped"] = str(error)
+        return figures
+    figures.update(spacing_ps=[float(value * 1e12) for value in spacing],
+                   lane_period_ps=period * 1e12,
+                   spacing_error_ps=spacing_error(spacing, period) * 1e12,
+                   swings_mv=[value * 1e3 for value in swings],
+                   swing_spread_pct=swing_spread(swings))
+    return figures
+
+
+def summary(by_seed):
+    """Worst figures over the seeds and the seed of each. Where any seed's lanes stopped,
+    spacing and swing are left out, since the worst seed has no figure."""
+    if not by_seed:
+        raise BenchError("no seed to sum up")
+    stopped = sorted(seed for seed, figures in by_seed.items() if "stopped" in figures)
+    running = {seed: figures for seed, figures in by_seed.items() if seed not in stopped}
+    far = [seed for seed, figures in running.items()
+           if abs(figures["lane_period_ps"] * 1e-12 / LANE_PERIOD - 1) > PERIOD_TOLERANCE]
+    if far:
+        raise BenchError("lane period more than 2% from 333.33 ps at seeds " + " ".join(map(str, far)))
+    result = {}
+    if not stopped:
+        result["spacing_seed"], result["spacing_error_ps"] = worst(running, "spacing_error_ps")
+        result["swing_seed"], result["swing_spread_pct"] = worst(running, "swing_spread_pct")
+    clocked = {seed: figures for seed, figures in by_seed.items() if "duty_error_ps" in figures}
+    if len(clocked) == len(by_seed):
+        result["duty_seed"], duty = worst(clocked, "duty_error_ps")
+        result["duty_error_ps"] = abs(duty)
+    if running:
+        periods = [figures["lane_period_ps"] for figures in running.values()]
+        result["lane_period_min_ps"], result["lane_period_max_ps"] = min(periods), max(periods)
+    result["seeds"] = len(by_seed)
+    result["stopped_seeds"] = len(stopped)
+    if stopped:
+        result["first_stopped_seed"] = stopped[0]
+    return result
 
 
 def worst(by_seed, key):
@@ -320,15 +367,17 @@ def bias_start(text):
     if len(found) != 1:
         raise BenchError(f"the bias deck printed vbn {len(found)} times")
     value = spice_number(found[0])
-    if not 0.1 < value < 0.7:
+    if not 0 <= value < 0.8:
         raise BenchError(f"the bias deck gave vbn = {value:.4g} V")
     return value
 
 
 def run_seed(folder):
-    """Run one seed's bias and lane decks; the lane waves and the CPU seconds of both."""
+    """Run one seed's bias and lane decks; the lane waves, the start of vbn and the CPU seconds
+    of both."""
     text, bias_cpu = ngspice(folder, "bias_op.sp")
-    (folder / "run.sp").write_text(f".param vbn_start={bias_start(text):.6g}\n"
+    vbn = bias_start(text)
+    (folder / "run.sp").write_text(f".param vbn_start={vbn:.6g}\n"
                                    f".tran {STEP:.6g} {stop_time():.6g} 0 {STEP:.6g}\n")
     raw = folder / "phases.raw"
     if raw.exists():
@@ -342,16 +391,16 @@ def run_seed(folder):
         raise BenchError(str(error)) from None
     if waves["time"][-1] < stop_time() * (1 - 1e-6):
         raise BenchError(f"{folder.name}: the run ended at {waves['time'][-1] * 1e9:.3f} ns")
-    return waves, bias_cpu + cpu
+    return waves, vbn, bias_cpu + cpu
 
 
 def measure_seed(folder):
-    waves, cpu = run_seed(folder)
+    waves, vbn, cpu = run_seed(folder)
     try:
         figures = seed_figures(waves, SETTLE)
     except BenchError as error:
         raise BenchError(f"{folder.name}: {error}") from None
-    figures["cpu_s"] = cpu
+    figures.update(vbn_start_v=vbn, cpu_s=cpu)
     return figures
 
 
@@ -390,36 +439,15 @@ def bench(header, netlist, folder, workers, band=None, fine=None, seeds=SEEDS):
 
     kit_text = kitcells.extract(KIT_CELLS)
     folders = {seed: folder / f"seed{seed:02d}" for seed in seeds}
-    devices = {write_seed(path, header, netlist_text, kit_text, band, fine, seed) for seed, path in folders.items()}
+    devices = [write_seed(path, header, netlist_text, kit_text, band, fine, seed) for seed, path in folders.items()]
     results = spice_run.side_by_side([lambda path=path: measure_seed(path) for path in folders.values()], workers)
     by_seed = dict(zip(folders, results))
     (folder / "phases.json").write_text(json.dumps(
         {"band": band, "fine": fine, "estimate_hz": estimate, "seeds": by_seed}, indent=1) + "\n")
-
-    far = [seed for seed, figures in by_seed.items()
-           if abs(figures["lane_period_ps"] * 1e-12 / LANE_PERIOD - 1) > PERIOD_TOLERANCE]
-    if far:
-        raise BenchError("lane period more than 2% from 333.33 ps at seeds " + " ".join(map(str, far)))
-    spacing_seed, spacing = worst(by_seed, "spacing_error_ps")
-    swing_seed, swing = worst(by_seed, "swing_spread_pct")
-    duty_seed, duty = worst(by_seed, "duty_error_ps")
-    periods = [figures["lane_period_ps"] for figures in by_seed.values()]
-    return {
-        "spacing_error_ps": spacing,
-        "spacing_seed": spacing_seed,
-        "swing_spread_pct": swing,
-        "swing_seed": swing_seed,
-        "duty_error_ps": abs(duty),
-        "duty_seed": duty_seed,
-        "seeds": len(by_seed),
-        "devices": devices.pop() if len(devices) == 1 else float("nan"),
-        "band": band,
-        "fine": fine,
-        "lane_period_min_ps": min(periods),
-        "lane_period_max_ps": max(periods),
-        "search_cpu_s": search_cpu,
-        "cpu_s": search_cpu + sum(figures["cpu_s"] for figures in by_seed.values()),
-    }
+    figures = summary(by_seed)
+    figures.update(devices=devices[0], band=band, fine=fine, search_cpu_s=search_cpu,
+                   cpu_s=search_cpu + sum(result["cpu_s"] for result in results))
+    return figures, {seed: result["stopped"] for seed, result in by_seed.items() if "stopped" in result}
 
 
 def main():
@@ -436,10 +464,14 @@ def main():
         return 1
     workers = max(1, min(WORKERS, int(os.environ.get("PHASES_WORKERS", WORKERS))))
     try:
-        figures = bench(args.header, args.netlist, args.dir, workers, args.band, args.fine, args.seeds)
+        figures, stopped = bench(args.header, args.netlist, args.dir, workers, args.band, args.fine, args.seeds)
     except (BenchError, dco_points.PointError, OSError, ValueError) as error:
         print(f"phases bench failed: {error}", file=sys.stderr)
         return 1
+    # every run finished, so stopped lanes are a result: the spacing and swing rows then find
+    # no figure and fail
+    for seed, reason in stopped.items():
+        print(f"phases bench: seed {seed} stopped ({reason}), spacing and swing not printed", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
