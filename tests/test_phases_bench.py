@@ -26,7 +26,7 @@ def square(time, rises, high, ramp=15e-12):
 
 
 def waves(offsets=(0.0, 0.0, 0.0, 0.0), swings=(0.3, 0.3, 0.3, 0.3), period=PERIOD, order=(0, 1, 2, 3),
-          clock_high=CLOCK_PERIOD / 2):
+          clock_high=CLOCK_PERIOD / 2, clock_period=None):
     """Lanes rising a quarter period apart plus their offsets, and a clock at twice the lane rate."""
     time = np.arange(0.0, STOP, STEP)
     result = {"time": time}
@@ -35,7 +35,8 @@ def waves(offsets=(0.0, 0.0, 0.0, 0.0), swings=(0.3, 0.3, 0.3, 0.3), period=PERI
         wave = 2 * square(time, cycles + slot * period / 4 + offsets[lane], period / 2) - 1
         result[f"v(lane{lane}p)"] = 0.45 + swings[lane] / 4 * wave
         result[f"v(lane{lane}n)"] = 0.45 - swings[lane] / 4 * wave
-    clock = 2 * square(time, 10e-12 + (period / 2) * np.arange(int(2 * STOP / period) + 1), clock_high) - 1
+    clock_period = period / 2 if clock_period is None else clock_period
+    clock = 2 * square(time, 10e-12 + clock_period * np.arange(int(STOP / clock_period) + 1), clock_high) - 1
     result["v(xtop.ckp)"] = 0.35 + 0.35 * clock
     result["v(xtop.ckn)"] = 0.35 - 0.35 * clock
     return result
@@ -100,6 +101,12 @@ def test_missing_wave(name):
         phases.seed_figures(data, START)
 
 
+def test_divider_off_ratio():
+    figures = phases.seed_figures(waves(period=PERIOD * 1.2, clock_period=CLOCK_PERIOD), START)
+    assert "1/2.400" in figures["stopped"]
+    assert "stopped" not in phases.seed_figures(waves(), START)
+
+
 def test_garbled_and_short_waves():
     data = waves()
     data["v(lane1p)"][100] = np.nan
@@ -124,7 +131,7 @@ def test_stopped_lanes():
 
 def seed(spacing, swing, duty, period=333.4):
     return {"spacing_error_ps": spacing, "swing_spread_pct": swing, "duty_error_ps": duty,
-            "lane_period_ps": period}
+            "lane_period_ps": period, "clock_period_ps": period / 2}
 
 
 @pytest.mark.parametrize("first", [True, False])

@@ -55,6 +55,8 @@ MEASURE_CYCLES = 6
 MIN_CYCLES = 3
 # the code is found on the oscillator deck, so the whole deck runs a little off 6 GHz
 PERIOD_TOLERANCE = 0.02
+# a divider that slips or runs free is a result of the design, not of the bench
+DIVIDE_TOLERANCE = 0.01
 
 # seeds run side by side, one ngspice thread each; PHASES_WORKERS can only lower it
 WORKERS = 3
@@ -256,14 +258,28 @@ def duty_error(waves, start):
     return float((high - (period - high)) / 2)
 
 
+def clock_period(waves, start):
+    """Mean period (s) of ckp - ckn after start."""
+    time, clock = differential(waves, CLOCK)
+    rises = crossings(time, clock)
+    rises = rises[rises >= start]
+    if len(rises) < 2:
+        raise StoppedLanes(f"the clock crosses {len(rises)} times after {start * 1e9:.2f} ns")
+    return float(np.mean(np.diff(rises)))
+
+
 def seed_figures(waves, start):
     """Figures of one seed. A seed whose lanes or clock stop keeps what was measured and the
     reason under "stopped"."""
     figures = {}
     try:
         figures["duty_error_ps"] = duty_error(waves, start) * 1e12
+        figures["clock_period_ps"] = clock_period(waves, start) * 1e12
         spacing, period = lane_spacing(waves, start)
         swings = lane_swings(waves, start)
+        ratio = period * 1e12 / figures["clock_period_ps"]
+        if abs(ratio / 2 - 1) > DIVIDE_TOLERANCE:
+            raise StoppedLanes(f"the lanes run at 1/{ratio:.3f} of the clock")
     except StoppedLanes as error:
         figures["stopped"] = str(error)
         return figures
@@ -282,10 +298,10 @@ def summary(by_seed):
         raise BenchError("no seed to sum up")
     stopped = sorted(seed for seed, figures in by_seed.items() if "stopped" in figures)
     running = {seed: figures for seed, figures in by_seed.items() if seed not in stopped}
-    far = [seed for seed, figures in running.items()
-           if abs(figures["lane_period_ps"] * 1e-12 / LANE_PERIOD - 1) > PERIOD_TOLERANCE]
+    far = [seed for seed, figures in by_seed.items() if "clock_period_ps" in figures
+           and abs(figures["clock_period_ps"] * 2e-12 / LANE_PERIOD - 1) > PERIOD_TOLERANCE]
     if far:
-        raise BenchError("lane period more than 2% from 333.33 ps at seeds " + " ".join(map(str, far)))
+        raise BenchError("clock period more than 2% from 166.67 ps at seeds " + " ".join(map(str, far)))
     result = {}
     if not stopped:
         result["spacing_seed"], result["spacing_error_ps"] = worst(running, "spacing_error_ps")
