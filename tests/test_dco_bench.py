@@ -199,6 +199,18 @@ def test_missing_codes_cover_the_window_and_its_neighbours():
     assert bench.missing_codes(measured) == [(100, 511)]
 
 
+def test_missing_codes_run_a_failed_code_again_with_its_neighbours():
+    measured = {}
+    for band in range(128):
+        middle = 11.2 * GHZ / (1 + 0.0268 * band)
+        if band in range(20, 50):
+            measured[(band, 0)] = point(middle * 0.975)
+            measured[(band, 511)] = point(middle * 1.025)
+        elif band != 100:
+            measured[(band, 0 if middle > 7 * GHZ else 511)] = point(middle * (0.975 if middle > 7 * GHZ else 1.025))
+    assert bench.missing_codes(measured, {(100, 511): 3.2 * GHZ}) == [(99, 0), (100, 0), (100, 511), (101, 0)]
+
+
 def test_missing_codes_trust_no_single_end_when_the_fine_bank_tunes_down():
     measured = {(band, 0): point(11.2 * GHZ / (1 + 0.0268 * band)) for band in range(128)}
     measured[(30, 511)] = point(measured[(30, 0)]["f"] * 0.95)
@@ -270,6 +282,25 @@ def test_sweep_run_measures_each_segment(monkeypatch, tmp_path):
     assert [round(result["f"] / 1e6) for result in results] == [6200, 6100, 6500]
     assert [(result["band"], result["fine"]) for result in results] == [(5, 0), (6, 0), (6, 511)]
     assert cpu == 1.5
+
+
+def test_sweep_run_returns_a_short_segment_with_an_estimate(monkeypatch, tmp_path):
+    # the middle code runs at half the guess, so its segment holds under three cycles
+    sweep = sweep_of([(5, 0, 2), (6, 0, 2), (6, 511, 2)])
+    fake_ngspice.sweep = sweep
+    fake_ngspice(monkeypatch, "Note: fine\n", frequencies=[6.2 * GHZ, 3.0 * GHZ, 6.5 * GHZ])
+    results, _ = sweep.run(tmp_path / "h.sp", tmp_path / "n.sp", tmp_path / "run")
+    assert results[1]["f"] is None
+    assert results[1]["estimate"] == pytest.approx(3.0 * GHZ, rel=1e-3)
+    assert results[2]["f"] == pytest.approx(6.5 * GHZ, rel=1e-3)
+
+
+def test_sweep_run_fails_when_the_ring_stops(monkeypatch, tmp_path):
+    sweep = sweep_of([(5, 0, 2), (6, 0, 2), (6, 511, 2)])
+    fake_ngspice.sweep = sweep
+    fake_ngspice(monkeypatch, "Note: fine\n", frequencies=[6.2 * GHZ, 0.1 * GHZ, 6.5 * GHZ])
+    with pytest.raises(bench.BenchError, match="stopped at band 6 fine 0"):
+        sweep.run(tmp_path / "h.sp", tmp_path / "n.sp", tmp_path / "run")
 
 
 @pytest.mark.parametrize("log, cut", [

@@ -57,6 +57,7 @@ SLOW_MARGIN = 0.92
 MIN_POINTS = 45
 WINDOW_MARGIN = 1.1
 MAX_RUNS = 8
+RETRY_ROUNDS = 3
 WORKERS = 2
 
 # fine curve timing
@@ -119,6 +120,12 @@ quit
 
 class BenchError(RuntimeError):
     pass
+
+
+class ShortSegment(BenchError):
+    def __init__(self, rises, message):
+        super().__init__(message)
+        self.rises = list(rises)
 
 
 def band_overlap(ranges, window=WINDOW_HZ):
@@ -204,7 +211,7 @@ def segment_frequency(rises, start, end, skip, periods):
     count = len(usable) - 1
     count -= count % 2
     if count < periods:
-        raise BenchError(f"{len(inside)} rises between {start * 1e9:.4f} and {end * 1e9:.4f} ns, "
+        raise ShortSegment(inside, f"{len(inside)} rises between {start * 1e9:.4f} and {end * 1e9:.4f} ns, "
                          f"{skip + periods + 1} needed")
     span = usable[count] - usable[0]
     if not span > 0:
@@ -283,13 +290,22 @@ class Sweep:
         return self.measure(time, out, supply), cpu
 
     def measure(self, time, out, supply):
+        """A result for every segment. A segment too short for its ring gives f None and an
+        estimate from its last period, to be run again."""
         rises = rising_crossings(time, out, np.max(supply) / 2)
         results = []
         for segment in self.segments:
-            frequency = segment_frequency(rises, segment["switch"], segment["end"], segment["settle"],
-                                          self.periods)
-            results.append({"band": segment["band"], "fine": segment["fine"], "f": frequency,
-                            "points": 1 / (frequency * self.step), "run": self.name})
+            result = {"band": segment["band"], "fine": segment["fine"], "run": self.name}
+            try:
+                frequency = segment_frequency(rises, segment["switch"], segment["end"], segment["settle"],
+                                              self.periods)
+                result.update(f=frequency, points=1 / (frequency * self.step))
+            except ShortSegment as error:
+                if len(error.rises) < 2:
+                    raise BenchError(f"{self.name}: the ring stopped at band {segment['band']} "
+                                     f"fine {segment['fine']}") from None
+                result.update(f=None, estimate=1 / (error.rises[-1] - error.rises[-2]))
+            results.append(result)
         return results
 
 
@@ -355,15 +371,17 @@ def first_pass(law):
     return ordered_codes(wanted)
 
 
-def missing_codes(measured):
-    """Codes still to run: both fine ends of every band not shown to stay out of the window and of
-    its neighbours, and every code measured on fewer than MIN_POINTS points a cycle.
+def missing_codes(measured, failed=()):
+    """Codes still to run: the failed codes, both fine ends of every band not shown to stay out of
+    the window and of its neighbours, and every code measured on fewer than MIN_POINTS points a
+    cycle.
 
     A band measured at one fine end is shown to stay out of the window only when the fine bank
     tunes up at every band measured at both ends, and its fine 0 is above the window or its
     fine 511 below it."""
     low, high = WINDOW_HZ
-    bands = {band for band, _ in measured}
+    failed = set(failed)
+    bands = {band for band, _ in measured} | {band for band, _ in failed}
     missing_bands = [band for band in range(BAND_TOP + 1) if band not in bands]
     if missing_bands:
         raise BenchError(f"bands {missing_bands[:5]} were never measured")
@@ -378,13 +396,15 @@ def missing_codes(measured):
             return False
         if (band, 0) in measured:
             return measured[(band, 0)]["f"] > high
-        return measured[(band, FINE_TOP)]["f"] < low
+        if (band, FINE_TOP) in measured:
+            return measured[(band, FINE_TOP)]["f"] < low
+        return False
 
     near = {neighbour for band in bands if not outside(band)
             for neighbour in (band - 1, band, band + 1) if 0 <= neighbour <= BAND_TOP}
     codes = {(band, fine) for band in near for fine in (0, FINE_TOP) if (band, fine) not in measured}
     codes |= {code for code, point in measured.items() if point["points"] < MIN_POINTS}
-    return sorted(codes)
+    return sorted(codes | failed)
 
 
 def split_runs(codes, guesses, max_runs):
@@ -470,29 +490,39 @@ def bench(header, netlist, run_dir):
                f"{ends[1]['run']} {ends[1]['cpu_s']:.1f} s)")
 
     # band sweep
-    measured = {}
+    measured, failed = {}, {}
+
+    def store(points):
+        for point in points:
+            code = (point["band"], point["fine"])
+            if point["f"] is None:
+                failed[code] = point["estimate"]
+            else:
+                measured[code] = point
+                failed.pop(code, None)
+
     codes = first_pass(law)
     guesses = [law.guess(band, fine) for band, fine, _ in codes]
     points, seconds, runs = run_sweeps(header, netlist, folder, "sweep", codes, guesses, MAX_RUNS)
     cpu += seconds
-    for point in points:
-        measured[(point["band"], point["fine"])] = point
-    for round_number in range(2):
-        missing = missing_codes(measured)
+    store(points)
+
+    # codes near the window, too coarse or too short, on a step and guess of their own
+    for round_number in range(RETRY_ROUNDS):
+        missing = missing_codes(measured, failed)
         if not missing:
             break
-        known = {code: point["f"] for code, point in measured.items()}
+        known = {code: point["f"] for code, point in measured.items()} | failed
         codes = ordered_codes([(band, (fine,)) for band, fine in missing], settle_all=SETTLE_OFF_CYCLES)
         guesses = [law.guess(band, fine, known) for band, fine, _ in codes]
         points, seconds, more = run_sweeps(header, netlist, folder, f"again{round_number + 1}", codes,
                                            guesses, WORKERS)
         cpu += seconds
-        for point in points:
-            measured[(point["band"], point["fine"])] = point
+        store(points)
         runs += more
     else:
-        if missing_codes(measured):
-            raise BenchError("codes near the window still unmeasured after two more sweeps")
+        if missing_codes(measured, failed):
+            raise BenchError(f"codes near the window still unmeasured after {RETRY_ROUNDS} more sweeps")
 
     table = ["band fine f_hz points_a_cycle run"]
     table += [f"{band} {fine} {point['f']:.9e} {point['points']:.1f} {point['run']}"
