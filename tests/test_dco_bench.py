@@ -358,3 +358,37 @@ def test_band_weight_patch_applies_cleanly(tmp_path):
         assert f"Cb{node}b6 " in text
     assert text.count("{156.8f*cap_scale} $ test bug") == 3
     assert "313.6f" not in text
+
+
+def test_a_sweep_stopped_on_a_small_step_runs_once_more_with_slower_edges(monkeypatch, tmp_path):
+    sweep = sweep_of([(5, 0, 2), (6, 0, 2)])
+    fake_ngspice.sweep = sweep
+    fake_ngspice(monkeypatch, "Note: fine\n", frequencies=[6.2 * GHZ, 6.1 * GHZ])
+    fake = bench.spice_run.run_counted
+    calls = []
+
+    def run_counted(argv, cwd, stream, limit_s=None):
+        calls.append(argv[-1])
+        if len(calls) == 1:
+            stream.write("doAnalyses: TRAN:  Timestep too small; time = 3.2e-08\n")
+            return 0, 2.0
+        return fake(argv, cwd, stream, limit_s)
+    monkeypatch.setattr(bench.spice_run, "run_counted", run_counted)
+    results, cpu = bench.run_with_retry(sweep, tmp_path / "h.sp", tmp_path / "n.sp", tmp_path / "run")
+    assert calls == ["test.sp", "test_slow.sp"]
+    assert cpu == pytest.approx(3.5)
+    assert [round(result["f"] / 1e6) for result in results] == [6200, 6100]
+    switch = sweep.segments[1]["switch"]
+    assert f"{switch + 40e-12:.12g}" in (tmp_path / "run/test_slow.sp").read_text()
+
+
+def test_a_sweep_that_stops_twice_fails(monkeypatch, tmp_path):
+    sweep = sweep_of([(5, 0, 2)])
+
+    def run_counted(argv, cwd, stream, limit_s=None):
+        stream.write("doAnalyses: TRAN:  Timestep too small; time = 3.2e-08\n")
+        return 0, 2.0
+    monkeypatch.setattr(bench.spice_run, "run_counted", run_counted)
+    monkeypatch.setattr(bench.kitcells, "extract", lambda cells: "* kit\n")
+    with pytest.raises(bench.BenchError, match="too small"):
+        bench.run_with_retry(sweep, tmp_path / "h.sp", tmp_path / "n.sp", tmp_path / "run")

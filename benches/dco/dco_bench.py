@@ -223,9 +223,14 @@ class Sweep:
     """One transient through a list of codes: each code (band, fine, settle cycles) is held from its
     switch time for settle cycles and then the measured periods, at the guessed frequency."""
 
-    def __init__(self, name, codes, guesses, step, start_s, periods, margin=SLOW_MARGIN):
+    def __init__(self, name, codes, guesses, step, start_s, periods, margin=SLOW_MARGIN, edge=EDGE_S):
         self.name = name
         self.codes = list(codes)
+        self.guesses = list(guesses)
+        self.start_s = start_s
+        self.margin = margin
+        self.edge = edge
+        self.cpu = 0.0
         self.step = step
         self.periods = periods
         self.segments = []
@@ -248,7 +253,7 @@ class Sweep:
                 for before, after in zip(self.segments, self.segments[1:]):
                     if level(before) != level(after):
                         points += [f"{after['switch']:.12g} {level(before)}",
-                                   f"{after['switch'] + EDGE_S:.12g} {level(after)}"]
+                                   f"{after['switch'] + self.edge:.12g} {level(after)}"]
                 lines.append(f"V{kind}{bit} {kind}{bit}_in 0 PWL({' '.join(points)})")
                 lines.append(f"X{kind}{bit} 0 vdd {kind}{bit}_in {kind}{bit} INVx1_ASAP7_75t_R")
         return "\n".join(lines)
@@ -274,6 +279,7 @@ class Sweep:
                 returncode, cpu = spice_run.run_counted(["ngspice", "-b", deck.name], folder, stream, RUN_LIMIT_S)
         except spice_run.RunTimeout:
             raise BenchError(f"{deck.name}: ngspice ran past {RUN_LIMIT_S} s") from None
+        self.cpu = cpu
         errors = [line.strip() for line in log_path.read_text(errors="replace").splitlines()
                   if dco_points.ERROR_PATTERN.search(line) and not line.lower().lstrip().startswith("warning")]
         if returncode != 0:
@@ -430,13 +436,31 @@ def split_runs(codes, guesses, max_runs):
     return [(codes[a:b], guesses[a:b]) for a, b in zip(bounds, bounds[1:])]
 
 
+def run_with_retry(sweep, header, netlist, folder):
+    """Run a sweep. At -40 C a code edge can stop ngspice on a time step too small at the fine
+    varactors' internal drain nodes, so such a sweep is run once more with edges twice as slow,
+    and the CPU of both runs is counted."""
+    try:
+        return sweep.run(header, netlist, folder)
+    except BenchError as error:
+        if "too small" not in str(error):
+            raise
+        print(f"dco bench: {error}; running {sweep.name} again with {2 * sweep.edge * 1e12:g} ps edges",
+              file=sys.stderr)
+        lost = sweep.cpu
+    again = Sweep(f"{sweep.name}_slow", sweep.codes, sweep.guesses, sweep.step, sweep.start_s, sweep.periods,
+                  sweep.margin, 2 * sweep.edge)
+    measured, cpu = again.run(header, netlist, folder)
+    return measured, cpu + lost
+
+
 def run_sweeps(header, netlist, folder, name, codes, guesses, max_runs):
     sweeps = []
     for index, (chunk, chunk_guesses) in enumerate(split_runs(codes, guesses, max_runs)):
         step = 1 / (SWEEP_POINTS * max(chunk_guesses))
         sweeps.append(Sweep(f"{name}_{index + 1}", chunk, chunk_guesses, step, START_S, SWEEP_PERIODS))
-    results = spice_run.side_by_side([lambda sweep=sweep: sweep.run(header, netlist, folder) for sweep in sweeps],
-                                     WORKERS)
+    results = spice_run.side_by_side([lambda sweep=sweep: run_with_retry(sweep, header, netlist, folder)
+                                      for sweep in sweeps], WORKERS)
     points = [point for measured, _ in results for point in measured]
     runs = [f"{sweep.name} ({len(sweep.codes)} codes, {sweep.stop * 1e9:.1f} ns, "
             f"step {sweep.step * 1e12:.3g} ps, {cpu:.1f} s)" for sweep, (_, cpu) in zip(sweeps, results)]
@@ -465,7 +489,7 @@ def fine_curve(header, netlist, folder, band, ranges):
     guesses = [bottom + (top - bottom) * fine / FINE_TOP for _, fine, _ in codes]
     step = 1 / (FINE_POINTS * TARGET_HZ)
     sweep = Sweep("fine", codes, guesses, step, FINE_START_S, FINE_PERIODS, FINE_SLOW_MARGIN)
-    measured, cpu = sweep.run(header, netlist, folder)
+    measured, cpu = run_with_retry(sweep, header, netlist, folder)
     return measured[1:], cpu, sweep
 
 
