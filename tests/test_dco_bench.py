@@ -376,6 +376,7 @@ def test_a_sweep_stopped_on_a_small_step_runs_once_more_with_slower_edges(monkey
     monkeypatch.setattr(bench.spice_run, "run_counted", run_counted)
     results, cpu = bench.run_with_retry(sweep, tmp_path / "h.sp", tmp_path / "n.sp", tmp_path / "run")
     assert calls == ["test.sp", "test_slow.sp"]
+    assert "test_slow" in sweep.note and "=" not in sweep.note
     assert cpu == pytest.approx(3.5)
     assert [round(result["f"] / 1e6) for result in results] == [6200, 6100]
     switch = sweep.segments[1]["switch"]

@@ -231,6 +231,7 @@ class Sweep:
         self.margin = margin
         self.edge = edge
         self.cpu = 0.0
+        self.note = ""
         self.step = step
         self.periods = periods
         self.segments = []
@@ -445,12 +446,11 @@ def run_with_retry(sweep, header, netlist, folder):
     except BenchError as error:
         if "too small" not in str(error):
             raise
-        print(f"dco bench: {error}; running {sweep.name} again with {2 * sweep.edge * 1e12:g} ps edges",
-              file=sys.stderr)
         lost = sweep.cpu
     again = Sweep(f"{sweep.name}_slow", sweep.codes, sweep.guesses, sweep.step, sweep.start_s, sweep.periods,
                   sweep.margin, 2 * sweep.edge)
     measured, cpu = again.run(header, netlist, folder)
+    sweep.note = f"stopped on a time step too small, run again as {again.name} with {again.edge * 1e12:g} ps edges"
     return measured, cpu + lost
 
 
@@ -463,7 +463,8 @@ def run_sweeps(header, netlist, folder, name, codes, guesses, max_runs):
                                       for sweep in sweeps], WORKERS)
     points = [point for measured, _ in results for point in measured]
     runs = [f"{sweep.name} ({len(sweep.codes)} codes, {sweep.stop * 1e9:.1f} ns, "
-            f"step {sweep.step * 1e12:.3g} ps, {cpu:.1f} s)" for sweep, (_, cpu) in zip(sweeps, results)]
+            f"step {sweep.step * 1e12:.3g} ps, {cpu:.1f} s{', ' + sweep.note if sweep.note else ''})"
+            for sweep, (_, cpu) in zip(sweeps, results)]
     return points, sum(cpu for _, cpu in results), runs
 
 
@@ -587,7 +588,7 @@ def bench(header, netlist, run_dir):
         raise BenchError(f"fine curve: {error}") from None
     middles = {neighbour: {"f": sum(ranges[neighbour]) / 2} for neighbour in (band - 1, band, band + 1)}
     band_step = dco_points.band_step_codes(middles, band, linearity["mean_step_hz"])
-    log.append(f"fine curve at band {band} ({sweep.stop * 1e9:.1f} ns, {seconds:.1f} s): mean step {linearity['mean_step_hz'] / 1e6:.4f} MHz, "
+    log.append(f"fine curve at band {band} ({sweep.stop * 1e9:.1f} ns, {seconds:.1f} s{', ' + sweep.note if sweep.note else ''}): mean step {linearity['mean_step_hz'] / 1e6:.4f} MHz, "
                f"smallest step {linearity['min_step_codes']:.3f} codes")
 
     figures = {"fmin_ghz": min(frequencies) / 1e9, "fmax_ghz": max(frequencies) / 1e9,
@@ -621,8 +622,9 @@ def main():
     except (BenchError, dco_points.PointError, ValueError, OSError) as error:
         print(f"dco bench failed: {error}", file=sys.stderr)
         return 1
+    # signoff reads every printed line with an equals sign as a figure
     for line in log:
-        print(line, file=sys.stderr)
+        print(line.replace("=", ":"), file=sys.stderr)
     print("\n".join(lines))
     return 0
 
