@@ -375,21 +375,25 @@ def test_a_sweep_stopped_on_a_small_step_runs_once_more_with_slower_edges(monkey
         return fake(argv, cwd, stream, limit_s)
     monkeypatch.setattr(bench.spice_run, "run_counted", run_counted)
     results, cpu = bench.run_with_retry(sweep, tmp_path / "h.sp", tmp_path / "n.sp", tmp_path / "run")
-    assert calls == ["test.sp", "test_slow.sp"]
-    assert "test_slow" in sweep.note and "=" not in sweep.note
+    assert calls == ["test.sp", "test_retry1.sp"]
+    assert "test_retry1" in sweep.note and "=" not in sweep.note
     assert cpu == pytest.approx(3.5)
     assert [round(result["f"] / 1e6) for result in results] == [6200, 6100]
     switch = sweep.segments[1]["switch"]
-    assert f"{switch + 40e-12:.12g}" in (tmp_path / "run/test_slow.sp").read_text()
+    assert f"{switch + 40e-12:.12g}" in (tmp_path / "run/test_retry1.sp").read_text()
 
 
-def test_a_sweep_that_stops_twice_fails(monkeypatch, tmp_path):
+def test_a_sweep_that_stops_three_times_fails(monkeypatch, tmp_path):
     sweep = sweep_of([(5, 0, 2)])
+    decks = []
 
     def run_counted(argv, cwd, stream, limit_s=None):
+        decks.append((Path(cwd) / argv[-1]).read_text())
         stream.write("doAnalyses: TRAN:  Timestep too small; time = 3.2e-08\n")
         return 0, 2.0
     monkeypatch.setattr(bench.spice_run, "run_counted", run_counted)
     monkeypatch.setattr(bench.kitcells, "extract", lambda cells: "* kit\n")
     with pytest.raises(bench.BenchError, match="too small"):
         bench.run_with_retry(sweep, tmp_path / "h.sp", tmp_path / "n.sp", tmp_path / "run")
+    assert len(decks) == 3
+    assert f".tran {sweep.step / 2:.12g} " in decks[2]

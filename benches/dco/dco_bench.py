@@ -438,19 +438,27 @@ def split_runs(codes, guesses, max_runs):
 
 
 def run_with_retry(sweep, header, netlist, folder):
-    """Run a sweep. At -40 C a code edge can stop ngspice on a time step too small at the fine
-    varactors' internal drain nodes, so such a sweep is run once more with edges twice as slow,
-    and the CPU of both runs is counted."""
-    try:
-        return sweep.run(header, netlist, folder)
-    except BenchError as error:
-        if "too small" not in str(error):
-            raise
-        lost = sweep.cpu
-    again = Sweep(f"{sweep.name}_slow", sweep.codes, sweep.guesses, sweep.step, sweep.start_s, sweep.periods,
-                  sweep.margin, 2 * sweep.edge)
-    measured, cpu = again.run(header, netlist, folder)
-    sweep.note = f"stopped on a time step too small, run again as {again.name} with {again.edge * 1e12:g} ps edges"
+    """Run a sweep. At -40 C ngspice can stop on a time step too small (the fine varactors' internal
+    drain nodes go singular), so such a sweep is run once more with edges twice as slow, and then
+    on half the time step. The CPU of every attempt is counted."""
+    lost = 0.0
+    attempts = [sweep]
+    for edge, step in ((2 * sweep.edge, sweep.step), (2 * sweep.edge, sweep.step / 2)):
+        try:
+            measured, cpu = attempts[-1].run(header, netlist, folder)
+            break
+        except BenchError as error:
+            if "too small" not in str(error):
+                raise
+            lost += attempts[-1].cpu
+        attempts.append(Sweep(f"{sweep.name}_retry{len(attempts)}", sweep.codes, sweep.guesses, step,
+                              sweep.start_s, sweep.periods, sweep.margin, edge))
+    else:
+        measured, cpu = attempts[-1].run(header, netlist, folder)
+    if len(attempts) > 1:
+        last = attempts[-1]
+        sweep.note = (f"stopped on a time step too small, run again as {last.name} with "
+                      f"{last.edge * 1e12:g} ps edges and a {last.step * 1e12:.3g} ps step")
     return measured, cpu + lost
 
 
