@@ -24,6 +24,7 @@ from .tuning import Tuning, tuning_period
 DIVIDE = 24
 FDIV_HIGH = 12
 FCNT_DIVIDE = 4
+LANE_DIVIDE = 2
 HELD = -1
 WAITING = -2
 EDGE_BUFFER = 256
@@ -126,8 +127,12 @@ def flicker_step(flicker, seed, k):
 
 
 @njit(cache=True)
-def commit(state, counts, edge, t0, fcnt_out, fdiv_out, sizes, trace_time, trace_count):
+def commit(state, counts, edge, t0, fcnt_out, fdiv_out, sizes, trace_time, trace_count, lane_out):
     count = next_count(counts[DIV_COUNT], edge, state[RESTART_TIME])
+    # the lane clock rises on every second dco edge, in step with the divider's count
+    if count >= 0 and count % LANE_DIVIDE == 0 and sizes[3] < lane_out.size:
+        lane_out[sizes[3]] = edge - t0
+        sizes[3] += 1
     counts[DIV_COUNT] = count
     counts[PERIOD_INDEX] += 1
     state[LAST_EDGE] = edge
@@ -150,11 +155,12 @@ def commit(state, counts, edge, t0, fcnt_out, fdiv_out, sizes, trace_time, trace
 
 @njit(cache=True)
 def analog_cycle(state, counts, flicker, constants, tables, band, fine, dco_en, div_rstb, temperature,
-                 perturbation, fcnt_out, fdiv_out, sizes):
+                 perturbation, fcnt_out, fdiv_out, sizes, lane_out):
     """One reference cycle from t_k to t_k+1. Returns the detector decision
     at t_k+1 and the phase error there (NaN without a divider edge within
     half a period). fcnt and fdiv rising edges of the cycle go to fcnt_out
-    and fdiv_out relative to t_k, their numbers to sizes[0] and sizes[1].
+    and fdiv_out relative to t_k, their numbers to sizes[0] and sizes[1],
+    lane clock rising edges to lane_out and sizes[3].
     A divider edge after t_k+1 is predicted with the present codes, so a
     lagging divider's phase error leaves out the next code change."""
     seed = counts[SEED]
@@ -166,6 +172,7 @@ def analog_cycle(state, counts, flicker, constants, tables, band, fine, dco_en, 
     sizes[0] = 0
     sizes[1] = 0
     sizes[2] = 0
+    sizes[3] = 0
     trace_time = np.empty(EDGE_BUFFER)
     trace_count = np.empty(EDGE_BUFFER, dtype=np.int64)
 
@@ -202,7 +209,7 @@ def analog_cycle(state, counts, flicker, constants, tables, band, fine, dco_en, 
             edge = state[LAST_EDGE] + state[PERIOD] + jitter
             if edge > tc:
                 break
-            commit(state, counts, edge, t0, fcnt_out, fdiv_out, sizes, trace_time, trace_count)
+            commit(state, counts, edge, t0, fcnt_out, fdiv_out, sizes, trace_time, trace_count, lane_out)
 
     # changes at tc
     if not div_rstb:
@@ -238,7 +245,7 @@ def analog_cycle(state, counts, flicker, constants, tables, band, fine, dco_en, 
             edge = state[LAST_EDGE] + state[PERIOD] + jitter
             if edge >= t1:
                 break
-            commit(state, counts, edge, t0, fcnt_out, fdiv_out, sizes, trace_time, trace_count)
+            commit(state, counts, edge, t0, fcnt_out, fdiv_out, sizes, trace_time, trace_count, lane_out)
 
     # detector: the divider count in force at its sampling instant
     sample = t1 - constants[DETECTOR_OFFSET] + constants[DETECTOR_SIGMA] * gaussian(seed, DETECTOR_STREAM, k + 1)
@@ -315,7 +322,9 @@ def constants_of(params, noise=True):
     constants[RESTART_DELAY] = params.restart_delay_s
     constants[DETECTOR_OFFSET] = params.detector_offset_s
     if noise:
-        constants[DETECTOR_SIGMA] = params.detector_sigma_s
+        # a divider or clock path edge that moves is a sampling instant that moves the other way
+        constants[DETECTOR_SIGMA] = math.sqrt(params.detector_sigma_s ** 2 + params.detector_noise_s ** 2
+                                              + params.divider_jitter_s ** 2 + params.clock_path_jitter_s ** 2)
         constants[DCO_SIGMA] = params.dco_period_jitter_s
         constants[REFERENCE_SIGMA] = params.reference_jitter_s
     return constants
@@ -355,7 +364,8 @@ class Analog:
         self.state[T_NOW] = reference_edge(self.constants, seed, first_cycle, 0.0)
         self.fcnt_out = np.zeros(EDGE_BUFFER)
         self.fdiv_out = np.zeros(EDGE_BUFFER)
-        self.sizes = np.zeros(3, dtype=np.int64)
+        self.lane_out = np.zeros(EDGE_BUFFER)
+        self.sizes = np.zeros(4, dtype=np.int64)
 
     @property
     def reference_s(self):
@@ -368,7 +378,8 @@ class Analog:
         start = float(self.state[T_NOW])
         early, error = analog_cycle(self.state, self.counts, self.flicker, self.constants, self.tuning.tables,
                                     float(band), float(fine), int(dco_en), int(div_rstb), float(temperature),
-                                    float(perturbation_s), self.fcnt_out, self.fdiv_out, self.sizes)
+                                    float(perturbation_s), self.fcnt_out, self.fdiv_out, self.sizes,
+                                    self.lane_out)
         return CycleResult(early=int(early), fcnt_edges=self.fcnt_out[:self.sizes[0]].copy(),
                            phase_error_s=float(error), fcnt_total=int(self.counts[FCNT_TOTAL]),
                            fdiv_edges=self.fdiv_out[:self.sizes[1]].copy(), reference_s=start,

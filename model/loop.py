@@ -21,6 +21,7 @@ from .tuning import Tuning
 TRACK_GEAR = 3
 TARGET_HZ = 6.0e9
 FDIV_BUFFER = 8
+LANES_PER_CYCLE = 12
 # shorter transfer runs scatter the -3 dB point by a factor of ten between seeds
 SHORTEST_TRANSFER = 1 << 18
 
@@ -35,25 +36,38 @@ def store_fdiv(fdiv_out, sizes, start, fdiv_times, stored):
 
 
 @njit(cache=True)
+def store_lanes(lane_out, sizes, start, lane_times, stored):
+    for i in range(sizes[3]):
+        if stored < lane_times.size - 1:
+            lane_times[stored] = start + lane_out[i]
+            stored += 1
+    return stored
+
+
+@njit(cache=True)
 def tracking_core(state, counts, flicker, constants, tables, band, start_fine, start_fraction, beta, alpha,
-                  temperature, perturbations, cycles, reference, decisions, fines, fdiv_times):
+                  temperature, perturbations, cycles, reference, decisions, fines, fdiv_times, lane_times):
     """Tracking gear from a released filter, as in the lock bench: the
     filter's first step at edge 1 takes the decision made at edge 0.
     Reference edge k is reference[k], the decision made there decisions[k]
     (1 early, 0 late), the fine code in force there fines[k]. Divider edges
-    go to fdiv_times; returns their number. The integrator starts at
+    go to fdiv_times, lane clock edges to lane_times (with their number in
+    lane_times' last slot); returns the divider edges' number. The integrator starts at
     start_fine plus start_fraction/1024, the fine code at start_fine."""
     fcnt_out = np.zeros(an.EDGE_BUFFER)
     fdiv_out = np.zeros(an.EDGE_BUFFER)
-    sizes = np.zeros(3, dtype=np.int64)
+    lane_out = np.zeros(an.EDGE_BUFFER)
+    sizes = np.zeros(4, dtype=np.int64)
+    lanes = 0
     fstate = filter_state(start_fine)
     fstate[INTEGRATOR] += start_fraction
 
     # edge -1 to edge 0 at the start code
     start = state[an.T_NOW]
     decision, _ = analog_cycle(state, counts, flicker, constants, tables, band, float(start_fine), 1, 1,
-                               temperature, perturbations[0], fcnt_out, fdiv_out, sizes)
+                               temperature, perturbations[0], fcnt_out, fdiv_out, sizes, lane_out)
     stored = store_fdiv(fdiv_out, sizes, start, fdiv_times, 0)
+    lanes = store_lanes(lane_out, sizes, start, lane_times, lanes)
     fine = start_fine
     for k in range(cycles):
         reference[k] = state[an.T_NOW]
@@ -68,8 +82,10 @@ def tracking_core(state, counts, flicker, constants, tables, band, start_fine, s
             filter_edge(fstate, decisions[k - 1], 1, TRACK_GEAR, beta, alpha, 0, 0)
         fine = filter_fine(fstate)
         decision, _ = analog_cycle(state, counts, flicker, constants, tables, band, float(fine), 1, 1,
-                                   temperature, perturbations[k + 1], fcnt_out, fdiv_out, sizes)
+                                   temperature, perturbations[k + 1], fcnt_out, fdiv_out, sizes, lane_out)
         stored = store_fdiv(fdiv_out, sizes, reference[k], fdiv_times, stored)
+        lanes = store_lanes(lane_out, sizes, reference[k], lane_times, lanes)
+    lane_times[lane_times.size - 1] = lanes
     return stored
 
 
@@ -98,6 +114,7 @@ class TrackingRun:
     band: int
     beta: int
     alpha: int
+    lane_s: np.ndarray = field(default=None, repr=False)
 
 
 def tracking_run(params, band, start_fine, phase_error_s, beta, alpha, cycles, seed, noise=True,
@@ -125,13 +142,14 @@ def tracking_run(params, band, start_fine, phase_error_s, beta, alpha, cycles, s
     decisions = np.zeros(cycles, dtype=np.int64)
     fines = np.zeros(cycles, dtype=np.int64)
     fdiv = np.zeros(cycles + FDIV_BUFFER)
+    lanes = np.zeros(LANES_PER_CYCLE * (cycles + FDIV_BUFFER) + 1)
     stored = tracking_core(model.state, model.counts, model.flicker, model.constants, model.tuning.tables,
                            float(band), int(start_fine), int(start_fraction), int(beta), int(alpha),
                            float(model.temperature),
-                           perturbations, cycles, reference, decisions, fines, fdiv)
+                           perturbations, cycles, reference, decisions, fines, fdiv, lanes)
     errors = nearest_errors(reference, fdiv[:stored])
     return TrackingRun(reference_s=reference, phase_error_s=errors, decisions=np.where(decisions > 0, 1, -1),
-                       fine=fines, band=band, beta=beta, alpha=alpha)
+                       fine=fines, band=band, beta=beta, alpha=alpha, lane_s=lanes[:int(lanes[-1])])
 
 
 # jitter transfer

@@ -6,9 +6,14 @@ from dataclasses import asdict, dataclass, field, fields
 from pathlib import Path
 
 SCALARS = ("vdd", "temp", "wire_scale", "detector_offset_s", "detector_sigma_s", "restart_delay_s",
-           "logic_delay_s", "dco_period_jitter_s", "dco_flicker_corner_hz", "reference_jitter_s")
+           "logic_delay_s", "dco_period_jitter_s", "dco_flicker_corner_hz", "reference_jitter_s",
+           "detector_noise_s", "divider_jitter_s", "clock_path_jitter_s", "lane_buffer_jitter_s")
 NON_NEGATIVE = ("detector_sigma_s", "restart_delay_s", "logic_delay_s", "dco_period_jitter_s",
-                "dco_flicker_corner_hz", "reference_jitter_s")
+                "dco_flicker_corner_hz", "reference_jitter_s", "detector_noise_s", "divider_jitter_s",
+                "clock_path_jitter_s", "lane_buffer_jitter_s")
+# edge jitters that parameters written before the device-noise estimate do not hold
+OPTIONAL = ("detector_noise_s", "divider_jitter_s", "clock_path_jitter_s", "lane_buffer_jitter_s",
+            "sources", "comment")
 REFERENCE_PERIOD_S = 4e-9
 
 
@@ -35,6 +40,10 @@ class CornerParams:
     dco_period_jitter_s: float
     dco_flicker_corner_hz: float
     reference_jitter_s: float
+    detector_noise_s: float = 0.0
+    divider_jitter_s: float = 0.0
+    clock_path_jitter_s: float = 0.0
+    lane_buffer_jitter_s: float = 0.0
     sources: dict = field(default_factory=dict)
     comment: str = ""
 
@@ -79,7 +88,7 @@ class CornerParams:
         if not isinstance(data, dict):
             raise ParamsError("corner parameters must be a JSON object")
         names = {item.name for item in fields(cls)}
-        required = {item.name for item in fields(cls) if item.name not in ("sources", "comment")}
+        required = {item.name for item in fields(cls) if item.name not in OPTIONAL}
         missing = sorted(required - data.keys())
         if missing:
             raise ParamsError(f"missing fields: {', '.join(missing)}")

@@ -3,6 +3,7 @@ import json
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -174,7 +175,21 @@ def stub_runs(monkeypatch, lock_times):
         "restart_delay_s": 0.46e-9, "run": "divider deck"})
     monkeypatch.setattr(model_bench.loop_blocks, "logic_delay", lambda *args: {
         "logic_delay_s": 62e-12, "run": "code deck"})
-    monkeypatch.setattr(model_bench, "Tuning", lambda params: Stub(lock_code=lambda hz: (32, 250)))
+    monkeypatch.setattr(model_bench, "Tuning", lambda params: Stub(lock_code=lambda hz: (32, 250),
+                                                                   frequency=lambda band, fine: 6.0e9))
+    monkeypatch.setattr(model_bench.isf, "estimate", lambda *args: {
+        "period_jitter_s": 70e-15, "flicker_corner_hz": 5e3, "pn_1mhz_dbc": -89.0, "linearity": 0.98,
+        "cpu_s": 250.0, "run": "isf decks"})
+    blocks = {name: {"jitter_s": value, "nodes": [], "run": f"{name} decks"}
+              for name, value in (("c2d", 0.3e-12), ("cml_div", 0.4e-12), ("tspc_div", 0.7e-12),
+                                  ("bbpd", 0.4e-12), ("cml_buf", 0.1e-12))}
+    monkeypatch.setattr(model_bench.edges, "estimate", lambda *args: (blocks, 30.0))
+    share = {"total": 1.2, "dco": 0.9, "reference": 0.2, "detector": 0.3, "dividers": 0.4, "clock_path": 0.25,
+             "loop": 0.5}
+    frequency = np.linspace(0, 1.5e9, 3001)
+    monkeypatch.setattr(model_bench.jitter, "jitter_by_source", lambda params, beta, alpha, seed: {
+        name: Stub(jitter_s=value * 1e-12, frequency_hz=frequency, density=np.full(frequency.size, 1e-30))
+        for name, value in share.items()})
     loop = Stub(tracking_gains=lambda params, band, seed: Stub(spread=16, beta=32, alpha=32),
                 jitter_transfer=lambda params, beta, alpha, seed, cycles: (7.2, 0.4),
                 lock_time_worst=lambda params, seeds, horizon: (max(lock_times), lock_times),
@@ -205,6 +220,15 @@ def test_bench_prints_every_figure(tmp_path, capsys, monkeypatch):
     assert float(lines["logic_delay_ps"]) == pytest.approx(62.0) and float(lines["restart_delay_ps"]) == 460.0
     written = model_bench.CornerParams.load(tmp_path / "params_ss.json")
     assert written.logic_delay_s == 62e-12 and "model_bench.py" in written.comment
+    assert float(lines["jitter_ps"]) == 1.2 and float(lines["jitter_loop_ps"]) == 0.5
+    assert float(lines["jitter_dividers_ps"]) == 0.4 and float(lines["jitter_clock_path_ps"]) == 0.25
+    assert float(lines["dco_pn_1mhz_dbc"]) == -89.0 and float(lines["dco_flicker_corner_khz"]) == 5.0
+    assert written.dco_period_jitter_s == 70e-15 and written.divider_jitter_s == 0.7e-12
+    assert written.clock_path_jitter_s == pytest.approx(0.5e-12) and written.lane_buffer_jitter_s == 0.1e-12
+    assert written.detector_noise_s == 0.4e-12 and "isf decks" in written.sources["dco_period_jitter_s"]
+    assert "outside the loop" in written.sources["lane_buffer_jitter_s"]
+    spectra = json.loads((tmp_path / "run" / "noise_spectra_ss.json").read_text())
+    assert set(spectra["lane"]) == {"total", *model_bench.jitter.SOURCES} and spectra["dco_free_running"]["pn_1mhz_dbc"] == -89.0
 
 
 def test_bench_unlocked_run_prints_the_horizon(tmp_path, capsys, monkeypatch):
@@ -266,6 +290,7 @@ def test_reversed_fine_bank_prints_lock_and_names_the_rest(tmp_path, capsys, mon
 
     monkeypatch.setattr(model_bench, "Tuning", lambda params: Stub(lock_code=outside))
     monkeypatch.setattr(model_bench.loop, "tracking_gains", never)
+    monkeypatch.setattr(model_bench.isf, "estimate", never)
     assert run_main(tmp_path, monkeypatch) == 0
     captured = capsys.readouterr()
     lines = dict(line.split(" = ") for line in captured.out.splitlines())
@@ -329,6 +354,20 @@ def test_plot_bad_params_fail(tmp_path, capsys):
     assert model_plot.main([str(tmp_path / "none.json"), str(tmp_path / "c.png")]) == 1
     assert not any(tmp_path.glob("*.png"))
     assert "125 C" in capsys.readouterr().err
+
+
+def test_slipping_jitter_run_prints_the_rest_and_names_it(tmp_path, capsys, monkeypatch):
+    stub_runs(monkeypatch, [2.1])
+
+    def slipped(*args):
+        raise model_bench.jitter.JitterError("the loop slipped during the jitter run")
+
+    monkeypatch.setattr(model_bench.jitter, "jitter_by_source", slipped)
+    assert run_main(tmp_path, monkeypatch) == 0
+    captured = capsys.readouterr()
+    lines = dict(line.split(" = ") for line in captured.out.splitlines())
+    assert "jitter_ps" not in lines and float(lines["spur_dbc"]) == -80.0 and "dco_pn_1mhz_dbc" in lines
+    assert "slipped" in captured.err
 
 
 def test_transfer_without_corner_prints_lock_and_names_the_rest(tmp_path, capsys, monkeypatch):

@@ -7,6 +7,7 @@ also written as JSON for the logic bench's cases.
 """
 
 import argparse
+import json
 import math
 import os
 import re
@@ -16,11 +17,15 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches" / "lib"))
+sys.path.insert(0, str(ROOT / "benches" / "noise"))
 sys.path.insert(0, str(ROOT))
 
 import dco_points  # noqa: E402
+import edges  # noqa: E402
+import held  # noqa: E402
+import isf  # noqa: E402
 import loop_blocks  # noqa: E402
-from model import loop, noise  # noqa: E402
+from model import jitter, loop, noise  # noqa: E402
 from model.params import CornerParams, ParamsError  # noqa: E402
 from model.tuning import Tuning  # noqa: E402
 
@@ -115,7 +120,7 @@ def temperature_list(values):
     return "/".join(f"{value:g}" for value in sorted(values))
 
 
-def corner_params(corner, facts, table, detector, divider, dco_jitter_s, reference_jitter_s):
+def corner_params(corner, facts, table, detector, divider, dco_jitter_s, reference_jitter_s, device_noise=None):
     """CornerParams from the measured blocks, each field naming the run behind it (folders are
     those of the bench's run folder)."""
     band_runs = sum(len(runs) for runs in table["runs"]["band"].values())
@@ -136,7 +141,33 @@ def corner_params(corner, facts, table, detector, divider, dco_jitter_s, referen
         "dco_flicker_corner_hz": "none: the first noise estimate holds no flicker term",
         "reference_jitter_s": "model.noise.reference_edge_jitter: -150 dBc/Hz floor, an estimate",
     }
+    extra = {}
+    if device_noise:
+        ring, blocks = device_noise
+        extra = {
+            "dco_period_jitter_s": ring["period_jitter_s"],
+            "dco_flicker_corner_hz": ring["flicker_corner_hz"],
+            "detector_noise_s": blocks["bbpd"]["jitter_s"],
+            "divider_jitter_s": blocks["tspc_div"]["jitter_s"],
+            "clock_path_jitter_s": math.hypot(blocks["c2d"]["jitter_s"], blocks["cml_div"]["jitter_s"]),
+            "lane_buffer_jitter_s": blocks["cml_buf"]["jitter_s"],
+        }
+        estimate = ("an estimate from device noise (BSIM-CMG defaults, the kit's cards set no noise "
+                    "parameters) and simulated sensitivities: ")
+        sources.update({
+            "dco_period_jitter_s": estimate + "white part of the ring's phase noise, " + ring["run"],
+            "dco_flicker_corner_hz": estimate + "flicker part through the isf's mean, " + ring["run"],
+            "detector_noise_s": estimate + "bbpd clock path and latch within 60 ps of the ref edge, "
+                                + blocks["bbpd"]["run"],
+            "divider_jitter_s": estimate + "tspc_div from its clock edge to the fdiv edge, in the loop, "
+                                + blocks["tspc_div"]["run"],
+            "clock_path_jitter_s": estimate + "c2d and cml_div edges added in power, in the loop ahead of "
+                                   "the feedback tap and on every lane edge, " + blocks["c2d"]["run"],
+            "lane_buffer_jitter_s": estimate + "cml_buf edge, outside the loop, " + blocks["cml_buf"]["run"],
+        })
     try:
+        values = dict(dco_period_jitter_s=dco_jitter_s, dco_flicker_corner_hz=0.0)
+        values.update(extra)
         return CornerParams(
             corner=corner, process=facts["process"], vdd=facts["vdd"], temp=facts["temp"],
             wire_scale=facts["wire_scale"], band_codes=table["band_codes"],
@@ -144,8 +175,7 @@ def corner_params(corner, facts, table, detector, divider, dco_jitter_s, referen
             fine_codes=table["fine_codes"], fine_freq_hz=table["fine_freq_hz"],
             detector_offset_s=detector["offset_s"], detector_sigma_s=detector["sigma_s"],
             restart_delay_s=divider["restart_delay_s"], logic_delay_s=divider["logic_delay_s"],
-            dco_period_jitter_s=dco_jitter_s, dco_flicker_corner_hz=0.0,
-            reference_jitter_s=reference_jitter_s, sources=sources, comment=GENERATED)
+            reference_jitter_s=reference_jitter_s, sources=sources, comment=GENERATED, **values)
     except ParamsError as error:
         raise BenchError(f"corner parameters: {error}") from None
 
@@ -168,8 +198,9 @@ def lock_summary(times_us, horizon_cycles):
     return {"lock_time_us": worst, "unlocked_runs": unlocked}
 
 
-def run_model(params):
-    """Lock from reset, tracking gains, jitter transfer, temperature ramp and spur."""
+def run_model(params, spectra=None):
+    """Lock from reset, tracking gains, jitter transfer, temperature ramp, spur and random jitter.
+    The lane clock's time-error spectra by source go to spectra, when given."""
     figures = {}
     _, times = loop.lock_time_worst(params, list(LOCK_SEEDS), LOCK_HORIZON_CYCLES)
     figures.update(lock_summary(times, LOCK_HORIZON_CYCLES))
@@ -198,6 +229,19 @@ def run_model(params):
         raise IncompleteFigures("the temperature ramp never locked at its start", figures)
     figures.update(slips=ramp.slips, ramp_band_moves=ramp.band_moves, ramp_unlocked_cycles=ramp.unlocked_cycles)
     figures["spur_dbc"] = loop.spur_dbc(params, gains.beta, gains.alpha, MODEL_SEED, SPUR_CYCLES)
+    try:
+        runs = jitter.jitter_by_source(params, gains.beta, gains.alpha, MODEL_SEED)
+    except ValueError as error:
+        raise IncompleteFigures(f"random jitter: {error}", figures) from None
+    figures["jitter_ps"] = runs["total"].jitter_s * 1e12
+    for source in jitter.SOURCES:
+        figures[f"jitter_{source}_ps"] = runs[source].jitter_s * 1e12
+    if spectra is not None:
+        for name, run in runs.items():
+            centres, means = jitter.log_bins(run.frequency_hz, run.density, high_hz=jitter.LANE_HZ / 2)
+            spectra[name] = {"frequency_hz": centres.tolist(),
+                             "phase_noise_dbc": jitter.phase_noise_dbc(centres, means, jitter.LANE_HZ).tolist(),
+                             "jitter_ps": run.jitter_s * 1e12}
     return figures
 
 
@@ -226,10 +270,13 @@ def format_figures(figures, order):
 
 
 ORDER = ("bandwidth_mhz", "peaking_db", "lock_time_us", "unlocked_runs", "slips", "ramp_band_moves",
-         "ramp_unlocked_cycles", "spur_dbc",
+         "ramp_unlocked_cycles", "spur_dbc", "jitter_ps", "jitter_dco_ps", "jitter_reference_ps",
+         "jitter_detector_ps", "jitter_dividers_ps", "jitter_clock_path_ps", "jitter_loop_ps",
+         "dco_pn_1mhz_dbc", "dco_flicker_corner_khz", "dco_period_jitter_fs", "isf_linearity",
+         "detector_noise_ps", "divider_jitter_ps", "clock_path_jitter_ps", "lane_buffer_jitter_ps",
          "fine_dnl_codes", "fine_min_step_codes", "band_step_codes", "fine_mhz_per_code",
          "track_beta", "track_alpha", "restart_delay_ps", "detector_offset_ps", "detector_clk_to_early_ps",
-         "logic_delay_ps", "blocks_cpu_s", "model_cpu_s")
+         "logic_delay_ps", "blocks_cpu_s", "noise_cpu_s", "model_cpu_s")
 
 
 def own_cpu():
@@ -261,6 +308,30 @@ def bench(header, netlist, folder, corner, write_params=None):
     dco_jitter = noise.dco_period_jitter(table["power_w"], frequency, facts["vdd"], facts["temp"])
     params = corner_params(corner, facts, table, detector, divider, dco_jitter,
                            noise.reference_edge_jitter())
+
+    # device noise at the lock code; with no lock code the first estimate stays and run_model stops there
+    noise_figures = {}
+    spectra = {}
+    try:
+        band, fine = Tuning(params).lock_code(TARGET_HZ)
+    except ValueError:
+        band = fine = None
+    if band is not None:
+        ring = isf.estimate(header, netlist, folder / "isf", band, fine, Tuning(params).frequency(band, fine),
+                            facts["vdd"])
+        blocks, edges_cpu = edges.estimate(header, netlist, folder / "edges")
+        params = corner_params(corner, facts, table, detector, divider, dco_jitter,
+                               noise.reference_edge_jitter(), device_noise=(ring, blocks))
+        noise_figures = {
+            "dco_pn_1mhz_dbc": ring["pn_1mhz_dbc"], "dco_flicker_corner_khz": ring["flicker_corner_hz"] / 1e3,
+            "dco_period_jitter_fs": ring["period_jitter_s"] * 1e15, "isf_linearity": ring["linearity"],
+            "detector_noise_ps": params.detector_noise_s * 1e12, "divider_jitter_ps": params.divider_jitter_s * 1e12,
+            "clock_path_jitter_ps": params.clock_path_jitter_s * 1e12,
+            "lane_buffer_jitter_ps": params.lane_buffer_jitter_s * 1e12,
+            "noise_cpu_s": ring["cpu_s"] + edges_cpu}
+        spectra["dco_free_running"] = ring
+        spectra["blocks"] = {name: {"jitter_s": block["jitter_s"], "nodes": block["nodes"]}
+                             for name, block in blocks.items()}
     if write_params:
         params.save(write_params)
     params.save(folder / f"params_{corner}.json")
@@ -268,10 +339,16 @@ def bench(header, netlist, folder, corner, write_params=None):
     # loop model
     model_start = own_cpu()
     try:
-        figures = run_model(params)
+        figures = run_model(params, spectra.setdefault("lane", {}))
     except IncompleteFigures as error:
         error.figures.update(dco_figures(table["fine_linearity"], facts["temp"]))
+        error.figures.update(noise_figures)
         raise
+    finally:
+        spectra.update(corner=corner, wire_scale=facts["wire_scale"], lane_hz=jitter.LANE_HZ,
+                       comment="estimates from device noise and simulated sensitivities, model bench run")
+        (folder / f"noise_spectra_{corner}.json").write_text(json.dumps(spectra, indent=1) + "\n")
+    figures.update(noise_figures)
     figures.update(dco_figures(table["fine_linearity"], facts["temp"]))
     figures.update(restart_delay_ps=params.restart_delay_s * 1e12,
                    detector_offset_ps=params.detector_offset_s * 1e12,

@@ -1,0 +1,238 @@
+"""Edge jitter of the loop's other blocks from device noise at their switching points.
+
+One transient of the clock chain (the divider run of the loop blocks, with the
+detector added on fdiv and ref) gives each block's nodes at the instants they
+cross their mid-level on the way from the block's input edge to its output
+edge. At each such instant the block is held at that bias and .noise gives the
+white noise current into the switching node and the current that charges it.
+A node charged by a current I at a slew rate SR, with white noise S (A^2/Hz,
+one-sided) over the middle half of its swing, t_w = swing / (2 SR), moves its
+crossing by
+
+    sigma^2 = S t_w / (2 I^2)
+
+and the nodes of one edge add in power. An estimate from device noise and
+simulated sensitivities, with flicker left out: it moves the edge slowly and
+the loop removes it inside its bandwidth.
+"""
+
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches" / "lib"))
+sys.path.insert(0, str(ROOT / "benches" / "noise"))
+
+import held  # noqa: E402
+import loop_blocks  # noqa: E402
+import rawfile  # noqa: E402
+
+WORKERS = 2
+SMALLEST_SWING_V = 0.15
+# the latch decides within this time of the reference edge
+DETECTOR_WINDOW_S = 60e-12
+
+# block: instance in the chain run, input net, output net (None: a fixed window after the input
+# edge), and the ports driven from outside, whose noise belongs to the stage before
+BLOCKS = {
+    "c2d": ("xc2d", "ring", "ckp", ("in",)),
+    "cml_div": ("xdiv", "ckp", "ip", ("vbn", "ckp", "ckn", "trim0", "trim1", "trim2", "trim3")),
+    "tspc_div": ("xdut", "ip", "fdiv", ("rstb", "inp", "inn")),
+    "bbpd": ("xbbpd", "ref", None, ("ref", "div")),
+    "cml_buf": ("xbuf0", "ip", "l0p", ("vbn", "inp", "inn")),
+}
+
+
+class EdgeError(RuntimeError):
+    pass
+
+
+def chain_deck(header, netlist, kit, raw):
+    text = loop_blocks.divider_deck(header, netlist, kit, "unused.txt")
+    text = text.replace("Xlo 0 vdd fdiv fdivl INVx1_ASAP7_75t_R",
+                        "Xbbpd vdd 0 ref fdiv early bbpd\nCearly early 0 {1f*cap_scale}\n"
+                        "Xlo 0 vdd fdiv fdivl INVx1_ASAP7_75t_R")
+    text, count = re.subn(r"(?m)^wrdata .*$", f"set filetype=binary\nwrite {raw}", text)
+    if count != 1 or "Xbbpd" not in text:
+        raise EdgeError("the divider deck has changed its form")
+    return text
+
+
+def instance_nets(deck_text, instance):
+    for line in held.logical_lines(deck_text.splitlines()):
+        fields = line.split()
+        if fields[0].lower() == instance:
+            return [net.lower() for net in fields[1:-1]], fields[-1]
+    raise EdgeError(f"the chain deck has no instance {instance}")
+
+
+def crossings(time, wave, level):
+    sign = wave >= level
+    index = np.nonzero(sign[:-1] != sign[1:])[0]
+    share = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def node_waves(waves, nets, ports, instance):
+    out = {}
+    for port, net in zip(ports, nets):
+        name = "0" if net in ("0", "gnd") else net
+        out[port] = np.zeros_like(waves["time"]) if name == "0" else waves[f"v({name})"]
+    for port in ports[len(nets):]:
+        key = f"v({instance}.{port.lower()})"
+        if key not in waves:
+            raise EdgeError(f"the chain run saved no {key}")
+        out[port] = waves[key]
+    return out
+
+
+def neighbours(body):
+    """For each node, the nodes that can move it: the gates and far channel
+    ends of the devices whose channel ends on it, and the far ends of its
+    resistors and capacitors. Nodes that no channel drives are left out."""
+    found = {}
+    driven = set()
+    for line in body:
+        fields = line.split()
+        nodes = [node.lower() for node in held.element_nodes(line)]
+        if fields[0][0].lower() in "nm":
+            drain, gate, source = nodes[:3]
+            for near, far in ((drain, source), (source, drain)):
+                found.setdefault(near, set()).update({gate, far})
+                driven.add(near)
+        else:
+            first, second = nodes
+            found.setdefault(first, set()).add(second)
+            found.setdefault(second, set()).add(first)
+    return {node: found[node] - {node} for node in driven}
+
+
+def edge_path(times, moves, input_port, output_port, low, high):
+    """The nodes of one edge, back from the output's crossing: each step goes to
+    the node among those that can move the present one that crossed last
+    before it, until the input or a node with no earlier crossing."""
+    path = [(output_port, high)]
+    node, instant = output_port, high
+    for _ in range(64):
+        candidates = []
+        for other in moves.get(node, ()):
+            if other == input_port:
+                return path
+            earlier = [value for value in times.get(other, ()) if low <= value < instant]
+            if earlier:
+                candidates.append((max(earlier), other))
+        if not candidates:
+            return path
+        instant, node = max(candidates)
+        if any(node == seen for seen, _ in path):
+            return path
+        path.append((node, instant))
+    raise EdgeError(f"the path back from {output_port} does not end")
+
+
+def edge_points(waves, nodes, ports, inputs, input_port, output_port, start, moves):
+    """The switching nodes of one edge, each with its crossing, slew and swing."""
+    time = waves["time"]
+    late = time >= start
+
+    def mid(wave):
+        return (wave[late].max() + wave[late].min()) / 2, wave[late].max() - wave[late].min()
+
+    level, _ = mid(nodes[input_port])
+    ins = crossings(time, nodes[input_port], level)
+    ins = ins[ins >= start]
+    if output_port is None:
+        if ins.size == 0:
+            raise EdgeError(f"{input_port} does not switch")
+        low, high = ins[-1], ins[-1] + DETECTOR_WINDOW_S
+        if high > time[-1]:
+            low, high = ins[-2], ins[-2] + DETECTOR_WINDOW_S
+    else:
+        level, _ = mid(nodes[output_port])
+        outs = crossings(time, nodes[output_port], level)
+        outs = outs[outs >= start]
+        if outs.size == 0:
+            raise EdgeError(f"{output_port} does not switch")
+        high = outs[-1]
+        before = ins[ins < high]
+        if before.size == 0:
+            raise EdgeError(f"no {input_port} edge before the {output_port} edge")
+        low = before[-1]
+    times, swings = {}, {}
+    for port in ports:
+        if port in inputs or port in ("vdd", "vss") or port.lower() not in moves:
+            continue
+        level, swing = mid(nodes[port])
+        if swing < SMALLEST_SWING_V:
+            continue
+        times[port.lower()] = [value for value in crossings(time, nodes[port], level)
+                               if low <= value <= high * (1 + 1e-12)]
+        swings[port.lower()] = swing
+    if output_port is None:
+        # the first node to cross at the window's end, the latch's decision
+        ends = [(max(values), node) for node, values in times.items() if values]
+        if not ends:
+            raise EdgeError(f"no node switches between {low * 1e9:.4f} and {high * 1e9:.4f} ns")
+        high, output_port = max(ends)
+    path = edge_path(times, moves, input_port.lower(), output_port.lower(), low, high * (1 + 1e-12))
+    by_name = {port.lower(): port for port in ports}
+    points = []
+    for node, instant in path:
+        port = by_name[node]
+        slew = abs(float(np.interp(instant, time, np.gradient(nodes[port], time))))
+        values = {name: float(np.interp(instant, time, nodes[name])) for name in ports}
+        points.append({"node": port, "time": float(instant), "slew": slew, "swing": swings[node],
+                       "values": values})
+    return points
+
+
+def node_jitter(white, current, slew, swing):
+    """Crossing jitter of a node charged by current with white noise."""
+    if not (white > 0 and slew > 0 and swing > 0) or current == 0:
+        raise EdgeError("a switching node needs positive noise, slew and swing and a charging current")
+    window = swing / 2 / slew
+    return math.sqrt(white * window / (2 * current ** 2))
+
+
+def estimate(header, netlist, folder):
+    """Edge jitter (s) of each block in BLOCKS, with its nodes' shares."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist_text = Path(netlist).read_text()
+    kit = folder / "kit.sp"
+    kit.write_text(loop_blocks.kitcells.extract(loop_blocks.KIT_CELLS))
+    deck = chain_deck(header, netlist, kit, "chain.raw")
+    (folder / "chain.raw").unlink(missing_ok=True)
+    cpu = held.run(folder, "chain", deck)
+    try:
+        waves = rawfile.read(folder / "chain.raw")
+    except (rawfile.RawFileError, OSError) as error:
+        raise EdgeError(f"chain: {error}") from None
+    start = loop_blocks.RELEASE_EDGE
+
+    results = {}
+    for block, (instance, input_net, output_net, driven) in BLOCKS.items():
+        nets, cell = instance_nets(deck, instance)
+        _, ports = held.probe(netlist_text, cell)
+        own = held.subcircuit(netlist_text, cell)[0].split()[2:]
+        nodes = node_waves(waves, nets, ports, instance)
+        inputs = set(driven)
+        input_port = own[nets.index(input_net)]
+        output_port = None if output_net is None else own[nets.index(output_net)]
+        moves = neighbours(held.subcircuit(netlist_text, cell)[1])
+        points = edge_points(waves, nodes, ports, inputs, input_port, output_port, start, moves)
+        noise, noise_cpu = held.noise_at(header, netlist, folder / block, cell,
+                                         [(point["values"], [point["node"]]) for point in points], block, WORKERS)
+        cpu += noise_cpu
+        shares = []
+        for point, entry in zip(points, noise):
+            white, _, current = entry[point["node"]]
+            shares.append((point["node"], node_jitter(white, current, point["slew"], point["swing"]),
+                           white, current, point["slew"]))
+        results[block] = {"jitter_s": math.sqrt(sum(share[1] ** 2 for share in shares)), "nodes": shares,
+                          "run": f"edges: chain transient and .noise at {len(points)} {cell} switching points, edges/"}
+    return results, cpu
