@@ -110,3 +110,15 @@ def test_edge_path_follows_the_latest_crossing_back_to_the_input():
     assert [node for node, _ in path] == ["y", "b"]
     times = {"y": [30e-12], "b": [5e-12], "c": [25e-12]}
     assert [node for node, _ in edges.edge_path(times, moves, "a", "y", 0.0, 30e-12)] == ["y", "c"]
+
+
+def test_netlist_includes_are_followed(tmp_path):
+    (tmp_path / "blocks").mkdir()
+    (tmp_path / "blocks" / "inv.sp").write_text(CELL)
+    top = tmp_path / "cells.spice"
+    top.write_text(f'* cells\n.include "{tmp_path / "blocks" / "inv.sp"}"\n.include blocks/inv.sp\n')
+    _, ports = held.probe(held.netlist_text(top), "inv")
+    assert ports == ["vdd", "vss", "a", "y", "m"]
+    (tmp_path / "broken.spice").write_text(".include nowhere.sp\n")
+    with pytest.raises(OSError):
+        held.netlist_text(tmp_path / "broken.spice")

@@ -378,7 +378,7 @@ def main():
         print(f"model bench: figures after this point not measured: {error}", file=sys.stderr)
         return 0
     except (BenchError, loop_blocks.BlockError, dco_points.PointError, ParamsError, ValueError,
-            OSError) as error:
+            held.HeldError, isf.IsfError, edges.EdgeError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

@@ -202,7 +202,7 @@ def estimate(header, netlist, folder):
     """Edge jitter (s) of each block in BLOCKS, with its nodes' shares."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    netlist_text = Path(netlist).read_text()
+    netlist_text = held.netlist_text(netlist)
     kit = folder / "kit.sp"
     kit.write_text(loop_blocks.kitcells.extract(loop_blocks.KIT_CELLS))
     deck = chain_deck(header, netlist, kit, "chain.raw")

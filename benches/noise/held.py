@@ -46,6 +46,24 @@ def logical_lines(lines):
     return joined
 
 
+def netlist_text(path, depth=0):
+    """A netlist's text with its .include lines replaced by the files they name."""
+    path = Path(path)
+    if depth > 8:
+        raise HeldError(f"{path}: includes nest too deep")
+    lines = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".include":
+            if len(fields) < 2:
+                raise HeldError(f"{path}: an .include names no file")
+            name = Path(fields[1].strip("'\""))
+            lines.append(netlist_text(name if name.is_absolute() else path.parent / name, depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
 def subcircuit(netlist_text, cell):
     """Header line and body lines of one subcircuit of a netlist."""
     lines = netlist_text.splitlines()
@@ -186,7 +204,7 @@ def noise_at(header, netlist, folder, cell, points, name, workers=2):
     The points are split over `workers` decks run side by side."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    probe_text, ports = probe(Path(netlist).read_text(), cell)
+    probe_text, ports = probe(netlist_text(netlist), cell)
     probe_file = folder / f"{cell}_probe.sp"
     probe_file.write_text(probe_text)
     for values, targets in points:

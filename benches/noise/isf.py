@@ -89,12 +89,11 @@ def cycle_mean(phase, values):
 
 
 def phase_noise_terms(phase, sensitivity, white, flicker):
-    """White and flicker coefficients of L(f) = A/f^2 + B/f^3 (1/Hz) of an
-    oscillator whose nodes have a phase sensitivity G (rad/C) and a
-    cyclostationary current noise W/... per node: sensitivity, white
-    (A^2/Hz) and flicker (A^2, S = F/f) are {node: samples at phase}.
-    Each node's white noise gives mean(G^2 W)/(2 (2 pi f)^2); its flicker,
-    upconverted by the mean of G sqrt(F), gives mean(G sqrt F)^2/(2 (2 pi f)^2 f)."""
+    """Coefficients A and B of L(f) = A/f^2 + B/f^3 (1/Hz). sensitivity G
+    (rad/C), white noise W (A^2/Hz, one-sided) and flicker F (A^2, S = F/f)
+    are {node: samples at phase}. A node's white noise gives
+    mean(G^2 W) / (2 (2 pi f)^2), and its flicker, upconverted through the
+    mean of G sqrt(F), gives mean(G sqrt F)^2 / (2 (2 pi f)^2 f)."""
     a = b = 0.0
     for node in sensitivity:
         g = np.asarray(sensitivity[node], dtype=float)
@@ -112,7 +111,7 @@ def transient(header, netlist, folder, band, fine, frequency_hz, runs):
     """The kick runs: {name: (node, charge, kicks)}; returns their waves and CPU."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    text = Path(netlist).read_text()
+    text = held.netlist_text(netlist)
     probe_text, ports = held.probe(text, "dco")
     own = held.subcircuit(text, "dco")[0].split()[2:]
     (folder / "dco_probe.sp").write_text(probe_text)
