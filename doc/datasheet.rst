@@ -312,13 +312,14 @@ runs from reset with fixed seeds and random start phases. The jitter
 transfer is taken in the tracking gear with 0.1 ps rms of white jitter added
 to the reference. The temperature ramp runs from -40 to 125 °C in 1 ms.
 
-The DCO's period jitter and the reference's edge jitter in the model are
-estimates from device thermal noise (Hajimiri, Limotyrakis and Lee, Jitter
-and phase noise in ring oscillators, 1999) and from a -150 dBc/Hz floor, not
-simulated noise. The estimate from the ring's impulse sensitivity function
-is not built, so the model prints no integrated jitter yet.
+The model's noise is an estimate from device noise and simulated
+sensitivities (see Random jitter and phase noise): the DCO's white period
+jitter and flicker corner from the ring's impulse sensitivity and
+``.noise``, the edge jitter of the detector, divider, converter, CML divider
+and lane buffer from ``.noise`` at their switching points, and a -150 dBc/Hz
+floor on the reference.
 
-.. list-table:: Model figures, wire scale 1 / 2 (``model`` bench on this revision, block parameters from transistors)
+.. list-table:: Model figures, wire scale 1 / 2 (clean-clone CI run of commit 9604e3d, block and noise parameters from transistors)
    :header-rows: 1
 
    * - Figure
@@ -328,14 +329,14 @@ is not built, so the model prints no integrated jitter yet.
      - ff
    * - tracking bandwidth (``model.bandwidth_mhz``)
      - 5 to 10 MHz
-     - 7.76 / 7.76
-     - 2.26 / 4.45 (missed)
-     - 9.55 / 7.04
+     - 2.35 / 2.29
+     - 1.92 / 2.15
+     - 2.10 / 4.42
    * - jitter peaking (``model.peaking_db``)
      - at most 1.0 dB
-     - 0.18 / 0.15
-     - 2.44 (missed) / 0.92
-     - 0.48 / 0.61
+     - 1.06 / 0.39
+     - 3.35 / 2.86
+     - 2.17 / 0.99
    * - lock time from reset (``model.lock_time_us``)
      - at most 4.0 µs
      - 2.91 / 2.94
@@ -347,70 +348,90 @@ is not built, so the model prints no integrated jitter yet.
      - 0 / 0
      - 0 / 0
    * - band moves in the ramp
-     -
+     - 
      - 11 / 10
      - 8 / 7
      - 16 / 16
    * - reference spur (``model.spur_dbc``, stretch)
      - at most -35 dBc
-     - -182 / -196
-     - -183 / -173
-     - -178 / -163
+     - -173 / -183
+     - -168 / -171
+     - -180 / -164
+   * - random jitter, 10 kHz to 100 MHz (``model.jitter_ps``)
+     - at most 4.0 ps at ss
+     - 0.77 / 0.77
+     - 1.67 / 1.25
+     - 0.67 / 0.54
+   * - DCO white period jitter, estimate
+     - 
+     - 53.5 fs / 53.5 fs
+     - 75.7 fs / 75.5 fs
+     - 38.7 fs / 38.7 fs
+   * - DCO flicker corner, estimate
+     - 
+     - 9.7 kHz / 9.4 kHz
+     - 5.5 kHz / 5.7 kHz
+     - 12.9 kHz / 12.9 kHz
    * - smallest fine step (``model.fine_min_step_codes``)
      - at least 0.25 mean steps
      - 0.86 / 0.87
      - 0.87 / 0.85
      - 0.69 / 0.89
    * - largest fine DNL (``model.fine_dnl_codes``)
-     -
-     - 0.15 / 0.14 code
-     - 0.17 / 0.21 code
-     - 0.43 / 0.42 code
+     - 
+     - 0.15 / 0.14
+     - 0.17 / 0.21
+     - 0.43 / 0.42
    * - band step (``model.band_step_codes``)
-     -
-     - 126 / 121 codes
-     - 181 / 174 codes
-     - 97 / 114 codes
-   * - fine gain at the lock band
-     -
-     - 0.682 / 0.677 MHz
-     - 0.762 / 0.753 MHz
-     - 0.609 / 0.608 MHz
-   * - tracking β, α (set by the gain count)
-     -
-     - 4, 4 / 4, 4
-     - 3, 3 / 4, 4
-     - 4, 4 / 4, 4
-   * - divider restart delay
-     -
-     - 421 / 453 ps
-     - 465 / 353 ps
-     - 391 / 410 ps
-   * - detector offset
-     -
-     - -0.21 / +0.33 ps
-     - +0.57 / +1.73 ps
-     - -0.53 / -0.29 ps
-   * - detector clock to ``early``
-     -
-     - 56 / 71 ps
-     - 81 / 106 ps
-     - 41 / 50 ps
-   * - reference edge to fine code line
-     -
-     - 44 / 49 ps
-     - 62 / 72 ps
-     - 32 / 35 ps
-   * - DCO period jitter (estimate, wire scale 1)
-     -
-     - 43 fs
-     - 63 fs
-     - 30 fs
-   * - CPU, blocks / model, one core
-     -
-     - 1233 / 13 s
-     - 1084 / 8 s
-     - 1145 / 8 s
+     - 
+     - 126 / 121
+     - 181 / 174
+     - 97 / 114
+   * - fine gain at the lock band, MHz a code
+     - 
+     - 0.682 / 0.677
+     - 0.762 / 0.753
+     - 0.609 / 0.608
+   * - tracking β (α equal), set by the gain count
+     - 
+     - 4 / 4
+     - 3 / 4
+     - 4 / 4
+   * - divider restart delay, ps
+     - 
+     - 421 / 453
+     - 465 / 353
+     - 391 / 410
+   * - detector offset, ps
+     - 
+     - -0.21 / +0.33
+     - +0.57 / +1.73
+     - -0.53 / -0.29
+   * - detector clock to ``early``, ps
+     - 
+     - 56 / 71
+     - 81 / 106
+     - 41 / 50
+   * - reference edge to fine code line, ps
+     - 
+     - 44 / 49
+     - 62 / 72
+     - 32 / 35
+   * - CPU of the block runs, s
+     - 
+     - 1229 / 1239
+     - 1043 / 1044
+     - 1125 / 1140
+   * - CPU of the noise runs, s
+     - 
+     - 423 / 439
+     - 384 / 396
+     - 423 / 413
+   * - CPU of the model, s
+     - 
+     - 15 / 16
+     - 15 / 13
+     - 13 / 15
 
 β is in sixteenths of a fine code and α in 1/1024 of a code. The figures
 come from ``signoff sim signoff/pll.toml model --corner C`` on this
@@ -720,6 +741,417 @@ run waiting for a free core it held CI to 127 minutes (see the design
 failures), which is why CI runs the two-run form.
 
 
+Oscillator range and bands
+--------------------------
+
+The ``dco`` bench (``benches/dco/dco_bench.py``) runs the ``dco`` block on
+transistors, loaded by ``c2d``, at the corner's process, supply and passive
+spread, at -40 and 125 °C and at wire scale 1 and 2. Two single-code runs
+fix the range ends (band 0 at fine 511 and band 127 at fine 0). Stepped-code
+transients then sweep every band code from 0 to 127, each held for two
+cycles to settle (five after a band cell switches off) and measured over an
+even number of periods at 50 points a cycle. Bands that reach into 5.0 to
+7.0 GHz, and their neighbours, are measured at both fine ends. The overlap
+of a pair of adjacent band codes is the top of the slower band less the
+bottom of the faster one, as a share of the step between their mid-range
+frequencies. A pair counts when either band reaches into 5.0 to 7.0 GHz, and
+a pair out of order counts as -100%. The fine curve at the band nearest
+6 GHz is one transient through every 32-code and low-bit boundary on the
+step of the model bench (100 points a 6 GHz cycle).
+
+The swept frequencies read 500 to 1000 ppm below single-code runs at 100
+points a cycle, nearly equally at neighbouring codes, so overlap and band
+step move by well under 1% of a step.
+
+.. list-table:: DCO on transistors, ``dco`` bench (``signoff sim``, see the run note below)
+   :header-rows: 1
+
+   * - Corner, temperature
+     - ``fmin_ghz`` (at most 5.0), wire 1 / 2
+     - ``fmax_ghz`` (at least 7.0)
+     - ``overlap_pct`` (at least 0)
+     - band step, fine codes
+     - fine DNL, codes
+   * - tt -40 °C
+     - 2.746 / 2.744
+     - 12.24 / 12.13
+     - 202 / 151
+     - 124 / 184
+     - 0.09 / 0.14
+   * - tt 125 °C
+     - 2.371 / 2.370
+     - 10.40 / 10.30
+     - 240 / 182
+     - 115 / 111
+     - 0.18 / 0.21
+   * - ss -40 °C
+     - 1.787 / 1.787
+     - 9.083 / 8.984
+     - 115 / 81
+     - 181 / 175
+     - 0.15 / 0.20
+   * - ss 125 °C
+     - 1.548 / 1.548
+     - 7.723 / 7.641
+     - 142 / 103
+     - 160 / 154
+     - 0.41 / 0.38
+   * - ff -40 °C
+     - 4.212 / 4.212
+     - 15.91 / 15.79
+     - 368 / 286
+     - 101 / 118
+     - 0.14 / 0.13
+   * - ff 125 °C
+     - 3.628 / 3.627
+     - 13.52 / 13.43
+     - 404 / 316
+     - 74 / 71
+     - 0.14 / 0.17
+
+``dco_low_end``, ``dco_high_end`` and ``band_overlap`` are met at all twelve
+points. The smallest margins are the top of the range at ss and 125 °C
+(7.64 GHz at wire scale 2, 9% over the limit) and the overlap at ss and
+-40 °C with doubled wire loads (81% of a step). Doubling the wire loads
+costs 25 to 35% of overlap everywhere. The smallest overlap always sits at a
+binary carry of the band code (31 to 32 at tt, 15 to 16 at ss, 63 to 64 at
+ff), where the step is larger than elsewhere (184 fine codes next to band 40
+against about 115 at tt). No pair out of order was found. Each job took 386
+to 553 s of CPU, the -40 °C ones the most because their sweeps of the
+lowest bands are rerun with slower code edges and then on half the step
+after a time step too small.
+
+These figures come from ``signoff sim signoff/pll.toml dco --corner C`` on
+the bench's development commits 0b5eacd to 6e70f37, with the blocks of this
+revision; the -40 °C points at tt and ss (wire scale 1) and at ff were rerun
+on the last of them. The clean-clone CI run repeats them (see the README).
+
+With the band bank's top capacitor written at half weight (the
+``band_weight`` fault), the bench at tt, 125 °C and wire scale 1 finds band
+64 at 5.45 to 5.77 GHz above band 63 at 3.93 to 4.11 GHz, and prints an
+overlap of -100%.
+
+Lane phases under mismatch
+--------------------------
+
+The ``phases`` bench (``benches/phases/phases_bench.py``) runs ``pll_top``
+on transistors with every input driven by a kit inverter: the DCO at the
+code nearest 6.0 GHz (found by the bench's own band search and a fine slope
+from codes 128 and 384), the trim at its default code 8, the four lane
+buffers with their routes and lane inputs, and the feedback divider and
+detector behind the I pair with a 250 MHz reference. Each of the fixed seeds
+1 to 16 adds a threshold offset ``delvtrand`` to every one of the 448
+devices, drawn with σ = 1.1 mV·µm / √(nfin · 70.5 nm · L). The step is at
+most 200 points a DCO cycle, the run settles for 2 ns and six lane cycles
+are measured.
+
+The spacing error is the largest deviation of adjacent differential lane
+crossings (lane 0 to 1, 1 to 2, 2 to 3 and 3 to the next 0) from a quarter
+of the measured lane period. The oscillator runs open loop 0.26% slow to
+0.4% fast of 6 GHz here, and the locked loop removes that period error while
+the delays of the converter, latches and buffers stay. A seed whose lanes
+stop or leave the divide-by-2 is a result, and the bench then prints no
+spacing or swing figure, so both rows fail at that corner.
+
+.. list-table:: Phases on transistors over 16 seeds, wire scale 1 / 2 (``signoff sim signoff/pll.toml phases``, bench commit 3e0ccba)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - ``spacing_error_ps``, worst seed
+     - at most 3.0 ps
+     - not printed (dividing seeds 4.60 / 4.67)
+     - 5.08 / 5.19 (missed)
+     - not printed (dividing seeds 4.24 / 4.31)
+   * - ``swing_spread_pct``, worst seed
+     - at most 10%
+     - not printed (dividing seeds 0.94 / 1.54)
+     - 1.79 / 3.18
+     - not printed (dividing seeds 1.16 / 1.11)
+   * - ``duty_error_ps`` of ckp/ckn, worst seed
+     - budget 0.8 ps with skew
+     - 2.89 / 2.90
+     - 2.93 / 2.92
+     - 2.89 / 2.90
+   * - seeds whose dividers stop
+     -
+     - 11, 14
+     - none
+     - 11, 14
+   * - CPU, one job
+     -
+     - 640 / 619 s
+     - 611 / 611 s
+     - 726 / 708 s
+
+``phase_spacing`` is missed at every corner and ``swing_match`` is met at ss
+only. Seed 4 gives the worst spacing everywhere, with a converter duty error
+of 2.9 ps against the 0.8 ps line of the spacing budget. Without mismatch
+(single runs by hand at wire scale 1) the spacing error is 1.44, 1.58 and
+1.23 ps and the duty error 0.34, 0.07 and 0.51 ps at tt, ss and ff, so latch
+A against latch B and the lane buffers already take 1.1 to 1.5 ps against
+their 0.7 ps of budget. Seeds 11 and 14 starve the CML tails at tt and ff: in
+seed 14 one 4-fin device of the bias block's constant-gm core is offset by
+2.7 σ and ``vbn`` settles at 0.226 V instead of about 0.385 V. The mends
+(a larger bias core, wider converter devices, latch balance at the default
+trim) are not yet made, and both rows stand in ``signoff/pending``.
+
+Power
+-----
+
+The ``power`` bench (``benches/power/power_bench.py``) runs the loaded loop
+on transistors at the code nearest 6 GHz, wired as ``pll_top`` but with
+every block instance on its own supply source, and averages each supply over
+three divider cycles after 10 ns (the detector over three reference cycles).
+The codes are held by kit inverters, so the loop is open. The logic's power
+is OpenSTA's estimate on the Yosys netlist mapped to the kit's RVT TT cells,
+at 250 MHz on the reference clock and 1.5 GHz on ``fcnt``, with the activity
+of 256 locked reference cycles dumped from an Icarus run of that netlist
+(``tb/power``). The estimate counts pin capacitance only, because the logic
+is not placed yet.
+
+.. list-table:: Power at tt, wire scale 1 / 2 (``signoff sim signoff/pll.toml power --corner tt``, bench commit 1d5f162)
+   :header-rows: 1
+
+   * - Block
+     - Budget
+     - Power
+   * - ``bias``
+     - 0.3 mW
+     - 0.107 / 0.107 mW
+   * - ``dco``
+     - 4.0 mW
+     - 3.068 / 3.067 mW
+   * - ``c2d``
+     - 1.0 mW
+     - 0.081 / 0.090 mW
+   * - ``cml_div``
+     - 3.0 mW
+     - 0.330 / 0.329 mW
+   * - four ``cml_buf``
+     - 6.0 mW
+     - 0.797 / 0.796 mW
+   * - ``tspc_div``
+     - 1.0 mW
+     - 0.013 / 0.017 mW
+   * - ``bbpd``
+     - 0.2 mW
+     - 0.0006 / 0.0008 mW
+   * - logic (estimate)
+     - 1.5 mW
+     - 0.245 / 0.245 mW
+   * - total (``power.total_mw``)
+     - at most 20 mW
+     - 4.64 / 4.65 mW
+
+The ``power`` row is met with 15 mW to spare. Each job took about 170 s of CPU.
+
+Random jitter and phase noise
+-----------------------------
+
+Random jitter and phase noise are estimates from device noise and simulated
+sensitivities, because ngspice has no periodic noise analysis and its
+devices are silent in a transient. The ``model`` bench makes them at its
+corner and wire scale (``benches/noise/``):
+
+* The ring's impulse sensitivity function comes from transients of the
+  ``dco`` at the lock code, loaded by ``c2d``, with 20 kicks of 2 fC on each
+  ring node against the same run without kicks. Γ is normalised by
+  q_max = P / (3 f VDD²) · V_swing. A run with 4 fC kicks gives 0.97 to
+  1.01 times the phase shift of the 2 fC kicks.
+* At each kick instant a copy of the ring is held at its transient node
+  voltages, and ``.noise`` (default solver) gives the white and flicker
+  current into each ring node, fitted as F/f + W. The kit's cards set no
+  noise parameters, so flicker comes from BSIM-CMG's defaults.
+* The phase noise follows Hajimiri and Lee: the 1/f² part is the sum over
+  the nodes of mean(Γ²W) / (2(2πf)²), and the 1/f³ part comes from flicker
+  through each node's mean of Γ√F. From it the model takes the DCO's white
+  period jitter and its flicker corner.
+* The detector, the feedback divider, the converter with the CML divider,
+  and the lane buffer give an edge jitter each from ``.noise`` at their
+  switching points, σ² = S·t_w / (2I²) for each node on the path from input
+  edge to output edge, with t_w the transition time and I the current that
+  charges the node. The reference is a -150 dBc/Hz floor.
+
+The reference, detector, dividers, converter and CML divider act inside the
+loop. The lane buffer, and the converter and CML divider again as an
+independent draw, act on the lane edges only. ``model.jitter_ps`` is the rms
+jitter of the 3 GHz lane clock integrated from 10 kHz to 100 MHz, from a
+periodogram of a 40,000-cycle locked run of the tracking gear with fixed
+seeds. Each share is a run with that source alone, so the shares do not add
+in quadrature to the total (the bang-bang loop is not linear).
+
+.. list-table:: Jitter estimates, wire scale 1 / 2 (model, noise inputs from transistors; ``signoff sim signoff/pll.toml model`` on bench commit 9eaf9f4)
+   :header-rows: 1
+
+   * - Figure
+     - Limit or budget at ss
+     - tt
+     - ss
+   * - ``jitter_ps``, 10 kHz to 100 MHz
+     - at most 4.0 ps
+     - 0.77 / 0.77
+     - 1.67 / 1.25
+   * - DCO alone
+     - 2.0 ps
+     - 0.70 / 0.67
+     - 1.63 / 1.16
+   * - reference alone
+     - 0.6 ps with detector and dividers
+     - 0.21 / 0.21
+     - 0.20 / 0.23
+   * - detector alone
+     -
+     - 0.20 / 0.20
+     - 0.22 / 0.26
+   * - dividers alone
+     -
+     - 0.23 / 0.24
+     - 0.27 / 0.19
+   * - converter, CML divider and lane buffer alone
+     - 0.5 ps
+     - 0.18 / 0.18
+     - 0.20 / 0.26
+   * - limit cycle and fine steps, no device noise
+     - 1.5 ps
+     - 0.16 / 0.15
+     - 0.13 / 0.13
+   * - DCO phase noise at 1 MHz, free running
+     -
+     - -92.1 / -92.1 dBc/Hz
+     - -89.0 / -89.1 dBc/Hz
+   * - DCO flicker corner
+     -
+     - 9.7 / 9.4 kHz
+     - 5.5 / 5.7 kHz
+   * - DCO white period jitter (first estimate)
+     -
+     - 53.5 / 53.5 fs (43)
+     - 75.7 / 75.5 fs (63)
+   * - noise CPU, one job
+     -
+     - 295 / 289 s
+     - 284 / 283 s
+
+``random_jitter`` is met at ss with 2.3 ps to spare. The added sampling
+noise at the detector (detector, divider and clock path, 0.5 to 0.9 ps rms)
+lowers the bang-bang gain, which the gain count does not correct, so the
+tracking bandwidth falls to about 2 MHz at tt and ss (see the loop model and
+the design failures). The ff figures are in the README from the CI run.
+
+.. image:: plots/phase_noise_ss.png
+
+The plot is drawn by ``benches/noise/plot.py`` from the spectra that the
+``model`` bench writes at ss and wire scale 1.
+
+Crossings
+---------
+
+The three sign-off corners leave out cases that the specification's ranges
+allow. Each block's shortest bench was run once at four more, on
+transistors at wire scale 1 (``make crossings``, ``benches/crossings/``,
+commit 594c248):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Supply
+     - Temperature
+     - res_scale, cap_scale
+   * - ss_cold
+     - ss
+     - 0.665 V
+     - -40 °C
+     - 1.2
+   * - ff_hot_low
+     - ff
+     - 0.665 V
+     - 125 °C
+     - 0.8
+   * - ss_fast_rc
+     - ss
+     - 0.665 V
+     - 125 °C
+     - 0.8
+   * - ff_slow_rc
+     - ff
+     - 0.735 V
+     - -40 °C
+     - 1.2
+
+.. list-table:: Block benches at the crossings (ss_cold / ff_hot_low / ss_fast_rc / ff_slow_rc)
+   :header-rows: 1
+
+   * - Block
+     - Figures
+     - Result
+   * - ``bias``
+     - 31.7 / 74.2 / 60.6 / 26.7 µA, start-up 11.0 / 4.4 / 5.4 / 9.8 ns
+     - passes at all four
+   * - ``cml_buf``
+     - output swing 223 / 320 / 251 / 202 mV, delay 10.1 / 5.0 / 5.2 / 10.1 ps
+     - passes at all four
+   * - ``c2d`` and ``cml_div``
+     - worst I-to-Q spacing error -0.65 / -0.14 / +0.07 / -0.62 ps, duty error
+       of ckp/ckn -0.72 / -0.47 / -0.53 / -0.68 ps, skew +0.24 / +1.27 /
+       +1.10 / +0.21 ps
+     - passes at all four
+   * - ``tspc_div``
+     - divides by 12 with 6 ``fcnt`` edges at 3 GHz at all four, ``fdiv``
+       duty error 10.2 / 7.0 / 9.2 / 7.3 ps
+     - passes at all four
+   * - ``bbpd``
+     - threshold +0.12 / +0.04 / -0.28 / +0.33 ps, slowest decision 88 /
+       71 / 91 / 57 ps
+     - passes at all four
+   * - ``dco`` (model bench's point deck)
+     - 1.79 to 9.08 / 3.30 to 12.49 / 2.19 to 9.37 / 3.02 to 13.49 GHz
+     - 5.0 to 7.0 GHz inside the range at all four
+   * - ``dco`` (``benches/dco/sweep.py``)
+     - 1.79 to 9.08 / no result / 2.19 to 9.36 / no result
+     - the sweep script stops on a time step too small during start-up at
+       ff_hot_low and ff_slow_rc, as it does at ff and -40 °C
+
+No block stops working or misses a row at a crossing, so no fourth or fifth
+corner is added. The failures of ``benches/dco/sweep.py`` at ff are the
+script's start-up, which the point deck of the ``model`` and ``dco`` benches
+avoids by holding the enable from the start. At ff_slow_rc the bias current
+falls with the square of ``res_scale`` to 26.7 µA (52.3 µA at ff and -40 °C),
+which gives the smallest lane swing (202 mV) and I swing (229 mV) of all.
+The skew of ckp against ckn is largest at ff_hot_low, where it adds to a
+duty error of -0.47 ps.
+
+The feedback divider's input margin (design review C4) was run from the
+real ``c2d``, ``cml_div``, ``bias`` and lane buffers (``make tspc-chain``).
+At ss and -40 °C the I swing of 253 mV gives 207 mV at the divider's input
+gates, 0.81 of the swing. With the swing cut by 20% the gate swing is
+166 mV, and the divider still divides with a 70% cut (64 mV at the gate),
+stopping at 80%. At ff_slow_rc the gate swing is 187 mV, 153 mV with a 20%
+cut. The margin is not thin, so the input stage is unchanged.
+
+Junctions
+---------
+
+The kit's cards (BSIM-CMG through OSDI, ``bulkmod=1``) set no junction
+parameter, and neither the blocks nor the kit's own cell netlists give a
+junction area or perimeter to any instance. The area and perimeter terms
+have the model's default coefficients but zero instance areas (``asej``,
+``adej``) and perimeters (``psej``, ``pdej``), and the fin-edge term's
+coefficient defaults to zero, so no junction capacitance follows from
+``nfin``. Every device in this revision therefore simulates with no source
+or drain junction capacitance. The junction bench (``make junctions``)
+shows it on the drain of an off input device of ``cml_buf`` at tt: the node
+is 0.541 fF with the kit's cards and with their junction capacitances zeroed
+in a copy, and 1.675 fF when areas and perimeters from an estimated
+geometry (27 nm fin pitch, 34 nm of diffusion) are given to every device.
+Adding areas and perimeters to every device of the blocks is open and
+stands in ``signoff/pending``.
+
 Blocks
 ------
 
@@ -746,13 +1178,8 @@ Oscillator (``dco``, ``benches/dco/sweep.py``, TT at 25 °C only)
      - 49.4%, 50.0%
 
 These oscillator figures were measured on the first cut, before the fine
-bank's line drivers of design review C1; on this revision the ``lock``
-bench's sweep at tt puts 6 GHz at band 35, fine 242, with 0.67 MHz a code
-between fine codes 128 and 384. The top band (band 0, fine 511) was measured
-at 11.1 GHz on a version of the ring with 77 fF of fixed load a node,
-against 74 fF now. The sweep does not
-run yet at -40 °C (see the design failures), so the span over corners and
-temperature is not measured.
+bank's line drivers of design review C1. The range over every corner,
+temperature end and wire scale is in the oscillator section above.
 
 Bias (``bias``, ``benches/bias/run_bias.py``)
 
@@ -900,8 +1327,8 @@ threshold is a static phase offset to the loop.
 
 Block power at TT from the same benches: DCO 3.10 mW, CML divider 0.33 mW,
 four lane buffers 0.80 mW, bias 0.11 mW, converter 0.08 mW, feedback divider
-0.013 mW and detector 0.001 mW, 4.4 mW in all. This is a sum of block benches,
-not the ``power`` row, whose bench is not written yet.
+0.013 mW and detector 0.001 mW. The ``power`` row is judged by the ``power``
+bench above.
 
 Specification rows
 ------------------
@@ -924,29 +1351,38 @@ above. A row that is not met stands in ``signoff/pending`` with its reason.
    * - ``lock_time``, ``temperature_ramp``, ``reference_spur``
      - met at tt, ss and ff, wire scales 1 and 2 (model)
    * - ``tracking_bandwidth``
-     - met at tt and ff, missed at ss at both wire scales (model)
+     - missed at tt and ss at both wire scales with the device-noise
+       estimate (model); and at ff, 2.10 / 4.42 MHz and 2.17 / 0.99 dB, in the CI run of commit 9604e3d
    * - ``jitter_peaking``
-     - met at tt and ff, and at ss at wire scale 2; missed at ss at wire
-       scale 1 (model)
+     - missed at ss and at tt with wire scale 1, met at tt with wire scale
+       2 (model); and at ff, 2.10 / 4.42 MHz and 2.17 / 0.99 dB, in the CI run of commit 9604e3d
    * - ``fine_monotonic`` (the project's row of design review C1)
      - met at tt, ss and ff, wire scales 1 and 2 (transistor sweeps in the
        ``model`` bench)
    * - ``logic_bench``, ``logic_cases``, ``logic_reset``
      - met (Icarus, with the model's analog side)
    * - ``random_jitter``
-     - not built: the estimate from the ring's impulse sensitivity is not
-       written
+     - met at ss, wire scales 1 and 2 (model, with noise estimated from
+       device noise and simulated sensitivities on transistors)
    * - ``model_settling``, ``model_peak_error``
      - met at tt, ss and ff (model against the settling run of the two-run
        form, ``lock`` bench in the CI run of commit 458d444; against the
        whole transistor settling of commit f594bcb, 4%, 0% and 0% and
        0.00%, 0.21% and 0.09%)
-   * - ``dco_low_end``, ``dco_high_end``, ``band_overlap``,
-       ``phase_spacing``, ``swing_match``, ``power``
-     - not built: their benches are not written
+   * - ``dco_low_end``, ``dco_high_end``, ``band_overlap``
+     - met at tt, ss and ff, -40 and 125 °C, wire scales 1 and 2
+       (transistors, ``dco`` bench)
+   * - ``phase_spacing``
+     - missed at ss, and not printed at tt and ff, where two of the 16
+       seeds stop the dividers (transistors, ``phases`` bench)
+   * - ``swing_match``
+     - met at ss, not printed at tt and ff for the same two seeds
+       (transistors, ``phases`` bench)
+   * - ``power``
+     - met at tt, wire scales 1 and 2 (analog blocks on transistors, logic
+       estimated by OpenSTA on the Yosys netlist, ``power`` bench)
    * - ``flow_violations``, ``flow_slack_slow``, ``flow_slack_fast``
      - not built: the logic has no OpenROAD flow yet
 
-Random jitter and phase noise, when they are given, will be estimates from
-device noise and simulated sensitivities, because ngspice has no periodic
-noise analysis.
+Source and drain junctions are not in the transistor figures of this
+revision (see Junctions).

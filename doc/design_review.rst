@@ -48,10 +48,12 @@ First review
      - serious
      - Count the fine unit after the search and scale the tracking β and α.
        Design from a self-consistent σ, with α/β between 1/64 and 1/128.
-     - Not built yet: the GAIN state, model ``tracking_bandwidth`` and
-       ``jitter_peaking``, and the logic-bench case with the DCO gain halved
-       and doubled. The loop filter takes the tracking β and α as inputs for
-       that scaling.
+     - The GAIN state and the logic-bench cases with the DCO gain halved and
+       doubled pass. Model ``tracking_bandwidth`` and ``jitter_peaking`` at
+       every corner and wire scale 1 and 2 are missed at tt and ss with the
+       noise estimated from device noise, because the detector's gain falls
+       with the sampling noise and the gain count corrects only the
+       oscillator's gain (pending, see the design failures).
    * - R4
      - A 50 ± 1% ring duty target alone is 1.67 ps of I-to-Q error, the
        converter skew had no budget line, and the spacing budget summed to 3.7
@@ -60,17 +62,20 @@ First review
      - ``c2d`` couples the ring through a capacitor into a self-biased
        inverter, and duty error plus skew at the clock pairs stays within
        0.8 ps.
-     - ``c2d`` is built that way. The ``phases`` bench with 16 seeds,
-       printing ``duty_error_ps``, is not built yet
-       (pending ``pll:spec:phase_spacing``).
+     - ``c2d`` is built that way. The ``phases`` bench over 16 seeds prints
+       ``duty_error_ps``: 2.9 ps at the worst seed at every corner, with
+       the spacing error over its limit (pending
+       ``pll:spec:phase_spacing``). The crossings give a duty error within
+       0.8 ps with no mismatch, and a skew of up to 1.27 ps at ff_hot_low.
    * - R5
      - At FF, -40 °C and cap_scale 0.8 the lowest band runs at 5.1 to
        5.5 GHz, and doubled wire loads take 1% more.
      - serious
      - Span 2.55 to 11.2 GHz at TT with 128 bands.
-     - The ``dco`` block's sweep script reports the span. The sign-off rows
-       ``dco_low_end`` and ``dco_high_end`` are pending until the ``dco``
-       bench is a sign-off bench.
+     - ``dco`` bench, ``dco_low_end`` and ``dco_high_end`` at every corner,
+       -40 and 125 °C and wire scales 1 and 2: the lowest band reaches
+       4.21 GHz at ff and -40 °C, and the top 7.64 GHz at ss, 125 °C and
+       wire scale 2.
    * - R6
      - A switched 34 aF fine capacitor shares its node with the wire load, so
        its weight falls 36% at wire_scale 2, and a fixed BAND_STEP is off by
@@ -78,9 +83,10 @@ First review
      - serious
      - MOS varactor fine units in 15 equal cells and 5 binary bits, a
        thermometer-coded low band, and BAND_STEP learned after each move.
-     - The fine and band banks are built that way. ``band_step_codes`` and
-       ``fine_dnl_codes`` in the ``dco`` bench and model ``temperature_ramp``
-       are not built yet.
+     - The fine and band banks are built that way. The ``dco`` bench prints
+       ``band_step_codes`` (71 to 184 codes) and ``fine_dnl_codes`` (at most
+       0.41) at wire scales 1 and 2, and the model's ``temperature_ramp``
+       runs with 0 slips at every corner and both wire scales.
    * - R7
      - A transistor lock run starting 16 codes off takes about 8,600 cycles,
        or 4.6 hours a corner.
@@ -101,8 +107,9 @@ First review
      - ``tspc_div`` combines the ÷3 with a copy retimed on the opposite edge,
        so ``fdiv`` has a 50% duty cycle.
      - ``tspc_div`` is built that way and its block bench prints the duty
-       error. The ``phases`` print and the model cold starts are not built
-       yet.
+       error, 5.9 to 11.6 ps of a 4 ns period over the corners and
+       crossings. The model's lock from reset over 200 start phases holds
+       it at every corner.
    * - R9
      - With the DCO 100 MHz fast in the tracking gear, lock is declared on a
        slipping loop, and a calibration that cannot succeed loops forever.
@@ -266,7 +273,9 @@ built. These findings were repaired first.
      - moderate
      - The comment gives the measured ratio. The divider was run from the
        real ``cml_div`` and ``bias`` and kept at its size.
-     - ``benches/tspc_div/chain.py`` at ss and -40 °C: the divider still
-       counts 12 I cycles and 6 ``fcnt`` edges for every ``fdiv`` period
-       with the I swing cut by 20, 30, 40 and 50% (126 mV, gate swing
-       111 mV).
+     - ``benches/tspc_div/chain.py`` at ss and -40 °C from the real
+       ``c2d``, ``cml_div``, ``bias`` and lane buffers: the gate passes 0.81
+       of the I swing on a full edge, 166 mV with the swing cut by 20%, and
+       the divider counts 12 I cycles and 6 ``fcnt`` edges for every
+       ``fdiv`` period down to a 70% cut (64 mV at the gate). At ff_slow_rc
+       it gets 153 mV with a 20% cut.

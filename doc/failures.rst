@@ -4,6 +4,19 @@ Design failures
 Each entry is a failure met while the first cut was built, with its cause and
 the fix that went into the design or the bench.
 
+Devices
+-------
+
+No junction capacitance on any device (open)
+   The kit's BSIM-CMG cards set no junction parameter, and no instance of
+   the blocks gives a junction area or perimeter, so every source and drain
+   junction simulates with zero capacitance, against the specification's
+   schematics with junction areas. The junction bench shows 0.541 fF on the
+   drain of an off ``cml_buf`` input device, and 1.675 fF once areas and
+   perimeters from an estimated geometry are given. Areas and perimeters on
+   every device of the blocks are not added yet, and every transistor
+   figure of this revision is without them.
+
 Oscillator
 ----------
 
@@ -49,6 +62,33 @@ Operating point and cold transients of the oscillator bench (open)
    tolerance (1e-4) or a transient tolerance factor of 1 lets the same deck
    run. The cause in the device evaluation is not found, so the cold sweep is
    not run yet.
+
+
+Band sweep stopped cold on a time step too small
+   The stepped-code sweeps of the lowest bands at -40 °C stopped with a time
+   step too small at the enable net, with a singular matrix at the fine
+   varactors' internal drain nodes, at every corner. A stopped sweep now
+   runs again with code edges twice as slow, then on half the step, and
+   every attempt's CPU is counted. This is why the -40 °C jobs of the
+   ``dco`` bench take 460 to 553 s against about 400 s at 125 °C.
+
+Faulted band bank swept on a wrong guess
+   With the band bank's top capacitor at half weight, the first sweep
+   stopped with too few rises in a segment, because that band ran far from
+   the guess made from the two range ends. A segment that runs short is now
+   estimated from its last period and measured again.
+
+Bench note read as a garbled figure
+   signoff reads every printed line with an equals sign as a figure, and a
+   rerun note that quoted the ngspice error was refused at ss and -40 °C.
+   The bench's notes now carry no equals sign.
+
+Oscillator sweep script stops at ff crossings (open)
+   ``benches/dco/sweep.py`` stops with a time step too small during start-up
+   at ff_hot_low and ff_slow_rc, as it does at ff and -40 °C. The point deck
+   of the ``model`` and ``dco`` benches, which holds the enable from the
+   start, runs at both crossings, so the script is kept only for its
+   single-corner table and is to move onto that deck.
 
 Converter and CML divider
 -------------------------
@@ -102,6 +142,12 @@ Time step collapse at a reference breakpoint
    stopped a detector run with a time step too small. The detector bench sets
    a minimum breakpoint interval of 1e-15 s.
 
+
+Detector runs of the crossings found no waveform
+   Run names such as ``r1.2_c1.2`` lost their tail when the file suffix was
+   swapped, so no waveform was found. Run names now use whole numbers
+   (``r120_c120``).
+
 Bias and lane buffer
 --------------------
 
@@ -121,6 +167,46 @@ Tail squeezed at SS and 125 °C
    The 32-fin RVT pair held the tail node at 0.188 V, below the tail's
    saturation voltage of 0.197 V, and the tail current fell 14%. A 48-fin
    pair lowers the gate-source voltage and raises the tail node to 0.221 V.
+
+
+Bias core starved by mismatch (open)
+   In the ``phases`` bench, seeds 11 and 14 of the 16 stop the CML dividers
+   at tt and ff. In seed 14 a 4-fin device of the constant-gm core takes a
+   threshold offset of 2.7 σ and ``vbn`` settles at 0.226 V instead of
+   about 0.385 V, in the whole deck and in a bias-only start from a supply
+   ramp. In seed 11 ``vbn`` is 0.278 V at tt and 0.253 V at ff. All 16 seeds
+   divide at ss. The mend, a larger core device area or a larger ΔV across
+   the core, is not made yet.
+
+Lane buffer bench refused a solved operating point
+   At ff_slow_rc the ``cml_buf`` bench counted a singular-matrix warning at
+   the first operating point as a failure, although gmin stepping then
+   solved it, so a clean run printed no figures. The warning is now ignored
+   only where gmin or source stepping completes within the next four lines.
+
+
+Lane phases under mismatch
+--------------------------
+
+Lane spacing over the 3 ps limit (open)
+   Over 16 mismatch seeds the worst adjacent lane spacing error is 5.08 and
+   5.19 ps at ss (wire scales 1 and 2), and the dividing seeds reach 4.60
+   and 4.24 ps at tt and ff. Seed 4's converter duty error is 2.9 ps
+   against the 0.8 ps line of the spacing budget, and without mismatch the
+   latches and buffers already give 1.1 to 1.5 ps against their 0.7 ps.
+   The mends (wider converter devices, latch B balanced at trim code 8)
+   are not made yet.
+
+Whole deck without an operating point
+   The powered operating point of ``pll_top`` fails on the kit's cards with
+   the enable high or low, at band 64 and with looser tolerances. The
+   ``phases`` deck ramps the supply from 0 V with the enable held.
+
+Divider held back by the bias filter
+   The 500 fF filter of the bias block kept the CML divider from starting
+   for 3 to 4 ns in the ``phases`` deck. The deck now starts ``vbn`` at the
+   bias block's own operating point for that seed, and the divider runs
+   from 0.3 ns.
 
 Logic and loop model
 --------------------
@@ -183,18 +269,23 @@ Lock declared on a slowly slipping loop
    now sums the window errors since lock and drops lock when the sum leaves
    ±2 (a slip is 6 counts).
 
-Tracking bandwidth low at the slow corner (open)
+Tracking bandwidth low with the device-noise estimate (open)
    The gain count sets the tracking β from the oscillator's gain alone, but
-   the detector's gain falls as the jitter at its input rises, and the
-   model's DCO period jitter is 63 fs at ss against 43 fs at tt and 30 fs
-   at ff. The model bench gave 2.4 and 2.2 MHz with 2.7 and 1.7 dB of
-   peaking at ss (wire scales 1 and 2) with the oscillator's step at 50
-   points a cycle, and gives 2.3 and 4.4 MHz with 2.4 and 0.9 dB at 100
-   points, where the gain count now sets β to 4 at wire scale 2; tt gives
-   7.8 MHz and ff 9.5 and 7.0 MHz. In nine attempts at the loop's gains in the model, tt and
-   ff met both rows and ss met neither, because one fixed gain cannot span
-   a detector gain that moves by two over the corners. The mend is a tracking gain set from
-   the statistics of the decisions themselves, which is not built.
+   the detector's gain falls as the jitter at its input rises. On the first
+   noise estimate (the DCO's thermal period jitter from its power, 63 fs at
+   ss against 43 fs at tt) the model gave 2.3 and 4.4 MHz with 2.4 and
+   0.9 dB of peaking at ss and wire scales 1 and 2, while tt gave 7.8 MHz
+   and ff 9.5 and 7.0 MHz. In nine attempts at the loop's gains in the
+   model, tt and ff met both rows and ss met neither, because one fixed gain
+   cannot span a detector gain that moves by two over the corners. With the
+   estimate from the ring's impulse sensitivity and the blocks' ``.noise``,
+   the DCO's flicker (corners of 5 to 10 kHz) and the sampling noise of the
+   detector, divider and clock path (0.5 to 0.9 ps rms at the detector)
+   lower the detector's gain at every corner, and the bandwidth falls to
+   2.35 and 2.29 MHz at tt and 1.92 and 2.15 MHz at ss, with 1.06 dB of
+   peaking at tt and wire scale 1. The loop's gains were designed on the
+   first estimate. The mend is a tracking gain set from the statistics of
+   the decisions themselves, which is not built.
 
 Planted fault read as a crash
    With the fine bank reversed, the model bench printed the lock time at
@@ -204,6 +295,33 @@ Planted fault read as a crash
    bench now prints every figure it made and exits 0, and each figure it
    could not make fails its row as a missing value. Failed simulations
    still exit 1.
+
+
+Logic power from the RTL's activity was 40% low
+   OpenSTA's ``read_vcd`` annotates the pins of leaf cells only, so a VCD of
+   the RTL annotated only the 65 ports and gave 0.143 mW. The ``power``
+   bench now dumps the activity from an Icarus run of the Yosys netlist,
+   with cell models that Yosys makes from the same Liberty, and every pin is
+   annotated (0.245 mW).
+
+Synthesis without the Liberty read first
+   Mapping to the kit's cells without ``read_liberty -lib`` left the cells'
+   pin directions unknown, and ``check -assert`` reported every output as
+   undriven. The synthesis script reads the Liberty first.
+
+Noise benches found no cells
+   The first noise run at ss stopped with no subcircuit ``dco``, because
+   ``$SIGNOFF_NETLIST`` holds ``.include`` lines rather than the cells. The
+   noise benches, like the ``phases`` bench, now follow the includes.
+
+Noise fit and path of the switching blocks
+   A node whose only noise came from a resistor fitted a slightly negative
+   flicker term and stopped the bench, so such a node is now fitted as white
+   alone. The CML divider's clock input, driven from outside the block, was
+   counted as a switching node and gave 1.2 µs of jitter, so ports driven
+   from outside are excluded. Adding every node that switched between the
+   divider's input and output edges gave 1.31 ps at ss, and tracing the
+   causal path back from the output gives 0.72 ps.
 
 Closed loop and its bench
 -------------------------

@@ -33,8 +33,15 @@ geared acquisition, tracking with a sigma-delta fine code, drift tracking
 across bands, lock and loss-of-lock detection, and a register block. An
 edge-by-edge loop model in Python takes the blocks' figures from transistor
 runs at each corner and runs the same logic through a bit-exact twin. The
-loop locks in the model at every corner and both wire scales, but its
-tracking bandwidth and peaking miss the specification at the slow corner.
+loop locks in the model at every corner and both wire scales. With its
+noise estimated from device noise and simulated sensitivities, the random
+jitter at the slow corner is within the specification, but the tracking
+bandwidth falls to about 2 MHz, below the specification's 5 MHz. The DCO
+covers 5.0 to 7.0 GHz with overlapping bands at every corner, temperature
+end and wire scale, and the power at the typical corner is under a quarter
+of the limit. The lane spacing misses the specification under mismatch,
+and two of the 16 mismatch seeds stop the dividers at the typical and fast
+corners through the bias block.
 The closed loop, with the loop filter's RTL in the tracking gear, locks at
 the typical, slow and fast corners in the specification's two-run form
 (a settling run with the behavioural oscillator and dividers fitted at the
@@ -45,19 +52,28 @@ open item stands in `signoff/pending` with its reason.
 
 ## Results
 
-Model figures come from the `model` bench (`signoff sim signoff/pll.toml
-model --corner C`) on this revision, with block parameters measured on
-transistors at the corner and the wire scale. Each cell gives wire scale 1 /
-wire scale 2.
+Figures come from the clean-clone CI run of commit 9604e3d (`signoff run`),
+each bench on transistors at the corner and the wire scale, and the model on
+block parameters measured the same way. Each cell gives wire scale 1 / wire
+scale 2, and the worst of -40 and 125 °C for the DCO. Jitter is an estimate
+from device noise and simulated sensitivities. "none" means that two of the
+16 mismatch seeds stopped the dividers, so the bench printed no figure.
 
 | Figure | Limit | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-| tracking bandwidth, MHz | 5 to 10 | 7.76 / 7.76 | **2.26 / 4.45** | 9.55 / 7.04 |
-| jitter peaking, dB | at most 1.0 | 0.18 / 0.15 | **2.44** / 0.92 | 0.48 / 0.61 |
+| DCO lowest frequency, worst of -40 and 125 °C, GHz | at most 5.0 | 2.746 / 2.743 | 1.787 / 1.787 | 4.212 / 4.212 |
+| DCO highest frequency, worst of -40 and 125 °C, GHz | at least 7.0 | 10.40 / 10.30 | 7.72 / 7.64 | 13.52 / 13.43 |
+| smallest band overlap in 5 to 7 GHz, % of a step | at least 0 | 202 / 151 | 115 / 81 | 368 / 286 |
+| lane spacing error, worst of 16 seeds, ps | at most 3.0 | **none** / **none** | **5.08** / **5.19** | **none** / **none** |
+| lane swing spread, worst of 16 seeds, % | at most 10 | **none** / **none** | 1.79 / 3.18 | **none** / **none** |
+| power, mW | at most 20 | 4.64 / 4.65 | – / – | – / – |
+| tracking bandwidth, MHz | 5 to 10 | **2.35** / **2.29** | **1.92** / **2.15** | **2.10** / **4.42** |
+| jitter peaking, dB | at most 1.0 | **1.06** / 0.39 | **3.35** / **2.86** | **2.17** / 0.99 |
 | lock time from reset, worst of 200 runs, µs | at most 4.0 | 2.91 / 2.94 | 3.03 / 3.00 | 2.92 / 2.92 |
+| random jitter 10 kHz to 100 MHz, ps (estimate) | at most 4.0 | – / – | 1.67 / 1.25 | – / – |
 | cycle slips in the -40 to 125 °C ramp | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | smallest fine step, mean steps | at least 0.25 | 0.86 / 0.87 | 0.87 / 0.85 | 0.69 / 0.89 |
-| reference spur, dBc (stretch) | at most -35 | -182 / -196 | -183 / -173 | -178 / -163 |
+| reference spur, dBc (stretch) | at most -35 | -173 / -183 | -168 / -171 | -180 / -164 |
 
 Misses are in bold. The logic bench (`signoff sim signoff/pll.toml logic`)
 passes 18 of 18 cases with 0 failures, and the reset bench gives 0 unknown
@@ -117,29 +133,25 @@ which CI prints.
 | `make blocks CORNER=tt` | the block benches (`dco`, `bias`, `cml_buf`, `cml_div`, `tspc_div`, `bbpd` one at a time) in `build/run` |
 | `make fine-bank CORNER=tt` | the fine bank's steps across every 32-code and low-bit boundary at -40 and 125 °C |
 | `make tspc-chain` | the feedback divider from the real `cml_div` at ss and -40 °C with the I swing cut |
+| `make dco-bench CORNER=tt` | the `dco` sign-off bench at one corner, both temperature ends and wire scales (`signoff sim`) |
+| `make phases CORNER=tt` | the `phases` bench over 16 mismatch seeds at one corner, both wire scales (`signoff sim`) |
+| `make power` | the `power` bench at tt, both wire scales (`signoff sim`) |
+| `make crossings` | each block's shortest bench at the four corner crossings, outside CI |
+| `make junctions` | the junction capacitance check on one device |
 | `make signoff` | `signoff run signoff/pll.toml`, every check at every corner |
 
-The clean-clone run of `.ci/run` on commit 458d444, with an empty HOME on
-8 cores, took 54 min 56 s of wall and ended SIGNOFF OPEN, with 10 of the 22
-specification rows met, everything else on `signoff/pending`, and both
-planted faults caught; its total CPU was not recorded. The tests took 29 s.
-In the sign-off the benches took 2020 s. signoff runs eight jobs at once in
-the order of the specification's rows, so the six `model` runs and the
-`lock` runs at tt and ss started together and the ff `lock` run started
-when the first `model` run ended, 17 minutes in. The `model` runs took 1004
-to 1140 s of wall each, with 1031 to 1149 s of CPU for the block
-measurements and 8 s for the model. The `lock` bench took 1428 s of wall
-at tt (953 s of CPU for the sweeps, open-loop runs and held behavioural
-run, 81 s for the block runs of its model, 287 s for the settling run and
-254 s for the check on transistors), 1632 s at ss (1142, 79, 289 and 258 s)
-and 1015 s at ff (929, 78, 295 and 280 s), with no rerun. The `logic`
-bench takes 55 s and the `reset` bench 1 s when run alone. The fault runs
-took 1245 s after the benches, nearly all of it the `fine_polarity` reruns
-of the `model` bench, four at a time. The run is past the 30 minutes aimed
-at because the `model` bench's oscillator runs (about 1100 s of CPU at
-each corner and wire scale) come twice, in the benches and in the fault.
-The earlier run on commit f594bcb, with the whole settling on transistors
-in the `lock` bench, took 127 min 25 s (see `doc/failures.rst`).
+The clean-clone run of `.ci/run` on commit 9604e3d, with an empty HOME on
+8 cores, took 6537 s (108 min 57 s) of wall and ended SIGNOFF OPEN, with 15
+of the 22 specification items met, everything else on `signoff/pending`, and
+the three planted faults (`fine_polarity`, `band_weight`, `gear_stuck`)
+caught. The tests gave 612 passed and 1 expected failure in 42 s. The
+benches took 4052 s and the fault runs 2438 s. CPU of one job: `dco` 526
+to 676 s, `phases` 769 to 885 s, `power` 202 to 208 s, `model` about 1000 s
+for the blocks and 290 s for the noise runs, and the `lock` check on
+transistors 260 to 313 s with 303 to 336 s for its settling run. The run is
+far past the 30 minutes aimed at, and close to CI's two-hour limit, because
+signoff runs the `dco` bench twelve times and the `model` bench six times,
+and the faults run them again.
 
 The test command is `make test`. `.ci/run` installs the Python packages of
 `requirements.txt`, runs `make test` and then `signoff run signoff/pll.toml`,
