@@ -40,6 +40,12 @@ Ntn2 tn2 trim2 vss vss nmos_slvt l=20n nfin=4
 Ctn3 qn tn3 {0.8f*cap_scale}
 Ntn3 tn3 trim3 vss vss nmos_slvt l=20n nfin=8
 
+* balance of latch a against latch b at the default trim 8, whose 0.8 fF trim capacitor and
+* switch sit on q: without these, the i-to-q spacing ran 1.45 ps long on pll_top with no
+* mismatch at tt (0.97 ps less a fF here, so 1.5 fF brings it under 0.1 ps)
+Cbala ip vss {1.5f*cap_scale}
+Cbalb in vss {1.5f*cap_scale}
+
 * wire loads
 Cw1 sa vss {0.15f*wire_scale*cap_scale}
 Cw2 ha vss {0.15f*wire_scale*cap_scale}

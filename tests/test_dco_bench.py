@@ -267,8 +267,8 @@ def fake_ngspice(monkeypatch, log, frequencies=None, cut=1.0):
             out = 0.35 + 0.3 * np.sin(2 * np.pi * cycles)
             write_raw(deck.with_suffix(".raw"), time, out, np.full_like(time, 0.7))
         return 0, 1.5
-    monkeypatch.setattr(bench.spice_run, "run_counted", run_counted)
-    monkeypatch.setattr(bench.kitcells, "extract", lambda cells: "* kit\n")
+    monkeypatch.setattr(bench.dco_points.spice_run, "run_counted", run_counted)
+    monkeypatch.setattr(bench.dco_points.kitcells, "extract", lambda cells: "* kit\n")
 
 
 def test_sweep_run_measures_each_segment(monkeypatch, tmp_path):
@@ -364,7 +364,7 @@ def test_a_sweep_stopped_on_a_small_step_runs_once_more_with_slower_edges(monkey
     sweep = sweep_of([(5, 0, 2), (6, 0, 2)])
     fake_ngspice.sweep = sweep
     fake_ngspice(monkeypatch, "Note: fine\n", frequencies=[6.2 * GHZ, 6.1 * GHZ])
-    fake = bench.spice_run.run_counted
+    fake = bench.dco_points.spice_run.run_counted
     calls = []
 
     def run_counted(argv, cwd, stream, limit_s=None):
@@ -373,7 +373,7 @@ def test_a_sweep_stopped_on_a_small_step_runs_once_more_with_slower_edges(monkey
             stream.write("doAnalyses: TRAN:  Timestep too small; time = 3.2e-08\n")
             return 0, 2.0
         return fake(argv, cwd, stream, limit_s)
-    monkeypatch.setattr(bench.spice_run, "run_counted", run_counted)
+    monkeypatch.setattr(bench.dco_points.spice_run, "run_counted", run_counted)
     results, cpu = bench.run_with_retry(sweep, tmp_path / "h.sp", tmp_path / "n.sp", tmp_path / "run")
     assert calls == ["test.sp", "test_retry1.sp"]
     assert "test_retry1" in sweep.note and "=" not in sweep.note
@@ -391,9 +391,65 @@ def test_a_sweep_that_stops_three_times_fails(monkeypatch, tmp_path):
         decks.append((Path(cwd) / argv[-1]).read_text())
         stream.write("doAnalyses: TRAN:  Timestep too small; time = 3.2e-08\n")
         return 0, 2.0
-    monkeypatch.setattr(bench.spice_run, "run_counted", run_counted)
-    monkeypatch.setattr(bench.kitcells, "extract", lambda cells: "* kit\n")
+    monkeypatch.setattr(bench.dco_points.spice_run, "run_counted", run_counted)
+    monkeypatch.setattr(bench.dco_points.kitcells, "extract", lambda cells: "* kit\n")
     with pytest.raises(bench.BenchError, match="too small"):
         bench.run_with_retry(sweep, tmp_path / "h.sp", tmp_path / "n.sp", tmp_path / "run")
     assert len(decks) == 3
     assert f".tran {sweep.step / 2:.12g} " in decks[2]
+
+
+# the fine curve of one stepped-code transient
+
+def fake_sweeps(monkeypatch, answers):
+    """run_with_retry answering each sweep in turn: a frequency a fine code, or None for a segment
+    too short for its ring (its estimate 5.5 GHz)."""
+    sweeps = []
+
+    def run_with_retry(sweep, header, netlist, folder):
+        sweeps.append(sweep)
+        law = answers[len(sweeps) - 1]
+        results = []
+        for band, fine, _ in sweep.codes:
+            value = law(fine)
+            point = {"band": band, "fine": fine, "run": sweep.name, "f": value}
+            if value is None:
+                point["estimate"] = 5.5 * GHZ
+            results.append(point)
+        return results, 10.0
+    monkeypatch.setattr(bench.dco_points, "run_with_retry", run_with_retry)
+    return sweeps
+
+
+def fine_law(fine):
+    return 5.8 * GHZ + fine * 0.8e6
+
+
+def test_fine_sweep_gives_every_boundary_code_after_its_settling_code(monkeypatch, tmp_path):
+    sweeps = fake_sweeps(monkeypatch, [fine_law])
+    points, cpu, sweep = bench.dco_points.fine_sweep("h", "n", tmp_path, 35, 5.8 * GHZ, 6.2 * GHZ)
+    codes = bench.dco_points.fine_boundary_codes()
+    assert [point["fine"] for point in points] == codes
+    assert [point["f"] for point in points] == [fine_law(code) for code in codes]
+    assert sweeps[0].codes[0][1] == 256 and len(sweeps) == 1 and cpu == 10.0
+    # guesses linear from the bottom at fine 0 to the top at fine 511
+    assert sweeps[0].guesses[1] == pytest.approx(5.8 * GHZ)
+    assert sweeps[0].guesses[-1] == pytest.approx(6.2 * GHZ)
+    assert sweep.step == pytest.approx(1 / (100 * 6 * GHZ))
+
+
+def test_fine_sweep_runs_a_short_code_again_on_its_estimate(monkeypatch, tmp_path):
+    sweeps = fake_sweeps(monkeypatch, [lambda fine: None if fine == 511 else fine_law(fine), fine_law])
+    points, cpu, sweep = bench.dco_points.fine_sweep("h", "n", tmp_path, 35, 5.8 * GHZ, 6.2 * GHZ)
+    assert len(sweeps) == 2 and sweep.name == "fine_again" and cpu == 20.0
+    assert sweeps[1].guesses[-1] == 5.5 * GHZ
+    assert sweeps[1].guesses[1] == fine_law(0)
+    assert points[-1]["f"] == fine_law(511)
+
+
+def test_fine_sweep_fails_on_a_code_short_twice(monkeypatch, tmp_path):
+    def short(fine):
+        return None if fine == 0 else fine_law(fine)
+    fake_sweeps(monkeypatch, [short, short])
+    with pytest.raises(bench.BenchError, match=r"fine codes \[0\]"):
+        bench.dco_points.fine_sweep("h", "n", tmp_path, 35, 5.8 * GHZ, 6.2 * GHZ)

@@ -242,6 +242,14 @@ def fake_points(monkeypatch, law):
         return {"f": law(band, fine, temperature), "power": 3e-3, "duty": 0.5, "cpu_s": 1.0,
                 "run": f"b{band}_f{fine}_t{temperature}", "step": step}
     monkeypatch.setattr(dco_points, "run_point", run_point)
+
+    def fine_sweep(header, netlist, folder, band, bottom_hz, top_hz, name="fine"):
+        temperature = dco_points.header_temperature(header)
+        calls.append((band, "sweep", temperature))
+        points = [{"band": band, "fine": fine, "f": law(band, fine, temperature), "run": name}
+                  for fine in dco_points.fine_boundary_codes()]
+        return points, 1.0, type("FakeSweep", (), {"name": name})
+    monkeypatch.setattr(dco_points, "fine_sweep", fine_sweep)
     return calls
 
 
@@ -287,6 +295,9 @@ def test_tuning_table(monkeypatch, tmp_path):
     assert figures["band_step_codes"] == pytest.approx(step / UNIT, rel=1e-6)
     assert table["cpu_s"] == len(calls)
     assert all(fine == 256 for _, fine, temperature in calls if temperature == 25.0)
+    # one fine sweep at each fine temperature, at the header's own temperature copy
+    assert sorted(temperature for _, fine, temperature in calls if fine == "sweep") == [-40.0, 125.0]
+    assert table["runs"]["fine"] == {-40.0: ["t-40/fine"], 125.0: ["t125/fine"]}
 
 
 def test_tuning_table_needs_the_own_temperature(monkeypatch, tmp_path):

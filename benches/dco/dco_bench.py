@@ -30,8 +30,6 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches" / "lib"))
 
 import dco_points  # noqa: E402
-import kitcells  # noqa: E402
-import rawfile  # noqa: E402
 import spice_run  # noqa: E402
 
 WINDOW_HZ = (5.0e9, 7.0e9)
@@ -51,8 +49,6 @@ SWEEP_PERIODS = 2
 SWEEP_POINTS = 50
 # the supply ramp ends at 0.5 ns
 START_S = 1.2e-9
-# segment lengths assume a ring this much slower than guessed
-SLOW_MARGIN = 0.92
 # a sweep code measured at fewer points a cycle is run again on a step of its own
 MIN_POINTS = 45
 WINDOW_MARGIN = 1.1
@@ -60,72 +56,16 @@ MAX_RUNS = 8
 RETRY_ROUNDS = 3
 WORKERS = 2
 
-# fine curve timing
-# the band plates charge for a few ns after the supply ramp, and the fine steps are 80 ppm
-FINE_START_S = 3.0e-9
-FINE_SETTLE_CYCLES = 2
-FINE_PERIODS = 4
-FINE_POINTS = 100
-# fine guesses come from the sweep at the same band
-FINE_SLOW_MARGIN = 0.98
-
-EDGE_S = 20e-12
-RUN_LIMIT_S = 3600
-KIT_CELLS = ["INVx1_ASAP7_75t_R"]
 ORDER = ["fmin_ghz", "fmax_ghz", "overlap_pct", "band_step_codes", "fine_dnl_codes", "cpu_s"]
 
-DECK = """* dco code sweep {name}
-.include {header}
-.include {netlist}
-.include {kit}
-
-* supplies
-Vdco vdd_dco 0 PWL(0 0 500p {{vdd}})
-Vaux vdd 0 PWL(0 0 500p {{vdd}})
-
-* enable
-Ven en_src 0 0
-Ren en_src en_in {{1k*res_scale}}
-Cwenin en_in 0 {{1f*cap_scale}}
-Xen 0 vdd en_in en INVx1_ASAP7_75t_R
-Cwen en 0 {{1f*cap_scale}}
-
-* code drivers
-{codes}
-
-Xdco vdd_dco 0 en band0 band1 band2 band3 band4 band5 band6
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 out dco
-
-* c2d as the next stage
-Cwout out 0 {{1f*cap_scale}}
-Xc2d vdd 0 out ckp ckn c2d
-Cckp ckp 0 {{2f*cap_scale}}
-Cckn ckn 0 {{2f*cap_scale}}
-
-.option method=trap reltol=2e-4
-.save v(out) v(vdd_dco)
-.tran {step:.12g} {stop:.12g} 0 {step:.12g}
-
-.control
-pre_osdi {osdi}
-set num_threads=1
-set filetype=binary
-run
-write {raw} v(out) v(vdd_dco)
-quit
-.endc
-.end
-"""
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-class ShortSegment(BenchError):
-    def __init__(self, rises, message):
-        super().__init__(message)
-        self.rises = list(rises)
+# the bench's errors and its sweeps' are one kind
+BenchError = dco_points.PointError
+ShortSegment = dco_points.ShortSegment
+Sweep = dco_points.Sweep
+rising_crossings = dco_points.rising_crossings
+segment_frequency = dco_points.segment_frequency
+run_with_retry = dco_points.run_with_retry
+SLOW_MARGIN = dco_points.SLOW_MARGIN
 
 
 def band_overlap(ranges, window=WINDOW_HZ):
@@ -187,133 +127,6 @@ def band_cells(band):
     binary cells of the four high bits."""
     thermometer = {f"t{cell}" for cell in range(1, (band & 7) + 1)}
     return thermometer | {f"b{bit}" for bit in range(3, 7) if band >> bit & 1}
-
-
-def rising_crossings(time, voltage, level):
-    """Times where voltage rises through level, linear between points."""
-    time = np.asarray(time, dtype=float)
-    voltage = np.asarray(voltage, dtype=float)
-    if time.shape != voltage.shape or time.ndim != 1 or len(time) < 2:
-        raise BenchError("time and voltage vectors do not match")
-    if np.any(np.diff(time) <= 0):
-        raise BenchError("time does not increase")
-    index = np.nonzero((voltage[:-1] < level) & (voltage[1:] >= level))[0]
-    share = (level - voltage[index]) / (voltage[index + 1] - voltage[index])
-    return time[index] + share * (time[index + 1] - time[index])
-
-
-def segment_frequency(rises, start, end, skip, periods):
-    """Frequency over the rises between start and end, after the first skip of them: the largest
-    even number of whole periods there, and at least periods of them. The even count cancels the
-    alternate-cycle error of the fixed time step."""
-    inside = [value for value in rises if start < value < end]
-    usable = inside[skip:]
-    count = len(usable) - 1
-    count -= count % 2
-    if count < periods:
-        raise ShortSegment(inside, f"{len(inside)} rises between {start * 1e9:.4f} and {end * 1e9:.4f} ns, "
-                         f"{skip + periods + 1} needed")
-    span = usable[count] - usable[0]
-    if not span > 0:
-        raise BenchError("rises out of order")
-    return count / span
-
-
-class Sweep:
-    """One transient through a list of codes: each code (band, fine, settle cycles) is held from its
-    switch time for settle cycles and then the measured periods, at the guessed frequency."""
-
-    def __init__(self, name, codes, guesses, step, start_s, periods, margin=SLOW_MARGIN, edge=EDGE_S):
-        self.name = name
-        self.codes = list(codes)
-        self.guesses = list(guesses)
-        self.start_s = start_s
-        self.margin = margin
-        self.edge = edge
-        self.cpu = 0.0
-        self.note = ""
-        self.step = step
-        self.periods = periods
-        self.segments = []
-        time = 0.0
-        for (band, fine, settle), guess in zip(self.codes, guesses):
-            hold = (start_s if not self.segments else 0.0) + (settle + periods + 1) / (margin * guess)
-            self.segments.append({"band": band, "fine": fine, "settle": settle, "switch": time,
-                                  "end": time + hold})
-            time += hold
-        self.stop = time
-
-    def drivers(self):
-        """A PWL source into a kit inverter for every code input, switching at the segment ends."""
-        lines = []
-        for kind, width in (("band", 7), ("fine", 9)):
-            for bit in range(width):
-                def level(segment):
-                    return "0" if segment[kind] >> bit & 1 else "{vdd}"
-                points = ["0 0", f"500p {level(self.segments[0])}"]
-                for before, after in zip(self.segments, self.segments[1:]):
-                    if level(before) != level(after):
-                        points += [f"{after['switch']:.12g} {level(before)}",
-                                   f"{after['switch'] + self.edge:.12g} {level(after)}"]
-                lines.append(f"V{kind}{bit} {kind}{bit}_in 0 PWL({' '.join(points)})")
-                lines.append(f"X{kind}{bit} 0 vdd {kind}{bit}_in {kind}{bit} INVx1_ASAP7_75t_R")
-        return "\n".join(lines)
-
-    def points(self):
-        return self.stop / self.step
-
-    def run(self, header, netlist, folder):
-        folder = Path(folder).resolve()
-        folder.mkdir(parents=True, exist_ok=True)
-        kit = folder / "kit.sp"
-        dco_points.write_once(kit, kitcells.extract(KIT_CELLS))
-        deck = folder / f"{self.name}.sp"
-        raw = folder / f"{self.name}.raw"
-        if raw.exists():
-            raw.unlink()
-        deck.write_text(DECK.format(name=self.name, header=Path(header).resolve(),
-                                    netlist=Path(netlist).resolve(), kit=kit, codes=self.drivers(),
-                                    step=self.step, stop=self.stop, osdi=dco_points.OSDI, raw=raw.name))
-        log_path = deck.with_suffix(".log")
-        try:
-            with open(log_path, "w") as stream:
-                returncode, cpu = spice_run.run_counted(["ngspice", "-b", deck.name], folder, stream, RUN_LIMIT_S)
-        except spice_run.RunTimeout:
-            raise BenchError(f"{deck.name}: ngspice ran past {RUN_LIMIT_S} s") from None
-        self.cpu = cpu
-        errors = [line.strip() for line in log_path.read_text(errors="replace").splitlines()
-                  if dco_points.ERROR_PATTERN.search(line) and not line.lower().lstrip().startswith("warning")]
-        if returncode != 0:
-            errors.append(f"ngspice exit code {returncode}")
-        if errors:
-            raise BenchError(f"{deck.name}: " + "; ".join(errors[:3]))
-        try:
-            data = rawfile.read(raw)
-            time, out, supply = data["time"], data["v(out)"], data["v(vdd_dco)"]
-        except (rawfile.RawFileError, KeyError, OSError) as error:
-            raise BenchError(f"{raw.name}: {error}") from None
-        if time[-1] < self.stop * (1 - 1e-6):
-            raise BenchError(f"{raw.name} ends at {time[-1]:.4g} s before {self.stop:.4g} s")
-        return self.measure(time, out, supply), cpu
-
-    def measure(self, time, out, supply):
-        """A result for every segment. A segment too short for its ring gives f None and an
-        estimate from its last period, to be run again."""
-        rises = rising_crossings(time, out, np.max(supply) / 2)
-        results = []
-        for segment in self.segments:
-            result = {"band": segment["band"], "fine": segment["fine"], "run": self.name}
-            try:
-                frequency = segment_frequency(rises, segment["switch"], segment["end"], segment["settle"],
-                                              self.periods)
-                result.update(f=frequency, points=1 / (frequency * self.step))
-            except ShortSegment as error:
-                if len(error.rises) < 2:
-                    raise BenchError(f"{self.name}: the ring stopped at band {segment['band']} "
-                                     f"fine {segment['fine']}") from None
-                result.update(f=None, estimate=1 / (error.rises[-1] - error.rises[-2]))
-            results.append(result)
-        return results
 
 
 class TimeLaw:
@@ -437,31 +250,6 @@ def split_runs(codes, guesses, max_runs):
     return [(codes[a:b], guesses[a:b]) for a, b in zip(bounds, bounds[1:])]
 
 
-def run_with_retry(sweep, header, netlist, folder):
-    """Run a sweep. At -40 C ngspice can stop on a time step too small (the fine varactors' internal
-    drain nodes go singular), so such a sweep is run once more with edges twice as slow, and then
-    on half the time step. The CPU of every attempt is counted."""
-    lost = 0.0
-    attempts = [sweep]
-    for edge, step in ((2 * sweep.edge, sweep.step), (2 * sweep.edge, sweep.step / 2)):
-        try:
-            measured, cpu = attempts[-1].run(header, netlist, folder)
-            break
-        except BenchError as error:
-            if "too small" not in str(error):
-                raise
-            lost += attempts[-1].cpu
-        attempts.append(Sweep(f"{sweep.name}_retry{len(attempts)}", sweep.codes, sweep.guesses, step,
-                              sweep.start_s, sweep.periods, sweep.margin, edge))
-    else:
-        measured, cpu = attempts[-1].run(header, netlist, folder)
-    if len(attempts) > 1:
-        last = attempts[-1]
-        sweep.note = (f"stopped on a time step too small, run again as {last.name} with "
-                      f"{last.edge * 1e12:g} ps edges and a {last.step * 1e12:.3g} ps step")
-    return measured, cpu + lost
-
-
 def run_sweeps(header, netlist, folder, name, codes, guesses, max_runs):
     sweeps = []
     for index, (chunk, chunk_guesses) in enumerate(split_runs(codes, guesses, max_runs)):
@@ -482,24 +270,6 @@ def nearest_band(ranges, target=TARGET_HZ):
     if not candidates:
         raise BenchError("no band with both neighbours measured at both fine ends")
     return min(candidates, key=lambda band: (abs(sum(ranges[band]) / 2 - target), band))
-
-
-def fine_curve(header, netlist, folder, band, ranges):
-    """Frequencies at the boundary codes of dco_points.fine_boundary_codes at one band, from one
-    transient on the step of a 6 GHz cycle at 100 points, as the model bench's fine runs.
-
-    The 40 codes take about 50 ns of ring time and 130 s of CPU at tt, half the band sweep, where
-    40 single runs would take about 300 s. At tt, 125 C, wire_scale 2 and band 35 its one-code
-    steps came within 0.074 codes of those of the model bench's single runs, and its DNL was
-    0.180 codes against their 0.145."""
-    bottom, top = ranges[band]
-    codes = [(band, FINE_MIDDLE, FINE_SETTLE_CYCLES)]
-    codes += [(band, code, FINE_SETTLE_CYCLES) for code in dco_points.fine_boundary_codes()]
-    guesses = [bottom + (top - bottom) * fine / FINE_TOP for _, fine, _ in codes]
-    step = 1 / (FINE_POINTS * TARGET_HZ)
-    sweep = Sweep("fine", codes, guesses, step, FINE_START_S, FINE_PERIODS, FINE_SLOW_MARGIN)
-    measured, cpu = run_with_retry(sweep, header, netlist, folder)
-    return measured[1:], cpu, sweep
 
 
 def bench(header, netlist, run_dir):
@@ -588,7 +358,7 @@ def bench(header, netlist, run_dir):
 
     # fine curve and band step at the band nearest 6 GHz
     band = nearest_band(ranges)
-    curve, seconds, sweep = fine_curve(header, netlist, folder, band, ranges)
+    curve, seconds, sweep = dco_points.fine_sweep(header, netlist, folder, band, *ranges[band])
     cpu += seconds
     try:
         linearity = dco_points.fine_linearity(dco_points.fine_boundary_codes(), [point["f"] for point in curve])

@@ -11,7 +11,10 @@ import re
 import threading
 from pathlib import Path
 
+import numpy as np
+
 import kitcells
+import rawfile
 import spice_run
 
 TARGET_HZ = 6.0e9
@@ -27,7 +30,7 @@ LAST_RISE = 13
 SETTLE = 0.5e-9
 STEPS_PER_CYCLE = 100
 SEARCH_LIMIT = 8
-# the fine curves' points run side by side, one ngspice thread each
+# runs side by side, one ngspice thread each
 WORKERS = 3
 RUN_LIMIT_S = 600
 
@@ -37,7 +40,9 @@ ERROR_PATTERN = re.compile(r"\berror\b|fatal|abort|too small|interrupted|cannot 
 KIT_CELLS = ["INVx1_ASAP7_75t_R"]
 OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
 
-DECK = """* dco point at band {band} and fine {fine}
+# the deck of every DCO run: the block loaded by c2d, each code input held by a kit inverter;
+# a point run and a stepped-code sweep differ only in their analysis
+BODY = """* {title}
 .include {header}
 .include {netlist}
 .include {kit}
@@ -70,7 +75,9 @@ Cckp ckp 0 {{2f*cap_scale}}
 Cckn ckn 0 {{2f*cap_scale}}
 
 .option method=trap reltol=2e-4
-.tran {step:.6g} {stop:.6g} 0 {step:.6g}
+"""
+
+POINT_TAIL = """.tran {step:.6g} {stop:.6g} 0 {step:.6g}
 
 .control
 pre_osdi {osdi}
@@ -88,6 +95,22 @@ quit
 .endc
 .end
 """
+DECK = BODY + POINT_TAIL
+
+SWEEP_TAIL = """.save v(out) v(vdd_dco)
+.tran {step:.12g} {stop:.12g} 0 {step:.12g}
+
+.control
+pre_osdi {osdi}
+set num_threads=1
+set filetype=binary
+run
+write {raw} v(out) v(vdd_dco)
+quit
+.endc
+.end
+"""
+SWEEP_DECK = BODY + SWEEP_TAIL
 
 
 class PointError(RuntimeError):
@@ -221,7 +244,7 @@ def run_point(header, netlist, run_dir, band, fine, temperature=None, guess_hz=N
         cap = step if fixed else 1 / (STEPS_PER_CYCLE * max(guess, min(TARGET_HZ, guess / 0.75)))
         stop = SETTLE + (LAST_RISE + 1) / (0.9 * guess)
         deck = run_dir / f"{name}.sp"
-        deck.write_text(DECK.format(band=band, fine=fine, header=Path(hdr).resolve(),
+        deck.write_text(DECK.format(title=f"dco point at band {band} and fine {fine}", header=Path(hdr).resolve(),
                                     netlist=Path(netlist).resolve(), kit=kit,
                                     codes=code_drivers(band, fine), step=cap, stop=stop,
                                     osdi=OSDI, first=FIRST_RISE, last=LAST_RISE, settle=SETTLE,
@@ -240,6 +263,210 @@ def run_point(header, netlist, run_dir, band, fine, temperature=None, guess_hz=N
         guess = point["f"]
     point.update(cpu_s=cpu, run=name, step=cap)
     return point
+
+
+
+# stepped-code sweeps: one transient through many codes
+
+# segment lengths assume a ring this much slower than guessed
+SLOW_MARGIN = 0.92
+EDGE_S = 20e-12
+SWEEP_LIMIT_S = 3600
+
+# fine curve timing
+# the band plates charge for a few ns after the supply ramp, and the fine steps are 80 ppm
+FINE_START_S = 3.0e-9
+FINE_SETTLE_CYCLES = 2
+FINE_PERIODS = 4
+FINE_POINTS = 100
+# fine guesses come from the band's measured or guessed ends
+FINE_SLOW_MARGIN = 0.98
+# a guess of a band's fine range from its fine 256: the tt bank spans 5 to 8% of its band
+FINE_SPAN_GUESS = 0.08
+
+
+class ShortSegment(PointError):
+    def __init__(self, rises, message):
+        super().__init__(message)
+        self.rises = list(rises)
+
+
+def rising_crossings(time, voltage, level):
+    """Times where voltage rises through level, linear between points."""
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if time.shape != voltage.shape or time.ndim != 1 or len(time) < 2:
+        raise PointError("time and voltage vectors do not match")
+    if np.any(np.diff(time) <= 0):
+        raise PointError("time does not increase")
+    index = np.nonzero((voltage[:-1] < level) & (voltage[1:] >= level))[0]
+    share = (level - voltage[index]) / (voltage[index + 1] - voltage[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def segment_frequency(rises, start, end, skip, periods):
+    """Frequency over the rises between start and end, after the first skip of them: the largest
+    even number of whole periods there, and at least periods of them. The even count cancels the
+    alternate-cycle error of the fixed time step."""
+    inside = [value for value in rises if start < value < end]
+    usable = inside[skip:]
+    count = len(usable) - 1
+    count -= count % 2
+    if count < periods:
+        raise ShortSegment(inside, f"{len(inside)} rises between {start * 1e9:.4f} and {end * 1e9:.4f} ns, "
+                         f"{skip + periods + 1} needed")
+    span = usable[count] - usable[0]
+    if not span > 0:
+        raise PointError("rises out of order")
+    return count / span
+
+
+class Sweep:
+    """One transient through a list of codes: each code (band, fine, settle cycles) is held from its
+    switch time for settle cycles and then the measured periods, at the guessed frequency."""
+
+    def __init__(self, name, codes, guesses, step, start_s, periods, margin=SLOW_MARGIN, edge=EDGE_S):
+        self.name = name
+        self.codes = list(codes)
+        self.guesses = list(guesses)
+        self.start_s = start_s
+        self.margin = margin
+        self.edge = edge
+        self.cpu = 0.0
+        self.note = ""
+        self.step = step
+        self.periods = periods
+        self.segments = []
+        time = 0.0
+        for (band, fine, settle), guess in zip(self.codes, guesses):
+            hold = (start_s if not self.segments else 0.0) + (settle + periods + 1) / (margin * guess)
+            self.segments.append({"band": band, "fine": fine, "settle": settle, "switch": time,
+                                  "end": time + hold})
+            time += hold
+        self.stop = time
+
+    def drivers(self):
+        """A PWL source into a kit inverter for every code input, switching at the segment ends."""
+        lines = []
+        for kind, width in (("band", 7), ("fine", 9)):
+            for bit in range(width):
+                def level(segment):
+                    return "0" if segment[kind] >> bit & 1 else "{vdd}"
+                points = ["0 0", f"500p {level(self.segments[0])}"]
+                for before, after in zip(self.segments, self.segments[1:]):
+                    if level(before) != level(after):
+                        points += [f"{after['switch']:.12g} {level(before)}",
+                                   f"{after['switch'] + self.edge:.12g} {level(after)}"]
+                lines.append(f"V{kind}{bit} {kind}{bit}_in 0 PWL({' '.join(points)})")
+                lines.append(f"X{kind}{bit} 0 vdd {kind}{bit}_in {kind}{bit} INVx1_ASAP7_75t_R")
+        return "\n".join(lines)
+
+    def points(self):
+        return self.stop / self.step
+
+    def run(self, header, netlist, folder):
+        folder = Path(folder).resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        kit = folder / "kit.sp"
+        write_once(kit, kitcells.extract(KIT_CELLS))
+        deck = folder / f"{self.name}.sp"
+        raw = folder / f"{self.name}.raw"
+        if raw.exists():
+            raw.unlink()
+        deck.write_text(SWEEP_DECK.format(title=f"dco code sweep {self.name}", header=Path(header).resolve(),
+                                    netlist=Path(netlist).resolve(), kit=kit, codes=self.drivers(),
+                                    step=self.step, stop=self.stop, osdi=OSDI, raw=raw.name))
+        log_path = deck.with_suffix(".log")
+        try:
+            with open(log_path, "w") as stream:
+                returncode, cpu = spice_run.run_counted(["ngspice", "-b", deck.name], folder, stream, SWEEP_LIMIT_S)
+        except spice_run.RunTimeout:
+            raise PointError(f"{deck.name}: ngspice ran past {SWEEP_LIMIT_S} s") from None
+        self.cpu = cpu
+        errors = [line.strip() for line in log_path.read_text(errors="replace").splitlines()
+                  if ERROR_PATTERN.search(line) and not line.lower().lstrip().startswith("warning")]
+        if returncode != 0:
+            errors.append(f"ngspice exit code {returncode}")
+        if errors:
+            raise PointError(f"{deck.name}: " + "; ".join(errors[:3]))
+        try:
+            data = rawfile.read(raw)
+            time, out, supply = data["time"], data["v(out)"], data["v(vdd_dco)"]
+        except (rawfile.RawFileError, KeyError, OSError) as error:
+            raise PointError(f"{raw.name}: {error}") from None
+        if time[-1] < self.stop * (1 - 1e-6):
+            raise PointError(f"{raw.name} ends at {time[-1]:.4g} s before {self.stop:.4g} s")
+        return self.measure(time, out, supply), cpu
+
+    def measure(self, time, out, supply):
+        """A result for every segment. A segment too short for its ring gives f None and an
+        estimate from its last period, to be run again."""
+        rises = rising_crossings(time, out, np.max(supply) / 2)
+        results = []
+        for segment in self.segments:
+            result = {"band": segment["band"], "fine": segment["fine"], "run": self.name}
+            try:
+                frequency = segment_frequency(rises, segment["switch"], segment["end"], segment["settle"],
+                                              self.periods)
+                result.update(f=frequency, points=1 / (frequency * self.step))
+            except ShortSegment as error:
+                if len(error.rises) < 2:
+                    raise PointError(f"{self.name}: the ring stopped at band {segment['band']} "
+                                     f"fine {segment['fine']}") from None
+                result.update(f=None, estimate=1 / (error.rises[-1] - error.rises[-2]))
+            results.append(result)
+        return results
+
+
+def run_with_retry(sweep, header, netlist, folder):
+    """Run a sweep. At -40 C ngspice can stop on a time step too small (the fine varactors' internal
+    drain nodes go singular), so such a sweep is run once more with edges twice as slow, and then
+    on half the time step. The CPU of every attempt is counted."""
+    lost = 0.0
+    attempts = [sweep]
+    for edge, step in ((2 * sweep.edge, sweep.step), (2 * sweep.edge, sweep.step / 2)):
+        try:
+            measured, cpu = attempts[-1].run(header, netlist, folder)
+            break
+        except PointError as error:
+            if "too small" not in str(error):
+                raise
+            lost += attempts[-1].cpu
+        attempts.append(Sweep(f"{sweep.name}_retry{len(attempts)}", sweep.codes, sweep.guesses, step,
+                              sweep.start_s, sweep.periods, sweep.margin, edge))
+    else:
+        measured, cpu = attempts[-1].run(header, netlist, folder)
+    if len(attempts) > 1:
+        last = attempts[-1]
+        sweep.note = (f"stopped on a time step too small, run again as {last.name} with "
+                      f"{last.edge * 1e12:g} ps edges and a {last.step * 1e12:.3g} ps step")
+    return measured, cpu + lost
+
+
+def fine_sweep(header, netlist, folder, band, bottom_hz, top_hz, name="fine"):
+    """Frequencies at the boundary codes of fine_boundary_codes at one band, from one transient on
+    the step of a 6 GHz cycle at 100 points, with guesses linear between the band's fine 0 and
+    fine 511 frequencies. A code whose ring was slower than its guess is run once more in a
+    transient guessed from the first. Returns the points, the CPU of every run and the last sweep.
+
+    The 40 codes take about 50 ns of ring time and 130 s of CPU at tt, where 40 single runs of
+    run_point take about 300 s. At tt, 125 C, wire_scale 2 and band 35 its one-code steps came
+    within 0.074 codes of those of single runs, and its DNL was 0.180 codes against their 0.145."""
+    codes = [(band, FINE_MIDDLE, FINE_SETTLE_CYCLES)]
+    codes += [(band, code, FINE_SETTLE_CYCLES) for code in fine_boundary_codes()]
+    guesses = [bottom_hz + (top_hz - bottom_hz) * fine / FINE_TOP for _, fine, _ in codes]
+    step = 1 / (FINE_POINTS * TARGET_HZ)
+    cpu = 0.0
+    for attempt in range(2):
+        sweep = Sweep(name if attempt == 0 else f"{name}_again", codes, guesses, step, FINE_START_S,
+                      FINE_PERIODS, FINE_SLOW_MARGIN)
+        measured, seconds = run_with_retry(sweep, header, netlist, folder)
+        cpu += seconds
+        short = [point["fine"] for point in measured[1:] if point["f"] is None]
+        if not short:
+            return measured[1:], cpu, sweep
+        guesses = [point["f"] if point["f"] is not None else point["estimate"] for point in measured]
+    raise PointError(f"{sweep.name}: fine codes {short[:5]} too short for their ring twice")
 
 
 def fine_boundary_codes():
@@ -329,23 +556,30 @@ def band_step_codes(points, band, mean_step_hz):
 
 
 def fine_curve(header, netlist, run_dir, band, temperature, guess_hz):
-    """Frequencies at the boundary codes, all on the step of a 6 GHz cycle, so that the step's
-    own error cancels between neighbouring codes."""
-    return fine_curves(header, netlist, lambda temperature: Path(run_dir), band, {temperature: guess_hz})[temperature]
+    """Frequencies at the boundary codes from single runs of run_point, all on the step of a 6 GHz
+    cycle, so that the step's own error cancels between neighbouring codes. The tuning table takes
+    its fine curves from fine_sweep; these single runs are the reference that it was checked on."""
+    step = 1 / (STEPS_PER_CYCLE * TARGET_HZ)
+    return spice_run.side_by_side(
+        [lambda c=c: run_point(header, netlist, run_dir, band, c, temperature, guess_hz, step)
+         for c in fine_boundary_codes()], WORKERS)
 
 
 def fine_curves(header, netlist, folder_of, band, guesses):
-    """fine_curve at each temperature of guesses ({temperature: Hz}), every point side by side,
-    in the folder folder_of(temperature)."""
-    step = 1 / (STEPS_PER_CYCLE * TARGET_HZ)
-    jobs = [(temperature, code) for temperature in guesses for code in fine_boundary_codes()]
-    points = spice_run.side_by_side(
-        [lambda t=t, c=c: run_point(header, netlist, folder_of(t), band, c, t, guesses[t], step) for t, c in jobs],
-        WORKERS)
-    curves = {temperature: [] for temperature in guesses}
-    for (temperature, _), point in zip(jobs, points):
-        curves[temperature].append(point)
-    return curves
+    """The fine curve at one band at each temperature of guesses ({temperature: Hz at fine 256}),
+    each from one transient of fine_sweep in the folder folder_of(temperature), side by side.
+    Returns {temperature: {"points", "cpu_s", "run"}}."""
+    temperatures = list(guesses)
+
+    def one(temperature):
+        folder = Path(folder_of(temperature)).resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        middle = guesses[temperature]
+        points, cpu, sweep = fine_sweep(header_at(header, temperature, folder), netlist, folder, band,
+                                        middle * (1 - FINE_SPAN_GUESS / 2), middle * (1 + FINE_SPAN_GUESS / 2))
+        return {"points": points, "cpu_s": cpu, "run": f"{folder.name}/{sweep.name}"}
+    curves = spice_run.side_by_side([lambda t=t: one(t) for t in temperatures], WORKERS)
+    return dict(zip(temperatures, curves))
 
 
 def tuning_table(header, netlist, run_dir, temperatures, fine_temperatures=None):
@@ -393,15 +627,15 @@ def tuning_table(header, netlist, run_dir, temperatures, fine_temperatures=None)
     curves = fine_curves(header, netlist, lambda temperature: run_dir / f"t{temperature:g}", fine_band,
                          {temperature: points[temperature][fine_band]["f"] for temperature in fine_temperatures})
     for temperature in fine_temperatures:
-        curve = curves[temperature]
-        cpu += sum(point["cpu_s"] for point in curve)
+        curve = curves[temperature]["points"]
+        cpu += curves[temperature]["cpu_s"]
         fine_freq[temperature] = [point["f"] for point in curve]
         figures_here = fine_linearity(codes, fine_freq[temperature])
         figures_here["band_step_codes"] = band_step_codes(points[temperature], fine_band,
                                                           figures_here["mean_step_hz"])
         figures_here["span_band_steps"] = FINE_TOP / figures_here["band_step_codes"]
         linearity[temperature] = figures_here
-        fine_runs[temperature] = [point["run"] for point in curve]
+        fine_runs[temperature] = [curves[temperature]["run"]]
 
     return {
         "temp": own,

@@ -124,12 +124,14 @@ def corner_params(corner, facts, table, detector, divider, dco_jitter_s, referen
     """CornerParams from the measured blocks, each field naming the run behind it (folders are
     those of the bench's run folder)."""
     band_runs = sum(len(runs) for runs in table["runs"]["band"].values())
-    fine_runs = sum(len(runs) for runs in table["runs"]["fine"].values())
+    fine_runs = sorted(run for runs in table["runs"]["fine"].values() for run in runs)
     sources = {
         "band_freq_hz": (f"dco_points.tuning_table: {band_runs} dco runs at fine 256, "
                          f"{temperature_list(table['band_freq_hz'])} C, dco/"),
-        "fine_freq_hz": (f"dco_points.tuning_table: {fine_runs} dco runs at band {table['fine_band']}, "
-                         f"{temperature_list(table['fine_freq_hz'])} C, dco/"),
+        "fine_freq_hz": (f"dco_points.tuning_table: one stepped-code transient a temperature through "
+                         f"{len(table['fine_codes'])} codes at band {table['fine_band']}, "
+                         f"{temperature_list(table['fine_freq_hz'])} C, "
+                         + ", ".join(f"dco/{run}" for run in fine_runs)),
         "detector_offset_s": "loop_blocks.detector: " + detector["run"],
         "detector_sigma_s": ("loop_blocks.detector: width of the last bisection bracket or widened check, an upper bound "
                              "of the metastable window (no device noise in a transient), " + detector["run"]),
