@@ -1,14 +1,21 @@
 .subckt c2d vdd vss in ckp ckn
 
 * self-biased input
-Cin in x {8f*cap_scale} $ ten times the inverter gate, so the ring swing reaches x nearly whole
-Rfb y x {40k*res_scale} $ 0.3 ns with Cin, slow against 6 GHz and settles in a few ns
-Nbp y x vdd vdd pmos_slvt l=20n nfin=5 $ 5:4 puts the threshold at vdd/2 at every corner
-Nbn y x vss vss nmos_slvt l=20n nfin=4 $ 40 uA crowbar at the bias point
+* the threshold offsets of the first two stages set the clock duty, which the divider turns
+* into I-to-Q spacing: with 5/4 and 10/8 fins and the gain stage dc-coupled they gave 1.2 ps
+* of duty a sigma of mismatch on pll_top at ss; four times the first stage's fins, twice the
+* gain stage's and its own coupling capacitor give 0.51 ps
+Cin in x {32f*cap_scale} $ ten times the inverter gate, so the ring swing reaches x nearly whole
+Rfb y x {10k*res_scale} $ 0.3 ns with Cin, slow against 6 GHz and settles in a few ns
+Nbp y x vdd vdd pmos_slvt l=20n nfin=20 $ 5:4 puts the threshold at vdd/2 at every corner
+Nbn y x vss vss nmos_slvt l=20n nfin=16 $ 160 uA crowbar at the bias point, 6.6 mV sigma
 
-* gain stage
-Ngp z y vdd vdd pmos_slvt l=20n nfin=10 $ restores full swing ahead of the split
-Ngn z y vss vss nmos_slvt l=20n nfin=8
+* gain stage, self-biased behind its own coupling capacitor, so that the first stage's offset,
+* which moves the dc level of y, does not shift its threshold
+Cin2 y x2 {32f*cap_scale} $ ten times the gain stage's gate
+Rfb2 z x2 {20k*res_scale} $ 0.6 ns with Cin2
+Ngp z x2 vdd vdd pmos_slvt l=20n nfin=20 $ restores full swing ahead of the split
+Ngn z x2 vss vss nmos_slvt l=20n nfin=16
 
 * true path, two inverters
 Nap pm z vdd vdd pmos_slvt l=20n nfin=10
@@ -38,6 +45,7 @@ Ndn2 ckp np vss vss nmos_slvt l=20n nfin=12
 Cw1 x vss {0.15f*wire_scale*cap_scale}
 Cw2 y vss {0.15f*wire_scale*cap_scale}
 Cw3 z vss {0.15f*wire_scale*cap_scale}
+Cw8 x2 vss {0.15f*wire_scale*cap_scale}
 Cw4 pm vss {0.15f*wire_scale*cap_scale}
 Cw5 nm vss {0.15f*wire_scale*cap_scale}
 Cw6 pp vss {0.15f*wire_scale*cap_scale}

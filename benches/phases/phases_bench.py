@@ -40,7 +40,10 @@ import spice_run  # noqa: E402
 SEEDS = range(1, 17)
 TARGET_HZ = 6.0e9
 LANE_PERIOD = 2 / TARGET_HZ
-STEP = 1 / (200 * TARGET_HZ)
+# 100 points a DCO cycle: on seed 1 with no mismatch at tt its spacings came within 0.05 ps,
+# its duty within 0.03 ps and its lane period within 0.03% of those on 200 points, on 60% of
+# the CPU
+STEP = 1 / (100 * TARGET_HZ)
 TRIM_CODE = 8
 FINE_LOW, FINE_HIGH = 128, 384
 
