@@ -1181,7 +1181,7 @@ These oscillator figures were measured on the first cut, before the fine
 bank's line drivers of design review C1. The range over every corner,
 temperature end and wire scale is in the oscillator section above.
 
-Bias (``bias``, ``benches/bias/run_bias.py``)
+Bias (``bias``, ``benches/bias/run_bias.py``, ``make bias`` at commit 5c50fe5, transistors)
 
 .. list-table::
    :header-rows: 1
@@ -1191,22 +1191,27 @@ Bias (``bias``, ``benches/bias/run_bias.py``)
      - vbn
      - Start-up from en
    * - tt 25 °C
-     - 49.9 µA
-     - 0.361 V
-     - 7.0 ns
+     - 198.4 µA
+     - 0.360 V
+     - 2.2 ns
    * - tt -40 °C / 125 °C
-     - 39.4 / 62.9 µA
-     - 0.338 / 0.390 V
-     - 7.3 / 6.7 ns
+     - 158.4 / 252.2 µA
+     - 0.338 / 0.391 V
+     - 2.3 / 2.1 ns
    * - ss 125 °C / -40 °C
-     - 47.5 / 31.7 µA
-     - 0.386 / 0.344 V
-     - 10.0 / 11.0 ns
+     - 194.0 / 129.9 µA
+     - 0.389 / 0.346 V
+     - 3.0 / 3.3 ns
    * - ff -40 °C / 125 °C
-     - 52.3 / 85.2 µA
-     - 0.339 / 0.402 V
-     - 4.6 / 4.2 ns
+     - 208.6 / 340.6 µA
+     - 0.338 / 0.401 V
+     - 1.5 / 1.4 ns
 
+The core runs at four times the current of the first cut on stacked devices
+of 36 (core) and 16 (mirror) times the gate area, against threshold
+mismatch (Design failures, Bias core starved by mismatch); the ``vbn`` diode
+has 16 fins, so every tail keeps its 12.5 µA a fin of diode. The bias block
+takes 420 µW at tt (``p_uw`` of the same run).
 The constant-gm current rises 1.6 times from -40 to 125 °C at TT, and every
 CML tail follows it.
 

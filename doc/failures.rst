@@ -15,7 +15,13 @@ No junction capacitance on any device (open)
    drain of an off ``cml_buf`` input device, and 1.675 fF once areas and
    perimeters from an estimated geometry are given. Areas and perimeters on
    every device of the blocks are not added yet, and every transistor
-   figure of this revision is without them.
+   figure of this revision is without them. A point run of ``dco`` and
+   ``c2d`` with the junction bench's estimated areas and perimeters on every
+   device (tt, 25 °C, fine 256) gave 9.28 GHz at band 0 against 10.85 GHz
+   without them, and 5.55 against 6.01 GHz at band 35: 14% and 8% lower.
+   At ss, where the highest frequency is 7.64 GHz at wire scale 2, that
+   would leave the oscillator short of its 7.0 GHz high end, so the ring
+   must be re-sized with its junctions before the areas go in.
 
 Oscillator
 ----------
@@ -169,14 +175,26 @@ Tail squeezed at SS and 125 °C
    pair lowers the gate-source voltage and raises the tail node to 0.221 V.
 
 
-Bias core starved by mismatch (open)
-   In the ``phases`` bench, seeds 11 and 14 of the 16 stop the CML dividers
-   at tt and ff. In seed 14 a 4-fin device of the constant-gm core takes a
-   threshold offset of 2.7 σ and ``vbn`` settles at 0.226 V instead of
-   about 0.385 V, in the whole deck and in a bias-only start from a supply
-   ramp. In seed 11 ``vbn`` is 0.278 V at tt and 0.253 V at ff. All 16 seeds
-   divide at ss. The mend, a larger core device area or a larger ΔV across
-   the core, is not made yet.
+Bias core starved by mismatch
+   In the ``phases`` bench, seeds 11 and 14 of the 16 stopped the CML
+   dividers at tt and ff. In seed 14 a 4-fin device of the constant-gm core
+   took a threshold offset of 2.7 σ and ``vbn`` settled at 0.226 V instead
+   of about 0.385 V. The core's current solves I·R = Vov1·(1 − 1/√4) less
+   the offset between its two devices, which has no solution but a starved
+   core once the offset passes a quarter of Vov1/2, about 28 mV: 1.7 σ of
+   the single 4-fin device. One sensitivity run a device (+5 mV on each in
+   turn, tail current on 200 fins at tt) put the tail current's σ at 29%
+   at tt and 12.8% at ss, led by that device (20% a σ), the mirror's diode
+   stack (12%) and the ``vbn`` diode (10%).
+
+   Fix: the core runs at four times the current (200 µA at tt) on
+   three-high stacks of 48 and 192 fins, the mirror on four-high stacks of
+   96 fins, and the ``vbn`` diode on 16 fins, each with the overdrive of the
+   former devices; ``Rcore`` is 530 Ω. The same sensitivity runs give 8.2%
+   at tt and 4.3% at ss, led by the ``vbn`` diode (5.2%), whose offset is
+   common to every tail. In the ``phases`` runs of the same revision all
+   16 seeds divide at tt, ss and ff. The bias block's power is 0.42 mW at
+   tt against 0.11 mW before (``make bias``).
 
 Lane buffer bench refused a solved operating point
    At ff_slow_rc the ``cml_buf`` bench counted a singular-matrix warning at
@@ -188,14 +206,31 @@ Lane buffer bench refused a solved operating point
 Lane phases under mismatch
 --------------------------
 
-Lane spacing over the 3 ps limit (open)
-   Over 16 mismatch seeds the worst adjacent lane spacing error is 5.08 and
-   5.19 ps at ss (wire scales 1 and 2), and the dividing seeds reach 4.60
-   and 4.24 ps at tt and ff. Seed 4's converter duty error is 2.9 ps
-   against the 0.8 ps line of the spacing budget, and without mismatch the
-   latches and buffers already give 1.1 to 1.5 ps against their 0.7 ps.
-   The mends (wider converter devices, latch B balanced at trim code 8)
-   are not made yet.
+Lane spacing over the 3 ps limit
+   Over 16 mismatch seeds the worst adjacent lane spacing error was 5.08
+   and 5.19 ps at ss (wire scales 1 and 2), and the dividing seeds reached
+   4.60 and 4.24 ps at tt and ff. Every seed's four spacings alternate in
+   sign, so the error is between the I-to-Q and the Q-to-I halves of the
+   clock cycle, from two causes. With no mismatch (the bench's deck with σ
+   set to 0, seed 1, tt) the I-to-Q spacing ran 1.45 ps long, because latch
+   B carries the 0.8 fF trim capacitor and its switch at the default code
+   8 on its outputs while latch A carries the feedback divider. And the
+   converter's clock duty under mismatch, up to 2.9 ps, moves the two halves
+   apart: one sensitivity run a device of ``c2d`` (+10 mV in turn, no other
+   mismatch, ss) gave 1.2 ps of duty a σ, led by the 5/4-fin input stage
+   (0.65 and 0.83 ps a σ), whose offset moves the dc level of its output
+   against the threshold of the 10/8-fin gain stage behind it (0.31 and
+   0.35 ps a σ).
+
+   Fix: 1.5 fF on each output of latch A balance the trim capacitance at
+   code 8 (0.97 ps a fF; the no-mismatch spacing error is now 0.005 ps at
+   tt and 0.54 ps at ss). The converter's input stage has four times its
+   fins (20/16) behind 32 fF, and its gain stage twice its fins (20/16),
+   self-biased behind a coupling capacitor of its own, so that the first
+   stage's dc level no longer sets its threshold: 0.51 ps of duty a σ at
+   ss. With the bias core above, the worst seed gives 2.01 / 2.01 ps at tt
+   and 2.37 / 2.41 ps at ss (the ``phases`` bench run by hand at this
+   revision).
 
 Whole deck without an operating point
    The powered operating point of ``pll_top`` fails on the kit's cards with
@@ -286,6 +321,18 @@ Tracking bandwidth low with the device-noise estimate (open)
    peaking at tt and wire scale 1. The loop's gains were designed on the
    first estimate. The mend is a tracking gain set from the statistics of
    the decisions themselves, which is not built.
+
+   A tenth attempt, on the parameters that the model bench wrote in runs
+   by hand at tt (before the bias and converter mends) and at ss and ff
+   (after the bias mend, before the converter's), set the tracking β directly from 4
+   to 9 (GAIN_TARGET equal to β times each corner's spread) and measured the
+   transfer at each. No β places all six corner and wire-scale cases in 5
+   to 10 MHz: β 6 gives 7.85 MHz at tt, 4.32 / 4.67 at ss and 3.99 / 7.93
+   at ff. The figure is not monotonic in β (ss, wire scale 1: 4.32 MHz at
+   β 6, 2.42 at 7, 7.90 at 8), and ff gives 3.99 and 7.93 MHz at wire
+   scales 1 and 2 at the same β, so the transfer estimate of one seed is
+   too noisy to choose a gain on; its spread over seeds has to come down
+   before the gain target can be set. GAIN_TARGET stays at 92.
 
 Planted fault read as a crash
    With the fine bank reversed, the model bench printed the lock time at
@@ -493,6 +540,20 @@ CI past its time limit
    ``lock`` and ``model`` benches also run their independent ngspice runs
    three at a time, one thread each. The clean-clone CI run of commit
    458d444 took 54 min 56 s.
+
+CI past its time limit, a second time
+   The clean-clone CI run of commit 9604e3d took 6537 s here, and the run
+   of the same commits where the project's CI lands stopped past its 7200 s,
+   after the ``power`` bench ran past its 10 minutes under the load of the
+   other benches. Of each ``model`` run's 1400 s of block CPU, about 1000 s
+   were its 80 single-code runs for the fine curves at -40 and 125 °C, and
+   the ``model`` bench runs 12 times with the ``fine_polarity`` fault; the
+   ``phases`` bench stepped at 200 points a DCO cycle. The model's fine
+   curves now come from one stepped-code transient a temperature, the one
+   that the ``dco`` bench already used (block CPU 790 s at tt), the
+   ``phases`` bench steps at 100 points a cycle (its spacings within 0.05
+   ps of those at 200 points on a seed with no mismatch, 650 s of CPU a run
+   against 830 s), and the ``power`` bench has 30 minutes.
 
 Listed test misses
 ------------------
