@@ -840,10 +840,11 @@ code nearest 6.0 GHz (found by the bench's own band search and a fine slope
 from codes 128 and 384), the trim at its default code 8, the four lane
 buffers with their routes and lane inputs, and the feedback divider and
 detector behind the I pair with a 250 MHz reference. Each of the fixed seeds
-1 to 16 adds a threshold offset ``delvtrand`` to every one of the 448
-devices, drawn with σ = 1.1 mV·µm / √(nfin · 70.5 nm · L). The step is at
-most 200 points a DCO cycle, the run settles for 2 ns and six lane cycles
-are measured.
+1 to 16 adds a threshold offset ``delvtrand`` to every one of the 458
+devices, drawn with σ = 1.1 mV·µm / √(nfin · 70.5 nm · L). The step is 100
+points a DCO cycle (on seed 1 with no mismatch at tt its spacings came
+within 0.05 ps of those at 200 points), the run settles for 2 ns and six
+lane cycles are measured.
 
 The spacing error is the largest deviation of adjacent differential lane
 crossings (lane 0 to 1, 1 to 2, 2 to 3 and 3 to the next 0) from a quarter
