@@ -319,7 +319,7 @@ jitter and flicker corner from the ring's impulse sensitivity and
 and lane buffer from ``.noise`` at their switching points, and a -150 dBc/Hz
 floor on the reference.
 
-.. list-table:: Model figures, wire scale 1 / 2 (clean-clone CI run of commit 9604e3d, block and noise parameters from transistors)
+.. list-table:: Model figures, wire scale 1 / 2 (clean-clone CI run of commit cb9ec88, block and noise parameters from transistors)
    :header-rows: 1
 
    * - Figure
@@ -329,19 +329,19 @@ floor on the reference.
      - ff
    * - tracking bandwidth (``model.bandwidth_mhz``)
      - 5 to 10 MHz
-     - 2.35 / 2.29
-     - 1.92 / 2.15
-     - 2.10 / 4.42
+     - 2.42 / 2.35
+     - 2.01 / 1.92
+     - 2.12 / 4.29
    * - jitter peaking (``model.peaking_db``)
      - at most 1.0 dB
-     - 1.06 / 0.39
-     - 3.35 / 2.86
-     - 2.17 / 0.99
+     - 0.86 / 0.38
+     - 2.57 / 4.06
+     - 2.41 / 0.97
    * - lock time from reset (``model.lock_time_us``)
      - at most 4.0 µs
-     - 2.91 / 2.94
-     - 3.03 / 3.00
-     - 2.92 / 2.92
+     - 2.94 / 2.90
+     - 2.98 / 3.01
+     - 2.89 / 2.88
    * - slips in the temperature ramp (``model.slips``)
      - 0
      - 0 / 0
@@ -350,58 +350,58 @@ floor on the reference.
    * - band moves in the ramp
      - 
      - 11 / 10
-     - 8 / 7
-     - 16 / 16
+     - 6 / 7
+     - 16 / 17
    * - reference spur (``model.spur_dbc``, stretch)
      - at most -35 dBc
-     - -173 / -183
-     - -168 / -171
-     - -180 / -164
+     - -176 / -182
+     - -166 / -189
+     - -173 / -186
    * - random jitter, 10 kHz to 100 MHz (``model.jitter_ps``)
      - at most 4.0 ps at ss
-     - 0.77 / 0.77
-     - 1.67 / 1.25
-     - 0.67 / 0.54
+     - 0.77 / 0.79
+     - 1.65 / 1.65
+     - 0.68 / 0.55
    * - DCO white period jitter, estimate
      - 
-     - 53.5 fs / 53.5 fs
-     - 75.7 fs / 75.5 fs
-     - 38.7 fs / 38.7 fs
+     - 53.6 fs / 53.5 fs
+     - 75.9 fs / 75.7 fs
+     - 38.9 fs / 38.9 fs
    * - DCO flicker corner, estimate
      - 
-     - 9.7 kHz / 9.4 kHz
-     - 5.5 kHz / 5.7 kHz
-     - 12.9 kHz / 12.9 kHz
+     - 9.5 kHz / 9.5 kHz
+     - 5.6 kHz / 5.7 kHz
+     - 13.1 kHz / 13.0 kHz
    * - smallest fine step (``model.fine_min_step_codes``)
      - at least 0.25 mean steps
-     - 0.86 / 0.87
-     - 0.87 / 0.85
-     - 0.69 / 0.89
+     - 0.84 / 0.81
+     - 0.61 / 0.64
+     - 0.87 / 0.89
    * - largest fine DNL (``model.fine_dnl_codes``)
      - 
-     - 0.15 / 0.14
-     - 0.17 / 0.21
-     - 0.43 / 0.42
+     - 0.17 / 0.20
+     - 0.39 / 0.36
+     - 0.13 / 0.14
    * - band step (``model.band_step_codes``)
      - 
-     - 126 / 121
-     - 181 / 174
+     - 125 / 121
+     - 180 / 173
      - 97 / 114
    * - fine gain at the lock band, MHz a code
      - 
-     - 0.682 / 0.677
-     - 0.762 / 0.753
-     - 0.609 / 0.608
+     - 0.684 / 0.679
+     - 0.761 / 0.751
+     - 0.610 / 0.609
    * - tracking β (α equal), set by the gain count
      - 
      - 4 / 4
-     - 3 / 4
+     - 3 / 3
      - 4 / 4
    * - divider restart delay, ps
      - 
-     - 421 / 453
-     - 465 / 353
-     - 391 / 410
+     - 417 / 447
+     - 458 / 509
+     - 221 / 238
    * - detector offset, ps
      - 
      - -0.21 / +0.33
@@ -419,34 +419,37 @@ floor on the reference.
      - 32 / 35
    * - CPU of the block runs, s
      - 
-     - 1229 / 1239
-     - 1043 / 1044
-     - 1125 / 1140
+     - 840 / 848
+     - 691 / 687
+     - 719 / 739
    * - CPU of the noise runs, s
      - 
-     - 423 / 439
-     - 384 / 396
-     - 423 / 413
+     - 379 / 381
+     - 374 / 374
+     - 404 / 395
    * - CPU of the model, s
      - 
-     - 15 / 16
-     - 15 / 13
-     - 13 / 15
+     - 12 / 13
+     - 11 / 11
+     - 13 / 13
 
-β is in sixteenths of a fine code and α in 1/1024 of a code. The figures
-come from ``signoff sim signoff/pll.toml model --corner C`` on this
-revision's decks, and the clean-clone CI run of commit f594bcb gave the
-same figures to the digit. The CPU times are that CI run's at wire scale
-1, with the three ``lock`` runs and six ``model`` runs sharing 8 cores. With the oscillator's step
-capped at 100 points a cycle instead of 50, the ss bandwidth at wire scale 2
-rose from 2.18 to 4.45 MHz and its peaking fell from 1.70 to 0.92 dB, as the
-gain count now sets β to 4 there.
+β is in sixteenths of a fine code and α in 1/1024 of a code. The CPU
+times are those of the CI run, with eight jobs sharing 8 cores. The fine
+curves at -40 and 125 °C come from one stepped-code transient a
+temperature through the 40 boundary codes, as in the ``dco`` bench, in
+place of 80 single-code runs (block CPU 840 s at tt against 1229 s in the CI
+run of commit 9604e3d). With the oscillator's step capped at 100 points a
+cycle instead of 50, the ss bandwidth at wire scale 2 rose from 2.18 to
+4.45 MHz on the first noise estimate, as the gain count then set β to 4
+there.
 
-The bandwidth at ss misses, and the peaking at ss and wire scale 1, because the bang-bang detector's gain falls as
-the jitter at its input rises, while the gain count corrects only for the
-oscillator's gain (see the design failures). The fine step and DNL come from
-the bench's fine curve at both temperature ends, and the figure given is the
-worse end.
+The bandwidth misses at every corner, and the peaking at ss and at ff with
+wire scale 1, because the bang-bang detector's gain falls as the jitter at
+its input rises, while the gain count corrects only for the oscillator's
+gain (see the design failures, where a scan of β from 4 to 9 also shows the
+one-seed transfer estimate to be too noisy to set a gain on). The fine step
+and DNL come from the bench's fine curve at both temperature ends, and the
+figure given is the worse end.
 
 Closed loop
 -----------
@@ -474,7 +477,7 @@ The whole settling on transistors takes 41 to 54 minutes of CPU a corner
 passes. The settling figures, the hold and the model comparison come from
 the settling run; ``lock.cpu_s`` is the check's CPU, the run on transistors.
 
-.. list-table:: Closed loop, two-run form (``lock`` bench in the clean-clone CI run of commit 458d444)
+.. list-table:: Closed loop, two-run form (``lock`` bench in the clean-clone CI run of commit cb9ec88)
    :header-rows: 1
 
    * - Figure
@@ -498,93 +501,93 @@ the settling run; ``lock.cpu_s`` is the check's CPU, the run on transistors.
      - 0, 0 / 10
      - 0, 0 / 10
    * - check: code move against the error, drop of the error (``lock.check_code_move_codes``, ``lock.check_error_drop_ps``)
-     - 2.09 codes, 2.45 ps
-     - 2.02 codes, 3.41 ps
-     - 2.11 codes, 1.93 ps
+     - 2.06 codes, 2.34 ps
+     - 1.99 codes, 3.17 ps
+     - 2.00 codes, 1.44 ps
    * - settling run against the check over its ten cycles, largest difference (``lock.check_difference_ps``)
-     - 0.18 ps
-     - 0.14 ps
-     - 0.13 ps
+     - 0.08 ps
+     - 0.21 ps
+     - 0.07 ps
    * - settling time, settling run (``lock.settle_ns``)
      - 96 ns
      - 84 ns
      - 108 ns
    * - peak phase error, settling run (``lock.peak_error_ps``)
-     - 20.48 ps
-     - 20.37 ps
-     - 20.38 ps
+     - 20.50 ps
+     - 20.42 ps
+     - 20.46 ps
    * - hold in the ±10 ps window, of 64 needed (``lock.hold_cycles``)
-     - 103 cycles
+     - 105 cycles
      - 103 cycles
      - 104 cycles
    * - spare hold beyond the 64 (``lock.hold_spare_cycles``)
-     - 39 cycles
+     - 41 cycles
      - 39 cycles
      - 40 cycles
    * - decisions early / late in the hold
-     - 41 / 62
-     - 44 / 59
-     - 38 / 66
+     - 42 / 63
+     - 45 / 58
+     - 39 / 65
    * - start: band, whole code + fraction
-     - band 35, 235 + 0.489
-     - band 10, 232 + 0.621
-     - band 79, 273 + 0.707
+     - band 35, 233 + 0.460
+     - band 10, 228 + 0.490
+     - band 79, 274 + 0.501
    * - start offset from 6 GHz, and the step of its code pair (``lock.start_offset_mhz``, ``lock.start_pair_step_mhz``)
-     - +0.9997 / 0.710 MHz
-     - +1.0000 / 0.749 MHz
-     - +0.9999 / 0.615 MHz
+     - +1.0003 / 0.662 MHz
+     - +0.9999 / 0.743 MHz
+     - +0.9999 / 0.619 MHz
    * - initial phase error, settling run (``lock.initial_error_ps``)
      - 20.05 ps
-     - 20.01 ps
-     - 20.00 ps
+     - 19.99 ps
+     - 19.99 ps
    * - sweep's lock code and fine step
-     - 231, 0.6736 MHz
-     - 227, 0.7610 MHz
-     - 269, 0.6081 MHz
+     - 229, 0.6734 MHz
+     - 222, 0.7603 MHz
+     - 270, 0.6083 MHz
    * - integrator move against the start step (``lock.integrator_move_codes``, ``lock.start_step_codes``)
-     - 1.70 / 1.48 codes
-     - 1.54 / 1.31 codes
+     - 1.79 / 1.49 codes
+     - 1.52 / 1.31 codes
      - 1.93 / 1.64 codes
    * - model's settling for the start, planned (``lock.model_plan_settle_cycles``) and run length (``lock.run_cycles``)
-     - 24 / 126 cycles
+     - 25 / 128 cycles
      - 21 / 123 cycles
      - 27 / 130 cycles
    * - model from the measured start: settling, peak error
-     - 96 ns, 20.49 ps
-     - 84 ns, 20.37 ps
-     - 108 ns, 20.38 ps
+     - 100 ns, 20.51 ps
+     - 84 ns, 20.42 ps
+     - 108 ns, 20.45 ps
    * - model against the settling run, settling (``lock.settle_error_pct``, at most 20%)
-     - 0.0%
+     - 4.2%
      - 0.0%
      - 0.0%
    * - model against the settling run, peak error (``lock.peak_error_pct``, at most 20%)
-     - 0.04%
-     - 0.01%
-     - 0.04%
+     - 0.05%
+     - 0.02%
+     - 0.03%
    * - CPU of the check on transistors, one core (``lock.cpu_s``, at most 20 minutes)
-     - 254 s
-     - 258 s
-     - 280 s
+     - 312 s
+     - 309 s
+     - 348 s
    * - CPU of the settling run (``lock.settling_cpu_s``)
-     - 287 s
-     - 289 s
-     - 295 s
+     - 364 s
+     - 368 s
+     - 389 s
    * - reruns of a stalled run (``lock.retries``)
      - 0
      - 0
      - 0
    * - CPU of the sweeps, open-loop runs and held behavioural run (``lock.setup_cpu_s``)
-     - 953 s
-     - 1142 s
-     - 929 s
+     - 1041 s
+     - 1298 s
+     - 1172 s
    * - CPU of the block runs for the model (``lock.blocks_cpu_s``)
-     - 81 s
-     - 79 s
-     - 78 s
+     - 102 s
+     - 101 s
+     - 89 s
    * - wall time of the bench (``lock.wall_s``)
-     - 1427 s
-     - 1631 s
-     - 1014 s
+     - 1317 s
+     - 1575 s
+     - 1324 s
 
 
 The bench first sweeps the oscillator on the whole transistor deck with the
@@ -619,21 +622,22 @@ relative tolerance is 2e-4 in both runs, as in every deck that runs the
 oscillator; a run that stalls would rerun the start search, the model and
 both runs together at a cap 3%, 6% or 9% lower, and none did.
 
-Margins, from the table: the hold leaves 39, 39 and 40 cycles beyond the 64
+Margins, from the table: the hold leaves 41, 39 and 40 cycles beyond the 64
 needed at tt, ss and ff, against the 32 that the design review asks for.
 The integrator moves within the tolerance of 1 code of the start step. The
-model's settling time and peak error lie within 0.04% of the settling run's,
-against limits of 20%; both share the fine law, so this compares the
-model's detector, divider and code path with the transistor detector and
-kit buffers of the settling run, not the oscillator. Over the check's ten
-cycles the settling run's phase error stays within 0.18 ps of the
-transistors', so the behavioural oscillator and dividers stand in for the
-transistor ones to that figure at the start. No run has device noise. The
-check on transistors takes 254 to 280 s of CPU, inside the architecture's
-20 minutes of one core, and the whole bench 1014 to 1631 s of wall in CI
-with the six ``model`` runs sharing the cores. The tt settling run's phase
-error and fine code are in ``doc/plots/lock_tt.png``, drawn by
-``benches/lock/plot.py`` from the CI run's ``cycles.csv``.
+model's settling time lies within 4.2% (one reference cycle at tt) and its
+peak error within 0.05% of the settling run's, against limits of 20%; both
+share the fine law, so this compares the model's detector, divider and code
+path with the transistor detector and kit buffers of the settling run, not
+the oscillator. Over the check's ten cycles the settling run's phase error
+stays within 0.21 ps of the transistors', so the behavioural oscillator and
+dividers stand in for the transistor ones to that figure at the start. No
+run has device noise. The check on transistors takes 309 to 348 s of CPU,
+inside the architecture's 20 minutes of one core, and the whole bench 1317
+to 1575 s of wall in CI, the last jobs of the run. The tt settling run's
+phase error and fine code are in ``doc/plots/lock_tt.png``, drawn by
+``benches/lock/plot.py`` from the ``cycles.csv`` of the clean-clone CI run of
+commit cb9ec88.
 
 .. image:: plots/lock_tt.png
 
@@ -763,7 +767,7 @@ The swept frequencies read 500 to 1000 ppm below single-code runs at 100
 points a cycle, nearly equally at neighbouring codes, so overlap and band
 step move by well under 1% of a step.
 
-.. list-table:: DCO on transistors, ``dco`` bench (``signoff sim``, see the run note below)
+.. list-table:: DCO on transistors, ``dco`` bench (clean-clone CI run of commit cb9ec88)
    :header-rows: 1
 
    * - Corner, temperature
@@ -773,41 +777,41 @@ step move by well under 1% of a step.
      - band step, fine codes
      - fine DNL, codes
    * - tt -40 °C
-     - 2.746 / 2.744
-     - 12.24 / 12.13
-     - 202 / 151
-     - 124 / 184
-     - 0.09 / 0.14
+     - 2.744 / 2.744
+     - 12.23 / 12.12
+     - 202 / 152
+     - 124 / 185
+     - 0.15 / 0.16
    * - tt 125 °C
      - 2.371 / 2.370
-     - 10.40 / 10.30
-     - 240 / 182
-     - 115 / 111
-     - 0.18 / 0.21
+     - 10.39 / 10.30
+     - 240 / 181
+     - 115 / 110
+     - 0.19 / 0.19
    * - ss -40 °C
-     - 1.787 / 1.787
-     - 9.083 / 8.984
+     - 1.788 / 1.787
+     - 9.081 / 8.982
      - 115 / 81
-     - 181 / 175
-     - 0.15 / 0.20
+     - 182 / 175
+     - 0.15 / 0.17
    * - ss 125 °C
      - 1.548 / 1.548
-     - 7.723 / 7.641
+     - 7.724 / 7.642
      - 142 / 103
      - 160 / 154
-     - 0.41 / 0.38
+     - 0.38 / 0.41
    * - ff -40 °C
-     - 4.212 / 4.212
-     - 15.91 / 15.79
-     - 368 / 286
+     - 4.212 / 4.211
+     - 15.88 / 15.77
+     - 367 / 286
      - 101 / 118
-     - 0.14 / 0.13
+     - 0.15 / 0.11
    * - ff 125 °C
-     - 3.628 / 3.627
-     - 13.52 / 13.43
-     - 404 / 316
+     - 3.627 / 3.626
+     - 13.51 / 13.41
+     - 404 / 317
      - 74 / 71
-     - 0.14 / 0.17
+     - 0.14 / 0.14
 
 ``dco_low_end``, ``dco_high_end`` and ``band_overlap`` are met at all twelve
 points. The smallest margins are the top of the range at ss and 125 °C
@@ -816,15 +820,12 @@ points. The smallest margins are the top of the range at ss and 125 °C
 costs 25 to 35% of overlap everywhere. The smallest overlap always sits at a
 binary carry of the band code (31 to 32 at tt, 15 to 16 at ss, 63 to 64 at
 ff), where the step is larger than elsewhere (184 fine codes next to band 40
-against about 115 at tt). No pair out of order was found. Each job took 386
-to 553 s of CPU, the -40 °C ones the most because their sweeps of the
-lowest bands are rerun with slower code edges and then on half the step
-after a time step too small.
-
-These figures come from ``signoff sim signoff/pll.toml dco --corner C`` on
-the bench's development commits 0b5eacd to 6e70f37, with the blocks of this
-revision; the -40 °C points at tt and ss (wire scale 1) and at ff were rerun
-on the last of them. The clean-clone CI run repeats them (see the README).
+against about 115 at tt). No pair out of order was found. Each job took 511
+to 670 s of CPU in the CI run, the -40 °C ones the most because their
+sweeps of the lowest bands are rerun with slower code edges and then on half
+the step after a time step too small. The converter re-sized against
+mismatch loads the ring a little more than the first cut's, and moved the
+highest frequency by under 0.1%.
 
 With the band bank's top capacitor written at half weight (the
 ``band_weight`` fault), the bench at tt, 125 °C and wire scale 1 finds band
@@ -854,7 +855,7 @@ the delays of the converter, latches and buffers stay. A seed whose lanes
 stop or leave the divide-by-2 is a result, and the bench then prints no
 spacing or swing figure, so both rows fail at that corner.
 
-.. list-table:: Phases on transistors over 16 seeds, wire scale 1 / 2 (``signoff sim signoff/pll.toml phases``, bench commit 3e0ccba)
+.. list-table:: Phases on transistors over 16 seeds, wire scale 1 / 2 (clean-clone CI run of commit cb9ec88)
    :header-rows: 1
 
    * - Figure
@@ -864,41 +865,41 @@ spacing or swing figure, so both rows fail at that corner.
      - ff
    * - ``spacing_error_ps``, worst seed
      - at most 3.0 ps
-     - not printed (dividing seeds 4.60 / 4.67)
-     - 5.08 / 5.19 (missed)
-     - not printed (dividing seeds 4.24 / 4.31)
+     - 2.01 / 2.01
+     - 2.37 / 2.41
+     - 1.74 / 1.84
    * - ``swing_spread_pct``, worst seed
      - at most 10%
-     - not printed (dividing seeds 0.94 / 1.54)
-     - 1.79 / 3.18
-     - not printed (dividing seeds 1.16 / 1.11)
+     - 0.39 / 0.30
+     - 0.59 / 0.64
+     - 0.40 / 0.22
    * - ``duty_error_ps`` of ckp/ckn, worst seed
      - budget 0.8 ps with skew
-     - 2.89 / 2.90
-     - 2.93 / 2.92
-     - 2.89 / 2.90
+     - 1.00 / 0.99
+     - 1.04 / 1.05
+     - 0.99 / 1.00
    * - seeds whose dividers stop
      -
-     - 11, 14
      - none
-     - 11, 14
+     - none
+     - none
    * - CPU, one job
      -
-     - 640 / 619 s
-     - 611 / 611 s
-     - 726 / 708 s
+     - 618 / 594 s
+     - 584 / 568 s
+     - 719 / 724 s
 
-``phase_spacing`` is missed at every corner and ``swing_match`` is met at ss
-only. Seed 4 gives the worst spacing everywhere, with a converter duty error
-of 2.9 ps against the 0.8 ps line of the spacing budget. Without mismatch
-(single runs by hand at wire scale 1) the spacing error is 1.44, 1.58 and
-1.23 ps and the duty error 0.34, 0.07 and 0.51 ps at tt, ss and ff, so latch
-A against latch B and the lane buffers already take 1.1 to 1.5 ps against
-their 0.7 ps of budget. Seeds 11 and 14 starve the CML tails at tt and ff: in
-seed 14 one 4-fin device of the bias block's constant-gm core is offset by
-2.7 σ and ``vbn`` settles at 0.226 V instead of about 0.385 V. The mends
-(a larger bias core, wider converter devices, latch balance at the default
-trim) are not yet made, and both rows stand in ``signoff/pending``.
+``phase_spacing`` and ``swing_match`` are met at every corner and both
+wire scales, with 0.6 ps of margin at ss and wire scale 2. Seed 12 gives the
+worst spacing everywhere. The converter's duty error at the worst seed is
+about 1.0 ps, still over the 0.8 ps line of the spacing budget. On the first
+cut the worst seed gave 5.08 / 5.19 ps at ss, and two seeds stopped the
+dividers at tt and ff through the bias core; the bias core, the converter
+and the balance of latch A against latch B at the default trim were then
+re-sized (Design failures, Bias core starved by mismatch, and Lane spacing
+over the 3 ps limit). Without mismatch the spacing error is 0.005 ps at tt
+(first cut's converter) and 0.54 ps at ss (re-sized converter), from runs of
+the bench's deck by hand with σ set to 0.
 
 Power
 -----
@@ -914,7 +915,7 @@ of 256 locked reference cycles dumped from an Icarus run of that netlist
 (``tb/power``). The estimate counts pin capacitance only, because the logic
 is not placed yet.
 
-.. list-table:: Power at tt, wire scale 1 / 2 (``signoff sim signoff/pll.toml power --corner tt``, bench commit 1d5f162)
+.. list-table:: Power at tt, wire scale 1 / 2 (clean-clone CI run of commit cb9ec88)
    :header-rows: 1
 
    * - Block
@@ -922,19 +923,19 @@ is not placed yet.
      - Power
    * - ``bias``
      - 0.3 mW
-     - 0.107 / 0.107 mW
+     - 0.420 / 0.420 mW (over its budget)
    * - ``dco``
      - 4.0 mW
-     - 3.068 / 3.067 mW
+     - 3.073 / 3.072 mW
    * - ``c2d``
      - 1.0 mW
-     - 0.081 / 0.090 mW
+     - 0.130 / 0.139 mW
    * - ``cml_div``
      - 3.0 mW
-     - 0.330 / 0.329 mW
+     - 0.328 / 0.328 mW
    * - four ``cml_buf``
      - 6.0 mW
-     - 0.797 / 0.796 mW
+     - 0.793 / 0.792 mW
    * - ``tspc_div``
      - 1.0 mW
      - 0.013 / 0.017 mW
@@ -946,9 +947,14 @@ is not placed yet.
      - 0.245 / 0.245 mW
    * - total (``power.total_mw``)
      - at most 20 mW
-     - 4.64 / 4.65 mW
+     - 5.00 / 5.01 mW
 
-The ``power`` row is met with 15 mW to spare. Each job took about 170 s of CPU.
+The ``power`` row is met with 15 mW to spare. The bias block takes 0.42 mW
+against its 0.3 mW line of the architecture's budget: its core runs at four
+times the first cut's current on stacked devices, so that threshold
+mismatch no longer starves it (Design failures, Bias core starved by
+mismatch); the other lines leave 11 mW of the budget unused. Each job took
+about 220 s of CPU.
 
 Random jitter and phase noise
 -----------------------------
@@ -985,7 +991,7 @@ periodogram of a 40,000-cycle locked run of the tracking gear with fixed
 seeds. Each share is a run with that source alone, so the shares do not add
 in quadrature to the total (the bang-bang loop is not linear).
 
-.. list-table:: Jitter estimates, wire scale 1 / 2 (model, noise inputs from transistors; ``signoff sim signoff/pll.toml model`` on bench commit 9eaf9f4)
+.. list-table:: Jitter estimates, wire scale 1 / 2 (model, noise inputs from transistors; clean-clone CI run of commit cb9ec88)
    :header-rows: 1
 
    * - Figure
@@ -994,59 +1000,60 @@ in quadrature to the total (the bang-bang loop is not linear).
      - ss
    * - ``jitter_ps``, 10 kHz to 100 MHz
      - at most 4.0 ps
-     - 0.77 / 0.77
-     - 1.67 / 1.25
+     - 0.77 / 0.79
+     - 1.65 / 1.65
    * - DCO alone
      - 2.0 ps
-     - 0.70 / 0.67
-     - 1.63 / 1.16
+     - 0.68 / 0.67
+     - 1.63 / 1.61
    * - reference alone
      - 0.6 ps with detector and dividers
      - 0.21 / 0.21
-     - 0.20 / 0.23
+     - 0.20 / 0.20
    * - detector alone
      -
-     - 0.20 / 0.20
-     - 0.22 / 0.26
+     - 0.19 / 0.20
+     - 0.22 / 0.22
    * - dividers alone
      -
      - 0.23 / 0.24
-     - 0.27 / 0.19
+     - 0.27 / 0.16
    * - converter, CML divider and lane buffer alone
      - 0.5 ps
-     - 0.18 / 0.18
-     - 0.20 / 0.26
+     - 0.18 / 0.17
+     - 0.20 / 0.19
    * - limit cycle and fine steps, no device noise
      - 1.5 ps
-     - 0.16 / 0.15
-     - 0.13 / 0.13
+     - 0.14 / 0.11
+     - 0.13 / 0.12
    * - DCO phase noise at 1 MHz, free running
      -
-     - -92.1 / -92.1 dBc/Hz
-     - -89.0 / -89.1 dBc/Hz
+     - -92.0 / -92.0 dBc/Hz
+     - -89.0 / -89.0 dBc/Hz
    * - DCO flicker corner
      -
-     - 9.7 / 9.4 kHz
-     - 5.5 / 5.7 kHz
-   * - DCO white period jitter (first estimate)
+     - 9.5 / 9.5 kHz
+     - 5.6 / 5.7 kHz
+   * - DCO white period jitter
      -
-     - 53.5 / 53.5 fs (43)
-     - 75.7 / 75.5 fs (63)
+     - 53.6 / 53.5 fs
+     - 75.9 / 75.7 fs
    * - noise CPU, one job
      -
-     - 295 / 289 s
-     - 284 / 283 s
+     - 379 / 381 s
+     - 374 / 374 s
 
-``random_jitter`` is met at ss with 2.3 ps to spare. The added sampling
+``random_jitter`` is met at ss with 2.35 ps to spare. The added sampling
 noise at the detector (detector, divider and clock path, 0.5 to 0.9 ps rms)
 lowers the bang-bang gain, which the gain count does not correct, so the
-tracking bandwidth falls to about 2 MHz at tt and ss (see the loop model and
-the design failures). The ff figures are in the README from the CI run.
+tracking bandwidth falls to about 2 MHz at every corner (see the loop model
+and the design failures). The ff figures are in the loop model's table.
 
 .. image:: plots/phase_noise_ss.png
 
 The plot is drawn by ``benches/noise/plot.py`` from the spectra that the
-``model`` bench writes at ss and wire scale 1.
+``model`` bench wrote at ss and wire scale 1 in the clean-clone CI run of
+commit cb9ec88.
 
 Crossings
 ---------
@@ -1091,16 +1098,17 @@ commit 594c248):
    * - Block
      - Figures
      - Result
-   * - ``bias``
-     - 31.7 / 74.2 / 60.6 / 26.7 µA, start-up 11.0 / 4.4 / 5.4 / 9.8 ns
+   * - ``bias`` (re-sized, ``--block bias`` at commit cb9ec88)
+     - 129.9 / 306.7 / 248.6 / 105.2 µA, start-up 3.3 / 1.5 / 1.7 / 2.8 ns
      - passes at all four
    * - ``cml_buf``
      - output swing 223 / 320 / 251 / 202 mV, delay 10.1 / 5.0 / 5.2 / 10.1 ps
      - passes at all four
-   * - ``c2d`` and ``cml_div``
-     - worst I-to-Q spacing error -0.65 / -0.14 / +0.07 / -0.62 ps, duty error
-       of ckp/ckn -0.72 / -0.47 / -0.53 / -0.68 ps, skew +0.24 / +1.27 /
-       +1.10 / +0.21 ps
+   * - ``c2d`` and ``cml_div`` (re-sized, ``--block cml_div`` at commit
+       cb9ec88)
+     - worst I-to-Q spacing error -0.93 / +0.59 / -0.77 / -1.11 ps, duty error
+       of ckp/ckn -0.44 / -0.45 / -0.56 / -0.60 ps, skew +0.50 / +1.47 /
+       +1.21 / +0.41 ps
      - passes at all four
    * - ``tspc_div``
      - divides by 12 with 6 ``fcnt`` edges at 3 GHz at all four, ``fdiv``
@@ -1122,10 +1130,13 @@ No block stops working or misses a row at a crossing, so no fourth or fifth
 corner is added. The failures of ``benches/dco/sweep.py`` at ff are the
 script's start-up, which the point deck of the ``model`` and ``dco`` benches
 avoids by holding the enable from the start. At ff_slow_rc the bias current
-falls with the square of ``res_scale`` to 26.7 µA (52.3 µA at ff and -40 °C),
-which gives the smallest lane swing (202 mV) and I swing (229 mV) of all.
-The skew of ckp against ckn is largest at ff_hot_low, where it adds to a
-duty error of -0.47 ps.
+falls with the square of ``res_scale`` to 105.2 µA (208.6 µA at ff and
+-40 °C), which gives the smallest I swing (217 mV) of all. The skew of ckp
+against ckn is largest at ff_hot_low (1.47 ps). The bias and converter rows
+are from their rerun after the re-sizing against mismatch; the other rows
+are from the first run at commit 594c248, and the lane buffer, feedback
+divider, detector and oscillator rows were not rerun on the re-sized bias
+and converter.
 
 The feedback divider's input margin (design review C4) was run from the
 real ``c2d``, ``cml_div``, ``bias`` and lane buffers (``make tspc-chain``).
@@ -1241,7 +1252,8 @@ Lane buffer (``cml_buf``, ``benches/cml_buf/run_cml_buf.py``, 5 fF route and
 
 Converter and divider (``c2d``, ``cml_div``, ``benches/cml_div/phases_bench.py``,
 clocked from a 6 GHz pulse through a kit inverter, loaded by the real
-``tspc_div`` and ``cml_buf`` blocks)
+``tspc_div`` and ``cml_buf`` blocks; ``--corner C`` at commit cb9ec88, which
+runs each corner's first temperature)
 
 .. list-table::
    :header-rows: 1
@@ -1251,26 +1263,26 @@ clocked from a 6 GHz pulse through a kit inverter, loaded by the real
      - Swing I / Q
      - Duty error of ckp/ckn
    * - tt 25 °C
-     - +0.26 ps
-     - 319 / 314 mV
-     - -0.69 ps
-   * - tt -40 °C / 125 °C
-     - +0.32 / +0.20 ps
-     - 267 / 351 mV (I)
-     - -0.61 / -0.71 ps
-   * - ss 125 °C / -40 °C
-     - +0.29 / +0.65 ps
-     - 319 / 249 mV (I)
-     - -0.99 / -0.72 ps
-   * - ff -40 °C / 125 °C
-     - 0.00 / +0.10 ps
-     - 287 / 377 mV (I)
-     - -0.59 / -0.51 ps
+     - -0.85 ps
+     - 308 / 314 mV
+     - -0.55 ps
+   * - ss 125 °C
+     - -1.08 ps
+     - 314 / 320 mV
+     - -0.62 ps
+   * - ff -40 °C
+     - -0.74 ps
+     - 276 / 286 mV
+     - -0.57 ps
 
-The divider divides from 5 to 7 GHz at every corner and temperature end. The
-duty error at the clock pairs misses its 0.8 ps budget at SS and 125 °C, and
-most of it comes from the pulse source used in place of the ring. These are
-single runs with no mismatch, so they are not the ``phase_spacing`` row.
+The divider divides at every corner. The balance capacitors on latch A were
+set on ``pll_top``, where the ring drives the converter and the I-to-Q error
+with no mismatch is 0.005 ps at tt; driven from a pulse through a kit
+inverter, as here, the converter's duty differs and the same latches give
+-0.85 ps. The other temperature ends were run on the first cut (before the
+re-sizing of the converter, the bias and the latch balance) and not again.
+These are single runs with no mismatch, so they are not the
+``phase_spacing`` row.
 
 Feedback divider (``tspc_div``, ``benches/tspc_div/sweep.sh``, 2.5, 3.0 and
 3.5 GHz input)
@@ -1331,10 +1343,8 @@ Phase detector (``bbpd``, ``benches/bbpd/bbpd_bench.py``)
 Every decision settles within 113 ps at 0.02 ps from the threshold. The
 threshold is a static phase offset to the loop.
 
-Block power at TT from the same benches: DCO 3.10 mW, CML divider 0.33 mW,
-four lane buffers 0.80 mW, bias 0.11 mW, converter 0.08 mW, feedback divider
-0.013 mW and detector 0.001 mW. The ``power`` row is judged by the ``power``
-bench above.
+Block power at TT is in the Power section, from the ``power`` bench, which
+judges the ``power`` row.
 
 Specification rows
 ------------------
@@ -1349,19 +1359,20 @@ above. A row that is not met stands in ``signoff/pending`` with its reason.
      - State
    * - ``lock_typical``
      - met at tt (two-run form: behavioural settling run and ten cycles on
-       transistors, ``lock`` bench in the CI run of commit 458d444)
+       transistors, ``lock`` bench in the CI run of commit cb9ec88)
    * - ``lock_every_corner``
-     - met at tt, ss and ff (two-run form, as above), with 39 to 40
+     - met at tt, ss and ff (two-run form, as above), with 39 to 41
        cycles of hold to spare; also met with the whole settling on
-       transistors in the CI run of commit f594bcb
+       transistors in the CI run of commit f594bcb, on the blocks before
+       the bias and converter were re-sized
    * - ``lock_time``, ``temperature_ramp``, ``reference_spur``
      - met at tt, ss and ff, wire scales 1 and 2 (model)
    * - ``tracking_bandwidth``
-     - missed at tt and ss at both wire scales with the device-noise
-       estimate (model); and at ff, 2.10 / 4.42 MHz and 2.17 / 0.99 dB, in the CI run of commit 9604e3d
+     - missed at tt, ss and ff at both wire scales with the device-noise
+       estimate (model, CI run of commit cb9ec88)
    * - ``jitter_peaking``
-     - missed at ss and at tt with wire scale 1, met at tt with wire scale
-       2 (model); and at ff, 2.10 / 4.42 MHz and 2.17 / 0.99 dB, in the CI run of commit 9604e3d
+     - missed at ss at both wire scales and at ff with wire scale 1, met
+       at tt and at ff with wire scale 2 (model, CI run of commit cb9ec88)
    * - ``fine_monotonic`` (the project's row of design review C1)
      - met at tt, ss and ff, wire scales 1 and 2 (transistor sweeps in the
        ``model`` bench)
@@ -1372,18 +1383,18 @@ above. A row that is not met stands in ``signoff/pending`` with its reason.
        device noise and simulated sensitivities on transistors)
    * - ``model_settling``, ``model_peak_error``
      - met at tt, ss and ff (model against the settling run of the two-run
-       form, ``lock`` bench in the CI run of commit 458d444; against the
+       form, ``lock`` bench in the CI run of commit cb9ec88; against the
        whole transistor settling of commit f594bcb, 4%, 0% and 0% and
        0.00%, 0.21% and 0.09%)
    * - ``dco_low_end``, ``dco_high_end``, ``band_overlap``
      - met at tt, ss and ff, -40 and 125 °C, wire scales 1 and 2
        (transistors, ``dco`` bench)
    * - ``phase_spacing``
-     - missed at ss, and not printed at tt and ff, where two of the 16
-       seeds stop the dividers (transistors, ``phases`` bench)
+     - met at tt, ss and ff, wire scales 1 and 2 (transistors, ``phases``
+       bench, CI run of commit cb9ec88)
    * - ``swing_match``
-     - met at ss, not printed at tt and ff for the same two seeds
-       (transistors, ``phases`` bench)
+     - met at tt, ss and ff, wire scales 1 and 2 (transistors, ``phases``
+       bench, CI run of commit cb9ec88)
    * - ``power``
      - met at tt, wire scales 1 and 2 (analog blocks on transistors, logic
        estimated by OpenSTA on the Yosys netlist, ``power`` bench)

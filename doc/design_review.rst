@@ -62,11 +62,18 @@ First review
      - ``c2d`` couples the ring through a capacitor into a self-biased
        inverter, and duty error plus skew at the clock pairs stays within
        0.8 ps.
-     - ``c2d`` is built that way. The ``phases`` bench over 16 seeds prints
-       ``duty_error_ps``: 2.9 ps at the worst seed at every corner, with
-       the spacing error over its limit (pending
-       ``pll:spec:phase_spacing``). The crossings give a duty error within
-       0.8 ps with no mismatch, and a skew of up to 1.27 ps at ff_hot_low.
+     - ``c2d`` is built that way, and its gain stage is self-biased behind
+       a coupling capacitor of its own, so that the input stage's offset
+       does not set its threshold. The ``phases`` bench over 16 seeds
+       prints ``duty_error_ps`` and ``spacing_error_ps``; with the first
+       cut's converter the worst seed gave 2.9 ps of duty and 5.1 ps of
+       spacing error. After the re-sizing (Design failures, Lane spacing
+       over the 3 ps limit) the runs by hand at commit 0369bdf give about
+       1.0 ps of duty at the worst seed, still over the 0.8 ps line, and
+       ``phase_spacing`` is met at every corner and both wire scales
+       (2.01 / 2.01, 2.37 / 2.41 and 1.74 / 1.84 ps at tt, ss and ff). The
+       crossings give a duty error within 0.8 ps with no mismatch, and a
+       skew of up to 1.27 ps at ff_hot_low (first cut's converter).
    * - R5
      - At FF, -40 °C and cap_scale 0.8 the lowest band runs at 5.1 to
        5.5 GHz, and doubled wire loads take 1% more.

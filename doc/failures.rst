@@ -223,14 +223,15 @@ Lane spacing over the 3 ps limit
    0.35 ps a σ).
 
    Fix: 1.5 fF on each output of latch A balance the trim capacitance at
-   code 8 (0.97 ps a fF; the no-mismatch spacing error is now 0.005 ps at
-   tt and 0.54 ps at ss). The converter's input stage has four times its
+   code 8 (0.97 ps a fF; the no-mismatch spacing error is then 0.005 ps at
+   tt with the first cut's converter, and 0.54 ps at ss with the re-sized
+   one). The converter's input stage has four times its
    fins (20/16) behind 32 fF, and its gain stage twice its fins (20/16),
    self-biased behind a coupling capacitor of its own, so that the first
    stage's dc level no longer sets its threshold: 0.51 ps of duty a σ at
-   ss. With the bias core above, the worst seed gives 2.01 / 2.01 ps at tt
-   and 2.37 / 2.41 ps at ss (the ``phases`` bench run by hand at this
-   revision).
+   ss. With the bias core above, the worst seed gives 2.01 / 2.01 ps at
+   tt, 2.37 / 2.41 ps at ss and 1.74 / 1.84 ps at ff (the ``phases`` bench
+   run by hand at commit 0369bdf).
 
 Whole deck without an operating point
    The powered operating point of ``pll_top`` fails on the kit's cards with

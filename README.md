@@ -38,69 +38,74 @@ noise estimated from device noise and simulated sensitivities, the random
 jitter at the slow corner is within the specification, but the tracking
 bandwidth falls to about 2 MHz, below the specification's 5 MHz. The DCO
 covers 5.0 to 7.0 GHz with overlapping bands at every corner, temperature
-end and wire scale, and the power at the typical corner is under a quarter
-of the limit. The lane spacing misses the specification under mismatch,
-and two of the 16 mismatch seeds stop the dividers at the typical and fast
-corners through the bias block.
+end and wire scale, and the power at the typical corner is a quarter of the
+limit. Over 16 mismatch seeds the lane spacing and the lane swings are
+within the specification at every corner and both wire scales, after the
+bias core and the converter were re-sized against threshold mismatch.
+Every device is still simulated without source and drain junction
+capacitance, which the kit's cards leave at zero.
 The closed loop, with the loop filter's RTL in the tracking gear, locks at
 the typical, slow and fast corners in the specification's two-run form
 (a settling run with the behavioural oscillator and dividers fitted at the
 corner and the detector on transistors, and ten reference cycles with every
-block on transistors), and also with the whole settling on transistors.
+block on transistors), and, on the blocks of commit f594bcb, before the bias and
+converter were re-sized, also with the whole settling on transistors.
 The model run from the same start settles within a cycle of both. Every
 open item stands in `signoff/pending` with its reason.
 
 ## Results
 
-Figures come from the clean-clone CI run of commit 9604e3d (`signoff run`),
+Figures come from the clean-clone CI run of commit cb9ec88 (`signoff run`),
 each bench on transistors at the corner and the wire scale, and the model on
 block parameters measured the same way. Each cell gives wire scale 1 / wire
 scale 2, and the worst of -40 and 125 °C for the DCO. Jitter is an estimate
-from device noise and simulated sensitivities. "none" means that two of the
-16 mismatch seeds stopped the dividers, so the bench printed no figure.
+from device noise and simulated sensitivities. No device carries junction
+capacitance (see `signoff/pending`).
 
 | Figure | Limit | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-| DCO lowest frequency, worst of -40 and 125 °C, GHz | at most 5.0 | 2.746 / 2.743 | 1.787 / 1.787 | 4.212 / 4.212 |
-| DCO highest frequency, worst of -40 and 125 °C, GHz | at least 7.0 | 10.40 / 10.30 | 7.72 / 7.64 | 13.52 / 13.43 |
-| smallest band overlap in 5 to 7 GHz, % of a step | at least 0 | 202 / 151 | 115 / 81 | 368 / 286 |
-| lane spacing error, worst of 16 seeds, ps | at most 3.0 | **none** / **none** | **5.08** / **5.19** | **none** / **none** |
-| lane swing spread, worst of 16 seeds, % | at most 10 | **none** / **none** | 1.79 / 3.18 | **none** / **none** |
-| power, mW | at most 20 | 4.64 / 4.65 | – / – | – / – |
-| tracking bandwidth, MHz | 5 to 10 | **2.35** / **2.29** | **1.92** / **2.15** | **2.10** / **4.42** |
-| jitter peaking, dB | at most 1.0 | **1.06** / 0.39 | **3.35** / **2.86** | **2.17** / 0.99 |
-| lock time from reset, worst of 200 runs, µs | at most 4.0 | 2.91 / 2.94 | 3.03 / 3.00 | 2.92 / 2.92 |
-| random jitter 10 kHz to 100 MHz, ps (estimate) | at most 4.0 | – / – | 1.67 / 1.25 | – / – |
+| DCO lowest frequency, worst of -40 and 125 °C, GHz | at most 5.0 | 2.744 / 2.744 | 1.788 / 1.787 | 4.212 / 4.211 |
+| DCO highest frequency, worst of -40 and 125 °C, GHz | at least 7.0 | 10.39 / 10.30 | 7.72 / 7.64 | 13.51 / 13.41 |
+| smallest band overlap in 5 to 7 GHz, % of a step | at least 0 | 202 / 152 | 115 / 81 | 367 / 286 |
+| lane spacing error, worst of 16 seeds, ps | at most 3.0 | 2.01 / 2.01 | 2.37 / 2.41 | 1.74 / 1.84 |
+| lane swing spread, worst of 16 seeds, % | at most 10 | 0.39 / 0.30 | 0.59 / 0.64 | 0.40 / 0.22 |
+| power, mW | at most 20 | 5.00 / 5.01 | – / – | – / – |
+| tracking bandwidth, MHz | 5 to 10 | **2.42** / **2.35** | **2.01** / **1.92** | **2.12** / **4.29** |
+| jitter peaking, dB | at most 1.0 | 0.86 / 0.38 | **2.57** / **4.06** | **2.41** / 0.97 |
+| lock time from reset, worst of 200 runs, µs | at most 4.0 | 2.94 / 2.90 | 2.98 / 3.01 | 2.89 / 2.88 |
+| random jitter 10 kHz to 100 MHz, ps (estimate) | at most 4.0 | – / – | 1.65 / 1.65 | – / – |
 | cycle slips in the -40 to 125 °C ramp | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| smallest fine step, mean steps | at least 0.25 | 0.86 / 0.87 | 0.87 / 0.85 | 0.69 / 0.89 |
-| reference spur, dBc (stretch) | at most -35 | -173 / -183 | -168 / -171 | -180 / -164 |
+| smallest fine step, mean steps | at least 0.25 | 0.84 / 0.81 | 0.61 / 0.64 | 0.87 / 0.89 |
+| reference spur, dBc (stretch) | at most -35 | -176 / -182 | -166 / -189 | -173 / -186 |
 
 Misses are in bold. The logic bench (`signoff sim signoff/pll.toml logic`)
 passes 18 of 18 cases with 0 failures, and the reset bench gives 0 unknown
-outputs after reset. The random-jitter estimate, the phase spacing, the
-oscillator's range over corners and the power are not measured yet.
+outputs after reset.
 
 The `lock` bench runs the two-run form in CI, since the whole settling on
 transistors takes 41 to 54 minutes of CPU a corner. In the clean-clone CI
-run of commit 458d444, started 1 MHz above 6 GHz with a 20 ps phase error,
+run of commit cb9ec88, started 1 MHz above 6 GHz with a 20 ps phase error,
 the settling run (behavioural oscillator and dividers, transistor detector)
 settles into the ±10 ps window in 96, 84 and 108 ns at tt, ss and ff, with
-peak errors of 20.5, 20.4 and 20.4 ps, and holds 39, 39 and 40 cycles
+peak errors of 20.5, 20.4 and 20.5 ps, and holds 41, 39 and 40 cycles
 beyond the 64 needed. The ten cycles on transistors from the same start
 give six `fcnt` edges in every cycle and move the code down by about 2
-codes at every corner, and their phase error stays within 0.18 ps of the
-settling run's; they take 254 to 280 s of CPU. The model, run by the same
-bench from the same start, settles within 0.0% of the settling run and
-peaks within 0.04% (limits 20%). With every block on transistors for the
-whole settling (`make lock-full`, run by CI on commit f594bcb), the loop
-settled in 100, 84 and 108 ns with peaks of 20.3, 20.4 and 20.4 ps.
+codes at every corner, and their phase error stays within 0.21 ps of the
+settling run's; they take 309 to 348 s of CPU. The model, run by the same
+bench from the same start, settles within 4.2% of the settling run and
+peaks within 0.05% (limits 20%). With every block on transistors for the
+whole settling (`make lock-full`, run by CI on commit f594bcb, on the blocks
+before the bias and converter were re-sized), the loop settled in 100, 84
+and 108 ns with peaks of 20.3, 20.4 and 20.4 ps.
 
 ![lock at tt](doc/plots/lock_tt.png)
 
 ![tuning at tt](doc/plots/tuning_tt.png)
 
 The tuning plots (`doc/plots/tuning_*.png`) are drawn by
-`benches/model/plot.py` from the model bench's parameter files. The block
+`benches/model/plot.py` from the model bench's parameter files at wire
+scale 1 in the clean-clone CI run of commit cb9ec88, and the lock plot by
+`benches/lock/plot.py` from that run's `cycles.csv` at tt. The block
 figures, the logic's ports and registers and each figure's run are in the
 datasheet (`doc/datasheet.rst`).
 

@@ -29,7 +29,7 @@ The detector threshold is a static phase offset and has no target. Its `near_zer
 
 ## Results
 
-The table below is the output of one run of `crossings.py` on transistors, with every figure from the schematic blocks. CPU is the run's own ngspice and script time on one core.
+The table below is the output of one run of `crossings.py` on transistors, with every figure from the schematic blocks. CPU is the run's own ngspice and script time on one core. The `bias` and `cml_div` rows are from the blocks before their re-sizing against threshold mismatch; the rerun of those two blocks on the re-sized ones is in the datasheet's Crossings section.
 
 | Block | Crossing | Figures | Block checks | Specification rows | CPU (s) |
 | --- | --- | --- | --- | --- | --- |
