@@ -388,3 +388,52 @@ def test_the_full_form_runs_the_settling_on_transistors(monkeypatch):
     assert figures.locked == 1
     assert calls == [("lock_retry2", "transistor", bench.run_cycles, "open loop at 235", 235, 731)]
     assert bench.lock_run == "lock_retry2"
+
+
+# band search by three probes a round
+
+def band_law(band):
+    return 11.2e9 / (1 + 0.0268 * band)
+
+
+def search(target, law=band_law):
+    low, high, points, rounds = 0, 127, {}, 0
+    while low < high:
+        for band in lock.search_probes(low, high):
+            points[band] = law(band)
+        low, high = lock.narrow_bracket(points, low, high, target)
+        rounds += 1
+    return low, rounds
+
+
+@pytest.mark.parametrize("target, band", [(6.0e9, 33), (5.9e9, 34), (3.0e9, 102), (11.3e9, 0), (1.0e9, 127)])
+def test_the_search_finds_the_first_band_at_or_below_the_target(target, band):
+    # band 33 is the first at or below 6 GHz on this law: band 32 is above it
+    assert band_law(32) > 6.0e9 >= band_law(33)
+    found, rounds = search(target)
+    assert found == band
+    assert rounds <= 4
+
+
+def test_probes_split_the_bracket_into_four():
+    assert lock.search_probes(0, 127) == [31, 63, 95]
+    assert lock.search_probes(32, 40) == [34, 36, 38]
+    assert lock.search_probes(5, 6) == [5]
+    with pytest.raises(lock.BenchError):
+        lock.search_probes(6, 6)
+
+
+@pytest.mark.parametrize("first, second", [(6.2e9, 5.8e9), (5.8e9, 6.2e9)])
+def test_the_bracket_keeps_the_frequency_falling_with_the_band(first, second):
+    points = {10: first, 20: second}
+    if first > second:
+        assert lock.narrow_bracket(points, 0, 127, 6.0e9) == (11, 20)
+    else:
+        # a higher band above the target after a lower one below it is out of order
+        with pytest.raises(lock.BenchError, match="above"):
+            lock.narrow_bracket(points, 0, 127, 6.0e9)
+
+
+def test_the_bracket_needs_a_band_inside_it():
+    with pytest.raises(lock.BenchError, match="no band"):
+        lock.narrow_bracket({5: 6.5e9}, 10, 20, 6.0e9)

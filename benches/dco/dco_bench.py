@@ -54,7 +54,8 @@ MIN_POINTS = 45
 WINDOW_MARGIN = 1.1
 MAX_RUNS = 8
 RETRY_ROUNDS = 3
-WORKERS = 2
+# sweeps run side by side, one ngspice thread each; four keep the cores busy when few jobs are left
+WORKERS = 4
 
 ORDER = ["fmin_ghz", "fmax_ghz", "overlap_pct", "band_step_codes", "fine_dnl_codes", "cpu_s"]
 

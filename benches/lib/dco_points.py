@@ -609,8 +609,9 @@ def tuning_table(header, netlist, run_dir, temperatures, fine_temperatures=None)
             points[own][band] = run_point(header, netlist, run_dir / f"t{own:g}", band, FINE_MIDDLE, own,
                                           points[own][fine_band]["f"])
 
-    # same band codes at every temperature, each guessed from the last band's drift
-    for temperature in temperatures:
+    # same band codes at every temperature, each guessed from the last band's drift; the
+    # temperatures are independent, so they run side by side
+    def grid_at(temperature):
         known = points[temperature]
         folder = run_dir / f"t{temperature:g}"
         drift = 1.0
@@ -619,6 +620,7 @@ def tuning_table(header, netlist, run_dir, temperatures, fine_temperatures=None)
                 known[band] = run_point(header, netlist, folder, band, FINE_MIDDLE, temperature,
                                         points[own][band]["f"] * drift)
                 drift = known[band]["f"] / points[own][band]["f"]
+    spice_run.side_by_side([lambda t=t: grid_at(t) for t in temperatures if t != own], WORKERS)
     cpu = sum(point["cpu_s"] for known in points.values() for point in known.values())
 
     # fine curve

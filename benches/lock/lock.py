@@ -153,6 +153,26 @@ def start_point(frequencies, target):
     return None
 
 
+def search_probes(low, high, count=3):
+    """Bands that split the bracket [low, high) into count + 1 parts."""
+    if not 0 <= low < high:
+        raise BenchError(f"no bracket to search: {low} to {high}")
+    return sorted({low + (high - low) * part // (count + 1) for part in range(1, count + 1)})
+
+
+def narrow_bracket(points, low, high, target):
+    """The bracket [low, high) of the first band at or below the target, from the measured
+    bands in it ({band: Hz}); the frequency falls as the band code rises."""
+    inside = {band: value for band, value in points.items() if low <= band < high}
+    if not inside:
+        raise BenchError(f"no band measured in {low} to {high}")
+    above = [band for band, value in inside.items() if value > target]
+    below = [band for band, value in inside.items() if value <= target]
+    if above and below and max(above) > min(below):
+        raise BenchError(f"band {min(below)} is at or below {target / 1e9:g} GHz but band {max(above)} above it")
+    return (max(above) + 1 if above else low), (min(below) if below else high)
+
+
 def next_start_code(frequencies, target, slope):
     """The lower code of the next pair to measure: from the measured code
     nearest the target, by the sweep's slope, at least one code on."""
@@ -357,20 +377,25 @@ class Bench:
     def find_lock_code(self):
         low, high = 0, 127
         points = {}
-        while low < high:
-            band = (low + high) // 2
+
+        def probe(band, low, high, taken):
             try:
-                points[band] = self.dco_frequency(band, 256, f"sweep_band{band}")
+                return band, self.dco_frequency(band, 256, f"sweep_band{band}")
             except BenchError:
-                # a neighbour serves the search where a point stalls
-                band = band + 1 if band + 1 < high else band - 1
-                if band < low:
+                # a neighbour serves the search where a point stalls, unless it is measured or probed
+                other = band + 1 if band + 1 < high else band - 1
+                if other < low or other in points or other in taken:
                     raise
-                points[band] = self.dco_frequency(band, 256, f"sweep_band{band}")
-            if points[band] > DCO_TARGET:
-                low = band + 1
-            else:
-                high = band
+                return other, self.dco_frequency(other, 256, f"sweep_band{other}")
+
+        # the first band at or below 6 GHz, by three probes a round side by side, which split
+        # the bracket into four: four rounds of whole-deck runs where bisection takes seven
+        while low < high:
+            probes = sorted({band_probe for band_probe in search_probes(low, high) if band_probe not in points})
+            calls = [lambda b=b, lo=low, hi=high, t=tuple(probes): probe(b, lo, hi, t) for b in probes]
+            for band, frequency in side_by_side(calls):
+                points[band] = frequency
+            low, high = narrow_bracket(points, low, high, DCO_TARGET)
         candidates = [b for b in (low - 1, low) if 0 <= b <= 127]
 
         def neighbour(band):

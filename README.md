@@ -145,18 +145,28 @@ which CI prints.
 | `make junctions` | the junction capacitance check on one device |
 | `make signoff` | `signoff run signoff/pll.toml`, every check at every corner |
 
-The clean-clone run of `.ci/run` on commit 9604e3d, with an empty HOME on
-8 cores, took 6537 s (108 min 57 s) of wall and ended SIGNOFF OPEN, with 15
+The clean-clone run of `.ci/run` on commit cb9ec88, with an empty HOME on
+8 cores, took 6468 s (107 min 48 s) of wall and ended SIGNOFF OPEN, with 17
 of the 22 specification items met, everything else on `signoff/pending`, and
 the three planted faults (`fine_polarity`, `band_weight`, `gear_stuck`)
-caught. The tests gave 612 passed and 1 expected failure in 42 s. The
-benches took 4052 s and the fault runs 2438 s. CPU of one job: `dco` 526
-to 676 s, `phases` 769 to 885 s, `power` 202 to 208 s, `model` about 1000 s
-for the blocks and 290 s for the noise runs, and the `lock` check on
-transistors 260 to 313 s with 303 to 336 s for its settling run. The run is
-far past the 30 minutes aimed at, and close to CI's two-hour limit, because
-signoff runs the `dco` bench twelve times and the `model` bench six times,
-and the faults run them again.
+caught. The tests gave 615 passed and 1 expected failure. The benches took
+3525 s and the fault runs 2898 s; in the last 25 minutes of the fault runs
+four runs by hand (three `lock`, one `model`) shared the cores, so that
+figure is high. CPU of one job: `dco` 511 to 670 s, `phases` 568 to 724 s,
+`power` 219 to 228 s, `model` 687 to 848 s for the blocks and 374 to 404 s
+for the noise runs, and the `lock` check on transistors 309 to 348 s with
+364 to 389 s for its settling run and 1041 to 1298 s for its sweeps and
+open-loop runs. The `lock` jobs start last, about 32 minutes in, and run
+22 to 26 minutes of wall, so they end the benches' part.
+
+The commits after cb9ec88 change how runs are spread over the cores, not
+what they compute: the `lock` bench's band search takes three probes a round
+side by side (four rounds of whole-deck runs where bisection took seven),
+the `model` bench runs its band grids at the other temperatures side by side,
+and the `dco` bench runs four sweeps at once. Runs by hand of the `lock`
+bench at tt and ff and of the `model` bench at tt and wire scale 1 gave every
+figure equal to the CI run's, CPU and wall aside. The whole CI was not run
+again on them.
 
 The test command is `make test`. `.ci/run` installs the Python packages of
 `requirements.txt`, runs `make test` and then `signoff run signoff/pll.toml`,
