@@ -554,7 +554,19 @@ CI past its time limit, a second time
    that the ``dco`` bench already used (block CPU 790 s at tt), the
    ``phases`` bench steps at 100 points a cycle (its spacings within 0.05
    ps of those at 200 points on a seed with no mismatch, 650 s of CPU a run
-   against 830 s), and the ``power`` bench has 30 minutes.
+   against 830 s), and the ``power`` bench has 30 minutes. The clean-clone
+   CI run of commit cb9ec88 then took 3525 s for the benches (4052 s
+   before) and 6468 s in all, with the fault runs slowed by runs by hand in
+   their last 25 minutes. Its benches' part ends with the three ``lock``
+   jobs, which start about 32 minutes in and run 22 to 26 minutes, seven of
+   them in a bisection of whole-deck band runs one after another; that
+   search now takes three probes a round side by side (four rounds), the
+   ``model`` bench runs its band grids at the other temperatures side by
+   side, and the ``dco`` bench four sweeps at once. Each of these gave the
+   same figures as before in runs by hand; the whole CI was not run again
+   on them. A machine 20% slower than this one would still come near the
+   two-hour limit, so the fault runs' repeat of twelve ``dco`` and six
+   ``model`` jobs remains the next thing to cut.
 
 Listed test misses
 ------------------
