@@ -164,8 +164,9 @@ what they compute: the `lock` bench's band search takes three probes a round
 side by side (four rounds of whole-deck runs where bisection took seven),
 the `model` bench runs its band grids at the other temperatures side by side,
 and the `dco` bench runs four sweeps at once. Runs by hand of the `lock`
-bench at tt and ff and of the `model` bench at tt and wire scale 1 gave every
-figure equal to the CI run's, CPU and wall aside. The whole CI was not run
+bench at tt, ss and ff, of the `model` bench at tt and wire scale 1, and of
+the `dco` bench at tt, 125 °C and wire scale 1 gave every figure equal to the
+CI run's, CPU and wall aside. The whole CI was not run
 again on them.
 
 The test command is `make test`. `.ci/run` installs the Python packages of
