@@ -591,7 +591,8 @@ the settling run; ``lock.cpu_s`` is the check's CPU, the run on transistors.
 
 
 The bench first sweeps the oscillator on the whole transistor deck with the
-logic held: bands by bisection at fine code 256, then fine codes 128 and 384
+logic held: bands at fine code 256 by a search of three probes a round side by
+side (bisection up to commit cb9ec88), then fine codes 128 and 384
 and a check code near 6 GHz, each an 8 ns run read from the ring. It then
 measures the detector's offset and window, the divider's restart delay and
 the code path's delay on their own decks, as the model bench does, and runs
