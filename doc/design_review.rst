@@ -50,10 +50,12 @@ First review
        Design from a self-consistent σ, with α/β between 1/64 and 1/128.
      - The GAIN state and the logic-bench cases with the DCO gain halved and
        doubled pass. Model ``tracking_bandwidth`` and ``jitter_peaking`` at
-       every corner and wire scale 1 and 2 are missed at tt and ss with the
-       noise estimated from device noise, because the detector's gain falls
-       with the sampling noise and the gain count corrects only the
-       oscillator's gain (pending, see the design failures).
+       every corner and wire scale 1 and 2: the bandwidth is missed at every
+       corner and the peaking at ss and at ff with wire scale 1 (CI run of
+       commit cb9ec88), with the noise estimated from device noise, because
+       the detector's gain falls with the sampling noise and the gain count
+       corrects only the oscillator's gain (pending, see the design
+       failures).
    * - R4
      - A 50 ± 1% ring duty target alone is 1.67 ps of I-to-Q error, the
        converter skew had no budget line, and the spacing budget summed to 3.7
