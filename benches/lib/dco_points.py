@@ -155,10 +155,15 @@ def result_lines():
     return "\n".join(f"let result_{name} = {name}\nprint result_{name}" for name in MEASURES)
 
 
+def log_errors(text):
+    """Lines of an ngspice log that report a failure; warnings are not failures."""
+    return [line.strip() for line in text.splitlines()
+            if ERROR_PATTERN.search(line) and not line.lower().lstrip().startswith("warning")]
+
+
 def parse_log(text):
     """Measures printed by the deck. Any simulator error, a missing or non-finite value raises."""
-    errors = [line.strip() for line in text.splitlines()
-              if ERROR_PATTERN.search(line) and not line.lower().lstrip().startswith("warning")]
+    errors = log_errors(text)
     if errors:
         raise PointError("; ".join(errors[:3]))
     values = {}
@@ -197,14 +202,14 @@ def default_guess(band):
     return 11.2e9 / (1 + 0.0268 * band)
 
 
-def simulate(deck, run_dir):
+def simulate(deck, run_dir, limit_s=RUN_LIMIT_S):
     """Run one deck, keep its log, return the log text and the CPU seconds."""
     log_path = deck.with_suffix(".log")
     try:
         with open(log_path, "w") as stream:
-            returncode, cpu = spice_run.run_counted(["ngspice", "-b", deck.name], run_dir, stream, RUN_LIMIT_S)
+            returncode, cpu = spice_run.run_counted(["ngspice", "-b", deck.name], run_dir, stream, limit_s)
     except spice_run.RunTimeout:
-        raise PointError(f"{deck.name}: ngspice ran past {RUN_LIMIT_S} s") from None
+        raise PointError(f"{deck.name}: ngspice ran past {limit_s} s") from None
     log = log_path.read_text(errors="replace")
     if returncode != 0:
         log += f"\nerror: ngspice exit code {returncode}\n"
@@ -376,17 +381,9 @@ class Sweep:
         deck.write_text(SWEEP_DECK.format(title=f"dco code sweep {self.name}", header=Path(header).resolve(),
                                     netlist=Path(netlist).resolve(), kit=kit, codes=self.drivers(),
                                     step=self.step, stop=self.stop, osdi=OSDI, raw=raw.name))
-        log_path = deck.with_suffix(".log")
-        try:
-            with open(log_path, "w") as stream:
-                returncode, cpu = spice_run.run_counted(["ngspice", "-b", deck.name], folder, stream, SWEEP_LIMIT_S)
-        except spice_run.RunTimeout:
-            raise PointError(f"{deck.name}: ngspice ran past {SWEEP_LIMIT_S} s") from None
+        log, cpu = simulate(deck, folder, SWEEP_LIMIT_S)
         self.cpu = cpu
-        errors = [line.strip() for line in log_path.read_text(errors="replace").splitlines()
-                  if ERROR_PATTERN.search(line) and not line.lower().lstrip().startswith("warning")]
-        if returncode != 0:
-            errors.append(f"ngspice exit code {returncode}")
+        errors = log_errors(log)
         if errors:
             raise PointError(f"{deck.name}: " + "; ".join(errors[:3]))
         try:

@@ -391,7 +391,8 @@ class Bench:
         # the first band at or below 6 GHz, by three probes a round side by side, which split
         # the bracket into four: four rounds of whole-deck runs where bisection takes seven
         while low < high:
-            probes = sorted({band_probe for band_probe in search_probes(low, high) if band_probe not in points})
+            # no measured band lies inside the bracket, so every probe is new
+            probes = search_probes(low, high)
             calls = [lambda b=b, lo=low, hi=high, t=tuple(probes): probe(b, lo, hi, t) for b in probes]
             for band, frequency in side_by_side(calls):
                 points[band] = frequency
