@@ -79,3 +79,46 @@ def test_the_first_error_is_raised_and_a_late_kind_only_alone():
         spice_run.side_by_side([raiser(ValueError("other")), raiser(Stall("stall"))], 2, last=(Stall,))
     with pytest.raises(Stall):
         spice_run.side_by_side([lambda: 1, raiser(Stall("stall"))], 2, last=(Stall,))
+
+
+def test_runs_wait_for_a_core_of_the_pool(tmp_path, monkeypatch):
+    monkeypatch.setenv("OKAPI_CORES_DIR", str(tmp_path / "cores"))
+    folders = [tmp_path / "a", tmp_path / "b"]
+    for folder in folders:
+        folder.mkdir()
+    calls = [lambda f=f: run(f, "import time; time.sleep(0.5)") for f in folders]
+
+    # one core: the second run waits for the first
+    monkeypatch.setenv("OKAPI_CORES", "1")
+    started = time.monotonic()
+    spice_run.side_by_side(calls, 2)
+    assert time.monotonic() - started >= 1.0
+
+    # two cores: both at once
+    monkeypatch.setenv("OKAPI_CORES", "2")
+    started = time.monotonic()
+    spice_run.side_by_side(calls, 2)
+    assert time.monotonic() - started < 0.95
+
+
+def test_a_core_taken_elsewhere_is_waited_for(tmp_path, monkeypatch):
+    import fcntl
+    monkeypatch.setenv("OKAPI_CORES_DIR", str(tmp_path / "cores"))
+    monkeypatch.setenv("OKAPI_CORES", "1")
+    (tmp_path / "cores").mkdir()
+    with open(tmp_path / "cores" / "core0", "a") as held:
+        fcntl.flock(held, fcntl.LOCK_EX)
+        pool = spice_run.ThreadPoolExecutor(1)
+        future = pool.submit(run, tmp_path, "pass")
+        time.sleep(0.6)
+        assert not future.done()
+        fcntl.flock(held, fcntl.LOCK_UN)
+    assert future.result(timeout=10)[0] == 0
+    pool.shutdown()
+
+
+@pytest.mark.parametrize("value", ["0", "two", "-1", ""])
+def test_a_garbled_core_count_fails(monkeypatch, value):
+    monkeypatch.setenv("OKAPI_CORES", value)
+    with pytest.raises(ValueError):
+        spice_run.core_count()

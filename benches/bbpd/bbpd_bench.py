@@ -14,6 +14,7 @@ ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "lib"))
 import corner  # noqa: E402
 import crossing as corner_crossing  # noqa: E402
+import spice_run  # noqa: E402
 
 PERIOD = 4e-9
 FIRST_EDGE = 1e-9
@@ -119,15 +120,14 @@ class Bench:
             deck_path.write_text(deck)
             log = stem.with_suffix(".log")
             with open(log, "w") as handle:
-                result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=self.run,
-                                        stdout=handle, stderr=subprocess.STDOUT)
+                returncode, _ = spice_run.run_counted(["ngspice", "-b", str(deck_path)], self.run, handle)
             text = log.read_text()
             bad = [line for line in text.splitlines() if FATAL.search(line)]
             if bad and STALL.search(text) and attempt + 1 < len(STEP_RETRIES):
                 self.retries += 1
                 continue
-            if result.returncode or bad:
-                raise BenchError(f"{log}: ngspice failed: {bad[:3] or result.returncode}")
+            if returncode or bad:
+                raise BenchError(f"{log}: ngspice failed: {bad[:3] or returncode}")
             break
         data_path = stem.with_suffix(".dat")
         if not data_path.exists():

@@ -8,12 +8,12 @@ import importlib.util
 import math
 import re
 import resource
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
 import kitcells
+import spice_run
 
 ROOT = Path(__file__).resolve().parents[2]
 OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
@@ -411,13 +411,12 @@ def run_deck(folder, name, text, names, stop):
     wave.unlink(missing_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    before = children_cpu()
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    cpu = children_cpu() - before
-    log = result.stdout + result.stderr
-    deck.with_suffix(".log").write_text(log)
-    if result.returncode:
-        raise BlockError(f"{name}: ngspice exit code {result.returncode}")
+    log_path = deck.with_suffix(".log")
+    with open(log_path, "w") as stream:
+        returncode, cpu = spice_run.run_counted(["ngspice", "-b", deck.name], folder, stream)
+    log = log_path.read_text(errors="replace")
+    if returncode:
+        raise BlockError(f"{name}: ngspice exit code {returncode}")
     check_log(log)
     waves = read_wave(wave, names)
     if waves["time"][-1] < stop * (1 - 1e-6):
