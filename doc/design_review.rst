@@ -288,3 +288,107 @@ built. These findings were repaired first.
        the divider counts 12 I cycles and 6 ``fcnt`` edges for every
        ``fdiv`` period down to a 70% cut (64 mV at the gate). At ff_slow_rc
        it gets 153 mV with a 20% cut.
+
+Review of the corners
+---------------------
+
+The landed logic, model and corner benches were read again as at a design
+review, and a clean clone's CI was run with an empty HOME. The repairs of the
+tracking gear (K1 to K5 and K9), the junctions (K6) and the divider's balance
+(K8) come after the CI budget (K7), in that order, because each of them adds
+runs to CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 27 35
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - K1
+     - ``model_peak_error`` measures the preset. Its peak is taken over every
+       cycle from cycle 0, which holds the injected 20 ps, and the 1 MHz
+       step drifts less than the bench's proportional step, so halving or
+       doubling the model's gain would stay within 20%.
+     - serious
+     - Start from zero phase error with a frequency step of at least twice
+       the proportional step, take the peak after the start cycle, and
+       compare the model with the transistor cycles as well.
+     - Not built yet. It comes with the tracking-gear repairs, in the
+       ``lock`` bench.
+   * - K2
+     - The transistor loop never runs the product's tracking gear: the
+       ``lock`` bench fixes β = α = 32 sixteenths, 8 to 11 times the gain that
+       the logic derives at each corner.
+     - serious
+     - Run the settling run and the transistor check at the β and α that
+       the logic derives at the corner, and print the decisions' statistics.
+     - Not built yet. It comes with the tracking-gear repairs, in the
+       ``lock`` bench.
+   * - K3
+     - A drift move while LOCKED runs gear 0 with ``lock`` high, and the
+       first move at ss starts 55 codes off, so a lane sees tens of ps for
+       about 0.4 µs a move while lock is reported.
+     - serious
+     - Learn BAND_STEP before the first move, keep moves in the narrow
+       gears, and print the ramp's peak phase error while ``lock`` is high
+       as a model figure with a project row.
+     - Not built yet. It comes with the tracking-gear repairs, in the
+       sequencer, its twin and the ``model`` bench.
+   * - K4
+     - The tracking gain is quantised in 25 to 33% steps, and the spread
+       count moves β between 3 and 4 with the start phase alone.
+     - serious
+     - More fractional bits, rounding and a longer count, so that
+       quantisation and count error stay under 5%.
+     - Not built yet. It comes with the tracking-gear repairs, in the
+       sequencer and its twin.
+   * - K5
+     - The tracking bandwidth misses 5 to 10 MHz at every corner (1.9 to
+       4.3 MHz), because the detector's noise lowers the bang-bang gain, and
+       the one-seed transfer estimate is not monotonic in β.
+     - serious
+     - Average the transfer over several seeds and set the tracking gain
+       from the decisions themselves, with the noise inputs halved and
+       doubled as well.
+     - Not built yet (pending ``pll:spec:tracking_bandwidth`` and
+       ``pll:spec:jitter_peaking``). It comes with the tracking-gear
+       repairs.
+   * - K6
+     - No device has a junction area, so no transistor figure includes
+       source or drain junction capacitance, and with estimated areas the
+       ring ran 5.55 instead of 6.01 GHz at band 35 (tt).
+     - serious
+     - Areas and perimeters on every device from one stated geometry, the
+       ring re-sized, every row measured again.
+     - Not built yet (pending ``junctions``). ``make junctions`` runs the
+       estimate.
+   * - K7
+     - The clean-clone CI of commit a249323 took 103 min 14 s of wall and
+       10.7 CPU-hours on 8 cores, near the 120 minutes that a landing
+       allows, and the two circuit faults reran the whole ``model`` and
+       ``dco`` benches at every point.
+     - serious
+     - Aim each fault at a row of a short run, make the benches measure
+       only what their figures need, share the cores once, and hold the
+       whole CI to a CPU budget.
+     - K7_RESULT
+   * - K8
+     - The divider's balance is carried by fixed 1.5 fF capacitors on i and
+       ib, while the two latches differ by 5% in current.
+     - moderate
+     - Show the spacing with equal latches, with the present latches, and
+       with latches sized for the load and no fixed capacitor, and keep the
+       one that balances with the least added load.
+     - Not built yet. It comes with the divider's balance work, on the
+       ``phases`` bench.
+   * - K9
+     - The transistor check's rule that the error shrinks over its ten
+       cycles rejects a correct loop under a frequency step.
+     - serious
+     - Hold the transistor cycles to the settling run's trajectory within a
+       stated tolerance, with the code moving the right way.
+     - Not built yet. It comes with the tracking-gear repairs, in
+       ``benches/lock/measure.py`` and its tests.
