@@ -154,25 +154,34 @@ def test_band_cells_are_nested_inside_a_group():
 
 def test_a_cell_switched_off_gets_the_long_settle():
     codes = bench.ordered_codes([(7, (0,)), (8, (0, 511)), (9, (511, 0))])
-    assert codes == [(7, 0, bench.SETTLE_CYCLES), (8, 0, bench.SETTLE_OFF_CYCLES),
-                     (8, 511, bench.SETTLE_CYCLES), (9, 511, bench.SETTLE_CYCLES),
+    assert codes == [(7, 0, bench.START_RISES), (8, 0, bench.SETTLE_OFF_CYCLES),
+                     (8, 511, bench.SETTLE_CYCLES), (9, 511, bench.SETTLE_ON_CYCLES),
                      (9, 0, bench.SETTLE_CYCLES)]
+
+
+def test_scan_codes_settle_on_the_scan_rules():
+    codes = bench.ordered_codes([(6, (0,)), (7, (0,)), (8, (0,)), (9, (511,))], scan={7, 8, 9})
+    assert codes == [(6, 0, bench.START_RISES), (7, 0, bench.SCAN_SETTLE_CYCLES),
+                     (8, 0, bench.SCAN_SETTLE_OFF_CYCLES), (9, 511, bench.SCAN_SETTLE_CYCLES)]
+    assert bench.SCAN_SETTLE_CYCLES < bench.SCAN_SETTLE_OFF_CYCLES < bench.SETTLE_OFF_CYCLES
 
 
 def test_the_first_pass_measures_every_band_once_and_both_ends_near_the_window():
     law = bench.TimeLaw(11.2 * GHZ, 2.55 * GHZ)
-    codes = bench.first_pass(law)
+    codes, scan = bench.first_pass(law)
     bands = [band for band, _, _ in codes]
     assert sorted(set(bands)) == list(range(128))
     both = {band for band in set(bands) if bands.count(band) == 2}
-    assert {0, 127} <= both
-    for band in range(1, 127):
+    for band in range(128):
         middle = law.middle(band)
-        near = 5 * GHZ / bench.WINDOW_MARGIN <= middle <= 7 * GHZ * bench.WINDOW_MARGIN
+        near = 5 * GHZ / bench.WINDOW_MARGIN[0] <= middle <= 7 * GHZ * bench.WINDOW_MARGIN[1]
         assert (band in both) == near
+        assert {flag for code, flag in zip(codes, scan) if code[0] == band} == {not near}
         if not near:
             fine = [code for code_band, code, _ in codes if code_band == band][0]
             assert fine == (0 if middle > 7 * GHZ else 511)
+    # the point runs stand for band 0 fine 511 and band 127 fine 0
+    assert (0, 511) not in [code[:2] for code in codes] and (127, 0) not in [code[:2] for code in codes]
 
 
 def point(frequency, points=50):
@@ -195,7 +204,7 @@ def test_missing_codes_cover_the_window_and_its_neighbours():
     assert bench.missing_codes(measured) == [(99, 0), (100, 0), (101, 0)]
 
     # a coarse code is run again
-    measured[(100, 511)] = point(3.0 * GHZ, points=40)
+    measured[(100, 511)] = point(3.0 * GHZ, points=bench.MIN_POINTS - 5)
     assert bench.missing_codes(measured) == [(100, 511)]
 
 
@@ -216,6 +225,93 @@ def test_missing_codes_trust_no_single_end_when_the_fine_bank_tunes_down():
     measured[(30, 511)] = point(measured[(30, 0)]["f"] * 0.95)
     missing = bench.missing_codes(measured)
     assert len(missing) == 127
+
+
+def scanned_bank():
+    """Bands 20 to 50 at both ends on 50 points a cycle, every other band one scan code."""
+    measured = {}
+    for band in range(128):
+        middle = 11.2 * GHZ / (1 + 0.0268 * band)
+        if band in range(20, 51):
+            measured[(band, 0)] = point(middle * 0.975)
+            measured[(band, 511)] = point(middle * 1.025)
+        elif middle > 7 * GHZ:
+            measured[(band, 0)] = dict(point(middle * 0.975, 20), scan=True)
+        else:
+            measured[(band, 511)] = dict(point(middle * 1.025, 20), scan=True)
+    return measured
+
+
+def test_a_scan_code_counts_as_outside_only_by_its_tolerance():
+    measured = scanned_bank()
+    assert bench.missing_codes(measured) == []
+
+    # 1% under 5 GHz is inside the scan's tolerance, 3% is not
+    below = {**measured, (60, 511): dict(point(4.95 * GHZ, 20), scan=True)}
+    assert bench.missing_codes(below) == [(59, 0), (59, 511), (60, 0), (60, 511), (61, 0), (61, 511)]
+    below[(60, 511)] = dict(point(4.85 * GHZ, 20), scan=True)
+    assert bench.missing_codes(below) == []
+
+    # 1% over 7 GHz likewise
+    above = {**measured, (10, 0): dict(point(7.07 * GHZ, 20), scan=True)}
+    assert bench.missing_codes(above) == [(9, 0), (9, 511), (10, 0), (10, 511), (11, 0), (11, 511)]
+    above[(10, 0)] = dict(point(7.25 * GHZ, 20), scan=True)
+    assert bench.missing_codes(above) == []
+
+
+def test_a_scan_code_near_an_end_of_the_range_is_measured_again():
+    measured = scanned_bank()
+    ends = {(0, 511): point(11.2 * GHZ * 1.025, 100), (127, 0): point(2.55 * GHZ, 100)}
+    assert bench.missing_codes(measured, ends=ends) == []
+
+    # within 2% of the slowest point run, and above the fastest
+    low = {**measured, (126, 511): dict(point(2.58 * GHZ, 20), scan=True)}
+    assert bench.missing_codes(low, ends=ends) == [(126, 511)]
+    high = {**measured, (1, 0): dict(point(11.6 * GHZ, 20), scan=True)}
+    assert bench.missing_codes(high, ends=ends) == [(1, 0)]
+
+
+def test_a_scan_code_on_too_few_points_is_run_again():
+    measured = scanned_bank()
+    measured[(100, 511)] = dict(measured[(100, 511)], points=bench.SCAN_MIN_POINTS - 1)
+    assert bench.missing_codes(measured) == [(100, 511)]
+
+
+def test_split_runs_keep_scan_and_window_codes_apart():
+    law = bench.TimeLaw(11.2 * GHZ, 2.55 * GHZ)
+    codes, scan = bench.first_pass(law)
+    guesses = [law.guess(band, fine) for band, fine, _ in codes]
+    steps = bench.code_steps(guesses, scan)
+    runs = bench.split_runs(codes, guesses, steps, scan, bench.MAX_RUNS)
+    assert len(runs) <= bench.MAX_RUNS
+    assert [code[:2] for chunk, _, _, _ in runs for code in chunk] == [code[:2] for code in codes]
+    kind_of = {code[:2]: flag for code, flag in zip(codes, scan)}
+    step_of = {code[:2]: step for code, step in zip(codes, steps)}
+    for chunk, chunk_guesses, step, kind in runs:
+        assert {kind_of[code[:2]] for code in chunk} == {kind}
+        assert step == min(step_of[code[:2]] for code in chunk)
+        assert chunk[0][2] == bench.START_RISES
+        assert chunk[1:] == [code for code in codes if code[:2] in {c[:2] for c in chunk[1:]}]
+        assert len(chunk_guesses) == len(chunk)
+    # every code near the window on the one step of 50 points a 6 GHz cycle
+    assert [step for _, _, step, kind in runs if not kind] == [pytest.approx(1 / (50 * 6 * GHZ))]
+    assert max(step for _, _, step, _ in runs) <= bench.STEP_LIMIT
+
+
+def test_code_steps():
+    steps = bench.code_steps([4 * GHZ, 9 * GHZ, 2 * GHZ, 12 * GHZ, 2 * GHZ], [False, True, True, False, False])
+    assert steps[0] == pytest.approx(1 / (50 * 6 * GHZ))
+    assert steps[1] == pytest.approx(1 / (20 * 9 * GHZ))
+    assert steps[2] == bench.STEP_LIMIT
+    # a code far faster than the window gets a step of its own
+    assert steps[3] == pytest.approx(bench.SLOW_MARGIN / (bench.MIN_POINTS * 12 * GHZ))
+    assert steps[4] == steps[0]
+
+
+def test_split_runs_fail_when_the_kinds_do_not_fit():
+    codes = [(band, 0, 1) for band in range(6)]
+    with pytest.raises(bench.BenchError, match="do not fit"):
+        bench.split_runs(codes, [6 * GHZ] * 6, [3e-12] * 6, [True, False] * 3, 4)
 
 
 def test_missing_codes_fail_on_a_band_never_measured():
@@ -397,59 +493,3 @@ def test_a_sweep_that_stops_three_times_fails(monkeypatch, tmp_path):
         bench.run_with_retry(sweep, tmp_path / "h.sp", tmp_path / "n.sp", tmp_path / "run")
     assert len(decks) == 3
     assert f".tran {sweep.step / 2:.12g} " in decks[2]
-
-
-# the fine curve of one stepped-code transient
-
-def fake_sweeps(monkeypatch, answers):
-    """run_with_retry answering each sweep in turn: a frequency a fine code, or None for a segment
-    too short for its ring (its estimate 5.5 GHz)."""
-    sweeps = []
-
-    def run_with_retry(sweep, header, netlist, folder):
-        sweeps.append(sweep)
-        law = answers[len(sweeps) - 1]
-        results = []
-        for band, fine, _ in sweep.codes:
-            value = law(fine)
-            point = {"band": band, "fine": fine, "run": sweep.name, "f": value}
-            if value is None:
-                point["estimate"] = 5.5 * GHZ
-            results.append(point)
-        return results, 10.0
-    monkeypatch.setattr(bench.dco_points, "run_with_retry", run_with_retry)
-    return sweeps
-
-
-def fine_law(fine):
-    return 5.8 * GHZ + fine * 0.8e6
-
-
-def test_fine_sweep_gives_every_boundary_code_after_its_settling_code(monkeypatch, tmp_path):
-    sweeps = fake_sweeps(monkeypatch, [fine_law])
-    points, cpu, sweep = bench.dco_points.fine_sweep("h", "n", tmp_path, 35, 5.8 * GHZ, 6.2 * GHZ)
-    codes = bench.dco_points.fine_boundary_codes()
-    assert [point["fine"] for point in points] == codes
-    assert [point["f"] for point in points] == [fine_law(code) for code in codes]
-    assert sweeps[0].codes[0][1] == 256 and len(sweeps) == 1 and cpu == 10.0
-    # guesses linear from the bottom at fine 0 to the top at fine 511
-    assert sweeps[0].guesses[1] == pytest.approx(5.8 * GHZ)
-    assert sweeps[0].guesses[-1] == pytest.approx(6.2 * GHZ)
-    assert sweep.step == pytest.approx(1 / (100 * 6 * GHZ))
-
-
-def test_fine_sweep_runs_a_short_code_again_on_its_estimate(monkeypatch, tmp_path):
-    sweeps = fake_sweeps(monkeypatch, [lambda fine: None if fine == 511 else fine_law(fine), fine_law])
-    points, cpu, sweep = bench.dco_points.fine_sweep("h", "n", tmp_path, 35, 5.8 * GHZ, 6.2 * GHZ)
-    assert len(sweeps) == 2 and sweep.name == "fine_again" and cpu == 20.0
-    assert sweeps[1].guesses[-1] == 5.5 * GHZ
-    assert sweeps[1].guesses[1] == fine_law(0)
-    assert points[-1]["f"] == fine_law(511)
-
-
-def test_fine_sweep_fails_on_a_code_short_twice(monkeypatch, tmp_path):
-    def short(fine):
-        return None if fine == 0 else fine_law(fine)
-    fake_sweeps(monkeypatch, [short, short])
-    with pytest.raises(bench.BenchError, match=r"fine codes \[0\]"):
-        bench.dco_points.fine_sweep("h", "n", tmp_path, 35, 5.8 * GHZ, 6.2 * GHZ)

@@ -363,3 +363,59 @@ def test_step_follows_the_guess(monkeypatch, tmp_path, guess, step):
     assert point["step"] == pytest.approx(step, rel=1e-9)
     tran = next(line for line in decks[0].read_text().splitlines() if line.startswith(".tran"))
     assert float(tran.split()[1]) == pytest.approx(step, rel=1e-5)
+
+
+# the fine curve of one stepped-code transient
+
+def fake_sweeps(monkeypatch, answers):
+    """run_with_retry answering each sweep in turn: a frequency a fine code, or None for a segment
+    too short for its ring (its estimate 5.5 GHz)."""
+    sweeps = []
+
+    def run_with_retry(sweep, header, netlist, folder):
+        sweeps.append(sweep)
+        law = answers[len(sweeps) - 1]
+        results = []
+        for band, fine, _ in sweep.codes:
+            value = law(fine)
+            point = {"band": band, "fine": fine, "run": sweep.name, "f": value}
+            if value is None:
+                point["estimate"] = 5.5e9
+            results.append(point)
+        return results, 10.0
+    monkeypatch.setattr(dco_points, "run_with_retry", run_with_retry)
+    return sweeps
+
+
+def fine_law(fine):
+    return 5.8e9 + fine * 0.8e6
+
+
+def test_fine_sweep_gives_every_boundary_code_after_its_settling_code(monkeypatch, tmp_path):
+    sweeps = fake_sweeps(monkeypatch, [fine_law])
+    points, cpu, sweep = dco_points.fine_sweep("h", "n", tmp_path, 35, 5.8e9, 6.2e9)
+    codes = dco_points.fine_boundary_codes()
+    assert [point["fine"] for point in points] == codes
+    assert [point["f"] for point in points] == [fine_law(code) for code in codes]
+    assert sweeps[0].codes[0][1] == 256 and len(sweeps) == 1 and cpu == 10.0
+    # guesses linear from the bottom at fine 0 to the top at fine 511
+    assert sweeps[0].guesses[1] == pytest.approx(5.8e9)
+    assert sweeps[0].guesses[-1] == pytest.approx(6.2e9)
+    assert sweep.step == pytest.approx(1 / (100 * 6e9))
+
+
+def test_fine_sweep_runs_a_short_code_again_on_its_estimate(monkeypatch, tmp_path):
+    sweeps = fake_sweeps(monkeypatch, [lambda fine: None if fine == 511 else fine_law(fine), fine_law])
+    points, cpu, sweep = dco_points.fine_sweep("h", "n", tmp_path, 35, 5.8e9, 6.2e9)
+    assert len(sweeps) == 2 and sweep.name == "fine_again" and cpu == 20.0
+    assert sweeps[1].guesses[-1] == 5.5e9
+    assert sweeps[1].guesses[1] == fine_law(0)
+    assert points[-1]["f"] == fine_law(511)
+
+
+def test_fine_sweep_fails_on_a_code_short_twice(monkeypatch, tmp_path):
+    def short(fine):
+        return None if fine == 0 else fine_law(fine)
+    fake_sweeps(monkeypatch, [short, short])
+    with pytest.raises(dco_points.PointError, match=r"fine codes \[0\]"):
+        dco_points.fine_sweep("h", "n", tmp_path, 35, 5.8e9, 6.2e9)

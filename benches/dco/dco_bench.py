@@ -1,20 +1,33 @@
 #!/usr/bin/env python3
-"""DCO tuning range, band overlap and fine linearity at one corner, on transistors.
+"""DCO tuning range and band overlap at one corner, on transistors.
 
 Run by signoff as a command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR), or by hand
 with --header, --netlist and --dir. Every figure comes from ngspice transients of the dco block
 loaded by c2d, with each code input held by a kit inverter.
 
 Two single-code runs of dco_points.run_point (band 0 fine 511 and band 127 fine 0) give the ends
-of the range and a first guess of every band. The sweep then steps the code inputs through every
-band in a few transients, each code held for a few cycles after its switch has settled. The fine
-curve at the band nearest 6 GHz is one more transient through the boundary codes of
-dco_points.fine_boundary_codes. fmin_ghz and fmax_ghz are the extremes of every code measured.
+of the range and a first guess of every band. Stepped-code transients then run through every
+band. Where the guessed range comes near 5.0 to 7.0 GHz, both fine ends of a band are measured
+on one common step of 50 points a 6 GHz cycle, and these codes alone set the overlap. Every other
+band is scanned once, at the fine end nearest the window, on 20 points a cycle or the step limit.
+A scan code only has to show that its band stays out of the window and holds no extreme of the
+range. It counts as outside when it clears the window by SCAN_TOLERANCE. One that does not is
+measured again on the common step with both fine ends of its band and its neighbours, and one
+that comes within SCAN_TOLERANCE of the range ends is measured again alone. fmin_ghz and fmax_ghz are the extremes of the point runs and the common-step codes.
 
-Against run_point at tt, 25 C and wire_scale 1, the sweep read 900 ppm low at band 0 fine 511,
-650 ppm low at band 127 fine 0, 860 and 820 ppm low at band 35 fine 0 and 511, and 770 ppm low
-at band 64 fine 511. That is the error of 50 points a cycle against 100, alike at neighbouring
-codes, so it moves the overlap and the band step by well under 1% of a step.
+The fine curve, its linearity and the band step in fine codes are figures of the model bench
+(fine_dnl_codes, fine_min_step_codes and band_step_codes, at -40 and 125 C), which runs the same
+deck through the fine boundary codes of the band nearest 6 GHz.
+
+Accuracy. fmin_ghz and fmax_ghz come from the point runs on 100 points a cycle, within 0.1% of
+the converged frequency. The common step reads a code low by about 3.3e6 ppm over the square of
+its points a cycle, a smooth function of frequency that cancels in the overlap's ratio of
+differences. On sweeps of bands 28 to 35 at tt, 125 C and wire scale 1, the seven overlaps on
+common steps of 1.67, 2.54, 3.33 and 5 ps came within 1.1% of a band step of each other, so
+overlap_pct is good to 2% of a step. The common step matters: with the pair's bands in
+transients of 3.03 and 3.43 ps, the overlap at bands 31/32 moved by 4.9% of a step. A scan code reads up to 0.8% low
+on 20 points a cycle, and up to 0.5% more three periods after a band cell switched off, within
+SCAN_TOLERANCE.
 """
 
 import argparse
@@ -33,31 +46,48 @@ import dco_points  # noqa: E402
 import spice_run  # noqa: E402
 
 WINDOW_HZ = (5.0e9, 7.0e9)
-TARGET_HZ = 6.0e9
 BAND_TOP = dco_points.BAND_TOP
 FINE_TOP = dco_points.FINE_TOP
-FINE_MIDDLE = dco_points.FINE_MIDDLE
 GROUP = 8
 
 # sweep timing, in cycles of the ring
-# the period across the switch is lost, and the next one is still up to 400 ppm off
+# a band switch that only turns cells on is within 50 ppm from the second period
+SETTLE_ON_CYCLES = 1
+# the period across a fine switch is lost, and the next one is still up to 400 ppm off
 SETTLE_CYCLES = 2
 # a cell switched off has its plate pulled up through its resistor (about 1.3 ns at tt), so
 # the period takes five cycles to come within 0.01%
 SETTLE_OFF_CYCLES = 5
 SWEEP_PERIODS = 2
+# every code near the window runs on one step, 50 points a 6 GHz cycle, so that the step's own
+# error is a smooth function of frequency and cancels in the overlap
 SWEEP_POINTS = 50
-# the supply ramp ends at 0.5 ns
-START_S = 1.2e-9
+TARGET_HZ = 6.0e9
+# the supply ramp ends at 0.5 ns, and the first three periods after it run up to 0.3% fast
+START_S = 0.5e-9
+START_RISES = 4
 # a sweep code measured at fewer points a cycle is run again on a step of its own
-MIN_POINTS = 45
-WINDOW_MARGIN = 1.1
+MIN_POINTS = 30
+# near the window the guessed middle ran up to 4% slow of the measured one, never fast, so the
+# margin below the window is the wider
+WINDOW_MARGIN = (1.1, 1.06)
 MAX_RUNS = 8
 RETRY_ROUNDS = 3
 # sweeps run side by side, one ngspice thread each; four keep the cores busy when few jobs are left
 WORKERS = 4
 
-ORDER = ["fmin_ghz", "fmax_ghz", "overlap_pct", "band_step_codes", "fine_dnl_codes", "cpu_s"]
+# a step over 9 ps stalled the start of a slow band at -40 C, and one over 11 ps at 125 C
+STEP_LIMIT = 6e-12
+
+# scan of the bands away from the window
+SCAN_POINTS = 20
+SCAN_MIN_POINTS = 16
+# the period across a switch that turns band cells on is 0.4% short, which the scan can take
+SCAN_SETTLE_CYCLES = 0
+SCAN_SETTLE_OFF_CYCLES = 3
+SCAN_TOLERANCE = 0.02
+
+ORDER = ["fmin_ghz", "fmax_ghz", "overlap_pct", "cpu_s"]
 
 # the bench's errors and its sweeps' are one kind
 BenchError = dco_points.PointError
@@ -155,122 +185,173 @@ class TimeLaw:
         return self.middle(band) * (1 + self.SPAN * (fine / FINE_TOP - 0.5))
 
 
-def ordered_codes(wanted, settle_all=None):
-    """Codes (band, fine, settle cycles) for wanted, a list of (band, fine codes) in the order to run.
-    Inside a group of eight band codes a higher band only switches cells on, which settles in a
-    few cycles, while a cell switched off needs SETTLE_OFF_CYCLES. Both fine ends of a band are
-    taken in the order that starts from the last fine code, so the fine code changes once a band."""
+def settle_cycles(previous, band, fine, scan=False):
+    """Cycles to skip after the switch from previous, (band, fine) or None at a sweep's start."""
+    if previous is None:
+        return START_RISES
+    previous_band, previous_fine = previous
+    if not band_cells(previous_band) <= band_cells(band):
+        return SCAN_SETTLE_OFF_CYCLES if scan else SETTLE_OFF_CYCLES
+    if scan:
+        return SCAN_SETTLE_CYCLES
+    return SETTLE_CYCLES if fine != previous_fine else SETTLE_ON_CYCLES
+
+
+def ordered_codes(wanted, scan=()):
+    """Codes (band, fine, settle cycles) for wanted, a list of (band, fine codes) in the order to run,
+    with the bands in scan on the scan's settling. Inside a group of eight band codes a higher band
+    only switches cells on, while a cell switched off needs SETTLE_OFF_CYCLES. Both fine ends of a
+    band are taken in the order that starts from the last fine code, so the fine code changes
+    once a band."""
     codes = []
     previous = None
     for band, fines in wanted:
         fines = sorted(fines, key=lambda fine: (codes[-1][1] != fine) if codes else fine)
         for fine in fines:
-            settle = SETTLE_CYCLES
-            if settle_all is not None:
-                settle = settle_all
-            elif previous is not None and not band_cells(previous) <= band_cells(band):
-                settle = SETTLE_OFF_CYCLES
-            codes.append((band, fine, settle))
-            previous = band
+            codes.append((band, fine, settle_cycles(previous, band, fine, band in scan)))
+            previous = (band, fine)
     return codes
 
 
 def first_pass(law):
-    """Every band: both fine ends at the ends of the bank and where the guessed range comes near
-    the window, fine 0 above it and fine 511 below it, so that a single code is the one nearest
-    the window."""
+    """Codes and whether each is a scan code: both fine ends of every band whose guessed range comes near
+    the window, and one scan code of every other band, fine 0 above the window and fine 511 below
+    it. The point runs stand for the bank's outer fine ends, band 0 fine 511 and band 127 fine 0."""
     low, high = WINDOW_HZ
-    wanted = []
+    wanted, scan = [], set()
     for band in range(BAND_TOP + 1):
         middle = law.middle(band)
-        if band in (0, BAND_TOP) or low / WINDOW_MARGIN <= middle <= high * WINDOW_MARGIN:
+        if low / WINDOW_MARGIN[0] <= middle <= high * WINDOW_MARGIN[1]:
             wanted.append((band, (0, FINE_TOP)))
-        elif middle > high:
-            wanted.append((band, (0,)))
-        else:
-            wanted.append((band, (FINE_TOP,)))
-    return ordered_codes(wanted)
+            continue
+        scan.add(band)
+        fine = 0 if middle > high else FINE_TOP
+        if (band, fine) in ((0, FINE_TOP), (BAND_TOP, 0)):
+            fine = FINE_TOP - fine
+        wanted.append((band, (fine,)))
+    codes = ordered_codes(wanted, scan)
+    return codes, [band in scan for band, _, _ in codes]
 
 
-def missing_codes(measured, failed=()):
-    """Codes still to run: the failed codes, both fine ends of every band not shown to stay out of
-    the window and of its neighbours, and every code measured on fewer than MIN_POINTS points a
-    cycle.
+def code_steps(guesses, scan):
+    """Time step that each code needs: SCAN_POINTS a cycle for a scan code, and the common step
+    of SWEEP_POINTS a 6 GHz cycle for every other code unless its guess asks for a finer one.
+    None is over STEP_LIMIT."""
+    common = 1 / (SWEEP_POINTS * TARGET_HZ)
+    return [min(1 / (SCAN_POINTS * guess) if flag else min(common, SLOW_MARGIN / (MIN_POINTS * guess)), STEP_LIMIT)
+            for guess, flag in zip(guesses, scan)]
 
-    A band measured at one fine end is shown to stay out of the window only when the fine bank
-    tunes up at every band measured at both ends, and its fine 0 is above the window or its
-    fine 511 below it."""
+
+def tolerance(point):
+    return SCAN_TOLERANCE if point.get("scan") else 0.0
+
+
+def missing_codes(measured, failed=(), ends=None):
+    """Codes still to run on 50 points a cycle: the failed codes, both fine ends of every band not
+    shown to stay out of the window and of its neighbours, every code measured on too few points a
+    cycle, and every scan code that may be an extreme of the range.
+
+    ends holds the point runs, which count for the out-of-window test and the range ends but give
+    no band's ends to the overlap. A band measured at one fine end is shown to stay out of the window
+    only when the fine bank tunes up at every band measured at both ends, and its fine 0 is above
+    the window or its fine 511 below it, a scan code by SCAN_TOLERANCE."""
     low, high = WINDOW_HZ
     failed = set(failed)
-    bands = {band for band, _ in measured} | {band for band, _ in failed}
+    known = dict(ends or {})
+    known.update(measured)
+    bands = {band for band, _ in known} | {band for band, _ in failed}
     missing_bands = [band for band in range(BAND_TOP + 1) if band not in bands]
     if missing_bands:
         raise BenchError(f"bands {missing_bands[:5]} were never measured")
-    both = [band for band in bands if (band, 0) in measured and (band, FINE_TOP) in measured]
-    tunes_up = bool(both) and all(measured[(band, FINE_TOP)]["f"] > measured[(band, 0)]["f"] for band in both)
+    both = [band for band in bands if (band, 0) in known and (band, FINE_TOP) in known]
+    tunes_up = bool(both) and all(known[(band, FINE_TOP)]["f"] > known[(band, 0)]["f"] for band in both)
+
+    def above(point):
+        return point["f"] > high * (1 + tolerance(point))
+
+    def below(point):
+        return point["f"] < low * (1 - tolerance(point))
 
     def outside(band):
+        ends_here = [known[(band, fine)] for fine in (0, FINE_TOP) if (band, fine) in known]
         if band in both:
-            values = (measured[(band, 0)]["f"], measured[(band, FINE_TOP)]["f"])
-            return min(values) > high or max(values) < low
+            return all(above(point) for point in ends_here) or all(below(point) for point in ends_here)
         if not tunes_up:
             return False
-        if (band, 0) in measured:
-            return measured[(band, 0)]["f"] > high
-        if (band, FINE_TOP) in measured:
-            return measured[(band, FINE_TOP)]["f"] < low
+        if (band, 0) in known:
+            return above(known[(band, 0)])
+        if (band, FINE_TOP) in known:
+            return below(known[(band, FINE_TOP)])
         return False
 
     near = {neighbour for band in bands if not outside(band)
             for neighbour in (band - 1, band, band + 1) if 0 <= neighbour <= BAND_TOP}
-    codes = {(band, fine) for band in near for fine in (0, FINE_TOP) if (band, fine) not in measured}
-    codes |= {code for code, point in measured.items() if point["points"] < MIN_POINTS}
+    codes = {(band, fine) for band in near for fine in (0, FINE_TOP)
+             if (band, fine) not in measured or measured[(band, fine)].get("scan")}
+    codes |= {code for code, point in measured.items()
+              if point["points"] < (SCAN_MIN_POINTS if point.get("scan") else MIN_POINTS)}
+    exact = [point["f"] for point in known.values() if not point.get("scan")]
+    if ends:
+        codes |= {code for code, point in measured.items() if point.get("scan")
+                  and (point["f"] * (1 + SCAN_TOLERANCE) > max(exact)
+                       or point["f"] * (1 - SCAN_TOLERANCE) < min(exact))}
     return sorted(codes | failed)
 
 
-def split_runs(codes, guesses, max_runs):
-    """The code list cut at group starts into at most max_runs transients, each on the step of its
-    own fastest code, to the fewest time points in all."""
-    starts = [index for index, code in enumerate(codes)
-              if index > 0 and code[0] % GROUP == 0 and codes[index - 1][0] != code[0]]
+def hold_time(code, guess):
+    band, fine, settle = code
+    return (settle + SWEEP_PERIODS + 1) / (SLOW_MARGIN * guess)
 
-    def points(first, last):
-        chunk = guesses[first:last]
-        time = START_S + sum((settle + SWEEP_PERIODS + 1) / (SLOW_MARGIN * guess)
-                             for (_, _, settle), guess in zip(codes[first:last], chunk))
-        return time * SWEEP_POINTS * max(chunk)
+
+def split_runs(codes, guesses, steps, scan, max_runs):
+    """The code list cut into at most max_runs transients, each on the finest step of its codes,
+    to the fewest time points in all. Cuts fall at group starts, and always between a scan code
+    and another. The first code of each transient skips the start of the ring instead of its
+    settling. Returns (codes, guesses, step, scan) for each transient."""
+    changes = [index for index in range(1, len(codes)) if scan[index] != scan[index - 1]]
+    starts = [index for index, code in enumerate(codes)
+              if index > 0 and code[0] % GROUP == 0 and codes[index - 1][0] != code[0]
+              and index not in changes]
+    if len(changes) + 1 > max_runs:
+        raise BenchError(f"{len(changes) + 1} kinds of sweep do not fit in {max_runs} runs")
+
+    def opening(code):
+        return (code[0], code[1], START_RISES)
+
+    def cost(first, last):
+        time = START_S + hold_time(opening(codes[first]), guesses[first])
+        time += sum(hold_time(code, guess) for code, guess in zip(codes[first + 1:last], guesses[first + 1:last]))
+        return time / min(steps[first:last])
 
     best = None
-    for count in range(min(max_runs - 1, len(starts)) + 1):
+    for count in range(min(max_runs - 1 - len(changes), len(starts)) + 1):
         for cuts in itertools.combinations(starts, count):
-            bounds = [0, *cuts, len(codes)]
-            total = sum(points(a, b) for a, b in zip(bounds, bounds[1:]))
+            bounds = [0, *sorted((*cuts, *changes)), len(codes)]
+            total = sum(cost(a, b) for a, b in zip(bounds, bounds[1:]))
             if best is None or total < best[0]:
                 best = (total, bounds)
     bounds = best[1]
-    return [(codes[a:b], guesses[a:b]) for a, b in zip(bounds, bounds[1:])]
+    return [([opening(codes[a]), *codes[a + 1:b]], guesses[a:b], min(steps[a:b]), scan[a])
+            for a, b in zip(bounds, bounds[1:])]
 
 
-def run_sweeps(header, netlist, folder, name, codes, guesses, max_runs):
-    sweeps = []
-    for index, (chunk, chunk_guesses) in enumerate(split_runs(codes, guesses, max_runs)):
-        step = 1 / (SWEEP_POINTS * max(chunk_guesses))
-        sweeps.append(Sweep(f"{name}_{index + 1}", chunk, chunk_guesses, step, START_S, SWEEP_PERIODS))
+def run_sweeps(header, netlist, folder, name, codes, guesses, steps, scan, max_runs):
+    sweeps, kinds = [], []
+    for index, (chunk, chunk_guesses, step, kind) in enumerate(split_runs(codes, guesses, steps, scan, max_runs)):
+        label = f"scan_{index + 1}" if kind else f"{name}_{index + 1}"
+        sweeps.append(Sweep(label, chunk, chunk_guesses, step, START_S, SWEEP_PERIODS))
+        kinds.append(kind)
     results = spice_run.side_by_side([lambda sweep=sweep: run_with_retry(sweep, header, netlist, folder)
                                       for sweep in sweeps], WORKERS)
-    points = [point for measured, _ in results for point in measured]
+    measured = []
+    for (points, _), kind in zip(results, kinds):
+        for point in points:
+            point["scan"] = kind
+            measured.append(point)
     runs = [f"{sweep.name} ({len(sweep.codes)} codes, {sweep.stop * 1e9:.1f} ns, "
             f"step {sweep.step * 1e12:.3g} ps, {cpu:.1f} s{', ' + sweep.note if sweep.note else ''})"
             for sweep, (_, cpu) in zip(sweeps, results)]
-    return points, sum(cpu for _, cpu in results), runs
-
-
-def nearest_band(ranges, target=TARGET_HZ):
-    """Band whose middle of the fine range is nearest the target, with both neighbours measured."""
-    candidates = [band for band in ranges if band - 1 in ranges and band + 1 in ranges]
-    if not candidates:
-        raise BenchError("no band with both neighbours measured at both fine ends")
-    return min(candidates, key=lambda band: (abs(sum(ranges[band]) / 2 - target), band))
+    return measured, sum(cpu for _, cpu in results), runs
 
 
 def bench(header, netlist, run_dir):
@@ -289,6 +370,7 @@ def bench(header, netlist, run_dir):
          lambda: dco_points.run_point(header, netlist, folder, BAND_TOP, 0)], WORKERS)
     cpu += sum(point["cpu_s"] for point in ends)
     law = TimeLaw(ends[0]["f"], ends[1]["f"])
+    end_points = {(0, FINE_TOP): ends[0], (BAND_TOP, 0): ends[1]}
     log.append(f"reference points: band 0 fine 511 {ends[0]['f'] / 1e9:.5f} GHz, "
                f"band 127 fine 0 {ends[1]['f'] / 1e9:.5f} GHz ({ends[0]['run']} {ends[0]['cpu_s']:.1f} s, "
                f"{ends[1]['run']} {ends[1]['cpu_s']:.1f} s)")
@@ -305,27 +387,32 @@ def bench(header, netlist, run_dir):
                 measured[code] = point
                 failed.pop(code, None)
 
-    codes = first_pass(law)
+    codes, scan = first_pass(law)
     guesses = [law.guess(band, fine) for band, fine, _ in codes]
-    points, seconds, runs = run_sweeps(header, netlist, folder, "sweep", codes, guesses, MAX_RUNS)
+    steps = code_steps(guesses, scan)
+    points, seconds, runs = run_sweeps(header, netlist, folder, "sweep", codes, guesses, steps, scan, MAX_RUNS)
     cpu += seconds
     store(points)
 
     # codes near the window, too coarse or too short, on a step and guess of their own
     for round_number in range(RETRY_ROUNDS):
-        missing = missing_codes(measured, failed)
+        missing = missing_codes(measured, failed, end_points)
         if not missing:
             break
-        known = {code: point["f"] for code, point in measured.items()} | failed
-        codes = ordered_codes([(band, (fine,)) for band, fine in missing], settle_all=SETTLE_OFF_CYCLES)
+        known = {code: point["f"] for code, point in {**end_points, **measured}.items()} | failed
+        wanted = [(band, tuple(fine for code_band, fine in missing if code_band == band))
+                  for band in sorted({band for band, _ in missing})]
+        codes = ordered_codes(wanted)
         guesses = [law.guess(band, fine, known) for band, fine, _ in codes]
+        scan = [False] * len(codes)
+        steps = code_steps(guesses, scan)
         points, seconds, more = run_sweeps(header, netlist, folder, f"again{round_number + 1}", codes,
-                                           guesses, WORKERS)
+                                           guesses, steps, scan, WORKERS)
         cpu += seconds
         store(points)
         runs += more
     else:
-        if missing_codes(measured, failed):
+        if missing_codes(measured, failed, end_points):
             raise BenchError(f"codes near the window still unmeasured after {RETRY_ROUNDS} more sweeps")
 
     table = ["band fine f_hz points_a_cycle run"]
@@ -334,16 +421,16 @@ def bench(header, netlist, run_dir):
     (folder / "codes.txt").write_text("\n".join(table) + "\n")
 
     # sweep against the reference points
-    for point in ends:
-        band, fine = (0, FINE_TOP) if point is ends[0] else (BAND_TOP, 0)
-        if (band, fine) in measured:
-            difference = measured[(band, fine)]["f"] / point["f"] - 1
-            log.append(f"sweep against run_point at band {band} fine {fine}: {difference * 1e6:+.0f} ppm")
+    for code, point in end_points.items():
+        if code in measured and not measured[code]["scan"]:
+            difference = measured[code]["f"] / point["f"] - 1
+            log.append(f"sweep against run_point at band {code[0]} fine {code[1]}: {difference * 1e6:+.0f} ppm")
 
     # range and overlap
-    frequencies = [point["f"] for point in measured.values()] + [point["f"] for point in ends]
-    ranges = {band: (measured[(band, 0)]["f"], measured[(band, FINE_TOP)]["f"])
-              for band in range(BAND_TOP + 1) if (band, 0) in measured and (band, FINE_TOP) in measured}
+    exact = {code: point for code, point in measured.items() if not point["scan"]}
+    frequencies = [point["f"] for point in exact.values()] + [point["f"] for point in ends]
+    ranges = {band: (exact[(band, 0)]["f"], exact[(band, FINE_TOP)]["f"])
+              for band in range(BAND_TOP + 1) if (band, 0) in exact and (band, FINE_TOP) in exact}
     try:
         overlap = band_overlap(ranges)
     except ValueError as error:
@@ -352,27 +439,15 @@ def bench(header, netlist, run_dir):
                       for fine in (0, FINE_TOP)
                       if (band, fine) in measured and (band + 1, fine) in measured
                       and measured[(band + 1, fine)]["f"] >= measured[(band, fine)]["f"]]
-    log.append(f"band sweep: {len(measured)} codes in {'; '.join(runs)}")
+    scanned = sum(point["scan"] for point in measured.values())
+    log.append(f"band sweep: {len(measured) - scanned} codes on {SWEEP_POINTS} points a 6 GHz cycle and "
+               f"{scanned} scan codes in {'; '.join(runs)}")
     log.append(f"smallest overlap at bands "
                f"{overlap['pair'][0]}/{overlap['pair'][1]} of {overlap['pairs']} pairs; "
                f"band order reversed after bands {sorted(set(reversed_pairs)) or 'none'}")
 
-    # fine curve and band step at the band nearest 6 GHz
-    band = nearest_band(ranges)
-    curve, seconds, sweep = dco_points.fine_sweep(header, netlist, folder, band, *ranges[band])
-    cpu += seconds
-    try:
-        linearity = dco_points.fine_linearity(dco_points.fine_boundary_codes(), [point["f"] for point in curve])
-    except ValueError as error:
-        raise BenchError(f"fine curve: {error}") from None
-    middles = {neighbour: {"f": sum(ranges[neighbour]) / 2} for neighbour in (band - 1, band, band + 1)}
-    band_step = dco_points.band_step_codes(middles, band, linearity["mean_step_hz"])
-    log.append(f"fine curve at band {band} ({sweep.stop * 1e9:.1f} ns, {seconds:.1f} s{', ' + sweep.note if sweep.note else ''}): mean step {linearity['mean_step_hz'] / 1e6:.4f} MHz, "
-               f"smallest step {linearity['min_step_codes']:.3f} codes")
-
     figures = {"fmin_ghz": min(frequencies) / 1e9, "fmax_ghz": max(frequencies) / 1e9,
-               "overlap_pct": overlap["overlap_pct"], "band_step_codes": band_step,
-               "fine_dnl_codes": linearity["dnl_codes"], "cpu_s": cpu}
+               "overlap_pct": overlap["overlap_pct"], "cpu_s": cpu}
     return figures, log
 
 
