@@ -142,6 +142,21 @@ def test_segment_frequency_fails_on_too_few_rises():
         bench.segment_frequency(rises, 0.0, 1e-9, skip=2, periods=3)
 
 
+def test_whole_period_frequency_takes_odd_counts():
+    rises = [0.1e-9, 0.3e-9, 0.5e-9, 0.7e-9]
+    # after one settling rise, two whole periods of 0.2 ns
+    assert bench.whole_period_frequency(rises, 0.0, 1e-9, skip=1, periods=1) == pytest.approx(5e9)
+    # one period is enough, where segment_frequency wants an even count
+    assert bench.whole_period_frequency(rises[:3], 0.0, 1e-9, skip=1, periods=1) == pytest.approx(5e9)
+    with pytest.raises(bench.ShortSegment):
+        bench.segment_frequency(rises[:3], 0.0, 1e-9, skip=1, periods=1)
+
+
+def test_whole_period_frequency_fails_on_too_few_rises():
+    with pytest.raises(bench.ShortSegment, match="rises"):
+        bench.whole_period_frequency([0.1e-9, 0.3e-9], 0.0, 1e-9, skip=1, periods=1)
+
+
 # code order
 
 def test_band_cells_are_nested_inside_a_group():
@@ -389,6 +404,36 @@ def test_sweep_run_returns_a_short_segment_with_an_estimate(monkeypatch, tmp_pat
     assert results[1]["f"] is None
     assert results[1]["estimate"] == pytest.approx(3.0 * GHZ, rel=1e-3)
     assert results[2]["f"] == pytest.approx(6.5 * GHZ, rel=1e-3)
+
+
+def test_scan_sweep_measures_one_period_a_code(monkeypatch, tmp_path):
+    codes = [(5, 0, 4), (6, 0, 0), (7, 0, 0)]
+    sweep = bench.BandSweep("scan", codes, [6 * GHZ] * 3, 1 / (20 * 6 * GHZ), 0.5e-9)
+    # each code after the first is held for two cycles over the margin
+    assert sweep.segments[1]["end"] - sweep.segments[1]["switch"] == pytest.approx(2 / (bench.SLOW_MARGIN * 6 * GHZ))
+    fake_ngspice.sweep = sweep
+    fake_ngspice(monkeypatch, "Note: fine\n", frequencies=[6.2 * GHZ, 5.8 * GHZ, 6.3 * GHZ])
+    results, _ = sweep.run(tmp_path / "h.sp", tmp_path / "n.sp", tmp_path / "run")
+    assert [result["f"] / GHZ for result in results] == [pytest.approx(value, rel=3e-3) for value in (6.2, 5.8, 6.3)]
+
+
+def test_a_scan_sweep_is_run_again_as_a_scan_sweep(monkeypatch, tmp_path):
+    sweep = bench.BandSweep("scan", [(5, 0, 4), (6, 0, 0)], [6 * GHZ] * 2, 1 / (20 * 6 * GHZ), 0.5e-9)
+    fake_ngspice.sweep = sweep
+    fake_ngspice(monkeypatch, "Note: fine\n", frequencies=[6.2 * GHZ, 6.1 * GHZ])
+    fake = bench.dco_points.spice_run.run_counted
+    calls = []
+
+    def run_counted(argv, cwd, stream, limit_s=None):
+        calls.append(argv[-1])
+        if len(calls) == 1:
+            stream.write("doAnalyses: TRAN:  Timestep too small; time = 3.2e-10\n")
+            return 0, 2.0
+        return fake(argv, cwd, stream, limit_s)
+    monkeypatch.setattr(bench.dco_points.spice_run, "run_counted", run_counted)
+    results, _ = bench.run_with_retry(sweep, tmp_path / "h.sp", tmp_path / "n.sp", tmp_path / "run")
+    assert calls == ["scan.sp", "scan_retry1.sp"]
+    assert [round(result["f"] / 1e7) for result in results] == [620, 610]
 
 
 def test_sweep_run_fails_when_the_ring_stops(monkeypatch, tmp_path):

@@ -7,13 +7,15 @@ loaded by c2d, with each code input held by a kit inverter.
 
 Two single-code runs of dco_points.run_point (band 0 fine 511 and band 127 fine 0) give the ends
 of the range and a first guess of every band. Stepped-code transients then run through every
-band. Where the guessed range comes near 5.0 to 7.0 GHz, both fine ends of a band are measured
-on one common step of 50 points a 6 GHz cycle, and these codes alone set the overlap. Every other
-band is scanned once, at the fine end nearest the window, on 20 points a cycle or the step limit.
-A scan code only has to show that its band stays out of the window and holds no extreme of the
-range. It counts as outside when it clears the window by SCAN_TOLERANCE. One that does not is
-measured again on the common step with both fine ends of its band and its neighbours, and one
-that comes within SCAN_TOLERANCE of the range ends is measured again alone. fmin_ghz and fmax_ghz are the extremes of the point runs and the common-step codes.
+band, each code held for its settling and one or more whole periods. Where the guessed range
+comes near 5.0 to 7.0 GHz, both fine ends of a band are measured on one common step of 50 points
+a 6 GHz cycle, and these codes alone set the overlap. Every other band is scanned once, at the
+fine end nearest the window, on 20 points a cycle or the step limit. A scan code only has to show
+that its band stays out of the window and holds no extreme of the range. It counts as outside
+when it clears the window by SCAN_TOLERANCE. One that does not is measured again on the common
+step with both fine ends of its band and its neighbours, and one that comes within
+SCAN_TOLERANCE of the range ends is measured again alone. fmin_ghz and fmax_ghz are the extremes
+of the point runs and the common-step codes.
 
 The fine curve, its linearity and the band step in fine codes are figures of the model bench
 (fine_dnl_codes, fine_min_step_codes and band_step_codes, at -40 and 125 C), which runs the same
@@ -22,12 +24,13 @@ deck through the fine boundary codes of the band nearest 6 GHz.
 Accuracy. fmin_ghz and fmax_ghz come from the point runs on 100 points a cycle, within 0.1% of
 the converged frequency. The common step reads a code low by about 3.3e6 ppm over the square of
 its points a cycle, a smooth function of frequency that cancels in the overlap's ratio of
-differences. On sweeps of bands 28 to 35 at tt, 125 C and wire scale 1, the seven overlaps on
-common steps of 1.67, 2.54, 3.33 and 5 ps came within 1.1% of a band step of each other, so
-overlap_pct is good to 2% of a step. The common step matters: with the pair's bands in
-transients of 3.03 and 3.43 ps, the overlap at bands 31/32 moved by 4.9% of a step. A scan code reads up to 0.8% low
-on 20 points a cycle, and up to 0.5% more three periods after a band cell switched off, within
-SCAN_TOLERANCE.
+differences, so overlap_pct is good to 3% of a band step. On a transient through bands 28 to 35
+at tt, 125 C and wire scale 1, the seven overlaps on common steps of 1.67, 2.54, 3.33 and 5 ps
+with two periods a code came within 1.1% of a step of each other, and with one period a code on
+3.33 ps within 2.5% of those on 1.67 ps. With the two bands of a pair in transients on different
+steps (3.03 and 3.43 ps), the overlap at bands 31/32 moved by 4.9% of a step. A scan code reads
+up to 0.8% low on 20 points a cycle, and up to 0.8% more one period after a band cell switched
+off three periods before, within SCAN_TOLERANCE.
 """
 
 import argparse
@@ -58,7 +61,9 @@ SETTLE_CYCLES = 2
 # a cell switched off has its plate pulled up through its resistor (about 1.3 ns at tt), so
 # the period takes five cycles to come within 0.01%
 SETTLE_OFF_CYCLES = 5
-SWEEP_PERIODS = 2
+# one whole period a code at least: an odd count keeps the fixed step's alternate-cycle error,
+# under 50 ppm at 50 points a cycle and 300 ppm at 20
+SWEEP_PERIODS = 1
 # every code near the window runs on one step, 50 points a 6 GHz cycle, so that the step's own
 # error is a smooth function of frequency and cancels in the overlap
 SWEEP_POINTS = 50
@@ -70,13 +75,13 @@ START_RISES = 4
 MIN_POINTS = 30
 # near the window the guessed middle ran up to 4% slow of the measured one, never fast, so the
 # margin below the window is the wider
-WINDOW_MARGIN = (1.1, 1.06)
+WINDOW_MARGIN = (1.1, 1.04)
 MAX_RUNS = 8
 RETRY_ROUNDS = 3
 # sweeps run side by side, one ngspice thread each; four keep the cores busy when few jobs are left
 WORKERS = 4
 
-# a step over 9 ps stalled the start of a slow band at -40 C, and one over 11 ps at 125 C
+# a step of 9 ps stalled ngspice on a slow band at -40 C, and one of 11 ps at 125 C
 STEP_LIMIT = 6e-12
 
 # scan of the bands away from the window
@@ -303,6 +308,45 @@ def hold_time(code, guess):
     return (settle + SWEEP_PERIODS + 1) / (SLOW_MARGIN * guess)
 
 
+def whole_period_frequency(rises, start, end, skip, periods):
+    """Frequency over every whole period between start and end after the first skip rises, at
+    least periods of them, odd counts too."""
+    inside = [value for value in rises if start < value < end]
+    usable = inside[skip:]
+    if len(usable) < periods + 1:
+        raise ShortSegment(inside, f"{len(inside)} rises between {start * 1e9:.4f} and {end * 1e9:.4f} ns, "
+                           f"{skip + periods + 1} needed")
+    span = usable[-1] - usable[0]
+    if not span > 0:
+        raise BenchError("rises out of order")
+    return (len(usable) - 1) / span
+
+
+class BandSweep(Sweep):
+    """A sweep whose codes are each measured by whole_period_frequency."""
+
+    def __init__(self, name, codes, guesses, step, start_s, periods=SWEEP_PERIODS, margin=SLOW_MARGIN,
+                 edge=dco_points.EDGE_S):
+        super().__init__(name, codes, guesses, step, start_s, periods, margin, edge)
+
+    def measure(self, time, out, supply):
+        rises = rising_crossings(time, out, np.max(supply) / 2)
+        results = []
+        for segment in self.segments:
+            result = {"band": segment["band"], "fine": segment["fine"], "run": self.name}
+            try:
+                frequency = whole_period_frequency(rises, segment["switch"], segment["end"], segment["settle"],
+                                           self.periods)
+                result.update(f=frequency, points=1 / (frequency * self.step))
+            except ShortSegment as error:
+                if len(error.rises) < 2:
+                    raise BenchError(f"{self.name}: the ring stopped at band {segment['band']} "
+                                     f"fine {segment['fine']}") from None
+                result.update(f=None, estimate=1 / (error.rises[-1] - error.rises[-2]))
+            results.append(result)
+        return results
+
+
 def split_runs(codes, guesses, steps, scan, max_runs):
     """The code list cut into at most max_runs transients, each on the finest step of its codes,
     to the fewest time points in all. Cuts fall at group starts, and always between a scan code
@@ -339,7 +383,7 @@ def run_sweeps(header, netlist, folder, name, codes, guesses, steps, scan, max_r
     sweeps, kinds = [], []
     for index, (chunk, chunk_guesses, step, kind) in enumerate(split_runs(codes, guesses, steps, scan, max_runs)):
         label = f"scan_{index + 1}" if kind else f"{name}_{index + 1}"
-        sweeps.append(Sweep(label, chunk, chunk_guesses, step, START_S, SWEEP_PERIODS))
+        sweeps.append(BandSweep(label, chunk, chunk_guesses, step, START_S))
         kinds.append(kind)
     results = spice_run.side_by_side([lambda sweep=sweep: run_with_retry(sweep, header, netlist, folder)
                                       for sweep in sweeps], WORKERS)

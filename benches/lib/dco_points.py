@@ -429,8 +429,8 @@ def run_with_retry(sweep, header, netlist, folder):
             if "too small" not in str(error):
                 raise
             lost += attempts[-1].cpu
-        attempts.append(Sweep(f"{sweep.name}_retry{len(attempts)}", sweep.codes, sweep.guesses, step,
-                              sweep.start_s, sweep.periods, sweep.margin, edge))
+        attempts.append(type(sweep)(f"{sweep.name}_retry{len(attempts)}", sweep.codes, sweep.guesses, step,
+                                    sweep.start_s, sweep.periods, sweep.margin, edge))
     else:
         measured, cpu = attempts[-1].run(header, netlist, folder)
     if len(attempts) > 1:
