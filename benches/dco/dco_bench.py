@@ -24,13 +24,14 @@ deck through the fine boundary codes of the band nearest 6 GHz.
 Accuracy. fmin_ghz and fmax_ghz come from the point runs on 100 points a cycle, within 0.1% of
 the converged frequency. The common step reads a code low by about 3.3e6 ppm over the square of
 its points a cycle, a smooth function of frequency that cancels in the overlap's ratio of
-differences, so overlap_pct is good to 3% of a band step. On a transient through bands 28 to 35
-at tt, 125 C and wire scale 1, the seven overlaps on common steps of 1.67, 2.54, 3.33 and 5 ps
-with two periods a code came within 1.1% of a step of each other, and with one period a code on
-3.33 ps within 2.5% of those on 1.67 ps. With the two bands of a pair in transients on different
-steps (3.03 and 3.43 ps), the overlap at bands 31/32 moved by 4.9% of a step. A scan code reads
-up to 0.8% low on 20 points a cycle, and up to 0.8% more one period after a band cell switched
-off three periods before, within SCAN_TOLERANCE.
+differences. Settling and the alternate-cycle error of a single period remain, and leave
+overlap_pct good to 2% of its value. On a transient through bands 28 to 35 at tt, 125 C and wire
+scale 1, the seven overlaps (240 to 353%) with one period a code on 3.33 ps came within 2.5 of
+those with two periods on 1.67 ps. At tt, -40 C and wire scale 2, the bench's 155.6% at bands
+31/32 came within 0.2 of a 1.67 ps transient's 155.7%. With the two bands of a pair in
+transients on different steps (3.03 and 3.43 ps), the overlap at bands 31/32 at tt, 125 C moved
+by 4.9. A scan code reads up to 0.8% low on 20 points a cycle, and up to 0.8% more one period
+after a band cell switched off three periods before, within SCAN_TOLERANCE.
 """
 
 import argparse
