@@ -220,9 +220,10 @@ def ordered_codes(wanted, scan=()):
 
 
 def first_pass(law):
-    """Codes and whether each is a scan code: both fine ends of every band whose guessed range comes near
-    the window, and one scan code of every other band, fine 0 above the window and fine 511 below
-    it. The point runs stand for the bank's outer fine ends, band 0 fine 511 and band 127 fine 0."""
+    """Codes and whether each is a scan code: both fine ends of every band whose guessed range
+    comes near the window, and one scan code of every other band, fine 0 above the window and
+    fine 511 below it. The point runs stand for the bank's outer fine ends, band 0 fine 511 and
+    band 127 fine 0."""
     low, high = WINDOW_HZ
     wanted, scan = [], set()
     for band in range(BAND_TOP + 1):
@@ -244,8 +245,11 @@ def code_steps(guesses, scan):
     of SWEEP_POINTS a 6 GHz cycle for every other code unless its guess asks for a finer one.
     None is over STEP_LIMIT."""
     common = 1 / (SWEEP_POINTS * TARGET_HZ)
-    return [min(1 / (SCAN_POINTS * guess) if flag else min(common, SLOW_MARGIN / (MIN_POINTS * guess)), STEP_LIMIT)
-            for guess, flag in zip(guesses, scan)]
+    steps = []
+    for guess, flag in zip(guesses, scan):
+        wanted = 1 / (SCAN_POINTS * guess) if flag else min(common, SLOW_MARGIN / (MIN_POINTS * guess))
+        steps.append(min(wanted, STEP_LIMIT))
+    return steps
 
 
 def tolerance(point):
@@ -253,7 +257,7 @@ def tolerance(point):
 
 
 def missing_codes(measured, failed=(), ends=None):
-    """Codes still to run on 50 points a cycle: the failed codes, both fine ends of every band not
+    """Codes still to run on the common step: the failed codes, both fine ends of every band not
     shown to stay out of the window and of its neighbours, every code measured on too few points a
     cycle, and every scan code that may be an extreme of the range.
 
