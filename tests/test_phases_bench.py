@@ -217,3 +217,93 @@ def test_flattened_missing_file(tmp_path):
     top.write_text(".include gone.sp\n")
     with pytest.raises(phases.BenchError):
         phases.flattened(top)
+
+
+BIAS_LOG = """Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+en = 6.9999986272e-01
+n.xbias.nn1a#di = 8.9698245671e-02
+vbn = 3.5449032469e-01
+vdd = 7.0000000000e-01
+xbias.ng = 3.4617954925e-01
+xbias.pg = 3.4633142572e-01
+"""
+
+
+def test_bias_start_nodes():
+    nodes = phases.bias_start(BIAS_LOG)
+    assert nodes == pytest.approx({"v(xtop.vbn)": 0.35449032469, "v(xtop.xbias.ng)": 0.34617954925,
+                                   "v(xtop.xbias.pg)": 0.34633142572}, abs=1e-12)
+    deck = phases.run_deck(nodes)
+    assert deck.startswith(".ic v(xtop.vbn)=0.35449 v(xtop.xbias.ng)=0.34618 v(xtop.xbias.pg)=0.346331\n")
+    analysis = deck.splitlines()[1].split()
+    assert analysis[0] == ".tran"
+    assert float(analysis[2]) == pytest.approx(phases.stop_time(), rel=1e-5)
+    assert float(analysis[3]) == pytest.approx(phases.SETTLE - 2 * phases.STEP, rel=1e-5)
+
+
+@pytest.mark.parametrize("log", [
+    BIAS_LOG.replace("vbn = 3.5449032469e-01\n", ""),
+    BIAS_LOG.replace("xbias.ng = 3.4617954925e-01\nxbias.pg = 3.4633142572e-01\n", ""),
+    BIAS_LOG + "vbn = 3.5e-01\n",
+    BIAS_LOG.replace("vbn = 3.5449032469e-01", "vbn = 9.1e-01"),
+    BIAS_LOG.replace("xbias.pg = 3.4633142572e-01", "xbias.pg = nan"),
+    "",
+])
+def test_bias_start_rejects(log):
+    with pytest.raises(phases.BenchError):
+        phases.bias_start(log)
+
+
+def ring(band, offset=0.0):
+    """A band law with 6 GHz between bands 35 and 36, shifted by offset bands."""
+    return 6.0e9 * (1 + 0.0268 * 35.4) / (1 + 0.0268 * (band - offset))
+
+
+def counted(law):
+    asked = []
+
+    def measure(bands):
+        asked.extend(band for band in bands if band not in asked)
+        return {band: law(band) for band in asked}
+    return measure, asked
+
+
+@pytest.mark.parametrize("offset, nearest", [(0.0, 35), (0.3, 36), (-20.0, 15), (60.0, 95)])
+def test_nearest_band_by_secant(offset, nearest):
+    measure, asked = counted(lambda band: ring(band, offset))
+    assert phases.nearest_band(measure, 32) == nearest
+    assert len(asked) <= 5
+
+
+def test_nearest_band_picks_the_nearer_side():
+    # 6 GHz a quarter and three quarters of a band step below band 50
+    for fraction, nearest in ((0.25, 50), (0.75, 51)):
+        law = lambda band: 6.0e9 * (1 + 0.0268 * (50 + fraction)) / (1 + 0.0268 * band)
+        measure, _ = counted(law)
+        assert phases.nearest_band(measure, 32) == nearest
+
+
+def test_nearest_band_bent_law():
+    # a period that bends at the fast end of the bank still closes on its bracket
+    law = lambda band: 1 / (1 / 12e9 + 2.2e-12 * band + 0.004e-12 * band ** 2)
+    measure, asked = counted(law)
+    band = phases.nearest_band(measure, 32)
+    assert law(band - 1) > 6.0e9 > law(band + 1)
+    assert len(asked) <= 8
+
+
+@pytest.mark.parametrize("scale", [0.5, 3.0])
+def test_nearest_band_out_of_range(scale):
+    measure, _ = counted(lambda band: scale * ring(band))
+    with pytest.raises(phases.BenchError, match="no band brackets"):
+        phases.nearest_band(measure, 32)
+
+
+def test_period_estimate():
+    points = {30: ring(30), 40: ring(40)}
+    assert phases.period_estimate(points) == pytest.approx(35.4, abs=1e-6)
+    assert phases.period_estimate({32: ring(32)}) == pytest.approx(35.4, abs=1e-6)
+    with pytest.raises(phases.BenchError):
+        phases.period_estimate({30: ring(40), 40: ring(30)})
+    with pytest.raises(phases.BenchError):
+        phases.period_estimate({})

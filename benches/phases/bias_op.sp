@@ -1,4 +1,4 @@
-* bias operating point, the start of vbn in the lane deck
+* bias operating point, the start of the bias block's nodes in the lane deck
 .include hdr.sp
 .include cells.sp
 .include kit.sp
@@ -13,7 +13,7 @@ pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
 set num_threads=1
 op
 set numdgt=10
-print v(vbn)
+print all
 quit
 .endc
 .end

@@ -42,7 +42,9 @@ TARGET_HZ = 6.0e9
 LANE_PERIOD = 2 / TARGET_HZ
 # 100 points a DCO cycle: on seed 1 with no mismatch at tt its spacings came within 0.05 ps,
 # its duty within 0.03 ps and its lane period within 0.03% of those on 200 points, on 60% of
-# the CPU
+# the CPU. The step beats with a clock that runs close to 6 GHz: seed 12 at tt, run for 12 ns,
+# wanders 1.91 to 2.12 ps in spacing error, 0.70 to 0.77 ps in duty and 0.34 to 0.51% in swing
+# spread with a period of 4.5 ns, against 2.02 ps, 0.75 ps and 0.42% on 200 points.
 STEP = 1 / (100 * TARGET_HZ)
 TRIM_CODE = 8
 FINE_LOW, FINE_HIGH = 128, 384
@@ -51,13 +53,20 @@ FINE_LOW, FINE_HIGH = 128, 384
 VT_AREA_COEFFICIENT = 1.1e-3 * 1e-6
 FIN_WIDTH = 70.5e-9
 
-# the divider runs from 0.3 ns and the spacing holds to 0.05 ps from 1.2 ns, while
-# the swings still grow slowly with vbn, which dips as the bias core starts
-SETTLE = 2e-9
-MEASURE_CYCLES = 6
-MIN_CYCLES = 3
+# the divider runs from 0.6 ns and the spacing holds from 0.7 ns, while the swings grow with
+# vbn, which dips as the supply ramps and is back within 2 mV of its operating point at 1.3 ns
+# (seed 12 at tt)
+SETTLE = 1.3e-9
+# whole lane cycles measured after SETTLE; the run lasts one more, wherever lane 0 first rises
+MIN_CYCLES = 2
 # the code is found on the oscillator deck, so the whole deck runs a little off 6 GHz
 PERIOD_TOLERANCE = 0.02
+# the band only has to be the nearest, so the band search runs at the architecture's 50 points
+# a cycle for frequency
+SEARCH_STEP = 1 / (50 * TARGET_HZ)
+SEARCH_ROUNDS = 8
+# relative period step a band, as in dco_points.default_guess
+BAND_SLOPE = 0.0268
 # a divider that slips or runs free is a result of the design, not of the bench
 DIVIDE_TOLERANCE = 0.01
 
@@ -177,7 +186,7 @@ def lane_cycles(waves, start):
     differential wave."""
     lanes = [differential(waves, pair) for pair in LANES]
     time = lanes[0][0]
-    if time[-1] < start + (MIN_CYCLES + 1) * LANE_PERIOD:
+    if time[-1] < (start + (MIN_CYCLES + 1) * LANE_PERIOD) * (1 - 1e-9):
         raise BenchError(f"the waves end at {time[-1] * 1e9:.3f} ns")
     for lane, (_, wave) in enumerate(lanes):
         rises = crossings(time, wave)
@@ -243,7 +252,7 @@ def swing_spread(swings):
 def duty_error(waves, start):
     """(T_high - T_low) / 2 of ckp - ckn (s), the mean over the whole clock cycles after start."""
     time, clock = differential(waves, CLOCK)
-    if time[-1] < start + (MIN_CYCLES + 1) * LANE_PERIOD:
+    if time[-1] < (start + (MIN_CYCLES + 1) * LANE_PERIOD) * (1 - 1e-9):
         raise BenchError(f"the waves end at {time[-1] * 1e9:.3f} ns")
     rises = crossings(time, clock)
     rises = rises[rises >= start]
@@ -347,7 +356,7 @@ def code_drivers(name, code, width):
 
 
 def stop_time():
-    return SETTLE + (MEASURE_CYCLES + 0.5) * LANE_PERIOD
+    return SETTLE + (MIN_CYCLES + 1) * LANE_PERIOD
 
 
 def write_seed(folder, header, netlist_text, kit_text, band, fine, seed):
@@ -381,23 +390,38 @@ def ngspice(folder, deck):
 
 
 def bias_start(text):
-    """vbn from the bias deck's log."""
-    found = re.findall(r"(?m)^v\(vbn\) = (\S+)$", text)
-    if len(found) != 1:
-        raise BenchError(f"the bias deck printed vbn {len(found)} times")
-    value = spice_number(found[0])
-    if not 0 <= value < 0.8:
-        raise BenchError(f"the bias deck gave vbn = {value:.4g} V")
-    return value
+    """Node voltages of the bias block from the bias deck's log, named as in the lane deck
+    ({"v(xtop.vbn)": volts, "v(xtop.xbias.ng)": volts, ...})."""
+    found = re.findall(r"(?m)^(vbn|xbias\.\w+) = (\S+)$", text)
+    names = [name for name, _ in found]
+    if names.count("vbn") != 1:
+        raise BenchError(f"the bias deck printed vbn {names.count('vbn')} times")
+    if len(names) == 1 or len(set(names)) != len(names):
+        raise BenchError("the bias deck printed no node of the bias block, or one twice")
+    nodes = {f"v(xtop.{name})": spice_number(value) for name, value in found}
+    vbn = nodes["v(xtop.vbn)"]
+    if not 0 <= vbn < 0.8:
+        raise BenchError(f"the bias deck gave vbn = {vbn:.4g} V")
+    return nodes
+
+
+def run_deck(nodes):
+    """The lane deck's start and analysis: every bias node at its operating point, and waves
+    kept from the settling time on."""
+    # the 500 fF bias filter takes about 10 ns to charge through the mirror, so the whole bias
+    # block starts at its operating point. en still lags the supply ramp by about 0.2 ns and
+    # holds the block off, so vbn dips to 0.30 V, against 0.26 V with vbn alone set.
+    start = " ".join(f"{name}={value:.6g}" for name, value in nodes.items())
+    return f".ic {start}\n.tran {STEP:.9g} {stop_time():.9g} {SETTLE - 2 * STEP:.9g} {STEP:.9g}\n"
 
 
 def run_seed(folder):
     """Run one seed's bias and lane decks; the lane waves, the start of vbn and the CPU seconds
     of both."""
     text, bias_cpu = ngspice(folder, "bias_op.sp")
-    vbn = bias_start(text)
-    (folder / "run.sp").write_text(f".param vbn_start={vbn:.6g}\n"
-                                   f".tran {STEP:.6g} {stop_time():.6g} 0 {STEP:.6g}\n")
+    nodes = bias_start(text)
+    vbn = nodes["v(xtop.vbn)"]
+    (folder / "run.sp").write_text(run_deck(nodes))
     raw = folder / "phases.raw"
     if raw.exists():
         raw.unlink()
@@ -425,10 +449,67 @@ def measure_seed(folder):
 
 # dco code
 
+def period_estimate(points, target=TARGET_HZ):
+    """Band (a real number) whose fine 256 runs at target, from the measured bands ({band: Hz}).
+    The period is close to linear in the band code: two points give the line through the two
+    nearest the target period, one point gives the line of dco_points.default_guess through it."""
+    if not points or not all(value > 0 for value in points.values()):
+        raise BenchError(f"no measured band to estimate from: {points}")
+    period = 1 / target
+    if len(points) == 1:
+        (band, frequency), = points.items()
+        return ((1 + BAND_SLOPE * band) * frequency / target - 1) / BAND_SLOPE
+    nearest = sorted(points, key=lambda band: (abs(1 / points[band] - period), band))[:2]
+    (low, high) = sorted(nearest)
+    rise = 1 / points[high] - 1 / points[low]
+    if not rise > 0:
+        raise BenchError(f"band {high} is not slower than band {low}")
+    return low + (period - 1 / points[low]) * (high - low) / rise
+
+
+def nearest_band(measure, first):
+    """Band whose fine 256 is nearest 6 GHz; measure(bands) returns {band: Hz} of the bands asked
+    for and of every band measured before."""
+    points = measure([first])
+    tried = set()
+    for _ in range(SEARCH_ROUNDS):
+        band = min(max(int(math.floor(period_estimate(points))), 0), dco_points.BAND_TOP - 1)
+        # a pair already measured that missed gives the side to step to
+        while band in tried and 0 <= band < dco_points.BAND_TOP:
+            band += 1 if points[band + 1] > TARGET_HZ else -1
+        if not 0 <= band < dco_points.BAND_TOP:
+            break
+        tried.add(band)
+        points = measure([band, band + 1])
+        upper, lower = points[band], points[band + 1]
+        if upper >= TARGET_HZ >= lower:
+            return band if upper - TARGET_HZ <= TARGET_HZ - lower else band + 1
+    raise BenchError(f"no band brackets 6 GHz after {SEARCH_ROUNDS} rounds: "
+                     + ", ".join(f"{band} at {value / 1e9:.3f} GHz" for band, value in sorted(points.items())))
+
+
 def dco_code(header, netlist, folder, workers):
-    """Band nearest 6 GHz at fine 256, then the fine code from the slope between two codes."""
+    """Band nearest 6 GHz at fine 256 on the oscillator deck at 50 points a 6 GHz cycle, then the
+    fine code from the slope between two codes."""
     points = {}
-    band = dco_points.nearest_band(header, netlist, folder, None, points)
+
+    def measure(bands):
+        new = [band for band in bands if band not in points]
+        runs = []
+        for band in new:
+            near = min(points, key=lambda known: abs(known - band)) if points else None
+            guess = dco_points.default_guess(band) if near is None else \
+                points[near]["f"] * (1 + BAND_SLOPE * near) / (1 + BAND_SLOPE * band)
+            runs.append(lambda band=band, guess=guess: dco_points.run_point(
+                header, netlist, folder, band, dco_points.FINE_MIDDLE, None, guess, SEARCH_STEP))
+        points.update(zip(new, spice_run.side_by_side(runs, workers)))
+        return {band: point["f"] for band, point in points.items()}
+
+    first = int(round((dco_points.default_guess(0) / TARGET_HZ - 1) / BAND_SLOPE))
+    band = nearest_band(measure, first)
+
+    # the fine pair keeps the oscillator deck's own step: at 50 points it read the ring slow and
+    # put the whole deck 0.12% faster (tt, band 35, fine 239 against 229)
     low, high = spice_run.side_by_side(
         [lambda code=code: dco_points.run_point(header, netlist, folder, band, code, None, points[band]["f"])
          for code in (FINE_LOW, FINE_HIGH)], workers)
@@ -440,7 +521,7 @@ def dco_code(header, netlist, folder, workers):
         raise BenchError(f"6 GHz needs fine code {fine} at band {band}")
     cpu = sum(point["cpu_s"] for point in points.values()) + low["cpu_s"] + high["cpu_s"]
     estimate = low["f"] + (fine - FINE_LOW) * slope
-    return band, fine, estimate, cpu
+    return band, fine, estimate, cpu, len(points) + 2
 
 
 def bench(header, netlist, folder, workers, band=None, fine=None, seeds=SEEDS):
@@ -452,9 +533,10 @@ def bench(header, netlist, folder, workers, band=None, fine=None, seeds=SEEDS):
     netlist_text = flattened(netlist)
     with_mismatch(netlist_text, min(seeds))
     search_cpu = 0.0
+    search_runs = 0
     estimate = float("nan")
     if band is None or fine is None:
-        band, fine, estimate, search_cpu = dco_code(header, netlist, folder / "dco", workers)
+        band, fine, estimate, search_cpu, search_runs = dco_code(header, netlist, folder / "dco", workers)
 
     kit_text = kitcells.extract(KIT_CELLS)
     folders = {seed: folder / f"seed{seed:02d}" for seed in seeds}
@@ -464,7 +546,7 @@ def bench(header, netlist, folder, workers, band=None, fine=None, seeds=SEEDS):
     (folder / "phases.json").write_text(json.dumps(
         {"band": band, "fine": fine, "estimate_hz": estimate, "seeds": by_seed}, indent=1) + "\n")
     figures = summary(by_seed)
-    figures.update(devices=devices[0], band=band, fine=fine, search_cpu_s=search_cpu,
+    figures.update(devices=devices[0], band=band, fine=fine, search_runs=search_runs, search_cpu_s=search_cpu,
                    cpu_s=search_cpu + sum(result["cpu_s"] for result in results))
     return figures, {seed: result["stopped"] for seed, result in by_seed.items() if "stopped" in result}
 

@@ -30,18 +30,14 @@ Xtop vdd 0 en band0 band1 band2 band3 band4 band5 band6
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 trim0 trim1 trim2 trim3
 + rstb ref early fcnt fdiv lane0p lane0n lane1p lane1n lane2p lane2n lane3p lane3n pll_top
 
-* the 500 fF bias filter takes about 10 ns to charge through the mirror, so
-* vbn starts at the bias block's own operating point
-.ic v(xtop.vbn)={vbn_start}
-
 .option method=trap reltol=2e-4
 .control
 pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
 set num_threads=1
 set filetype=binary
-save v(lane0p) v(lane0n) v(lane1p) v(lane1n) v(lane2p) v(lane2n) v(lane3p) v(lane3n) v(xtop.ckp) v(xtop.ckn) v(fdiv) v(xtop.vbn)
+save v(lane0p) v(lane0n) v(lane1p) v(lane1n) v(lane2p) v(lane2n) v(lane3p) v(lane3n) v(xtop.ckp) v(xtop.ckn)
 run
-write phases.raw v(lane0p) v(lane0n) v(lane1p) v(lane1n) v(lane2p) v(lane2n) v(lane3p) v(lane3n) v(xtop.ckp) v(xtop.ckn) v(fdiv) v(xtop.vbn)
+write phases.raw v(lane0p) v(lane0n) v(lane1p) v(lane1n) v(lane2p) v(lane2n) v(lane3p) v(lane3n) v(xtop.ckp) v(xtop.ckn)
 quit
 .endc
 .end
