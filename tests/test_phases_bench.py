@@ -254,9 +254,9 @@ def test_bias_start_rejects(log):
         phases.bias_start(log)
 
 
-def ring(band, offset=0.0):
-    """A band law with 6 GHz between bands 35 and 36, shifted by offset bands."""
-    return 6.0e9 * (1 + 0.0268 * 35.4) / (1 + 0.0268 * (band - offset))
+def ring(band, crossing=35.4, slope=0.0268):
+    """A band law whose period is linear in the band and crosses 6 GHz at crossing."""
+    return 6.0e9 * (1 + slope * crossing) / (1 + slope * band)
 
 
 def counted(law):
@@ -268,11 +268,12 @@ def counted(law):
     return measure, asked
 
 
-@pytest.mark.parametrize("offset, nearest", [(0.0, 35), (0.3, 36), (-20.0, 15), (60.0, 95)])
-def test_nearest_band_by_secant(offset, nearest):
-    measure, asked = counted(lambda band: ring(band, offset))
+@pytest.mark.parametrize("crossing, nearest", [(35.4, 35), (35.7, 36), (15.4, 15), (95.4, 95), (0.2, 0), (126.9, 127)])
+@pytest.mark.parametrize("slope", [0.02, 0.0268, 0.035])
+def test_nearest_band_by_secant(crossing, nearest, slope):
+    measure, asked = counted(lambda band: ring(band, crossing, slope))
     assert phases.nearest_band(measure, 32) == nearest
-    assert len(asked) <= 5
+    assert len(asked) <= (3 if slope == 0.0268 else 5)
 
 
 def test_nearest_band_picks_the_nearer_side():
@@ -292,9 +293,10 @@ def test_nearest_band_bent_law():
     assert len(asked) <= 8
 
 
-@pytest.mark.parametrize("scale", [0.5, 3.0])
-def test_nearest_band_out_of_range(scale):
-    measure, _ = counted(lambda band: scale * ring(band))
+@pytest.mark.parametrize("law", [lambda band: ring(band, -0.3), lambda band: ring(band, 127.4),
+                                 lambda band: 0.5 * ring(band), lambda band: 3.0 * ring(band)])
+def test_nearest_band_out_of_range(law):
+    measure, _ = counted(law)
     with pytest.raises(phases.BenchError, match="no band brackets"):
         phases.nearest_band(measure, 32)
 

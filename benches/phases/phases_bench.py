@@ -469,21 +469,19 @@ def period_estimate(points, target=TARGET_HZ):
 
 def nearest_band(measure, first):
     """Band whose fine 256 is nearest 6 GHz; measure(bands) returns {band: Hz} of the bands asked
-    for and of every band measured before."""
+    for and of every band measured before. Each round measures the band nearest the estimate and
+    then its neighbour towards 6 GHz."""
     points = measure([first])
-    tried = set()
     for _ in range(SEARCH_ROUNDS):
-        band = min(max(int(math.floor(period_estimate(points))), 0), dco_points.BAND_TOP - 1)
-        # a pair already measured that missed gives the side to step to
-        while band in tried and 0 <= band < dco_points.BAND_TOP:
-            band += 1 if points[band + 1] > TARGET_HZ else -1
-        if not 0 <= band < dco_points.BAND_TOP:
+        band = min(max(int(round(period_estimate(points))), 0), dco_points.BAND_TOP)
+        points = measure([band])
+        other = band + 1 if points[band] > TARGET_HZ else band - 1
+        if not 0 <= other <= dco_points.BAND_TOP:
             break
-        tried.add(band)
-        points = measure([band, band + 1])
-        upper, lower = points[band], points[band + 1]
-        if upper >= TARGET_HZ >= lower:
-            return band if upper - TARGET_HZ <= TARGET_HZ - lower else band + 1
+        points = measure([other])
+        fast, slow = sorted((band, other))
+        if points[fast] >= TARGET_HZ >= points[slow]:
+            return fast if points[fast] - TARGET_HZ <= TARGET_HZ - points[slow] else slow
     raise BenchError(f"no band brackets 6 GHz after {SEARCH_ROUNDS} rounds: "
                      + ", ".join(f"{band} at {value / 1e9:.3f} GHz" for band, value in sorted(points.items())))
 
