@@ -54,8 +54,8 @@ VT_AREA_COEFFICIENT = 1.1e-3 * 1e-6
 FIN_WIDTH = 70.5e-9
 
 # the divider runs from 0.6 ns and the spacing holds from 0.7 ns, while the swings grow with
-# vbn, which dips as the supply ramps and is back within 2 mV of its operating point at 1.3 ns
-# (seed 12 at tt)
+# vbn, which dips as the supply ramps and is back within 5 mV of its operating point at 1.3 ns
+# and 2 mV at 1.6 ns (seed 12 at tt; 1.7 and 2.0 ns with vbn alone set)
 SETTLE = 1.3e-9
 # whole lane cycles measured after SETTLE; the run lasts one more, wherever lane 0 first rises
 MIN_CYCLES = 2
