@@ -752,21 +752,29 @@ Oscillator range and bands
 The ``dco`` bench (``benches/dco/dco_bench.py``) runs the ``dco`` block on
 transistors, loaded by ``c2d``, at the corner's process, supply and passive
 spread, at -40 and 125 °C and at wire scale 1 and 2. Two single-code runs
-fix the range ends (band 0 at fine 511 and band 127 at fine 0). Stepped-code
-transients then sweep every band code from 0 to 127, each held for two
-cycles to settle (five after a band cell switches off) and measured over an
-even number of periods at 50 points a cycle. Bands that reach into 5.0 to
-7.0 GHz, and their neighbours, are measured at both fine ends. The overlap
-of a pair of adjacent band codes is the top of the slower band less the
-bottom of the faster one, as a share of the step between their mid-range
-frequencies. A pair counts when either band reaches into 5.0 to 7.0 GHz, and
-a pair out of order counts as -100%. The fine curve at the band nearest
-6 GHz is one transient through every 32-code and low-bit boundary on the
-step of the model bench (100 points a 6 GHz cycle).
+fix the range ends (band 0 at fine 511 and band 127 at fine 0) at 100 points
+a cycle, and ``fmin_ghz`` and ``fmax_ghz`` are the extremes of these and of
+the window's codes, within 0.1%. Stepped-code transients then run through
+every band code. Both fine ends of every band near 5.0 to 7.0 GHz, and of its
+neighbours, are measured on one common step of 50 points a 6 GHz cycle, and
+only these codes set the overlap. Every other band is scanned once at the
+fine end nearest the window, on 20 points a cycle with the step held to
+6 ps, and is measured again on the common step when it comes within 2% of
+the window or of the range ends, so a band out of order anywhere in the bank
+is still found. The overlap of a pair of adjacent band codes is the top of
+the slower band less the bottom of the faster one, as a share of the step
+between their mid-range frequencies. A pair counts when either band reaches
+into 5.0 to 7.0 GHz, and a pair out of order counts as -100%.
+``overlap_pct`` holds to 2% of its value. The fine curve, its DNL and the
+band step in fine codes come from the ``model`` bench, which measures them
+at both temperature ends of every corner and wire scale (see Loop model).
 
-The swept frequencies read 500 to 1000 ppm below single-code runs at 100
-points a cycle, nearly equally at neighbouring codes, so overlap and band
-step move by well under 1% of a step.
+Earlier revisions ran each window sweep on a step of its own, and a pair
+whose two bands fell in transients on different steps read up to 11% of a
+step off. The overlaps at tt -40 °C, wire scale 2 (152%) and ff -40 °C,
+wire scale 1 (367%) in the clean-clone CI run of commit cb9ec88 read 156%
+and 381% on the common step, and single transients through those pairs at
+200 points a 6 GHz cycle gave 155.7% and 382.6% (runs by hand).
 
 .. list-table:: DCO on transistors, ``dco`` bench (clean-clone CI run of commit cb9ec88)
    :header-rows: 1
@@ -844,9 +852,14 @@ buffers with their routes and lane inputs, and the feedback divider and
 detector behind the I pair with a 250 MHz reference. Each of the fixed seeds
 1 to 16 adds a threshold offset ``delvtrand`` to every one of the 458
 devices, drawn with σ = 1.1 mV·µm / √(nfin · 70.5 nm · L). The step is 100
-points a DCO cycle (on seed 1 with no mismatch at tt its spacings came
-within 0.05 ps of those at 200 points), the run settles for 2 ns and six
-lane cycles are measured.
+points a DCO cycle. Each seed starts every node of the bias block at its own
+operating point, settles for 1.3 ns and measures the whole lane cycles in
+the next 1.0 ns (at least two). The code comes from a secant search over the
+bands at fine 256 at 50 points a cycle, then the slope between fine 128 and
+384 on the oscillator deck's own step. At 100 points the step beats with a
+clock near 6 GHz, so each figure holds to about ±0.1 ps of spacing, ±0.15
+percentage points of swing spread and ±0.05 ps of duty (seed 12 at tt over
+12 ns against 200 points, runs by hand).
 
 The spacing error is the largest deviation of adjacent differential lane
 crossings (lane 0 to 1, 1 to 2, 2 to 3 and 3 to the next 0) from a quarter
