@@ -75,8 +75,13 @@ Band sweep stopped cold on a time step too small
    step too small at the enable net, with a singular matrix at the fine
    varactors' internal drain nodes, at every corner. A stopped sweep now
    runs again with code edges twice as slow, then on half the step, and
-   every attempt's CPU is counted. This is why the -40 °C jobs of the
-   ``dco`` bench take 460 to 553 s against about 400 s at 125 °C.
+   every attempt's CPU is counted. The stall depends on the step and the
+   band as well as the temperature: single-code decks at tt stalled at
+   11 ps and ran at 9 ps at 125 °C, and stalled at 9 ps and ran at 7 ps at
+   -40 °C, and at ff and -40 °C a band scan stalled at 4.4 ps. The retry
+   with slower code edges never mends a stall during start-up, and the
+   half-step rerun does. The ``dco`` bench's scan of the bands away from
+   the window therefore holds its step to 6 ps.
 
 Faulted band bank swept on a wrong guess
    With the band bank's top capacitor at half weight, the first sweep
