@@ -1,6 +1,7 @@
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 import dco_points
@@ -243,13 +244,22 @@ def fake_points(monkeypatch, law):
                 "run": f"b{band}_f{fine}_t{temperature}", "step": step}
     monkeypatch.setattr(dco_points, "run_point", run_point)
 
-    def fine_sweep(header, netlist, folder, band, bottom_hz, top_hz, name="fine"):
+    def fine_sweep(header, netlist, folder, band, bottom_hz, top_hz, name="fine", points=100, periods=4,
+                   cubic=False):
         temperature = dco_points.header_temperature(header)
-        calls.append((band, "sweep", temperature))
+        calls.append((band, "sweep", temperature, points, periods, cubic))
         points = [{"band": band, "fine": fine, "f": law(band, fine, temperature), "run": name}
                   for fine in dco_points.fine_boundary_codes()]
         return points, 1.0, type("FakeSweep", (), {"name": name})
     monkeypatch.setattr(dco_points, "fine_sweep", fine_sweep)
+
+    def band_sweep(header, netlist, folder, name, guesses, margin=dco_points.SLOW_MARGIN, points_a_cycle=None):
+        temperature = dco_points.header_temperature(header)
+        calls.append((tuple(sorted(guesses)), 256, temperature, name))
+        points = {band: {"f": law(band, 256, temperature), "power": 3e-3, "run": f"{Path(folder).name}/{name}",
+                         "coarse": points_a_cycle is not None} for band in guesses}
+        return points, 1.0
+    monkeypatch.setattr(dco_points, "band_sweep", band_sweep)
     return calls
 
 
@@ -294,9 +304,20 @@ def test_tuning_table(monkeypatch, tmp_path):
     step = law(band - 1, 256, 125) - law(band, 256, 125)
     assert figures["band_step_codes"] == pytest.approx(step / UNIT, rel=1e-6)
     assert table["cpu_s"] == len(calls)
-    assert all(fine == 256 for _, fine, temperature in calls if temperature == 25.0)
-    # one fine sweep at each fine temperature, at the header's own temperature copy
-    assert sorted(temperature for _, fine, temperature in calls if fine == "sweep") == [-40.0, 125.0]
+    assert all(call[1] == 256 for call in calls if call[2] == 25.0)
+    # one fine sweep at each fine temperature, at the header's own temperature copy, on the model's settings
+    sweeps = [call for call in calls if call[1] == "sweep"]
+    assert sorted(call[2] for call in sweeps) == [-40.0, 125.0]
+    assert all(call[3:] == (dco_points.TABLE_FINE_POINTS, dco_points.TABLE_FINE_PERIODS, True) for call in sweeps)
+    # the grid, its far bands apart, then the bands around 6 GHz, each at every temperature
+    bands = [call for call in calls if call[1] == 256]
+    for temperature in (-40.0, 25.0, 125.0):
+        grid = [call for call in bands if call[2] == temperature and call[3].startswith("grid")]
+        assert sorted(code for call in grid for code in call[0]) == dco_points.BAND_GRID
+        far = [code for call in grid if call[3] == "grid_far" for code in call[0]]
+        assert far and all(dco_points.default_guess(code) < dco_points.FAR_HZ for code in far)
+        assert len([call for call in bands if call[2] == temperature and call[3] == "near1"]) == 1
+    assert table["power_w"] == 3e-3
     assert table["runs"]["fine"] == {-40.0: ["t-40/fine"], 125.0: ["t125/fine"]}
 
 
@@ -363,3 +384,99 @@ def test_step_follows_the_guess(monkeypatch, tmp_path, guess, step):
     assert point["step"] == pytest.approx(step, rel=1e-9)
     tran = next(line for line in decks[0].read_text().splitlines() if line.startswith(".tran"))
     assert float(tran.split()[1]) == pytest.approx(step, rel=1e-5)
+
+
+# stepped band grid
+def test_band_cells_thermometer_and_binary():
+    assert dco_points.band_cells(0) == set()
+    assert dco_points.band_cells(3) == {"t1", "t2", "t3"}
+    assert dco_points.band_cells(35) == {"t1", "t2", "t3", "b5"}
+    assert dco_points.band_cells(127) == {f"t{cell}" for cell in range(1, 8)} | {"b3", "b4", "b5", "b6"}
+
+
+def test_grid_order_only_adds_cells_inside_a_chain():
+    order = dco_points.grid_order(dco_points.BAND_GRID + [34, 35, 36])
+    assert sorted(order) == sorted(set(dco_points.BAND_GRID + [34, 35, 36]))
+    offs = [after for before, after in zip(order, order[1:])
+            if not dco_points.band_cells(before) <= dco_points.band_cells(after)]
+    # 24, 36, 48, 80 and 96 are pairwise apart, so five chains and four codes after a cell switched off
+    assert len(offs) == 4
+
+
+def test_grid_codes_hold_longer_after_a_cell_switched_off():
+    codes = dco_points.grid_codes({8: 9e9, 16: 8e9, 24: 7e9})
+    assert [band for band, _, _ in codes] == [8, 24, 16]
+    assert codes[0][2] == codes[1][2] == dco_points.GRID_SETTLE_CYCLES
+    assert codes[2][2] == math.ceil(dco_points.GRID_OFF_SETTLE_S * 8e9) > dco_points.GRID_SETTLE_CYCLES
+    assert all(fine == 256 for _, fine, _ in codes)
+
+
+def grid_points(law, bands):
+    return {band: {"f": law(band)} for band in bands}
+
+
+@pytest.mark.parametrize("top, nearest", [(11.2e9, 35), (11.25e9, 36)])
+def test_grid_search_closes_on_the_nearest_band(top, nearest):
+    points = grid_points(lambda band: band_law(band, top), dco_points.BAND_GRID)
+    band, wanted = dco_points.grid_search(points)
+    assert band is None and wanted and min(wanted) <= nearest <= max(wanted)
+    points.update(grid_points(lambda band: band_law(band, top), wanted))
+    band, wanted = dco_points.grid_search(points)
+    assert band == nearest
+    points.update(grid_points(lambda band: band_law(band, top), wanted))
+    assert dco_points.grid_search(points) == (nearest, [])
+    assert {nearest - 1, nearest + 1} <= set(points)
+
+
+def test_grid_search_measures_a_coarse_bracket_again():
+    points = grid_points(lambda band: band_law(band), dco_points.BAND_GRID)
+    points[48]["coarse"] = True
+    band, wanted = dco_points.grid_search(points)
+    assert band is None and 48 in wanted and 32 not in wanted
+    points.update(grid_points(lambda band: band_law(band), wanted))
+    assert 48 not in dco_points.grid_search(points)[1]
+
+
+def test_grid_search_outside_the_bands_fails():
+    with pytest.raises(dco_points.PointError, match="outside"):
+        dco_points.grid_search(grid_points(lambda band: band_law(band, 30e9), dco_points.BAND_GRID))
+
+
+def sweep_waves(frequencies, segments, step, power_w=3e-3, vdd=0.7):
+    """Waves of a ring whose frequency is frequencies[k] inside segment k, its supply current
+    giving power_w."""
+    time = np.arange(0, segments[-1]["end"], step)
+    phase = np.zeros_like(time)
+    rate = np.select([(time >= s["switch"]) & (time < s["end"]) for s in segments], frequencies, frequencies[-1])
+    phase[1:] = np.cumsum(rate[:-1] * step)
+    out = vdd / 2 - vdd / 2 * np.cos(2 * np.pi * phase)
+    return {"time": time, "v(out)": out, "v(vdd_dco)": np.full_like(time, vdd),
+            "i(vdco)": np.full_like(time, -power_w / vdd)}
+
+
+def test_power_sweep_reads_each_code_and_its_power():
+    codes = [(34, 256, 3), (35, 256, 3), (36, 256, 3)]
+    frequencies = [6.1e9, 6.0e9, 5.9e9]
+    sweep = dco_points.PowerSweep("grid", codes, frequencies, 1 / (50 * 6e9), 1e-9, 2, cubic=True)
+    results = sweep.results(sweep_waves(frequencies, sweep.segments, sweep.step))
+    assert [result["band"] for result in results] == [34, 35, 36]
+    for result, frequency in zip(results, frequencies):
+        assert result["f"] == pytest.approx(frequency, rel=2e-5)
+        assert result["power"] == pytest.approx(3e-3, rel=1e-9)
+
+
+def test_cubic_crossings_beat_the_linear_ones_on_a_coarse_step():
+    # a step that no edge falls on
+    step = 1 / (40.3 * 6e9)
+    time = np.arange(0, 2e-9, step)
+    voltage = 0.35 + 0.35 * np.tanh(3 * np.sin(2 * np.pi * 6e9 * time))
+    expected = np.arange(1, 12) / 6e9
+    linear = dco_points.rising_crossings(time, voltage, 0.35)[:11]
+    cubic = dco_points.rising_crossings(time, voltage, 0.35, cubic=True)[:11]
+    assert np.max(np.abs(cubic - expected)) < 0.4 * np.max(np.abs(linear - expected))
+    assert np.max(np.abs(cubic - expected)) < 1e-14
+
+
+def test_cubic_crossings_fail_like_the_linear_ones():
+    with pytest.raises(dco_points.PointError):
+        dco_points.rising_crossings([0, 2, 1, 3], [0, 1, 0, 1], 0.5, cubic=True)

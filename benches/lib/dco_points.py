@@ -112,6 +112,22 @@ quit
 """
 SWEEP_DECK = BODY + SWEEP_TAIL
 
+# the same sweep with the supply current kept, for the power at each code
+POWER_SWEEP_TAIL = """.save v(out) v(vdd_dco) i(vdco)
+.tran {step:.12g} {stop:.12g} 0 {step:.12g}
+
+.control
+pre_osdi {osdi}
+set num_threads=1
+set filetype=binary
+run
+write {raw} v(out) v(vdd_dco) i(vdco)
+quit
+.endc
+.end
+"""
+POWER_SWEEP_DECK = BODY + POWER_SWEEP_TAIL
+
 
 class PointError(RuntimeError):
     pass
@@ -289,6 +305,33 @@ FINE_SLOW_MARGIN = 0.98
 # a guess of a band's fine range from its fine 256: the tt bank spans 5 to 8% of its band
 FINE_SPAN_GUESS = 0.08
 
+# the loop model's fine curves: two periods a code, with the crossings read on a cubic. At tt,
+# wire_scale 1 and band 35 their one-code steps came within 0.11 codes at -40 C and 0.07 codes at
+# 125 C of the four-period sweep read linearly, which itself moved by up to 0.10 and 0.08 codes
+# between two runs with other guesses. Two periods read linearly were 0.16 codes off at 125 C,
+# and 50 points a cycle with a cubic 0.35 codes at -40 C.
+TABLE_FINE_POINTS = 100
+TABLE_FINE_PERIODS = 2
+
+# the loop model's band grid, on the step of the point runs at 6 GHz
+GRID_POINTS = 100
+GRID_PERIODS = 2
+GRID_START_S = 2.0e-9
+# a code that only switches cells on settles within 3 cycles; a cell switched off has its plate
+# pulled up through its resistor (about 1.2 ns), so a code after one is held for 1.5 ns
+GRID_SETTLE_CYCLES = 3
+GRID_OFF_SETTLE_S = 1.5e-9
+# codes measured around the interpolated band at 6 GHz, so that the band and both neighbours
+# are in one more sweep
+GRID_CANDIDATES = (-1, 0, 1, 2)
+# the ss ring runs at 0.69 of the period law's guess at 125 C
+GRID_FIRST_MARGIN = 0.65
+# grid bands guessed below 4.5 GHz are far from the band at 6 GHz and only steer the band search,
+# whose counts resolve 0.5%, so they run in a transient of their own at 50 points of their fastest
+# cycle, about 0.1% low. A band that brackets 6 GHz is measured again with the bands around it.
+FAR_HZ = 4.5e9
+FAR_POINTS = 50
+
 
 class ShortSegment(PointError):
     def __init__(self, rises, message):
@@ -296,8 +339,9 @@ class ShortSegment(PointError):
         self.rises = list(rises)
 
 
-def rising_crossings(time, voltage, level):
-    """Times where voltage rises through level, linear between points."""
+def rising_crossings(time, voltage, level, cubic=False):
+    """Times where voltage rises through level, linear between points, or with cubic on the cubic
+    through the two points either side of each crossing."""
     time = np.asarray(time, dtype=float)
     voltage = np.asarray(voltage, dtype=float)
     if time.shape != voltage.shape or time.ndim != 1 or len(time) < 2:
@@ -306,13 +350,39 @@ def rising_crossings(time, voltage, level):
         raise PointError("time does not increase")
     index = np.nonzero((voltage[:-1] < level) & (voltage[1:] >= level))[0]
     share = (level - voltage[index]) / (voltage[index + 1] - voltage[index])
-    return time[index] + share * (time[index + 1] - time[index])
+    linear = time[index] + share * (time[index + 1] - time[index])
+    if not cubic or len(time) < 4 or not len(index):
+        return linear
+    return cubic_crossings(time, voltage, level, index, share)
+
+
+def cubic_crossings(time, voltage, level, index, share):
+    """Crossings of level inside the intervals at index, on the cubic through four points around
+    each, found by Newton's method from the linear share and kept inside the interval."""
+    first = np.clip(index - 1, 0, len(time) - 4)
+    rows = first[:, None] + np.arange(4)
+    width = time[index + 1] - time[index]
+    x = (time[rows] - time[index][:, None]) / width[:, None]
+    y = voltage[rows] - level
+    coefficients = np.linalg.solve(x[:, :, None] ** np.arange(4), y[:, :, None])[:, :, 0]
+    root = share.copy()
+    for _ in range(6):
+        value = np.sum(coefficients * root[:, None] ** np.arange(4), axis=1)
+        slope = np.sum(coefficients[:, 1:] * np.arange(1, 4) * root[:, None] ** np.arange(3), axis=1)
+        root = np.clip(root - value / np.where(slope > 0, slope, np.inf), 0.0, 1.0)
+    return time[index] + root * width
 
 
 def segment_frequency(rises, start, end, skip, periods):
     """Frequency over the rises between start and end, after the first skip of them: the largest
     even number of whole periods there, and at least periods of them. The even count cancels the
     alternate-cycle error of the fixed time step."""
+    first, last, count = segment_span(rises, start, end, skip, periods)
+    return count / (last - first)
+
+
+def segment_span(rises, start, end, skip, periods):
+    """First and last rise of the periods that segment_frequency measures, and their count."""
     inside = [value for value in rises if start < value < end]
     usable = inside[skip:]
     count = len(usable) - 1
@@ -320,18 +390,22 @@ def segment_frequency(rises, start, end, skip, periods):
     if count < periods:
         raise ShortSegment(inside, f"{len(inside)} rises between {start * 1e9:.4f} and {end * 1e9:.4f} ns, "
                          f"{skip + periods + 1} needed")
-    span = usable[count] - usable[0]
-    if not span > 0:
+    if not usable[count] - usable[0] > 0:
         raise PointError("rises out of order")
-    return count / span
+    return usable[0], usable[count], count
 
 
 class Sweep:
     """One transient through a list of codes: each code (band, fine, settle cycles) is held from its
     switch time for settle cycles and then the measured periods, at the guessed frequency."""
 
-    def __init__(self, name, codes, guesses, step, start_s, periods, margin=SLOW_MARGIN, edge=EDGE_S):
+    deck = SWEEP_DECK
+    vectors = ("v(out)", "v(vdd_dco)")
+
+    def __init__(self, name, codes, guesses, step, start_s, periods, margin=SLOW_MARGIN, edge=EDGE_S,
+                 cubic=False):
         self.name = name
+        self.cubic = cubic
         self.codes = list(codes)
         self.guesses = list(guesses)
         self.start_s = start_s
@@ -378,7 +452,7 @@ class Sweep:
         raw = folder / f"{self.name}.raw"
         if raw.exists():
             raw.unlink()
-        deck.write_text(SWEEP_DECK.format(title=f"dco code sweep {self.name}", header=Path(header).resolve(),
+        deck.write_text(self.deck.format(title=f"dco code sweep {self.name}", header=Path(header).resolve(),
                                     netlist=Path(netlist).resolve(), kit=kit, codes=self.drivers(),
                                     step=self.step, stop=self.stop, osdi=OSDI, raw=raw.name))
         log, cpu = simulate(deck, folder, SWEEP_LIMIT_S)
@@ -388,17 +462,24 @@ class Sweep:
             raise PointError(f"{deck.name}: " + "; ".join(errors[:3]))
         try:
             data = rawfile.read(raw)
-            time, out, supply = data["time"], data["v(out)"], data["v(vdd_dco)"]
+            waves = {name: data[name] for name in ("time", *self.vectors)}
         except (rawfile.RawFileError, KeyError, OSError) as error:
             raise PointError(f"{raw.name}: {error}") from None
-        if time[-1] < self.stop * (1 - 1e-6):
-            raise PointError(f"{raw.name} ends at {time[-1]:.4g} s before {self.stop:.4g} s")
-        return self.measure(time, out, supply), cpu
+        if waves["time"][-1] < self.stop * (1 - 1e-6):
+            raise PointError(f"{raw.name} ends at {waves['time'][-1]:.4g} s before {self.stop:.4g} s")
+        return self.results(waves), cpu
+
+    def results(self, waves):
+        return self.measure(waves["time"], waves["v(out)"], waves["v(vdd_dco)"])
+
+    def again(self, name, step, edge):
+        return type(self)(name, self.codes, self.guesses, step, self.start_s, self.periods, self.margin, edge,
+                          self.cubic)
 
     def measure(self, time, out, supply):
         """A result for every segment. A segment too short for its ring gives f None and an
         estimate from its last period, to be run again."""
-        rises = rising_crossings(time, out, np.max(supply) / 2)
+        rises = rising_crossings(time, out, np.max(supply) / 2, self.cubic)
         results = []
         for segment in self.segments:
             result = {"band": segment["band"], "fine": segment["fine"], "run": self.name}
@@ -415,6 +496,29 @@ class Sweep:
         return results
 
 
+class PowerSweep(Sweep):
+    """A sweep that also gives the DCO supply power of each code over its measured periods."""
+
+    deck = POWER_SWEEP_DECK
+    vectors = ("v(out)", "v(vdd_dco)", "i(vdco)")
+
+    def results(self, waves):
+        time, out, supply = waves["time"], waves["v(out)"], waves["v(vdd_dco)"]
+        measured = self.measure(time, out, supply)
+        rises = rising_crossings(time, out, np.max(supply) / 2, self.cubic)
+        power = -supply * waves["i(vdco)"]
+        for segment, result in zip(self.segments, measured):
+            if result["f"] is None:
+                continue
+            first, last, _ = segment_span(rises, segment["switch"], segment["end"], segment["settle"],
+                                          self.periods)
+            inside = (time >= first) & (time <= last)
+            result["power"] = float(np.trapezoid(power[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+            if not result["power"] > 0:
+                raise PointError(f"{self.name}: no supply power at band {segment['band']}")
+        return measured
+
+
 def run_with_retry(sweep, header, netlist, folder):
     """Run a sweep. At -40 C ngspice can stop on a time step too small (the fine varactors' internal
     drain nodes go singular), so such a sweep is run once more with edges twice as slow, and then
@@ -429,8 +533,7 @@ def run_with_retry(sweep, header, netlist, folder):
             if "too small" not in str(error):
                 raise
             lost += attempts[-1].cpu
-        attempts.append(Sweep(f"{sweep.name}_retry{len(attempts)}", sweep.codes, sweep.guesses, step,
-                              sweep.start_s, sweep.periods, sweep.margin, edge))
+        attempts.append(sweep.again(f"{sweep.name}_retry{len(attempts)}", step, edge))
     else:
         measured, cpu = attempts[-1].run(header, netlist, folder)
     if len(attempts) > 1:
@@ -440,7 +543,8 @@ def run_with_retry(sweep, header, netlist, folder):
     return measured, cpu + lost
 
 
-def fine_sweep(header, netlist, folder, band, bottom_hz, top_hz, name="fine"):
+def fine_sweep(header, netlist, folder, band, bottom_hz, top_hz, name="fine", points=FINE_POINTS,
+               periods=FINE_PERIODS, cubic=False):
     """Frequencies at the boundary codes of fine_boundary_codes at one band, from one transient on
     the step of a 6 GHz cycle at 100 points, with guesses linear between the band's fine 0 and
     fine 511 frequencies. A code whose ring was slower than its guess is run once more in a
@@ -448,15 +552,16 @@ def fine_sweep(header, netlist, folder, band, bottom_hz, top_hz, name="fine"):
 
     The 40 codes take about 50 ns of ring time and 130 s of CPU at tt, where 40 single runs of
     run_point take about 300 s. At tt, 125 C, wire_scale 2 and band 35 its one-code steps came
-    within 0.074 codes of those of single runs, and its DNL was 0.180 codes against their 0.145."""
+    within 0.074 codes of those of single runs, and its DNL was 0.180 codes against their 0.145.
+    points, periods and cubic set the step, the periods a code and the crossings' interpolation."""
     codes = [(band, FINE_MIDDLE, FINE_SETTLE_CYCLES)]
     codes += [(band, code, FINE_SETTLE_CYCLES) for code in fine_boundary_codes()]
     guesses = [bottom_hz + (top_hz - bottom_hz) * fine / FINE_TOP for _, fine, _ in codes]
-    step = 1 / (FINE_POINTS * TARGET_HZ)
+    step = 1 / (points * TARGET_HZ)
     cpu = 0.0
     for attempt in range(2):
         sweep = Sweep(name if attempt == 0 else f"{name}_again", codes, guesses, step, FINE_START_S,
-                      FINE_PERIODS, FINE_SLOW_MARGIN)
+                      periods, FINE_SLOW_MARGIN, cubic=cubic)
         measured, seconds = run_with_retry(sweep, header, netlist, folder)
         cpu += seconds
         short = [point["fine"] for point in measured[1:] if point["f"] is None]
@@ -564,7 +669,8 @@ def fine_curve(header, netlist, run_dir, band, temperature, guess_hz):
 
 def fine_curves(header, netlist, folder_of, band, guesses):
     """The fine curve at one band at each temperature of guesses ({temperature: Hz at fine 256}),
-    each from one transient of fine_sweep in the folder folder_of(temperature), side by side.
+    each from one transient of fine_sweep in the folder folder_of(temperature), side by side, at
+    the loop model's TABLE_FINE_POINTS and TABLE_FINE_PERIODS with cubic crossings.
     Returns {temperature: {"points", "cpu_s", "run"}}."""
     temperatures = list(guesses)
 
@@ -573,17 +679,126 @@ def fine_curves(header, netlist, folder_of, band, guesses):
         folder.mkdir(parents=True, exist_ok=True)
         middle = guesses[temperature]
         points, cpu, sweep = fine_sweep(header_at(header, temperature, folder), netlist, folder, band,
-                                        middle * (1 - FINE_SPAN_GUESS / 2), middle * (1 + FINE_SPAN_GUESS / 2))
+                                        middle * (1 - FINE_SPAN_GUESS / 2), middle * (1 + FINE_SPAN_GUESS / 2),
+                                        points=TABLE_FINE_POINTS, periods=TABLE_FINE_PERIODS, cubic=True)
         return {"points": points, "cpu_s": cpu, "run": f"{folder.name}/{sweep.name}"}
     curves = spice_run.side_by_side([lambda t=t: one(t) for t in temperatures], WORKERS)
     return dict(zip(temperatures, curves))
+
+
+def band_cells(band):
+    """The band bank's cells switched on at a code: thermometer cells of the three low bits and
+    one binary cell for each higher bit."""
+    return {f"t{cell}" for cell in range(1, (band & 7) + 1)} | {f"b{bit}" for bit in range(3, 7) if band >> bit & 1}
+
+
+def grid_order(bands):
+    """The bands in chains along which each code only adds cells to the one before, so that a
+    plate is pulled up only where a chain starts."""
+    remaining = sorted(set(bands))
+    order = []
+    while remaining:
+        chain = [remaining.pop(0)]
+        while True:
+            later = [band for band in remaining if band_cells(chain[-1]) <= band_cells(band)]
+            if not later:
+                break
+            chain.append(later[0])
+            remaining.remove(later[0])
+        order += chain
+    return order
+
+
+def grid_codes(guesses):
+    """Sweep codes (band, fine 256, settle cycles) for the bands of guesses ({band: Hz}) in
+    grid_order, each held longer after a code that switched a cell off."""
+    codes = []
+    previous = None
+    for band in grid_order(guesses):
+        settle = GRID_SETTLE_CYCLES
+        if previous is not None and not band_cells(previous) <= band_cells(band):
+            settle = max(settle, math.ceil(GRID_OFF_SETTLE_S * guesses[band]))
+        codes.append((band, FINE_MIDDLE, settle))
+        previous = band
+    return codes
+
+
+def band_sweep(header, netlist, folder, name, guesses, margin=SLOW_MARGIN, points_a_cycle=None):
+    """Frequency and DCO supply power at fine 256 of each band of guesses ({band: Hz}), from one
+    stepped-code transient on the step of a 6 GHz cycle at GRID_POINTS, or with points_a_cycle
+    on that many points of the fastest guess, the points then marked coarse. Bands whose ring was
+    slower than guessed are run once more in a transient guessed from the first. The first
+    transient holds each code for a ring down to margin of its guess.
+    Returns {band: point} and the CPU of every run."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    if points_a_cycle is None:
+        step = 1 / (GRID_POINTS * TARGET_HZ)
+    else:
+        step = 1 / (points_a_cycle * max(guesses.values()))
+    points, cpu = {}, 0.0
+    pending = dict(guesses)
+    for attempt in range(2):
+        codes = grid_codes(pending)
+        sweep = PowerSweep(name if attempt == 0 else f"{name}_again", codes, [pending[band] for band, _, _ in codes],
+                           step, GRID_START_S, GRID_PERIODS, margin if attempt == 0 else SLOW_MARGIN,
+                           cubic=True)
+        measured, seconds = run_with_retry(sweep, header, netlist, folder)
+        cpu += seconds
+        pending = {}
+        for point in measured:
+            if point["f"] is None:
+                pending[point["band"]] = point["estimate"]
+            else:
+                points[point["band"]] = {"f": point["f"], "power": point["power"], "run": f"{folder.name}/{sweep.name}",
+                                         "coarse": points_a_cycle is not None}
+        if not pending:
+            return points, cpu
+    raise PointError(f"{sweep.name}: bands {sorted(pending)[:5]} too short for their ring twice")
+
+
+def guess_from(points, band):
+    """A guess of a band's fine 256 from the nearest measured band, on the bank's period law."""
+    if not points:
+        return default_guess(band)
+    near = min(points, key=lambda known: (abs(known - band), known))
+    return points[near]["f"] * (1 + 0.0268 * near) / (1 + 0.0268 * band)
+
+
+def grid_search(points):
+    """The band whose fine 256 is nearest 6 GHz from the measured bands ({band: point}), and the
+    bands still to measure: around the interpolated band while no two neighbours bracket 6 GHz,
+    then the chosen band's neighbours, with any coarse band that brackets 6 GHz. The period is
+    close to linear in the band code."""
+    if not points[max(points)]["f"] <= TARGET_HZ <= points[min(points)]["f"]:
+        raise PointError(f"6 GHz is outside the bands: {points[max(points)]['f'] / 1e9:.3f} to "
+                         f"{points[min(points)]['f'] / 1e9:.3f} GHz")
+    grid = sorted(points)
+    low = max(band for band in grid if points[band]["f"] >= TARGET_HZ)
+    highs = [band for band in grid if band > low]
+    if not highs:
+        raise PointError("6 GHz is at the slowest band measured")
+    high = highs[0]
+    coarse = {band for band in (low, high) if points[band].get("coarse")}
+    if high == low + 1 and not coarse:
+        band = low if points[low]["f"] - TARGET_HZ <= TARGET_HZ - points[high]["f"] else high
+        wanted = {band - 1, band + 1}
+    else:
+        periods = (1 / points[low]["f"], 1 / points[high]["f"])
+        estimate = low + (1 / TARGET_HZ - periods[0]) * (high - low) / (periods[1] - periods[0])
+        band = None
+        wanted = {math.floor(estimate) + offset for offset in GRID_CANDIDATES}
+    wanted = {code for code in wanted if 0 <= code <= BAND_TOP and code not in points}
+    return band, sorted(wanted | coarse)
 
 
 def tuning_table(header, netlist, run_dir, temperatures, fine_temperatures=None):
     """Band and fine tuning points for the model's CornerParams.
 
     Bands at fine 256 are measured at every temperature in temperatures, the fine curve at
-    fine_band at every one in fine_temperatures (default: the same list)."""
+    fine_band at every one in fine_temperatures (default: the same list). Each temperature's
+    bands come from stepped-code transients of band_sweep: the grid, then the bands around 6 GHz
+    at the header's own temperature, measured at every temperature."""
     temperatures = [float(value) for value in temperatures]
     fine_temperatures = temperatures if fine_temperatures is None else [float(v) for v in fine_temperatures]
     if len(set(temperatures)) != len(temperatures) or len(set(fine_temperatures)) != len(fine_temperatures):
@@ -594,36 +809,50 @@ def tuning_table(header, netlist, run_dir, temperatures, fine_temperatures=None)
     if own not in temperatures:
         raise ValueError(f"the header's own temperature {own:g} C is not among the band temperatures")
     run_dir = Path(run_dir)
-
-    # fine band at the corner's own temperature
+    folders = {temperature: run_dir / f"t{temperature:g}" for temperature in temperatures}
+    for folder in folders.values():
+        folder.mkdir(parents=True, exist_ok=True)
+    headers = {temperature: header_at(header, temperature, folders[temperature]) for temperature in temperatures}
     points = {temperature: {} for temperature in temperatures}
-    fine_band = nearest_band(header, netlist, run_dir / f"t{own:g}", own, points[own])
-    neighbours = {band for band in (fine_band - 1, fine_band, fine_band + 1) if 0 <= band <= BAND_TOP}
-    band_codes = sorted(set(points[own]) | neighbours)
+    cpu = 0.0
 
-    for band in band_codes:
-        if band not in points[own]:
-            points[own][band] = run_point(header, netlist, run_dir / f"t{own:g}", band, FINE_MIDDLE, own,
-                                          points[own][fine_band]["f"])
+    def measure(name, bands, margin=SLOW_MARGIN, far_hz=None):
+        nonlocal cpu
+        calls, owners = [], []
+        for t in temperatures:
+            guesses = {band: guess_from(points[t], band) for band in bands}
+            near = {band: hz for band, hz in guesses.items() if far_hz is None or hz >= far_hz}
+            far = {band: hz for band, hz in guesses.items() if band not in near}
+            if near:
+                calls.append(lambda t=t, near=near: band_sweep(headers[t], netlist, folders[t], name, near, margin))
+                owners.append(t)
+            if far:
+                calls.append(lambda t=t, far=far: band_sweep(headers[t], netlist, folders[t], f"{name}_far", far,
+                                                             margin, FAR_POINTS))
+                owners.append(t)
+        for temperature, (measured, seconds) in zip(owners, spice_run.side_by_side(calls, WORKERS)):
+            points[temperature].update(measured)
+            cpu += seconds
 
-    # same band codes at every temperature, each guessed from the last band's drift; the
-    # temperatures are independent, so they run side by side
-    def grid_at(temperature):
-        known = points[temperature]
-        folder = run_dir / f"t{temperature:g}"
-        drift = 1.0
-        for band in band_codes:
-            if band not in known:
-                known[band] = run_point(header, netlist, folder, band, FINE_MIDDLE, temperature,
-                                        points[own][band]["f"] * drift)
-                drift = known[band]["f"] / points[own][band]["f"]
-    spice_run.side_by_side([lambda t=t: grid_at(t) for t in temperatures if t != own], WORKERS)
-    cpu = sum(point["cpu_s"] for known in points.values() for point in known.values())
+    # band grid, then the bands around 6 GHz at the own temperature, at every temperature
+    # the grid's guesses come from the bank's period law alone
+    measure("grid", BAND_GRID, GRID_FIRST_MARGIN, FAR_HZ)
+    for round_number in range(SEARCH_LIMIT):
+        try:
+            fine_band, wanted = grid_search(points[own])
+        except PointError as error:
+            raise PointError(f"{error} at {own:g} C") from None
+        if not wanted:
+            break
+        measure(f"near{round_number + 1}", wanted)
+    else:
+        raise PointError(f"no band brackets 6 GHz at {own:g} C after {SEARCH_LIMIT} sweeps")
+    band_codes = sorted(points[own])
 
     # fine curve
     codes = fine_boundary_codes()
     fine_freq, linearity, fine_runs = {}, {}, {}
-    curves = fine_curves(header, netlist, lambda temperature: run_dir / f"t{temperature:g}", fine_band,
+    curves = fine_curves(header, netlist, lambda temperature: folders[temperature], fine_band,
                          {temperature: points[temperature][fine_band]["f"] for temperature in fine_temperatures})
     for temperature in fine_temperatures:
         curve = curves[temperature]["points"]
@@ -646,7 +875,7 @@ def tuning_table(header, netlist, run_dir, temperatures, fine_temperatures=None)
         "fine_freq_hz": fine_freq,
         "fine_linearity": linearity,
         "power_w": points[own][fine_band]["power"],
-        "runs": {"band": {temperature: [points[temperature][band]["run"] for band in band_codes]
+        "runs": {"band": {temperature: sorted({points[temperature][band]["run"] for band in band_codes})
                           for temperature in temperatures},
                  "fine": fine_runs},
         "cpu_s": cpu,
