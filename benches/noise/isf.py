@@ -26,12 +26,15 @@ import spice_run  # noqa: E402
 KICKS = 20
 # the linearity run gives the first few kicks at twice the charge and stops after them
 LINEAR_KICKS = 6
-SPACING_CYCLES = 3
 KICK_CHARGE_C = 2e-15
 KICK_RAMP_S = 0.5e-12
 KICK_FLAT_S = 1e-12
-FIRST_KICK_S = 2.5e-9
-STEPS_PER_CYCLE = 200
+# at tt, wire_scale 1, band 35 and fine 232, 100 points a cycle, kicks two cycles apart and the
+# first kick at 1.5 ns gave the period jitter within 0.1%, the phase noise at 1 MHz within 0.01 dB
+# and the flicker corner within 3.3% of 200 points, three cycles and 2.5 ns, at 0.36 of the CPU
+SPACING_CYCLES = 2
+FIRST_KICK_S = 1.5e-9
+STEPS_PER_CYCLE = 100
 RING = ("n1", "n2", "out")
 LINEAR_NODE = "out"
 WORKERS = 2
