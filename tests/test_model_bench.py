@@ -108,7 +108,8 @@ def fake_table():
         "fine_codes": fine_codes,
         "fine_freq_hz": {t: [5.9e9 + 0.4e6 * code for code in fine_codes] for t in (-40.0, 125.0)},
         "power_w": 4e-3,
-        "runs": {"band": {-40.0: ["a"] * 6, 125.0: ["b"] * 6}, "fine": {-40.0: ["c"] * 5, 125.0: ["d"] * 5}},
+        "runs": {"band": {-40.0: ["t-40/grid", "t-40/near1"], 125.0: ["t125/grid", "t125/near1"]},
+                 "fine": {-40.0: ["t-40/fine"], 125.0: ["t125/fine"]}},
     }
 
 
@@ -128,7 +129,8 @@ def test_corner_params_carry_measured_values_and_sources(tmp_path):
     measured = ("band_freq_hz", "fine_freq_hz", "detector_offset_s", "detector_sigma_s", "restart_delay_s",
                 "logic_delay_s", "dco_period_jitter_s", "dco_flicker_corner_hz", "reference_jitter_s")
     assert all(params.sources[name] for name in measured)
-    assert "12 dco runs" in params.sources["band_freq_hz"]
+    assert "through 6 bands" in params.sources["band_freq_hz"]
+    assert "dco/t-40/grid" in params.sources["band_freq_hz"] and "dco/t125/near1" in params.sources["band_freq_hz"]
     assert "code deck" in params.sources["logic_delay_s"] and "divider deck" in params.sources["restart_delay_s"]
     assert "model_bench.py" in params.comment
 
@@ -171,7 +173,8 @@ def stub_runs(monkeypatch, lock_times):
     monkeypatch.setattr(model_bench.dco_points, "tuning_table", lambda *args: table)
     monkeypatch.setattr(model_bench.loop_blocks, "detector", lambda *args: {
         "offset_s": -0.5e-12, "sigma_s": 0.08e-12, "clk_to_early_s": 60e-12, "run": "bbpd decks"})
-    monkeypatch.setattr(model_bench.loop_blocks, "divider", lambda *args: {
+    monkeypatch.setattr(model_bench.edges, "chain_run", lambda *args: {"deck": "chain deck", "waves": {}, "cpu_s": 40.0})
+    monkeypatch.setattr(model_bench.edges, "divider", lambda chain, vdd: {
         "restart_delay_s": 0.46e-9, "run": "divider deck"})
     monkeypatch.setattr(model_bench.loop_blocks, "logic_delay", lambda *args: {
         "logic_delay_s": 62e-12, "run": "code deck"})
@@ -250,11 +253,22 @@ def test_bench_block_failure_fails(tmp_path, capsys, monkeypatch):
     stub_runs(monkeypatch, [2.1])
 
     def stalled(*args):
-        raise model_bench.loop_blocks.BlockError("divider run ended at 9.100 ns")
+        raise model_bench.edges.EdgeError("chain run ended at 9.100 ns")
 
-    monkeypatch.setattr(model_bench.loop_blocks, "divider", stalled)
+    monkeypatch.setattr(model_bench.edges, "chain_run", stalled)
     assert run_main(tmp_path, monkeypatch) == 1
     assert "9.100 ns" in capsys.readouterr().err
+
+
+def test_bench_divider_failure_fails(tmp_path, capsys, monkeypatch):
+    stub_runs(monkeypatch, [2.1])
+
+    def reset_open(*args):
+        raise model_bench.loop_blocks.BlockError("fdiv is not held low in reset")
+
+    monkeypatch.setattr(model_bench.edges, "divider", reset_open)
+    assert run_main(tmp_path, monkeypatch) == 1
+    assert "held low" in capsys.readouterr().err
 
 
 def test_rejected_gain_count_prints_lock_and_names_the_rest(tmp_path, capsys, monkeypatch):

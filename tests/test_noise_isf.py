@@ -122,3 +122,16 @@ def test_netlist_includes_are_followed(tmp_path):
     (tmp_path / "broken.spice").write_text(".include nowhere.sp\n")
     with pytest.raises(OSError):
         held.netlist_text(tmp_path / "broken.spice")
+
+
+
+def test_divider_from_the_chain_run_and_a_missing_wave_fails():
+    from test_loop_blocks import divider_waves
+
+    waves = divider_waves(restart=0.6e-9)
+    figures = edges.divider({"waves": waves}, 0.7)
+    assert figures["restart_delay_s"] == pytest.approx(0.6e-9, abs=2e-12)
+    assert "chain" in figures["run"]
+    del waves["v(fdiv)"]
+    with pytest.raises(edges.EdgeError, match="fdiv"):
+        edges.divider({"waves": waves}, 0.7)

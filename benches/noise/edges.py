@@ -198,11 +198,10 @@ def node_jitter(white, current, slew, swing):
     return math.sqrt(white * window / (2 * current ** 2))
 
 
-def estimate(header, netlist, folder):
-    """Edge jitter (s) of each block in BLOCKS, with its nodes' shares."""
+def chain_run(header, netlist, folder):
+    """The chain transient in folder: its deck text, waves and CPU seconds."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    netlist_text = held.netlist_text(netlist)
     kit = folder / "kit.sp"
     kit.write_text(loop_blocks.kitcells.extract(loop_blocks.KIT_CELLS))
     deck = chain_deck(header, netlist, kit, "chain.raw")
@@ -212,6 +211,34 @@ def estimate(header, netlist, folder):
         waves = rawfile.read(folder / "chain.raw")
     except (rawfile.RawFileError, OSError) as error:
         raise EdgeError(f"chain: {error}") from None
+    if waves["time"][-1] < loop_blocks.STOP * (1 - 1e-6):
+        raise EdgeError(f"chain run ended at {waves['time'][-1] * 1e9:.3f} ns")
+    return {"deck": deck, "waves": waves, "cpu_s": cpu}
+
+
+def divider(chain, vdd):
+    """Restart delay of tspc_div (loop_blocks.divider_figures) from the chain run, whose fdiv and ref
+    also carry the detector."""
+    try:
+        waves = {name: chain["waves"][name] for name in loop_blocks.WAVE_NAMES}
+    except KeyError as error:
+        raise EdgeError(f"the chain run saved no {error}") from None
+    figures = loop_blocks.divider_figures(waves, vdd)
+    figures["run"] = "tspc_div released on the bias, c2d and cml_div chain with bbpd on fdiv and ref, edges/chain.sp"
+    return figures
+
+
+def estimate(header, netlist, folder, chain=None):
+    """Edge jitter (s) of each block in BLOCKS, with its nodes' shares, on the chain run of chain_run
+    (run here when not given). The CPU returned leaves out a chain run that was given."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist_text = held.netlist_text(netlist)
+    cpu = 0.0
+    if chain is None:
+        chain = chain_run(header, netlist, folder)
+        cpu = chain["cpu_s"]
+    deck, waves = chain["deck"], chain["waves"]
     start = loop_blocks.RELEASE_EDGE
 
     results = {}
