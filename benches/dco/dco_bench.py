@@ -331,8 +331,8 @@ class BandSweep(Sweep):
     """A sweep whose codes are each measured by whole_period_frequency."""
 
     def __init__(self, name, codes, guesses, step, start_s, periods=SWEEP_PERIODS, margin=SLOW_MARGIN,
-                 edge=dco_points.EDGE_S):
-        super().__init__(name, codes, guesses, step, start_s, periods, margin, edge)
+                 edge=dco_points.EDGE_S, cubic=False):
+        super().__init__(name, codes, guesses, step, start_s, periods, margin, edge, cubic)
 
     def measure(self, time, out, supply):
         rises = rising_crossings(time, out, np.max(supply) / 2)
