@@ -304,9 +304,12 @@ The model (``model/``) steps the loop edge by edge: the oscillator's period
 from the tuning table at the code and temperature, the feedback divider and
 its restart delay, the detector's offset and decision spread, and the logic
 through a bit-exact twin of the RTL. The ``model`` bench measures the blocks
-on transistors at its corner and wire scale (the DCO at 11 bands and across
-every 32-code and low-bit fine boundary at both temperature ends, the
-detector, the divider's restart and the code path's delay), writes them to a
+on transistors at its corner and wire scale (the DCO at fine 256 in
+stepped-code transients through the 11 grid bands and the bands around
+6 GHz at -40 °C, the corner's temperature and 125 °C, and across every
+32-code and low-bit fine boundary at both temperature ends at two periods a
+code, its crossings read on a cubic, then the detector, the divider's
+restart and the code path's delay), writes them to a
 parameter file and runs the model on them. Lock time is the worst of 200
 runs from reset with fixed seeds and random start phases. The jitter
 transfer is taken in the tracking gear with 0.1 ps rms of white jitter added
@@ -450,6 +453,14 @@ gain (see the design failures, where a scan of β from 4 to 9 also shows the
 one-seed transfer estimate to be too noisy to set a gain on). The fine step
 and DNL come from the bench's fine curve at both temperature ends, and the
 figure given is the worse end.
+
+The bandwidth, peaking and spur come from one seed and follow any small
+change of the parameters. At tt, moving every band frequency by 10 ppm at
+random moved the bandwidth between 2.27 and 4.15 MHz, the peaking between
+0.84 and 1.18 dB and the spur between -164 and -178 dBc, and at ss the
+peaking moved between 2.02 and 4.74 dB (model runs by hand on the
+parameters of a ``model`` bench run at each corner). Lock time moved by 0.004
+to 0.03 µs and the random jitter by 3% under the same changes.
 
 Closed loop
 -----------
