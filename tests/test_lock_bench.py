@@ -437,3 +437,147 @@ def test_the_bracket_keeps_the_frequency_falling_with_the_band(first, second):
 def test_the_bracket_needs_a_band_inside_it():
     with pytest.raises(lock.BenchError, match="no band"):
         lock.narrow_bracket({5: 6.5e9}, 10, 20, 6.0e9)
+
+
+def start_search_bench(monkeypatch, offset_hz):
+    """A Bench whose open-loop runs follow a fine law of 0.66 MHz a code,
+    offset_hz above the law that the estimate came from; the codes run, in
+    rounds, are recorded."""
+    bench = lock.Bench.__new__(lock.Bench)
+    rounds = []
+
+    def open_loop(band, fine, attempt=0):
+        rounds[-1].append(fine)
+        return None, None, 6.0e9 + (fine - 232) * 0.66e6 + offset_hz
+
+    def side_by_side(calls):
+        rounds.append([])
+        return [call() for call in calls]
+
+    monkeypatch.setattr(bench, "open_loop", open_loop)
+    monkeypatch.setattr(lock, "side_by_side", side_by_side)
+    return bench, rounds
+
+
+@pytest.mark.parametrize("offset_hz, rounds_run, code", [
+    # the estimate 233.6 was made half a code low: 234 alone, then 233
+    (0.33e6, [[234], [233]], 233),
+    # made half a code high: 234 alone, then 235
+    (-0.33e6, [[234], [235]], 234),
+    # two codes off: the pair that the slope points to, side by side
+    (-1.65e6, [[234], [236, 237]], 236),
+])
+def test_the_start_search_runs_the_estimate_first_and_then_its_pair(monkeypatch, offset_hz, rounds_run, code):
+    bench, rounds = start_search_bench(monkeypatch, offset_hz)
+    (start_code, fraction, step, start), runs = bench.find_start(35, 233.6, 0.66e6, 0)
+    assert rounds == rounds_run
+    assert start_code == code and sorted(runs) == sorted(sum(rounds_run, []))
+    assert step == pytest.approx(0.66e6)
+    assert abs(start - 6.001e9) <= step / 2048 + 1.0
+
+
+def test_the_start_search_fails_when_no_pair_brackets(monkeypatch):
+    bench, rounds = start_search_bench(monkeypatch, 0.0)
+    # a slope ten times too steep never reaches the target within the runs allowed
+    with pytest.raises(lock.BenchError, match="bracket"):
+        bench.find_start(35, 228.0, 6.6e6, 0)
+    assert sum(len(codes) for codes in rounds) <= lock.START_RUNS
+
+
+def test_a_dco_point_gives_its_frequency_and_cpu(monkeypatch, tmp_path):
+    bench = lock.Bench.__new__(lock.Bench)
+    bench.header, bench.netlist, bench.folder = tmp_path / "h.sp", tmp_path / "n.sp", tmp_path
+    bench.cpu, bench.total_cpu, bench.retries = {}, {}, {}
+    seen = []
+
+    def run_point(header, netlist, run_dir, band, fine, guess_hz=None, step=None):
+        seen.append((band, fine, guess_hz, step))
+        return {"f": 6.0123e9, "cpu_s": 9.5, "run": f"dco_b{band}_f{fine}"}
+
+    monkeypatch.setattr(lock.dco_points, "run_point", run_point)
+    assert bench.dco_frequency(35, 128, 6.01e9, lock.MAX_STEP) == 6.0123e9
+    assert seen == [(35, 128, 6.01e9, lock.MAX_STEP)]
+    assert bench.total_cpu["dco_b35_f128"] == 9.5 and bench.retries["dco_b35_f128"] == 0
+
+
+def test_a_failed_dco_point_fails_the_bench(monkeypatch, tmp_path):
+    bench = lock.Bench.__new__(lock.Bench)
+    bench.header, bench.netlist, bench.folder = tmp_path / "h.sp", tmp_path / "n.sp", tmp_path
+
+    def run_point(*args, **kwargs):
+        raise lock.dco_points.PointError("missing measures: tstop")
+
+    monkeypatch.setattr(lock.dco_points, "run_point", run_point)
+    with pytest.raises(lock.BenchError, match="band 35, fine 256.*tstop"):
+        bench.dco_frequency(35, 256)
+
+
+def test_the_open_loop_frequency_is_read_from_the_start_edge():
+    # start-up periods of 4.4 ns, then 24 cycles of 6.0012 GHz a period
+    period = 24 / 6.0012e9
+    edges = np.concatenate([2.6e-9 + 4.4e-9 * np.arange(4), 2.6e-9 + 4 * 4.4e-9 + period * np.arange(6)])
+    assert lock.open_loop_frequency(edges) == pytest.approx(6.0012e9, rel=1e-9)
+    assert lock.open_loop_frequency(edges, first=0, cycles=4) == pytest.approx(24 / 4.4e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("edges", [np.arange(8) * 4e-9, np.full(10, 2e-9), np.array([np.nan] * 10)])
+def test_an_open_loop_without_its_edges_fails(edges):
+    with pytest.raises(lock.BenchError):
+        lock.open_loop_frequency(edges)
+
+
+def bent_law(band):
+    # the period bends at the fast end, as the band bank's does
+    return 11.2e9 / (1 + 0.0268 * band + 0.0002 * band ** 2)
+
+
+@pytest.mark.parametrize("law", [band_law, bent_law])
+@pytest.mark.parametrize("target", [6.0e9, 5.9e9, 3.0e9, 11.0e9, 1.6e9])
+def test_interpolated_rounds_find_the_band_of_the_split_search(law, target):
+    low, high, points, runs = 0, 127, {}, 0
+    interpolate = False
+    while low < high:
+        probes = lock.interpolated_probes(points, low, high, target) if interpolate else None
+        interpolate = probes is None
+        if probes is None:
+            probes = lock.search_probes(low, high)
+        for band in probes:
+            assert band not in points and low <= band < high
+            points[band] = law(band)
+        runs += len(probes)
+        low, high = lock.narrow_bracket(points, low, high, target)
+    assert low == search(target, law)[0]
+    assert runs <= 3 * search(target, law)[1]
+
+
+def test_interpolated_probes_straddle_the_interpolated_band():
+    # periods 150 and 250 ps at bands 30 and 40: 200 ps lies at band 35
+    points = {30: 1 / 150e-12, 40: 1 / 250e-12}
+    assert lock.interpolated_probes(points, 31, 40, 1 / 200e-12) == [34, 35]
+    assert lock.interpolated_probes(points, 31, 40, 1 / 151e-12) == [31]
+    assert lock.interpolated_probes(points, 31, 40, 1 / 249e-12) == [39]
+    # an unmeasured end leaves the round to the split
+    assert lock.interpolated_probes({40: 4e9}, 31, 40, 5e9) is None
+    with pytest.raises(lock.BenchError, match="not slower"):
+        lock.interpolated_probes({30: 4e9, 40: 5e9}, 31, 40, 4.5e9)
+    with pytest.raises(lock.BenchError):
+        lock.interpolated_probes(points, 40, 40, 5e9)
+
+
+def test_the_lock_band_and_code_come_from_dco_points(monkeypatch):
+    bench = lock.Bench.__new__(lock.Bench)
+    runs = []
+
+    def dco_frequency(band, fine, guess=None, step=None):
+        runs.append((band, fine, step))
+        return band_law(band) + (fine - 256) * 0.7e6
+
+    monkeypatch.setattr(bench, "dco_frequency", dco_frequency)
+    band, code, check, slope, points, fines = bench.find_lock_code()
+    # band 32 lies 29 MHz above 6 GHz and band 33 56 MHz below it
+    assert band == 32 and slope == pytest.approx(0.7e6)
+    assert code == round(256 + (6.0e9 - band_law(32)) / 0.7e6) and check == pytest.approx(fines[code])
+    # the fine codes run on the loop's step cap; the band points on their own
+    assert all(step == lock.MAX_STEP for _, fine, step in runs if fine != 256)
+    assert all(step is None for _, fine, step in runs if fine == 256)
+    assert sum(fine == 256 for _, fine, _ in runs) <= 6

@@ -19,6 +19,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches" / "lib"))
 
+import dco_points  # noqa: E402
 import kitcells  # noqa: E402
 import loop_blocks  # noqa: E402
 import measure  # noqa: E402
@@ -56,8 +57,10 @@ FORMS = ("two-run", "full")
 # ngspice runs that do not depend on each other run side by side, one thread each
 WORKERS = 3
 LOGIC_LOCK = threading.Lock()
-PRE_CYCLES = 12
 START_EDGE = 4
+# the open-loop frequency is read over the four reference cycles from the
+# start edge, by which the oscillator has settled to within 0.05 of a code
+OPEN_LOOP_CYCLES = 4
 RESET_RELEASE = 2e-9
 NEVER = 1e-6
 SAFE_BAND = 64
@@ -153,11 +156,40 @@ def start_point(frequencies, target):
     return None
 
 
+def open_loop_frequency(divider, first=START_EDGE, cycles=OPEN_LOOP_CYCLES, ratio=24):
+    """The oscillator's frequency from the divider's rising edges: `cycles`
+    periods from edge `first`, times the division ratio."""
+    divider = np.asarray(divider, dtype=float)
+    if divider.size < first + cycles + 1:
+        raise BenchError(f"open loop: {divider.size} divider edges, {first + cycles + 1} needed")
+    span = divider[first + cycles] - divider[first]
+    if not np.isfinite(span) or not span > 0:
+        raise BenchError("open loop: the divider's edges do not advance")
+    return ratio * cycles / span
+
+
 def search_probes(low, high, count=3):
     """Bands that split the bracket [low, high) into count + 1 parts."""
     if not 0 <= low < high:
         raise BenchError(f"no bracket to search: {low} to {high}")
     return sorted({low + (high - low) * part // (count + 1) for part in range(1, count + 1)})
+
+
+def interpolated_probes(points, low, high, target):
+    """The two neighbouring bands of the bracket [low, high) about the band
+    where the period, linear in the band between the measured bands that
+    bound the bracket (low - 1 above the target, high at or below it),
+    reaches the target's; None where either bound is not measured."""
+    if not 0 <= low < high:
+        raise BenchError(f"no bracket to search: {low} to {high}")
+    if low - 1 not in points or high not in points:
+        return None
+    fast, slow = 1.0 / points[low - 1], 1.0 / points[high]
+    if not slow > fast:
+        raise BenchError(f"band {high} is not slower than band {low - 1}")
+    estimate = low - 1 + (1.0 / target - fast) / (slow - fast) * (high - low + 1)
+    first = min(max(int(np.ceil(estimate)), low), high)
+    return [band for band in (first - 1, first) if low <= band < high]
 
 
 def narrow_bracket(points, low, high, target):
@@ -193,9 +225,10 @@ def next_start_code(frequencies, target, slope):
 def model_tuning(band, band_points, sweep_fine, open_loops, ends=(128, 384), centre=256):
     """The model's tuning at the lock band, taken from one kind of run where
     the loop moves: the open-loop runs near the start (the held whole deck,
-    read over its last 40 ns), with only the sweep's end codes for the slope
-    beyond them, since the sweep's ring decks read the first 8 ns after the
-    enable and differ from the open-loop runs by about half a code. The
+    read over four reference cycles from the start edge), with only the
+    sweep's end codes for the slope beyond them, since the sweep's points run
+    the oscillator without the rest of the deck and read 0.55 MHz (0.8 of a
+    code) below the open-loop runs at tt on commit 1694091. The
     band point at the lock band is the fine law's own frequency at the
     centre code, so that the model meets the open-loop frequencies exactly.
     Returns the band points and the fine points."""
@@ -362,37 +395,50 @@ class Bench:
             lines.append(f".include {ROOT / 'benches' / 'behavioural' / 'pll_top_behavioural.sp'}")
         return lines
 
-    # oscillator sweep on the whole deck, logic held at the code under test
-    def dco_frequency(self, band, fine, name):
-        stop = 8e-9
-        vvp = self.logic(fine)
-        path, raw = self.loop_deck(name, band, vvp, 1e-9, NEVER, stop, extra=["v(xtop.ring)"])
-        vectors = self.simulate(name, path, raw, stop)
-        edges = measure.crossings(vectors["time"], vectors["v(xtop.ring)"], self.vdd / 2)
-        edges = edges[edges > 4e-9]
-        if len(edges) < 8:
-            raise BenchError(f"{name}: the oscillator gave {len(edges)} edges after 4 ns")
-        return (len(edges) - 1) / (edges[-1] - edges[0])
+    # oscillator points: the dco block loaded by c2d, as in the model bench's band grid
+    def dco_frequency(self, band, fine, guess=None, step=None):
+        try:
+            point = dco_points.run_point(self.header, self.netlist, self.folder / "dco", band, fine,
+                                         guess_hz=guess, step=step)
+        except dco_points.PointError as error:
+            raise BenchError(f"dco point at band {band}, fine {fine}: {error}") from None
+        name = point["run"]
+        self.cpu[name] = self.total_cpu[name] = point["cpu_s"]
+        self.retries[name] = 0
+        return point["f"]
 
     def find_lock_code(self):
         low, high = 0, 127
         points = {}
 
+        def guess(band):
+            # from the nearest measured band by the default law, so that each point gets its own step
+            if not points:
+                return dco_points.default_guess(band)
+            near = min(points, key=lambda known: abs(known - band))
+            return points[near] * dco_points.default_guess(band) / dco_points.default_guess(near)
+
         def probe(band, low, high, taken):
             try:
-                return band, self.dco_frequency(band, 256, f"sweep_band{band}")
+                return band, self.dco_frequency(band, 256, guess(band))
             except BenchError:
                 # a neighbour serves the search where a point stalls, unless it is measured or probed
                 other = band + 1 if band + 1 < high else band - 1
                 if other < low or other in points or other in taken:
                     raise
-                return other, self.dco_frequency(other, 256, f"sweep_band{other}")
+                return other, self.dco_frequency(other, 256, guess(other))
 
-        # the first band at or below 6 GHz, by three probes a round side by side, which split
-        # the bracket into four: four rounds of whole-deck runs where bisection takes seven
+        # the first band at or below 6 GHz: three probes a round side by side, which split the
+        # bracket into four, and, once both ends of the bracket are measured, the two bands
+        # about the interpolated one; the two kinds of round alternate, so that a band law
+        # that bends cannot hold the search to small steps
+        interpolate = False
         while low < high:
             # no measured band lies inside the bracket, so every probe is new
-            probes = search_probes(low, high)
+            probes = interpolated_probes(points, low, high, DCO_TARGET) if interpolate else None
+            interpolate = probes is None
+            if probes is None:
+                probes = search_probes(low, high)
             calls = [lambda b=b, lo=low, hi=high, t=tuple(probes): probe(b, lo, hi, t) for b in probes]
             for band, frequency in side_by_side(calls):
                 points[band] = frequency
@@ -401,7 +447,7 @@ class Bench:
 
         def neighbour(band):
             try:
-                return self.dco_frequency(band, 256, f"sweep_band{band}")
+                return self.dco_frequency(band, 256, guess(band))
             except BenchError:
                 return None
 
@@ -413,8 +459,10 @@ class Bench:
         if not candidates:
             raise BenchError(f"no band next to {low} could be simulated")
         band = min(candidates, key=lambda b: abs(points[b] - DCO_TARGET))
-        low_f, high_f = side_by_side([lambda: self.dco_frequency(band, 128, "sweep_fine128"),
-                                      lambda: self.dco_frequency(band, 384, "sweep_fine384")])
+
+        # the fine codes on the loop's step cap, so that the step's own error cancels in the slope
+        low_f, high_f = side_by_side([lambda: self.dco_frequency(band, 128, points[band], MAX_STEP),
+                                      lambda: self.dco_frequency(band, 384, points[band], MAX_STEP)])
         slope = (high_f - low_f) / 256
         if slope <= 0:
             raise BenchError(f"fine bank does not raise the frequency ({low_f:.4e} to {high_f:.4e} Hz)")
@@ -422,7 +470,7 @@ class Bench:
         if not 0 <= code <= 511:
             raise BenchError(f"6 GHz needs fine code {code:.1f} at band {band}")
         code = int(round(code))
-        check = self.dco_frequency(band, code, f"sweep_fine{code}")
+        check = self.dco_frequency(band, code, points[band], MAX_STEP)
         fine_points = {128: low_f, 384: high_f, code: check}
         return band, code, check, slope, points, fine_points
 
@@ -515,37 +563,35 @@ class Bench:
     def open_loop(self, band, start_fine, attempt=0):
         """Run the whole deck with the logic held at a whole code, for the
         divider's edges and its frequency, at the step of the given attempt."""
-        stop = RESET_RELEASE + (PRE_CYCLES + 2) * REFERENCE_PERIOD
+        stop = RESET_RELEASE + (START_EDGE + OPEN_LOOP_CYCLES + 1) * REFERENCE_PERIOD
         divider, reference = self.held_edges(f"open_loop_{start_fine}", band, start_fine, stop, attempt)
-        if len(divider) < PRE_CYCLES or len(reference) < 2:
-            raise BenchError(f"open loop: {len(divider)} divider and {len(reference)} reference edges")
-        settled = divider[PRE_CYCLES // 3:]
-        frequency = 24 * (len(settled) - 1) / (settled[-1] - settled[0])
-        return divider, reference, frequency
+        if len(reference) < 2:
+            raise BenchError(f"open loop: {len(reference)} reference edges")
+        return divider, reference, open_loop_frequency(divider)
 
     def find_start(self, band, estimate, slope, attempt):
-        """Open-loop runs at whole codes around the estimate, a neighbouring
-        pair side by side, until two neighbouring codes bracket 6 GHz plus
-        the start offset."""
+        """Open-loop runs at whole codes until two neighbouring codes bracket
+        6 GHz plus the start offset: first the code nearest the estimate
+        alone, since the estimate comes from the oscillator without the rest
+        of the deck, then the codes of the pair that its frequency and the
+        slope point to, side by side."""
         target = DCO_TARGET + START_OFFSET_HZ
         runs = {}
-        code = int(np.floor(estimate))
-        for _ in range(START_RUNS):
-            wanted = []
-            for fine in (code, code + 1):
+        wanted = [int(round(estimate))]
+        while True:
+            for fine in wanted:
                 if not 0 <= fine <= 511:
                     raise BenchError(f"start code {fine} is outside the fine range")
-                if fine not in runs and len(runs) + len(wanted) < START_RUNS:
-                    wanted.append(fine)
             results = side_by_side([lambda f=f: self.open_loop(band, f, attempt) for f in wanted])
             runs.update(zip(wanted, results))
             frequencies = {fine: run[2] for fine, run in runs.items()}
             found = start_point(frequencies, target)
             if found is not None:
                 return found, runs
-            if len(runs) >= START_RUNS:
-                break
             code = next_start_code(frequencies, target, slope)
+            wanted = [fine for fine in (code, code + 1) if fine not in runs][:START_RUNS - len(runs)]
+            if not wanted:
+                break
         raise BenchError(f"no two neighbouring fine codes of {sorted(runs)} bracket "
                          f"{target / 1e9:.6f} GHz in {len(runs)} open-loop runs")
 
@@ -598,9 +644,10 @@ class Bench:
         fines = sorted(fine_points)
         detector, divider, code = blocks["detector"], blocks["divider"], blocks["code"]
         sources = {
-            "band_freq_hz": (f"lock bench sweep decks at fine 256, bands {bands}, but band {band} "
+            "band_freq_hz": (f"lock bench dco points (dco_points.run_point) at fine 256, bands {bands}, "
+                             f"but band {band} "
                              "from the fine law's own frequency at code 256 (lock.model_tuning)"),
-            "fine_freq_hz": (f"lock bench open-loop decks near the start and sweep decks at codes 128 "
+            "fine_freq_hz": (f"lock bench open-loop decks near the start and dco points at codes 128 "
                              f"and 384 (lock.model_tuning), band {band}, codes {fines}"),
             "detector_offset_s": "loop_blocks.detector: " + detector["run"],
             "detector_sigma_s": "loop_blocks.detector: " + detector["run"],
