@@ -460,16 +460,16 @@ def start_search_bench(monkeypatch, offset_hz):
 
 
 @pytest.mark.parametrize("offset_hz, rounds_run, code", [
-    # the estimate 233.6 was made half a code low: 234 alone, then 233
+    # the target lies 1.6 codes below the estimate 234.6, as the dco points read low: 234 alone, then 233
     (0.33e6, [[234], [233]], 233),
-    # made half a code high: 234 alone, then 235
+    # 0.6 of a code below it: 234 alone, then 235
     (-0.33e6, [[234], [235]], 234),
-    # two codes off: the pair that the slope points to, side by side
+    # 1.4 codes above it: the pair that the slope points to, side by side
     (-1.65e6, [[234], [236, 237]], 236),
 ])
 def test_the_start_search_runs_the_estimate_first_and_then_its_pair(monkeypatch, offset_hz, rounds_run, code):
     bench, rounds = start_search_bench(monkeypatch, offset_hz)
-    (start_code, fraction, step, start), runs = bench.find_start(35, 233.6, 0.66e6, 0)
+    (start_code, fraction, step, start), runs = bench.find_start(35, 234.6, 0.66e6, 0)
     assert rounds == rounds_run
     assert start_code == code and sorted(runs) == sorted(sum(rounds_run, []))
     assert step == pytest.approx(0.66e6)

@@ -42,6 +42,7 @@ START_OFFSET_HZ = 1e6
 START_WINDOW_CODES = 0.25
 FRACTION_STEPS = 1024
 START_RUNS = 6
+START_SHIFT_CODES = 1.0
 START_ERROR = 20e-12
 # the run lasts the model's settling time for that start, a quarter more for
 # the model's error, then the 64 cycles of the lock verdict and 32 to spare
@@ -571,13 +572,14 @@ class Bench:
 
     def find_start(self, band, estimate, slope, attempt):
         """Open-loop runs at whole codes until two neighbouring codes bracket
-        6 GHz plus the start offset: first the code nearest the estimate
-        alone, since the estimate comes from the oscillator without the rest
-        of the deck, then the codes of the pair that its frequency and the
-        slope point to, side by side."""
+        6 GHz plus the start offset: first one code alone, a code below the
+        estimate, then the codes of the pair that its frequency and the slope
+        point to, side by side."""
         target = DCO_TARGET + START_OFFSET_HZ
         runs = {}
-        wanted = [int(round(estimate))]
+        # the dco points read below the open-loop runs, by 0.8 of a code at tt and 1.6 at ff
+        # on commit 7035dbe, so the pair lies about a code below the estimate
+        wanted = [int(round(estimate - START_SHIFT_CODES))]
         while True:
             for fine in wanted:
                 if not 0 <= fine <= 511:
