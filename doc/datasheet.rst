@@ -474,7 +474,7 @@ The whole settling on transistors takes 41 to 54 minutes of CPU a corner
   corner, the detector (``bbpd``) on transistors behind kit buffers, and
   the loop filter's RTL in d_cosim. The oscillator's period is piecewise
   linear in the fine code through the bench's own open-loop runs near the
-  start and its sweep's codes 128 and 384 at the lock band, the same law
+  start and the point deck's codes 128 and 384 at the lock band, the same law
   as the model's there; its phase is 6 GHz times the time plus a
   deviation that a capacitor integrates, and the dividers are exact
   fractions of that phase (÷24 for ``fdiv``, ÷4 for ``fcnt``).
@@ -551,7 +551,7 @@ the settling run; ``lock.cpu_s`` is the check's CPU, the run on transistors.
      - 20.05 ps
      - 19.99 ps
      - 19.99 ps
-   * - sweep's lock code and fine step
+   * - lock code and fine step from the dco points
      - 229, 0.6734 MHz
      - 222, 0.7603 MHz
      - 270, 0.6083 MHz
@@ -587,7 +587,7 @@ the settling run; ``lock.cpu_s`` is the check's CPU, the run on transistors.
      - 0
      - 0
      - 0
-   * - CPU of the sweeps, open-loop runs and held behavioural run (``lock.setup_cpu_s``)
+   * - CPU of the dco points, open-loop runs and held behavioural run (``lock.setup_cpu_s``)
      - 1041 s
      - 1298 s
      - 1172 s
@@ -601,22 +601,30 @@ the settling run; ``lock.cpu_s`` is the check's CPU, the run on transistors.
      - 1324 s
 
 
-The bench first sweeps the oscillator on the whole transistor deck with the
-logic held: bands at fine code 256 by a search of three probes a round side by
-side (bisection up to commit cb9ec88), then fine codes 128 and 384
-and a check code near 6 GHz, each an 8 ns run read from the ring. It then
-measures the detector's offset and window, the divider's restart delay and
-the code path's delay on their own decks, as the model bench does, and runs
-the whole deck held at whole fine codes near 1 MHz above 6 GHz (open-loop
-runs, each read from ``fdiv`` over its last 40 ns, a neighbouring pair side
-by side) until two neighbouring codes bracket that frequency. The logic
+The bench first finds the band and fine code near 6 GHz on the oscillator
+alone with its next stage, the model bench's point deck (the ``dco`` block
+loaded by ``c2d``, about 10 s of CPU a point). Bands at fine code 256 are
+found by rounds of three probes side by side, alternating with rounds of the
+two bands about the band that the period, linear in the band, interpolates
+to, and fine codes 128 and 384 and a check code near 6 GHz then run on the
+loop's step cap. It then measures the detector's offset and window, the
+divider's restart delay and the code path's delay on their own decks, as the
+model bench does, and runs the whole deck held at whole fine codes near
+1 MHz above 6 GHz (open-loop runs, each read from ``fdiv`` over the four
+reference cycles from the start edge) until two neighbouring codes bracket
+that frequency. Because the oscillator alone reads 0.8 of a code (tt) to
+1.6 codes (ff) below the whole deck, the first open-loop run goes a code
+below the estimate, and the codes of the pair that its frequency points to
+follow. Read over 2 to 8 reference cycles of one run, an open-loop frequency
+scatters by ±0.02 MHz, and over the last 40 ns of a 58 ns run it read within
+0.016 MHz of the four cycles (codes 233 and 234 at tt, runs by hand). The logic
 starts its integrator between the two codes, with the fraction in 1/1024 of
 a code that the sigma-delta turns into the mean code, so the start lies
 within 1/2048 of the pair's step of 1 MHz above 6 GHz; it is accepted only
 within ¼ of that step. The model then runs from the same start, with the
-open-loop frequencies as its fine law near the lock code and the sweep's
-codes 128 and 384 beyond them (the sweep's ring runs read about half a code
-away from the open-loop runs; see the design failures). The settling run
+open-loop frequencies as its fine law near the lock code and the point
+deck's codes 128 and 384 beyond them (the point deck reads 0.8
+to 1.6 codes below the open-loop runs). The settling run
 lasts the model's settling time plus a quarter, then the 64 cycles of the
 verdict and 32 more.
 
@@ -706,7 +714,7 @@ reference cycle) longer at tt, and its peak errors lie within 0.2 ps.
      - 19.87 ps
      - 19.99 ps
      - 20.00 ps
-   * - sweep's lock code and fine step
+   * - lock code and fine step from the dco points
      - 231, 0.6736 MHz
      - 227, 0.7610 MHz
      - 269, 0.6081 MHz

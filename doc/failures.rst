@@ -573,6 +573,49 @@ CI past its time limit, a second time
    two-hour limit, so the fault runs' repeat of twelve ``dco`` and six
    ``model`` jobs remains the next thing to cut.
 
+CI over its CPU budget
+   The clean-clone CI run of commit a249323 took 103 min 14 s of wall and
+   10.7 CPU-hours on 8 cores, where a landing is refused after 120 minutes
+   and a machine of 2 cores would have needed about five hours. The two
+   circuit faults reran the whole ``dco`` and ``model`` benches at every
+   point (2744 s of wall), and each bench measured more than its figures
+   need. The faults now run one point each, at the project rows
+   ``band_overlap_typical`` and ``lock_time_typical``, every ngspice run
+   takes a core of one pool shared by all of signoff's jobs, and the
+   benches were cut (see the README's CI budget). What was tried and not
+   kept, in runs by hand at tt:
+
+   - ``dco``: scanning the slow bands with no step limit stalled at 10.7 to
+     16.4 ps during start-up (297 s a job with the reruns); each window
+     sweep on a step of its own read the overlap at bands 31/32 as 234.9%
+     instead of 239.8%; two periods a code on the common step cost 235 to
+     303 s a job; one settling period after a fine switch moved overlaps
+     by up to 6.6 points. A transient's CPU follows the ring's cycles (0.3
+     to 0.4 s each) more than its time points, so a coarser step saves
+     little.
+   - ``phases``: 80 and 67 points a cycle moved seed 12's spacing between
+     1.80 and 2.07 ps with the window; a free step of 3.33 ps let the
+     spacing wander ±0.3 ps and one of 5 ps stopped at 0.12 ns; settling
+     for 1.2 ns left seed 3's swing spread at 0.43% against 0.18%; ramping
+     the supply in 20 ps or starting it full did not lift the dip of
+     ``vbn`` while the enable follows the supply.
+   - ``model``: fine curves at 50 points a cycle read steps up to 0.36
+     codes off (0.35 codes at -40 °C even with a cubic reading), and at 100
+     points with one settling cycle up to 0.52 codes off; the whole band
+     grid in one transient at one step read band 0 808 ppm low, and a code
+     after a cell switches off needs about 1.5 ns to settle.
+   - ``lock``: the first open-loop pair taken from the point deck's
+     estimate did not bracket the start, because the oscillator alone
+     reads 0.8 (tt) to 1.6 codes (ff) below the whole deck; starting at the
+     nearest code needed three open-loop runs at ff; reading the open-loop
+     runs over more than a few reference cycles buys no accuracy.
+   - Moving the DCO's band and fine decoders (138 of its 247 devices) into
+     the synthesised logic was measured first: a point run at tt with the
+     decoders' outputs held by sources took 8.7 s of CPU against 10.3 s,
+     16% less, because the ring and its banks switch at every step while
+     the static decoders converge at once. That change of the blocks'
+     ports was not made.
+
 Listed test misses
 ------------------
 
