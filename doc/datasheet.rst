@@ -322,7 +322,7 @@ jitter and flicker corner from the ring's impulse sensitivity and
 and lane buffer from ``.noise`` at their switching points, and a -150 dBc/Hz
 floor on the reference.
 
-.. list-table:: Model figures, wire scale 1 / 2 (clean-clone CI run of commit cb9ec88, block and noise parameters from transistors)
+.. list-table:: Model figures, wire scale 1 / 2 (clean-clone CI run of commit 2b8e798, block and noise parameters from transistors)
    :header-rows: 1
 
    * - Figure
@@ -332,19 +332,19 @@ floor on the reference.
      - ff
    * - tracking bandwidth (``model.bandwidth_mhz``)
      - 5 to 10 MHz
-     - 2.42 / 2.35
-     - 2.01 / 1.92
-     - 2.12 / 4.29
+     - 2.37 / 2.29
+     - 2.09 / 2.01
+     - 2.08 / 4.32
    * - jitter peaking (``model.peaking_db``)
      - at most 1.0 dB
-     - 0.86 / 0.38
-     - 2.57 / 4.06
-     - 2.41 / 0.97
+     - 0.50 / 0.85
+     - 3.56 / 4.89
+     - 1.99 / 0.78
    * - lock time from reset (``model.lock_time_us``)
      - at most 4.0 µs
-     - 2.94 / 2.90
-     - 2.98 / 3.01
-     - 2.89 / 2.88
+     - 2.93 / 2.91
+     - 2.97 / 3.01
+     - 2.88 / 2.90
    * - slips in the temperature ramp (``model.slips``)
      - 0
      - 0 / 0
@@ -357,38 +357,38 @@ floor on the reference.
      - 16 / 17
    * - reference spur (``model.spur_dbc``, stretch)
      - at most -35 dBc
-     - -176 / -182
-     - -166 / -189
-     - -173 / -186
+     - -160 / -172
+     - -176 / -164
+     - -174 / -172
    * - random jitter, 10 kHz to 100 MHz (``model.jitter_ps``)
      - at most 4.0 ps at ss
-     - 0.77 / 0.79
-     - 1.65 / 1.65
-     - 0.68 / 0.55
+     - 0.77 / 0.77
+     - 1.71 / 1.68
+     - 0.69 / 0.54
    * - DCO white period jitter, estimate
      - 
-     - 53.6 fs / 53.5 fs
+     - 53.6 fs / 53.6 fs
      - 75.9 fs / 75.7 fs
-     - 38.9 fs / 38.9 fs
+     - 38.8 fs / 38.8 fs
    * - DCO flicker corner, estimate
      - 
-     - 9.5 kHz / 9.5 kHz
-     - 5.6 kHz / 5.7 kHz
-     - 13.1 kHz / 13.0 kHz
+     - 9.9 kHz / 10.0 kHz
+     - 5.7 kHz / 5.9 kHz
+     - 13.6 kHz / 13.1 kHz
    * - smallest fine step (``model.fine_min_step_codes``)
      - at least 0.25 mean steps
-     - 0.84 / 0.81
-     - 0.61 / 0.64
-     - 0.87 / 0.89
+     - 0.84 / 0.84
+     - 0.66 / 0.66
+     - 0.91 / 0.90
    * - largest fine DNL (``model.fine_dnl_codes``)
      - 
-     - 0.17 / 0.20
-     - 0.39 / 0.36
-     - 0.13 / 0.14
+     - 0.16 / 0.16
+     - 0.34 / 0.34
+     - 0.11 / 0.12
    * - band step (``model.band_step_codes``)
      - 
-     - 125 / 121
-     - 180 / 173
+     - 124 / 120
+     - 179 / 172
      - 97 / 114
    * - fine gain at the lock band, MHz a code
      - 
@@ -403,8 +403,8 @@ floor on the reference.
    * - divider restart delay, ps
      - 
      - 417 / 447
-     - 458 / 509
-     - 221 / 238
+     - 459 / 510
+     - 222 / 239
    * - detector offset, ps
      - 
      - -0.21 / +0.33
@@ -422,26 +422,25 @@ floor on the reference.
      - 32 / 35
    * - CPU of the block runs, s
      - 
-     - 840 / 848
-     - 691 / 687
-     - 719 / 739
+     - 494 / 480
+     - 394 / 385
+     - 456 / 476
    * - CPU of the noise runs, s
      - 
-     - 379 / 381
-     - 374 / 374
-     - 404 / 395
+     - 108 / 104
+     - 105 / 99
+     - 113 / 128
    * - CPU of the model, s
      - 
-     - 12 / 13
-     - 11 / 11
-     - 13 / 13
+     - 10 / 10
+     - 13 / 12
+     - 12 / 12
 
 β is in sixteenths of a fine code and α in 1/1024 of a code. The CPU
-times are those of the CI run, with eight jobs sharing 8 cores. The fine
-curves at -40 and 125 °C come from one stepped-code transient a
-temperature through the 40 boundary codes, as in the ``dco`` bench, in
-place of 80 single-code runs (block CPU 840 s at tt against 1229 s in the CI
-run of commit 9604e3d). With the oscillator's step capped at 100 points a
+times are those of the CI run, with every ngspice run on a core of its own.
+The block CPU was 840 s at tt in the clean-clone CI run of commit cb9ec88,
+with the band grid in 42 single-code runs and the fine curves at four
+periods a code, and 494 s now. With the oscillator's step capped at 100 points a
 cycle instead of 50, the ss bandwidth at wire scale 2 rose from 2.18 to
 4.45 MHz on the first noise estimate, as the gain count then set β to 4
 there.
@@ -488,7 +487,7 @@ The whole settling on transistors takes 41 to 54 minutes of CPU a corner
 passes. The settling figures, the hold and the model comparison come from
 the settling run; ``lock.cpu_s`` is the check's CPU, the run on transistors.
 
-.. list-table:: Closed loop, two-run form (``lock`` bench in the clean-clone CI run of commit cb9ec88)
+.. list-table:: Closed loop, two-run form (``lock`` bench in the clean-clone CI run of commit 2b8e798)
    :header-rows: 1
 
    * - Figure
@@ -512,12 +511,12 @@ the settling run; ``lock.cpu_s`` is the check's CPU, the run on transistors.
      - 0, 0 / 10
      - 0, 0 / 10
    * - check: code move against the error, drop of the error (``lock.check_code_move_codes``, ``lock.check_error_drop_ps``)
-     - 2.06 codes, 2.34 ps
-     - 1.99 codes, 3.17 ps
-     - 2.00 codes, 1.44 ps
+     - 2.08 codes, 2.34 ps
+     - 2.05 codes, 3.64 ps
+     - 2.01 codes, 1.44 ps
    * - settling run against the check over its ten cycles, largest difference (``lock.check_difference_ps``)
-     - 0.08 ps
-     - 0.21 ps
+     - 0.07 ps
+     - 0.17 ps
      - 0.07 ps
    * - settling time, settling run (``lock.settle_ns``)
      - 96 ns
@@ -525,80 +524,80 @@ the settling run; ``lock.cpu_s`` is the check's CPU, the run on transistors.
      - 108 ns
    * - peak phase error, settling run (``lock.peak_error_ps``)
      - 20.50 ps
-     - 20.42 ps
+     - 20.45 ps
      - 20.46 ps
    * - hold in the ±10 ps window, of 64 needed (``lock.hold_cycles``)
-     - 105 cycles
+     - 103 cycles
      - 103 cycles
      - 104 cycles
    * - spare hold beyond the 64 (``lock.hold_spare_cycles``)
-     - 41 cycles
+     - 39 cycles
      - 39 cycles
      - 40 cycles
    * - decisions early / late in the hold
-     - 42 / 63
-     - 45 / 58
+     - 39 / 64
+     - 44 / 59
      - 39 / 65
    * - start: band, whole code + fraction
-     - band 35, 233 + 0.460
-     - band 10, 228 + 0.490
-     - band 79, 274 + 0.501
+     - band 35, 233 + 0.477
+     - band 10, 228 + 0.452
+     - band 79, 274 + 0.511
    * - start offset from 6 GHz, and the step of its code pair (``lock.start_offset_mhz``, ``lock.start_pair_step_mhz``)
-     - +1.0003 / 0.662 MHz
-     - +0.9999 / 0.743 MHz
-     - +0.9999 / 0.619 MHz
+     - +1.0000 / 0.654 MHz
+     - +0.9999 / 0.736 MHz
+     - +1.0003 / 0.598 MHz
    * - initial phase error, settling run (``lock.initial_error_ps``)
      - 20.05 ps
-     - 19.99 ps
+     - 20.00 ps
      - 19.99 ps
    * - lock code and fine step from the dco points
-     - 229, 0.6734 MHz
-     - 222, 0.7603 MHz
-     - 270, 0.6083 MHz
+     - 229, 0.6721 MHz
+     - 221, 0.7597 MHz
+     - 271, 0.6073 MHz
    * - integrator move against the start step (``lock.integrator_move_codes``, ``lock.start_step_codes``)
-     - 1.79 / 1.49 codes
-     - 1.52 / 1.31 codes
-     - 1.93 / 1.64 codes
+     - 1.76 / 1.49 codes
+     - 1.52 / 1.32 codes
+     - 1.93 / 1.65 codes
    * - model's settling for the start, planned (``lock.model_plan_settle_cycles``) and run length (``lock.run_cycles``)
-     - 25 / 128 cycles
+     - 24 / 126 cycles
      - 21 / 123 cycles
      - 27 / 130 cycles
    * - model from the measured start: settling, peak error
-     - 100 ns, 20.51 ps
-     - 84 ns, 20.42 ps
-     - 108 ns, 20.45 ps
+     - 96 ns, 20.51 ps
+     - 84 ns, 20.45 ps
+     - 108 ns, 20.46 ps
    * - model against the settling run, settling (``lock.settle_error_pct``, at most 20%)
-     - 4.2%
+     - 0.0%
      - 0.0%
      - 0.0%
    * - model against the settling run, peak error (``lock.peak_error_pct``, at most 20%)
      - 0.05%
-     - 0.02%
+     - 0.03%
      - 0.03%
    * - CPU of the check on transistors, one core (``lock.cpu_s``, at most 20 minutes)
-     - 312 s
-     - 309 s
-     - 348 s
+     - 282 s
+     - 262 s
+     - 294 s
    * - CPU of the settling run (``lock.settling_cpu_s``)
-     - 364 s
-     - 368 s
-     - 389 s
+     - 319 s
+     - 314 s
+     - 313 s
    * - reruns of a stalled run (``lock.retries``)
      - 0
      - 0
      - 0
    * - CPU of the dco points, open-loop runs and held behavioural run (``lock.setup_cpu_s``)
-     - 1041 s
-     - 1298 s
-     - 1172 s
+     - 443 s
+     - 646 s
+     - 517 s
    * - CPU of the block runs for the model (``lock.blocks_cpu_s``)
-     - 102 s
-     - 101 s
-     - 89 s
+     - 86 s
+     - 90 s
+     - 95 s
    * - wall time of the bench (``lock.wall_s``)
-     - 1317 s
-     - 1575 s
-     - 1324 s
+     - 948 s
+     - 877 s
+     - 955 s
 
 
 The bench first finds the band and fine code near 6 GHz on the oscillator
@@ -642,22 +641,23 @@ relative tolerance is 2e-4 in both runs, as in every deck that runs the
 oscillator; a run that stalls would rerun the start search, the model and
 both runs together at a cap 3%, 6% or 9% lower, and none did.
 
-Margins, from the table: the hold leaves 41, 39 and 40 cycles beyond the 64
+Margins, from the table: the hold leaves 39, 39 and 40 cycles beyond the 64
 needed at tt, ss and ff, against the 32 that the design review asks for.
 The integrator moves within the tolerance of 1 code of the start step. The
-model's settling time lies within 4.2% (one reference cycle at tt) and its
-peak error within 0.05% of the settling run's, against limits of 20%; both
+model settles in the same cycle as the settling run, and its
+peak error lies within 0.06% of the settling run's, against limits of 20%; both
 share the fine law, so this compares the model's detector, divider and code
 path with the transistor detector and kit buffers of the settling run, not
 the oscillator. Over the check's ten cycles the settling run's phase error
-stays within 0.21 ps of the transistors', so the behavioural oscillator and
+stays within 0.17 ps of the transistors', so the behavioural oscillator and
 dividers stand in for the transistor ones to that figure at the start. No
-run has device noise. The check on transistors takes 309 to 348 s of CPU,
-inside the architecture's 20 minutes of one core, and the whole bench 1317
-to 1575 s of wall in CI, the last jobs of the run. The tt settling run's
+run has device noise. The check on transistors takes 262 to 294 s of CPU,
+inside the architecture's 20 minutes of one core, and the whole bench 877
+to 955 s of wall in CI, the last jobs of the run. The tt settling run's
 phase error and fine code are in ``doc/plots/lock_tt.png``, drawn by
 ``benches/lock/plot.py`` from the ``cycles.csv`` of the clean-clone CI run of
-commit cb9ec88.
+commit cb9ec88, whose settling run this revision's repeats within 0.01 ps
+of peak error and the same settling time (not drawn again).
 
 .. image:: plots/lock_tt.png
 
@@ -795,63 +795,47 @@ wire scale 1 (367%) in the clean-clone CI run of commit cb9ec88 read 156%
 and 381% on the common step, and single transients through those pairs at
 200 points a 6 GHz cycle gave 155.7% and 382.6% (runs by hand).
 
-.. list-table:: DCO on transistors, ``dco`` bench (clean-clone CI run of commit cb9ec88)
+.. list-table:: DCO on transistors, ``dco`` bench (clean-clone CI run of commit 2b8e798)
    :header-rows: 1
 
    * - Corner, temperature
      - ``fmin_ghz`` (at most 5.0), wire 1 / 2
      - ``fmax_ghz`` (at least 7.0)
      - ``overlap_pct`` (at least 0)
-     - band step, fine codes
-     - fine DNL, codes
    * - tt -40 °C
-     - 2.744 / 2.744
+     - 2.746 / 2.746
      - 12.23 / 12.12
-     - 202 / 152
-     - 124 / 185
-     - 0.15 / 0.16
+     - 209 / 156
    * - tt 125 °C
-     - 2.371 / 2.370
+     - 2.372 / 2.372
      - 10.39 / 10.30
-     - 240 / 181
-     - 115 / 110
-     - 0.19 / 0.19
+     - 240 / 180
    * - ss -40 °C
-     - 1.788 / 1.787
+     - 1.789 / 1.788
      - 9.081 / 8.982
-     - 115 / 81
-     - 182 / 175
-     - 0.15 / 0.17
+     - 119 / 84
    * - ss 125 °C
-     - 1.548 / 1.548
+     - 1.549 / 1.549
      - 7.724 / 7.642
-     - 142 / 103
-     - 160 / 154
-     - 0.38 / 0.41
+     - 146 / 105
    * - ff -40 °C
      - 4.212 / 4.211
      - 15.88 / 15.77
-     - 367 / 286
-     - 101 / 118
-     - 0.15 / 0.11
+     - 381 / 294
    * - ff 125 °C
-     - 3.627 / 3.626
+     - 3.629 / 3.629
      - 13.51 / 13.41
-     - 404 / 317
-     - 74 / 71
-     - 0.14 / 0.14
+     - 423 / 329
 
 ``dco_low_end``, ``dco_high_end`` and ``band_overlap`` are met at all twelve
 points. The smallest margins are the top of the range at ss and 125 °C
 (7.64 GHz at wire scale 2, 9% over the limit) and the overlap at ss and
--40 °C with doubled wire loads (81% of a step). Doubling the wire loads
-costs 25 to 35% of overlap everywhere. The smallest overlap always sits at a
-binary carry of the band code (31 to 32 at tt, 15 to 16 at ss, 63 to 64 at
-ff), where the step is larger than elsewhere (184 fine codes next to band 40
-against about 115 at tt). No pair out of order was found. Each job took 511
-to 670 s of CPU in the CI run, the -40 °C ones the most because their
-sweeps of the lowest bands are rerun with slower code edges and then on half
-the step after a time step too small. The converter re-sized against
+-40 °C with doubled wire loads (84% of a step). Doubling the wire loads
+costs 22 to 29% of overlap everywhere. The smallest overlap sits at a binary
+carry of the band code, where the step is larger than elsewhere. No pair out
+of order was found. Each job took 150 to 255 s of CPU in the CI run, the ff
+ones the most, because the band step is smallest there and about 120 codes
+fall in the window. The converter re-sized against
 mismatch loads the ring a little more than the first cut's, and moved the
 highest frequency by under 0.1%.
 
@@ -888,7 +872,7 @@ the delays of the converter, latches and buffers stay. A seed whose lanes
 stop or leave the divide-by-2 is a result, and the bench then prints no
 spacing or swing figure, so both rows fail at that corner.
 
-.. list-table:: Phases on transistors over 16 seeds, wire scale 1 / 2 (clean-clone CI run of commit cb9ec88)
+.. list-table:: Phases on transistors over 16 seeds, wire scale 1 / 2 (clean-clone CI run of commit 2b8e798)
    :header-rows: 1
 
    * - Figure
@@ -898,19 +882,19 @@ spacing or swing figure, so both rows fail at that corner.
      - ff
    * - ``spacing_error_ps``, worst seed
      - at most 3.0 ps
-     - 2.01 / 2.01
-     - 2.37 / 2.41
-     - 1.74 / 1.84
+     - 1.92 / 2.01
+     - 2.40 / 2.40
+     - 1.66 / 1.76
    * - ``swing_spread_pct``, worst seed
      - at most 10%
-     - 0.39 / 0.30
-     - 0.59 / 0.64
-     - 0.40 / 0.22
+     - 0.29 / 0.38
+     - 0.68 / 0.80
+     - 0.15 / 0.16
    * - ``duty_error_ps`` of ckp/ckn, worst seed
      - budget 0.8 ps with skew
-     - 1.00 / 0.99
-     - 1.04 / 1.05
-     - 0.99 / 1.00
+     - 1.00 / 1.03
+     - 1.06 / 1.10
+     - 1.05 / 1.00
    * - seeds whose dividers stop
      -
      - none
@@ -918,12 +902,12 @@ spacing or swing figure, so both rows fail at that corner.
      - none
    * - CPU, one job
      -
-     - 618 / 594 s
-     - 584 / 568 s
-     - 719 / 724 s
+     - 221 / 242 s
+     - 258 / 252 s
+     - 222 / 233 s
 
 ``phase_spacing`` and ``swing_match`` are met at every corner and both
-wire scales, with 0.6 ps of margin at ss and wire scale 2. Seed 12 gives the
+wire scales, with 0.6 ps of margin at ss. Seed 12 gives the
 worst spacing everywhere. The converter's duty error at the worst seed is
 about 1.0 ps, still over the 0.8 ps line of the spacing budget. On the first
 cut the worst seed gave 5.08 / 5.19 ps at ss, and two seeds stopped the
@@ -948,7 +932,7 @@ of 256 locked reference cycles dumped from an Icarus run of that netlist
 (``tb/power``). The estimate counts pin capacitance only, because the logic
 is not placed yet.
 
-.. list-table:: Power at tt, wire scale 1 / 2 (clean-clone CI run of commit cb9ec88)
+.. list-table:: Power at tt, wire scale 1 / 2 (clean-clone CI run of commit 2b8e798)
    :header-rows: 1
 
    * - Block
@@ -987,7 +971,7 @@ against its 0.3 mW line of the architecture's budget: its core runs at four
 times the first cut's current on stacked devices, so that threshold
 mismatch no longer starves it (Design failures, Bias core starved by
 mismatch); the other lines leave 11 mW of the budget unused. Each job took
-about 220 s of CPU.
+178 to 184 s of CPU in the CI run.
 
 Random jitter and phase noise
 -----------------------------
@@ -1024,7 +1008,7 @@ periodogram of a 40,000-cycle locked run of the tracking gear with fixed
 seeds. Each share is a run with that source alone, so the shares do not add
 in quadrature to the total (the bang-bang loop is not linear).
 
-.. list-table:: Jitter estimates, wire scale 1 / 2 (model, noise inputs from transistors; clean-clone CI run of commit cb9ec88)
+.. list-table:: Jitter estimates, wire scale 1 / 2 (model, noise inputs from transistors; clean-clone CI run of commit 2b8e798)
    :header-rows: 1
 
    * - Figure
@@ -1033,50 +1017,50 @@ in quadrature to the total (the bang-bang loop is not linear).
      - ss
    * - ``jitter_ps``, 10 kHz to 100 MHz
      - at most 4.0 ps
-     - 0.77 / 0.79
-     - 1.65 / 1.65
+     - 0.77 / 0.77
+     - 1.71 / 1.68
    * - DCO alone
      - 2.0 ps
-     - 0.68 / 0.67
+     - 0.68 / 0.68
      - 1.63 / 1.61
    * - reference alone
      - 0.6 ps with detector and dividers
-     - 0.21 / 0.21
      - 0.20 / 0.20
+     - 0.19 / 0.19
    * - detector alone
      -
-     - 0.19 / 0.20
-     - 0.22 / 0.22
+     - 0.19 / 0.19
+     - 0.21 / 0.22
    * - dividers alone
      -
      - 0.23 / 0.24
-     - 0.27 / 0.16
+     - 0.26 / 0.17
    * - converter, CML divider and lane buffer alone
      - 0.5 ps
-     - 0.18 / 0.17
-     - 0.20 / 0.19
+     - 0.18 / 0.16
+     - 0.18 / 0.19
    * - limit cycle and fine steps, no device noise
      - 1.5 ps
-     - 0.14 / 0.11
-     - 0.13 / 0.12
+     - 0.14 / 0.12
+     - 0.13 / 0.13
    * - DCO phase noise at 1 MHz, free running
      -
      - -92.0 / -92.0 dBc/Hz
      - -89.0 / -89.0 dBc/Hz
    * - DCO flicker corner
      -
-     - 9.5 / 9.5 kHz
-     - 5.6 / 5.7 kHz
+     - 9.9 / 10.0 kHz
+     - 5.7 / 5.9 kHz
    * - DCO white period jitter
      -
-     - 53.6 / 53.5 fs
+     - 53.6 / 53.6 fs
      - 75.9 / 75.7 fs
    * - noise CPU, one job
      -
-     - 379 / 381 s
-     - 374 / 374 s
+     - 108 / 104 s
+     - 105 / 99 s
 
-``random_jitter`` is met at ss with 2.35 ps to spare. The added sampling
+``random_jitter`` is met at ss with 2.29 ps to spare. The added sampling
 noise at the detector (detector, divider and clock path, 0.5 to 0.9 ps rms)
 lowers the bang-bang gain, which the gain count does not correct, so the
 tracking bandwidth falls to about 2 MHz at every corner (see the loop model
@@ -1086,7 +1070,8 @@ and the design failures). The ff figures are in the loop model's table.
 
 The plot is drawn by ``benches/noise/plot.py`` from the spectra that the
 ``model`` bench wrote at ss and wire scale 1 in the clean-clone CI run of
-commit cb9ec88.
+commit cb9ec88 (not drawn again; the jitter at ss is 1.65 ps there and
+1.71 ps in the run of commit 2b8e798).
 
 Crossings
 ---------
@@ -1392,9 +1377,9 @@ above. A row that is not met stands in ``signoff/pending`` with its reason.
      - State
    * - ``lock_typical``
      - met at tt (two-run form: behavioural settling run and ten cycles on
-       transistors, ``lock`` bench in the CI run of commit cb9ec88)
+       transistors, ``lock`` bench in the CI run of commit 2b8e798)
    * - ``lock_every_corner``
-     - met at tt, ss and ff (two-run form, as above), with 39 to 41
+     - met at tt, ss and ff (two-run form, as above), with 39 to 40
        cycles of hold to spare; also met with the whole settling on
        transistors in the CI run of commit f594bcb, on the blocks before
        the bias and converter were re-sized
@@ -1402,10 +1387,10 @@ above. A row that is not met stands in ``signoff/pending`` with its reason.
      - met at tt, ss and ff, wire scales 1 and 2 (model)
    * - ``tracking_bandwidth``
      - missed at tt, ss and ff at both wire scales with the device-noise
-       estimate (model, CI run of commit cb9ec88)
+       estimate (model, CI run of commit 2b8e798)
    * - ``jitter_peaking``
      - missed at ss at both wire scales and at ff with wire scale 1, met
-       at tt and at ff with wire scale 2 (model, CI run of commit cb9ec88)
+       at tt and at ff with wire scale 2 (model, CI run of commit 2b8e798)
    * - ``fine_monotonic`` (the project's row of design review C1)
      - met at tt, ss and ff, wire scales 1 and 2 (transistor sweeps in the
        ``model`` bench)
@@ -1416,7 +1401,7 @@ above. A row that is not met stands in ``signoff/pending`` with its reason.
        device noise and simulated sensitivities on transistors)
    * - ``model_settling``, ``model_peak_error``
      - met at tt, ss and ff (model against the settling run of the two-run
-       form, ``lock`` bench in the CI run of commit cb9ec88; against the
+       form, ``lock`` bench in the CI run of commit 2b8e798; against the
        whole transistor settling of commit f594bcb, 4%, 0% and 0% and
        0.00%, 0.21% and 0.09%)
    * - ``dco_low_end``, ``dco_high_end``, ``band_overlap``
@@ -1424,10 +1409,10 @@ above. A row that is not met stands in ``signoff/pending`` with its reason.
        (transistors, ``dco`` bench)
    * - ``phase_spacing``
      - met at tt, ss and ff, wire scales 1 and 2 (transistors, ``phases``
-       bench, CI run of commit cb9ec88)
+       bench, CI run of commit 2b8e798)
    * - ``swing_match``
      - met at tt, ss and ff, wire scales 1 and 2 (transistors, ``phases``
-       bench, CI run of commit cb9ec88)
+       bench, CI run of commit 2b8e798)
    * - ``power``
      - met at tt, wire scales 1 and 2 (analog blocks on transistors, logic
        estimated by OpenSTA on the Yosys netlist, ``power`` bench)

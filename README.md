@@ -55,7 +55,7 @@ open item stands in `signoff/pending` with its reason.
 
 ## Results
 
-Figures come from the clean-clone CI run of commit cb9ec88 (`signoff run`),
+Figures come from the clean-clone CI run of commit 2b8e798 (`signoff run`),
 each bench on transistors at the corner and the wire scale, and the model on
 block parameters measured the same way. Each cell gives wire scale 1 / wire
 scale 2, and the worst of -40 and 125 °C for the DCO. Jitter is an estimate
@@ -64,39 +64,43 @@ capacitance (see `signoff/pending`).
 
 | Figure | Limit | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-| DCO lowest frequency, worst of -40 and 125 °C, GHz | at most 5.0 | 2.744 / 2.744 | 1.788 / 1.787 | 4.212 / 4.211 |
+| DCO lowest frequency, worst of -40 and 125 °C, GHz | at most 5.0 | 2.746 / 2.746 | 1.789 / 1.788 | 4.212 / 4.211 |
 | DCO highest frequency, worst of -40 and 125 °C, GHz | at least 7.0 | 10.39 / 10.30 | 7.72 / 7.64 | 13.51 / 13.41 |
-| smallest band overlap in 5 to 7 GHz, % of a step | at least 0 | 202 / 152 | 115 / 81 | 367 / 286 |
-| lane spacing error, worst of 16 seeds, ps | at most 3.0 | 2.01 / 2.01 | 2.37 / 2.41 | 1.74 / 1.84 |
-| lane swing spread, worst of 16 seeds, % | at most 10 | 0.39 / 0.30 | 0.59 / 0.64 | 0.40 / 0.22 |
+| smallest band overlap in 5 to 7 GHz, % of a step | at least 0 | 209 / 156 | 119 / 84 | 381 / 294 |
+| lane spacing error, worst of 16 seeds, ps | at most 3.0 | 1.92 / 2.01 | 2.40 / 2.40 | 1.66 / 1.76 |
+| lane swing spread, worst of 16 seeds, % | at most 10 | 0.29 / 0.38 | 0.68 / 0.80 | 0.15 / 0.16 |
 | power, mW | at most 20 | 5.00 / 5.01 | – / – | – / – |
-| tracking bandwidth, MHz | 5 to 10 | **2.42** / **2.35** | **2.01** / **1.92** | **2.12** / **4.29** |
-| jitter peaking, dB | at most 1.0 | 0.86 / 0.38 | **2.57** / **4.06** | **2.41** / 0.97 |
-| lock time from reset, worst of 200 runs, µs | at most 4.0 | 2.94 / 2.90 | 2.98 / 3.01 | 2.89 / 2.88 |
-| random jitter 10 kHz to 100 MHz, ps (estimate) | at most 4.0 | – / – | 1.65 / 1.65 | – / – |
+| tracking bandwidth, MHz | 5 to 10 | **2.37** / **2.29** | **2.09** / **2.01** | **2.08** / **4.32** |
+| jitter peaking, dB | at most 1.0 | 0.50 / 0.85 | **3.56** / **4.89** | **1.99** / 0.78 |
+| lock time from reset, worst of 200 runs, µs | at most 4.0 | 2.93 / 2.91 | 2.97 / 3.01 | 2.88 / 2.90 |
+| random jitter 10 kHz to 100 MHz, ps (estimate) | at most 4.0 | – / – | 1.71 / 1.68 | – / – |
 | cycle slips in the -40 to 125 °C ramp | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| smallest fine step, mean steps | at least 0.25 | 0.84 / 0.81 | 0.61 / 0.64 | 0.87 / 0.89 |
-| reference spur, dBc (stretch) | at most -35 | -176 / -182 | -166 / -189 | -173 / -186 |
+| smallest fine step, mean steps | at least 0.25 | 0.84 / 0.84 | 0.66 / 0.66 | 0.91 / 0.90 |
+| reference spur, dBc (stretch) | at most -35 | -160 / -172 | -176 / -164 | -174 / -172 |
 
-Misses are in bold. The logic bench (`signoff sim signoff/pll.toml logic`)
-passes 18 of 18 cases with 0 failures, and the reset bench gives 0 unknown
-outputs after reset.
+Misses are in bold. The bandwidth, peaking and spur come from one seed of
+the model and move with any small change of its inputs (see the datasheet,
+Loop model): the peaking at ss and wire scale 1 read 2.57 dB in the run of
+commit cb9ec88 and 3.56 dB here on block figures within their accuracy of
+that run's. The logic bench (`signoff sim signoff/pll.toml logic`) passes
+18 of 18 cases with 0 failures, and the reset bench gives 0 unknown outputs
+after reset.
 
 The `lock` bench runs the two-run form in CI, since the whole settling on
 transistors takes 41 to 54 minutes of CPU a corner. In the clean-clone CI
-run of commit cb9ec88, started 1 MHz above 6 GHz with a 20 ps phase error,
+run of commit 2b8e798, started 1 MHz above 6 GHz with a 20 ps phase error,
 the settling run (behavioural oscillator and dividers, transistor detector)
 settles into the ±10 ps window in 96, 84 and 108 ns at tt, ss and ff, with
-peak errors of 20.5, 20.4 and 20.5 ps, and holds 41, 39 and 40 cycles
+peak errors of 20.50, 20.45 and 20.46 ps, and holds 39, 39 and 40 cycles
 beyond the 64 needed. The ten cycles on transistors from the same start
-give six `fcnt` edges in every cycle and move the code down by about 2
-codes at every corner, and their phase error stays within 0.21 ps of the
-settling run's; they take 309 to 348 s of CPU. The model, run by the same
-bench from the same start, settles within 4.2% of the settling run and
-peaks within 0.05% (limits 20%). With every block on transistors for the
-whole settling (`make lock-full`, run by CI on commit f594bcb, on the blocks
-before the bias and converter were re-sized), the loop settled in 100, 84
-and 108 ns with peaks of 20.3, 20.4 and 20.4 ps.
+give six `fcnt` edges in every cycle and move the code down by 2.08, 2.05
+and 2.01 codes, and their phase error stays within 0.07, 0.17 and 0.07 ps
+of the settling run's; they take 262 to 294 s of CPU. The model, run by the
+same bench from the same start, settles in the same cycle as the settling
+run and peaks within 0.06% of it (limits 20%). With every block on
+transistors for the whole settling (`make lock-full`, run by CI on commit
+f594bcb, on the blocks before the bias and converter were re-sized), the
+loop settled in 100, 84 and 108 ns with peaks of 20.3, 20.4 and 20.4 ps.
 
 ![lock at tt](doc/plots/lock_tt.png)
 
@@ -105,17 +109,18 @@ and 108 ns with peaks of 20.3, 20.4 and 20.4 ps.
 The tuning plots (`doc/plots/tuning_*.png`) are drawn by
 `benches/model/plot.py` from the model bench's parameter files at wire
 scale 1 in the clean-clone CI run of commit cb9ec88, and the lock plot by
-`benches/lock/plot.py` from that run's `cycles.csv` at tt. The block
-figures, the logic's ports and registers and each figure's run are in the
-datasheet (`doc/datasheet.rst`).
+`benches/lock/plot.py` from that run's `cycles.csv` at tt; they were not
+drawn again from the run of commit 2b8e798. The block figures, the logic's
+ports and registers and each figure's run are in the datasheet
+(`doc/datasheet.rst`).
 
 With a step cap of 50 points a DCO cycle, the kit's BSIM-CMG cards
 stalled ngspice's time step just after a reference edge at ff and -40 °C,
 and a scratch copy of the cards without the gate tunnelling current ran
-clean (see `doc/failures.rst`). Every deck that runs the oscillator now caps
-the step at 100 points a 6 GHz cycle, about 1.4 times the CPU. The `lock`
-bench would still rerun a stalled run with the step cap 3%, 6% and 9% lower,
-and prints how many reruns it needed.
+clean (see `doc/failures.rst`). Every deck that runs the oscillator in the
+loop now caps the step at 100 points a 6 GHz cycle, about 1.4 times the
+CPU. The `lock` bench would still rerun a stalled run with the step cap 3%,
+6% and 9% lower, and prints how many reruns it needed.
 
 ## Sign-off
 
@@ -145,29 +150,124 @@ which CI prints.
 | `make junctions` | the junction capacitance check on one device |
 | `make signoff` | `signoff run signoff/pll.toml`, every check at every corner |
 
-The clean-clone run of `.ci/run` on commit cb9ec88, with an empty HOME on
-8 cores, took 6468 s (107 min 48 s) of wall and ended SIGNOFF OPEN, with 17
-of the 22 specification items met, everything else on `signoff/pending`, and
-the three planted faults (`fine_polarity`, `band_weight`, `gear_stuck`)
-caught. The tests gave 615 passed and 1 expected failure. The benches took
-3525 s and the fault runs 2898 s; in the last 25 minutes of the fault runs
-four runs by hand (three `lock`, one `model`) shared the cores, so that
-figure is high. CPU of one job: `dco` 511 to 670 s, `phases` 568 to 724 s,
-`power` 219 to 228 s, `model` 687 to 848 s for the blocks and 374 to 404 s
-for the noise runs, and the `lock` check on transistors 309 to 348 s with
-364 to 389 s for its settling run and 1041 to 1298 s for its sweeps and
-open-loop runs. The `lock` jobs start last, about 32 minutes in, and run
-22 to 26 minutes of wall, so they end the benches' part.
+## CI time and CPU
 
-The commits after cb9ec88 change how runs are spread over the cores, not
-what they compute: the `lock` bench's band search takes three probes a round
-side by side (four rounds of whole-deck runs where bisection took seven),
-the `model` bench runs its band grids at the other temperatures side by side,
-and the `dco` bench runs four sweeps at once. Runs by hand of the `lock`
-bench at tt, ss and ff, of the `model` bench at tt and wire scale 1, and of
-the `dco` bench at tt, 125 °C and wire scale 1 gave every figure equal to the
-CI run's, CPU and wall aside. The whole CI was not run
-again on them.
+`time bash .ci/run` on a clean clone of commit 2b8e798, with an empty HOME
+and a copy of the shared documents beside it, on 8 cores, took 36 min 28 s
+of wall and 206.6 minutes of CPU (205.2 user and 1.4 system), 3.44
+CPU-hours, and ended SIGNOFF OPEN with 19 of the 24 specification items
+met (the 17 of 22 met before, and the two fault targets below), everything
+else on `signoff/pending`, and the three planted faults caught. The tests
+gave 707 passed and 1 expected failure in 35 s. The benches took 1825 s of
+wall and the faults 326 s. That is over the aim of 30 minutes and 3
+CPU-hours and within 45 minutes and 4 CPU-hours (see below for the benches
+over their share). On a machine of 2 cores the same run would take about
+its CPU time divided by two, 103 minutes, against the 120 minutes after
+which a landing is refused. The clean-clone run of commit a249323, before
+these changes, took 103 min 14 s and 10.7 CPU-hours.
+
+Every ngspice run takes a core from one pool of lock files, as many as the
+machine has cores, before it starts (`benches/lib/spice_run.py`), and waits
+while all are taken. signoff runs up to eight jobs at once and several
+benches start independent runs side by side, so the pool keeps the machine
+at one ngspice process a core, and a bench whose neighbours have ended
+takes their cores for its own runs.
+
+The two circuit faults run one point each. `band_weight` is aimed at
+`band_overlap_typical` and `fine_polarity` at `lock_time_typical`, project
+rows with the specification's limits at tt, 125 °C and wire scale 1 (the
+`dco` bench) and at tt and wire scale 1 (the `model` bench). The rows that
+they stand for, `band_overlap` and `lock_time`, are still judged at every
+corner and point. In this run `band_weight` gave an overlap of -100% (bands
+63 and 64 out of order, 219 s of CPU), `fine_polarity` a lock time of
+10 µs with all 200 runs unlocked, and `gear_stuck` 11 failed cases of the
+logic bench (56 s).
+
+CPU of one job, read from the benches' own figures in the logs of each run
+(`cpu_s` and its parts), before in the clean-clone run of commit a249323 and
+after in that of commit 2b8e798:
+
+| Bench | Jobs | One job before, s | One job after, s | Bench after, s | What changed |
+| --- | --- | --- | --- | --- | --- |
+| `dco` | 12 | 466 to 653 | 150 to 255 | 2328 | bands away from 5 to 7 GHz scanned once at 20 points a cycle, the window's bands on one common step; the fine curve left to the `model` bench, which measures it at both temperature ends |
+| `phases` | 6 | 528 to 649 | 221 to 258 | 1428 | band search by secant at 50 points a cycle (5 to 7 runs instead of 15), the bias block started at its operating point, 1.3 ns of settling and two lane cycles |
+| `model` | 6 | 1012 to 1171 | 495 to 616 | 3409 | band grid in stepped-code transients instead of 42 point runs, fine curves at two periods a code read on a cubic, impulse sensitivity at 100 points a cycle, the divider's restart read from the edge-noise run |
+| `lock` | 3 | 2069 to 2250 | 1129 to 1313 | 3661 | band and fine search on the oscillator with its next stage, two short open-loop runs of the whole deck instead of 13 whole-deck runs and two long ones |
+| `power` | 2 | 196 to 199 | 178 to 184 | 362 | none |
+| `logic`, `reset` | 1 each | | 59, under 10 | | none |
+| faults | 3 | 2744 s of wall | `band_weight` 219, `gear_stuck` 56, `fine_polarity` not printed | 326 s of wall | one point each |
+
+`fine_polarity`'s bench stops at the lock code, before it prints its CPU.
+The run's CPU less every job that printed its own leaves about 870 s for
+that fault, the reset bench, the tests, pip and signoff itself.
+
+Two benches stay over their share of a 3-hour budget. The `lock` bench's
+settling run and transistor check take 576 to 606 s a corner in the
+specification's two-run form, whose ten transistor cycles, run length
+(the model's settling time with a quarter more, 64 hold cycles and 32
+spare) and start rule are set by the specification and the design review;
+placing the start takes 443 to 646 s more, of which the two open-loop runs
+of the whole deck that must bracket 1 MHz above 6 GHz within a quarter of a
+code are most. The `model` bench's fine curves through 82 boundary codes
+at both temperature ends are its largest part, and at 50 points a cycle, or
+with one settling cycle a code, their steps read up to 0.36 and 0.52 codes
+off against the 0.25 codes of `fine_monotonic` (design failures, CI over
+its CPU budget). Moving the DCO's band and fine decoders into the logic
+would save about 16% of each oscillator run (a point run at tt took 8.7 s
+of CPU without them against 10.3 s), so that change of the blocks' ports
+was not made.
+
+Every figure before and after, at each point (before: the clean-clone run
+of commit cb9ec88, the last whose figures were all kept, since the commits
+up to a249323 changed only how runs were spread over the cores; after:
+commit 2b8e798), with the accuracy each bench states:
+
+| Bench, figure | Accuracy | Before (tt, ss, ff; wire scale 1 / 2) | After |
+| --- | --- | --- | --- |
+| `dco` fmin, -40 °C, GHz | 0.1% | 2.744/2.744, 1.788/1.787, 4.212/4.211 | 2.746/2.746, 1.789/1.788, 4.212/4.211 |
+| `dco` fmin, 125 °C, GHz | 0.1% | 2.371/2.370, 1.548/1.548, 3.627/3.626 | 2.372/2.372, 1.549/1.549, 3.629/3.629 |
+| `dco` fmax, -40 °C, GHz | 0.1% | 12.23/12.12, 9.081/8.982, 15.88/15.77 | 12.23/12.12, 9.081/8.982, 15.88/15.77 |
+| `dco` fmax, 125 °C, GHz | 0.1% | 10.39/10.30, 7.724/7.642, 13.51/13.41 | 10.39/10.30, 7.724/7.642, 13.51/13.41 |
+| `dco` overlap, -40 °C, % | 2% of the value | 202/152, 115/81, 367/286 | 209/156, 119/84, 381/294 |
+| `dco` overlap, 125 °C, % | 2% of the value | 240/181, 142/103, 404/317 | 240/180, 146/105, 423/329 |
+| `phases` spacing, ps | ±0.1 | 2.01/2.01, 2.37/2.41, 1.74/1.84 | 1.92/2.01, 2.40/2.40, 1.66/1.76 |
+| `phases` swing spread, % | ±0.15 | 0.39/0.30, 0.59/0.64, 0.40/0.22 | 0.29/0.38, 0.68/0.80, 0.15/0.16 |
+| `phases` duty, ps | ±0.05 | 1.00/0.99, 1.04/1.05, 0.99/1.00 | 1.00/1.03, 1.06/1.10, 1.05/1.00 |
+| `model` lock time, µs | ±0.04 | 2.94/2.90, 2.98/3.01, 2.89/2.88 | 2.93/2.91, 2.97/3.01, 2.88/2.90 |
+| `model` random jitter, ps | ±5% | 0.77/0.79, 1.65/1.65, 0.68/0.55 | 0.77/0.77, 1.71/1.68, 0.69/0.54 |
+| `model` smallest fine step, codes | ±0.1 | 0.84/0.81, 0.61/0.64, 0.87/0.89 | 0.84/0.84, 0.66/0.66, 0.91/0.90 |
+| `model` bandwidth, MHz | one-seed spread, ±1 at tt, ±0.4 at ss | 2.42/2.35, 2.01/1.92, 2.12/4.29 | 2.37/2.29, 2.09/2.01, 2.08/4.32 |
+| `model` peaking, dB | one-seed spread, ±0.6 at tt, ±1.4 at ss | 0.86/0.38, 2.57/4.06, 2.41/0.97 | 0.50/0.85, 3.56/4.89, 1.99/0.78 |
+| `model` slips | exact | 0 everywhere | 0 everywhere |
+| `lock` locked, spare hold cycles | exact, ±3 | 1, 41 / 1, 39 / 1, 40 | 1, 39 / 1, 39 / 1, 40 |
+| `lock` settling, ns; peak, ps | ±4, ±0.05 | 96, 20.5 / 84, 20.4 / 108, 20.5 | 96, 20.50 / 84, 20.45 / 108, 20.46 |
+| `lock` model against settling run, % | ±4.2, ±0.05 | within 4.2 and 0.05 | 0.0 and within 0.06 |
+| `power` total, mW | unchanged bench | 5.00/5.01 | 5.00/5.01 |
+
+Figures that moved by more than their accuracy:
+
+- `dco` overlap, up by 2.6 to 4.7% at nine points. Before, each window
+  sweep ran on a step of its own, and a pair of bands split between two
+  transients on different steps read low by up to 11% of a step. Single
+  transients through the pairs at 200 points a 6 GHz cycle gave 155.7% at
+  tt, -40 °C, wire scale 2 and 382.6% at ff, -40 °C, wire scale 1 (runs by
+  hand), against 156% and 381% now and 152% and 367% before.
+- `phases` swing spread at ss, wire scale 2 (+0.16) and ff, wire scale 1
+  (-0.25 points), and duty at ff, wire scale 1 (+0.06 ps). The shorter run
+  reads the swings while they still rise about 1% a lane cycle at ss, and
+  the worst seed of the spread is seed 2 at some points and seed 12 at
+  others. The spread stays under a tenth of its limit.
+- `model` peaking at ss went up by 1.0 and 0.8 dB, within the one-seed
+  spread; it is missed either way (K5 in the design review).
+- `lock` spare hold cycles at tt went from 41 to 39, because the model's
+  planned settling fell from 25 to 24 cycles, which sits on a cycle
+  boundary (the open-loop frequencies of codes 233 and 234 moved by 0.007
+  and 0.016 MHz with the shorter reading window).
+- `lock` at ss: the start moved from 228 + 0.490 to 228 + 0.452 codes and
+  the pair's step from 0.743 to 0.736 MHz with the open-loop runs' shorter
+  window, both inside the start rule's quarter of a code, and the check's
+  drop of the error over its ten cycles followed, from 3.17 to 3.64 ps,
+  with the code moving 2.05 codes against 1.99.
 
 The test command is `make test`. `.ci/run` installs the Python packages of
 `requirements.txt`, runs `make test` and then `signoff run signoff/pll.toml`,
