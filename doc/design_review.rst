@@ -374,7 +374,17 @@ runs to CI.
      - Aim each fault at a row of a short run, make the benches measure
        only what their figures need, share the cores once, and hold the
        whole CI to a CPU budget.
-     - K7_RESULT
+     - Partly met. The faults run one point each, at the project rows
+       ``band_overlap_typical`` and ``lock_time_typical``; every ngspice
+       run takes a core from one pool (``tests/test_spice_run.py``); the
+       ``dco``, ``phases``, ``model`` and ``lock`` benches were cut to 150
+       to 255, 221 to 258, 495 to 616 and 1129 to 1313 s a job. The
+       clean-clone CI run of commit 2b8e798 took 36 min 28 s and 3.44
+       CPU-hours on 8 cores, with the same rows met and the three faults
+       caught (fault stage 326 s of wall), over the aim of 30 minutes and 3
+       CPU-hours (pending ``ci_budget``; README, CI time and CPU). The
+       decoders stayed in the DCO: without them a point run took 16% less
+       CPU, too little for a change of the blocks' ports.
    * - K8
      - The divider's balance is carried by fixed 1.5 fF capacitors on i and
        ib, while the two latches differ by 5% in current.
