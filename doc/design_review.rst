@@ -382,7 +382,7 @@ runs to CI.
        clean-clone CI run of commit 2b8e798 took 36 min 28 s and 3.44
        CPU-hours on 8 cores, with the same rows met and the three faults
        caught (fault stage 326 s of wall), over the aim of 30 minutes and 3
-       CPU-hours (pending ``ci_budget``; README, CI time and CPU). The
+       CPU-hours (pending ``ci_budget``; okapi-quad, CI time and CPU). The
        decoders stayed in the DCO: without them a point run took 16% less
        CPU, too little for a change of the blocks' ports.
    * - K8

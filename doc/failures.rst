@@ -582,7 +582,7 @@ CI over its CPU budget
    need. The faults now run one point each, at the project rows
    ``band_overlap_typical`` and ``lock_time_typical``, every ngspice run
    takes a core of one pool shared by all of signoff's jobs, and the
-   benches were cut (see the README's CI budget). What was tried and not
+   benches were cut (okapi-quad, CI time and CPU). What was tried and not
    kept, in runs by hand at tt:
 
    - ``dco``: scanning the slow bands with no step limit stalled at 10.7 to
