@@ -330,26 +330,11 @@ def whole_period_frequency(rises, start, end, skip, periods):
 class BandSweep(Sweep):
     """A sweep whose codes are each measured by whole_period_frequency."""
 
+    frequency_rule = staticmethod(whole_period_frequency)
+
     def __init__(self, name, codes, guesses, step, start_s, periods=SWEEP_PERIODS, margin=SLOW_MARGIN,
                  edge=dco_points.EDGE_S, cubic=False):
         super().__init__(name, codes, guesses, step, start_s, periods, margin, edge, cubic)
-
-    def measure(self, time, out, supply):
-        rises = rising_crossings(time, out, np.max(supply) / 2)
-        results = []
-        for segment in self.segments:
-            result = {"band": segment["band"], "fine": segment["fine"], "run": self.name}
-            try:
-                frequency = whole_period_frequency(rises, segment["switch"], segment["end"], segment["settle"],
-                                           self.periods)
-                result.update(f=frequency, points=1 / (frequency * self.step))
-            except ShortSegment as error:
-                if len(error.rises) < 2:
-                    raise BenchError(f"{self.name}: the ring stopped at band {segment['band']} "
-                                     f"fine {segment['fine']}") from None
-                result.update(f=None, estimate=1 / (error.rises[-1] - error.rises[-2]))
-            results.append(result)
-        return results
 
 
 def split_runs(codes, guesses, steps, scan, max_runs):

@@ -97,36 +97,26 @@ quit
 """
 DECK = BODY + POINT_TAIL
 
-SWEEP_TAIL = """.save v(out) v(vdd_dco)
-.tran {step:.12g} {stop:.12g} 0 {step:.12g}
+def sweep_tail(vectors):
+    """The analysis of a stepped-code sweep, saving and writing the vectors."""
+    names = " ".join(vectors)
+    return (f".save {names}\n"
+            ".tran {step:.12g} {stop:.12g} 0 {step:.12g}\n"
+            "\n"
+            ".control\n"
+            "pre_osdi {osdi}\n"
+            "set num_threads=1\n"
+            "set filetype=binary\n"
+            "run\n"
+            f"write {{raw}} {names}\n"
+            "quit\n"
+            ".endc\n"
+            ".end\n")
 
-.control
-pre_osdi {osdi}
-set num_threads=1
-set filetype=binary
-run
-write {raw} v(out) v(vdd_dco)
-quit
-.endc
-.end
-"""
-SWEEP_DECK = BODY + SWEEP_TAIL
 
+SWEEP_DECK = BODY + sweep_tail(("v(out)", "v(vdd_dco)"))
 # the same sweep with the supply current kept, for the power at each code
-POWER_SWEEP_TAIL = """.save v(out) v(vdd_dco) i(vdco)
-.tran {step:.12g} {stop:.12g} 0 {step:.12g}
-
-.control
-pre_osdi {osdi}
-set num_threads=1
-set filetype=binary
-run
-write {raw} v(out) v(vdd_dco) i(vdco)
-quit
-.endc
-.end
-"""
-POWER_SWEEP_DECK = BODY + POWER_SWEEP_TAIL
+POWER_SWEEP_DECK = BODY + sweep_tail(("v(out)", "v(vdd_dco)", "i(vdco)"))
 
 
 class PointError(RuntimeError):
@@ -401,6 +391,7 @@ class Sweep:
 
     deck = SWEEP_DECK
     vectors = ("v(out)", "v(vdd_dco)")
+    frequency_rule = staticmethod(segment_frequency)
 
     def __init__(self, name, codes, guesses, step, start_s, periods, margin=SLOW_MARGIN, edge=EDGE_S,
                  cubic=False):
@@ -484,8 +475,8 @@ class Sweep:
         for segment in self.segments:
             result = {"band": segment["band"], "fine": segment["fine"], "run": self.name}
             try:
-                frequency = segment_frequency(rises, segment["switch"], segment["end"], segment["settle"],
-                                              self.periods)
+                frequency = self.frequency_rule(rises, segment["switch"], segment["end"], segment["settle"],
+                                                self.periods)
                 result.update(f=frequency, points=1 / (frequency * self.step))
             except ShortSegment as error:
                 if len(error.rises) < 2:
