@@ -417,20 +417,27 @@ def test_scan_sweep_measures_one_period_a_code(monkeypatch, tmp_path):
     assert [result["f"] / GHZ for result in results] == [pytest.approx(value, rel=3e-3) for value in (6.2, 5.8, 6.3)]
 
 
-def test_a_scan_sweep_is_run_again_as_a_scan_sweep(monkeypatch, tmp_path):
-    sweep = bench.BandSweep("scan", [(5, 0, 4), (6, 0, 0)], [6 * GHZ] * 2, 1 / (20 * 6 * GHZ), 0.5e-9)
-    fake_ngspice.sweep = sweep
-    fake_ngspice(monkeypatch, "Note: fine\n", frequencies=[6.2 * GHZ, 6.1 * GHZ])
+def stall_first_run(monkeypatch, time):
+    """The first ngspice run stops on a time step too small at time; later ones run the fake.
+    Returns the list of decks run."""
     fake = bench.dco_points.spice_run.run_counted
     calls = []
 
     def run_counted(argv, cwd, stream, limit_s=None):
         calls.append(argv[-1])
         if len(calls) == 1:
-            stream.write("doAnalyses: TRAN:  Timestep too small; time = 3.2e-10\n")
+            stream.write(f"doAnalyses: TRAN:  Timestep too small; time = {time}\n")
             return 0, 2.0
         return fake(argv, cwd, stream, limit_s)
     monkeypatch.setattr(bench.dco_points.spice_run, "run_counted", run_counted)
+    return calls
+
+
+def test_a_scan_sweep_is_run_again_as_a_scan_sweep(monkeypatch, tmp_path):
+    sweep = bench.BandSweep("scan", [(5, 0, 4), (6, 0, 0)], [6 * GHZ] * 2, 1 / (20 * 6 * GHZ), 0.5e-9)
+    fake_ngspice.sweep = sweep
+    fake_ngspice(monkeypatch, "Note: fine\n", frequencies=[6.2 * GHZ, 6.1 * GHZ])
+    calls = stall_first_run(monkeypatch, "3.2e-10")
     results, _ = bench.run_with_retry(sweep, tmp_path / "h.sp", tmp_path / "n.sp", tmp_path / "run")
     assert calls == ["scan.sp", "scan_retry1.sp"]
     assert [round(result["f"] / 1e7) for result in results] == [620, 610]
@@ -505,16 +512,7 @@ def test_a_sweep_stopped_on_a_small_step_runs_once_more_with_slower_edges(monkey
     sweep = sweep_of([(5, 0, 2), (6, 0, 2)])
     fake_ngspice.sweep = sweep
     fake_ngspice(monkeypatch, "Note: fine\n", frequencies=[6.2 * GHZ, 6.1 * GHZ])
-    fake = bench.dco_points.spice_run.run_counted
-    calls = []
-
-    def run_counted(argv, cwd, stream, limit_s=None):
-        calls.append(argv[-1])
-        if len(calls) == 1:
-            stream.write("doAnalyses: TRAN:  Timestep too small; time = 3.2e-08\n")
-            return 0, 2.0
-        return fake(argv, cwd, stream, limit_s)
-    monkeypatch.setattr(bench.dco_points.spice_run, "run_counted", run_counted)
+    calls = stall_first_run(monkeypatch, "3.2e-08")
     results, cpu = bench.run_with_retry(sweep, tmp_path / "h.sp", tmp_path / "n.sp", tmp_path / "run")
     assert calls == ["test.sp", "test_retry1.sp"]
     assert "test_retry1" in sweep.note and "=" not in sweep.note
