@@ -46,16 +46,65 @@ def test_geometry_of_48_fins():
     assert junctions.junction_geometry(24)[0] == pytest.approx(area / 2)
 
 
-def test_areas_added_to_each_finfet_only():
-    block = ".subckt b d g s\nNa d g s s nmos_rvt l=20n nfin=4 $ note\nRa d s 1k\nNb d g s s nmos_slvt l=20n nfin=2\n.ends\n"
-    lines = junctions.with_areas(block).splitlines()
-    area, perimeter = junctions.junction_geometry(4)
-    assert lines[1] == (f"Na d g s s nmos_rvt l=20n nfin=4 asej={area:.4g} adej={area:.4g} psej={perimeter:.4g} "
-                        f"pdej={perimeter:.4g} $ note")
-    assert lines[2] == "Ra d s 1k"
-    assert "asej" in lines[3] and lines[3].startswith("Nb d g s s nmos_slvt l=20n nfin=2 ")
-    with pytest.raises(junctions.JunctionError):
-        junctions.with_areas(".subckt b d s\nRa d s 1k\n.ends\n")
+GOOD = """.subckt b d g s
+.param fin_pitch=27n diff_len=34n
+.func jarea(n) {n*fin_pitch*diff_len}
+.func jperim(n) {2*(n*fin_pitch+diff_len)}
+Na d g s s nmos_rvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} $ note
+Ra d s 1k
+Nb d g s s nmos_slvt l=20n nfin=12 asej={jarea(12)} adej={jarea(12)} psej={jperim(12)} pdej={jperim(12)}
+.ends
+"""
+
+
+def test_a_netlist_with_the_geometry_on_every_device_holds():
+    assert junctions.geometry_problems(GOOD) == []
+    # a deck states it at its top level
+    deck = "* deck\n" + "\n".join(junctions.GEOMETRY) + "\n" + GOOD.splitlines()[4] + "\n"
+    assert junctions.geometry_problems(deck) == []
+
+
+@pytest.mark.parametrize("text, problem", [
+    (GOOD.replace("asej={jarea(12)}", "asej={jarea(2)}"), "nfin=12 carries"),
+    (GOOD.replace("adej={jarea(4)}", "adej={jarea(40)}"), "nfin=4 carries"),
+    (GOOD.replace(" pdej={jperim(12)}", ""), "nfin=12 carries"),
+    (GOOD.replace(" psej={jperim(4)} pdej={jperim(4)}", " pdej={jperim(4)} psej={jperim(4)}"), "nfin=4 carries"),
+    (GOOD.replace("nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}", "nfin=4"),
+     "no junction terms"),
+    (GOOD.replace(".func jperim(n) {2*(n*fin_pitch+diff_len)}\n", ""), "ahead of: .func jperim"),
+    (GOOD.replace("diff_len=34n", "diff_len=54n"), "ahead of: .param fin_pitch=27n diff_len=34n"),
+    (GOOD.replace("Ra d s 1k", ".ends\n.subckt c d g s\nRa d s 1k"), "Nb in subcircuit c ahead of"),
+    (GOOD.replace(" $ note", "\n+ l=20n"), "continues on the next line"),
+    (GOOD.replace("l=20n nfin=12", "nfin=12 l=20n nfin=12"), "2 nfin values"),
+])
+def test_a_device_off_the_geometry_is_named(text, problem):
+    problems = junctions.geometry_problems(text)
+    assert len(problems) == 1 and problem in problems[0], problems
+
+
+def test_stripped_takes_only_the_junction_terms_off():
+    lines = junctions.stripped(GOOD).splitlines()
+    assert lines[4] == "Na d g s s nmos_rvt l=20n nfin=4 $ note"
+    assert lines[6] == "Nb d g s s nmos_slvt l=20n nfin=12"
+    assert lines[1:4] == list(junctions.GEOMETRY) and lines[5] == "Ra d s 1k"
+
+
+def test_every_project_netlist_carries_the_geometry(capsys):
+    paths = junctions.netlists()
+    names = {path.relative_to(ROOT).as_posix() for path in paths}
+    assert {f"blocks/{cell}.sp" for cell in ("bias", "dco", "c2d", "cml_div", "cml_buf", "tspc_div", "bbpd")} <= names
+    assert junctions.check(paths) == []
+    assert "blocks/dco.sp devices = 247 problems = 0" in capsys.readouterr().out
+
+
+def test_the_stated_lines_match_the_python_geometry():
+    # fin_pitch and diff_len of the netlists' lines are FIN_PITCH and DIFFUSION
+    assert junctions.GEOMETRY[0] == f".param fin_pitch={FIN_NM}n diff_len={DIFF_NM}n"
+    assert junctions.FIN_PITCH == pytest.approx(FIN_NM * 1e-9) and junctions.DIFFUSION == pytest.approx(DIFF_NM * 1e-9)
+
+
+FIN_NM = 27
+DIFF_NM = 34
 
 
 def test_log_figures():
@@ -74,20 +123,29 @@ def test_missing_garbled_or_failed_log(log):
 
 def test_junction_capacitance_on_the_drain_node(tmp_path, capsys):
     assert junctions.main(["--run", str(tmp_path)]) == 0
-    lines = capsys.readouterr().out.splitlines()
+    lines = [line for line in capsys.readouterr().out.splitlines() if " devices = " not in line]
     names = lines[0].split()[1:]
-    rows = {line.split()[0]: dict(zip(names, map(float, line.split()[1:]))) for line in lines[1:5]}
-    kit, zeroed, areas, both = rows["kit"], rows["zeroed"], rows["areas"], rows["areas_zeroed"]
+    rows = {line.split()[0]: dict(zip(names, map(float, line.split()[1:]))) for line in lines[1:4]}
+    blocks, bare, zeroed = rows["blocks"], rows["stripped"], rows["zeroed"]
 
-    # the kit's cards alone give no junction capacitance
-    assert kit["off_vgs"] < -0.1
-    assert [kit[name] for name in ("cjdt_nin", "cjst_nin", "cjdt_nip", "cjdt_ntail")] == [0, 0, 0, 0]
-    assert zeroed["node_cap"] == pytest.approx(kit["node_cap"], rel=1e-6)
-    assert both["node_cap"] == pytest.approx(kit["node_cap"], rel=1e-6)
+    # without the instance terms, or with the cards' coefficients zeroed, there is no junction
+    assert blocks["off_vgs"] < -0.1
+    assert [bare[name] for name in ("cjdt_nin", "cjst_nin", "cjdt_nip", "cjdt_ntail")] == [0, 0, 0, 0]
+    assert [zeroed[name] for name in ("cjdt_nin", "cjst_nin", "cjdt_nip", "cjdt_ntail")] == [0, 0, 0, 0]
+    assert zeroed["node_cap"] == pytest.approx(bare["node_cap"], rel=1e-6)
 
-    # with areas the node gains the drain junction, below its zero-bias value under reverse bias
+    # the committed block gains the drain junction, below its zero-bias value under reverse bias
     area, perimeter = junctions.junction_geometry(48)
     zero_bias = 5e-4 * area + 5e-10 * perimeter
-    added = areas["node_cap"] - kit["node_cap"]
-    assert added == pytest.approx(areas["cjdt_nin"], rel=0.02)
+    added = blocks["node_cap"] - bare["node_cap"]
+    assert added == pytest.approx(blocks["cjdt_nin"], rel=0.02)
     assert 0.6 * zero_bias < added < zero_bias
+
+
+def test_a_netlist_off_the_geometry_stops_the_bench(tmp_path, monkeypatch, capsys):
+    bad = tmp_path / "bad.sp"
+    bad.write_text(GOOD.replace("asej={jarea(12)}", "asej={jarea(2)}"))
+    monkeypatch.setattr(junctions, "netlists", lambda: [bad])
+    monkeypatch.setattr(junctions, "ROOT", tmp_path)
+    assert junctions.main(["--run", str(tmp_path / "run")]) == 1
+    assert "nfin=12 carries" in capsys.readouterr().err

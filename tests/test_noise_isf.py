@@ -48,6 +48,16 @@ def test_probe_makes_every_node_a_port():
         held.probe(CELL.replace("Cl y m", "Qx y m"), "inv")
 
 
+def test_probe_keeps_the_cells_own_parameters_and_functions():
+    cell = CELL.replace("* stage\n", "* stage\n.param fin_pitch=27n diff_len=34n\n"
+                        ".func jarea(n) {n*fin_pitch*diff_len}\n")
+    text, ports = held.probe(cell, "inv")
+    assert ports == ["vdd", "vss", "a", "y", "m"]
+    assert ".func jarea(n) {n*fin_pitch*diff_len}" in text.splitlines()
+    assert held.elements(held.subcircuit(cell, "inv")[1])[0].startswith("Nn y a vss vss")
+    assert edges.neighbours(held.subcircuit(cell, "inv")[1])["y"] == {"a", "vss", "vdd", "m"}
+
+
 def test_cycle_mean_of_a_known_shape():
     phase = (np.arange(32) + 0.5) / 32
     assert isf.cycle_mean(phase, np.sin(2 * math.pi * phase) ** 2) == pytest.approx(0.5, rel=1e-9)

@@ -18,7 +18,13 @@ Xbias vdd 0 en vbn bias
 * vbn wire and the tails it feeds, 200 fins held at a typical tail drain voltage
 Cw_vbn vbn 0 {1f*cap_scale}
 Vtail tail 0 0.25
-Ntail tail vbn 0 0 nmos_slvt l=20n nfin=200 $ stated copy of every cml tail in the design
+* junctions: each device's source and drain from one geometry, every fin 27 nm wide (the fin
+* pitch) by 34 nm of diffusion (the 54 nm gate pitch less the 20 nm gate), perimeter all round
+.param fin_pitch=27n diff_len=34n
+.func jarea(n) {n*fin_pitch*diff_len}
+.func jperim(n) {2*(n*fin_pitch+diff_len)}
+
+Ntail tail vbn 0 0 nmos_slvt l=20n nfin=200 asej={jarea(200)} adej={jarea(200)} psej={jperim(200)} pdej={jperim(200)} $ stated copy of every cml tail in the design
 
 .option method=trap reltol=2e-4
 .tran 5p 300n

@@ -28,9 +28,15 @@ Xckn 0 vddd cknin ckp INVx2_ASAP7_75t_R
 * stand-in for the divider output stage, its load resistor sets the input swing
 Rsp vdds inn {rsource*res_scale}
 Rsn vdds inp {rsource*res_scale}
-Nsp inn ckp stail 0 nmos_slvt l=20n nfin=16 $ like a divider latch output pair
-Nsn inp ckn stail 0 nmos_slvt l=20n nfin=16
-Nstail stail vbn 0 0 nmos_slvt l=20n nfin=16 $ 200 uA at tt
+* junctions: each device's source and drain from one geometry, every fin 27 nm wide (the fin
+* pitch) by 34 nm of diffusion (the 54 nm gate pitch less the 20 nm gate), perimeter all round
+.param fin_pitch=27n diff_len=34n
+.func jarea(n) {n*fin_pitch*diff_len}
+.func jperim(n) {2*(n*fin_pitch+diff_len)}
+
+Nsp inn ckp stail 0 nmos_slvt l=20n nfin=16 asej={jarea(16)} adej={jarea(16)} psej={jperim(16)} pdej={jperim(16)} $ like a divider latch output pair
+Nsn inp ckn stail 0 nmos_slvt l=20n nfin=16 asej={jarea(16)} adej={jarea(16)} psej={jperim(16)} pdej={jperim(16)}
+Nstail stail vbn 0 0 nmos_slvt l=20n nfin=16 asej={jarea(16)} adej={jarea(16)} psej={jperim(16)} pdej={jperim(16)} $ 200 uA at tt
 Cw_stail stail 0 {0.15f*wire_scale*cap_scale}
 Cw_inp inp 0 {1f*wire_scale*cap_scale}
 Cw_inn inn 0 {1f*wire_scale*cap_scale}

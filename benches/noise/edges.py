@@ -96,7 +96,7 @@ def neighbours(body):
     resistors and capacitors. Nodes that no channel drives are left out."""
     found = {}
     driven = set()
-    for line in body:
+    for line in held.elements(body):
         fields = line.split()
         nodes = [node.lower() for node in held.element_nodes(line)]
         if fields[0][0].lower() in "nm":

@@ -85,6 +85,11 @@ def subcircuit(netlist_text, cell):
     return logical[0], logical[1:]
 
 
+def elements(body):
+    """The element lines of a subcircuit body, without its own .param and .func statements."""
+    return [line for line in body if not line.startswith(".")]
+
+
 def element_nodes(line):
     fields = line.split()
     letter = fields[0][0].lower()
@@ -102,7 +107,7 @@ def probe(netlist_text, cell):
     ports = header.split()[2:]
     known = {port.lower() for port in ports}
     internal = []
-    for line in body:
+    for line in elements(body):
         for node in element_nodes(line):
             if node.lower() not in known and node != "0":
                 known.add(node.lower())

@@ -24,10 +24,16 @@ Xck4 vss vdd ckn ckd INVx1_ASAP7_75t_R
 * stand-in for latch a, slvt pair with 2.4k loads and a mirrored tail, about 0.3 v a side at tt
 Rlp vdd inp {2.4k*res_scale}
 Rln vdd inn {2.4k*res_scale}
-Nsp inn ckp tail vss nmos_slvt l=20n nfin=4
-Nsn inp ckn tail vss nmos_slvt l=20n nfin=4
-Ntail tail vb vss vss nmos_lvt l=20n nfin=8
-Nbias vb vb vss vss nmos_lvt l=20n nfin=2
+* junctions: each device's source and drain from one geometry, every fin 27 nm wide (the fin
+* pitch) by 34 nm of diffusion (the 54 nm gate pitch less the 20 nm gate), perimeter all round
+.param fin_pitch=27n diff_len=34n
+.func jarea(n) {n*fin_pitch*diff_len}
+.func jperim(n) {2*(n*fin_pitch+diff_len)}
+
+Nsp inn ckp tail vss nmos_slvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nsn inp ckn tail vss nmos_slvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Ntail tail vb vss vss nmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nbias vb vb vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 Rbias vdd vb {tailr*res_scale}
 Clp inp vss {3f*cap_scale}
 Cln inn vss {3f*cap_scale}
