@@ -1168,19 +1168,37 @@ Junctions
 ---------
 
 The kit's cards (BSIM-CMG through OSDI, ``bulkmod=1``) set no junction
-parameter, and neither the blocks nor the kit's own cell netlists give a
-junction area or perimeter to any instance. The area and perimeter terms
-have the model's default coefficients but zero instance areas (``asej``,
-``adej``) and perimeters (``psej``, ``pdej``), and the fin-edge term's
-coefficient defaults to zero, so no junction capacitance follows from
-``nfin``. Every device in this revision therefore simulates with no source
-or drain junction capacitance. The junction bench (``make junctions``)
-shows it on the drain of an off input device of ``cml_buf`` at tt: the node
-is 0.541 fF with the kit's cards and with their junction capacitances zeroed
-in a copy, and 1.675 fF when areas and perimeters from an estimated
-geometry (27 nm fin pitch, 34 nm of diffusion) are given to every device.
-Adding areas and perimeters to every device of the blocks is open and
-stands in ``signoff/pending``.
+parameter, so a device has source and drain junction capacitance only from
+the areas (``asej``, ``adej``) and perimeters (``psej``, ``pdej``) given on
+its instance, with the model's default coefficients (5e-4 F/m² and
+5e-10 F/m). The fin-edge term's coefficient is zero on these cards, so
+nothing follows from ``nfin`` alone. Every device of the blocks and of the
+benches' own decks carries both junctions from one geometry, stated at the
+top of each subcircuit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Value for a device of N fins
+   * - width of the diffusion
+     - N × 27 nm (the cards' fin pitch)
+   * - length of the diffusion
+     - 34 nm (the 54 nm gate pitch less the 20 nm gate)
+   * - ``asej``, ``adej``
+     - N × 27 nm × 34 nm
+   * - ``psej``, ``pdej``
+     - 2 × (N × 27 nm + 34 nm), all round
+
+Diffusion shared between devices in series is counted on both, which
+overstates the internal nodes of stacks. Almost all of the capacitance is
+sidewall: a 300-fin ring device has 0.28 fF of area term and 8.1 fF of
+perimeter term on each junction at zero bias. The junction bench
+(``make junctions``) checks every netlist of the project for the geometry
+and runs the drain of an off input device of ``cml_buf`` at tt and 25 °C.
+With the blocks as committed the node is 1.675 fF, of which the drain
+junction of the off device is 1.133 fF. With the junction terms taken off a
+copy, or with the cards' junction coefficients zeroed, it is 0.541 fF.
 
 Blocks
 ------

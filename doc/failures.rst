@@ -7,21 +7,30 @@ the fix that went into the design or the bench.
 Devices
 -------
 
-No junction capacitance on any device (open)
+No junction capacitance on any device
    The kit's BSIM-CMG cards set no junction parameter, and no instance of
-   the blocks gives a junction area or perimeter, so every source and drain
-   junction simulates with zero capacitance, against the specification's
-   schematics with junction areas. The junction bench shows 0.541 fF on the
+   the blocks gave a junction area or perimeter, so every source and drain
+   junction simulated with zero capacitance, against the specification's
+   schematics with junction areas. The junction bench showed 0.541 fF on the
    drain of an off ``cml_buf`` input device, and 1.675 fF once areas and
-   perimeters from an estimated geometry are given. Areas and perimeters on
-   every device of the blocks are not added yet, and every transistor
-   figure of this revision is without them. A point run of ``dco`` and
-   ``c2d`` with the junction bench's estimated areas and perimeters on every
-   device (tt, 25 °C, fine 256) gave 9.28 GHz at band 0 against 10.85 GHz
-   without them, and 5.55 against 6.01 GHz at band 35: 14% and 8% lower.
-   At ss, where the highest frequency is 7.64 GHz at wire scale 2, that
-   would leave the oscillator short of its 7.0 GHz high end, so the ring
-   must be re-sized with its junctions before the areas go in.
+   perimeters were given. Every device of the blocks and of the benches' own
+   decks now carries them from one geometry (27 nm of fin pitch a fin by
+   34 nm of diffusion, perimeter all round), and the junction bench checks
+   every netlist for it.
+
+Ring slowed by its junctions
+   With the junctions on every device and the 74 fF fixed load unchanged,
+   point runs of ``dco`` and ``c2d`` at tt and 25 °C gave 9.64 GHz at band 0
+   (fine 511) against 11.31 GHz, 5.42 against 5.85 GHz at band 35 and 2.51
+   against 2.55 GHz at band 127. The 300-fin ring devices add about 8 fF of
+   sidewall on each drain, and at band 0 the off band cells add their
+   switch junctions in series with their plates. At ss, 125 °C and wire
+   scale 2, where the highest frequency had been 7.64 GHz, that would have
+   left the oscillator short of its 7.0 GHz high end. The fixed load was cut
+   to 48 fF a node, chosen from point runs at 40, 48 and 56 fF: it gives
+   10.99, 5.85 and 2.60 GHz at the same three codes at tt, and 7.61 GHz at
+   band 0 at ss, 125 °C and wire scale 2, so the tuning is back where it
+   was with the junctions in.
 
 Oscillator
 ----------
@@ -30,7 +39,8 @@ Band span 7.3 to 1
    The first ring spanned 20.2 to 2.75 GHz against the 4.4 to 1 of the
    frequency plan, because the ring's own node capacitance is small next to
    the band bank. A fixed capacitor of 74 fF on each ring node brought the
-   span to 11.1 to 2.54 GHz at TT.
+   span to 11.1 to 2.54 GHz at TT. It is 48 fF since the junctions went in
+   (see Ring slowed by its junctions).
 
 Fine tuning collapsed and reversed
    With 5-fin varactor units, fine codes 0 and 511 differed by only 2.7 MHz.
