@@ -1078,8 +1078,13 @@ Crossings
 
 The three sign-off corners leave out cases that the specification's ranges
 allow. Each block's shortest bench was run once at four more, on
-transistors at wire scale 1 (``make crossings``, ``benches/crossings/``,
-commit 594c248):
+transistors (schematic) at wire scale 1, with the source and drain junction
+areas and perimeters that every device carries since commit 9265fa5
+(``make crossings RUN=build/run``, ``benches/crossings/``, commit 9265fa5).
+The oscillator sweep rows come from ``benches/crossings/crossings.py --block
+dco`` at commit 0218863, because in the first run the sweep script did not
+find its header from a relative run folder. The blocks are the same at both
+commits.
 
 .. list-table::
    :header-rows: 1
@@ -1116,53 +1121,78 @@ commit 594c248):
    * - Block
      - Figures
      - Result
-   * - ``bias`` (re-sized, ``--block bias`` at commit cb9ec88)
-     - 129.9 / 306.7 / 248.6 / 105.2 µA, start-up 3.3 / 1.5 / 1.7 / 2.8 ns
+     - CPU per crossing, s
+   * - ``bias``
+     - 129.9 / 306.7 / 248.6 / 105.2 µA, start-up 3.4 / 1.5 / 1.8 / 2.9 ns
      - passes at all four
+     - 15 to 16
    * - ``cml_buf``
-     - output swing 223 / 320 / 251 / 202 mV, delay 10.1 / 5.0 / 5.2 / 10.1 ps
+     - output swing 228 / 326 / 255 / 201 mV, delay 10.6 / 5.5 / 5.8 /
+       10.6 ps, delay shift over ±50 mV of input within 0.11 ps
      - passes at all four
-   * - ``c2d`` and ``cml_div`` (re-sized, ``--block cml_div`` at commit
-       cb9ec88)
-     - worst I-to-Q spacing error -0.93 / +0.59 / -0.77 / -1.11 ps, duty error
-       of ckp/ckn -0.44 / -0.45 / -0.56 / -0.60 ps, skew +0.50 / +1.47 /
-       +1.21 / +0.41 ps
+     - 7 to 8
+   * - ``c2d`` and ``cml_div``
+     - worst I-to-Q spacing error -0.98 / +0.57 / +0.78 / -1.18 ps, duty
+       error of ckp/ckn -0.43 / -0.47 / -0.62 / -0.56 ps, skew +0.82 /
+       +1.51 / +1.37 / +0.54 ps, I swing 237 / 311 / 243 / 205 mV
      - passes at all four
+     - 38 to 43
    * - ``tspc_div``
-     - divides by 12 with 6 ``fcnt`` edges at 3 GHz at all four, ``fdiv``
-       duty error 10.2 / 7.0 / 9.2 / 7.3 ps
+     - divides by 12 with 6 ``fcnt`` edges at 3 GHz at all four, delay 144 /
+       99 / 142 / 89 ps, ``fdiv`` duty error 14.8 / 10.2 / 14.3 / 10.0 ps
      - passes at all four
+     - 27 to 31
    * - ``bbpd``
-     - threshold +0.12 / +0.04 / -0.28 / +0.33 ps, slowest decision 88 /
-       71 / 91 / 57 ps
+     - threshold -0.82 / -0.47 / -1.41 / -0.06 ps, slowest decision 124 /
+       89 / 138 / 76 ps
      - passes at all four
+     - 162 to 169
    * - ``dco`` (model bench's point deck)
-     - 1.79 to 9.08 / 3.30 to 12.49 / 2.19 to 9.37 / 3.02 to 13.49 GHz
+     - 1.825 to 9.051 / 3.332 to 11.775 / 2.212 to 8.753 / 3.088 to
+       13.492 GHz
      - 5.0 to 7.0 GHz inside the range at all four
+     - 24 to 44
    * - ``dco`` (``benches/dco/sweep.py``)
-     - 1.79 to 9.08 / no result / 2.19 to 9.36 / no result
-     - the sweep script stops on a time step too small during start-up at
-       ff_hot_low and ff_slow_rc, as it does at ff and -40 °C
+     - 1.825 to 9.050 / 3.326 to 11.766 / 2.210 to 8.753 / 3.083 to
+       13.472 GHz
+     - 5.0 to 7.0 GHz inside the range at all four
+     - 17 to 21
 
 No block stops working or misses a row at a crossing, so no fourth or fifth
-corner is added. The failures of ``benches/dco/sweep.py`` at ff are the
-script's start-up, which the point deck of the ``model`` and ``dco`` benches
-avoids by holding the enable from the start. At ff_slow_rc the bias current
-falls with the square of ``res_scale`` to 105.2 µA (208.6 µA at ff and
--40 °C), which gives the smallest I swing (217 mV) of all. The skew of ckp
-against ckn is largest at ff_hot_low (1.47 ps). The bias and converter rows
-are from their rerun after the re-sizing against mismatch; the other rows
-are from the first run at commit 594c248, and the lane buffer, feedback
-divider, detector and oscillator rows were not rerun on the re-sized bias
-and converter.
+corner is added. The thinnest margin is the divider's worst spacing error at
+ff_slow_rc, -1.18 ps against the 1.2 ps that the duty and latch lines of the
+spacing budget allow (-1.11 ps without junctions), while the specification's
+row is 3 ps. At ff_slow_rc the bias current falls with the square of
+``res_scale`` to 105.2 µA, which gives the smallest I swing (205 mV) and
+lane buffer output (201 mV) of all.
+
+Against the run without junction capacitance (commit 594c248, and commit
+cb9ec88 for the bias and converter), the bias currents are unchanged and
+every delay grows: the lane buffer by 0.5 to 0.6 ps, the feedback divider by
+18 to 37 ps and the detector's slowest decision by 18 to 47 ps. The
+detector threshold moved by 0.4 to 1.1 ps towards negative values (it
+was +0.12 / +0.04 / -0.28 / +0.33 ps), a static phase offset with no target.
+The skew of ckp against ckn is largest at ff_hot_low (1.51 ps), and the
+differential clock's duty error stays within 0.62 ps. The oscillator's top
+frequency fell at the two crossings with ``cap_scale`` 0.8 (from 12.49 to
+11.78 GHz at ff_hot_low and from 9.37 to 8.75 GHz at ss_fast_rc) and held
+at the two with 1.2. The ring's fixed load, cut from 74 to 48 fF with the
+junctions, scales with ``cap_scale`` and the junction capacitance does not,
+so at ``cap_scale`` 0.8 the cut takes off less than the junctions add. The
+sweep script, which stopped on a time step too small during start-up at
+ff_hot_low and ff_slow_rc without junctions, now runs at all four crossings
+and at ff and -40 °C (4.253 to 15.05 GHz, ``--ends`` at commit 0218863).
 
 The feedback divider's input margin (design review C4) was run from the
-real ``c2d``, ``cml_div``, ``bias`` and lane buffers (``make tspc-chain``).
-At ss and -40 °C the I swing of 253 mV gives 207 mV at the divider's input
-gates, 0.81 of the swing. With the swing cut by 20% the gate swing is
-166 mV, and the divider still divides with a 70% cut (64 mV at the gate),
-stopping at 80%. At ff_slow_rc the gate swing is 187 mV, 153 mV with a 20%
-cut. The margin is not thin, so the input stage is unchanged.
+real ``c2d``, ``cml_div``, ``bias`` and lane buffers (``make tspc-chain
+RUN=build/run``, commit 9265fa5, 406 s of CPU for five cuts). At ss and
+-40 °C the I swing of 237 mV gives 196 mV at the divider's input gates,
+0.83 of the swing. With the swing cut by 20% the gate swing is 162 mV, and
+the divider still divides with a 70% cut (66 mV at the gate) and stops at
+80% (``chain.py --cut 0.6 0.7 0.8``, 238 s). At ff_slow_rc the gate swing is
+163 mV, 134 mV with a 20% cut (``chain.py --crossing ff_slow_rc --cut 0
+0.2``, 163 s). Without junctions these were 207, 166, 187 and 153 mV. The
+margin is not thin, so the input stage is unchanged.
 
 Junctions
 ---------
