@@ -29,41 +29,41 @@ The detector threshold is a static phase offset and has no target. Its `near_zer
 
 ## Results
 
-The table below is the output of one run of `crossings.py` on transistors, with every figure from the schematic blocks. CPU is the run's own ngspice and script time on one core. The `bias` and `cml_div` rows are from the blocks before their re-sizing against threshold mismatch; the rerun of those two blocks on the re-sized ones is in the datasheet's Crossings section.
+The table below is the output of `make crossings RUN=build/run` at commit 9265fa5, on transistors with the junction areas and perimeters of every device, with every figure from the schematic blocks. The `dco` rows are from `crossings.py --block dco` at commit 0218863, because the sweep script did not find its header from a relative run folder in the first run. CPU is the run's own ngspice and script time on one core.
 
 | Block | Crossing | Figures | Block checks | Specification rows | CPU (s) |
 | --- | --- | --- | --- | --- | --- |
-| bias | ss_cold | 31.7 µA, `vbn` 0.344 V, start 11.0 ns, restart 11.0 ns | pass | - | 10 |
-| bias | ff_hot_low | 74.2 µA, `vbn` 0.378 V, start 4.4 ns, restart 4.4 ns | pass | - | 10 |
-| bias | ss_fast_rc | 60.6 µA, `vbn` 0.429 V, start 5.4 ns, restart 5.4 ns | pass | - | 10 |
-| bias | ff_slow_rc | 26.7 µA, `vbn` 0.285 V, start 9.8 ns, restart 9.8 ns | pass | - | 10 |
-| cml_buf | ss_cold | in 290 mV, out 223 mV (222 to 223), delay 10.1 ps, shift -0.03 / +0.05 ps | pass | - | 5 |
-| cml_buf | ff_hot_low | in 292 mV, out 320 mV (311 to 324), delay 5.0 ps, shift -0.07 / +0.04 ps | pass | - | 5 |
-| cml_buf | ss_fast_rc | in 286 mV, out 251 mV (244 to 254), delay 5.2 ps, shift -0.03 / +0.03 ps | pass | - | 5 |
-| cml_buf | ff_slow_rc | in 291 mV, out 202 mV (201 to 202), delay 10.1 ps, shift +0.04 / -0.06 ps | pass | - | 5 |
-| tspc_div | ss_cold | 12 cycles, 6 `fcnt`, delay 110 ps, duty error 10.2 ps | pass | - | 27 |
-| tspc_div | ff_hot_low | 12 cycles, 6 `fcnt`, delay 76 ps, duty error 7.0 ps | pass | - | 26 |
-| tspc_div | ss_fast_rc | 12 cycles, 6 `fcnt`, delay 105 ps, duty error 9.2 ps | pass | - | 25 |
-| tspc_div | ff_slow_rc | 12 cycles, 6 `fcnt`, delay 71 ps, duty error 7.3 ps | pass | - | 26 |
-| cml_div | ss_cold | duty -0.72 ps, skew +0.24 ps, worst spacing -0.65 ps, I / Q 249 / 244 mV | pass | pass | 35 |
-| cml_div | ff_hot_low | duty -0.47 ps, skew +1.27 ps, worst spacing -0.14 ps, I / Q 328 / 325 mV | pass | pass | 36 |
-| cml_div | ss_fast_rc | duty -0.53 ps, skew +1.10 ps, worst spacing +0.07 ps, I / Q 260 / 254 mV | pass | pass | 34 |
-| cml_div | ff_slow_rc | duty -0.68 ps, skew +0.21 ps, worst spacing -0.62 ps, I / Q 229 / 225 mV | pass | pass | 36 |
-| dco | ss_cold | 1.788 to 9.077 GHz | - | pass | 18 |
-| dco | ff_hot_low | no result, time step too small on `en_in` at 0.29 ns | - | FAIL | 5 |
-| dco | ss_fast_rc | 2.188 to 9.361 GHz | - | pass | 17 |
-| dco | ff_slow_rc | no result, time step too small on `en_in` at 0.19 ns | - | FAIL | 2 |
-| dco_points | ss_cold | 1.788 to 9.083 GHz | - | pass | 25 |
-| dco_points | ff_hot_low | 3.297 to 12.486 GHz | - | pass | 25 |
-| dco_points | ss_fast_rc | 2.190 to 9.370 GHz | - | pass | 16 |
-| dco_points | ff_slow_rc | 3.023 to 13.488 GHz | - | pass | 26 |
-| bbpd | ss_cold | threshold +0.12 ps, slowest decision 88 ps, clock to `early` 61 / 71 ps | pass | - | 155 |
-| bbpd | ff_hot_low | threshold +0.04 ps, slowest decision 71 ps, clock to `early` 43 / 51 ps | pass | - | 157 |
-| bbpd | ss_fast_rc | threshold -0.28 ps, slowest decision 91 ps, clock to `early` 58 / 69 ps | pass | - | 161 |
-| bbpd | ff_slow_rc | threshold +0.33 ps, slowest decision 57 ps, clock to `early` 40 / 47 ps | pass | - | 151 |
+| bias | ss_cold | 129.9 µA, `vbn` 0.346 V, start 3.4 ns, restart 3.3 ns | pass | - | 16 |
+| bias | ff_hot_low | 306.7 µA, `vbn` 0.383 V, start 1.5 ns, restart 1.5 ns | pass | - | 15 |
+| bias | ss_fast_rc | 248.6 µA, `vbn` 0.434 V, start 1.8 ns, restart 1.8 ns | pass | - | 16 |
+| bias | ff_slow_rc | 105.2 µA, `vbn` 0.284 V, start 2.9 ns, restart 2.8 ns | pass | - | 16 |
+| cml_buf | ss_cold | in 277 mV, out 228 mV (227 to 229), delay 10.6 ps, shift +0.05 / -0.04 ps | pass | - | 8 |
+| cml_buf | ff_hot_low | in 291 mV, out 326 mV (315 to 330), delay 5.5 ps, shift -0.07 / +0.06 ps | pass | - | 8 |
+| cml_buf | ss_fast_rc | in 284 mV, out 255 mV (247 to 259), delay 5.8 ps, shift -0.04 / +0.03 ps | pass | - | 7 |
+| cml_buf | ff_slow_rc | in 271 mV, out 201 mV (200 to 202), delay 10.6 ps, shift +0.11 / -0.10 ps | pass | - | 7 |
+| tspc_div | ss_cold | 12 cycles, 6 `fcnt`, delay 144 ps, duty error 14.8 ps | pass | - | 29 |
+| tspc_div | ff_hot_low | 12 cycles, 6 `fcnt`, delay 99 ps, duty error 10.2 ps | pass | - | 27 |
+| tspc_div | ss_fast_rc | 12 cycles, 6 `fcnt`, delay 142 ps, duty error 14.3 ps | pass | - | 30 |
+| tspc_div | ff_slow_rc | 12 cycles, 6 `fcnt`, delay 89 ps, duty error 10.0 ps | pass | - | 31 |
+| cml_div | ss_cold | duty -0.43 ps, skew +0.82 ps, worst spacing -0.98 ps, I / Q 237 / 240 mV | pass | pass | 41 |
+| cml_div | ff_hot_low | duty -0.47 ps, skew +1.51 ps, worst spacing +0.57 ps, I / Q 311 / 315 mV | pass | pass | 38 |
+| cml_div | ss_fast_rc | duty -0.62 ps, skew +1.37 ps, worst spacing +0.78 ps, I / Q 243 / 244 mV | pass | pass | 38 |
+| cml_div | ff_slow_rc | duty -0.56 ps, skew +0.54 ps, worst spacing -1.18 ps, I / Q 205 / 208 mV | pass | pass | 43 |
+| dco | ss_cold | 1.825 to 9.050 GHz | - | pass | 19 |
+| dco | ff_hot_low | 3.326 to 11.766 GHz | - | pass | 20 |
+| dco | ss_fast_rc | 2.210 to 8.753 GHz | - | pass | 17 |
+| dco | ff_slow_rc | 3.083 to 13.472 GHz | - | pass | 21 |
+| dco_points | ss_cold | 1.825 to 9.051 GHz | - | pass | 44 |
+| dco_points | ff_hot_low | 3.332 to 11.775 GHz | - | pass | 24 |
+| dco_points | ss_fast_rc | 2.212 to 8.753 GHz | - | pass | 31 |
+| dco_points | ff_slow_rc | 3.088 to 13.492 GHz | - | pass | 26 |
+| bbpd | ss_cold | threshold -0.82 ps, slowest decision 124 ps, clock to `early` 81 / 94 ps | pass | - | 169 |
+| bbpd | ff_hot_low | threshold -0.47 ps, slowest decision 89 ps, clock to `early` 58 / 68 ps | pass | - | 163 |
+| bbpd | ss_fast_rc | threshold -1.41 ps, slowest decision 138 ps, clock to `early` 82 / 95 ps | pass | - | 162 |
+| bbpd | ff_slow_rc | threshold -0.06 ps, slowest decision 76 ps, clock to `early` 51 / 60 ps | pass | - | 166 |
 
-Every block works at every crossing. The two failed rows are the oscillator sweep bench, which stops on a time step too small on its enable input at both ff crossings and at the plain ff corner at -40 °C alike. Its enable is raised by a PWL source after the supply ramp, through a kit inverter, while the point deck of the model bench holds the enable from the start and runs at the same crossings. The same two codes on that deck cover 5.0 to 7.0 GHz at all four crossings.
+Every block works at every crossing, and both oscillator benches cover 5.0 to 7.0 GHz at all four. The sweep script, which stopped on a time step too small on its enable input at both ff crossings before the devices had junction capacitance, now runs there.
 
-The bias current is a constant-gm current and falls as the square of `res_scale`, so ff_slow_rc gives the lowest current of any corner or crossing run (26.7 µA, against 52.3 µA in the bias bench's ff run at -40 °C and 31.7 µA at ss_cold). The CML swings follow it. The lane buffer output is 202 mV there, against 255 mV in the lane buffer bench's ff run at -40 °C, and the divider's I swing is 229 mV. No check fails on it.
+The bias current is a constant-gm current and falls as the square of `res_scale`, so ff_slow_rc gives the lowest current of any corner or crossing run (105.2 µA). The CML swings follow it. The lane buffer output is 201 mV there and the divider's I swing 205 mV, and the divider's worst spacing error, -1.18 ps, comes within 0.02 ps of its 1.2 ps check.
 
-The single-ended skew between `ckp` and `ckn` is largest at ff_hot_low (+1.27 ps) and ss_fast_rc (+1.10 ps), against +0.68 ps at tt and 25 °C and +1.08 ps at ss and 125 °C from the same bench. The divider sees the differential clock, whose duty error stays within 0.8 ps at all four crossings (-0.72 ps at worst) while the ss corner at 125 °C gives -0.99 ps.
+The single-ended skew between `ckp` and `ckn` is largest at ff_hot_low (+1.51 ps) and ss_fast_rc (+1.37 ps). The divider sees the differential clock, whose duty error stays within 0.8 ps at all four crossings (-0.62 ps at worst).
