@@ -104,12 +104,14 @@ Bench note read as a garbled figure
    rerun note that quoted the ngspice error was refused at ss and -40 °C.
    The bench's notes now carry no equals sign.
 
-Oscillator sweep script stops at ff crossings (open)
-   ``benches/dco/sweep.py`` stops with a time step too small during start-up
-   at ff_hot_low and ff_slow_rc, as it does at ff and -40 °C. The point deck
-   of the ``model`` and ``dco`` benches, which holds the enable from the
-   start, runs at both crossings, so the script is kept only for its
-   single-corner table and is to move onto that deck.
+Oscillator sweep script stopped at ff crossings
+   Before the devices carried junction capacitance, ``benches/dco/sweep.py``
+   stopped with a time step too small during start-up at ff_hot_low,
+   ff_slow_rc, and ff at -40 °C. With the junctions it runs at all four
+   crossings and at ff and -40 °C (4.253 to 15.05 GHz, ``--ends``). Its run
+   folder is now resolved before the includes are written, because a
+   relative folder (``make crossings RUN=build/run``) had left ngspice
+   without its header.
 
 Converter and CML divider
 -------------------------
