@@ -188,3 +188,16 @@ def test_simulate_fails_on_a_log_without_a_measure(monkeypatch, tmp_path):
     with pytest.raises(sweep.SimulationError, match="vmin"):
         sweep.simulate(bench_args(tmp_path), 40, 300, 6e9)
     assert len(decks) == 1
+
+
+def test_deck_includes_resolve_from_a_relative_run_folder(monkeypatch, tmp_path):
+    monkeypatch.chdir(tmp_path)
+    args = bench_args(tmp_path)
+    args.run_dir = "build/run/dco"
+    decks = fake_ngspice(monkeypatch, [log_text()])
+    sweep.simulate(args, 40, 300, 6e9)
+    includes = [line.split(None, 1)[1] for line in decks[0].read_text().splitlines()
+                if line.lower().startswith(".include")]
+    assert includes
+    for include in includes:
+        assert (decks[0].parent / include).is_file(), include

@@ -116,7 +116,8 @@ def parse(log):
 
 
 def simulate(args, band, fine, fguess):
-    run_dir = Path(args.run_dir)
+    # ngspice runs in the run folder, so the deck's include paths must not be relative to ours
+    run_dir = Path(args.run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     tag = run_tag(args)
     for attempt in range(3):
