@@ -1186,32 +1186,57 @@ Blocks
 ------
 
 The block figures come from each block's own bench (``benches/BLOCK/``) on
-transistors, with the load of the next stage or a stated copy of its input
-devices. They are first-cut figures and are not sign-off figures.
+transistors (schematic), with the load of the next stage or a stated copy of
+its input devices. Every device carries source and drain junction areas and
+perimeters from the one geometry of the junction bench. They are first-cut
+figures and are not sign-off figures. Where a figure moved by more than 5%,
+the junctions moved it, and its value before them is given in parentheses.
+Those values come from the same bench on the same blocks without junctions:
+from commit 60ec95d for the oscillator, the bias, the lane buffer and every
+figure at tt and 25 °C, and otherwise from the previous edition of this
+section (commit cb9ec88 for the converter, 83197eb for the feedback divider
+and the phase detector), whose blocks are those of commit 60ec95d.
 
-Oscillator (``dco``, ``benches/dco/sweep.py``, TT at 25 °C only)
+Oscillator (``dco``, ``benches/dco/sweep.py``, ``make dco CORNER=tt`` at commit
+d61e502, transistors)
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
+     - tt -40 °C
+     - tt 25 °C
+     - tt 125 °C
    * - band 127, fine 0
-     - 2.56 GHz
-   * - band 36, fine 275
-     - 6.00 GHz
-   * - fine step near 6 GHz
-     - 0.47 MHz a code
+     - 2.79 GHz
+     - 2.59 GHz
+     - 2.41 GHz
+   * - band and fine code at 6.00 GHz
+     - 41, 286
+     - 35, 240
+     - 30, 288
+   * - fine step near 6 GHz, MHz a code
+     - 0.61
+     - 0.67
+     - 0.74
    * - supply power at 6 GHz
-     - 3.10 mW
+     - 3.29 mW
+     - 3.11 mW
+     - 3.03 mW
    * - duty cycle of ``out`` at vdd/2, at its mean
-     - 49.4%, 50.0%
+     - 49.4%, 49.8%
+     - 49.4%, 49.9%
+     - 49.3%, 50.0%
 
-These oscillator figures were measured on the first cut, before the fine
-bank's line drivers of design review C1. The range over every corner,
-temperature end and wire scale is in the oscillator section above.
+Before the junctions the ring gave 2.55 GHz at band 127, band 35 and fine
+243 at 6.00 GHz, 0.66 MHz a code and 3.09 mW at tt and 25 °C, so the
+junctions and the ring's fixed load cut from 74 to 48 fF together move its
+tuning by less than 2%. The earlier figures of this table (0.47 MHz a code,
+band 36) came from the first cut, before the fine bank's line drivers of
+design review C1. The range over every corner, temperature end and wire
+scale is in the oscillator section above.
 
-Bias (``bias``, ``benches/bias/run_bias.py``, ``make bias`` at commit 5c50fe5, transistors)
+Bias (``bias``, ``benches/bias/run_bias.py``, ``make bias`` at commit 9265fa5, transistors)
 
 .. list-table::
    :header-rows: 1
@@ -1223,30 +1248,30 @@ Bias (``bias``, ``benches/bias/run_bias.py``, ``make bias`` at commit 5c50fe5, t
    * - tt 25 °C
      - 198.4 µA
      - 0.360 V
-     - 2.2 ns
+     - 2.26 ns
    * - tt -40 °C / 125 °C
      - 158.4 / 252.2 µA
-     - 0.338 / 0.391 V
-     - 2.3 / 2.1 ns
+     - 0.338 / 0.390 V
+     - 2.31 / 2.20 ns
    * - ss 125 °C / -40 °C
      - 194.0 / 129.9 µA
      - 0.389 / 0.346 V
-     - 3.0 / 3.3 ns
+     - 3.13 / 3.35 ns
    * - ff -40 °C / 125 °C
      - 208.6 / 340.6 µA
      - 0.338 / 0.401 V
-     - 1.5 / 1.4 ns
+     - 1.51 / 1.48 ns
 
-The core runs at four times the current of the first cut on stacked devices
-of 36 (core) and 16 (mirror) times the gate area, against threshold
-mismatch (Design failures, Bias core starved by mismatch); the ``vbn`` diode
+The junctions leave the operating point unchanged and slow the start-up by 2
+to 3%. The core runs at four times the current of the first cut on stacked
+devices of 36 (core) and 16 (mirror) times the gate area, against threshold
+mismatch (Design failures, Bias core starved by mismatch). The ``vbn`` diode
 has 16 fins, so every tail keeps its 12.5 µA a fin of diode. The bias block
-takes 420 µW at tt (``p_uw`` of the same run).
-The constant-gm current rises 1.6 times from -40 to 125 °C at TT, and every
-CML tail follows it.
+takes 420 µW at tt (``p_uw`` of the same run). The constant-gm current rises
+1.6 times from -40 to 125 °C at TT, and every CML tail follows it.
 
-Lane buffer (``cml_buf``, ``benches/cml_buf/run_cml_buf.py``, 5 fF route and
-4 fF lane input a side)
+Lane buffer (``cml_buf``, ``benches/cml_buf/run_cml_buf.py``, ``make cml_buf``
+at commit 9265fa5, transistors, 5 fF route and 4 fF lane input a side)
 
 .. list-table::
    :header-rows: 1
@@ -1256,22 +1281,29 @@ Lane buffer (``cml_buf``, ``benches/cml_buf/run_cml_buf.py``, 5 fF route and
      - Delay
      - Rise time
    * - tt 25 °C
-     - 292 mV
-     - 7.3 ps
-     - 14.3 ps
+     - 291 mV
+     - 7.7 ps (7.3 ps before the junctions)
+     - 15.7 ps (14.3 ps)
+   * - tt -40 °C / 125 °C
+     - 238 / 343 mV
+     - 7.6 / 7.8 ps (7.2 / 7.3 ps)
+     - 15.8 / 15.5 ps (14.5 / 14.0 ps)
    * - ss 125 °C / -40 °C
-     - 309 / 223 mV
-     - 10.3 / 10.1 ps
-     - 19.8 / 20.2 ps
+     - 313 / 228 mV
+     - 11.0 / 10.6 ps (10.3 ps at 125 °C)
+     - 21.7 / 22.0 ps (19.8 / 20.2 ps)
    * - ff -40 °C / 125 °C
-     - 255 / 367 mV
-     - 4.8 / 4.8 ps
-     - 9.6 / 9.3 ps
+     - 254 / 366 mV
+     - 5.2 / 5.3 ps (4.8 / 4.8 ps)
+     - 10.6 / 10.3 ps (9.7 / 9.2 ps)
+
+The junctions on the output nodes lengthen the rise time by 9 to 12% and
+the delay by 4 to 10%, and leave the swing within 1%.
 
 Converter and divider (``c2d``, ``cml_div``, ``benches/cml_div/phases_bench.py``,
 clocked from a 6 GHz pulse through a kit inverter, loaded by the real
-``tspc_div`` and ``cml_buf`` blocks; ``--corner C`` at commit cb9ec88, which
-runs each corner's first temperature)
+``tspc_div`` and ``cml_buf`` blocks; ``make cml_div CORNER=C`` at commit
+9265fa5, which runs each corner's first temperature, transistors)
 
 .. list-table::
    :header-rows: 1
@@ -1281,58 +1313,64 @@ runs each corner's first temperature)
      - Swing I / Q
      - Duty error of ckp/ckn
    * - tt 25 °C
-     - -0.85 ps
-     - 308 / 314 mV
-     - -0.55 ps
+     - -0.89 ps
+     - 296 / 300 mV
+     - -0.54 ps
    * - ss 125 °C
-     - -1.08 ps
-     - 314 / 320 mV
-     - -0.62 ps
+     - -1.11 ps
+     - 298 / 299 mV (314 / 320 mV before the junctions)
+     - -0.65 ps (-0.62 ps)
    * - ff -40 °C
-     - -0.74 ps
-     - 276 / 286 mV
-     - -0.57 ps
+     - -0.78 ps (-0.74 ps)
+     - 267 / 271 mV (276 / 286 mV)
+     - -0.55 ps
 
 The divider divides at every corner. The balance capacitors on latch A were
-set on ``pll_top``, where the ring drives the converter and the I-to-Q error
-with no mismatch is 0.005 ps at tt; driven from a pulse through a kit
-inverter, as here, the converter's duty differs and the same latches give
--0.85 ps. The other temperature ends were run on the first cut (before the
-re-sizing of the converter, the bias and the latch balance) and not again.
-These are single runs with no mismatch, so they are not the
-``phase_spacing`` row.
+set on ``pll_top`` before the junctions, where the ring drove the converter
+and the I-to-Q error with no mismatch was 0.005 ps at tt (commit cb9ec88).
+Driven from a pulse through a kit inverter, as here, the converter's duty
+differs and the same latches give -0.89 ps (-0.85 ps before the junctions).
+The other temperature ends were run on the first cut (before the re-sizing
+of the converter, the bias and the latch balance) and not again. These are
+single runs with no mismatch, so they are not the ``phase_spacing`` row.
 
 Feedback divider (``tspc_div``, ``benches/tspc_div/sweep.sh``, 2.5, 3.0 and
-3.5 GHz input)
+3.5 GHz input, ``make tspc_div`` at commit 9265fa5, transistors)
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Divides by 12, 6 ``fcnt`` edges
-     - Input to ``fdiv`` delay
-     - ``fdiv`` duty error
+     - Input to ``fdiv`` delay, worst input frequency
+     - ``fdiv`` duty error, worst input frequency
    * - tt 25 °C
      - yes
-     - 85 ps
-     - 8.0 ps
+     - 111 ps (85 ps before the junctions)
+     - 11.9 ps (8.2 ps)
    * - tt -40 °C / 125 °C
      - yes
-     - 80 / 91 ps
-     - 7.6 / 8.6 ps
+     - 104 / 119 ps (80 / 91 ps)
+     - 11.2 / 12.7 ps (7.6 / 8.6 ps)
    * - ss 125 °C / -40 °C
      - yes
-     - 124 / 110 ps
-     - 11.6 / 10.2 ps
+     - 162 / 145 ps (124 / 110 ps)
+     - 17.3 / 15.1 ps (11.6 / 10.2 ps)
    * - ff -40 °C / 125 °C
      - yes
-     - 60 / 69 ps
-     - 5.9 / 6.7 ps
+     - 78 / 90 ps (60 / 69 ps)
+     - 8.5 / 9.5 ps (5.9 / 6.7 ps)
 
-Its input stage loads each side of I/Ib with 0.80 fF at TT, and its first
-``fdiv`` edge comes one input cycle after ``rstb`` rises.
+The junctions lengthen the delay by 30% and the duty error by 42 to 49% at
+every corner. The first ``fdiv`` edge still comes one input cycle after
+``rstb`` rises. The input stage loads each side of I/Ib with 0.66 fF at tt
+and 3.0 GHz (``benches/tspc_div/cin.sh``, at commit 9265fa5), against 0.80
+fF before the junctions.
 
-Phase detector (``bbpd``, ``benches/bbpd/bbpd_bench.py``)
+Phase detector (``bbpd``, ``benches/bbpd/bbpd_bench.py``, ``make bbpd
+CORNER=C`` for each corner's own temperature and ``--corner C --temp T`` for
+the other ends, at commit 9265fa5 for tt 25 °C and ss 125 °C and d61e502 for
+the others, transistors)
 
 .. list-table::
    :header-rows: 1
@@ -1342,24 +1380,26 @@ Phase detector (``bbpd``, ``benches/bbpd/bbpd_bench.py``)
      - Clock to ``early``, rise / fall
      - Kick on ``div``
    * - tt 25 °C
-     - +0.15 ps
-     - 48 / 56 ps
-     - 0.07 mV
+     - -0.47 ps (+0.15 ps before the junctions)
+     - 64 / 75 ps (48 / 56 ps)
+     - 0.025 mV (0.07 mV)
    * - tt -40 °C / 125 °C
-     - +0.33 / -0.19 ps
-     - 45 / 53, 52 / 60 ps
-     - 0.08 / 0.07 mV
+     - -0.25 / -0.93 ps (+0.33 / -0.19 ps)
+     - 60 / 70, 69 / 80 ps (45 / 53, 52 / 60 ps)
+     - 0.026 / 0.024 mV (0.08 / 0.07 mV)
    * - ss 125 °C / -40 °C
-     - -0.67 / +0.12 ps
-     - 70 / 81, 61 / 71 ps
-     - 0.04 / 0.04 mV
+     - -1.80 / -0.82 ps (-0.67 / +0.12 ps)
+     - 94 / 107, 81 / 94 ps (70 / 81, 61 / 71 ps)
+     - 0.014 / 0.015 mV (0.04 / 0.04 mV)
    * - ff -40 °C / 125 °C
-     - +0.44 / +0.07 ps
-     - 34 / 41, 40 / 47 ps
-     - 0.13 / 0.11 mV
+     - +0.09 / -0.36 ps (+0.44 / +0.07 ps)
+     - 46 / 54, 53 / 62 ps (34 / 41, 40 / 47 ps)
+     - 0.048 / 0.040 mV (0.13 / 0.11 mV)
 
-Every decision settles within 113 ps at 0.02 ps from the threshold. The
-threshold is a static phase offset to the loop.
+The kick is the larger of the two ``div`` levels. Every decision settles
+within 143 ps (ss, 125 °C) at 0.02 ps from the threshold, against 113 ps
+before the junctions. The threshold is a static phase offset to the loop,
+and the junctions move it by up to 1.1 ps.
 
 Block power at TT is in the Power section, from the ``power`` bench, which
 judges the ``power`` row.
