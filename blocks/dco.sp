@@ -79,14 +79,17 @@ Nbi7p bt7 bt7b vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} pse
 Nbi7n bt7 bt7b vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
 
 * band3..band6 complements for the plate pull-ups
-Nbi8p bb3b band3 vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
-Nbi8n bb3b band3 vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
-Nbi9p bb4b band4 vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
-Nbi9n bb4b band4 vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
-Nbi10p bb5b band5 vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
-Nbi10n bb5b band5 vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
-Nbi11p bb6b band6 vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
-Nbi11n bb6b band6 vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+* half a fin a unit of the cell's weight. At start-up the switch junctions clamp the off plates
+* near 0 V, and 2-fin drivers then took about 30 ns to pull three plates back up, a drift of
+* 14 MHz at ss and 25 C (band 10). With these the ring is within 0.1 MHz of its frequency by 12 ns.
+Nbi8p bb3b band3 vdd vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} $ 8 units
+Nbi8n bb3b band3 vss vss nmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}
+Nbi9p bb4b band4 vdd vdd pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nbi9n bb4b band4 vss vss nmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nbi10p bb5b band5 vdd vdd pmos_lvt l=20n nfin=16 asej={jarea(16)} adej={jarea(16)} psej={jperim(16)} pdej={jperim(16)}
+Nbi10n bb5b band5 vss vss nmos_lvt l=20n nfin=16 asej={jarea(16)} adej={jarea(16)} psej={jperim(16)} pdej={jperim(16)}
+Nbi11p bb6b band6 vdd vdd pmos_lvt l=20n nfin=32 asej={jarea(32)} adej={jarea(32)} psej={jperim(32)} pdej={jperim(32)} $ 64 units
+Nbi11n bb6b band6 vss vss nmos_lvt l=20n nfin=32 asej={jarea(32)} adej={jarea(32)} psej={jperim(32)} pdej={jperim(32)}
 
 * band cells on every ring node
 Cb1t1 n1 p1t1 {4.9f*cap_scale} $ unit step, 1.4% near 6 GHz

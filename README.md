@@ -42,8 +42,9 @@ end and wire scale, and the power at the typical corner is a quarter of the
 limit. Over 16 mismatch seeds the lane spacing and the lane swings are
 within the specification at every corner and both wire scales, after the
 bias core and the converter were re-sized against threshold mismatch.
-Every device is still simulated without source and drain junction
-capacitance, which the kit's cards leave at zero.
+Every device carries source and drain junction areas and perimeters from
+one stated geometry, which the kit's cards leave to the instance, and the
+ring's fixed load was cut to keep its tuning with them.
 The closed loop, with the loop filter's RTL in the tracking gear, locks at
 the typical, slow and fast corners in the specification's two-run form
 (a settling run with the behavioural oscillator and dividers fitted at the
@@ -147,7 +148,7 @@ which CI prints.
 | `make phases CORNER=tt` | the `phases` bench over 16 mismatch seeds at one corner, both wire scales (`signoff sim`) |
 | `make power` | the `power` bench at tt, both wire scales (`signoff sim`) |
 | `make crossings` | each block's shortest bench at the four corner crossings, outside CI |
-| `make junctions` | the junction capacitance check on one device |
+| `make junctions` | the junction geometry on every netlist, and its capacitance on one device |
 | `make signoff` | `signoff run signoff/pll.toml`, every check at every corner |
 
 ## CI time and CPU
