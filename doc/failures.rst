@@ -35,6 +35,38 @@ Ring slowed by its junctions
 Oscillator
 ----------
 
+Ring drifted after start-up with the junctions
+   The first clean-clone CI run with the junctions (commit 8c05c01) failed
+   ``lock_every_corner`` at ss: the transistor check left the settling run
+   by 9.13 ps over its ten cycles, and its error grew by 0.75 ps, so
+   ``locked`` was 0 (tt 1.65 ps and ff 0.68 ps apart, both locked; 0.18 and
+   0.13 ps before the junctions). The open-loop runs showed why: the divider
+   period still moved by about 1 ps a reference cycle at the start edge,
+   where it had settled to 0.05 of a code before. A 60 ns run of ``dco``
+   and ``c2d`` at ss, 25 °C, band 10 and fine 174 rose 14 MHz with a time
+   constant near 8 ns, and stayed flat with the band switches' junctions
+   taken off. At start-up the off plates are pushed below ground by the
+   ring's swing and their switch junctions clamp them. The band3 to band6
+   complements that pull the plates back up through their resistors were
+   2-fin inverters, which take about 30 ns to recharge three plates of up
+   to 313.6 fF. Sized at half a fin a unit (4, 8, 16 and 32 fins), they
+   bring the ring within 0.1 MHz of its frequency 12 ns after start-up in
+   the same run. The same settling follows every band move that switches a
+   cell off.
+
+Point runs read the ring before its plates settle (open)
+   The oscillator's point runs and stepped sweeps (``dco_points``) start
+   the ring with the supply and read it within a few ns, while the off
+   plates are still coming back from their start-up clamp. In the lock
+   bench at commit 3e814b9 they put the start code 13 codes (about 10 MHz)
+   above the open-loop runs at ss and 6 codes at tt, so the start search
+   needed four open-loop runs at ss instead of two (847 s of setup CPU
+   against 604 s). The open-loop runs, read from 18 ns, are settled to
+   0.01 ps of divider period. The ``dco`` bench's range and overlap figures
+   carry the same bias, about 0.2% of frequency, small against their
+   margins. Holding the ring disabled until its plates have settled, as the
+   sequencer does after reset, would remove it.
+
 Band span 7.3 to 1
    The first ring spanned 20.2 to 2.75 GHz against the 4.4 to 1 of the
    frequency plan, because the ring's own node capacitance is small next to
