@@ -64,8 +64,10 @@ Point runs read the ring before its plates settle (open)
    against 604 s). The open-loop runs, read from 18 ns, are settled to
    0.01 ps of divider period. The ``dco`` bench's range and overlap figures
    carry the same bias, about 0.2% of frequency, small against their
-   margins. Holding the ring disabled until its plates have settled, as the
-   sequencer does after reset, would remove it.
+   margins. In the product the sequencer holds the ring disabled until the
+   enable bit is set, so its plates have long settled when it starts. The
+   benches that start the ring with the supply would lose the bias by
+   holding it disabled for about 10 ns first.
 
 Band span 7.3 to 1
    The first ring spanned 20.2 to 2.75 GHz against the 4.4 to 1 of the
