@@ -322,7 +322,7 @@ jitter and flicker corner from the ring's impulse sensitivity and
 and lane buffer from ``.noise`` at their switching points, and a -150 dBc/Hz
 floor on the reference.
 
-.. list-table:: Model figures, wire scale 1 / 2 (clean-clone CI run of commit 2b8e798, block and noise parameters from transistors)
+.. list-table:: Model figures, wire scale 1 / 2 (clean-clone CI run of commit 77877ab, block and noise parameters from transistors)
    :header-rows: 1
 
    * - Figure
@@ -332,19 +332,19 @@ floor on the reference.
      - ff
    * - tracking bandwidth (``model.bandwidth_mhz``)
      - 5 to 10 MHz
-     - 2.37 / 2.29
-     - 2.09 / 2.01
-     - 2.08 / 4.32
+     - 2.41 / 2.20
+     - 2.09 / 2.02
+     - 4.75 / 4.75
    * - jitter peaking (``model.peaking_db``)
      - at most 1.0 dB
-     - 0.50 / 0.85
-     - 3.56 / 4.89
-     - 1.99 / 0.78
+     - 1.13 / 0.96
+     - 3.79 / 3.98
+     - 0.63 / 0.49
    * - lock time from reset (``model.lock_time_us``)
      - at most 4.0 µs
-     - 2.93 / 2.91
-     - 2.97 / 3.01
-     - 2.88 / 2.90
+     - 2.92 / 2.95
+     - 2.92 / 2.96
+     - 2.89 / 2.90
    * - slips in the temperature ramp (``model.slips``)
      - 0
      - 0 / 0
@@ -352,49 +352,49 @@ floor on the reference.
      - 0 / 0
    * - band moves in the ramp
      - 
-     - 11 / 10
-     - 6 / 7
-     - 16 / 17
+     - 11 / 11
+     - 7 / 7
+     - 17 / 17
    * - reference spur (``model.spur_dbc``, stretch)
      - at most -35 dBc
-     - -160 / -172
-     - -176 / -164
-     - -174 / -172
+     - -167 / -179
+     - -175 / -182
+     - -168 / -172
    * - random jitter, 10 kHz to 100 MHz (``model.jitter_ps``)
      - at most 4.0 ps at ss
-     - 0.77 / 0.77
-     - 1.71 / 1.68
-     - 0.69 / 0.54
+     - 0.80 / 0.81
+     - 1.68 / 1.67
+     - 0.52 / 0.53
    * - DCO white period jitter, estimate
      - 
-     - 53.6 fs / 53.6 fs
-     - 75.9 fs / 75.7 fs
-     - 38.8 fs / 38.8 fs
+     - 54.5 fs / 54.5 fs
+     - 77.9 fs / 77.5 fs
+     - 39.4 fs / 39.4 fs
    * - DCO flicker corner, estimate
      - 
-     - 9.9 kHz / 10.0 kHz
-     - 5.7 kHz / 5.9 kHz
-     - 13.6 kHz / 13.1 kHz
+     - 9.4 kHz / 9.6 kHz
+     - 6.4 kHz / 5.7 kHz
+     - 12.7 kHz / 12.3 kHz
    * - smallest fine step (``model.fine_min_step_codes``)
      - at least 0.25 mean steps
-     - 0.84 / 0.84
-     - 0.66 / 0.66
-     - 0.91 / 0.90
+     - 0.92 / 0.93
+     - 0.96 / 0.98
+     - 0.91 / 0.91
    * - largest fine DNL (``model.fine_dnl_codes``)
      - 
-     - 0.16 / 0.16
-     - 0.34 / 0.34
+     - 0.67 / 0.67
+     - 1.62 / 1.67
      - 0.11 / 0.12
    * - band step (``model.band_step_codes``)
      - 
-     - 124 / 120
-     - 179 / 172
-     - 97 / 114
+     - 115 / 114
+     - 167 / 156
+     - 98 / 113
    * - fine gain at the lock band, MHz a code
      - 
-     - 0.684 / 0.679
-     - 0.761 / 0.751
-     - 0.610 / 0.609
+     - 0.690 / 0.685
+     - 0.759 / 0.771
+     - 0.616 / 0.615
    * - tracking β (α equal), set by the gain count
      - 
      - 4 / 4
@@ -402,19 +402,19 @@ floor on the reference.
      - 4 / 4
    * - divider restart delay, ps
      - 
-     - 417 / 447
-     - 459 / 510
-     - 222 / 239
+     - 450 / 481
+     - 340 / 391
+     - 245 / 262
    * - detector offset, ps
      - 
-     - -0.21 / +0.33
-     - +0.57 / +1.73
-     - -0.53 / -0.29
+     - +0.40 / +1.02
+     - +1.73 / +2.90
+     - -0.14 / +0.17
    * - detector clock to ``early``, ps
      - 
-     - 56 / 71
-     - 81 / 106
-     - 41 / 50
+     - 75 / 90
+     - 107 / 133
+     - 55 / 63
    * - reference edge to fine code line, ps
      - 
      - 44 / 49
@@ -422,30 +422,31 @@ floor on the reference.
      - 32 / 35
    * - CPU of the block runs, s
      - 
-     - 494 / 480
-     - 394 / 385
-     - 456 / 476
+     - 485 / 530
+     - 399 / 402
+     - 509 / 509
    * - CPU of the noise runs, s
      - 
-     - 108 / 104
-     - 105 / 99
-     - 113 / 128
+     - 116 / 125
+     - 112 / 111
+     - 105 / 130
    * - CPU of the model, s
      - 
-     - 10 / 10
-     - 13 / 12
-     - 12 / 12
+     - 13 / 13
+     - 13 / 13
+     - 10 / 11
 
 β is in sixteenths of a fine code and α in 1/1024 of a code. The CPU
 times are those of the CI run, with every ngspice run on a core of its own.
 The block CPU was 840 s at tt in the clean-clone CI run of commit cb9ec88,
 with the band grid in 42 single-code runs and the fine curves at four
-periods a code, and 494 s now. With the oscillator's step capped at 100 points a
+periods a code, 494 s in that of commit 2b8e798, and 485 s with the
+junctions. With the oscillator's step capped at 100 points a
 cycle instead of 50, the ss bandwidth at wire scale 2 rose from 2.18 to
 4.45 MHz on the first noise estimate, as the gain count then set β to 4
 there.
 
-The bandwidth misses at every corner, and the peaking at ss and at ff with
+The bandwidth misses at every corner, and the peaking at ss and at tt with
 wire scale 1, because the bang-bang detector's gain falls as the jitter at
 its input rises, while the gain count corrects only for the oscillator's
 gain (see the design failures, where a scan of β from 4 to 9 also shows the
@@ -487,7 +488,7 @@ The whole settling on transistors takes 41 to 54 minutes of CPU a corner
 passes. The settling figures, the hold and the model comparison come from
 the settling run; ``lock.cpu_s`` is the check's CPU, the run on transistors.
 
-.. list-table:: Closed loop, two-run form (``lock`` bench in the clean-clone CI run of commit 2b8e798)
+.. list-table:: Closed loop, two-run form (``lock`` bench in the clean-clone CI run of commit 77877ab)
    :header-rows: 1
 
    * - Figure
@@ -511,93 +512,93 @@ the settling run; ``lock.cpu_s`` is the check's CPU, the run on transistors.
      - 0, 0 / 10
      - 0, 0 / 10
    * - check: code move against the error, drop of the error (``lock.check_code_move_codes``, ``lock.check_error_drop_ps``)
-     - 2.08 codes, 2.34 ps
-     - 2.05 codes, 3.64 ps
-     - 2.01 codes, 1.44 ps
+     - 2.06 codes, 2.39 ps
+     - 2.12 codes, 3.63 ps
+     - 1.97 codes, 1.01 ps
    * - settling run against the check over its ten cycles, largest difference (``lock.check_difference_ps``)
-     - 0.07 ps
+     - 0.81 ps
+     - 2.60 ps
      - 0.17 ps
-     - 0.07 ps
    * - settling time, settling run (``lock.settle_ns``)
-     - 96 ns
-     - 84 ns
-     - 108 ns
+     - 88 ns
+     - 60 ns
+     - 112 ns
    * - peak phase error, settling run (``lock.peak_error_ps``)
-     - 20.50 ps
-     - 20.45 ps
-     - 20.46 ps
+     - 20.54 ps
+     - 20.21 ps
+     - 20.62 ps
    * - hold in the ±10 ps window, of 64 needed (``lock.hold_cycles``)
      - 103 cycles
-     - 103 cycles
+     - 101 cycles
      - 104 cycles
    * - spare hold beyond the 64 (``lock.hold_spare_cycles``)
      - 39 cycles
-     - 39 cycles
+     - 37 cycles
      - 40 cycles
    * - decisions early / late in the hold
-     - 39 / 64
-     - 44 / 59
-     - 39 / 65
+     - 43 / 60
+     - 48 / 53
+     - 37 / 67
    * - start: band, whole code + fraction
-     - band 35, 233 + 0.477
-     - band 10, 228 + 0.452
-     - band 79, 274 + 0.511
+     - band 35, 213 + 0.362
+     - band 10, 165 + 0.920
+     - band 79, 235 + 0.069
    * - start offset from 6 GHz, and the step of its code pair (``lock.start_offset_mhz``, ``lock.start_pair_step_mhz``)
-     - +1.0000 / 0.654 MHz
-     - +0.9999 / 0.736 MHz
-     - +1.0003 / 0.598 MHz
+     - +0.9999 / 0.648 MHz
+     - +1.0000 / 0.739 MHz
+     - +0.9998 / 0.699 MHz
    * - initial phase error, settling run (``lock.initial_error_ps``)
      - 20.05 ps
      - 20.00 ps
-     - 19.99 ps
+     - 19.98 ps
    * - lock code and fine step from the dco points
-     - 229, 0.6721 MHz
-     - 221, 0.7597 MHz
-     - 271, 0.6073 MHz
+     - 219, 0.6731 MHz
+     - 178, 0.7638 MHz
+     - 234, 0.6124 MHz
    * - integrator move against the start step (``lock.integrator_move_codes``, ``lock.start_step_codes``)
-     - 1.76 / 1.49 codes
-     - 1.52 / 1.32 codes
-     - 1.93 / 1.65 codes
+     - 1.59 / 1.49 codes
+     - 1.10 / 1.31 codes
+     - 1.91 / 1.63 codes
    * - model's settling for the start, planned (``lock.model_plan_settle_cycles``) and run length (``lock.run_cycles``)
-     - 24 / 126 cycles
-     - 21 / 123 cycles
-     - 27 / 130 cycles
+     - 22 / 124 cycles
+     - 15 / 115 cycles
+     - 28 / 131 cycles
    * - model from the measured start: settling, peak error
-     - 96 ns, 20.51 ps
-     - 84 ns, 20.45 ps
-     - 108 ns, 20.46 ps
+     - 88 ns, 20.56 ps
+     - 60 ns, 20.22 ps
+     - 112 ns, 20.62 ps
    * - model against the settling run, settling (``lock.settle_error_pct``, at most 20%)
      - 0.0%
      - 0.0%
      - 0.0%
    * - model against the settling run, peak error (``lock.peak_error_pct``, at most 20%)
-     - 0.05%
-     - 0.03%
-     - 0.03%
+     - 0.07%
+     - 0.02%
+     - 0.02%
    * - CPU of the check on transistors, one core (``lock.cpu_s``, at most 20 minutes)
-     - 282 s
-     - 262 s
-     - 294 s
+     - 333 s
+     - 316 s
+     - 329 s
    * - CPU of the settling run (``lock.settling_cpu_s``)
-     - 319 s
-     - 314 s
-     - 313 s
+     - 392 s
+     - 344 s
+     - 368 s
    * - reruns of a stalled run (``lock.retries``)
      - 0
      - 0
      - 0
    * - CPU of the dco points, open-loop runs and held behavioural run (``lock.setup_cpu_s``)
-     - 443 s
-     - 646 s
-     - 517 s
+     - 643 s
+     - 894 s
+     - 964 s
    * - CPU of the block runs for the model (``lock.blocks_cpu_s``)
-     - 86 s
-     - 90 s
-     - 95 s
+     - 75 s
+     - 76 s
+     - 77 s
    * - wall time of the bench (``lock.wall_s``)
-     - 948 s
-     - 877 s
-     - 955 s
+     - 930 s
+     - 1101 s
+     - 1206 s
 
 
 The bench first finds the band and fine code near 6 GHz on the oscillator
@@ -611,9 +612,12 @@ divider's restart delay and the code path's delay on their own decks, as the
 model bench does, and runs the whole deck held at whole fine codes near
 1 MHz above 6 GHz (open-loop runs, each read from ``fdiv`` over the four
 reference cycles from the start edge) until two neighbouring codes bracket
-that frequency. Because the oscillator alone reads 0.8 of a code (tt) to
-1.6 codes (ff) below the whole deck, the first open-loop run goes a code
-below the estimate, and the codes of the pair that its frequency points to
+that frequency. The oscillator alone is read within a few ns of its
+start-up, while its off band plates still settle, and in the run of commit
+77877ab it put the lock code 6 codes above the open-loop start at tt and 13
+at ss (1 below at ff, design failures, Point runs read the ring before its
+plates settle), so the first open-loop run goes a code below the estimate,
+and the codes of the pair that its frequency points to
 follow. Read over 2 to 8 reference cycles of one run, an open-loop frequency
 scatters by ±0.02 MHz, and over the last 40 ns of a 58 ns run it read within
 0.016 MHz of the four cycles (codes 233 and 234 at tt, runs by hand). The logic
@@ -641,23 +645,23 @@ relative tolerance is 2e-4 in both runs, as in every deck that runs the
 oscillator; a run that stalls would rerun the start search, the model and
 both runs together at a cap 3%, 6% or 9% lower, and none did.
 
-Margins, from the table: the hold leaves 39, 39 and 40 cycles beyond the 64
+Margins, from the table: the hold leaves 39, 37 and 40 cycles beyond the 64
 needed at tt, ss and ff, against the 32 that the design review asks for.
 The integrator moves within the tolerance of 1 code of the start step. The
-model settles in the same cycle as the settling run, and its
-peak error lies within 0.06% of the settling run's, against limits of 20%; both
-share the fine law, so this compares the model's detector, divider and code
-path with the transistor detector and kit buffers of the settling run, not
-the oscillator. Over the check's ten cycles the settling run's phase error
-stays within 0.17 ps of the transistors', so the behavioural oscillator and
-dividers stand in for the transistor ones to that figure at the start. No
-run has device noise. The check on transistors takes 262 to 294 s of CPU,
-inside the architecture's 20 minutes of one core, and the whole bench 877
-to 955 s of wall in CI, the last jobs of the run. The tt settling run's
-phase error and fine code are in ``doc/plots/lock_tt.png``, drawn by
-``benches/lock/plot.py`` from the ``cycles.csv`` of the clean-clone CI run of
-commit cb9ec88, whose settling run this revision's repeats within 0.01 ps
-of peak error and the same settling time (not drawn again).
+model settles in the same cycle as the settling run, and its peak error
+lies within 0.07% of the settling run's, against limits of 20%; both share
+the fine law, so this compares the model's detector, divider and code path
+with the transistor detector and kit buffers of the settling run, not the
+oscillator. Over the check's ten cycles the settling run's phase error
+stays within 0.81, 2.60 and 0.17 ps of the transistors' at tt, ss and ff
+(0.07, 0.17 and 0.07 ps before the junctions, in the run of commit
+2b8e798), so at ss the behavioural oscillator and dividers stand in for the
+transistor ones to 2.6 ps over those cycles. No run has device noise. The
+check on transistors takes 317 to 333 s of CPU, inside the architecture's
+20 minutes of one core, and the whole bench 930 to 1206 s of wall in CI,
+the last jobs of the run. The tt settling run's phase error and fine code
+are in ``doc/plots/lock_tt.png``, drawn by ``benches/lock/plot.py`` from
+the ``cycles.csv`` of the clean-clone CI run of commit 77877ab.
 
 .. image:: plots/lock_tt.png
 
@@ -795,7 +799,7 @@ wire scale 1 (367%) in the clean-clone CI run of commit cb9ec88 read 156%
 and 381% on the common step, and single transients through those pairs at
 200 points a 6 GHz cycle gave 155.7% and 382.6% (runs by hand).
 
-.. list-table:: DCO on transistors, ``dco`` bench (clean-clone CI run of commit 2b8e798)
+.. list-table:: DCO on transistors, ``dco`` bench (clean-clone CI run of commit 77877ab)
    :header-rows: 1
 
    * - Corner, temperature
@@ -803,41 +807,44 @@ and 381% on the common step, and single transients through those pairs at
      - ``fmax_ghz`` (at least 7.0)
      - ``overlap_pct`` (at least 0)
    * - tt -40 °C
-     - 2.746 / 2.746
-     - 12.23 / 12.12
-     - 209 / 156
+     - 2.794 / 2.793
+     - 11.91 / 11.81
+     - 193 / 148
    * - tt 125 °C
-     - 2.372 / 2.372
-     - 10.39 / 10.30
-     - 240 / 180
+     - 2.412 / 2.412
+     - 10.10 / 10.02
+     - 228 / 177
    * - ss -40 °C
-     - 1.789 / 1.788
-     - 9.081 / 8.982
-     - 119 / 84
+     - 1.825 / 1.825
+     - 9.067 / 8.972
+     - 115 / 82
    * - ss 125 °C
-     - 1.549 / 1.549
-     - 7.724 / 7.642
-     - 146 / 105
+     - 1.580 / 1.580
+     - 7.705 / 7.627
+     - 142 / 104
    * - ff -40 °C
-     - 4.212 / 4.211
-     - 15.88 / 15.77
-     - 381 / 294
+     - 4.265 / 4.265
+     - 15.11 / 15.01
+     - 348 / 277
    * - ff 125 °C
-     - 3.629 / 3.629
-     - 13.51 / 13.41
-     - 423 / 329
+     - 3.672 / 3.672
+     - 12.82 / 12.74
+     - 392 / 311
 
 ``dco_low_end``, ``dco_high_end`` and ``band_overlap`` are met at all twelve
 points. The smallest margins are the top of the range at ss and 125 °C
-(7.64 GHz at wire scale 2, 9% over the limit) and the overlap at ss and
--40 °C with doubled wire loads (84% of a step). Doubling the wire loads
+(7.63 GHz at wire scale 2, 9% over the limit) and the overlap at ss and
+-40 °C with doubled wire loads (82% of a step). Doubling the wire loads
 costs 22 to 29% of overlap everywhere. The smallest overlap sits at a binary
 carry of the band code, where the step is larger than elsewhere. No pair out
-of order was found. Each job took 150 to 255 s of CPU in the CI run, the ff
-ones the most, because the band step is smallest there and about 120 codes
-fall in the window. The converter re-sized against
-mismatch loads the ring a little more than the first cut's, and moved the
-highest frequency by under 0.1%.
+of order was found. Each job took 158 to 221 s of CPU in the CI run. With
+the junctions on every device the ring's fixed load was cut from 74 to 48 fF
+a node to hold the slow corner's top (7.64 GHz before, at wire scale 2), and
+the top at tt and ff fell by 2 to 5%, since the cut was chosen for the
+slow corner. These figures are read from runs that
+start the ring with the supply, while its off band plates still settle,
+about 0.2% of frequency low (design failures, Point runs read the ring
+before its plates settle).
 
 With the band bank's top capacitor written at half weight (the
 ``band_weight`` fault), the bench at tt, 125 °C and wire scale 1 finds band
@@ -872,7 +879,7 @@ the delays of the converter, latches and buffers stay. A seed whose lanes
 stop or leave the divide-by-2 is a result, and the bench then prints no
 spacing or swing figure, so both rows fail at that corner.
 
-.. list-table:: Phases on transistors over 16 seeds, wire scale 1 / 2 (clean-clone CI run of commit 2b8e798)
+.. list-table:: Phases on transistors over 16 seeds, wire scale 1 / 2 (clean-clone CI run of commit 77877ab)
    :header-rows: 1
 
    * - Figure
@@ -882,19 +889,19 @@ spacing or swing figure, so both rows fail at that corner.
      - ff
    * - ``spacing_error_ps``, worst seed
      - at most 3.0 ps
-     - 1.92 / 2.01
-     - 2.40 / 2.40
-     - 1.66 / 1.76
+     - 2.29 / 2.33
+     - 2.65 / 2.67
+     - 2.27 / 2.18
    * - ``swing_spread_pct``, worst seed
      - at most 10%
-     - 0.29 / 0.38
-     - 0.68 / 0.80
-     - 0.15 / 0.16
+     - 0.23 / 0.26
+     - 0.76 / 0.79
+     - 0.33 / 0.34
    * - ``duty_error_ps`` of ckp/ckn, worst seed
      - budget 0.8 ps with skew
-     - 1.00 / 1.03
-     - 1.06 / 1.10
-     - 1.05 / 1.00
+     - 1.07 / 1.06
+     - 1.12 / 1.15
+     - 1.10 / 1.07
    * - seeds whose dividers stop
      -
      - none
@@ -902,13 +909,16 @@ spacing or swing figure, so both rows fail at that corner.
      - none
    * - CPU, one job
      -
-     - 221 / 242 s
-     - 258 / 252 s
-     - 222 / 233 s
+     - 210 / 208 s
+     - 206 / 199 s
+     - 285 / 242 s
 
 ``phase_spacing`` and ``swing_match`` are met at every corner and both
-wire scales, with 0.6 ps of margin at ss. Seed 12 gives the
-worst spacing everywhere. The converter's duty error at the worst seed is
+wire scales, with 0.33 ps of margin at ss and wire scale 2. The
+junctions added 0.3 to 0.6 ps to the worst spacing (1.92 / 2.01, 2.40 /
+2.40 and 1.66 / 1.76 ps at tt, ss and ff in the run of commit 2b8e798),
+since they slow the edges of the converter, the divider latches and the
+lane buffers, which turns the same threshold offsets into more time. The converter's duty error at the worst seed is
 about 1.0 ps, still over the 0.8 ps line of the spacing budget. On the first
 cut the worst seed gave 5.08 / 5.19 ps at ss, and two seeds stopped the
 dividers at tt and ff through the bias core; the bias core, the converter
@@ -932,7 +942,7 @@ of 256 locked reference cycles dumped from an Icarus run of that netlist
 (``tb/power``). The estimate counts pin capacitance only, because the logic
 is not placed yet.
 
-.. list-table:: Power at tt, wire scale 1 / 2 (clean-clone CI run of commit 2b8e798)
+.. list-table:: Power at tt, wire scale 1 / 2 (clean-clone CI run of commit 77877ab)
    :header-rows: 1
 
    * - Block
@@ -943,35 +953,36 @@ is not placed yet.
      - 0.420 / 0.420 mW (over its budget)
    * - ``dco``
      - 4.0 mW
-     - 3.073 / 3.072 mW
+     - 3.083 / 3.083 mW
    * - ``c2d``
      - 1.0 mW
-     - 0.130 / 0.139 mW
+     - 0.149 / 0.158 mW
    * - ``cml_div``
      - 3.0 mW
      - 0.328 / 0.328 mW
    * - four ``cml_buf``
      - 6.0 mW
-     - 0.793 / 0.792 mW
+     - 0.790 / 0.790 mW
    * - ``tspc_div``
      - 1.0 mW
-     - 0.013 / 0.017 mW
+     - 0.017 / 0.021 mW
    * - ``bbpd``
      - 0.2 mW
-     - 0.0006 / 0.0008 mW
+     - 0.0009 / 0.0011 mW
    * - logic (estimate)
      - 1.5 mW
      - 0.245 / 0.245 mW
    * - total (``power.total_mw``)
      - at most 20 mW
-     - 5.00 / 5.01 mW
+     - 5.03 / 5.05 mW
 
 The ``power`` row is met with 15 mW to spare. The bias block takes 0.42 mW
 against its 0.3 mW line of the architecture's budget: its core runs at four
 times the first cut's current on stacked devices, so that threshold
 mismatch no longer starves it (Design failures, Bias core starved by
 mismatch); the other lines leave 11 mW of the budget unused. Each job took
-178 to 184 s of CPU in the CI run.
+195 to 203 s of CPU in the CI run. The junctions raised the total by 0.03 mW
+(5.00 / 5.01 mW in the run of commit 2b8e798), mostly in ``c2d``.
 
 Random jitter and phase noise
 -----------------------------
@@ -1008,7 +1019,7 @@ periodogram of a 40,000-cycle locked run of the tracking gear with fixed
 seeds. Each share is a run with that source alone, so the shares do not add
 in quadrature to the total (the bang-bang loop is not linear).
 
-.. list-table:: Jitter estimates, wire scale 1 / 2 (model, noise inputs from transistors; clean-clone CI run of commit 2b8e798)
+.. list-table:: Jitter estimates, wire scale 1 / 2 (model, noise inputs from transistors; clean-clone CI run of commit 77877ab)
    :header-rows: 1
 
    * - Figure
@@ -1017,50 +1028,50 @@ in quadrature to the total (the bang-bang loop is not linear).
      - ss
    * - ``jitter_ps``, 10 kHz to 100 MHz
      - at most 4.0 ps
-     - 0.77 / 0.77
-     - 1.71 / 1.68
+     - 0.80 / 0.81
+     - 1.68 / 1.67
    * - DCO alone
      - 2.0 ps
-     - 0.68 / 0.68
-     - 1.63 / 1.61
+     - 0.70 / 0.71
+     - 1.73 / 1.66
    * - reference alone
      - 0.6 ps with detector and dividers
-     - 0.20 / 0.20
-     - 0.19 / 0.19
+     - 0.20 / 0.21
+     - 0.21 / 0.21
    * - detector alone
      -
-     - 0.19 / 0.19
-     - 0.21 / 0.22
+     - 0.20 / 0.21
+     - 0.24 / 0.26
    * - dividers alone
      -
-     - 0.23 / 0.24
-     - 0.26 / 0.17
+     - 0.24 / 0.24
+     - 0.28 / 0.21
    * - converter, CML divider and lane buffer alone
      - 0.5 ps
-     - 0.18 / 0.16
-     - 0.18 / 0.19
+     - 0.18 / 0.21
+     - 0.22 / 0.23
    * - limit cycle and fine steps, no device noise
      - 1.5 ps
-     - 0.14 / 0.12
-     - 0.13 / 0.13
+     - 0.16 / 0.22
+     - 0.21 / 0.22
    * - DCO phase noise at 1 MHz, free running
      -
-     - -92.0 / -92.0 dBc/Hz
-     - -89.0 / -89.0 dBc/Hz
+     - -91.9 / -91.9 dBc/Hz
+     - -88.8 / -88.8 dBc/Hz
    * - DCO flicker corner
      -
-     - 9.9 / 10.0 kHz
-     - 5.7 / 5.9 kHz
+     - 9.4 / 9.6 kHz
+     - 6.4 / 5.7 kHz
    * - DCO white period jitter
      -
-     - 53.6 / 53.6 fs
-     - 75.9 / 75.7 fs
+     - 54.5 / 54.5 fs
+     - 77.9 / 77.5 fs
    * - noise CPU, one job
      -
-     - 108 / 104 s
-     - 105 / 99 s
+     - 116 / 125 s
+     - 112 / 111 s
 
-``random_jitter`` is met at ss with 2.29 ps to spare. The added sampling
+``random_jitter`` is met at ss with 2.32 ps to spare. The added sampling
 noise at the detector (detector, divider and clock path, 0.5 to 0.9 ps rms)
 lowers the bang-bang gain, which the gain count does not correct, so the
 tracking bandwidth falls to about 2 MHz at every corner (see the loop model
@@ -1070,8 +1081,7 @@ and the design failures). The ff figures are in the loop model's table.
 
 The plot is drawn by ``benches/noise/plot.py`` from the spectra that the
 ``model`` bench wrote at ss and wire scale 1 in the clean-clone CI run of
-commit cb9ec88 (not drawn again; the jitter at ss is 1.65 ps there and
-1.71 ps in the run of commit 2b8e798).
+commit 77877ab.
 
 Crossings
 ---------
@@ -1465,9 +1475,9 @@ above. A row that is not met stands in ``signoff/pending`` with its reason.
      - State
    * - ``lock_typical``
      - met at tt (two-run form: behavioural settling run and ten cycles on
-       transistors, ``lock`` bench in the CI run of commit 2b8e798)
+       transistors, ``lock`` bench in the CI run of commit 77877ab)
    * - ``lock_every_corner``
-     - met at tt, ss and ff (two-run form, as above), with 39 to 40
+     - met at tt, ss and ff (two-run form, as above), with 37 to 40
        cycles of hold to spare; also met with the whole settling on
        transistors in the CI run of commit f594bcb, on the blocks before
        the bias and converter were re-sized
@@ -1475,10 +1485,10 @@ above. A row that is not met stands in ``signoff/pending`` with its reason.
      - met at tt, ss and ff, wire scales 1 and 2 (model)
    * - ``tracking_bandwidth``
      - missed at tt, ss and ff at both wire scales with the device-noise
-       estimate (model, CI run of commit 2b8e798)
+       estimate (model, CI run of commit 77877ab)
    * - ``jitter_peaking``
-     - missed at ss at both wire scales and at ff with wire scale 1, met
-       at tt and at ff with wire scale 2 (model, CI run of commit 2b8e798)
+     - missed at ss at both wire scales and at tt with wire scale 1, met
+       at tt with wire scale 2 and at ff (model, CI run of commit 77877ab)
    * - ``fine_monotonic`` (the project's row of design review C1)
      - met at tt, ss and ff, wire scales 1 and 2 (transistor sweeps in the
        ``model`` bench)
@@ -1489,7 +1499,7 @@ above. A row that is not met stands in ``signoff/pending`` with its reason.
        device noise and simulated sensitivities on transistors)
    * - ``model_settling``, ``model_peak_error``
      - met at tt, ss and ff (model against the settling run of the two-run
-       form, ``lock`` bench in the CI run of commit 2b8e798; against the
+       form, ``lock`` bench in the CI run of commit 77877ab; against the
        whole transistor settling of commit f594bcb, 4%, 0% and 0% and
        0.00%, 0.21% and 0.09%)
    * - ``dco_low_end``, ``dco_high_end``, ``band_overlap``
@@ -1497,15 +1507,16 @@ above. A row that is not met stands in ``signoff/pending`` with its reason.
        (transistors, ``dco`` bench)
    * - ``phase_spacing``
      - met at tt, ss and ff, wire scales 1 and 2 (transistors, ``phases``
-       bench, CI run of commit 2b8e798)
+       bench, CI run of commit 77877ab)
    * - ``swing_match``
      - met at tt, ss and ff, wire scales 1 and 2 (transistors, ``phases``
-       bench, CI run of commit 2b8e798)
+       bench, CI run of commit 77877ab)
    * - ``power``
      - met at tt, wire scales 1 and 2 (analog blocks on transistors, logic
        estimated by OpenSTA on the Yosys netlist, ``power`` bench)
    * - ``flow_violations``, ``flow_slack_slow``, ``flow_slack_fast``
      - not built: the logic has no OpenROAD flow yet
 
-Source and drain junctions are not in the transistor figures of this
-revision (see Junctions).
+Every transistor figure of this revision has the source and drain junctions
+of every device (see Junctions), except the whole transistor settling of
+commit f594bcb and the figures that name an earlier run.

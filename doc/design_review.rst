@@ -363,8 +363,19 @@ runs to CI.
      - serious
      - Areas and perimeters on every device from one stated geometry, the
        ring re-sized, every row measured again.
-     - Not built yet (pending ``junctions``). ``make junctions`` runs the
-       estimate.
+     - Met. Every device of the blocks and of the benches' own decks
+       carries ``asej``, ``adej``, ``psej`` and ``pdej`` from one geometry
+       (27 nm of fin pitch a fin by 34 nm of diffusion), and ``make
+       junctions`` checks every netlist for it (``tests/test_junctions.py``)
+       and shows 1.13 fF added on an off ``cml_buf`` drain. The ring's fixed
+       load went from 74 to 48 fF a node (ss top at 125 °C and wire scale 2
+       7.63 GHz, against 7.64 before), and the band3 to band6 plate drivers
+       were enlarged, because the switch junctions clamp the off plates at
+       start-up (design failures, Ring drifted after start-up with the
+       junctions). Every row was measured again in the clean-clone CI run
+       of commit 77877ab (README, Results; datasheet), the crossings and
+       block benches were run again (datasheet, Crossings and Blocks), and
+       every block works at every corner and crossing with them.
    * - K7
      - The clean-clone CI of commit a249323 took 103 min 14 s of wall and
        10.7 CPU-hours on 8 cores, near the 120 minutes that a landing
@@ -385,6 +396,8 @@ runs to CI.
        CPU-hours (pending ``ci_budget``; okapi-quad, CI time and CPU). The
        decoders stayed in the DCO: without them a point run took 16% less
        CPU, too little for a change of the blocks' ports.
+       With the junctions, the clean-clone CI run of commit 77877ab took
+       42 min 38 s and 3.82 CPU-hours, about 115 minutes on 2 cores.
    * - K8
      - The divider's balance is carried by fixed 1.5 fF capacitors on i and
        ib, while the two latches differ by 5% in current.

@@ -56,52 +56,55 @@ open item stands in `signoff/pending` with its reason.
 
 ## Results
 
-Figures come from the clean-clone CI run of commit 2b8e798 (`signoff run`),
-each bench on transistors at the corner and the wire scale, and the model on
-block parameters measured the same way. Each cell gives wire scale 1 / wire
-scale 2, and the worst of -40 and 125 °C for the DCO. Jitter is an estimate
-from device noise and simulated sensitivities. No device carries junction
-capacitance (see `signoff/pending`).
+Figures come from the clean-clone CI run of commit 77877ab (`signoff run`),
+each bench on transistors at the corner and the wire scale, with source and
+drain junctions on every device, and the model on block parameters measured
+the same way. Each cell gives wire scale 1 / wire scale 2, and the worst of
+-40 and 125 °C for the DCO. Jitter is an estimate from device noise and
+simulated sensitivities.
 
 | Figure | Limit | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-| DCO lowest frequency, worst of -40 and 125 °C, GHz | at most 5.0 | 2.746 / 2.746 | 1.789 / 1.788 | 4.212 / 4.211 |
-| DCO highest frequency, worst of -40 and 125 °C, GHz | at least 7.0 | 10.39 / 10.30 | 7.72 / 7.64 | 13.51 / 13.41 |
-| smallest band overlap in 5 to 7 GHz, % of a step | at least 0 | 209 / 156 | 119 / 84 | 381 / 294 |
-| lane spacing error, worst of 16 seeds, ps | at most 3.0 | 1.92 / 2.01 | 2.40 / 2.40 | 1.66 / 1.76 |
-| lane swing spread, worst of 16 seeds, % | at most 10 | 0.29 / 0.38 | 0.68 / 0.80 | 0.15 / 0.16 |
-| power, mW | at most 20 | 5.00 / 5.01 | – / – | – / – |
-| tracking bandwidth, MHz | 5 to 10 | **2.37** / **2.29** | **2.09** / **2.01** | **2.08** / **4.32** |
-| jitter peaking, dB | at most 1.0 | 0.50 / 0.85 | **3.56** / **4.89** | **1.99** / 0.78 |
-| lock time from reset, worst of 200 runs, µs | at most 4.0 | 2.93 / 2.91 | 2.97 / 3.01 | 2.88 / 2.90 |
-| random jitter 10 kHz to 100 MHz, ps (estimate) | at most 4.0 | – / – | 1.71 / 1.68 | – / – |
+| DCO lowest frequency, worst of -40 and 125 °C, GHz | at most 5.0 | 2.794 / 2.793 | 1.825 / 1.825 | 4.265 / 4.265 |
+| DCO highest frequency, worst of -40 and 125 °C, GHz | at least 7.0 | 10.10 / 10.02 | 7.70 / 7.63 | 12.82 / 12.74 |
+| smallest band overlap in 5 to 7 GHz, % of a step | at least 0 | 193 / 148 | 115 / 82 | 348 / 277 |
+| lane spacing error, worst of 16 seeds, ps | at most 3.0 | 2.29 / 2.33 | 2.65 / 2.67 | 2.27 / 2.18 |
+| lane swing spread, worst of 16 seeds, % | at most 10 | 0.23 / 0.26 | 0.76 / 0.79 | 0.33 / 0.34 |
+| power, mW | at most 20 | 5.03 / 5.05 | – / – | – / – |
+| tracking bandwidth, MHz | 5 to 10 | **2.41** / **2.20** | **2.09** / **2.02** | **4.75** / **4.75** |
+| jitter peaking, dB | at most 1.0 | **1.13** / 0.96 | **3.79** / **3.98** | 0.63 / 0.49 |
+| lock time from reset, worst of 200 runs, µs | at most 4.0 | 2.92 / 2.95 | 2.92 / 2.96 | 2.89 / 2.90 |
+| random jitter 10 kHz to 100 MHz, ps (estimate) | at most 4.0 | – / – | 1.68 / 1.67 | – / – |
 | cycle slips in the -40 to 125 °C ramp | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| smallest fine step, mean steps | at least 0.25 | 0.84 / 0.84 | 0.66 / 0.66 | 0.91 / 0.90 |
-| reference spur, dBc (stretch) | at most -35 | -160 / -172 | -176 / -164 | -174 / -172 |
+| smallest fine step, mean steps | at least 0.25 | 0.92 / 0.93 | 0.96 / 0.98 | 0.91 / 0.91 |
+| reference spur, dBc (stretch) | at most -35 | -167 / -179 | -175 / -182 | -168 / -172 |
 
 Misses are in bold. The bandwidth, peaking and spur come from one seed of
 the model and move with any small change of its inputs (see the datasheet,
-Loop model): the peaking at ss and wire scale 1 read 2.57 dB in the run of
-commit cb9ec88 and 3.56 dB here on block figures within their accuracy of
-that run's. The logic bench (`signoff sim signoff/pll.toml logic`) passes
+Loop model): the peaking at tt and wire scale 1 read 0.50 dB in the run of
+commit 2b8e798, before the junctions, and 1.13 dB here. Against that run
+the junctions moved the lane spacing up by 0.3 to 0.6 ps and the DCO's top
+frequency down by 2 to 5% at tt and ff (the ring's fixed load was cut to
+keep the slow corner's top, 7.63 against 7.64 GHz). The logic bench (`signoff sim signoff/pll.toml logic`) passes
 18 of 18 cases with 0 failures, and the reset bench gives 0 unknown outputs
 after reset.
 
 The `lock` bench runs the two-run form in CI, since the whole settling on
 transistors takes 41 to 54 minutes of CPU a corner. In the clean-clone CI
-run of commit 2b8e798, started 1 MHz above 6 GHz with a 20 ps phase error,
+run of commit 77877ab, started 1 MHz above 6 GHz with a 20 ps phase error,
 the settling run (behavioural oscillator and dividers, transistor detector)
-settles into the ±10 ps window in 96, 84 and 108 ns at tt, ss and ff, with
-peak errors of 20.50, 20.45 and 20.46 ps, and holds 39, 39 and 40 cycles
+settles into the ±10 ps window in 88, 60 and 112 ns at tt, ss and ff, with
+peak errors of 20.54, 20.21 and 20.62 ps, and holds 39, 37 and 40 cycles
 beyond the 64 needed. The ten cycles on transistors from the same start
-give six `fcnt` edges in every cycle and move the code down by 2.08, 2.05
-and 2.01 codes, and their phase error stays within 0.07, 0.17 and 0.07 ps
-of the settling run's; they take 262 to 294 s of CPU. The model, run by the
+give six `fcnt` edges in every cycle and move the code down by 2.06, 2.12
+and 1.97 codes, and their phase error stays within 0.81, 2.60 and 0.17 ps
+of the settling run's; they take 317 to 333 s of CPU. The model, run by the
 same bench from the same start, settles in the same cycle as the settling
-run and peaks within 0.06% of it (limits 20%). With every block on
+run and peaks within 0.07% of it (limits 20%). With every block on
 transistors for the whole settling (`make lock-full`, run by CI on commit
-f594bcb, on the blocks before the bias and converter were re-sized), the
-loop settled in 100, 84 and 108 ns with peaks of 20.3, 20.4 and 20.4 ps.
+f594bcb, before the junctions and before the bias and converter were
+re-sized), the loop settled in 100, 84 and 108 ns with peaks of 20.3, 20.4
+and 20.4 ps.
 
 ![lock at tt](doc/plots/lock_tt.png)
 
@@ -109,9 +112,9 @@ loop settled in 100, 84 and 108 ns with peaks of 20.3, 20.4 and 20.4 ps.
 
 The tuning plots (`doc/plots/tuning_*.png`) are drawn by
 `benches/model/plot.py` from the model bench's parameter files at wire
-scale 1 in the clean-clone CI run of commit cb9ec88, and the lock plot by
-`benches/lock/plot.py` from that run's `cycles.csv` at tt; they were not
-drawn again from the run of commit 2b8e798. The block figures, the logic's
+scale 1, the lock plot by `benches/lock/plot.py` from the lock bench's
+`cycles.csv` at tt, and the phase noise plot by `benches/noise/plot.py`,
+all from the clean-clone CI run of commit 77877ab. The block figures, the logic's
 ports and registers and each figure's run are in the datasheet
 (`doc/datasheet.rst`).
 
@@ -153,19 +156,30 @@ which CI prints.
 
 ## CI time and CPU
 
-`time bash .ci/run` on a clean clone of commit 2b8e798, with an empty HOME
-and a copy of the shared documents beside it, on 8 cores, took 36 min 28 s
-of wall and 206.6 minutes of CPU (205.2 user and 1.4 system), 3.44
+`time bash .ci/run` on a clean clone of commit 77877ab, with an empty HOME
+and a copy of the shared documents beside it, on 8 cores, took 42 min 38 s
+of wall and 229.2 minutes of CPU (227.6 user and 1.5 system), 3.82
 CPU-hours, and ended SIGNOFF OPEN with 19 of the 24 specification items
-met (the 17 of 22 met before, and the two fault targets below), everything
-else on `signoff/pending`, and the three planted faults caught. The tests
-gave 707 passed and 1 expected failure in 35 s. The benches took 1825 s of
-wall and the faults 326 s. That is over the aim of 30 minutes and 3
-CPU-hours and within 45 minutes and 4 CPU-hours (see below for the benches
-over their share). On a machine of 2 cores the same run would take about
-its CPU time divided by two, 103 minutes, against the 120 minutes after
-which a landing is refused. The clean-clone run of commit a249323, before
-these changes, took 103 min 14 s and 10.7 CPU-hours.
+met, everything else on `signoff/pending`, and the three planted faults
+caught. The tests gave 723 passed and 1 expected failure in 38 s. The
+benches took 2121 s of wall and the faults 395 s. That is over the aim of
+30 minutes and 3 CPU-hours and within 45 minutes and 4 CPU-hours. On a
+machine of 2 cores the same run would take about its CPU time divided by
+two, 115 minutes, against the 120 minutes after which a landing is
+refused, so the next benches must be paid for with cuts.
+
+The junctions added 22.6 minutes of CPU against the run of commit 2b8e798
+(3.44 CPU-hours, 36 min 28 s), nearly all in the `lock` bench, which took
+4812 s against 3661 s. Its start placement took 643 to 964 s a corner
+(443 to 646 s before), because the oscillator's point runs now read the
+ring while its off band plates still settle from start-up, 6 codes low at
+tt and 13 at ss, so more open-loop runs of the whole deck are needed to
+bracket the start (design failures, Point runs read the ring before its
+plates settle). Its settling run and check took 660 to 725 s a corner
+against 576 to 606 s, and a whole corner 1443 to 1739 s against 1129 to
+1313 s. The other benches: `dco` 2249 s (158 to 221 s
+a job), `phases` 1350 s (199 to 285 s), `model` 3604 s (524 to 667 s),
+`power` 398 s (195 to 203 s).
 
 Every ngspice run takes a core from one pool of lock files, as many as the
 machine has cores, before it starts (`benches/lib/spice_run.py`), and waits
@@ -179,14 +193,14 @@ The two circuit faults run one point each. `band_weight` is aimed at
 rows with the specification's limits at tt, 125 °C and wire scale 1 (the
 `dco` bench) and at tt and wire scale 1 (the `model` bench). The rows that
 they stand for, `band_overlap` and `lock_time`, are still judged at every
-corner and point. In this run `band_weight` gave an overlap of -100% (bands
-63 and 64 out of order, 219 s of CPU), `fine_polarity` a lock time of
-10 µs with all 200 runs unlocked, and `gear_stuck` 11 failed cases of the
-logic bench (56 s).
+corner and point. In the run of commit 77877ab `band_weight` gave an overlap of
+-100% (bands 63 and 64 out of order), `fine_polarity` a lock time of 10 µs
+with all 200 runs unlocked, and `gear_stuck` 11 failed cases of the logic
+bench.
 
-CPU of one job, read from the benches' own figures in the logs of each run
-(`cpu_s` and its parts), before in the clean-clone run of commit a249323 and
-after in that of commit 2b8e798:
+The CPU budget was cut from the clean-clone run of commit a249323 to that
+of commit 2b8e798 as below. CPU of one job, read from the benches' own
+figures in the logs of each run (`cpu_s` and its parts):
 
 | Bench | Jobs | One job before, s | One job after, s | Bench after, s | What changed |
 | --- | --- | --- | --- | --- | --- |
