@@ -373,7 +373,7 @@ runs to CI.
        were enlarged, because the switch junctions clamp the off plates at
        start-up (design failures, Ring drifted after start-up with the
        junctions). Every row was measured again in the clean-clone CI run
-       of commit 77877ab (README, Results; datasheet), the crossings and
+       of commit 77877ab (okapi-quad, Results; datasheet), the crossings and
        block benches were run again (datasheet, Crossings and Blocks), and
        every block works at every corner and crossing with them.
    * - K7
