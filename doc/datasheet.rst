@@ -1240,6 +1240,13 @@ With the blocks as committed the node is 1.675 fF, of which the drain
 junction of the off device is 1.133 fF. With the junction terms taken off a
 copy, or with the cards' junction coefficients zeroed, it is 0.541 fF.
 
+The crossings and the block benches (Crossings, Blocks) ran at commit
+9265fa5, before the band3 to band6 plate drivers of the oscillator were
+enlarged (commit 3e814b9, design failures, Ring drifted after start-up with
+the junctions). That change moves only the ring's settling after start-up
+and after a band move, and those benches were not run again on it. The
+sign-off benches above all ran on commit 77877ab, which has it.
+
 Blocks
 ------
 
