@@ -67,8 +67,6 @@ def run_tag(args):
 
 
 def write_deck(run_dir, tag, args, band, fine, fguess, enable=ENABLE, settle=SETTLE):
-    # ngspice runs inside the run folder, so a relative folder would be taken twice in the includes
-    run_dir = Path(run_dir).resolve()
     hdr = run_dir / f"hdr_{tag}.sp"
     hdr.write_text(corner_lib.header(args.corner, args.temp, args.wire_scale, supply(args),
                                      getattr(args, "res_scale", None), getattr(args, "cap_scale", None)))
