@@ -117,13 +117,15 @@ def only(params, source):
     return replace(params, **{name: 0.0 for name in NOISE_FIELDS if name not in SOURCES[source]})
 
 
-def lane_jitter(params, beta, alpha, seed, cycles=JITTER_CYCLES, settle=SETTLE_CYCLES):
+def lane_jitter(params, beta, alpha, seed, cycles=JITTER_CYCLES, settle=SETTLE_CYCLES, counted=0):
     """Lane clock jitter of a locked tracking run: the dco's rising edges by
-    two, each with its own white clock path and lane buffer jitter."""
+    two, each with its own white clock path and lane buffer jitter. With
+    counted (the GAIN state's beta) the dither and gain servo run."""
     if cycles * REFERENCE_PERIOD_S < 1 / BAND_LOW_HZ:
         raise JitterError(f"{cycles} reference cycles do not resolve {BAND_LOW_HZ:g} Hz")
     band, fine = Tuning(params).lock_code(TARGET_HZ)
-    run = tracking_run(params, band, fine, 0.0, beta, alpha, settle + cycles, seed)
+    run = tracking_run(params, band, fine, 0.0, beta, alpha, settle + cycles, seed, servo=counted > 0,
+                       counted=counted)
     if np.any(np.isnan(run.phase_error_s[settle:])):
         raise JitterError("the loop slipped during the jitter run")
     start = run.reference_s[settle]
@@ -136,11 +138,12 @@ def lane_jitter(params, beta, alpha, seed, cycles=JITTER_CYCLES, settle=SETTLE_C
     return LaneJitter(band_rms(frequency, density), frequency, density)
 
 
-def jitter_by_source(params, beta, alpha, seed, cycles=JITTER_CYCLES):
-    """Lane jitter with every source on ("total") and with each source alone."""
-    results = {"total": lane_jitter(params, beta, alpha, seed, cycles)}
+def jitter_by_source(params, beta, alpha, seed, cycles=JITTER_CYCLES, counted=0):
+    """Lane jitter with every source on ("total") and with each source alone,
+    all at the same gains."""
+    results = {"total": lane_jitter(params, beta, alpha, seed, cycles, counted=counted)}
     for source in SOURCES:
-        results[source] = lane_jitter(only(params, source), beta, alpha, seed, cycles)
+        results[source] = lane_jitter(only(params, source), beta, alpha, seed, cycles, counted=counted)
     return results
 
 

@@ -9,7 +9,7 @@ import re
 from collections import namedtuple
 from pathlib import Path
 
-from .filter import filter_edge, filter_fine, filter_integrator, filter_reversal, filter_state
+from .filter import FRACTION, filter_edge, servo_beta, tracking_alpha, filter_fine, filter_integrator, filter_reversal, filter_state
 
 PACKAGE = Path(__file__).resolve().parents[1] / "rtl" / "pll_pkg.sv"
 
@@ -49,8 +49,9 @@ WRITABLE = {
     "GAIN_TARGET": (C["ADDR_GAIN_TARGET"], 12, C["GAIN_TARGET_DEFAULT"]),
     "BAND_STEP": (C["ADDR_BAND_STEP"], 10, C["BAND_STEP_DEFAULT"]),
     "TRIM": (C["ADDR_TRIM"], 4, C["TRIM_DEFAULT"]),
+    "SERVO": (C["ADDR_SERVO"], 9, C["SERVO_TARGET_DEFAULT"]),
 }
-ADDRESSES = {name: C["ADDR_" + name] for name in (*WRITABLE, "STATUS", "BAND", "FINE", "COUNT")}
+ADDRESSES = {name: C["ADDR_" + name] for name in (*WRITABLE, "STATUS", "BAND", "FINE", "COUNT", "BETA")}
 NAMES = {address: name for name, address in ADDRESSES.items()}
 
 LogicOutputs = namedtuple(
@@ -59,16 +60,13 @@ LogicOutputs = namedtuple(
 
 
 def tracking_gains(gain_target, spread, shift):
-    """Tracking-gear beta (4 fractional bits) and alpha (10 fractional bits)."""
+    """Tracking-gear beta (8 fractional bits), GAIN_TARGET / spread rounded
+    half up, and alpha (14 fractional bits)."""
     if spread < 1:
         raise ValueError(f"spread {spread} must be positive")
-    quotient = (gain_target & 0xFFF) // spread
-    beta = min(max(quotient, 1), 2047)
-    return beta, tracking_alpha(beta, shift)
-
-
-def tracking_alpha(beta, shift):
-    return min(max((beta << 6) >> (shift & 0xF), 1), 16383)
+    quotient = (2 * (gain_target & 0xFFF) + spread) // (2 * spread)
+    beta = min(max(quotient, 1), C["BETA_MAX"])
+    return beta, int(tracking_alpha(beta, shift))
 
 
 def frequency_preset(c0, spread):
@@ -76,7 +74,7 @@ def frequency_preset(c0, spread):
     and clamped to the fine range."""
     if spread < 1:
         raise ValueError(f"spread {spread} must be positive")
-    offset = C["LOCK_TARGET"] - c0
+    offset = C["GAIN_COUNT_TARGET"] - c0
     if offset <= 0:
         return 0
     if offset >= spread:
@@ -123,6 +121,7 @@ class LogicTwin:
         self.count = 0
         self.track_beta = 1
         self.track_alpha = 1
+        self.beta_counted = 1
         self.divided_beta = 1
         self.divided_preset = 0
         self.filter = filter_state(C["START_FINE"])
@@ -160,6 +159,8 @@ class LogicTwin:
             return self.band
         if name == "FINE":
             return self.fine
+        if name == "BETA":
+            return self.track_beta
         return self.count
 
     @property
@@ -233,7 +234,7 @@ class LogicTwin:
             chosen = result_last
 
         # drift tracking
-        fine_int = int(filter_integrator(self.filter)) >> 10
+        fine_int = int(filter_integrator(self.filter)) >> FRACTION
         drift_high = int(fine_int > C["DRIFT_HIGH"])
         drift_low = int(fine_int < C["DRIFT_LOW"])
         if not (drift_high or drift_low):
@@ -249,6 +250,7 @@ class LogicTwin:
 
         nxt = {}
         run = 0
+        servo = 0
         hold_integral = int(state == ACQUIRE and self.pulling)
         gear = self._gear_phase(step, move_step)
         load = 0
@@ -301,7 +303,8 @@ class LogicTwin:
                     # the sequential dividers' results, with the alpha shift read at the load
                     if step == C["DIVIDE_CYCLES"]:
                         nxt.update(state=ACQUIRE, timer=0, track_beta=self.divided_beta,
-                                   track_alpha=tracking_alpha(self.divided_beta, values["TRACK_GEAR"]),
+                                   track_alpha=int(tracking_alpha(self.divided_beta, values["TRACK_GEAR"])),
+                                   beta_counted=self.divided_beta,
                                    code_fine=C["START_FINE"], div_rstb=0, pulling=1)
                         load = 1
                         load_fine = self.divided_preset
@@ -335,6 +338,7 @@ class LogicTwin:
 
             elif state in (TRACK, LOCKED):
                 run = 1
+                servo = int(not self.moving and not (values["SERVO"] >> 8) & 1)
 
                 # drift moves
                 nxt["dwell_high"] = drift_high
@@ -397,18 +401,23 @@ class LogicTwin:
                     nxt.update(state=SEARCH, attempts=self.attempts + 1, timer=0, trial=0, result=0,
                                band=64, code_fine=C["START_FINE"], lock=0, moving=0)
                     run = 0
+                    servo = 0
                     load = 0
 
             # the codes stay where the failure found them
             if to_fail:
                 nxt.update(state=FAIL, cal_fail=1, lock=0, band=self.band, code_fine=fine_out, moving=0)
                 run = 0
+                servo = 0
                 load = 0
                 band_step_write = 0
 
         # loop filter, with the tracking gains held before this edge
-        filter_edge(self.filter, int(early_captured) & 1, run, gear, self.track_beta, self.track_alpha,
-                    load, load_fine, hold_integral)
+        request = filter_edge(self.filter, int(early_captured) & 1, run, gear, self.track_beta, self.track_alpha,
+                              load, load_fine, hold_integral, servo, values["SERVO"] & 0xFF)
+        if request:
+            beta = int(servo_beta(self.track_beta, self.beta_counted, request))
+            nxt.update(track_beta=beta, track_alpha=int(tracking_alpha(beta, values["TRACK_GEAR"])))
 
         # bus writes, then the sequencer's own register updates
         lol_clear = 0

@@ -13,7 +13,7 @@ from numba import njit
 
 from . import analog as an
 from .analog import Analog, analog_cycle
-from .filter import INTEGRATOR, filter_edge, filter_fine, filter_state
+from .filter import FRACTION, INTEGRATOR, SERVO_TARGET, filter_edge, filter_fine, filter_state, servo_beta, tracking_alpha
 from .logic import C, LOCKED, LogicTwin, tracking_gains as logic_gains
 from .params import REFERENCE_PERIOD_S
 from .tuning import Tuning
@@ -46,21 +46,26 @@ def store_lanes(lane_out, sizes, start, lane_times, stored):
 
 @njit(cache=True)
 def tracking_core(state, counts, flicker, constants, tables, band, start_fine, start_fraction, beta, alpha,
-                  temperature, perturbations, cycles, reference, decisions, fines, fdiv_times, lane_times):
+                  servo, counted, shift, servo_target,
+                  temperature, perturbations, cycles, reference, decisions, fines, betas, fdiv_times, lane_times):
     """Tracking gear from a released filter, as in the lock bench: the
     filter's first step at edge 1 takes the decision made at edge 0.
     Reference edge k is reference[k], the decision made there decisions[k]
     (1 early, 0 late), the fine code in force there fines[k]. Divider edges
     go to fdiv_times, lane clock edges to lane_times (with their number in
     lane_times' last slot); returns the divider edges' number. The integrator starts at
-    start_fine plus start_fraction/1024, the fine code at start_fine."""
+    start_fine plus start_fraction/1024, the fine code at start_fine.
+    With servo the dither and the gain servo run; with counted above 0 the
+    servo's requests move beta within its bounds around counted, as the
+    sequencer does (alpha follows with shift), else beta stays fixed.
+    betas[k] is the beta in force at edge k."""
     fcnt_out = np.zeros(an.EDGE_BUFFER)
     fdiv_out = np.zeros(an.EDGE_BUFFER)
     lane_out = np.zeros(an.EDGE_BUFFER)
     sizes = np.zeros(4, dtype=np.int64)
     lanes = 0
     fstate = filter_state(start_fine)
-    fstate[INTEGRATOR] += start_fraction
+    fstate[INTEGRATOR] += start_fraction << (FRACTION - 10)
 
     # edge -1 to edge 0 at the start code
     start = state[an.T_NOW]
@@ -73,13 +78,18 @@ def tracking_core(state, counts, flicker, constants, tables, band, start_fine, s
         reference[k] = state[an.T_NOW]
         decisions[k] = decision
         fines[k] = fine
+        betas[k] = beta
 
         # the filter is held on edge 0 and steps from edge 1 on the decision
         # of the edge before
         if k == 0:
             filter_edge(fstate, 0, 0, TRACK_GEAR, beta, alpha, 0, 0)
         else:
-            filter_edge(fstate, decisions[k - 1], 1, TRACK_GEAR, beta, alpha, 0, 0)
+            request = filter_edge(fstate, decisions[k - 1], 1, TRACK_GEAR, beta, alpha, 0, 0, 0, servo,
+                                  servo_target)
+            if request != 0 and counted > 0:
+                beta = servo_beta(beta, counted, request)
+                alpha = tracking_alpha(beta, shift)
         fine = filter_fine(fstate)
         decision, _ = analog_cycle(state, counts, flicker, constants, tables, band, float(fine), 1, 1,
                                    temperature, perturbations[k + 1], fcnt_out, fdiv_out, sizes, lane_out)
@@ -115,10 +125,12 @@ class TrackingRun:
     beta: int
     alpha: int
     lane_s: np.ndarray = field(default=None, repr=False)
+    betas: np.ndarray = field(default=None, repr=False)
 
 
 def tracking_run(params, band, start_fine, phase_error_s, beta, alpha, cycles, seed, noise=True,
-                 temperature=None, perturbation_s=None, start_fraction=0):
+                 temperature=None, perturbation_s=None, start_fraction=0, servo=False, counted=0,
+                 shift=C["TRACK_SHIFT_DEFAULT"], servo_target=SERVO_TARGET):
     """The loop preset into the tracking gear at band and start_fine, with
     the divider edge phase_error_s ahead of reference edge 0.
 
@@ -126,7 +138,9 @@ def tracking_run(params, band, start_fine, phase_error_s, beta, alpha, cycles, s
     there (+1 early, -1 late, as the lock bench reads them) and the fine code
     in force there. perturbation_s, if given, moves reference edges 0 to
     cycles (cycles + 1 values). start_fraction, in 1/1024 of a code, starts
-    the integrator above start_fine, as the lock bench's logic does."""
+    the integrator above start_fine, as the lock bench's logic does. With
+    servo the dither and the gain servo run, and with counted (the GAIN
+    state's beta) the servo moves beta as the sequencer does."""
     if cycles < 1:
         raise ValueError("cycles must be positive")
     if not 0 <= start_fine <= 511 or not 0 <= band <= 127:
@@ -141,23 +155,25 @@ def tracking_run(params, band, start_fine, phase_error_s, beta, alpha, cycles, s
     reference = np.zeros(cycles)
     decisions = np.zeros(cycles, dtype=np.int64)
     fines = np.zeros(cycles, dtype=np.int64)
+    betas = np.zeros(cycles, dtype=np.int64)
     fdiv = np.zeros(cycles + FDIV_BUFFER)
     lanes = np.zeros(LANES_PER_CYCLE * (cycles + FDIV_BUFFER) + 1)
     stored = tracking_core(model.state, model.counts, model.flicker, model.constants, model.tuning.tables,
                            float(band), int(start_fine), int(start_fraction), int(beta), int(alpha),
+                           int(bool(servo)), int(counted), int(shift), int(servo_target),
                            float(model.temperature),
-                           perturbations, cycles, reference, decisions, fines, fdiv, lanes)
+                           perturbations, cycles, reference, decisions, fines, betas, fdiv, lanes)
     errors = nearest_errors(reference, fdiv[:stored])
     return TrackingRun(reference_s=reference, phase_error_s=errors, decisions=np.where(decisions > 0, 1, -1),
-                       fine=fines, band=band, beta=beta, alpha=alpha, lane_s=lanes[:int(lanes[-1])])
+                       fine=fines, band=band, beta=beta, alpha=alpha, lane_s=lanes[:int(lanes[-1])],
+                       betas=betas)
 
 
 # jitter transfer
 
-def welch_transfer(source, output, segment, rate, smooth=1):
-    """Transfer from source to output by Welch's cross-spectrum over Hann
-    windowed segments with half overlap. With smooth > 1 both spectra are
-    summed over that many neighbouring bins before the ratio."""
+def welch_spectra(source, output, segment, rate):
+    """Frequencies, cross-spectrum and source auto-spectrum by Welch's method
+    over Hann windowed segments with half overlap, DC bin left out."""
     window = np.hanning(segment)
     starts = range(0, len(source) - segment + 1, segment // 2)
     cross = np.zeros(segment // 2 + 1, dtype=complex)
@@ -168,11 +184,24 @@ def welch_transfer(source, output, segment, rate, smooth=1):
         cross += np.conj(a) * b
         auto += np.abs(a) ** 2
     frequency = np.fft.rfftfreq(segment, 1 / rate)
+    return frequency[1:], cross[1:], auto[1:]
+
+
+def spectra_ratio(cross, auto, smooth=1):
+    """Transfer from summed spectra, both summed over smooth neighbouring bins first."""
     if smooth > 1:
         kernel = np.ones(smooth)
         cross = np.convolve(cross, kernel, mode="same")
         auto = np.convolve(auto, kernel, mode="same")
-    return frequency[1:], cross[1:] / auto[1:]
+    return cross / auto
+
+
+def welch_transfer(source, output, segment, rate, smooth=1):
+    """Transfer from source to output by Welch's cross-spectrum. With
+    smooth > 1 both spectra are summed over that many neighbouring bins
+    before the ratio."""
+    frequency, cross, auto = welch_spectra(source, output, segment, rate)
+    return frequency, spectra_ratio(cross, auto, smooth)
 
 
 def bandwidth_and_peaking(frequency, transfer):
@@ -195,38 +224,116 @@ class Transfer:
     frequency_hz: np.ndarray = field(repr=False)
     transfer: np.ndarray = field(repr=False)
     sigma_s: float = 0.0
+    cross: np.ndarray = field(default=None, repr=False)
+    auto: np.ndarray = field(default=None, repr=False)
+    beta_mean: float = 0.0
+    sign_change_rate: float = 0.0
 
 
-def jitter_transfer_detail(params, beta, alpha, seed, cycles, perturbation_s=0.1e-12, segment=1024,
-                           smooth=9, settle=2000, band=None):
+TRANSFER_SEGMENT = 1024
+TRANSFER_SMOOTH = 9
+TRANSFER_PERTURBATION_S = 0.2e-12
+TRANSFER_SETTLE = 2000
+
+
+def lock_fine(tuning, band):
+    return int(np.argmin([abs(tuning.frequency(band, c) - TARGET_HZ) for c in range(512)]))
+
+
+def jitter_transfer_detail(params, beta, alpha, seed, cycles, perturbation_s=TRANSFER_PERTURBATION_S,
+                           segment=TRANSFER_SEGMENT, smooth=TRANSFER_SMOOTH, settle=TRANSFER_SETTLE, band=None,
+                           servo=False, counted=0, shift=C["TRACK_SHIFT_DEFAULT"]):
     """Jitter transfer of the locked tracking gear, with noise on. The input
     is each reference edge's deviation, its own jitter plus a white
-    perturbation of perturbation_s rms; the output is the divider edge's."""
+    perturbation of perturbation_s rms; the output is the divider edge's.
+    With servo the dither and gain servo run from beta (counted as for
+    tracking_run)."""
     if cycles < SHORTEST_TRANSFER:
         raise ValueError(f"a jitter-transfer run needs {SHORTEST_TRANSFER} cycles at least, not {cycles}")
     tuning = Tuning(params)
     if band is None:
         band, fine = tuning.lock_code(TARGET_HZ)
     else:
-        fine = int(np.argmin([abs(tuning.frequency(band, c) - TARGET_HZ) for c in range(512)]))
+        fine = lock_fine(tuning, band)
     rng = np.random.default_rng(seed)
     total = settle + cycles
     perturbation = perturbation_s * rng.standard_normal(total + 1)
-    run = tracking_run(params, band, fine, 0.0, beta, alpha, total, seed, perturbation_s=perturbation)
+    run = tracking_run(params, band, fine, 0.0, beta, alpha, total, seed, perturbation_s=perturbation,
+                       servo=servo, counted=counted, shift=shift)
     errors = run.phase_error_s[settle:]
     if np.any(np.isnan(errors)):
         raise ValueError("the loop slipped during the jitter-transfer run")
     reference = run.reference_s[settle:] - np.arange(settle, total) * REFERENCE_PERIOD_S
     divider = reference - errors
-    frequency, transfer = welch_transfer(reference, divider, segment, 1 / REFERENCE_PERIOD_S, smooth)
+    frequency, cross, auto = welch_spectra(reference, divider, segment, 1 / REFERENCE_PERIOD_S)
+    transfer = spectra_ratio(cross, auto, smooth)
     bandwidth, peaking = bandwidth_and_peaking(frequency, transfer)
-    return Transfer(bandwidth / 1e6, peaking, frequency, transfer, float(np.std(errors)))
+    decisions = run.decisions[settle:]
+    return Transfer(bandwidth / 1e6, peaking, frequency, transfer, float(np.std(errors)), cross, auto,
+                    float(np.mean(run.betas[settle:])), float(np.mean(decisions[1:] != decisions[:-1])))
 
 
 def jitter_transfer(params, beta, alpha, seed, cycles):
-    """(-3 dB bandwidth in MHz, peaking in dB) of the tracking gear."""
+    """(-3 dB bandwidth in MHz, peaking in dB) of the tracking gear at a fixed beta."""
     result = jitter_transfer_detail(params, beta, alpha, seed, cycles)
     return result.bandwidth_mhz, result.peaking_db
+
+
+@dataclass
+class PooledTransfer:
+    bandwidth_mhz: float
+    peaking_db: float
+    bandwidth_spread_mhz: float
+    peaking_spread_db: float
+    seeds: list
+    runs: list = field(repr=False)
+
+
+def pooled_transfer(params, beta, alpha, seeds, cycles, servo=False, counted=0, shift=C["TRACK_SHIFT_DEFAULT"],
+                    smooth=TRANSFER_SMOOTH):
+    """The jitter transfer of every seed, its bandwidth and peaking from the
+    spectra summed over the seeds, and the standard deviation of the
+    seeds' own figures beside them."""
+    seeds = list(seeds)
+    if len(seeds) < 2:
+        raise ValueError("a pooled transfer needs two seeds at least")
+    runs = [jitter_transfer_detail(params, beta, alpha, seed, cycles, servo=servo, counted=counted, shift=shift,
+                                   smooth=smooth) for seed in seeds]
+    transfer = spectra_ratio(sum(run.cross for run in runs), sum(run.auto for run in runs), smooth)
+    bandwidth, peaking = bandwidth_and_peaking(runs[0].frequency_hz, transfer)
+    return PooledTransfer(bandwidth / 1e6, peaking, float(np.std([run.bandwidth_mhz for run in runs])),
+                          float(np.std([run.peaking_db for run in runs])), seeds, runs)
+
+
+SERVO_SETTLE = 1 << 16
+
+
+@dataclass
+class ServoRun:
+    beta: int
+    alpha: int
+    low: int
+    high: int
+    betas: np.ndarray = field(repr=False)
+
+
+def servo_settled(params, counted, shift, seed, cycles=SERVO_SETTLE, band=None):
+    """Beta and alpha where the gain servo leaves the locked tracking gear
+    after cycles, from the counted beta; low and high are the least and
+    largest beta over the last quarter of the run."""
+    tuning = Tuning(params)
+    if band is None:
+        band, fine = tuning.lock_code(TARGET_HZ)
+    else:
+        fine = lock_fine(tuning, band)
+    alpha = int(tracking_alpha(counted, shift))
+    run = tracking_run(params, band, fine, 0.0, counted, alpha, cycles, seed, servo=True, counted=counted,
+                       shift=shift)
+    if np.any(np.isnan(run.phase_error_s[cycles // 2:])):
+        raise ValueError("the loop slipped while its gain servo settled")
+    tail = run.betas[3 * cycles // 4:]
+    beta = int(run.betas[-1])
+    return ServoRun(beta, int(tracking_alpha(beta, shift)), int(tail.min()), int(tail.max()), run.betas)
 
 
 def modulation_spur_dbc(starts, frequencies, offset_hz):
@@ -249,15 +356,17 @@ def modulation_spur_dbc(starts, frequencies, offset_hz):
     return 20 * math.log10(max(amplitude / 2, 1e-30))
 
 
-def spur_dbc(params, beta, alpha, seed, cycles, harmonic=1):
+def spur_dbc(params, beta, alpha, seed, cycles, harmonic=1, counted=0, shift=C["TRACK_SHIFT_DEFAULT"]):
     """Spur of the locked DCO at harmonic times the reference rate, from the
     code sequence of a tracking run with noise. The DCO holds each code from
     its edge plus the logic delay to the next. Period and reference noise
     add no line and are left out of the sum, and the model holds no other
-    coupling at the reference rate, such as the detector's kick or supply."""
+    coupling at the reference rate, such as the detector's kick or supply.
+    With counted the dither and gain servo run, as in the product."""
     tuning = Tuning(params)
     band, fine = tuning.lock_code(TARGET_HZ)
-    run = tracking_run(params, band, fine, 0.0, beta, alpha, cycles + 1, seed)
+    run = tracking_run(params, band, fine, 0.0, beta, alpha, cycles + 1, seed, servo=counted > 0, counted=counted,
+                       shift=shift)
     starts = run.reference_s + params.logic_delay_s
     # fine[k] is in force at edge k, so it ran from edge k-1 plus the delay
     frequencies = np.array([tuning.frequency(band, code) for code in run.fine[1:]])

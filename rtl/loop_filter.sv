@@ -1,7 +1,9 @@
 // rtl file names drop the okapi_ prefix of their modules
 /* verilator lint_off DECLFILENAME */
-module okapi_loop_filter #(
+module okapi_loop_filter
 /* verilator lint_on DECLFILENAME */
+  import okapi_pll_pkg::*;
+#(
   parameter logic [8:0] RESET_FINE = 9'd256
 ) (
   input  logic        clk,
@@ -9,19 +11,22 @@ module okapi_loop_filter #(
   input  logic        early,
   input  logic        run,
   input  logic [1:0]  gear,
-  input  logic [10:0] track_beta,
-  input  logic [13:0] track_alpha,
+  input  logic [14:0] track_beta,
+  input  logic [17:0] track_alpha,
   input  logic        load,
   input  logic [8:0]  load_fine,
   // instances that never pull in leave hold_integral unconnected
   input  logic        hold_integral = 1'b0,
+  input  logic        servo = 1'b0,
+  input  logic [7:0]  servo_target = 8'(SERVO_TARGET_DEFAULT),
   output logic [8:0]  fine,
-  output logic [18:0] integrator,
-  output logic        reversal
+  output logic [22:0] integrator,
+  output logic        reversal,
+  output logic        servo_up,
+  output logic        servo_down
 );
 
-  localparam int FRACTION = 10;
-  localparam logic [18:0] INTEGRATOR_MAX = '1;
+  localparam logic [22:0] INTEGRATOR_MAX = '1;
 
   // a run of SLEW_RUN equal decisions in the tracking gear multiplies alpha
   // by 2^SLEW_SHIFT, so that the integrator outruns a temperature drift
@@ -29,11 +34,11 @@ module okapi_loop_filter #(
   localparam int SLEW_RUN = 16;
   localparam int SLEW_SHIFT = 2;
 
-  // gear table, beta with 4 and alpha with 10 fractional bits
+  // gear table, beta with 8 and alpha with 14 fractional bits
   // the acquisition gears scale with the tracking beta, so that they keep
   // their width in hertz when the oscillator gain moves over the corners
-  logic [18:0] beta_wide;
-  logic [10:0] beta;
+  logic [22:0] beta_wide;
+  logic [14:0] beta;
 
   always_comb begin
     case (gear)
@@ -44,7 +49,7 @@ module okapi_loop_filter #(
     endcase
   end
 
-  assign beta = beta_wide[18:11] != 8'd0 ? 11'd2047 : beta_wide[10:0];
+  assign beta = beta_wide[22:15] != 8'd0 ? 15'(BETA_MAX) : beta_wide[14:0];
 
   // the detector's latch changes just after the rising edge, so the decision
   // is taken on the falling edge, half a cycle away from any hold race
@@ -60,11 +65,11 @@ module okapi_loop_filter #(
   logic        decision_valid;
   logic        early_last;
   logic [1:0]  reversals;
-  logic [18:0] turn_last;
-  logic [18:0] turn_previous;
+  logic [22:0] turn_last;
+  logic [22:0] turn_previous;
 
   logic        shift;
-  logic [18:0] turn_mean;
+  logic [22:0] turn_mean;
 
   assign shift    = gear != gear_last;
   assign reversal = decision_valid && (early_captured != early_last);
@@ -73,7 +78,7 @@ module okapi_loop_filter #(
   logic [4:0]  run_count;
   logic [4:0]  run_count_next;
   logic        slewing;
-  logic [15:0] alpha;
+  logic [19:0] alpha;
 
   assign run_count_next = !decision_valid || reversal  ? 5'd1
                         : run_count == 5'(SLEW_RUN)    ? run_count
@@ -88,53 +93,82 @@ module okapi_loop_filter #(
 
   // floor of the mean, summed from halves so that no carry bit is needed
   assign turn_mean = (turn_last >> 1) + (turn_previous >> 1)
-                   + {18'd0, turn_last[0] & turn_previous[0]};
+                   + {22'd0, turn_last[0] & turn_previous[0]};
+
+  // gain servo
+  // in the tracking gear a pseudo-random dither of half the proportional
+  // step is added to the code, and the decision two edges later is compared
+  // with it: their correlation is the loop gain normalised to the noise the
+  // detector sees, a fraction SERVO_TARGET/SERVO_WINDOW of the time at the
+  // target bandwidth
+  logic        dither_active;
+  logic [15:0] lfsr;
+  logic [1:0]  dither_pipe;
+  logic [1:0]  dither_valid;
+  logic signed [11:0] correlation;
+  logic signed [11:0] correlation_next;
+  logic [10:0] samples;
+  logic [10:0] samples_next;
+  logic        sample;
+  logic        window_end;
+
+  assign dither_active    = servo && run && gear == 2'd3 && !load;
+  assign sample           = dither_active && dither_valid[1];
+  assign correlation_next = early_captured == dither_pipe[1] ? correlation + 12'sd1 : correlation - 12'sd1;
+  assign samples_next     = samples + 11'd1;
+  assign window_end       = sample && samples_next == 11'(SERVO_WINDOW);
+  assign servo_down       = window_end && correlation_next > $signed({4'd0, servo_target});
+  assign servo_up         = window_end && correlation_next < $signed({4'd0, servo_target});
 
   // integrator and proportional path
-  logic [18:0]        base;
-  logic signed [20:0] alpha_step;
-  logic signed [20:0] beta_step;
-  logic signed [20:0] integrator_sum;
-  logic [18:0]        integrator_step;
-  logic [18:0]        integrator_next;
-  logic signed [20:0] fine_sum;
-  logic signed [20:0] dithered;
+  logic [22:0]        base;
+  logic signed [24:0] alpha_step;
+  logic signed [24:0] beta_step;
+  logic signed [24:0] dither_step;
+  logic signed [24:0] integrator_sum;
+  logic [22:0]        integrator_step;
+  logic [22:0]        integrator_next;
+  logic signed [24:0] fine_sum;
+  logic signed [24:0] dithered;
   logic [8:0]         fine_next;
-  logic [9:0]         residue;
-  logic [9:0]         residue_next;
+  logic [13:0]        residue;
+  logic [13:0]        residue_next;
 
   // a shift starts the next gear from the mean of the last two turning points
   // rather than a window mean, which would still hold part of the slew
-  assign base       = (shift && reversals == 2'd2) ? turn_mean : integrator;
-  assign alpha_step = $signed({5'd0, alpha});
-  assign beta_step  = $signed({4'd0, beta, 6'd0});
+  assign base        = (shift && reversals == 2'd2) ? turn_mean : integrator;
+  assign alpha_step  = $signed({5'd0, alpha});
+  assign beta_step   = $signed({4'd0, beta, 6'd0});
+  assign dither_step = !dither_active ? '0
+                     : lfsr[0]        ? $signed({5'd0, beta, 5'd0})
+                     :                  -$signed({5'd0, beta, 5'd0});
 
   assign integrator_sum = early_captured ? $signed({2'b00, base}) - alpha_step
                                          : $signed({2'b00, base}) + alpha_step;
 
   assign integrator_step = integrator_sum < 0                   ? '0
-                         : integrator_sum[20:19] != 2'b00       ? INTEGRATOR_MAX
-                         :                                        integrator_sum[18:0];
+                         : integrator_sum[24:23] != 2'b00       ? INTEGRATOR_MAX
+                         :                                        integrator_sum[22:0];
 
   // a held integrator leaves the proportional path alone, so the phase is
   // pulled in without winding the frequency up
   assign integrator_next = hold_integral ? integrator : integrator_step;
 
-  assign fine_sum = early_captured ? $signed({2'b00, integrator_next}) - beta_step
-                                   : $signed({2'b00, integrator_next}) + beta_step;
+  assign fine_sum = (early_captured ? $signed({2'b00, integrator_next}) - beta_step
+                                    : $signed({2'b00, integrator_next}) + beta_step) + dither_step;
 
   // first-order sigma-delta on the fraction, so that a tracking beta below
   // one code still moves the oscillator on average
   assign dithered = fine_sum + $signed({11'd0, residue});
 
   assign fine_next    = dithered < 0               ? '0
-                      : dithered[20:19] != 2'b00   ? '1
-                      :                              dithered[18:FRACTION];
-  assign residue_next = dithered < 0 || dithered[20:19] != 2'b00 ? '0 : dithered[FRACTION-1:0];
+                      : dithered[24:23] != 2'b00   ? '1
+                      :                              dithered[22:FRACTION];
+  assign residue_next = dithered < 0 || dithered[24:23] != 2'b00 ? '0 : dithered[FRACTION-1:0];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      integrator     <= {RESET_FINE, 10'd0};
+      integrator     <= {RESET_FINE, 14'd0};
       fine           <= RESET_FINE;
       gear_last      <= 2'd0;
       decision_valid <= 1'b0;
@@ -145,7 +179,7 @@ module okapi_loop_filter #(
       residue        <= '0;
       run_count      <= '0;
     end else if (load) begin
-      integrator     <= {load_fine, 10'd0};
+      integrator     <= {load_fine, 14'd0};
       fine           <= load_fine;
       residue        <= '0;
       run_count      <= '0;
@@ -177,6 +211,32 @@ module okapi_loop_filter #(
         // longer belongs to the gear in use
         decision_valid <= 1'b0;
         reversals      <= 2'd0;
+      end
+    end
+  end
+
+  // servo window, cleared whenever the dither stops
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      lfsr         <= 16'hACE1;
+      dither_pipe  <= '0;
+      dither_valid <= '0;
+      correlation  <= '0;
+      samples      <= '0;
+    end else if (!dither_active) begin
+      dither_valid <= '0;
+      correlation  <= '0;
+      samples      <= '0;
+    end else begin
+      lfsr         <= {lfsr[0] ^ lfsr[2] ^ lfsr[3] ^ lfsr[5], lfsr[15:1]};
+      dither_pipe  <= {dither_pipe[0], lfsr[0]};
+      dither_valid <= {dither_valid[0], 1'b1};
+      if (window_end) begin
+        correlation <= '0;
+        samples     <= '0;
+      end else if (sample) begin
+        correlation <= correlation_next;
+        samples     <= samples_next;
       end
     end
   end

@@ -55,6 +55,8 @@ module okapi_pll_logic
   logic [3:0]  alpha_shift;
   logic [11:0] gain_target;
   logic [9:0]  band_step;
+  logic [7:0]  servo_target;
+  logic        servo_freeze;
   logic        lol_clear;
   logic        band_step_write;
   logic [9:0]  band_step_learned;
@@ -73,12 +75,15 @@ module okapi_pll_logic
   logic [1:0]  gear;
   logic        load;
   logic [8:0]  load_fine;
-  logic [10:0] track_beta;
-  logic [13:0] track_alpha;
+  logic [14:0] track_beta;
+  logic [17:0] track_alpha;
   logic [8:0]  filter_fine;
-  logic [18:0] integrator;
+  logic [22:0] integrator;
   logic        reversal;
   logic        hold_integral;
+  logic        servo;
+  logic        servo_up;
+  logic        servo_down;
 
   okapi_sequencer sequencer (
     .clk  (ref_clk),

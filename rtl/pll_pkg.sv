@@ -10,7 +10,8 @@ package okapi_pll_pkg;
   localparam int SEARCH_WINDOW = 32;
   localparam int SEARCH_TARGET = 192;
   localparam int SEARCH_RANGE = 6;
-  localparam int GAIN_WINDOW = 64;
+  localparam int GAIN_WINDOW = 160;
+  localparam int GAIN_COUNT_TARGET = 960;
   localparam int SPREAD_MIN = 4;
 
   // lock detect
@@ -26,15 +27,26 @@ package okapi_pll_pkg;
   localparam int RESTART_CYCLES = 2;
   localparam int DECISION_DELAY = 2;
   localparam int PULLIN_MAX = 64;
-  localparam int DIVIDE_CYCLES = 13;
+  localparam int DIVIDE_CYCLES = 15;
 
   // drift tracking
   localparam int DRIFT_LOW = 128;
   localparam int DRIFT_HIGH = 383;
   localparam int DRIFT_DWELL = 16;
 
+  // integrator bits below one fine code
+  localparam int FRACTION = 14;
+
+  // gain servo
+  localparam int SERVO_WINDOW = 1024;
+  localparam int SERVO_SHIFT = 5;
+  localparam int SERVO_LOW_SHIFT = 2;
+  localparam int SERVO_HIGH_SHIFT = 3;
+  localparam int BETA_MAX = 32767;
+  localparam int ALPHA_MAX = 262143;
+
   // register reset values
-  localparam int GAIN_TARGET_DEFAULT = 92;
+  localparam int GAIN_TARGET_DEFAULT = 3680;
   localparam int BAND_STEP_DEFAULT = 125;
   localparam int TRACK_SHIFT_DEFAULT = 6;
   localparam int ACQ_CYCLES_DEFAULT = 32;
@@ -42,6 +54,7 @@ package okapi_pll_pkg;
   localparam int BAND_MANUAL_DEFAULT = 64;
   localparam int FINE_MANUAL_DEFAULT = 256;
   localparam int TRIM_DEFAULT = 8;
+  localparam int SERVO_TARGET_DEFAULT = 72;
 
   // codes at start
   localparam int START_BAND = 64;
@@ -59,15 +72,15 @@ package okapi_pll_pkg;
     STATE_FAIL    = 3'd7
   } state_t;
 
-  // the fine preset is the code at which the gain counts reach LOCK_TARGET,
+  // the fine preset is the code at which the gain counts reach GAIN_COUNT_TARGET,
   // from c0 (the count at fine 0) and spread (c511 - c0, at least SPREAD_MIN),
   // rounded half up as (1022 * offset + spread) / (2 * spread) with
-  // offset = LOCK_TARGET - c0
+  // offset = GAIN_COUNT_TARGET - c0
   // between the clamps the offset is below the spread, so the quotient has
   // nine bits and the numerator's top ten bits start the long division
   function automatic logic [18:0] preset_numerator(input logic [11:0] c0, input logic [11:0] spread);
     logic [8:0] offset;
-    offset = 9'(14'(LOCK_TARGET) - {2'b00, c0});
+    offset = 9'(14'(GAIN_COUNT_TARGET) - {2'b00, c0});
     return {offset, 10'd0} - {9'd0, offset, 1'b0} + {7'd0, spread};
   endfunction
 
@@ -83,6 +96,15 @@ package okapi_pll_pkg;
     return {shifted[12:0], 1'b0};
   endfunction
 
+  // tracking alpha, (beta << 6) >> shift in 1/2^FRACTION of a code
+  function automatic logic [17:0] alpha_of(input logic [14:0] beta, input logic [3:0] shift);
+    logic [20:0] scaled;
+    scaled = {beta, 6'd0} >> shift;
+    if (scaled == 21'd0) return 18'd1;
+    if (scaled > 21'(ALPHA_MAX)) return 18'(ALPHA_MAX);
+    return 18'(scaled);
+  endfunction
+
   // register addresses
   localparam int ADDR_CTRL = 0;
   localparam int ADDR_BAND_MANUAL = 1;
@@ -96,5 +118,7 @@ package okapi_pll_pkg;
   localparam int ADDR_BAND = 9;
   localparam int ADDR_FINE = 10;
   localparam int ADDR_COUNT = 11;
+  localparam int ADDR_SERVO = 12;
+  localparam int ADDR_BETA = 13;
 
 endpackage

@@ -25,6 +25,8 @@ module okapi_registers
   output logic [11:0] gain_target,
   output logic [9:0]  band_step,
   output logic [3:0]  trim,
+  output logic [7:0]  servo_target,
+  output logic        servo_freeze,
   output logic        lol_clear,
 
   // status
@@ -36,12 +38,14 @@ module okapi_registers
   input  state_t      state,
   input  logic [6:0]  band,
   input  logic [8:0]  fine,
-  input  logic [11:0] count
+  input  logic [11:0] count,
+  input  logic [14:0] track_beta
 );
 
   logic [2:0]  ctrl;
   logic [15:0] acq_gears;
   logic [7:0]  track_gear;
+  logic [8:0]  servo_control;
 
   logic write_ctrl;
   logic write_band_manual;
@@ -51,6 +55,7 @@ module okapi_registers
   logic write_gain_target;
   logic write_band_step;
   logic write_trim;
+  logic write_servo;
 
   assign write_ctrl        = reg_we && reg_addr == 4'(ADDR_CTRL);
   assign write_band_manual = reg_we && reg_addr == 4'(ADDR_BAND_MANUAL);
@@ -60,6 +65,7 @@ module okapi_registers
   assign write_gain_target = reg_we && reg_addr == 4'(ADDR_GAIN_TARGET);
   assign write_band_step   = reg_we && reg_addr == 4'(ADDR_BAND_STEP);
   assign write_trim        = reg_we && reg_addr == 4'(ADDR_TRIM);
+  assign write_servo       = reg_we && reg_addr == 4'(ADDR_SERVO);
 
   // the sequencer sets lol on the same edge ahead of a clear
   assign lol_clear = reg_we && reg_addr == 4'(ADDR_STATUS) && reg_wdata[1];
@@ -75,6 +81,7 @@ module okapi_registers
       gain_target <= 12'(GAIN_TARGET_DEFAULT);
       band_step   <= 10'(BAND_STEP_DEFAULT);
       trim        <= 4'(TRIM_DEFAULT);
+      servo_control <= 9'(SERVO_TARGET_DEFAULT);
     end else begin
       if (write_ctrl)        ctrl        <= reg_wdata[2:0];
       if (write_band_manual) band_manual <= reg_wdata[6:0];
@@ -83,6 +90,7 @@ module okapi_registers
       if (write_track_gear)  track_gear  <= reg_wdata[7:0];
       if (write_gain_target) gain_target <= reg_wdata[11:0];
       if (write_trim)        trim        <= reg_wdata[3:0];
+      if (write_servo)       servo_control <= reg_wdata[8:0];
 
       // a learned band step overrides a bus write on the same edge
       if (band_step_write)      band_step <= band_step_learned;
@@ -96,6 +104,8 @@ module okapi_registers
   assign acq_cycles   = acq_gears[7:0];
   assign drift_cycles = acq_gears[15:8];
   assign alpha_shift  = track_gear[3:0];
+  assign servo_target = servo_control[7:0];
+  assign servo_freeze = servo_control[8];
 
   // read port
   logic [15:0] read_value;
@@ -114,6 +124,8 @@ module okapi_registers
       4'(ADDR_BAND):        read_value = {9'd0, band};
       4'(ADDR_FINE):        read_value = {7'd0, fine};
       4'(ADDR_COUNT):       read_value = {4'd0, count};
+      4'(ADDR_SERVO):       read_value = {7'd0, servo_control};
+      4'(ADDR_BETA):        read_value = {1'b0, track_beta};
       default:              read_value = '0;
     endcase
   end

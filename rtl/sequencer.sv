@@ -18,6 +18,7 @@ module okapi_sequencer
   input  logic [3:0]  alpha_shift,
   input  logic [11:0] gain_target,
   input  logic [9:0]  band_step,
+  input  logic        servo_freeze,
   input  logic        lol_clear,
   output logic        band_step_write,
   output logic [9:0]  band_step_learned,
@@ -25,17 +26,20 @@ module okapi_sequencer
   // counter and loop filter
   input  logic [11:0] count_ref,
   /* verilator lint_off UNUSEDSIGNAL */
-  input  logic [18:0] integrator,
+  input  logic [22:0] integrator,
   /* verilator lint_on UNUSEDSIGNAL */
   input  logic [8:0]  filter_fine,
   input  logic        reversal,
+  input  logic        servo_up,
+  input  logic        servo_down,
   output logic        run,
+  output logic        servo,
   output logic        hold_integral,
   output logic [1:0]  gear,
   output logic        load,
   output logic [8:0]  load_fine,
-  output logic [10:0] track_beta,
-  output logic [13:0] track_alpha,
+  output logic [14:0] track_beta,
+  output logic [17:0] track_alpha,
 
   // outputs and status
   output state_t      state,
@@ -102,8 +106,10 @@ module okapi_sequencer
   logic        lol_set;
   logic        cal_fail_next;
   logic [11:0] count_next;
-  logic [10:0] track_beta_next;
-  logic [13:0] track_alpha_next;
+  logic [14:0] track_beta_next;
+  logic [17:0] track_alpha_next;
+  logic [14:0] beta_counted;
+  logic [14:0] beta_counted_next;
 
   // the loop filter drives fine while it runs the loop
   logic filter_active;
@@ -158,36 +164,31 @@ module okapi_sequencer
   end
 
   // tracking gains from the oscillator gain
-  // GAIN_TARGET / spread and the fine preset are long divisions of one
-  // quotient bit a cycle after the second gain count, because a divider in a
-  // single cycle does not meet the reference period at the slow corner
-  localparam int BETA_BITS = 12;
+  // beta = GAIN_TARGET / spread, rounded, and the fine preset are long
+  // divisions of one quotient bit a cycle after the second gain count,
+  // because a divider in a single cycle does not meet the reference period
+  // at the slow corner
+  localparam int BETA_BITS = 14;
   localparam int PRESET_BITS = 9;
 
   logic signed [12:0] spread;
   logic [11:0]        divisor;
-  logic [11:0]        beta_remainder;
-  logic [11:0]        beta_quotient;
+  logic [12:0]        beta_remainder;
+  logic [13:0]        beta_quotient;
   logic [12:0]        preset_remainder;
   logic [8:0]         preset_quotient;
   logic               preset_low;
   logic               preset_high;
   logic               divide_start;
   logic               divide_run;
-  /* verilator lint_off UNUSEDSIGNAL */
   logic [13:0]        beta_next;
-  /* verilator lint_on UNUSEDSIGNAL */
   logic [13:0]        preset_next;
   logic [18:0]        numerator;
-  logic [10:0]        beta_gain;
-  logic [16:0]        alpha_scaled;
-  logic [13:0]        alpha_gain;
-  logic [10:0]        quotient_low;
-  logic [13:0]        alpha_low;
+  logic [14:0]        beta_gain;
   logic [8:0]         preset;
 
   assign spread      = $signed({1'b0, count_now}) - $signed({1'b0, keep_count});
-  assign beta_next   = divide_step({1'b0, beta_remainder}, beta_quotient[11], {1'b0, divisor});
+  assign beta_next   = divide_step(beta_remainder, beta_quotient[13], {divisor, 1'b0});
   assign preset_next = divide_step(preset_remainder, preset_quotient[8], {divisor, 1'b0});
   assign numerator   = preset_numerator(keep_count, divisor);
 
@@ -201,21 +202,22 @@ module okapi_sequencer
       preset_low       <= 1'b0;
       preset_high      <= 1'b0;
     end else if (divide_start) begin
+      // (2 * target + spread) / (2 * spread) rounds half up
       divisor        <= spread[11:0];
       beta_remainder <= '0;
-      beta_quotient  <= gain_target;
+      beta_quotient  <= {1'b0, gain_target, 1'b0} + {2'b00, spread[11:0]};
     end else if (divide_run) begin
       if (step <= 11'(BETA_BITS)) begin
-        beta_remainder <= beta_next[12:1];
-        beta_quotient  <= {beta_quotient[10:0], beta_next[0]};
+        beta_remainder <= beta_next[13:1];
+        beta_quotient  <= {beta_quotient[12:0], beta_next[0]};
       end
 
       // the preset starts a cycle late, from the registered spread
       if (step == 11'd1) begin
         preset_remainder <= {3'd0, numerator[18:9]};
         preset_quotient  <= numerator[8:0];
-        preset_low       <= keep_count >= 12'(LOCK_TARGET);
-        preset_high      <= {1'b0, keep_count} + {1'b0, divisor} <= 13'(LOCK_TARGET);
+        preset_low       <= keep_count >= 12'(GAIN_COUNT_TARGET);
+        preset_high      <= {1'b0, keep_count} + {1'b0, divisor} <= 13'(GAIN_COUNT_TARGET);
       end else if (step <= 11'(PRESET_BITS + 1)) begin
         preset_remainder <= preset_next[13:1];
         preset_quotient  <= {preset_quotient[7:0], preset_next[0]};
@@ -223,22 +225,32 @@ module okapi_sequencer
     end
   end
 
-  // icarus wants part selects outside always_comb
-  assign quotient_low = beta_quotient[10:0];
-  assign alpha_low    = alpha_scaled[13:0];
-  assign preset       = preset_low ? 9'd0 : preset_high ? 9'd511 : preset_quotient;
+  assign preset    = preset_low ? 9'd0 : preset_high ? 9'd511 : preset_quotient;
+  assign beta_gain = beta_quotient == 14'd0 ? 15'd1 : {1'b0, beta_quotient};
 
-  always_comb begin
-    if (beta_quotient == 12'd0)       beta_gain = 11'd1;
-    else if (beta_quotient > 12'd2047) beta_gain = 11'd2047;
-    else                              beta_gain = quotient_low;
+  // gain servo
+  // the loop filter compares its decisions with a known dither and asks for
+  // a larger or smaller beta once a window; a step moves beta by a 32nd, and
+  // the range is bounded around the counted beta so that the servo cannot
+  // wind up
+  logic [14:0] beta_step;
+  logic [14:0] beta_low;
+  logic [14:0] beta_high;
+  logic [15:0] beta_raised;
+  logic [15:0] beta_lowered;
+  logic [14:0] beta_servo;
 
-    alpha_scaled = {beta_gain, 6'd0} >> alpha_shift;
+  assign beta_step    = track_beta >> SERVO_SHIFT == 15'd0 ? 15'd1 : track_beta >> SERVO_SHIFT;
+  assign beta_low     = beta_counted >> SERVO_LOW_SHIFT == 15'd0 ? 15'd1 : beta_counted >> SERVO_LOW_SHIFT;
+  assign beta_high    = beta_counted > 15'(BETA_MAX >> SERVO_HIGH_SHIFT) ? 15'(BETA_MAX)
+                      : beta_counted << SERVO_HIGH_SHIFT;
+  assign beta_raised  = {1'b0, track_beta} + {1'b0, beta_step};
+  assign beta_lowered = {1'b0, track_beta} - {1'b0, beta_step};
 
-    if (alpha_scaled == 17'd0)         alpha_gain = 14'd1;
-    else if (alpha_scaled > 17'd16383) alpha_gain = 14'd16383;
-    else                               alpha_gain = alpha_low;
-  end
+  assign beta_servo = servo_up   ? (beta_raised > {1'b0, beta_high} ? beta_high : 15'(beta_raised))
+                    : servo_down ? (track_beta < beta_step || beta_lowered < {1'b0, beta_low} ? beta_low
+                                                                                               : 15'(beta_lowered))
+                    :              track_beta;
 
   // lock detect
   // a window error is stored only within the tolerance, so two bits hold it,
@@ -267,7 +279,7 @@ module okapi_sequencer
   logic signed [10:0] learned;
   logic [9:0]  learned_low;
 
-  assign fine_int    = integrator[18:10];
+  assign fine_int    = integrator[22:FRACTION];
   assign drift_high  = fine_int > 9'(DRIFT_HIGH);
   assign drift_low   = fine_int < 9'(DRIFT_LOW);
   assign dwell_count = !(drift_high || drift_low)                    ? 5'd0
@@ -345,8 +357,10 @@ module okapi_sequencer
     count_next         = count;
     track_beta_next    = track_beta;
     track_alpha_next   = track_alpha;
+    beta_counted_next  = beta_counted;
 
     run               = 1'b0;
+    servo             = 1'b0;
     hold_integral     = state == STATE_ACQUIRE && pulling;
     gear              = gear_phase;
     load              = 1'b0;
@@ -425,8 +439,9 @@ module okapi_sequencer
             if (step == 11'(DIVIDE_CYCLES)) begin
               state_next       = STATE_ACQUIRE;
               timer_next       = '0;
-              track_beta_next  = beta_gain;
-              track_alpha_next = alpha_gain;
+              track_beta_next   = beta_gain;
+              track_alpha_next  = alpha_of(beta_gain, alpha_shift);
+              beta_counted_next = beta_gain;
               code_fine_next   = 9'(START_FINE);
               div_rstb_next    = 1'b0;
               pulling_next     = 1'b1;
@@ -476,7 +491,8 @@ module okapi_sequencer
         end
 
         STATE_TRACK, STATE_LOCKED: begin
-          run = 1'b1;
+          run   = 1'b1;
+          servo = !moving && !servo_freeze;
 
           // drift moves
           dwell_high_next = drift_high;
@@ -565,6 +581,7 @@ module okapi_sequencer
           lock_next      = 1'b0;
           moving_next    = 1'b0;
           run            = 1'b0;
+          servo          = 1'b0;
           load           = 1'b0;
         end
       end
@@ -578,6 +595,7 @@ module okapi_sequencer
         code_fine_next  = fine;
         moving_next     = 1'b0;
         run             = 1'b0;
+        servo           = 1'b0;
         load            = 1'b0;
         band_step_write = 1'b0;
       end
@@ -613,8 +631,9 @@ module okapi_sequencer
       lol           <= 1'b0;
       cal_fail      <= 1'b0;
       count         <= '0;
-      track_beta    <= 11'd1;
-      track_alpha   <= 14'd1;
+      track_beta    <= 15'd1;
+      track_alpha   <= 18'd1;
+      beta_counted  <= 15'd1;
     end else begin
       state         <= state_next;
       timer         <= timer_next;
@@ -643,8 +662,16 @@ module okapi_sequencer
       lol           <= lol_set || (lol && !lol_clear);
       cal_fail      <= cal_fail_next;
       count         <= count_next;
-      track_beta    <= track_beta_next;
-      track_alpha   <= track_alpha_next;
+      // the filter asks for a step only while servo is set, in TRACK or
+      // LOCKED, so a step never meets the gain count's result
+      if (servo_up || servo_down) begin
+        track_beta  <= beta_servo;
+        track_alpha <= alpha_of(beta_servo, alpha_shift);
+      end else begin
+        track_beta  <= track_beta_next;
+        track_alpha <= track_alpha_next;
+      end
+      beta_counted  <= beta_counted_next;
     end
   end
 

@@ -7,6 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "loop_filter.sv"
+PACKAGE = ROOT / "rtl" / "pll_pkg.sv"
 WRAPPER = ROOT / "tb" / "cosim" / "lock_logic.sv"
 RUN = ROOT / "tb" / "loop_filter" / "run.sh"
 SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$")
@@ -53,10 +54,10 @@ def test_lock_logic_compiles_as_top_with_parameters(tmp_path):
             "iverilog", "-g2012", "-Wall", "-Wno-timescale",
             "-s", "okapi_lock_logic",
             "-P", "okapi_lock_logic.START_FINE=300",
-            "-P", "okapi_lock_logic.TRACK_BETA=40",
-            "-P", "okapi_lock_logic.TRACK_ALPHA=16",
+            "-P", "okapi_lock_logic.TRACK_BETA=640",
+            "-P", "okapi_lock_logic.TRACK_ALPHA=256",
             "-o", str(tmp_path / "lock_logic"),
-            str(WRAPPER), str(RTL),
+            str(PACKAGE), str(WRAPPER), str(RTL),
         ],
         cwd=tmp_path,
     )
@@ -66,7 +67,7 @@ def test_lock_logic_compiles_as_top_with_parameters(tmp_path):
 
 def test_loop_filter_lint(tmp_path):
     require("verilator")
-    result = run(["verilator", "--lint-only", "-Wall", str(RTL)], cwd=tmp_path)
+    result = run(["verilator", "--lint-only", "-Wall", str(PACKAGE), str(RTL)], cwd=tmp_path)
     log = result.stdout + result.stderr
     assert result.returncode == 0, log
     assert "%Warning" not in log and "%Error" not in log, log
@@ -74,7 +75,7 @@ def test_loop_filter_lint(tmp_path):
 
 def test_loop_filter_synthesis(tmp_path):
     require("yosys")
-    script = f"read_slang {RTL}; synth -top okapi_loop_filter; stat"
+    script = f"read_slang {PACKAGE} {RTL}; synth -top okapi_loop_filter; stat"
     result = run(["yosys", "-p", script], cwd=tmp_path)
     log = result.stdout + result.stderr
     (tmp_path / "yosys.log").write_text(log)

@@ -12,18 +12,31 @@ sys.path.insert(0, str(ROOT))
 from model import filter as lf  # noqa: E402
 
 RTL = ROOT / "rtl" / "loop_filter.sv"
+PACKAGE = ROOT / "rtl" / "pll_pkg.sv"
 BENCH = ROOT / "tests" / "cases" / "tb_filter_twin.sv"
 RESET_FINE = 300
 
 
 def stimulus(cycles, seed):
     """Random decisions in runs of either bias, so that the integrator both
-    dithers and saturates, with gears, holds and loads changing now and then."""
+    dithers and saturates, with gears, holds and loads changing now and then,
+    and stretches of the tracking gear long enough for servo windows."""
     rng = np.random.default_rng(seed)
     rows = []
+    quiet = 0
     gear, run, bias, hold = 0, 1, 0.5, 0
-    beta, alpha = 32, 32
+    beta, alpha = 512, 512
+    servo, target = 0, 72
     for _ in range(cycles):
+        if quiet == 0 and rng.random() < 0.0004:
+            quiet = int(rng.integers(1100, 2600))
+            gear, run, hold, servo = 3, 1, 0, 1
+            target = int(rng.choice([0, 0, 8, 72, 255]))
+        if quiet:
+            quiet -= 1
+            early = int(rng.random() < bias)
+            rows.append((early, run, gear, beta, alpha, 0, 0, hold, servo, target))
+            continue
         if rng.random() < 0.03:
             gear = int(rng.integers(0, 4))
         if rng.random() < 0.04:
@@ -31,30 +44,33 @@ def stimulus(cycles, seed):
         if rng.random() < 0.02:
             bias = float(rng.choice([0.5, 0.5, 0.05, 0.95, 0.0, 1.0]))
         if rng.random() < 0.02:
-            beta = int(rng.integers(0, 2048))
-            alpha = int(rng.integers(0, 16384))
+            beta = int(rng.integers(0, 32768))
+            alpha = int(rng.integers(0, 262144))
+        if rng.random() < 0.01:
+            servo = int(rng.random() < 0.8)
+            target = int(rng.integers(0, 256))
         if rng.random() < 0.03:
             hold = int(rng.random() < 0.3)
         load = int(rng.random() < 0.01)
         load_fine = int(rng.integers(0, 512))
         early = int(rng.random() < bias)
-        rows.append((early, run, gear, beta, alpha, load, load_fine, hold))
+        rows.append((early, run, gear, beta, alpha, load, load_fine, hold, servo, target))
     return np.array(rows, dtype=np.int64)
 
 
 def twin_trace(rows, means=None, slews=None, residues=None):
     state = lf.filter_state(RESET_FINE)
     trace = []
-    for early, run, gear, beta, alpha, load, load_fine, hold in rows:
+    for early, run, gear, beta, alpha, load, load_fine, hold, servo, target in rows:
         if means is not None and not load and gear != state[lf.GEAR_LAST] and state[lf.REVERSALS] == 2:
             means.append(len(trace))
         reversal = lf.filter_reversal(state, early)
-        lf.filter_edge(state, early, run, gear, beta, alpha, load, load_fine, hold)
+        request = lf.filter_edge(state, early, run, gear, beta, alpha, load, load_fine, hold, servo, target)
         if slews is not None and run and not load and gear == 3 and state[lf.RUN_COUNT] == lf.SLEW_RUN:
             slews.append(len(trace))
         if residues is not None and state[lf.RESIDUE] != 0:
             residues.append(len(trace))
-        trace.append((lf.filter_integrator(state), lf.filter_fine(state), reversal))
+        trace.append((lf.filter_integrator(state), lf.filter_fine(state), reversal, request))
     return np.array(trace, dtype=np.int64)
 
 
@@ -66,7 +82,7 @@ def rtl_trace(rows, folder):
     np.savetxt(path, rows, fmt="%d")
     binary = folder / "twin.vvp"
     build = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(binary),
-                            str(BENCH), str(RTL)], capture_output=True, text=True, timeout=120)
+                            str(PACKAGE), str(BENCH), str(RTL)], capture_output=True, text=True, timeout=120)
     assert build.returncode == 0, build.stderr
     result = subprocess.run(["vvp", "-n", str(binary), f"+stimulus={path}"], capture_output=True,
                             text=True, timeout=300, cwd=folder)
@@ -74,18 +90,18 @@ def rtl_trace(rows, folder):
     lines = result.stdout.splitlines()
     assert lines and lines[-1] == "done", result.stdout[-2000:]
     reset = lines[0].split()
-    assert reset[0] == "reset" and int(reset[2]) == RESET_FINE and int(reset[1]) == RESET_FINE << 10
+    assert reset[0] == "reset" and int(reset[2]) == RESET_FINE and int(reset[1]) == RESET_FINE << lf.FRACTION
     edges = [line.split() for line in lines[1:-1]]
-    assert all(len(edge) == 4 and edge[0] == "edge" for edge in edges)
+    assert all(len(edge) == 5 and edge[0] == "edge" for edge in edges)
     return np.array([[int(field) for field in edge[1:]] for edge in edges], dtype=np.int64)
 
 
 def test_twin_matches_rtl_every_cycle(tmp_path):
-    rows = stimulus(4000, seed=11)
+    rows = stimulus(30000, seed=11)
     rtl = rtl_trace(rows, tmp_path)
     means, slews, residues = [], [], []
     twin = twin_trace(rows, means, slews, residues)
-    assert rtl.shape == twin.shape == (len(rows), 3)
+    assert rtl.shape == twin.shape == (len(rows), 4)
     mismatch = np.nonzero(np.any(rtl != twin, axis=1))[0]
     assert mismatch.size == 0, (f"first mismatch at cycle {mismatch[0]}: rtl {rtl[mismatch[0]]}, "
                                 f"twin {twin[mismatch[0]]}, input {rows[mismatch[0]]}")
@@ -98,6 +114,9 @@ def test_twin_matches_rtl_every_cycle(tmp_path):
     assert np.sum(rows[:, 7] * rows[:, 1]) > 100
     assert len(slews) > 50 and len(residues) > 1000
 
+    # and servo windows asking both ways
+    assert np.sum(twin[:, 3] == 1) >= 2 and np.sum(twin[:, 3] == -1) >= 2
+
 
 def test_twin_detects_a_planted_difference(tmp_path):
     rows = stimulus(600, seed=12)
@@ -108,47 +127,48 @@ def test_twin_detects_a_planted_difference(tmp_path):
 
 
 def test_gear_steps_and_sign():
-    # track_beta 4 (a quarter code) scales gear 0 to 64 codes and 4 codes of alpha
+    # track_beta 64 (a quarter code) scales gear 0 to 64 codes and 4 codes of alpha
     state = lf.filter_state(256)
-    lf.filter_edge(state, 0, 1, 0, 4, 0, 0, 0)
-    assert lf.filter_integrator(state) == 256 * 1024 + 4096
+    lf.filter_edge(state, 0, 1, 0, 64, 0, 0, 0)
+    assert lf.filter_integrator(state) == 256 * 16384 + 4 * 16384
     assert lf.filter_fine(state) == 256 + 4 + 64
-    lf.filter_edge(state, 1, 1, 0, 4, 0, 0, 0)
-    assert lf.filter_integrator(state) == 256 * 1024
+    lf.filter_edge(state, 1, 1, 0, 64, 0, 0, 0)
+    assert lf.filter_integrator(state) == 256 * 16384
     assert lf.filter_fine(state) == 256 - 64
 
-    # tracking gear: beta 32/16 = 2 codes, alpha 32/1024 code
+    # tracking gear: beta 512/256 = 2 codes, alpha 512/16384 code
     state = lf.filter_state(256)
-    lf.filter_edge(state, 1, 1, 3, 32, 32, 0, 0)
-    assert lf.filter_integrator(state) == 256 * 1024 - 32
-    assert lf.filter_fine(state) == (256 * 1024 - 32 - 2048) >> 10
+    lf.filter_edge(state, 1, 1, 3, 512, 512, 0, 0)
+    assert lf.filter_integrator(state) == 256 * 16384 - 512
+    assert lf.filter_fine(state) == (256 * 16384 - 512 - 2 * 16384) >> 14
 
 
-@pytest.mark.parametrize("gear, beta, alpha", [(0, 1024, 4096), (1, 256, 1024), (2, 64, 256), (3, 4, 9)])
+@pytest.mark.parametrize("gear, beta, alpha", [(0, 16384, 65536), (1, 4096, 16384), (2, 1024, 4096),
+                                               (3, 64, 9)])
 def test_gear_table_scales_with_the_tracking_beta(gear, beta, alpha):
-    assert lf.gear_gains(gear, 4, 9) == (beta, alpha)
+    assert lf.gear_gains(gear, 64, 9) == (beta, alpha)
 
 
 def test_gear_table_clamps_beta():
-    assert lf.gear_gains(0, 9, 0) == (2047, 4 * 2047)
-    assert lf.gear_gains(1, 9, 0) == (576, 2304)
+    assert lf.gear_gains(0, 144, 0) == (32767, 4 * 32767)
+    assert lf.gear_gains(1, 144, 0) == (9216, 36864)
 
 
 def test_shift_starts_from_mean_of_turning_points():
     state = lf.filter_state(256)
     for early in (0, 0, 1, 1, 0):
-        lf.filter_edge(state, early, 1, 1, 4, 0, 0, 0)
+        lf.filter_edge(state, early, 1, 1, 64, 0, 0, 0)
     # turning points at 258 and 256 codes, gear 2 starts from their mean
     assert state[lf.REVERSALS] == 2
-    assert (state[lf.TURN_LAST], state[lf.TURN_PREVIOUS]) == (256 * 1024, 258 * 1024)
-    lf.filter_edge(state, 0, 1, 2, 4, 0, 0, 0)
-    assert lf.filter_integrator(state) == 257 * 1024 + 256
+    assert (state[lf.TURN_LAST], state[lf.TURN_PREVIOUS]) == (256 * 16384, 258 * 16384)
+    lf.filter_edge(state, 0, 1, 2, 64, 0, 0, 0)
+    assert lf.filter_integrator(state) == 257 * 16384 + 4096
 
 
 def test_held_integral_keeps_the_integrator():
     state = lf.filter_state(256)
-    lf.filter_edge(state, 0, 1, 0, 4, 0, 0, 0, 1)
-    assert (lf.filter_integrator(state), lf.filter_fine(state)) == (256 * 1024, 256 + 64)
+    lf.filter_edge(state, 0, 1, 0, 64, 0, 0, 0, 1)
+    assert (lf.filter_integrator(state), lf.filter_fine(state)) == (256 * 16384, 256 + 64)
     assert lf.filter_reversal(state, 1) == 1 and lf.filter_reversal(state, 0) == 0
 
 
@@ -158,7 +178,7 @@ def test_fraction_is_dithered(early, mean):
     state = lf.filter_state(256)
     fines = []
     for _ in range(64):
-        lf.filter_edge(state, early, 1, 3, 4, 0, 0, 0)
+        lf.filter_edge(state, early, 1, 3, 64, 0, 0, 0)
         fines.append(lf.filter_fine(state))
     assert np.mean(fines) == mean
     assert set(fines) == ({256, 257} if early == 0 else {255, 256})
@@ -167,20 +187,20 @@ def test_fraction_is_dithered(early, mean):
 def test_residue_cleared_by_load_reset_and_rails():
     assert lf.filter_state(256)[lf.RESIDUE] == 0
     state = lf.filter_state(256)
-    lf.filter_edge(state, 0, 1, 3, 4, 0, 0, 0)
-    assert state[lf.RESIDUE] == 256
-    lf.filter_edge(state, 0, 0, 3, 4, 0, 0, 0)
-    assert state[lf.RESIDUE] == 256
-    lf.filter_edge(state, 0, 1, 3, 4, 0, 1, 200)
+    lf.filter_edge(state, 0, 1, 3, 64, 0, 0, 0)
+    assert state[lf.RESIDUE] == 4096
+    lf.filter_edge(state, 0, 0, 3, 64, 0, 0, 0)
+    assert state[lf.RESIDUE] == 4096
+    lf.filter_edge(state, 0, 1, 3, 64, 0, 1, 200)
     assert state[lf.RESIDUE] == 0 and lf.filter_fine(state) == 200
 
     # below the bottom rail the fine code sits at 0 and no residue is kept
     state = lf.filter_state(0)
-    lf.filter_edge(state, 1, 1, 3, 4, 0, 0, 0)
+    lf.filter_edge(state, 1, 1, 3, 64, 0, 0, 0)
     assert (lf.filter_fine(state), state[lf.RESIDUE]) == (0, 0)
     state = lf.filter_state(511)
     state[lf.INTEGRATOR] = lf.INTEGRATOR_MAX
-    lf.filter_edge(state, 0, 1, 3, 4, 0, 0, 0)
+    lf.filter_edge(state, 0, 1, 3, 64, 0, 0, 0)
     assert (lf.filter_fine(state), state[lf.RESIDUE]) == (511, 0)
 
 
@@ -202,13 +222,13 @@ def test_long_run_speeds_up_the_integrator(early, sign):
 def test_acquisition_gears_never_speed_up():
     state = lf.filter_state(256)
     for _ in range(lf.SLEW_RUN + 2):
-        lf.filter_edge(state, 0, 1, 2, 1, 8, 0, 0)
-    assert lf.filter_integrator(state) == 256 * 1024 + (lf.SLEW_RUN + 2) * 64
+        lf.filter_edge(state, 0, 1, 2, 16, 8, 0, 0)
+    assert lf.filter_integrator(state) == 256 * 16384 + (lf.SLEW_RUN + 2) * 1024
 
 
 def test_load_and_hold():
     state = lf.filter_state(256)
     lf.filter_edge(state, 0, 1, 0, 0, 0, 1, 100)
-    assert (lf.filter_integrator(state), lf.filter_fine(state)) == (100 * 1024, 100)
+    assert (lf.filter_integrator(state), lf.filter_fine(state)) == (100 * 16384, 100)
     lf.filter_edge(state, 0, 0, 0, 0, 0, 0, 0)
-    assert (lf.filter_integrator(state), lf.filter_fine(state)) == (100 * 1024, 100)
+    assert (lf.filter_integrator(state), lf.filter_fine(state)) == (100 * 16384, 100)

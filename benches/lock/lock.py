@@ -65,8 +65,8 @@ OPEN_LOOP_CYCLES = 4
 RESET_RELEASE = 2e-9
 NEVER = 1e-6
 SAFE_BAND = 64
-TRACK_BETA = 32
-TRACK_ALPHA = 32
+TRACK_BETA = 512
+TRACK_ALPHA = 512
 # the reference source puts breakpoints at its edges, and the step control
 # refines every fast edge, so the cap of 100 points a DCO cycle sets the
 # oscillator's frequency error, the same in the sweep and the loop; at 50
@@ -76,7 +76,7 @@ MAX_STEP = 1 / DCO_TARGET / 100
 ERROR_PATTERN = re.compile(r"error|simulation interrupted|timestep too small|singular matrix|aborted"
                            r"|unable to open|cannot open|not found", re.IGNORECASE)
 KIT_CELLS = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
-LOGIC_SOURCES = ["rtl/loop_filter.sv", "tb/cosim/lock_logic.sv"]
+LOGIC_SOURCES = ["rtl/pll_pkg.sv", "rtl/loop_filter.sv", "tb/cosim/lock_logic.sv"]
 OSDI = "/asap7/models/osdi/bsimcmg.osdi"
 
 # the supply ramps from zero, because the powered operating point of the

@@ -36,6 +36,7 @@ LOCK_SEEDS = range(1, 201)
 LOCK_HORIZON_CYCLES = 2500
 MODEL_SEED = 1
 TRANSFER_CYCLES = loop.SHORTEST_TRANSFER
+TRANSFER_SEEDS = range(1, 9)
 SPUR_CYCLES = 4096
 REFERENCE_PERIOD = 4e-9
 PROCESSES = {"7nm_tt.pm": "tt", "7nm_ss.pm": "ss", "7nm_ff.pm": "ff"}
@@ -225,18 +226,27 @@ def run_model(params, spectra=None):
     except ValueError as error:
         raise IncompleteFigures(f"tracking gains: {error}", figures) from None
     figures.update(gain_spread=gains.spread, track_beta=gains.beta, track_alpha=gains.alpha)
+
+    # the gain servo settles from the counted beta, and every later run starts there with the servo on
+    shift = loop.C["TRACK_SHIFT_DEFAULT"]
     try:
-        bandwidth, peaking = loop.jitter_transfer(params, gains.beta, gains.alpha, MODEL_SEED, TRANSFER_CYCLES)
+        settled = loop.servo_settled(params, gains.beta, shift, MODEL_SEED)
+        transfer = loop.pooled_transfer(params, settled.beta, settled.alpha, TRANSFER_SEEDS, TRANSFER_CYCLES,
+                                        servo=True, counted=gains.beta, shift=shift)
     except ValueError as error:
         raise IncompleteFigures(f"jitter transfer: {error}", figures) from None
-    figures.update(bandwidth_mhz=bandwidth, peaking_db=peaking)
+    figures.update(servo_beta=settled.beta, servo_beta_low=settled.low, servo_beta_high=settled.high,
+                   bandwidth_mhz=transfer.bandwidth_mhz, bandwidth_spread_mhz=transfer.bandwidth_spread_mhz,
+                   peaking_db=transfer.peaking_db, peaking_spread_db=transfer.peaking_spread_db,
+                   sign_change_rate=float(sum(run.sign_change_rate for run in transfer.runs) / len(transfer.runs)))
     ramp = loop.temperature_ramp(params, MODEL_SEED)
     if ramp.lock_us is None:
         raise IncompleteFigures("the temperature ramp never locked at its start", figures)
     figures.update(slips=ramp.slips, ramp_band_moves=ramp.band_moves, ramp_unlocked_cycles=ramp.unlocked_cycles)
-    figures["spur_dbc"] = loop.spur_dbc(params, gains.beta, gains.alpha, MODEL_SEED, SPUR_CYCLES)
+    figures["spur_dbc"] = loop.spur_dbc(params, settled.beta, settled.alpha, MODEL_SEED, SPUR_CYCLES,
+                                        counted=gains.beta, shift=shift)
     try:
-        runs = jitter.jitter_by_source(params, gains.beta, gains.alpha, MODEL_SEED)
+        runs = jitter.jitter_by_source(params, settled.beta, settled.alpha, MODEL_SEED, counted=gains.beta)
     except ValueError as error:
         raise IncompleteFigures(f"random jitter: {error}", figures) from None
     figures["jitter_ps"] = runs["total"].jitter_s * 1e12
@@ -275,13 +285,14 @@ def format_figures(figures, order):
     return lines
 
 
-ORDER = ("bandwidth_mhz", "peaking_db", "lock_time_us", "unlocked_runs", "slips", "ramp_band_moves",
+ORDER = ("bandwidth_mhz", "bandwidth_spread_mhz", "peaking_db", "peaking_spread_db", "lock_time_us", "unlocked_runs", "slips", "ramp_band_moves",
          "ramp_unlocked_cycles", "spur_dbc", "jitter_ps", "jitter_dco_ps", "jitter_reference_ps",
          "jitter_detector_ps", "jitter_dividers_ps", "jitter_clock_path_ps", "jitter_loop_ps",
          "dco_pn_1mhz_dbc", "dco_flicker_corner_khz", "dco_period_jitter_fs", "isf_linearity",
          "detector_noise_ps", "divider_jitter_ps", "clock_path_jitter_ps", "lane_buffer_jitter_ps",
          "fine_dnl_codes", "fine_min_step_codes", "band_step_codes", "fine_mhz_per_code",
-         "track_beta", "track_alpha", "restart_delay_ps", "detector_offset_ps", "detector_clk_to_early_ps",
+         "track_beta", "track_alpha", "servo_beta", "servo_beta_low", "servo_beta_high", "sign_change_rate",
+         "restart_delay_ps", "detector_offset_ps", "detector_clk_to_early_ps",
          "logic_delay_ps", "blocks_cpu_s", "noise_cpu_s", "model_cpu_s")
 
 

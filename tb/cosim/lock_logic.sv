@@ -6,8 +6,8 @@ module okapi_lock_logic #(
   parameter int START_FINE = 256,
   // a start between two codes, in 1/1024 of a code above START_FINE
   parameter int START_FRACTION = 0,
-  parameter int TRACK_BETA = 32,
-  parameter int TRACK_ALPHA = 32
+  parameter int TRACK_BETA = 512,
+  parameter int TRACK_ALPHA = 512
 ) (
   input  logic       ref_clk,
   input  logic       early,
@@ -19,8 +19,8 @@ module okapi_lock_logic #(
     if (START_FINE < 0 || START_FINE > 511) $fatal(1, "START_FINE %0d is outside 0 to 511", START_FINE);
     if (START_FRACTION < 0 || START_FRACTION > 1023 || (START_FINE == 511 && START_FRACTION != 0))
       $fatal(1, "START_FRACTION %0d is outside 0 to 1023, or above code 511", START_FRACTION);
-    if (TRACK_BETA < 0 || TRACK_BETA > 2047) $fatal(1, "TRACK_BETA %0d is outside 0 to 2047", TRACK_BETA);
-    if (TRACK_ALPHA < 0 || TRACK_ALPHA > 16383) $fatal(1, "TRACK_ALPHA %0d is outside 0 to 16383", TRACK_ALPHA);
+    if (TRACK_BETA < 0 || TRACK_BETA > 32767) $fatal(1, "TRACK_BETA %0d is outside 0 to 32767", TRACK_BETA);
+    if (TRACK_ALPHA < 0 || TRACK_ALPHA > 262143) $fatal(1, "TRACK_ALPHA %0d is outside 0 to 262143", TRACK_ALPHA);
   end
 
   // power-on reset
@@ -39,8 +39,10 @@ module okapi_lock_logic #(
   logic       core_rst_n;
   logic [8:0] core_fine;
   /* verilator lint_off UNUSEDSIGNAL */
-  logic [18:0] core_integrator;
+  logic [22:0] core_integrator;
   logic        core_reversal;
+  logic        core_servo_up;
+  logic        core_servo_down;
   /* verilator lint_on UNUSEDSIGNAL */
 
   assign core_rst_n = power_on_done ? rst_n === 1'b1 : !power_on_reset;
@@ -62,14 +64,18 @@ module okapi_lock_logic #(
     .early        (early),
     .run          (decision_ready),
     .gear         (2'd3),
-    .track_beta   (11'(TRACK_BETA)),
-    .track_alpha  (14'(TRACK_ALPHA)),
+    .track_beta   (15'(TRACK_BETA)),
+    .track_alpha  (18'(TRACK_ALPHA)),
     .load         (1'b0),
     .load_fine    (9'd0),
     .hold_integral(1'b0),
+    .servo        (1'b0),
+    .servo_target (8'd0),
     .fine         (core_fine),
     .integrator   (core_integrator),
-    .reversal     (core_reversal)
+    .reversal     (core_reversal),
+    .servo_up     (core_servo_up),
+    .servo_down   (core_servo_down)
   );
 
   // the filter resets to the whole start code; when the reset is released
@@ -81,7 +87,7 @@ module okapi_lock_logic #(
       wait (power_on_done);
       forever begin
         @(posedge core_rst_n);
-        force filter.integrator = {9'(START_FINE), 10'(START_FRACTION)};
+        force filter.integrator = {9'(START_FINE), 10'(START_FRACTION), 4'd0};
         #1 release filter.integrator;
       end
     end

@@ -9,8 +9,8 @@ bench="${2:-loop_filter}"
 mkdir -p "$build"
 
 case "$bench" in
-  loop_filter) sources=("$here/tb_loop_filter.sv" "$root/rtl/loop_filter.sv") ;;
-  lock_logic)  sources=("$here/tb_lock_logic.sv" "$root/tb/cosim/lock_logic.sv" "$root/rtl/loop_filter.sv") ;;
+  loop_filter) sources=("$root/rtl/pll_pkg.sv" "$here/tb_loop_filter.sv" "$root/rtl/loop_filter.sv") ;;
+  lock_logic)  sources=("$root/rtl/pll_pkg.sv" "$here/tb_lock_logic.sv" "$root/tb/cosim/lock_logic.sv" "$root/rtl/loop_filter.sv") ;;
   *) echo "unknown bench $bench" >&2; exit 2 ;;
 esac
 

@@ -1,9 +1,9 @@
 `timescale 1ps/1ps
 
 // replays a stimulus file, one line a cycle:
-//   early run gear track_beta track_alpha load load_fine hold_integral
+//   early run gear track_beta track_alpha load load_fine hold_integral servo servo_target
 // and prints the reversal output ahead of each rising edge, then integrator
-// and fine after it
+// and fine after it, and the servo request of the edge (1 up, -1 down)
 module tb_filter_twin;
 
   localparam int PERIOD = 4000;
@@ -13,21 +13,26 @@ module tb_filter_twin;
   logic        early = 1'b0;
   logic        run = 1'b0;
   logic [1:0]  gear = 2'd0;
-  logic [10:0] track_beta = '0;
-  logic [13:0] track_alpha = '0;
+  logic [14:0] track_beta = '0;
+  logic [17:0] track_alpha = '0;
   logic        load = 1'b0;
   logic [8:0]  load_fine = '0;
   logic        hold_integral = 1'b0;
+  logic        servo = 1'b0;
+  logic [7:0]  servo_target = '0;
   logic [8:0]  fine;
   logic        reversal;
-  logic [18:0] integrator;
+  logic [22:0] integrator;
+  logic        servo_up;
+  logic        servo_down;
 
   okapi_loop_filter #(.RESET_FINE(9'd300)) dut (.*);
 
   int stimulus;
   int fields;
-  int e, r, g, b, a, l, f, h;
+  int e, r, g, b, a, l, f, h, s, t;
   logic reversal_ahead;
+  int request;
   string path;
 
   initial begin
@@ -43,21 +48,24 @@ module tb_filter_twin;
     // early changes just after the rising edge, like the detector's latch,
     // and the sequencer's inputs just after the falling edge
     while (!$feof(stimulus)) begin
-      fields = $fscanf(stimulus, "%d %d %d %d %d %d %d %d\n", e, r, g, b, a, l, f, h);
-      if (fields != 8) $fatal(1, "stimulus line with %0d fields", fields);
+      fields = $fscanf(stimulus, "%d %d %d %d %d %d %d %d %d %d\n", e, r, g, b, a, l, f, h, s, t);
+      if (fields != 10) $fatal(1, "stimulus line with %0d fields", fields);
       early = e[0];
       @(negedge clk);
       #1;
       run = r[0];
       gear = g[1:0];
-      track_beta = b[10:0];
-      track_alpha = a[13:0];
+      track_beta = b[14:0];
+      track_alpha = a[17:0];
       load = l[0];
       load_fine = f[8:0];
       hold_integral = h[0];
+      servo = s[0];
+      servo_target = t[7:0];
       #1 reversal_ahead = reversal;
+      request = servo_up ? 1 : servo_down ? -1 : 0;
       @(posedge clk);
-      #1 $display("edge %0d %0d %0d", integrator, fine, reversal_ahead);
+      #1 $display("edge %0d %0d %0d %0d", integrator, fine, reversal_ahead, request);
     end
     $display("done");
     $finish(0);
