@@ -60,11 +60,11 @@ LogicOutputs = namedtuple(
 
 
 def tracking_gains(gain_target, spread, shift):
-    """Tracking-gear beta (8 fractional bits), GAIN_TARGET / spread rounded
+    """Tracking-gear beta (8 fractional bits), 16 GAIN_TARGET / spread rounded
     half up, and alpha (14 fractional bits)."""
     if spread < 1:
         raise ValueError(f"spread {spread} must be positive")
-    quotient = (2 * (gain_target & 0xFFF) + spread) // (2 * spread)
+    quotient = (32 * (gain_target & 0xFFF) + spread) // (2 * spread)
     beta = min(max(quotient, 1), C["BETA_MAX"])
     return beta, int(tracking_alpha(beta, shift))
 

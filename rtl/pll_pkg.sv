@@ -27,7 +27,7 @@ package okapi_pll_pkg;
   localparam int RESTART_CYCLES = 2;
   localparam int DECISION_DELAY = 2;
   localparam int PULLIN_MAX = 64;
-  localparam int DIVIDE_CYCLES = 15;
+  localparam int DIVIDE_CYCLES = 19;
 
   // drift tracking
   localparam int DRIFT_LOW = 128;
@@ -46,7 +46,7 @@ package okapi_pll_pkg;
   localparam int ALPHA_MAX = 262143;
 
   // register reset values
-  localparam int GAIN_TARGET_DEFAULT = 3680;
+  localparam int GAIN_TARGET_DEFAULT = 230;
   localparam int BAND_STEP_DEFAULT = 125;
   localparam int TRACK_SHIFT_DEFAULT = 6;
   localparam int ACQ_CYCLES_DEFAULT = 32;
@@ -77,11 +77,11 @@ package okapi_pll_pkg;
   // rounded half up as (1022 * offset + spread) / (2 * spread) with
   // offset = GAIN_COUNT_TARGET - c0
   // between the clamps the offset is below the spread, so the quotient has
-  // nine bits and the numerator's top ten bits start the long division
-  function automatic logic [18:0] preset_numerator(input logic [11:0] c0, input logic [11:0] spread);
-    logic [8:0] offset;
-    offset = 9'(14'(GAIN_COUNT_TARGET) - {2'b00, c0});
-    return {offset, 10'd0} - {9'd0, offset, 1'b0} + {7'd0, spread};
+  // nine bits and the numerator's top eleven bits start the long division
+  function automatic logic [19:0] preset_numerator(input logic [11:0] c0, input logic [11:0] spread);
+    logic [9:0] offset;
+    offset = 10'(14'(GAIN_COUNT_TARGET) - {2'b00, c0});
+    return {offset, 10'd0} - {9'd0, offset, 1'b0} + {8'd0, spread};
   endfunction
 
   // one restoring step of a long division: the next remainder and quotient bit

@@ -164,17 +164,17 @@ module okapi_sequencer
   end
 
   // tracking gains from the oscillator gain
-  // beta = GAIN_TARGET / spread, rounded, and the fine preset are long
+  // beta = 16 * GAIN_TARGET / spread, rounded, and the fine preset are long
   // divisions of one quotient bit a cycle after the second gain count,
   // because a divider in a single cycle does not meet the reference period
   // at the slow corner
-  localparam int BETA_BITS = 14;
+  localparam int BETA_BITS = 18;
   localparam int PRESET_BITS = 9;
 
   logic signed [12:0] spread;
   logic [11:0]        divisor;
   logic [12:0]        beta_remainder;
-  logic [13:0]        beta_quotient;
+  logic [17:0]        beta_quotient;
   logic [12:0]        preset_remainder;
   logic [8:0]         preset_quotient;
   logic               preset_low;
@@ -183,12 +183,12 @@ module okapi_sequencer
   logic               divide_run;
   logic [13:0]        beta_next;
   logic [13:0]        preset_next;
-  logic [18:0]        numerator;
+  logic [19:0]        numerator;
   logic [14:0]        beta_gain;
   logic [8:0]         preset;
 
   assign spread      = $signed({1'b0, count_now}) - $signed({1'b0, keep_count});
-  assign beta_next   = divide_step(beta_remainder, beta_quotient[13], {divisor, 1'b0});
+  assign beta_next   = divide_step(beta_remainder, beta_quotient[17], {divisor, 1'b0});
   assign preset_next = divide_step(preset_remainder, preset_quotient[8], {divisor, 1'b0});
   assign numerator   = preset_numerator(keep_count, divisor);
 
@@ -202,19 +202,19 @@ module okapi_sequencer
       preset_low       <= 1'b0;
       preset_high      <= 1'b0;
     end else if (divide_start) begin
-      // (2 * target + spread) / (2 * spread) rounds half up
+      // (32 * target + spread) / (2 * spread) rounds half up
       divisor        <= spread[11:0];
       beta_remainder <= '0;
-      beta_quotient  <= {1'b0, gain_target, 1'b0} + {2'b00, spread[11:0]};
+      beta_quotient  <= {1'b0, gain_target, 5'd0} + {6'd0, spread[11:0]};
     end else if (divide_run) begin
       if (step <= 11'(BETA_BITS)) begin
         beta_remainder <= beta_next[13:1];
-        beta_quotient  <= {beta_quotient[12:0], beta_next[0]};
+        beta_quotient  <= {beta_quotient[16:0], beta_next[0]};
       end
 
       // the preset starts a cycle late, from the registered spread
       if (step == 11'd1) begin
-        preset_remainder <= {3'd0, numerator[18:9]};
+        preset_remainder <= {2'd0, numerator[19:9]};
         preset_quotient  <= numerator[8:0];
         preset_low       <= keep_count >= 12'(GAIN_COUNT_TARGET);
         preset_high      <= {1'b0, keep_count} + {1'b0, divisor} <= 13'(GAIN_COUNT_TARGET);
@@ -226,7 +226,9 @@ module okapi_sequencer
   end
 
   assign preset    = preset_low ? 9'd0 : preset_high ? 9'd511 : preset_quotient;
-  assign beta_gain = beta_quotient == 14'd0 ? 15'd1 : {1'b0, beta_quotient};
+  assign beta_gain = beta_quotient == 18'd0           ? 15'd1
+                   : beta_quotient > 18'(BETA_MAX)     ? 15'(BETA_MAX)
+                   :                                     15'(beta_quotient);
 
   // gain servo
   // the loop filter compares its decisions with a known dither and asks for

@@ -32,9 +32,10 @@ COLUMNS = "cycle band fine dco_en div_rstb lock cal_fail trim rdata state lol ge
 # once locked, decisions that alternate whatever the phase, so that the
 # integrator stays put: with no offset the phase holds, and with a small
 # period step it walks by less than one count a window
-HOLD_START = 980
-SLIP_START = 980
+HOLD_START = 1180
+SLIP_START = 1180
 SLIP_STEP_PS = 0.12
+SERVO_FREEZE = 4300
 
 CTRL_ENABLE = 1
 CTRL_MANUAL = 2
@@ -187,7 +188,7 @@ def scenarios():
         # the write entries keep state, so every run builds its own
         "lock": dict(
             oscillator=Oscillator(),
-            cycles=1400,
+            cycles=1600,
             schedule=combine(
                 once(at_cycle(1), "TRIM", 0x5A3),
                 once(at_cycle(2), "STATUS", 0xFFFF),
@@ -199,13 +200,22 @@ def scenarios():
             ),
         ),
         "drift_and_loss": dict(
-            oscillator=Oscillator(ramp_ps=0.0012, ramp_start=800, step_ps=3.5, step_at=2600),
-            cycles=3400,
+            oscillator=Oscillator(ramp_ps=0.0012, ramp_start=1000, step_ps=3.5, step_at=2800),
+            cycles=4000,
             schedule=combine(
                 once(at_cycle(1), "GAIN_TARGET", 4095),
                 enable(),
-                once(in_state(logic.SEARCH, after=2700), "STATUS", 0x0002, delay=5),
-                once(in_state(logic.SEARCH, after=2700), "BAND_STEP", 100, delay=9),
+                once(in_state(logic.SEARCH, after=2900), "STATUS", 0x0002, delay=5),
+                once(in_state(logic.SEARCH, after=2900), "BAND_STEP", 100, delay=9),
+            ),
+        ),
+        "servo": dict(
+            oscillator=Oscillator(),
+            cycles=SERVO_FREEZE + 2300,
+            schedule=combine(
+                enable(),
+                once(in_state(logic.LOCKED), "SERVO", 0xFF, delay=5),
+                once(at_cycle(SERVO_FREEZE), "SERVO", 0x100 | 0xFF),
             ),
         ),
         "out_of_range": dict(
@@ -215,30 +225,30 @@ def scenarios():
         ),
         "gain_failure": dict(
             oscillator=Oscillator(fine_ps=0.0),
-            cycles=600,
+            cycles=800,
             schedule=enable(),
         ),
         "stuck_detector": dict(
             oscillator=Oscillator(),
-            cycles=2100,
+            cycles=2700,
             schedule=enable(),
             detector=lambda k, early: 1,
         ),
         "held_phase": dict(
             oscillator=Oscillator(),
-            cycles=1800,
+            cycles=2000,
             schedule=enable(),
             detector=alternating(HOLD_START),
         ),
         "slow_slip": dict(
             oscillator=Oscillator(step_ps=SLIP_STEP_PS, step_at=SLIP_START),
-            cycles=1800,
+            cycles=2000,
             schedule=enable(),
             detector=alternating(SLIP_START),
         ),
         "manual_and_hold": dict(
             oscillator=Oscillator(),
-            cycles=2300,
+            cycles=3000,
             schedule=combine(
                 once(at_cycle(3), "CTRL", CTRL_ENABLE | CTRL_MANUAL),
                 once(at_cycle(20), "BAND_MANUAL", 0x3FF),
@@ -344,9 +354,9 @@ def covers_drift_and_loss(expected):
     states = states_of(expected)
     bands = column(expected, "band")
     locked = states.index(logic.LOCKED)
-    tracking = [k for k in range(locked, 2600) if states[k] in (logic.TRACK, logic.LOCKED)]
+    tracking = [k for k in range(locked, 2800) if states[k] in (logic.TRACK, logic.LOCKED)]
     assert any(bands[k] != bands[k - 1] for k in tracking[1:]), "no drift move"
-    band_steps = {row[COLUMNS.index("rdata")] for row in expected[:2600] if row[0] % 16 == logic.ADDRESSES["BAND_STEP"]}
+    band_steps = {row[COLUMNS.index("rdata")] for row in expected[:2800] if row[0] % 16 == logic.ADDRESSES["BAND_STEP"]}
     assert band_steps - {logic.C["BAND_STEP_DEFAULT"]}, "no band step learned"
     lol = column(expected, "lol")
     assert 1 in lol and lol[-1] == 0, "loss of lock not seen or not cleared"
@@ -407,6 +417,22 @@ def covers_slow_slip(expected):
     assert states[lost - 1] == logic.LOCKED and states[lost] == logic.SEARCH
 
 
+def covers_servo(expected):
+    """A target above any correlation raises beta a 32nd a window up to its
+    bound, and the freeze bit holds it."""
+    states = states_of(expected)
+    locked = states.index(logic.LOCKED)
+    assert set(states[locked:]) == {logic.LOCKED}
+    betas = [(row[0], row[COLUMNS.index("rdata")]) for row in expected
+             if row[0] % 16 == logic.ADDRESSES["BETA"] and row[0] > locked]
+    before = [beta for k, beta in betas if k < SERVO_FREEZE]
+    after = [beta for k, beta in betas if k > SERVO_FREEZE + 2]
+    steps = sorted({beta for beta in before})
+    assert len(steps) >= 3 and before == sorted(before), steps
+    assert all(high - low == max(low >> 5, 1) for low, high in zip(steps, steps[1:])), steps
+    assert len(set(after)) == 1 and after[0] == before[-1]
+
+
 def covers_failure(expected):
     assert states_of(expected)[-1] == logic.FAIL
     assert column(expected, "cal_fail")[-1] == 1
@@ -436,6 +462,7 @@ def covers_manual_and_hold(expected):
 COVERAGE = {
     "lock": covers_lock,
     "drift_and_loss": covers_drift_and_loss,
+    "servo": covers_servo,
     "out_of_range": covers_failure,
     "gain_failure": covers_failure,
     "stuck_detector": covers_stuck_detector,
@@ -446,29 +473,35 @@ COVERAGE = {
 
 
 def test_tracking_gains_arithmetic():
-    assert tracking_gains(512, 8, 6) == (64, 64)
-    assert tracking_gains(512, 8, 7) == (64, 32)
-    assert tracking_gains(512, 9, 6) == (56, 56)
-    assert tracking_gains(512, 1000, 6) == (1, 1)
-    assert tracking_gains(512, 8, 15) == (64, 1)
-    assert tracking_gains(4095, 1, 0) == (2047, 16383)
+    # 16 target / spread rounded half up: 64.0, 56.9, 12.5, 12.375, 12.625
+    assert tracking_gains(32, 8, 6) == (64, 64)
+    assert tracking_gains(32, 8, 7) == (64, 32)
+    assert tracking_gains(32, 9, 6) == (57, 57)
+    assert tracking_gains(25, 32, 6) == (13, 13)
+    assert tracking_gains(99, 128, 6) == (12, 12)
+    assert tracking_gains(101, 128, 6) == (13, 13)
+    assert tracking_gains(32, 1000, 6) == (1, 1)
+    assert tracking_gains(32, 8, 15) == (64, 1)
+    assert tracking_gains(4095, 1, 0) == (32767, 262143)
+    assert tracking_gains(1024, 1, 10) == (16384, 1024)
     with pytest.raises(ValueError):
         tracking_gains(512, 0, 6)
 
 
 def test_frequency_preset_arithmetic():
     # 511 * offset / spread, rounded half up and clamped
-    assert frequency_preset(382, 8) == 128
-    assert frequency_preset(377, 8) == 447
-    assert frequency_preset(380, 8) == 256
-    assert frequency_preset(383, 6) == 85
-    assert frequency_preset(0, 4095) == 48
-    assert frequency_preset(384, 8) == 0
-    assert frequency_preset(390, 8) == 0
-    assert frequency_preset(376, 8) == 511
-    assert frequency_preset(300, 8) == 511
+    # the count target is GAIN_COUNT_TARGET, 960
+    assert frequency_preset(958, 8) == 128
+    assert frequency_preset(953, 8) == 447
+    assert frequency_preset(956, 8) == 256
+    assert frequency_preset(959, 6) == 85
+    assert frequency_preset(0, 4095) == 120
+    assert frequency_preset(960, 8) == 0
+    assert frequency_preset(966, 8) == 0
+    assert frequency_preset(952, 8) == 511
+    assert frequency_preset(876, 8) == 511
     with pytest.raises(ValueError):
-        frequency_preset(380, 0)
+        frequency_preset(956, 0)
 
 
 def run_preset_bench(folder, text):
@@ -487,11 +520,11 @@ def run_preset_bench(folder, text):
 
 
 def test_rtl_preset_matches_twin(tmp_path):
-    pairs = [(c0, spread) for c0 in range(300, 400) for spread in range(1, 48)]
-    pairs += [(c0, spread) for c0 in (0, 1, 127, 383, 384, 385, 4095) for spread in (1, 2, 4, 385, 2047, 4095)]
+    pairs = [(c0, spread) for c0 in range(876, 976) for spread in range(1, 80)]
+    pairs += [(c0, spread) for c0 in (0, 1, 127, 959, 960, 961, 4095) for spread in (1, 2, 4, 961, 2047, 4095)]
     generator = random.Random(7)
     pairs += [(generator.randrange(4096), generator.randrange(1, 4096)) for _ in range(3000)]
-    targets = [0, 1, 92, 4095] + [generator.randrange(4096) for _ in range(12)]
+    targets = [0, 1, 230, 4095] + [generator.randrange(4096) for _ in range(12)]
     cases = [(c0, spread, targets[i % len(targets)]) for i, (c0, spread) in enumerate(pairs)]
     result = run_preset_bench(tmp_path, "".join(f"{c0} {spread} {target}\n" for c0, spread, target in cases))
     lines = result.stdout.splitlines()

@@ -232,3 +232,73 @@ def test_load_and_hold():
     assert (lf.filter_integrator(state), lf.filter_fine(state)) == (100 * 16384, 100)
     lf.filter_edge(state, 0, 0, 0, 0, 0, 0, 0)
     assert (lf.filter_integrator(state), lf.filter_fine(state)) == (100 * 16384, 100)
+
+
+def test_servo_steps_a_32nd_within_its_bounds():
+    # counted 64: bounds 16 and 512, steps of beta / 32 but at least one
+    assert lf.servo_beta(64, 64, 1) == 66
+    assert lf.servo_beta(64, 64, -1) == 62
+    assert lf.servo_beta(64, 64, 0) == 64
+    assert lf.servo_beta(20, 64, -1) == 19
+    assert lf.servo_beta(17, 64, -1) == 16
+    assert lf.servo_beta(16, 64, -1) == 16
+    assert lf.servo_beta(500, 64, 1) == 512
+    assert lf.servo_beta(512, 64, 1) == 512
+    assert lf.servo_beta(1, 1, -1) == 1 and lf.servo_beta(1, 1, 1) == 2
+    assert lf.servo_beta(8, 1, 1) == 8
+    assert lf.servo_beta(32000, 8000, 1) == 32767
+
+
+def servo_window(relation, target, beta=64):
+    """Requests over a window in the tracking gear with each decision set
+    from the dither two edges before: equal, opposite or fixed."""
+    state = lf.filter_state(256)
+    dithers, requests = [], []
+    for edge in range(lf.SERVO_WINDOW + 4):
+        dither = state[lf.LFSR] & 1
+        if relation == "fixed" or edge < 2:
+            early = 1
+        elif relation == "equal":
+            early = dithers[-2]
+        else:
+            early = 1 - dithers[-2]
+        requests.append(lf.filter_edge(state, early, 1, 3, beta, 0, 0, 0, 0, 1, target))
+        dithers.append(dither)
+    return requests
+
+
+@pytest.mark.parametrize("relation, target, asked", [("equal", 72, -1), ("opposite", 72, 1),
+                                                       ("fixed", 255, 1), ("opposite", 0, 1)])
+def test_servo_window_asks_on_its_last_sample(relation, target, asked):
+    requests = servo_window(relation, target)
+    # the first sample is taken on the third active edge
+    assert [k for k, value in enumerate(requests) if value] == [lf.SERVO_WINDOW + 1]
+    assert requests[lf.SERVO_WINDOW + 1] == asked
+
+
+def test_servo_dither_is_half_the_proportional_step():
+    quiet = lf.filter_state(256)
+    dithered = lf.filter_state(256)
+    lf.filter_edge(quiet, 0, 1, 3, 512, 0, 0, 0)
+    lf.filter_edge(dithered, 0, 1, 3, 512, 0, 0, 0, 0, 1, 72)
+    # the reset pattern's first bit is 1, so the code goes up by a code
+    assert lf.LFSR_RESET & 1 == 1
+    assert lf.filter_fine(dithered) - lf.filter_fine(quiet) == 1
+    assert lf.filter_integrator(dithered) == lf.filter_integrator(quiet)
+
+
+def test_servo_window_restarts_after_a_gear_change():
+    state = lf.filter_state(256)
+    requests = []
+    for edge in range(lf.SERVO_WINDOW + 600):
+        gear = 2 if edge == 500 else 3
+        requests.append(lf.filter_edge(state, 1, 1, gear, 64, 0, 0, 0, 0, 1, 255))
+    assert [k for k, value in enumerate(requests) if value] == [500 + lf.SERVO_WINDOW + 2]
+
+
+def test_servo_constants_follow_the_package():
+    text = (ROOT / "rtl" / "pll_pkg.sv").read_text()
+    for name in ("SERVO_WINDOW", "SERVO_SHIFT", "SERVO_LOW_SHIFT", "SERVO_HIGH_SHIFT", "FRACTION", "BETA_MAX",
+                 "ALPHA_MAX"):
+        assert f"localparam int {name} = {getattr(lf, name)};" in text, name
+    assert f"localparam int SERVO_TARGET_DEFAULT = {lf.SERVO_TARGET};" in text

@@ -14,14 +14,14 @@ module tb_preset;
   int     lines;
 
   function automatic int preset_of(input logic [11:0] first, input logic [11:0] divisor);
-    logic [18:0] numerator;
+    logic [19:0] numerator;
     logic [12:0] remainder;
     logic [8:0]  quotient;
     logic [13:0] next;
-    if (first >= 12'(LOCK_TARGET)) return 0;
-    if ({1'b0, first} + {1'b0, divisor} <= 13'(LOCK_TARGET)) return 511;
+    if (first >= 12'(GAIN_COUNT_TARGET)) return 0;
+    if ({1'b0, first} + {1'b0, divisor} <= 13'(GAIN_COUNT_TARGET)) return 511;
     numerator = preset_numerator(first, divisor);
-    remainder = {3'd0, numerator[18:9]};
+    remainder = {2'd0, numerator[19:9]};
     quotient  = numerator[8:0];
     repeat (9) begin
       next      = divide_step(remainder, quotient[8], {divisor, 1'b0});
@@ -32,18 +32,18 @@ module tb_preset;
   endfunction
 
   function automatic int beta_of(input logic [11:0] gain_target, input logic [11:0] divisor);
-    logic [11:0] remainder;
-    logic [11:0] quotient;
+    logic [12:0] remainder;
+    logic [17:0] quotient;
     logic [13:0] next;
     remainder = '0;
-    quotient  = gain_target;
-    repeat (12) begin
-      next      = divide_step({1'b0, remainder}, quotient[11], {1'b0, divisor});
-      remainder = next[12:1];
-      quotient  = {quotient[10:0], next[0]};
+    quotient  = {1'b0, gain_target, 5'd0} + {6'd0, divisor};
+    repeat (18) begin
+      next      = divide_step(remainder, quotient[17], {divisor, 1'b0});
+      remainder = next[13:1];
+      quotient  = {quotient[16:0], next[0]};
     end
-    if (quotient == 12'd0) return 1;
-    if (quotient > 12'd2047) return 2047;
+    if (quotient == 18'd0) return 1;
+    if (quotient > 18'(BETA_MAX)) return BETA_MAX;
     return int'(quotient);
   endfunction
 
