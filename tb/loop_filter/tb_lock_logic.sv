@@ -24,7 +24,7 @@ module tb_lock_logic;
     .ref_clk(ref_clk), .early(early_held), .rst_n(rst_n_held), .fine(fine_held)
   );
 
-  okapi_lock_logic #(.START_FINE(40), .TRACK_BETA(48), .TRACK_ALPHA(64)) free (
+  okapi_lock_logic #(.START_FINE(40), .TRACK_BETA(768), .TRACK_ALPHA(1024)) free (
     .ref_clk(ref_clk), .early(early_free), .rst_n(rst_n_free), .fine(fine_free)
   );
 
@@ -82,13 +82,13 @@ module tb_lock_logic;
       if (fine_held !== 9'd300) ok = 1'b0;
     end
     check(ok, "fine stays at the start code while rst_n is low");
-    check(known(held.filter.integrator) && held.filter.integrator === 19'(300 * 1024),
+    check(known(held.filter.integrator) && held.filter.integrator === 23'(300 * 16384),
           $sformatf("integrator at 300.0 in reset (%0d)", held.filter.integrator));
 
     // free instance from 40 with beta 3 and alpha 1/16, which holds on the
     // first edge because no falling edge has captured a decision yet
     // the fraction carried by the sigma-delta lifts fine to 37
-    check(fine_free === 9'(37) && free.filter.integrator === 19'(40 * 1024 - 7 * 64),
+    check(fine_free === 9'(37) && free.filter.integrator === 23'(40 * 16384 - 7 * 1024),
           $sformatf("free instance: first edge held, then seven early steps (fine %0d, integrator %0d)",
                     fine_free, free.filter.integrator));
 
@@ -100,13 +100,13 @@ module tb_lock_logic;
     #(PERIOD / 2);
     check(fine_held === 9'd300, "fine unchanged at the falling edge after release");
     next_edge();
-    check(fine_held === 9'd297 && held.filter.integrator === 19'(300 * 1024 - 32),
+    check(fine_held === 9'd297 && held.filter.integrator === 23'(300 * 16384 - 512),
           $sformatf("first edge after release steps early: fine %0d, integrator %0d",
                     fine_held, held.filter.integrator));
     early_held = 1'b0;
     next_edge();
     next_edge();
-    check(fine_held === 9'd303 && held.filter.integrator === 19'(300 * 1024 + 32),
+    check(fine_held === 9'd303 && held.filter.integrator === 23'(300 * 16384 + 512),
           $sformatf("late decisions step up: fine %0d, integrator %0d", fine_held, held.filter.integrator));
 
     rst_n_held = 1'b0;
@@ -121,22 +121,22 @@ module tb_lock_logic;
     rst_n_held = 1'b1;
     next_edge();
     early_held = 1'b1;
-    check(fine_held === 9'd300 && held.filter.integrator === 19'(300 * 1024),
+    check(fine_held === 9'd300 && held.filter.integrator === 23'(300 * 16384),
           $sformatf("release after the falling edge: first edge holds (fine %0d, integrator %0d)",
                     fine_held, held.filter.integrator));
     next_edge();
-    check(fine_held === 9'd297 && held.filter.integrator === 19'(300 * 1024 - 32),
+    check(fine_held === 9'd297 && held.filter.integrator === 23'(300 * 16384 - 512),
           $sformatf("release after the falling edge: the first edge's decision reaches fine one edge later (fine %0d)",
                     fine_held));
 
     // fractional start: whole code in reset, the fraction from the release on
-    check(fine_frac === 9'd200 && frac.filter.integrator === 19'(200 * 1024),
+    check(fine_frac === 9'd200 && frac.filter.integrator === 23'(200 * 16384),
           $sformatf("fractional start held in reset at 200.0 (fine %0d, integrator %0d)",
                     fine_frac, frac.filter.integrator));
     #(PERIOD / 4);
     rst_n_frac = 1'b1;
     #2;
-    check(fine_frac === 9'd200 && frac.filter.integrator === 19'(200 * 1024 + 256),
+    check(fine_frac === 9'd200 && frac.filter.integrator === 23'(200 * 16384 + 4096),
           $sformatf("release loads 200.25 and keeps fine at 200 (fine %0d, integrator %0d)",
                     fine_frac, frac.filter.integrator));
     // early then late decisions alternate: the proportional path cancels on
@@ -146,14 +146,14 @@ module tb_lock_logic;
       next_edge();
     end
     next_edge();
-    check(frac.filter.integrator > 19'(200 * 1024) && frac.filter.integrator < 19'(201 * 1024),
+    check(frac.filter.integrator > 23'(200 * 16384) && frac.filter.integrator < 23'(201 * 16384),
           $sformatf("fractional start: integrator stays between 200 and 201 (%0d)", frac.filter.integrator));
     rst_n_frac = 1'b0;
     #1;
-    check(frac.filter.integrator === 19'(200 * 1024), "reset again returns the integrator to 200.0");
+    check(frac.filter.integrator === 23'(200 * 16384), "reset again returns the integrator to 200.0");
     rst_n_frac = 1'b1;
     #2;
-    check(frac.filter.integrator === 19'(200 * 1024 + 256), "a second release loads the fraction again");
+    check(frac.filter.integrator === 23'(200 * 16384 + 4096), "a second release loads the fraction again");
 
     check(unknown_events == 0, $sformatf("no x or z reached fine (%0d events)", unknown_events));
 

@@ -3,7 +3,7 @@
 module tb_loop_filter;
 
   localparam int PERIOD = 4000;
-  localparam int ONE = 1024;
+  localparam int ONE = 16384;
   localparam int INTEGRATOR_MAX = 512 * ONE - 1;
   localparam real PS_PER_CODE = 0.33;
 
@@ -12,19 +12,41 @@ module tb_loop_filter;
   logic        early = 1'b0;
   logic        run = 1'b0;
   logic [1:0]  gear = 2'd0;
-  logic [10:0] track_beta = 11'd4;
-  logic [13:0] track_alpha = 14'd32;
+  logic [14:0] track_beta = 15'd64;
+  logic [17:0] track_alpha = 18'd512;
   logic        load = 1'b0;
   logic [8:0]  load_fine = 9'd256;
   logic        hold_integral = 1'b0;
+  logic        servo = 1'b0;
+  logic [7:0]  servo_target = 8'd72;
   logic [8:0]  fine;
-  logic [18:0] integrator;
+  logic [22:0] integrator;
   logic        reversal;
+  logic        servo_up;
+  logic        servo_down;
 
   int passed = 0;
   int failed = 0;
 
-  okapi_loop_filter dut (.*);
+  okapi_loop_filter dut (
+    .clk          (clk),
+    .rst_n        (rst_n),
+    .early        (early),
+    .run          (run),
+    .gear         (gear),
+    .track_beta   (track_beta),
+    .track_alpha  (track_alpha),
+    .load         (load),
+    .load_fine    (load_fine),
+    .hold_integral(hold_integral),
+    .servo        (servo),
+    .servo_target (servo_target),
+    .fine         (fine),
+    .integrator   (integrator),
+    .reversal     (reversal),
+    .servo_up     (servo_up),
+    .servo_down   (servo_down)
+  );
 
   always #(PERIOD / 2) clk = ~clk;
 
@@ -41,7 +63,7 @@ module tb_loop_filter;
   endtask
 
   task automatic expect_state(input int want_integrator, input int want_fine, input string name);
-    check(integrator === 19'(want_integrator) && fine === 9'(want_fine),
+    check(integrator === 23'(want_integrator) && fine === 9'(want_fine),
           $sformatf("%s: integrator %0d fine %0d (expected %0d, %0d)",
                     name, integrator, fine, want_integrator, want_fine));
   endtask
@@ -108,7 +130,8 @@ module tb_loop_filter;
     model_run = 0;
   endtask
 
-  task automatic model_step(input bit is_early, input int model_gear, input bit window_mean);
+  task automatic model_step(input bit is_early, input int model_gear, input bit window_mean,
+                            input int dither = 0);
     int beta;
     int alpha;
     int base;
@@ -124,7 +147,7 @@ module tb_loop_filter;
       if (model_run == 16) alpha = alpha * 4;
     end else begin
       beta = int'(track_beta) << (8 - 2 * model_gear);
-      if (beta > 2047) beta = 2047;
+      if (beta > 32767) beta = 32767;
       alpha = 4 * beta;
     end
     step_sign = is_early ? -1 : 1;
@@ -159,7 +182,7 @@ module tb_loop_filter;
     model_window_sum += sum;
     model_window_count++;
 
-    sum = sum + step_sign * beta * 64 + model_residue;
+    sum = sum + step_sign * beta * 64 + dither + model_residue;
     if (sum < 0) begin
       model_fine = 0;
       model_residue = 0;
@@ -187,8 +210,8 @@ module tb_loop_filter;
 
   // the stand-in's gain is high, so the tracking gear runs at 2 codes while
   // the acquisition gears keep their widths from a quarter code
-  function automatic logic [10:0] loop_beta(input int cycle);
-    return gear_at(cycle) == 3 ? 11'd32 : 11'd4;
+  function automatic logic [14:0] loop_beta(input int cycle);
+    return gear_at(cycle) == 3 ? 15'd512 : 15'd64;
   endfunction
 
   function automatic string settle_text(input int cycle);
@@ -237,8 +260,8 @@ module tb_loop_filter;
     closed_loop_model(lock_code, start_code, 1'b1, mean_track_start, mean_settle);
     closed_loop_model(lock_code, start_code, 1'b0, model_track_start, model_settle);
 
-    track_beta = 11'd4;
-    track_alpha = 14'd32;
+    track_beta = 15'd64;
+    track_alpha = 18'd512;
     early = 1'b0;
     preset(2'd0, start_code);
     model_preset(start_code, 0);
@@ -260,7 +283,7 @@ module tb_loop_filter;
       #1;
 
       model_step(decision, gear_at(cycle), 1'b0);
-      if (integrator !== 19'(model_integrator) || fine !== 9'(model_fine)) mismatches++;
+      if (integrator !== 23'(model_integrator) || fine !== 9'(model_fine)) mismatches++;
       if (cycle == ACQUIRE_CYCLES) track_start = codes(integrator);
       if (cycle >= ACQUIRE_CYCLES + TRACK_CYCLES - SETTLE_WINDOW && (phase > worst_phase || -phase > worst_phase))
         worst_phase = phase < 0.0 ? -phase : phase;
@@ -281,7 +304,7 @@ module tb_loop_filter;
           $sformatf("%s: phase error within %.0f ps over the last %0d cycles (worst %.2f ps)",
                     name, SETTLE_PS, SETTLE_WINDOW, worst_phase));
     run = 1'b0;
-    track_beta = 11'd4;
+    track_beta = 15'd64;
   endtask
 
   // cases
@@ -290,10 +313,12 @@ module tb_loop_filter;
     #500;
     rst_n = 1'b0;
     #500;
-    check(known({fine, integrator}), "reset: no output is X or Z");
+    check(known({fine, integrator, reversal, servo_up, servo_down}), "reset: no output is X or Z");
     check(known({dut.early_captured, dut.gear_last, dut.decision_valid, dut.early_last,
                        dut.reversals, dut.turn_last, dut.turn_previous}),
           "reset: no internal register is X or Z");
+    check(known({dut.lfsr, dut.dither_pipe, dut.dither_valid, dut.correlation, dut.samples}),
+          "reset: no servo register is X or Z");
     expect_state(256 * ONE, 256, "reset: asynchronous, before any clock edge");
     #500;
     rst_n = 1'b1;
@@ -378,7 +403,7 @@ module tb_loop_filter;
   task automatic case_saturation();
     preset(2'd0, 510);
     decide(1'b0);
-    expect_state(INTEGRATOR_MAX, 511, "saturation: top, 510 + 4 stops at 511 + 1023/1024");
+    expect_state(INTEGRATOR_MAX, 511, "saturation: top, 510 + 4 stops at 511 + 16383/16384");
     decide(1'b0);
     expect_state(INTEGRATOR_MAX, 511, "saturation: top, held with further late decisions");
     decide(1'b1);
@@ -399,18 +424,18 @@ module tb_loop_filter;
     decide(1'b1);
     expect_state(26 * ONE, 0, "saturation: fine clamps at 0 with the integrator inside");
 
-    track_beta = 11'h7ff;
-    track_alpha = 14'h3fff;
+    track_beta = 15'h7fff;
+    track_alpha = 18'h3ffff;
     preset(2'd3, 490);
     decide(1'b0);
-    expect_state(490 * ONE + 16383, 511, "saturation: largest tracking beta and alpha at the top");
+    expect_state(490 * ONE + 262143, 511, "saturation: largest tracking beta and alpha at the top");
     decide(1'b0);
     expect_state(INTEGRATOR_MAX, 511, "saturation: largest tracking alpha stops at the top");
     preset(2'd3, 10);
     decide(1'b1);
     expect_state(0, 0, "saturation: largest tracking alpha stops at the bottom");
-    track_beta = 11'd4;
-    track_alpha = 14'd32;
+    track_beta = 15'd64;
+    track_alpha = 18'd512;
     run = 1'b0;
   endtask
 
@@ -419,7 +444,7 @@ module tb_loop_filter;
     decide(1'b0);
     decide(1'b0);
     decide(1'b0);
-    expect_state(256 * ONE + 768, 261, "load: fractional integrator before the load, fine dithered");
+    expect_state(256 * ONE + 12288, 261, "load: fractional integrator before the load, fine dithered");
 
     early = 1'b0;
     load_fine = 9'd123;
@@ -428,7 +453,7 @@ module tb_loop_filter;
     load = 1'b0;
     expect_state(123 * ONE, 123, "load: overrides run and clears the fraction");
     decide(1'b1);
-    expect_state(123 * ONE - 256, 118, "load: loop continues from the loaded code");
+    expect_state(123 * ONE - 4096, 118, "load: loop continues from the loaded code");
 
     run = 1'b0;
     load_fine = 9'd400;
@@ -448,7 +473,7 @@ module tb_loop_filter;
     ok = 1'b1;
     for (int i = 0; i < 6; i++) begin
       decide(i % 2 == 0);
-      if (integrator !== 19'(264 * ONE) || fine !== 9'd328) ok = 1'b0;
+      if (integrator !== 23'(264 * ONE) || fine !== 9'd328) ok = 1'b0;
     end
     check(ok, "hold: integrator and fine held with run low");
     run = 1'b1;
@@ -470,18 +495,18 @@ module tb_loop_filter;
     expect_state(265 * ONE, 249, "gear shift: three reversals, mean of the last two (266) less alpha 1");
 
     // mean with an odd sum truncates
-    track_alpha = 14'd1;
-    track_beta = 11'd0;
+    track_alpha = 18'd1;
+    track_beta = 15'd0;
     preset(2'd3, 256);
     repeat (3) decide(1'b0);
     decide(1'b1);
     decide(1'b0);
-    track_beta = 11'd4;
+    track_beta = 15'd64;
     gear = 2'd2;
     decide(1'b0);
-    expect_state(256 * ONE + 2 + 256, 260, "gear shift: mean of 256+3/1024 and 256+2/1024 floors to 256+2/1024");
-    track_alpha = 14'd32;
-    track_beta = 11'd4;
+    expect_state(256 * ONE + 2 + 4096, 260, "gear shift: mean of 256+3/16384 and 256+2/16384 floors to 256+2/16384");
+    track_alpha = 18'd512;
+    track_beta = 15'd64;
 
     // one reversal keeps the present value
     preset(2'd1, 256);
@@ -489,14 +514,14 @@ module tb_loop_filter;
     repeat (2) decide(1'b1);
     gear = 2'd2;
     decide(1'b0);
-    expect_state(258 * ONE + 256, 262, "gear shift: one reversal keeps the present value");
+    expect_state(258 * ONE + 4096, 262, "gear shift: one reversal keeps the present value");
 
     // no reversal keeps the present value
     preset(2'd2, 256);
     repeat (5) decide(1'b0);
     gear = 2'd3;
     decide(1'b0);
-    expect_state(257 * ONE + 256 + 32, 258, "gear shift: no reversal keeps the present value");
+    expect_state(257 * ONE + 4096 + 512, 258, "gear shift: no reversal keeps the present value");
 
     // load clears the history
     preset(2'd0, 256);
@@ -529,7 +554,7 @@ module tb_loop_filter;
     decide(1'b1);
     gear = 2'd2;
     decide(1'b1);
-    expect_state(266 * ONE - 256, 261, "gear shift: gear 0 history is not used by the next shift");
+    expect_state(266 * ONE - 4096, 261, "gear shift: gear 0 history is not used by the next shift");
 
     // a change while held loads nothing
     preset(2'd0, 256);
@@ -639,8 +664,8 @@ module tb_loop_filter;
       early <= phase > 0.0;
       #1;
       if (!held) model_step(decision, 0, 1'b0);
-      if (!held && (integrator !== 19'(model_integrator) || fine !== 9'(model_fine))) mismatches++;
-      if (held && integrator !== 19'(lock_code * ONE)) mismatches++;
+      if (!held && (integrator !== 23'(model_integrator) || fine !== 9'(model_fine))) mismatches++;
+      if (held && integrator !== 23'(lock_code * ONE)) mismatches++;
       if (codes(integrator) - lock_code > worst_codes) worst_codes = codes(integrator) - lock_code;
       if (early) reversal_cycle = cycle;
     end
@@ -680,21 +705,21 @@ module tb_loop_filter;
     case_steps(2'd0, 4 * ONE, 324, 188, 288 * ONE, "gear 0 (beta 64, alpha 4)");
     case_steps(2'd1, ONE, 273, 239, 264 * ONE, "gear 1 (beta 16, alpha 1)");
     case_steps(2'd2, ONE / 4, 260, 251, 258 * ONE, "gear 2 (beta 4, alpha 1/4)");
-    track_beta = 11'd32;
-    case_steps(2'd3, 32, 258, 253, 256 * ONE + 256, "tracking (beta 2, alpha 1/32)");
-    track_beta = 11'd40;
-    track_alpha = 14'd16;
-    case_steps(2'd3, 16, 258, 253, 256 * ONE + 128, "tracking (beta 2.5, alpha 1/64)");
-    track_alpha = 14'd32;
+    track_beta = 15'd512;
+    case_steps(2'd3, 512, 258, 253, 256 * ONE + 4096, "tracking (beta 2, alpha 1/32)");
+    track_beta = 15'd640;
+    track_alpha = 18'd256;
+    case_steps(2'd3, 256, 258, 253, 256 * ONE + 2048, "tracking (beta 2.5, alpha 1/64)");
+    track_alpha = 18'd512;
 
     // acquisition gears follow the tracking beta
-    track_beta = 11'd1;
+    track_beta = 15'd16;
     case_steps(2'd0, ONE, 273, 239, 264 * ONE, "gear 0 at tracking beta 1/16 (beta 16, alpha 1)");
     case_steps(2'd1, ONE / 4, 260, 251, 258 * ONE, "gear 1 at tracking beta 1/16 (beta 4, alpha 1/4)");
-    track_beta = 11'd100;
-    case_steps(2'd0, 8188, 391, 120, 256 * ONE + 8 * 8188, "gear 0 at tracking beta 6.25 (beta clamps at 2047/16)");
-    case_steps(2'd2, 6400, 362, 149, 256 * ONE + 8 * 6400, "gear 2 at tracking beta 6.25 (beta 100, alpha 6400/1024)");
-    track_beta = 11'd4;
+    track_beta = 15'd1600;
+    case_steps(2'd0, 131068, 391, 120, 256 * ONE + 8 * 131068, "gear 0 at tracking beta 6.25 (beta clamps at 32767/256)");
+    case_steps(2'd2, 102400, 362, 149, 256 * ONE + 8 * 102400, "gear 2 at tracking beta 6.25 (beta 100, alpha 102400/16384)");
+    track_beta = 15'd64;
     case_latency();
     case_saturation();
     case_load();
