@@ -692,6 +692,205 @@ module tb_loop_filter;
           "pull-in: integrating the same error winds the integrator more than 30 codes up");
   endtask
 
+  // gain servo
+  // the bench keeps its own dither sequence, from the reset value and the
+  // polynomial, and advances it on every edge that runs with the dither on
+
+  localparam int SERVO_WINDOW = 1024;
+  localparam int REQUEST_EDGE = SERVO_WINDOW + 2;
+  localparam int DITHER_EDGES = 64;
+  localparam logic [63:0] DITHER_DECISIONS = 64'hA5C3_96E1_0F3C_5A72;
+
+  logic [15:0] lfsr_model = 16'hACE1;
+  logic [1:0]  pipe_model = 2'b00;
+
+  function automatic logic [15:0] lfsr_next(input logic [15:0] value);
+    return {value[0] ^ value[2] ^ value[3] ^ value[5], value[15:1]};
+  endfunction
+
+  function automatic int dither_of(input logic [15:0] value);
+    return value[0] ? int'(track_beta) * 32 : -int'(track_beta) * 32;
+  endfunction
+
+  task automatic servo_reset();
+    run = 1'b0;
+    rst_n = 1'b0;
+    #10;
+    rst_n = 1'b1;
+    lfsr_model = 16'hACE1;
+    pipe_model = 2'b00;
+  endtask
+
+  // one edge, with the requests sampled just ahead of it
+  task automatic servo_step(input bit is_early, output bit up, output bit down);
+    bit active;
+
+    active = servo && run && gear == 2'd3 && !load;
+    early = is_early;
+    @(posedge clk);
+    up = servo_up;
+    down = servo_down;
+    #1;
+    if (active) begin
+      pipe_model = {pipe_model[0], lfsr_model[0]};
+      lfsr_model = lfsr_next(lfsr_model);
+    end
+  endtask
+
+  // edges counted from 1 at the first with the dither on; sampling starts at
+  // edge 3, and the first agreeing samples of every window take the dither
+  // bit of two edges before as the decision, the rest its opposite
+  task automatic servo_window(input int edges, input int agreeing, output string requests);
+    bit up;
+    bit down;
+    bit opposite;
+
+    requests = "";
+    for (int edge_index = 1; edge_index <= edges; edge_index++) begin
+      opposite = edge_index >= 3 && (edge_index - 3) % SERVO_WINDOW >= agreeing;
+      servo_step(pipe_model[1] ^ opposite, up, down);
+      if (up) requests = {requests, $sformatf(" up %0d", edge_index)};
+      if (down) requests = {requests, $sformatf(" down %0d", edge_index)};
+    end
+    if (requests == "") requests = " none";
+  endtask
+
+  task automatic case_servo_dither();
+    int  trace [DITHER_EDGES];
+    int  mismatches;
+    bit  up;
+    bit  down;
+    bit  same;
+
+    servo_reset();
+    track_beta = 15'd512;
+    track_alpha = 18'd512;
+
+    // no dither outside the tracking gear, and none with run low
+    preset(2'd2, 256);
+    servo = 1'b1;
+    servo_step(1'b0, up, down);
+    expect_state(258 * ONE, 290, "servo: gear 2 adds no dither (beta 32, alpha 2)");
+    preset(2'd3, 256);
+    run = 1'b0;
+    servo_step(1'b0, up, down);
+    servo_step(1'b1, up, down);
+    expect_state(256 * ONE, 256, "servo: run low holds the code with the servo on");
+    run = 1'b1;
+
+    // dither of beta/2 = 1 code on the proportional path only
+    model_preset(256, 3);
+    mismatches = 0;
+    for (int i = 0; i < DITHER_EDGES; i++) begin
+      model_step(DITHER_DECISIONS[i], 3, 1'b0, dither_of(lfsr_model));
+      servo_step(DITHER_DECISIONS[i], up, down);
+      trace[i] = int'(integrator);
+      if (integrator !== 23'(model_integrator) || fine !== 9'(model_fine)) mismatches++;
+      if (i == 0) expect_state(256 * ONE + 512, 259, "servo: first dither is +1 code with lfsr 16'hACE1 (256 + 1/32 + 2 + 1)");
+      if (i == 1) expect_state(256 * ONE, 253, "servo: second dither is -1 code with lfsr 16'h5670 (256 - 2 - 1 + 1/32 carried)");
+    end
+    check(mismatches == 0,
+          $sformatf("servo: %0d edges follow the polynomial's dither sequence (%0d mismatched)", DITHER_EDGES, mismatches));
+
+    // the same decisions with the servo low
+    servo = 1'b0;
+    servo_reset();
+    preset(2'd3, 256);
+    model_preset(256, 3);
+    mismatches = 0;
+    same = 1'b1;
+    for (int i = 0; i < DITHER_EDGES; i++) begin
+      model_step(DITHER_DECISIONS[i], 3, 1'b0);
+      servo_step(DITHER_DECISIONS[i], up, down);
+      if (integrator !== 23'(model_integrator) || fine !== 9'(model_fine)) mismatches++;
+      if (int'(integrator) != trace[i]) same = 1'b0;
+      if (i == 0) expect_state(256 * ONE + 512, 258, "servo low: first edge has no dither (256 + 1/32 + 2)");
+      if (i == 1) expect_state(256 * ONE, 254, "servo low: second edge has no dither (256 - 2 + 1/32 carried)");
+    end
+    check(mismatches == 0, $sformatf("servo low: proportional path without dither (%0d mismatched)", mismatches));
+    check(same, "servo: the dither leaves the integrator alone");
+    run = 1'b0;
+    track_beta = 15'd64;
+  endtask
+
+  task automatic expect_requests(input string got, input string want, input string name);
+    check(got == want, $sformatf("%s: requests%s (expected%s)", name, got, want));
+  endtask
+
+  task automatic case_servo_window();
+    string requests;
+    string down_once;
+    string up_once;
+    bit    up;
+    bit    down;
+
+    down_once = $sformatf(" down %0d", REQUEST_EDGE);
+    up_once = $sformatf(" up %0d", REQUEST_EDGE);
+
+    servo_reset();
+    track_beta = 15'd512;
+    track_alpha = 18'd512;
+    servo_target = 8'd72;
+    servo = 1'b1;
+
+    preset(2'd3, 256);
+    servo_window(2 * SERVO_WINDOW + 8, SERVO_WINDOW, requests);
+    expect_requests(requests, $sformatf("%s down %0d", down_once, REQUEST_EDGE + SERVO_WINDOW),
+                    "servo: correlation +1024 asks down at the end of each window");
+    check(fine > 9'd240 && fine < 9'd272, $sformatf("servo: code stays near 256 over two windows (%0d)", fine));
+
+    preset(2'd3, 256);
+    servo_window(REQUEST_EDGE + 4, 0, requests);
+    expect_requests(requests, up_once, "servo: correlation -1024 asks up");
+
+    // 548 agreeing and 476 opposite, the last sample an opposite
+    preset(2'd3, 256);
+    servo_window(REQUEST_EDGE + 4, 548, requests);
+    expect_requests(requests, " none", "servo: correlation 72 at target 72 asks nothing");
+    servo_target = 8'd71;
+    preset(2'd3, 256);
+    servo_window(REQUEST_EDGE + 4, 548, requests);
+    expect_requests(requests, down_once, "servo: correlation 72 at target 71 asks down");
+    servo_target = 8'd73;
+    preset(2'd3, 256);
+    servo_window(REQUEST_EDGE + 4, 548, requests);
+    expect_requests(requests, up_once, "servo: correlation 72 at target 73 asks up");
+    servo_target = 8'd72;
+
+    // a gear change, a load or run low in the middle of a window restarts it
+    preset(2'd3, 256);
+    servo_window(500, SERVO_WINDOW, requests);
+    expect_requests(requests, " none", "servo: 500 edges before a gear change");
+    gear = 2'd2;
+    servo_step(1'b0, up, down);
+    gear = 2'd3;
+    servo_window(REQUEST_EDGE + 4, SERVO_WINDOW, requests);
+    expect_requests(requests, down_once, "servo: gear change restarts the window");
+
+    preset(2'd3, 256);
+    servo_window(500, SERVO_WINDOW, requests);
+    expect_requests(requests, " none", "servo: 500 edges before a load");
+    load_fine = 9'd256;
+    load = 1'b1;
+    servo_step(1'b0, up, down);
+    load = 1'b0;
+    servo_window(REQUEST_EDGE + 4, SERVO_WINDOW, requests);
+    expect_requests(requests, down_once, "servo: load restarts the window");
+
+    preset(2'd3, 256);
+    servo_window(500, SERVO_WINDOW, requests);
+    expect_requests(requests, " none", "servo: 500 edges before run low");
+    run = 1'b0;
+    servo_step(1'b0, up, down);
+    run = 1'b1;
+    servo_window(REQUEST_EDGE + 4, SERVO_WINDOW, requests);
+    expect_requests(requests, down_once, "servo: run low restarts the window");
+
+    servo = 1'b0;
+    run = 1'b0;
+    track_beta = 15'd64;
+  endtask
+
   // watchdog
   initial begin
     #(PERIOD * 20000);
@@ -729,6 +928,8 @@ module tb_loop_filter;
     case_pull_in();
     closed_loop(340.4, 256);
     closed_loop(171.6, 256);
+    case_servo_dither();
+    case_servo_window();
     case_reset_running();
 
     if (failed != 0) $fatal(1, "%0d checks failed", failed);
