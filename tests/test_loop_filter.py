@@ -67,7 +67,16 @@ def test_lock_logic_compiles_as_top_with_parameters(tmp_path):
 
 def test_loop_filter_lint(tmp_path):
     require("verilator")
-    result = run(["verilator", "--lint-only", "-Wall", str(PACKAGE), str(RTL)], cwd=tmp_path)
+    # the package holds the constants of every block, so the ones this filter
+    # leaves unused are waived in the package file only, to keep an unused
+    # parameter of the filter itself a warning
+    waiver = tmp_path / "package_waiver.vlt"
+    waiver.write_text('`verilator_config\nlint_off -rule UNUSEDPARAM -file "*/pll_pkg.sv"\n')
+    result = run(
+        ["verilator", "--lint-only", "-Wall", "--top-module", "okapi_loop_filter",
+         str(waiver), str(PACKAGE), str(RTL)],
+        cwd=tmp_path,
+    )
     log = result.stdout + result.stderr
     assert result.returncode == 0, log
     assert "%Warning" not in log and "%Error" not in log, log
@@ -86,7 +95,9 @@ def test_loop_filter_synthesis(tmp_path):
     cells = re.search(r"^\s*(\d+) cells$", stat, re.MULTILINE)
     assert cells and int(cells.group(1)) > 0, stat
 
-    # integrator 19, fine 9, turning points 2 x 19, gear 2, reversals 2,
-    # decision capture, last decision, history valid, residue 10 and run 5
+    # integrator 23, fine 9, turning points 2 x 23, gear 2, reversals 2,
+    # decision capture, last decision, history valid, residue 14 and run 5,
+    # then the servo's lfsr 16, dither pipe 2, valid 2, correlation 12 and
+    # samples 11
     flops = sum(int(count) for count in re.findall(r"^\s*(\d+)\s+\$_DFF\w*$", stat, re.MULTILINE))
-    assert flops == 88, stat
+    assert flops == 147, stat
