@@ -101,7 +101,7 @@ def filter_integrator(state):
 
 @njit(cache=True)
 def filter_integer(state):
-    """Integrator[18:10], the code the drift tracking watches."""
+    """Integrator[22:14], the code the drift tracking watches."""
     return state[INTEGRATOR] >> FRACTION
 
 

@@ -190,14 +190,18 @@ def stub_runs(monkeypatch, lock_times):
     share = {"total": 1.2, "dco": 0.9, "reference": 0.2, "detector": 0.3, "dividers": 0.4, "clock_path": 0.25,
              "loop": 0.5}
     frequency = np.linspace(0, 1.5e9, 3001)
-    monkeypatch.setattr(model_bench.jitter, "jitter_by_source", lambda params, beta, alpha, seed: {
+    monkeypatch.setattr(model_bench.jitter, "jitter_by_source", lambda params, beta, alpha, seed, counted: {
         name: Stub(jitter_s=value * 1e-12, frequency_hz=frequency, density=np.full(frequency.size, 1e-30))
         for name, value in share.items()})
-    loop = Stub(tracking_gains=lambda params, band, seed: Stub(spread=16, beta=32, alpha=32),
-                jitter_transfer=lambda params, beta, alpha, seed, cycles: (7.2, 0.4),
+    loop = Stub(C={"TRACK_SHIFT_DEFAULT": 6},
+                tracking_gains=lambda params, band, seed: Stub(spread=16, beta=32, alpha=32),
+                servo_settled=lambda params, counted, shift, seed: Stub(beta=40, alpha=40, low=38, high=42),
+                pooled_transfer=lambda params, beta, alpha, seeds, cycles, **servo: Stub(
+                    bandwidth_mhz=7.2, peaking_db=0.4, bandwidth_spread_mhz=0.8, peaking_spread_db=0.3,
+                    runs=[Stub(sign_change_rate=0.36), Stub(sign_change_rate=0.38)]),
                 lock_time_worst=lambda params, seeds, horizon: (max(lock_times), lock_times),
                 temperature_ramp=lambda params, seed: Stub(lock_us=2.9, slips=0, band_moves=5, unlocked_cycles=0),
-                spur_dbc=lambda params, beta, alpha, seed, cycles: -80.0)
+                spur_dbc=lambda params, beta, alpha, seed, cycles, **servo: -80.0)
     monkeypatch.setattr(model_bench, "loop", loop)
 
 
@@ -218,6 +222,9 @@ def test_bench_prints_every_figure(tmp_path, capsys, monkeypatch):
     assert list(lines) == list(model_bench.ORDER)
     assert float(lines["lock_time_us"]) == 2.8 and lines["unlocked_runs"] == "0"
     assert float(lines["bandwidth_mhz"]) == 7.2 and float(lines["spur_dbc"]) == -80.0
+    assert float(lines["bandwidth_spread_mhz"]) == 0.8 and float(lines["peaking_spread_db"]) == 0.3
+    assert lines["servo_beta"] == "40" and lines["track_beta"] == "32"
+    assert float(lines["sign_change_rate"]) == pytest.approx(0.37)
     assert float(lines["fine_dnl_codes"]) == 0.3 and float(lines["fine_min_step_codes"]) == 0.6
     assert float(lines["band_step_codes"]) == 180.0 and float(lines["fine_mhz_per_code"]) == pytest.approx(0.55)
     assert float(lines["logic_delay_ps"]) == pytest.approx(62.0) and float(lines["restart_delay_ps"]) == 460.0
@@ -373,7 +380,7 @@ def test_plot_bad_params_fail(tmp_path, capsys):
 def test_slipping_jitter_run_prints_the_rest_and_names_it(tmp_path, capsys, monkeypatch):
     stub_runs(monkeypatch, [2.1])
 
-    def slipped(*args):
+    def slipped(*args, **keywords):
         raise model_bench.jitter.JitterError("the loop slipped during the jitter run")
 
     monkeypatch.setattr(model_bench.jitter, "jitter_by_source", slipped)
@@ -387,10 +394,10 @@ def test_slipping_jitter_run_prints_the_rest_and_names_it(tmp_path, capsys, monk
 def test_transfer_without_corner_prints_lock_and_names_the_rest(tmp_path, capsys, monkeypatch):
     stub_runs(monkeypatch, [2.1, 2.6])
 
-    def narrow(*args):
+    def narrow(*args, **keywords):
         raise ValueError("the transfer has no -3 dB point inside the analysed band")
 
-    monkeypatch.setattr(model_bench.loop, "jitter_transfer", narrow)
+    monkeypatch.setattr(model_bench.loop, "pooled_transfer", narrow)
     assert run_main(tmp_path, monkeypatch) == 0
     captured = capsys.readouterr()
     lines = dict(line.split(" = ") for line in captured.out.splitlines())

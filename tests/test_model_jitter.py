@@ -100,6 +100,6 @@ def test_lane_jitter_grows_with_the_dco_noise():
     quiet = jitter.only(params, "dco")
     noisy = jitter.only(params, "dco")
     noisy.dco_period_jitter_s *= 4
-    small = jitter.lane_jitter(quiet, 4, 4, 1, cycles=30000).jitter_s
-    large = jitter.lane_jitter(noisy, 4, 4, 1, cycles=30000).jitter_s
+    small = jitter.lane_jitter(quiet, 64, 64, 1, cycles=30000).jitter_s
+    large = jitter.lane_jitter(noisy, 64, 64, 1, cycles=30000).jitter_s
     assert 0 < small < large

@@ -1,6 +1,7 @@
 import json
 import math
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import loop  # noqa: E402
+from model.jitter import NOISE_FIELDS  # noqa: E402
 from model.logic import C, tracking_gains as logic_gains  # noqa: E402
 from model.params import CornerParams, load_corner  # noqa: E402
 from model.tuning import Tuning  # noqa: E402
@@ -29,7 +31,7 @@ def lock_code(params):
 @pytest.mark.parametrize("lead, sign", [(20e-12, 1), (-20e-12, -1)])
 def test_tracking_run_starts_like_the_lock_bench(tt, lead, sign):
     band, fine = lock_code(tt)
-    run = loop.tracking_run(tt, band, fine, lead, 32, 32, 6, seed=1, noise=False)
+    run = loop.tracking_run(tt, band, fine, lead, 512, 512, 6, seed=1, noise=False)
     assert run.phase_error_s[0] == pytest.approx(lead, abs=1e-15)
     assert list(run.decisions[:4]) == [sign] * 4
     # the start code holds at edges 0 and 1, the first step is seen at edge 2
@@ -39,7 +41,7 @@ def test_tracking_run_starts_like_the_lock_bench(tt, lead, sign):
 
 def test_tracking_run_settles_without_noise(tt):
     band, fine = lock_code(tt)
-    run = loop.tracking_run(tt, band, fine + 2, 20e-12, 32, 32, 150, seed=1, noise=False)
+    run = loop.tracking_run(tt, band, fine + 2, 20e-12, 512, 512, 150, seed=1, noise=False)
     assert np.all(np.abs(run.phase_error_s[80:]) < 5e-12)
     assert set(run.decisions[80:]) == {1, -1}
 
@@ -75,7 +77,7 @@ def test_a_fraction_out_of_range_fails(tt):
 
 def test_tracking_run_repeats_for_a_seed(tt):
     band, fine = lock_code(tt)
-    first, again, other = (loop.tracking_run(tt, band, fine, 0.0, 8, 8, 300, seed=s) for s in (4, 4, 5))
+    first, again, other = (loop.tracking_run(tt, band, fine, 0.0, 128, 128, 300, seed=s) for s in (4, 4, 5))
     assert np.array_equal(first.phase_error_s, again.phase_error_s)
     assert np.array_equal(first.fine, again.fine)
     assert not np.array_equal(first.phase_error_s, other.phase_error_s)
@@ -135,9 +137,9 @@ def test_transfer_without_a_corner_fails():
 
 
 def test_jitter_transfer_repeats(tt):
-    first = loop.jitter_transfer(tt, 32, 32, seed=3, cycles=1 << 18)
-    again = loop.jitter_transfer(tt, 32, 32, seed=3, cycles=1 << 18)
-    other = loop.jitter_transfer(tt, 32, 32, seed=4, cycles=1 << 18)
+    first = loop.jitter_transfer(tt, 512, 512, seed=3, cycles=1 << 18)
+    again = loop.jitter_transfer(tt, 512, 512, seed=3, cycles=1 << 18)
+    other = loop.jitter_transfer(tt, 512, 512, seed=4, cycles=1 << 18)
     assert first == again
     assert other[0] == pytest.approx(first[0], rel=0.05)
     assert 20 < first[0] < 125
@@ -145,7 +147,7 @@ def test_jitter_transfer_repeats(tt):
 
 def test_jitter_transfer_refuses_a_short_run(tt):
     with pytest.raises(ValueError, match="cycles"):
-        loop.jitter_transfer(tt, 32, 32, seed=3, cycles=1 << 14)
+        loop.jitter_transfer(tt, 512, 512, seed=3, cycles=1 << 14)
 
 
 def test_modulation_spur_of_a_known_tone():
@@ -226,3 +228,46 @@ def test_a_ramp_too_fast_to_follow_slips(tt):
     run = loop.temperature_ramp(params, 1, ramp_s=8e-6)
     assert run.lock_us is not None
     assert run.slips > 0 and run.slip_edges[0] > 0
+
+
+def noise_scaled(params, factor):
+    return replace(params, **{name: getattr(params, name) * factor for name in NOISE_FIELDS if name.endswith("_s")})
+
+
+def test_servo_raises_beta_with_the_noise(tt):
+    # the bang-bang gain falls as the noise grows, so the servo must ask for more beta
+    settled = [loop.servo_settled(noise_scaled(tt, factor), 64, 6, seed=1).beta for factor in (0.5, 1.0, 2.0)]
+    assert settled[0] < settled[1] < settled[2]
+    assert settled[2] > 1.5 * settled[0]
+
+
+def test_servo_holds_its_bounds(tt):
+    band, fine = lock_code(tt)
+    run = loop.tracking_run(noise_scaled(tt, 4.0), band, fine, 0.0, 64, 64, 40000, seed=1, servo=True, counted=16)
+    assert run.betas.max() == 128 and run.betas.min() >= 64
+    fixed = loop.tracking_run(tt, band, fine, 0.0, 64, 64, 4000, seed=1, servo=True)
+    assert set(fixed.betas) == {64}
+
+
+def test_pooled_transfer_spreads_and_repeats(tt):
+    first = loop.pooled_transfer(tt, 96, 96, [1, 2], 1 << 18)
+    again = loop.pooled_transfer(tt, 96, 96, [1, 2], 1 << 18)
+    assert (first.bandwidth_mhz, first.peaking_db) == (again.bandwidth_mhz, again.peaking_db)
+    seeds = [run.bandwidth_mhz for run in first.runs]
+    assert min(seeds) - 3 * first.bandwidth_spread_mhz <= first.bandwidth_mhz <= max(seeds) + 3 * first.bandwidth_spread_mhz
+    assert first.bandwidth_spread_mhz == pytest.approx(np.std(seeds))
+    with pytest.raises(ValueError):
+        loop.pooled_transfer(tt, 96, 96, [1], 1 << 18)
+
+
+def test_pooled_transfer_of_known_low_passes():
+    # two records of one first-order loop pool to its exact -3 dB point
+    rng = np.random.default_rng(3)
+    cross = auto = 0
+    for _ in range(2):
+        source = rng.standard_normal(1 << 15)
+        frequency, c, a = loop.welch_spectra(source, first_order(source, 0.2), 512, 250e6)
+        cross, auto = cross + c, auto + a
+    bandwidth, _ = loop.bandwidth_and_peaking(frequency, loop.spectra_ratio(cross, auto))
+    exact = math.acos(1 - 0.2 ** 2 / (2 * 0.8)) / (2 * math.pi) * 250e6
+    assert bandwidth == pytest.approx(exact, rel=0.02)
