@@ -57,6 +57,8 @@ module okapi_pll_logic
   logic [9:0]  band_step;
   logic [7:0]  servo_target;
   logic        servo_freeze;
+  logic [14:0] track_beta;
+  logic [17:0] track_alpha;
   logic        lol_clear;
   logic        band_step_write;
   logic [9:0]  band_step_learned;
@@ -75,8 +77,6 @@ module okapi_pll_logic
   logic [1:0]  gear;
   logic        load;
   logic [8:0]  load_fine;
-  logic [14:0] track_beta;
-  logic [17:0] track_alpha;
   logic [8:0]  filter_fine;
   logic [22:0] integrator;
   logic        reversal;

@@ -140,22 +140,22 @@ def test_gear_sequence_rejects_garbled_input():
 
 
 def test_beta_bounds_known_answer_and_inverse_scaling():
-    assert checks.beta_bounds(512, 16.0) == (28, 36)
-    low, high = checks.beta_bounds(512, 8.0)
+    assert checks.beta_bounds(32, 16.0) == (28, 37)
+    low, high = checks.beta_bounds(32, 8.0)
     assert (low, high) == (51, 85)
     assert not low <= 32 <= high
-    low, high = checks.beta_bounds(512, 32.0)
+    low, high = checks.beta_bounds(32, 32.0)
     assert (low, high) == (15, 17)
     assert not low <= 32 <= high
 
 
 def test_beta_bounds_clamp_and_reject():
-    assert checks.beta_bounds(4095, 1.0) == (1365, 2047)
+    assert checks.beta_bounds(4095, 1.0) == (21840, 32767)
     assert checks.beta_bounds(1, 100.0) == (1, 1)
     with pytest.raises(CheckError):
-        checks.beta_bounds(512, 0.0)
+        checks.beta_bounds(32, 0.0)
     with pytest.raises(CheckError):
-        checks.beta_bounds(512, math.nan)
+        checks.beta_bounds(32, math.nan)
 
 
 # result lines

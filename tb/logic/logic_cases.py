@@ -284,7 +284,7 @@ async def drift(dut):
 
     # ramp in the direction that slows the ring, so the fine code rises
     band, fine = trace["band"][-1], trace["fine"][-1]
-    alpha = trace["track_alpha"][-1] / 1024
+    alpha = trace["track_alpha"][-1] / 16384
     fine_hz = tuning.fine_step_hz(band, fine)
     slope = (tuning.frequency(band, fine, params.temp + 1) - tuning.frequency(band, fine, params.temp - 1)) / 2
 

@@ -111,15 +111,16 @@ def gear_sequence(gears, running):
 
 
 def beta_bounds(target, spread, resolution=2):
-    """Range of the tracking beta, target // spread clamped to 1..2047, over
-    counted spreads within the resolution of the true spread."""
+    """Range of the tracking beta, 16 target / spread rounded half up and
+    clamped to 1..32767, over counted spreads within the resolution of the
+    true spread."""
     if spread <= 0 or not math.isfinite(spread):
         raise CheckError(f"spread {spread}")
     low = max(1, math.floor(spread - resolution))
     high = math.ceil(spread + resolution)
 
     def beta(value):
-        return min(max(target // value, 1), 2047)
+        return min(max((32 * target + value) // (2 * value), 1), 32767)
 
     return beta(high), beta(low)
 
