@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 RUN ?= build/run
 
-.PHONY: test logic logic-bench reset model lock lock-full blocks dco fine-bank bias cml_buf cml_div tspc_div tspc-chain bbpd crossings junctions power phases dco-bench signoff clean
+.PHONY: test logic logic-bench reset model model-noise lock lock-full blocks dco fine-bank bias cml_buf cml_div tspc_div tspc-chain bbpd crossings junctions power phases dco-bench signoff clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -19,6 +19,14 @@ reset:
 
 model:
 	signoff sim signoff/pll.toml model --corner $(CORNER)
+
+# the model with every noise input halved and doubled, on the parameters of
+# the last signoff run's model bench at tt and ss
+NOISE_PARAMS ?= $(wildcard build/signoff/pll/spec/model/tt_wire_scale_*/params_tt.json build/signoff/pll/spec/model/ss_wire_scale_*/params_ss.json)
+
+model-noise:
+	@test -n "$(NOISE_PARAMS)" || { echo "no model bench parameters: run make signoff first, or give NOISE_PARAMS" >&2; exit 1; }
+	$(PYTHON) benches/model/noise_scale.py $(NOISE_PARAMS) --out $(RUN)/model_noise/figures.json
 
 lock:
 	signoff sim signoff/pll.toml lock --corner $(CORNER)

@@ -117,6 +117,14 @@ def only(params, source):
     return replace(params, **{name: 0.0 for name in NOISE_FIELDS if name not in SOURCES[source]})
 
 
+def scaled_noise(params, factor):
+    """The parameters with every noise amplitude (the rms fields) times factor;
+    the flicker corner stays, so the flicker scales with the white part."""
+    if not factor > 0:
+        raise JitterError("a noise scale must be positive")
+    return replace(params, **{name: getattr(params, name) * factor for name in NOISE_FIELDS if name.endswith("_s")})
+
+
 def lane_jitter(params, beta, alpha, seed, cycles=JITTER_CYCLES, settle=SETTLE_CYCLES, counted=0):
     """Lane clock jitter of a locked tracking run: the dco's rising edges by
     two, each with its own white clock path and lane buffer jitter. With

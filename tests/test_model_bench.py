@@ -403,3 +403,16 @@ def test_transfer_without_corner_prints_lock_and_names_the_rest(tmp_path, capsys
     lines = dict(line.split(" = ") for line in captured.out.splitlines())
     assert float(lines["lock_time_us"]) == 2.6 and "bandwidth_mhz" not in lines
     assert "-3 dB" in captured.err
+
+
+def test_noise_scale_fails_on_a_missing_or_garbled_file(tmp_path, capsys, monkeypatch):
+    spec = importlib.util.spec_from_file_location("noise_scale", ROOT / "benches/model/noise_scale.py")
+    noise_scale = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(noise_scale)
+    garbled = tmp_path / "params_tt.json"
+    garbled.write_text("{\"corner\": \"tt\"")
+    for path in (tmp_path / "none.json", garbled):
+        monkeypatch.setattr("sys.argv", ["noise_scale.py", str(path), "--out", str(tmp_path / "out.json")])
+        assert noise_scale.main() == 1
+    assert "noise scale failed" in capsys.readouterr().err
+    assert not (tmp_path / "out.json").exists()

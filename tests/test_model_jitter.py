@@ -103,3 +103,15 @@ def test_lane_jitter_grows_with_the_dco_noise():
     small = jitter.lane_jitter(quiet, 64, 64, 1, cycles=30000).jitter_s
     large = jitter.lane_jitter(noisy, 64, 64, 1, cycles=30000).jitter_s
     assert 0 < small < large
+
+
+def test_scaled_noise_scales_every_amplitude_and_keeps_the_rest():
+    tt = load_corner("tt")
+    doubled = jitter.scaled_noise(tt, 2.0)
+    for name in jitter.NOISE_FIELDS:
+        if name.endswith("_s"):
+            assert getattr(doubled, name) == pytest.approx(2 * getattr(tt, name))
+    assert doubled.dco_flicker_corner_hz == tt.dco_flicker_corner_hz
+    assert doubled.detector_offset_s == tt.detector_offset_s and doubled.band_freq_hz == tt.band_freq_hz
+    with pytest.raises(jitter.JitterError):
+        jitter.scaled_noise(tt, 0.0)

@@ -1,7 +1,6 @@
 import json
 import math
 import sys
-from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -11,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import loop  # noqa: E402
-from model.jitter import NOISE_FIELDS  # noqa: E402
+from model.jitter import scaled_noise  # noqa: E402
 from model.logic import C, tracking_gains as logic_gains  # noqa: E402
 from model.params import CornerParams, load_corner  # noqa: E402
 from model.tuning import Tuning  # noqa: E402
@@ -230,20 +229,16 @@ def test_a_ramp_too_fast_to_follow_slips(tt):
     assert run.slips > 0 and run.slip_edges[0] > 0
 
 
-def noise_scaled(params, factor):
-    return replace(params, **{name: getattr(params, name) * factor for name in NOISE_FIELDS if name.endswith("_s")})
-
-
 def test_servo_raises_beta_with_the_noise(tt):
     # the bang-bang gain falls as the noise grows, so the servo must ask for more beta
-    settled = [loop.servo_settled(noise_scaled(tt, factor), 64, 6, seed=1).beta for factor in (0.5, 1.0, 2.0)]
+    settled = [loop.servo_settled(scaled_noise(tt, factor), 64, 6, seed=1).beta for factor in (0.5, 1.0, 2.0)]
     assert settled[0] < settled[1] < settled[2]
     assert settled[2] > 1.5 * settled[0]
 
 
 def test_servo_holds_its_bounds(tt):
     band, fine = lock_code(tt)
-    run = loop.tracking_run(noise_scaled(tt, 4.0), band, fine, 0.0, 64, 64, 40000, seed=1, servo=True, counted=16)
+    run = loop.tracking_run(scaled_noise(tt, 4.0), band, fine, 0.0, 64, 64, 40000, seed=1, servo=True, counted=16)
     assert run.betas.max() == 128 and run.betas.min() >= 64
     fixed = loop.tracking_run(tt, band, fine, 0.0, 64, 64, 4000, seed=1, servo=True)
     assert set(fixed.betas) == {64}

@@ -17,6 +17,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from closed_loop import ADDRESS, PERIOD_PS, ClosedLoop  # noqa: E402
 import logic_checks as checks  # noqa: E402
 from model.analog import Analog  # noqa: E402
+from model.filter import tracking_alpha  # noqa: E402
+from model.jitter import scaled_noise  # noqa: E402
+from model.loop import SHORTEST_TRANSFER, pooled_transfer  # noqa: E402
 from model.params import CornerParams  # noqa: E402
 from model.tuning import Tuning  # noqa: E402
 
@@ -308,12 +311,12 @@ async def drift(dut):
         if trace["band"][index] != trace["band"][index - 1]:
             moves += 1
             old, new = trace["band"][index - 1], trace["band"][index]
-            before = trace["integrator"][index - 1] >> 10
+            before = trace["integrator"][index - 1] >> package()["FRACTION"]
             learned_at = first_index(trace["band_step_write"], 1, index)
             if learned_at is None:
                 errors.append(math.inf)
                 continue
-            learned = abs((trace["integrator"][learned_at] >> 10) - before)
+            learned = abs((trace["integrator"][learned_at] >> package()["FRACTION"]) - before)
             temperature = ramp(learned_at)
             expected = abs(matching_fine(tuning, new, TARGET_HZ, temperature)
                            - matching_fine(tuning, old, TARGET_HZ, temperature))
@@ -394,11 +397,12 @@ async def start_phases(dut):
 # lol set by a frequency step and cleared by a write of 1 to STATUS[1]
 
 REGISTER_MAP = {"CTRL": 0, "BAND_MANUAL": 1, "FINE_MANUAL": 2, "ACQ_GEARS": 3, "TRACK_GEAR": 4,
-                "GAIN_TARGET": 5, "BAND_STEP": 6, "TRIM": 7, "STATUS": 8, "BAND": 9, "FINE": 10, "COUNT": 11}
+                "GAIN_TARGET": 5, "BAND_STEP": 6, "TRIM": 7, "STATUS": 8, "BAND": 9, "FINE": 10, "COUNT": 11,
+                "SERVO": 12, "BETA": 13}
 REGISTER_WIDTH = {"CTRL": 3, "BAND_MANUAL": 7, "FINE_MANUAL": 9, "ACQ_GEARS": 16, "TRACK_GEAR": 8,
-                  "GAIN_TARGET": 12, "BAND_STEP": 10, "TRIM": 4}
-READ_ONLY = ("STATUS", "BAND", "FINE", "COUNT")
-UNUSED = (12, 13, 14, 15)
+                  "GAIN_TARGET": 12, "BAND_STEP": 10, "TRIM": 4, "SERVO": 9}
+READ_ONLY = ("STATUS", "BAND", "FINE", "COUNT", "BETA")
+UNUSED = (14, 15)
 PATTERNS = (0xFFFF, 0xA5A5, 0x5A5A, 0x0000)
 
 
@@ -410,7 +414,7 @@ def reset_values():
             "TRACK_GEAR": constants["TRACK_SHIFT_DEFAULT"], "GAIN_TARGET": constants["GAIN_TARGET_DEFAULT"],
             "BAND_STEP": constants["BAND_STEP_DEFAULT"], "TRIM": constants["TRIM_DEFAULT"],
             "STATUS": 0, "BAND": constants["START_BAND"], "FINE": constants["START_FINE"], "COUNT": 0,
-            12: 0, 13: 0, 14: 0, 15: 0}
+            "SERVO": constants["SERVO_TARGET_DEFAULT"], "BETA": 1, 14: 0, 15: 0}
 
 
 async def read_all(loop):
@@ -626,3 +630,66 @@ async def gears_default(dut):
 @cocotb.test()
 async def gears_written(dut):
     await gear_case(dut, "gears_written", 20, 92)
+
+
+# gain servo: with every noise input halved or doubled the servo must bring
+# beta to a gain whose model transfer lies within 5 to 10 MHz, and a loop
+# whose servo sits at its upper bound must stay locked
+
+SERVO_CYCLES = 72000
+SERVO_SEEDS = range(1, 9)
+SERVO_BANDWIDTH_MHZ = (5.0, 10.0)
+
+
+async def servo_run(dut, params, seed, setup=()):
+    loop, start = await start_loop(dut, params, seed, setup=setup)
+    await loop.run(LOCK_LIMIT_CYCLES + 200)
+    passed, figures = lock_figures(loop, start, params)
+    await loop.run(SERVO_CYCLES)
+    trace = loop.trace
+    acquire = first_index(trace["state"], STATE["ACQUIRE"], start)
+    counted = -1 if acquire is None else trace["track_beta"][acquire]
+    locked = first_index(trace["lock"], 1, start)
+    drops = -1 if locked is None else checks.lock_drops(trace["lock"], start)
+    figures.update({"beta_counted": counted, "beta": trace["track_beta"][-1], "lock_drops": drops,
+                    "end_state": trace["state"][-1]})
+    passed = passed and counted > 0 and drops == 0 and trace["state"][-1] == STATE["LOCKED"]
+    return loop, passed, figures
+
+
+async def servo_noise_case(dut, name, factor, seed):
+    params = scaled_noise(corner("tt"), factor)
+    loop, passed, figures = await servo_run(dut, params, seed)
+    if passed:
+        beta = figures["beta"]
+        alpha = int(tracking_alpha(beta, package()["TRACK_SHIFT_DEFAULT"]))
+        transfer = pooled_transfer(params, beta, alpha, SERVO_SEEDS, SHORTEST_TRANSFER, servo=True,
+                                   counted=figures["beta_counted"])
+        figures.update(bandwidth_mhz=transfer.bandwidth_mhz, peaking_db=transfer.peaking_db)
+        low, high = SERVO_BANDWIDTH_MHZ
+        passed = low <= transfer.bandwidth_mhz <= high
+    report(name, passed, figures)
+
+
+@cocotb.test()
+async def servo_noise_half(dut):
+    await servo_noise_case(dut, "servo_noise_half", 0.5, seed=101)
+
+
+@cocotb.test()
+async def servo_noise_double(dut):
+    await servo_noise_case(dut, "servo_noise_double", 2.0, seed=102)
+
+
+@cocotb.test()
+async def servo_at_bound(dut):
+    # a GAIN_TARGET an eighth of the default counts a beta eight times too
+    # small, so the servo climbs to its upper bound and must hold the loop there
+    target = package()["GAIN_TARGET_DEFAULT"] // 8
+    loop, passed, figures = await servo_run(dut, corner("tt"), seed=103, setup=(("GAIN_TARGET", target),))
+    bound = min(figures["beta_counted"] << package()["SERVO_HIGH_SHIFT"], package()["BETA_MAX"])
+    tail = loop.trace["track_beta"][-package()["SERVO_WINDOW"]:]
+    end_error = checks.worst_error(loop.trace["phase_error"][-END_CYCLES:])
+    figures.update(beta_bound=bound, end_error_ps=end_error * 1e12)
+    passed = passed and min(tail) == max(tail) == bound and abs(end_error) <= END_ERROR_LIMIT
+    report("servo_at_bound", passed, figures)
