@@ -95,19 +95,22 @@ counts the fine gain, presets the fine code, pulls the phase in through three
 acquisition gears, tracks, and declares lock. The frequency counter runs on
 ``fcnt`` and reaches the reference domain in Gray code. After lock the loop
 follows temperature by moving the band when the integrator leaves the middle
-half of the fine range, and it learns the band step from each move.
+half of the fine range, and it learns the band step from each move. A gain
+servo sets the tracking gain from the detector's decisions while the loop
+tracks.
 
 Verilator lints the logic clean, and Yosys (``read_slang``) maps it to
-3502 ASAP7 cells with 439 flip-flops, no latch, and 415 µm² of cell area
+4453 ASAP7 cells with 537 flip-flops, no latch, and 524 µm² of cell area
 (``tests/test_logic_rtl.py``, before placement). The logic bench closes the
-loop around the model at parameters measured at each corner, and passes 18
-of 18 cases: lock at tt, ss and ff, a fine gain halved and doubled, 6 GHz
+loop around the model at parameters measured at each corner, and passes 21
+of 21 cases: lock at tt, ss and ff, a fine gain halved and doubled, 6 GHz
 below, at and above a band boundary, the temperature drift, loss of lock and
 relock after a half-period phase step, eight start phases, the register
 block, calibration failure with the oscillator out of range low and high,
 with no fine gain, and with the nearest band 100 MHz off and too short a fine
-range to reach 6 GHz, and the gear schedule at
-its default and written lengths. The reset bench leaves 0 outputs unknown after
+range to reach 6 GHz, the gear schedule at
+its default and written lengths, the gain servo with every noise input
+halved and doubled, and the servo held at its lower bound. The reset bench leaves 0 outputs unknown after
 reset (``signoff sim signoff/pll.toml logic`` and ``reset`` on this
 revision).
 
@@ -189,9 +192,9 @@ revision).
      - to GAIN, or to FAIL when the count is more than 6 from 192
    * - GAIN
      - 3
-     - counts 64 cycles at fine 0 and fine 511, divides GAIN_TARGET by the
-       spread for the tracking β and presets the fine code for 384 edges,
-       one quotient bit a cycle
+     - counts 160 cycles at fine 0 and fine 511, divides 16 GAIN_TARGET by
+       the spread for the tracking β and presets the fine code for 960
+       edges, one quotient bit a cycle
      - to ACQUIRE, or to FAIL on a spread below 4 counts
    * - ACQUIRE
      - 4
@@ -216,15 +219,41 @@ revision).
 
 A return to SEARCH is an attempt, and the fourth attempt goes to FAIL.
 
-The gears share one proportional path (β, 4 fractional bits of a fine code)
-and one integrator (α, 10 fractional bits). The tracking β is
-GAIN_TARGET / spread, where the spread is the count difference between fine
-511 and fine 0, so the tracking gear has the same loop gain in hertz at every
-corner. Gear k of acquisition uses β shifted up by 8 - 2k bits, saturated at
-2047, and α = β / 16 in fine codes. The tracking α is β / 2^ALPHA_SHIFT, 1/64 of β by
-default. In the tracking gear, 16 equal
-decisions in a row multiply α by 4 until the run breaks, so that the
-integrator can follow the temperature ramp.
+The gears share one proportional path (β, 8 fractional bits of a fine code)
+and one integrator (α, 14 fractional bits). The counted β is
+16 GAIN_TARGET / spread, rounded half up, where the spread is the count
+difference between fine 511 and fine 0 over 160 cycles, so the tracking gear
+starts with the same oscillator step in hertz at every corner. The count is
+good to ±2 of a spread of 52 to 62 counts (3.8% at worst) and the rounding
+to half of a 1/256 step (under 1% at the default β of 58 to 68), so the
+counted gain is within 4.8% at every corner. Gear k of acquisition uses β
+shifted up by 8 - 2k bits, saturated at 32767, and α = β / 16 in fine codes.
+The tracking α is β / 2^ALPHA_SHIFT, 1/64 of β by default. In the tracking
+gear, 16 equal decisions in a row multiply α by 4 until the run breaks, so
+that the integrator can follow the temperature ramp.
+
+The gain servo runs in TRACK and LOCKED, between band moves. The filter adds
+a pseudo-random dither δ = ±β/2 (a 16-bit LFSR) to the proportional path and
+compares each decision d = ±1 with the dither of two edges before, the loop's
+delay from code to decision. The detector's gain is √(2/π)/σ for an rms time
+error σ, so the correlation measures the proportional loop gain normalised to
+the noise that the detector sees:
+
+.. math::
+
+   \rho = E[d_k \, \delta_{k-2}] = \frac{1}{2} \sqrt{\frac{2}{\pi}} \frac{\beta \, t_c}{\sigma}
+
+with t_c the time step of one fine code over one reference cycle. Each window
+of 1024 decisions counts ρ, and β moves by 1/32 of itself towards
+ρ = SERVO_TARGET / 1024 (72 by default), bounded to a quarter and eight times
+the counted β and frozen during a band move. The servo therefore holds
+β t_c / σ at 0.176, a fixed loop gain per cycle, whatever σ is. The target
+was chosen from the model, which gives 7.4 to 8.2 MHz at every corner, both
+wire scales and every noise input halved and doubled with a target of 72
+(section Loop model). A GAIN_TARGET below a quarter of its default counts a β
+too small to hold lock while the servo starts, and every loss of lock counts
+it again (model twin at tt, seed 103: 6 losses at a quarter, 50 at an eighth
+in 73,000 cycles).
 
 .. list-table:: Registers (16-bit bus, address in ``reg_addr``)
    :header-rows: 1
@@ -263,8 +292,8 @@ integrator can follow the temperature ramp.
    * - 5
      - GAIN_TARGET
      - [11:0]
-     - 92
-     - tracking β times the spread, 4 fractional bits
+     - 230
+     - counted β times the spread over 16, in 1/256 of a fine code
    * - 6
      - BAND_STEP
      - [9:0]
@@ -296,6 +325,17 @@ integrator can follow the temperature ramp.
      - [11:0]
      - 0
      - last count of ``fcnt`` edges (search, gain or lock window), read only
+   * - 12
+     - SERVO
+     - [7:0] TARGET, [8] FREEZE
+     - 72, 0
+     - gain servo's correlation target per 1024 decisions; FREEZE holds β and
+       stops the dither
+   * - 13
+     - BETA
+     - [14:0]
+     - 1
+     - tracking β in use, 1/256 of a fine code, read only
 
 Loop model
 ----------
@@ -311,9 +351,14 @@ stepped-code transients through the 11 grid bands and the bands around
 code, its crossings read on a cubic, then the detector, the divider's
 restart and the code path's delay), writes them to a
 parameter file and runs the model on them. Lock time is the worst of 200
-runs from reset with fixed seeds and random start phases. The jitter
-transfer is taken in the tracking gear with 0.1 ps rms of white jitter added
-to the reference. The temperature ramp runs from -40 to 125 °C in 1 ms.
+runs from reset with fixed seeds and random start phases. The gain servo is
+first let settle for 65,536 cycles from the counted β (seed 1), and every
+later run starts from its β with the servo and dither running. The jitter
+transfer is taken in the tracking gear with 0.2 ps rms of white jitter added
+to the reference, over 8 fixed seeds of 2^18 cycles each: the bandwidth and
+peaking come from the cross and auto spectra summed over the seeds, and the
+standard deviation of the seeds' own figures is printed beside them. The
+temperature ramp runs from -40 to 125 °C in 1 ms.
 
 The model's noise is an estimate from device noise and simulated
 sensitivities (see Random jitter and phase noise): the DCO's white period
@@ -436,31 +481,68 @@ floor on the reference.
      - 13 / 13
      - 10 / 11
 
-β is in sixteenths of a fine code and α in 1/1024 of a code. The CPU
+β is in 1/256 of a fine code. The CPU
 times are those of the CI run, with every ngspice run on a core of its own.
 The block CPU was 840 s at tt in the clean-clone CI run of commit cb9ec88,
 with the band grid in 42 single-code runs and the fine curves at four
 periods a code, 494 s in that of commit 2b8e798, and 485 s with the
-junctions. With the oscillator's step capped at 100 points a
-cycle instead of 50, the ss bandwidth at wire scale 2 rose from 2.18 to
-4.45 MHz on the first noise estimate, as the gain count then set β to 4
-there.
+junctions.
 
-The bandwidth misses at every corner, and the peaking at ss and at tt with
-wire scale 1, because the bang-bang detector's gain falls as the jitter at
-its input rises, while the gain count corrects only for the oscillator's
-gain (see the design failures, where a scan of β from 4 to 9 also shows the
-one-seed transfer estimate to be too noisy to set a gain on). The fine step
-and DNL come from the bench's fine curve at both temperature ends, and the
-figure given is the worse end.
+The servo settles β at 1.4 to 1.8 times the counted β at tt and ss and 1.1
+times at ff, because the detector's gain falls with the reference, divider,
+detector and loop noise that it sees, which the gain count does not measure
+(β moves within 13% of its end value over the last quarter of the settling
+run). With the counted β alone, the bandwidth was
+2.0 to 4.8 MHz and the peaking up to 4.0 dB (clean-clone CI run of commit
+77877ab, one seed). The fine step and DNL come from the bench's fine curve at
+both temperature ends, and the figure given is the worse end.
 
-The bandwidth, peaking and spur come from one seed and follow any small
-change of the parameters. At tt, moving every band frequency by 10 ppm at
-random moved the bandwidth between 2.27 and 4.15 MHz, the peaking between
-0.84 and 1.18 dB and the spur between -164 and -178 dBc, and at ss the
-peaking moved between 2.02 and 4.74 dB (model runs by hand on the
-parameters of a ``model`` bench run at each corner). Lock time moved by 0.004
-to 0.03 µs and the random jitter by 3% under the same changes.
+The seeds' own bandwidths spread by 0.7 to 1.4 MHz (one standard deviation)
+and their peaking by 0.4 to 0.6 dB; the summed spectra average this out, and
+the pooled bandwidth rises steadily with a fixed β (model runs by hand at tt,
+ss and ff on the parameters of the clean-clone CI run of commit 77877ab: 4.1,
+7.4, 10.7 and 21.2 MHz at β of 64, 96, 128 and 192 at tt). The one-seed
+figure of earlier revisions, with a tenth of the records, was not monotonic
+in β (see the design failures).
+
+.. list-table:: Model with every noise input halved and doubled, wire scale 1 / 2 (``make model-noise`` on the block parameters of the clean-clone CI run of commit 77877ab, whose blocks this revision keeps)
+   :header-rows: 1
+
+   * - Figure
+     - tt, noise × 0.5
+     - tt, noise × 2
+     - ss, noise × 0.5
+     - ss, noise × 2
+     - ff, noise × 0.5
+     - ff, noise × 2
+   * - tracking bandwidth, MHz
+     - 7.69 / 7.46
+     - 7.83 / 7.89
+     - 7.52 / 7.37
+     - 7.82 / 7.58
+     - 7.67 / 8.23
+     - 7.73 / 7.76
+   * - jitter peaking, dB
+     - 0.83 / 0.73
+     - 0.62 / 0.48
+     - 0.77 / 0.96
+     - 0.66 / 0.80
+     - 0.74 / 0.70
+     - 0.71 / 0.67
+   * - servo's β
+     - 48 / 52
+     - 170 / 176
+     - 61 / 59
+     - 186 / 160
+     - 47 / 50
+     - 166 / 137
+   * - random jitter, ps
+     - 0.35 / 0.37
+     - 1.38 / 1.37
+     - 0.50 / 0.49
+     - 1.97 / 1.88
+     - 0.26 / 0.27
+     - 0.98 / 1.00
 
 Closed loop
 -----------

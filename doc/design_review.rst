@@ -343,8 +343,13 @@ runs to CI.
      - serious
      - More fractional bits, rounding and a longer count, so that
        quantisation and count error stay under 5%.
-     - Not built yet. It comes with the tracking-gear repairs, in the
-       sequencer and its twin.
+     - Met in the logic and the model. β has 8 fractional bits and α 14,
+       the gain is counted over 160 cycles, and β is rounded half up, so
+       that count and rounding stay within 4.8% at every corner (datasheet,
+       Logic). The RTL's long division matches the twin over 11,600 pairs
+       of count, spread and target, and the twin's arithmetic is tested
+       at spreads of 12.375, 12.5 and 12.625 and at both clamps
+       (``tests/test_logic_twin.py``).
    * - K5
      - The tracking bandwidth misses 5 to 10 MHz at every corner (1.9 to
        4.3 MHz), because the detector's noise lowers the bang-bang gain, and
@@ -353,9 +358,21 @@ runs to CI.
      - Average the transfer over several seeds and set the tracking gain
        from the decisions themselves, with the noise inputs halved and
        doubled as well.
-     - Not built yet (pending ``pll:spec:tracking_bandwidth`` and
-       ``pll:spec:jitter_peaking``). It comes with the tracking-gear
-       repairs.
+     - Met in the model, to be confirmed by the clean-clone CI run. A gain
+       servo compares the decisions with a known dither and holds the loop
+       gain normalised to the detector's noise (datasheet, Logic, with its
+       equation); RTL and twin agree bit for bit (``tests/test_model_filter.py``,
+       ``tests/test_logic_twin.py``, case ``servo``), and the loop filter's
+       testbench checks the dither and each window's request with known
+       answers. The transfer is summed over 8 seeds with the seeds' spread
+       printed (``model.bandwidth_spread_mhz``, ``model.peaking_spread_db``).
+       On this revision's model at the parameters of the CI run of commit
+       77877ab the bandwidth is 7.6 to 7.8 MHz and the peaking 0.68 to
+       0.79 dB at every corner and wire scale, and 7.4 to 8.2 MHz with
+       every noise input halved or doubled (``make model-noise``). The logic
+       bench runs the servo on the RTL with the noise halved and doubled
+       (7.8 and 7.5 MHz from the model at the RTL's β) and held at its lower
+       bound, still locked.
    * - K6
      - No device has a junction area, so no transistor figure includes
        source or drain junction capacitance, and with estimated areas the

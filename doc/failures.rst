@@ -356,7 +356,7 @@ Lock declared on a slowly slipping loop
    now sums the window errors since lock and drops lock when the sum leaves
    ±2 (a slip is 6 counts).
 
-Tracking bandwidth low with the device-noise estimate (open)
+Tracking bandwidth low with the device-noise estimate
    The gain count sets the tracking β from the oscillator's gain alone, but
    the detector's gain falls as the jitter at its input rises. On the first
    noise estimate (the DCO's thermal period jitter from its power, 63 fs at
@@ -384,7 +384,43 @@ Tracking bandwidth low with the device-noise estimate (open)
    β 6, 2.42 at 7, 7.90 at 8), and ff gives 3.99 and 7.93 MHz at wire
    scales 1 and 2 at the same β, so the transfer estimate of one seed is
    too noisy to choose a gain on; its spread over seeds has to come down
-   before the gain target can be set. GAIN_TARGET stays at 92.
+   before the gain target can be set.
+
+   Fixed by the gain servo. The transfer is now summed over 8 seeds of
+   2^18 cycles with 0.2 ps of perturbation, which rises steadily with β, and
+   a servo on the correlation of a ±β/2 dither with the decisions two edges
+   later holds the proportional gain normalised to the detector's noise. A
+   study of the servo in the model, on the parameters of the clean-clone CI
+   run of commit 77877ab, put the bandwidth at 5.9 to 7.3 MHz with a target
+   of 64 per 1024 decisions and 7.9 to 9.1 MHz with 80, over every corner,
+   wire scale and noise scale of 0.5, 1 and 2, so the target is 72. The
+   sign-change rate of the decisions was studied first and set aside: it
+   saturates near 0.38 with β and falls again past the start of peaking (ff
+   with the noise halved read 0.38 to 0.40 at every β from 2 to 6
+   sixteenths, over 3 to 13 MHz), so no rate target holds the bandwidth.
+
+Gain arithmetic overflowed its words
+   With the gain count lengthened to 160 cycles, the preset's offset (960
+   edges less the count at fine 0) no longer fitted 9 bits, and the RTL
+   gave a preset of 238 where the twin gave 510 (c0 = 0, spread 961). The
+   first rounded β dividend, 32 GAIN_TARGET plus the spread, needed 18 bits
+   and was held in 17 (GAIN_TARGET 4095, spread 36 gave β 1). Both were
+   found by the RTL-against-twin test of the dividers, and the words were
+   widened (offset 10 bits, dividend 18 bits, one more quotient step).
+
+GAIN_TARGET could not raise the gain
+   With β in 1/256 of a code and the count over 160 cycles, GAIN_TARGET as
+   β times the spread needed 3680 by default in a 12-bit register, so it
+   could raise the gain by 11% at most, and the logic twin's drift case,
+   which writes 4095 for a fast tracking gear, lost lock in the ramp.
+   GAIN_TARGET now counts in sixteenths of the old unit (β = 16 GAIN_TARGET
+   / spread, default 230), which again spans 18 times the default.
+
+Servo loop flagged as combinational
+   The sequencer's next-state block read the filter's servo request, which
+   itself depends on the sequencer's ``servo`` output from the same block,
+   and Verilator reported circular logic. The request now updates β in the
+   register stage, after the next-state block.
 
 Planted fault read as a crash
    With the fine bank reversed, the model bench printed the lock time at

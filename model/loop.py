@@ -472,6 +472,20 @@ def count_slips(differences):
     return int(np.sum(np.abs(steps))), [int(i) for i in where]
 
 
+def peak_locked_error(errors, lock, period=REFERENCE_PERIOD_S):
+    """Largest phase error magnitude over the edges with lock high; an edge
+    with no divider edge within half a period counts as half a period."""
+    errors = np.asarray(errors, dtype=float)
+    lock = np.asarray(lock)
+    if errors.shape != lock.shape or errors.ndim != 1:
+        raise ValueError("phase errors and lock samples must match")
+    if not np.any(lock):
+        raise ValueError("lock never high")
+    held = np.abs(errors[lock.astype(bool)])
+    held[~np.isfinite(held)] = period / 2
+    return float(held.max())
+
+
 @dataclass
 class RampRun:
     slips: int
@@ -483,6 +497,7 @@ class RampRun:
     final_state: int
     slip_edges: list = field(default_factory=list)
     move_edges: list = field(default_factory=list)
+    peak_error_s: float = math.nan
 
 
 def temperature_ramp(params, seed, ramp_s=1e-3, start_c=-40.0, end_c=125.0, registers=None,
@@ -500,6 +515,7 @@ def temperature_ramp(params, seed, ramp_s=1e-3, start_c=-40.0, end_c=125.0, regi
     lock_edge = None
     moves = lost = 0
     move_edges, differences = [], []
+    locked_errors, locked_flags = [], []
     band = None
     fdiv_total = 0
     j = 0
@@ -522,6 +538,10 @@ def temperature_ramp(params, seed, ramp_s=1e-3, start_c=-40.0, end_c=125.0, regi
                 lost += 1
         band = out.band
         result = model.cycle(out.band, out.fine, out.dco_en, out.div_rstb, temperature=temperature)
+        if lock_edge is not None:
+            # the error at the next edge, while the lock flag presented here holds
+            locked_errors.append(result.phase_error_s)
+            locked_flags.append(out.lock)
         early, next_early = next_early, result.early
         counts = [counts[1], counts[2], result.fcnt_total]
 
@@ -533,7 +553,8 @@ def temperature_ramp(params, seed, ramp_s=1e-3, start_c=-40.0, end_c=125.0, regi
         j += 1
     slips, slip_edges = count_slips(differences)
     slip_edges = [edge + lock_edge for edge in slip_edges]
-    return RampRun(slips=slips, band_moves=moves,
+    peak = peak_locked_error(locked_errors, locked_flags) if any(locked_flags) else math.nan
+    return RampRun(slips=slips, band_moves=moves, peak_error_s=peak,
                    lock_us=None if lock_edge is None else lock_edge * REFERENCE_PERIOD_S * 1e6,
                    unlocked_cycles=lost, cycles=j, end_band=out.band, final_state=out.state,
                    slip_edges=slip_edges, move_edges=move_edges)

@@ -200,7 +200,8 @@ def stub_runs(monkeypatch, lock_times):
                     bandwidth_mhz=7.2, peaking_db=0.4, bandwidth_spread_mhz=0.8, peaking_spread_db=0.3,
                     runs=[Stub(sign_change_rate=0.36), Stub(sign_change_rate=0.38)]),
                 lock_time_worst=lambda params, seeds, horizon: (max(lock_times), lock_times),
-                temperature_ramp=lambda params, seed: Stub(lock_us=2.9, slips=0, band_moves=5, unlocked_cycles=0),
+                temperature_ramp=lambda params, seed: Stub(lock_us=2.9, slips=0, band_moves=5, unlocked_cycles=0,
+                                                              peak_error_s=31e-12),
                 spur_dbc=lambda params, beta, alpha, seed, cycles, **servo: -80.0)
     monkeypatch.setattr(model_bench, "loop", loop)
 
@@ -225,6 +226,7 @@ def test_bench_prints_every_figure(tmp_path, capsys, monkeypatch):
     assert float(lines["bandwidth_spread_mhz"]) == 0.8 and float(lines["peaking_spread_db"]) == 0.3
     assert lines["servo_beta"] == "40" and lines["track_beta"] == "32"
     assert float(lines["sign_change_rate"]) == pytest.approx(0.37)
+    assert float(lines["ramp_peak_error_ps"]) == pytest.approx(31.0)
     assert float(lines["fine_dnl_codes"]) == 0.3 and float(lines["fine_min_step_codes"]) == 0.6
     assert float(lines["band_step_codes"]) == 180.0 and float(lines["fine_mhz_per_code"]) == pytest.approx(0.55)
     assert float(lines["logic_delay_ps"]) == pytest.approx(62.0) and float(lines["restart_delay_ps"]) == 460.0

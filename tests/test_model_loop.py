@@ -266,3 +266,13 @@ def test_pooled_transfer_of_known_low_passes():
     bandwidth, _ = loop.bandwidth_and_peaking(frequency, loop.spectra_ratio(cross, auto))
     exact = math.acos(1 - 0.2 ** 2 / (2 * 0.8)) / (2 * math.pi) * 250e6
     assert bandwidth == pytest.approx(exact, rel=0.02)
+
+
+def test_peak_locked_error_reads_only_locked_edges():
+    errors = [50e-12, -3e-12, 7e-12, -9e-12, 40e-12]
+    assert loop.peak_locked_error(errors, [0, 1, 1, 1, 0]) == pytest.approx(9e-12)
+    assert loop.peak_locked_error(errors[::-1], [0, 1, 1, 1, 0]) == pytest.approx(9e-12)
+    assert loop.peak_locked_error([1e-12, math.nan], [1, 1]) == pytest.approx(2e-9)
+    for lock in ([1, 1, 1], [0, 0, 0, 0, 0]):
+        with pytest.raises(ValueError):
+            loop.peak_locked_error(errors, lock)

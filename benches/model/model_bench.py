@@ -242,7 +242,8 @@ def run_model(params, spectra=None):
     ramp = loop.temperature_ramp(params, MODEL_SEED)
     if ramp.lock_us is None:
         raise IncompleteFigures("the temperature ramp never locked at its start", figures)
-    figures.update(slips=ramp.slips, ramp_band_moves=ramp.band_moves, ramp_unlocked_cycles=ramp.unlocked_cycles)
+    figures.update(slips=ramp.slips, ramp_band_moves=ramp.band_moves, ramp_unlocked_cycles=ramp.unlocked_cycles,
+                   ramp_peak_error_ps=ramp.peak_error_s * 1e12)
     figures["spur_dbc"] = loop.spur_dbc(params, settled.beta, settled.alpha, MODEL_SEED, SPUR_CYCLES,
                                         counted=gains.beta, shift=shift)
     try:
@@ -286,7 +287,7 @@ def format_figures(figures, order):
 
 
 ORDER = ("bandwidth_mhz", "bandwidth_spread_mhz", "peaking_db", "peaking_spread_db", "lock_time_us", "unlocked_runs", "slips", "ramp_band_moves",
-         "ramp_unlocked_cycles", "spur_dbc", "jitter_ps", "jitter_dco_ps", "jitter_reference_ps",
+         "ramp_unlocked_cycles", "ramp_peak_error_ps", "spur_dbc", "jitter_ps", "jitter_dco_ps", "jitter_reference_ps",
          "jitter_detector_ps", "jitter_dividers_ps", "jitter_clock_path_ps", "jitter_loop_ps",
          "dco_pn_1mhz_dbc", "dco_flicker_corner_khz", "dco_period_jitter_fs", "isf_linearity",
          "detector_noise_ps", "divider_jitter_ps", "clock_path_jitter_ps", "lane_buffer_jitter_ps",

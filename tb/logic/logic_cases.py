@@ -683,11 +683,13 @@ async def servo_noise_double(dut):
 
 @cocotb.test()
 async def servo_at_bound(dut):
-    # a GAIN_TARGET an eighth of the default counts a beta eight times too
-    # small, so the servo climbs to its upper bound and must hold the loop there
-    target = package()["GAIN_TARGET_DEFAULT"] // 8
-    loop, passed, figures = await servo_run(dut, corner("tt"), seed=103, setup=(("GAIN_TARGET", target),))
-    bound = min(figures["beta_counted"] << package()["SERVO_HIGH_SHIFT"], package()["BETA_MAX"])
+    # four times the default GAIN_TARGET counts a beta four times too large
+    # and the halved noise asks for less still, so the servo comes down to its
+    # lower bound, a quarter of the counted beta, and must hold the loop there
+    target = 4 * package()["GAIN_TARGET_DEFAULT"]
+    loop, passed, figures = await servo_run(dut, scaled_noise(corner("tt"), 0.5), seed=103,
+                                            setup=(("GAIN_TARGET", target),))
+    bound = max(figures["beta_counted"] >> package()["SERVO_LOW_SHIFT"], 1)
     tail = loop.trace["track_beta"][-package()["SERVO_WINDOW"]:]
     end_error = checks.worst_error(loop.trace["phase_error"][-END_CYCLES:])
     figures.update(beta_bound=bound, end_error_ps=end_error * 1e12)
