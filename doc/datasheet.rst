@@ -224,9 +224,9 @@ and one integrator (α, 14 fractional bits). The counted β is
 16 GAIN_TARGET / spread, rounded half up, where the spread is the count
 difference between fine 511 and fine 0 over 160 cycles, so the tracking gear
 starts with the same oscillator step in hertz at every corner. The count is
-good to ±2 of a spread of 52 to 62 counts (3.8% at worst) and the rounding
-to half of a 1/256 step (under 1% at the default β of 58 to 68), so the
-counted gain is within 4.8% at every corner. Gear k of acquisition uses β
+good to ±2 of a spread of 51 to 63 counts (3.9% at worst) and the rounding
+to half of a 1/256 step (0.9% at worst at the counted β of 58 to 72 of the
+CI run), so the counted gain is within 4.8% at every corner. Gear k of acquisition uses β
 shifted up by 8 - 2k bits, saturated at 32767, and α = β / 16 in fine codes.
 The tracking α is β / 2^ALPHA_SHIFT, 1/64 of β by default. In the tracking
 gear, 16 equal decisions in a row multiply α by 4 until the run breaks, so
@@ -367,7 +367,7 @@ jitter and flicker corner from the ring's impulse sensitivity and
 and lane buffer from ``.noise`` at their switching points, and a -150 dBc/Hz
 floor on the reference.
 
-.. list-table:: Model figures, wire scale 1 / 2 (clean-clone CI run of commit 77877ab, block and noise parameters from transistors)
+.. list-table:: Model figures, wire scale 1 / 2 (clean-clone CI run of commit 32dd58b, block and noise parameters from transistors)
    :header-rows: 1
 
    * - Figure
@@ -377,19 +377,29 @@ floor on the reference.
      - ff
    * - tracking bandwidth (``model.bandwidth_mhz``)
      - 5 to 10 MHz
-     - 2.41 / 2.20
-     - 2.09 / 2.02
-     - 4.75 / 4.75
+     - 7.62 / 7.74
+     - 7.81 / 7.67
+     - 7.84 / 7.67
    * - jitter peaking (``model.peaking_db``)
      - at most 1.0 dB
-     - 1.13 / 0.96
-     - 3.79 / 3.98
-     - 0.63 / 0.49
+     - 0.72 / 0.79
+     - 0.75 / 0.79
+     - 0.68 / 0.69
+   * - seeds' spread of the bandwidth (``model.bandwidth_spread_mhz``)
+     - 
+     - 1.06 / 1.27
+     - 1.40 / 1.41
+     - 0.65 / 0.71
+   * - seeds' spread of the peaking (``model.peaking_spread_db``)
+     - 
+     - 0.43 / 0.51
+     - 0.49 / 0.61
+     - 0.40 / 0.43
    * - lock time from reset (``model.lock_time_us``)
      - at most 4.0 µs
-     - 2.92 / 2.95
-     - 2.92 / 2.96
-     - 2.89 / 2.90
+     - 3.70 / 3.70
+     - 3.68 / 3.69
+     - 3.66 / 3.67
    * - slips in the temperature ramp (``model.slips``)
      - 0
      - 0 / 0
@@ -400,16 +410,21 @@ floor on the reference.
      - 11 / 11
      - 7 / 7
      - 17 / 17
+   * - largest phase error with ``lock`` high in the ramp, ps (``model.ramp_peak_error_ps``)
+     - 
+     - 127 / 128
+     - 137 / 134
+     - 117 / 119
    * - reference spur (``model.spur_dbc``, stretch)
      - at most -35 dBc
-     - -167 / -179
-     - -175 / -182
-     - -168 / -172
+     - -167 / -173
+     - -179 / -160
+     - -164 / -179
    * - random jitter, 10 kHz to 100 MHz (``model.jitter_ps``)
      - at most 4.0 ps at ss
-     - 0.80 / 0.81
-     - 1.68 / 1.67
-     - 0.52 / 0.53
+     - 0.67 / 0.69
+     - 0.98 / 0.95
+     - 0.51 / 0.51
    * - DCO white period jitter, estimate
      - 
      - 54.5 fs / 54.5 fs
@@ -440,11 +455,21 @@ floor on the reference.
      - 0.690 / 0.685
      - 0.759 / 0.771
      - 0.616 / 0.615
-   * - tracking β (α equal), set by the gain count
+   * - counted β (α equal), 1/256 of a code
      - 
-     - 4 / 4
-     - 3 / 3
-     - 4 / 4
+     - 66 / 67
+     - 60 / 58
+     - 72 / 72
+   * - servo's β after 65,536 cycles, 1/256 of a code
+     - 
+     - 102 / 94
+     - 106 / 94
+     - 78 / 79
+   * - decisions' sign-change rate
+     - 
+     - 0.361 / 0.371
+     - 0.367 / 0.336
+     - 0.373 / 0.377
    * - divider restart delay, ps
      - 
      - 450 / 481
@@ -467,19 +492,19 @@ floor on the reference.
      - 32 / 35
    * - CPU of the block runs, s
      - 
-     - 485 / 530
-     - 399 / 402
-     - 509 / 509
+     - 469 / 476
+     - 379 / 378
+     - 438 / 452
    * - CPU of the noise runs, s
      - 
-     - 116 / 125
-     - 112 / 111
-     - 105 / 130
+     - 103 / 100
+     - 101 / 94
+     - 107 / 104
    * - CPU of the model, s
      - 
-     - 13 / 13
-     - 13 / 13
-     - 10 / 11
+     - 17 / 17
+     - 17 / 18
+     - 18 / 17
 
 β is in 1/256 of a fine code. The CPU
 times are those of the CI run, with every ngspice run on a core of its own.
@@ -1024,7 +1049,7 @@ of 256 locked reference cycles dumped from an Icarus run of that netlist
 (``tb/power``). The estimate counts pin capacitance only, because the logic
 is not placed yet.
 
-.. list-table:: Power at tt, wire scale 1 / 2 (clean-clone CI run of commit 77877ab)
+.. list-table:: Power at tt, wire scale 1 / 2 (clean-clone CI run of commit 32dd58b)
    :header-rows: 1
 
    * - Block
@@ -1053,18 +1078,22 @@ is not placed yet.
      - 0.0009 / 0.0011 mW
    * - logic (estimate)
      - 1.5 mW
-     - 0.245 / 0.245 mW
+     - 0.323 / 0.323 mW
    * - total (``power.total_mw``)
      - at most 20 mW
-     - 5.03 / 5.05 mW
+     - 5.11 / 5.12 mW
 
 The ``power`` row is met with 15 mW to spare. The bias block takes 0.42 mW
 against its 0.3 mW line of the architecture's budget: its core runs at four
 times the first cut's current on stacked devices, so that threshold
 mismatch no longer starves it (Design failures, Bias core starved by
 mismatch); the other lines leave 11 mW of the budget unused. Each job took
-195 to 203 s of CPU in the CI run. The junctions raised the total by 0.03 mW
-(5.00 / 5.01 mW in the run of commit 2b8e798), mostly in ``c2d``.
+174 s of CPU in the clean-clone CI run of commit 32dd58b, whose analog
+lines are those of the run of commit 77877ab to the last digit given, since
+the blocks did not change. The junctions raised the total by
+0.03 mW (5.00 / 5.01 mW in the run of commit 2b8e798), mostly in ``c2d``,
+and the gain servo's registers and dither raised the logic's estimate from
+0.245 to 0.323 mW.
 
 Random jitter and phase noise
 -----------------------------
@@ -1101,7 +1130,7 @@ periodogram of a 40,000-cycle locked run of the tracking gear with fixed
 seeds. Each share is a run with that source alone, so the shares do not add
 in quadrature to the total (the bang-bang loop is not linear).
 
-.. list-table:: Jitter estimates, wire scale 1 / 2 (model, noise inputs from transistors; clean-clone CI run of commit 77877ab)
+.. list-table:: Jitter estimates, wire scale 1 / 2 (model, noise inputs from transistors; clean-clone CI run of commit 32dd58b)
    :header-rows: 1
 
    * - Figure
@@ -1110,32 +1139,32 @@ in quadrature to the total (the bang-bang loop is not linear).
      - ss
    * - ``jitter_ps``, 10 kHz to 100 MHz
      - at most 4.0 ps
-     - 0.80 / 0.81
-     - 1.68 / 1.67
+     - 0.67 / 0.69
+     - 0.98 / 0.95
    * - DCO alone
      - 2.0 ps
-     - 0.70 / 0.71
-     - 1.73 / 1.66
+     - 0.67 / 0.68
+     - 1.00 / 1.06
    * - reference alone
      - 0.6 ps with detector and dividers
-     - 0.20 / 0.21
-     - 0.21 / 0.21
+     - 0.23 / 0.23
+     - 0.26 / 0.25
    * - detector alone
      -
-     - 0.20 / 0.21
-     - 0.24 / 0.26
+     - 0.22 / 0.22
+     - 0.29 / 0.33
    * - dividers alone
      -
-     - 0.24 / 0.24
-     - 0.28 / 0.21
+     - 0.27 / 0.29
+     - 0.41 / 0.24
    * - converter, CML divider and lane buffer alone
      - 0.5 ps
-     - 0.18 / 0.21
-     - 0.22 / 0.23
+     - 0.20 / 0.21
+     - 0.26 / 0.26
    * - limit cycle and fine steps, no device noise
      - 1.5 ps
-     - 0.16 / 0.22
-     - 0.21 / 0.22
+     - 0.19 / 0.22
+     - 0.25 / 0.25
    * - DCO phase noise at 1 MHz, free running
      -
      - -91.9 / -91.9 dBc/Hz
@@ -1150,20 +1179,21 @@ in quadrature to the total (the bang-bang loop is not linear).
      - 77.9 / 77.5 fs
    * - noise CPU, one job
      -
-     - 116 / 125 s
-     - 112 / 111 s
+     - 103 / 100 s
+     - 101 / 94 s
 
-``random_jitter`` is met at ss with 2.32 ps to spare. The added sampling
+``random_jitter`` is met at ss with 3.02 ps to spare. The added sampling
 noise at the detector (detector, divider and clock path, 0.5 to 0.9 ps rms)
-lowers the bang-bang gain, which the gain count does not correct, so the
-tracking bandwidth falls to about 2 MHz at every corner (see the loop model
-and the design failures). The ff figures are in the loop model's table.
+lowers the bang-bang gain, and the gain servo raises β to make up for it, so
+the tracking bandwidth stays near 7.7 MHz (see the loop model). Against the
+run of commit 77877ab, where the bandwidth was about 2 MHz, the total fell
+from 1.68 to 0.98 ps at ss. The ff figures are in the loop model's table.
 
 .. image:: plots/phase_noise_ss.png
 
 The plot is drawn by ``benches/noise/plot.py`` from the spectra that the
 ``model`` bench wrote at ss and wire scale 1 in the clean-clone CI run of
-commit 77877ab.
+commit 32dd58b.
 
 Crossings
 ---------
@@ -1572,12 +1602,10 @@ above. A row that is not met stands in ``signoff/pending`` with its reason.
        the bias and converter were re-sized
    * - ``lock_time``, ``temperature_ramp``, ``reference_spur``
      - met at tt, ss and ff, wire scales 1 and 2 (model)
-   * - ``tracking_bandwidth``
-     - missed at tt, ss and ff at both wire scales with the device-noise
-       estimate (model, CI run of commit 77877ab)
-   * - ``jitter_peaking``
-     - missed at ss at both wire scales and at tt with wire scale 1, met
-       at tt with wire scale 2 and at ff (model, CI run of commit 77877ab)
+   * - ``tracking_bandwidth``, ``jitter_peaking``
+     - met at tt, ss and ff at both wire scales with the device-noise
+       estimate and the gain servo (model, CI run of commit 32dd58b), and with
+       every noise input halved and doubled (``make model-noise``)
    * - ``fine_monotonic`` (the project's row of design review C1)
      - met at tt, ss and ff, wire scales 1 and 2 (transistor sweeps in the
        ``model`` bench)

@@ -29,14 +29,16 @@ synthesisable SystemVerilog clocked from the reference.
 
 Every analog block exists as transistors, and the whole logic is in
 SystemVerilog: band search by frequency count, fine-gain count, fine preset,
-geared acquisition, tracking with a sigma-delta fine code, drift tracking
-across bands, lock and loss-of-lock detection, and a register block. An
+geared acquisition, tracking with a sigma-delta fine code, a gain servo that
+sets the tracking gain from the detector's decisions, drift tracking across
+bands, lock and loss-of-lock detection, and a register block. An
 edge-by-edge loop model in Python takes the blocks' figures from transistor
 runs at each corner and runs the same logic through a bit-exact twin. The
 loop locks in the model at every corner and both wire scales. With its
 noise estimated from device noise and simulated sensitivities, the random
-jitter at the slow corner is within the specification, but the tracking
-bandwidth falls to about 2 MHz, below the specification's 5 MHz. The DCO
+jitter at the slow corner is within the specification, and the gain servo
+holds the tracking bandwidth near 7.7 MHz with under 1 dB of peaking at
+every corner, also with every noise input halved or doubled. The DCO
 covers 5.0 to 7.0 GHz with overlapping bands at every corner, temperature
 end and wire scale, and the power at the typical corner is a quarter of the
 limit. Over 16 mismatch seeds the lane spacing and the lane swings are
@@ -56,7 +58,7 @@ open item stands in `signoff/pending` with its reason.
 
 ## Results
 
-Figures come from the clean-clone CI run of commit 77877ab (`signoff run`),
+Figures come from the clean-clone CI run of commit 32dd58b (`signoff run`),
 each bench on transistors at the corner and the wire scale, with source and
 drain junctions on every device, and the model on block parameters measured
 the same way. Each cell gives wire scale 1 / wire scale 2, and the worst of
@@ -70,24 +72,32 @@ simulated sensitivities.
 | smallest band overlap in 5 to 7 GHz, % of a step | at least 0 | 193 / 148 | 115 / 82 | 348 / 277 |
 | lane spacing error, worst of 16 seeds, ps | at most 3.0 | 2.29 / 2.33 | 2.65 / 2.67 | 2.27 / 2.18 |
 | lane swing spread, worst of 16 seeds, % | at most 10 | 0.23 / 0.26 | 0.76 / 0.79 | 0.33 / 0.34 |
-| power, mW | at most 20 | 5.03 / 5.05 | – / – | – / – |
-| tracking bandwidth, MHz | 5 to 10 | **2.41** / **2.20** | **2.09** / **2.02** | **4.75** / **4.75** |
-| jitter peaking, dB | at most 1.0 | **1.13** / 0.96 | **3.79** / **3.98** | 0.63 / 0.49 |
-| lock time from reset, worst of 200 runs, µs | at most 4.0 | 2.92 / 2.95 | 2.92 / 2.96 | 2.89 / 2.90 |
-| random jitter 10 kHz to 100 MHz, ps (estimate) | at most 4.0 | – / – | 1.68 / 1.67 | – / – |
+| power, mW | at most 20 | 5.11 / 5.12 | – / – | – / – |
+| tracking bandwidth, MHz | 5 to 10 | 7.62 / 7.74 | 7.81 / 7.67 | 7.84 / 7.67 |
+| jitter peaking, dB | at most 1.0 | 0.72 / 0.79 | 0.75 / 0.79 | 0.68 / 0.69 |
+| lock time from reset, worst of 200 runs, µs | at most 4.0 | 3.70 / 3.70 | 3.68 / 3.69 | 3.66 / 3.67 |
+| random jitter 10 kHz to 100 MHz, ps (estimate) | at most 4.0 | – / – | 0.98 / 0.95 | – / – |
 | cycle slips in the -40 to 125 °C ramp | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | smallest fine step, mean steps | at least 0.25 | 0.92 / 0.93 | 0.96 / 0.98 | 0.91 / 0.91 |
-| reference spur, dBc (stretch) | at most -35 | -167 / -179 | -175 / -182 | -168 / -172 |
+| reference spur, dBc (stretch) | at most -35 | -167 / -173 | -179 / -160 | -164 / -179 |
 
-Misses are in bold. The bandwidth, peaking and spur come from one seed of
-the model and move with any small change of its inputs (see the datasheet,
-Loop model): the peaking at tt and wire scale 1 read 0.50 dB in the run of
-commit 2b8e798, before the junctions, and 1.13 dB here. Against that run
-the junctions moved the lane spacing up by 0.3 to 0.6 ps and the DCO's top
-frequency down by 2 to 5% at tt and ff (the ring's fixed load was cut to
-keep the slow corner's top, 7.63 against 7.64 GHz). The logic bench (`signoff sim signoff/pll.toml logic`) passes
-18 of 18 cases with 0 failures, and the reset bench gives 0 unknown outputs
-after reset.
+Every row above is met. The bandwidth and peaking come from the jitter
+transfer summed over 8 seeds, with the gain servo settled from the counted
+gain; the seeds' own bandwidths spread by 0.7 to 1.4 MHz (datasheet, Loop
+model). With every noise input halved or doubled the bandwidth stays within
+7.4 to 8.2 MHz and the peaking under 1 dB at every corner (`make
+model-noise`, datasheet). The longer gain count that the servo's start
+needs added 0.75 µs to the lock time, which leaves 0.3 µs of margin. The
+DCO, lane and lock rows are those of the run of commit 77877ab to the last
+digit, since the blocks did not change. The logic bench (`signoff sim
+signoff/pll.toml logic`) passes 21 of 21 cases with 0 failures, and the
+reset bench gives 0 unknown outputs after reset.
+
+A drift move still runs the widest gear with `lock` high: the largest phase
+error while `lock` is high in the -40 to 125 °C ramp is 117 to 137 ps
+(`model.ramp_peak_error_ps`), against the 10 ps lock window. That repair,
+and the `lock` bench at the product's own gain, are open in
+`signoff/pending`.
 
 The `lock` bench runs the two-run form in CI, since the whole settling on
 transistors takes 41 to 54 minutes of CPU a corner. In the clean-clone CI
@@ -113,8 +123,9 @@ and 20.4 ps.
 The tuning plots (`doc/plots/tuning_*.png`) are drawn by
 `benches/model/plot.py` from the model bench's parameter files at wire
 scale 1, the lock plot by `benches/lock/plot.py` from the lock bench's
-`cycles.csv` at tt, and the phase noise plot by `benches/noise/plot.py`,
-all from the clean-clone CI run of commit 77877ab. The block figures, the logic's
+`cycles.csv` at tt, both from the clean-clone CI run of commit 77877ab, and
+the phase noise plot by `benches/noise/plot.py` from that of commit
+32dd58b. The block figures, the logic's
 ports and registers and each figure's run are in the datasheet
 (`doc/datasheet.rst`).
 
@@ -141,6 +152,7 @@ which CI prints.
 | `make lock CORNER=tt` | the closed-loop `lock` bench at one corner, two-run form (`signoff sim`) |
 | `make lock-full CORNER=tt` | the same bench with the whole settling on transistors, about an hour of one core |
 | `make model CORNER=tt` | the `model` bench at one corner, both wire scales (`signoff sim`) |
+| `make model-noise` | the model with every noise input halved and doubled, on the parameters of the last `make signoff` at tt and ss (`NOISE_PARAMS` to name others) |
 | `make logic-bench` | the self-checking logic bench around the model, in Icarus |
 | `make reset` | the logic's reset bench in Icarus |
 | `make logic` | the loop filter's Icarus testbenches |
@@ -156,19 +168,25 @@ which CI prints.
 
 ## CI time and CPU
 
-`time bash .ci/run` on a clean clone of commit 77877ab, with an empty HOME
-and a copy of the shared documents beside it, on 8 cores, took 42 min 38 s
-of wall and 229.2 minutes of CPU (227.6 user and 1.5 system), 3.82
-CPU-hours, and ended SIGNOFF OPEN with 19 of the 24 specification items
+`time bash .ci/run` on a clean clone of commit 32dd58b, with an empty HOME
+and a copy of the shared documents beside it, on 8 cores, took 41 min 16 s
+of wall and 223.4 minutes of CPU (222.0 user and 1.4 system), 3.72
+CPU-hours, and ended SIGNOFF OPEN with 21 of the 24 specification items
 met, everything else on `signoff/pending`, and the three planted faults
-caught. The tests gave 723 passed and 1 expected failure in 38 s. The
-benches took 2121 s of wall and the faults 395 s. That is over the aim of
+caught. The tests gave 739 passed and 1 expected failure in 45 s. The
+benches took 2030 s of wall and the faults 398 s. That is over the aim of
 30 minutes and 3 CPU-hours and within 45 minutes and 4 CPU-hours. On a
 machine of 2 cores the same run would take about its CPU time divided by
-two, 115 minutes, against the 120 minutes after which a landing is
+two, 112 minutes, against the 120 minutes after which a landing is
 refused, so the next benches must be paid for with cuts.
 
-The junctions added 22.6 minutes of CPU against the run of commit 2b8e798
+The gain servo added about 5 s of CPU a `model` job (17 to 18 s of model
+against 10 to 13) and about 2 minutes to the logic bench. The `lock` bench,
+which did not change, took 4351 s (1252, 1469 and 1630 s at tt, ss and ff)
+against 4812 s in the run of commit 77877ab, with the same figures; its
+start placement alone moved from 643 to 964 s a corner to 576 to 818 s.
+
+In the run of commit 77877ab the junctions added 22.6 minutes of CPU against the run of commit 2b8e798
 (3.44 CPU-hours, 36 min 28 s), nearly all in the `lock` bench, which took
 4812 s against 3661 s. Its start placement took 643 to 964 s a corner
 (443 to 646 s before), because the oscillator's point runs now read the
@@ -193,9 +211,9 @@ The two circuit faults run one point each. `band_weight` is aimed at
 rows with the specification's limits at tt, 125 °C and wire scale 1 (the
 `dco` bench) and at tt and wire scale 1 (the `model` bench). The rows that
 they stand for, `band_overlap` and `lock_time`, are still judged at every
-corner and point. In the run of commit 77877ab `band_weight` gave an overlap of
+corner and point. In the run of commit 32dd58b `band_weight` gave an overlap of
 -100% (bands 63 and 64 out of order), `fine_polarity` a lock time of 10 µs
-with all 200 runs unlocked, and `gear_stuck` 11 failed cases of the logic
+with all 200 runs unlocked, and `gear_stuck` 14 failed cases of the logic
 bench.
 
 The CPU budget was cut from the clean-clone run of commit a249323 to that
