@@ -316,8 +316,8 @@ runs to CI.
      - Start from zero phase error with a frequency step of at least twice
        the proportional step, take the peak after the start cycle, and
        compare the model with the transistor cycles as well.
-     - Not built yet. It comes with the tracking-gear repairs, in the
-       ``lock`` bench.
+     - Not built yet (pending ``lock_bench_product_gain``). It comes with
+       the tracking-gear repairs, in the ``lock`` bench.
    * - K2
      - The transistor loop never runs the product's tracking gear: the
        ``lock`` bench fixes β = α = 32 sixteenths, 8 to 11 times the gain that
@@ -325,8 +325,8 @@ runs to CI.
      - serious
      - Run the settling run and the transistor check at the β and α that
        the logic derives at the corner, and print the decisions' statistics.
-     - Not built yet. It comes with the tracking-gear repairs, in the
-       ``lock`` bench.
+     - Not built yet (pending ``lock_bench_product_gain``). It comes with
+       the tracking-gear repairs, in the ``lock`` bench.
    * - K3
      - A drift move while LOCKED runs gear 0 with ``lock`` high, and the
        first move at ss starts 55 codes off, so a lane sees tens of ps for
@@ -335,8 +335,12 @@ runs to CI.
      - Learn BAND_STEP before the first move, keep moves in the narrow
        gears, and print the ramp's peak phase error while ``lock`` is high
        as a model figure with a project row.
-     - Not built yet. It comes with the tracking-gear repairs, in the
-       sequencer, its twin and the ``model`` bench.
+     - Not built yet (pending ``hitless_band_moves``). The model now prints
+       the figure, ``model.ramp_peak_error_ps``: 117 to 137 ps at tt, ss and
+       ff in the clean-clone CI run of commit 32dd58b. Learning BAND_STEP
+       from a count of the neighbouring band in GAIN would add 164 cycles
+       (0.66 µs) to a lock time of 3.70 µs against 4.0 µs, so the repair
+       needs time taken from elsewhere in the sequence first.
    * - K4
      - The tracking gain is quantised in 25 to 33% steps, and the spread
        count moves β between 3 and 4 with the start phase alone.
@@ -358,7 +362,7 @@ runs to CI.
      - Average the transfer over several seeds and set the tracking gain
        from the decisions themselves, with the noise inputs halved and
        doubled as well.
-     - Met in the model, to be confirmed by the clean-clone CI run. A gain
+     - Met. A gain
        servo compares the decisions with a known dither and holds the loop
        gain normalised to the detector's noise (datasheet, Logic, with its
        equation); RTL and twin agree bit for bit (``tests/test_model_filter.py``,
@@ -366,9 +370,10 @@ runs to CI.
        testbench checks the dither and each window's request with known
        answers. The transfer is summed over 8 seeds with the seeds' spread
        printed (``model.bandwidth_spread_mhz``, ``model.peaking_spread_db``).
-       On this revision's model at the parameters of the CI run of commit
-       77877ab the bandwidth is 7.6 to 7.8 MHz and the peaking 0.68 to
-       0.79 dB at every corner and wire scale, and 7.4 to 8.2 MHz with
+       In the clean-clone CI run of commit 32dd58b the bandwidth is 7.6 to
+       7.8 MHz and the peaking 0.68 to 0.79 dB at every corner and wire
+       scale (``tracking_bandwidth`` and ``jitter_peaking`` met), and 7.4
+       to 8.2 MHz with
        every noise input halved or doubled (``make model-noise``). The logic
        bench runs the servo on the RTL with the noise halved and doubled
        (7.8 and 7.5 MHz from the model at the RTL's β) and held at its lower
@@ -430,5 +435,6 @@ runs to CI.
      - serious
      - Hold the transistor cycles to the settling run's trajectory within a
        stated tolerance, with the code moving the right way.
-     - Not built yet. It comes with the tracking-gear repairs, in
-       ``benches/lock/measure.py`` and its tests.
+     - Not built yet (pending ``lock_bench_product_gain``). It comes with
+       the tracking-gear repairs, in ``benches/lock/measure.py`` and its
+       tests.
