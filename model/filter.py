@@ -155,13 +155,10 @@ def filter_edge(state, early_captured, run, gear, track_beta, track_alpha, load,
     # servo: a dither of half the proportional step, and the decision two
     # edges after it
     dither_active = servo != 0 and run != 0 and gear == 3 and load == 0
-    lfsr = state[LFSR]
     dither = 0
     request = 0
-    sample = False
-    correlation_next = 0
-    window_end = False
     if dither_active:
+        lfsr = state[LFSR]
         dither = (beta << 5) if (lfsr & 1) else -(beta << 5)
         sample = (state[DITHER_VALID] >> 1) & 1 == 1
         older = (state[DITHER_PIPE] >> 1) & 1
@@ -172,7 +169,6 @@ def filter_edge(state, early_captured, run, gear, track_beta, track_alpha, load,
                 request = -1
             elif correlation_next < (servo_target & 0xFF):
                 request = 1
-    if dither_active:
         state[LFSR] = (((lfsr ^ (lfsr >> 2) ^ (lfsr >> 3) ^ (lfsr >> 5)) & 1) << 15) | (lfsr >> 1)
         state[DITHER_PIPE] = ((state[DITHER_PIPE] << 1) & 2) | (lfsr & 1)
         state[DITHER_VALID] = ((state[DITHER_VALID] << 1) & 2) | 1

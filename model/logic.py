@@ -9,7 +9,8 @@ import re
 from collections import namedtuple
 from pathlib import Path
 
-from .filter import FRACTION, filter_edge, servo_beta, tracking_alpha, filter_fine, filter_integrator, filter_reversal, filter_state
+from .filter import (FRACTION, filter_edge, filter_fine, filter_integrator, filter_reversal, filter_state, servo_beta,
+                     tracking_alpha)
 
 PACKAGE = Path(__file__).resolve().parents[1] / "rtl" / "pll_pkg.sv"
 

@@ -236,10 +236,6 @@ TRANSFER_PERTURBATION_S = 0.2e-12
 TRANSFER_SETTLE = 2000
 
 
-def lock_fine(tuning, band):
-    return int(np.argmin([abs(tuning.frequency(band, c) - TARGET_HZ) for c in range(512)]))
-
-
 def jitter_transfer_detail(params, beta, alpha, seed, cycles, perturbation_s=TRANSFER_PERTURBATION_S,
                            segment=TRANSFER_SEGMENT, smooth=TRANSFER_SMOOTH, settle=TRANSFER_SETTLE, band=None,
                            servo=False, counted=0, shift=C["TRACK_SHIFT_DEFAULT"]):
@@ -254,7 +250,7 @@ def jitter_transfer_detail(params, beta, alpha, seed, cycles, perturbation_s=TRA
     if band is None:
         band, fine = tuning.lock_code(TARGET_HZ)
     else:
-        fine = lock_fine(tuning, band)
+        fine = int(np.argmin([abs(tuning.frequency(band, c) - TARGET_HZ) for c in range(512)]))
     rng = np.random.default_rng(seed)
     total = settle + cycles
     perturbation = perturbation_s * rng.standard_normal(total + 1)
@@ -317,15 +313,11 @@ class ServoRun:
     betas: np.ndarray = field(repr=False)
 
 
-def servo_settled(params, counted, shift, seed, cycles=SERVO_SETTLE, band=None):
+def servo_settled(params, counted, shift, seed, cycles=SERVO_SETTLE):
     """Beta and alpha where the gain servo leaves the locked tracking gear
     after cycles, from the counted beta; low and high are the least and
     largest beta over the last quarter of the run."""
-    tuning = Tuning(params)
-    if band is None:
-        band, fine = tuning.lock_code(TARGET_HZ)
-    else:
-        fine = lock_fine(tuning, band)
+    band, fine = Tuning(params).lock_code(TARGET_HZ)
     alpha = int(tracking_alpha(counted, shift))
     run = tracking_run(params, band, fine, 0.0, counted, alpha, cycles, seed, servo=True, counted=counted,
                        shift=shift)
