@@ -103,6 +103,8 @@ class LogicTwin:
         self.sample = 0
         self.code_fine = C["START_FINE"]
         self.pulling = 0
+        self.probing = 0
+        self.returning = 0
         self.good_windows = 0
         self.window_marked = 0
         self.window_error = 0
@@ -112,6 +114,8 @@ class LogicTwin:
         self.moving = 0
         self.move_down = 0
         self.move_timer = 0
+        self.move_run = 0
+        self.escalated = 0
         self.fine_before = 0
         self.dco_en = 0
         self.div_rstb = 0
@@ -190,18 +194,19 @@ class LogicTwin:
         acq = self.values["ACQ_GEARS"] & 0xFF
         span = self.values["ACQ_GEARS"] >> 8
         if self.state == ACQUIRE:
+            if self.probing:
+                for gear in range(3):
+                    if step <= (gear + 1) * C["PROBE_CYCLES"]:
+                        return gear
+                return 2
             if self.pulling:
                 return 0
-            for gear in range(3):
-                if step < RUN_START + (gear + 1) * acq:
-                    return gear
-            return 3
+            if self.returning:
+                return 1 if step < RUN_START + C["PROBE_CYCLES"] else 2
+            return 0
         if self.state in (TRACK, LOCKED):
-            if not self.moving:
-                return 3
-            for gear in range(3):
-                if move_step <= (gear + 1) * span:
-                    return gear
+            if self.moving and move_step <= span:
+                return 1 if self.escalated else 2
             return 3
         return 0
 
@@ -248,6 +253,8 @@ class LogicTwin:
             learned = self.fine_before - fine_int
         else:
             learned = fine_int - self.fine_before
+        fine_down = fine_int - band_step if fine_int >= band_step else 0
+        fine_up = min(fine_int + band_step, 511)
 
         nxt = {}
         run = 0
@@ -265,7 +272,7 @@ class LogicTwin:
         if state == FAIL or hold:
             pass
         elif not enable or manual:
-            nxt.update(state=RESET, timer=0, lock=0)
+            nxt.update(state=RESET, timer=0, lock=0, probing=0, returning=0)
             if enable:
                 nxt.update(dco_en=1, div_rstb=1, band=values["BAND_MANUAL"], code_fine=values["FINE_MANUAL"])
             else:
@@ -327,15 +334,33 @@ class LogicTwin:
                 nxt["timer"] = step
                 if step == C["RESTART_CYCLES"]:
                     nxt["div_rstb"] = 1
-                run = int(step >= RUN_START)
+                run = int(self.probing or step >= RUN_START)
 
                 # pull-in until the first reversal, then the gear schedule from its start
                 if self.pulling:
                     if run and (reversal or step == RUN_START + C["PULLIN_MAX"] - 1):
                         nxt.update(pulling=0, timer=RUN_START - 1)
-                elif step >= RUN_START + 3 * acq:
-                    nxt.update(state=TRACK, timer=0, sample=count_ref, good_windows=0,
-                               window_marked=0, dwell=0, dwell_high=0, moving=0)
+                elif self.probing:
+                    # back from the probe to the code acquired in gear 0, with a pull-in and
+                    # gears 1 and 2; the step is learned once both codes have settled
+                    if step == 3 * C["PROBE_CYCLES"]:
+                        load = 1
+                        load_fine = self.fine_before
+                        nxt.update(timer=RUN_START - 1, probing=0, returning=1, pulling=1,
+                                   move_down=1 - self.move_down, fine_before=fine_int,
+                                   band=self.band + 1 if self.move_down else self.band - 1)
+                elif self.returning:
+                    if step >= RUN_START + C["PROBE_CYCLES"] + acq:
+                        band_step_write = int(1 <= learned <= 1023)
+                        nxt.update(state=TRACK, timer=0, sample=count_ref, good_windows=0,
+                                   window_marked=0, dwell=0, dwell_high=0, moving=0, returning=0)
+                elif step >= RUN_START + acq:
+                    # probe the neighbouring band towards the middle of the fine range
+                    down = self.band != 0 and (self.band == 127 or fine_int >= C["START_FINE"])
+                    load = 1
+                    load_fine = fine_down if down else fine_up
+                    nxt.update(timer=0, probing=1, move_down=int(down), fine_before=fine_int,
+                               band=self.band - 1 if down else self.band + 1)
 
             elif state in (TRACK, LOCKED):
                 run = 1
@@ -344,8 +369,14 @@ class LogicTwin:
                 # drift moves
                 nxt["dwell_high"] = drift_high
                 if self.moving:
+                    if reversal:
+                        nxt.update(move_run=0, escalated=0)
+                    else:
+                        nxt["move_run"] = min(self.move_run + 1, C["MOVE_RUN"])
+                        if self.move_run + 1 >= C["MOVE_RUN"]:
+                            nxt["escalated"] = 1
                     nxt["dwell"] = min(dwell_count, C["DRIFT_DWELL"])
-                    if move_step > 3 * span:
+                    if move_step > 2 * span:
                         nxt["moving"] = 0
                         band_step_write = int(1 <= learned <= 1023)
                     else:
@@ -355,15 +386,15 @@ class LogicTwin:
                     if drift_high and self.band != 0:
                         move_now = True
                         nxt.update(move_down=1, band=self.band - 1)
-                        load_fine = fine_int - band_step if fine_int >= band_step else 0
+                        load_fine = fine_down
                     elif drift_low and self.band != 127:
                         move_now = True
                         nxt.update(move_down=0, band=self.band + 1)
-                        load_fine = min(fine_int + band_step, 511)
+                        load_fine = fine_up
                     if move_now:
                         load = 1
-                        gear = 0
-                        nxt.update(moving=1, move_timer=0, fine_before=fine_int)
+                        gear = 2
+                        nxt.update(moving=1, move_timer=0, move_run=0, escalated=0, fine_before=fine_int)
                 else:
                     nxt["dwell"] = dwell_count
 
@@ -400,14 +431,16 @@ class LogicTwin:
                     to_fail = True
                 else:
                     nxt.update(state=SEARCH, attempts=self.attempts + 1, timer=0, trial=0, result=0,
-                               band=64, code_fine=C["START_FINE"], lock=0, moving=0)
+                               band=64, code_fine=C["START_FINE"], lock=0, moving=0, probing=0,
+                               returning=0)
                     run = 0
                     servo = 0
                     load = 0
 
             # the codes stay where the failure found them
             if to_fail:
-                nxt.update(state=FAIL, cal_fail=1, lock=0, band=self.band, code_fine=fine_out, moving=0)
+                nxt.update(state=FAIL, cal_fail=1, lock=0, band=self.band, code_fine=fine_out, moving=0,
+                           probing=0, returning=0)
                 run = 0
                 servo = 0
                 load = 0

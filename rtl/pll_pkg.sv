@@ -23,7 +23,7 @@ package okapi_pll_pkg;
   localparam int SEARCH_ATTEMPTS = 3;
 
   // phase lengths
-  localparam int START_CYCLES = 32;
+  localparam int START_CYCLES = 16;
   localparam int RESTART_CYCLES = 2;
   localparam int DECISION_DELAY = 2;
   localparam int PULLIN_MAX = 64;
@@ -33,6 +33,8 @@ package okapi_pll_pkg;
   localparam int DRIFT_LOW = 128;
   localparam int DRIFT_HIGH = 383;
   localparam int DRIFT_DWELL = 16;
+  localparam int PROBE_CYCLES = 16;
+  localparam int MOVE_RUN = 6;
 
   // integrator bits below one fine code
   localparam int FRACTION = 14;

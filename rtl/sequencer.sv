@@ -68,6 +68,8 @@ module okapi_sequencer
   logic [11:0] sample;
   logic [8:0]  code_fine;
   logic        pulling;
+  logic        probing;
+  logic        returning;
   logic [1:0]  good_windows;
   logic        window_marked;
   logic signed [1:0] window_error;
@@ -77,6 +79,8 @@ module okapi_sequencer
   logic        moving;
   logic        move_down;
   logic [9:0]  move_timer;
+  logic [2:0]  move_run;
+  logic        escalated;
   logic [8:0]  fine_before;
 
   state_t      state_next;
@@ -89,6 +93,8 @@ module okapi_sequencer
   logic [11:0] sample_next;
   logic [8:0]  code_fine_next;
   logic        pulling_next;
+  logic        probing_next;
+  logic        returning_next;
   logic [1:0]  good_windows_next;
   logic        window_marked_next;
   logic signed [1:0] window_error_next;
@@ -98,6 +104,8 @@ module okapi_sequencer
   logic        moving_next;
   logic        move_down_next;
   logic [9:0]  move_timer_next;
+  logic [2:0]  move_run_next;
+  logic        escalated_next;
   logic [8:0]  fine_before_next;
   logic        dco_en_next;
   logic        div_rstb_next;
@@ -296,38 +304,45 @@ module okapi_sequencer
                                  : $signed({2'b00, fine_int}) - $signed({2'b00, fine_before});
 
   // gear held by the present phase
-  // the timers give acquisition and tracking gears, and the loop leaves the
-  // widest gear only after the pull-in and ACQ cycles of running after it
+  // acquisition runs gear 0 through the pull-in and ACQ cycles, the probe of
+  // the neighbouring band gears 0 to 2, and the return from it a pull-in and
+  // gears 1 and 2
   logic [10:0] acq_span;
-  logic        gear_shifted;
-  logic [1:0]  gear_scheduled;
   logic [1:0]  gear_phase;
 
-  assign acq_span     = {3'd0, acq_cycles};
-  assign gear_shifted = state == STATE_TRACK || state == STATE_LOCKED
-                     || (state == STATE_ACQUIRE && !pulling && step >= 11'(RUN_START) + acq_span);
+  assign acq_span = {3'd0, acq_cycles};
 
   always_comb begin
     if (state == STATE_ACQUIRE) begin
-      if (pulling || step < 11'(RUN_START) + acq_span)   gear_scheduled = 2'd0;
-      else if (step < 11'(RUN_START) + 11'd2 * acq_span) gear_scheduled = 2'd1;
-      else if (step < 11'(RUN_START) + 11'd3 * acq_span) gear_scheduled = 2'd2;
-      else                                               gear_scheduled = 2'd3;
+      if (probing) begin
+        if (step <= 11'(PROBE_CYCLES))          gear_phase = 2'd0;
+        else if (step <= 11'(2 * PROBE_CYCLES)) gear_phase = 2'd1;
+        else                                    gear_phase = 2'd2;
+      end else if (returning && !pulling) begin
+        gear_phase = step < 11'(RUN_START + PROBE_CYCLES) ? 2'd1 : 2'd2;
+      end else begin
+        gear_phase = 2'd0;
+      end
+    end else if (state == STATE_TRACK || state == STATE_LOCKED) begin
+      // a move runs the narrowest acquisition gear for one span, and the
+      // next wider one while its decisions keep one sign, because a band
+      // step that is off by several codes would otherwise run the phase away
+      if (moving && move_step <= move_span) gear_phase = escalated ? 2'd1 : 2'd2;
+      else                                  gear_phase = 2'd3;
     end else begin
-      if (!moving)                              gear_scheduled = 2'd3;
-      else if (move_step <= move_span)          gear_scheduled = 2'd0;
-      else if (move_step <= 10'd2 * move_span)  gear_scheduled = 2'd1;
-      else if (move_step <= 10'd3 * move_span)  gear_scheduled = 2'd2;
-      else                                      gear_scheduled = 2'd3;
+      gear_phase = 2'd0;
     end
   end
-
-  assign gear_phase = gear_shifted ? gear_scheduled : 2'd0;
 
   // next state
   logic to_search;
   logic to_fail;
   logic move_now;
+  logic probe_down;
+
+  // the probe goes to the neighbouring band on the side that keeps the fine
+  // code nearer the middle of its range
+  assign probe_down = band != 7'd0 && (band == 7'd127 || fine_int >= 9'(START_FINE));
 
   always_comb begin
     state_next         = state;
@@ -340,6 +355,8 @@ module okapi_sequencer
     sample_next        = sample;
     code_fine_next     = code_fine;
     pulling_next       = pulling;
+    probing_next       = probing;
+    returning_next     = returning;
     good_windows_next  = good_windows;
     window_marked_next = window_marked;
     window_error_next  = window_error;
@@ -349,7 +366,9 @@ module okapi_sequencer
     moving_next        = moving;
     move_down_next     = move_down;
     move_timer_next    = move_timer;
-    fine_before_next        = fine_before;
+    move_run_next      = move_run;
+    escalated_next     = escalated;
+    fine_before_next   = fine_before;
     dco_en_next        = dco_en;
     div_rstb_next      = div_rstb;
     band_next          = band;
@@ -379,9 +398,11 @@ module okapi_sequencer
     if (state == STATE_FAIL || hold) begin
       // frozen
     end else if (!enable || manual) begin
-      state_next = STATE_RESET;
-      timer_next = '0;
-      lock_next  = 1'b0;
+      state_next   = STATE_RESET;
+      timer_next   = '0;
+      lock_next    = 1'b0;
+      probing_next   = 1'b0;
+      returning_next = 1'b0;
       if (enable) begin
         dco_en_next    = 1'b1;
         div_rstb_next  = 1'b1;
@@ -471,7 +492,7 @@ module okapi_sequencer
         STATE_ACQUIRE: begin
           timer_next = step;
           if (step == 11'(RESTART_CYCLES)) div_rstb_next = 1'b1;
-          run = step >= 11'(RUN_START);
+          run = probing || step >= 11'(RUN_START);
 
           // the pull-in ends on the first reversal, and the gear schedule
           // then starts again from its first running edge
@@ -480,15 +501,44 @@ module okapi_sequencer
               pulling_next = 1'b0;
               timer_next   = 11'(RUN_START - 1);
             end
-          end else if (step >= 11'(RUN_START) + 11'd3 * acq_span) begin
-            state_next         = STATE_TRACK;
-            timer_next         = '0;
-            sample_next        = count_ref;
-            good_windows_next  = '0;
-            window_marked_next = 1'b0;
-            dwell_next         = '0;
-            dwell_high_next    = 1'b0;
-            moving_next        = 1'b0;
+          end else if (probing) begin
+            // back from the probe to the code acquired in gear 0, with a
+            // pull-in and gears 1 and 2; the step is learned once both codes
+            // have settled
+            if (step == 11'(3 * PROBE_CYCLES)) begin
+              load             = 1'b1;
+              load_fine        = fine_before;
+              band_next        = move_down ? band + 7'd1 : band - 7'd1;
+              move_down_next   = !move_down;
+              fine_before_next = fine_int;
+              timer_next       = 11'(RUN_START - 1);
+              probing_next     = 1'b0;
+              returning_next   = 1'b1;
+              pulling_next     = 1'b1;
+            end
+          end else if (returning) begin
+            if (step >= 11'(RUN_START + PROBE_CYCLES) + acq_span) begin
+              band_step_write    = learned >= 11'sd1 && learned <= 11'sd1023;
+              state_next         = STATE_TRACK;
+              timer_next         = '0;
+              sample_next        = count_ref;
+              good_windows_next  = '0;
+              window_marked_next = 1'b0;
+              dwell_next         = '0;
+              dwell_high_next    = 1'b0;
+              moving_next        = 1'b0;
+              returning_next     = 1'b0;
+            end
+          end else if (step >= 11'(RUN_START) + acq_span) begin
+            // before any drift move the step to a neighbouring band is
+            // measured by acquiring there through the gears again
+            load             = 1'b1;
+            load_fine        = probe_down ? fine_down : fine_up;
+            band_next        = probe_down ? band - 7'd1 : band + 7'd1;
+            move_down_next   = probe_down;
+            fine_before_next = fine_int;
+            probing_next     = 1'b1;
+            timer_next       = '0;
           end
         end
 
@@ -499,8 +549,15 @@ module okapi_sequencer
           // drift moves
           dwell_high_next = drift_high;
           if (moving) begin
+            if (reversal) begin
+              move_run_next  = '0;
+              escalated_next = 1'b0;
+            end else begin
+              move_run_next = move_run + 3'd1 >= 3'(MOVE_RUN) ? 3'(MOVE_RUN) : move_run + 3'd1;
+              if (move_run + 3'd1 >= 3'(MOVE_RUN)) escalated_next = 1'b1;
+            end
             dwell_next = dwell_count > 5'(DRIFT_DWELL) ? 5'(DRIFT_DWELL) : dwell_count;
-            if (move_step > 10'd3 * move_span) begin
+            if (move_step > 10'd2 * move_span) begin
               moving_next     = 1'b0;
               band_step_write = learned >= 11'sd1 && learned <= 11'sd1023;
             end else begin
@@ -520,11 +577,13 @@ module okapi_sequencer
               load_fine       = fine_up;
             end
             if (move_now) begin
-              load            = 1'b1;
-              gear            = 2'd0;
-              moving_next     = 1'b1;
-              move_timer_next = '0;
-              fine_before_next     = fine_int;
+              load             = 1'b1;
+              gear             = 2'd2;
+              moving_next      = 1'b1;
+              move_timer_next  = '0;
+              move_run_next    = '0;
+              escalated_next   = 1'b0;
+              fine_before_next = fine_int;
             end
           end else begin
             dwell_next = dwell_count;
@@ -582,6 +641,8 @@ module okapi_sequencer
           code_fine_next = 9'(START_FINE);
           lock_next      = 1'b0;
           moving_next    = 1'b0;
+          probing_next   = 1'b0;
+          returning_next = 1'b0;
           run            = 1'b0;
           servo          = 1'b0;
           load           = 1'b0;
@@ -596,6 +657,8 @@ module okapi_sequencer
         band_next       = band;
         code_fine_next  = fine;
         moving_next     = 1'b0;
+        probing_next    = 1'b0;
+        returning_next  = 1'b0;
         run             = 1'b0;
         servo           = 1'b0;
         load            = 1'b0;
@@ -616,6 +679,8 @@ module okapi_sequencer
       sample        <= '0;
       code_fine     <= 9'(START_FINE);
       pulling       <= 1'b0;
+      probing       <= 1'b0;
+      returning     <= 1'b0;
       good_windows  <= '0;
       window_marked <= 1'b0;
       window_error  <= '0;
@@ -625,7 +690,9 @@ module okapi_sequencer
       moving        <= 1'b0;
       move_down     <= 1'b0;
       move_timer    <= '0;
-      fine_before        <= '0;
+      move_run      <= '0;
+      escalated     <= 1'b0;
+      fine_before   <= '0;
       dco_en        <= 1'b0;
       div_rstb      <= 1'b0;
       band          <= 7'(START_BAND);
@@ -647,6 +714,8 @@ module okapi_sequencer
       sample        <= sample_next;
       code_fine     <= code_fine_next;
       pulling       <= pulling_next;
+      probing       <= probing_next;
+      returning     <= returning_next;
       good_windows  <= good_windows_next;
       window_marked <= window_marked_next;
       window_error  <= window_error_next;
@@ -656,7 +725,9 @@ module okapi_sequencer
       moving        <= moving_next;
       move_down     <= move_down_next;
       move_timer    <= move_timer_next;
-      fine_before        <= fine_before_next;
+      move_run      <= move_run_next;
+      escalated     <= escalated_next;
+      fine_before   <= fine_before_next;
       dco_en        <= dco_en_next;
       div_rstb      <= div_rstb_next;
       band          <= band_next;

@@ -36,6 +36,7 @@ HOLD_START = 1180
 SLIP_START = 1180
 SLIP_STEP_PS = 0.12
 SERVO_FREEZE = 4300
+SERVO_WRITE_DELAY = 5
 
 CTRL_ENABLE = 1
 CTRL_MANUAL = 2
@@ -214,7 +215,7 @@ def scenarios():
             cycles=SERVO_FREEZE + 2300,
             schedule=combine(
                 enable(),
-                once(in_state(logic.LOCKED), "SERVO", 0xFF, delay=5),
+                once(in_state(logic.LOCKED), "SERVO", 0xFF, delay=SERVO_WRITE_DELAY),
                 once(at_cycle(SERVO_FREEZE), "SERVO", 0x100 | 0xFF),
             ),
         ),
@@ -230,7 +231,7 @@ def scenarios():
         ),
         "stuck_detector": dict(
             oscillator=Oscillator(),
-            cycles=2700,
+            cycles=3100,
             schedule=enable(),
             detector=lambda k, early: 1,
         ),
@@ -364,10 +365,12 @@ def covers_drift_and_loss(expected):
 
 
 def acquisitions(expected):
-    """Entry row and pull-in edges of every acquisition: the schedule after
-    the pull-in is the fixed one, so its length gives the pull-in."""
+    """Entry row and pull-in edges of every acquisition, the pull-in before
+    the band probe and the one after it added: the rest of the schedule is
+    fixed (gear 0, the probe's three gears, gears 1 and 2 on the return), so
+    its length gives the pull-ins."""
     states = states_of(expected)
-    fixed = logic.RUN_START + 3 * logic.C["ACQ_CYCLES_DEFAULT"]
+    fixed = logic.RUN_START + 2 * logic.C["ACQ_CYCLES_DEFAULT"] + 4 * logic.C["PROBE_CYCLES"] + 1
     found = []
     for k in range(1, len(states)):
         if states[k] == logic.ACQUIRE != states[k - 1]:
@@ -380,7 +383,8 @@ def acquisitions(expected):
 
 def covers_pull_in(expected):
     """The first acquisition starts at the preset of its gain counts and
-    pulls in until a reversal, short of PULLIN_MAX."""
+    pulls in until a reversal, before the band probe and after it, each
+    short of PULLIN_MAX."""
     counts, fines = column(expected, "count"), column(expected, "fine")
     (entry, pull_in), *_ = acquisitions(expected)
     # c511 stays in COUNT over the division, so c0 is the count before it
@@ -389,7 +393,7 @@ def covers_pull_in(expected):
     assert entry - changed - 1 == logic.C["DIVIDE_CYCLES"]
     c0 = counts[changed]
     assert fines[entry] == frequency_preset(c0, c511 - c0) != logic.C["START_FINE"]
-    assert 2 <= pull_in < logic.C["PULLIN_MAX"]
+    assert 2 <= pull_in < 2 * logic.C["PULLIN_MAX"]
 
 
 def covers_held_phase(expected):
@@ -423,8 +427,10 @@ def covers_servo(expected):
     states = states_of(expected)
     locked = states.index(logic.LOCKED)
     assert set(states[locked:]) == {logic.LOCKED}
+    # a cycle that writes reads back the written register, so the cycles of
+    # the target write just after lock are left out
     betas = [(row[0], row[COLUMNS.index("rdata")]) for row in expected
-             if row[0] % 16 == logic.ADDRESSES["BETA"] and row[0] > locked]
+             if row[0] % 16 == logic.ADDRESSES["BETA"] and row[0] > locked + SERVO_WRITE_DELAY + 1]
     before = [beta for k, beta in betas if k < SERVO_FREEZE]
     after = [beta for k, beta in betas if k > SERVO_FREEZE + 2]
     steps = sorted({beta for beta in before})
@@ -445,14 +451,14 @@ def covers_stuck_detector(expected):
 
     # no decision ever reverses, so every pull-in runs to its limit
     pull_ins = [pull_in for _, pull_in in acquisitions(expected)]
-    assert pull_ins == [logic.C["PULLIN_MAX"]] * 3
+    assert pull_ins == [2 * logic.C["PULLIN_MAX"]] * 3
 
 
 def covers_manual_and_hold(expected):
     states = states_of(expected)
     assert column(expected, "band")[60] == 127 and column(expected, "fine")[60] == 256
     assert column(expected, "dco_en")[60] == 1 and column(expected, "dco_en")[85] == 0
-    assert states.count(logic.START) >= 2 * 32
+    assert states.count(logic.START) >= 2 * logic.C["START_CYCLES"]
     assert states[-1] == logic.LOCKED
 
     # the window held over the hold counts the held cycles' edges too

@@ -576,9 +576,10 @@ async def offset_100mhz(dut):
 
 # gear sequence: from the ACQUIRE load the filter must be stopped for
 # RESTART_CYCLES + DECISION_DELAY edges, then run gear 0 with the integrator
-# held until the first reversal (or PULLIN_MAX cycles), gear 0 for the
-# configured cycles, gears 1 and 2 for the configured cycles each, and go on
-# in gear 3
+# held until the first reversal (or PULLIN_MAX cycles) and gear 0 for the
+# configured cycles; the probe of the neighbouring band runs gears 0, 1 and 2
+# for PROBE_CYCLES each, and the return from it a held pull-in, gear 1 for
+# PROBE_CYCLES and gear 2 for the configured cycles, before gear 3
 
 GEAR_TAIL = 16
 
@@ -587,38 +588,55 @@ def free_running(trace, start):
     return sum(1 for run, held in zip(trace["run"][start:], trace["hold_integral"][start:]) if run and not held)
 
 
+def held_run(trace, index):
+    """Edges from index on with the integrator held, and the first edge after them."""
+    count = 0
+    while index + count < len(trace["run"]) and trace["hold_integral"][index + count]:
+        count += 1
+    return count, index + count
+
+
+def pull_in_ended(trace, last, length, constants):
+    # samples follow their edge, and a decision the model makes in cycle j
+    # reaches the detector input after edge j + 1 and the filter at edge
+    # j + 2, so edge last + 1 takes the decision of cycle last - 1
+    reversed_at_end = trace["early"][last - 1] != trace["early"][last - 2]
+    return length >= 1 and (reversed_at_end or length == constants["PULLIN_MAX"])
+
+
 async def gear_case(dut, name, acquire_cycles, seed):
     constants = package()
+    probe = constants["PROBE_CYCLES"]
     setup = () if acquire_cycles is None else (
         ("ACQ_GEARS", constants["DRIFT_CYCLES_DEFAULT"] << 8 | acquire_cycles),)
     acquire_cycles = constants["ACQ_CYCLES_DEFAULT"] if acquire_cycles is None else acquire_cycles
+    free = 2 * acquire_cycles + 4 * probe + 2 + GEAR_TAIL
     loop, start = await start_loop(dut, corner("tt"), seed, setup=setup)
     await loop.run(LOCK_LIMIT_CYCLES, stop=lambda trace: trace["state"][-1] == STATE["FAIL"] or (
-        trace["run"][-1] and free_running(trace, start) >= 3 * acquire_cycles + GEAR_TAIL))
+        trace["run"][-1] and free_running(trace, start) >= free))
     trace = loop.trace
     loaded = first_index(trace["load"], 1, start)
     running = None if loaded is None else first_index(trace["run"], 1, loaded)
     delay = constants["RESTART_CYCLES"] + constants["DECISION_DELAY"]
-    sequence, pull_in, pull_in_ended = [], 0, False
+    sequence, pull_in, pull_in_back, ended = [], 0, 0, False
     if running is not None:
-        while running + pull_in < len(trace["run"]) and trace["hold_integral"][running + pull_in]:
-            pull_in += 1
-        # samples follow their edge, and a decision the model makes in cycle j
-        # reaches the detector input after edge j + 1 and the filter at edge
-        # j + 2, so edge last + 1 takes the decision of cycle last - 1
-        last = running + pull_in - 1
-        reversed_at_end = trace["early"][last - 1] != trace["early"][last - 2]
-        pull_in_ended = pull_in >= 1 and (reversed_at_end or pull_in == constants["PULLIN_MAX"])
-        end = running + pull_in + 3 * acquire_cycles + GEAR_TAIL
+        pull_in, after = held_run(trace, running)
+        returned = after + acquire_cycles + 1 + 3 * probe
+        pull_in_back, _ = held_run(trace, returned)
+        ended = (pull_in_ended(trace, after - 1, pull_in, constants)
+                 and pull_in_ended(trace, returned + pull_in_back - 1, pull_in_back, constants))
+        end = returned + pull_in_back + probe + acquire_cycles + 1 + GEAR_TAIL
         sequence = checks.gear_sequence(trace["gear"][running:end], trace["run"][running:end])
-    wanted = [(0, pull_in + acquire_cycles), (1, acquire_cycles), (2, acquire_cycles), (3, GEAR_TAIL)]
-    cocotb.log.info(f"{name} gears {sequence}, pull-in {pull_in}")
+    wanted = [(0, pull_in + acquire_cycles + 1 + probe), (1, probe), (2, probe), (0, pull_in_back), (1, probe),
+              (2, acquire_cycles + 1), (3, GEAR_TAIL)]
+    cocotb.log.info(f"{name} gears {sequence}, pull-ins {pull_in} and {pull_in_back}")
     figures = {"stopped_cycles": -1 if running is None else running - loaded,
-               "gear_runs": len(sequence), "pull_in_cycles": pull_in}
-    for gear, cycles in sequence[:4]:
-        figures[f"gear{gear}_cycles"] = cycles
-    passed = (running is not None and running - loaded == delay and pull_in_ended
-              and 1 <= pull_in <= constants["PULLIN_MAX"] and sequence == wanted)
+               "gear_runs": len(sequence), "pull_in_cycles": pull_in, "return_pull_in_cycles": pull_in_back}
+    for index, (gear, cycles) in enumerate(sequence[:7]):
+        figures[f"run{index}_gear{gear}_cycles"] = cycles
+    passed = (running is not None and running - loaded == delay and ended
+              and 1 <= pull_in <= constants["PULLIN_MAX"] and 1 <= pull_in_back <= constants["PULLIN_MAX"]
+              and sequence == wanted)
     report(name, passed, figures)
 
 
