@@ -91,11 +91,13 @@ Logic
 
 The logic (``rtl/``) is clocked from ``ref`` and runs the whole calibration
 and the loop. The sequencer searches the band by counting ``fcnt`` edges,
-counts the fine gain, presets the fine code, pulls the phase in through three
-acquisition gears, tracks, and declares lock. The frequency counter runs on
+counts the fine gain, presets the fine code, pulls the phase in through the
+acquisition gears, measures the step to the neighbouring band by acquiring
+there and returning, tracks, and declares lock. The frequency counter runs on
 ``fcnt`` and reaches the reference domain in Gray code. After lock the loop
 follows temperature by moving the band when the integrator leaves the middle
-half of the fine range, and it learns the band step from each move. A gain
+half of the fine range, in the narrow gears with the measured step, and it
+learns the band step again from each move. A gain
 servo sets the tracking gain from the detector's decisions while the loop
 tracks.
 
@@ -184,7 +186,7 @@ revision).
    * - START
      - 1
      - lets the bias and the ring settle
-     - after 32 cycles
+     - after 16 cycles
    * - SEARCH
      - 2
      - binary search of the band over 7 trials of a 32-cycle count (target
@@ -199,8 +201,10 @@ revision).
    * - ACQUIRE
      - 4
      - restarts the feedback divider from a reference edge, pulls the phase
-       in with the integrator held, then runs gears 0, 1 and 2 for ACQ cycles
-       each
+       in with the integrator held and runs gear 0 for ACQ cycles, then
+       probes the neighbouring band (gears 0, 1 and 2 for 16 cycles each)
+       and returns with a second pull-in, gear 1 for 16 cycles and gear 2
+       for ACQ cycles, writing BAND_STEP from the two settled codes
      - to TRACK
    * - TRACK
      - 5
@@ -218,6 +222,26 @@ revision).
      - on ``enable`` low
 
 A return to SEARCH is an attempt, and the fourth attempt goes to FAIL.
+
+A drift move must not disturb the lanes while ``lock`` is high, so the band
+step is measured before lock rather than taken from the register's default.
+After gear 0 the loop is loaded into the neighbouring band (band - 1 when
+the integrator sits at or above code 256, else band + 1) at the code the
+register's step predicts, and acquires there through gears 0, 1 and 2. It then
+returns to the code held before the probe, pulls the phase in again with the
+integrator held, and settles in gears 1 and 2. BAND_STEP is written with the
+distance between the two settled codes. The probe and the return add 16
+cycles to acquisition against the earlier schedule of gears 0, 1 and 2, and
+the start wait was cut from 32 to 16 cycles to pay for them (the ring
+settles within 0.1 MHz 12 ns after its enable, design failures).
+
+In TRACK and LOCKED the integrator leaving codes 128 to 383 for 16 cycles
+moves the band by one, loads the integrator with its code shifted by
+BAND_STEP, and runs gear 2 for DRIFT cycles before the tracking gear.
+Six equal decisions in a row during that span widen the move to gear 1
+until the next reversal, because a step several codes off would otherwise
+run the phase away at a few ps a cycle. Each move writes BAND_STEP again with
+the integrator's settled change, twice DRIFT cycles after it.
 
 The gears share one proportional path (β, 8 fractional bits of a fine code)
 and one integrator (α, 14 fractional bits). The counted β is
@@ -283,7 +307,8 @@ in 73,000 cycles).
      - ACQ_GEARS
      - [7:0] ACQ, [15:8] DRIFT
      - 32, 32
-     - cycles of each acquisition gear, and of each gear after a drift move
+     - cycles of acquisition gear 0 and of the return's gear 2, and of the
+       gear 2 span of a drift move
    * - 4
      - TRACK_GEAR
      - [3:0] ALPHA_SHIFT
@@ -298,8 +323,9 @@ in 73,000 cycles).
      - BAND_STEP
      - [9:0]
      - 125
-     - fine codes a band move shifts the integrator by; rewritten after
-       each drift move with the step learned from it
+     - fine codes a band move shifts the integrator by; written with the
+       step measured by the band probe before lock, and after each drift
+       move with the step learned from it
    * - 7
      - TRIM
      - [3:0]

@@ -335,12 +335,20 @@ runs to CI.
      - Learn BAND_STEP before the first move, keep moves in the narrow
        gears, and print the ramp's peak phase error while ``lock`` is high
        as a model figure with a project row.
-     - Not built yet (pending ``hitless_band_moves``). The model now prints
-       the figure, ``model.ramp_peak_error_ps``: 117 to 137 ps at tt, ss and
-       ff in the clean-clone CI run of commit 32dd58b. Learning BAND_STEP
-       from a count of the neighbouring band in GAIN would add 164 cycles
-       (0.66 µs) to a lock time of 3.70 µs against 4.0 µs, so the repair
-       needs time taken from elsewhere in the sequence first.
+     - Built, row not met (pending ``pll:spec:ramp_peak_error``). Before
+       lock the sequencer acquires in the neighbouring band and returns,
+       and writes BAND_STEP from the two settled codes; a move runs gear 2,
+       widened to gear 1 after six equal decisions, and relearns the step
+       (twin and RTL bit-exact, ``tests/test_logic_twin.py``; gear sequence
+       in the logic bench's ``gears_default`` and ``gears_written``; drift
+       case). The project row ``ramp_peak_error`` holds
+       ``model.ramp_peak_error_ps`` at 10 ps; ``signoff sim signoff/pll.toml
+       model --corner ss`` on this revision gave 67.8 and 13.0 ps (117 to 137
+       ps before), with the lock time at 3.77 µs. The remaining misses come
+       from the band bank's binary carries (30 to 38% of a unit step on
+       transistors) and from the temperature change of the step in codes
+       between the probe and the first move, with three attempts in the
+       design failures (Drift moves disturbed the lanes while lock was high).
    * - K4
      - The tracking gain is quantised in 25 to 33% steps, and the spread
        count moves β between 3 and 4 with the start phase alone.

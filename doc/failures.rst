@@ -422,6 +422,57 @@ Servo loop flagged as combinational
    and Verilator reported circular logic. The request now updates β in the
    register stage, after the next-state block.
 
+Drift moves disturbed the lanes while lock was high (open)
+   A drift move ran gear 0, 256 times the tracking β, from the register's
+   default BAND_STEP of 125 codes, and the largest phase error while
+   ``lock`` was high in the -40 to 125 °C ramp was 117 to 137 ps at every
+   corner (``model.ramp_peak_error_ps``, clean-clone CI run of commit
+   32dd58b). The step is now measured before lock by a probe of the
+   neighbouring band, and moves run gear 2. A step several codes off
+   moves the phase by about half a ps a cycle for every code, and the
+   decisions reach the code two cycles late, so a move is within the 10 ps
+   lock window only with a step good to about 4% (5 codes). Three attempts,
+   each run in the model's temperature ramp (seed 1) on the block
+   parameters of the clean-clone CI run of commit eb93a58 (tests/cases) and
+   of this revision's ``model`` bench at tt:
+
+   1. The probe after gear 2 of acquisition, a return to the held code in
+      gear 2, and moves in gear 2 alone. Moves with the step of the move
+      before came within 5 to 10 ps, but at ss one move (band 11 to 10)
+      met a step 15 codes shorter than the last and ran to 735 ps, close
+      to a slip, because gear 2's integrator follows only about a third of
+      a code a cycle. The probe's return left up to 43 ps of phase when
+      ``lock`` rose at ff.
+   2. Moves widened to gear 1 after 3, 4, 6, 8, 10 or 12 equal decisions.
+      With the probe of attempt 1, the largest error over the three corners
+      and the tt parameters of this revision was 88, 71, 60, 82, 79 and
+      75 ps against 735 ps without. Six were kept. The probe now follows gear
+      0 and the return has its own pull-in and gears 1 and 2, which brought
+      the error when ``lock`` rises under 8 ps and kept the lock time at
+      3.77 µs at ss (``signoff sim signoff/pll.toml model --corner ss``).
+   3. The cause of the remaining misses is the band bank. A stepped sweep
+      of bands 29 to 43 at tt and 25 °C, on the model bench's settings and
+      again with 12 settling cycles and 8 measured periods, gave unit steps
+      of 2.07 to 2.16 ps of period and binary carries 38% (band 31 to 32)
+      and 30% (39 to 40) larger, the same in both runs. The binary cells'
+      plates carry one 0.15 fF wire load like a unit's, so a unit's off
+      plate holds relatively more fixed capacitance. On a scratch copy with
+      each binary plate's wire load in proportion to its units, the carries
+      fell to +8% and +6%, but band 29 moved from 6.55 to 6.27 GHz, which
+      would take the top band at ss, 125 °C and wire scale 2 (7.63 GHz)
+      towards the 7.0 GHz limit, so it was not kept.
+
+   Two more effects remain in the model's figure. The probe's step is
+   measured at -40 °C and the first move comes 40 to 60 K later, where the
+   step in codes has moved by up to 9% at ss. And the model's band law is
+   linear in the band code between measured codes, which spreads a
+   carry over a segment and puts a change of step at every measured code.
+   This revision gives 67.8 and 13.0 ps at ss (wire scale 1 and 2) and 28.1
+   ps at tt (wire scale 1). The repair belongs to the band bank: binary
+   cells whose off plates scale with their units, or more thermometer bits
+   around the 6 GHz bands, and the model bench measuring every band that
+   the ramp visits.
+
 Planted fault read as a crash
    With the fine bank reversed, the model bench printed the lock time at
    its 10 µs horizon and then exited 1 because no fine code gives 6 GHz.
