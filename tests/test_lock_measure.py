@@ -102,10 +102,20 @@ def test_lock_holds_with_both_decisions():
 
 
 def test_peak_error_picks_the_worst_in_both_orders():
-    first = figures_of(*settled_case([30, -45, 5] + [1, -1] * 40))
-    second = figures_of(*settled_case([-45, 30, 5] + [1, -1] * 40))
+    first = figures_of(*settled_case([0, 30, -45, 5] + [1, -1] * 40))
+    second = figures_of(*settled_case([0, -45, 30, 5] + [1, -1] * 40))
     assert first.peak_error_ps == pytest.approx(45)
     assert second.peak_error_ps == pytest.approx(45)
+
+
+def test_peak_error_leaves_out_the_start_cycle():
+    # a placed start of 20 ps, then a step response that peaks at 13 ps
+    figures = figures_of(*settled_case([20, 13, 11, 6] + [1, -1] * 40))
+    assert figures.peak_error_ps == pytest.approx(13)
+    assert measure.peak_error([-20, 6.5, -13]) == pytest.approx(13)
+    assert measure.peak_error([-20, -13, 6.5]) == pytest.approx(13)
+    with pytest.raises(MeasureError):
+        measure.peak_error([20])
 
 
 def test_a_frozen_loop_is_not_locked():
@@ -193,82 +203,151 @@ def test_integrator_move_counts_only_the_settled_cycles():
 
 # the transistor check of the two-run form
 
-def check_case(first_ps=20.0, drop_ps=0.4, start_code=235.5, codes=None, early=None, cycles=10):
-    """A start with the divider 20 ps ahead that the loop pulls in by drop_ps a cycle,
-    its code two below the start, every decision early."""
-    errors = (first_ps - drop_ps * np.arange(cycles + 1)) * 1e-12
-    codes = np.full(cycles + 1, start_code - 2.0) if codes is None else np.asarray(codes, dtype=float)
-    early = np.ones(cycles + 1, dtype=int) if early is None else np.asarray(early)
+# a frequency step above 6 GHz from zero phase error: the error grows, then
+# turns as the integrator takes the step back
+TRAJECTORY_PS = np.array([0.0, 2.0, 3.5, 4.5, 5.0, 5.2, 5.0, 4.5, 3.8, 3.0, 2.2])
+START = 235.6
+# the second half (edges 6 to 10) averages 235.2, 0.4 below the start
+CODES = np.array([235, 236, 235, 236, 236, 235, 235, 235, 236, 235, 235], dtype=float)
+
+
+def check_case(shift_ps=0.3, codes=CODES, early=None, trajectory=TRAJECTORY_PS, cycles=10):
+    """A check that runs shift_ps off the trajectory, its decisions the error's sign."""
+    errors = (trajectory + shift_ps) * 1e-12
+    early = np.where(errors > 0, 1, -1) if early is None else np.asarray(early)
     counts = np.full(cycles, measure.FCNT_PER_REFERENCE)
-    return errors, early, counts, codes
+    return errors, early, counts, np.asarray(codes, dtype=float)
 
 
-def test_a_check_that_pulls_in_the_right_way_passes():
-    result = measure.check_figures(*check_case(), start_code=235.5)
+def check(errors, early, counts, codes, start=START, trajectory=TRAJECTORY_PS, sign=1):
+    return measure.check_figures(errors, early, counts, codes, start, np.asarray(trajectory) * 1e-12, sign)
+
+
+def test_a_check_that_grows_then_shrinks_with_its_trajectory_passes():
+    result = check(*check_case())
     assert result.ok == 1
     assert result.cycles == 10
-    assert result.code_move_codes == pytest.approx(2.0)
-    assert result.error_drop_ps == pytest.approx(4.0)
-    assert result.decided_cycles == 10 and result.wrong_decisions == 0 and result.fcnt_bad_cycles == 0
+    assert result.code_move_codes == pytest.approx(0.4)
+    assert result.trajectory_difference_ps == pytest.approx(0.3)
+    assert result.trajectory_tolerance_ps == pytest.approx(1.0 + 0.25 * 5.2)
+    # edges 2 to 9 lie at 3 ps or more after the 0.3 ps shift
+    assert result.decided_cycles == 8 and result.wrong_decisions == 0 and result.fcnt_bad_cycles == 0
 
 
-def test_a_check_with_the_divider_behind_wants_late_decisions_and_a_rising_code():
-    errors, _, counts, _ = check_case()
-    errors = -errors
-    late = -np.ones(11, dtype=int)
-    up = np.full(11, 237.5)
-    assert measure.check_figures(errors, late, counts, up, 235.5).ok == 1
-    # the same run with early decisions or a falling code has the wrong sign
-    assert measure.check_figures(errors, -late, counts, up, 235.5).wrong_decisions == 10
-    falling = measure.check_figures(errors, late, counts, np.full(11, 233.5), 235.5)
-    assert falling.ok == 0 and falling.code_move_codes == pytest.approx(-2.0)
+def test_the_trajectory_tolerance_is_a_floor_and_a_share_of_the_excursion():
+    assert measure.trajectory_tolerance([0.0, -8.0, 4.0]) == pytest.approx(3.0)
+    assert measure.trajectory_tolerance([0.0, 4.0, -8.0]) == pytest.approx(3.0)
+    assert measure.trajectory_tolerance([0.0, 0.0]) == pytest.approx(1.0)
+
+
+def test_a_check_that_leaves_the_trajectory_fails():
+    tolerance = 1.0 + 0.25 * 5.2
+    assert check(*check_case(shift_ps=tolerance - 0.05)).ok == 1
+    result = check(*check_case(shift_ps=tolerance + 0.05))
+    assert result.ok == 0 and result.trajectory_difference_ps == pytest.approx(tolerance + 0.05)
+    # twice the trajectory, and a single cycle off by more than the tolerance
+    errors, early, counts, codes = check_case(shift_ps=0.0)
+    assert check(2 * errors, early, counts, codes).ok == 0
+    errors[7] += (tolerance + 0.1) * 1e-12
+    assert check(errors, early, counts, codes).ok == 0
+
+
+def test_a_check_of_the_opposite_sign_fails():
+    errors, early, counts, codes = check_case(shift_ps=0.0)
+    result = check(-errors, -early, counts, codes)
+    assert result.ok == 0 and result.trajectory_difference_ps == pytest.approx(2 * 5.2)
 
 
 def test_a_code_that_moves_the_wrong_way_fails():
-    errors, early, counts, _ = check_case()
-    result = measure.check_figures(errors, early, counts, np.full(11, 237.5), 235.5)
-    assert result.ok == 0 and result.code_move_codes < 0
+    raised = 2 * START - CODES
+    result = check(*check_case(codes=raised))
+    assert result.ok == 0 and result.code_move_codes == pytest.approx(-0.4)
+    # the same rising code is the right way for a start below 6 GHz
+    errors, early, counts, _ = check_case(shift_ps=0.0)
+    below = check(-errors, -early, counts, raised, trajectory=-TRAJECTORY_PS, sign=-1)
+    assert below.ok == 1 and below.code_move_codes == pytest.approx(0.4)
+    # and a falling one the wrong way there
+    assert check(-errors, -early, counts, CODES, trajectory=-TRAJECTORY_PS, sign=-1).ok == 0
 
 
-def test_an_error_that_grows_fails():
-    result = measure.check_figures(*check_case(drop_ps=-0.4), start_code=235.5)
-    assert result.ok == 0 and result.error_drop_ps == pytest.approx(-4.0)
+def test_the_first_half_of_the_codes_cannot_flip_the_move():
+    # a detector offset near the zero-error start turns the first decisions
+    # the wrong way and raises the code for a few cycles
+    codes = CODES.copy()
+    codes[1:6] = 237
+    early = np.array([-1, -1, 1, 1, 1, 1, 1, 1, 1, 1, 1])
+    errors, _, counts, _ = check_case()
+    errors[:2] = np.array([0.3, 1.8]) * 1e-12
+    result = check(errors, early, counts, codes)
+    assert result.ok == 1 and result.code_move_codes == pytest.approx(0.4)
+    assert measure.code_move(codes, START, 1) == pytest.approx(0.4)
 
 
 def test_a_wrong_count_or_decision_fails():
     errors, early, counts, codes = check_case()
     counts[7] = 5
-    assert measure.check_figures(errors, early, counts, codes, 235.5).fcnt_bad_cycles == 1
-    assert measure.check_figures(errors, early, counts, codes, 235.5).ok == 0
+    result = check(errors, early, counts, codes)
+    assert result.fcnt_bad_cycles == 1 and result.ok == 0
     errors, early, counts, codes = check_case()
-    early[3] = -1
-    result = measure.check_figures(errors, early, counts, codes, 235.5)
+    early[4] = -1
+    result = check(errors, early, counts, codes)
     assert result.ok == 0 and result.wrong_decisions == 1
 
 
 def test_decisions_near_zero_error_are_not_held_to_a_sign():
-    # from 20 ps down by 2 ps a cycle: the errors of cycles 8 and 9 are 4 and 2 ps
-    errors, early, counts, codes = check_case(drop_ps=2.0)
-    early[8:] = -1
-    result = measure.check_figures(errors, early, counts, codes, 235.5)
+    errors, early, counts, codes = check_case()
+    # edges 0 and 1 lie at 0.3 and 2.3 ps, inside the offset bound and its margin
+    early[:2] = -1
+    result = check(errors, early, counts, codes)
     assert result.decided_cycles == 8 and result.wrong_decisions == 0 and result.ok == 1
 
 
+def test_a_check_with_no_decision_beyond_the_offset_fails():
+    small = TRAJECTORY_PS / 2
+    result = check(*check_case(trajectory=small), trajectory=small)
+    assert result.decided_cycles == 0 and result.ok == 0
+
+
 def test_only_the_first_cycles_count():
-    errors, early, counts, codes = check_case(cycles=14)
+    trajectory = np.concatenate([TRAJECTORY_PS, [1.0, 0.0, -1.0, -2.0]])
+    codes = np.concatenate([CODES, [240, 240, 240, 240]])
+    errors, early, counts, codes = check_case(codes=codes, trajectory=trajectory, cycles=14)
     counts[12] = 0
-    assert measure.check_figures(errors, early, counts, codes, 235.5).ok == 1
+    errors[13] = 40e-12
+    assert check(errors, early, counts, codes, trajectory=trajectory).ok == 1
 
 
-def test_a_short_garbled_or_undecided_check_raises():
+def test_a_short_garbled_or_missing_check_raises():
     errors, early, counts, codes = check_case()
     with pytest.raises(MeasureError):
-        measure.check_figures(errors[:10], early[:10], counts, codes[:10], 235.5)
+        check(errors[:10], early[:10], counts, codes[:10])
     with pytest.raises(MeasureError):
-        measure.check_figures(errors, early[:5], counts, codes, 235.5)
-    codes[4] = np.nan
+        check(errors, early[:5], counts, codes)
     with pytest.raises(MeasureError):
-        measure.check_figures(errors, early, counts, codes, 235.5)
-    errors, early, counts, codes = check_case(first_ps=2.0, drop_ps=0.1)
+        check(errors, early, counts[:9], codes)
     with pytest.raises(MeasureError):
-        measure.check_figures(errors, early, counts, codes, 235.5)
+        check(errors, early, counts, codes, trajectory=TRAJECTORY_PS[:10])
+    garbled = codes.copy()
+    garbled[4] = np.nan
+    with pytest.raises(MeasureError):
+        check(errors, early, counts, garbled)
+    garbled = errors.copy()
+    garbled[3] = np.nan
+    with pytest.raises(MeasureError):
+        check(garbled, early, counts, codes)
+    with pytest.raises(MeasureError):
+        check(errors, early, counts, codes, trajectory=np.full(11, np.nan))
+    undecided = early.copy()
+    undecided[2] = 0
+    with pytest.raises(MeasureError):
+        check(errors, undecided, counts, codes)
+    with pytest.raises(MeasureError):
+        check(errors, early, counts, codes, sign=0)
+
+
+def test_sign_change_rate_known_answer():
+    assert measure.sign_change_rate([1, 1, -1, -1, 1]) == pytest.approx(0.5)
+    assert measure.sign_change_rate([1, -1, 1, -1, 1]) == pytest.approx(1.0)
+    assert measure.sign_change_rate([-1] * 5) == 0.0
+    with pytest.raises(MeasureError):
+        measure.sign_change_rate([1])

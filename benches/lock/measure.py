@@ -11,10 +11,19 @@ FCNT_PER_REFERENCE = 6
 # start step within this many codes, so that a loop whose integrator never
 # moves (its proportional path alone holding the window) is not locked
 MOVE_TOLERANCE_CODES = 1.0
-# the transistor check of the two-run form: reference cycles from the start,
-# and the error above which a decision must have the error's sign
+# the transistor check of the two-run form: reference cycles from the start
 CHECK_CYCLES = 10
-DECIDED_PS = 5.0
+# the detector's offset may reach 2 ps (ss, wire scale 2), so a decision is held
+# to the error's sign only 1 ps beyond that
+OFFSET_BOUND_PS = 2.0
+DECIDED_PS = 3.0
+# the check may leave the settling run's trajectory by the open-loop read
+# (0.02 MHz, 0.13 ps over ten cycles), the placement on each run's own held
+# edge, and the behavioural law's step near the start code against the
+# bank's (5% of a code); the ring's slower answer to each code change grows
+# with the trajectory itself, hence the share
+TRAJECTORY_FLOOR_PS = 1.0
+TRAJECTORY_SHARE = 0.25
 
 
 class MeasureError(ValueError):
@@ -95,6 +104,14 @@ def settle_index(errors_ps, window_ps=WINDOW_PS):
     return last if last < len(errors_ps) else None
 
 
+def peak_error(errors):
+    """Largest error magnitude after the start cycle, which holds the placed start."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 2:
+        raise MeasureError("no cycle after the start")
+    return float(np.max(np.abs(errors[1:])))
+
+
 def integrator_move(codes, index, start_code):
     """Start code minus the mean fine code from the settling cycle on: how far
     the integrator has taken the code, positive for a code lowered."""
@@ -119,7 +136,7 @@ def lock_figures(reference_edges, errors, early, fcnt_counts, codes, start_time,
         raise MeasureError("edges, errors, decisions and fine codes differ in length")
     if len(fcnt_counts) != len(reference_edges) - 1:
         raise MeasureError("fcnt counts must cover each interval between reference edges")
-    if len(errors_ps) == 0:
+    if len(errors_ps) < 2:
         raise MeasureError("no reference cycle after the start")
     if not (np.all(np.isfinite(codes)) and np.isfinite(start_code) and np.isfinite(start_step_codes)):
         raise MeasureError("a fine code, the start code or the start step is not a number")
@@ -137,7 +154,7 @@ def lock_figures(reference_edges, errors, early, fcnt_counts, codes, start_time,
     return LockFigures(
         locked=locked,
         settle_ns=settle,
-        peak_error_ps=float(np.max(np.abs(errors_ps))),
+        peak_error_ps=peak_error(errors_ps),
         initial_error_ps=float(errors_ps[0]),
         hold_cycles=hold_cycles,
         early_in_hold=early_count,
@@ -148,6 +165,30 @@ def lock_figures(reference_edges, errors, early, fcnt_counts, codes, start_time,
     )
 
 
+def sign_change_rate(decisions):
+    """Share of decisions that differ from the one before."""
+    decisions = np.asarray(decisions)
+    if decisions.size < 2:
+        raise MeasureError("a sign-change rate needs two decisions")
+    return float(np.mean(decisions[1:] != decisions[:-1]))
+
+
+def code_move(codes, start_code, step_sign, cycles=CHECK_CYCLES):
+    """Start code minus the mean fine code over the second half of the check,
+    times the step's sign (+1 for a start above 6 GHz): positive when the code
+    moves against the frequency step. The first half is left out because
+    there the error is still within a detector offset of zero, and the
+    decisions may go either way."""
+    codes = np.asarray(codes, dtype=float)
+    if codes.size < cycles + 1 or step_sign not in (1, -1):
+        raise MeasureError("code move needs cycles + 1 codes and a step sign of +1 or -1")
+    return float(step_sign * (start_code - np.mean(codes[cycles // 2 + 1:cycles + 1])))
+
+
+def trajectory_tolerance(trajectory_ps):
+    return TRAJECTORY_FLOOR_PS + TRAJECTORY_SHARE * float(np.max(np.abs(trajectory_ps)))
+
+
 @dataclass
 class CheckFigures:
     ok: int
@@ -156,38 +197,46 @@ class CheckFigures:
     decided_cycles: int
     wrong_decisions: int
     code_move_codes: float
-    error_drop_ps: float
+    trajectory_difference_ps: float
+    trajectory_tolerance_ps: float
+    sign_change_rate: float
 
 
-def check_figures(errors, early, fcnt_counts, codes, start_code, cycles=CHECK_CYCLES, decided_ps=DECIDED_PS):
-    """The short transistor run of the two-run form, over its first `cycles`
-    reference cycles (cycles + 1 edges): fcnt counts 6 edges in every cycle;
-    every decision taken where the error is at least decided_ps has the
-    error's sign (early, +1, while the divider leads); the mean fine code after
-    the first edge has moved from the start code against the start error's
-    sign (code_move_codes is positive for the right way); and the error has
-    shrunk (error_drop_ps, first minus last in magnitude, is positive)."""
+def check_figures(errors, early, fcnt_counts, codes, start_code, trajectory, step_sign, cycles=CHECK_CYCLES,
+                  decided_ps=DECIDED_PS):
+    """The short transistor run of the two-run form over its first `cycles`
+    reference cycles (cycles + 1 edges), against the settling run from the
+    same start (trajectory, its phase errors). It passes when fcnt counts 6
+    edges in every cycle, every phase error lies within trajectory_tolerance
+    of the trajectory's, every decision taken at an error of at least
+    decided_ps has the error's sign (early, +1, while the divider leads), at
+    least one is taken there, and the code moves against the frequency step
+    (code_move, step_sign +1 for a start above 6 GHz)."""
     errors_ps = np.asarray(errors, dtype=float) * 1e12
+    trajectory_ps = np.asarray(trajectory, dtype=float) * 1e12
     early = np.asarray(early)
     fcnt_counts = np.asarray(fcnt_counts)
     codes = np.asarray(codes, dtype=float)
     if not (len(errors_ps) == len(early) == len(codes)):
         raise MeasureError("errors, decisions and fine codes differ in length")
-    if len(errors_ps) < cycles + 1 or len(fcnt_counts) < cycles:
-        raise MeasureError(f"the check needs {cycles + 1} reference edges and {cycles} fcnt counts, "
-                           f"and has {len(errors_ps)} and {len(fcnt_counts)}")
-    if not (np.all(np.isfinite(errors_ps)) and np.all(np.isfinite(codes)) and np.isfinite(start_code)):
-        raise MeasureError("an error, a fine code or the start code is not a number")
+    if len(errors_ps) < cycles + 1 or len(fcnt_counts) < cycles or len(trajectory_ps) < cycles + 1:
+        raise MeasureError(f"the check needs {cycles + 1} reference edges, {cycles} fcnt counts and "
+                           f"{cycles + 1} trajectory errors, and has {len(errors_ps)}, {len(fcnt_counts)} "
+                           f"and {len(trajectory_ps)}")
     errors_ps, early, codes = errors_ps[:cycles + 1], early[:cycles], codes[:cycles + 1]
-    fcnt_counts = fcnt_counts[:cycles]
-    if abs(errors_ps[0]) < decided_ps:
-        raise MeasureError(f"a start error of {errors_ps[0]:.2f} ps is too small to show a correction's sign")
-    sign = 1.0 if errors_ps[0] > 0 else -1.0
+    trajectory_ps, fcnt_counts = trajectory_ps[:cycles + 1], fcnt_counts[:cycles]
+    if not (np.all(np.isfinite(errors_ps)) and np.all(np.isfinite(codes)) and np.all(np.isfinite(trajectory_ps))
+            and np.isfinite(start_code)):
+        raise MeasureError("an error, a fine code, the trajectory or the start code is not a number")
+    if not np.all(np.isin(early, (1, -1))):
+        raise MeasureError("a decision is neither early nor late")
     decided = np.abs(errors_ps[:cycles]) >= decided_ps
     wrong = int(np.sum(decided & (early != np.sign(errors_ps[:cycles]))))
-    move = sign * (start_code - float(np.mean(codes[1:])))
-    drop = float(abs(errors_ps[0]) - abs(errors_ps[cycles]))
+    move = code_move(codes, start_code, step_sign, cycles)
+    difference = float(np.max(np.abs(errors_ps - trajectory_ps)))
+    tolerance = trajectory_tolerance(trajectory_ps)
     bad = int(np.sum(fcnt_counts != FCNT_PER_REFERENCE))
-    ok = int(bad == 0 and int(np.sum(decided)) > 0 and wrong == 0 and move > 0 and drop > 0)
+    ok = int(bad == 0 and int(np.sum(decided)) > 0 and wrong == 0 and move > 0 and difference <= tolerance)
     return CheckFigures(ok=ok, cycles=cycles, fcnt_bad_cycles=bad, decided_cycles=int(np.sum(decided)),
-                        wrong_decisions=wrong, code_move_codes=move, error_drop_ps=drop)
+                        wrong_decisions=wrong, code_move_codes=move, trajectory_difference_ps=difference,
+                        trajectory_tolerance_ps=tolerance, sign_change_rate=sign_change_rate(early))
