@@ -98,12 +98,14 @@ def figures(errors_ps, codes=277, start_fine=279, start_step_codes=2.0):
 
 
 def test_figures_of_a_settling_run():
-    errors = [20, 18, 14, 9] + [2, -2] * 33
+    # a frequency step from zero phase error
+    errors = [0, 6, 11, 14, 12, 9] + [2, -2] * 33
     result, measured, codes, _ = figures(errors)
     assert measured * 1e12 == pytest.approx(errors, abs=0.05)
     assert result.locked == 1
-    assert result.settle_ns == pytest.approx(3 * 4.0, abs=0.01)
-    assert result.peak_error_ps == pytest.approx(20, abs=0.05)
+    assert result.settle_ns == pytest.approx(5 * 4.0, abs=0.01)
+    assert result.peak_error_ps == pytest.approx(14, abs=0.05)
+    assert result.initial_error_ps == pytest.approx(0, abs=0.05)
     assert set(codes) == {277}
 
 
@@ -140,51 +142,78 @@ def test_code_lines_move_from_the_start_code():
 
 
 MHZ = 1e6
-TARGET = 6.001e9
 
 
-def test_the_start_lies_between_the_bracketing_codes():
-    frequencies = {240: 5999.5 * MHZ, 241: 6000.8 * MHZ, 242: 6001.4 * MHZ}
-    code, fraction, step, start = lock.start_point(frequencies, TARGET)
-    assert code == 241
-    assert step == pytest.approx(0.6 * MHZ)
-    assert fraction == round(0.2 / 0.6 * 1024)
-    assert start == pytest.approx(TARGET, abs=step / 2048)
-    # the same codes listed in the other order
-    assert lock.start_point(dict(reversed(list(frequencies.items()))), TARGET) == (code, fraction, step, start)
+def linear_frequencies(step_hz=0.66e6, code_at_target=240.25):
+    return 6.0e9 + (np.arange(512) - code_at_target) * step_hz
 
 
-def test_a_start_next_to_the_upper_code_takes_that_code():
-    code, fraction, _, start = lock.start_point({10: TARGET - 0.5 * MHZ, 11: TARGET + 0.0001}, TARGET)
-    assert (code, fraction) == (11, 0)
-    assert start == pytest.approx(TARGET + 0.0001)
+def test_the_start_code_is_the_laws_whole_code_and_fraction():
+    frequencies = linear_frequencies()
+    assert lock.start_code(frequencies, 6.0e9) == (240, 256)
+    # 4 steps of 0.17 MHz above and below
+    assert lock.start_code(frequencies, 6.0e9 + 0.68e6) == (241, round(0.2803 * 1024))
+    assert lock.start_code(frequencies, 6.0e9 - 0.68e6) == (239, round(0.2197 * 1024))
+    # a fraction that rounds to a whole code takes that code
+    assert lock.start_code(frequencies, 6.0e9 + 0.7499999 * 0.66e6) == (241, 0)
+    assert lock.start_code(frequencies, frequencies[0] - 1.0) is None
+    assert lock.start_code(frequencies, frequencies[-1] + 1.0) is None
 
 
-def test_no_start_without_a_bracketing_pair():
-    assert lock.start_point({240: 5999.5 * MHZ, 241: 6000.2 * MHZ}, TARGET) is None
-    # bracketing codes that are not neighbours give no start either
-    assert lock.start_point({240: 5999.5 * MHZ, 242: 6001.4 * MHZ}, TARGET) is None
+def test_the_proportional_step_is_beta_of_the_local_step():
+    from model.params import load_corner
+    params = load_corner("tt")
+    step = lock.Tuning(params).fine_step_hz(35, 244)
+    assert lock.proportional_step_hz(params, 35, 64, 244) == pytest.approx(step / 4)
+    assert lock.proportional_step_hz(params, 35, 128, 244) == pytest.approx(step / 2)
 
 
-@pytest.mark.parametrize("frequencies", [{240: 6001.5 * MHZ, 241: 6000.5 * MHZ},
-                                         {240: float("nan"), 241: 6001.5 * MHZ}])
-def test_a_falling_or_garbled_pair_fails(frequencies):
-    with pytest.raises(lock.BenchError):
-        lock.start_point(frequencies, TARGET)
+def test_a_falling_law_gives_no_start():
+    from model.params import load_corner
+    params = load_corner("tt")
+    rows = {temp: list(reversed(row)) for temp, row in params.fine_freq_hz.items()}
+    falling = lock.replace(params, fine_freq_hz=rows)
+    with pytest.raises(lock.BenchError, match="does not rise"):
+        lock.law_frequencies(falling, 35)
 
 
-def test_the_next_pair_moves_towards_the_target():
-    slope = 0.6 * MHZ
-    # both codes above the target: step down by the codes needed, at least one
-    assert lock.next_start_code({241: 6001.3 * MHZ, 242: 6001.9 * MHZ}, TARGET, slope) == 240
-    assert lock.next_start_code({241: 6002.3 * MHZ, 242: 6002.9 * MHZ}, TARGET, slope) == 238
-    # both below: the pair starts at the highest code or beyond it
-    assert lock.next_start_code({241: 5999.9 * MHZ, 242: 6000.5 * MHZ}, TARGET, slope) == 242
-    assert lock.next_start_code({241: 5998.3 * MHZ, 242: 5998.9 * MHZ}, TARGET, slope) == 245
-    with pytest.raises(lock.BenchError):
-        lock.next_start_code({}, TARGET, slope)
-    with pytest.raises(lock.BenchError):
-        lock.next_start_code({241: 6001.3 * MHZ}, TARGET, -slope)
+def plan_params():
+    from model.params import load_corner
+    params = load_corner("tt")
+    return lock.replace(params, dco_period_jitter_s=0.0, dco_flicker_corner_hz=0.0, reference_jitter_s=0.0,
+                        detector_noise_s=0.0, divider_jitter_s=0.0, clock_path_jitter_s=0.0,
+                        lane_buffer_jitter_s=0.0)
+
+
+def test_the_plan_takes_the_shortest_steady_start_within_the_factors():
+    params = plan_params()
+    gains = lock.model_loop.tracking_gains(params, 35)
+    step = lock.proportional_step_hz(params, 35, gains.beta, 244)
+    plan = lock.plan_starts(params, 35, gains.beta, gains.alpha, step)
+    accepted = [start for start in plan if start.accepted]
+    assert accepted and plan[:len(accepted)] == accepted
+    best = plan[0]
+    assert all(best.run_cycles <= start.run_cycles for start in accepted)
+    assert all(4.0 <= start.factor <= 8.0 for start in plan)
+    for start in accepted:
+        assert start.peak_ps >= lock.PEAK_MARGIN * lock.measure.WINDOW_PS
+        assert start.run_cycles == lock.run_cycles(start.settle)
+        frequency = lock.start_frequency(params, 35, start.code + start.fraction / 1024)
+        assert frequency - 6.0e9 == pytest.approx(start.sign * start.factor * step, abs=step / 50)
+    # the shortest start settles in about 100 cycles, a start of 8 steps takes several times that
+    assert 60 <= best.settle <= 130
+    longest = [start for start in plan if start.factor == 8.0 and start.settle is not None]
+    assert longest and min(start.settle for start in longest) > 3 * best.settle
+
+
+def test_the_direction_rule_holds_for_every_offset_in_the_bound(monkeypatch):
+    params = plan_params()
+    gains = lock.model_loop.tracking_gains(params, 35)
+    step = lock.proportional_step_hz(params, 35, gains.beta, 244)
+    best = lock.plan_starts(params, 35, gains.beta, gains.alpha, step)[0]
+    assert lock.direction_holds(params, 35, best.code, best.fraction, gains.beta, gains.alpha, best.sign)
+    # the same start judged against the other direction fails
+    assert not lock.direction_holds(params, 35, best.code, best.fraction, gains.beta, gains.alpha, -best.sign)
 
 
 def test_the_run_covers_the_model_settling_and_the_spare_hold():
@@ -196,11 +225,13 @@ def test_the_run_covers_the_model_settling_and_the_spare_hold():
 
 
 def comparison(settle_ns, peak_ps, model_index, model_peak_ps, cycles=100):
-    figures = lock.measure.LockFigures(locked=1, settle_ns=settle_ns, peak_error_ps=peak_ps, initial_error_ps=20,
+    figures = lock.measure.LockFigures(locked=1, settle_ns=settle_ns, peak_error_ps=peak_ps, initial_error_ps=0,
                                        hold_cycles=70, early_in_hold=30, late_in_hold=40, fcnt_bad_cycles=0,
                                        cycles=cycles, integrator_move_codes=1.5)
     errors = np.zeros(cycles)
-    errors[0] = model_peak_ps * 1e-12
+    errors[5] = model_peak_ps * 1e-12
+    # the start cycle is left out of the peak
+    errors[0] = 3 * model_peak_ps * 1e-12
     return lock.model_comparison(figures, model_index, errors)
 
 
@@ -228,25 +259,45 @@ def test_the_logic_takes_a_fractional_start(tmp_path):
     bench = lock.Bench.__new__(lock.Bench)
     bench.folder = tmp_path
     bench.compiled = set()
+    bench.beta, bench.alpha = 66, 66
     # run on its own, with no ports driven, the logic stops at its range checks or runs out of events
     assert subprocess.run(["vvp", "-n", str(bench.logic(241, 341))], capture_output=True).returncode == 0
     assert subprocess.run(["vvp", "-n", str(bench.logic(511, 1))], capture_output=True).returncode != 0
 
 
-def test_a_stall_reruns_the_start_search_and_the_loop_at_the_next_cap(monkeypatch):
+def test_the_logic_is_compiled_at_the_derived_gains(tmp_path, monkeypatch):
+    bench = lock.Bench.__new__(lock.Bench)
+    bench.folder = tmp_path
+    bench.compiled = set()
+    bench.beta, bench.alpha = 66, 67
+    commands = []
+    monkeypatch.setattr(lock.subprocess, "run", lambda command, **kwargs: commands.append(command) or
+                        subprocess.CompletedProcess(command, 0, "", ""))
+    bench.logic(241, 341)
+    bench.logic(241, 341)
+    assert len(commands) == 1
+    assert "-Pokapi_lock_logic.TRACK_BETA=66" in commands[0]
+    assert "-Pokapi_lock_logic.TRACK_ALPHA=67" in commands[0]
+    bench.beta = 132
+    bench.logic(241, 341)
+    assert len(commands) == 2 and "-Pokapi_lock_logic.TRACK_BETA=132" in commands[1]
+
+
+def test_a_stall_reruns_the_placement_and_the_loop_at_the_next_cap(monkeypatch):
     bench = lock.Bench.__new__(lock.Bench)
     attempts = []
+    monkeypatch.setattr(bench, "gains", lambda *args: "plan")
 
-    def run_at(band, estimate, slope, band_points, fine_points, blocks, attempt):
-        attempts.append((attempt, estimate))
+    def run_at(band, plan, band_points, fine_points, blocks, attempt):
+        attempts.append((attempt, plan))
         if attempt < 2:
             raise lock.failure(lock.NumericalStall, f"stall {attempt}", 5.0 + attempt)
         return "figures"
 
     monkeypatch.setattr(bench, "run_at", run_at)
     assert bench.run(35, 242, 6.0e9, 0.5e6, {}, {}, {}) == "figures"
-    # every attempt searches the start again from the same estimate, 2 codes above 242
-    assert attempts == [(0, 244.0), (1, 244.0), (2, 244.0)]
+    # every attempt places the start again from the same plan
+    assert attempts == [(0, "plan"), (1, "plan"), (2, "plan")]
     # the stalled attempts' CPU is kept for the setup figure
     assert bench.stalled_cpu == pytest.approx(11.0)
 
@@ -331,19 +382,28 @@ def test_the_behavioural_deck_defines_its_law_and_starts_its_phase_at_zero(tmp_p
     assert "blocks/pll_top.sp" in text and "+ pll_top\n" in text
 
 
+class ModelRun:
+    def __init__(self, cycles, error_s=4e-12):
+        self.phase_error_s = np.full(cycles, error_s)
+        self.decisions = np.array([1, -1] * cycles)[:cycles]
+
+
 def two_run_bench(monkeypatch, form, settling_locked, check_ok):
-    """A Bench whose runs are stand-ins: a start pair at codes 235 and 236, a
-    model that settles in 20 cycles, and settling and check runs of given verdicts."""
+    """A Bench whose runs are stand-ins: a held run at code 235, a start of
+    4 proportional steps (0.17 MHz) above 6 GHz there that the model settles
+    in 20 cycles, and settling and check runs of given verdicts."""
     bench = lock.Bench.__new__(lock.Bench)
     bench.form = form
+    bench.model_cpu = 0.0
+    bench.slope = 0.7e6
     calls = []
-    runs = {235: (np.arange(8) * 4e-9, np.arange(8) * 4e-9 + 1e-9, 6.0005e9),
-            236: (np.arange(8) * 4e-9 + 1e-12, np.arange(8) * 4e-9 + 1e-9, 6.0012e9)}
+    runs = {235: (np.arange(8) * 4e-9, np.arange(8) * 4e-9 + 1e-9, 6.0003e9)}
     held = (np.arange(8) * 4e-9 + 2e-12, np.arange(8) * 4e-9 + 1e-9)
-    monkeypatch.setattr(bench, "find_start", lambda *args: ((235, 731, 0.7e6, 6.001e9), runs))
-    monkeypatch.setattr(bench, "model_params", lambda *args: "params")
-    monkeypatch.setattr(bench, "model_run", lambda params, band, start, error, cycles:
-                        (20, np.full(max(cycles, 1), 20e-12)))
+    start = lock.Start(sign=1, factor=4.0, code=235, fraction=731, target_hz=6.00068e9, settle=20, peak_ps=13.0,
+                       run_cycles=lock.run_cycles(20), accepted=True)
+    monkeypatch.setattr(bench, "place_start", lambda *args: (start, runs, "params", {128: 5.93e9}, 0.17e6))
+    monkeypatch.setattr(lock, "start_frequency", lambda params, band, fine: 6.0e9 + (fine - 234.3) * 0.6e6)
+    monkeypatch.setattr(bench, "model_run", lambda params, band, start, error, cycles: (20, ModelRun(cycles)))
     monkeypatch.setattr(bench, "behavioural_edges", lambda band, code, attempt: held)
 
     def closed_loop(name, band, code, fraction, divider, reference, cycles, attempt, top="transistor"):
@@ -352,8 +412,8 @@ def two_run_bench(monkeypatch, form, settling_locked, check_ok):
         calls.append((name, top, cycles, source, code, fraction))
         return {"run": name}, 0.0
     monkeypatch.setattr(bench, "closed_loop", closed_loop)
-    settling = lock.measure.LockFigures(locked=int(settling_locked), settle_ns=80.0, peak_error_ps=20.5,
-                                        initial_error_ps=20.0, hold_cycles=100, early_in_hold=40,
+    settling = lock.measure.LockFigures(locked=int(settling_locked), settle_ns=80.0, peak_error_ps=13.5,
+                                        initial_error_ps=0.0, hold_cycles=100, early_in_hold=40,
                                         late_in_hold=60, fcnt_bad_cycles=0, cycles=126,
                                         integrator_move_codes=1.6)
     errors = np.full(126, 5e-12)
@@ -361,33 +421,123 @@ def two_run_bench(monkeypatch, form, settling_locked, check_ok):
     check_errors = np.full(11, 5.1e-12)
     monkeypatch.setattr(bench, "cycles", lambda vectors, start: (None, check_errors, None, None, None))
     verdict = lock.measure.CheckFigures(ok=int(check_ok), cycles=10, fcnt_bad_cycles=0, decided_cycles=10,
-                                        wrong_decisions=0, code_move_codes=2.0, error_drop_ps=2.0)
-    monkeypatch.setattr(lock.measure, "check_figures", lambda *args: verdict)
+                                        wrong_decisions=0, code_move_codes=0.3, trajectory_difference_ps=0.1,
+                                        trajectory_tolerance_ps=2.3, sign_change_rate=0.0)
+    seen = []
+    monkeypatch.setattr(lock.measure, "check_figures", lambda *args: seen.append(args) or verdict)
+    bench.seen = seen
     return bench, calls
 
 
 @pytest.mark.parametrize("settling_locked, check_ok, locked", [(1, 1, 1), (1, 0, 0), (0, 1, 0)])
 def test_the_two_run_form_locks_only_when_both_runs_pass(monkeypatch, settling_locked, check_ok, locked):
     bench, calls = two_run_bench(monkeypatch, "two-run", settling_locked, check_ok)
-    figures, *_ = bench.run_at(35, 235.7, 0.7e6, {35: 6e9}, {128: 5.93e9, 384: 6.1e9}, {}, 0)
+    figures, *_ = bench.run_at(35, ["plan"], {35: 6e9}, {128: 5.93e9, 384: 6.1e9}, {}, 0)
     assert figures.locked == locked
     assert bench.settling_locked == settling_locked
     # the settling run is behavioural from its own held run, for the model's cycles;
-    # the check is on transistors from the open-loop run at the start code, for ten;
+    # the check is on transistors from the held run at the start code, for ten;
     # both start at the same code and fraction
     assert sorted(calls) == sorted([("settling", "behavioural", bench.run_cycles, "held behavioural run", 235, 731),
                                     ("check", "transistor", lock.measure.CHECK_CYCLES, "open loop at 235", 235, 731)])
     assert bench.run_cycles == lock.run_cycles(20)
     assert bench.lock_run == "check" and bench.settle_run == "settling"
-    assert bench.check_difference_ps == pytest.approx(0.1)
+    # the check is held to the settling run's errors, against a step above 6 GHz
+    (args,) = bench.seen
+    assert args[5] is not None and len(args[5]) == 126 and args[6] == 1
+    # the start: 235 + 731/1024 on a law of 0.6 MHz a code through 234.3
+    assert bench.start_offset == pytest.approx((235 + 731 / 1024 - 234.3) * 0.6e6)
+    assert bench.start_factor == pytest.approx(bench.start_offset / 0.17e6)
+    assert bench.held_offset == pytest.approx(0.3e6)
+    # the model against the check over edges 1 to 10: 4 ps against 5.1 ps
+    assert bench.model_check_rms_ps == pytest.approx(1.1)
+    assert bench.model_check_rms_pct == pytest.approx(100 * 1.1 / 13.5)
+    assert bench.model_check_sign_change_rate == pytest.approx(1.0)
+
+
+def test_a_start_outside_the_factors_fails(monkeypatch):
+    bench, _ = two_run_bench(monkeypatch, "two-run", 1, 1)
+    monkeypatch.setattr(lock, "start_frequency", lambda params, band, fine: 6.0e9 + 0.17e6 * 9)
+    with pytest.raises(lock.BenchError, match="proportional steps"):
+        bench.run_at(35, ["plan"], {35: 6e9}, {}, {}, 0)
+    monkeypatch.setattr(lock, "start_frequency", lambda params, band, fine: 6.0e9 - 0.17e6 * 3)
+    with pytest.raises(lock.BenchError, match="proportional steps"):
+        bench.run_at(35, ["plan"], {35: 6e9}, {}, {}, 0)
 
 
 def test_the_full_form_runs_the_settling_on_transistors(monkeypatch):
     bench, calls = two_run_bench(monkeypatch, "full", 1, 0)
-    figures, *_ = bench.run_at(35, 235.7, 0.7e6, {35: 6e9}, {128: 5.93e9, 384: 6.1e9}, {}, 2)
+    figures, *_ = bench.run_at(35, ["plan"], {35: 6e9}, {128: 5.93e9, 384: 6.1e9}, {}, 2)
     assert figures.locked == 1
     assert calls == [("lock_retry2", "transistor", bench.run_cycles, "open loop at 235", 235, 731)]
     assert bench.lock_run == "lock_retry2"
+
+
+def placement_bench(monkeypatch, deck_shift_codes, plans):
+    """A Bench whose held runs read the law deck_shift_codes above the points
+    and whose plans, one a call, hold the given accepted starts."""
+    bench = lock.Bench.__new__(lock.Bench)
+    bench.beta, bench.alpha, bench.model_cpu = 66, 66, 0.0
+    held = []
+
+    def open_loop(band, fine, attempt=0):
+        held.append(fine)
+        return None, None, 6.0e9 + (fine + deck_shift_codes - 240.0) * 0.66e6
+
+    calls = iter(plans)
+    monkeypatch.setattr(bench, "open_loop", open_loop)
+    monkeypatch.setattr(bench, "model_params", lambda band, bands, fines, blocks: fines)
+    monkeypatch.setattr(lock, "proportional_step_hz", lambda *args: 0.17e6)
+    monkeypatch.setattr(lock, "plan_starts", lambda *args: next(calls))
+    return bench, held
+
+
+def start_at(code, fraction, factor=4.0, accepted=True):
+    return lock.Start(sign=1, factor=factor, code=code, fraction=fraction, target_hz=6.0e9, settle=90,
+                      peak_ps=13.0, run_cycles=lock.run_cycles(90), accepted=accepted)
+
+
+def test_one_held_run_places_the_start(monkeypatch):
+    sweep = {0: 5.84e9, 128: 5.93e9, 384: 6.10e9, 511: 6.18e9}
+    # the points put the start at 241.5; the held run goes a code and a fifth below, to 240
+    plan = [start_at(241, 512)]
+    bench, held = placement_bench(monkeypatch, 1.2, [[start_at(240, 300), start_at(240, 600, factor=4.5)]])
+    start, runs, params, fines, step = bench.place_start(35, plan, {35: 6e9}, sweep, {}, 0)
+    assert held == [240]
+    assert (start.code, start.fraction) == (240, 300)
+    # the held run's frequency goes into the law, beside the points' ends
+    assert fines[240] == pytest.approx(6.0e9 + 1.2 * 0.66e6) and sorted(fines) == [0, 128, 240, 384, 511]
+    assert step == 0.17e6
+
+
+def test_a_second_held_run_follows_only_where_no_start_is_reachable(monkeypatch):
+    sweep = {0: 5.84e9, 128: 5.93e9, 384: 6.10e9, 511: 6.18e9}
+    plan = [start_at(241, 512)]
+    # the deck reads higher than expected: the accepted starts lie at code 239
+    bench, held = placement_bench(monkeypatch, 2.4, [[start_at(239, 700), start_at(239, 900)],
+                                                     [start_at(239, 700)]])
+    start, runs, _, fines, _ = bench.place_start(35, plan, {35: 6e9}, sweep, {}, 0)
+    assert held == [240, 239] and sorted(runs) == [239, 240]
+    assert (start.code, start.fraction) == (239, 700)
+    assert 239 in fines and 240 in fines
+    # no accepted start from either held code fails after two held runs
+    bench, held = placement_bench(monkeypatch, 2.4, [[start_at(239, 700)], [start_at(238, 10)]])
+    with pytest.raises(lock.BenchError, match="no accepted start"):
+        bench.place_start(35, plan, {35: 6e9}, sweep, {}, 0)
+    assert held == [240, 239]
+    # nor does a rejected start count as reachable
+    bench, held = placement_bench(monkeypatch, 1.2, [[start_at(240, 300, accepted=False)]])
+    with pytest.raises(lock.BenchError, match="no accepted start"):
+        bench.place_start(35, plan, {35: 6e9}, sweep, {}, 0)
+    assert held == [240]
+
+
+def test_the_cpu_parts_follow_the_run_names():
+    parts = lock.cpu_parts({"dco_b35_f256": 10.0, "dco_b35_f0": 12.0, "open_loop_240": 150.0,
+                            "settling_held": 20.0, "settling": 600.0, "check": 300.0, "check_retry1": 5.0})
+    assert parts == {"points": 22.0, "held": 150.0, "settling_held": 20.0, "settling": 600.0, "check": 305.0}
+    with pytest.raises(lock.BenchError):
+        lock.cpu_parts({"mystery": 1.0})
 
 
 # band search by three probes a round
@@ -439,51 +589,6 @@ def test_the_bracket_needs_a_band_inside_it():
         lock.narrow_bracket({5: 6.5e9}, 10, 20, 6.0e9)
 
 
-def start_search_bench(monkeypatch, offset_hz):
-    """A Bench whose open-loop runs follow a fine law of 0.66 MHz a code,
-    offset_hz above the law that the estimate came from; the codes run, in
-    rounds, are recorded."""
-    bench = lock.Bench.__new__(lock.Bench)
-    rounds = []
-
-    def open_loop(band, fine, attempt=0):
-        rounds[-1].append(fine)
-        return None, None, 6.0e9 + (fine - 232) * 0.66e6 + offset_hz
-
-    def side_by_side(calls):
-        rounds.append([])
-        return [call() for call in calls]
-
-    monkeypatch.setattr(bench, "open_loop", open_loop)
-    monkeypatch.setattr(lock, "side_by_side", side_by_side)
-    return bench, rounds
-
-
-@pytest.mark.parametrize("offset_hz, rounds_run, code", [
-    # the target lies 1.6 codes below the estimate 234.6, as the dco points read low: 234 alone, then 233
-    (0.33e6, [[234], [233]], 233),
-    # 0.6 of a code below it: 234 alone, then 235
-    (-0.33e6, [[234], [235]], 234),
-    # 1.4 codes above it: the pair that the slope points to, side by side
-    (-1.65e6, [[234], [236, 237]], 236),
-])
-def test_the_start_search_runs_the_estimate_first_and_then_its_pair(monkeypatch, offset_hz, rounds_run, code):
-    bench, rounds = start_search_bench(monkeypatch, offset_hz)
-    (start_code, fraction, step, start), runs = bench.find_start(35, 234.6, 0.66e6, 0)
-    assert rounds == rounds_run
-    assert start_code == code and sorted(runs) == sorted(sum(rounds_run, []))
-    assert step == pytest.approx(0.66e6)
-    assert abs(start - 6.001e9) <= step / 2048 + 1.0
-
-
-def test_the_start_search_fails_when_no_pair_brackets(monkeypatch):
-    bench, rounds = start_search_bench(monkeypatch, 0.0)
-    # a slope ten times too steep never reaches the target within the runs allowed
-    with pytest.raises(lock.BenchError, match="bracket"):
-        bench.find_start(35, 228.0, 6.6e6, 0)
-    assert sum(len(codes) for codes in rounds) <= lock.START_RUNS
-
-
 def test_a_dco_point_gives_its_frequency_and_cpu(monkeypatch, tmp_path):
     bench = lock.Bench.__new__(lock.Bench)
     bench.header, bench.netlist, bench.folder = tmp_path / "h.sp", tmp_path / "n.sp", tmp_path
@@ -520,7 +625,7 @@ def test_the_open_loop_frequency_is_read_from_the_start_edge():
     assert lock.open_loop_frequency(edges, first=0, cycles=4) == pytest.approx(24 / 4.4e-9, rel=1e-9)
 
 
-@pytest.mark.parametrize("edges", [np.arange(8) * 4e-9, np.full(10, 2e-9), np.array([np.nan] * 10)])
+@pytest.mark.parametrize("edges", [np.arange(lock.START_EDGE + lock.OPEN_LOOP_CYCLES) * 4e-9, np.full(10, 2e-9), np.array([np.nan] * 10)])
 def test_an_open_loop_without_its_edges_fails(edges):
     with pytest.raises(lock.BenchError):
         lock.open_loop_frequency(edges)
@@ -577,6 +682,9 @@ def test_the_lock_band_and_code_come_from_dco_points(monkeypatch):
     # band 32 lies 29 MHz above 6 GHz and band 33 56 MHz below it
     assert band == 32 and slope == pytest.approx(0.7e6)
     assert code == round(256 + (6.0e9 - band_law(32)) / 0.7e6) and check == pytest.approx(fines[code])
+    # the fine law's ends and the lock code, at the lock band
+    assert sorted(fines) == sorted([0, 128, 384, 511, code])
+    assert all(band == 32 for band, fine, _ in runs if fine != 256)
     # the fine codes run on the loop's step cap; the band points on their own
     assert all(step == lock.MAX_STEP for _, fine, step in runs if fine != 256)
     assert all(step is None for _, fine, step in runs if fine == 256)

@@ -12,6 +12,7 @@ import subprocess
 import sys
 import threading
 import time
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -29,27 +30,35 @@ import spice_run  # noqa: E402
 sys.path.insert(0, str(ROOT))
 from model import loop as model_loop  # noqa: E402
 from model.params import CornerParams, ParamsError  # noqa: E402
+from model.tuning import Tuning  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches" / "model"))
 import model_bench  # noqa: E402
 
 REFERENCE_PERIOD = 4e-9
 DCO_TARGET = 6.0e9
-# the start: 1 MHz above 6 GHz, set between two whole codes by the
-# sigma-delta, accepted within a quarter of the local code step, with the
-# divider 20 ps ahead of the reference
-START_OFFSET_HZ = 1e6
-START_WINDOW_CODES = 0.25
+# the start: a frequency step from zero phase error, 4 to 8 proportional
+# steps off 6 GHz (never under 2), with a model peak above the lock window
+START_FACTORS = (4.0, 8.0)
+LEAST_FACTOR = 2.0
+FACTOR_STEP = 0.25
 FRACTION_STEPS = 1024
-START_RUNS = 6
-START_SHIFT_CODES = 1.0
-START_ERROR = 20e-12
+START_ERROR = 0.0
+PEAK_MARGIN = 1.2
+# a start is taken only where the model's settling moves by no more than the
+# comparison's own 20% for a start a quarter step either side, because the
+# settling of a bang-bang loop jumps by a whole ring-down at some offsets
+SETTLE_SPREAD = 0.2
+# the held whole deck reads 0.8 to 1.6 codes above the dco points
+DECK_SHIFT_CODES = 1.2
 # the run lasts the model's settling time for that start, a quarter more for
 # the model's error, then the 64 cycles of the lock verdict and 32 to spare
 HOLD_SPARE = 32
 SETTLE_MARGIN = 1.25
-MODEL_CYCLES = 400
+MODEL_CYCLES = 1200
 MODEL_SEED = 1
+# the fine law's end codes, measured on the loop's step cap
+LAW_ENDS = (0, 128, 384, 511)
 # the two-run form: the settling run with the behavioural oscillator and
 # dividers, and measure.CHECK_CYCLES reference cycles on transistors alone from
 # the same start, which must show six fcnt edges a cycle and a correction of
@@ -59,14 +68,13 @@ FORMS = ("two-run", "full")
 WORKERS = 3
 LOGIC_LOCK = threading.Lock()
 START_EDGE = 4
-# the open-loop frequency is read over the four reference cycles from the
-# start edge, by which the oscillator has settled to within 0.05 of a code
-OPEN_LOOP_CYCLES = 4
+# the open-loop frequency is read over two reference cycles from the start
+# edge, by which the oscillator has settled to within 0.05 of a code; reads
+# over 2 to 8 cycles scatter by 0.02 MHz
+OPEN_LOOP_CYCLES = 2
 RESET_RELEASE = 2e-9
 NEVER = 1e-6
 SAFE_BAND = 64
-TRACK_BETA = 512
-TRACK_ALPHA = 512
 # the reference source puts breakpoints at its edges, and the step control
 # refines every fast edge, so the cap of 100 points a DCO cycle sets the
 # oscillator's frequency error, the same in the sweep and the loop; at 50
@@ -136,27 +144,6 @@ class NumericalStall(BenchError):
     pass
 
 
-def start_point(frequencies, target):
-    """The start between two neighbouring whole codes whose open-loop
-    frequencies bracket the target: (code, fraction in 1/1024 of a code,
-    the pair's step in Hz, the start frequency that the sigma-delta's mean
-    gives), or None when no measured pair brackets it."""
-    for code in sorted(frequencies):
-        if code + 1 not in frequencies:
-            continue
-        low, high = float(frequencies[code]), float(frequencies[code + 1])
-        if not (np.isfinite(low) and np.isfinite(high)):
-            raise BenchError(f"open-loop frequency at code {code} or {code + 1} is not a number")
-        if high <= low:
-            raise BenchError(f"fine code {code + 1} does not raise the frequency over code {code}")
-        if low <= target < high:
-            fraction = int(round((target - low) / (high - low) * FRACTION_STEPS))
-            if fraction == FRACTION_STEPS:
-                return code + 1, 0, high - low, high
-            return code, fraction, high - low, low + fraction / FRACTION_STEPS * (high - low)
-    return None
-
-
 def open_loop_frequency(divider, first=START_EDGE, cycles=OPEN_LOOP_CYCLES, ratio=24):
     """The oscillator's frequency from the divider's rising edges: `cycles`
     periods from edge `first`, times the division ratio."""
@@ -206,30 +193,12 @@ def narrow_bracket(points, low, high, target):
     return (max(above) + 1 if above else low), (min(below) if below else high)
 
 
-def next_start_code(frequencies, target, slope):
-    """The lower code of the next pair to measure: from the measured code
-    nearest the target, by the sweep's slope, at least one code on."""
-    if not frequencies:
-        raise BenchError("no open-loop frequency to start from")
-    if not slope > 0:
-        raise BenchError("the sweep's fine slope is not positive")
-    lowest, highest = min(frequencies), max(frequencies)
-    if target < frequencies[lowest]:
-        return lowest - max(1, int(np.ceil((frequencies[lowest] - target) / slope)))
-    if target >= frequencies[highest]:
-        return highest + max(0, int(np.floor((target - frequencies[highest]) / slope)))
-    # bracketed by codes that are not neighbours: the code below the target
-    below = max(code for code, f in frequencies.items() if f <= target)
-    return below
-
-
-def model_tuning(band, band_points, sweep_fine, open_loops, ends=(128, 384), centre=256):
+def model_tuning(band, band_points, sweep_fine, open_loops, ends=LAW_ENDS, centre=256):
     """The model's tuning at the lock band, taken from one kind of run where
     the loop moves: the open-loop runs near the start (the held whole deck,
-    read over four reference cycles from the start edge), with only the
-    sweep's end codes for the slope beyond them, since the sweep's points run
-    the oscillator without the rest of the deck and read 0.55 MHz (0.8 of a
-    code) below the open-loop runs at tt on commit 1694091. The
+    read from the start edge), with only the sweep's end codes for the slope
+    beyond them, since the sweep's points run the oscillator without the
+    rest of the deck and read 0.8 to 1.6 codes below the open-loop runs. The
     band point at the lock band is the fine law's own frequency at the
     centre code, so that the model meets the open-loop frequencies exactly.
     Returns the band points and the fine points."""
@@ -266,6 +235,115 @@ def period_law(points):
     return " + ".join(terms)
 
 
+@dataclass
+class Start:
+    sign: int
+    factor: float
+    code: int
+    fraction: int
+    target_hz: float
+    settle: object
+    peak_ps: float
+    run_cycles: object = None
+    accepted: bool = False
+
+
+def law_frequencies(params, band):
+    """The model's frequency at every fine code of the band, rising with the code."""
+    tuning = Tuning(params)
+    frequencies = np.array([tuning.frequency(band, code) for code in range(512)])
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.diff(frequencies) > 0)):
+        raise BenchError("the model's fine law does not rise with the code")
+    return frequencies
+
+
+def start_frequency(params, band, fine):
+    """The law's frequency at a fine code between two whole codes, the mean
+    that the sigma-delta gives."""
+    return Tuning(params).frequency(band, fine)
+
+
+def proportional_step_hz(params, band, beta, code):
+    """The proportional step (beta in 1/256 of a code) in Hz, at the law's
+    local step around the code."""
+    return beta / 256 * Tuning(params).fine_step_hz(band, int(round(code)))
+
+
+def start_code(frequencies, target_hz):
+    """Whole code and fraction (1/1024) at which the law reaches the target,
+    or None outside the fine range."""
+    if not frequencies[0] <= target_hz <= frequencies[-1]:
+        return None
+    place = float(np.interp(target_hz, frequencies, np.arange(len(frequencies))))
+    code = int(np.floor(place))
+    fraction = int(round((place - code) * FRACTION_STEPS))
+    if fraction == FRACTION_STEPS:
+        code, fraction = code + 1, 0
+    if code > 511 or (code == 511 and fraction):
+        return None
+    return code, fraction
+
+
+def direction_holds(params, band, code, fraction, beta, alpha, sign, cycles=measure.CHECK_CYCLES):
+    """Whether the check's code move keeps the step's sign, and the check
+    takes a decision beyond the detector's offset, for every detector offset
+    within the bound, in the model from the start."""
+    start = code + fraction / FRACTION_STEPS
+    bound = measure.OFFSET_BOUND_PS
+    for offset_ps in np.arange(-bound, bound + 1e-9, 0.25):
+        shifted = replace(params, detector_offset_s=offset_ps * 1e-12)
+        run = model_loop.tracking_run(shifted, band, code, 0.0, beta, alpha, cycles + 1, MODEL_SEED,
+                                      noise=False, start_fraction=fraction)
+        errors = run.phase_error_s * 1e12
+        if not np.all(np.isfinite(errors)):
+            return False
+        if measure.code_move(run.fine, start, sign, cycles) <= 0:
+            return False
+        if not np.any(np.abs(errors[:cycles]) >= measure.DECIDED_PS):
+            return False
+    return True
+
+
+def plan_starts(params, band, beta, alpha, prop_hz):
+    """Every start of the factor grid, both ways from 6 GHz, with the model's
+    settling and peak from zero phase error, best first: accepted before
+    the others, then by run length and factor. A start is accepted when its
+    peak clears the lock window by PEAK_MARGIN, its settling does not jump
+    for a start FACTOR_STEP either side, and direction_holds."""
+    frequencies = law_frequencies(params, band)
+    low, high = START_FACTORS
+    grid = np.arange(low - FACTOR_STEP, high + FACTOR_STEP + 1e-9, FACTOR_STEP)
+    table = {}
+    for sign in (1, -1):
+        for factor in grid:
+            target = DCO_TARGET + sign * factor * prop_hz
+            place = start_code(frequencies, target)
+            if place is None:
+                continue
+            code, fraction = place
+            run = model_loop.tracking_run(params, band, code, 0.0, beta, alpha, MODEL_CYCLES, MODEL_SEED,
+                                          noise=False, start_fraction=fraction)
+            errors = run.phase_error_s * 1e12
+            settle = measure.settle_index(errors) if np.all(np.isfinite(errors)) else None
+            peak = measure.peak_error(errors) if np.all(np.isfinite(errors)) else float("nan")
+            table[sign, round(factor, 6)] = Start(sign, float(factor), code, fraction, target, settle, peak)
+    starts = []
+    for (sign, factor), start in table.items():
+        if not low <= factor <= high:
+            continue
+        if start.settle is not None:
+            start.run_cycles = run_cycles(start.settle)
+        neighbours = [table.get((sign, round(factor + step, 6))) for step in (-FACTOR_STEP, FACTOR_STEP)]
+        steady = start.settle is not None and start.settle > 0 and all(
+            other is not None and other.settle is not None
+            and abs(other.settle - start.settle) <= SETTLE_SPREAD * start.settle for other in neighbours)
+        start.accepted = bool(steady and start.peak_ps >= PEAK_MARGIN * measure.WINDOW_PS
+                              and direction_holds(params, band, start.code, start.fraction, beta, alpha, sign))
+        starts.append(start)
+    return sorted(starts, key=lambda s: (not s.accepted, s.run_cycles if s.run_cycles is not None else 1 << 30,
+                                         s.factor))
+
+
 def run_cycles(model_settle_cycles, hold=measure.HOLD_CYCLES, spare=HOLD_SPARE, margin=SETTLE_MARGIN):
     """Reference cycles of the closed loop: the model's settling for the
     start with a margin for the model's error, the hold of the lock verdict
@@ -283,7 +361,7 @@ def model_comparison(figures, model_index, model_errors):
     if model_errors.size == 0 or not np.all(np.isfinite(model_errors)):
         raise BenchError("the model's phase errors are missing or not numbers")
     model_settle_ns = float("nan") if model_index is None else model_index * REFERENCE_PERIOD * 1e9
-    model_peak_ps = float(np.max(np.abs(model_errors)) * 1e12)
+    model_peak_ps = measure.peak_error(model_errors * 1e12)
     settle, peak = figures.settle_ns, figures.peak_error_ps
     return {
         "model_settle_ns": model_settle_ns,
@@ -461,9 +539,11 @@ class Bench:
             raise BenchError(f"no band next to {low} could be simulated")
         band = min(candidates, key=lambda b: abs(points[b] - DCO_TARGET))
 
-        # the fine codes on the loop's step cap, so that the step's own error cancels in the slope
-        low_f, high_f = side_by_side([lambda: self.dco_frequency(band, 128, points[band], MAX_STEP),
-                                      lambda: self.dco_frequency(band, 384, points[band], MAX_STEP)])
+        # the fine law's ends on the loop's step cap, so that the step's own error cancels in the slope
+        ends = side_by_side([lambda fine=fine: self.dco_frequency(band, fine, points[band], MAX_STEP)
+                             for fine in LAW_ENDS])
+        fine_points = dict(zip(LAW_ENDS, ends))
+        low_f, high_f = fine_points[128], fine_points[384]
         slope = (high_f - low_f) / 256
         if slope <= 0:
             raise BenchError(f"fine bank does not raise the frequency ({low_f:.4e} to {high_f:.4e} Hz)")
@@ -472,14 +552,17 @@ class Bench:
             raise BenchError(f"6 GHz needs fine code {code:.1f} at band {band}")
         code = int(round(code))
         check = self.dco_frequency(band, code, points[band], MAX_STEP)
-        fine_points = {128: low_f, 384: high_f, code: check}
+        fine_points[code] = check
+        values = [fine_points[fine] for fine in sorted(fine_points)]
+        if not all(b > a for a, b in zip(values, values[1:])):
+            raise BenchError(f"the fine points at band {band} do not rise with the code: {fine_points}")
         return band, code, check, slope, points, fine_points
 
     # closed loop
     def logic(self, start_fine, start_fraction=0):
-        # one compiled logic for each start, compiled once, since runs side by
-        # side may hold the same start or different ones
-        output = self.folder / f"logic_{start_fine}_{start_fraction}.vvp"
+        # one compiled logic for each start and gain, compiled once, since
+        # runs side by side may hold the same start or different ones
+        output = self.folder / f"logic_{start_fine}_{start_fraction}_{self.beta}_{self.alpha}.vvp"
         with LOGIC_LOCK:
             if output not in self.compiled:
                 self.compile_logic(output, start_fine, start_fraction)
@@ -490,8 +573,8 @@ class Bench:
         command = ["iverilog", "-g2012", "-o", str(output),
                    f"-Pokapi_lock_logic.START_FINE={start_fine}",
                    f"-Pokapi_lock_logic.START_FRACTION={start_fraction}",
-                   f"-Pokapi_lock_logic.TRACK_BETA={TRACK_BETA}",
-                   f"-Pokapi_lock_logic.TRACK_ALPHA={TRACK_ALPHA}",
+                   f"-Pokapi_lock_logic.TRACK_BETA={self.beta}",
+                   f"-Pokapi_lock_logic.TRACK_ALPHA={self.alpha}",
                    *[str(ROOT / source) for source in LOGIC_SOURCES]]
         result = subprocess.run(command, capture_output=True, text=True)
         if result.returncode != 0:
@@ -570,32 +653,35 @@ class Bench:
             raise BenchError(f"open loop: {len(reference)} reference edges")
         return divider, reference, open_loop_frequency(divider)
 
-    def find_start(self, band, estimate, slope, attempt):
-        """Open-loop runs at whole codes until two neighbouring codes bracket
-        6 GHz plus the start offset: first one code alone, a code below the
-        estimate, then the codes of the pair that its frequency and the slope
-        point to, side by side."""
-        target = DCO_TARGET + START_OFFSET_HZ
+    def place_start(self, band, plan, band_points, sweep_fine, blocks, attempt):
+        """The held whole deck at the whole code below the planned start, a
+        code and a fifth under the points' place, since the deck reads above
+        the points; its frequency goes into the model's law, and the best
+        start that the law reaches from that code is taken. Only where none
+        is reachable does a second held run follow, at the code that the
+        new law gives. Returns the start, the held runs, the model's corner,
+        its fine points and the proportional step in Hz."""
+        best = plan[0]
+        held = int(np.floor(best.code + best.fraction / FRACTION_STEPS - DECK_SHIFT_CODES))
         runs = {}
-        # the dco points read below the open-loop runs, by 0.8 of a code at tt and 1.6 at ff
-        # on commit 7035dbe, so the pair lies about a code below the estimate
-        wanted = [int(round(estimate - START_SHIFT_CODES))]
-        while True:
-            for fine in wanted:
-                if not 0 <= fine <= 511:
-                    raise BenchError(f"start code {fine} is outside the fine range")
-            results = side_by_side([lambda f=f: self.open_loop(band, f, attempt) for f in wanted])
-            runs.update(zip(wanted, results))
-            frequencies = {fine: run[2] for fine, run in runs.items()}
-            found = start_point(frequencies, target)
-            if found is not None:
-                return found, runs
-            code = next_start_code(frequencies, target, slope)
-            wanted = [fine for fine in (code, code + 1) if fine not in runs][:START_RUNS - len(runs)]
-            if not wanted:
+        for _ in range(2):
+            if not 0 <= held <= 510:
+                raise BenchError(f"start code {held} is outside the fine range")
+            runs[held] = self.open_loop(band, held, attempt)
+            bands, fines = model_tuning(band, band_points, sweep_fine, {code: run[2] for code, run in runs.items()})
+            params = self.model_params(band, bands, fines, blocks)
+            began = time.process_time()
+            step_hz = proportional_step_hz(params, band, self.beta, held)
+            starts = [start for start in plan_starts(params, band, self.beta, self.alpha, step_hz) if start.accepted]
+            self.model_cpu += time.process_time() - began
+            reachable = [start for start in starts if start.code == held]
+            if reachable:
+                return reachable[0], runs, params, fines, step_hz
+            if not starts or starts[0].code in runs:
                 break
-        raise BenchError(f"no two neighbouring fine codes of {sorted(runs)} bracket "
-                         f"{target / 1e9:.6f} GHz in {len(runs)} open-loop runs")
+            held = starts[0].code
+        raise BenchError(f"no accepted start between {START_FACTORS[0]:g} and {START_FACTORS[1]:g} "
+                         f"proportional steps from the held codes {sorted(runs)}")
 
     def behavioural_edges(self, band, code, attempt):
         """Divider and reference edges of the behavioural deck with the logic
@@ -610,7 +696,7 @@ class Bench:
         return divider, reference
 
     def closed_loop(self, name, band, code, fraction, divider, reference, cycles, attempt, top="transistor"):
-        """The closed loop from the start: the reference edge 20 ps after the
+        """The closed loop from the start: the reference edge on the
         START_EDGE divider edge of the held run at the start code (divider and
         reference edges of that run, same top), which the closed loop repeats
         until its release, then `cycles` reference cycles. Returns the
@@ -649,8 +735,9 @@ class Bench:
             "band_freq_hz": (f"lock bench dco points (dco_points.run_point) at fine 256, bands {bands}, "
                              f"but band {band} "
                              "from the fine law's own frequency at code 256 (lock.model_tuning)"),
-            "fine_freq_hz": (f"lock bench open-loop decks near the start and dco points at codes 128 "
-                             f"and 384 (lock.model_tuning), band {band}, codes {fines}"),
+            "fine_freq_hz": (f"lock bench held whole deck at the start code and dco points at codes "
+                             f"{', '.join(str(code) for code in LAW_ENDS)} (lock.model_tuning), band {band}, "
+                             f"codes {fines}"),
             "detector_offset_s": "loop_blocks.detector: " + detector["run"],
             "detector_sigma_s": "loop_blocks.detector: " + detector["run"],
             "restart_delay_s": "loop_blocks.divider: " + divider["run"],
@@ -673,62 +760,85 @@ class Bench:
             raise BenchError(f"model corner: {error}") from None
 
     def model_run(self, params, band, start, phase_error_s, cycles):
-        """The model from the transistor start: settling index and errors."""
+        """The model from the transistor start: settling index and run."""
         code, fraction = start[0], start[1]
-        run = model_loop.tracking_run(params, band, code, phase_error_s, TRACK_BETA, TRACK_ALPHA, cycles,
+        began = time.process_time()
+        run = model_loop.tracking_run(params, band, code, phase_error_s, self.beta, self.alpha, cycles,
                                       MODEL_SEED, noise=False, start_fraction=fraction)
+        self.model_cpu += time.process_time() - began
         errors = np.asarray(run.phase_error_s, dtype=float)
         if not np.all(np.isfinite(errors)):
             raise BenchError("the model lost a divider edge from the transistor start")
-        return measure.settle_index(errors * 1e12), errors
+        return measure.settle_index(errors * 1e12), run
+
+    def gains(self, band, band_points, fine_points, lock_code, check_hz, blocks):
+        """The logic's tracking beta and alpha from its gain count, and the
+        start plan, on the model with the dco points' law. The count runs at
+        the law's ends, which the held runs do not move."""
+        bands, fines = model_tuning(band, band_points, fine_points, {lock_code: check_hz})
+        params = self.model_params(band, bands, fines, blocks)
+        began = time.process_time()
+        gains = model_loop.tracking_gains(params, band)
+        self.beta, self.alpha, self.gain_spread = gains.beta, gains.alpha, gains.spread
+        plan = plan_starts(params, band, gains.beta, gains.alpha,
+                           proportional_step_hz(params, band, gains.beta, lock_code))
+        self.model_cpu += time.process_time() - began
+        if not plan or not plan[0].accepted:
+            raise BenchError(f"no start between {START_FACTORS[0]:g} and {START_FACTORS[1]:g} proportional "
+                             "steps passes the model's conditions")
+        return plan
 
     def run(self, band, lock_code, check_hz, slope, band_points, fine_points, blocks):
-        """Start search, model and closed loop at one step cap; a stall in any
-        of them reruns all three at the next cap, so the start edge and the
-        start frequency always come from the step of the run that finished."""
-        estimate = lock_code + (DCO_TARGET + START_OFFSET_HZ - check_hz) / slope
+        """Gains and start plan, then the held run, model and closed loop at
+        one step cap; a stall in any of them reruns them all at the next
+        cap, so the start edge and the start frequency always come from the
+        step of the run that finished."""
+        self.model_cpu = 0.0
+        self.slope = slope
+        plan = self.gains(band, band_points, fine_points, lock_code, check_hz, blocks)
         failures = []
         # the CPU of attempts that stalled, which no finished run records
         self.stalled_cpu = 0.0
         for attempt in range(len(RETRIES)):
             try:
-                return self.run_at(band, estimate, slope, band_points, fine_points, blocks, attempt)
+                return self.run_at(band, plan, band_points, fine_points, blocks, attempt)
             except NumericalStall as error:
                 failures.append(str(error))
                 self.stalled_cpu += getattr(error, "cpu", 0.0)
         raise BenchError(" / ".join(failures))
 
-    def run_at(self, band, estimate, slope, band_points, fine_points, blocks, attempt):
-        (code, fraction, step_hz, start_hz), runs = self.find_start(band, estimate, slope, attempt)
-        if abs(start_hz - DCO_TARGET - START_OFFSET_HZ) > START_WINDOW_CODES * step_hz:
-            raise BenchError(f"start {start_hz / 1e9:.6f} GHz is outside a quarter code of the offset")
-        divider, reference, _ = runs[code]
+    def run_at(self, band, plan, band_points, fine_points, blocks, attempt):
+        start, runs, self.params, self.law, self.step_hz = self.place_start(band, plan, band_points, fine_points,
+                                                                             blocks, attempt)
+        code, fraction = start.code, start.fraction
+        divider, reference, held_hz = runs[code]
+        self.held_runs = len(runs)
         self.start_fine = code + fraction / FRACTION_STEPS
         self.start_code, self.start_fraction = code, fraction
-        self.start_offset = start_hz - DCO_TARGET
-        self.start_step_hz = step_hz
+        self.start_offset = start_frequency(self.params, band, self.start_fine) - DCO_TARGET
+        self.held_offset = held_hz - DCO_TARGET
+        self.start_factor = self.start_offset / self.step_hz
+        self.start_sign = 1 if self.start_offset > 0 else -1
+        if not (START_FACTORS[0] - 1e-6 <= abs(self.start_factor) <= START_FACTORS[1] + 1e-6
+                and abs(self.start_factor) >= LEAST_FACTOR):
+            raise BenchError(f"start {self.start_offset / 1e6:+.4f} MHz is {self.start_factor:+.2f} "
+                             "proportional steps from 6 GHz")
         # the step that the integrator must take back, in codes of the sweep's slope
-        self.start_step_codes = self.start_offset / slope
+        self.start_step_codes = self.start_offset / self.slope
 
         # the model from this start sizes the run
-        bands, fines = model_tuning(band, band_points, fine_points, {fine: run[2] for fine, run in runs.items()})
-        self.params = self.model_params(band, bands, fines, blocks)
-        # the behavioural oscillator's period law: the model's at the lock band
-        self.law = fines
-        settle, _ = self.model_run(self.params, band, (code, fraction), START_ERROR, MODEL_CYCLES)
-        if settle is None:
-            raise BenchError(f"the model does not settle within {MODEL_CYCLES} cycles from the start")
-        self.model_plan_cycles = settle
-        self.run_cycles = run_cycles(settle)
+        self.model_plan_cycles = start.settle
+        self.model_plan_peak_ps = start.peak_ps
+        self.run_cycles = run_cycles(start.settle)
 
         self.lock_attempt = attempt
         suffix = f"_retry{attempt}" if attempt else ""
         if self.form == "full":
             # the whole settling on transistors
             self.lock_run = "lock" + suffix
-            vectors, start = self.closed_loop(self.lock_run, band, code, fraction, divider, reference,
-                                              self.run_cycles, attempt)
-            figures, errors, codes, edges = self.figures(vectors, start)
+            vectors, start_time = self.closed_loop(self.lock_run, band, code, fraction, divider, reference,
+                                                   self.run_cycles, attempt)
+            figures, errors, codes, edges = self.figures(vectors, start_time)
         else:
             # the two-run form: the settling run and the transistor check side by side
             self.settle_run, self.lock_run = "settling" + suffix, "check" + suffix
@@ -746,16 +856,21 @@ class Bench:
             figures, errors, codes, edges = self.figures(settle_vectors, settle_start)
             _, check_errors, check_early, check_counts, check_codes = self.cycles(check_vectors, check_start)
             self.check = measure.check_figures(check_errors, check_early, check_counts, check_codes,
-                                               self.start_fine)
-            span = min(len(errors), len(check_errors), measure.CHECK_CYCLES + 1)
-            # the settling run against the transistors over the check's cycles
-            self.check_difference_ps = float(np.max(np.abs(check_errors[:span] - errors[:span])) * 1e12)
+                                               self.start_fine, errors, self.start_sign)
             self.settling_locked = figures.locked
             figures.locked = int(figures.locked and self.check.ok)
 
+            # the model against the check, cycle by cycle, from the check's own start
+            cycles = measure.CHECK_CYCLES
+            _, model_check = self.model_run(self.params, band, (code, fraction), float(check_errors[0]), cycles + 1)
+            difference = (np.asarray(model_check.phase_error_s[1:cycles + 1]) - check_errors[1:cycles + 1]) * 1e12
+            self.model_check_rms_ps = float(np.sqrt(np.mean(difference ** 2)))
+            self.model_check_rms_pct = self.model_check_rms_ps / figures.peak_error_ps * 100
+            self.model_check_sign_change_rate = measure.sign_change_rate(model_check.decisions[:cycles])
+
         # the model again from the start that the finished run measured
-        index, model_errors = self.model_run(self.params, band, (code, fraction), float(errors[0]), len(errors))
-        self.comparison = model_comparison(figures, index, model_errors)
+        index, model = self.model_run(self.params, band, (code, fraction), float(errors[0]), len(errors))
+        self.comparison = model_comparison(figures, index, model.phase_error_s)
         return figures, errors, codes, edges
 
     def cycles(self, vectors, start):
@@ -781,6 +896,27 @@ class Bench:
         figures = measure.lock_figures(reference, errors, early, counts, codes, start_time=reference[0],
                                        start_code=self.start_fine, start_step_codes=self.start_step_codes)
         return figures, errors, codes, reference
+
+
+def cpu_parts(total_cpu):
+    """CPU seconds of the dco points, the held transistor runs, the held
+    behavioural runs, the settling runs and the transistor loop runs (the
+    check, or the whole settling of the full form), from each run's name."""
+    parts = {"points": 0.0, "held": 0.0, "settling_held": 0.0, "settling": 0.0, "check": 0.0}
+    for name, cpu in total_cpu.items():
+        if name.startswith("dco"):
+            parts["points"] += cpu
+        elif name.startswith("open_loop"):
+            parts["held"] += cpu
+        elif name.startswith("settling_held"):
+            parts["settling_held"] += cpu
+        elif name.startswith("settling"):
+            parts["settling"] += cpu
+        elif name.startswith(("check", "lock")):
+            parts["check"] += cpu
+        else:
+            raise BenchError(f"no CPU part for the run {name}")
+    return parts
 
 
 def main():
@@ -818,11 +954,18 @@ def main():
     bench.params.save(Path(args.dir) / "model_params.json")
     comparison = bench.comparison
     print(f"form = {bench.form}")
+    print(f"track_beta = {bench.beta}")
+    print(f"track_alpha = {bench.alpha}")
+    print(f"gain_spread = {bench.gain_spread}")
+    print(f"proportional_step_mhz = {bench.step_hz / 1e6:.4f}")
     print(f"start_code = {bench.start_code}")
     print(f"start_fraction = {bench.start_fraction / FRACTION_STEPS:.4f}")
     print(f"start_offset_mhz = {bench.start_offset / 1e6:.4f}")
-    print(f"start_pair_step_mhz = {bench.start_step_hz / 1e6:.4f}")
+    print(f"start_factor = {bench.start_factor:.3f}")
+    print(f"held_offset_mhz = {bench.held_offset / 1e6:.4f}")
+    print(f"held_runs = {bench.held_runs}")
     print(f"model_plan_settle_cycles = {bench.model_plan_cycles}")
+    print(f"model_plan_peak_error_ps = {bench.model_plan_peak_ps:.3f}")
     print(f"run_cycles = {bench.run_cycles}")
     # the settling figures name their run: the transistor run of the full
     # form, or the behavioural settling run of the two-run form
@@ -831,15 +974,19 @@ def main():
     print(f"locked = {figures.locked}")
     if bench.form == "two-run":
         print(f"settling_locked = {bench.settling_locked}")
-        check_figures = bench.check
-        print(f"check_ok = {check_figures.ok}")
-        print(f"check_cycles = {check_figures.cycles}")
-        print(f"check_fcnt_bad_cycles = {check_figures.fcnt_bad_cycles}")
-        print(f"check_decided_cycles = {check_figures.decided_cycles}")
-        print(f"check_wrong_decisions = {check_figures.wrong_decisions}")
-        print(f"check_code_move_codes = {check_figures.code_move_codes:.3f}")
-        print(f"check_error_drop_ps = {check_figures.error_drop_ps:.3f}")
-        print(f"check_difference_ps = {bench.check_difference_ps:.3f}")
+        check = bench.check
+        print(f"check_ok = {check.ok}")
+        print(f"check_cycles = {check.cycles}")
+        print(f"check_fcnt_bad_cycles = {check.fcnt_bad_cycles}")
+        print(f"check_decided_cycles = {check.decided_cycles}")
+        print(f"check_wrong_decisions = {check.wrong_decisions}")
+        print(f"check_code_move_codes = {check.code_move_codes:.3f}")
+        print(f"check_trajectory_difference_ps = {check.trajectory_difference_ps:.3f}")
+        print(f"check_trajectory_tolerance_ps = {check.trajectory_tolerance_ps:.3f}")
+        print(f"check_sign_change_rate = {check.sign_change_rate:.3f}")
+        print(f"model_check_sign_change_rate = {bench.model_check_sign_change_rate:.3f}")
+        print(f"model_check_rms_ps = {bench.model_check_rms_ps:.3f}")
+        print(f"model_check_rms_pct = {bench.model_check_rms_pct:.2f}")
     print(f"settle_ns = {figures.settle_ns:.3f}")
     print(f"peak_error_ps = {figures.peak_error_ps:.3f}")
     print(f"initial_error_ps = {figures.initial_error_ps:.3f}")
@@ -854,17 +1001,23 @@ def main():
     for key in ("model_settle_ns", "model_peak_error_ps", "settle_error_pct", "peak_error_pct"):
         if np.isfinite(comparison[key]):
             print(f"{key} = {comparison[key]:.3f}")
-    # cpu_s is the transistor run's: the whole settling, or the check
+
+    # cpu of each part, every attempt included; cpu_s is the transistor run's: the whole settling, or the check
+    parts = cpu_parts(bench.total_cpu)
     print(f"lock_run = {bench.lock_run}")
     print(f"cpu_s = {bench.cpu[bench.lock_run]:.1f}")
-    loops = [bench.lock_run]
     if bench.form == "two-run":
         print(f"settling_cpu_s = {bench.cpu[bench.settle_run]:.1f}")
-        loops.append(bench.settle_run)
-    print(f"lock_attempts = {bench.lock_attempt + 1}")
+    print(f"points_cpu_s = {parts['points']:.1f}")
+    print(f"held_cpu_s = {parts['held']:.1f}")
+    print(f"settling_held_cpu_s = {parts['settling_held']:.1f}")
+    print(f"model_cpu_s = {bench.model_cpu:.1f}")
     print(f"blocks_cpu_s = {bench.blocks_cpu:.1f}")
-    setup = sum(v for k, v in bench.total_cpu.items() if k not in loops) + bench.stalled_cpu
-    print(f"setup_cpu_s = {setup:.1f}")
+    print(f"stalled_cpu_s = {bench.stalled_cpu:.1f}")
+    print(f"setup_cpu_s = {parts['points'] + parts['held'] + parts['settling_held'] + bench.stalled_cpu:.1f}")
+    total = sum(bench.total_cpu.values()) + bench.stalled_cpu + bench.blocks_cpu + bench.model_cpu
+    print(f"total_cpu_s = {total:.1f}")
+    print(f"lock_attempts = {bench.lock_attempt + 1}")
     print(f"retries = {sum(bench.retries.values()) + bench.lock_attempt}")
     print(f"wall_s = {time.time() - wall:.1f}")
     return 0

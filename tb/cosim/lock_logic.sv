@@ -69,6 +69,7 @@ module okapi_lock_logic #(
     .load         (1'b0),
     .load_fine    (9'd0),
     .hold_integral(1'b0),
+    // the gain servo held, as with SERVO bit 8 set: no dither, no steps
     .servo        (1'b0),
     .servo_target (8'd0),
     .fine         (core_fine),
