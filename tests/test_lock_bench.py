@@ -478,6 +478,7 @@ def placement_bench(monkeypatch, deck_shift_codes, plans):
     and whose plans, one a call, hold the given accepted starts."""
     bench = lock.Bench.__new__(lock.Bench)
     bench.beta, bench.alpha, bench.model_cpu = 66, 66, 0.0
+    bench.settled, bench.scale = {219: 6.0e9 + (219 + deck_shift_codes - 240.0) * 0.66e6}, 1.0012
     held = []
 
     def open_loop(band, fine, attempt=0):
@@ -499,43 +500,61 @@ def start_at(code, fraction, factor=4.0, accepted=True):
 
 def test_one_held_run_places_the_start(monkeypatch):
     sweep = {0: 5.84e9, 128: 5.93e9, 384: 6.10e9, 511: 6.18e9}
-    # the points put the start at 241.5; the held run goes a code and a fifth below, to 240
-    plan = [start_at(241, 512)]
-    bench, held = placement_bench(monkeypatch, 1.2, [[start_at(240, 300), start_at(240, 600, factor=4.5)]])
+    # the settled law puts the start at 240.5, and the held run goes to 240
+    plan = [start_at(240, 512)]
+    bench, held = placement_bench(monkeypatch, 0.0, [[start_at(240, 300), start_at(240, 600, factor=4.5)]])
     start, runs, params, fines, step = bench.place_start(35, plan, {35: 6e9}, sweep, {}, 0)
     assert held == [240]
     assert (start.code, start.fraction) == (240, 300)
-    # the held run's frequency goes into the law, beside the points' ends
-    assert fines[240] == pytest.approx(6.0e9 + 1.2 * 0.66e6) and sorted(fines) == [0, 128, 240, 384, 511]
+    # the held run's frequency and the settled point go into the law, beside the points' ends times the scale
+    assert fines[240] == pytest.approx(6.0e9) and fines[219] == bench.settled[219]
+    assert sorted(fines) == [0, 128, 219, 240, 384, 511]
+    assert fines[511] == pytest.approx(6.18e9 * 1.0012)
     assert step == 0.17e6
 
 
 def test_a_second_held_run_follows_only_where_no_start_is_reachable(monkeypatch):
     sweep = {0: 5.84e9, 128: 5.93e9, 384: 6.10e9, 511: 6.18e9}
-    plan = [start_at(241, 512)]
-    # the deck reads higher than expected: the accepted starts lie at code 239
-    bench, held = placement_bench(monkeypatch, 2.4, [[start_at(239, 700), start_at(239, 900)],
+    plan = [start_at(240, 512)]
+    # the deck reads higher than the settled point: the accepted starts lie at code 239
+    bench, held = placement_bench(monkeypatch, 1.2, [[start_at(239, 700), start_at(239, 900)],
                                                      [start_at(239, 700)]])
     start, runs, _, fines, _ = bench.place_start(35, plan, {35: 6e9}, sweep, {}, 0)
     assert held == [240, 239] and sorted(runs) == [239, 240]
     assert (start.code, start.fraction) == (239, 700)
     assert 239 in fines and 240 in fines
     # no accepted start from either held code fails after two held runs
-    bench, held = placement_bench(monkeypatch, 2.4, [[start_at(239, 700)], [start_at(238, 10)]])
+    bench, held = placement_bench(monkeypatch, 1.2, [[start_at(239, 700)], [start_at(238, 10)]])
     with pytest.raises(lock.BenchError, match="no accepted start"):
         bench.place_start(35, plan, {35: 6e9}, sweep, {}, 0)
     assert held == [240, 239]
     # nor does a rejected start count as reachable
-    bench, held = placement_bench(monkeypatch, 1.2, [[start_at(240, 300, accepted=False)]])
+    bench, held = placement_bench(monkeypatch, 0.0, [[start_at(240, 300, accepted=False)]])
     with pytest.raises(lock.BenchError, match="no accepted start"):
         bench.place_start(35, plan, {35: 6e9}, sweep, {}, 0)
     assert held == [240]
 
 
+def test_a_behavioural_deck_steps_coarser_until_it_stalls():
+    assert lock.step_cap("behavioural", 0) == pytest.approx(2 * lock.MAX_STEP)
+    assert lock.step_cap("transistor", 0) == pytest.approx(lock.MAX_STEP)
+    for attempt in range(1, len(lock.RETRIES)):
+        assert lock.step_cap("behavioural", attempt) == lock.step_cap("transistor", attempt) < lock.MAX_STEP
+
+
+def test_the_law_is_scaled_to_the_settled_point():
+    sweep = {0: 5.84e9, 128: 5.93e9, 219: 5.997e9, 384: 6.10e9, 511: 6.18e9}
+    bands, fines = lock.model_tuning(35, {35: 6e9}, sweep, {219: 6.0043e9}, scale=6.0043 / 5.997)
+    assert sorted(fines) == [0, 128, 219, 384, 511]
+    assert fines[219] == 6.0043e9 and fines[0] == pytest.approx(5.84e9 * 6.0043 / 5.997)
+    with pytest.raises(lock.BenchError):
+        lock.model_tuning(35, {35: 6e9}, sweep, {219: 6.0043e9}, scale=float("nan"))
+
+
 def test_the_cpu_parts_follow_the_run_names():
-    parts = lock.cpu_parts({"dco_b35_f256": 10.0, "dco_b35_f0": 12.0, "open_loop_240": 150.0,
+    parts = lock.cpu_parts({"dco_b35_f256": 10.0, "dco_b35_f0": 12.0, "settled_b35_f219": 30.0, "open_loop_240": 150.0,
                             "settling_held": 20.0, "settling": 600.0, "check": 300.0, "check_retry1": 5.0})
-    assert parts == {"points": 22.0, "held": 150.0, "settling_held": 20.0, "settling": 600.0, "check": 305.0}
+    assert parts == {"points": 52.0, "held": 150.0, "settling_held": 20.0, "settling": 600.0, "check": 305.0}
     with pytest.raises(lock.BenchError):
         lock.cpu_parts({"mystery": 1.0})
 
@@ -678,7 +697,9 @@ def test_the_lock_band_and_code_come_from_dco_points(monkeypatch):
         return band_law(band) + (fine - 256) * 0.7e6
 
     monkeypatch.setattr(bench, "dco_frequency", dco_frequency)
+    monkeypatch.setattr(bench, "settled_frequency", lambda band, fine, guess: band_law(band) + (fine - 256) * 0.7e6 + 7.3e6)
     band, code, check, slope, points, fines = bench.find_lock_code()
+    assert bench.settled == {code: pytest.approx(check + 7.3e6)}
     # band 32 lies 29 MHz above 6 GHz and band 33 56 MHz below it
     assert band == 32 and slope == pytest.approx(0.7e6)
     assert code == round(256 + (6.0e9 - band_law(32)) / 0.7e6) and check == pytest.approx(fines[code])

@@ -49,8 +49,11 @@ PEAK_MARGIN = 1.2
 # comparison's own 20% for a start a quarter step either side, because the
 # settling of a bang-bang loop jumps by a whole ring-down at some offsets
 SETTLE_SPREAD = 0.2
-# the held whole deck reads 0.8 to 1.6 codes above the dco points
-DECK_SHIFT_CODES = 1.2
+# the dco points read the ring within 3 ns of its start, while its band
+# plates still charge, and at tt they read 7.3 MHz (11 codes) below the held
+# whole deck; the same point deck read from 8 ns on came within 0.03 MHz of
+# the deck, so one such point at the lock code scales the law
+SETTLED_START = 8e-9
 # the run lasts the model's settling time for that start, a quarter more for
 # the model's error, then the 64 cycles of the lock verdict and 32 to spare
 HOLD_SPARE = 32
@@ -59,10 +62,14 @@ MODEL_CYCLES = 1200
 MODEL_SEED = 1
 # the fine law's end codes, measured on the loop's step cap
 LAW_ENDS = (0, 128, 384, 511)
+# the behavioural decks' first attempt caps the step at 50 points a 6 GHz
+# cycle, which halves their CPU; their phase integrator is exact at any step,
+# and their divider edges moved by under 0.4 ps against 100 points
+SETTLING_STEP_FACTOR = 2.0
 # the two-run form: the settling run with the behavioural oscillator and
 # dividers, and measure.CHECK_CYCLES reference cycles on transistors alone from
-# the same start, which must show six fcnt edges a cycle and a correction of
-# the right sign; the full form runs the whole settling on transistors
+# the same start, which must follow the settling run (measure.check_figures);
+# the full form runs the whole settling on transistors
 FORMS = ("two-run", "full")
 # ngspice runs that do not depend on each other run side by side, one thread each
 WORKERS = 3
@@ -144,6 +151,13 @@ class NumericalStall(BenchError):
     pass
 
 
+def step_cap(top, attempt):
+    """The step cap of a loop deck at an attempt; a behavioural deck that
+    stalled reruns on the transistor decks' caps."""
+    factor = SETTLING_STEP_FACTOR if top == "behavioural" and attempt == 0 else 1.0
+    return MAX_STEP * RETRIES[attempt] * factor
+
+
 def open_loop_frequency(divider, first=START_EDGE, cycles=OPEN_LOOP_CYCLES, ratio=24):
     """The oscillator's frequency from the divider's rising edges: `cycles`
     periods from edge `first`, times the division ratio."""
@@ -193,18 +207,19 @@ def narrow_bracket(points, low, high, target):
     return (max(above) + 1 if above else low), (min(below) if below else high)
 
 
-def model_tuning(band, band_points, sweep_fine, open_loops, ends=LAW_ENDS, centre=256):
-    """The model's tuning at the lock band, taken from one kind of run where
-    the loop moves: the open-loop runs near the start (the held whole deck,
-    read from the start edge), with only the sweep's end codes for the slope
-    beyond them, since the sweep's points run the oscillator without the
-    rest of the deck and read 0.8 to 1.6 codes below the open-loop runs. The
-    band point at the lock band is the fine law's own frequency at the
-    centre code, so that the model meets the open-loop frequencies exactly.
-    Returns the band points and the fine points."""
+def model_tuning(band, band_points, sweep_fine, open_loops, ends=LAW_ENDS, centre=256, scale=1.0):
+    """The model's tuning at the lock band, taken from settled runs near
+    the start (the held whole deck read from the start edge, and the point
+    deck read from SETTLED_START), with the sweep's end codes, times scale,
+    for the slope beyond them, since the sweep's points read the ring
+    before its plates settle. The band point at the lock band is the fine
+    law's own frequency at the centre code, so that the model meets the
+    settled frequencies exactly. Returns the band points and the fine points."""
     if not open_loops:
         raise BenchError("no open-loop frequency for the model's fine law")
-    fines = {code: sweep_fine[code] for code in ends if code in sweep_fine and code not in open_loops}
+    if not (np.isfinite(scale) and scale > 0):
+        raise BenchError(f"the law's scale {scale} is not a positive number")
+    fines = {code: sweep_fine[code] * scale for code in ends if code in sweep_fine and code not in open_loops}
     fines.update(open_loops)
     codes = sorted(fines)
     if len(codes) < 2:
@@ -486,6 +501,29 @@ class Bench:
         self.retries[name] = 0
         return point["f"]
 
+    def settled_frequency(self, band, fine, guess):
+        """The point deck at one code, read over the same rises from
+        SETTLED_START on, on the loop's step cap."""
+        folder = self.folder / "dco"
+        folder.mkdir(parents=True, exist_ok=True)
+        kit = folder / "kit.sp"
+        dco_points.write_once(kit, kitcells.extract(dco_points.KIT_CELLS))
+        name = f"settled_b{band}_f{fine}"
+        stop = SETTLED_START + (dco_points.LAST_RISE + 1) / (0.9 * guess)
+        deck = folder / f"{name}.sp"
+        deck.write_text(dco_points.DECK.format(
+            title=f"settled dco point at band {band} and fine {fine}", header=self.header.resolve(),
+            netlist=self.netlist.resolve(), kit=kit, codes=dco_points.code_drivers(band, fine), step=MAX_STEP,
+            stop=stop, osdi=dco_points.OSDI, first=dco_points.FIRST_RISE, last=dco_points.LAST_RISE,
+            settle=SETTLED_START, results=dco_points.result_lines()))
+        log, cpu = dco_points.simulate(deck, folder)
+        self.cpu[name] = self.total_cpu[name] = cpu
+        self.retries[name] = 0
+        try:
+            return dco_points.figures(dco_points.parse_log(log))["f"]
+        except dco_points.PointError as error:
+            raise BenchError(f"settled dco point at band {band}, fine {fine}: {error}") from None
+
     def find_lock_code(self):
         low, high = 0, 127
         points = {}
@@ -551,7 +589,9 @@ class Bench:
         if not 0 <= code <= 511:
             raise BenchError(f"6 GHz needs fine code {code:.1f} at band {band}")
         code = int(round(code))
-        check = self.dco_frequency(band, code, points[band], MAX_STEP)
+        check, settled = side_by_side([lambda: self.dco_frequency(band, code, points[band], MAX_STEP),
+                                       lambda: self.settled_frequency(band, code, points[band])])
+        self.settled = {code: settled}
         fine_points[code] = check
         values = [fine_points[fine] for fine in sorted(fine_points)]
         if not all(b > a for a, b in zip(values, values[1:])):
@@ -637,7 +677,7 @@ class Bench:
         at a whole code, at the step of the given attempt."""
         vvp = self.logic(code)
         name += f"_retry{attempt}" if attempt else ""
-        path, raw = self.loop_deck(name, band, vvp, 1e-9, NEVER, stop, step=MAX_STEP * RETRIES[attempt],
+        path, raw = self.loop_deck(name, band, vvp, 1e-9, NEVER, stop, step=step_cap(top, attempt),
                                    top=top, law=self.law if top == "behavioural" else None)
         vectors = self.simulate(name, path, raw, stop, factors=(1.0,))
         half = self.vdd / 2
@@ -654,21 +694,21 @@ class Bench:
         return divider, reference, open_loop_frequency(divider)
 
     def place_start(self, band, plan, band_points, sweep_fine, blocks, attempt):
-        """The held whole deck at the whole code below the planned start, a
-        code and a fifth under the points' place, since the deck reads above
-        the points; its frequency goes into the model's law, and the best
-        start that the law reaches from that code is taken. Only where none
-        is reachable does a second held run follow, at the code that the
-        new law gives. Returns the start, the held runs, the model's corner,
-        its fine points and the proportional step in Hz."""
-        best = plan[0]
-        held = int(np.floor(best.code + best.fraction / FRACTION_STEPS - DECK_SHIFT_CODES))
+        """The held whole deck at the whole code of the planned start; its
+        frequency goes into the model's law, and the best start that the
+        law reaches from that code is taken. Only where none is reachable
+        does a second held run follow, at the code that the new law gives.
+        Returns the start, the held runs, the model's corner, its fine
+        points and the proportional step in Hz."""
+        held = plan[0].code
         runs = {}
         for _ in range(2):
             if not 0 <= held <= 510:
                 raise BenchError(f"start code {held} is outside the fine range")
             runs[held] = self.open_loop(band, held, attempt)
-            bands, fines = model_tuning(band, band_points, sweep_fine, {code: run[2] for code, run in runs.items()})
+            settled = dict(self.settled)
+            settled.update({code: run[2] for code, run in runs.items()})
+            bands, fines = model_tuning(band, band_points, sweep_fine, settled, scale=self.scale)
             params = self.model_params(band, bands, fines, blocks)
             began = time.process_time()
             step_hz = proportional_step_hz(params, band, self.beta, held)
@@ -708,7 +748,7 @@ class Bench:
         stop = start + cycles * REFERENCE_PERIOD + REFERENCE_PERIOD / 2
         vvp = self.logic(code, fraction)
         path, raw = self.loop_deck(name, band, vvp, reference_delay, release, stop,
-                                   step=MAX_STEP * RETRIES[attempt], top=top,
+                                   step=step_cap(top, attempt), top=top,
                                    law=self.law if top == "behavioural" else None)
         return self.simulate(name, path, raw, stop, factors=(1.0,)), start
 
@@ -773,9 +813,11 @@ class Bench:
 
     def gains(self, band, band_points, fine_points, lock_code, check_hz, blocks):
         """The logic's tracking beta and alpha from its gain count, and the
-        start plan, on the model with the dco points' law. The count runs at
-        the law's ends, which the held runs do not move."""
-        bands, fines = model_tuning(band, band_points, fine_points, {lock_code: check_hz})
+        start plan, on the model with the dco points' law, scaled to the
+        settled point at the lock code. The count runs at the law's ends,
+        which the held runs do not move."""
+        self.scale = self.settled[lock_code] / check_hz
+        bands, fines = model_tuning(band, band_points, fine_points, self.settled, scale=self.scale)
         params = self.model_params(band, bands, fines, blocks)
         began = time.process_time()
         gains = model_loop.tracking_gains(params, band)
@@ -906,6 +948,8 @@ def cpu_parts(total_cpu):
     for name, cpu in total_cpu.items():
         if name.startswith("dco"):
             parts["points"] += cpu
+        elif name.startswith("settled"):
+            parts["points"] += cpu
         elif name.startswith("open_loop"):
             parts["held"] += cpu
         elif name.startswith("settling_held"):
@@ -940,6 +984,7 @@ def main():
         print(f"lock_band = {band}")
         print(f"sweep_lock_code = {code}")
         print(f"fine_mhz_per_code = {slope / 1e6:.4f}")
+        print(f"settled_shift_mhz = {(bench.settled[code] - check) / 1e6:.4f}")
         blocks = bench.block_figures()
         figures, errors, codes, reference = bench.run(band, code, check, slope, band_points, fine_points,
                                                       blocks)
