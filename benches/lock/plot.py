@@ -15,7 +15,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("cycles", help="cycles.csv written by lock.py")
     parser.add_argument("output", help="PNG to write")
-    parser.add_argument("--title", default="closed loop on transistors, tt")
+    parser.add_argument("--title", default="settling run, tt")
     args = parser.parse_args()
 
     table = np.genfromtxt(args.cycles, delimiter=",", names=True)
