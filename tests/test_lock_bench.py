@@ -53,6 +53,13 @@ def test_an_error_line_fails_without_a_retry(deck):
     assert not (path.parent / "short_retry1.sp").exists()
 
 
+def test_the_deck_stops_where_the_run_is_held_to_end():
+    # six digits would end a 1.5 us run 3 ppm early, and the end check would take it for a stall
+    stop = 1.5180249e-6
+    (line,) = [line for line in lock.control("run.raw", ["v(a)"], stop, 1.667e-12) if line.startswith("tran")]
+    assert float(line.split()[2]) == pytest.approx(stop, rel=1e-10)
+
+
 def test_code_lines_are_inverted_by_their_driver():
     lines = lock.driven_codes("fine", 5, 9, "{vdd}")
     sources = [line for line in lines if line.startswith("V")]

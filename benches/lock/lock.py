@@ -134,7 +134,8 @@ def control(raw, vectors, stop, step):
         "set num_threads=1",
         "set filetype=binary",
         f"save {' '.join(vectors)}",
-        f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+        # the stop in full, since run_once holds the run's end to it within 1 ppm
+        f"tran {step:.4g} {stop:.12g} 0 {step:.4g}",
         f"write {raw} {' '.join(vectors)}",
         "quit",
         ".endc",
