@@ -316,8 +316,15 @@ runs to CI.
      - Start from zero phase error with a frequency step of at least twice
        the proportional step, take the peak after the start cycle, and
        compare the model with the transistor cycles as well.
-     - Not built yet (pending ``lock_bench_product_gain``). It comes with
-       the tracking-gear repairs, in the ``lock`` bench.
+     - ``lock`` bench: the start is a frequency step of 4 to 8 proportional
+       steps from zero phase error, chosen by the model so that the peak is
+       at least 1.2 times the 10 ps window; the peak leaves out cycle 0; the
+       model is compared with the transistor check cycle by cycle
+       (``lock.model_check_rms_ps``). ``signoff sim`` on the merged bench:
+       starts of -4.0 and -4.5 steps at tt and ss, peaks 13.1 and 16.3 ps,
+       model within 2.0% and 0.7% of the settling run's peak and 0.05 ps
+       rms of the check; the clean-clone CI run gives every corner
+       (datasheet, Closed loop). Tests in ``tests/test_lock_bench.py``.
    * - K2
      - The transistor loop never runs the product's tracking gear: the
        ``lock`` bench fixes β = α = 32 sixteenths, 8 to 11 times the gain that
@@ -325,8 +332,10 @@ runs to CI.
      - serious
      - Run the settling run and the transistor check at the β and α that
        the logic derives at the corner, and print the decisions' statistics.
-     - Not built yet (pending ``lock_bench_product_gain``). It comes with
-       the tracking-gear repairs, in the ``lock`` bench.
+     - ``lock`` bench: β and α come from the logic's gain count on the
+       bench's own fine law (codes 0, 128, 384 and 511 on transistors),
+       66 and 58 in 1/256 of a code at tt and ss, with the servo held; the
+       check prints the decisions' sign-change rate beside the model's.
    * - K3
      - A drift move while LOCKED runs gear 0 with ``lock`` high, and the
        first move at ss starts 55 codes off, so a lane sees tens of ps for
@@ -443,6 +452,10 @@ runs to CI.
      - serious
      - Hold the transistor cycles to the settling run's trajectory within a
        stated tolerance, with the code moving the right way.
-     - Not built yet (pending ``lock_bench_product_gain``). It comes with
-       the tracking-gear repairs, in ``benches/lock/measure.py`` and its
-       tests.
+     - ``benches/lock/measure.py``: every check cycle within 1 ps plus a
+       quarter of the settling run's largest error over those cycles, six
+       ``fcnt`` edges a cycle, decisions beyond 3 ps of the error's sign,
+       and the code moving against the step over the check's second half.
+       ``tests/test_lock_measure.py`` passes a growing-then-shrinking
+       trajectory and fails one that leaves it, a code moving the wrong way
+       and garbled input.

@@ -402,6 +402,7 @@ def two_run_bench(monkeypatch, form, settling_locked, check_ok):
     bench = lock.Bench.__new__(lock.Bench)
     bench.form = form
     bench.model_cpu = 0.0
+    bench.beta = 66
     bench.slope = 0.7e6
     calls = []
     runs = {235: (np.arange(8) * 4e-9, np.arange(8) * 4e-9 + 1e-9, 6.0003e9)}
@@ -717,3 +718,18 @@ def test_the_lock_band_and_code_come_from_dco_points(monkeypatch):
     assert all(step == lock.MAX_STEP for _, fine, step in runs if fine != 256)
     assert all(step is None for _, fine, step in runs if fine == 256)
     assert sum(fine == 256 for _, fine, _ in runs) <= 6
+
+
+def test_a_start_factor_is_held_to_its_range_within_the_fraction_quantum():
+    # a grid start of 4 steps lands a fraction of a code short of it
+    assert lock.factor_accepted(-3.9998, 0.0009)
+    assert lock.factor_accepted(8.0005, 0.0009)
+    assert not lock.factor_accepted(3.99, 0.0009)
+    assert not lock.factor_accepted(-8.01, 0.0009)
+    assert not lock.factor_accepted(2.0, 0.0009)
+
+
+@pytest.mark.parametrize("factor, quantum", [(float("nan"), 0.001), (4.0, float("nan")), (4.0, -0.1), (4.0, 0.6)])
+def test_a_garbled_start_factor_fails(factor, quantum):
+    with pytest.raises(lock.BenchError):
+        lock.factor_accepted(factor, quantum)

@@ -273,6 +273,16 @@ def law_frequencies(params, band):
     return frequencies
 
 
+def factor_accepted(factor, quantum):
+    """Whether a start of factor proportional steps lies in START_FACTORS,
+    within the quantum that the start's 1/1024 fraction of a code allows
+    (in proportional steps), and at least LEAST_FACTOR from 6 GHz."""
+    if not (np.isfinite(factor) and np.isfinite(quantum) and 0 <= quantum < 0.5):
+        raise BenchError(f"start factor {factor} or its quantum {quantum} is not usable")
+    size = abs(factor)
+    return bool(START_FACTORS[0] - quantum <= size <= START_FACTORS[1] + quantum and size >= LEAST_FACTOR)
+
+
 def start_frequency(params, band, fine):
     """The law's frequency at a fine code between two whole codes, the mean
     that the sigma-delta gives."""
@@ -862,8 +872,9 @@ class Bench:
         self.held_offset = held_hz - DCO_TARGET
         self.start_factor = self.start_offset / self.step_hz
         self.start_sign = 1 if self.start_offset > 0 else -1
-        if not (START_FACTORS[0] - 1e-6 <= abs(self.start_factor) <= START_FACTORS[1] + 1e-6
-                and abs(self.start_factor) >= LEAST_FACTOR):
+        # half a 1/1024 fraction of a code, in proportional steps of beta/256 codes
+        quantum = 128 / (self.beta * FRACTION_STEPS)
+        if not factor_accepted(self.start_factor, quantum):
             raise BenchError(f"start {self.start_offset / 1e6:+.4f} MHz is {self.start_factor:+.2f} "
                              "proportional steps from 6 GHz")
         # the step that the integrator must take back, in codes of the sweep's slope
