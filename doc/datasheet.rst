@@ -393,7 +393,7 @@ jitter and flicker corner from the ring's impulse sensitivity and
 and lane buffer from ``.noise`` at their switching points, and a -150 dBc/Hz
 floor on the reference.
 
-.. list-table:: Model figures, wire scale 1 / 2 (clean-clone CI run of commit 32dd58b, block and noise parameters from transistors)
+.. list-table:: Model figures, wire scale 1 / 2 (clean-clone CI run of commit de6722c, block and noise parameters from transistors; every figure but the lock time and the ramp's phase error is that of commit 32dd58b to the last digit)
    :header-rows: 1
 
    * - Figure
@@ -423,9 +423,9 @@ floor on the reference.
      - 0.40 / 0.43
    * - lock time from reset (``model.lock_time_us``)
      - at most 4.0 µs
-     - 3.70 / 3.70
-     - 3.68 / 3.69
-     - 3.66 / 3.67
+     - 3.78 / 3.78
+     - 3.77 / 3.77
+     - 3.74 / 3.74
    * - slips in the temperature ramp (``model.slips``)
      - 0
      - 0 / 0
@@ -436,11 +436,11 @@ floor on the reference.
      - 11 / 11
      - 7 / 7
      - 17 / 17
-   * - largest phase error with ``lock`` high in the ramp, ps (``model.ramp_peak_error_ps``)
-     - 
-     - 127 / 128
-     - 137 / 134
-     - 117 / 119
+   * - largest phase error with ``lock`` high in the ramp, ps (``model.ramp_peak_error_ps``, project row)
+     - at most 10 ps
+     - 28.1 / 42.0
+     - 67.8 / 13.0
+     - 66.7 / 343
    * - reference spur (``model.spur_dbc``, stretch)
      - at most -35 dBc
      - -167 / -173
@@ -606,22 +606,55 @@ The whole settling on transistors takes 41 to 54 minutes of CPU a corner
   dividers of ``benches/behavioural/pll_top_behavioural.sp`` fitted at the
   corner, the detector (``bbpd``) on transistors behind kit buffers, and
   the loop filter's RTL in d_cosim. The oscillator's period is piecewise
-  linear in the fine code through the bench's own open-loop runs near the
-  start and the point deck's codes 128 and 384 at the lock band, the same law
-  as the model's there; its phase is 6 GHz times the time plus a
+  linear in the fine code through the bench's fine law at the lock band, the
+  same law as the model's; its phase is 6 GHz times the time plus a
   deviation that a capacitor integrates, and the dividers are exact
   fractions of that phase (÷24 for ``fdiv``, ÷4 for ``fcnt``).
 - the check: every block on transistors, from the same start for ten
-  reference cycles. It must show six ``fcnt`` edges in every cycle, every
-  decision taken where the error is at least 5 ps with the error's sign,
-  the mean fine code moving against the start error, and the error
-  shrinking.
+  reference cycles.
 
-``lock.locked`` is 1 only when the settling run holds lock and the check
-passes. The settling figures, the hold and the model comparison come from
-the settling run; ``lock.cpu_s`` is the check's CPU, the run on transistors.
+Both runs use the tracking gear at the β and α that the logic derives at the
+corner. The bench measures fine codes 0, 128, 384 and 511 at the lock band on
+the oscillator loaded by ``c2d``, and the model's gain count on that law gives
+β and α exactly as the GAIN state would, with the gain servo held (register
+SERVO bit 8), which also stops the dither. The point runs read the ring a few
+ns after its start, while its off band plates still settle (design failures,
+Point runs read the ring before its plates settle), so one more point at the
+lock code is read from 8 ns on, and the fine law is shifted by the
+difference; it then lands within 0.03 MHz of the whole deck.
 
-.. list-table:: Closed loop, two-run form (``lock`` bench in the clean-clone CI run of commit 77877ab)
+The start is a frequency step from zero phase error, so that the peak and
+the settling are the loop's own response. The model tries starts of 4 to 8
+proportional steps (β/256 codes at the local step) above and below 6 GHz,
+and takes the shortest run whose peak is at least 1.2 times the 10 ps window,
+whose settling does not jump for a start a quarter step either side, and
+whose check code moves against the step for every detector offset within
+±2 ps. One held run of the whole deck at that start's whole code places the
+reference edge on the divider edge and gives the deck's own frequency
+there, which enters the law; a second held run follows only when no
+accepted start is reachable from the first code. The logic starts its
+integrator at the whole code plus a fraction in 1/1024 of a code. The
+settling run lasts the model's settling time plus a quarter, then the 64
+cycles of the verdict and 32 more.
+
+The settling run counts as locked when the phase error stays within ±10 ps
+for at least 64 cycles to the end of the run, with decisions of both signs
+there, ``fcnt`` gives 6 edges in every reference cycle, and the mean fine
+code in the hold has moved from the start by the start step within 1 code.
+The peak error leaves out cycle 0. The check passes when ``fcnt`` gives 6
+edges in every cycle, every phase error lies within 1 ps plus a quarter of
+the settling run's largest error over those cycles of the settling run's own
+error at that cycle, every decision taken where the error is 3 ps or more
+(the detector's offset bound plus 1 ps) has the error's sign, and the fine
+code moves against the frequency step over the check's second half.
+``lock.locked`` is 1 only when both pass. The settling figures, the hold and
+the model comparison come from the settling run, and the model is compared
+with the check cycle by cycle as well (rms of the difference of their phase
+errors). The time step is capped at 100 points a 6 GHz cycle in the check;
+the behavioural decks first run at 50 points a cycle, and a run that stalls
+reruns at the transistor decks' caps.
+
+.. list-table:: Closed loop, two-run form (``lock`` bench in the clean-clone CI run of commit de6722c)
    :header-rows: 1
 
    * - Figure
@@ -632,169 +665,102 @@ the settling run; ``lock.cpu_s`` is the check's CPU, the run on transistors.
      - 1
      - 1
      - 1
-   * - settling run locked (``lock.settling_locked``)
+   * - settling run locked, check passed (``lock.settling_locked``, ``lock.check_ok``)
+     - 1, 1
+     - 1, 1
+     - 1, 1
+   * - tracking β = α, 1/256 of a code, and gain spread (``lock.track_beta``, ``lock.gain_spread``)
+     - 66, 56
+     - 58, 63
+     - 72, 51
+   * - proportional step (``lock.proportional_step_mhz``)
+     - 0.171 MHz
+     - 0.167 MHz
+     - 0.171 MHz
+   * - start: band, code + fraction
+     - 35, 210 + 0.830
+     - 10, 163 + 0.564
+     - 79, 232 + 0.282
+   * - start offset from 6 GHz, in proportional steps (``lock.start_offset_mhz``, ``lock.start_factor``)
+     - -0.682 MHz, -4.00
+     - -0.749 MHz, -4.50
+     - -0.683 MHz, -4.00
+   * - held runs of the whole deck (``lock.held_runs``)
      - 1
      - 1
      - 1
-   * - check on transistors passed (``lock.check_ok``)
-     - 1
-     - 1
-     - 1
-   * - check: cycles with a wrong fcnt count, decisions of the wrong sign / decided cycles
-     - 0, 0 / 10
-     - 0, 0 / 10
-     - 0, 0 / 10
-   * - check: code move against the error, drop of the error (``lock.check_code_move_codes``, ``lock.check_error_drop_ps``)
-     - 2.06 codes, 2.39 ps
-     - 2.12 codes, 3.63 ps
-     - 1.97 codes, 1.01 ps
-   * - settling run against the check over its ten cycles, largest difference (``lock.check_difference_ps``)
-     - 0.81 ps
-     - 2.60 ps
-     - 0.17 ps
    * - settling time, settling run (``lock.settle_ns``)
-     - 88 ns
-     - 60 ns
-     - 112 ns
-   * - peak phase error, settling run (``lock.peak_error_ps``)
-     - 20.54 ps
-     - 20.21 ps
-     - 20.62 ps
-   * - hold in the ±10 ps window, of 64 needed (``lock.hold_cycles``)
-     - 103 cycles
-     - 101 cycles
-     - 104 cycles
-   * - spare hold beyond the 64 (``lock.hold_spare_cycles``)
-     - 39 cycles
-     - 37 cycles
-     - 40 cycles
-   * - decisions early / late in the hold
-     - 43 / 60
-     - 48 / 53
-     - 37 / 67
-   * - start: band, whole code + fraction
-     - band 35, 213 + 0.362
-     - band 10, 165 + 0.920
-     - band 79, 235 + 0.069
-   * - start offset from 6 GHz, and the step of its code pair (``lock.start_offset_mhz``, ``lock.start_pair_step_mhz``)
-     - +0.9999 / 0.648 MHz
-     - +1.0000 / 0.739 MHz
-     - +0.9998 / 0.699 MHz
-   * - initial phase error, settling run (``lock.initial_error_ps``)
-     - 20.05 ps
-     - 20.00 ps
-     - 19.98 ps
-   * - lock code and fine step from the dco points
-     - 219, 0.6731 MHz
-     - 178, 0.7638 MHz
-     - 234, 0.6124 MHz
+     - 356 ns
+     - 852 ns
+     - 400 ns
+   * - peak phase error after cycle 0, settling run (``lock.peak_error_ps``)
+     - 13.15 ps
+     - 16.34 ps
+     - 14.20 ps
+   * - spare hold beyond the 64 needed (``lock.hold_spare_cycles``)
+     - 56 cycles
+     - 98 cycles
+     - 58 cycles
    * - integrator move against the start step (``lock.integrator_move_codes``, ``lock.start_step_codes``)
-     - 1.59 / 1.49 codes
-     - 1.10 / 1.31 codes
-     - 1.91 / 1.63 codes
-   * - model's settling for the start, planned (``lock.model_plan_settle_cycles``) and run length (``lock.run_cycles``)
-     - 22 / 124 cycles
-     - 15 / 115 cycles
-     - 28 / 131 cycles
-   * - model from the measured start: settling, peak error
-     - 88 ns, 20.56 ps
-     - 60 ns, 20.22 ps
-     - 112 ns, 20.62 ps
+     - -1.21 / -1.01 codes
+     - -0.93 / -0.98 codes
+     - -1.40 / -1.12 codes
+   * - model's settling planned, and run length (``lock.model_plan_settle_cycles``, ``lock.run_cycles``)
+     - 89 / 208 cycles
+     - 222 / 374 cycles
+     - 100 / 221 cycles
    * - model against the settling run, settling (``lock.settle_error_pct``, at most 20%)
      - 0.0%
+     - 1.4%
      - 0.0%
-     - 0.0%
-   * - model against the settling run, peak error (``lock.peak_error_pct``, at most 20%)
-     - 0.07%
-     - 0.02%
-     - 0.02%
-   * - CPU of the check on transistors, one core (``lock.cpu_s``, at most 20 minutes)
-     - 333 s
-     - 316 s
-     - 329 s
-   * - CPU of the settling run (``lock.settling_cpu_s``)
-     - 392 s
-     - 344 s
-     - 368 s
-   * - reruns of a stalled run (``lock.retries``)
-     - 0
-     - 0
-     - 0
-   * - CPU of the dco points, open-loop runs and held behavioural run (``lock.setup_cpu_s``)
-     - 643 s
-     - 894 s
-     - 964 s
-   * - CPU of the block runs for the model (``lock.blocks_cpu_s``)
-     - 75 s
-     - 76 s
-     - 77 s
-   * - wall time of the bench (``lock.wall_s``)
-     - 930 s
-     - 1101 s
-     - 1206 s
+   * - model against the settling run, peak (``lock.peak_error_pct``, at most 20%)
+     - 2.0%
+     - 0.7%
+     - 0.9%
+   * - check: largest difference from the settling run, and its tolerance (``lock.check_trajectory_difference_ps``, ``lock.check_trajectory_tolerance_ps``)
+     - 0.29 / 1.99 ps
+     - 0.39 / 2.03 ps
+     - 0.34 / 1.90 ps
+   * - check: cycles with a wrong fcnt count, wrong / judged decisions
+     - 0, 0 / 3
+     - 0, 0 / 3
+     - 0, 0 / 1
+   * - check: code move against the step over its second half (``lock.check_code_move_codes``)
+     - 0.17 codes
+     - 0.24 codes
+     - 0.32 codes
+   * - model against the check, rms of the phase-error difference (``lock.model_check_rms_ps``, % of the peak)
+     - 0.047 ps, 0.35%
+     - 0.058 ps, 0.36%
+     - 0.377 ps, 2.66%
+   * - sign-change rate of the decisions, check / model
+     - 0.00 / 0.00
+     - 0.00 / 0.00
+     - 0.00 / 0.11
+   * - CPU: check on transistors, settling run (``lock.cpu_s``, ``lock.settling_cpu_s``)
+     - 380 s, 364 s
+     - 361 s, 675 s
+     - 403 s, 398 s
+   * - CPU: points, held run (``lock.points_cpu_s``, ``lock.held_cpu_s``)
+     - 151 s, 179 s
+     - 225 s, 177 s
+     - 190 s, 202 s
+   * - CPU of the whole bench, and its wall time (``lock.total_cpu_s``, ``lock.wall_s``)
+     - 1196 s, 904 s
+     - 1552 s, 1222 s
+     - 1316 s, 891 s
 
-
-The bench first finds the band and fine code near 6 GHz on the oscillator
-alone with its next stage, the model bench's point deck (the ``dco`` block
-loaded by ``c2d``, about 10 s of CPU a point). Bands at fine code 256 are
-found by rounds of three probes side by side, alternating with rounds of the
-two bands about the band that the period, linear in the band, interpolates
-to, and fine codes 128 and 384 and a check code near 6 GHz then run on the
-loop's step cap. It then measures the detector's offset and window, the
-divider's restart delay and the code path's delay on their own decks, as the
-model bench does, and runs the whole deck held at whole fine codes near
-1 MHz above 6 GHz (open-loop runs, each read from ``fdiv`` over the four
-reference cycles from the start edge) until two neighbouring codes bracket
-that frequency. The oscillator alone is read within a few ns of its
-start-up, while its off band plates still settle, and in the run of commit
-77877ab it put the lock code 6 codes above the open-loop start at tt and 13
-at ss (1 below at ff, design failures, Point runs read the ring before its
-plates settle), so the first open-loop run goes a code below the estimate,
-and the codes of the pair that its frequency points to
-follow. Read over 2 to 8 reference cycles of one run, an open-loop frequency
-scatters by ±0.02 MHz, and over the last 40 ns of a 58 ns run it read within
-0.016 MHz of the four cycles (codes 233 and 234 at tt, runs by hand). The logic
-starts its integrator between the two codes, with the fraction in 1/1024 of
-a code that the sigma-delta turns into the mean code, so the start lies
-within 1/2048 of the pair's step of 1 MHz above 6 GHz; it is accepted only
-within ¼ of that step. The model then runs from the same start, with the
-open-loop frequencies as its fine law near the lock code and the point
-deck's codes 128 and 384 beyond them (the point deck reads 0.8
-to 1.6 codes below the open-loop runs). The settling run
-lasts the model's settling time plus a quarter, then the 64 cycles of the
-verdict and 32 more.
-
-Both runs start in the tracking gear (β 2 codes, α 1/32 code) with the
-divider edge 20 ps ahead of the reference, each placed on its own held run
-at the start code (the transistor open-loop run for the check, a short
-behavioural run for the settling run), which the closed-loop deck repeats
-until the logic's release. The settling run and the check run side by side.
-The settling run counts as locked when the phase error stays within
-±10 ps for at least 64 cycles to the end of the run, with decisions of both
-signs there, ``fcnt`` gives 6 edges in every reference cycle, and the mean
-fine code in the hold has moved from the start by the start step within 1
-code. The time step is capped at 100 points a 6 GHz cycle (1.67 ps) and the
-relative tolerance is 2e-4 in both runs, as in every deck that runs the
-oscillator; a run that stalls would rerun the start search, the model and
-both runs together at a cap 3%, 6% or 9% lower, and none did.
-
-Margins, from the table: the hold leaves 39, 37 and 40 cycles beyond the 64
-needed at tt, ss and ff, against the 32 that the design review asks for.
-The integrator moves within the tolerance of 1 code of the start step. The
-model settles in the same cycle as the settling run, and its peak error
-lies within 0.07% of the settling run's, against limits of 20%; both share
-the fine law, so this compares the model's detector, divider and code path
-with the transistor detector and kit buffers of the settling run, not the
-oscillator. Over the check's ten cycles the settling run's phase error
-stays within 0.81, 2.60 and 0.17 ps of the transistors' at tt, ss and ff
-(0.07, 0.17 and 0.07 ps before the junctions, in the run of commit
-2b8e798), so at ss the behavioural oscillator and dividers stand in for the
-transistor ones to 2.6 ps over those cycles. No run has device noise. The
-check on transistors takes 317 to 333 s of CPU, inside the architecture's
-20 minutes of one core, and the whole bench 930 to 1206 s of wall in CI,
-the last jobs of the run. The tt settling run's phase error and fine code
-are in ``doc/plots/lock_tt.png``, drawn by ``benches/lock/plot.py`` from
-the ``cycles.csv`` of the clean-clone CI run of commit 77877ab.
+The ten transistor cycles from zero phase error reach only 3 to 4 ps of
+error at the product's gain, so the check judges one to three decisions and
+the code moves by a fifth to a third of a code; these are thin but carry the
+sign of the loop's correction. Over those cycles the transistors stay within
+0.29 to 0.39 ps of the settling run, against about 2 ps of tolerance, and the
+model within 0.38 ps rms. The decisions do not change sign in the check's ten
+cycles, since the error grows from the start in one direction, so their
+sign-change rate there is 0. No run has device noise. The tt settling run's
+phase error and fine code are in ``doc/plots/lock_tt.png``, drawn by
+``benches/lock/plot.py`` from the ``cycles.csv`` of the clean-clone CI run
+of commit de6722c.
 
 .. image:: plots/lock_tt.png
 

@@ -351,11 +351,12 @@ runs to CI.
        (twin and RTL bit-exact, ``tests/test_logic_twin.py``; gear sequence
        in the logic bench's ``gears_default`` and ``gears_written``; drift
        case). The project row ``ramp_peak_error`` holds
-       ``model.ramp_peak_error_ps`` at 10 ps; ``signoff sim signoff/pll.toml
-       model --corner ss`` on this revision gave 67.8 and 13.0 ps (117 to 137
-       ps before), with the lock time at 3.77 µs. The remaining misses come
-       from the band bank's binary carries (30 to 38% of a unit step on
-       transistors) and from the temperature change of the step in codes
+       ``model.ramp_peak_error_ps`` at 10 ps; the clean-clone CI run of
+       commit de6722c gave 13.0 to 343 ps over the corners and wire scales
+       (117 to 137 ps before), with the lock time at 3.74 to 3.78 µs. The
+       remaining misses come from the band bank's binary carries (30 to 55%
+       of a unit step on transistors, and a probe across one at ff, wire
+       scale 2) and from the temperature change of the step in codes
        between the probe and the first move, with three attempts in the
        design failures (Drift moves disturbed the lanes while lock was high).
    * - K4

@@ -467,10 +467,15 @@ Drift moves disturbed the lanes while lock was high (open)
    step in codes has moved by up to 9% at ss. And the model's band law is
    linear in the band code between measured codes, which spreads a
    carry over a segment and puts a change of step at every measured code.
-   This revision gives 67.8 and 13.0 ps at ss (wire scale 1 and 2) and 28.1
-   ps at tt (wire scale 1). The repair belongs to the band bank: binary
+   The clean-clone CI run of commit de6722c gives 28.1 / 42.0 ps at tt,
+   67.8 / 13.0 ps at ss and 66.7 / 343 ps at ff (wire scale 1 / 2). At ff
+   and wire scale 2 the probe itself went from band 79 to 80, across the
+   bit-4 carry, and learned 115 codes where the unit steps are 70 to 74, so
+   the first drift move started 40 codes off. The next repair of the logic
+   is to probe, and to relearn after a move, only across thermometer steps
+   (the band code's three low bits), and that of the band bank is binary
    cells whose off plates scale with their units, or more thermometer bits
-   around the 6 GHz bands, and the model bench measuring every band that
+   around the 6 GHz bands, with the model bench measuring every band that
    the ramp visits.
 
 Planted fault read as a crash
