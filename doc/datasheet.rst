@@ -1070,16 +1070,19 @@ is not placed yet.
      - 0.0009 / 0.0011 mW
    * - logic (estimate)
      - 1.5 mW
-     - 0.323 / 0.323 mW
+     - 0.329 / 0.329 mW
    * - total (``power.total_mw``)
      - at most 20 mW
-     - 5.11 / 5.12 mW
+     - 5.12 / 5.13 mW
 
 The ``power`` row is met with 15 mW to spare. The bias block takes 0.42 mW
 against its 0.3 mW line of the architecture's budget: its core runs at four
 times the first cut's current on stacked devices, so that threshold
 mismatch no longer starves it (Design failures, Bias core starved by
-mismatch); the other lines leave 11 mW of the budget unused. Each job took
+mismatch); the other lines leave 11 mW of the budget unused. The logic's
+line and the total are those of the clean-clone CI run of commit de6722c,
+whose larger sequencer (the band probe and the move gears) raised the
+logic's estimate from 0.323 mW. Each job took
 174 s of CPU in the clean-clone CI run of commit 32dd58b, whose analog
 lines are those of the run of commit 77877ab to the last digit given, since
 the blocks did not change. The junctions raised the total by

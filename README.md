@@ -74,7 +74,7 @@ simulated sensitivities.
 | smallest band overlap in 5 to 7 GHz, % of a step | at least 0 | 193 / 148 | 115 / 82 | 348 / 277 |
 | lane spacing error, worst of 16 seeds, ps | at most 3.0 | 2.29 / 2.33 | 2.65 / 2.67 | 2.27 / 2.18 |
 | lane swing spread, worst of 16 seeds, % | at most 10 | 0.23 / 0.26 | 0.76 / 0.79 | 0.33 / 0.34 |
-| power, mW | at most 20 | 5.11 / 5.12 | – / – | – / – |
+| power, mW | at most 20 | 5.12 / 5.13 | – / – | – / – |
 | tracking bandwidth, MHz | 5 to 10 | 7.62 / 7.74 | 7.81 / 7.67 | 7.84 / 7.67 |
 | jitter peaking, dB | at most 1.0 | 0.72 / 0.79 | 0.75 / 0.79 | 0.68 / 0.69 |
 | lock time from reset, worst of 200 runs, µs | at most 4.0 | 3.78 / 3.78 | 3.77 / 3.77 | 3.74 / 3.74 |
@@ -89,11 +89,12 @@ transfer summed over 8 seeds, with the gain servo settled from the counted
 gain; the seeds' own bandwidths spread by 0.7 to 1.4 MHz (datasheet, Loop
 model). With every noise input halved or doubled the bandwidth stays within
 7.4 to 8.2 MHz and the peaking under 1 dB at every corner (`make
-model-noise`, on commit 32dd58b). The band probe added 0.07 µs to the lock
+model-noise`, on commit 32dd58b). The band probe added 0.08 µs to the lock
 time, which leaves 0.22 µs of margin in the model and 0.08 µs in the logic
 bench's eight start phases (3.92 µs), and the start wait was cut from 32 to
-16 cycles to pay for it. The DCO, lane and power rows are those of the run of
-commit 32dd58b to the last digit, since the blocks did not change. The logic
+16 cycles to pay for it. The DCO and lane rows are those of the run of
+commit 32dd58b to the last digit, since the blocks did not change, and the
+power rose by 0.01 mW with the logic's larger sequencer. The logic
 bench passes 21 of 21 cases with 0 failures, and the reset bench gives 0
 unknown outputs after reset.
 
