@@ -398,9 +398,9 @@ module okapi_sequencer
     if (state == STATE_FAIL || hold) begin
       // frozen
     end else if (!enable || manual) begin
-      state_next   = STATE_RESET;
-      timer_next   = '0;
-      lock_next    = 1'b0;
+      state_next     = STATE_RESET;
+      timer_next     = '0;
+      lock_next      = 1'b0;
       probing_next   = 1'b0;
       returning_next = 1'b0;
       if (enable) begin

@@ -958,9 +958,7 @@ def cpu_parts(total_cpu):
     check, or the whole settling of the full form), from each run's name."""
     parts = {"points": 0.0, "held": 0.0, "settling_held": 0.0, "settling": 0.0, "check": 0.0}
     for name, cpu in total_cpu.items():
-        if name.startswith("dco"):
-            parts["points"] += cpu
-        elif name.startswith("settled"):
+        if name.startswith(("dco", "settled")):
             parts["points"] += cpu
         elif name.startswith("open_loop"):
             parts["held"] += cpu
