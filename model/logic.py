@@ -256,6 +256,17 @@ class LogicTwin:
         fine_down = fine_int - band_step if fine_int >= band_step else 0
         fine_up = min(fine_int + band_step, 511)
 
+        # a carry of the band bank's binary cells is never probed while the
+        # other side has room, and never teaches the step
+        band_low = self.band & 7
+        if band_low == 7:
+            probe_down = fine_int >= band_step or self.band == 127
+        elif band_low == 0:
+            probe_down = fine_int + band_step > 511 and self.band != 0
+        else:
+            probe_down = fine_int >= C["START_FINE"]
+        unit_move = band_low != 7 if self.move_down else band_low != 0
+
         nxt = {}
         run = 0
         servo = 0
@@ -351,12 +362,12 @@ class LogicTwin:
                                    band=self.band + 1 if self.move_down else self.band - 1)
                 elif self.returning:
                     if step >= RUN_START + C["PROBE_CYCLES"] + acq:
-                        band_step_write = int(1 <= learned <= 1023)
+                        band_step_write = int(unit_move and 1 <= learned <= 1023)
                         nxt.update(state=TRACK, timer=0, sample=count_ref, good_windows=0,
                                    window_marked=0, dwell=0, dwell_high=0, moving=0, returning=0)
                 elif step >= RUN_START + acq:
                     # probe the neighbouring band towards the middle of the fine range
-                    down = self.band != 0 and (self.band == 127 or fine_int >= C["START_FINE"])
+                    down = probe_down
                     load = 1
                     load_fine = fine_down if down else fine_up
                     nxt.update(timer=0, probing=1, move_down=int(down), fine_before=fine_int,
@@ -378,7 +389,7 @@ class LogicTwin:
                     nxt["dwell"] = min(dwell_count, C["DRIFT_DWELL"])
                     if move_step > 2 * span:
                         nxt["moving"] = 0
-                        band_step_write = int(1 <= learned <= 1023)
+                        band_step_write = int(unit_move and 1 <= learned <= 1023)
                     else:
                         nxt["move_timer"] = move_step
                 elif dwell_count >= C["DRIFT_DWELL"]:

@@ -341,8 +341,23 @@ module okapi_sequencer
   logic probe_down;
 
   // the probe goes to the neighbouring band on the side that keeps the fine
-  // code nearer the middle of its range
-  assign probe_down = band != 7'd0 && (band == 7'd127 || fine_int >= 9'(START_FINE));
+  // code nearer the middle of its range, unless that side is a carry of the
+  // band bank's binary cells and the other side has room, because a carry's
+  // step is not the unit step that the moves load
+  logic [2:0] band_low;
+  logic       room_down;
+  logic       room_up;
+  logic       unit_move;
+
+  assign band_low   = band[2:0];
+  assign room_down  = {1'b0, fine_int} >= band_step;
+  assign room_up    = fine_sum <= 11'd511;
+  assign probe_down = band_low == 3'd7 ? room_down || band == 7'd127
+                    : band_low == 3'd0 ? !room_up && band != 7'd0
+                    :                    fine_int >= 9'(START_FINE);
+
+  // a step is learned only from a move between two thermometer codes
+  assign unit_move = move_down ? band_low != 3'd7 : band_low != 3'd0;
 
   always_comb begin
     state_next         = state;
@@ -518,7 +533,7 @@ module okapi_sequencer
             end
           end else if (returning) begin
             if (step >= 11'(RUN_START + PROBE_CYCLES) + acq_span) begin
-              band_step_write    = learned >= 11'sd1 && learned <= 11'sd1023;
+              band_step_write    = unit_move && learned >= 11'sd1 && learned <= 11'sd1023;
               state_next         = STATE_TRACK;
               timer_next         = '0;
               sample_next        = count_ref;
@@ -559,7 +574,7 @@ module okapi_sequencer
             dwell_next = dwell_count > 5'(DRIFT_DWELL) ? 5'(DRIFT_DWELL) : dwell_count;
             if (move_step > 10'd2 * move_span) begin
               moving_next     = 1'b0;
-              band_step_write = learned >= 11'sd1 && learned <= 11'sd1023;
+              band_step_write = unit_move && learned >= 11'sd1 && learned <= 11'sd1023;
             end else begin
               move_timer_next = move_step;
             end

@@ -38,18 +38,26 @@ SLIP_STEP_PS = 0.12
 SERVO_FREEZE = 4300
 SERVO_WRITE_DELAY = 5
 
+# a stand-in whose band 39 meets 6 GHz at fine 224
+CARRY_PS = 0.5
+CARRY_BASE_PS = 121.46
+UNIT_STEP_CODES = 100
+CARRY_STEP_CODES = 145
+
 CTRL_ENABLE = 1
 CTRL_MANUAL = 2
 CTRL_HOLD = 4
 
 
 class Oscillator:
-    """Stand-in ring: period linear in band and fine, plus a drift and a step."""
+    """Stand-in ring: period linear in band and fine, plus a drift and a step, and an extra
+    carry_ps at every carry into the band bank's binary cells (band 7 to 8, 15 to 16, ...)."""
 
     def __init__(self, base_ps=120.0, band_ps=1.1, fine_ps=1.1 / 168, ramp_ps=0.0, ramp_start=0,
-                 step_ps=0.0, step_at=None):
+                 step_ps=0.0, step_at=None, carry_ps=0.0):
         self.base_ps = base_ps
         self.band_ps = band_ps
+        self.carry_ps = carry_ps
         self.fine_ps = fine_ps
         self.ramp_ps = ramp_ps
         self.ramp_start = ramp_start
@@ -57,7 +65,7 @@ class Oscillator:
         self.step_at = step_at
 
     def period(self, band, fine, cycle):
-        period = self.base_ps + self.band_ps * band - self.fine_ps * (fine - 256)
+        period = self.base_ps + self.band_ps * band + self.carry_ps * (band >> 3) - self.fine_ps * (fine - 256)
         period += self.ramp_ps * max(cycle - self.ramp_start, 0)
         if self.step_at is not None and cycle >= self.step_at:
             period += self.step_ps
@@ -209,6 +217,15 @@ def scenarios():
                 once(in_state(logic.SEARCH, after=2900), "STATUS", 0x0002, delay=5),
                 once(in_state(logic.SEARCH, after=2900), "BAND_STEP", 100, delay=9),
             ),
+        ),
+        # band 39 acquired at fine 224 with carries 45% larger than a unit step:
+        # the probe must go down to 38, and the ramp's move across the carry
+        # to 40 must leave the step learned there
+        "carry": dict(
+            oscillator=Oscillator(base_ps=CARRY_BASE_PS, fine_ps=1.1 / UNIT_STEP_CODES, carry_ps=CARRY_PS,
+                                  ramp_ps=-0.0008, ramp_start=1000),
+            cycles=4800,
+            schedule=combine(once(at_cycle(1), "GAIN_TARGET", 1000), enable()),
         ),
         "servo": dict(
             oscillator=Oscillator(),
@@ -364,6 +381,28 @@ def covers_drift_and_loss(expected):
     assert states[-1] == logic.LOCKED
 
 
+def band_step_reads(expected, start=0):
+    """(cycle, BAND_STEP) of every read of the register from start on."""
+    address = logic.ADDRESSES["BAND_STEP"]
+    return [(row[0], row[COLUMNS.index("rdata")]) for row in expected[start:] if row[0] % 16 == address]
+
+
+def covers_carry(expected):
+    states, bands = states_of(expected), column(expected, "band")
+    tracking = states.index(logic.TRACK)
+    acquiring = [bands[k] for k in range(tracking) if states[k] == logic.ACQUIRE]
+    assert acquiring[0] == 39 and 38 in acquiring and 40 not in acquiring, "probe across the carry"
+
+    # one carry move and one unit move after it
+    moves = [k for k in range(tracking + 1, len(bands)) if bands[k] != bands[k - 1]]
+    assert [bands[k] for k in moves[:2]] == [40, 41], moves
+    learned = band_step_reads(expected, tracking + 1)[0][1]
+    assert abs(learned - UNIT_STEP_CODES) <= 4, learned
+    held = [value for cycle, value in band_step_reads(expected, tracking + 1) if cycle < moves[1]]
+    assert set(held) == {learned}, "the carry move taught the step"
+    assert all(abs(value - CARRY_STEP_CODES) > 30 for _, value in band_step_reads(expected, tracking + 1))
+
+
 def acquisitions(expected):
     """Entry row and pull-in edges of every acquisition, the pull-in before
     the band probe and the one after it added: the rest of the schedule is
@@ -468,6 +507,7 @@ def covers_manual_and_hold(expected):
 COVERAGE = {
     "lock": covers_lock,
     "drift_and_loss": covers_drift_and_loss,
+    "carry": covers_carry,
     "servo": covers_servo,
     "out_of_range": covers_failure,
     "gain_failure": covers_failure,

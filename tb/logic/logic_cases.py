@@ -234,9 +234,10 @@ async def boundary_above(dut):
 
 # temperature drift: after lock the temperature ramps at 2.5 times the tracking
 # integrator's own slew (0.6 of its slew in a long run of equal decisions) until
-# three band moves are due; every move must relearn BAND_STEP to within 8
-# codes of the tuning's own step, with no slip in the model's fcnt windows or
-# phase, and lock must stay high with lol low
+# three band moves are due; every move between two thermometer codes must
+# relearn BAND_STEP to within 8 codes of the tuning's own step (a carry into
+# the binary cells teaches nothing), with no slip in the model's fcnt windows
+# or phase, and lock must stay high with lol low
 
 DRIFT_MOVES = 3
 DRIFT_SLEW_SHARE = 2.5
@@ -306,11 +307,14 @@ async def drift(dut):
     await loop.run(ramp_cycles)
 
     # moves and the step learned by each
-    moves, errors = 0, []
+    moves, unit_moves, errors = 0, 0, []
     for index in range(locked_at, len(trace["band"])):
         if trace["band"][index] != trace["band"][index - 1]:
             moves += 1
             old, new = trace["band"][index - 1], trace["band"][index]
+            if (new & 7) == (0 if new > old else 7):
+                continue
+            unit_moves += 1
             before = trace["integrator"][index - 1] >> package()["FRACTION"]
             learned_at = first_index(trace["band_step_write"], 1, index)
             if learned_at is None:
@@ -328,11 +332,11 @@ async def drift(dut):
     bad = checks.bad_windows(windows, package()["LOCK_TARGET"], package()["LOCK_TOLERANCE"])
     drops = checks.lock_drops(trace["lock"], start)
     worst = max(errors) if errors else math.inf
-    figures = {"moves": moves, "relearned": sum(trace["band_step_write"][locked_at:]),
+    figures = {"moves": moves, "unit_moves": unit_moves, "relearned": sum(trace["band_step_write"][locked_at:]),
                "band_step": band_step, "worst_step_error_codes": worst, "phase_slips": slips,
                "bad_windows": bad, "lock_drops": drops, "lol": status["lol"],
                "ramp_c": ramp(loop.cycle) - params.temp, "ramp_cycles": ramp_cycles}
-    passed = (moves >= DRIFT_MOVES and figures["relearned"] >= moves and worst <= DRIFT_STEP_TOLERANCE
+    passed = (moves >= DRIFT_MOVES and figures["relearned"] == unit_moves and worst <= DRIFT_STEP_TOLERANCE
               and slips == 0 and bad == 0 and drops == 0 and status["lol"] == 0 and status["lock"] == 1)
     report("drift", passed, figures)
 
