@@ -26,9 +26,9 @@ Np3a out n2 sp3 vdd pmos_slvt l=20n nfin=300 asej={jarea(300)} adej={jarea(300)}
 Np3b sp3 n2 vdd vdd pmos_slvt l=20n nfin=300 asej={jarea(300)} adej={jarea(300)} psej={jperim(300)} pdej={jperim(300)}
 
 * fixed load
-Cf1 n1 vss {48f*cap_scale} $ with the junctions sets band 0 at 11.0 GHz (tt), so the bank spans 4.2 to 1
-Cf2 n2 vss {48f*cap_scale}
-Cf3 out vss {48f*cap_scale}
+Cf1 n1 vss {10f*cap_scale} $ leaves about 10% on both range ends: 7.98 GHz at band 0, ss, 125 C, wire scale 2, and 4.51 GHz at band 127, ff, -40 C
+Cf2 n2 vss {10f*cap_scale}
+Cf3 out vss {10f*cap_scale}
 
 * band decode, seven equal cells from band0..band2
 Nbd1pa bd1_m1 band0 vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
@@ -113,16 +113,19 @@ Rb1t6 p1t6 bt6b {240k*res_scale}
 Cb1t7 n1 p1t7 {4.9f*cap_scale}
 Nb1t7 p1t7 bt7 vss vss nmos_slvt l=20n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)}
 Rb1t7 p1t7 bt7b {240k*res_scale}
-Cb1b3 n1 p1b3 {39.2f*cap_scale}
+* a binary cell is its weight in unit cells, so its plate carries that many units' wire; each
+* plate is then trimmed so that a carry steps as one unit (within 1.2% at tt, ss and ff, against
+* 30 to 70% larger with one unit's wire), since the larger switch has fewer diffusion ends a fin
+Cb1b3 n1 p1b3 {38.9f*cap_scale} $ 8 units less 0.8%
 Nb1b3 p1b3 band3 vss vss nmos_slvt l=20n nfin=48 asej={jarea(48)} adej={jarea(48)} psej={jperim(48)} pdej={jperim(48)}
 Rb1b3 p1b3 bb3b {30k*res_scale}
-Cb1b4 n1 p1b4 {78.4f*cap_scale}
+Cb1b4 n1 p1b4 {77.7f*cap_scale} $ 16 units less 0.9%
 Nb1b4 p1b4 band4 vss vss nmos_slvt l=20n nfin=96 asej={jarea(96)} adej={jarea(96)} psej={jperim(96)} pdej={jperim(96)}
 Rb1b4 p1b4 bb4b {15k*res_scale}
-Cb1b5 n1 p1b5 {156.8f*cap_scale}
+Cb1b5 n1 p1b5 {155.3f*cap_scale} $ 32 units less 1.0%
 Nb1b5 p1b5 band5 vss vss nmos_slvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
 Rb1b5 p1b5 bb5b {7.5k*res_scale}
-Cb1b6 n1 p1b6 {313.6f*cap_scale}
+Cb1b6 n1 p1b6 {310.5f*cap_scale} $ 64 units less 1.0%
 Nb1b6 p1b6 band6 vss vss nmos_slvt l=20n nfin=384 asej={jarea(384)} adej={jarea(384)} psej={jperim(384)} pdej={jperim(384)}
 Rb1b6 p1b6 bb6b {3.75k*res_scale}
 Cb2t1 n2 p2t1 {4.9f*cap_scale}
@@ -146,16 +149,16 @@ Rb2t6 p2t6 bt6b {240k*res_scale}
 Cb2t7 n2 p2t7 {4.9f*cap_scale}
 Nb2t7 p2t7 bt7 vss vss nmos_slvt l=20n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)}
 Rb2t7 p2t7 bt7b {240k*res_scale}
-Cb2b3 n2 p2b3 {39.2f*cap_scale}
+Cb2b3 n2 p2b3 {38.9f*cap_scale}
 Nb2b3 p2b3 band3 vss vss nmos_slvt l=20n nfin=48 asej={jarea(48)} adej={jarea(48)} psej={jperim(48)} pdej={jperim(48)}
 Rb2b3 p2b3 bb3b {30k*res_scale}
-Cb2b4 n2 p2b4 {78.4f*cap_scale}
+Cb2b4 n2 p2b4 {77.7f*cap_scale}
 Nb2b4 p2b4 band4 vss vss nmos_slvt l=20n nfin=96 asej={jarea(96)} adej={jarea(96)} psej={jperim(96)} pdej={jperim(96)}
 Rb2b4 p2b4 bb4b {15k*res_scale}
-Cb2b5 n2 p2b5 {156.8f*cap_scale}
+Cb2b5 n2 p2b5 {155.3f*cap_scale}
 Nb2b5 p2b5 band5 vss vss nmos_slvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
 Rb2b5 p2b5 bb5b {7.5k*res_scale}
-Cb2b6 n2 p2b6 {313.6f*cap_scale}
+Cb2b6 n2 p2b6 {310.5f*cap_scale}
 Nb2b6 p2b6 band6 vss vss nmos_slvt l=20n nfin=384 asej={jarea(384)} adej={jarea(384)} psej={jperim(384)} pdej={jperim(384)}
 Rb2b6 p2b6 bb6b {3.75k*res_scale}
 Cb3t1 out p3t1 {4.9f*cap_scale}
@@ -179,16 +182,16 @@ Rb3t6 p3t6 bt6b {240k*res_scale}
 Cb3t7 out p3t7 {4.9f*cap_scale}
 Nb3t7 p3t7 bt7 vss vss nmos_slvt l=20n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)}
 Rb3t7 p3t7 bt7b {240k*res_scale}
-Cb3b3 out p3b3 {39.2f*cap_scale}
+Cb3b3 out p3b3 {38.9f*cap_scale}
 Nb3b3 p3b3 band3 vss vss nmos_slvt l=20n nfin=48 asej={jarea(48)} adej={jarea(48)} psej={jperim(48)} pdej={jperim(48)}
 Rb3b3 p3b3 bb3b {30k*res_scale}
-Cb3b4 out p3b4 {78.4f*cap_scale}
+Cb3b4 out p3b4 {77.7f*cap_scale}
 Nb3b4 p3b4 band4 vss vss nmos_slvt l=20n nfin=96 asej={jarea(96)} adej={jarea(96)} psej={jperim(96)} pdej={jperim(96)}
 Rb3b4 p3b4 bb4b {15k*res_scale}
-Cb3b5 out p3b5 {156.8f*cap_scale}
+Cb3b5 out p3b5 {155.3f*cap_scale}
 Nb3b5 p3b5 band5 vss vss nmos_slvt l=20n nfin=192 asej={jarea(192)} adej={jarea(192)} psej={jperim(192)} pdej={jperim(192)}
 Rb3b5 p3b5 bb5b {7.5k*res_scale}
-Cb3b6 out p3b6 {313.6f*cap_scale}
+Cb3b6 out p3b6 {310.5f*cap_scale}
 Nb3b6 p3b6 band6 vss vss nmos_slvt l=20n nfin=384 asej={jarea(384)} adej={jarea(384)} psej={jperim(384)} pdej={jperim(384)}
 Rb3b6 p3b6 bb6b {3.75k*res_scale}
 
@@ -403,10 +406,10 @@ Cw42 p1t4 vss {0.15f*wire_scale*cap_scale}
 Cw43 p1t5 vss {0.15f*wire_scale*cap_scale}
 Cw44 p1t6 vss {0.15f*wire_scale*cap_scale}
 Cw45 p1t7 vss {0.15f*wire_scale*cap_scale}
-Cw46 p1b3 vss {0.15f*wire_scale*cap_scale}
-Cw47 p1b4 vss {0.15f*wire_scale*cap_scale}
-Cw48 p1b5 vss {0.15f*wire_scale*cap_scale}
-Cw49 p1b6 vss {0.15f*wire_scale*cap_scale}
+Cw46 p1b3 vss {8*0.15f*wire_scale*cap_scale}
+Cw47 p1b4 vss {16*0.15f*wire_scale*cap_scale}
+Cw48 p1b5 vss {32*0.15f*wire_scale*cap_scale}
+Cw49 p1b6 vss {64*0.15f*wire_scale*cap_scale}
 Cw50 p2t1 vss {0.15f*wire_scale*cap_scale}
 Cw51 p2t2 vss {0.15f*wire_scale*cap_scale}
 Cw52 p2t3 vss {0.15f*wire_scale*cap_scale}
@@ -414,10 +417,10 @@ Cw53 p2t4 vss {0.15f*wire_scale*cap_scale}
 Cw54 p2t5 vss {0.15f*wire_scale*cap_scale}
 Cw55 p2t6 vss {0.15f*wire_scale*cap_scale}
 Cw56 p2t7 vss {0.15f*wire_scale*cap_scale}
-Cw57 p2b3 vss {0.15f*wire_scale*cap_scale}
-Cw58 p2b4 vss {0.15f*wire_scale*cap_scale}
-Cw59 p2b5 vss {0.15f*wire_scale*cap_scale}
-Cw60 p2b6 vss {0.15f*wire_scale*cap_scale}
+Cw57 p2b3 vss {8*0.15f*wire_scale*cap_scale}
+Cw58 p2b4 vss {16*0.15f*wire_scale*cap_scale}
+Cw59 p2b5 vss {32*0.15f*wire_scale*cap_scale}
+Cw60 p2b6 vss {64*0.15f*wire_scale*cap_scale}
 Cw61 p3t1 vss {0.15f*wire_scale*cap_scale}
 Cw62 p3t2 vss {0.15f*wire_scale*cap_scale}
 Cw63 p3t3 vss {0.15f*wire_scale*cap_scale}
@@ -425,10 +428,10 @@ Cw64 p3t4 vss {0.15f*wire_scale*cap_scale}
 Cw65 p3t5 vss {0.15f*wire_scale*cap_scale}
 Cw66 p3t6 vss {0.15f*wire_scale*cap_scale}
 Cw67 p3t7 vss {0.15f*wire_scale*cap_scale}
-Cw68 p3b3 vss {0.15f*wire_scale*cap_scale}
-Cw69 p3b4 vss {0.15f*wire_scale*cap_scale}
-Cw70 p3b5 vss {0.15f*wire_scale*cap_scale}
-Cw71 p3b6 vss {0.15f*wire_scale*cap_scale}
+Cw68 p3b3 vss {8*0.15f*wire_scale*cap_scale}
+Cw69 p3b4 vss {16*0.15f*wire_scale*cap_scale}
+Cw70 p3b5 vss {32*0.15f*wire_scale*cap_scale}
+Cw71 p3b6 vss {64*0.15f*wire_scale*cap_scale}
 Cw72 fh1_m vss {0.15f*wire_scale*cap_scale}
 Cw73 fh1b vss {0.15f*wire_scale*cap_scale}
 Cw74 fh1 vss {0.15f*wire_scale*cap_scale}

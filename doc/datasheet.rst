@@ -227,7 +227,10 @@ A drift move must not disturb the lanes while ``lock`` is high, so the band
 step is measured before lock rather than taken from the register's default.
 After gear 0 the loop is loaded into the neighbouring band (band - 1 when
 the integrator sits at or above code 256, else band + 1) at the code the
-register's step predicts, and acquires there through gears 0, 1 and 2. It then
+register's step predicts, and acquires there through gears 0, 1 and 2. A
+neighbour across a carry into the binary cells (band code ending in 111 going
+up, or 000 going down) is taken only when the other side has no room for the
+step, because the moves load a unit step. It then
 returns to the code held before the probe, pulls the phase in again with the
 integrator held, and settles in gears 1 and 2. BAND_STEP is written with the
 distance between the two settled codes. The probe and the return add 16
@@ -240,8 +243,12 @@ moves the band by one, loads the integrator with its code shifted by
 BAND_STEP, and runs gear 2 for DRIFT cycles before the tracking gear.
 Six equal decisions in a row during that span widen the move to gear 1
 until the next reversal, because a step several codes off would otherwise
-run the phase away at a few ps a cycle. Each move writes BAND_STEP again with
-the integrator's settled change, twice DRIFT cycles after it.
+run the phase away at a few ps a cycle. Each move between two thermometer
+codes writes BAND_STEP again with the integrator's settled change, twice DRIFT
+cycles after it. A move across a carry writes nothing, so the register keeps
+the unit step. The band bank's binary cells are sized so that a carry steps
+as one unit, within 2% at tt, ss and ff in stepped sweeps of the bands on
+transistors.
 
 The gears share one proportional path (β, 8 fractional bits of a fine code)
 and one integrator (α, 14 fractional bits). The counted β is

@@ -504,8 +504,8 @@ def test_band_weight_patch_applies_cleanly(tmp_path):
     text = (tmp_path / "blocks/dco.sp").read_text()
     for node in (1, 2, 3):
         assert f"Cb{node}b6 " in text
-    assert text.count("{156.8f*cap_scale} $ test bug") == 3
-    assert "313.6f" not in text
+    assert text.count("{155.25f*cap_scale} $ test bug") == 3
+    assert "310.5f" not in text
 
 
 def test_a_sweep_stopped_on_a_small_step_runs_once_more_with_slower_edges(monkeypatch, tmp_path):
