@@ -181,158 +181,300 @@ def test_scan_codes_settle_on_the_scan_rules():
     assert bench.SCAN_SETTLE_CYCLES < bench.SCAN_SETTLE_OFF_CYCLES < bench.SETTLE_OFF_CYCLES
 
 
-def test_the_first_pass_measures_every_band_once_and_both_ends_near_the_window():
+def test_outer_bands_bound_the_others_through_their_cells():
+    # above: 15 (t7 and b3) and 23 (t7 and b4) hold every lower group, 25 holds 24
+    assert bench.outer_bands(range(26), above=True) == [15, 23, 25]
+    # below: every band from 64 holds b6, and 60 to 63 hold the cells of 60
+    assert bench.outer_bands(range(60, 128), above=False) == [60, 64]
+    assert bench.outer_bands([], above=True) == []
+
+
+def test_outer_bands_do_not_depend_on_the_order_given():
+    for bands, above in ((range(26), True), (range(60, 128), False), ([64, 60, 15], True)):
+        assert bench.outer_bands(list(bands)[::-1], above) == bench.outer_bands(list(bands), above)
+    # 64 (b6) holds nothing of 63 (b3 to b5 and seven thermometer cells), so both bound
+    assert bench.outer_bands([63, 64], above=True) == [63, 64]
+    assert bench.outer_bands([64, 63], above=False) == [63, 64]
+    # 72 holds 64 and 8, so above it alone bounds, below 64 and 8 do
+    assert bench.outer_bands([64, 72, 8], above=True) == [72]
+    assert bench.outer_bands([72, 8, 64], above=False) == [8, 64]
+
+
+@pytest.mark.parametrize("band", [-1, 128, 3.0, True, None, "7"])
+def test_a_garbled_band_code_fails(band):
+    with pytest.raises(bench.BenchError, match="band code"):
+        bench.band_cells(band)
+    with pytest.raises(bench.BenchError, match="band code"):
+        bench.outer_bands([5, band], above=True)
+
+
+def test_cells_nest_when_a_band_holding_more_cells_runs_slower():
+    slow, fast = point(5.0 * GHZ), point(5.5 * GHZ)
+    # 9 holds the cells of 8 and of 1
+    assert bench.cells_nest({(8, 0): fast, (9, 0): slow, (1, 0): point(9 * GHZ)})
+    assert not bench.cells_nest({(8, 0): slow, (9, 0): fast})
+    assert not bench.cells_nest({(9, 0): fast, (8, 0): slow})
+    # codes at different fine codes or of bands whose cells do not nest are not compared
+    assert bench.cells_nest({(8, 0): slow, (9, 511): fast})
+    assert bench.cells_nest({(15, 0): slow, (16, 0): fast})
+    # a scan code may read low by its tolerance, but no more
+    assert bench.cells_nest({(8, 0): point(5.0 * GHZ, 20, bench.SCAN), (9, 0): point(5.05 * GHZ)})
+    assert not bench.cells_nest({(8, 0): point(5.0 * GHZ, 20, bench.SCAN), (9, 0): point(5.2 * GHZ)})
+
+
+def test_the_first_pass_surveys_the_window_and_scans_the_outer_bands():
     law = bench.TimeLaw(11.2 * GHZ, 2.55 * GHZ)
-    codes, scan = bench.first_pass(law)
-    bands = [band for band, _, _ in codes]
-    assert sorted(set(bands)) == list(range(128))
-    both = {band for band in set(bands) if bands.count(band) == 2}
-    for band in range(128):
-        middle = law.middle(band)
-        near = 5 * GHZ / bench.WINDOW_MARGIN[0] <= middle <= 7 * GHZ * bench.WINDOW_MARGIN[1]
-        assert (band in both) == near
-        assert {flag for code, flag in zip(codes, scan) if code[0] == band} == {not near}
-        if not near:
-            fine = [code for code_band, code, _ in codes if code_band == band][0]
-            assert fine == (0 if middle > 7 * GHZ else 511)
-    # the point runs stand for band 0 fine 511 and band 127 fine 0
-    assert (0, 511) not in [code[:2] for code in codes] and (127, 0) not in [code[:2] for code in codes]
+    codes, kinds = bench.first_pass(law)
+    near = [band for band in range(128)
+            if 5 * GHZ / bench.WINDOW_MARGIN[0] <= law.middle(band) <= 7 * GHZ * bench.WINDOW_MARGIN[1]]
+    above = [band for band in range(128) if band < near[0]]
+    below = [band for band in range(128) if band > near[-1]]
+    assert near == list(range(near[0], near[-1] + 1)) and above and below
+    surveyed = [code[:2] for code, kind in zip(codes, kinds) if kind == bench.SURVEY]
+    assert sorted(surveyed) == [(band, fine) for band in near for fine in (0, 511)]
+    scanned = [code[:2] for code, kind in zip(codes, kinds) if kind == bench.SCAN]
+    assert scanned == ([(band, 0) for band in bench.outer_bands(above, True)]
+                       + [(band, 511) for band in bench.outer_bands(below, False)])
+    assert len(scanned) < 10
+    # the scan codes come first and last, so the kinds fall in three runs
+    assert [kind for index, kind in enumerate(kinds) if index == 0 or kind != kinds[index - 1]] == \
+        [bench.SCAN, bench.SURVEY, bench.SCAN]
 
 
-def point(frequency, points=50):
-    return {"f": frequency, "points": points}
+def point(frequency, points=50, kind=bench.SURVEY):
+    return {"f": frequency, "points": points, "kind": kind}
 
 
-def test_missing_codes_cover_the_window_and_its_neighbours():
+def law_middle(band):
+    return 11.2 * GHZ / (1 + 0.0268 * band)
+
+
+def covered_bank(window=range(20, 50), scale=1.0):
+    """Bands of window surveyed at both ends, and the outer bands above and below it scanned, on
+    law_middle times scale."""
     measured = {}
-    for band in range(128):
-        middle = 11.2 * GHZ / (1 + 0.0268 * band)
-        if band in range(20, 50):
-            measured[(band, 0)] = point(middle * 0.975)
-            measured[(band, 511)] = point(middle * 1.025)
-        else:
-            measured[(band, 0 if middle > 7 * GHZ else 511)] = point(middle * (0.975 if middle > 7 * GHZ else 1.025))
-    assert bench.missing_codes(measured) == []
-
-    # a band below the window found at 6 GHz needs its other end and both neighbours
-    measured[(100, 511)] = point(6.0 * GHZ)
-    assert bench.missing_codes(measured) == [(99, 0), (100, 0), (101, 0)]
-
-    # a coarse code is run again
-    measured[(100, 511)] = point(3.0 * GHZ, points=bench.MIN_POINTS - 5)
-    assert bench.missing_codes(measured) == [(100, 511)]
-
-
-def test_missing_codes_run_a_failed_code_again_with_its_neighbours():
-    measured = {}
-    for band in range(128):
-        middle = 11.2 * GHZ / (1 + 0.0268 * band)
-        if band in range(20, 50):
-            measured[(band, 0)] = point(middle * 0.975)
-            measured[(band, 511)] = point(middle * 1.025)
-        elif band != 100:
-            measured[(band, 0 if middle > 7 * GHZ else 511)] = point(middle * (0.975 if middle > 7 * GHZ else 1.025))
-    assert bench.missing_codes(measured, {(100, 511): 3.2 * GHZ}) == [(99, 0), (100, 0), (100, 511), (101, 0)]
-
-
-def test_missing_codes_trust_no_single_end_when_the_fine_bank_tunes_down():
-    measured = {(band, 0): point(11.2 * GHZ / (1 + 0.0268 * band)) for band in range(128)}
-    measured[(30, 511)] = point(measured[(30, 0)]["f"] * 0.95)
-    missing = bench.missing_codes(measured)
-    assert len(missing) == 127
-
-
-def scanned_bank():
-    """Bands 20 to 50 at both ends on 50 points a cycle, every other band one scan code."""
-    measured = {}
-    for band in range(128):
-        middle = 11.2 * GHZ / (1 + 0.0268 * band)
-        if band in range(20, 51):
-            measured[(band, 0)] = point(middle * 0.975)
-            measured[(band, 511)] = point(middle * 1.025)
-        elif middle > 7 * GHZ:
-            measured[(band, 0)] = dict(point(middle * 0.975, 20), scan=True)
-        else:
-            measured[(band, 511)] = dict(point(middle * 1.025, 20), scan=True)
+    for band in window:
+        measured[(band, 0)] = point(law_middle(band) * scale * 0.975)
+        measured[(band, 511)] = point(law_middle(band) * scale * 1.025)
+    above = [band for band in range(128) if band < window[0]]
+    below = [band for band in range(128) if band > window[-1]]
+    for band in bench.outer_bands(above, True):
+        measured[(band, 0)] = point(law_middle(band) * scale * 0.975, 20, bench.SCAN)
+    for band in bench.outer_bands(below, False):
+        measured[(band, 511)] = point(law_middle(band) * scale * 1.025, 20, bench.SCAN)
     return measured
 
 
+def test_scan_codes_of_the_outer_bands_show_every_other_band_outside():
+    measured = covered_bank()
+    assert len(measured) < 70
+    assert bench.missing_codes(measured, guess=law_middle) == []
+
+
+def test_a_band_no_code_shows_outside_is_scanned_then_surveyed_with_its_neighbours():
+    # band 64 (b6 alone) found at 6 GHz leaves the bands that hold b6 unbounded
+    measured = covered_bank()
+    assert (64, 511) in measured
+    measured[(64, 511)] = point(6.0 * GHZ, 20, bench.SCAN)
+    missing = bench.missing_codes(measured, guess=law_middle)
+    scanned = {band for band, _, kind in missing if kind == bench.SCAN}
+    assert scanned and all(band & 64 for band in scanned)
+    assert all(fine == 511 for _, fine, kind in missing if kind == bench.SCAN)
+    assert [code for code in missing if code[2] == bench.SURVEY] == [
+        (band, fine, bench.SURVEY) for band in (63, 64, 65) for fine in (0, 511)]
+
+    # a scan code of its own that lands in the window calls for both ends and the neighbours
+    for band in scanned:
+        measured[(band, 511)] = point(law_middle(band) * 1.025, 20, bench.SCAN)
+    measured[(65, 511)] = point(6.1 * GHZ, 20, bench.SCAN)
+    missing = bench.missing_codes(measured, guess=law_middle)
+    assert {(64, 0), (64, 511), (65, 0), (65, 511), (66, 0), (66, 511)} <= {code[:2] for code in missing}
+    assert all(kind == bench.SURVEY for _, _, kind in missing)
+
+
+def test_a_band_bounds_another_only_through_nested_cells():
+    # without 56 (b3 to b5), every band below but 56 holds the cells of 49 (b4, b5 and t1), 50
+    # or 64 (b6), whatever the order of the codes
+    measured = covered_bank()
+    assert bench.outer_bands(range(50, 128), above=False) == [50, 56, 64]
+    del measured[(56, 511)]
+    assert bench.missing_codes(measured, guess=law_middle) == [(56, 511, bench.SCAN)]
+    assert bench.missing_codes(dict(reversed(measured.items())), guess=law_middle) == [(56, 511, bench.SCAN)]
+
+
+def test_codes_against_the_nesting_leave_each_band_to_its_own_codes():
+    measured = covered_bank()
+    assert bench.missing_codes(measured, guess=law_middle) == []
+    # band 46 holds the cells of 45 but runs faster, so no band is bounded through another
+    measured[(46, 0)] = point(measured[(45, 0)]["f"] * 1.01)
+    missing = bench.missing_codes(measured, guess=law_middle)
+    scanned = {band for band, _, kind in missing if kind == bench.SCAN}
+    outer = set(bench.outer_bands(range(20), True)) | set(bench.outer_bands(range(50, 128), False))
+    assert scanned == (set(range(20)) | set(range(52, 128))) - outer
+    # band 49 no longer bounds 50, whose own scan code is within its tolerance of the window
+    assert {(50, 0, bench.SURVEY), (51, 511, bench.SURVEY)} <= set(missing)
+    # the same pair the other way round bears the nesting out
+    measured[(46, 0)] = point(measured[(45, 0)]["f"] * 0.99)
+    assert bench.missing_codes(measured, guess=law_middle) == []
+
+
+def test_missing_codes_without_a_guess_survey_every_band_not_shown_outside():
+    measured = covered_bank()
+    del measured[(64, 511)]
+    missing = bench.missing_codes(measured)
+    assert all(kind == bench.SURVEY for _, _, kind in missing)
+    others = [bench.band_cells(band) for band in bench.outer_bands(range(50, 128), above=False) if band != 64]
+    unbounded = [band for band in range(50, 128) if not any(cells <= bench.band_cells(band) for cells in others)]
+    assert 64 in unbounded and 127 not in unbounded
+    assert {(band, fine) for band in unbounded for fine in (0, 511)} <= {code[:2] for code in missing}
+
+
+def test_missing_codes_cover_the_window_and_its_neighbours():
+    # band 49 from 5.0 to 5.26 GHz
+    measured = covered_bank(scale=1.06)
+    # a surveyed band that falls below the window stays unmeasured next to it
+    measured[(50, 0)] = point(4.0 * GHZ)
+    measured[(50, 511)] = point(4.2 * GHZ)
+    assert bench.missing_codes(measured, guess=law_middle) == []
+    # one that reaches into the window needs both ends of its neighbour, and no longer bounds
+    # 52 to 55, which hold its cells
+    measured[(50, 511)] = point(5.1 * GHZ)
+    assert bench.missing_codes(measured, guess=law_middle) == [
+        (51, 0, bench.SURVEY), (51, 511, bench.SURVEY), *[(band, 511, bench.SCAN) for band in range(52, 56)]]
+
+    # a coarse code is run again on its own kind
+    measured = covered_bank()
+    measured[(30, 511)] = point(measured[(30, 511)]["f"], points=bench.MIN_POINTS - 5)
+    assert bench.missing_codes(measured, guess=law_middle) == [(30, 511, bench.SURVEY)]
+
+
+def test_missing_codes_run_a_failed_code_again_with_its_neighbours():
+    measured = covered_bank()
+    del measured[(30, 511)]
+    assert bench.missing_codes(measured, {(30, 511): 6.2 * GHZ}, guess=law_middle) == [(30, 511, bench.SURVEY)]
+    # a failed scan code leaves its bands unbounded, so they are surveyed with their neighbours
+    measured = covered_bank()
+    del measured[(64, 511)]
+    missing = bench.missing_codes(measured, {(64, 511): 3.2 * GHZ}, guess=law_middle)
+    assert (64, 511, bench.SURVEY) in missing and (63, 0, bench.SURVEY) in missing
+
+
+def test_missing_codes_trust_no_single_end_when_the_fine_bank_tunes_down():
+    measured = covered_bank()
+    measured[(30, 511)] = point(measured[(30, 0)]["f"] * 0.95)
+    missing = bench.missing_codes(measured, guess=law_middle)
+    scanned = {band for band, _, kind in missing if kind == bench.SCAN}
+    surveyed = {band for band, _, kind in missing if kind == bench.SURVEY}
+    # every band away from the window is scanned on its own, or surveyed next to a band with codes
+    assert len(scanned) > 60 and not scanned & surveyed
+    assert scanned | surveyed | {band for band, _ in measured} == set(range(128))
+
+
 def test_a_scan_code_counts_as_outside_only_by_its_tolerance():
-    measured = scanned_bank()
-    assert bench.missing_codes(measured) == []
+    # the scan codes of bands 64 (b6) and 15 (b3 and seven thermometer cells) alone bound them
+    measured = covered_bank()
+    below, above = 64, 15
+    assert below in bench.outer_bands(range(50, 128), above=False)
+    assert above in bench.outer_bands(range(20), above=True)
 
     # 1% under 5 GHz is inside the scan's tolerance, 3% is not
-    below = {**measured, (60, 511): dict(point(4.95 * GHZ, 20), scan=True)}
-    assert bench.missing_codes(below) == [(59, 0), (59, 511), (60, 0), (60, 511), (61, 0), (61, 511)]
-    below[(60, 511)] = dict(point(4.85 * GHZ, 20), scan=True)
-    assert bench.missing_codes(below) == []
+    low = {**measured, (below, 511): point(4.95 * GHZ, 20, bench.SCAN)}
+    assert (below, 0, bench.SURVEY) in bench.missing_codes(low, guess=law_middle)
+    low[(below, 511)] = point(4.85 * GHZ, 20, bench.SCAN)
+    assert bench.missing_codes(low, guess=law_middle) == []
 
     # 1% over 7 GHz likewise
-    above = {**measured, (10, 0): dict(point(7.07 * GHZ, 20), scan=True)}
-    assert bench.missing_codes(above) == [(9, 0), (9, 511), (10, 0), (10, 511), (11, 0), (11, 511)]
-    above[(10, 0)] = dict(point(7.25 * GHZ, 20), scan=True)
-    assert bench.missing_codes(above) == []
+    high = {**measured, (above, 0): point(7.07 * GHZ, 20, bench.SCAN)}
+    assert (above, 511, bench.SURVEY) in bench.missing_codes(high, guess=law_middle)
+    high[(above, 0)] = point(7.25 * GHZ, 20, bench.SCAN)
+    assert bench.missing_codes(high, guess=law_middle) == []
+
+
+def test_an_end_run_bounds_every_band():
+    # band 127 fine 0 above the window puts every band above it, band 0 fine 511 below it
+    ends = {(127, 0): point(7.2 * GHZ, 100, bench.END), (0, 511): point(20 * GHZ, 100, bench.END)}
+    measured = {(band, fine): point(8.0 * GHZ * (1 + 0.001 * fine)) for band in (0, 1) for fine in (0, 511)}
+    assert bench.missing_codes(measured, ends=ends, guess=law_middle) == []
+    ends[(127, 0)] = point(6.9 * GHZ, 100, bench.END)
+    assert bench.missing_codes(measured, ends=ends, guess=law_middle) != []
 
 
 def test_a_scan_code_near_an_end_of_the_range_is_measured_again():
-    measured = scanned_bank()
-    ends = {(0, 511): point(11.2 * GHZ * 1.025, 100), (127, 0): point(2.55 * GHZ, 100)}
-    assert bench.missing_codes(measured, ends=ends) == []
+    measured = covered_bank()
+    ends = {(0, 511): point(11.2 * GHZ * 1.025, 100, bench.END), (127, 0): point(2.2 * GHZ, 100, bench.END)}
+    assert bench.missing_codes(measured, ends=ends, guess=law_middle) == []
 
-    # within 2% of the slowest point run, and above the fastest
-    low = {**measured, (126, 511): dict(point(2.58 * GHZ, 20), scan=True)}
-    assert bench.missing_codes(low, ends=ends) == [(126, 511)]
-    high = {**measured, (1, 0): dict(point(11.6 * GHZ, 20), scan=True)}
-    assert bench.missing_codes(high, ends=ends) == [(1, 0)]
+    # within 2% of the slowest end, and above the fastest
+    below = bench.outer_bands(range(50, 128), above=False)[-1]
+    low = {**measured, (below, 511): point(2.23 * GHZ, 20, bench.SCAN)}
+    assert bench.missing_codes(low, ends=ends, guess=law_middle) == [(below, 511, bench.SURVEY)]
+    above = bench.outer_bands(range(20), above=True)[0]
+    high = {**measured, (above, 0): point(11.6 * GHZ, 20, bench.SCAN)}
+    assert bench.missing_codes(high, ends=ends, guess=law_middle) == [(above, 0, bench.SURVEY)]
 
 
 def test_a_scan_code_on_too_few_points_is_run_again():
-    measured = scanned_bank()
-    measured[(100, 511)] = dict(measured[(100, 511)], points=bench.SCAN_MIN_POINTS - 1)
-    assert bench.missing_codes(measured) == [(100, 511)]
+    measured = covered_bank()
+    measured[(64, 511)] = dict(measured[(64, 511)], points=bench.SCAN_MIN_POINTS - 1)
+    assert bench.missing_codes(measured, guess=law_middle) == [(64, 511, bench.SCAN)]
 
 
-def test_split_runs_keep_scan_and_window_codes_apart():
+def test_split_runs_put_the_scan_codes_in_the_survey():
     law = bench.TimeLaw(11.2 * GHZ, 2.55 * GHZ)
-    codes, scan = bench.first_pass(law)
+    codes, kinds = bench.first_pass(law)
     guesses = [law.guess(band, fine) for band, fine, _ in codes]
-    steps = bench.code_steps(guesses, scan)
-    runs = bench.split_runs(codes, guesses, steps, scan, bench.MAX_RUNS)
+    steps = bench.code_steps(guesses, kinds)
+    runs = bench.split_runs(codes, guesses, steps, kinds, bench.MAX_RUNS)
     assert len(runs) <= bench.MAX_RUNS
     assert [code[:2] for chunk, _, _, _ in runs for code in chunk] == [code[:2] for code in codes]
-    kind_of = {code[:2]: flag for code, flag in zip(codes, scan)}
+    assert [kind for _, _, _, chunk_kinds in runs for kind in chunk_kinds] == kinds
     step_of = {code[:2]: step for code, step in zip(codes, steps)}
-    for chunk, chunk_guesses, step, kind in runs:
-        assert {kind_of[code[:2]] for code in chunk} == {kind}
+    for chunk, chunk_guesses, step, chunk_kinds in runs:
         assert step == min(step_of[code[:2]] for code in chunk)
-        assert chunk[0][2] == bench.START_RISES
+        # a transient with survey codes opens on OPENING_S at its first guess over the margin
+        if bench.SURVEY in chunk_kinds:
+            rises = chunk[0][2]
+            assert rises == math.ceil(bench.OPENING_S * chunk_guesses[0] / bench.SLOW_MARGIN)
+            assert 3e-9 <= rises / chunk_guesses[0] < 3e-9 / bench.SLOW_MARGIN + 1 / chunk_guesses[0]
+        else:
+            assert chunk[0][2] == bench.START_RISES
         assert chunk[1:] == [code for code in codes if code[:2] in {c[:2] for c in chunk[1:]}]
-        assert len(chunk_guesses) == len(chunk)
-    # every code near the window on the one step of 50 points a 6 GHz cycle
-    assert [step for _, _, step, kind in runs if not kind] == [pytest.approx(1 / (50 * 6 * GHZ))]
+        assert len(chunk_guesses) == len(chunk) == len(chunk_kinds)
+        # a transient opens at a group start
+        assert chunk is runs[0][0] or chunk[0][0] % bench.GROUP == 0
+    # every survey code on the one step of 40 points a 6 GHz cycle
+    survey_steps = [step for _, _, step, chunk_kinds in runs if bench.SURVEY in chunk_kinds]
+    assert survey_steps and all(step == pytest.approx(1 / (40 * 6 * GHZ)) for step in survey_steps)
     assert max(step for _, _, step, _ in runs) <= bench.STEP_LIMIT
 
 
+def test_split_runs_cut_where_a_fast_code_needs_a_finer_step():
+    # the only cut falls at band 24, and eight bands on the coarse step save more than a second start costs
+    codes = [(band, 0, 1) for band in range(16, 32)]
+    guesses = [6 * GHZ] * 16
+    steps = [1e-12] * 2 + [4e-12] * 14
+    runs = bench.split_runs(codes, guesses, steps, [bench.SURVEY] * 16, 4)
+    assert [[code[0] for code in chunk] for chunk, _, _, _ in runs] == [list(range(16, 24)), list(range(24, 32))]
+    assert [step for _, _, step, _ in runs] == [1e-12, 4e-12]
+    # one coarse band does not pay for a start
+    short = bench.split_runs(codes[6:9], guesses[:3], [1e-12] * 2 + [4e-12], [bench.SURVEY] * 3, 4)
+    assert len(short) == 1 and short[0][2] == 1e-12
+    one = bench.split_runs(codes, guesses, steps, [bench.SURVEY] * 16, 1)
+    assert len(one) == 1 and one[0][2] == 1e-12
+
+
 def test_code_steps():
-    steps = bench.code_steps([4 * GHZ, 9 * GHZ, 2 * GHZ, 12 * GHZ, 2 * GHZ], [False, True, True, False, False])
-    assert steps[0] == pytest.approx(1 / (50 * 6 * GHZ))
+    kinds = [bench.SURVEY, bench.SCAN, bench.SCAN, bench.SURVEY, bench.SURVEY]
+    steps = bench.code_steps([4 * GHZ, 9 * GHZ, 2 * GHZ, 12 * GHZ, 2 * GHZ], kinds)
+    assert steps[0] == pytest.approx(1 / (40 * 6 * GHZ))
     assert steps[1] == pytest.approx(1 / (20 * 9 * GHZ))
     assert steps[2] == bench.STEP_LIMIT
     # a code far faster than the window gets a step of its own
-    assert steps[3] == pytest.approx(bench.SLOW_MARGIN / (bench.MIN_POINTS * 12 * GHZ))
+    assert steps[3] == pytest.approx(1 / (bench.MIN_POINTS * 12 * GHZ))
     assert steps[4] == steps[0]
-
-
-def test_split_runs_fail_when_the_kinds_do_not_fit():
-    codes = [(band, 0, 1) for band in range(6)]
-    with pytest.raises(bench.BenchError, match="do not fit"):
-        bench.split_runs(codes, [6 * GHZ] * 6, [3e-12] * 6, [True, False] * 3, 4)
-
-
-def test_missing_codes_fail_on_a_band_never_measured():
-    measured = {(band, 0): point(11.2 * GHZ / (1 + 0.0268 * band)) for band in range(127)}
-    with pytest.raises(bench.BenchError, match="never measured"):
-        bench.missing_codes(measured)
+    # the top of the survey stays on the common step, a code just past 8 GHz does not
+    near = bench.code_steps([7.6 * GHZ, 8.1 * GHZ], [bench.SURVEY, bench.SURVEY])
+    assert near == [pytest.approx(1 / (40 * 6 * GHZ)), pytest.approx(1 / (30 * 8.1 * GHZ))]
 
 
 # sweep deck and run
@@ -415,6 +557,63 @@ def test_scan_sweep_measures_one_period_a_code(monkeypatch, tmp_path):
     fake_ngspice(monkeypatch, "Note: fine\n", frequencies=[6.2 * GHZ, 5.8 * GHZ, 6.3 * GHZ])
     results, _ = sweep.run(tmp_path / "h.sp", tmp_path / "n.sp", tmp_path / "run")
     assert [result["f"] / GHZ for result in results] == [pytest.approx(value, rel=3e-3) for value in (6.2, 5.8, 6.3)]
+
+
+def test_an_end_sweep_counts_its_rises_from_the_end_of_the_supply_ramp():
+    sweep = bench.EndSweep("end", [(0, 511, bench.START_RISES)], [7 * GHZ], 1 / (40 * 17 * GHZ), 0.5e-9,
+                           margin=1.0)
+    assert sweep.segments[0]["switch"] == 0.5e-9
+    assert sweep.stop == pytest.approx(0.5e-9 + (bench.START_RISES + 2) / (7 * GHZ))
+    time = np.arange(0, sweep.stop, sweep.step)
+    for frequency in (9 * GHZ, 12 * GHZ):
+        out = 0.35 + 0.3 * np.sin(2 * np.pi * frequency * time)
+        result = sweep.measure(time, out, np.full_like(time, 0.7))[0]
+        assert result["f"] == pytest.approx(frequency, rel=2e-3)
+        assert result["points"] == pytest.approx(40 * 17 / (frequency / GHZ), rel=2e-3)
+    # a ring slower than the low guess leaves too few rises
+    out = 0.35 + 0.3 * np.sin(2 * np.pi * 5 * GHZ * time)
+    assert sweep.measure(time, out, np.full_like(time, 0.7))[0]["f"] is None
+
+
+def test_an_end_sweep_holds_one_code():
+    with pytest.raises(bench.BenchError, match="one code"):
+        bench.EndSweep("end", [(0, 511, 4), (1, 511, 0)], [7 * GHZ] * 2, 1e-12, 0.5e-9)
+
+
+def fake_end_runs(monkeypatch, results):
+    """Each end run returns the next of results, (f, points) or (None, estimate); the sweeps run
+    are kept."""
+    sweeps = []
+
+    def run(sweep, header, netlist, folder):
+        sweeps.append(sweep)
+        first, second = results[len(sweeps) - 1]
+        point = {"band": 0, "fine": 511, "run": sweep.name}
+        point.update({"f": None, "estimate": second} if first is None else {"f": first, "points": second})
+        return [point], 2.0
+    monkeypatch.setattr(bench, "run_with_retry", run)
+    return sweeps
+
+
+def test_an_end_run_is_run_again_on_a_longer_hold_or_a_finer_step(monkeypatch, tmp_path):
+    low, high = bench.END_GUESSES_HZ[(0, 511)]
+    sweeps = fake_end_runs(monkeypatch, [(None, 6.0 * GHZ), (18 * GHZ, 38.0), (18 * GHZ, 41.0)])
+    point = bench.end_point(tmp_path, tmp_path, tmp_path, 0, 511)
+    assert point["f"] == 18 * GHZ and point["kind"] == bench.END and point["cpu_s"] == 6.0
+    assert [sweep.name for sweep in sweeps] == ["end_b0_f511", "end_b0_f511_again1", "end_b0_f511_again2"]
+    # a ring slower than the low guess gets a hold for its estimate over the margin
+    assert sweeps[0].guesses == [low] and sweeps[1].guesses == [pytest.approx(6.0 * GHZ * bench.SLOW_MARGIN)]
+    # one faster than the high guess a step for its own frequency over the margin
+    assert sweeps[1].step == pytest.approx(1 / (bench.END_POINTS * high))
+    assert sweeps[2].step == pytest.approx(bench.SLOW_MARGIN / (bench.END_POINTS * 18 * GHZ))
+
+
+def test_an_end_run_fails_after_its_last_round(monkeypatch, tmp_path):
+    fake_end_runs(monkeypatch, [(None, 1.0 * GHZ)] * bench.RETRY_ROUNDS)
+    with pytest.raises(bench.BenchError, match="no end run"):
+        bench.end_point(tmp_path, tmp_path, tmp_path, 0, 511)
+    with pytest.raises(KeyError):
+        bench.end_point(tmp_path, tmp_path, tmp_path, 5, 511)
 
 
 def stall_first_run(monkeypatch, time):

@@ -5,33 +5,44 @@ Run by signoff as a command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_D
 with --header, --netlist and --dir. Every figure comes from ngspice transients of the dco block
 loaded by c2d, with each code input held by a kit inverter.
 
-Two single-code runs of dco_points.run_point (band 0 fine 511 and band 127 fine 0) give the ends
-of the range and a first guess of every band. Stepped-code transients then run through every
-band, each code held for its settling and one or more whole periods. Where the guessed range
-comes near 5.0 to 7.0 GHz, both fine ends of a band are measured on one common step of 50 points
-a 6 GHz cycle, and these codes alone set the overlap. Every other band is scanned once, at the
-fine end nearest the window, on 20 points a cycle or the step limit. A scan code only has to show
-that its band stays out of the window and holds no extreme of the range. It counts as outside
-when it clears the window by SCAN_TOLERANCE. One that does not is measured again on the common
-step with both fine ends of its band and its neighbours, and one that comes within
-SCAN_TOLERANCE of the range ends is measured again alone. fmin_ghz and fmax_ghz are the extremes
-of the point runs and the common-step codes.
+The ends of the range, band 0 fine 511 and band 127 fine 0, are each measured in a short transient
+of their own and give a first guess of every band. A stepped-code transient then runs through the
+bands, each code held for its settling and one or more whole periods. Where the guessed range comes
+near 5.0 to 7.0 GHz, both fine ends of a band are surveyed on one common step of 40 points a 6 GHz
+cycle, and these codes alone set the overlap.
+
+A band away from the window is shown to stay out of it through the nesting of the band cells. This
+assumes that every band cell adds capacitance to the ring at every fine code, so that a code whose
+cells hold those of another runs slower at the same fine code. The bands above the window are
+bounded by scanning fine 0 of those whose cells no other band above holds, and the bands below by
+scanning fine 511 of those that hold no other band's cells below, a handful of codes in all, run
+in the survey's transients. A band counts as outside when such a code clears the window, a scan
+code by SCAN_TOLERANCE. Another band's code is used only when the fine bank tunes up at every band
+measured at both ends and no measured code runs faster than one at its fine code whose cells it
+holds. A band that no code shows to be outside is scanned on its own, and one whose own code does
+not show it outside is surveyed at both ends with its neighbours. By the same nesting the range
+ends are its extremes, and fmin_ghz and fmax_ghz are the extremes of the end runs and the surveyed
+codes.
 
 The fine curve, its linearity and the band step in fine codes are figures of the model bench
 (fine_dnl_codes, fine_min_step_codes and band_step_codes, at -40 and 125 C), which runs the same
 deck through the fine boundary codes of the band nearest 6 GHz.
 
-Accuracy. fmin_ghz and fmax_ghz come from the point runs on 100 points a cycle, within 0.1% of
-the converged frequency. The common step reads a code low by about 3.3e6 ppm over the square of
-its points a cycle, a smooth function of frequency that cancels in the overlap's ratio of
-differences. Settling and the alternate-cycle error of a single period remain, and leave
-overlap_pct good to 2% of its value. On a transient through bands 28 to 35 at tt, 125 C and wire
-scale 1, the seven overlaps (240 to 353%) with one period a code on 3.33 ps came within 2.5 of
-those with two periods on 1.67 ps. At tt, -40 C and wire scale 2, the bench's 155.6% at bands
-31/32 came within 0.2 of a 1.67 ps transient's 155.7%. With the two bands of a pair in
-transients on different steps (3.03 and 3.43 ps), the overlap at bands 31/32 at tt, 125 C moved
-by 4.9. A scan code reads up to 0.8% low on 20 points a cycle, and up to 0.8% more one period
-after a band cell switched off three periods before, within SCAN_TOLERANCE.
+Accuracy. At tt, ss and ff, -40 and 125 C, wire scale 1 and 2, the bench was run against the
+bench on main at commit 63e493e, which took the range ends from point runs on 100 points a cycle
+and surveyed on 50 (transistors, both). The end runs here have 44 to 119 points a cycle, and
+fmin_ghz and fmax_ghz came out between 0.01% higher and 0.17% lower. The common step reads a code
+low by about 3.3e6 ppm over the square of its points a cycle, a smooth function of frequency that
+cancels in the overlap's ratio of differences. Settling and the alternate-cycle error of a single
+period remain, and the overlap of one pair moved by up to 3% of its value between the two benches
+inside the survey, and by up to 7% at its edges.
+overlap_pct came within 1.2% at nine of the twelve corners and 2.2% lower at tt, -40 C and wire
+scale 2 (324.3 at bands 31/32 against 331.7 at 63/64, where main has 334.6 at 31/32). At ss and
+125 C main's smallest overlap is at the pair joining a retry transient to the survey, which its
+short start leaves low, and overlap_pct came out 7.4% and 2.7% higher here (226.4 against 210.9
+at wire scale 1, 243.1 against 236.6 at wire scale 2). A scan code reads up to 0.8% low on 20
+points a cycle, and up to 0.8% more one period after a band cell switched off three periods
+before, within SCAN_TOLERANCE.
 """
 
 import argparse
@@ -54,6 +65,8 @@ BAND_TOP = dco_points.BAND_TOP
 FINE_TOP = dco_points.FINE_TOP
 GROUP = 8
 
+SCAN, SURVEY, END = "scan", "survey", "end"
+
 # sweep timing, in cycles of the ring
 # a band switch that only turns cells on is within 50 ppm from the second period
 SETTLE_ON_CYCLES = 1
@@ -65,13 +78,16 @@ SETTLE_OFF_CYCLES = 5
 # one whole period a code at least: an odd count keeps the fixed step's alternate-cycle error,
 # under 50 ppm at 50 points a cycle and 300 ppm at 20
 SWEEP_PERIODS = 1
-# every code near the window runs on one step, 50 points a 6 GHz cycle, so that the step's own
-# error is a smooth function of frequency and cancels in the overlap
-SWEEP_POINTS = 50
 TARGET_HZ = 6.0e9
 # the supply ramp ends at 0.5 ns, and the first three periods after it run up to 0.3% fast
 START_S = 0.5e-9
 START_RISES = 4
+# a transient with survey codes holds its first code for OPENING_S after the supply ramp, because
+# codes measured in the first few ns after it read low. At ss and 125 C a retry transient measured the bands at
+# an edge of the window, and the pair joining it to the survey came out 12 and 26 points below the
+# pairs further in without the hold, and within 6 with it (transistors, this bench on main at
+# commit 63e493e).
+OPENING_S = 3.0e-9
 # a sweep code measured at fewer points a cycle is run again on a step of its own
 MIN_POINTS = 30
 # near the window the guessed middle ran up to 4% slow of the measured one, never fast, so the
@@ -85,6 +101,12 @@ WORKERS = 4
 # a step of 9 ps stalled ngspice on a slow band at -40 C, and one of 11 ps at 125 C
 STEP_LIMIT = 6e-12
 
+# survey of the window: every code near it on one step of 40 points a 6 GHz cycle, so that the
+# step's own error is a smooth function of frequency and cancels in the overlap. The CPU follows
+# the simulated time more than the points: at tt, -40 C and wire scale 2 (transistors, on main at
+# commit 63e493e) the survey took 2.0 s a ns on 40 points and 2.2 s on 50.
+SURVEY_POINTS = 40
+
 # scan of the bands away from the window
 SCAN_POINTS = 20
 SCAN_MIN_POINTS = 16
@@ -92,6 +114,13 @@ SCAN_MIN_POINTS = 16
 SCAN_SETTLE_CYCLES = 0
 SCAN_SETTLE_OFF_CYCLES = 3
 SCAN_TOLERANCE = 0.02
+
+# range ends, each held from the supply ramp for a ring as slow as the low guess, on a step of
+# END_POINTS a cycle of the high guess. In the point runs of the bench on main at commit 63e493e
+# (transistors, tt, ss and ff, -40 and 125 C, wire scale 1 and 2) band 0 fine 511 ran 7.98 to
+# 16.72 GHz and band 127 fine 0 1.68 to 4.51 GHz.
+END_POINTS = 40
+END_GUESSES_HZ = {(0, FINE_TOP): (7.0e9, 18.5e9), (BAND_TOP, 0): (1.5e9, 5.0e9)}
 
 ORDER = ["fmin_ghz", "fmax_ghz", "overlap_pct", "cpu_s"]
 
@@ -162,13 +191,28 @@ def band_overlap(ranges, window=WINDOW_HZ):
 def band_cells(band):
     """Band cells switched on at a code: the thermometer cells of the three low bits and the
     binary cells of the four high bits."""
+    if isinstance(band, bool) or not isinstance(band, (int, np.integer)) or not 0 <= band <= BAND_TOP:
+        raise BenchError(f"band code {band!r} is not one of 0 to {BAND_TOP}")
     thermometer = {f"t{cell}" for cell in range(1, (band & 7) + 1)}
     return thermometer | {f"b{bit}" for bit in range(3, 7) if band >> bit & 1}
 
 
+def outer_bands(bands, above):
+    """The bands that bound all of bands through their cells: above the window those whose cells
+    no other band of bands holds, below it those that hold no other band's cells.
+
+    This holds only while every band cell adds capacitance at every fine code, so that a band
+    whose cells hold another's runs slower at the same fine code. The order of the band codes is
+    not used, because a carry into a binary cell switches thermometer cells off."""
+    bands = set(bands)
+    if above:
+        return sorted(band for band in bands if not any(band_cells(band) < band_cells(other) for other in bands))
+    return sorted(band for band in bands if not any(band_cells(other) < band_cells(band) for other in bands))
+
+
 class TimeLaw:
-    """Guessed frequency at a code: the period linear in the band code between the two reference
-    points, and a fine span of 8% across each band (the tt bank spans 5 to 8%)."""
+    """Guessed frequency at a code: the period linear in the band code between the two range
+    ends, and a fine span of 8% across each band (the tt bank spans 5 to 8%)."""
 
     SPAN = 0.08
 
@@ -191,90 +235,104 @@ class TimeLaw:
         return self.middle(band) * (1 + self.SPAN * (fine / FINE_TOP - 0.5))
 
 
-def settle_cycles(previous, band, fine, scan=False):
+def settle_cycles(previous, band, fine, kind=SURVEY):
     """Cycles to skip after the switch from previous, (band, fine) or None at a sweep's start."""
     if previous is None:
         return START_RISES
     previous_band, previous_fine = previous
     if not band_cells(previous_band) <= band_cells(band):
-        return SCAN_SETTLE_OFF_CYCLES if scan else SETTLE_OFF_CYCLES
-    if scan:
+        return SCAN_SETTLE_OFF_CYCLES if kind == SCAN else SETTLE_OFF_CYCLES
+    if kind == SCAN:
         return SCAN_SETTLE_CYCLES
     return SETTLE_CYCLES if fine != previous_fine else SETTLE_ON_CYCLES
 
 
-def ordered_codes(wanted, scan=()):
+def ordered_codes(wanted, scan=(), kind=SURVEY):
     """Codes (band, fine, settle cycles) for wanted, a list of (band, fine codes) in the order to run,
-    with the bands in scan on the scan's settling. Inside a group of eight band codes a higher band
-    only switches cells on, while a cell switched off needs SETTLE_OFF_CYCLES. Both fine ends of a
-    band are taken in the order that starts from the last fine code, so the fine code changes
-    once a band."""
+    with the bands in scan on the scan's settling and the others on that of kind. Inside a group of
+    eight band codes a higher band only switches cells on, while a cell switched off needs
+    SETTLE_OFF_CYCLES. Both fine ends of a band are taken in the order that starts from the last
+    fine code, so the fine code changes once a band."""
     codes = []
     previous = None
     for band, fines in wanted:
         fines = sorted(fines, key=lambda fine: (codes[-1][1] != fine) if codes else fine)
         for fine in fines:
-            codes.append((band, fine, settle_cycles(previous, band, fine, band in scan)))
+            codes.append((band, fine, settle_cycles(previous, band, fine, SCAN if band in scan else kind)))
             previous = (band, fine)
     return codes
 
 
 def first_pass(law):
-    """Codes and whether each is a scan code: both fine ends of every band whose guessed range
-    comes near the window, and one scan code of every other band, fine 0 above the window and
-    fine 511 below it. The point runs stand for the bank's outer fine ends, band 0 fine 511 and
-    band 127 fine 0."""
+    """Codes and the kind of each: both fine ends of every band whose guessed range comes near the
+    window, surveyed, and the scan codes of outer_bands, fine 0 above the window and fine 511
+    below it."""
     low, high = WINDOW_HZ
-    wanted, scan = [], set()
-    for band in range(BAND_TOP + 1):
-        middle = law.middle(band)
-        if low / WINDOW_MARGIN[0] <= middle <= high * WINDOW_MARGIN[1]:
-            wanted.append((band, (0, FINE_TOP)))
-            continue
-        scan.add(band)
-        fine = 0 if middle > high else FINE_TOP
-        if (band, fine) in ((0, FINE_TOP), (BAND_TOP, 0)):
-            fine = FINE_TOP - fine
-        wanted.append((band, (fine,)))
-    codes = ordered_codes(wanted, scan)
-    return codes, [band in scan for band, _, _ in codes]
+    middles = {band: law.middle(band) for band in range(BAND_TOP + 1)}
+    above = [band for band, middle in middles.items() if middle > high * WINDOW_MARGIN[1]]
+    below = [band for band, middle in middles.items() if middle < low / WINDOW_MARGIN[0]]
+    wanted = {band: (0, FINE_TOP) for band in middles if band not in above and band not in below}
+    wanted.update({band: (0,) for band in outer_bands(above, True)})
+    wanted.update({band: (FINE_TOP,) for band in outer_bands(below, False)})
+    scan = {band for band, fines in wanted.items() if len(fines) == 1}
+    codes = ordered_codes(sorted(wanted.items()), scan, SURVEY)
+    return codes, [SCAN if band in scan else SURVEY for band, _, _ in codes]
 
 
-def code_steps(guesses, scan):
+def code_steps(guesses, kinds):
     """Time step that each code needs: SCAN_POINTS a cycle for a scan code, and the common step
-    of SWEEP_POINTS a 6 GHz cycle for every other code unless its guess asks for a finer one.
-    None is over STEP_LIMIT."""
-    common = 1 / (SWEEP_POINTS * TARGET_HZ)
+    of SURVEY_POINTS a 6 GHz cycle for a survey code unless its guess asks for a finer one. None is
+    over STEP_LIMIT.
+
+    A survey code is taken to run at its guess here, so the fine 511 of the top band surveyed
+    (about 7.6 GHz guessed) keeps the common step. With SLOW_MARGIN the whole survey ran on 4.06 ps
+    at tt, -40 C and wire scale 2 (transistors, on main at commit 63e493e). A code that runs fast of
+    its guess to under MIN_POINTS is run again."""
+    common = 1 / (SURVEY_POINTS * TARGET_HZ)
     steps = []
-    for guess, flag in zip(guesses, scan):
-        wanted = 1 / (SCAN_POINTS * guess) if flag else min(common, SLOW_MARGIN / (MIN_POINTS * guess))
+    for guess, kind in zip(guesses, kinds):
+        wanted = 1 / (SCAN_POINTS * guess) if kind == SCAN else min(common, 1 / (MIN_POINTS * guess))
         steps.append(min(wanted, STEP_LIMIT))
     return steps
 
 
 def tolerance(point):
-    return SCAN_TOLERANCE if point.get("scan") else 0.0
+    return SCAN_TOLERANCE if point.get("kind") == SCAN else 0.0
 
 
-def missing_codes(measured, failed=(), ends=None):
-    """Codes still to run on the common step: the failed codes, both fine ends of every band not
-    shown to stay out of the window and of its neighbours, every code measured on too few points a
-    cycle, and every scan code that may be an extreme of the range.
+def cells_nest(known):
+    """Whether the codes in known bear out the nesting that outer_bands relies on: no code runs
+    faster than another at its fine code whose cells it holds, a scan code taken as up to
+    SCAN_TOLERANCE faster than it read."""
+    codes = [(band_cells(band), fine, point) for (band, fine), point in known.items()]
+    return not any(fine == other_fine and cells < other_cells
+                   and other_point["f"] > point["f"] * (1 + tolerance(point))
+                   for cells, fine, point in codes for other_cells, other_fine, other_point in codes)
 
-    ends holds the point runs, which count for the out-of-window test and the range ends but give
-    no band's ends to the overlap. A band measured at one fine end is shown to stay out of the window
-    only when the fine bank tunes up at every band measured at both ends, and its fine 0 is above
-    the window or its fine 511 below it, a scan code by SCAN_TOLERANCE."""
+
+def missing_codes(measured, failed=(), ends=None, guess=None):
+    """Codes (band, fine, kind) still to run: the failed codes, a scan code of every band that no
+    code shows to stay out of the window and that has none of its own, both fine ends of every band
+    whose own codes do not show it out and of its neighbours, every code measured on too few points
+    a cycle, and every scan code that may be an extreme of the range.
+
+    ends holds the end runs, which count for the out-of-window test and the range ends but give no
+    band's ends to the overlap. A band measured at both ends is outside when both are above the
+    window or both below it. Any other band is outside only when the fine bank tunes up at every
+    band measured at both ends, and a fine 0 of a band whose cells hold its own is above the
+    window, or a fine 511 of a band whose cells its own hold is below it, a scan code by
+    SCAN_TOLERANCE. Another band's code counts only while cells_nest holds for every code in
+    known. guess(band) is the band's guessed middle, which picks the fine end of a band's
+    own scan code; without it both ends are surveyed."""
     low, high = WINDOW_HZ
     failed = set(failed)
     known = dict(ends or {})
     known.update(measured)
-    bands = {band for band, _ in known} | {band for band, _ in failed}
-    missing_bands = [band for band in range(BAND_TOP + 1) if band not in bands]
-    if missing_bands:
-        raise BenchError(f"bands {missing_bands[:5]} were never measured")
-    both = [band for band in bands if (band, 0) in known and (band, FINE_TOP) in known]
+    both = {band for band in range(BAND_TOP + 1) if (band, 0) in known and (band, FINE_TOP) in known}
     tunes_up = bool(both) and all(known[(band, FINE_TOP)]["f"] > known[(band, 0)]["f"] for band in both)
+    nested = cells_nest(known)
+    tops = [(band_cells(band), point) for (band, fine), point in known.items() if fine == 0]
+    bottoms = [(band_cells(band), point) for (band, fine), point in known.items() if fine == FINE_TOP]
 
     def above(point):
         return point["f"] > high * (1 + tolerance(point))
@@ -283,29 +341,39 @@ def missing_codes(measured, failed=(), ends=None):
         return point["f"] < low * (1 - tolerance(point))
 
     def outside(band):
-        ends_here = [known[(band, fine)] for fine in (0, FINE_TOP) if (band, fine) in known]
         if band in both:
+            ends_here = [known[(band, 0)], known[(band, FINE_TOP)]]
             return all(above(point) for point in ends_here) or all(below(point) for point in ends_here)
         if not tunes_up:
             return False
-        if (band, 0) in known:
-            return above(known[(band, 0)])
-        if (band, FINE_TOP) in known:
-            return below(known[(band, FINE_TOP)])
-        return False
+        cells = band_cells(band)
 
-    near = {neighbour for band in bands if not outside(band)
+        def holds(larger, smaller):
+            return smaller <= larger if nested else smaller == larger
+
+        return (any(holds(other, cells) and above(point) for other, point in tops)
+                or any(holds(cells, other) and below(point) for other, point in bottoms))
+
+    inside = [band for band in range(BAND_TOP + 1) if not outside(band)]
+    # a band with no code of its own, guessed out of the window, is scanned first
+    unmeasured = {band for band in inside if guess is not None and not (low <= guess(band) <= high)
+                  and not any((band, fine) in known or (band, fine) in failed for fine in (0, FINE_TOP))}
+    codes = {(band, 0 if guess(band) > high else FINE_TOP, SCAN) for band in unmeasured}
+    near = {neighbour for band in inside if band not in unmeasured
             for neighbour in (band - 1, band, band + 1) if 0 <= neighbour <= BAND_TOP}
-    codes = {(band, fine) for band in near for fine in (0, FINE_TOP)
-             if (band, fine) not in measured or measured[(band, fine)].get("scan")}
-    codes |= {code for code, point in measured.items()
-              if point["points"] < (SCAN_MIN_POINTS if point.get("scan") else MIN_POINTS)}
-    exact = [point["f"] for point in known.values() if not point.get("scan")]
+    codes |= {(band, fine, SURVEY) for band in near for fine in (0, FINE_TOP)
+              if (band, fine) not in measured or measured[(band, fine)].get("kind") == SCAN}
+    codes |= {(*code, point.get("kind", SURVEY)) for code, point in measured.items()
+              if point["points"] < (SCAN_MIN_POINTS if point.get("kind") == SCAN else MIN_POINTS)}
+    exact = [point["f"] for point in known.values() if point.get("kind") != SCAN]
     if ends:
-        codes |= {code for code, point in measured.items() if point.get("scan")
+        codes |= {(*code, SURVEY) for code, point in measured.items() if point.get("kind") == SCAN
                   and (point["f"] * (1 + SCAN_TOLERANCE) > max(exact)
                        or point["f"] * (1 - SCAN_TOLERANCE) < min(exact))}
-    return sorted(codes | failed)
+    codes |= {(*code, SURVEY) for code in failed}
+    # a code wanted on the survey too is not scanned
+    surveyed = {code[:2] for code in codes if code[2] != SCAN}
+    return sorted(code for code in codes if code[2] != SCAN or code[:2] not in surveyed)
 
 
 def hold_time(code, guess):
@@ -337,50 +405,82 @@ class BandSweep(Sweep):
         super().__init__(name, codes, guesses, step, start_s, periods, margin, edge, cubic)
 
 
-def split_runs(codes, guesses, steps, scan, max_runs):
-    """The code list cut into at most max_runs transients, each on the finest step of its codes,
-    to the fewest time points in all. Cuts fall at group starts, and always between a scan code
-    and another. The first code of each transient skips the start of the ring instead of its
-    settling. Returns (codes, guesses, step, scan) for each transient."""
-    changes = [index for index in range(1, len(codes)) if scan[index] != scan[index - 1]]
-    starts = [index for index, code in enumerate(codes)
-              if index > 0 and code[0] % GROUP == 0 and codes[index - 1][0] != code[0]
-              and index not in changes]
-    if len(changes) + 1 > max_runs:
-        raise BenchError(f"{len(changes) + 1} kinds of sweep do not fit in {max_runs} runs")
+class EndSweep(BandSweep):
+    """A sweep of one code held from the start, whose rises are counted from the end of the supply
+    ramp, as in a point run."""
 
-    def opening(code):
-        return (code[0], code[1], START_RISES)
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        if len(self.codes) != 1:
+            raise BenchError(f"an end sweep holds one code, not {len(self.codes)}")
+        self.segments[0]["switch"] = self.start_s
+
+
+def end_point(header, netlist, folder, band, fine, guesses=END_GUESSES_HZ):
+    """Frequency at a range end from a transient of its own, run again on a longer hold or a finer
+    step when the ring ran slower than the low guess or faster than the high one."""
+    low, high = guesses[(band, fine)]
+    cpu = 0.0
+    for attempt in range(RETRY_ROUNDS):
+        name = f"end_b{band}_f{fine}" + (f"_again{attempt}" if attempt else "")
+        sweep = EndSweep(name, [(band, fine, START_RISES)], [low], 1 / (END_POINTS * high), START_S, margin=1.0)
+        points, seconds = run_with_retry(sweep, header, netlist, folder)
+        cpu += seconds
+        point = points[0]
+        if point["f"] is None:
+            low = min(low, point["estimate"]) * SLOW_MARGIN
+        elif point["points"] < END_POINTS:
+            high = point["f"] / SLOW_MARGIN
+        else:
+            return dict(point, kind=END, cpu_s=cpu, step=sweep.step, stop=sweep.stop)
+    raise BenchError(f"band {band} fine {fine}: no end run held the ring on {END_POINTS} points a cycle "
+                     f"after {RETRY_ROUNDS} runs")
+
+
+def split_runs(codes, guesses, steps, kinds, max_runs):
+    """The code list cut into at most max_runs transients, each on the finest step of its codes,
+    to the fewest time points in all. Cuts fall at group starts. The first code of each transient
+    skips the start of the ring instead of its settling, and in a transient with survey codes the
+    rises of OPENING_S at its guess over SLOW_MARGIN. Returns (codes, guesses, step, kinds) for
+    each transient."""
+    starts = [index for index, code in enumerate(codes)
+              if index > 0 and code[0] % GROUP == 0 and codes[index - 1][0] != code[0]]
+
+    def opening(first, last):
+        band, fine, _ = codes[first]
+        if SURVEY not in kinds[first:last]:
+            return (band, fine, START_RISES)
+        return (band, fine, max(START_RISES, math.ceil(OPENING_S * guesses[first] / SLOW_MARGIN)))
 
     def cost(first, last):
-        time = START_S + hold_time(opening(codes[first]), guesses[first])
+        time = START_S + hold_time(opening(first, last), guesses[first])
         time += sum(hold_time(code, guess) for code, guess in zip(codes[first + 1:last], guesses[first + 1:last]))
         return time / min(steps[first:last])
 
     best = None
-    for count in range(min(max_runs - 1 - len(changes), len(starts)) + 1):
+    for count in range(min(max_runs - 1, len(starts)) + 1):
         for cuts in itertools.combinations(starts, count):
-            bounds = [0, *sorted((*cuts, *changes)), len(codes)]
+            bounds = [0, *cuts, len(codes)]
             total = sum(cost(a, b) for a, b in zip(bounds, bounds[1:]))
             if best is None or total < best[0]:
                 best = (total, bounds)
     bounds = best[1]
-    return [([opening(codes[a]), *codes[a + 1:b]], guesses[a:b], min(steps[a:b]), scan[a])
+    return [([opening(a, b), *codes[a + 1:b]], guesses[a:b], min(steps[a:b]), kinds[a:b])
             for a, b in zip(bounds, bounds[1:])]
 
 
-def run_sweeps(header, netlist, folder, name, codes, guesses, steps, scan, max_runs):
-    sweeps, kinds = [], []
-    for index, (chunk, chunk_guesses, step, kind) in enumerate(split_runs(codes, guesses, steps, scan, max_runs)):
-        label = f"scan_{index + 1}" if kind else f"{name}_{index + 1}"
-        sweeps.append(BandSweep(label, chunk, chunk_guesses, step, START_S))
-        kinds.append(kind)
+def run_sweeps(header, netlist, folder, name, codes, guesses, kinds, max_runs):
+    sweeps, sweep_kinds = [], []
+    runs = split_runs(codes, guesses, code_steps(guesses, kinds), kinds, max_runs)
+    for index, (chunk, chunk_guesses, step, chunk_kinds) in enumerate(runs):
+        sweeps.append(BandSweep(f"{name}_{index + 1}", chunk, chunk_guesses, step, START_S))
+        sweep_kinds.append(chunk_kinds)
     results = spice_run.side_by_side([lambda sweep=sweep: run_with_retry(sweep, header, netlist, folder)
                                       for sweep in sweeps], WORKERS)
     measured = []
-    for (points, _), kind in zip(results, kinds):
-        for point in points:
-            point["scan"] = kind
+    for (points, _), chunk_kinds in zip(results, sweep_kinds):
+        for point, kind in zip(points, chunk_kinds):
+            point["kind"] = kind
             measured.append(point)
     runs = [f"{sweep.name} ({len(sweep.codes)} codes, {sweep.stop * 1e9:.1f} ns, "
             f"step {sweep.step * 1e12:.3g} ps, {cpu:.1f} s{', ' + sweep.note if sweep.note else ''})"
@@ -398,18 +498,17 @@ def bench(header, netlist, run_dir):
     cpu = 0.0
     log = []
 
-    # range ends on single-code runs
+    # range ends
     ends = spice_run.side_by_side(
-        [lambda: dco_points.run_point(header, netlist, folder, 0, FINE_TOP),
-         lambda: dco_points.run_point(header, netlist, folder, BAND_TOP, 0)], WORKERS)
+        [lambda code=code: end_point(header, netlist, folder, *code) for code in END_GUESSES_HZ], WORKERS)
     cpu += sum(point["cpu_s"] for point in ends)
-    law = TimeLaw(ends[0]["f"], ends[1]["f"])
-    end_points = {(0, FINE_TOP): ends[0], (BAND_TOP, 0): ends[1]}
-    log.append(f"reference points: band 0 fine 511 {ends[0]['f'] / 1e9:.5f} GHz, "
-               f"band 127 fine 0 {ends[1]['f'] / 1e9:.5f} GHz ({ends[0]['run']} {ends[0]['cpu_s']:.1f} s, "
-               f"{ends[1]['run']} {ends[1]['cpu_s']:.1f} s)")
+    end_points = dict(zip(END_GUESSES_HZ, ends))
+    top, bottom = end_points[(0, FINE_TOP)], end_points[(BAND_TOP, 0)]
+    law = TimeLaw(top["f"], bottom["f"])
+    log.append(f"range ends: band 0 fine 511 {top['f'] / 1e9:.5f} GHz, band 127 fine 0 {bottom['f'] / 1e9:.5f} GHz "
+               + "(" + ", ".join(f"{point['run']} {point['points']:.0f} points a cycle {point['cpu_s']:.1f} s"
+                                 for point in ends) + ")")
 
-    # band sweep
     measured, failed = {}, {}
 
     def store(points):
@@ -421,63 +520,55 @@ def bench(header, netlist, run_dir):
                 measured[code] = point
                 failed.pop(code, None)
 
-    codes, scan = first_pass(law)
+    # survey of the window with the scan of the outer bands
+    codes, kinds = first_pass(law)
     guesses = [law.guess(band, fine) for band, fine, _ in codes]
-    steps = code_steps(guesses, scan)
-    points, seconds, runs = run_sweeps(header, netlist, folder, "sweep", codes, guesses, steps, scan, MAX_RUNS)
+    points, seconds, runs = run_sweeps(header, netlist, folder, "survey", codes, guesses, kinds, MAX_RUNS)
     cpu += seconds
     store(points)
 
-    # codes near the window, too coarse or too short, on a step and guess of their own
+    # bands not shown out of the window, codes too coarse or too short, on a guess of their own
     for round_number in range(RETRY_ROUNDS):
-        missing = missing_codes(measured, failed, end_points)
+        missing = missing_codes(measured, failed, end_points, law.middle)
         if not missing:
             break
         known = {code: point["f"] for code, point in {**end_points, **measured}.items()} | failed
-        wanted = [(band, tuple(fine for code_band, fine in missing if code_band == band))
-                  for band in sorted({band for band, _ in missing})]
-        codes = ordered_codes(wanted)
+        scan = {band for band, _, kind in missing if kind == SCAN}
+        wanted = [(band, tuple(fine for code_band, fine, _ in missing if code_band == band))
+                  for band in sorted({band for band, _, _ in missing})]
+        codes = ordered_codes(wanted, scan)
+        kinds = [SCAN if band in scan else SURVEY for band, _, _ in codes]
         guesses = [law.guess(band, fine, known) for band, fine, _ in codes]
-        scan = [False] * len(codes)
-        steps = code_steps(guesses, scan)
-        points, seconds, more = run_sweeps(header, netlist, folder, f"again{round_number + 1}", codes,
-                                           guesses, steps, scan, WORKERS)
+        points, seconds, more = run_sweeps(header, netlist, folder, f"again{round_number + 1}", codes, guesses,
+                                           kinds, WORKERS)
         cpu += seconds
         store(points)
         runs += more
     else:
-        if missing_codes(measured, failed, end_points):
+        if missing_codes(measured, failed, end_points, law.middle):
             raise BenchError(f"codes near the window still unmeasured after {RETRY_ROUNDS} more sweeps")
 
-    table = ["band fine f_hz points_a_cycle run"]
-    table += [f"{band} {fine} {point['f']:.9e} {point['points']:.1f} {point['run']}"
+    table = ["band fine f_hz points_a_cycle kind run"]
+    table += [f"{band} {fine} {point['f']:.9e} {point['points']:.1f} {point['kind']} {point['run']}"
               for (band, fine), point in sorted(measured.items())]
     (folder / "codes.txt").write_text("\n".join(table) + "\n")
 
-    # sweep against the reference points
-    for code, point in end_points.items():
-        if code in measured and not measured[code]["scan"]:
-            difference = measured[code]["f"] / point["f"] - 1
-            log.append(f"sweep against run_point at band {code[0]} fine {code[1]}: {difference * 1e6:+.0f} ppm")
-
     # range and overlap
-    exact = {code: point for code, point in measured.items() if not point["scan"]}
-    frequencies = [point["f"] for point in exact.values()] + [point["f"] for point in ends]
-    ranges = {band: (exact[(band, 0)]["f"], exact[(band, FINE_TOP)]["f"])
-              for band in range(BAND_TOP + 1) if (band, 0) in exact and (band, FINE_TOP) in exact}
+    surveyed = {code: point for code, point in measured.items() if point["kind"] != SCAN}
+    frequencies = [point["f"] for point in surveyed.values()] + [point["f"] for point in ends]
+    ranges = {band: (surveyed[(band, 0)]["f"], surveyed[(band, FINE_TOP)]["f"])
+              for band in range(BAND_TOP + 1) if (band, 0) in surveyed and (band, FINE_TOP) in surveyed}
     try:
         overlap = band_overlap(ranges)
     except ValueError as error:
         raise BenchError(f"band overlap: {error}") from None
     reversed_pairs = [band for band in range(BAND_TOP)
                       for fine in (0, FINE_TOP)
-                      if (band, fine) in measured and (band + 1, fine) in measured
-                      and measured[(band + 1, fine)]["f"] >= measured[(band, fine)]["f"]]
-    scanned = sum(point["scan"] for point in measured.values())
-    log.append(f"band sweep: {len(measured) - scanned} codes on {SWEEP_POINTS} points a 6 GHz cycle and "
-               f"{scanned} scan codes in {'; '.join(runs)}")
-    log.append(f"smallest overlap at bands "
-               f"{overlap['pair'][0]}/{overlap['pair'][1]} of {overlap['pairs']} pairs; "
+                      if (band, fine) in surveyed and (band + 1, fine) in surveyed
+                      and surveyed[(band + 1, fine)]["f"] >= surveyed[(band, fine)]["f"]]
+    log.append(f"band sweep: {len(surveyed)} codes on {SURVEY_POINTS} points a 6 GHz cycle and "
+               f"{len(measured) - len(surveyed)} scan codes in {'; '.join(runs)}")
+    log.append(f"smallest overlap at bands {overlap['pair'][0]}/{overlap['pair'][1]} of {overlap['pairs']} pairs; "
                f"band order reversed after bands {sorted(set(reversed_pairs)) or 'none'}")
 
     figures = {"fmin_ghz": min(frequencies) / 1e9, "fmax_ghz": max(frequencies) / 1e9,
