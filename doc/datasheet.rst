@@ -880,21 +880,26 @@ Oscillator range and bands
 
 The ``dco`` bench (``benches/dco/dco_bench.py``) runs the ``dco`` block on
 transistors, loaded by ``c2d``, at the corner's process, supply and passive
-spread, at -40 and 125 °C and at wire scale 1 and 2. Two single-code runs
-fix the range ends (band 0 at fine 511 and band 127 at fine 0) at 100 points
-a cycle, and ``fmin_ghz`` and ``fmax_ghz`` are the extremes of these and of
-the window's codes, within 0.1%. Stepped-code transients then run through
-every band code. Both fine ends of every band near 5.0 to 7.0 GHz, and of its
-neighbours, are measured on one common step of 50 points a 6 GHz cycle, and
-only these codes set the overlap. Every other band is scanned once at the
-fine end nearest the window, on 20 points a cycle with the step held to
-6 ps, and is measured again on the common step when it comes within 2% of
-the window or of the range ends, so a band out of order anywhere in the bank
-is still found. The overlap of a pair of adjacent band codes is the top of
-the slower band less the bottom of the faster one, as a share of the step
+spread, at -40 and 125 °C and at wire scale 1 and 2. Two short transients
+fix the range ends (band 0 at fine 511 and band 127 at fine 0) on at least
+40 points a cycle, and ``fmin_ghz`` and ``fmax_ghz`` are the extremes of these
+and of the window's codes, within 0.2%. A stepped-code transient then
+surveys both fine ends of every band near 5.0 to 7.0 GHz on one common step
+of 40 points a 6 GHz cycle, its first code held to 3.5 ns, and only these
+codes set the overlap. A band away from the window is shown to stay out of
+it through the nesting of the band cells: a code whose cells hold another's
+runs slower at the same fine code, so fine 0 of the bands above the window
+whose cells no other such band holds, and fine 511 of the bands below it
+that hold no other's, bound every band on their side. The bench checks the
+nesting against every code it measured, and where a code contradicts it,
+judges each band by its own codes and scans the bands that are left. The
+overlap of a pair of adjacent band codes is the top of the slower band less
+the bottom of the faster one, as a share of the step
 between their mid-range frequencies. A pair counts when either band reaches
 into 5.0 to 7.0 GHz, and a pair out of order counts as -100%.
-``overlap_pct`` holds to 2% of its value. The fine curve, its DNL and the
+``overlap_pct`` holds to about 3% of its value: with one period a code,
+single pairs moved by up to 3% between this survey and the one before it
+(50 points a cycle) at the same corners. The fine curve, its DNL and the
 band step in fine codes come from the ``model`` bench, which measures them
 at both temperature ends of every corner and wire scale (see Loop model).
 

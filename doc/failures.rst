@@ -471,12 +471,35 @@ Drift moves disturbed the lanes while lock was high (open)
    67.8 / 13.0 ps at ss and 66.7 / 343 ps at ff (wire scale 1 / 2). At ff
    and wire scale 2 the probe itself went from band 79 to 80, across the
    bit-4 carry, and learned 115 codes where the unit steps are 70 to 74, so
-   the first drift move started 40 codes off. The next repair of the logic
-   is to probe, and to relearn after a move, only across thermometer steps
-   (the band code's three low bits), and that of the band bank is binary
-   cells whose off plates scale with their units, or more thermometer bits
-   around the 6 GHz bands, with the model bench measuring every band that
-   the ramp visits.
+   the first drift move started 40 codes off.
+   4. The probe now avoids a carry while the other side of the fine range
+      has room, and a step is learned only from a move between two
+      thermometer codes. The band bank's binary plates carry wire load in
+      proportion to their units and are trimmed 0.8 to 1.0% under their
+      unit count, and the ring's fixed load went from 48 to 10 fF a node to
+      keep both range ends. In stepped sweeps at tt and 25 °C, ss and
+      125 °C with wire scale 2, and ff and -40 °C, the carries came within
+      2% of a unit step (30 to 70% larger before). The model's figure at tt
+      hardly moved (30.2 / 28.4 ps, ``signoff sim signoff/pll.toml model
+      --corner tt`` on commit 63e493e). A trace of that ramp shows two
+      causes. First, the move from band 42 to 41 at 49 °C used the step of
+      the move before (113 codes) where 105 were needed, because the
+      model's table gives band 41 a period 0.1 ps off a smooth fit of bands
+      32 to 48 (a few times the point runs' accuracy), so consecutive unit
+      steps differ by up to 8%. Second, gear 2 hands over to the tracking
+      gear with the integrator 1 to 2 codes from the drift's code, and the
+      tracking α (about 0.006 of a code a decision) then takes some 100
+      cycles to remove it while the phase runs to 30 ps. With the table's
+      bands 32 to 48 replaced by a quadratic fit (scratch run), the moves
+      between thermometer codes stayed within 7.5 to 8.7 ps and the peak,
+      26.8 ps, moved to the first move after lock, which uses the step
+      probed at -40 °C across a table segment of another slope. Raising
+      the tracking α 4 to 16 times for the move's second half made the
+      peak 30 to 68 ps, and a longer gear 2 (64 and 96 cycles against 32)
+      gave 27.5 and 16.4 ps. The next repair is a model table measured at
+      every band the ramp visits, on one stepped transient a temperature
+      so that the steps' errors cancel, and a move whose last gear hands
+      over with the drift's code.
 
 Planted fault read as a crash
    With the fine bank reversed, the model bench printed the lock time at
