@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 
@@ -383,10 +384,19 @@ def test_the_behavioural_deck_defines_its_law_and_starts_its_phase_at_zero(tmp_p
     assert f".func dco_period(code) {{{lock.period_law(law)}}}" in text
     assert ".ic v(xtop.xosc.dev)=0" in text
     assert "pll_top_behavioural.sp" in text and "+ pll_top_behavioural" in text
+    # ports that the behavioural top only loads are held through a resistor: band 35 is 0100011, trim 8 is 1000
+    for port, level in [("en", "{vdd}"), ("rstb", "{vdd}"), ("band0", "{vdd}"), ("band1", "{vdd}"),
+                        ("band2", "0"), ("band5", "{vdd}"), ("band6", "0"), ("trim0", "0"), ("trim3", "{vdd}")]:
+        assert f"\nV{port} {port}_src 0 {level}\nR{port} {port}_src {port} 2.7k\n" in text
+    assert not re.search(r"(?m)^V(en|rstb|band\d|trim\d) (en|rstb|band\d|trim\d) ", text)
+    assert "Xband" not in text and "Xtrim" not in text and "Xen " not in text and "Xrstb" not in text
+    assert "Xfine0 0 vdd fine0_in fine0 INVx1_ASAP7_75t_R" in text and "Xref2" in text and "Xearly_load" in text
     path, _ = bench.loop_deck("check", 35, tmp_path / "logic.vvp", 1e-9, 20e-9, 40e-9)
     text = path.read_text()
     assert ".func" not in text and ".ic" not in text and "pll_top_behavioural" not in text
     assert "blocks/pll_top.sp" in text and "+ pll_top\n" in text
+    assert "Xband0 0 vdd band0_in band0" in text and "Xtrim3 0 vdd trim3_in trim3" in text
+    assert "Xen 0 vdd en_in en" in text and "Xrstb 0 vdd rstb_in rstb" in text
 
 
 class ModelRun:
@@ -414,7 +424,8 @@ def two_run_bench(monkeypatch, form, settling_locked, check_ok):
     monkeypatch.setattr(bench, "model_run", lambda params, band, start, error, cycles: (20, ModelRun(cycles)))
     monkeypatch.setattr(bench, "behavioural_edges", lambda band, code, attempt: held)
 
-    def closed_loop(name, band, code, fraction, divider, reference, cycles, attempt, top="transistor"):
+    def closed_loop(name, band, code, fraction, divider, reference, cycles, attempt, top="transistor",
+                    tail=lock.REFERENCE_PERIOD / 2):
         source = ("held behavioural run" if divider is held[0] else
                   "open loop at 235" if divider is runs[235][0] else "another run")
         calls.append((name, top, cycles, source, code, fraction))
@@ -663,61 +674,203 @@ def bent_law(band):
     return 11.2e9 / (1 + 0.0268 * band + 0.0002 * band ** 2)
 
 
-@pytest.mark.parametrize("law", [band_law, bent_law])
-@pytest.mark.parametrize("target", [6.0e9, 5.9e9, 3.0e9, 11.0e9, 1.6e9])
-def test_interpolated_rounds_find_the_band_of_the_split_search(law, target):
-    low, high, points, runs = 0, 127, {}, 0
-    interpolate = False
-    while low < high:
-        probes = lock.interpolated_probes(points, low, high, target) if interpolate else None
-        interpolate = probes is None
-        if probes is None:
-            probes = lock.search_probes(low, high)
+def tt_law(band):
+    # the periods that the dco points at tt read on main at commit 63e493e, on a parabola through them
+    bands = [31, 41, 42, 63, 95]
+    periods = [142.80e-12, 164.11e-12, 166.27e-12, 212.39e-12, 284.26e-12]
+    return 1 / float(np.polyval(np.polyfit(bands, periods, 2), band))
+
+
+def linear_law(band):
+    # 6 GHz lies a third of the way from band 40 to band 41
+    return 1 / (100e-12 + (band - 40 - 1 / 3) * 2.2e-12 + 1 / 6e9 - 100e-12)
+
+
+def recorded_search(law, target, first=lock.REFERENCE_BANDS):
+    rounds = []
+
+    def run_round(probes, low, high, points):
         for band in probes:
             assert band not in points and low <= band < high
-            points[band] = law(band)
-        runs += len(probes)
-        low, high = lock.narrow_bracket(points, low, high, target)
+        rounds.append(list(probes))
+        return [(band, law(band)) for band in probes]
+
+    low, points = lock.band_search(run_round, target, first)
+    return low, points, rounds
+
+
+@pytest.mark.parametrize("law", [band_law, bent_law, tt_law, linear_law])
+@pytest.mark.parametrize("target", [6.0e9, 5.9e9, 3.0e9, 11.0e9, 1.6e9])
+def test_the_band_search_finds_the_band_of_the_split_search(law, target):
+    low, points, rounds = recorded_search(law, target)
     assert low == search(target, law)[0]
-    assert runs <= 3 * search(target, law)[1]
+    assert rounds[0] == list(lock.REFERENCE_BANDS)
+    assert sum(len(probes) for probes in rounds) <= 12
 
 
-def test_interpolated_probes_straddle_the_interpolated_band():
-    # periods 150 and 250 ps at bands 30 and 40: 200 ps lies at band 35
-    points = {30: 1 / 150e-12, 40: 1 / 250e-12}
-    assert lock.interpolated_probes(points, 31, 40, 1 / 200e-12) == [34, 35]
-    assert lock.interpolated_probes(points, 31, 40, 1 / 151e-12) == [31]
-    assert lock.interpolated_probes(points, 31, 40, 1 / 249e-12) == [39]
-    # an unmeasured end leaves the round to the split
-    assert lock.interpolated_probes({40: 4e9}, 31, 40, 5e9) is None
-    with pytest.raises(lock.BenchError, match="not slower"):
-        lock.interpolated_probes({30: 4e9, 40: 5e9}, 31, 40, 4.5e9)
-    with pytest.raises(lock.BenchError):
-        lock.interpolated_probes(points, 40, 40, 5e9)
+@pytest.mark.parametrize("law, band", [(band_law, 33), (bent_law, 27), (tt_law, 43), (linear_law, 41)])
+def test_the_band_search_takes_few_points_near_6_ghz(law, band):
+    low, points, rounds = recorded_search(law, 6.0e9)
+    assert low == band and law(band - 1) > 6.0e9 >= law(band)
+    # both bands about 6 GHz are measured, so that the lock band needs no further point
+    assert band - 1 in points and band in points
+    # a period linear in the band closes the search on the secant's two bands
+    if law is linear_law:
+        assert rounds == [[16, 96], [40, 41]]
+    assert sum(len(probes) for probes in rounds) <= 6
 
 
-def test_the_lock_band_and_code_come_from_dco_points(monkeypatch):
+def test_a_kink_in_the_band_law_costs_one_secant_round():
+    # linear to band 96, then ten times as steep: the first secant aims at the top of the bank
+    def kinked(band):
+        return 1 / (100e-12 + 2e-12 * min(band, 96) + 20e-12 * max(band - 96, 0))
+
+    target = 1 / (100e-12 + 2e-12 * 96 + 20e-12 * 10.5)
+    low, points, rounds = recorded_search(kinked, target)
+    assert low == 107
+    assert rounds == [[16, 96], [126], [106, 107]]
+
+
+def test_two_secant_rounds_that_miss_give_way_to_a_split():
+    # a 60 ps jump at band 50 and a bend from band 60 hold the secant short of the target
+    def jumping(band):
+        return 1 / (100e-12 + 2e-12 * band + (60e-12 if band >= 50 else 0) + 1e-12 * max(band - 60, 0) ** 1.5)
+
+    target = 1 / (100e-12 + 2e-12 * 70 + 60e-12 + 1e-12 * 10 ** 1.5 + 0.1e-12)
+    low, points, rounds = recorded_search(jumping, target)
+    assert low == search(target, jumping)[0] == 71
+    assert rounds[:4] == [[16, 96], [52, 53], [62, 63], lock.search_probes(64, 96)]
+
+
+@pytest.mark.parametrize("frequency", [float("nan"), 0.0, -6e9, float("inf")])
+def test_a_band_search_with_a_garbled_point_fails(frequency):
+    def run_round(probes, low, high, points):
+        return [(probes[0], frequency)] + [(band, band_law(band)) for band in probes[1:]]
+
+    with pytest.raises(lock.BenchError, match="gave"):
+        lock.band_search(run_round, 6.0e9)
+
+
+def test_a_band_search_round_that_measures_nothing_fails():
+    with pytest.raises(lock.BenchError, match="no band measured"):
+        lock.band_search(lambda probes, low, high, points: [], 6.0e9)
+
+    def first_round_only(probes, low, high, points):
+        return [(band, band_law(band)) for band in probes] if not points else []
+
+    with pytest.raises(lock.BenchError, match="no band measured"):
+        lock.band_search(first_round_only, 6.0e9)
+
+
+def searching_bench(monkeypatch, law=band_law):
     bench = lock.Bench.__new__(lock.Bench)
     runs = []
 
     def dco_frequency(band, fine, guess=None, step=None):
         runs.append((band, fine, step))
-        return band_law(band) + (fine - 256) * 0.7e6
+        return law(band) + (fine - 256) * 0.7e6
+
+    def settled_frequency(band, fine, guess):
+        runs.append((band, fine, "settled"))
+        return law(band) + (fine - 256) * 0.7e6, law(band) + (fine - 256) * 0.7e6 + 7.3e6
 
     monkeypatch.setattr(bench, "dco_frequency", dco_frequency)
-    monkeypatch.setattr(bench, "settled_frequency", lambda band, fine, guess: band_law(band) + (fine - 256) * 0.7e6 + 7.3e6)
+    monkeypatch.setattr(bench, "settled_frequency", settled_frequency)
+    return bench, runs
+
+
+def test_the_lock_band_and_code_come_from_dco_points(monkeypatch):
+    bench, runs = searching_bench(monkeypatch)
     band, code, check, slope, points, fines = bench.find_lock_code()
     assert bench.settled == {code: pytest.approx(check + 7.3e6)}
     # band 32 lies 29 MHz above 6 GHz and band 33 56 MHz below it
     assert band == 32 and slope == pytest.approx(0.7e6)
     assert code == round(256 + (6.0e9 - band_law(32)) / 0.7e6) and check == pytest.approx(fines[code])
-    # the fine law's ends and the lock code, at the lock band
+    # the fine law's ends and the lock code, at the lock band; the lock code from the settled run alone
     assert sorted(fines) == sorted([0, 128, 384, 511, code])
     assert all(band == 32 for band, fine, _ in runs if fine != 256)
+    assert [step for _, fine, step in runs if fine == code] == ["settled"]
     # the fine codes run on the loop's step cap; the band points on their own
-    assert all(step == lock.MAX_STEP for _, fine, step in runs if fine != 256)
+    assert all(step == lock.MAX_STEP for _, fine, step in runs if fine not in (256, code))
     assert all(step is None for _, fine, step in runs if fine == 256)
     assert sum(fine == 256 for _, fine, _ in runs) <= 6
+
+
+def test_a_stalled_band_point_is_served_by_its_neighbour(monkeypatch):
+    bench, runs = searching_bench(monkeypatch)
+    measure = bench.dco_frequency
+
+    def dco_frequency(band, fine, guess=None, step=None):
+        if band == 96:
+            raise lock.BenchError("dco point at band 96, fine 256: stalled")
+        return measure(band, fine, guess, step)
+
+    monkeypatch.setattr(bench, "dco_frequency", dco_frequency)
+    band, *_ = bench.find_lock_code()
+    assert band == 32
+    assert [band for band, fine, _ in runs if fine == 256][:2] == [16, 97]
+
+
+def test_secant_probes_straddle_the_secant_band():
+    # periods 150 and 160 ps at bands 30 and 31: 205 ps lies at band 35.5, beyond them
+    points = {30: 1 / 150e-12, 31: 1 / 160e-12}
+    assert lock.secant_probes(points, 32, 127, 1 / 205e-12) == [35, 36]
+    assert lock.secant_probes(points, 32, 127, 1 / 195e-12) == [34, 35]
+    # below them, from the same two
+    points = {40: 1 / 250e-12, 41: 1 / 260e-12}
+    assert lock.secant_probes(points, 0, 40, 1 / 205e-12) == [35, 36]
+    # between the bracket's two ends: periods 150 and 250 ps at bands 30 and 40 put 200 ps at band 35
+    assert lock.secant_probes({30: 1 / 150e-12, 40: 1 / 250e-12}, 31, 40, 1 / 200e-12) == [34, 35]
+    # the two nearest the bracket, whichever side they lie and in either order
+    points = {10: 1 / 100e-12, 30: 1 / 150e-12, 31: 1 / 160e-12}
+    assert lock.secant_probes(points, 32, 127, 1 / 205e-12) == [35, 36]
+    assert lock.secant_probes(dict(reversed(list(points.items()))), 32, 127, 1 / 205e-12) == [35, 36]
+    points = {31: 1 / 160e-12, 50: 1 / 350e-12, 90: 1 / 750e-12}
+    assert lock.secant_probes(points, 32, 50, 1 / 205e-12) == [35, 36]
+    # the estimate is held inside the bracket, and a measured band is not probed again
+    assert lock.secant_probes({30: 1 / 150e-12, 31: 1 / 160e-12}, 32, 40, 1 / 900e-12) == [39]
+    assert lock.secant_probes({30: 1 / 150e-12, 45: 1 / 300e-12}, 31, 45, 1 / 151e-12) == [31]
+    assert lock.secant_probes({30: 1 / 150e-12, 45: 1 / 300e-12}, 31, 45, 1 / 299e-12) == [44]
+    assert lock.secant_probes({30: 1 / 150e-12}, 32, 127, 1 / 200e-12) is None
+    with pytest.raises(lock.BenchError, match="not slower"):
+        lock.secant_probes({30: 1 / 160e-12, 31: 1 / 150e-12}, 32, 127, 1 / 200e-12)
+    with pytest.raises(lock.BenchError):
+        lock.secant_probes(points, 40, 40, 5e9)
+
+
+SETTLED_LOG = """result_tstart = 8.724288000000000e-09
+result_tstop = 1.005657000000000e-08
+result_tfall = 8.806265000000000e-09
+result_power = 3.082334000000000e-03
+result_early_tstart = 1.227553000000000e-09
+result_early_tstop = 2.561479000000000e-09
+"""
+
+
+def test_a_settled_run_gives_its_early_and_its_settled_frequency():
+    early, settled = lock.settled_reads(SETTLED_LOG)
+    assert early == pytest.approx(8 / (2.561479e-9 - 1.227553e-9), rel=1e-12)
+    assert settled == pytest.approx(8 / (1.005657e-8 - 8.724288e-9), rel=1e-12)
+    # at tt the early read lies 7 MHz below the settled one
+    assert settled - early == pytest.approx(7.2e6, abs=0.5e6)
+
+
+@pytest.mark.parametrize("log", [
+    SETTLED_LOG.replace("result_early_tstop = 2.561479000000000e-09\n", ""),
+    SETTLED_LOG.replace("2.561479000000000e-09", "nan"),
+    SETTLED_LOG.replace("2.561479000000000e-09", "1.0e-09"),
+    SETTLED_LOG.replace("result_early_tstart = 1.227553000000000e-09", "result_early_tstart = 1.2e-09 s"),
+    SETTLED_LOG + "doAnalyses: TRAN:  Timestep too small\n",
+    ""])
+def test_a_settled_run_without_both_reads_fails(log):
+    with pytest.raises(lock.dco_points.PointError):
+        lock.settled_reads(log)
+
+
+def test_the_settled_deck_reads_the_early_rises_as_a_point_run():
+    lines = lock.early_lines().splitlines()
+    assert f"rise={lock.dco_points.FIRST_RISE} td=5e-10" in lines[0]
+    assert f"rise={lock.dco_points.LAST_RISE} td=5e-10" in lines[1]
 
 
 def test_a_start_factor_is_held_to_its_range_within_the_fraction_quantum():
@@ -733,3 +886,80 @@ def test_a_start_factor_is_held_to_its_range_within_the_fraction_quantum():
 def test_a_garbled_start_factor_fails(factor, quantum):
     with pytest.raises(lock.BenchError):
         lock.factor_accepted(factor, quantum)
+
+
+def test_a_check_cut_at_its_tail_gives_every_cycle_it_judges():
+    bench = lock.Bench.__new__(lock.Bench)
+    bench.vdd = 0.7
+    errors_ps = np.array([0.2, -3.5, -4.0, -4.4, -4.1, -3.2, -2.0, -0.8, 0.3, 1.0, 1.4, 1.2, 0.9, 0.5])
+    vectors, reference = synthetic(errors_ps, 279)
+    stop = reference[0] + lock.measure.CHECK_CYCLES * lock.REFERENCE_PERIOD + lock.CHECK_TAIL
+    kept = vectors["time"] <= stop
+    cut = {name: values[kept] for name, values in vectors.items()}
+    _, errors, early, counts, codes = bench.cycles(cut, reference[0])
+    cycles = lock.measure.CHECK_CYCLES
+    assert len(errors) == cycles + 1 and len(counts) == cycles
+    assert errors * 1e12 == pytest.approx(errors_ps[:cycles + 1], abs=0.01)
+    assert list(counts) == [6] * cycles
+    assert list(early[:cycles]) == [1 if error > 0 else -1 for error in errors_ps[:cycles]]
+    # a quarter of a period less and the last edge is lost, which the check does not pass
+    kept = vectors["time"] <= stop - lock.REFERENCE_PERIOD / 4
+    _, errors, early, counts, codes = bench.cycles({name: values[kept] for name, values in vectors.items()},
+                                                   reference[0])
+    assert len(errors) == cycles
+    with pytest.raises(lock.measure.MeasureError):
+        lock.measure.check_figures(errors, early, counts, codes, 279.0, errors, 1)
+
+
+def test_only_the_check_ends_at_its_tail(monkeypatch, tmp_path):
+    bench = lock.Bench.__new__(lock.Bench)
+    stops = []
+    monkeypatch.setattr(bench, "logic", lambda code, fraction=0: tmp_path / "logic.vvp")
+    monkeypatch.setattr(bench, "loop_deck", lambda name, band, vvp, delay, release, stop, **kwargs:
+                        (stops.append(stop) or tmp_path / f"{name}.sp", tmp_path / f"{name}.raw"))
+    monkeypatch.setattr(bench, "simulate", lambda name, path, raw, stop, factors: {})
+    divider = 2.5e-9 + np.arange(8) * lock.REFERENCE_PERIOD
+    reference = 1e-9 + np.arange(8) * lock.REFERENCE_PERIOD
+    _, start = bench.closed_loop("check", 35, 210, 0, divider, reference, 10, 0, tail=lock.CHECK_TAIL)
+    _, start = bench.closed_loop("settling", 35, 210, 0, divider, reference, 200, 0)
+    assert start == divider[lock.START_EDGE]
+    assert stops[0] == pytest.approx(start + 10 * lock.REFERENCE_PERIOD + lock.REFERENCE_PERIOD / 8, abs=1e-15)
+    assert stops[1] == pytest.approx(start + 200 * lock.REFERENCE_PERIOD + lock.REFERENCE_PERIOD / 2, abs=1e-15)
+
+
+@pytest.mark.parametrize("delay, edges", [(0.59e-9, 7), (1.9e-9, 7), (2.1e-9, 6)])
+def test_the_held_run_ends_half_a_period_after_its_last_edge(monkeypatch, delay, edges):
+    # a divider whose first edge follows the reset's release by the delay, cut at the run's stop
+    bench = lock.Bench.__new__(lock.Bench)
+    stops = []
+    period = 24 / 6.0012e9
+
+    def held_edges(name, band, code, stop, attempt, top="transistor"):
+        stops.append(stop)
+        divider = lock.RESET_RELEASE + delay + period * np.arange(10)
+        reference = 1e-9 + lock.REFERENCE_PERIOD * np.arange(10)
+        return divider[divider <= stop], reference[reference <= stop]
+
+    monkeypatch.setattr(bench, "held_edges", held_edges)
+    if edges < lock.START_EDGE + lock.OPEN_LOOP_CYCLES + 1:
+        with pytest.raises(lock.BenchError, match="divider edges"):
+            bench.open_loop(42, 224)
+    else:
+        divider, reference, frequency = bench.open_loop(42, 224)
+        assert len(divider) == edges and frequency == pytest.approx(6.0012e9, rel=1e-9)
+    assert stops == [pytest.approx(lock.RESET_RELEASE + 6.5 * lock.REFERENCE_PERIOD, abs=1e-15)]
+
+
+def test_held_levels_hold_the_band_and_trim_codes_through_a_resistor():
+    lines = lock.held_levels(2, "{vdd}")
+    assert len(lines) == 26
+    levels = {line.split()[0][1:]: line.split()[3] for line in lines if line.startswith("V")}
+    assert levels["band0"] == "0" and levels["band1"] == "{vdd}" and levels["band6"] == "0"
+    assert lock.held_levels(64, "{vdd}") != lock.held_levels(1, "{vdd}")
+    assert {name: level for name, level in
+            ((line.split()[0][1:], line.split()[3]) for line in lock.held_levels(64, "{vdd}") if line.startswith("V"))
+            if name.startswith("band")} == {f"band{bit}": "{vdd}" if bit == 6 else "0" for bit in range(7)}
+    assert [line.split()[3] for line in lines if line.startswith("R")] == ["2.7k"] * 13
+    for band in (-1, 128):
+        with pytest.raises(lock.BenchError):
+            lock.held_levels(band, "{vdd}")

@@ -79,9 +79,30 @@ START_EDGE = 4
 # edge, by which the oscillator has settled to within 0.05 of a code; reads
 # over 2 to 8 cycles scatter by 0.02 MHz
 OPEN_LOOP_CYCLES = 2
+# the held run ends half a period after the reference cycle of the last
+# divider edge it reads; the first divider edge came 0.59 ns after the reset's
+# release (transistors at tt, 25 C, on main at commit 63e493e)
+OPEN_LOOP_TAIL = REFERENCE_PERIOD / 2
 RESET_RELEASE = 2e-9
+# the check ends an eighth of a period past its last reference edge, which
+# takes in that edge's divider edge and the last fcnt window (a twelfth of a
+# period); the decisions it judges are read half a period after the edges
+# before that one
+CHECK_TAIL = REFERENCE_PERIOD / 8
 NEVER = 1e-6
 SAFE_BAND = 64
+# the behavioural top only loads its enable, reset, band and trim ports with
+# wire caps, so each is held by a source behind the output resistance of the
+# kit inverter that drove it, which holds a high level through 2.7 kohm and a
+# low one through 1.9 kohm (DC runs of INVx1 at tt, 25 C; 1.6 to 3.4 kohm at
+# ss and ff). Without the 13 inverters the first 150 ns of the settling deck
+# took 25% less CPU, and its edges moved by under 0.06 ps (tt, 25 C, on main
+# at commit 63e493e)
+HELD_RESISTANCE = "2.7k"
+# the band search's first round, two bands either side of the lock band at tt
+# (42 on main at commit 63e493e), through which a period linear in the band
+# places the next round
+REFERENCE_BANDS = (16, 96)
 # the reference source puts breakpoints at its edges, and the step control
 # refines every fast edge, so the cap of 100 points a DCO cycle sets the
 # oscillator's frequency error, the same in the sweep and the loop; at 50
@@ -119,6 +140,21 @@ def driven_codes(prefix, value, width, vdd, start=None):
         source = str(final) if first == final else f"pwl 0 {first} 20p {first} 30p {final}"
         lines.append(f"V{prefix}{bit} {prefix}{bit}_in 0 {source}")
         lines.append(f"X{prefix}{bit} 0 vdd {prefix}{bit}_in {prefix}{bit} INVx1_ASAP7_75t_R")
+    return lines
+
+
+def held_levels(band, vdd):
+    """The enable, the reset and the band and trim codes of the behavioural
+    deck, each held at its final level by a source behind HELD_RESISTANCE."""
+    if not 0 <= band <= 127:
+        raise BenchError(f"band {band} is outside the band bank")
+    levels = [("en", 1), ("rstb", 1)]
+    levels += [(f"band{bit}", level) for bit, level in enumerate(code_bits(band, 7))]
+    levels += [(f"trim{bit}", level) for bit, level in enumerate(code_bits(8, 4))]
+    lines = []
+    for port, level in levels:
+        lines.append(f"V{port} {port}_src 0 {vdd if level else 0}")
+        lines.append(f"R{port} {port}_src {port} {HELD_RESISTANCE}")
     return lines
 
 
@@ -178,21 +214,53 @@ def search_probes(low, high, count=3):
     return sorted({low + (high - low) * part // (count + 1) for part in range(1, count + 1)})
 
 
-def interpolated_probes(points, low, high, target):
-    """The two neighbouring bands of the bracket [low, high) about the band
-    where the period, linear in the band between the measured bands that
-    bound the bracket (low - 1 above the target, high at or below it),
-    reaches the target's; None where either bound is not measured."""
+def secant_probes(points, low, high, target):
+    """The two bands of the bracket [low, high) about the band where the
+    period, linear in the band through the two measured bands nearest the
+    bracket, reaches the target's, less those measured; None where fewer
+    than two bands are measured or both are."""
     if not 0 <= low < high:
         raise BenchError(f"no bracket to search: {low} to {high}")
-    if low - 1 not in points or high not in points:
+    if len(points) < 2:
         return None
-    fast, slow = 1.0 / points[low - 1], 1.0 / points[high]
+
+    def distance(band):
+        return low - band if band < low else band - high + 1 if band >= high else 0
+
+    first, second = sorted(sorted(points, key=lambda band: (distance(band), band))[:2])
+    fast, slow = 1.0 / points[first], 1.0 / points[second]
     if not slow > fast:
-        raise BenchError(f"band {high} is not slower than band {low - 1}")
-    estimate = low - 1 + (1.0 / target - fast) / (slow - fast) * (high - low + 1)
-    first = min(max(int(np.ceil(estimate)), low), high)
-    return [band for band in (first - 1, first) if low <= band < high]
+        raise BenchError(f"band {second} is not slower than band {first}")
+    estimate = first + (1.0 / target - fast) / (slow - fast) * (second - first)
+    place = min(max(int(np.ceil(estimate)), low), high)
+    probes = [band for band in (place - 1, place) if low <= band < high and band not in points]
+    return probes or None
+
+
+def band_search(run_round, target, first=REFERENCE_BANDS, low=0, high=127):
+    """The bracket of the first band at or below the target, and the measured
+    bands ({band: Hz}). run_round(probes, low, high, points) measures a
+    round's bands and returns (band, Hz) pairs. The first round measures the
+    reference bands, and each later one the two bands about the secant's
+    estimate, but after two secant rounds in a row that leave a bracket,
+    three bands that split it into four."""
+    points = {}
+    probes, kind, misses = list(first), "reference", 0
+    while low < high:
+        # no measured band lies inside the bracket, so every probe is new
+        if kind == "secant":
+            probes = secant_probes(points, low, high, target)
+            kind = "secant" if probes else "split"
+        if kind == "split":
+            probes = search_probes(low, high)
+        for band, frequency in run_round(probes, low, high, points):
+            if not (np.isfinite(frequency) and frequency > 0):
+                raise BenchError(f"band {band} gave {frequency} Hz")
+            points[band] = frequency
+        low, high = narrow_bracket(points, low, high, target)
+        misses = misses + 1 if kind == "secant" else 0
+        kind = "split" if misses == 2 else "secant"
+    return low, points
 
 
 def narrow_bracket(points, low, high, target):
@@ -468,6 +536,30 @@ def run_ngspice(deck_path, log_path, raw_path, stop, factors=RETRIES):
         return vectors, cpu, total, attempt
 
 
+EARLY_MEASURES = ("early_tstart", "early_tstop")
+
+
+def early_lines():
+    """Measures of the point deck's own read, from dco_points.SETTLE."""
+    lines = [f"meas tran {name} when v(out)=$&vhalf rise={rise} td={dco_points.SETTLE:.6g}"
+             for name, rise in zip(EARLY_MEASURES, (dco_points.FIRST_RISE, dco_points.LAST_RISE))]
+    lines += [f"let result_{name} = {name}\nprint result_{name}" for name in EARLY_MEASURES]
+    return "\n".join(lines)
+
+
+def settled_reads(log):
+    """The frequency of a settled point deck's log over the early rises and
+    over the rises from SETTLED_START."""
+    values = dco_points.parse_log(log)
+    missing = [name for name in EARLY_MEASURES if name not in values]
+    if missing:
+        raise dco_points.PointError("missing measures: " + " ".join(missing))
+    period = (values["early_tstop"] - values["early_tstart"]) / (dco_points.LAST_RISE - dco_points.FIRST_RISE)
+    if not period > 0:
+        raise dco_points.PointError(f"early rise {dco_points.LAST_RISE} does not follow rise {dco_points.FIRST_RISE}")
+    return 1.0 / period, dco_points.figures(values)["f"]
+
+
 class Bench:
     def __init__(self, header, netlist, folder, vdd, corner, form="two-run"):
         self.header = Path(header)
@@ -513,8 +605,9 @@ class Bench:
         return point["f"]
 
     def settled_frequency(self, band, fine, guess):
-        """The point deck at one code, read over the same rises from
-        SETTLED_START on, on the loop's step cap."""
+        """The point deck at one code on the loop's step cap, read over the
+        same rises from dco_points.SETTLE, as dco_frequency reads it, and
+        from SETTLED_START on: the two frequencies."""
         folder = self.folder / "dco"
         folder.mkdir(parents=True, exist_ok=True)
         kit = folder / "kit.sp"
@@ -526,56 +619,42 @@ class Bench:
             title=f"settled dco point at band {band} and fine {fine}", header=self.header.resolve(),
             netlist=self.netlist.resolve(), kit=kit, codes=dco_points.code_drivers(band, fine), step=MAX_STEP,
             stop=stop, osdi=dco_points.OSDI, first=dco_points.FIRST_RISE, last=dco_points.LAST_RISE,
-            settle=SETTLED_START, results=dco_points.result_lines()))
+            settle=SETTLED_START, results=dco_points.result_lines() + "\n" + early_lines()))
         log, cpu = dco_points.simulate(deck, folder)
         self.cpu[name] = self.total_cpu[name] = cpu
         self.retries[name] = 0
         try:
-            return dco_points.figures(dco_points.parse_log(log))["f"]
+            return settled_reads(log)
         except dco_points.PointError as error:
             raise BenchError(f"settled dco point at band {band}, fine {fine}: {error}") from None
 
     def find_lock_code(self):
-        low, high = 0, 127
-        points = {}
-
-        def guess(band):
+        def guess(band, points):
             # from the nearest measured band by the default law, so that each point gets its own step
             if not points:
                 return dco_points.default_guess(band)
             near = min(points, key=lambda known: abs(known - band))
             return points[near] * dco_points.default_guess(band) / dco_points.default_guess(near)
 
-        def probe(band, low, high, taken):
+        def probe(band, low, high, taken, points):
             try:
-                return band, self.dco_frequency(band, 256, guess(band))
+                return band, self.dco_frequency(band, 256, guess(band, points))
             except BenchError:
                 # a neighbour serves the search where a point stalls, unless it is measured or probed
                 other = band + 1 if band + 1 < high else band - 1
                 if other < low or other in points or other in taken:
                     raise
-                return other, self.dco_frequency(other, 256, guess(other))
+                return other, self.dco_frequency(other, 256, guess(other, points))
 
-        # the first band at or below 6 GHz: three probes a round side by side, which split the
-        # bracket into four, and, once both ends of the bracket are measured, the two bands
-        # about the interpolated one; the two kinds of round alternate, so that a band law
-        # that bends cannot hold the search to small steps
-        interpolate = False
-        while low < high:
-            # no measured band lies inside the bracket, so every probe is new
-            probes = interpolated_probes(points, low, high, DCO_TARGET) if interpolate else None
-            interpolate = probes is None
-            if probes is None:
-                probes = search_probes(low, high)
-            calls = [lambda b=b, lo=low, hi=high, t=tuple(probes): probe(b, lo, hi, t) for b in probes]
-            for band, frequency in side_by_side(calls):
-                points[band] = frequency
-            low, high = narrow_bracket(points, low, high, DCO_TARGET)
+        def run_round(probes, low, high, points):
+            return side_by_side([lambda b=b: probe(b, low, high, tuple(probes), points) for b in probes])
+
+        low, points = band_search(run_round, DCO_TARGET)
         candidates = [b for b in (low - 1, low) if 0 <= b <= 127]
 
         def neighbour(band):
             try:
-                return self.dco_frequency(band, 256, guess(band))
+                return self.dco_frequency(band, 256, guess(band, points))
             except BenchError:
                 return None
 
@@ -600,8 +679,9 @@ class Bench:
         if not 0 <= code <= 511:
             raise BenchError(f"6 GHz needs fine code {code:.1f} at band {band}")
         code = int(round(code))
-        check, settled = side_by_side([lambda: self.dco_frequency(band, code, points[band], MAX_STEP),
-                                       lambda: self.settled_frequency(band, code, points[band])])
+        # the lock code's point is the settled run's early read, which is the point deck
+        # with a later stop; at tt on main at commit 63e493e both read the same edges to 1 fs
+        check, settled = self.settled_frequency(band, code, points[band])
         self.settled = {code: settled}
         fine_points[code] = check
         values = [fine_points[fine] for fine in sorted(fine_points)]
@@ -636,14 +716,17 @@ class Bench:
         """The whole deck, on transistors or with the behavioural oscillator
         and dividers, whose period law (points {fine code: Hz}) it defines."""
         vdd = "{vdd}"
-        deck = [f"closed loop {name}", *self.includes(top), *SUPPLY,
-                "Xen 0 vdd en_in en INVx1_ASAP7_75t_R",
-                f"Vrstb rstb_in 0 pwl 0 {vdd} {RESET_RELEASE:.6g} {vdd} {RESET_RELEASE + 20e-12:.6g} 0",
-                "Xrstb 0 vdd rstb_in rstb INVx1_ASAP7_75t_R"]
-        # the operating point is taken at band 64, where it converges, because
-        # at some bands it fails on the kit cards (see the design failures)
-        deck += driven_codes("band", band, 7, vdd, start=SAFE_BAND)
-        deck += driven_codes("trim", 8, 4, vdd)
+        deck = [f"closed loop {name}", *self.includes(top)]
+        if top == "behavioural":
+            deck += [SUPPLY[0], *held_levels(band, vdd)]
+        else:
+            deck += [*SUPPLY, "Xen 0 vdd en_in en INVx1_ASAP7_75t_R",
+                     f"Vrstb rstb_in 0 pwl 0 {vdd} {RESET_RELEASE:.6g} {vdd} {RESET_RELEASE + 20e-12:.6g} 0",
+                     "Xrstb 0 vdd rstb_in rstb INVx1_ASAP7_75t_R"]
+            # the operating point is taken at band 64, where it converges, because
+            # at some bands it fails on the kit cards (see the design failures)
+            deck += driven_codes("band", band, 7, vdd, start=SAFE_BAND)
+            deck += driven_codes("trim", 8, 4, vdd)
 
         # reference: 20 ps edges through a source resistance into kit buffers
         deck += [f"Vref ref_src 0 pulse 0 {vdd} {reference_delay:.6g} 20p 20p "
@@ -698,7 +781,7 @@ class Bench:
     def open_loop(self, band, start_fine, attempt=0):
         """Run the whole deck with the logic held at a whole code, for the
         divider's edges and its frequency, at the step of the given attempt."""
-        stop = RESET_RELEASE + (START_EDGE + OPEN_LOOP_CYCLES + 1) * REFERENCE_PERIOD
+        stop = RESET_RELEASE + (START_EDGE + OPEN_LOOP_CYCLES) * REFERENCE_PERIOD + OPEN_LOOP_TAIL
         divider, reference = self.held_edges(f"open_loop_{start_fine}", band, start_fine, stop, attempt)
         if len(reference) < 2:
             raise BenchError(f"open loop: {len(reference)} reference edges")
@@ -746,7 +829,8 @@ class Bench:
             raise BenchError(f"behavioural held run: {len(divider)} divider and {len(reference)} reference edges")
         return divider, reference
 
-    def closed_loop(self, name, band, code, fraction, divider, reference, cycles, attempt, top="transistor"):
+    def closed_loop(self, name, band, code, fraction, divider, reference, cycles, attempt, top="transistor",
+                    tail=REFERENCE_PERIOD / 2):
         """The closed loop from the start: the reference edge on the
         START_EDGE divider edge of the held run at the start code (divider and
         reference edges of that run, same top), which the closed loop repeats
@@ -756,7 +840,7 @@ class Bench:
         start = divider[START_EDGE] + START_ERROR
         reference_delay = (start - buffer_delay) % REFERENCE_PERIOD
         release = start - REFERENCE_PERIOD / 4
-        stop = start + cycles * REFERENCE_PERIOD + REFERENCE_PERIOD / 2
+        stop = start + cycles * REFERENCE_PERIOD + tail
         vvp = self.logic(code, fraction)
         path, raw = self.loop_deck(name, band, vvp, reference_delay, release, stop,
                                    step=step_cap(top, attempt), top=top,
@@ -904,7 +988,7 @@ class Bench:
 
             def check():
                 return self.closed_loop(self.lock_run, band, code, fraction, divider, reference,
-                                        measure.CHECK_CYCLES, attempt)
+                                        measure.CHECK_CYCLES, attempt, tail=CHECK_TAIL)
 
             (settle_vectors, settle_start), (check_vectors, check_start) = side_by_side([settling, check])
             figures, errors, codes, edges = self.figures(settle_vectors, settle_start)
