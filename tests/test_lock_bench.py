@@ -681,6 +681,13 @@ def tt_law(band):
     return 1 / float(np.polyval(np.polyfit(bands, periods, 2), band))
 
 
+def ss_law(band):
+    # the periods that the dco points at ss read on main at commit 63e493e, linear between them
+    bands = [7, 15, 16, 17, 18, 19, 20, 21, 23, 31, 63, 95, 96]
+    periods = [134.82, 159.93, 163.23, 166.58, 169.95, 173.35, 176.79, 180.24, 187.23, 215.95, 336.50, 461.00, 464.74]
+    return 1 / (float(np.interp(band, bands, periods)) * 1e-12)
+
+
 def linear_law(band):
     # 6 GHz lies a third of the way from band 40 to band 41
     return 1 / (100e-12 + (band - 40 - 1 / 3) * 2.2e-12 + 1 / 6e9 - 100e-12)
@@ -699,7 +706,7 @@ def recorded_search(law, target, first=lock.REFERENCE_BANDS):
     return low, points, rounds
 
 
-@pytest.mark.parametrize("law", [band_law, bent_law, tt_law, linear_law])
+@pytest.mark.parametrize("law", [band_law, bent_law, tt_law, ss_law, linear_law])
 @pytest.mark.parametrize("target", [6.0e9, 5.9e9, 3.0e9, 11.0e9, 1.6e9])
 def test_the_band_search_finds_the_band_of_the_split_search(law, target):
     low, points, rounds = recorded_search(law, target)
@@ -708,7 +715,7 @@ def test_the_band_search_finds_the_band_of_the_split_search(law, target):
     assert sum(len(probes) for probes in rounds) <= 12
 
 
-@pytest.mark.parametrize("law, band", [(band_law, 33), (bent_law, 27), (tt_law, 43), (linear_law, 41)])
+@pytest.mark.parametrize("law, band", [(band_law, 33), (bent_law, 27), (tt_law, 43), (ss_law, 18), (linear_law, 41)])
 def test_the_band_search_takes_few_points_near_6_ghz(law, band):
     low, points, rounds = recorded_search(law, 6.0e9)
     assert low == band and law(band - 1) > 6.0e9 >= law(band)
@@ -717,6 +724,8 @@ def test_the_band_search_takes_few_points_near_6_ghz(law, band):
     # a period linear in the band closes the search on the secant's two bands
     if law is linear_law:
         assert rounds == [[16, 96], [40, 41]]
+    if law is ss_law:
+        assert rounds == [[16, 96], [17], [18]]
     assert sum(len(probes) for probes in rounds) <= 6
 
 
