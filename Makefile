@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 RUN ?= build/run
 
-.PHONY: test logic logic-bench reset model model-noise lock lock-full blocks dco fine-bank bias cml_buf cml_div tspc_div tspc-chain bbpd crossings junctions power phases dco-bench signoff clean
+.PHONY: test logic logic-bench reset model model-noise lock lock-full blocks dco fine-bank bias cml_buf cml_div tspc_div tspc-chain bbpd crossings junctions power flow phases dco-bench signoff clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -69,6 +69,9 @@ junctions:
 
 power:
 	signoff sim signoff/pll.toml power --corner tt
+
+flow:
+	signoff sim signoff/pll.toml flow
 
 phases:
 	signoff sim signoff/pll.toml phases --corner $(CORNER)

@@ -197,7 +197,7 @@ def test_fine_code():
         power_bench.fine_code(6.02e9, 6.02e9 + 64e6, 128)
 
 
-# logic estimate
+# logic power on the routed netlist
 
 REPORT = """Annotated 13438 pin activities.
 vcd         13438
@@ -250,6 +250,20 @@ def test_tool_errors():
     assert len(logic_power.tool_errors(text)) == 1
     assert logic_power.tool_errors("Annotated 4 pin activities.") == []
     assert len(logic_power.tool_errors("Error: no such file\n")) == 1
+
+
+def test_tool_errors_on_parasitics():
+    text = "Warning: 6_final.spef line 4012, net _0421_ not found.\nAnnotated 4 pin activities."
+    assert len(logic_power.tool_errors(text)) == 1
+
+
+def test_routed_power_without_the_routed_result_fails(tmp_path):
+    netlist = tmp_path / "6_final.v"
+    netlist.write_text("module okapi_pll_logic; endmodule\n")
+    with pytest.raises(LogicError, match="6_final.spef"):
+        logic_power.routed_power(tmp_path / "logic", netlist, tmp_path / "6_final.spef")
+    with pytest.raises(LogicError, match="6_final.v"):
+        logic_power.routed_power(tmp_path / "logic", tmp_path / "missing" / "6_final.v", netlist)
 
 
 def test_locked_run():

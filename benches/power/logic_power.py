@@ -1,8 +1,9 @@
-"""Power of the logic at typical, estimated by OpenSTA on the Yosys netlist with the activity of
-the locked loop from a gate-level Icarus run.
+"""Power of the logic at typical, from OpenSTA on the routed netlist of the OpenROAD flow with
+the parasitics of the flow's extraction, and the activity of the locked loop from an Icarus run
+of that same netlist.
 
-This is the estimate from the Yosys netlist, with pin capacitances and no wires. The logic's
-OpenROAD flow will replace it with the routed netlist's."""
+The cells are simulated from models that Yosys writes from the functions in the typical Liberty.
+The netlist must follow the RTL cycle for cycle into lock."""
 
 import gzip
 import os
@@ -21,11 +22,6 @@ LIBERTY = ["asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120.lib.gz",
            "asap7sc7p5t_OA_RVT_TT_nldm_211120.lib.gz",
            "asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz",
            "asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib"]
-# the flow's own exclusions for asap7
-DONT_USE = ["*x1p*_ASAP7*", "*xp*_ASAP7*", "SDF*", "ICG*"]
-TIE_HIGH = ("TIEHIx1_ASAP7_75t_R", "H")
-TIE_LOW = ("TIELOx1_ASAP7_75t_R", "L")
-
 REFERENCE_PERIOD = 4e-9
 FCNT_PERIOD = 1 / 1.5e9
 # a few pins, such as a tie cell's, may take the propagated activity
@@ -35,18 +31,6 @@ LOCK_LINE = re.compile(r"^locked at cycle (\d+), band (\d+), fine (\d+), dumped 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 TOTAL_LINE = re.compile(rf"^Total\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+{NUMBER}%\s*$")
 RUN_LIMIT_S = 600
-
-SYNTH = """read_liberty -lib {libs}
-read_slang {sources} --top {top}
-synth -top {top} -flatten
-dfflibmap -liberty {seq} {dont_use}
-abc {liberty_args} {dont_use}
-hilomap -singleton -hicell {tie_high} -locell {tie_low}
-opt_clean -purge
-check -assert
-stat {liberty_args}
-write_verilog -noattr -noexpr {netlist}
-"""
 
 # simulation models of the cells that the netlist uses, from the functions in the same Liberty
 MODELS = """read_liberty -ignore_miss_func {libs}
@@ -59,9 +43,11 @@ write_verilog -noattr {models}
 POWER = """foreach lib {{{libs}}} {{ read_liberty $lib }}
 read_verilog {netlist}
 link_design {top}
+read_spef {spef}
 create_clock -name ref_clk -period {reference:.6g} [get_ports ref_clk]
 create_clock -name fcnt -period {fcnt:.6g} [get_ports fcnt]
 set_clock_groups -asynchronous -group ref_clk -group fcnt
+set_propagated_clock [all_clocks]
 read_vcd -scope {scope} {vcd}
 report_activity_annotation
 report_power -digits 6
@@ -125,21 +111,14 @@ def run_tool(argv, folder, log_name):
     return text
 
 
-def synthesise(folder, libs):
+def cell_models(folder, libs, netlist):
     names = [path.name for path in libs]
-    dont_use = " ".join(f"-dont_use {cell}" for cell in DONT_USE)
-    script = SYNTH.format(libs=" ".join(names), sources=" ".join(str(ROOT / "rtl" / name) for name in RTL),
-                          top=TOP, seq=names[-1], dont_use=dont_use,
-                          liberty_args=" ".join(f"-liberty {name}" for name in names),
-                          tie_high=" ".join(TIE_HIGH), tie_low=" ".join(TIE_LOW), netlist="netlist.v")
-    (folder / "synth.ys").write_text(script)
-    run_tool(["yosys", "-q", "-l", "synth.log", "synth.ys"], folder, "synth.out")
-    (folder / "models.ys").write_text(MODELS.format(libs=" ".join(names), netlist="netlist.v", top=TOP,
+    (folder / "models.ys").write_text(MODELS.format(libs=" ".join(names), netlist=netlist, top=TOP,
                                                     models="cells.v"))
     run_tool(["yosys", "-q", "-l", "models.log", "models.ys"], folder, "models.out")
-    for name in ("netlist.v", "cells.v"):
-        if not (folder / name).is_file():
-            raise LogicError(f"yosys wrote no {name}")
+    if not (folder / "cells.v").is_file():
+        raise LogicError("yosys wrote no cell models")
+    return folder / "cells.v"
 
 
 def locked_run(text):
@@ -191,25 +170,29 @@ def parse_power(text):
 
 
 def tool_errors(text):
-    """Errors, and warnings that make the activity wrong (a clock of the wrong period or none)."""
-    patterns = r"^Error|differs from SDC clock period|has no vcd transitions|VCD max time is zero"
+    """Errors, and warnings that make the activity or the parasitics wrong (a clock of the wrong
+    period or none, a SPEF net or pin that the netlist lacks)."""
+    patterns = (r"^Error|differs from SDC clock period|has no vcd transitions|VCD max time is zero"
+                r"|\.spef line \d+")
     return [line for line in text.splitlines() if re.search(patterns, line)]
 
 
-def estimate(folder):
+def routed_power(folder, netlist, spef):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    for path in (netlist, spef):
+        if not Path(path).is_file():
+            raise LogicError(f"no routed result {path}")
     libs, time_unit = unpack_liberty(folder)
-    synthesise(folder, libs)
+    models = cell_models(folder, libs, netlist)
 
-    # the netlist must follow the RTL cycle for cycle into lock
     rtl_summary, _ = simulate(folder, [ROOT / "rtl" / name for name in RTL], "rtl")
-    gate_summary, vcd = simulate(folder, [folder / "netlist.v", folder / "cells.v"], "gate")
+    gate_summary, vcd = simulate(folder, [netlist, models], "gate")
     if gate_summary != rtl_summary:
-        raise LogicError(f"the netlist locks as {gate_summary}, the RTL as {rtl_summary}")
+        raise LogicError(f"the routed netlist locks as {gate_summary}, the RTL as {rtl_summary}")
 
     # clock periods in the Liberty time unit (ps for asap7)
-    script = POWER.format(libs=" ".join(path.name for path in libs), netlist="netlist.v", top=TOP,
+    script = POWER.format(libs=" ".join(path.name for path in libs), netlist=netlist, spef=spef, top=TOP,
                           reference=REFERENCE_PERIOD / time_unit, fcnt=FCNT_PERIOD / time_unit,
                           scope=SCOPE, vcd=vcd.name)
     (folder / "power.tcl").write_text(script)

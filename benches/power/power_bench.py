@@ -1,8 +1,12 @@
 #!/usr/bin/env python3
 """Power of the analog blocks from one transistor run of the loaded loop at the code nearest 6 GHz,
-each block instance on its own supply source, and the logic's estimate from its Yosys netlist in
-OpenSTA. The codes are held by kit inverters, so the loop is open and the detector's decisions
-load only the logic's input.
+each block instance on its own supply source, and the logic's power from OpenSTA on the routed
+netlist and parasitics of the OpenROAD flow. The codes are held by kit inverters, so the loop is
+open and the detector's decisions load only the logic's input.
+
+The routed result is the flow bench's own (benches/flow/flow_bench.py), kept under build/flow for
+the current inputs. This bench runs the flow only when that result is not there yet, and a flow
+bench that starts later reads it.
 
 Run by signoff as a command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR), or by hand
 with --header, --netlist and --dir.
@@ -30,6 +34,9 @@ import spice_run  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import logic_power  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "benches" / "flow"))
+import flow_bench  # noqa: E402
 
 TOP = ROOT / "blocks" / "pll_top.sp"
 OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
@@ -364,11 +371,16 @@ def main():
 
     try:
         result = analog(args.header, args.netlist, folder / "analog")
-        logic = logic_power.estimate(folder / "logic")
-    except (BenchError, dco_points.PointError, rawfile.RawFileError, logic_power.LogicError) as error:
+        work, record = flow_bench.routed()
+        results = flow_bench.stage_dirs(work)["results"]
+        logic = logic_power.routed_power(folder / "logic", results / "6_final.v", results / "6_final.spef")
+    except (BenchError, dco_points.PointError, rawfile.RawFileError, logic_power.LogicError,
+            flow_bench.FlowError) as error:
         print(f"power: {error}", file=sys.stderr)
         return 1
 
+    state = "read from" if record["reused"] else "built in"
+    print(f"routed logic {state} {work}")
     blocks = {f"{block}_mw": result["powers"][block] for block in BLOCKS}
     blocks["logic_mw"] = logic["total_mw"]
     figures = {"total_mw": sum(blocks.values()), **blocks,
