@@ -5,10 +5,16 @@ Prints the detailed router's violation count and the worst setup or hold slack o
 routed design at the slow and the fast corner (from flow/corner_slack.tcl, which the flow runs on
 its own extracted parasitics), in ns.
 
-The routed result is kept in build/flow/KEY, where KEY hashes the RTL, flow/, this script and
+The flow runs in two stages. After synthesis, OpenSTA times the netlist at both corners with
+ideal clocks and no wires (flow/synth_slack.tcl). Where the worst setup slack there is below
+SETUP_BOUND_NS, the flow stops, and the bench prints that stage's slacks and no violation count,
+so the count's row fails as missing while the bench itself exits 0.
+
+The flow's result is kept in build/flow/KEY, where KEY hashes the RTL, flow/, this script and
 the tools' versions. The power bench reads the same result, so within one sign-off run the flow
 runs once, in whichever of the two benches asks first, and the other waits on the lock and reads
-it. Run by signoff as a command bench with no corners ($SIGNOFF_DIR), or by hand.
+it. A flow that stopped after synthesis is kept as well, and the power bench fails on it. Run by
+signoff as a command bench with no corners ($SIGNOFF_DIR), or by hand.
 """
 
 import argparse
@@ -32,8 +38,18 @@ DESIGN = "okapi_pll_logic"
 PLATFORM = "asap7"
 VARIANT = "base"
 CORNERS = ("slow", "fast")
-TARGETS = ["finish"]
-RUN_LIMIT_S = 5400
+SYNTHESIS_TARGETS = ["synth"]
+ROUTE_TARGETS = ["finish"]
+SYNTHESIS_NETLIST = "1_2_yosys.v"
+SYNTHESIS_REPORT = "1_synth_slack.rpt"
+STAGES = ("synthesis", "routed")
+RUN_LIMIT_S = 4200
+
+# A quarter of the fcnt period. On commit d2e370d the clean netlist read +109 ps (fcnt) and
+# +160 ps (ref_clk) at the slow corner after synthesis, and 80 and 51 ps when routed, so the
+# later stages cost these paths 29 to 109 ps and won nothing back. The sdc_units fault reads
+# -2070 ps here, and its timing repair after the clock tree ran for two hours without closing.
+SETUP_BOUND_NS = -0.1667
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 TIME_UNITS = {"fs": 1e-6, "ps": 1e-3, "ns": 1.0}
@@ -91,32 +107,115 @@ def flow_environment(work):
     return environment
 
 
-def run_flow(work):
-    """Runs the flow into work and returns the CPU seconds that it took."""
-    if work.exists():
-        shutil.rmtree(work)
-    work.mkdir(parents=True)
-    log = work / "make.log"
-    argv = ["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={CONFIG}", *TARGETS]
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    start = time.time()
+def make_argv(*targets):
+    return ["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={CONFIG}", *targets]
+
+
+def run_make(work, targets, log, deadline):
+    limit = deadline - time.time()
+    if limit <= 0:
+        raise FlowError(f"the flow ran past {RUN_LIMIT_S} s, see {log}")
     try:
-        with open(log, "w") as stream:
-            result = subprocess.run(argv, cwd=work, stdout=stream, stderr=subprocess.STDOUT,
-                                    env=flow_environment(work), timeout=RUN_LIMIT_S)
+        with open(log, "a") as stream:
+            result = subprocess.run(make_argv(*targets), cwd=work, stdout=stream, stderr=subprocess.STDOUT,
+                                    env=flow_environment(work), timeout=limit)
     except FileNotFoundError:
         raise FlowError("make is not installed") from None
     except subprocess.TimeoutExpired:
         raise FlowError(f"the flow ran past {RUN_LIMIT_S} s, see {log}") from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     if result.returncode != 0:
-        raise FlowError(f"the flow failed (exit {result.returncode}), see {log}")
+        raise FlowError(f"make {' '.join(targets)} failed (exit {result.returncode}), see {log}")
+
+
+def parse_printed(text, names):
+    """{name: [words]} from the flow's print-NAME lines, each of which must be there and not empty."""
+    values = {}
+    for name in names:
+        lines = re.findall(rf"^{name}: (.*)$", text, re.MULTILINE)
+        if len(lines) != 1 or not lines[0].split():
+            raise FlowError(f"the flow gives no single value of {name}")
+        values[name] = lines[0].split()
+    return values
+
+
+def flow_settings(work, names):
+    try:
+        result = subprocess.run(make_argv(*(f"print-{name}" for name in names)), cwd=work,
+                                capture_output=True, text=True, env=flow_environment(work), timeout=120)
+    except FileNotFoundError:
+        raise FlowError("make is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise FlowError("the flow's settings took over 120 s to print") from None
+    if result.returncode != 0:
+        raise FlowError(f"the flow's settings do not print (exit {result.returncode})")
+    return parse_printed(result.stdout, names)
+
+
+def time_synthesis(work, deadline):
+    """Times the synthesised netlist with OpenSTA and returns parse_corner_slack's reading."""
+    folders = stage_dirs(work)
+    netlist = folders["results"] / SYNTHESIS_NETLIST
+    report = folders["reports"] / SYNTHESIS_REPORT
+    if not netlist.is_file():
+        raise FlowError(f"synthesis wrote no {SYNTHESIS_NETLIST}")
+    libraries = [f"{corner.upper()}_LIB_FILES" for corner in CORNERS]
+    settings = flow_settings(work, ["SDC_FILE", *libraries])
+    for path in [*settings["SDC_FILE"], *(path for name in libraries for path in settings[name])]:
+        if not Path(path).is_file():
+            raise FlowError(f"missing {path}")
+    report.unlink(missing_ok=True)
+
+    environment = dict(os.environ)
+    environment.update({name: " ".join(settings[name]) for name in libraries})
+    environment.update({"CORNERS": " ".join(CORNERS), "NETLIST": str(netlist), "DESIGN_NAME": DESIGN,
+                        "SDC_FILE": settings["SDC_FILE"][0], "REPORT": str(report)})
+    log = folders["logs"] / "1_synth_slack.log"
+    argv = ["sta", "-no_init", "-no_splash", "-exit", str(FLOW / "synth_slack.tcl")]
+    try:
+        with open(log, "w") as stream:
+            result = subprocess.run(argv, cwd=work, stdout=stream, stderr=subprocess.STDOUT, env=environment,
+                                    timeout=max(deadline - time.time(), 1))
+    except FileNotFoundError:
+        raise FlowError("sta is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise FlowError(f"the flow ran past {RUN_LIMIT_S} s, see {log}") from None
+    if result.returncode != 0:
+        raise FlowError(f"sta failed on the synthesised netlist (exit {result.returncode}), see {log}")
+    return parse_corner_slack(read_file(report, "synthesis slack report"))
+
+
+def worst_setup(slacks):
+    return min(slacks[corner]["setup"] for corner in CORNERS)
+
+
+def stops_after_synthesis(slacks):
+    return worst_setup(slacks) < SETUP_BOUND_NS
+
+
+def run_flow(work):
+    """Runs the flow into work, stopping after synthesis when its timing says so.
+
+    Returns the stage that it reached and the CPU and wall seconds that it took."""
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    log = work / "make.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = time.time()
+    deadline = start + RUN_LIMIT_S
+
+    run_make(work, SYNTHESIS_TARGETS, log, deadline)
+    stage = "synthesis" if stops_after_synthesis(time_synthesis(work, deadline)) else "routed"
+    if stage == "routed":
+        run_make(work, ROUTE_TARGETS, log, deadline)
+
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    return {"cpu_s": cpu, "wall_s": time.time() - start}
+    return {"stage": stage, "cpu_s": cpu, "wall_s": time.time() - start}
 
 
-def routed(build=None):
-    """The folder of the routed result for the current inputs, run now unless it is there.
+def kept_result(build=None):
+    """The folder of the flow's result for the current inputs, run now unless it is there.
 
     Returns the folder and the record of the run that made it."""
     build = Path(build) if build else ROOT / "build" / "flow"
@@ -128,11 +227,23 @@ def routed(build=None):
         fcntl.flock(lock, fcntl.LOCK_EX)
         if record_path.is_file():
             record = json.loads(record_path.read_text())
-            record["reused"] = True
-            return work, record
-        record = run_flow(work)
-        record_path.write_text(json.dumps(record))
-    record["reused"] = False
+            reused = True
+        else:
+            record = run_flow(work)
+            record_path.write_text(json.dumps(record))
+            reused = False
+    if record.get("stage") not in STAGES:
+        raise FlowError(f"the record in {work} names no stage of the flow")
+    record["reused"] = reused
+    return work, record
+
+
+def routed(build=None):
+    """As kept_result, for a reader that needs the routed design."""
+    work, record = kept_result(build)
+    if record["stage"] != "routed":
+        raise FlowError(f"the flow stopped after {record['stage']} on its timing, "
+                        f"see {stage_dirs(work)['reports'] / SYNTHESIS_REPORT}")
     return work, record
 
 
@@ -193,8 +304,18 @@ def read_file(path, what):
     return path.read_text(errors="replace")
 
 
-def figures(work):
+def figures(work, stage):
     folders = stage_dirs(work)
+    synthesis = parse_corner_slack(read_file(folders["reports"] / SYNTHESIS_REPORT, "synthesis slack report"))
+    values = {f"synthesis_{corner}_setup_ns": synthesis[corner]["setup"] for corner in CORNERS}
+    if stage == "synthesis":
+        if not stops_after_synthesis(synthesis):
+            raise FlowError("the flow stopped after synthesis, but its slack there is within the bound")
+        slacks = worst_slacks(synthesis)
+        return {"slow_slack_ns": slacks["slow"], "fast_slack_ns": slacks["fast"], **values}
+    if stage != "routed":
+        raise FlowError(f"no figures for the stage {stage!r}")
+
     for name in ("6_final.odb", "6_final.v", "6_final.spef"):
         if not (folders["results"] / name).is_file():
             raise FlowError(f"the flow wrote no {name}")
@@ -204,7 +325,7 @@ def figures(work):
         raise FlowError(f"the DRC report lists {report} violations, the router's log {logged}")
     slacks = worst_slacks(parse_corner_slack(read_file(folders["reports"] / "6_corner_slack.rpt",
                                                        "corner slack report")))
-    return {"drc_violations": report, "slow_slack_ns": slacks["slow"], "fast_slack_ns": slacks["fast"]}
+    return {"drc_violations": report, "slow_slack_ns": slacks["slow"], "fast_slack_ns": slacks["fast"], **values}
 
 
 def own_cpu():
@@ -220,14 +341,19 @@ def main():
     Path(args.dir).mkdir(parents=True, exist_ok=True)
 
     try:
-        work, record = routed(args.build)
-        values = figures(work)
+        work, record = kept_result(args.build)
+        values = figures(work, record["stage"])
     except (FlowError, OSError, ValueError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
 
     state = "read from" if record["reused"] else "built in"
-    print(f"routed result {state} {work}, wall {record['wall_s']:.0f} s, cpu {record['cpu_s']:.0f} s")
+    print(f"flow result {state} {work}, wall {record['wall_s']:.0f} s, cpu {record['cpu_s']:.0f} s")
+    if record["stage"] == "synthesis":
+        print(f"slack from the synthesised netlist: the flow stopped there, its setup slack "
+              f"being below {SETUP_BOUND_NS} ns")
+    else:
+        print("slack from the routed design")
     values.update({"flow_cpu_s": record["cpu_s"], "flow_wall_s": record["wall_s"], "cpu_s": own_cpu()})
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
