@@ -45,10 +45,10 @@ SYNTHESIS_REPORT = "1_synth_slack.rpt"
 STAGES = ("synthesis", "routed")
 RUN_LIMIT_S = 4200
 
-# A quarter of the fcnt period. On commit d2e370d the clean netlist read +109 ps (fcnt) and
-# +160 ps (ref_clk) at the slow corner after synthesis, and 80 and 51 ps when routed, so the
-# later stages cost these paths 29 to 109 ps and won nothing back. The sdc_units fault reads
-# -2070 ps here, and its timing repair after the clock tree ran for two hours without closing.
+# A quarter of the fcnt period. On commit d2e370d the clean netlist's clock paths read +109 ps
+# (fcnt) and +160 ps (ref_clk) at the slow corner here, and 80 and 51 ps once routed, so the
+# later stages cost them 29 to 109 ps and won nothing back. The sdc_units fault reads -2070 ps,
+# and its timing repair after the clock tree was stopped by hand after 115 min, still failing.
 SETUP_BOUND_NS = -0.1667
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
