@@ -245,17 +245,18 @@ def fake_points(monkeypatch, law):
     monkeypatch.setattr(dco_points, "run_point", run_point)
 
     def fine_sweep(header, netlist, folder, band, bottom_hz, top_hz, name="fine", points=100, periods=4,
-                   cubic=False):
+                   cubic=False, settle=2):
         temperature = dco_points.header_temperature(header)
-        calls.append((band, "sweep", temperature, points, periods, cubic))
+        calls.append((band, "sweep", temperature, points, periods, cubic, settle))
         points = [{"band": band, "fine": fine, "f": law(band, fine, temperature), "run": name}
                   for fine in dco_points.fine_boundary_codes()]
         return points, 1.0, type("FakeSweep", (), {"name": name})
     monkeypatch.setattr(dco_points, "fine_sweep", fine_sweep)
 
-    def band_sweep(header, netlist, folder, name, guesses, margin=dco_points.SLOW_MARGIN, points_a_cycle=None):
+    def band_sweep(header, netlist, folder, name, guesses, margin=dco_points.SLOW_MARGIN, points_a_cycle=None,
+                   first=()):
         temperature = dco_points.header_temperature(header)
-        calls.append((tuple(sorted(guesses)), 256, temperature, name))
+        calls.append((tuple(sorted(guesses)), 256, temperature, name, dict(guesses), margin, tuple(sorted(first))))
         points = {band: {"f": law(band, 256, temperature), "power": 3e-3, "run": f"{Path(folder).name}/{name}",
                          "coarse": points_a_cycle is not None} for band in guesses}
         return points, 1.0
@@ -290,13 +291,14 @@ def test_tuning_table(monkeypatch, tmp_path):
         return band_law(band) * (1 - 2e-4 * temperature) + UNIT * (fine - 256)
     calls = fake_points(monkeypatch, law)
     header, netlist = corner_files(tmp_path)
-    table = dco_points.tuning_table(header, netlist, tmp_path, [-40, 25, 125], [-40, 125])
+    table = dco_points.tuning_table(header, netlist, tmp_path, [-40, 25, 125], [-40, 125], grid_margin=0.8)
     band = table["fine_band"]
     assert abs(law(band, 256, 25) - 6e9) <= min(abs(law(other, 256, 25) - 6e9) for other in range(128))
     assert table["band_codes"] == sorted(set(table["band_codes"]))
     assert {0, 16, 112, 127, band - 1, band, band + 1} <= set(table["band_codes"])
     assert set(table["band_freq_hz"]) == {-40.0, 25.0, 125.0}
     assert table["band_freq_hz"][125.0][0] == pytest.approx(law(0, 256, 125), rel=1e-12)
+    assert table["band_freq_hz"][-40.0][-1] == pytest.approx(law(127, 256, -40), rel=1e-12)
     assert table["fine_codes"] == CODES and set(table["fine_freq_hz"]) == {-40.0, 125.0}
     assert table["fine_freq_hz"][-40.0][-1] == pytest.approx(law(band, 511, -40), rel=1e-12)
     figures = table["fine_linearity"][125.0]
@@ -308,17 +310,57 @@ def test_tuning_table(monkeypatch, tmp_path):
     # one fine sweep at each fine temperature, at the header's own temperature copy, on the model's settings
     sweeps = [call for call in calls if call[1] == "sweep"]
     assert sorted(call[2] for call in sweeps) == [-40.0, 125.0]
-    assert all(call[3:] == (dco_points.TABLE_FINE_POINTS, dco_points.TABLE_FINE_PERIODS, True) for call in sweeps)
-    # the grid, its far bands apart, then the bands around 6 GHz, each at every temperature
+    assert all(call[3:] == (dco_points.TABLE_FINE_POINTS, dco_points.TABLE_FINE_PERIODS, True,
+                            dco_points.TABLE_FINE_SETTLE) for call in sweeps)
+    # the grid at the own temperature, its far bands apart and held for the given margin of the law
     bands = [call for call in calls if call[1] == 256]
-    for temperature in (-40.0, 25.0, 125.0):
-        grid = [call for call in bands if call[2] == temperature and call[3].startswith("grid")]
-        assert sorted(code for call in grid for code in call[0]) == dco_points.BAND_GRID
-        far = [code for call in grid if call[3] == "grid_far" for code in call[0]]
-        assert far and all(dco_points.default_guess(code) < dco_points.FAR_HZ for code in far)
-        assert len([call for call in bands if call[2] == temperature and call[3] == "near1"]) == 1
+    grid = [call for call in bands if call[3].startswith("grid")]
+    assert {call[2] for call in grid} == {25.0} and all(call[5] == 0.8 for call in grid)
+    assert sorted(code for call in grid for code in call[0]) == dco_points.BAND_GRID
+    far = [code for call in grid if call[3] == "grid_far" for code in call[0]]
+    assert far and all(dco_points.default_guess(code) < dco_points.FAR_HZ for code in far)
+    assert all(call[4][code] == dco_points.default_guess(code) for call in grid for code in call[0])
+    # then the bands around 6 GHz there alone
+    near = [call for call in bands if call[3].startswith("near")]
+    assert near and {call[2] for call in near} == {25.0}
+    assert all(call[5] == dco_points.SLOW_MARGIN for call in near)
+    # and every other temperature in one transient of the same bands, the far ones apart
+    for temperature in (-40.0, 125.0):
+        runs = {call[3]: call for call in bands if call[2] == temperature}
+        assert set(runs) == {"bands", "bands_far"}
+        assert runs["bands_far"][0] == tuple(far)
+        assert sorted(runs["bands"][0] + runs["bands_far"][0]) == table["band_codes"]
+        assert all(call[5] == dco_points.SLOW_MARGIN for call in runs.values())
+        # the bands around 6 GHz lead the transient
+        assert runs["bands"][6] == tuple(sorted(set(table["band_codes"]) - set(dco_points.BAND_GRID)))
+        assert {band - 1, band, band + 1} <= set(runs["bands"][6])
+        for call in runs.values():
+            for code, guess in call[4].items():
+                measured = table["band_freq_hz"][25.0][table["band_codes"].index(code)]
+                assert guess == pytest.approx(measured / (1 + 1e-3 * (temperature - 25)), rel=1e-12)
     assert table["power_w"] == 3e-3
     assert table["runs"]["fine"] == {-40.0: ["t-40/fine"], 125.0: ["t125/fine"]}
+    assert table["runs"]["band"][125.0] == ["t125/bands", "t125/bands_far"]
+
+
+@pytest.mark.parametrize("temperature, factor", [(125.0, 1 / 1.1), (-40.0, 1 / 0.935), (25.0, 1.0)])
+def test_guess_at_other_temperatures(temperature, factor):
+    assert dco_points.guess_at({"f": 6e9}, temperature, 25.0) == pytest.approx(6e9 * factor, rel=1e-12)
+    # and back from there
+    assert dco_points.guess_at({"f": 6e9 * factor}, 25.0, temperature) == pytest.approx(
+        6e9 * factor / (1 + 1e-3 * (25.0 - temperature)), rel=1e-12)
+
+
+def test_guess_at_hot_is_slower_than_cold():
+    hot = dco_points.guess_at({"f": 6e9}, 125.0, -40.0)
+    cold = dco_points.guess_at({"f": 6e9}, -40.0, 125.0)
+    assert hot == pytest.approx(6e9 / 1.165) and cold == pytest.approx(6e9 / 0.835)
+
+
+@pytest.mark.parametrize("point", [{}, {"f": None}, {"f": "6e9"}, {"f": float("nan")}, {"f": -6e9}, {"f": True}])
+def test_guess_at_without_a_frequency_fails(point):
+    with pytest.raises(dco_points.PointError, match="no frequency"):
+        dco_points.guess_at(point, 125.0, 25.0)
 
 
 def test_tuning_table_needs_the_own_temperature(monkeypatch, tmp_path):
@@ -425,6 +467,20 @@ def test_fine_sweep_gives_every_boundary_code_after_its_settling_code(monkeypatc
     assert sweep.step == pytest.approx(1 / (100 * 6e9))
 
 
+def test_fine_sweep_skips_the_given_rises_after_each_boundary_code(monkeypatch, tmp_path):
+    sweeps = fake_sweeps(monkeypatch, [fine_law])
+    dco_points.fine_sweep("h", "n", tmp_path, 35, 5.8e9, 6.2e9, settle=1)
+    settles = [settle for _, _, settle in sweeps[0].codes]
+    assert settles[0] == dco_points.FINE_SETTLE_CYCLES == 2
+    assert settles[1:] == [1] * len(dco_points.fine_boundary_codes())
+    # a shorter settling gives a shorter transient
+    sweeps = fake_sweeps(monkeypatch, [fine_law, fine_law])
+    dco_points.fine_sweep("h", "n", tmp_path, 35, 5.8e9, 6.2e9, settle=1)
+    dco_points.fine_sweep("h", "n", tmp_path, 35, 5.8e9, 6.2e9)
+    assert sweeps[0].stop < sweeps[1].stop
+    assert all(settle == 2 for _, _, settle in sweeps[1].codes)
+
+
 def test_fine_sweep_runs_a_short_code_again_on_its_estimate(monkeypatch, tmp_path):
     sweeps = fake_sweeps(monkeypatch, [lambda fine: None if fine == 511 else fine_law(fine), fine_law])
     points, cpu, sweep = dco_points.fine_sweep("h", "n", tmp_path, 35, 5.8e9, 6.2e9)
@@ -457,6 +513,21 @@ def test_grid_order_only_adds_cells_inside_a_chain():
             if not dco_points.band_cells(before) <= dco_points.band_cells(after)]
     # 24, 36, 48, 80 and 96 are pairwise apart, so five chains and four codes after a cell switched off
     assert len(offs) == 4
+
+
+@pytest.mark.parametrize("first", [(41, 42, 43, 44), (44, 43, 42, 41)])
+def test_grid_order_puts_the_first_bands_ahead(first):
+    order = dco_points.grid_order(dco_points.BAND_GRID + [41, 42, 43, 44], first)
+    assert order[:4] == [41, 42, 43, 44]
+    assert sorted(order[4:]) == dco_points.BAND_GRID
+    assert dco_points.grid_order(dco_points.BAND_GRID, first) == dco_points.grid_order(dco_points.BAND_GRID)
+
+
+def test_grid_codes_lead_with_the_first_bands():
+    codes = dco_points.grid_codes({8: 9e9, 16: 8e9, 24: 7e9}, first=[16])
+    assert [band for band, _, _ in codes] == [16, 8, 24]
+    assert codes[0][2] == dco_points.GRID_SETTLE_CYCLES
+    assert codes[1][2] == math.ceil(dco_points.GRID_OFF_SETTLE_S * 9e9)
 
 
 def test_grid_codes_hold_longer_after_a_cell_switched_off():

@@ -46,6 +46,22 @@ def test_band_temperatures():
     assert model_bench.band_temperatures(125.0) == [-40.0, 125.0]
 
 
+@pytest.mark.parametrize("process, margin", [("ss", 0.92 * 0.70), ("tt", 0.92 * 0.95), ("ff", 0.92)])
+def test_grid_margin_by_process(process, margin):
+    assert model_bench.grid_margin(process) == pytest.approx(margin, rel=1e-12)
+
+
+def test_grid_margin_is_widest_at_the_slow_corner():
+    assert model_bench.grid_margin("ss") < model_bench.grid_margin("tt") < model_bench.grid_margin("ff")
+    assert model_bench.grid_margin("ss") <= model_bench.dco_points.GRID_FIRST_MARGIN
+
+
+@pytest.mark.parametrize("process", ["sf", "", "TT", None])
+def test_grid_margin_unknown_process_fails(process):
+    with pytest.raises(model_bench.BenchError, match="no grid speed"):
+        model_bench.grid_margin(process)
+
+
 def test_interpolate_temperature():
     values = {-40.0: 1.0, 125.0: 2.65}
     assert model_bench.interpolate_temperature(values, 25.0) == pytest.approx(1.65)
@@ -170,7 +186,10 @@ class Stub:
 def stub_runs(monkeypatch, lock_times):
     table = fake_table()
     table["fine_linearity"] = {-40.0: linearity(0.2, 0.7, 160.0, 0.45e6), 125.0: linearity(0.3, 0.6, 180.0, 0.55e6)}
-    monkeypatch.setattr(model_bench.dco_points, "tuning_table", lambda *args: table)
+    def tuning_table(header, netlist, folder, temperatures, fine_temperatures, margin):
+        table["asked"] = (temperatures, fine_temperatures, margin)
+        return table
+    monkeypatch.setattr(model_bench.dco_points, "tuning_table", tuning_table)
     monkeypatch.setattr(model_bench.loop_blocks, "detector", lambda *args: {
         "offset_s": -0.5e-12, "sigma_s": 0.08e-12, "clk_to_early_s": 60e-12, "run": "bbpd decks"})
     monkeypatch.setattr(model_bench.edges, "chain_run", lambda *args: {"deck": "chain deck", "waves": {}, "cpu_s": 40.0})
@@ -204,6 +223,7 @@ def stub_runs(monkeypatch, lock_times):
                                                               peak_error_s=31e-12),
                 spur_dbc=lambda params, beta, alpha, seed, cycles, **servo: -80.0)
     monkeypatch.setattr(model_bench, "loop", loop)
+    return table
 
 
 def run_main(tmp_path, monkeypatch, *extra):
@@ -217,8 +237,10 @@ def run_main(tmp_path, monkeypatch, *extra):
 
 
 def test_bench_prints_every_figure(tmp_path, capsys, monkeypatch):
-    stub_runs(monkeypatch, [2.1, 2.8, 2.4])
+    table = stub_runs(monkeypatch, [2.1, 2.8, 2.4])
     assert run_main(tmp_path, monkeypatch, "--write-params", str(tmp_path / "params_ss.json")) == 0
+    # the ss header at 125 C: bands at both ends, and the grid held for the slow ring
+    assert table["asked"] == ([-40.0, 125.0], (-40.0, 125.0), pytest.approx(0.92 * 0.70))
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert list(lines) == list(model_bench.ORDER)
     assert float(lines["lock_time_us"]) == 2.8 and lines["unlocked_runs"] == "0"

@@ -302,6 +302,10 @@ FINE_SPAN_GUESS = 0.08
 # and 50 points a cycle with a cubic 0.35 codes at -40 C.
 TABLE_FINE_POINTS = 100
 TABLE_FINE_PERIODS = 2
+# one rise skipped after each switch in place of two took 20 to 28% off a curve's CPU, but at tt
+# (both wire scales, transistors) it moved the worst DNL from 0.62 to 2.12 codes and the smallest
+# step from 0.93 to 0.54 codes against main at commit 63e493e
+TABLE_FINE_SETTLE = 2
 
 # the loop model's band grid, on the step of the point runs at 6 GHz
 GRID_POINTS = 100
@@ -316,6 +320,10 @@ GRID_OFF_SETTLE_S = 1.5e-9
 GRID_CANDIDATES = (-1, 0, 1, 2)
 # the ss ring runs at 0.69 of the period law's guess at 125 C
 GRID_FIRST_MARGIN = 0.65
+# bands at another temperature are guessed from those at the header's own, the period taken to
+# grow 0.1% a degree. On main at commit 63e493e (tt, both wire scales, transistors) the grid bands
+# ran 7 to 9% faster at -40 C than at 25 C and 7 to 9% slower at 125 C.
+PERIOD_PER_DEGREE = 1.0e-3
 # grid bands guessed below 4.5 GHz are far from the band at 6 GHz and only steer the band search,
 # whose counts resolve 0.5%, so they run in a transient of their own at 50 points of their fastest
 # cycle, about 0.1% low. A band that brackets 6 GHz is measured again with the bands around it.
@@ -535,7 +543,7 @@ def run_with_retry(sweep, header, netlist, folder):
 
 
 def fine_sweep(header, netlist, folder, band, bottom_hz, top_hz, name="fine", points=FINE_POINTS,
-               periods=FINE_PERIODS, cubic=False):
+               periods=FINE_PERIODS, cubic=False, settle=FINE_SETTLE_CYCLES):
     """Frequencies at the boundary codes of fine_boundary_codes at one band, from one transient on
     the step of a 6 GHz cycle at 100 points, with guesses linear between the band's fine 0 and
     fine 511 frequencies. A code whose ring was slower than its guess is run once more in a
@@ -544,9 +552,10 @@ def fine_sweep(header, netlist, folder, band, bottom_hz, top_hz, name="fine", po
     The 40 codes take about 50 ns of ring time and 130 s of CPU at tt, where 40 single runs of
     run_point take about 300 s. At tt, 125 C, wire_scale 2 and band 35 its one-code steps came
     within 0.074 codes of those of single runs, and its DNL was 0.180 codes against their 0.145.
-    points, periods and cubic set the step, the periods a code and the crossings' interpolation."""
+    points, periods, cubic and settle set the step, the periods a code, the crossings' interpolation
+    and the rises skipped after each switch."""
     codes = [(band, FINE_MIDDLE, FINE_SETTLE_CYCLES)]
-    codes += [(band, code, FINE_SETTLE_CYCLES) for code in fine_boundary_codes()]
+    codes += [(band, code, settle) for code in fine_boundary_codes()]
     guesses = [bottom_hz + (top_hz - bottom_hz) * fine / FINE_TOP for _, fine, _ in codes]
     step = 1 / (points * TARGET_HZ)
     cpu = 0.0
@@ -661,7 +670,7 @@ def fine_curve(header, netlist, run_dir, band, temperature, guess_hz):
 def fine_curves(header, netlist, folder_of, band, guesses):
     """The fine curve at one band at each temperature of guesses ({temperature: Hz at fine 256}),
     each from one transient of fine_sweep in the folder folder_of(temperature), side by side, at
-    the loop model's TABLE_FINE_POINTS and TABLE_FINE_PERIODS with cubic crossings.
+    the loop model's TABLE_FINE_POINTS, TABLE_FINE_PERIODS and TABLE_FINE_SETTLE with cubic crossings.
     Returns {temperature: {"points", "cpu_s", "run"}}."""
     temperatures = list(guesses)
 
@@ -671,7 +680,8 @@ def fine_curves(header, netlist, folder_of, band, guesses):
         middle = guesses[temperature]
         points, cpu, sweep = fine_sweep(header_at(header, temperature, folder), netlist, folder, band,
                                         middle * (1 - FINE_SPAN_GUESS / 2), middle * (1 + FINE_SPAN_GUESS / 2),
-                                        points=TABLE_FINE_POINTS, periods=TABLE_FINE_PERIODS, cubic=True)
+                                        points=TABLE_FINE_POINTS, periods=TABLE_FINE_PERIODS, cubic=True,
+                                        settle=TABLE_FINE_SETTLE)
         return {"points": points, "cpu_s": cpu, "run": f"{folder.name}/{sweep.name}"}
     curves = spice_run.side_by_side([lambda t=t: one(t) for t in temperatures], WORKERS)
     return dict(zip(temperatures, curves))
@@ -683,11 +693,12 @@ def band_cells(band):
     return {f"t{cell}" for cell in range(1, (band & 7) + 1)} | {f"b{bit}" for bit in range(3, 7) if band >> bit & 1}
 
 
-def grid_order(bands):
+def grid_order(bands, first=()):
     """The bands in chains along which each code only adds cells to the one before, so that a
-    plate is pulled up only where a chain starts."""
-    remaining = sorted(set(bands))
-    order = []
+    plate is pulled up only where a chain starts. The bands of first lead, in chains of their own."""
+    leading = sorted(set(first) & set(bands))
+    order = grid_order(leading) if leading else []
+    remaining = sorted(set(bands) - set(leading))
     while remaining:
         chain = [remaining.pop(0)]
         while True:
@@ -700,12 +711,12 @@ def grid_order(bands):
     return order
 
 
-def grid_codes(guesses):
+def grid_codes(guesses, first=()):
     """Sweep codes (band, fine 256, settle cycles) for the bands of guesses ({band: Hz}) in
     grid_order, each held longer after a code that switched a cell off."""
     codes = []
     previous = None
-    for band in grid_order(guesses):
+    for band in grid_order(guesses, first):
         settle = GRID_SETTLE_CYCLES
         if previous is not None and not band_cells(previous) <= band_cells(band):
             settle = max(settle, math.ceil(GRID_OFF_SETTLE_S * guesses[band]))
@@ -714,12 +725,12 @@ def grid_codes(guesses):
     return codes
 
 
-def band_sweep(header, netlist, folder, name, guesses, margin=SLOW_MARGIN, points_a_cycle=None):
+def band_sweep(header, netlist, folder, name, guesses, margin=SLOW_MARGIN, points_a_cycle=None, first=()):
     """Frequency and DCO supply power at fine 256 of each band of guesses ({band: Hz}), from one
     stepped-code transient on the step of a 6 GHz cycle at GRID_POINTS, or with points_a_cycle
     on that many points of the fastest guess, the points then marked coarse. Bands whose ring was
     slower than guessed are run once more in a transient guessed from the first. The first
-    transient holds each code for a ring down to margin of its guess.
+    transient holds each code for a ring down to margin of its guess, the bands of first leading.
     Returns {band: point} and the CPU of every run."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -730,7 +741,7 @@ def band_sweep(header, netlist, folder, name, guesses, margin=SLOW_MARGIN, point
     points, cpu = {}, 0.0
     pending = dict(guesses)
     for attempt in range(2):
-        codes = grid_codes(pending)
+        codes = grid_codes(pending, first)
         sweep = PowerSweep(name if attempt == 0 else f"{name}_again", codes, [pending[band] for band, _, _ in codes],
                            step, GRID_START_S, GRID_PERIODS, margin if attempt == 0 else SLOW_MARGIN,
                            cubic=True)
@@ -783,13 +794,24 @@ def grid_search(points):
     return band, sorted(wanted | coarse)
 
 
-def tuning_table(header, netlist, run_dir, temperatures, fine_temperatures=None):
+def guess_at(point, temperature, measured_at):
+    """A guess of a band's frequency at temperature from its point measured at measured_at."""
+    frequency = point.get("f")
+    if isinstance(frequency, bool) or not isinstance(frequency, numbers.Real) or not frequency > 0 \
+            or not math.isfinite(frequency):
+        raise PointError(f"no frequency to guess from: {frequency!r}")
+    return frequency / (1 + PERIOD_PER_DEGREE * (temperature - measured_at))
+
+
+def tuning_table(header, netlist, run_dir, temperatures, fine_temperatures=None, grid_margin=GRID_FIRST_MARGIN):
     """Band and fine tuning points for the model's CornerParams.
 
     Bands at fine 256 are measured at every temperature in temperatures, the fine curve at
-    fine_band at every one in fine_temperatures (default: the same list). Each temperature's
-    bands come from stepped-code transients of band_sweep: the grid, then the bands around 6 GHz
-    at the header's own temperature, measured at every temperature."""
+    fine_band at every one in fine_temperatures (default: the same list), all from stepped-code
+    transients. At the header's own temperature the grid is measured first, its codes held for a
+    ring down to grid_margin of the bank's period law, and then the bands around 6 GHz. Every
+    other temperature then takes the same bands in one transient, guessed from the own
+    temperature's, with the grid's far bands apart at the coarse step."""
     temperatures = [float(value) for value in temperatures]
     fine_temperatures = temperatures if fine_temperatures is None else [float(v) for v in fine_temperatures]
     if len(set(temperatures)) != len(temperatures) or len(set(fine_temperatures)) != len(fine_temperatures):
@@ -807,27 +829,28 @@ def tuning_table(header, netlist, run_dir, temperatures, fine_temperatures=None)
     points = {temperature: {} for temperature in temperatures}
     cpu = 0.0
 
-    def measure(name, bands, margin=SLOW_MARGIN, far_hz=None):
+    def sweeps(temperature, name, guesses, margin, far, first=()):
+        near = {band: hz for band, hz in guesses.items() if band not in far}
+        coarse = {band: hz for band, hz in guesses.items() if band in far}
+        calls = []
+        if near:
+            calls.append(lambda: band_sweep(headers[temperature], netlist, folders[temperature], name, near, margin,
+                                            first=first))
+        if coarse:
+            calls.append(lambda: band_sweep(headers[temperature], netlist, folders[temperature], f"{name}_far",
+                                            coarse, margin, FAR_POINTS))
+        return [(temperature, call) for call in calls]
+
+    def measure(calls):
         nonlocal cpu
-        calls, owners = [], []
-        for t in temperatures:
-            guesses = {band: guess_from(points[t], band) for band in bands}
-            near = {band: hz for band, hz in guesses.items() if far_hz is None or hz >= far_hz}
-            far = {band: hz for band, hz in guesses.items() if band not in near}
-            if near:
-                calls.append(lambda t=t, near=near: band_sweep(headers[t], netlist, folders[t], name, near, margin))
-                owners.append(t)
-            if far:
-                calls.append(lambda t=t, far=far: band_sweep(headers[t], netlist, folders[t], f"{name}_far", far,
-                                                             margin, FAR_POINTS))
-                owners.append(t)
-        for temperature, (measured, seconds) in zip(owners, spice_run.side_by_side(calls, WORKERS)):
+        results = spice_run.side_by_side([call for _, call in calls], WORKERS)
+        for (temperature, _), (measured, seconds) in zip(calls, results):
             points[temperature].update(measured)
             cpu += seconds
 
-    # band grid, then the bands around 6 GHz at the own temperature, at every temperature
-    # the grid's guesses come from the bank's period law alone
-    measure("grid", BAND_GRID, GRID_FIRST_MARGIN, FAR_HZ)
+    # own temperature: the grid on the period law, then the bands around 6 GHz
+    guesses = {band: default_guess(band) for band in BAND_GRID}
+    measure(sweeps(own, "grid", guesses, grid_margin, {band for band, hz in guesses.items() if hz < FAR_HZ}))
     for round_number in range(SEARCH_LIMIT):
         try:
             fine_band, wanted = grid_search(points[own])
@@ -835,10 +858,24 @@ def tuning_table(header, netlist, run_dir, temperatures, fine_temperatures=None)
             raise PointError(f"{error} at {own:g} C") from None
         if not wanted:
             break
-        measure(f"near{round_number + 1}", wanted)
+        measure(sweeps(own, f"near{round_number + 1}", {band: guess_from(points[own], band) for band in wanted},
+                       SLOW_MARGIN, set()))
     else:
         raise PointError(f"no band brackets 6 GHz at {own:g} C after {SEARCH_LIMIT} sweeps")
     band_codes = sorted(points[own])
+
+    # other temperatures: the same bands, those still coarse at the own temperature apart
+    # the bands around 6 GHz lead, right after the start as at the own temperature, because behind
+    # the grid at tt the first of them read 0.10 to 0.13% fast, a plate still pulled up from the
+    # chain before
+    coarse = {band for band in band_codes if points[own][band].get("coarse")}
+    around = set(band_codes) - set(BAND_GRID)
+    calls = []
+    for temperature in temperatures:
+        if temperature != own:
+            calls += sweeps(temperature, "bands", {band: guess_at(points[own][band], temperature, own)
+                                                   for band in band_codes}, SLOW_MARGIN, coarse, around)
+    measure(calls)
 
     # fine curve
     codes = fine_boundary_codes()
