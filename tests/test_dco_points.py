@@ -254,9 +254,10 @@ def fake_points(monkeypatch, law):
     monkeypatch.setattr(dco_points, "fine_sweep", fine_sweep)
 
     def band_sweep(header, netlist, folder, name, guesses, margin=dco_points.SLOW_MARGIN, points_a_cycle=None,
-                   first=()):
+                   first=(), timing=dco_points.GRID_TIMING, points_at_6ghz=dco_points.GRID_POINTS):
         temperature = dco_points.header_temperature(header)
-        calls.append((tuple(sorted(guesses)), 256, temperature, name, dict(guesses), margin, tuple(sorted(first))))
+        calls.append((tuple(sorted(guesses)), 256, temperature, name, dict(guesses), margin, tuple(sorted(first)),
+                      timing, points_at_6ghz))
         points = {band: {"f": law(band, 256, temperature), "power": 3e-3, "run": f"{Path(folder).name}/{name}",
                          "coarse": points_a_cycle is not None} for band in guesses}
         return points, 1.0
@@ -316,31 +317,159 @@ def test_tuning_table(monkeypatch, tmp_path):
     bands = [call for call in calls if call[1] == 256]
     grid = [call for call in bands if call[3].startswith("grid")]
     assert {call[2] for call in grid} == {25.0} and all(call[5] == 0.8 for call in grid)
+    assert [call[8] for call in grid if call[3] == "grid"] == [dco_points.PATH_POINTS]
     assert sorted(code for call in grid for code in call[0]) == dco_points.BAND_GRID
     far = [code for call in grid if call[3] == "grid_far" for code in call[0]]
     assert far and all(dco_points.default_guess(code) < dco_points.FAR_HZ for code in far)
     assert all(call[4][code] == dco_points.default_guess(code) for call in grid for code in call[0])
-    # then the bands around 6 GHz there alone
-    near = [call for call in bands if call[3].startswith("near")]
-    assert near and {call[2] for call in near} == {25.0}
-    assert all(call[5] == dco_points.SLOW_MARGIN for call in near)
-    # and every other temperature in one transient of the same bands, the far ones apart
-    for temperature in (-40.0, 125.0):
-        runs = {call[3]: call for call in bands if call[2] == temperature}
-        assert set(runs) == {"bands", "bands_far"}
-        assert runs["bands_far"][0] == tuple(far)
-        assert sorted(runs["bands"][0] + runs["bands_far"][0]) == table["band_codes"]
+    # then the path at every temperature, leading its transient on the path's settling and step
+    # (this bank drifts less than the period law, so the guessed path is wider than the true one)
+    path = [call for call in bands if call[3] == "path" and call[2] == 25.0][0][6]
+    assert list(path) == list(range(path[0], path[-1] + 1))
+    assert band in path and set(ramp_path(law, 125.0, -40.0)) < set(path) <= set(table["band_codes"])
+    assert not [call for call in bands if call[3].startswith(("near", "rest", "path2"))]
+    for temperature in (-40.0, 25.0, 125.0):
+        runs = {call[3]: call for call in bands if call[2] == temperature and call[3].startswith("path")}
+        assert runs["path"][6] == path
+        assert runs["path"][7:] == (dco_points.PATH_TIMING, dco_points.PATH_POINTS)
         assert all(call[5] == dco_points.SLOW_MARGIN for call in runs.values())
-        # the bands around 6 GHz lead the transient
-        assert runs["bands"][6] == tuple(sorted(set(table["band_codes"]) - set(dco_points.BAND_GRID)))
-        assert {band - 1, band, band + 1} <= set(runs["bands"][6])
+        # the rest of the grid follows, its far bands apart at the other temperatures
+        if temperature == 25.0:
+            assert set(runs) == {"path"} and sorted(runs["path"][0] + tuple(far)) == table["band_codes"]
+            continue
+        assert set(runs) == {"path", "path_far"} and runs["path_far"][0] == tuple(far)
+        assert sorted(runs["path"][0] + runs["path_far"][0]) == table["band_codes"]
         for call in runs.values():
             for code, guess in call[4].items():
-                measured = table["band_freq_hz"][25.0][table["band_codes"].index(code)]
-                assert guess == pytest.approx(measured / (1 + 1e-3 * (temperature - 25)), rel=1e-12)
+                # on the period of the grid at 25 C, linear in the band code
+                grid_periods = [1 / law(code, 256, 25) for code in dco_points.BAND_GRID]
+                expected = 1 / np.interp(code, dco_points.BAND_GRID, grid_periods)
+                assert guess == pytest.approx(expected / (1 + 1e-3 * (temperature - 25)), rel=1e-9)
     assert table["power_w"] == 3e-3
     assert table["runs"]["fine"] == {-40.0: ["t-40/fine"], 125.0: ["t125/fine"]}
-    assert table["runs"]["band"][125.0] == ["t125/bands", "t125/bands_far"]
+    assert table["runs"]["band"][125.0] == ["t125/path", "t125/path_far"]
+    assert table["runs"]["band"][25.0] == ["t25/grid_far", "t25/path"]
+
+
+def ramp_path(law, hot, cold):
+    """The path from the law itself: two bands beyond those nearest 6 GHz at the two ends."""
+    def nearest(temperature):
+        return min(range(128), key=lambda band: abs(1 / law(band, 256, temperature) - 1 / 6e9))
+    return list(range(nearest(hot) - 2, nearest(cold) + 3))
+
+
+def temperature_law(hot, cold):
+    """A bank whose period grows hot per degree above 25 C and cold per degree below it."""
+    def law(band, fine, temperature):
+        slope = hot if temperature > 25 else cold
+        return band_law(band) / (1 + slope * (temperature - 25)) + UNIT * (fine - 256)
+    return law
+
+
+# the period law's guess falls short of the path at its fast end, then at its slow end
+@pytest.mark.parametrize("hot, cold", [(2.5e-3, 1e-3), (1e-3, 2.5e-3)])
+def test_tuning_table_grows_a_short_path(monkeypatch, tmp_path, hot, cold):
+    law = temperature_law(hot, cold)
+    calls = fake_points(monkeypatch, law)
+    header, netlist = corner_files(tmp_path)
+    table = dco_points.tuning_table(header, netlist, tmp_path, [-40, 25, 125], [-40, 125])
+    path = ramp_path(law, 125.0, -40.0)
+    guessed = [call for call in calls if call[1] == 256 and call[3] == "path" and call[2] == 25.0][0][6]
+    later = [call for call in calls if call[1] == 256 and call[3] == "path2"]
+    grown = list(later[0][0])
+    assert not set(path) <= set(guessed) and set(path) <= set(guessed + later[0][0]) <= set(table["band_codes"])
+    assert (grown[-1] < guessed[0]) == (hot > cold) and (grown[0] > guessed[-1]) == (hot < cold)
+    # the added bands at every temperature, in a transient of their own on the path's settling
+    assert sorted(call[2] for call in later) == [-40.0, 25.0, 125.0]
+    assert all(call[0] == tuple(grown) == call[6] and call[7] == dco_points.PATH_TIMING for call in later)
+    assert not [call for call in calls if call[1] == 256 and call[3] == "path3"]
+    for temperature in (-40.0, 25.0, 125.0):
+        assert table["band_freq_hz"][temperature] == pytest.approx(
+            [law(code, 256, temperature) for code in table["band_codes"]], rel=1e-12)
+
+
+def test_tuning_table_path_that_keeps_growing_fails(monkeypatch, tmp_path):
+    calls = fake_points(monkeypatch, temperature_law(2.5e-3, 1e-3))
+    monkeypatch.setattr(dco_points, "PATH_ROUNDS", 1)
+    header, netlist = corner_files(tmp_path)
+    with pytest.raises(dco_points.PointError, match="still grows"):
+        dco_points.tuning_table(header, netlist, tmp_path, [-40, 25, 125], [-40, 125])
+    assert not [call for call in calls if call[1] == "sweep"]
+
+
+def test_tuning_table_measures_searched_bands_at_every_temperature(monkeypatch, tmp_path):
+    # with no margin the path holds only the bands nearest 6 GHz at its ends, so the search adds a
+    # neighbour at 25 C, which 125 C then takes too
+    law = temperature_law(1e-3, 1e-3)
+    calls = fake_points(monkeypatch, law)
+    monkeypatch.setattr(dco_points, "PATH_MARGIN", 0)
+    header, netlist = corner_files(tmp_path)
+    table = dco_points.tuning_table(header, netlist, tmp_path, [25, 125], [125])
+    band = table["fine_band"]
+    near = [call for call in calls if call[1] == 256 and call[3].startswith("near")]
+    rest = [call for call in calls if call[1] == 256 and call[3] == "rest"]
+    assert near and {call[2] for call in near} == {25.0}
+    assert [call[2] for call in rest] == [125.0] and set(rest[0][0]) == {code for call in near for code in call[0]}
+    assert {band - 1, band, band + 1} <= set(table["band_codes"])
+    assert table["band_freq_hz"][125.0] == pytest.approx([law(code, 256, 125) for code in table["band_codes"]])
+
+
+def linear_bank(first_ps=150.0, step_ps=2.0, bands=range(0, 128, 8)):
+    return {band: 1e12 / (first_ps + step_ps * band) for band in bands}
+
+
+# 6 GHz (166.67 ps) at band 8.33 on this bank, and at band 8.67 on the second
+@pytest.mark.parametrize("first_ps, nearest", [(150.0, 8), (149.333, 9)])
+def test_band_at_interpolates_the_period(first_ps, nearest):
+    assert dco_points.band_at(linear_bank(first_ps)) == nearest
+    assert dco_points.band_at(linear_bank(first_ps, bands=[0, 40])) == nearest
+    assert dco_points.band_at(linear_bank(), 1e12 / 230.0) == 40
+
+
+@pytest.mark.parametrize("frequencies, message", [
+    ({}, "no bands"),
+    ({0: 7e9, 8: "6e9"}, "no frequency at band 8"),
+    ({0: 7e9, 8: float("nan")}, "no frequency"),
+    ({0: 7e9, 8: -5e9}, "no frequency"),
+    ({0: 7e9, 8: None}, "no frequency"),
+    ({0: 7e9, True: 5e9}, "no band code"),
+    ({0: 7e9, 128: 5e9}, "no band code"),
+    ({0: 7e9, "8": 5e9}, "no band code"),
+    ({0: 5e9, 8: 7e9}, "does not grow"),
+    ({0: 5.5e9, 8: 5e9}, "outside"),
+    ({0: 8e9, 8: 7e9}, "outside")])
+def test_band_at_garbled_input_fails(frequencies, message):
+    with pytest.raises(dco_points.PointError, match=message):
+        dco_points.band_at(frequencies)
+
+
+def test_path_bands_span_both_ends():
+    hot = linear_bank(156.0)     # 6 GHz at band 5.33
+    cold = linear_bank(140.0)    # and at band 13.33
+    assert dco_points.path_bands(hot, cold) == list(range(3, 16))
+    # the same path with the ends swapped
+    assert dco_points.path_bands(cold, hot) == list(range(3, 16))
+    assert dco_points.path_bands(hot, hot) == [3, 4, 5, 6, 7]
+
+
+def test_path_bands_stop_at_the_bank_ends():
+    assert dco_points.path_bands(linear_bank(166.0), linear_bank(166.0))[0] == 0
+    assert dco_points.path_bands(*[linear_bank(-87.0, bands=[64, 127])] * 2)[-2:] == [126, 127]
+
+
+def test_path_bands_garbled_input_fails():
+    with pytest.raises(dco_points.PointError, match="no bands"):
+        dco_points.path_bands({}, linear_bank())
+    with pytest.raises(dco_points.PointError, match="no frequency"):
+        dco_points.path_bands(linear_bank(), {0: 7e9, 8: "5e9"})
+
+
+def test_interpolated_guess_between_and_beyond_the_bands():
+    points = {band: {"f": hz} for band, hz in linear_bank(bands=[8, 16]).items()}
+    assert dco_points.interpolated_guess(points, 12) == pytest.approx(1e12 / 174.0, rel=1e-12)
+    assert dco_points.interpolated_guess(points, 8) == pytest.approx(1e12 / 166.0, rel=1e-12)
+    assert dco_points.interpolated_guess(points, 20) == pytest.approx(dco_points.guess_from(points, 20), rel=1e-12)
+    assert dco_points.interpolated_guess(points, 4) == pytest.approx(dco_points.guess_from(points, 4), rel=1e-12)
 
 
 @pytest.mark.parametrize("temperature, factor", [(125.0, 1 / 1.1), (-40.0, 1 / 0.935), (25.0, 1.0)])
@@ -530,6 +659,30 @@ def test_grid_codes_lead_with_the_first_bands():
     assert codes[1][2] == math.ceil(dco_points.GRID_OFF_SETTLE_S * 9e9)
 
 
+def test_path_order_is_chains_of_added_cells():
+    path = list(range(33, 52))
+    order = dco_points.grid_order(dco_points.BAND_GRID + path, path)
+    assert order[:len(path)] == [33, 34, 35, 36, 37, 38, 39, 47, 40, 41, 42, 43, 44, 45, 46, 48, 49, 50, 51]
+    offs = [after for before, after in zip(order, order[1:len(path)])
+            if not dco_points.band_cells(before) <= dco_points.band_cells(after)]
+    assert offs == [40, 48]
+
+
+def test_grid_codes_hold_the_path_on_its_own_timing():
+    path = [38, 39, 40, 41]
+    guesses = {band: 6e9 for band in path} | {0: 12e9, 16: 9e9}
+    codes = dco_points.grid_codes(guesses, path, dco_points.PATH_TIMING)
+    assert [band for band, _, _ in codes] == [38, 39, 40, 41, 0, 16]
+    settles = [settle for _, _, settle in codes]
+    assert settles[:2] == [dco_points.PATH_SETTLE_CYCLES] * 2 == [2, 2]
+    # an off switch on the path takes 3.5 ns, one behind it the grid's 1.5 ns
+    assert settles[2] == math.ceil(3.5e-9 * 6e9) == 21 and settles[3] == 2
+    assert settles[4] == math.ceil(1.5e-9 * 12e9) and settles[5] == dco_points.GRID_SETTLE_CYCLES
+    # with no leading bands the timing holds every code
+    codes = dco_points.grid_codes({40: 6e9, 39: 6e9}, timing=dco_points.PATH_TIMING)
+    assert [settle for _, _, settle in codes] == [2, 21]
+
+
 def test_grid_codes_hold_longer_after_a_cell_switched_off():
     codes = dco_points.grid_codes({8: 9e9, 16: 8e9, 24: 7e9})
     assert [band for band, _, _ in codes] == [8, 24, 16]
@@ -590,6 +743,45 @@ def test_power_sweep_reads_each_code_and_its_power():
     for result, frequency in zip(results, frequencies):
         assert result["f"] == pytest.approx(frequency, rel=2e-5)
         assert result["power"] == pytest.approx(3e-3, rel=1e-9)
+
+
+def test_power_sweep_reads_the_first_code_after_the_start():
+    # the ring runs 2% slow for the first 1.5 ns, as after the supply ramp
+    codes = [(34, 256, 2), (35, 256, 2)]
+    frequencies = [6.1e9, 6.0e9]
+    readings = []
+    for read_after_start in (False, True):
+        sweep = dco_points.PowerSweep("path", codes, frequencies, 1 / (50 * 6e9), 2e-9, 2, cubic=True,
+                                      read_after_start=read_after_start)
+        waves = sweep_waves(frequencies, sweep.segments, sweep.step)
+        time = waves["time"]
+        rate = np.where(time < 1.5e-9, 0.98 * 6.1e9, np.where(time < sweep.segments[1]["switch"], 6.1e9, 6.0e9))
+        phase = np.concatenate([[0.0], np.cumsum(rate[:-1] * sweep.step)])
+        waves["v(out)"] = 0.35 - 0.35 * np.cos(2 * np.pi * phase)
+        readings.append([result["f"] for result in sweep.results(waves)])
+    blended, settled = readings
+    assert settled[0] == pytest.approx(6.1e9, rel=2e-5) and settled[1] == pytest.approx(6.0e9, rel=2e-5)
+    assert blended[0] < 6.1e9 * (1 - 5e-3) and blended[1] == pytest.approx(settled[1], rel=1e-12)
+    # the first code's reads start at the end of the start, the rest at their switch
+    assert [segment["read"] - segment["switch"] for segment in sweep.segments] == [2e-9, 0.0]
+    assert sweep.again("again", sweep.step, 40e-12).read_after_start
+
+
+def test_band_sweep_reads_a_leading_path_after_the_start(monkeypatch, tmp_path):
+    sweeps = []
+
+    def run_with_retry(sweep, header, netlist, folder):
+        sweeps.append(sweep)
+        return [{"band": band, "fine": fine, "f": 6e9, "power": 3e-3} for band, fine, _ in sweep.codes], 1.0
+    monkeypatch.setattr(dco_points, "run_with_retry", run_with_retry)
+    guesses = {band: 6e9 for band in (38, 39, 40)}
+    dco_points.band_sweep("h", "n", tmp_path, "path", guesses, first=[38, 39, 40], timing=dco_points.PATH_TIMING,
+                          points_at_6ghz=dco_points.PATH_POINTS)
+    dco_points.band_sweep("h", "n", tmp_path, "grid", guesses)
+    path, grid = sweeps
+    assert path.read_after_start and not grid.read_after_start
+    assert path.start_s == dco_points.PATH_START_S == 7e-9 and grid.start_s == dco_points.GRID_START_S
+    assert path.step == pytest.approx(1 / (50 * 6e9)) and grid.step == pytest.approx(1 / (100 * 6e9))
 
 
 def test_cubic_crossings_beat_the_linear_ones_on_a_coarse_step():

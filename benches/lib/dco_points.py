@@ -320,6 +320,7 @@ GRID_OFF_SETTLE_S = 1.5e-9
 GRID_CANDIDATES = (-1, 0, 1, 2)
 # the ss ring runs at 0.69 of the period law's guess at 125 C
 GRID_FIRST_MARGIN = 0.65
+GRID_TIMING = (GRID_START_S, GRID_SETTLE_CYCLES, GRID_OFF_SETTLE_S)
 # bands at another temperature are guessed from those at the header's own, the period taken to
 # grow 0.1% a degree. On main at commit 63e493e (tt, both wire scales, transistors) the grid bands
 # ran 7 to 9% faster at -40 C than at 25 C and 7 to 9% slower at 125 C.
@@ -329,6 +330,29 @@ PERIOD_PER_DEGREE = 1.0e-3
 # cycle, about 0.1% low. A band that brackets 6 GHz is measured again with the bands around it.
 FAR_HZ = 4.5e9
 FAR_POINTS = 50
+
+# the ramp's path: every band from PATH_MARGIN below the band nearest 6 GHz at the hottest
+# temperature to PATH_MARGIN above the one at the coldest, at every temperature of the table
+PATH_MARGIN = 2
+PATH_ROUNDS = 3
+# A plate pulled up at the start or by a cell switched off settles with a time constant of about
+# 1.5 ns, so the path is held long after both, and its first band is read only after the start.
+# The reference was one transient of bands 33 to 51 at tt, wire scale 1, -40, 25 and 125 C
+# (transistors, blocks of main at commit 63e493e), each code held 12 cycles and read over 8
+# periods at 100 points a 6 GHz cycle, with 10 ns after the start and 8 ns after an off switch.
+# In it an on switch settled within 10 ppm of period in two cycles, and an off switch was still
+# +150 to +330 ppm slow after 1.5 ns. Against it, chains of the same bands with 3.5 ns after an
+# off switch read the band behind one 20 to 50 ppm slower than their neighbours, and a start
+# band read from 6.5 ns was about 50 ppm slow at 25 and 125 C.
+# The path runs at 50 points a 6 GHz cycle, where every band read 710 to 1620 ppm slower than the
+# reference, smoothly along the band code and less at the slower bands, and the unit steps
+# between the bands read after the start came within 0.35% of the reference's. At 70 points they
+# read 250 to 560 ppm slow, within 0.45% on the steps, for 40% more CPU.
+PATH_POINTS = 50
+PATH_START_S = 7.0e-9
+PATH_SETTLE_CYCLES = 2
+PATH_OFF_SETTLE_S = 3.5e-9
+PATH_TIMING = (PATH_START_S, PATH_SETTLE_CYCLES, PATH_OFF_SETTLE_S)
 
 
 class ShortSegment(PointError):
@@ -402,9 +426,10 @@ class Sweep:
     frequency_rule = staticmethod(segment_frequency)
 
     def __init__(self, name, codes, guesses, step, start_s, periods, margin=SLOW_MARGIN, edge=EDGE_S,
-                 cubic=False):
+                 cubic=False, read_after_start=False):
         self.name = name
         self.cubic = cubic
+        self.read_after_start = read_after_start
         self.codes = list(codes)
         self.guesses = list(guesses)
         self.start_s = start_s
@@ -416,10 +441,12 @@ class Sweep:
         self.periods = periods
         self.segments = []
         time = 0.0
+        # the first code's settle cycles count from the end of the start when read_after_start is set
         for (band, fine, settle), guess in zip(self.codes, guesses):
-            hold = (start_s if not self.segments else 0.0) + (settle + periods + 1) / (margin * guess)
+            start = start_s if not self.segments else 0.0
+            hold = start + (settle + periods + 1) / (margin * guess)
             self.segments.append({"band": band, "fine": fine, "settle": settle, "switch": time,
-                                  "end": time + hold})
+                                  "read": time + (start if read_after_start else 0.0), "end": time + hold})
             time += hold
         self.stop = time
 
@@ -472,8 +499,10 @@ class Sweep:
         return self.measure(waves["time"], waves["v(out)"], waves["v(vdd_dco)"])
 
     def again(self, name, step, edge):
+        # passed only when set, because the dco bench's sweep does not take it
+        extra = {"read_after_start": True} if self.read_after_start else {}
         return type(self)(name, self.codes, self.guesses, step, self.start_s, self.periods, self.margin, edge,
-                          self.cubic)
+                          self.cubic, **extra)
 
     def measure(self, time, out, supply):
         """A result for every segment. A segment too short for its ring gives f None and an
@@ -483,7 +512,7 @@ class Sweep:
         for segment in self.segments:
             result = {"band": segment["band"], "fine": segment["fine"], "run": self.name}
             try:
-                frequency = self.frequency_rule(rises, segment["switch"], segment["end"], segment["settle"],
+                frequency = self.frequency_rule(rises, segment["read"], segment["end"], segment["settle"],
                                                 self.periods)
                 result.update(f=frequency, points=1 / (frequency * self.step))
             except ShortSegment as error:
@@ -509,7 +538,7 @@ class PowerSweep(Sweep):
         for segment, result in zip(self.segments, measured):
             if result["f"] is None:
                 continue
-            first, last, _ = segment_span(rises, segment["switch"], segment["end"], segment["settle"],
+            first, last, _ = segment_span(rises, segment["read"], segment["end"], segment["settle"],
                                           self.periods)
             inside = (time >= first) & (time <= last)
             result["power"] = float(np.trapezoid(power[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
@@ -711,40 +740,45 @@ def grid_order(bands, first=()):
     return order
 
 
-def grid_codes(guesses, first=()):
+def grid_codes(guesses, first=(), timing=GRID_TIMING):
     """Sweep codes (band, fine 256, settle cycles) for the bands of guesses ({band: Hz}) in
-    grid_order, each held longer after a code that switched a cell off."""
+    grid_order, each held longer after a code that switched a cell off. timing (the start, the
+    settle cycles and the settling after an off switch) holds the bands of first, or all of them
+    when first is empty, and the grid's holds the rest."""
     codes = []
     previous = None
     for band in grid_order(guesses, first):
-        settle = GRID_SETTLE_CYCLES
+        _, cycles, off_settle_s = timing if band in first or not first else GRID_TIMING
+        settle = cycles
         if previous is not None and not band_cells(previous) <= band_cells(band):
-            settle = max(settle, math.ceil(GRID_OFF_SETTLE_S * guesses[band]))
+            settle = max(settle, math.ceil(off_settle_s * guesses[band]))
         codes.append((band, FINE_MIDDLE, settle))
         previous = band
     return codes
 
 
-def band_sweep(header, netlist, folder, name, guesses, margin=SLOW_MARGIN, points_a_cycle=None, first=()):
+def band_sweep(header, netlist, folder, name, guesses, margin=SLOW_MARGIN, points_a_cycle=None, first=(),
+               timing=GRID_TIMING, points_at_6ghz=GRID_POINTS):
     """Frequency and DCO supply power at fine 256 of each band of guesses ({band: Hz}), from one
-    stepped-code transient on the step of a 6 GHz cycle at GRID_POINTS, or with points_a_cycle
+    stepped-code transient on the step of a 6 GHz cycle at points_at_6ghz, or with points_a_cycle
     on that many points of the fastest guess, the points then marked coarse. Bands whose ring was
     slower than guessed are run once more in a transient guessed from the first. The first
-    transient holds each code for a ring down to margin of its guess, the bands of first leading.
-    Returns {band: point} and the CPU of every run."""
+    transient holds each code for a ring down to margin of its guess, the bands of first leading,
+    with the settling of timing (as grid_codes) and their first read after the start. Returns
+    {band: point} and the CPU of every run."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     if points_a_cycle is None:
-        step = 1 / (GRID_POINTS * TARGET_HZ)
+        step = 1 / (points_at_6ghz * TARGET_HZ)
     else:
         step = 1 / (points_a_cycle * max(guesses.values()))
     points, cpu = {}, 0.0
     pending = dict(guesses)
     for attempt in range(2):
-        codes = grid_codes(pending, first)
+        codes = grid_codes(pending, first, timing)
         sweep = PowerSweep(name if attempt == 0 else f"{name}_again", codes, [pending[band] for band, _, _ in codes],
-                           step, GRID_START_S, GRID_PERIODS, margin if attempt == 0 else SLOW_MARGIN,
-                           cubic=True)
+                           step, timing[0], GRID_PERIODS, margin if attempt == 0 else SLOW_MARGIN,
+                           cubic=True, read_after_start=bool(first))
         measured, seconds = run_with_retry(sweep, header, netlist, folder)
         cpu += seconds
         pending = {}
@@ -803,15 +837,57 @@ def guess_at(point, temperature, measured_at):
     return frequency / (1 + PERIOD_PER_DEGREE * (temperature - measured_at))
 
 
+def band_at(frequencies, target_hz=TARGET_HZ):
+    """The band nearest target_hz from {band: Hz}, the period taken linear in the band code between
+    the measured bands."""
+    if not frequencies:
+        raise PointError("no bands to find the band at 6 GHz in")
+    for band, frequency in frequencies.items():
+        if isinstance(band, bool) or not isinstance(band, numbers.Integral) or not 0 <= band <= BAND_TOP:
+            raise PointError(f"no band code {band!r}")
+        if isinstance(frequency, bool) or not isinstance(frequency, numbers.Real) or not frequency > 0 \
+                or not math.isfinite(frequency):
+            raise PointError(f"no frequency at band {band}: {frequency!r}")
+    bands = sorted(frequencies)
+    periods = [1 / frequencies[band] for band in bands]
+    if any(later <= earlier for earlier, later in zip(periods, periods[1:])):
+        raise PointError("the period does not grow with the band code")
+    target = 1 / target_hz
+    if not periods[0] <= target <= periods[-1]:
+        raise PointError(f"{target_hz / 1e9:g} GHz is outside bands {bands[0]} to {bands[-1]}")
+    estimate = float(np.interp(target, periods, bands))
+    return int(math.floor(estimate + 0.5))
+
+
+def path_bands(hot, cold):
+    """The ramp's path from the bands' frequencies ({band: Hz}) at its hottest and coldest
+    temperatures: PATH_MARGIN bands either side of the bands nearest 6 GHz at the two ends."""
+    ends = (band_at(hot), band_at(cold))
+    return list(range(max(min(ends) - PATH_MARGIN, 0), min(max(ends) + PATH_MARGIN, BAND_TOP) + 1))
+
+
+def interpolated_guess(points, band):
+    """A band's frequency from the measured bands ({band: point}) either side of it, the period
+    linear in the band code, or on the bank's period law beyond them."""
+    known = sorted(points)
+    if not known[0] <= band <= known[-1]:
+        return guess_from(points, band)
+    periods = [1 / points[code]["f"] for code in known]
+    return 1 / float(np.interp(band, known, periods))
+
+
 def tuning_table(header, netlist, run_dir, temperatures, fine_temperatures=None, grid_margin=GRID_FIRST_MARGIN):
     """Band and fine tuning points for the model's CornerParams.
 
     Bands at fine 256 are measured at every temperature in temperatures, the fine curve at
     fine_band at every one in fine_temperatures (default: the same list), all from stepped-code
-    transients. At the header's own temperature the grid is measured first, its codes held for a
-    ring down to grid_margin of the bank's period law, and then the bands around 6 GHz. Every
-    other temperature then takes the same bands in one transient, guessed from the own
-    temperature's, with the grid's far bands apart at the coarse step."""
+    transients. The grid is measured first at the header's own temperature, its codes held for
+    a ring down to grid_margin of the bank's period law. Every band of the ramp's path
+    (path_bands) is then measured at every temperature in one transient, guessed from the grid
+    on the period law and settled on PATH_TIMING, with the rest of the grid behind it, and the
+    far bands apart at the other temperatures. The path grows while the band nearest 6 GHz at an end
+    temperature comes within PATH_MARGIN of its end, and the bands around 6 GHz at the own
+    temperature are searched among the measured ones as grid_search finds them."""
     temperatures = [float(value) for value in temperatures]
     fine_temperatures = temperatures if fine_temperatures is None else [float(v) for v in fine_temperatures]
     if len(set(temperatures)) != len(temperatures) or len(set(fine_temperatures)) != len(fine_temperatures):
@@ -829,13 +905,13 @@ def tuning_table(header, netlist, run_dir, temperatures, fine_temperatures=None,
     points = {temperature: {} for temperature in temperatures}
     cpu = 0.0
 
-    def sweeps(temperature, name, guesses, margin, far, first=()):
+    def sweeps(temperature, name, guesses, margin, far, first=(), timing=GRID_TIMING, points_at_6ghz=GRID_POINTS):
         near = {band: hz for band, hz in guesses.items() if band not in far}
         coarse = {band: hz for band, hz in guesses.items() if band in far}
         calls = []
         if near:
             calls.append(lambda: band_sweep(headers[temperature], netlist, folders[temperature], name, near, margin,
-                                            first=first))
+                                            first=first, timing=timing, points_at_6ghz=points_at_6ghz))
         if coarse:
             calls.append(lambda: band_sweep(headers[temperature], netlist, folders[temperature], f"{name}_far",
                                             coarse, margin, FAR_POINTS))
@@ -848,9 +924,50 @@ def tuning_table(header, netlist, run_dir, temperatures, fine_temperatures=None,
             points[temperature].update(measured)
             cpu += seconds
 
-    # own temperature: the grid on the period law, then the bands around 6 GHz
+    def guess(temperature, band):
+        if points[temperature]:
+            return interpolated_guess(points[temperature], band)
+        return guess_at({"f": interpolated_guess(points[own], band)}, temperature, own)
+
+    # own temperature: the grid on the period law, on the path's step because it only steers
     guesses = {band: default_guess(band) for band in BAND_GRID}
-    measure(sweeps(own, "grid", guesses, grid_margin, {band for band, hz in guesses.items() if hz < FAR_HZ}))
+    measure(sweeps(own, "grid", guesses, grid_margin, {band for band, hz in guesses.items() if hz < FAR_HZ},
+                   points_at_6ghz=PATH_POINTS))
+    coarse = {band for band in BAND_GRID if points[own][band].get("coarse")}
+
+    # the ramp's path at every temperature, guessed from the grid, then grown on what was measured
+    # the rest of the grid follows the path on its step, the own temperature's too, so that no
+    # band of the table sits next to one read on another step. That puts bands near 12 GHz at 25
+    # points a cycle, and they only steer the band search.
+    hot, cold = max(temperatures), min(temperatures)
+    path = []
+    for round_number in range(PATH_ROUNDS + 1):
+        try:
+            if not path:
+                wanted = path_bands({band: guess_at(point, hot, own) for band, point in points[own].items()},
+                                    {band: guess_at(point, cold, own) for band, point in points[own].items()})
+            else:
+                wanted = path_bands({band: point["f"] for band, point in points[hot].items()},
+                                    {band: point["f"] for band, point in points[cold].items()})
+        except PointError as error:
+            raise PointError(f"ramp path: {error}") from None
+        new = sorted(set(wanted) - set(path))
+        if not new:
+            break
+        if round_number == PATH_ROUNDS:
+            raise PointError(f"the ramp's path still grows after {PATH_ROUNDS} sweeps: bands {new}")
+        name = "path" if not path else f"path{round_number + 1}"
+        calls = []
+        for temperature in temperatures:
+            bands = set(new)
+            if not path:
+                bands |= set(BAND_GRID) - coarse if temperature == own else set(BAND_GRID)
+            calls += sweeps(temperature, name, {band: guess(temperature, band) for band in sorted(bands)},
+                            SLOW_MARGIN, coarse - set(new), new, PATH_TIMING, PATH_POINTS)
+        measure(calls)
+        path = sorted(set(path) | set(new))
+
+    # bands around 6 GHz at the own temperature, then any of them at the other temperatures
     for round_number in range(SEARCH_LIMIT):
         try:
             fine_band, wanted = grid_search(points[own])
@@ -863,19 +980,14 @@ def tuning_table(header, netlist, run_dir, temperatures, fine_temperatures=None,
     else:
         raise PointError(f"no band brackets 6 GHz at {own:g} C after {SEARCH_LIMIT} sweeps")
     band_codes = sorted(points[own])
-
-    # other temperatures: the same bands, those still coarse at the own temperature apart
-    # the bands around 6 GHz lead, right after the start as at the own temperature, because behind
-    # the grid at tt the first of them read 0.10 to 0.13% fast, a plate still pulled up from the
-    # chain before
-    coarse = {band for band in band_codes if points[own][band].get("coarse")}
-    around = set(band_codes) - set(BAND_GRID)
     calls = []
     for temperature in temperatures:
-        if temperature != own:
-            calls += sweeps(temperature, "bands", {band: guess_at(points[own][band], temperature, own)
-                                                   for band in band_codes}, SLOW_MARGIN, coarse, around)
-    measure(calls)
+        missing = sorted(set(band_codes) - set(points[temperature]))
+        if missing:
+            calls += sweeps(temperature, "rest", {band: guess(temperature, band) for band in missing}, SLOW_MARGIN,
+                            set())
+    if calls:
+        measure(calls)
 
     # fine curve
     codes = fine_boundary_codes()
