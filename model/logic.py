@@ -257,7 +257,8 @@ class LogicTwin:
         fine_up = min(fine_int + band_step, 511)
 
         # a carry of the band bank's binary cells is never probed while the
-        # other side has room, and never teaches the step
+        # other side has room, and teaches the step only within an eighth of
+        # the step held
         band_low = self.band & 7
         if band_low == 7:
             probe_down = fine_int >= band_step or self.band == 127
@@ -266,6 +267,8 @@ class LogicTwin:
         else:
             probe_down = fine_int >= C["START_FINE"]
         unit_move = band_low != 7 if self.move_down else band_low != 0
+        near_step = abs(learned - band_step) <= band_step >> 3
+        learn_step = int((unit_move or near_step) and 1 <= learned <= 1023)
 
         nxt = {}
         run = 0
@@ -362,7 +365,7 @@ class LogicTwin:
                                    band=self.band + 1 if self.move_down else self.band - 1)
                 elif self.returning:
                     if step >= RUN_START + C["PROBE_CYCLES"] + acq:
-                        band_step_write = int(unit_move and 1 <= learned <= 1023)
+                        band_step_write = learn_step
                         nxt.update(state=TRACK, timer=0, sample=count_ref, good_windows=0,
                                    window_marked=0, dwell=0, dwell_high=0, moving=0, returning=0)
                 elif step >= RUN_START + acq:
@@ -389,7 +392,7 @@ class LogicTwin:
                     nxt["dwell"] = min(dwell_count, C["DRIFT_DWELL"])
                     if move_step > 2 * span:
                         nxt["moving"] = 0
-                        band_step_write = int(unit_move and 1 <= learned <= 1023)
+                        band_step_write = learn_step
                     else:
                         nxt["move_timer"] = move_step
                 elif dwell_count >= C["DRIFT_DWELL"]:

@@ -348,6 +348,10 @@ module okapi_sequencer
   logic       room_down;
   logic       room_up;
   logic       unit_move;
+  logic signed [11:0] step_error;
+  logic [10:0] step_error_size;
+  logic       near_step;
+  logic       learn_step;
 
   assign band_low   = band[2:0];
   assign room_down  = {1'b0, fine_int} >= band_step;
@@ -356,8 +360,14 @@ module okapi_sequencer
                     : band_low == 3'd0 ? !room_up && band != 7'd0
                     :                    fine_int >= 9'(START_FINE);
 
-  // a step is learned only from a move between two thermometer codes
-  assign unit_move = move_down ? band_low != 3'd7 : band_low != 3'd0;
+  // a step is learned from a move between two thermometer codes, and from a
+  // carry only within an eighth of the step held, so that a carry larger than
+  // a unit never teaches the moves that follow it
+  assign unit_move       = move_down ? band_low != 3'd7 : band_low != 3'd0;
+  assign step_error      = $signed({learned[10], learned}) - $signed({2'b00, band_step});
+  assign step_error_size = step_error < 0 ? 11'(-step_error) : 11'(step_error);
+  assign near_step       = step_error_size <= {4'd0, band_step[9:3]};
+  assign learn_step      = (unit_move || near_step) && learned >= 11'sd1 && learned <= 11'sd1023;
 
   always_comb begin
     state_next         = state;
@@ -533,7 +543,7 @@ module okapi_sequencer
             end
           end else if (returning) begin
             if (step >= 11'(RUN_START + PROBE_CYCLES) + acq_span) begin
-              band_step_write    = unit_move && learned >= 11'sd1 && learned <= 11'sd1023;
+              band_step_write    = learn_step;
               state_next         = STATE_TRACK;
               timer_next         = '0;
               sample_next        = count_ref;
@@ -574,7 +584,7 @@ module okapi_sequencer
             dwell_next = dwell_count > 5'(DRIFT_DWELL) ? 5'(DRIFT_DWELL) : dwell_count;
             if (move_step > 10'd2 * move_span) begin
               moving_next     = 1'b0;
-              band_step_write = unit_move && learned >= 11'sd1 && learned <= 11'sd1023;
+              band_step_write = learn_step;
             end else begin
               move_timer_next = move_step;
             end

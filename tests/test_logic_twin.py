@@ -43,6 +43,10 @@ CARRY_PS = 0.5
 CARRY_BASE_PS = 121.46
 UNIT_STEP_CODES = 100
 CARRY_STEP_CODES = 145
+# the same with carries 4.5% larger than a unit step, which the step follows
+CARRY_NEAR_PS = 0.05
+CARRY_NEAR_BASE_PS = 123.26
+CARRY_NEAR_STEP_CODES = 105
 
 CTRL_ENABLE = 1
 CTRL_MANUAL = 2
@@ -227,6 +231,12 @@ def scenarios():
             cycles=4800,
             schedule=combine(once(at_cycle(1), "GAIN_TARGET", 1000), enable()),
         ),
+        "carry_near": dict(
+            oscillator=Oscillator(base_ps=CARRY_NEAR_BASE_PS, fine_ps=1.1 / UNIT_STEP_CODES,
+                                  carry_ps=CARRY_NEAR_PS, ramp_ps=-0.0008, ramp_start=1000),
+            cycles=4800,
+            schedule=combine(once(at_cycle(1), "GAIN_TARGET", 1000), enable()),
+        ),
         "servo": dict(
             oscillator=Oscillator(),
             cycles=SERVO_FREEZE + 2300,
@@ -403,6 +413,24 @@ def covers_carry(expected):
     assert all(abs(value - CARRY_STEP_CODES) > 30 for _, value in band_step_reads(expected, tracking + 1))
 
 
+def covers_carry_near(expected):
+    states, bands = states_of(expected), column(expected, "band")
+    tracking = states.index(logic.TRACK)
+    acquiring = [bands[k] for k in range(tracking) if states[k] == logic.ACQUIRE]
+    assert acquiring[0] == 39 and 38 in acquiring and 40 not in acquiring, "probe across the carry"
+
+    # the carry move to 40 teaches its own step, the unit move to 41 the unit's again
+    moves = [k for k in range(tracking + 1, len(bands)) if bands[k] != bands[k - 1]]
+    assert [bands[k] for k in moves[:2]] == [40, 41], moves
+    reads = band_step_reads(expected, tracking + 1)
+    before = {value for cycle, value in reads if cycle < moves[0]}
+    between = [value for cycle, value in reads if moves[0] < cycle < moves[1]]
+    after = [value for cycle, value in reads if cycle > moves[1] + 100]
+    assert len(before) == 1 and abs(before.pop() - UNIT_STEP_CODES) <= 4
+    assert any(abs(value - CARRY_NEAR_STEP_CODES) <= 3 for value in between), between
+    assert after and abs(after[-1] - UNIT_STEP_CODES) <= 4, after
+
+
 def acquisitions(expected):
     """Entry row and pull-in edges of every acquisition, the pull-in before
     the band probe and the one after it added: the rest of the schedule is
@@ -508,6 +536,7 @@ COVERAGE = {
     "lock": covers_lock,
     "drift_and_loss": covers_drift_and_loss,
     "carry": covers_carry,
+    "carry_near": covers_carry_near,
     "servo": covers_servo,
     "out_of_range": covers_failure,
     "gain_failure": covers_failure,

@@ -235,9 +235,9 @@ async def boundary_above(dut):
 # temperature drift: after lock the temperature ramps at 2.5 times the tracking
 # integrator's own slew (0.6 of its slew in a long run of equal decisions) until
 # three band moves are due; every move between two thermometer codes must
-# relearn BAND_STEP to within 8 codes of the tuning's own step (a carry into
-# the binary cells teaches nothing), with no slip in the model's fcnt windows
-# or phase, and lock must stay high with lol low
+# relearn BAND_STEP to within 8 codes of the tuning's own step, and so must a
+# carry into the binary cells where it teaches the step, with no slip in the
+# model's fcnt windows or phase, and lock must stay high with lol low
 
 DRIFT_MOVES = 3
 DRIFT_SLEW_SHARE = 2.5
@@ -307,24 +307,25 @@ async def drift(dut):
     await loop.run(ramp_cycles)
 
     # moves and the step learned by each
-    moves, unit_moves, errors = 0, 0, []
-    for index in range(locked_at, len(trace["band"])):
-        if trace["band"][index] != trace["band"][index - 1]:
-            moves += 1
-            old, new = trace["band"][index - 1], trace["band"][index]
-            if (new & 7) == (0 if new > old else 7):
-                continue
-            unit_moves += 1
-            before = trace["integrator"][index - 1] >> package()["FRACTION"]
-            learned_at = first_index(trace["band_step_write"], 1, index)
-            if learned_at is None:
+    move_rows = [index for index in range(locked_at, len(trace["band"]))
+                 if trace["band"][index] != trace["band"][index - 1]]
+    moves, unit_moves, errors = len(move_rows), 0, []
+    for number, index in enumerate(move_rows):
+        old, new = trace["band"][index - 1], trace["band"][index]
+        carry = (new & 7) == (0 if new > old else 7)
+        unit_moves += int(not carry)
+        end = move_rows[number + 1] if number + 1 < len(move_rows) else len(trace["band"])
+        learned_at = first_index(trace["band_step_write"], 1, index)
+        if learned_at is None or learned_at >= end:
+            if not carry:
                 errors.append(math.inf)
-                continue
-            learned = abs((trace["integrator"][learned_at] >> package()["FRACTION"]) - before)
-            temperature = ramp(learned_at)
-            expected = abs(matching_fine(tuning, new, TARGET_HZ, temperature)
-                           - matching_fine(tuning, old, TARGET_HZ, temperature))
-            errors.append(abs(learned - expected))
+            continue
+        before = trace["integrator"][index - 1] >> package()["FRACTION"]
+        learned = abs((trace["integrator"][learned_at] >> package()["FRACTION"]) - before)
+        temperature = ramp(learned_at)
+        expected = abs(matching_fine(tuning, new, TARGET_HZ, temperature)
+                       - matching_fine(tuning, old, TARGET_HZ, temperature))
+        errors.append(abs(learned - expected))
     band_step = await loop.read("BAND_STEP")
     status = checks.status_fields(await loop.read("STATUS"))
     slips = checks.phase_slips(trace["phase_error"][locked_at:], PERIOD)
@@ -336,7 +337,7 @@ async def drift(dut):
                "band_step": band_step, "worst_step_error_codes": worst, "phase_slips": slips,
                "bad_windows": bad, "lock_drops": drops, "lol": status["lol"],
                "ramp_c": ramp(loop.cycle) - params.temp, "ramp_cycles": ramp_cycles}
-    passed = (moves >= DRIFT_MOVES and figures["relearned"] == unit_moves and worst <= DRIFT_STEP_TOLERANCE
+    passed = (moves >= DRIFT_MOVES and unit_moves <= figures["relearned"] <= moves and worst <= DRIFT_STEP_TOLERANCE
               and slips == 0 and bad == 0 and drops == 0 and status["lol"] == 0 and status["lock"] == 1)
     report("drift", passed, figures)
 
