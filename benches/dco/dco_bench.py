@@ -413,7 +413,7 @@ class EndSweep(BandSweep):
         super().__init__(*args, **kwargs)
         if len(self.codes) != 1:
             raise BenchError(f"an end sweep holds one code, not {len(self.codes)}")
-        self.segments[0]["switch"] = self.start_s
+        self.segments[0]["switch"] = self.segments[0]["read"] = self.start_s
 
 
 def end_point(header, netlist, folder, band, fine, guesses=END_GUESSES_HZ):
