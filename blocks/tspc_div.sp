@@ -127,12 +127,20 @@ Nr5n r1b b5 vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={
 Nr6 b5 hold vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ reset, b5 low so r1b is driven high
 
 * out = q1 or retimed q1, high for 1.5 of 3 clk3 cycles
-Nop1 out q1b vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ nand pull-up, drives the detector input and its wire
-Nop2 out r1b vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ nand pull-up
-Non1 out q1b o1 vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ nand stack
+Nop1 nd q1b vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ nand pull-up, drives the output buffer
+Nop2 nd r1b vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ nand pull-up
+Non1 nd q1b o1 vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ nand stack
 Non2 o1 r1b vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ nand stack
 
+* output buffer: the nand alone gave the detector a 20 ps rising edge at ss, whose
+* sampling point sat over 6 ps from the vdd/2 crossing (lock bench check at ss)
+Nu1n ob nd vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ light load on the nand
+Nu1p ob nd vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ matches nu1n
+Nu2n out ob vss vss nmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} $ drives the detector input and its wire
+Nu2p out ob vdd vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} $ matches nu2n
 * wire loads
+Cw_nd nd vss {0.15f*wire_scale*cap_scale}
+Cw_ob ob vss {0.15f*wire_scale*cap_scale}
 Cw_gp gp vss {0.15f*wire_scale*cap_scale}
 Cw_ap ap vss {0.15f*wire_scale*cap_scale}
 Cw_bp bp vss {0.15f*wire_scale*cap_scale}
