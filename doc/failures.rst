@@ -496,10 +496,29 @@ Drift moves disturbed the lanes while lock was high (open)
       probed at -40 °C across a table segment of another slope. Raising
       the tracking α 4 to 16 times for the move's second half made the
       peak 30 to 68 ps, and a longer gear 2 (64 and 96 cycles against 32)
-      gave 27.5 and 16.4 ps. The next repair is a model table measured at
-      every band the ramp visits, on one stepped transient a temperature
-      so that the steps' errors cancel, and a move whose last gear hands
-      over with the drift's code.
+      gave 27.5 and 16.4 ps.
+   5. The model bench now measures every band of the ramp's path at every
+      temperature in one chained transient, each code adding cells to the
+      one before, read 7 ns after the start and 3.5 ns after any cell
+      switched off (the first band of a transient had been averaged over
+      the start and read 200 to 400 ppm slow). Along bands 32 to 50 at tt
+      the table's unit steps came within 0.41% of a reference run with 12
+      settling cycles and 8 periods, against 6 to 8% before. The ramp at
+      tt then gave 8.65 / 9.27 ps, and at ss 13.5 / 51.0 ps, where the
+      move from band 15 to 14 after a carry loaded the step learned two
+      moves and 40 K earlier (157 codes where 149 were needed). With the
+      carries now within 2% of a unit, the sequencer learns the step from a
+      carry too when it lies within an eighth of the step held, which
+      still refuses a carry 30% larger. On the same parameters the logic
+      twin's ramp gave 8.8 / 9.6 ps at tt and 14.2 / 18.0 ps at ss. The
+      moves at ss still peak at 8 to 14 ps with the step right to 2 to 3%,
+      because gear 2's proportional step (16 times the tracking β) swings
+      the phase by several ps a cycle, while a smaller move gear pulls a
+      step error in too slowly: gear 2 held for 24, 48 and 64 cycles
+      against 32 gave 19 to 34, 13 to 15 and 13 ps at ss, and 14 to 17, 10
+      and 10 ps at tt. A move that stays within the lock window at ss needs
+      a step good to about 1% or a move gear between gears 2 and 3 entered
+      after the step error has been pulled in.
 
 Planted fault read as a crash
    With the fine bank reversed, the model bench printed the lock time at
