@@ -1039,6 +1039,64 @@ over the 3 ps limit). Without mismatch the spacing error is 0.005 ps at tt
 (first cut's converter) and 0.54 ps at ss (re-sized converter), from runs of
 the bench's deck by hand with σ set to 0.
 
+Logic implementation
+--------------------
+
+The ``flow`` bench (``benches/flow/flow_bench.py``) takes the logic through
+OpenROAD-flow-scripts on the asap7 platform, from the RTL (slang front end)
+through routing and extraction (``flow/config.mk``). Synthesis maps at the
+slow corner (``CORNER = WC``), and the flow repairs at the slow and the fast
+corner (the platform's WC and BC NLDM lists). The constraints
+(``flow/constraint.sdc``) are in ps and fF:
+
+.. list-table:: Clocks and crossings
+   :header-rows: 1
+
+   * - Clock or path
+     - Constraint
+   * - ``ref_clk``
+     - 4000 ps (250 MHz), derate 0.95 early and 1.05 late
+   * - ``fcnt``
+     - 666.7 ps (1.5 GHz), derate 0.95 early and 1.05 late
+   * - Gray count and counter reset between the domains
+     - ``set_max_delay 666.7 -ignore_clock_latency`` each way, hold not
+       timed across the crossing
+   * - Inputs and outputs
+     - delays against ``ref_clk``
+
+Synthesis keeps the adders out of the kit's full-adder cells and maps for
+1500 ps, because the loop filter has a half-cycle path from the falling
+edge of ``ref_clk`` that the ripple chains of the full-adder cells missed by
+340 to 400 ps at the slow corner. After synthesis the bench times the
+netlist in OpenSTA with ideal clocks and no wires, and stops the flow where
+the worst setup slack of the ``ref_clk`` or ``fcnt`` paths lies below a
+quarter of the ``fcnt`` period (-167 ps), printing that stage's slacks and no
+violation count. The design itself had +109 ps (``fcnt``) and +160 ps
+(``ref_clk``) there at the slow corner, and lost 29 to 109 ps to the later
+stages. The flow holds 6,570 instances (762 µm² of movable cell area).
+
+.. list-table:: Routed logic (``signoff sim signoff/pll.toml flow`` on commit fe78a0a)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Result
+   * - ``drc_violations``
+     - 0
+     - 0
+   * - ``slow_slack_ns`` (worst of setup and hold)
+     - at least 0
+     - 0.0435 (hold 43.5 ps, setup 50.8 ps)
+   * - ``fast_slack_ns``
+     - at least 0
+     - 0.0183 (hold 18.3 ps, setup 387 ps)
+
+The flow took 2,025 s of CPU on two threads (detailed routing 1,533 s).
+With the clock periods written in ns (the ``sdc_units`` fault) the flow
+stops after synthesis at -2.07 ns (slow) and -1.23 ns (fast), and
+``flow_slack_slow`` fails. ``doc/plots/logic_layout.png`` is drawn from the
+routed GDS by ``benches/flow/plot_layout.py``.
+
 Power
 -----
 
@@ -1047,11 +1105,13 @@ on transistors at the code nearest 6 GHz, wired as ``pll_top`` but with
 every block instance on its own supply source, and averages each supply over
 three divider cycles after 10 ns (the detector over three reference cycles).
 The codes are held by kit inverters, so the loop is open. The logic's power
-is OpenSTA's estimate on the Yosys netlist mapped to the kit's RVT TT cells,
-at 250 MHz on the reference clock and 1.5 GHz on ``fcnt``, with the activity
-of 256 locked reference cycles dumped from an Icarus run of that netlist
-(``tb/power``). The estimate counts pin capacitance only, because the logic
-is not placed yet.
+is OpenSTA's on the routed netlist of the ``flow`` bench with its extracted
+parasitics, at 250 MHz on the reference clock and 1.5 GHz on ``fcnt``, with
+the activity of 256 locked reference cycles dumped from an Icarus run of
+that netlist (``tb/power``), which must lock at the same cycle as the RTL.
+The routed logic took 0.516 mW against 0.327 mW estimated before on the
+Yosys netlist with pin capacitance only; the clock tree is 30% of it
+(``signoff sim signoff/pll.toml power --corner tt`` on commit d2e370d).
 
 .. list-table:: Power at tt, wire scale 1 / 2 (clean-clone CI run of commit 32dd58b)
    :header-rows: 1
@@ -1637,9 +1697,9 @@ above. A row that is not met stands in ``signoff/pending`` with its reason.
        bench, CI run of commit 77877ab)
    * - ``power``
      - met at tt, wire scales 1 and 2 (analog blocks on transistors, logic
-       estimated by OpenSTA on the Yosys netlist, ``power`` bench)
+       by OpenSTA on the routed netlist, ``power`` bench)
    * - ``flow_violations``, ``flow_slack_slow``, ``flow_slack_fast``
-     - not built: the logic has no OpenROAD flow yet
+     - met (``flow`` bench, see Logic implementation)
 
 Every transistor figure of this revision has the source and drain junctions
 of every device (see Junctions), except the whole transistor settling of

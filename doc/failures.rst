@@ -520,6 +520,40 @@ Drift moves disturbed the lanes while lock was high (open)
       a step good to about 1% or a move gear between gears 2 and 3 entered
       after the step error has been pulled in.
 
+Lock check at ss failed on the divider's slow edge
+   After the band bank's change the ``lock`` bench's start at ss lay above
+   6 GHz (+0.73 MHz), and its transistor check gave ``locked = 0``: the
+   detector said late for every cycle while the divider led by up to 6.3 ps
+   at its vdd/2 crossing, and the code moved the wrong way. The behavioural
+   top's settling run, with the same detector, flipped at about 3 ps. The
+   feedback divider's output nand gave a 20 ps rising edge (20 to 80%) at
+   ss against 7.7 ps from the behavioural top's inverters, so the detector
+   sampled it well past the crossing that the bench measures. Starts below
+   6 GHz, as at tt, had hidden it. The divider now drives its output
+   through two inverters (nfin 2 and 4), with a 10.7 ps rising edge at ss,
+   and the check at ss passed (no wrong decision, ``signoff sim
+   signoff/pll.toml lock --corner ss`` on commit 8ebf9b3).
+
+Planted units fault ground through timing repair
+   With the clock periods written in ns (the ``sdc_units`` fault), every
+   path failed by about 2 ns and the flow's repair at the clock tree ran
+   more than 900 iterations on 1,110 failing endpoints; it was stopped after
+   115 minutes. The ``flow`` bench now times the synthesised netlist first
+   and stops where the slack is beyond repair (48 s of CPU for the fault).
+
+Loop filter's half-cycle path missed at the slow corner
+   The first routed flow missed setup by 340 to 400 ps at the slow corner on
+   the loop filter's path from the falling edge of ``ref_clk`` (2000 ps),
+   because the flow maps adders to the kit's full-adder cells, which make
+   ripple chains. Synthesis now leaves adders to Yosys and ABC and maps for
+   1500 ps.
+
+Band table's first code read over the start
+   The model bench's stepped band transients averaged their first code over
+   the ring's start, and read it 200 to 400 ppm slow; at tt that band (41)
+   sat 0.1 ps of period off its neighbours and made the unit steps of the
+   table differ by up to 8%. The first code is now read after the start.
+
 Planted fault read as a crash
    With the fine bank reversed, the model bench printed the lock time at
    its 10 µs horizon and then exited 1 because no fine code gives 6 GHz.

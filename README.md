@@ -175,6 +175,7 @@ which CI prints.
 | `make dco-bench CORNER=tt` | the `dco` sign-off bench at one corner, both temperature ends and wire scales (`signoff sim`) |
 | `make phases CORNER=tt` | the `phases` bench over 16 mismatch seeds at one corner, both wire scales (`signoff sim`) |
 | `make power` | the `power` bench at tt, both wire scales (`signoff sim`) |
+| `make flow` | the logic through OpenROAD-flow-scripts on asap7, its violations and slacks (`signoff sim`) |
 | `make crossings` | each block's shortest bench at the four corner crossings, outside CI |
 | `make junctions` | the junction geometry on every netlist, and its capacitance on one device |
 | `make signoff` | `signoff run signoff/pll.toml`, every check at every corner |
