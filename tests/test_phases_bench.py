@@ -309,3 +309,22 @@ def test_period_estimate():
         phases.period_estimate({30: ring(40), 40: ring(30)})
     with pytest.raises(phases.BenchError):
         phases.period_estimate({})
+
+
+@pytest.mark.parametrize("slow", [1.0, 1.0026, 1.015])
+def test_a_slow_deck_keeps_its_last_rise(slow):
+    # every lane rises just before the settling ends, so its third rise after it comes three
+    # periods later; with a lane period of 334.2 ps (seed 5 at tt) a run of three nominal lane
+    # periods ended before it
+    period = phases.LANE_PERIOD * slow
+    time = np.arange(0.0, phases.stop_time(), STEP)
+    result = {"time": time}
+    for lane in range(4):
+        rises = phases.SETTLE - 1e-12 + period * np.arange(-4, 6)
+        wave = 2 * square(time, rises, period / 2, ramp=5e-12) - 1
+        result[f"v(lane{lane}p)"] = 0.45 + 0.075 * wave
+        result[f"v(lane{lane}n)"] = 0.45 - 0.075 * wave
+    _, _, rises = phases.lane_cycles(result, phases.SETTLE)
+    assert len(rises) >= phases.MIN_CYCLES + 1
+    last = phases.SETTLE - 1e-12 + (phases.MIN_CYCLES + 1) * period
+    assert (last > phases.SETTLE + (phases.MIN_CYCLES + 1) * phases.LANE_PERIOD) == (slow > 1.001)

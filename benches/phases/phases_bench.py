@@ -356,7 +356,8 @@ def code_drivers(name, code, width):
 
 
 def stop_time():
-    return SETTLE + (MIN_CYCLES + 1) * LANE_PERIOD
+    # a deck up to PERIOD_TOLERANCE slow must still give lane 3 its last rise
+    return SETTLE + (MIN_CYCLES + 1) * LANE_PERIOD * (1 + PERIOD_TOLERANCE)
 
 
 def write_seed(folder, header, netlist_text, kit_text, band, fine, seed):
