@@ -245,10 +245,17 @@ Six equal decisions in a row during that span widen the move to gear 1
 until the next reversal, because a step several codes off would otherwise
 run the phase away at a few ps a cycle. Each move between two thermometer
 codes writes BAND_STEP again with the integrator's settled change, twice DRIFT
-cycles after it. A move across a carry writes nothing, so the register keeps
-the unit step. The band bank's binary cells are sized so that a carry steps
-as one unit, within 2% at tt, ss and ff in stepped sweeps of the bands on
-transistors.
+cycles after it. A move across a carry writes it only when the change lies
+within an eighth of the step held, so that a carry much larger than a unit
+never teaches the moves after it. The band bank's binary cells are sized so
+that a carry steps as one unit, within 2% at tt, ss and ff in stepped sweeps
+of the bands on transistors, so every move of the temperature ramp relearns
+the step as the step in codes drifts with temperature (about 2.5% a move at
+ss). The largest phase error while ``lock`` is high in the -40 to 125 °C ramp
+is 7.7 to 24.6 ps over the corners and wire scales (model, clean-clone CI
+run of commit 94603ef), over the 10 ps lock window: with its step right to 2
+to 3%, a move in gear 2 still peaks at 8 to 14 ps at ss (design failures,
+Drift moves disturbed the lanes while lock was high).
 
 The gears share one proportional path (β, 8 fractional bits of a fine code)
 and one integrator (α, 14 fractional bits). The counted β is
@@ -910,7 +917,7 @@ wire scale 1 (367%) in the clean-clone CI run of commit cb9ec88 read 156%
 and 381% on the common step, and single transients through those pairs at
 200 points a 6 GHz cycle gave 155.7% and 382.6% (runs by hand).
 
-.. list-table:: DCO on transistors, ``dco`` bench (clean-clone CI run of commit 77877ab)
+.. list-table:: DCO on transistors, ``dco`` bench (clean-clone CI run of commit 94603ef)
    :header-rows: 1
 
    * - Corner, temperature
@@ -918,49 +925,48 @@ and 381% on the common step, and single transients through those pairs at
      - ``fmax_ghz`` (at least 7.0)
      - ``overlap_pct`` (at least 0)
    * - tt -40 °C
-     - 2.794 / 2.793
-     - 11.91 / 11.81
-     - 193 / 148
+     - 2.966 / 2.966
+     - 13.55 / 12.29
+     - 305 / 324
    * - tt 125 °C
-     - 2.412 / 2.412
-     - 10.10 / 10.02
-     - 228 / 177
+     - 2.561 / 2.561
+     - 11.45 / 10.41
+     - 354 / 379
    * - ss -40 °C
-     - 1.825 / 1.825
-     - 9.067 / 8.972
-     - 115 / 82
+     - 1.943 / 1.943
+     - 10.62 / 9.40
+     - 190 / 203
    * - ss 125 °C
-     - 1.580 / 1.580
-     - 7.705 / 7.627
-     - 142 / 104
+     - 1.683 / 1.683
+     - 8.98 / 7.98
+     - 226 / 243
    * - ff -40 °C
-     - 4.265 / 4.265
-     - 15.11 / 15.01
-     - 348 / 277
+     - 4.506 / 4.506
+     - 16.69 / 15.51
+     - 565 / 554
    * - ff 125 °C
-     - 3.672 / 3.672
-     - 12.82 / 12.74
-     - 392 / 311
+     - 3.880 / 3.880
+     - 14.13 / 13.16
+     - 595 / 631
 
 ``dco_low_end``, ``dco_high_end`` and ``band_overlap`` are met at all twelve
 points. The smallest margins are the top of the range at ss and 125 °C
-(7.63 GHz at wire scale 2, 9% over the limit) and the overlap at ss and
--40 °C with doubled wire loads (82% of a step). Doubling the wire loads
-costs 22 to 29% of overlap everywhere. The smallest overlap sits at a binary
-carry of the band code, where the step is larger than elsewhere. No pair out
-of order was found. Each job took 158 to 221 s of CPU in the CI run. With
-the junctions on every device the ring's fixed load was cut from 74 to 48 fF
-a node to hold the slow corner's top (7.64 GHz before, at wire scale 2), and
-the top at tt and ff fell by 2 to 5%, since the cut was chosen for the
-slow corner. These figures are read from runs that
-start the ring with the supply, while its off band plates still settle,
-about 0.2% of frequency low (design failures, Point runs read the ring
-before its plates settle).
+(7.98 GHz at wire scale 2, 14% over the limit) and the bottom at ff and
+-40 °C (4.51 GHz, 10% under it). No pair out of order was found. Each job
+took 95 to 224 s of CPU in that run. The band bank's binary plates now
+carry wire load in proportion to their units and are trimmed 0.8 to 1.0%
+under their unit count, so that a carry steps as one unit: in stepped
+sweeps by hand at tt and 25 °C, ss and 125 °C at wire scale 2, and ff and
+-40 °C, the carries came within 2% of a unit step, against 30 to 70% larger
+before. The ring's fixed load went from 48 to 10 fF a node with it, which
+moved both range ends out (7.63 to 7.98 GHz at ss, 125 °C and wire scale 2)
+and the lock band at tt from 35 to 42, and doubled every overlap, which now
+sits well clear of its limit at every point (190% of a step at least).
 
 With the band bank's top capacitor written at half weight (the
-``band_weight`` fault), the bench at tt, 125 °C and wire scale 1 finds band
-64 at 5.45 to 5.77 GHz above band 63 at 3.93 to 4.11 GHz, and prints an
-overlap of -100%.
+``band_weight`` fault), the bench at tt, 125 °C and wire scale 1 finds a
+band pair out of order and prints an overlap of -100% (clean-clone CI run
+of commit 94603ef).
 
 Lane phases under mismatch
 --------------------------
@@ -1075,7 +1081,7 @@ violation count. The design itself had +109 ps (``fcnt``) and +160 ps
 (``ref_clk``) there at the slow corner, and lost 29 to 109 ps to the later
 stages. The flow holds 6,570 instances (762 µm² of movable cell area).
 
-.. list-table:: Routed logic (``signoff sim signoff/pll.toml flow`` on commit fe78a0a)
+.. list-table:: Routed logic (clean-clone CI run of commit 94603ef)
    :header-rows: 1
 
    * - Figure
@@ -1086,15 +1092,19 @@ stages. The flow holds 6,570 instances (762 µm² of movable cell area).
      - 0
    * - ``slow_slack_ns`` (worst of setup and hold)
      - at least 0
-     - 0.0435 (hold 43.5 ps, setup 50.8 ps)
+     - 0.0553
    * - ``fast_slack_ns``
      - at least 0
-     - 0.0183 (hold 18.3 ps, setup 387 ps)
+     - 0.0177
 
-The flow took 2,025 s of CPU on two threads (detailed routing 1,533 s).
+The flow took 1,767 s of CPU on two threads and 990 s of wall in that run
+(2,025 s by hand on commit fe78a0a, detailed routing 1,533 s of it; the
+setup and hold split there was 50.8 and 43.5 ps at the slow corner and 387
+and 18.3 ps at the fast one).
 With the clock periods written in ns (the ``sdc_units`` fault) the flow
-stops after synthesis at -2.07 ns (slow) and -1.23 ns (fast), and
-``flow_slack_slow`` fails. ``doc/plots/logic_layout.png`` is drawn from the
+stops after synthesis at -2.07 ns (slow) and -1.23 ns (fast) by hand, and
+-2.11 ns in the clean-clone CI run of commit 94603ef, where
+``flow_slack_slow`` caught the fault. ``doc/plots/logic_layout.png`` is drawn from the
 routed GDS by ``benches/flow/plot_layout.py``.
 
 Power
@@ -1111,9 +1121,10 @@ the activity of 256 locked reference cycles dumped from an Icarus run of
 that netlist (``tb/power``), which must lock at the same cycle as the RTL.
 The routed logic took 0.516 mW against 0.327 mW estimated before on the
 Yosys netlist with pin capacitance only; the clock tree is 30% of it
-(``signoff sim signoff/pll.toml power --corner tt`` on commit d2e370d).
+(``signoff sim signoff/pll.toml power --corner tt`` on commit d2e370d; 0.522 mW
+in the clean-clone CI run of commit 94603ef).
 
-.. list-table:: Power at tt, wire scale 1 / 2 (clean-clone CI run of commit 32dd58b)
+.. list-table:: Power at tt, wire scale 1 / 2 (clean-clone CI run of commit 94603ef)
    :header-rows: 1
 
    * - Block
@@ -1124,7 +1135,7 @@ Yosys netlist with pin capacitance only; the clock tree is 30% of it
      - 0.420 / 0.420 mW (over its budget)
    * - ``dco``
      - 4.0 mW
-     - 3.083 / 3.083 mW
+     - 3.093 / 3.086 mW
    * - ``c2d``
      - 1.0 mW
      - 0.149 / 0.158 mW
@@ -1136,31 +1147,26 @@ Yosys netlist with pin capacitance only; the clock tree is 30% of it
      - 0.790 / 0.790 mW
    * - ``tspc_div``
      - 1.0 mW
-     - 0.017 / 0.021 mW
+     - 0.017 / 0.022 mW
    * - ``bbpd``
      - 0.2 mW
      - 0.0009 / 0.0011 mW
-   * - logic (estimate)
+   * - logic (routed netlist)
      - 1.5 mW
-     - 0.329 / 0.329 mW
+     - 0.522 / 0.522 mW
    * - total (``power.total_mw``)
      - at most 20 mW
-     - 5.12 / 5.13 mW
+     - 5.32 / 5.33 mW
 
-The ``power`` row is met with 15 mW to spare. The bias block takes 0.42 mW
+The ``power`` row is met with 14.7 mW to spare. The bias block takes 0.42 mW
 against its 0.3 mW line of the architecture's budget: its core runs at four
 times the first cut's current on stacked devices, so that threshold
 mismatch no longer starves it (Design failures, Bias core starved by
 mismatch); the other lines leave 11 mW of the budget unused. The logic's
-line and the total are those of the clean-clone CI run of commit de6722c,
-whose larger sequencer (the band probe and the move gears) raised the
-logic's estimate from 0.323 mW. Each job took
-174 s of CPU in the clean-clone CI run of commit 32dd58b, whose analog
-lines are those of the run of commit 77877ab to the last digit given, since
-the blocks did not change. The junctions raised the total by
-0.03 mW (5.00 / 5.01 mW in the run of commit 2b8e798), mostly in ``c2d``,
-and the gain servo's registers and dither raised the logic's estimate from
-0.245 to 0.323 mW.
+line comes from OpenSTA on the routed netlist with its extracted parasitics
+(0.329 mW estimated before on the Yosys netlist with pin capacitance only).
+The job that ran first built the routed logic for both (1,986 s of CPU,
+1,767 s of it the flow), and the other took 204 s.
 
 Random jitter and phase noise
 -----------------------------

@@ -346,19 +346,22 @@ runs to CI.
        as a model figure with a project row.
      - Built, row not met (pending ``pll:spec:ramp_peak_error``). Before
        lock the sequencer acquires in the neighbouring band and returns,
-       and writes BAND_STEP from the two settled codes; a move runs gear 2,
-       widened to gear 1 after six equal decisions, and relearns the step
-       (twin and RTL bit-exact, ``tests/test_logic_twin.py``; gear sequence
-       in the logic bench's ``gears_default`` and ``gears_written``; drift
-       case). The project row ``ramp_peak_error`` holds
-       ``model.ramp_peak_error_ps`` at 10 ps; the clean-clone CI run of
-       commit de6722c gave 13.0 to 343 ps over the corners and wire scales
-       (117 to 137 ps before), with the lock time at 3.74 to 3.78 µs. The
-       remaining misses come from the band bank's binary carries (30 to 55%
-       of a unit step on transistors, and a probe across one at ff, wire
-       scale 2) and from the temperature change of the step in codes
-       between the probe and the first move, with three attempts in the
-       design failures (Drift moves disturbed the lanes while lock was high).
+       and writes BAND_STEP from the two settled codes, avoiding a carry
+       into the binary cells while the other side has room; a move runs
+       gear 2, widened to gear 1 after six equal decisions, and relearns
+       the step, from a carry only within an eighth of the step held (twin
+       and RTL bit-exact, ``tests/test_logic_twin.py`` with the ``carry``
+       and ``carry_near`` cases; gear sequence in the logic bench's
+       ``gears_default`` and ``gears_written``; drift case). The band
+       bank's binary plates were re-sized so that a carry steps as one unit
+       (within 2% on transistors, 30 to 70% larger before), and the model
+       bench measures every band of the ramp's path. The project row
+       ``ramp_peak_error`` holds ``model.ramp_peak_error_ps`` at 10 ps; the
+       clean-clone CI run of commit 94603ef gave 7.7 to 24.6 ps over the
+       corners and wire scales (117 to 137 ps before the repairs), with the
+       lock time at 3.76 to 3.79 µs. Five attempts are in the design
+       failures (Drift moves disturbed the lanes while lock was high); the
+       remaining miss is gear 2's own swing with a step right to 2 to 3%.
    * - K4
      - The tracking gain is quantised in 25 to 33% steps, and the spread
        count moves β between 3 and 4 with the start phase alone.

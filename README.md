@@ -60,7 +60,7 @@ gears with it. Every open item stands in `signoff/pending` with its reason.
 
 ## Results
 
-Figures come from the clean-clone CI run of commit de6722c (`signoff run`),
+Figures come from the clean-clone CI run of commit 94603ef (`signoff run`),
 each bench on transistors at the corner and the wire scale, with source and
 drain junctions on every device, and the model on block parameters measured
 the same way. Each cell gives wire scale 1 / wire scale 2, and the worst of
@@ -69,64 +69,63 @@ simulated sensitivities.
 
 | Figure | Limit | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-| DCO lowest frequency, worst of -40 and 125 °C, GHz | at most 5.0 | 2.794 / 2.793 | 1.825 / 1.825 | 4.265 / 4.265 |
-| DCO highest frequency, worst of -40 and 125 °C, GHz | at least 7.0 | 10.10 / 10.02 | 7.70 / 7.63 | 12.82 / 12.74 |
-| smallest band overlap in 5 to 7 GHz, % of a step | at least 0 | 193 / 148 | 115 / 82 | 348 / 277 |
-| lane spacing error, worst of 16 seeds, ps | at most 3.0 | 2.29 / 2.33 | 2.65 / 2.67 | 2.27 / 2.18 |
-| lane swing spread, worst of 16 seeds, % | at most 10 | 0.23 / 0.26 | 0.76 / 0.79 | 0.33 / 0.34 |
-| power, mW | at most 20 | 5.12 / 5.13 | – / – | – / – |
-| tracking bandwidth, MHz | 5 to 10 | 7.62 / 7.74 | 7.81 / 7.67 | 7.84 / 7.67 |
-| jitter peaking, dB | at most 1.0 | 0.72 / 0.79 | 0.75 / 0.79 | 0.68 / 0.69 |
-| lock time from reset, worst of 200 runs, µs | at most 4.0 | 3.78 / 3.78 | 3.77 / 3.77 | 3.74 / 3.74 |
-| random jitter 10 kHz to 100 MHz, ps (estimate) | at most 4.0 | – / – | 0.98 / 0.95 | – / – |
+| DCO lowest frequency, worst of -40 and 125 °C, GHz | at most 5.0 | 2.966 / 2.966 | 1.943 / 1.943 | 4.506 / 4.506 |
+| DCO highest frequency, worst of -40 and 125 °C, GHz | at least 7.0 | 11.45 / 10.41 | 8.98 / 7.98 | 14.13 / 13.16 |
+| smallest band overlap in 5 to 7 GHz, % of a step | at least 0 | 305 / 324 | 190 / 203 | 565 / 554 |
+| lane spacing error, worst of 16 seeds, ps | at most 3.0 | 2.32 / 2.32 | 2.67 / 2.70 | 2.03 / 2.29 |
+| lane swing spread, worst of 16 seeds, % | at most 10 | 0.35 / 0.27 | 0.78 / 0.79 | 0.40 / 0.22 |
+| power, mW | at most 20 | – / – | – / – | – / – |
+| tracking bandwidth, MHz | 5 to 10 | 7.87 / 7.88 | 7.25 / 7.70 | 7.82 / 7.90 |
+| jitter peaking, dB | at most 1.0 | 0.83 / 0.68 | 0.74 / 0.89 | 0.68 / 0.67 |
+| lock time from reset, worst of 200 runs, µs | at most 4.0 | 3.78 / 3.79 | 3.78 / 3.78 | 3.76 / 3.76 |
+| random jitter 10 kHz to 100 MHz, ps (estimate) | at most 4.0 | – / – | 1.00 / 0.99 | – / – |
 | cycle slips in the -40 to 125 °C ramp | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| largest phase error with `lock` high in the ramp, ps (project row) | at most 10 | 28.1 / 42.0 | 67.8 / 13.0 | 66.7 / 343 |
-| smallest fine step, mean steps | at least 0.25 | 0.92 / 0.93 | 0.96 / 0.98 | 0.91 / 0.91 |
-| reference spur, dBc (stretch) | at most -35 | -167 / -173 | -179 / -160 | -164 / -179 |
+| largest phase error with `lock` high in the ramp, ps (project row) | at most 10 | 15.6 / 13.1 | 10.6 / 24.6 | 17.2 / 7.7 |
+| smallest fine step, mean steps | at least 0.25 | 0.91 / 0.93 | 0.95 / 0.98 | 0.91 / 0.91 |
+| reference spur, dBc (stretch) | at most -35 | -164 / -165 | -191 / -167 | -164 / -167 |
 
-Every row above is met but the ramp's phase error, which is pending. The bandwidth and peaking come from the jitter
-transfer summed over 8 seeds, with the gain servo settled from the counted
-gain; the seeds' own bandwidths spread by 0.7 to 1.4 MHz (datasheet, Loop
-model). With every noise input halved or doubled the bandwidth stays within
-7.4 to 8.2 MHz and the peaking under 1 dB at every corner (`make
-model-noise`, on commit 32dd58b). The band probe added 0.08 µs to the lock
-time, which leaves 0.22 µs of margin in the model and 0.08 µs in the logic
-bench's eight start phases (3.92 µs), and the start wait was cut from 32 to
-16 cycles to pay for it. The DCO and lane rows are those of the run of
-commit 32dd58b to the last digit, since the blocks did not change, and the
-power rose by 0.01 mW with the logic's larger sequencer. The logic
-bench passes 21 of 21 cases with 0 failures, and the reset bench gives 0
-unknown outputs after reset.
+Every row above is met but the ramp's phase error, which is pending. The
+bandwidth and peaking come from the jitter transfer summed over 8 seeds,
+with the gain servo settled from the counted gain (datasheet, Loop model).
+With every noise input halved or doubled the bandwidth stayed within 7.4 to
+8.2 MHz and the peaking under 1 dB at every corner (`make model-noise`, on
+commit 32dd58b, before the band bank's change). The DCO rows moved with the
+band bank's change (binary plates trimmed so that a carry steps as one unit,
+fixed load 48 to 10 fF a node): the top of the range at ss, 125 °C and wire
+scale 2 is 7.98 GHz, 14% over the limit, and the bottom at ff and -40 °C
+4.51 GHz. The logic bench passes 21 of 21 cases with 0 failures, and the
+reset bench gives 0 unknown outputs after reset. The logic goes through the
+stock OpenROAD flow on asap7 with 0 routing violations and 43.5 ps (slow)
+and 18.3 ps (fast) of worst slack (datasheet, Logic implementation).
 
-Drift moves now run gear 2 with a band step measured before lock, and most
-moves stay within 5 to 11 ps, but the largest phase error while `lock` is
-high in the -40 to 125 °C ramp is 13 to 343 ps (`model.ramp_peak_error_ps`,
-117 to 137 ps before) against the 10 ps lock window, so that row is
-pending. The misses are moves across the band bank's binary carries, which
-are 30 to 55% larger than a unit step on transistors, and at ff and wire
-scale 2 the probe itself crossed a carry (bands 79 to 80) and learned 115
-codes against a unit step of 70 to 74. Probing and relearning only across
-thermometer steps is the next repair of the logic, and binary cells whose
-off plates scale with their units that of the band bank (design failures,
-Drift moves disturbed the lanes while lock was high).
+Drift moves run gear 2 with a band step learned before lock and at every
+move, carries now step as one unit on transistors, and the model's table
+measures every band that the ramp visits. The largest phase error while
+`lock` is high in the -40 to 125 °C ramp is 7.7 to 24.6 ps
+(`model.ramp_peak_error_ps`, 117 to 137 ps before the repairs) against the
+10 ps lock window, so that row stays pending after five recorded attempts
+(design failures, Drift moves disturbed the lanes while lock was high).
+With its step right to 2 to 3%, a move still peaks at 8 to 14 ps at ss,
+because gear 2's proportional step swings the phase by several ps a cycle.
 
 The `lock` bench runs the two-run form in CI, since the whole settling on
 transistors takes 41 to 54 minutes of CPU a corner. In the clean-clone CI
-run of commit de6722c both runs use the β and α that the logic counts on the
-bench's own fine law (66, 58 and 72 in 1/256 of a code at tt, ss and ff,
-servo held), and start from zero phase error 0.68, 0.75 and 0.68 MHz below
-6 GHz (4.0, 4.5 and 4.0 proportional steps). The settling run (behavioural
-oscillator and dividers, transistor detector) peaks at 13.15, 16.34 and
-14.20 ps after the start cycle, settles into the ±10 ps window in 356, 852
-and 400 ns, and holds 56, 98 and 58 cycles beyond the 64 needed. The ten
-cycles on transistors give six `fcnt` edges in every cycle, stay within
-0.29, 0.39 and 0.34 ps of the settling run (tolerance about 2 ps), and move
-the code against the step by 0.17, 0.24 and 0.32 codes. The model from the
-same start settles within 1.4% and peaks within 2.0% of the settling run
-(limits 20%), and follows the transistor cycles within 0.05, 0.06 and 0.38
-ps rms. With every block on transistors for the whole settling (`make
-lock-full`, run by CI on commit f594bcb at the earlier fixed gain of 2
-codes and a 20 ps start), the loop settled in 100, 84 and 108 ns.
+run of commit 94603ef both runs use the β and α that the logic counts on the
+bench's own fine law (66, 56 and 74 in 1/256 of a code at tt, ss and ff,
+servo held), and start from zero phase error 0.70 MHz below, 0.73 MHz above
+and 0.80 MHz below 6 GHz (4.0, 4.25 and 4.5 proportional steps). The
+settling run (behavioural oscillator and dividers, transistor detector)
+peaks at 12.9, 17.2 and 23.4 ps after the start cycle, settles into the
+±10 ps window in 348, 452 and 1000 ns, and holds 55, 62 and 96 cycles beyond
+the 64 needed. The ten cycles on transistors give six `fcnt` edges in every
+cycle, stay within 0.22, 0.56 and 0.50 ps of the settling run, take no
+decision against the error's sign beyond 3 ps, and move the code against the
+step by 0.25, 0.04 and 0.37 codes. The model from the same start settles
+within 1.8% and peaks within 1.7% of the settling run (limits 20%), and
+follows the transistor cycles within 0.08, 0.42 and 0.21 ps rms. With every
+block on transistors for the whole settling (`make lock-full`, run by CI on
+commit f594bcb at the earlier fixed gain of 2 codes and a 20 ps start), the
+loop settled in 100, 84 and 108 ns.
 
 ![lock at tt](doc/plots/lock_tt.png)
 
@@ -134,12 +133,12 @@ codes and a 20 ps start), the loop settled in 100, 84 and 108 ns.
 
 The tuning plots (`doc/plots/tuning_*.png`) are drawn by
 `benches/model/plot.py` from the model bench's parameter files at wire
-scale 1 from the clean-clone CI run of commit 77877ab, the lock plot by
-`benches/lock/plot.py` from the lock bench's `cycles.csv` at tt of the
-clean-clone CI run of commit de6722c, and
-the phase noise plot by `benches/noise/plot.py` from that of commit
-32dd58b. The block figures, the logic's
-ports and registers and each figure's run are in the datasheet
+scale 1, and the lock plot by `benches/lock/plot.py` from the lock bench's
+`cycles.csv` at tt, both from the clean-clone CI run of commit 94603ef; the
+phase noise plot by `benches/noise/plot.py` from that of commit 32dd58b, and
+the routed logic (`doc/plots/logic_layout.png`) by
+`benches/flow/plot_layout.py` from the flow's GDS. The block figures, the
+logic's ports and registers and each figure's run are in the datasheet
 (`doc/datasheet.rst`).
 
 With a step cap of 50 points a DCO cycle, the kit's BSIM-CMG cards
@@ -182,37 +181,42 @@ which CI prints.
 
 ## CI time and CPU
 
-`time bash .ci/run` on a clean clone of commit de6722c, with an empty HOME
-and a copy of the shared documents beside it, on 8 cores, took 46 min 47 s
-of wall and 266.5 minutes of CPU (264.8 user and 1.7 system), 4.44
-CPU-hours, and ended SIGNOFF OPEN with 21 of the 25 specification items
-met, everything else on `signoff/pending`, and the three planted faults
-caught (398 s of wall). The tests gave 752 passed and 1 expected failure in
-69 s, and the benches took 2336 s of wall. That is over the aim of 30
-minutes and 3 CPU-hours. On a machine of 2 cores the run would take about
-its CPU time divided by two, 133 minutes, over the 120 minutes after which
-a landing is refused (pending `ci_budget`).
+`time bash .ci/run` on a clean clone of commit 94603ef, with an empty HOME
+and a copy of the shared documents beside it, on 8 cores, took 42 min 34 s
+of wall and 245.2 minutes of CPU (243.2 user and 2.0 system), 4.09
+CPU-hours, and ended SIGNOFF OPEN with 24 of the 25 specification items
+met, the ramp's phase error on `signoff/pending`, and the four planted
+faults caught (390 s of wall). The tests gave 932 passed and 1 expected
+failure in 68 s, and the benches took 2092 s of wall. That is over the aim
+of 30 minutes and 3 CPU-hours. On a machine of 2 cores the run would take
+about its CPU time divided by two, 123 minutes, over the 120 minutes after
+which a landing is refused (pending `ci_budget`). The run before it, of
+commit d5c3b34, took 51 min 24 s and 4.93 CPU-hours on the same machine
+and failed on a bug in the `phases` bench's run length; it differs from
+this one by that fix and the order of the benches in `signoff/pll.toml`,
+and the cause of the rest of the difference was not looked into.
 
 CPU of each job, from the benches' own figures in the run's logs:
 
 | Bench | Jobs | CPU a job, s | Parts |
 | --- | --- | --- | --- |
-| `dco` | 12 | 216 to 289 | |
-| `phases` | 6 | 279 to 348 | |
-| `model` | 6 | 665 to 882 | blocks 504 to 721, noise 136 to 187, model 23 to 26 |
-| `lock` | 3 | 1196, 1552, 1316 (tt, ss, ff) | points 151 to 225, held run 177 to 202, settling run 364 to 675, check 361 to 403, model blocks 102 to 109 |
-| `power` | 2 | 247, 251 | |
+| `dco` | 12 | 95 to 224 | |
+| `phases` | 6 | 269 to 336 | |
+| `model` | 6 | 669 to 808 | blocks 542 to 665, noise 103 to 146, model 24 to 27 |
+| `lock` | 3 | 805, 821, 1062 (tt, ss, ff) | points 111 to 115, held run 126 to 141, settling run 196 to 413, check 262 to 307, model blocks 82 to 83 |
+| `power` | 2 | 1986, 204 | the first job built the routed logic for both (flow 1767 s) |
+| `flow` | 1 | 0.1 | read the power job's routed logic (990 s of wall) |
 | `logic`, `reset` | 1 each | not printed | |
 
-The same jobs took 1.1 to 1.4 times the CPU of the run of commit 32dd58b
-on blocks and benches that did not change (`dco` 158 to 221 s a job then,
-`phases` 199 to 285 s, the `model` bench's block runs 378 to 476 s), so this
-machine ran slower than that one. The `lock` bench, rebuilt at the product's
-gain with one held run in place of the bracket of open-loop runs, took 4064
-s against 4351 s; its start placement fell from 576 to 818 s a corner to
-344 to 413 s, and its settling run at ss, which now lasts 374 cycles of the
-slower tracking gear, rose to 675 s. The logic's band probe costs the
-`model` bench no measurable CPU.
+Against the run of commit de6722c (4.44 CPU-hours), the `dco` bench fell
+from 216 to 289 s a job to 95 to 224 s (range ends from short transients of
+their own, the window surveyed on 40 points a cycle, and the bands away from
+it bounded through the nesting of the band cells), and the `lock` bench from
+4064 to 2688 s (a band search from two reference bands and a secant, the
+settled point deck giving the lock code's point, the behavioural deck's
+static ports held through 2.7 kΩ, and shorter tails). The `model` bench's
+block runs now measure every band of the temperature ramp's path and did not
+get cheaper, and the logic's flow adds about 1,770 s.
 
 Every ngspice run takes a core from one pool of lock files, as many as the
 machine has cores, before it starts (`benches/lib/spice_run.py`), and waits
@@ -225,8 +229,10 @@ The two circuit faults run one point each. `band_weight` is aimed at
 rows with the specification's limits at tt, 125 °C and wire scale 1 (the
 `dco` bench) and at tt and wire scale 1 (the `model` bench). The rows that
 they stand for, `band_overlap` and `lock_time`, are still judged at every
-corner and point. `gear_stuck` now gives the tracking gear's code as 0, and
-the logic bench run on a patched copy by hand failed 14 cases.
+corner and point. In the run of commit 94603ef `band_weight` gave an overlap
+of -100%, `fine_polarity` a lock time at the 10 µs horizon, `gear_stuck` 14
+failed logic-bench cases, and `sdc_units` (clock periods in ns) a slow slack
+of -2.11 ns, where the flow bench stops after synthesis.
 
 The test command is `make test`. `.ci/run` installs the Python packages of
 `requirements.txt`, runs `make test` and then `signoff run signoff/pll.toml`,
