@@ -518,7 +518,13 @@ Drift moves disturbed the lanes while lock was high (open)
       against 32 gave 19 to 34, 13 to 15 and 13 ps at ss, and 14 to 17, 10
       and 10 ps at tt. A move that stays within the lock window at ss needs
       a step good to about 1% or a move gear between gears 2 and 3 entered
-      after the step error has been pulled in.
+      after the step error has been pulled in. With the feedback divider's
+      output buffer (Lock check at ss failed on the divider's slow edge),
+      which moves the blocks' delays in the model, the clean-clone CI run
+      of commit 94603ef gave 15.6 / 13.1 ps at tt, 10.6 / 24.6 ps at ss and
+      17.2 / 7.7 ps at ff, so the figure moves by several ps with small
+      changes of the blocks, as a single seed's ramp of a marginal move
+      does.
 
 Lock check at ss failed on the divider's slow edge
    After the band bank's change the ``lock`` bench's start at ss lay above
