@@ -401,8 +401,8 @@ class BandSweep(Sweep):
     frequency_rule = staticmethod(whole_period_frequency)
 
     def __init__(self, name, codes, guesses, step, start_s, periods=SWEEP_PERIODS, margin=SLOW_MARGIN,
-                 edge=dco_points.EDGE_S, cubic=False):
-        super().__init__(name, codes, guesses, step, start_s, periods, margin, edge, cubic)
+                 edge=dco_points.EDGE_S, cubic=False, read_after_start=False):
+        super().__init__(name, codes, guesses, step, start_s, periods, margin, edge, cubic, read_after_start)
 
 
 class EndSweep(BandSweep):
@@ -410,10 +410,10 @@ class EndSweep(BandSweep):
     ramp, as in a point run."""
 
     def __init__(self, *args, **kwargs):
-        super().__init__(*args, **kwargs)
+        super().__init__(*args, **dict(kwargs, read_after_start=True))
         if len(self.codes) != 1:
             raise BenchError(f"an end sweep holds one code, not {len(self.codes)}")
-        self.segments[0]["switch"] = self.segments[0]["read"] = self.start_s
+        self.segments[0]["switch"] = self.start_s
 
 
 def end_point(header, netlist, folder, band, fine, guesses=END_GUESSES_HZ):

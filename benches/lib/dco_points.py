@@ -499,10 +499,8 @@ class Sweep:
         return self.measure(waves["time"], waves["v(out)"], waves["v(vdd_dco)"])
 
     def again(self, name, step, edge):
-        # passed only when set, because the dco bench's sweep does not take it
-        extra = {"read_after_start": True} if self.read_after_start else {}
         return type(self)(name, self.codes, self.guesses, step, self.start_s, self.periods, self.margin, edge,
-                          self.cubic, **extra)
+                          self.cubic, read_after_start=self.read_after_start)
 
     def measure(self, time, out, supply):
         """A result for every segment. A segment too short for its ring gives f None and an
