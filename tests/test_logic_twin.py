@@ -397,15 +397,21 @@ def band_step_reads(expected, start=0):
     return [(row[0], row[COLUMNS.index("rdata")]) for row in expected[start:] if row[0] % 16 == address]
 
 
-def covers_carry(expected):
+def carry_moves(expected):
+    """The first TRACK row and the rows of the drift moves after it, once the probe from band 39
+    has gone down to 38 and the first two moves have gone to 40 (a carry) and 41."""
     states, bands = states_of(expected), column(expected, "band")
     tracking = states.index(logic.TRACK)
     acquiring = [bands[k] for k in range(tracking) if states[k] == logic.ACQUIRE]
     assert acquiring[0] == 39 and 38 in acquiring and 40 not in acquiring, "probe across the carry"
-
-    # one carry move and one unit move after it
     moves = [k for k in range(tracking + 1, len(bands)) if bands[k] != bands[k - 1]]
     assert [bands[k] for k in moves[:2]] == [40, 41], moves
+    return tracking, moves
+
+
+def covers_carry(expected):
+    # one carry move and one unit move after it
+    tracking, moves = carry_moves(expected)
     learned = band_step_reads(expected, tracking + 1)[0][1]
     assert abs(learned - UNIT_STEP_CODES) <= 4, learned
     held = [value for cycle, value in band_step_reads(expected, tracking + 1) if cycle < moves[1]]
@@ -414,14 +420,8 @@ def covers_carry(expected):
 
 
 def covers_carry_near(expected):
-    states, bands = states_of(expected), column(expected, "band")
-    tracking = states.index(logic.TRACK)
-    acquiring = [bands[k] for k in range(tracking) if states[k] == logic.ACQUIRE]
-    assert acquiring[0] == 39 and 38 in acquiring and 40 not in acquiring, "probe across the carry"
-
     # the carry move to 40 teaches its own step, the unit move to 41 the unit's again
-    moves = [k for k in range(tracking + 1, len(bands)) if bands[k] != bands[k - 1]]
-    assert [bands[k] for k in moves[:2]] == [40, 41], moves
+    tracking, moves = carry_moves(expected)
     reads = band_step_reads(expected, tracking + 1)
     before = {value for cycle, value in reads if cycle < moves[0]}
     between = [value for cycle, value in reads if moves[0] < cycle < moves[1]]
