@@ -340,16 +340,22 @@ def test_bench_prints_no_violation_count_after_a_stop(tmp_path, monkeypatch, cap
 
 # kept result
 
-def test_routed_result_is_built_once(tmp_path, monkeypatch):
+def fake_flow(monkeypatch, record):
+    """The flow replaced by one that makes its folder and returns record; the folders it ran in."""
     runs = []
 
     def run(work):
         runs.append(work)
         work.mkdir(parents=True)
-        return {"stage": "routed", "cpu_s": 12.0, "wall_s": 7.0}
+        return dict(record)
 
     monkeypatch.setattr(flow_bench, "input_key", lambda: "0123abcd")
     monkeypatch.setattr(flow_bench, "run_flow", run)
+    return runs
+
+
+def test_routed_result_is_built_once(tmp_path, monkeypatch):
+    runs = fake_flow(monkeypatch, {"stage": "routed", "cpu_s": 12.0, "wall_s": 7.0})
     first, record = flow_bench.routed(tmp_path)
     assert not record["reused"] and first == tmp_path / "0123abcd"
     second, record = flow_bench.routed(tmp_path)
@@ -359,15 +365,7 @@ def test_routed_result_is_built_once(tmp_path, monkeypatch):
 
 
 def test_stopped_flow_is_kept_but_not_routed(tmp_path, monkeypatch):
-    runs = []
-
-    def run(work):
-        runs.append(work)
-        work.mkdir(parents=True)
-        return {"stage": "synthesis", "cpu_s": 40.0, "wall_s": 45.0}
-
-    monkeypatch.setattr(flow_bench, "input_key", lambda: "0123abcd")
-    monkeypatch.setattr(flow_bench, "run_flow", run)
+    runs = fake_flow(monkeypatch, {"stage": "synthesis", "cpu_s": 40.0, "wall_s": 45.0})
     work, record = flow_bench.kept_result(tmp_path)
     assert record["stage"] == "synthesis"
     with pytest.raises(FlowError, match="stopped after synthesis"):
