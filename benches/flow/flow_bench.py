@@ -111,18 +111,24 @@ def make_argv(*targets):
     return ["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={CONFIG}", *targets]
 
 
+def run_tool(argv, late, **options):
+    """subprocess.run of argv; a missing program or a run past its time-out (late, the message)
+    is a FlowError."""
+    try:
+        return subprocess.run(argv, **options)
+    except FileNotFoundError:
+        raise FlowError(f"{argv[0]} is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise FlowError(late) from None
+
+
 def run_make(work, targets, log, deadline):
     limit = deadline - time.time()
     if limit <= 0:
         raise FlowError(f"the flow ran past {RUN_LIMIT_S} s, see {log}")
-    try:
-        with open(log, "a") as stream:
-            result = subprocess.run(make_argv(*targets), cwd=work, stdout=stream, stderr=subprocess.STDOUT,
-                                    env=flow_environment(work), timeout=limit)
-    except FileNotFoundError:
-        raise FlowError("make is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise FlowError(f"the flow ran past {RUN_LIMIT_S} s, see {log}") from None
+    with open(log, "a") as stream:
+        result = run_tool(make_argv(*targets), f"the flow ran past {RUN_LIMIT_S} s, see {log}", cwd=work,
+                          stdout=stream, stderr=subprocess.STDOUT, env=flow_environment(work), timeout=limit)
     if result.returncode != 0:
         raise FlowError(f"make {' '.join(targets)} failed (exit {result.returncode}), see {log}")
 
@@ -139,13 +145,8 @@ def parse_printed(text, names):
 
 
 def flow_settings(work, names):
-    try:
-        result = subprocess.run(make_argv(*(f"print-{name}" for name in names)), cwd=work,
-                                capture_output=True, text=True, env=flow_environment(work), timeout=120)
-    except FileNotFoundError:
-        raise FlowError("make is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise FlowError("the flow's settings took over 120 s to print") from None
+    result = run_tool(make_argv(*(f"print-{name}" for name in names)), "the flow's settings took over 120 s to print",
+                      cwd=work, capture_output=True, text=True, env=flow_environment(work), timeout=120)
     if result.returncode != 0:
         raise FlowError(f"the flow's settings do not print (exit {result.returncode})")
     return parse_printed(result.stdout, names)
@@ -171,14 +172,9 @@ def time_synthesis(work, deadline):
                         "SDC_FILE": settings["SDC_FILE"][0], "REPORT": str(report)})
     log = folders["logs"] / "1_synth_slack.log"
     argv = ["sta", "-no_init", "-no_splash", "-exit", str(FLOW / "synth_slack.tcl")]
-    try:
-        with open(log, "w") as stream:
-            result = subprocess.run(argv, cwd=work, stdout=stream, stderr=subprocess.STDOUT, env=environment,
-                                    timeout=max(deadline - time.time(), 1))
-    except FileNotFoundError:
-        raise FlowError("sta is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise FlowError(f"the flow ran past {RUN_LIMIT_S} s, see {log}") from None
+    with open(log, "w") as stream:
+        result = run_tool(argv, f"the flow ran past {RUN_LIMIT_S} s, see {log}", cwd=work, stdout=stream,
+                          stderr=subprocess.STDOUT, env=environment, timeout=max(deadline - time.time(), 1))
     if result.returncode != 0:
         raise FlowError(f"sta failed on the synthesised netlist (exit {result.returncode}), see {log}")
     return parse_corner_slack(read_file(report, "synthesis slack report"))
