@@ -27,18 +27,26 @@ DITHER_PIPE = 11
 DITHER_VALID = 12
 CORRELATION = 13
 SAMPLES = 14
-STATE_SIZE = 15
+WINDOW_END = 15
+STATE_SIZE = 16
 
 BETA_MAX = 32767
 LFSR_RESET = 0xACE1
 
 # servo constants, as in the RTL package
-SERVO_WINDOW = 1024
 SERVO_TARGET = 72
-SERVO_SHIFT = 5
 SERVO_LOW_SHIFT = 2
 SERVO_HIGH_SHIFT = 3
 ALPHA_MAX = (1 << 18) - 1
+
+# servo gears from a gain count: gears 0 to 5 run one window each at four
+# times the dither and step beta by eighths of itself, shifted down by
+# SERVO_GAIN_SHIFT; gear 6 is the settled servo, a 64th of beta a window
+SERVO_FINAL_GEAR = 6
+SERVO_FINAL_SHIFT = 6
+SERVO_FAST_GAIN = 43
+SERVO_WINDOW_LOG = np.array([9, 9, 9, 10, 10, 11, 12], dtype=np.int64)
+SERVO_GAIN_SHIFT = np.array([0, 0, 1, 1, 2, 3, 3], dtype=np.int64)
 
 # a run of this many equal decisions in the tracking gear multiplies alpha by
 # 2^SLEW_SHIFT, so that the integrator outruns a temperature drift
@@ -67,17 +75,47 @@ def tracking_alpha(beta, shift):
 
 
 @njit(cache=True)
-def servo_beta(beta, counted, request):
-    """Beta after a servo request (+1 larger, -1 smaller), a 32nd of beta a
-    step, within a quarter and eight times the counted beta."""
-    step = max(beta >> SERVO_SHIFT, 1)
+def servo_beta(beta, counted, request, gear=SERVO_FINAL_GEAR):
+    """Beta after a servo request, within a quarter and eight times the
+    counted beta. In the last gear the request is +1 or -1 and the step a
+    64th of beta; in a fast gear it is a size of 1, 2 or 4 with its sign,
+    and the step that many eighths of beta shifted down by the gear."""
     low = max(counted >> SERVO_LOW_SHIFT, 1)
     high = min(counted << SERVO_HIGH_SHIFT, BETA_MAX)
+    if gear == SERVO_FINAL_GEAR:
+        step = max(beta >> SERVO_FINAL_SHIFT, 1)
+    else:
+        size = abs(request)
+        step = (((beta >> 1) if size & 4 else 0) + ((beta >> 2) if size & 2 else 0)
+                + ((beta >> 3) if size & 1 else 0)) >> SERVO_GAIN_SHIFT[gear]
     if request > 0:
         return min(beta + step, high)
     if request < 0:
         return low if beta < step or beta - step < low else beta - step
     return beta
+
+
+@njit(cache=True)
+def servo_error(correlation, target):
+    """A fast gear's request: the correlation's error against the larger of
+    it and the target, as a size of 4 from 6/16, 2 from 3/16 and 1 from
+    1/16, positive for a beta too small."""
+    error = target - correlation
+    scale = max(correlation, target)
+    size = 0
+    if abs(error) * 16 >= 6 * scale:
+        size = 4
+    elif abs(error) * 16 >= 3 * scale:
+        size = 2
+    elif abs(error) * 16 >= scale:
+        size = 1
+    return size if error > 0 else -size
+
+
+@njit(cache=True)
+def servo_gear_next(gear):
+    """Each window's end moves a fast gear on to the next."""
+    return min(gear + 1, SERVO_FINAL_GEAR)
 
 
 @njit(cache=True)
@@ -106,6 +144,12 @@ def filter_integer(state):
 
 
 @njit(cache=True)
+def window_ended(state):
+    """Whether the servo's window ended on the last edge."""
+    return state[WINDOW_END] == 1
+
+
+@njit(cache=True)
 def filter_reversal(state, early_captured):
     """The reversal output ahead of an edge: a valid decision that differs
     from the one taken on the edge before."""
@@ -114,9 +158,10 @@ def filter_reversal(state, early_captured):
 
 @njit(cache=True)
 def filter_edge(state, early_captured, run, gear, track_beta, track_alpha, load, load_fine,
-                hold_integral=0, servo=0, servo_target=SERVO_TARGET):
-    """One edge; returns the servo's request, +1 for a larger beta, -1 for a
-    smaller one, 0 for none."""
+                hold_integral=0, servo=0, servo_target=SERVO_TARGET, servo_gear=SERVO_FINAL_GEAR):
+    """One edge; returns the servo's request, positive for a larger beta,
+    negative for a smaller one, 0 for none. The servo gear sets the window,
+    the dither and the target."""
     gear = gear & 3
     early_captured = early_captured & 1
 
@@ -157,27 +202,37 @@ def filter_edge(state, early_captured, run, gear, track_beta, track_alpha, load,
     dither_active = servo != 0 and run != 0 and gear == 3 and load == 0
     dither = 0
     request = 0
+    state[WINDOW_END] = 0
     if dither_active:
         lfsr = state[LFSR]
-        dither = (beta << 5) if (lfsr & 1) else -(beta << 5)
+        fast = servo_gear != SERVO_FINAL_GEAR
+        size = 7 if fast else 5
+        dither = (beta << size) if (lfsr & 1) else -(beta << size)
         sample = (state[DITHER_VALID] >> 1) & 1 == 1
         older = (state[DITHER_PIPE] >> 1) & 1
         correlation_next = state[CORRELATION] + (1 if early_captured == older else -1)
-        window_end = sample and state[SAMPLES] + 1 == SERVO_WINDOW
+        window_log = SERVO_WINDOW_LOG[servo_gear]
+        gain = SERVO_FAST_GAIN if fast else 16
+        target = ((servo_target & 0xFF) * gain) >> (14 - window_log)
+        window_end = sample and state[SAMPLES] + 1 == 1 << window_log
         if window_end:
-            if correlation_next > (servo_target & 0xFF):
-                request = -1
-            elif correlation_next < (servo_target & 0xFF):
-                request = 1
+            if not fast:
+                if correlation_next > target:
+                    request = -1
+                elif correlation_next < target:
+                    request = 1
+            else:
+                request = servo_error(correlation_next, target)
         state[LFSR] = (((lfsr ^ (lfsr >> 2) ^ (lfsr >> 3) ^ (lfsr >> 5)) & 1) << 15) | (lfsr >> 1)
         state[DITHER_PIPE] = ((state[DITHER_PIPE] << 1) & 2) | (lfsr & 1)
         state[DITHER_VALID] = ((state[DITHER_VALID] << 1) & 2) | 1
         if window_end:
             state[CORRELATION] = 0
             state[SAMPLES] = 0
+            state[WINDOW_END] = 1
         elif sample:
             state[CORRELATION] = correlation_next
-            state[SAMPLES] += 1
+            state[SAMPLES] = (state[SAMPLES] + 1) & 0xFFF
     else:
         state[DITHER_VALID] = 0
         state[CORRELATION] = 0

@@ -10,7 +10,7 @@ from collections import namedtuple
 from pathlib import Path
 
 from .filter import (FRACTION, filter_edge, filter_fine, filter_integrator, filter_reversal, filter_state, servo_beta,
-                     tracking_alpha)
+                     servo_gear_next, tracking_alpha, window_ended)
 
 PACKAGE = Path(__file__).resolve().parents[1] / "rtl" / "pll_pkg.sv"
 
@@ -127,6 +127,7 @@ class LogicTwin:
         self.track_beta = 1
         self.track_alpha = 1
         self.beta_counted = 1
+        self.servo_gear = 0
         self.divided_beta = 1
         self.divided_preset = 0
         self.filter = filter_state(C["START_FINE"])
@@ -326,7 +327,7 @@ class LogicTwin:
                     if step == C["DIVIDE_CYCLES"]:
                         nxt.update(state=ACQUIRE, timer=0, track_beta=self.divided_beta,
                                    track_alpha=int(tracking_alpha(self.divided_beta, values["TRACK_GEAR"])),
-                                   beta_counted=self.divided_beta,
+                                   beta_counted=self.divided_beta, servo_gear=0,
                                    code_fine=C["START_FINE"], div_rstb=0, pulling=1)
                         load = 1
                         load_fine = self.divided_preset
@@ -462,10 +463,12 @@ class LogicTwin:
 
         # loop filter, with the tracking gains held before this edge
         request = filter_edge(self.filter, int(early_captured) & 1, run, gear, self.track_beta, self.track_alpha,
-                              load, load_fine, hold_integral, servo, values["SERVO"] & 0xFF)
+                              load, load_fine, hold_integral, servo, values["SERVO"] & 0xFF, self.servo_gear)
         if request:
-            beta = int(servo_beta(self.track_beta, self.beta_counted, request))
+            beta = int(servo_beta(self.track_beta, self.beta_counted, request, self.servo_gear))
             nxt.update(track_beta=beta, track_alpha=int(tracking_alpha(beta, values["TRACK_GEAR"])))
+        if window_ended(self.filter) and "servo_gear" not in nxt:
+            nxt["servo_gear"] = int(servo_gear_next(self.servo_gear))
 
         # bus writes, then the sequencer's own register updates
         lol_clear = 0

@@ -13,7 +13,8 @@ from numba import njit
 
 from . import analog as an
 from .analog import Analog, analog_cycle
-from .filter import FRACTION, INTEGRATOR, SERVO_TARGET, filter_edge, filter_fine, filter_state, servo_beta, tracking_alpha
+from .filter import (FRACTION, INTEGRATOR, SERVO_FINAL_GEAR, SERVO_TARGET, filter_edge, filter_fine, filter_state, servo_beta,
+                     servo_gear_next, tracking_alpha, window_ended)
 from .logic import C, LOCKED, LogicTwin, tracking_gains as logic_gains
 from .params import REFERENCE_PERIOD_S
 from .tuning import Tuning
@@ -46,7 +47,7 @@ def store_lanes(lane_out, sizes, start, lane_times, stored):
 
 @njit(cache=True)
 def tracking_core(state, counts, flicker, constants, tables, band, start_fine, start_fraction, beta, alpha,
-                  servo, counted, shift, servo_target,
+                  servo, counted, shift, servo_target, servo_gear,
                   temperature, perturbations, cycles, reference, decisions, fines, betas, fdiv_times, lane_times):
     """Tracking gear from a released filter, as in the lock bench: the
     filter's first step at edge 1 takes the decision made at edge 0.
@@ -86,10 +87,11 @@ def tracking_core(state, counts, flicker, constants, tables, band, start_fine, s
             filter_edge(fstate, 0, 0, TRACK_GEAR, beta, alpha, 0, 0)
         else:
             request = filter_edge(fstate, decisions[k - 1], 1, TRACK_GEAR, beta, alpha, 0, 0, 0, servo,
-                                  servo_target)
-            if request != 0 and counted > 0:
-                beta = servo_beta(beta, counted, request)
+                                  servo_target, servo_gear)
+            if window_ended(fstate) and counted > 0:
+                beta = servo_beta(beta, counted, request, servo_gear)
                 alpha = tracking_alpha(beta, shift)
+                servo_gear = servo_gear_next(servo_gear)
         fine = filter_fine(fstate)
         decision, _ = analog_cycle(state, counts, flicker, constants, tables, band, float(fine), 1, 1,
                                    temperature, perturbations[k + 1], fcnt_out, fdiv_out, sizes, lane_out)
@@ -130,7 +132,7 @@ class TrackingRun:
 
 def tracking_run(params, band, start_fine, phase_error_s, beta, alpha, cycles, seed, noise=True,
                  temperature=None, perturbation_s=None, start_fraction=0, servo=False, counted=0,
-                 shift=C["TRACK_SHIFT_DEFAULT"], servo_target=SERVO_TARGET):
+                 shift=C["TRACK_SHIFT_DEFAULT"], servo_target=SERVO_TARGET, servo_gear=SERVO_FINAL_GEAR):
     """The loop preset into the tracking gear at band and start_fine, with
     the divider edge phase_error_s ahead of reference edge 0.
 
@@ -160,7 +162,7 @@ def tracking_run(params, band, start_fine, phase_error_s, beta, alpha, cycles, s
     lanes = np.zeros(LANES_PER_CYCLE * (cycles + FDIV_BUFFER) + 1)
     stored = tracking_core(model.state, model.counts, model.flicker, model.constants, model.tuning.tables,
                            float(band), int(start_fine), int(start_fraction), int(beta), int(alpha),
-                           int(bool(servo)), int(counted), int(shift), int(servo_target),
+                           int(bool(servo)), int(counted), int(shift), int(servo_target), int(servo_gear),
                            float(model.temperature),
                            perturbations, cycles, reference, decisions, fines, betas, fdiv, lanes)
     errors = nearest_errors(reference, fdiv[:stored])
@@ -320,7 +322,7 @@ def servo_settled(params, counted, shift, seed, cycles=SERVO_SETTLE):
     band, fine = Tuning(params).lock_code(TARGET_HZ)
     alpha = int(tracking_alpha(counted, shift))
     run = tracking_run(params, band, fine, 0.0, counted, alpha, cycles, seed, servo=True, counted=counted,
-                       shift=shift)
+                       shift=shift, servo_gear=0)
     if np.any(np.isnan(run.phase_error_s[cycles // 2:])):
         raise ValueError("the loop slipped while its gain servo settled")
     tail = run.betas[3 * cycles // 4:]
@@ -376,6 +378,7 @@ class LockRun:
     phase_error_s: np.ndarray
     cycles: int
     settled_us: float = None
+    betas: np.ndarray = field(default=None, repr=False)
 
 
 SETTLE_WINDOW_S = 10e-12
@@ -401,7 +404,7 @@ def lock_from_reset(params, seed, start_phase_s, horizon_cycles, registers=None,
     twin = LogicTwin(registers)
     twin.write("CTRL", 1)
     model = Analog(params, seed, temperature=temperature, start_phase_s=start_phase_s)
-    states, bands, fines, errors = [], [], [], [np.nan]
+    states, bands, fines, betas, errors = [], [], [], [], [np.nan]
 
     # fcnt totals at the last three edges, the oldest reaching the logic
     counts = [0, 0, 0]
@@ -413,6 +416,7 @@ def lock_from_reset(params, seed, start_phase_s, horizon_cycles, registers=None,
         states.append(out.state)
         bands.append(out.band)
         fines.append(out.fine)
+        betas.append(twin.track_beta)
         if out.lock and lock_edge is None:
             lock_edge = j
         if lock_edge is not None and j >= lock_edge + after_lock_cycles:
@@ -427,7 +431,48 @@ def lock_from_reset(params, seed, start_phase_s, horizon_cycles, registers=None,
         first = settled_time(errors)
         settled = None if first is None else first * REFERENCE_PERIOD_S * 1e6
     lock_us = None if lock_edge is None else lock_edge * REFERENCE_PERIOD_S * 1e6
-    return LockRun(lock_us, np.array(states), np.array(bands), np.array(fines), errors, len(states), settled)
+    return LockRun(lock_us, np.array(states), np.array(bands), np.array(fines), errors, len(states), settled,
+                   np.array(betas))
+
+
+LOCK_HORIZON = 3000
+SERVO_BAND = 0.15
+SERVO_RUN = 1 << 17
+SERVO_END = 1 << 15
+
+
+@dataclass
+class ServoSettle:
+    settle_us: float
+    end_beta: float
+    lock_us: float
+    low: int
+    high: int
+
+
+def servo_settle(params, seed, start_phase_s=0.0, cycles=SERVO_RUN, band=SERVO_BAND, end=SERVO_END, registers=None):
+    """Time from lock until the tracking beta stays within band of its end
+    value, the mean over the last end cycles of a run of cycles past lock,
+    from reset on the logic's twin. low and high are the least and largest
+    beta over those cycles."""
+    if not 0 < end <= cycles:
+        raise ValueError("the end value needs cycles of its own inside the run")
+    run = lock_from_reset(params, seed, start_phase_s, LOCK_HORIZON + cycles, registers, after_lock_cycles=cycles)
+    if run.lock_us is None:
+        raise ValueError("the loop did not lock, so the servo has no start")
+    lock_edge = int(round(run.lock_us / (REFERENCE_PERIOD_S * 1e6)))
+    betas = run.betas[lock_edge:].astype(float)
+    if betas.size < cycles:
+        raise ValueError(f"the run ended {betas.size} cycles after lock, short of {cycles}")
+    if np.any(run.states[lock_edge:] != LOCKED):
+        raise ValueError("the loop lost lock while its gain servo settled")
+    tail = betas[-end:]
+    end_beta = float(np.mean(tail))
+    outside = np.nonzero(np.abs(betas / end_beta - 1) > band)[0]
+    first = 0 if outside.size == 0 else int(outside[-1]) + 1
+    if first > betas.size - end:
+        raise ValueError("beta is still outside its band in the cycles that set its end value")
+    return ServoSettle(first * REFERENCE_PERIOD_S * 1e6, end_beta, run.lock_us, int(tail.min()), int(tail.max()))
 
 
 def start_phases(seeds, span=REFERENCE_PERIOD_S):

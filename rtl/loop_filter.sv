@@ -19,11 +19,14 @@ module okapi_loop_filter
   input  logic        hold_integral = 1'b0,
   input  logic        servo = 1'b0,
   input  logic [7:0]  servo_target = 8'(SERVO_TARGET_DEFAULT),
+  input  logic [2:0]  servo_gear = 3'(SERVO_FINAL_GEAR),
   output logic [8:0]  fine,
   output logic [22:0] integrator,
   output logic        reversal,
+  output logic        servo_window,
   output logic        servo_up,
-  output logic        servo_down
+  output logic        servo_down,
+  output logic [2:0]  servo_size
 );
 
   localparam logic [22:0] INTEGRATOR_MAX = '1;
@@ -99,26 +102,54 @@ module okapi_loop_filter
   // in the tracking gear a pseudo-random dither of half the proportional
   // step is added to the code, and the decision two edges later is compared
   // with it: their correlation is the loop gain normalised to the noise the
-  // detector sees, a fraction SERVO_TARGET/SERVO_WINDOW of the time at the
-  // target bandwidth
+  // detector sees, a fraction SERVO_TARGET/1024 of the time at the target
+  // bandwidth. The fast gears quadruple the dither and ask for a step of
+  // one, two or four eighths of beta by the size of the error
   logic        dither_active;
+  logic        fast;
   logic [15:0] lfsr;
   logic [1:0]  dither_pipe;
   logic [1:0]  dither_valid;
-  logic signed [11:0] correlation;
-  logic signed [11:0] correlation_next;
-  logic [10:0] samples;
-  logic [10:0] samples_next;
+  logic signed [13:0] correlation;
+  logic signed [13:0] correlation_next;
+  logic [11:0] samples;
+  logic [12:0] samples_next;
+  logic [3:0]  window_log;
+  logic [13:0] target_scaled;
+  logic [13:0] target;
   logic        sample;
   logic        window_end;
+  logic signed [15:0] error;
+  logic [15:0] error_size;
+  logic [13:0] scale;
+  logic [19:0] error_16;
 
   assign dither_active    = servo && run && gear == 2'd3 && !load;
+  assign fast             = servo_gear != 3'(SERVO_FINAL_GEAR);
+  assign window_log       = servo_window_log(servo_gear);
   assign sample           = dither_active && dither_valid[1];
-  assign correlation_next = early_captured == dither_pipe[1] ? correlation + 12'sd1 : correlation - 12'sd1;
-  assign samples_next     = samples + 11'd1;
-  assign window_end       = sample && samples_next == 11'(SERVO_WINDOW);
-  assign servo_down       = window_end && correlation_next > $signed({4'd0, servo_target});
-  assign servo_up         = window_end && correlation_next < $signed({4'd0, servo_target});
+  assign correlation_next = early_captured == dither_pipe[1] ? correlation + 14'sd1 : correlation - 14'sd1;
+  assign samples_next     = {1'b0, samples} + 13'd1;
+  assign window_end       = sample && samples_next == 13'd1 << window_log;
+
+  // target at the window's length, the fast gears' in sixteenths
+  assign target_scaled = fast ? 14'(servo_target) * 14'(SERVO_FAST_GAIN) : {2'd0, servo_target, 4'd0};
+  assign target        = target_scaled >> (4'd14 - window_log);
+
+  // error in sixteenths of the larger of the correlation and the target
+  assign error      = $signed({2'b00, target}) - $signed({{2{correlation_next[13]}}, correlation_next});
+  assign error_size = error < 0 ? 16'(-error) : 16'(error);
+  assign scale      = correlation_next > $signed(target) ? 14'(correlation_next) : target;
+  assign error_16   = {error_size, 4'd0};
+  assign servo_size = !fast                                  ? 3'd1
+                    : error_16 >= 20'(scale) * 20'd6         ? 3'd4
+                    : error_16 >= 20'(scale) * 20'd3         ? 3'd2
+                    : error_16 >= 20'(scale)                 ? 3'd1
+                    :                                          3'd0;
+
+  assign servo_window = window_end;
+  assign servo_up     = window_end && error > 0 && servo_size != 3'd0;
+  assign servo_down   = window_end && error < 0 && servo_size != 3'd0;
 
   // integrator and proportional path
   logic [22:0]        base;
@@ -140,8 +171,10 @@ module okapi_loop_filter
   assign alpha_step  = $signed({5'd0, alpha});
   assign beta_step   = $signed({4'd0, beta, 6'd0});
   assign dither_step = !dither_active ? '0
-                     : lfsr[0]        ? $signed({5'd0, beta, 5'd0})
-                     :                  -$signed({5'd0, beta, 5'd0});
+                     : fast && lfsr[0] ? $signed({3'd0, beta, 7'd0})
+                     : fast            ? -$signed({3'd0, beta, 7'd0})
+                     : lfsr[0]         ? $signed({5'd0, beta, 5'd0})
+                     :                   -$signed({5'd0, beta, 5'd0});
 
   assign integrator_sum = early_captured ? $signed({2'b00, base}) - alpha_step
                                          : $signed({2'b00, base}) + alpha_step;
@@ -236,7 +269,7 @@ module okapi_loop_filter
         samples     <= '0;
       end else if (sample) begin
         correlation <= correlation_next;
-        samples     <= samples_next;
+        samples     <= samples_next[11:0];
       end
     end
   end

@@ -82,8 +82,11 @@ module okapi_pll_logic
   logic        reversal;
   logic        hold_integral;
   logic        servo;
+  logic [2:0]  servo_gear;
+  logic        servo_window;
   logic        servo_up;
   logic        servo_down;
+  logic [2:0]  servo_size;
 
   okapi_sequencer sequencer (
     .clk  (ref_clk),

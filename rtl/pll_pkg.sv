@@ -40,8 +40,13 @@ package okapi_pll_pkg;
   localparam int FRACTION = 14;
 
   // gain servo
-  localparam int SERVO_WINDOW = 1024;
-  localparam int SERVO_SHIFT = 5;
+  // gears 0 to 5 run one window each at four times the dither and step beta
+  // in proportion to the correlation's error; gear 6 is the settled servo
+  localparam int SERVO_FINAL_GEAR = 6;
+  localparam int SERVO_FINAL_SHIFT = 6;
+  // target of the fast gears in sixteenths, since four times the dither
+  // raises the correlation 2.7 times
+  localparam int SERVO_FAST_GAIN = 43;
   localparam int SERVO_LOW_SHIFT = 2;
   localparam int SERVO_HIGH_SHIFT = 3;
   localparam int BETA_MAX = 32767;
@@ -105,6 +110,25 @@ package okapi_pll_pkg;
     if (scaled == 21'd0) return 18'd1;
     if (scaled > 21'(ALPHA_MAX)) return 18'(ALPHA_MAX);
     return 18'(scaled);
+  endfunction
+
+  // servo window length as a power of two, and the fast gears' step shift
+  function automatic logic [3:0] servo_window_log(input logic [2:0] servo_gear);
+    case (servo_gear)
+      3'd0, 3'd1, 3'd2: return 4'd9;
+      3'd3, 3'd4:       return 4'd10;
+      3'd5:             return 4'd11;
+      default:          return 4'd12;
+    endcase
+  endfunction
+
+  function automatic logic [1:0] servo_gain_shift(input logic [2:0] servo_gear);
+    case (servo_gear)
+      3'd0, 3'd1: return 2'd0;
+      3'd2, 3'd3: return 2'd1;
+      3'd4:       return 2'd2;
+      default:    return 2'd3;
+    endcase
   endfunction
 
   // register addresses

@@ -30,10 +30,13 @@ module okapi_sequencer
   /* verilator lint_on UNUSEDSIGNAL */
   input  logic [8:0]  filter_fine,
   input  logic        reversal,
+  input  logic        servo_window,
   input  logic        servo_up,
   input  logic        servo_down,
+  input  logic [2:0]  servo_size,
   output logic        run,
   output logic        servo,
+  output logic [2:0]  servo_gear,
   output logic        hold_integral,
   output logic [1:0]  gear,
   output logic        load,
@@ -240,17 +243,24 @@ module okapi_sequencer
 
   // gain servo
   // the loop filter compares its decisions with a known dither and asks for
-  // a larger or smaller beta once a window; a step moves beta by a 32nd, and
-  // the range is bounded around the counted beta so that the servo cannot
-  // wind up
+  // a larger or smaller beta at the end of a window. The fast gears after a
+  // gain count step by eighths of beta, shifted down as they go; the last
+  // gear steps a 64th. The range is bounded around the counted beta so that
+  // the servo cannot wind up
   logic [14:0] beta_step;
+  logic [14:0] beta_fast;
   logic [14:0] beta_low;
   logic [14:0] beta_high;
   logic [15:0] beta_raised;
   logic [15:0] beta_lowered;
   logic [14:0] beta_servo;
+  logic [2:0]  servo_gear_next;
+  logic        servo_restart;
 
-  assign beta_step    = track_beta >> SERVO_SHIFT == 15'd0 ? 15'd1 : track_beta >> SERVO_SHIFT;
+  assign beta_fast    = ((servo_size[2] ? track_beta >> 1 : 15'd0) + (servo_size[1] ? track_beta >> 2 : 15'd0)
+                        + (servo_size[0] ? track_beta >> 3 : 15'd0)) >> servo_gain_shift(servo_gear);
+  assign beta_step    = servo_gear != 3'(SERVO_FINAL_GEAR) ? beta_fast
+                      : track_beta >> SERVO_FINAL_SHIFT == 15'd0 ? 15'd1 : track_beta >> SERVO_FINAL_SHIFT;
   assign beta_low     = beta_counted >> SERVO_LOW_SHIFT == 15'd0 ? 15'd1 : beta_counted >> SERVO_LOW_SHIFT;
   assign beta_high    = beta_counted > 15'(BETA_MAX >> SERVO_HIGH_SHIFT) ? 15'(BETA_MAX)
                       : beta_counted << SERVO_HIGH_SHIFT;
@@ -261,6 +271,11 @@ module okapi_sequencer
                     : servo_down ? (track_beta < beta_step || beta_lowered < {1'b0, beta_low} ? beta_low
                                                                                                : 15'(beta_lowered))
                     :              track_beta;
+
+  // a new gain count starts the gears again
+  assign servo_gear_next = servo_restart                                     ? '0
+                         : servo_window && servo_gear != 3'(SERVO_FINAL_GEAR) ? servo_gear + 3'd1
+                         :                                                      servo_gear;
 
   // lock detect
   // a window error is stored only within the tolerance, so two bits hold it,
@@ -402,6 +417,7 @@ module okapi_sequencer
     cal_fail_next      = cal_fail;
     count_next         = count;
     track_beta_next    = track_beta;
+    servo_restart      = 1'b0;
     track_alpha_next   = track_alpha;
     beta_counted_next  = beta_counted;
 
@@ -490,6 +506,7 @@ module okapi_sequencer
               track_beta_next   = beta_gain;
               track_alpha_next  = alpha_of(beta_gain, alpha_shift);
               beta_counted_next = beta_gain;
+              servo_restart     = 1'b1;
               code_fine_next   = 9'(START_FINE);
               div_rstb_next    = 1'b0;
               pulling_next     = 1'b1;
@@ -728,6 +745,7 @@ module okapi_sequencer
       track_beta    <= 15'd1;
       track_alpha   <= 18'd1;
       beta_counted  <= 15'd1;
+      servo_gear    <= '0;
     end else begin
       state         <= state_next;
       timer         <= timer_next;
@@ -770,6 +788,7 @@ module okapi_sequencer
         track_alpha <= track_alpha_next;
       end
       beta_counted  <= beta_counted_next;
+      servo_gear    <= servo_gear_next;
     end
   end
 

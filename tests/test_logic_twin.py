@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import logic  # noqa: E402
+from model.filter import SERVO_GAIN_SHIFT  # noqa: E402
 from model.logic import LogicTwin, frequency_preset, tracking_gains  # noqa: E402
 
 SOURCES = [
@@ -489,8 +490,9 @@ def covers_slow_slip(expected):
 
 
 def covers_servo(expected):
-    """A target above any correlation raises beta a 32nd a window up to its
-    bound, and the freeze bit holds it."""
+    """A target above any correlation raises beta through the fast gears,
+    half of itself a window in gears 0 and 1 and a quarter in 2 and 3, and
+    the freeze bit holds it."""
     states = states_of(expected)
     locked = states.index(logic.LOCKED)
     assert set(states[locked:]) == {logic.LOCKED}
@@ -501,8 +503,10 @@ def covers_servo(expected):
     before = [beta for k, beta in betas if k < SERVO_FREEZE]
     after = [beta for k, beta in betas if k > SERVO_FREEZE + 2]
     steps = sorted({beta for beta in before})
-    assert len(steps) >= 3 and before == sorted(before), steps
-    assert all(high - low == max(low >> 5, 1) for low, high in zip(steps, steps[1:])), steps
+    assert len(steps) >= 5 and before == sorted(before), steps
+    shifts = [int(shift) for shift in SERVO_GAIN_SHIFT]
+    assert all(high - low == (low >> 1) >> shifts[gear]
+               for gear, (low, high) in enumerate(zip(steps, steps[1:]))), steps
     assert len(set(after)) == 1 and after[0] == before[-1]
 
 

@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 import sys
@@ -24,18 +25,27 @@ def stimulus(cycles, seed):
     rng = np.random.default_rng(seed)
     rows = []
     quiet = 0
+    # a copy of the filter gives the dither that each servo stretch follows
+    # to some degree, so that windows end at every size
+    shadow = lf.filter_state(RESET_FINE)
+    follow = 0.0
     gear, run, bias, hold = 0, 1, 0.5, 0
     beta, alpha = 512, 512
-    servo, target = 0, 72
+    servo, target, servo_gear = 0, 72, 6
     for _ in range(cycles):
-        if quiet == 0 and rng.random() < 0.0004:
-            quiet = int(rng.integers(1100, 2600))
+        if quiet == 0 and rng.random() < 0.001:
+            servo_gear = int(rng.choice([0, 1, 2, 3, 4, 5, 6, 6]))
+            quiet = int(rng.integers(1100, 2600)) if servo_gear < 6 else int(rng.integers(4200, 5000))
             gear, run, hold, servo = 3, 1, 0, 1
-            target = int(rng.choice([0, 0, 8, 72, 255]))
+            target = int(rng.choice([0, 16, 72, 200]))
+            share = target * (lf.SERVO_FAST_GAIN if servo_gear < lf.SERVO_FINAL_GEAR else 16) / 16384
+            follow = min(share * float(rng.choice([0.3, 0.8, 0.9, 1.0, 1.1, 1.25, 2.0])), 1.0)
         if quiet:
             quiet -= 1
-            early = int(rng.random() < bias)
-            rows.append((early, run, gear, beta, alpha, 0, 0, hold, servo, target))
+            older = (shadow[lf.DITHER_PIPE] >> 1) & 1
+            early = int(older if rng.random() < follow else rng.random() < 0.5)
+            rows.append((early, run, gear, beta, alpha, 0, 0, hold, servo, target, servo_gear))
+            lf.filter_edge(shadow, *rows[-1])
             continue
         if rng.random() < 0.03:
             gear = int(rng.integers(0, 4))
@@ -49,23 +59,29 @@ def stimulus(cycles, seed):
         if rng.random() < 0.01:
             servo = int(rng.random() < 0.8)
             target = int(rng.integers(0, 256))
+        if rng.random() < 0.002:
+            servo_gear = int(rng.integers(0, 8))
         if rng.random() < 0.03:
             hold = int(rng.random() < 0.3)
         load = int(rng.random() < 0.01)
         load_fine = int(rng.integers(0, 512))
         early = int(rng.random() < bias)
-        rows.append((early, run, gear, beta, alpha, load, load_fine, hold, servo, target))
+        rows.append((early, run, gear, beta, alpha, load, load_fine, hold, servo, target, servo_gear))
+        lf.filter_edge(shadow, *rows[-1])
     return np.array(rows, dtype=np.int64)
 
 
 def twin_trace(rows, means=None, slews=None, residues=None):
     state = lf.filter_state(RESET_FINE)
     trace = []
-    for early, run, gear, beta, alpha, load, load_fine, hold, servo, target in rows:
+    for early, run, gear, beta, alpha, load, load_fine, hold, servo, target, servo_gear in rows:
         if means is not None and not load and gear != state[lf.GEAR_LAST] and state[lf.REVERSALS] == 2:
             means.append(len(trace))
         reversal = lf.filter_reversal(state, early)
-        request = lf.filter_edge(state, early, run, gear, beta, alpha, load, load_fine, hold, servo, target)
+        request = lf.filter_edge(state, early, run, gear, beta, alpha, load, load_fine, hold, servo, target,
+                                 servo_gear)
+        if request == 0 and lf.window_ended(state):
+            request = 8
         if slews is not None and run and not load and gear == 3 and state[lf.RUN_COUNT] == lf.SLEW_RUN:
             slews.append(len(trace))
         if residues is not None and state[lf.RESIDUE] != 0:
@@ -97,7 +113,7 @@ def rtl_trace(rows, folder):
 
 
 def test_twin_matches_rtl_every_cycle(tmp_path):
-    rows = stimulus(30000, seed=11)
+    rows = stimulus(40000, seed=11)
     rtl = rtl_trace(rows, tmp_path)
     means, slews, residues = [], [], []
     twin = twin_trace(rows, means, slews, residues)
@@ -114,8 +130,10 @@ def test_twin_matches_rtl_every_cycle(tmp_path):
     assert np.sum(rows[:, 7] * rows[:, 1]) > 100
     assert len(slews) > 50 and len(residues) > 1000
 
-    # and servo windows asking both ways
-    assert np.sum(twin[:, 3] == 1) >= 2 and np.sum(twin[:, 3] == -1) >= 2
+    # and servo windows asking both ways by every size, and ending with no
+    # request
+    for size in (1, 2, 4, -1, -2, -4, 8):
+        assert np.sum(twin[:, 3] == size) >= 1, size
 
 
 def test_twin_detects_a_planted_difference(tmp_path):
@@ -234,27 +252,62 @@ def test_load_and_hold():
     assert (lf.filter_integrator(state), lf.filter_fine(state)) == (100 * 16384, 100)
 
 
-def test_servo_steps_a_32nd_within_its_bounds():
-    # counted 64: bounds 16 and 512, steps of beta / 32 but at least one
-    assert lf.servo_beta(64, 64, 1) == 66
-    assert lf.servo_beta(64, 64, -1) == 62
+def test_settled_servo_steps_a_64th_within_its_bounds():
+    # counted 64: bounds 16 and 512, steps of beta / 64 but at least one
+    assert lf.servo_beta(128, 64, 1) == 130
+    assert lf.servo_beta(128, 64, -1) == 126
+    assert lf.servo_beta(64, 64, 1) == 65
     assert lf.servo_beta(64, 64, 0) == 64
     assert lf.servo_beta(20, 64, -1) == 19
     assert lf.servo_beta(17, 64, -1) == 16
     assert lf.servo_beta(16, 64, -1) == 16
-    assert lf.servo_beta(500, 64, 1) == 512
+    assert lf.servo_beta(510, 64, 1) == 512
     assert lf.servo_beta(512, 64, 1) == 512
     assert lf.servo_beta(1, 1, -1) == 1 and lf.servo_beta(1, 1, 1) == 2
     assert lf.servo_beta(8, 1, 1) == 8
-    assert lf.servo_beta(32000, 8000, 1) == 32767
+    assert lf.servo_beta(32700, 8000, 1) == 32767
 
 
-def servo_window(relation, target, beta=64):
+def test_fast_servo_steps_eighths_shifted_by_the_gear():
+    # beta 256, counted 256 (bounds 64 and 2048)
+    assert lf.servo_beta(256, 256, 4, 0) == 384
+    assert lf.servo_beta(256, 256, -4, 0) == 128
+    assert lf.servo_beta(256, 256, 2, 0) == 320
+    assert lf.servo_beta(256, 256, 1, 1) == 288
+    assert lf.servo_beta(256, 256, 4, 2) == 320
+    assert lf.servo_beta(256, 256, -2, 3) == 224
+    assert lf.servo_beta(256, 256, 4, 4) == 288
+    assert lf.servo_beta(256, 256, 4, 5) == 272
+    assert lf.servo_beta(256, 256, 0, 0) == 256
+    # the bounds hold in the fast gears too
+    assert lf.servo_beta(1800, 256, 4, 0) == 2048
+    assert lf.servo_beta(100, 256, -4, 0) == 64
+    assert [int(shift) for shift in lf.SERVO_GAIN_SHIFT[:lf.SERVO_FINAL_GEAR]] == [0, 0, 1, 1, 2, 3]
+
+
+@pytest.mark.parametrize("correlation, target, asked", [
+    (512, 96, -4), (136, 96, -2), (116, 96, -1), (96, 96, 0), (92, 96, 0), (90, 96, 1), (70, 96, 2),
+    (0, 96, 4), (-200, 96, 4), (200, 100, -4), (100, 200, 4), (170, 200, 1), (160, 200, 2)])
+def test_fast_servo_error_sizes(correlation, target, asked):
+    assert lf.servo_error(correlation, target) == asked
+
+
+def test_servo_gears_advance_to_the_settled_one():
+    gears = [0]
+    for _ in range(9):
+        gears.append(int(lf.servo_gear_next(gears[-1])))
+    assert gears == [0, 1, 2, 3, 4, 5, 6, 6, 6, 6]
+
+
+SETTLED_WINDOW = 1 << int(lf.SERVO_WINDOW_LOG[lf.SERVO_FINAL_GEAR])
+
+
+def servo_window(relation, target, beta=64, gear=lf.SERVO_FINAL_GEAR):
     """Requests over a window in the tracking gear with each decision set
     from the dither two edges before: equal, opposite or fixed."""
     state = lf.filter_state(256)
     dithers, requests = [], []
-    for edge in range(lf.SERVO_WINDOW + 4):
+    for edge in range((1 << int(lf.SERVO_WINDOW_LOG[gear])) + 4):
         dither = state[lf.LFSR] & 1
         if relation == "fixed" or edge < 2:
             early = 1
@@ -262,7 +315,7 @@ def servo_window(relation, target, beta=64):
             early = dithers[-2]
         else:
             early = 1 - dithers[-2]
-        requests.append(lf.filter_edge(state, early, 1, 3, beta, 0, 0, 0, 0, 1, target))
+        requests.append(lf.filter_edge(state, early, 1, 3, beta, 0, 0, 0, 0, 1, target, gear))
         dithers.append(dither)
     return requests
 
@@ -272,8 +325,24 @@ def servo_window(relation, target, beta=64):
 def test_servo_window_asks_on_its_last_sample(relation, target, asked):
     requests = servo_window(relation, target)
     # the first sample is taken on the third active edge
-    assert [k for k, value in enumerate(requests) if value] == [lf.SERVO_WINDOW + 1]
-    assert requests[lf.SERVO_WINDOW + 1] == asked
+    assert [k for k, value in enumerate(requests) if value] == [SETTLED_WINDOW + 1]
+    assert requests[SETTLED_WINDOW + 1] == asked
+
+
+@pytest.mark.parametrize("relation, asked", [("equal", -4), ("opposite", 4)])
+def test_fast_servo_window_is_512_decisions(relation, asked):
+    requests = servo_window(relation, 72, gear=0)
+    assert [k for k, value in enumerate(requests) if value] == [513]
+    assert requests[513] == asked
+
+
+def test_fast_servo_dither_is_twice_the_proportional_step():
+    quiet = lf.filter_state(256)
+    dithered = lf.filter_state(256)
+    lf.filter_edge(quiet, 0, 1, 3, 512, 0, 0, 0)
+    lf.filter_edge(dithered, 0, 1, 3, 512, 0, 0, 0, 0, 1, 72, 0)
+    assert lf.filter_fine(dithered) - lf.filter_fine(quiet) == 4
+    assert lf.filter_integrator(dithered) == lf.filter_integrator(quiet)
 
 
 def test_servo_dither_is_half_the_proportional_step():
@@ -290,15 +359,36 @@ def test_servo_dither_is_half_the_proportional_step():
 def test_servo_window_restarts_after_a_gear_change():
     state = lf.filter_state(256)
     requests = []
-    for edge in range(lf.SERVO_WINDOW + 600):
+    for edge in range(SETTLED_WINDOW + 600):
         gear = 2 if edge == 500 else 3
         requests.append(lf.filter_edge(state, 1, 1, gear, 64, 0, 0, 0, 0, 1, 255))
-    assert [k for k, value in enumerate(requests) if value] == [500 + lf.SERVO_WINDOW + 2]
+    assert [k for k, value in enumerate(requests) if value] == [500 + SETTLED_WINDOW + 2]
 
 
 def test_servo_constants_follow_the_package():
     text = (ROOT / "rtl" / "pll_pkg.sv").read_text()
-    for name in ("SERVO_WINDOW", "SERVO_SHIFT", "SERVO_LOW_SHIFT", "SERVO_HIGH_SHIFT", "FRACTION", "BETA_MAX",
-                 "ALPHA_MAX"):
+    for name in ("SERVO_FINAL_GEAR", "SERVO_FINAL_SHIFT", "SERVO_FAST_GAIN", "SERVO_LOW_SHIFT", "SERVO_HIGH_SHIFT",
+                 "FRACTION", "BETA_MAX", "ALPHA_MAX"):
         assert f"localparam int {name} = {getattr(lf, name)};" in text, name
     assert f"localparam int SERVO_TARGET_DEFAULT = {lf.SERVO_TARGET};" in text
+
+
+def package_table(text, function):
+    """A gear's value from a case function of the package, gear by gear."""
+    body = text[text.index(f"function automatic logic [3:0] {function}") if function == "servo_window_log"
+                else text.index(f"function automatic logic [1:0] {function}"):]
+    body = body[:body.index("endfunction")]
+    values = {}
+    for gears, value in re.findall(r"^\s*((?:3'd\d,?\s*)+):\s*return\s+\d+'d(\d+);", body, re.MULTILINE):
+        for gear in re.findall(r"3'd(\d)", gears):
+            values[int(gear)] = int(value)
+    default = re.search(r"default:\s*return\s+\d+'d(\d+);", body)
+    return [values.get(gear, int(default.group(1))) for gear in range(lf.SERVO_FINAL_GEAR + 1)]
+
+
+def test_servo_gear_tables_follow_the_package():
+    text = (ROOT / "rtl" / "pll_pkg.sv").read_text()
+    assert package_table(text, "servo_window_log") == [int(value) for value in lf.SERVO_WINDOW_LOG]
+    # the settled gear takes no fast step, so only the fast gears' shifts are compared
+    fast = lf.SERVO_FINAL_GEAR
+    assert package_table(text, "servo_gain_shift")[:fast] == [int(value) for value in lf.SERVO_GAIN_SHIFT[:fast]]

@@ -19,11 +19,14 @@ module tb_loop_filter;
   logic        hold_integral = 1'b0;
   logic        servo = 1'b0;
   logic [7:0]  servo_target = 8'd72;
+  logic [2:0]  servo_gear = 3'd6;
   logic [8:0]  fine;
   logic [22:0] integrator;
   logic        reversal;
+  logic        servo_window;
   logic        servo_up;
   logic        servo_down;
+  logic [2:0]  servo_size;
 
   int passed = 0;
   int failed = 0;
@@ -41,11 +44,14 @@ module tb_loop_filter;
     .hold_integral(hold_integral),
     .servo        (servo),
     .servo_target (servo_target),
+    .servo_gear   (servo_gear),
     .fine         (fine),
     .integrator   (integrator),
     .reversal     (reversal),
+    .servo_window (servo_window),
     .servo_up     (servo_up),
-    .servo_down   (servo_down)
+    .servo_down   (servo_down),
+    .servo_size   (servo_size)
   );
 
   always #(PERIOD / 2) clk = ~clk;
@@ -313,7 +319,8 @@ module tb_loop_filter;
     #500;
     rst_n = 1'b0;
     #500;
-    check(known({fine, integrator, reversal, servo_up, servo_down}), "reset: no output is X or Z");
+    check(known({fine, integrator, reversal, servo_window, servo_up, servo_down, servo_size}),
+          "reset: no output is X or Z");
     check(known({dut.early_captured, dut.gear_last, dut.decision_valid, dut.early_last,
                        dut.reversals, dut.turn_last, dut.turn_previous}),
           "reset: no internal register is X or Z");
@@ -696,8 +703,11 @@ module tb_loop_filter;
   // the bench keeps its own dither sequence, from the reset value and the
   // polynomial, and advances it on every edge that runs with the dither on
 
-  localparam int SERVO_WINDOW = 1024;
+  // the settled gear's window; the fast gears' first is 512 decisions
+  localparam int SERVO_WINDOW = 4096;
+  localparam int FAST_WINDOW = 512;
   localparam int REQUEST_EDGE = SERVO_WINDOW + 2;
+  localparam int FAST_REQUEST_EDGE = FAST_WINDOW + 2;
   localparam int DITHER_EDGES = 64;
   localparam logic [63:0] DITHER_DECISIONS = 64'hA5C3_96E1_0F3C_5A72;
 
@@ -709,7 +719,9 @@ module tb_loop_filter;
   endfunction
 
   function automatic int dither_of(input logic [15:0] value);
-    return value[0] ? int'(track_beta) * 32 : -int'(track_beta) * 32;
+    int size;
+    size = servo_gear == 3'd6 ? 32 : 128;
+    return value[0] ? int'(track_beta) * size : -int'(track_beta) * size;
   endfunction
 
   task automatic servo_reset();
@@ -722,6 +734,8 @@ module tb_loop_filter;
   endtask
 
   // one edge, with the requests sampled just ahead of it
+  int last_size;
+
   task automatic servo_step(input bit is_early, output bit up, output bit down);
     bit active;
 
@@ -730,6 +744,7 @@ module tb_loop_filter;
     @(posedge clk);
     up = servo_up;
     down = servo_down;
+    if (servo_window) last_size = int'(servo_size);
     #1;
     if (active) begin
       pipe_model = {pipe_model[0], lfsr_model[0]};
@@ -740,14 +755,16 @@ module tb_loop_filter;
   // edges counted from 1 at the first with the dither on; sampling starts at
   // edge 3, and the first agreeing samples of every window take the dither
   // bit of two edges before as the decision, the rest its opposite
-  task automatic servo_window(input int edges, input int agreeing, output string requests);
+  task automatic servo_decisions(input int edges, input int agreeing, output string requests,
+                                 input int window = SERVO_WINDOW);
     bit up;
     bit down;
     bit opposite;
 
     requests = "";
+    last_size = -1;
     for (int edge_index = 1; edge_index <= edges; edge_index++) begin
-      opposite = edge_index >= 3 && (edge_index - 3) % SERVO_WINDOW >= agreeing;
+      opposite = edge_index >= 3 && (edge_index - 3) % window >= agreeing;
       servo_step(pipe_model[1] ^ opposite, up, down);
       if (up) requests = {requests, $sformatf(" up %0d", edge_index)};
       if (down) requests = {requests, $sformatf(" down %0d", edge_index)};
@@ -817,7 +834,7 @@ module tb_loop_filter;
     check(got == want, $sformatf("%s: requests%s (expected%s)", name, got, want));
   endtask
 
-  task automatic case_servo_window();
+  task automatic case_servo_decisions();
     string requests;
     string down_once;
     string up_once;
@@ -834,56 +851,57 @@ module tb_loop_filter;
     servo = 1'b1;
 
     preset(2'd3, 256);
-    servo_window(2 * SERVO_WINDOW + 8, SERVO_WINDOW, requests);
+    servo_decisions(2 * SERVO_WINDOW + 8, SERVO_WINDOW, requests);
     expect_requests(requests, $sformatf("%s down %0d", down_once, REQUEST_EDGE + SERVO_WINDOW),
-                    "servo: correlation +1024 asks down at the end of each window");
+                    "servo: correlation +4096 asks down at the end of each window");
     check(fine > 9'd240 && fine < 9'd272, $sformatf("servo: code stays near 256 over two windows (%0d)", fine));
 
     preset(2'd3, 256);
-    servo_window(REQUEST_EDGE + 4, 0, requests);
-    expect_requests(requests, up_once, "servo: correlation -1024 asks up");
+    servo_decisions(REQUEST_EDGE + 4, 0, requests);
+    expect_requests(requests, up_once, "servo: correlation -4096 asks up");
 
-    // 548 agreeing and 476 opposite, the last sample an opposite
+    // 2192 agreeing and 1904 opposite, the last sample an opposite; the
+    // settled window is four of 1024, so its target is four times the register
     preset(2'd3, 256);
-    servo_window(REQUEST_EDGE + 4, 548, requests);
-    expect_requests(requests, " none", "servo: correlation 72 at target 72 asks nothing");
+    servo_decisions(REQUEST_EDGE + 4, 2192, requests);
+    expect_requests(requests, " none", "servo: correlation 288 at target 72 asks nothing");
     servo_target = 8'd71;
     preset(2'd3, 256);
-    servo_window(REQUEST_EDGE + 4, 548, requests);
-    expect_requests(requests, down_once, "servo: correlation 72 at target 71 asks down");
+    servo_decisions(REQUEST_EDGE + 4, 2192, requests);
+    expect_requests(requests, down_once, "servo: correlation 288 at target 71 asks down");
     servo_target = 8'd73;
     preset(2'd3, 256);
-    servo_window(REQUEST_EDGE + 4, 548, requests);
-    expect_requests(requests, up_once, "servo: correlation 72 at target 73 asks up");
+    servo_decisions(REQUEST_EDGE + 4, 2192, requests);
+    expect_requests(requests, up_once, "servo: correlation 288 at target 73 asks up");
     servo_target = 8'd72;
 
     // a gear change, a load or run low in the middle of a window restarts it
     preset(2'd3, 256);
-    servo_window(500, SERVO_WINDOW, requests);
+    servo_decisions(500, SERVO_WINDOW, requests);
     expect_requests(requests, " none", "servo: 500 edges before a gear change");
     gear = 2'd2;
     servo_step(1'b0, up, down);
     gear = 2'd3;
-    servo_window(REQUEST_EDGE + 4, SERVO_WINDOW, requests);
+    servo_decisions(REQUEST_EDGE + 4, SERVO_WINDOW, requests);
     expect_requests(requests, down_once, "servo: gear change restarts the window");
 
     preset(2'd3, 256);
-    servo_window(500, SERVO_WINDOW, requests);
+    servo_decisions(500, SERVO_WINDOW, requests);
     expect_requests(requests, " none", "servo: 500 edges before a load");
     load_fine = 9'd256;
     load = 1'b1;
     servo_step(1'b0, up, down);
     load = 1'b0;
-    servo_window(REQUEST_EDGE + 4, SERVO_WINDOW, requests);
+    servo_decisions(REQUEST_EDGE + 4, SERVO_WINDOW, requests);
     expect_requests(requests, down_once, "servo: load restarts the window");
 
     preset(2'd3, 256);
-    servo_window(500, SERVO_WINDOW, requests);
+    servo_decisions(500, SERVO_WINDOW, requests);
     expect_requests(requests, " none", "servo: 500 edges before run low");
     run = 1'b0;
     servo_step(1'b0, up, down);
     run = 1'b1;
-    servo_window(REQUEST_EDGE + 4, SERVO_WINDOW, requests);
+    servo_decisions(REQUEST_EDGE + 4, SERVO_WINDOW, requests);
     expect_requests(requests, down_once, "servo: run low restarts the window");
 
     servo = 1'b0;
@@ -891,9 +909,66 @@ module tb_loop_filter;
     track_beta = 15'd64;
   endtask
 
+  // fast gear 0: 512 decisions, target 72 * 43 / 32 = 96, and a size by the
+  // error against the larger of the correlation and the target
+  task automatic expect_fast(input int agreeing, input string want, input int size, input string name);
+    string requests;
+
+    preset(2'd3, 256);
+    servo_decisions(FAST_REQUEST_EDGE + 4, agreeing, requests, FAST_WINDOW);
+    expect_requests(requests, want, name);
+    check(last_size == size, $sformatf("%s: size %0d (expected %0d)", name, last_size, size));
+  endtask
+
+  task automatic case_servo_fast();
+    string down_fast;
+    string up_fast;
+    bit    up;
+    bit    down;
+    int    mismatches;
+
+    down_fast = $sformatf(" down %0d", FAST_REQUEST_EDGE);
+    up_fast = $sformatf(" up %0d", FAST_REQUEST_EDGE);
+
+    servo_reset();
+    track_beta = 15'd512;
+    track_alpha = 18'd512;
+    servo_target = 8'd72;
+    servo_gear = 3'd0;
+    servo = 1'b1;
+
+    // dither of twice the proportional step, 4 codes at beta 2
+    preset(2'd3, 256);
+    model_preset(256, 3);
+    mismatches = 0;
+    for (int i = 0; i < DITHER_EDGES; i++) begin
+      model_step(DITHER_DECISIONS[i], 3, 1'b0, dither_of(lfsr_model));
+      servo_step(DITHER_DECISIONS[i], up, down);
+      if (integrator !== 23'(model_integrator) || fine !== 9'(model_fine)) mismatches++;
+      if (i == 0) expect_state(256 * ONE + 512, 262, "fast servo: first dither is +4 codes (256 + 1/32 + 2 + 4)");
+    end
+    check(mismatches == 0, $sformatf("fast servo: %0d edges of the quadrupled dither (%0d mismatched)",
+                                     DITHER_EDGES, mismatches));
+
+    servo_reset();
+    expect_fast(FAST_WINDOW, down_fast, 4, "fast servo: correlation 512 asks four eighths down");
+    expect_fast(324, down_fast, 2, "fast servo: correlation 136 asks two eighths down");
+    expect_fast(314, down_fast, 1, "fast servo: correlation 116 asks one eighth down");
+    expect_fast(304, " none", 0, "fast servo: correlation 96 at target 96 asks nothing");
+    expect_fast(302, " none", 0, "fast servo: correlation 92 is within a sixteenth");
+    expect_fast(301, up_fast, 1, "fast servo: correlation 90 asks one eighth up");
+    expect_fast(291, up_fast, 2, "fast servo: correlation 70 asks two eighths up");
+    expect_fast(256, up_fast, 4, "fast servo: correlation 0 asks four eighths up");
+
+    servo_gear = 3'd6;
+    servo = 1'b0;
+    run = 1'b0;
+    track_beta = 15'd64;
+  endtask
+
   // watchdog
   initial begin
-    #(PERIOD * 20000);
+    #(PERIOD * 120000);
     failed++;
     $display("FAIL  watchdog: bench did not finish");
     $fatal(1, "watchdog");
@@ -929,7 +1004,7 @@ module tb_loop_filter;
     closed_loop(340.4, 256);
     closed_loop(171.6, 256);
     case_servo_dither();
-    case_servo_window();
+    case_servo_decisions();
     case_reset_running();
 
     if (failed != 0) $fatal(1, "%0d checks failed", failed);
