@@ -204,17 +204,40 @@ def welch_transfer(source, output, segment, rate, smooth=1):
     return frequency, spectra_ratio(cross, auto, smooth)
 
 
+class NoCorner(ValueError):
+    pass
+
+
 def bandwidth_and_peaking(frequency, transfer):
     """-3 dB point of |H| (the first fall below 1/sqrt 2, interpolated in
-    dB) and its peak in dB."""
+    dB) and its peak in dB. A transfer that never falls below -3 dB, or
+    starts below it, raises NoCorner."""
     gain_db = 20 * np.log10(np.abs(transfer))
     below = np.nonzero(gain_db < -3.0103)[0]
     if below.size == 0 or below[0] == 0:
-        raise ValueError("the transfer has no -3 dB point inside the analysed band")
+        raise NoCorner("the transfer has no -3 dB point inside the analysed band")
     i = below[0]
     share = (gain_db[i - 1] + 3.0103) / (gain_db[i - 1] - gain_db[i])
     bandwidth = frequency[i - 1] + share * (frequency[i] - frequency[i - 1])
     return float(bandwidth), float(np.max(gain_db[:i + 1]))
+
+
+def check_spectra(frequency, cross, auto):
+    """Raise ValueError unless the spectra are finite, of one length, on rising
+    frequencies, with a positive source power in every bin."""
+    frequency, cross, auto = (np.asarray(values) for values in (frequency, cross, auto))
+    if not (frequency.ndim == cross.ndim == auto.ndim == 1):
+        raise ValueError("the spectra are not one row each")
+    if not 2 <= frequency.size == cross.size == auto.size:
+        raise ValueError(f"the spectra have {frequency.size}, {cross.size} and {auto.size} bins")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(cross)) and np.all(np.isfinite(auto))):
+        raise ValueError("the spectra are not finite")
+    if np.iscomplexobj(auto) or np.iscomplexobj(frequency):
+        raise ValueError("the source power or the frequencies are complex")
+    if np.any(auto <= 0):
+        raise ValueError("the source power is not positive in every bin")
+    if np.any(np.diff(frequency) <= 0):
+        raise ValueError("the frequencies do not rise")
 
 
 @dataclass
@@ -238,12 +261,13 @@ TRANSFER_SETTLE = 2000
 
 def jitter_transfer_detail(params, beta, alpha, seed, cycles, perturbation_s=TRANSFER_PERTURBATION_S,
                            segment=TRANSFER_SEGMENT, smooth=TRANSFER_SMOOTH, settle=TRANSFER_SETTLE, band=None,
-                           servo=False, counted=0, shift=C["TRACK_SHIFT_DEFAULT"]):
+                           servo=False, counted=0, shift=C["TRACK_SHIFT_DEFAULT"], unread=False):
     """Jitter transfer of the locked tracking gear, with noise on. The input
     is each reference edge's deviation, its own jitter plus a white
     perturbation of perturbation_s rms; the output is the divider edge's.
     With servo the dither and gain servo run from beta (counted as for
-    tracking_run)."""
+    tracking_run). With unread, a transfer with no -3 dB point comes back
+    with None for bandwidth and peaking instead of raising."""
     if cycles < SHORTEST_TRANSFER:
         raise ValueError(f"a jitter-transfer run needs {SHORTEST_TRANSFER} cycles at least, not {cycles}")
     tuning = Tuning(params)
@@ -263,9 +287,15 @@ def jitter_transfer_detail(params, beta, alpha, seed, cycles, perturbation_s=TRA
     divider = reference - errors
     frequency, cross, auto = welch_spectra(reference, divider, segment, 1 / REFERENCE_PERIOD_S)
     transfer = spectra_ratio(cross, auto, smooth)
-    bandwidth, peaking = bandwidth_and_peaking(frequency, transfer)
+    try:
+        bandwidth, peaking = bandwidth_and_peaking(frequency, transfer)
+        bandwidth_mhz = bandwidth / 1e6
+    except NoCorner:
+        if not unread:
+            raise
+        bandwidth_mhz = peaking = None
     decisions = run.decisions[settle:]
-    return Transfer(bandwidth / 1e6, peaking, frequency, transfer, float(np.std(errors)), cross, auto,
+    return Transfer(bandwidth_mhz, peaking, frequency, transfer, float(np.std(errors)), cross, auto,
                     float(np.mean(run.betas[settle:])), float(np.mean(decisions[1:] != decisions[:-1])))
 
 
@@ -281,24 +311,55 @@ class PooledTransfer:
     peaking_db: float
     bandwidth_spread_mhz: float
     peaking_spread_db: float
+    unread_seeds: int
     seeds: list
     runs: list = field(repr=False)
 
 
+def pooled_spectra(frequency, crosses, autos, smooth=1):
+    """Bandwidth and peaking of the transfer of the spectra summed over every
+    seed, with the standard deviation of the seeds' own figures. A seed whose
+    own transfer has no -3 dB point is counted in unread_seeds and left out of
+    the spread, which is NaN with fewer than two seeds read. Garbled spectra
+    and a pooled transfer with no -3 dB point raise."""
+    crosses, autos = list(crosses), list(autos)
+    if len(crosses) < 2 or len(crosses) != len(autos):
+        raise ValueError(f"a pooled transfer needs two seeds at least, of both spectra, "
+                         f"not {len(crosses)} and {len(autos)}")
+    for cross, auto in zip(crosses, autos):
+        check_spectra(frequency, cross, auto)
+
+    # each seed's own figures
+    figures = []
+    for cross, auto in zip(crosses, autos):
+        try:
+            figures.append(bandwidth_and_peaking(frequency, spectra_ratio(cross, auto, smooth)))
+        except NoCorner:
+            pass
+
+    # Python's sum in seed order, since np.sum pairs the terms otherwise and moves the last bits
+    transfer = spectra_ratio(sum(crosses), sum(autos), smooth)
+    bandwidth, peaking = bandwidth_and_peaking(frequency, transfer)
+    if len(figures) < 2:
+        spreads = (math.nan, math.nan)
+    else:
+        spreads = (float(np.std([figure[0] / 1e6 for figure in figures])),
+                   float(np.std([figure[1] for figure in figures])))
+    return PooledTransfer(bandwidth / 1e6, peaking, *spreads, unread_seeds=len(crosses) - len(figures),
+                          seeds=[], runs=[])
+
+
 def pooled_transfer(params, beta, alpha, seeds, cycles, servo=False, counted=0, shift=C["TRACK_SHIFT_DEFAULT"],
                     smooth=TRANSFER_SMOOTH):
-    """The jitter transfer of every seed, its bandwidth and peaking from the
-    spectra summed over the seeds, and the standard deviation of the
-    seeds' own figures beside them."""
+    """The jitter transfer of every seed, pooled by pooled_spectra."""
     seeds = list(seeds)
     if len(seeds) < 2:
         raise ValueError("a pooled transfer needs two seeds at least")
     runs = [jitter_transfer_detail(params, beta, alpha, seed, cycles, servo=servo, counted=counted, shift=shift,
-                                   smooth=smooth) for seed in seeds]
-    transfer = spectra_ratio(sum(run.cross for run in runs), sum(run.auto for run in runs), smooth)
-    bandwidth, peaking = bandwidth_and_peaking(runs[0].frequency_hz, transfer)
-    return PooledTransfer(bandwidth / 1e6, peaking, float(np.std([run.bandwidth_mhz for run in runs])),
-                          float(np.std([run.peaking_db for run in runs])), seeds, runs)
+                                   smooth=smooth, unread=True) for seed in seeds]
+    pooled = pooled_spectra(runs[0].frequency_hz, [run.cross for run in runs], [run.auto for run in runs], smooth)
+    pooled.seeds, pooled.runs = seeds, runs
+    return pooled
 
 
 SERVO_SETTLE = 1 << 16

@@ -11,6 +11,7 @@ spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/mod
 model_bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(model_bench)
 BenchError = model_bench.BenchError
+PooledTransfer = model_bench.loop.PooledTransfer
 
 HEADER = """.include /opt/pdk/asap7/models/ngspice/7nm_SS.pm
 .option seed=1
@@ -217,7 +218,7 @@ def stub_runs(monkeypatch, lock_times):
                 servo_settled=lambda params, counted, shift, seed: Stub(beta=40, alpha=40, low=38, high=42),
                 pooled_transfer=lambda params, beta, alpha, seeds, cycles, **servo: Stub(
                     bandwidth_mhz=7.2, peaking_db=0.4, bandwidth_spread_mhz=0.8, peaking_spread_db=0.3,
-                    runs=[Stub(sign_change_rate=0.36), Stub(sign_change_rate=0.38)]),
+                    unread_seeds=0, runs=[Stub(sign_change_rate=0.36), Stub(sign_change_rate=0.38)]),
                 lock_time_worst=lambda params, seeds, horizon: (max(lock_times), lock_times),
                 temperature_ramp=lambda params, seed: Stub(lock_us=2.9, slips=0, band_moves=5, unlocked_cycles=0,
                                                               peak_error_s=31e-12),
@@ -246,6 +247,7 @@ def test_bench_prints_every_figure(tmp_path, capsys, monkeypatch):
     assert float(lines["lock_time_us"]) == 2.8 and lines["unlocked_runs"] == "0"
     assert float(lines["bandwidth_mhz"]) == 7.2 and float(lines["spur_dbc"]) == -80.0
     assert float(lines["bandwidth_spread_mhz"]) == 0.8 and float(lines["peaking_spread_db"]) == 0.3
+    assert lines["transfer_unread_seeds"] == "0"
     assert lines["servo_beta"] == "40" and lines["track_beta"] == "32"
     assert float(lines["sign_change_rate"]) == pytest.approx(0.37)
     assert float(lines["ramp_peak_error_ps"]) == pytest.approx(31.0)
@@ -427,6 +429,33 @@ def test_transfer_without_corner_prints_lock_and_names_the_rest(tmp_path, capsys
     lines = dict(line.split(" = ") for line in captured.out.splitlines())
     assert float(lines["lock_time_us"]) == 2.6 and "bandwidth_mhz" not in lines
     assert "-3 dB" in captured.err
+
+
+def pooled_with_unread(unread, spread_mhz, spread_db):
+    def pooled(*args, **keywords):
+        return PooledTransfer(7.04, 0.70, spread_mhz, spread_db, unread, list(range(1, 9)),
+                              [Stub(sign_change_rate=0.3)] * 8)
+    return pooled
+
+
+def test_unread_seed_is_counted_beside_the_spreads(tmp_path, capsys, monkeypatch):
+    stub_runs(monkeypatch, [2.1, 2.6])
+    monkeypatch.setattr(model_bench.loop, "pooled_transfer", pooled_with_unread(1, 1.9, 0.5))
+    assert run_main(tmp_path, monkeypatch) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out[:5] == ["bandwidth_mhz = 7.04", "bandwidth_spread_mhz = 1.9", "peaking_db = 0.7",
+                       "peaking_spread_db = 0.5", "transfer_unread_seeds = 1"]
+    assert [line.split(" = ")[0] for line in out] == list(model_bench.ORDER)
+
+
+def test_spreads_of_fewer_than_two_seeds_are_left_out(tmp_path, capsys, monkeypatch):
+    stub_runs(monkeypatch, [2.1, 2.6])
+    monkeypatch.setattr(model_bench.loop, "pooled_transfer", pooled_with_unread(7, math.nan, math.nan))
+    assert run_main(tmp_path, monkeypatch) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["bandwidth_mhz"]) == 7.04 and lines["transfer_unread_seeds"] == "7"
+    assert "bandwidth_spread_mhz" not in lines and "peaking_spread_db" not in lines
+    assert list(lines) == [name for name in model_bench.ORDER if name not in model_bench.SPREADS]
 
 
 def test_noise_scale_fails_on_a_missing_or_garbled_file(tmp_path, capsys, monkeypatch):

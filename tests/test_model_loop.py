@@ -250,7 +250,7 @@ def test_pooled_transfer_spreads_and_repeats(tt):
     assert (first.bandwidth_mhz, first.peaking_db) == (again.bandwidth_mhz, again.peaking_db)
     seeds = [run.bandwidth_mhz for run in first.runs]
     assert min(seeds) - 3 * first.bandwidth_spread_mhz <= first.bandwidth_mhz <= max(seeds) + 3 * first.bandwidth_spread_mhz
-    assert first.bandwidth_spread_mhz == pytest.approx(np.std(seeds))
+    assert first.bandwidth_spread_mhz == pytest.approx(np.std(seeds)) and first.unread_seeds == 0
     with pytest.raises(ValueError):
         loop.pooled_transfer(tt, 96, 96, [1], 1 << 18)
 
@@ -266,6 +266,115 @@ def test_pooled_transfer_of_known_low_passes():
     bandwidth, _ = loop.bandwidth_and_peaking(frequency, loop.spectra_ratio(cross, auto))
     exact = math.acos(1 - 0.2 ** 2 / (2 * 0.8)) / (2 * math.pi) * 250e6
     assert bandwidth == pytest.approx(exact, rel=0.02)
+
+
+# first-order low pass at 7 MHz on a 10 kHz grid, fine enough that reading in dB between bins costs under 1e-4
+CORNER_HZ = 7e6
+GRID_HZ = np.arange(1, 5001) * 10e3
+
+
+def low_pass(corner_hz):
+    return 1 / (1 + 1j * GRID_HZ / corner_hz)
+
+
+def spectra_of(*transfers):
+    """Cross and auto spectra of seeds with these transfers and a flat source of unit power."""
+    return [transfer * np.ones(GRID_HZ.size) for transfer in transfers], [np.ones(GRID_HZ.size) for _ in transfers]
+
+
+def corner_and_unread():
+    # 0.6 (3 H - 1) and 0.4 (3 H - 1) read at x^2 = 0.94 / 0.14 and 0.14 / 0.34 (x = f / 7 MHz) and start at
+    # 1.2 and 0.8; the flat third seed has no -3 dB point, and the three sum to 3 H
+    pooled = low_pass(CORNER_HZ)
+    return 0.6 * (3 * pooled - 1), 0.4 * (3 * pooled - 1), np.ones(GRID_HZ.size, dtype=complex)
+
+
+def test_pooled_spectra_read_through_a_seed_without_corner():
+    crosses, autos = spectra_of(*corner_and_unread())
+    pooled = loop.pooled_spectra(GRID_HZ, crosses, autos)
+    assert pooled.unread_seeds == 1
+    assert pooled.bandwidth_mhz == pytest.approx(7.0, rel=1e-4)
+    assert abs(pooled.peaking_db) < 1e-4
+    high, low = math.sqrt(0.94 / 0.14) * 7.0, math.sqrt(0.14 / 0.34) * 7.0
+    assert pooled.bandwidth_spread_mhz == pytest.approx((high - low) / 2, rel=1e-4)
+    assert pooled.peaking_spread_db == pytest.approx(10 * math.log10(1.5), rel=1e-4)
+    with pytest.raises(loop.NoCorner):
+        loop.bandwidth_and_peaking(GRID_HZ, crosses[2] / autos[2])
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
+def test_pooled_spectra_spread_in_any_order(order):
+    crosses, autos = spectra_of(*corner_and_unread())
+    pooled = loop.pooled_spectra(GRID_HZ, [crosses[i] for i in order], [autos[i] for i in order])
+    assert pooled.unread_seeds == 1 and pooled.bandwidth_mhz == pytest.approx(7.0, rel=1e-4)
+    assert pooled.bandwidth_spread_mhz == pytest.approx((math.sqrt(0.94 / 0.14) - math.sqrt(0.14 / 0.34)) * 3.5,
+                                                        rel=1e-4)
+
+
+@pytest.mark.parametrize("corners", [(5e6, 9e6), (9e6, 5e6)])
+def test_spread_of_two_read_seeds(corners):
+    # one half of the difference, so ddof 0
+    both = loop.pooled_spectra(GRID_HZ, *spectra_of(*[low_pass(corner) for corner in corners]))
+    assert both.unread_seeds == 0 and both.bandwidth_spread_mhz == pytest.approx(2.0, rel=1e-4)
+    assert 5.0 < both.bandwidth_mhz < 9.0 and both.peaking_spread_db < 1e-4
+
+
+def test_pooled_spectra_with_one_seed_read_have_no_spread():
+    # the second seed starts below -3 dB
+    pooled = low_pass(CORNER_HZ)
+    crosses, autos = spectra_of(2 * pooled - 0.5, np.full(GRID_HZ.size, 0.5, dtype=complex))
+    result = loop.pooled_spectra(GRID_HZ, crosses, autos)
+    assert result.unread_seeds == 1 and result.bandwidth_mhz == pytest.approx(7.0, rel=1e-4)
+    assert math.isnan(result.bandwidth_spread_mhz) and math.isnan(result.peaking_spread_db)
+
+
+def garble(kind, crosses, autos):
+    frequency = GRID_HZ
+    if kind == "falling frequency":
+        frequency = GRID_HZ[::-1]
+    elif kind == "nan cross":
+        crosses[1][40] = math.nan
+    elif kind == "infinite auto":
+        autos[0][7] = math.inf
+    elif kind == "negative power":
+        autos[2][100] = -1.0
+    elif kind == "zero power":
+        autos[2][100] = 0.0
+    elif kind == "short auto":
+        autos[1] = autos[1][:-1]
+    elif kind == "empty":
+        crosses, autos = [np.array([]) for _ in crosses], [np.array([]) for _ in autos]
+    elif kind == "one seed":
+        crosses, autos = crosses[:1], autos[:1]
+    elif kind == "missing auto":
+        autos = autos[:2]
+    elif kind == "flat pool":
+        crosses = [np.ones(GRID_HZ.size, dtype=complex) for _ in crosses]
+    return frequency, crosses, autos
+
+
+@pytest.mark.parametrize("kind", ["falling frequency", "nan cross", "infinite auto", "negative power", "zero power",
+                                  "short auto", "empty", "one seed", "missing auto", "flat pool"])
+def test_garbled_pooled_spectra_fail(kind):
+    frequency, crosses, autos = garble(kind, *spectra_of(*corner_and_unread()))
+    with pytest.raises(ValueError):
+        loop.pooled_spectra(frequency, crosses, autos)
+
+
+def test_pooled_transfer_counts_an_unread_seed(monkeypatch):
+    transfers = dict(zip([4, 5, 6], corner_and_unread()))
+    asked = []
+
+    def detail(params, beta, alpha, seed, cycles, **keywords):
+        asked.append((seed, keywords["unread"]))
+        cross, auto = transfers[seed] * np.ones(GRID_HZ.size), np.ones(GRID_HZ.size)
+        return loop.Transfer(None, None, GRID_HZ, cross / auto, cross=cross, auto=auto)
+
+    monkeypatch.setattr(loop, "jitter_transfer_detail", detail)
+    pooled = loop.pooled_transfer(None, 96, 96, range(4, 7), 1 << 18, smooth=1)
+    assert asked == [(4, True), (5, True), (6, True)]
+    assert pooled.seeds == [4, 5, 6] and len(pooled.runs) == 3
+    assert pooled.unread_seeds == 1 and pooled.bandwidth_mhz == pytest.approx(7.0, rel=1e-4)
 
 
 def test_peak_locked_error_reads_only_locked_edges():

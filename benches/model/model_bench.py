@@ -249,9 +249,13 @@ def run_model(params, spectra=None):
     except ValueError as error:
         raise IncompleteFigures(f"jitter transfer: {error}", figures) from None
     figures.update(servo_beta=settled.beta, servo_beta_low=settled.low, servo_beta_high=settled.high,
-                   bandwidth_mhz=transfer.bandwidth_mhz, bandwidth_spread_mhz=transfer.bandwidth_spread_mhz,
-                   peaking_db=transfer.peaking_db, peaking_spread_db=transfer.peaking_spread_db,
+                   bandwidth_mhz=transfer.bandwidth_mhz, peaking_db=transfer.peaking_db,
+                   transfer_unread_seeds=transfer.unread_seeds,
                    sign_change_rate=float(sum(run.sign_change_rate for run in transfer.runs) / len(transfer.runs)))
+
+    # the spreads are over the seeds whose own transfer has a -3 dB point, and are left out with fewer than two
+    if transfer.unread_seeds <= len(transfer.runs) - 2:
+        figures.update(bandwidth_spread_mhz=transfer.bandwidth_spread_mhz, peaking_spread_db=transfer.peaking_spread_db)
     ramp = loop.temperature_ramp(params, MODEL_SEED)
     if ramp.lock_us is None:
         raise IncompleteFigures("the temperature ramp never locked at its start", figures)
@@ -299,7 +303,8 @@ def format_figures(figures, order):
     return lines
 
 
-ORDER = ("bandwidth_mhz", "bandwidth_spread_mhz", "peaking_db", "peaking_spread_db", "lock_time_us", "unlocked_runs", "slips", "ramp_band_moves",
+ORDER = ("bandwidth_mhz", "bandwidth_spread_mhz", "peaking_db", "peaking_spread_db", "transfer_unread_seeds",
+         "lock_time_us", "unlocked_runs", "slips", "ramp_band_moves",
          "ramp_unlocked_cycles", "ramp_peak_error_ps", "spur_dbc", "jitter_ps", "jitter_dco_ps", "jitter_reference_ps",
          "jitter_detector_ps", "jitter_dividers_ps", "jitter_clock_path_ps", "jitter_loop_ps",
          "dco_pn_1mhz_dbc", "dco_flicker_corner_khz", "dco_period_jitter_fs", "isf_linearity",
@@ -308,6 +313,8 @@ ORDER = ("bandwidth_mhz", "bandwidth_spread_mhz", "peaking_db", "peaking_spread_
          "track_beta", "track_alpha", "servo_beta", "servo_beta_low", "servo_beta_high", "sign_change_rate",
          "restart_delay_ps", "detector_offset_ps", "detector_clk_to_early_ps",
          "logic_delay_ps", "blocks_cpu_s", "noise_cpu_s", "model_cpu_s")
+
+SPREADS = ("bandwidth_spread_mhz", "peaking_spread_db")
 
 
 def own_cpu():
@@ -405,7 +412,7 @@ def main():
         return 1
     try:
         figures = bench(args.header, args.netlist, args.dir, args.corner, args.write_params)
-        lines = format_figures(figures, ORDER)
+        lines = format_figures(figures, [name for name in ORDER if name in figures or name not in SPREADS])
     except IncompleteFigures as error:
         # a design that does not lock is a measured result, not a failed simulation
         print("\n".join(printable(error.figures, ORDER)))
