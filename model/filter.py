@@ -41,10 +41,13 @@ ALPHA_MAX = (1 << 18) - 1
 
 # servo gears from a gain count: gears 0 to 5 run one window each at four
 # times the dither and step beta by eighths of itself, shifted down by
-# SERVO_GAIN_SHIFT; gear 6 is the settled servo, a 64th of beta a window
+# SERVO_GAIN_SHIFT; gear 6 is the settled servo, a 64th of beta a window.
+# The fast gears' target is SERVO_FAST_GAIN sixteenths of the register's
+# at their window length, where four times the dither raises the
+# correlation about 2.9 times at the settled gain
 SERVO_FINAL_GEAR = 6
 SERVO_FINAL_SHIFT = 6
-SERVO_FAST_GAIN = 43
+SERVO_FAST_GAIN = 46
 SERVO_WINDOW_LOG = np.array([9, 9, 9, 10, 10, 11, 12], dtype=np.int64)
 SERVO_GAIN_SHIFT = np.array([0, 0, 1, 1, 2, 3, 3], dtype=np.int64)
 

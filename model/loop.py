@@ -511,29 +511,40 @@ class ServoSettle:
     high: int
 
 
-def servo_settle(params, seed, start_phase_s=0.0, cycles=SERVO_RUN, band=SERVO_BAND, end=SERVO_END, registers=None):
-    """Time from lock until the tracking beta stays within band of its end
-    value, the mean over the last end cycles of a run of cycles past lock,
-    from reset on the logic's twin. low and high are the least and largest
-    beta over those cycles."""
-    if not 0 < end <= cycles:
-        raise ValueError("the end value needs cycles of its own inside the run")
-    run = lock_from_reset(params, seed, start_phase_s, LOCK_HORIZON + cycles, registers, after_lock_cycles=cycles)
-    if run.lock_us is None:
-        raise ValueError("the loop did not lock, so the servo has no start")
-    lock_edge = int(round(run.lock_us / (REFERENCE_PERIOD_S * 1e6)))
-    betas = run.betas[lock_edge:].astype(float)
-    if betas.size < cycles:
-        raise ValueError(f"the run ended {betas.size} cycles after lock, short of {cycles}")
-    if np.any(run.states[lock_edge:] != LOCKED):
-        raise ValueError("the loop lost lock while its gain servo settled")
+def settle_from_betas(betas, band=SERVO_BAND, end=SERVO_END):
+    """Settling time in cycles of a beta trace that starts at lock: the first
+    cycle from which beta stays within band of its end value, the mean of
+    the last end cycles, through the end of the trace. Returns the cycle,
+    the end value and the least and largest beta of the last end cycles."""
+    betas = np.asarray(betas, dtype=float)
+    if betas.ndim != 1 or not 0 < end <= betas.size:
+        raise ValueError(f"a trace of {betas.size} cycles cannot hold an end value of {end}")
+    if not np.all(np.isfinite(betas)) or np.any(betas <= 0):
+        raise ValueError("the beta trace holds a value that is not a positive number")
     tail = betas[-end:]
     end_beta = float(np.mean(tail))
     outside = np.nonzero(np.abs(betas / end_beta - 1) > band)[0]
     first = 0 if outside.size == 0 else int(outside[-1]) + 1
     if first > betas.size - end:
         raise ValueError("beta is still outside its band in the cycles that set its end value")
-    return ServoSettle(first * REFERENCE_PERIOD_S * 1e6, end_beta, run.lock_us, int(tail.min()), int(tail.max()))
+    return first, end_beta, int(tail.min()), int(tail.max())
+
+
+def servo_settle(params, seed, start_phase_s=0.0, cycles=SERVO_RUN, band=SERVO_BAND, end=SERVO_END, registers=None):
+    """Time from lock until the tracking beta stays within band of its end
+    value (settle_from_betas) over a run of cycles past lock, from reset on
+    the logic's twin."""
+    run = lock_from_reset(params, seed, start_phase_s, LOCK_HORIZON + cycles, registers, after_lock_cycles=cycles)
+    if run.lock_us is None:
+        raise ValueError("the loop did not lock, so the servo has no start")
+    lock_edge = int(round(run.lock_us / (REFERENCE_PERIOD_S * 1e6)))
+    betas = run.betas[lock_edge:]
+    if betas.size < cycles:
+        raise ValueError(f"the run ended {betas.size} cycles after lock, short of {cycles}")
+    if np.any(run.states[lock_edge:] != LOCKED):
+        raise ValueError("the loop lost lock while its gain servo settled")
+    first, end_beta, low, high = settle_from_betas(betas, band, end)
+    return ServoSettle(first * REFERENCE_PERIOD_S * 1e6, end_beta, run.lock_us, low, high)
 
 
 def start_phases(seeds, span=REFERENCE_PERIOD_S):

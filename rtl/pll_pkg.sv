@@ -45,8 +45,8 @@ package okapi_pll_pkg;
   localparam int SERVO_FINAL_GEAR = 6;
   localparam int SERVO_FINAL_SHIFT = 6;
   // target of the fast gears in sixteenths, since four times the dither
-  // raises the correlation 2.7 times
-  localparam int SERVO_FAST_GAIN = 43;
+  // raises the correlation about 2.9 times at the settled gain
+  localparam int SERVO_FAST_GAIN = 46;
   localparam int SERVO_LOW_SHIFT = 2;
   localparam int SERVO_HIGH_SHIFT = 3;
   localparam int BETA_MAX = 32767;

@@ -216,6 +216,8 @@ def stub_runs(monkeypatch, lock_times):
     loop = Stub(C={"TRACK_SHIFT_DEFAULT": 6},
                 tracking_gains=lambda params, band, seed: Stub(spread=16, beta=32, alpha=32),
                 servo_settled=lambda params, counted, shift, seed: Stub(beta=40, alpha=40, low=38, high=42),
+                servo_settle=lambda params, seed, phase: Stub(settle_us=6.2, end_beta=41.5),
+                start_phases=lambda seeds: [0.0 for _ in seeds],
                 pooled_transfer=lambda params, beta, alpha, seeds, cycles, **servo: Stub(
                     bandwidth_mhz=7.2, peaking_db=0.4, bandwidth_spread_mhz=0.8, peaking_spread_db=0.3,
                     unread_seeds=0, runs=[Stub(sign_change_rate=0.36), Stub(sign_change_rate=0.38)]),
@@ -249,6 +251,7 @@ def test_bench_prints_every_figure(tmp_path, capsys, monkeypatch):
     assert float(lines["bandwidth_spread_mhz"]) == 0.8 and float(lines["peaking_spread_db"]) == 0.3
     assert lines["transfer_unread_seeds"] == "0"
     assert lines["servo_beta"] == "40" and lines["track_beta"] == "32"
+    assert float(lines["servo_settle_us"]) == 6.2 and float(lines["servo_end_beta"]) == 41.5
     assert float(lines["sign_change_rate"]) == pytest.approx(0.37)
     assert float(lines["ramp_peak_error_ps"]) == pytest.approx(31.0)
     assert float(lines["fine_dnl_codes"]) == 0.3 and float(lines["fine_min_step_codes"]) == 0.6

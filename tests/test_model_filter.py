@@ -113,7 +113,7 @@ def rtl_trace(rows, folder):
 
 
 def test_twin_matches_rtl_every_cycle(tmp_path):
-    rows = stimulus(40000, seed=11)
+    rows = stimulus(40000, seed=13)
     rtl = rtl_trace(rows, tmp_path)
     means, slews, residues = [], [], []
     twin = twin_trace(rows, means, slews, residues)

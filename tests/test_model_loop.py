@@ -238,7 +238,8 @@ def test_servo_raises_beta_with_the_noise(tt):
 
 def test_servo_holds_its_bounds(tt):
     band, fine = lock_code(tt)
-    run = loop.tracking_run(scaled_noise(tt, 4.0), band, fine, 0.0, 64, 64, 40000, seed=1, servo=True, counted=16)
+    run = loop.tracking_run(scaled_noise(tt, 4.0), band, fine, 0.0, 64, 64, 40000, seed=1, servo=True, counted=16,
+                            servo_gear=0)
     assert run.betas.max() == 128 and run.betas.min() >= 64
     fixed = loop.tracking_run(tt, band, fine, 0.0, 64, 64, 4000, seed=1, servo=True)
     assert set(fixed.betas) == {64}
@@ -385,3 +386,31 @@ def test_peak_locked_error_reads_only_locked_edges():
     for lock in ([1, 1, 1], [0, 0, 0, 0, 0]):
         with pytest.raises(ValueError):
             loop.peak_locked_error(errors, lock)
+
+
+def test_servo_settling_from_a_known_trace():
+    # 100 cycles at 60, then 80 to the end: 25% below and then at the end value
+    betas = [60] * 100 + [80] * 900
+    first, end, low, high = loop.settle_from_betas(betas, band=0.15, end=200)
+    assert (first, end, low, high) == (100, 80.0, 80, 80)
+    # from above, and a step just inside the band does not count
+    betas = [100] * 300 + [90] * 50 + [80] * 650
+    assert loop.settle_from_betas(betas, band=0.15, end=200)[0] == 300
+    # half the band catches a factor of two in it
+    assert loop.settle_from_betas(betas, band=0.075, end=200)[0] == 350
+
+
+def test_servo_settling_reads_the_last_excursion():
+    betas = [80] * 1000
+    betas[400] = 50
+    betas[700] = 120
+    assert loop.settle_from_betas(betas, band=0.15, end=200)[0] == 701
+    assert loop.settle_from_betas(betas[::-1], band=0.15, end=200)[0] == 600
+
+
+@pytest.mark.parametrize("betas, end", [([80] * 100, 200), ([80] * 500 + [40] * 100, 200),
+                                        ([80] * 300 + [float("nan")] * 10 + [80] * 300, 200),
+                                        ([80] * 300 + [0] * 10 + [80] * 300, 200), ([80] * 300, 0)])
+def test_servo_settling_rejects_what_it_cannot_read(betas, end):
+    with pytest.raises(ValueError):
+        loop.settle_from_betas(betas, band=0.15, end=end)

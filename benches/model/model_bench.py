@@ -240,6 +240,13 @@ def run_model(params, spectra=None):
         raise IncompleteFigures(f"tracking gains: {error}", figures) from None
     figures.update(gain_spread=gains.spread, track_beta=gains.beta, track_alpha=gains.alpha)
 
+    # the servo's fast gears from lock on, on the logic's twin from reset
+    try:
+        servo = loop.servo_settle(params, MODEL_SEED, loop.start_phases([MODEL_SEED])[0])
+    except ValueError as error:
+        raise IncompleteFigures(f"servo settling: {error}", figures) from None
+    figures.update(servo_settle_us=servo.settle_us, servo_end_beta=servo.end_beta)
+
     # the gain servo settles from the counted beta, and every later run starts there with the servo on
     shift = loop.C["TRACK_SHIFT_DEFAULT"]
     try:
@@ -310,7 +317,8 @@ ORDER = ("bandwidth_mhz", "bandwidth_spread_mhz", "peaking_db", "peaking_spread_
          "dco_pn_1mhz_dbc", "dco_flicker_corner_khz", "dco_period_jitter_fs", "isf_linearity",
          "detector_noise_ps", "divider_jitter_ps", "clock_path_jitter_ps", "lane_buffer_jitter_ps",
          "fine_dnl_codes", "fine_min_step_codes", "band_step_codes", "fine_mhz_per_code",
-         "track_beta", "track_alpha", "servo_beta", "servo_beta_low", "servo_beta_high", "sign_change_rate",
+         "track_beta", "track_alpha", "servo_beta", "servo_beta_low", "servo_beta_high", "servo_settle_us",
+         "servo_end_beta", "sign_change_rate",
          "restart_delay_ps", "detector_offset_ps", "detector_clk_to_early_ps",
          "logic_delay_ps", "blocks_cpu_s", "noise_cpu_s", "model_cpu_s")
 

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Tracking gear of the loop model with every noise input scaled, on the
 parameters that model bench runs wrote (params_<corner>.json in their run
-folders). The gain servo settles from the counted beta at each scale."""
+folders). The gain servo settles from the counted beta at each scale, and
+its settling from lock is read on the logic's twin from reset."""
 
 import argparse
 import json
@@ -25,10 +26,12 @@ def scaled_figures(params, scale):
     shift = loop.C["TRACK_SHIFT_DEFAULT"]
     gains = loop.tracking_gains(params, band, seed=SEED)
     settled = loop.servo_settled(params, gains.beta, shift, SEED)
+    servo = loop.servo_settle(params, SEED, loop.start_phases([SEED])[0])
     transfer = loop.pooled_transfer(params, settled.beta, settled.alpha, TRANSFER_SEEDS, loop.SHORTEST_TRANSFER,
                                     servo=True, counted=gains.beta, shift=shift)
     lane = jitter.lane_jitter(params, settled.beta, settled.alpha, SEED, counted=gains.beta)
-    return {"track_beta": gains.beta, "servo_beta": settled.beta, "bandwidth_mhz": transfer.bandwidth_mhz,
+    return {"track_beta": gains.beta, "servo_beta": settled.beta, "servo_settle_us": servo.settle_us,
+            "servo_end_beta": servo.end_beta, "bandwidth_mhz": transfer.bandwidth_mhz,
             "bandwidth_spread_mhz": transfer.bandwidth_spread_mhz, "peaking_db": transfer.peaking_db,
             "peaking_spread_db": transfer.peaking_spread_db, "jitter_ps": lane.jitter_s * 1e12}
 

@@ -17,9 +17,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from closed_loop import ADDRESS, PERIOD_PS, ClosedLoop  # noqa: E402
 import logic_checks as checks  # noqa: E402
 from model.analog import Analog  # noqa: E402
-from model.filter import tracking_alpha  # noqa: E402
+from model.filter import SERVO_FINAL_GEAR, SERVO_WINDOW_LOG, tracking_alpha  # noqa: E402
 from model.jitter import scaled_noise  # noqa: E402
-from model.loop import SHORTEST_TRANSFER, pooled_transfer  # noqa: E402
+from model.loop import SERVO_BAND, SHORTEST_TRANSFER, pooled_transfer, settle_from_betas  # noqa: E402
 from model.params import CornerParams  # noqa: E402
 from model.tuning import Tuning  # noqa: E402
 
@@ -656,8 +656,9 @@ async def gears_written(dut):
 
 
 # gain servo: with every noise input halved or doubled the servo must bring
-# beta to a gain whose model transfer lies within 5 to 10 MHz, and a loop
-# whose servo sits at its upper bound must stay locked
+# beta to a gain whose model transfer lies within 5 to 10 MHz, a loop whose
+# servo sits at its lower bound must stay locked, and from lock the fast
+# gears must bring beta within 15% of its end value in 20 us
 
 SERVO_CYCLES = 72000
 SERVO_SEEDS = range(1, 9)
@@ -713,8 +714,39 @@ async def servo_at_bound(dut):
     loop, passed, figures = await servo_run(dut, scaled_noise(corner("tt"), 0.5), seed=103,
                                             setup=(("GAIN_TARGET", target),))
     bound = max(figures["beta_counted"] >> package()["SERVO_LOW_SHIFT"], 1)
-    tail = loop.trace["track_beta"][-package()["SERVO_WINDOW"]:]
+    tail = loop.trace["track_beta"][-(1 << int(SERVO_WINDOW_LOG[SERVO_FINAL_GEAR])):]
     end_error = checks.worst_error(loop.trace["phase_error"][-END_CYCLES:])
     figures.update(beta_bound=bound, end_error_ps=end_error * 1e12)
     passed = passed and min(tail) == max(tail) == bound and abs(end_error) <= END_ERROR_LIMIT
     report("servo_at_bound", passed, figures)
+
+
+SETTLE_CYCLES = 1 << 16
+SETTLE_END = 1 << 14
+SETTLE_LIMIT_US = 20.0
+
+
+@cocotb.test()
+async def servo_settle(dut):
+    params = corner("tt")
+    loop, start = await start_loop(dut, params, 104)
+    await loop.run(LOCK_LIMIT_CYCLES + 200)
+    passed, figures = lock_figures(loop, start, params)
+    await loop.run(SETTLE_CYCLES)
+    trace = loop.trace
+    locked = first_index(trace["lock"], 1, start)
+    settle_us = math.inf
+    if locked is not None and len(trace["track_beta"]) - locked >= SETTLE_CYCLES:
+        drops = checks.lock_drops(trace["lock"], start)
+        figures["lock_drops"] = drops
+        try:
+            first, end_beta, low, high = settle_from_betas(trace["track_beta"][locked:], SERVO_BAND, SETTLE_END)
+        except ValueError as error:
+            cocotb.log.info(f"servo_settle: {error}")
+            passed = False
+        else:
+            settle_us = first * PERIOD * 1e6
+            figures.update(servo_settle_us=settle_us, end_beta=end_beta, end_low=low, end_high=high)
+        passed = passed and drops == 0
+    passed = passed and settle_us <= SETTLE_LIMIT_US
+    report("servo_settle", passed, figures)

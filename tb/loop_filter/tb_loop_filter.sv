@@ -909,7 +909,7 @@ module tb_loop_filter;
     track_beta = 15'd64;
   endtask
 
-  // fast gear 0: 512 decisions, target 72 * 43 / 32 = 96, and a size by the
+  // fast gear 0: 512 decisions, target 72 * 46 / 32 = 103, and a size by the
   // error against the larger of the correlation and the target
   task automatic expect_fast(input int agreeing, input string want, input int size, input string name);
     string requests;
@@ -952,11 +952,11 @@ module tb_loop_filter;
 
     servo_reset();
     expect_fast(FAST_WINDOW, down_fast, 4, "fast servo: correlation 512 asks four eighths down");
-    expect_fast(324, down_fast, 2, "fast servo: correlation 136 asks two eighths down");
-    expect_fast(314, down_fast, 1, "fast servo: correlation 116 asks one eighth down");
-    expect_fast(304, " none", 0, "fast servo: correlation 96 at target 96 asks nothing");
-    expect_fast(302, " none", 0, "fast servo: correlation 92 is within a sixteenth");
-    expect_fast(301, up_fast, 1, "fast servo: correlation 90 asks one eighth up");
+    expect_fast(330, down_fast, 2, "fast servo: correlation 148 asks two eighths down");
+    expect_fast(316, down_fast, 1, "fast servo: correlation 120 asks one eighth down");
+    expect_fast(308, " none", 0, "fast servo: correlation 104 at target 103 is within a sixteenth");
+    expect_fast(307, " none", 0, "fast servo: correlation 102 is within a sixteenth");
+    expect_fast(304, up_fast, 1, "fast servo: correlation 96 asks one eighth up");
     expect_fast(291, up_fast, 2, "fast servo: correlation 70 asks two eighths up");
     expect_fast(256, up_fast, 4, "fast servo: correlation 0 asks four eighths up");
 
