@@ -276,6 +276,23 @@ def test_nearest_band_by_secant(crossing, nearest, slope):
     assert len(asked) <= (3 if slope == 0.0268 else 5)
 
 
+@pytest.mark.parametrize("crossing, path", [(87.4, [32, 79, 87, 88]), (87.6, [32, 79, 88, 87]),
+                                            (20.3, [32, 22, 20, 21]), (20.7, [32, 22, 21, 20])])
+def test_nearest_band_skips_the_neighbour_of_a_far_estimate(crossing, path):
+    # a slope of 0.02 puts the one-point estimate 8 bands short at 87 and 2 past at 20
+    measure, asked = counted(lambda band: ring(band, crossing, 0.02))
+    assert phases.nearest_band(measure, 32) == round(crossing)
+    assert asked == path
+
+
+@pytest.mark.parametrize("bad", [0.0, -6.0e9, float("nan")])
+def test_nearest_band_rejects_a_garbled_point(bad):
+    law = lambda band: bad if band == 87 else ring(band, 87.4, 0.02)
+    measure, _ = counted(law)
+    with pytest.raises(phases.BenchError):
+        phases.nearest_band(measure, 32)
+
+
 def test_nearest_band_picks_the_nearer_side():
     # 6 GHz a quarter and three quarters of a band step below band 50
     for fraction, nearest in ((0.25, 50), (0.75, 51)):

@@ -470,21 +470,40 @@ def period_estimate(points, target=TARGET_HZ):
 
 def nearest_band(measure, first):
     """Band whose fine 256 is nearest 6 GHz; measure(bands) returns {band: Hz} of the bands asked
-    for and of every band measured before. Each round measures the band nearest the estimate and
-    then its neighbour towards 6 GHz."""
-    points = measure([first])
+    for and of every band measured before. Each round measures the band nearest the estimate and,
+    once the estimate redone with it still points there, its neighbour towards 6 GHz."""
+
+    def checked(bands):
+        points = measure(bands)
+        bad = {band: value for band, value in points.items() if not (math.isfinite(value) and value > 0)}
+        if bad or not all(band in points for band in bands):
+            raise BenchError(f"bands {sorted(bands)} measured as {bad or points}")
+        return points
+
+    points = checked([first])
     for _ in range(SEARCH_ROUNDS):
-        band = min(max(int(round(period_estimate(points))), 0), dco_points.BAND_TOP)
-        points = measure([band])
+        band = nearest_estimate(points)
+        points = checked([band])
+        # the first estimate takes the slope of dco_points.default_guess, which put it 7 and 10
+        # bands short at ff (wire scales 1 and 2, transistors, main at commit f20f8a1), so its
+        # neighbour is measured only once the line through both points agrees
+        again = nearest_estimate(points)
+        if again != band and again not in points:
+            band = again
+            points = checked([band])
         other = band + 1 if points[band] > TARGET_HZ else band - 1
         if not 0 <= other <= dco_points.BAND_TOP:
             break
-        points = measure([other])
+        points = checked([other])
         fast, slow = sorted((band, other))
         if points[fast] >= TARGET_HZ >= points[slow]:
             return fast if points[fast] - TARGET_HZ <= TARGET_HZ - points[slow] else slow
     raise BenchError(f"no band brackets 6 GHz after {SEARCH_ROUNDS} rounds: "
                      + ", ".join(f"{band} at {value / 1e9:.3f} GHz" for band, value in sorted(points.items())))
+
+
+def nearest_estimate(points):
+    return min(max(int(round(period_estimate(points))), 0), dco_points.BAND_TOP)
 
 
 def dco_code(header, netlist, folder, workers):
