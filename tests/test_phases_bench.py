@@ -345,3 +345,21 @@ def test_a_slow_deck_keeps_its_last_rise(slow):
     assert len(rises) >= phases.MIN_CYCLES + 1
     last = phases.SETTLE - 1e-12 + (phases.MIN_CYCLES + 1) * period
     assert (last > phases.SETTLE + (phases.MIN_CYCLES + 1) * phases.LANE_PERIOD) == (slow > 1.001)
+
+
+def test_dco_code_sizes_the_first_run_below_the_law(monkeypatch):
+    asked = []
+
+    def run_point(header, netlist, folder, band, fine, temperature, guess, step=None):
+        asked.append((band, fine, guess, step))
+        return {"f": ring(band, 17.3) * (1 + 2e-4 * (fine - 256)), "cpu_s": 1.0}
+
+    monkeypatch.setattr(phases.dco_points, "run_point", run_point)
+    band, fine, estimate, cpu, runs = phases.dco_code("hdr", "net", "dco", 1)
+    assert asked[0] == (32, 256, pytest.approx(0.75 * 11.2e9 / (1 + 0.0268 * 32), rel=1e-12), phases.SEARCH_STEP)
+    assert [entry[0] for entry in asked] == [32, 17, 18, 17, 17]
+    # later runs are sized on the nearest band measured, and the fine pair on the band itself
+    assert asked[1][2] == pytest.approx(ring(32, 17.3) * (1 + 0.0268 * 32) / (1 + 0.0268 * 17), rel=1e-12)
+    assert [entry[1:3] for entry in asked[3:]] == [(128, ring(17, 17.3)), (384, ring(17, 17.3))]
+    assert (band, runs, cpu) == (17, 5, 5.0)
+    assert fine == round(256 + (6.0e9 / ring(17, 17.3) - 1) / 2e-4)

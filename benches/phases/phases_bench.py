@@ -67,6 +67,10 @@ SEARCH_STEP = 1 / (50 * TARGET_HZ)
 SEARCH_ROUNDS = 8
 # relative period step a band, as in dco_points.default_guess
 BAND_SLOPE = 0.0268
+# the first band's run is sized for a ring at this share of the guess of the period law. At ss
+# band 32 ran at 4.55 and 4.32 GHz (wire scales 1 and 2, transistors, main at commit f20f8a1),
+# past the end of a run sized on the law itself, and was run again for twice as long.
+FIRST_GUESS_SHARE = 0.75
 # a divider that slips or runs free is a result of the design, not of the bench
 DIVIDE_TOLERANCE = 0.01
 
@@ -516,7 +520,7 @@ def dco_code(header, netlist, folder, workers):
         runs = []
         for band in new:
             near = min(points, key=lambda known: abs(known - band)) if points else None
-            guess = dco_points.default_guess(band) if near is None else \
+            guess = dco_points.default_guess(band) * FIRST_GUESS_SHARE if near is None else \
                 points[near]["f"] * (1 + BAND_SLOPE * near) / (1 + BAND_SLOPE * band)
             runs.append(lambda band=band, guess=guess: dco_points.run_point(
                 header, netlist, folder, band, dco_points.FINE_MIDDLE, None, guess, SEARCH_STEP))
