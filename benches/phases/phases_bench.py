@@ -67,9 +67,10 @@ SEARCH_STEP = 1 / (50 * TARGET_HZ)
 SEARCH_ROUNDS = 8
 # relative period step a band, as in dco_points.default_guess
 BAND_SLOPE = 0.0268
-# the first band's run is sized for a ring at this share of the guess of the period law. At ss
-# band 32 ran at 4.55 and 4.32 GHz (wire scales 1 and 2, transistors, main at commit f20f8a1),
-# past the end of a run sized on the law itself, and was run again for twice as long.
+# the first band's run is sized for a ring at this share of the period law's guess, which still
+# gives it 13 rises down to 4.0 GHz. At ss band 32 runs at 4.55 and 4.32 GHz (wire scales 1 and
+# 2, transistors, main at commit f20f8a1), too slow for a run sized on the law, which then ran
+# again at half the guess.
 FIRST_GUESS_SHARE = 0.75
 # a divider that slips or runs free is a result of the design, not of the bench
 DIVIDE_TOLERANCE = 0.01
