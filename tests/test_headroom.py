@@ -1,0 +1,223 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "cml_div"))
+
+import headroom  # noqa: E402
+import junctions  # noqa: E402
+
+PERIOD = 2 / headroom.CLOCK_HZ
+
+
+def cycles(count=headroom.CYCLES):
+    return [(k * PERIOD, (k + 1) * PERIOD) for k in range(count)]
+
+
+def device(vds, vdsat, ids=None, vov=None):
+    time = np.linspace(0, headroom.CYCLES * PERIOD, 4001)
+    phase = 2 * np.pi * time / PERIOD
+    waves = {"vds": vds(phase), "vdsat": vdsat(phase) + 0 * time,
+             "ids": (ids(phase) if ids else 1e-4 + 0 * time),
+             "vov": (vov(phase) if vov else 0.1 + 0 * time)}
+    return time, waves
+
+
+def write_raw(path, waves, cut=0):
+    names = list(waves)
+    points = len(waves[names[0]])
+    head = ["Title: test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+            f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    head += [f"\t{k}\t{name}\t{'time' if k == 0 else 'voltage'}" for k, name in enumerate(names)]
+    data = np.column_stack([waves[name] for name in names]).astype("<f8").tobytes()
+    path.write_bytes(("\n".join(head) + "\nBinary:\n").encode() + data[:len(data) - cut])
+
+
+# margin reader
+
+def test_margin_is_vds_less_vdsat_at_its_least():
+    # vds dips to 150 mV at mid-cycle over a 100 mV vdsat, so the margin is 50 mV there;
+    # twice the margin or vdsat less vds would read 100 mV or -150 mV
+    time, waves = device(lambda p: 0.2 + 0.05 * np.cos(p), lambda p: 0.1)
+    figures = headroom.device_margin(time, waves, cycles())
+    assert figures["margin_mv"] == pytest.approx(50, abs=0.01)
+    assert figures["vds_mv"] == pytest.approx(150, abs=0.01)
+    assert figures["vdsat_mv"] == pytest.approx(100, abs=0.01)
+    assert (figures["time_ns"] * 1e-9 / PERIOD) % 1 == pytest.approx(0.5, abs=1e-3)
+    assert figures["spread_mv"] == pytest.approx(0, abs=0.01)
+
+
+def test_margin_follows_a_moving_vdsat():
+    # vds flat at 200 mV and vdsat peaking at 180 mV leaves 20 mV
+    time, waves = device(lambda p: 0.2 + 0 * p, lambda p: 0.14 + 0.04 * np.cos(p))
+    figures = headroom.device_margin(time, waves, cycles())
+    assert figures["margin_mv"] == pytest.approx(20, abs=0.01)
+    assert figures["vdsat_mv"] == pytest.approx(180, abs=0.01)
+
+
+def test_margin_while_conducting_leaves_out_the_off_half():
+    # the device carries current where cos(p) >= 0, so its least margin while on is at
+    # cos(p) = 0, 100 mV, while the whole cycle dips to 50 mV
+    time, waves = device(lambda p: 0.2 + 0.05 * np.cos(p), lambda p: 0.1,
+                         ids=lambda p: 1e-4 * (1 + np.cos(p)))
+    figures = headroom.device_margin(time, waves, cycles())
+    assert figures["margin_mv"] == pytest.approx(50, abs=0.01)
+    assert figures["on"]["margin_mv"] == pytest.approx(100, abs=0.1)
+
+
+def test_margin_keeps_the_worst_cycle():
+    time, waves = device(lambda p: 0.2 + 0.05 * np.cos(p), lambda p: 0.1)
+    waves["vds"] = waves["vds"] - 0.004 * (time > 2 * PERIOD)
+    figures = headroom.device_margin(time, waves, cycles())
+    assert figures["margin_mv"] == pytest.approx(46, abs=0.01)
+    assert figures["spread_mv"] == pytest.approx(4, abs=0.01)
+
+
+def test_margin_that_drifts_is_not_steady():
+    time, waves = device(lambda p: 0.2 + 0.05 * np.cos(p), lambda p: 0.1)
+    waves["vds"] = waves["vds"] - 0.01 * time / time[-1]
+    with pytest.raises(headroom.BenchError, match="not steady"):
+        headroom.device_margin(time, waves, cycles())
+
+
+def test_margin_refuses_bad_waves():
+    time, waves = device(lambda p: 0.2 + 0 * p, lambda p: 0.1)
+    waves["vdsat"][100] = np.nan
+    with pytest.raises(headroom.BenchError, match="NaN"):
+        headroom.device_margin(time, waves, cycles())
+    time, waves = device(lambda p: 0.2 + 0 * p, lambda p: 0.1)
+    waves["vds"] = waves["vds"][:-1]
+    with pytest.raises(headroom.BenchError, match="points"):
+        headroom.device_margin(time, waves, cycles())
+    time, waves = device(lambda p: 0.2 + 0 * p, lambda p: 0.1, ids=lambda p: 0 * p)
+    with pytest.raises(headroom.BenchError, match="no current"):
+        headroom.device_margin(time, waves, cycles())
+
+
+def test_steady_cycles_need_a_divide_by_two():
+    time = np.linspace(0, 6 * PERIOD, 6001)
+    spans = headroom.steady_cycles(time, np.sin(2 * np.pi * time / PERIOD - 0.3))
+    assert len(spans) == headroom.CYCLES
+    assert all(end - start == pytest.approx(PERIOD, rel=1e-4) for start, end in spans)
+    assert spans[-1][1] < time[-1]
+    with pytest.raises(headroom.BenchError, match="not 2"):
+        headroom.steady_cycles(time, np.sin(4 * np.pi * time / PERIOD - 0.3))
+    with pytest.raises(headroom.BenchError, match="not dividing"):
+        headroom.steady_cycles(time, 0.1 + 0 * time)
+
+
+# worst
+
+def test_worst_in_both_orders():
+    low = {"device": "nat", "margin_mv": -3.0}
+    high = {"device": "nbt", "margin_mv": 12.0}
+    assert headroom.worst([low, high]) is low
+    assert headroom.worst([high, low]) is low
+    with pytest.raises(headroom.BenchError):
+        headroom.worst([])
+
+
+def test_worst_point_in_both_orders():
+    def result(point, margin):
+        return {"point": point, "worst": {"device": "nat", "margin_mv": margin, "vds_mv": 180.0,
+                                          "vdsat_mv": 180.0 - margin}}
+    for results in ([result("tt", 22.0), result("ss", -4.0)], [result("ss", -4.0), result("tt", 22.0)]):
+        low, text = headroom.overall(results, "worst")
+        assert low["point"] == "ss" and low["margin_mv"] == -4.0
+        assert "ss" in text and "-4.0 mV" in text
+
+
+# ngspice output
+
+def test_log_must_exist_and_finish(tmp_path):
+    log = tmp_path / "headroom_tb.log"
+    with pytest.raises(headroom.BenchError, match="log"):
+        headroom.read_log(log)
+    log.write_text("Circuit: cml_div saturation margins\nNo. of Data Rows : 1238\n")
+    headroom.read_log(log)
+    log.write_text("Circuit: cml_div saturation margins\nInitial Transient Solution\n")
+    with pytest.raises(headroom.BenchError, match="finished"):
+        headroom.read_log(log)
+    log.write_text("Error: no such vector @n.xdiv.nat[vdssat]\nNo. of Data Rows : 1238\n")
+    with pytest.raises(headroom.BenchError, match="no such vector"):
+        headroom.read_log(log)
+    log.write_text("doAnalyses: TRAN:  Timestep too small\nNo. of Data Rows : 12\n")
+    with pytest.raises(headroom.BenchError, match="too small"):
+        headroom.read_log(log)
+
+
+def test_raw_read_and_refused(tmp_path):
+    time = np.linspace(0, 1e-9, 200)
+    waves = {"time": time, "v(ip)": 0.7 + 0 * time, "v(@n.xdiv.nat[vdssat])": 0.16 + 0 * time}
+    raw = tmp_path / "headroom.raw"
+    write_raw(raw, waves)
+    read = headroom.read_waves(raw, ["v(ip)", "v(@n.xdiv.nat[vdssat])"], 1e-9)
+    assert read["v(@n.xdiv.nat[vdssat])"][5] == pytest.approx(0.16)
+    with pytest.raises(headroom.BenchError, match="lack"):
+        headroom.read_waves(raw, ["v(ip)", "v(@n.xdiv.nbt[vdssat])"], 1e-9)
+    with pytest.raises(headroom.BenchError, match="ended"):
+        headroom.read_waves(raw, ["v(ip)"], 2e-9)
+    write_raw(raw, waves, cut=8)
+    with pytest.raises(headroom.BenchError, match="bytes"):
+        headroom.read_waves(raw, ["v(ip)"], 1e-9)
+    raw.write_bytes(b"\x00\x17garbage")
+    with pytest.raises(headroom.BenchError):
+        headroom.read_waves(raw, ["v(ip)"], 1e-9)
+    raw.unlink()
+    with pytest.raises(headroom.BenchError):
+        headroom.read_waves(raw, ["v(ip)"], 1e-9)
+
+
+# deck
+
+def test_divider_devices_of_both_latches():
+    devices = headroom.divider_devices((ROOT / "blocks" / "cml_div.sp").read_text())
+    roles = {name: role for name, role, *_ in devices}
+    assert roles == {"nai1": "input", "nai2": "input", "nah1": "hold", "nah2": "hold",
+                     "nac1": "clock", "nac2": "clock", "nat": "tail",
+                     "nbi1": "input", "nbi2": "input", "nbh1": "hold", "nbh2": "hold",
+                     "nbc1": "clock", "nbc2": "clock", "nbt": "tail"}
+    assert ("nat", "tail", "ta", "vbn", "vss") in devices
+    with pytest.raises(headroom.BenchError):
+        headroom.divider_devices(".subckt cml_div vdd vss vbn\nNat ta vbn vss vss nmos_slvt\n.ends\n")
+    with pytest.raises(headroom.BenchError):
+        headroom.divider_devices(".subckt c2d vdd vss in ckp ckn\n.ends\n")
+
+
+def test_probes_name_the_nets_of_the_instance():
+    text = (ROOT / "blocks" / "cml_div.sp").read_text()
+    deck = (ROOT / "benches" / "cml_div" / headroom.DECK).read_text()
+    instance = [line for line in deck.splitlines() if line.startswith("Xdiv ")][0]
+    vector = headroom.node_vectors(headroom.subcircuit(text, "cml_div")[0], instance, "xdiv")
+    assert vector("vss") is None
+    assert vector("ip") == "v(ip)"
+    assert vector("ta") == "v(xdiv.ta)"
+    vectors = headroom.probes(headroom.divider_devices(text), vector)
+    for name in ("nat", "nbt", "nai1", "nbc2"):
+        assert f"@n.xdiv.{name}[vdssat]" in vectors
+        assert f"@n.xdiv.{name}[vth]" in vectors
+    assert headroom.raw_name("@n.xdiv.nat[ids]") == "i(@n.xdiv.nat[ids])"
+    assert headroom.raw_name("@n.xdiv.nat[vdssat]") == "v(@n.xdiv.nat[vdssat])"
+
+
+def test_kit_cells_carry_the_junction_geometry():
+    kit = ".subckt INVx1_ASAP7_75t_R VSS VDD A Y\nNMM0 Y A VSS VSS nmos_rvt l=20n nfin=3\n" \
+          "NMM1 Y A VDD VDD pmos_rvt l=20n nfin=3\n.ENDS\n"
+    text = headroom.kit_with_junctions(kit)
+    assert junctions.geometry_problems(text) == []
+    assert "asej={jarea(3)}" in text
+    assert junctions.geometry_problems(kit) != []
+
+
+def test_written_point_includes_nothing_by_an_absolute_path(tmp_path):
+    headroom.write_point(tmp_path / "ss_cold", "ss_cold")
+    for deck in (tmp_path / "ss_cold").glob("*.sp"):
+        for line in deck.read_text().splitlines():
+            if line.lower().startswith(".include"):
+                assert not line.split()[1].startswith("/"), f"{deck.name}: {line}"
+    header = (tmp_path / "ss_cold" / "hdr.sp").read_text()
+    assert ".temp -40" in header and ".param vdd=0.665" in header
+    assert "res_scale=1.2" in header and "cap_scale=1.2" in header and "wire_scale=1" in header
