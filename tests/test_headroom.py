@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -195,12 +196,115 @@ def test_probes_name_the_nets_of_the_instance():
     assert vector("vss") is None
     assert vector("ip") == "v(ip)"
     assert vector("ta") == "v(xdiv.ta)"
-    vectors = headroom.probes(headroom.divider_devices(text), vector)
+    vectors = headroom.probes([("xdiv", headroom.divider_devices(text), vector)])
     for name in ("nat", "nbt", "nai1", "nbc2"):
         assert f"@n.xdiv.{name}[vdssat]" in vectors
         assert f"@n.xdiv.{name}[vth]" in vectors
     assert headroom.raw_name("@n.xdiv.nat[ids]") == "i(@n.xdiv.nat[ids])"
     assert headroom.raw_name("@n.xdiv.nat[vdssat]") == "v(@n.xdiv.nat[vdssat])"
+
+
+def test_lane_tails_of_the_deck():
+    text = (ROOT / "blocks" / "cml_buf.sp").read_text()
+    deck = (ROOT / "benches" / "cml_div" / headroom.DECK).read_text()
+    groups = headroom.lane_tails(text, deck)
+    assert [instance for instance, *_ in groups] == ["xbuf0", "xbuf1", "xbuf2", "xbuf3"]
+    instance, devices, vector = groups[2]
+    assert devices == [("ntail", "tail", "tail", "vbn", "vss")]
+    assert vector("tail") == "v(xbuf2.tail)"
+    assert vector("vbn") == "v(vbn)" and vector("vss") is None
+    vectors = headroom.probes(groups)
+    assert "v(xbuf3.tail)" in vectors
+    assert "@n.xbuf1.ntail[vdssat]" in vectors and "@n.xbuf0.ntail[ids]" in vectors
+    assert headroom.device_label("xbuf2", "ntail") == "xbuf2.ntail"
+    assert headroom.device_label("xdiv", "nat") == "nat"
+
+
+def test_lane_tails_refuse_a_garbled_buffer_or_deck():
+    text = (ROOT / "blocks" / "cml_buf.sp").read_text()
+    deck = (ROOT / "benches" / "cml_div" / headroom.DECK).read_text()
+    with pytest.raises(headroom.BenchError, match="not one tail"):
+        headroom.lane_tails(text.replace("tail vbn vss vss", "tail vb vss vss"), deck)
+    with pytest.raises(headroom.BenchError, match="not one tail"):
+        headroom.lane_tails(text.replace("Ntail tail vbn vss vss", "Ntail tail vbn vss vss nmos_slvt\n"
+                                         "Nextra tail vbn vss vss"), deck)
+    with pytest.raises(headroom.BenchError, match="garbled"):
+        headroom.lane_tails(re.sub(r"(?m)^Ntail .*$", "Ntail tail vbn", text), deck)
+    with pytest.raises(headroom.BenchError, match="no cml_buf lane"):
+        headroom.lane_tails(text, deck.replace(" cml_buf\n", " cml_div_buf\n"))
+    with pytest.raises(headroom.BenchError, match="nets for"):
+        headroom.lane_tails(text, deck.replace("Xbuf1 vdd 0 vbn qp qn", "Xbuf1 vdd 0 vbn qp"))
+    with pytest.raises(headroom.BenchError, match="no subcircuit"):
+        headroom.lane_tails(text.replace("cml_buf", "cml_amp"), deck)
+
+
+def lane_waves(vds_mv):
+    """Waves of a dividing i and one lane tail a lane, whose vds dips 50 mV below its mean over a
+    flat 100 mV vdsat, so each lane's margin is its mean vds less 150 mV."""
+    time = np.linspace(0, 6 * PERIOD, 6001)
+    phase = 2 * np.pi * time / PERIOD
+    waves = {"time": time, "v(ip)": 0.5 + 0.15 * np.sin(phase - 0.3), "v(in)": 0.5 - 0.15 * np.sin(phase - 0.3),
+             "v(vbn)": 0.36 + 0 * time}
+    for lane, mean in enumerate(vds_mv):
+        waves[f"v(xbuf{lane}.tail)"] = mean * 1e-3 + 0.05 * np.cos(phase)
+        waves[f"v(@n.xbuf{lane}.ntail[vdssat])"] = 0.1 + 0 * time
+        waves[f"v(@n.xbuf{lane}.ntail[vth])"] = 0.25 + 0 * time
+        waves[f"i(@n.xbuf{lane}.ntail[ids])"] = 3e-4 + 0 * time
+    return waves
+
+
+def lane_groups(count):
+    text = (ROOT / "blocks" / "cml_buf.sp").read_text()
+    deck = "\n".join(f"Xbuf{lane} vdd 0 vbn ip in l{lane}p l{lane}n cml_buf" for lane in range(count))
+    return headroom.lane_tails(text, deck)
+
+
+def test_lane_tail_margin_known_answer():
+    # 220 mV mean less the 50 mV dip over 100 mV vdsat leaves 70 mV, vgs - vth 110 mV
+    figures = headroom.point_figures(lane_waves([220]), lane_groups(1))
+    row = figures["rows"][0]
+    assert row["device"] == "xbuf0.ntail" and row["role"] == "tail"
+    assert row["margin_mv"] == pytest.approx(70, abs=0.01)
+    assert row["vds_mv"] == pytest.approx(170, abs=0.01)
+    assert row["vov_mv"] == pytest.approx(110, abs=0.01)
+    assert figures["vbn_mv"] == pytest.approx(360, abs=0.01)
+
+
+def test_lane_tail_worst_in_both_orders():
+    for order in ([230, 190], [190, 230]):
+        figures = headroom.point_figures(lane_waves(order), lane_groups(2))
+        low = figures["worst"]
+        assert low["device"] == f"xbuf{order.index(190)}.ntail"
+        assert low["margin_mv"] == pytest.approx(40, abs=0.01)
+
+
+def test_lane_tail_missing_wave_fails():
+    waves = lane_waves([220, 220])
+    del waves["v(@n.xbuf1.ntail[vdssat])"]
+    with pytest.raises(headroom.BenchError, match="xbuf1.ntail: waves lack"):
+        headroom.point_figures(waves, lane_groups(2))
+    waves = lane_waves([220])
+    del waves["v(xbuf0.tail)"]
+    with pytest.raises(headroom.BenchError, match="lack v\\(xbuf0.tail\\)"):
+        headroom.point_figures(waves, lane_groups(1))
+
+
+def test_tail_summary_splits_divider_and_lanes_in_both_orders():
+    def tail(device, margin):
+        return {"device": device, "role": "tail", "margin_mv": margin, "vds_mv": 150.0,
+                "vdsat_mv": 150.0 - margin}
+    divider = {"point": "ss", "rows": [tail("nat", -44.0), tail("nbt", -49.0),
+                                       {**tail("nac2", -190.0), "role": "clock"}]}
+    lanes = {"point": "ss_fast_rc", "rows": [tail("xbuf0.ntail", 12.0), tail("xbuf3.ntail", -5.0)]}
+    for results in ([divider, lanes], [lanes, divider]):
+        summary = headroom.tail_summary(results)
+        assert summary["worst_tail"][0]["device"] == "nbt"
+        assert summary["worst_divider_tail"][0]["margin_mv"] == -49.0
+        low, text = summary["worst_lane_tail"]
+        assert low["device"] == "xbuf3.ntail" and low["point"] == "ss_fast_rc"
+        assert "-5.0 mV" in text
+    with pytest.raises(headroom.BenchError):
+        headroom.tail_summary([divider])
 
 
 def test_kit_cells_carry_the_junction_geometry():

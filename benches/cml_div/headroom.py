@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Saturation margin (Vds - Vdsat) of the cml_div tails and latch pairs over a steady cycle,
-with the divider at 6 GHz on c2d, the bias block, its lane buffers and tspc_div."""
+"""Saturation margin (Vds - Vdsat) of the cml_div tails and latch pairs, and of the tail of each
+cml_buf lane, over a steady cycle, with the divider at 6 GHz on c2d, the bias block, its lane
+buffers and tspc_div."""
 
 import argparse
 import json
@@ -105,11 +106,43 @@ def node_vectors(subckt_line, instance_line, instance):
     return lambda node: names[node] if node in names else f"v({instance}.{node.lower()})"
 
 
-def probes(devices, vector):
+def lane_tails(text, deck):
+    """The vbn tail of cml_buf in each lane instance of the deck, as [(instance, [device], vector)]
+    in the form of divider_devices."""
+    lines = subcircuit(text, "cml_buf")
+    tails = []
+    for line in lines[1:]:
+        words = line.split("$")[0].split()
+        if not words or not words[0].upper().startswith("N"):
+            continue
+        if len(words) < 5:
+            raise BenchError(f"garbled device line: {line}")
+        if words[2] == "vbn":
+            tails.append((words[0].lower(), "tail", words[1], words[2], words[3]))
+    if len(tails) != 1:
+        raise BenchError(f"cml_buf holds {len(tails)} devices on vbn, not one tail")
+    lanes = [line for line in deck.splitlines()
+             if line[:1].upper() == "X" and line.split()[-1].lower() == "cml_buf"]
+    if not lanes:
+        raise BenchError("the deck holds no cml_buf lane")
+    groups = []
+    for line in lanes:
+        instance = line.split()[0].lower()
+        groups.append((instance, tails, node_vectors(lines[0], line, instance)))
+    return groups
+
+
+def device_label(instance, name):
+    return name if instance == "xdiv" else f"{instance}.{name}"
+
+
+def probes(groups):
+    """Node and device vectors of [(instance, devices, vector)]."""
     nodes, device_vectors = set(), []
-    for name, _, drain, gate, source in devices:
-        nodes.update(v for v in (vector(drain), vector(gate), vector(source)) if v)
-        device_vectors += [f"@n.xdiv.{name}[{output}]" for output in ("vdssat", "vth", "ids")]
+    for instance, devices, vector in groups:
+        for name, _, drain, gate, source in devices:
+            nodes.update(v for v in (vector(drain), vector(gate), vector(source)) if v)
+            device_vectors += [f"@n.{instance}.{name}[{output}]" for output in ("vdssat", "vth", "ids")]
     return sorted(nodes | {"v(ip)", "v(in)", "v(ckp)", "v(ckn)", "v(vbn)"}) + device_vectors
 
 
@@ -182,11 +215,12 @@ def write_point(folder, name):
     if len(instance) != 1:
         raise BenchError(f"{DECK} holds {len(instance)} Xdiv lines")
     subckt_line = subcircuit((folder / "cml_div.sp").read_text(), "cml_div")[0]
-    vector = node_vectors(subckt_line, instance[0], "xdiv")
+    groups = [("xdiv", devices, node_vectors(subckt_line, instance[0], "xdiv"))]
+    groups += lane_tails((folder / "cml_buf.sp").read_text(), deck)
     osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
-    (folder / "control.sp").write_text(control(probes(devices, vector), osdi))
+    (folder / "control.sp").write_text(control(probes(groups), osdi))
     (folder / DECK).write_text(deck)
-    return settings, devices, vector, stop
+    return settings, groups, stop
 
 
 # reading
@@ -292,24 +326,31 @@ def worst(rows, key="margin_mv"):
     return min(rows, key=lambda row: row[key])
 
 
-def point_figures(waves, devices, vector):
+def point_figures(waves, groups):
     time = waves["time"]
     cycles = steady_cycles(time, waves["v(ip)"] - waves["v(in)"])
 
-    def level(node):
-        return waves[vector(node)] if vector(node) else np.zeros_like(time)
+    def wave(name):
+        if name not in waves:
+            raise BenchError(f"waves lack {name}")
+        return waves[name]
 
     rows = []
-    for name, role, drain, gate, source in devices:
-        device = {"vds": level(drain) - level(source),
-                  "vdsat": waves[raw_name(f"@n.xdiv.{name}[vdssat]")],
-                  "vov": level(gate) - level(source) - waves[raw_name(f"@n.xdiv.{name}[vth]")],
-                  "ids": waves[raw_name(f"@n.xdiv.{name}[ids]")]}
-        try:
-            figures = device_margin(time, device, cycles)
-        except BenchError as error:
-            raise BenchError(f"{name}: {error}") from None
-        rows.append({"device": name, "role": role, **figures})
+    for instance, devices, vector in groups:
+        def level(node):
+            return wave(vector(node)) if vector(node) else np.zeros_like(time)
+
+        for name, role, drain, gate, source in devices:
+            label = device_label(instance, name)
+            try:
+                device = {"vds": level(drain) - level(source),
+                          "vdsat": wave(raw_name(f"@n.{instance}.{name}[vdssat]")),
+                          "vov": level(gate) - level(source) - wave(raw_name(f"@n.{instance}.{name}[vth]")),
+                          "ids": wave(raw_name(f"@n.{instance}.{name}[ids]"))}
+                figures = device_margin(time, device, cycles)
+            except BenchError as error:
+                raise BenchError(f"{label}: {error}") from None
+            rows.append({"device": label, "role": role, **figures})
     return {"rows": rows, "worst": worst(rows),
             "worst_on": worst([{"device": row["device"], **row["on"]} for row in rows]),
             "vbn_mv": float(np.mean(waves["v(vbn)"][time >= cycles[0][0]]) * 1e3)}
@@ -319,7 +360,7 @@ def point_figures(waves, devices, vector):
 
 def run_point(root, name):
     folder = Path(root).resolve() / name
-    settings, devices, vector, stop = write_point(folder, name)
+    settings, groups, stop = write_point(folder, name)
     raw = folder / RAW
     raw.unlink(missing_ok=True)
     log_path = folder / "headroom_tb.log"
@@ -332,9 +373,9 @@ def run_point(root, name):
         raise BenchError(f"{name}: ngspice exit code {returncode}")
     try:
         read_log(log_path)
-        names = [raw_name(v) for v in probes(devices, vector)]
+        names = [raw_name(v) for v in probes(groups)]
         waves = read_waves(raw, names, stop)
-        figures = point_figures(waves, devices, vector)
+        figures = point_figures(waves, groups)
     except BenchError as error:
         raise BenchError(f"{name}: {error}") from None
     return {"point": name, **settings, "clock_ghz": CLOCK_HZ / 1e9, "trim": 8, "cpu_s": cpu, **figures}
@@ -344,12 +385,12 @@ def report(result):
     lines = [f"{result['point']}: {result['corner']}, {result['temp']:g} C, {result['vdd']:g} V, "
              f"res_scale {result['res_scale']:g}, cap_scale {result['cap_scale']:g}, "
              f"wire_scale {result['wire_scale']:g}, vbn {result['vbn_mv']:.0f} mV, cpu {result['cpu_s']:.0f} s",
-             f"  {'':14} {'over the cycle':^29}   {'while conducting':^22}",
-             f"  {'device':8} {'role':5} {'margin':>8} {'vds':>6} {'vdsat':>6} {'vgs-vth':>7}"
+             f"  {'':18} {'over the cycle':^29}   {'while conducting':^22}",
+             f"  {'device':12} {'role':5} {'margin':>8} {'vds':>6} {'vdsat':>6} {'vgs-vth':>7}"
              f"   {'margin':>8} {'vds':>6} {'vdsat':>6}   (mV)"]
     for row in result["rows"]:
         on = row["on"]
-        lines.append(f"  {row['device']:8} {row['role']:5} {row['margin_mv']:8.1f} {row['vds_mv']:6.0f} "
+        lines.append(f"  {row['device']:12} {row['role']:5} {row['margin_mv']:8.1f} {row['vds_mv']:6.0f} "
                      f"{row['vdsat_mv']:6.0f} {row['vov_mv']:7.0f}   {on['margin_mv']:8.1f} "
                      f"{on['vds_mv']:6.0f} {on['vdsat_mv']:6.0f}")
     low, low_on = result["worst"], result["worst_on"]
@@ -362,6 +403,21 @@ def overall(results, key):
     low = worst([{**result[key], "point": result["point"]} for result in results])
     return low, (f"{low['device']} at {low['point']}, {low['margin_mv']:.1f} mV "
                  f"(vds {low['vds_mv']:.0f} mV, vdsat {low['vdsat_mv']:.0f} mV)")
+
+
+def tail_summary(results):
+    """Worst vbn tail of the divider, of the lanes and of both, over the points."""
+    tails = [{"point": result["point"], **row} for result in results for row in result["rows"]
+             if row["role"] == "tail"]
+    sets = {"worst_tail": ("tail", tails),
+            "worst_divider_tail": ("divider tail", [row for row in tails if "." not in row["device"]]),
+            "worst_lane_tail": ("lane tail", [row for row in tails if "." in row["device"]])}
+    summary = {}
+    for key, (title, rows) in sets.items():
+        low = worst(rows)
+        summary[key] = (low, f"worst {title}: {low['device']} at {low['point']}, {low['margin_mv']:.1f} mV "
+                             f"(vds {low['vds_mv']:.0f} mV, vdsat {low['vdsat_mv']:.0f} mV)")
+    return summary
 
 
 def main():
@@ -393,12 +449,9 @@ def main():
         print(f"worst of all over the cycle: {text}")
         summary["worst_on"], text = overall(good, "worst_on")
         print(f"worst of all while conducting: {text}")
-        tails = [{"point": result["point"], **row} for result in good for row in result["rows"]
-                 if row["role"] == "tail"]
-        summary["worst_tail"] = worst(tails)
-        low = summary["worst_tail"]
-        print(f"worst tail: {low['device']} at {low['point']}, {low['margin_mv']:.1f} mV "
-              f"(vds {low['vds_mv']:.0f} mV, vdsat {low['vdsat_mv']:.0f} mV)")
+        for key, text in tail_summary(good).items():
+            summary[key] = text[0]
+            print(text[1])
     print(f"cpu {summary['cpu_s']:.0f} s")
     args.run.mkdir(parents=True, exist_ok=True)
     (args.run / "headroom.json").write_text(json.dumps(summary, indent=1) + "\n")
