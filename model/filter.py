@@ -28,7 +28,9 @@ DITHER_VALID = 12
 CORRELATION = 13
 SAMPLES = 14
 WINDOW_END = 15
-STATE_SIZE = 16
+WINDOW_DONE = 16
+CORRELATION_DONE = 17
+STATE_SIZE = 18
 
 BETA_MAX = 32767
 LFSR_RESET = 0xACE1
@@ -205,34 +207,42 @@ def filter_edge(state, early_captured, run, gear, track_beta, track_alpha, load,
     dither_active = servo != 0 and run != 0 and gear == 3 and load == 0
     dither = 0
     request = 0
-    state[WINDOW_END] = 0
+
+    # the window that ended on the edge before is judged on this one, with
+    # the gear and target in force now
+    fast = servo_gear != SERVO_FINAL_GEAR
+    window_log = SERVO_WINDOW_LOG[servo_gear]
+    gain = SERVO_FAST_GAIN if fast else 16
+    target = ((servo_target & 0xFF) * gain) >> (14 - window_log)
+    state[WINDOW_END] = state[WINDOW_DONE]
+    if state[WINDOW_DONE] == 1:
+        done = state[CORRELATION_DONE]
+        if not fast:
+            if done > target:
+                request = -1
+            elif done < target:
+                request = 1
+        else:
+            request = servo_error(done, target)
+    state[WINDOW_DONE] = 0
+
     if dither_active:
         lfsr = state[LFSR]
-        fast = servo_gear != SERVO_FINAL_GEAR
         size = 7 if fast else 5
         dither = (beta << size) if (lfsr & 1) else -(beta << size)
         sample = (state[DITHER_VALID] >> 1) & 1 == 1
         older = (state[DITHER_PIPE] >> 1) & 1
         correlation_next = state[CORRELATION] + (1 if early_captured == older else -1)
-        window_log = SERVO_WINDOW_LOG[servo_gear]
-        gain = SERVO_FAST_GAIN if fast else 16
-        target = ((servo_target & 0xFF) * gain) >> (14 - window_log)
         window_end = sample and state[SAMPLES] + 1 == 1 << window_log
         if window_end:
-            if not fast:
-                if correlation_next > target:
-                    request = -1
-                elif correlation_next < target:
-                    request = 1
-            else:
-                request = servo_error(correlation_next, target)
+            state[WINDOW_DONE] = 1
+            state[CORRELATION_DONE] = correlation_next
         state[LFSR] = (((lfsr ^ (lfsr >> 2) ^ (lfsr >> 3) ^ (lfsr >> 5)) & 1) << 15) | (lfsr >> 1)
         state[DITHER_PIPE] = ((state[DITHER_PIPE] << 1) & 2) | (lfsr & 1)
         state[DITHER_VALID] = ((state[DITHER_VALID] << 1) & 2) | 1
         if window_end:
             state[CORRELATION] = 0
             state[SAMPLES] = 0
-            state[WINDOW_END] = 1
         elif sample:
             state[CORRELATION] = correlation_next
             state[SAMPLES] = (state[SAMPLES] + 1) & 0xFFF

@@ -104,7 +104,9 @@ module okapi_loop_filter
   // with it: their correlation is the loop gain normalised to the noise the
   // detector sees, a fraction SERVO_TARGET/1024 of the time at the target
   // bandwidth. The fast gears quadruple the dither and ask for a step of
-  // one, two or four eighths of beta by the size of the error
+  // one, two or four eighths of beta by the size of the error. A window's
+  // correlation is held at its last sample and judged on the next edge,
+  // which takes the comparisons off the half-cycle path from the decision
   logic        dither_active;
   logic        fast;
   logic [15:0] lfsr;
@@ -119,6 +121,8 @@ module okapi_loop_filter
   logic [13:0] target;
   logic        sample;
   logic        window_end;
+  logic        window_done;
+  logic signed [13:0] correlation_done;
   logic signed [15:0] error;
   logic [15:0] error_size;
   logic [13:0] scale;
@@ -137,9 +141,9 @@ module okapi_loop_filter
   assign target        = target_scaled >> (4'd14 - window_log);
 
   // error in sixteenths of the larger of the correlation and the target
-  assign error      = $signed({2'b00, target}) - $signed({{2{correlation_next[13]}}, correlation_next});
+  assign error      = $signed({2'b00, target}) - $signed({{2{correlation_done[13]}}, correlation_done});
   assign error_size = error < 0 ? 16'(-error) : 16'(error);
-  assign scale      = correlation_next > $signed(target) ? 14'(correlation_next) : target;
+  assign scale      = correlation_done > $signed(target) ? 14'(correlation_done) : target;
   assign error_16   = {error_size, 4'd0};
   assign servo_size = !fast                                  ? 3'd1
                     : error_16 >= 20'(scale) * 20'd6         ? 3'd4
@@ -147,9 +151,9 @@ module okapi_loop_filter
                     : error_16 >= 20'(scale)                 ? 3'd1
                     :                                          3'd0;
 
-  assign servo_window = window_end;
-  assign servo_up     = window_end && error > 0 && servo_size != 3'd0;
-  assign servo_down   = window_end && error < 0 && servo_size != 3'd0;
+  assign servo_window = window_done;
+  assign servo_up     = window_done && error > 0 && servo_size != 3'd0;
+  assign servo_down   = window_done && error < 0 && servo_size != 3'd0;
 
   // integrator and proportional path
   logic [22:0]        base;
@@ -245,6 +249,17 @@ module okapi_loop_filter
         decision_valid <= 1'b0;
         reversals      <= 2'd0;
       end
+    end
+  end
+
+  // a finished window, whatever the dither does next
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      window_done      <= 1'b0;
+      correlation_done <= '0;
+    end else begin
+      window_done <= window_end;
+      if (window_end) correlation_done <= correlation_next;
     end
   end
 

@@ -420,32 +420,15 @@ def covers_carry(expected):
     assert all(abs(value - CARRY_STEP_CODES) > 30 for _, value in band_step_reads(expected, tracking + 1))
 
 
-def carry_near_reads(expected):
+def covers_carry_near(expected):
+    # the carry move to 40 teaches its own step, the unit move to 41 the unit's again
     tracking, moves = carry_moves(expected)
     reads = band_step_reads(expected, tracking + 1)
     before = {value for cycle, value in reads if cycle < moves[0]}
     between = [value for cycle, value in reads if moves[0] < cycle < moves[1]]
     after = [value for cycle, value in reads if cycle > moves[1] + 100]
-    return before, between, after
-
-
-def covers_carry_near(expected):
-    # the carry move to 40 teaches its own step, the unit move to 41 the
-    # unit's again; how close the unit's is held in a test of its own
-    before, between, after = carry_near_reads(expected)
     assert len(before) == 1 and abs(before.pop() - UNIT_STEP_CODES) <= 4
     assert any(abs(value - CARRY_NEAR_STEP_CODES) <= 3 for value in between), between
-    assert after and abs(after[-1] - UNIT_STEP_CODES) < abs(after[-1] - CARRY_NEAR_STEP_CODES), after
-
-
-@pytest.mark.xfail(strict=True, reason="the unit move after the carry learns 95 codes against the stand-in's 100, "
-                                       "one code outside the check, from the integrator's position at the "
-                                       "learning edge")
-def test_carry_near_relearns_the_unit_step_within_four_codes():
-    scenario = scenarios()["carry_near"]
-    _, expected = closed_loop(scenario["oscillator"], scenario["cycles"], scenario["schedule"],
-                              scenario.get("detector"))
-    _, _, after = carry_near_reads(expected)
     assert after and abs(after[-1] - UNIT_STEP_CODES) <= 4, after
 
 

@@ -97,7 +97,7 @@ def test_loop_filter_synthesis(tmp_path):
 
     # integrator 23, fine 9, turning points 2 x 23, gear 2, reversals 2,
     # decision capture, last decision, history valid, residue 14 and run 5,
-    # then the servo's lfsr 16, dither pipe 2, valid 2, correlation 14 and
-    # samples 12
+    # then the servo's lfsr 16, dither pipe 2, valid 2, correlation 14,
+    # samples 12, and the finished window's flag and correlation 15
     flops = sum(int(count) for count in re.findall(r"^\s*(\d+)\s+\$_DFF\w*$", stat, re.MULTILINE))
-    assert flops == 150, stat
+    assert flops == 165, stat

@@ -324,16 +324,17 @@ def servo_window(relation, target, beta=64, gear=lf.SERVO_FINAL_GEAR):
                                                        ("fixed", 255, 1), ("opposite", 0, 1)])
 def test_servo_window_asks_on_its_last_sample(relation, target, asked):
     requests = servo_window(relation, target)
-    # the first sample is taken on the third active edge
-    assert [k for k, value in enumerate(requests) if value] == [SETTLED_WINDOW + 1]
-    assert requests[SETTLED_WINDOW + 1] == asked
+    # the first sample is taken on the third active edge, and a window is
+    # judged on the edge after its last sample
+    assert [k for k, value in enumerate(requests) if value] == [SETTLED_WINDOW + 2]
+    assert requests[SETTLED_WINDOW + 2] == asked
 
 
 @pytest.mark.parametrize("relation, asked", [("equal", -4), ("opposite", 4)])
 def test_fast_servo_window_is_512_decisions(relation, asked):
     requests = servo_window(relation, 72, gear=0)
-    assert [k for k, value in enumerate(requests) if value] == [513]
-    assert requests[513] == asked
+    assert [k for k, value in enumerate(requests) if value] == [514]
+    assert requests[514] == asked
 
 
 def test_fast_servo_dither_is_twice_the_proportional_step():
@@ -362,7 +363,7 @@ def test_servo_window_restarts_after_a_gear_change():
     for edge in range(SETTLED_WINDOW + 600):
         gear = 2 if edge == 500 else 3
         requests.append(lf.filter_edge(state, 1, 1, gear, 64, 0, 0, 0, 0, 1, 255))
-    assert [k for k, value in enumerate(requests) if value] == [500 + SETTLED_WINDOW + 2]
+    assert [k for k, value in enumerate(requests) if value] == [500 + SETTLED_WINDOW + 3]
 
 
 def test_servo_constants_follow_the_package():

@@ -706,8 +706,8 @@ module tb_loop_filter;
   // the settled gear's window; the fast gears' first is 512 decisions
   localparam int SERVO_WINDOW = 4096;
   localparam int FAST_WINDOW = 512;
-  localparam int REQUEST_EDGE = SERVO_WINDOW + 2;
-  localparam int FAST_REQUEST_EDGE = FAST_WINDOW + 2;
+  localparam int REQUEST_EDGE = SERVO_WINDOW + 3;
+  localparam int FAST_REQUEST_EDGE = FAST_WINDOW + 3;
   localparam int DITHER_EDGES = 64;
   localparam logic [63:0] DITHER_DECISIONS = 64'hA5C3_96E1_0F3C_5A72;
 
