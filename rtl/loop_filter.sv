@@ -80,19 +80,10 @@ module okapi_loop_filter
   // runs of equal decisions
   logic [4:0]  run_count;
   logic [4:0]  run_count_next;
-  logic        slewing;
-  logic [19:0] alpha;
 
   assign run_count_next = !decision_valid || reversal  ? 5'd1
                         : run_count == 5'(SLEW_RUN)    ? run_count
                         :                                run_count + 5'd1;
-  assign slewing = gear == 2'd3 && run_count_next == 5'(SLEW_RUN);
-
-  always_comb begin
-    if (gear != 2'd3) alpha = {3'd0, beta, 2'b00};
-    else if (slewing) alpha = {2'd0, track_alpha} << SLEW_SHIFT;
-    else              alpha = {2'd0, track_alpha};
-  end
 
   // floor of the mean, summed from halves so that no carry bit is needed
   assign turn_mean = (turn_last >> 1) + (turn_previous >> 1)
@@ -156,23 +147,24 @@ module okapi_loop_filter
   assign servo_down   = window_done && error < 0 && servo_size != 3'd0;
 
   // integrator and proportional path
+  // the decision arrives half a cycle before the edge, so the step is worked
+  // out from the registers for either decision and the decision only picks
   logic [22:0]        base;
-  logic signed [24:0] alpha_step;
   logic signed [24:0] beta_step;
   logic signed [24:0] dither_step;
-  logic signed [24:0] integrator_sum;
-  logic [22:0]        integrator_step;
+  logic signed [24:0] offset_late;
+  logic signed [24:0] offset_early;
   logic [22:0]        integrator_next;
-  logic signed [24:0] fine_sum;
-  logic signed [24:0] dithered;
   logic [8:0]         fine_next;
   logic [13:0]        residue;
   logic [13:0]        residue_next;
+  logic [22:0]        integrator_side [2];
+  logic [8:0]         fine_side [2];
+  logic [13:0]        residue_side [2];
 
   // a shift starts the next gear from the mean of the last two turning points
   // rather than a window mean, which would still hold part of the slew
   assign base        = (shift && reversals == 2'd2) ? turn_mean : integrator;
-  assign alpha_step  = $signed({5'd0, alpha});
   assign beta_step   = $signed({4'd0, beta, 6'd0});
   assign dither_step = !dither_active ? '0
                      : fast && lfsr[0] ? $signed({3'd0, beta, 7'd0})
@@ -180,28 +172,54 @@ module okapi_loop_filter
                      : lfsr[0]         ? $signed({5'd0, beta, 5'd0})
                      :                   -$signed({5'd0, beta, 5'd0});
 
-  assign integrator_sum = early_captured ? $signed({2'b00, base}) - alpha_step
-                                         : $signed({2'b00, base}) + alpha_step;
-
-  assign integrator_step = integrator_sum < 0                   ? '0
-                         : integrator_sum[24:23] != 2'b00       ? INTEGRATOR_MAX
-                         :                                        integrator_sum[22:0];
-
-  // a held integrator leaves the proportional path alone, so the phase is
-  // pulled in without winding the frequency up
-  assign integrator_next = hold_integral ? integrator : integrator_step;
-
-  assign fine_sum = (early_captured ? $signed({2'b00, integrator_next}) - beta_step
-                                    : $signed({2'b00, integrator_next}) + beta_step) + dither_step;
-
   // first-order sigma-delta on the fraction, so that a tracking beta below
   // one code still moves the oscillator on average
-  assign dithered = fine_sum + $signed({11'd0, residue});
+  assign offset_late  = beta_step + dither_step + $signed({11'd0, residue});
+  assign offset_early = dither_step - beta_step + $signed({11'd0, residue});
 
-  assign fine_next    = dithered < 0               ? '0
-                      : dithered[24:23] != 2'b00   ? '1
-                      :                              dithered[22:FRACTION];
-  assign residue_next = dithered < 0 || dithered[24:23] != 2'b00 ? '0 : dithered[FRACTION-1:0];
+  for (genvar side = 0; side < 2; side++) begin : decided
+    localparam logic EARLY = side == 1;
+
+    logic [4:0]         run_here;
+    logic               slewing;
+    logic [19:0]        alpha;
+    logic signed [24:0] integrator_sum;
+    logic [22:0]        integrator_step;
+    logic [22:0]        integrator_here;
+    logic signed [24:0] dithered;
+
+    assign run_here = !decision_valid || EARLY != early_last ? 5'd1
+                    : run_count == 5'(SLEW_RUN)              ? run_count
+                    :                                          run_count + 5'd1;
+    assign slewing  = gear == 2'd3 && run_here == 5'(SLEW_RUN);
+
+    always_comb begin
+      if (gear != 2'd3) alpha = {3'd0, beta, 2'b00};
+      else if (slewing) alpha = {2'd0, track_alpha} << SLEW_SHIFT;
+      else              alpha = {2'd0, track_alpha};
+    end
+
+    assign integrator_sum  = EARLY ? $signed({2'b00, base}) - $signed({5'd0, alpha})
+                                   : $signed({2'b00, base}) + $signed({5'd0, alpha});
+    assign integrator_step = integrator_sum < 0             ? '0
+                           : integrator_sum[24:23] != 2'b00 ? INTEGRATOR_MAX
+                           :                                  integrator_sum[22:0];
+
+    // a held integrator leaves the proportional path alone, so the phase is
+    // pulled in without winding the frequency up
+    assign integrator_here = hold_integral ? integrator : integrator_step;
+
+    assign dithered            = $signed({2'b00, integrator_here}) + (EARLY ? offset_early : offset_late);
+    assign integrator_side[side] = integrator_here;
+    assign fine_side[side]     = dithered < 0               ? '0
+                               : dithered[24:23] != 2'b00   ? '1
+                               :                              dithered[22:FRACTION];
+    assign residue_side[side]  = dithered < 0 || dithered[24:23] != 2'b00 ? '0 : dithered[FRACTION-1:0];
+  end
+
+  assign integrator_next = integrator_side[early_captured];
+  assign fine_next       = fine_side[early_captured];
+  assign residue_next    = residue_side[early_captured];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
