@@ -281,17 +281,72 @@ the noise that the detector sees:
 
    \rho = E[d_k \, \delta_{k-2}] = \frac{1}{2} \sqrt{\frac{2}{\pi}} \frac{\beta \, t_c}{\sigma}
 
-with t_c the time step of one fine code over one reference cycle. Each window
-of 1024 decisions counts ρ, and β moves by 1/32 of itself towards
-ρ = SERVO_TARGET / 1024 (72 by default), bounded to a quarter and eight times
-the counted β and frozen during a band move. The servo therefore holds
-β t_c / σ at 0.176, a fixed loop gain per cycle, whatever σ is. The target
-was chosen from the model, which gives 7.4 to 8.2 MHz at every corner, both
-wire scales and every noise input halved and doubled with a target of 72
-(section Loop model). A GAIN_TARGET below a quarter of its default counts a β
-too small to hold lock while the servo starts, and every loss of lock counts
-it again (model twin at tt, seed 103: 6 losses at a quarter, 50 at an eighth
-in 73,000 cycles).
+with t_c the time step of one fine code over one reference cycle. The
+servo holds ρ at SERVO_TARGET / 1024 (72 by default), so it holds
+β t_c / σ at 0.176, a fixed loop gain per cycle, whatever σ is. β is bounded
+to a quarter and eight times the counted β and frozen during a band move.
+
+A gain count sets β from the oscillator's gain alone, at 0.5 to 0.9 of the
+servo's end value at the sign-off corners and 0.3 to 1.2 with every noise
+input halved and doubled (model, on the block parameters of the clean-clone
+CI run of commit 94603ef). So that the loop reaches its bandwidth soon after ``lock``,
+the servo starts every gain count in gear 0 and runs through six fast gears,
+one window each, before it settles in gear 6:
+
+.. list-table:: Servo gears
+   :header-rows: 1
+
+   * - Gear
+     - Window, decisions
+     - Dither
+     - Step of β
+   * - 0, 1
+     - 512
+     - ±2β
+     - β/8, β/4 or β/2
+   * - 2
+     - 512
+     - ±2β
+     - β/16, β/8 or β/4
+   * - 3
+     - 1024
+     - ±2β
+     - β/16, β/8 or β/4
+   * - 4
+     - 1024
+     - ±2β
+     - β/32, β/16 or β/8
+   * - 5
+     - 2048
+     - ±2β
+     - β/64, β/32 or β/16
+   * - 6
+     - 4096
+     - ±β/2
+     - β/64
+
+In a fast gear the dither is four times the settled one, which gives the
+window sixteen times the information, and the step follows the size of the
+error e = ρ_T - ρ against the larger of ρ and the target ρ_T: the largest step
+of the gear from |e| ≥ 6/16, the middle one from 3/16 and the smallest from
+1/16, with none below. Four times the dither raises the correlation about
+2.9 times at the settled gain rather than four, so the fast gears' target is
+46/16 of the register's at their window length. The settled gear asks for
+β/64 up or down at every window. A window is judged on the edge after its
+last decision, and the gear moves on with the request.
+
+The settling time is the time from ``lock`` until β stays within 15% of its
+end value, the mean over the last 32,768 cycles of a run of 131,072 cycles
+past ``lock`` on the logic's twin (``servo_settle_us``, a project row of
+20 µs at every corner and both wire scales). The information in the
+correlation sets its floor: from n decisions at dither ±2β the target's
+relative error is about 1 / (ρ_T √n), 7% after 5,000 decisions (20 µs), so a
+run can still be 15% off at 20 µs once in some tens of seeds.
+
+A GAIN_TARGET below a quarter of its default counts a β too small to hold lock
+while the servo starts, and every loss of lock counts it again (model twin at
+tt, seed 103: 6 losses at a quarter, 50 at an eighth in 73,000 cycles, with
+the servo of 1/32 a 1,024-decision window that preceded the gears).
 
 .. list-table:: Registers (16-bit bus, address in ``reg_addr``)
    :header-rows: 1
@@ -369,8 +424,8 @@ in 73,000 cycles).
      - SERVO
      - [7:0] TARGET, [8] FREEZE
      - 72, 0
-     - gain servo's correlation target per 1024 decisions; FREEZE holds β and
-       stops the dither
+     - gain servo's correlation target per 1024 decisions at the settled
+       dither; FREEZE holds β and stops the dither
    * - 13
      - BETA
      - [14:0]
@@ -1583,6 +1638,58 @@ differs and the same latches give -0.89 ps (-0.85 ps before the junctions).
 The other temperature ends were run on the first cut (before the re-sizing
 of the converter, the bias and the latch balance) and not again. These are
 single runs with no mismatch, so they are not the ``phase_spacing`` row.
+
+Divider headroom (``make headroom``, ``benches/cml_div/headroom.py``: bias,
+c2d, ``cml_div`` at trim 8 driven at 6 GHz, the four ``cml_buf`` lanes with
+their routes and inputs, and ``tspc_div`` on i, wire scale 1, transistors,
+blocks of commit f20f8a1, lane tails from the bench of commit 4eba512)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - ``vbn``
+     - Divider tails Nat / Nbt, Vds - Vdsat
+     - Lane tails, worst Vds - Vdsat
+   * - tt, 25 °C, 0.70 V
+     - 360 mV
+     - 22 / 20 mV
+     - 26 mV
+   * - ss, 125 °C, 0.665 V
+     - 389 mV
+     - -44 / -49 mV
+     - -43 mV
+   * - ff, -40 °C, 0.735 V
+     - 338 mV
+     - 114 / 112 mV
+     - 103 mV
+   * - ss, -40 °C, 0.665 V, passives +20%
+     - 346 mV
+     - 41 / 36 mV
+     - 38 mV
+   * - ff, 125 °C, 0.665 V, passives -20%
+     - 383 mV
+     - -40 / -40 mV
+     - -41 mV
+   * - ss, 125 °C, 0.665 V, passives -20%
+     - 434 mV
+     - -82 / -81 mV
+     - -50 mV
+   * - ff, -40 °C, 0.735 V, passives +20%
+     - 284 mV
+     - 223 / 219 mV
+     - 187 mV
+
+Each figure is the least Vds less the device's own vdssat over the worst of
+four steady cycles. The minimum falls at the clock crossings, where both
+clock devices of the latch conduct and the tail node dips. At ss the divider
+tails are short for 7 to 8% of the cycle. The clock devices are switches and
+sit in triode whenever they conduct, and the input and hold devices are in
+triode at the bottom of the swing while they carry the tail current, as
+intended. At the three hot points with 0.665 V the tails' current then
+follows the common mode, and the phase spacing and swing rows, which are met
+at ss, carry the result. Scaling the bias family by 2 and 3 did not bring
+every tail into saturation (design failures).
 
 Feedback divider (``tspc_div``, ``benches/tspc_div/sweep.sh``, 2.5, 3.0 and
 3.5 GHz input, ``make tspc_div`` at commit 9265fa5, transistors)

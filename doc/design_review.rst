@@ -463,3 +463,72 @@ runs to CI.
        ``tests/test_lock_measure.py`` passes a growing-then-shrinking
        trajectory and fails one that leaves it, a code moving the wrong way
        and garbled input.
+
+Review of the tracking gear
+---------------------------
+
+The landed gain servo, its RTL, twin and model, and the corner benches with
+junctions were read again as at a design review, a clean clone's CI was run
+on a second 8-core machine, and the servo was run on seeds and noise scales
+that no bench uses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 27 35
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - From the counted β the servo moved 1/32 a 1,024-decision window, and
+       stayed more than 15% from its end value until 41 µs after ``lock`` at
+       tt and 127 µs at ss.
+     - moderate
+     - Six fast gears of one window each at four times the dither, stepping
+       β by eighths of itself by the size of the error, then a settled gear
+       of 1/64 a 4,096-decision window (datasheet, Servo gears).
+     - ``servo_settle_us`` of the ``model`` bench under the project row
+       ``servo_settle`` (20 µs at every corner and both wire scales);
+       ``make model-noise`` records it with every noise input halved and
+       doubled; the logic-bench case ``servo_settle`` runs the RTL from lock;
+       the loop filter's Icarus bench and the twin tests cover every gear,
+       request size and window length.
+   * - T2
+     - One seed whose own transfer has no -3 dB point stopped the pooled
+       figure.
+     - moderate
+     - The pooled figure comes from the spectra summed over every seed; a
+       seed that cannot be read is counted and printed as
+       ``transfer_unread_seeds``.
+     - ``tests/test_model_loop.py`` reads a pool with one such seed and fails
+       garbled spectra. On the parameters of the clean-clone CI run of commit
+       94603ef at ss, wire scale 1 and β 106, seeds 132 to 139 pool to
+       7.77 MHz and 0.79 dB with one seed unread (model, run by hand); the
+       review's own seeds at that β all read here.
+   * - T3
+     - CI took twice its CPU on a second machine, and the ``lock`` bench's
+       start placement alone 1,366 to 1,940 s a corner there.
+     - serious
+     - Place the start from the oscillator's points and the lock code, and
+       give each job's CPU in the README.
+     - The ``lock`` bench searches the band from two reference bands and the
+       dco points, and one held whole-deck run at the start code places the
+       reference edge on the transistor divider's edge and reads the start
+       frequency (126 to 141 s of CPU a corner in the clean-clone CI run of
+       commit 94603ef). The README lists every job's CPU from the benches'
+       own figures. The budget of 3 CPU-hours is not met (pending
+       ``ci_budget``).
+   * - T4
+     - The CML tail's headroom was never shown.
+     - moderate
+     - Print each tail's and latch device's Vds against its vdssat at the
+       sign-off corners and the crossings.
+     - ``make headroom`` (``benches/cml_div/headroom.py``, its deck written
+       into the run folder with relative includes) and
+       ``tests/test_headroom.py``. The divider and lane tails leave
+       saturation at the clock crossings at ss, at ff at 125 °C and 0.665 V
+       and at ss with the fast passives (datasheet, Divider headroom); a
+       resize of the bias family by 2 and 3 did not clear them and was not
+       taken (design failures).

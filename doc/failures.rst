@@ -168,6 +168,25 @@ Latch B slower than latch A
    Latch B is now 238 µA against 250 µA, and the trim unit is halved, which
    leaves +0.26 ps at TT.
 
+Divider and lane tails out of saturation at 0.665 V (open)
+   The headroom bench (``make headroom``: bias, c2d, ``cml_div`` at trim 8,
+   four lanes with their loads and ``tspc_div`` on transistors, wire
+   scale 1, run at f20f8a1 with the lane tails added at 4eba512) reads the
+   tails' Vds against the devices' own vdssat over a steady cycle. At the
+   clock crossings the divider tails fall 44 and 49 mV short at ss, 40 mV
+   at ff, 125 °C and 0.665 V, and 82 mV at ss with the fast passives, and
+   the lane tails 40 to 50 mV at the same three points; they clear by 20 to
+   220 mV at tt, ff, ss at -40 °C and ff with the slow passives. At ss the
+   divider tails are short for 7 to 8% of the cycle. Scaling the whole
+   ``vbn`` family (the bias block's Nn3 and every tail) by 2 and by 3 at the
+   same currents brought the worst tails at ss to -11 and +4 mV (divider)
+   and -15 and -5 mV (lanes), and at ss with the fast passives to -44 and
+   -25 mV, because the stack above a tail drops more as its overdrive falls,
+   and it raised the tail currents by 6% at tt and 23% at that corner. The
+   resize was not taken. The phase spacing and swing rows are met at ss
+   with the tails as they are, and the tails' headroom stays open with the
+   divider's resizing.
+
 Feedback divider
 ----------------
 
@@ -595,6 +614,52 @@ Noise fit and path of the switching blocks
    from outside are excluded. Adding every node that switched between the
    divider's input and output edges gave 1.31 ps at ss, and tracing the
    causal path back from the output gives 0.72 ps.
+
+Gain servo arrived long after lock
+   The servo moved β by 1/32 of itself a 1,024-decision window from the
+   counted β, so it stayed more than 15% from its end value until tens of
+   microseconds after ``lock`` (41 µs at tt and 127 µs at ss in the review's
+   runs). Three forms were tried on the model, on the block parameters of
+   the clean-clone CI run of commit 94603ef, before the RTL followed.
+
+   A ladder of sign gears, each reversal of the requests moving to a gear of
+   twice the window and half the step, reached 15% of the end value within
+   20 µs in only 72 to 84% of runs from the start of TRACK (seeds 1 to 6 at
+   every corner, wire scale 1, noise halved, nominal and doubled): with the
+   settled dither a 512-decision window has a relative error of 0.9, so one
+   wrong request ends the fast gears early, and with the settled servo's
+   wander of 4 to 9% of β a long run leaves 15% again.
+
+   Six fast gears of one window each at four times the dither, stepping β
+   by eighths of itself in proportion to the correlation's error, with a
+   settled gear of 1/64 a 4,096-decision window (wander 1 to 3%), missed
+   20 µs in 1 of 72 such runs. On the logic's twin from reset the fast
+   gears' equilibrium lay 5 to 14% below the settled gear's, because four
+   times the dither raises the correlation 2.9 times at the settled gain,
+   not the 2.7 times taken from runs at a target four times the register's.
+   The target is now 46 sixteenths, where 43 had missed 2 of 6 runs at
+   seed 1. With the window judged on the edge after its last decision (see
+   below), no run of 24 at nominal noise missed 20 µs (seeds 1 to 4 from
+   reset on the twin at every corner and both wire scales, worst 9.7 µs),
+   and 7 of 48 with every noise input halved or doubled did, at 22 to
+   251 µs.
+
+   A settled gear of 1/32 a 4,096-decision window approached faster but
+   wandered out of 15% late in the run in 7 of 24 runs. The information in
+   the correlation sets the floor: after 20 µs of decisions at four times
+   the dither, the target is known to about 7%.
+
+Servo's request on the half-cycle path
+   The first RTL of the fast gears judged each window on its last edge, and
+   the comparisons of the correlation with the target joined the path from
+   the decision captured on the falling edge: the synthesised netlist read
+   -837 ps of setup slack at the slow corner, where the flow stops at
+   -167 ps. Holding the window's correlation and judging it on the next edge
+   gave -254 ps, and adding the dither and residue to the proportional step
+   ahead of the decision -193 ps, both because the two adders behind the
+   decision were left in series. The loop filter now works out the step for
+   either decision from its registers, and the decision only picks one:
+   +109 ps at synthesis, for 1,700 more cells.
 
 Closed loop and its bench
 -------------------------

@@ -38,7 +38,9 @@ loop locks in the model at every corner and both wire scales. With its
 noise estimated from device noise and simulated sensitivities, the random
 jitter at the slow corner is within the specification, and the gain servo
 holds the tracking bandwidth near 7.7 MHz with under 1 dB of peaking at
-every corner, also with every noise input halved or doubled. The DCO
+every corner, also with every noise input halved or doubled. After each gain
+count the servo runs six fast gears at four times its dither, which bring
+β within 15% of its end value a few microseconds after lock. The DCO
 covers 5.0 to 7.0 GHz with overlapping bands at every corner, temperature
 end and wire scale, and the power at the typical corner is a quarter of the
 limit. Over 16 mismatch seeds the lane spacing and the lane swings are
