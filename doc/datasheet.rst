@@ -252,10 +252,12 @@ that a carry steps as one unit, within 2% at tt, ss and ff in stepped sweeps
 of the bands on transistors, so every move of the temperature ramp relearns
 the step as the step in codes drifts with temperature (about 2.5% a move at
 ss). The largest phase error while ``lock`` is high in the -40 to 125 °C ramp
-is 7.7 to 24.6 ps over the corners and wire scales (model, clean-clone CI
-run of commit 94603ef), over the 10 ps lock window: with its step right to 2
-to 3%, a move in gear 2 still peaks at 8 to 14 ps at ss (design failures,
-Drift moves disturbed the lanes while lock was high).
+is 8.5 to 12.8 ps over the corners and wire scales (model, clean-clone CI
+run of commit 749eef1; 7.7 to 24.6 ps in that of commit 94603ef, before the
+servo's settled gear took a 64th of β a 4,096-decision window), over the
+10 ps lock window: with its step right to 2 to 3%, a move in gear 2 still
+peaks at 8 to 14 ps at ss (design failures, Drift moves disturbed the lanes
+while lock was high).
 
 The gears share one proportional path (β, 8 fractional bits of a fine code)
 and one integrator (α, 14 fractional bits). The counted β is
@@ -342,6 +344,32 @@ past ``lock`` on the logic's twin (``servo_settle_us``, a project row of
 correlation sets its floor: from n decisions at dither ±2β the target's
 relative error is about 1 / (ρ_T √n), 7% after 5,000 decisions (20 µs), so a
 run can still be 15% off at 20 µs once in some tens of seeds.
+
+.. list-table:: Servo from lock, wire scale 1 / 2 (model on the logic's twin, clean-clone CI run of commit 749eef1)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - counted β, 1/256 of a code
+     - 67 / 65
+     - 56 / 58
+     - 74 / 74
+   * - end value of β
+     - 98.4 / 100.5
+     - 104.8 / 110.9
+     - 81.2 / 78.9
+   * - ``servo_settle_us`` (at most 20)
+     - 3.6 / 1.5
+     - 3.6 / 3.6
+     - 0.0 / 0.0
+
+Over seeds 1 to 4 from reset at every corner and both wire scales the
+settling was at most 9.7 µs (model twin, run by hand on the block parameters
+of the clean-clone CI run of commit 94603ef, which this revision keeps). The
+logic-bench case ``servo_settle`` runs the RTL from lock at tt and settles in
+3.6 µs.
 
 A GAIN_TARGET below a quarter of its default counts a β too small to hold lock
 while the servo starts, and every loss of lock counts it again (model twin at
@@ -625,7 +653,7 @@ ss and ff on the parameters of the clean-clone CI run of commit 77877ab: 4.1,
 figure of earlier revisions, with a tenth of the records, was not monotonic
 in β (see the design failures).
 
-.. list-table:: Model with every noise input halved and doubled, wire scale 1 / 2 (``make model-noise`` on the block parameters of the clean-clone CI run of commit 77877ab, whose blocks this revision keeps)
+.. list-table:: Model with every noise input halved and doubled, wire scale 1 / 2 (``make model-noise`` at commit 749eef1 on the block parameters of the clean-clone CI run of commit 94603ef, whose blocks this revision keeps)
    :header-rows: 1
 
    * - Figure
@@ -636,33 +664,45 @@ in β (see the design failures).
      - ff, noise × 0.5
      - ff, noise × 2
    * - tracking bandwidth, MHz
-     - 7.69 / 7.46
-     - 7.83 / 7.89
-     - 7.52 / 7.37
-     - 7.82 / 7.58
-     - 7.67 / 8.23
-     - 7.73 / 7.76
+     - 7.90 / 7.57
+     - 7.80 / 7.70
+     - 7.21 / 7.49
+     - 7.67 / 7.83
+     - 7.29 / 7.09
+     - 7.78 / 7.81
    * - jitter peaking, dB
-     - 0.83 / 0.73
-     - 0.62 / 0.48
-     - 0.77 / 0.96
-     - 0.66 / 0.80
-     - 0.74 / 0.70
-     - 0.71 / 0.67
+     - 0.78 / 0.75
+     - 0.68 / 0.77
+     - 0.91 / 0.95
+     - 0.57 / 0.56
+     - 0.75 / 0.66
+     - 0.67 / 0.72
    * - servo's β
-     - 48 / 52
-     - 170 / 176
-     - 61 / 59
-     - 186 / 160
-     - 47 / 50
-     - 166 / 137
+     - 50 / 52
+     - 179 / 184
+     - 49 / 54
+     - 187 / 192
+     - 39 / 40
+     - 149 / 157
+   * - servo settling from ``lock``, µs
+     - 9.7 / 5.6
+     - 13.8 / 22.0
+     - 5.6 / 3.6
+     - 13.8 / 120.3
+     - 3.6 / 5.6
+     - 5.6 / 13.8
    * - random jitter, ps
-     - 0.35 / 0.37
-     - 1.38 / 1.37
-     - 0.50 / 0.49
-     - 1.97 / 1.88
+     - 0.36 / 0.36
+     - 1.41 / 1.44
+     - 0.52 / 0.51
+     - 2.10 / 2.07
      - 0.26 / 0.27
-     - 0.98 / 1.00
+     - 1.01 / 1.01
+
+With the noise doubled the fast gears leave β more than 15% from its end
+value at 20 µs in 2 of these 12 runs, and in 7 of 48 over seeds 1 to 4 (model
+twin from reset, run by hand); the bandwidth and peaking, read after the
+servo has settled, stay within the specification in every run.
 
 Closed loop
 -----------
@@ -1134,9 +1174,12 @@ the worst setup slack of the ``ref_clk`` or ``fcnt`` paths lies below a
 quarter of the ``fcnt`` period (-167 ps), printing that stage's slacks and no
 violation count. The design itself had +109 ps (``fcnt``) and +160 ps
 (``ref_clk``) there at the slow corner, and lost 29 to 109 ps to the later
-stages. The flow holds 6,570 instances (762 µm² of movable cell area).
+stages. Since the servo's fast gears the loop filter works out its step for
+either decision and lets the decision captured on the falling edge pick one,
+which keeps that path at +109 ps after synthesis for 1,700 more cells
+(7,935 mapped cells, 975 µm², against 6,200 and 786 µm² before).
 
-.. list-table:: Routed logic (clean-clone CI run of commit 94603ef)
+.. list-table:: Routed logic (clean-clone CI run of commit 749eef1)
    :header-rows: 1
 
    * - Figure
@@ -1147,18 +1190,19 @@ stages. The flow holds 6,570 instances (762 µm² of movable cell area).
      - 0
    * - ``slow_slack_ns`` (worst of setup and hold)
      - at least 0
-     - 0.0553
+     - 0.0638
    * - ``fast_slack_ns``
      - at least 0
-     - 0.0177
+     - 0.0185
 
-The flow took 1,767 s of CPU on two threads and 990 s of wall in that run
+The flow took 2,021 s of CPU on two threads and 1,154 s of wall in that run
+(1,767 s and 990 s in that of commit 94603ef, before the servo's gears)
 (2,025 s by hand on commit fe78a0a, detailed routing 1,533 s of it; the
 setup and hold split there was 50.8 and 43.5 ps at the slow corner and 387
 and 18.3 ps at the fast one).
 With the clock periods written in ns (the ``sdc_units`` fault) the flow
 stops after synthesis at -2.07 ns (slow) and -1.23 ns (fast) by hand, and
--2.11 ns in the clean-clone CI run of commit 94603ef, where
+-2.97 ns in the clean-clone CI run of commit 749eef1, where
 ``flow_slack_slow`` caught the fault. ``doc/plots/logic_layout.png`` is drawn from the
 routed GDS by ``benches/flow/plot_layout.py``.
 
@@ -1177,9 +1221,10 @@ that netlist (``tb/power``), which must lock at the same cycle as the RTL.
 The routed logic took 0.516 mW against 0.327 mW estimated before on the
 Yosys netlist with pin capacitance only; the clock tree is 30% of it
 (``signoff sim signoff/pll.toml power --corner tt`` on commit d2e370d; 0.522 mW
-in the clean-clone CI run of commit 94603ef).
+in the clean-clone CI run of commit 94603ef, and 0.590 mW with the servo's
+gears in that of commit 749eef1).
 
-.. list-table:: Power at tt, wire scale 1 / 2 (clean-clone CI run of commit 94603ef)
+.. list-table:: Power at tt, wire scale 1 / 2 (clean-clone CI run of commit 749eef1)
    :header-rows: 1
 
    * - Block
@@ -1208,20 +1253,20 @@ in the clean-clone CI run of commit 94603ef).
      - 0.0009 / 0.0011 mW
    * - logic (routed netlist)
      - 1.5 mW
-     - 0.522 / 0.522 mW
+     - 0.590 / 0.590 mW
    * - total (``power.total_mw``)
      - at most 20 mW
-     - 5.32 / 5.33 mW
+     - 5.39 / 5.39 mW
 
-The ``power`` row is met with 14.7 mW to spare. The bias block takes 0.42 mW
+The ``power`` row is met with 14.6 mW to spare. The bias block takes 0.42 mW
 against its 0.3 mW line of the architecture's budget: its core runs at four
 times the first cut's current on stacked devices, so that threshold
 mismatch no longer starves it (Design failures, Bias core starved by
 mismatch); the other lines leave 11 mW of the budget unused. The logic's
 line comes from OpenSTA on the routed netlist with its extracted parasitics
 (0.329 mW estimated before on the Yosys netlist with pin capacitance only).
-The job that ran first built the routed logic for both (1,986 s of CPU,
-1,767 s of it the flow), and the other took 204 s.
+The job that ran first built the routed logic for both (2,225 s of CPU,
+2,021 s of it the flow), and the other took 206 s.
 
 Random jitter and phase noise
 -----------------------------

@@ -543,7 +543,12 @@ Drift moves disturbed the lanes while lock was high (open)
       of commit 94603ef gave 15.6 / 13.1 ps at tt, 10.6 / 24.6 ps at ss and
       17.2 / 7.7 ps at ff, so the figure moves by several ps with small
       changes of the blocks, as a single seed's ramp of a marginal move
-      does.
+      does. With the servo's settled gear of a 64th of β a 4,096-decision
+      window, whose β wanders 1 to 3% against 4 to 9% before (Gain servo
+      arrived long after lock), the clean-clone CI run of commit 749eef1
+      gave 9.2 / 11.2 ps at tt, 11.6 / 12.5 ps at ss and 8.5 / 12.8 ps at
+      ff. That change was not aimed at the ramp and is not counted as an
+      attempt.
 
 Lock check at ss failed on the divider's slow edge
    After the band bank's change the ``lock`` bench's start at ss lay above

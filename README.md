@@ -62,7 +62,7 @@ gears with it. Every open item stands in `signoff/pending` with its reason.
 
 ## Results
 
-Figures come from the clean-clone CI run of commit 94603ef (`signoff run`),
+Figures come from the clean-clone CI run of commit 749eef1 (`signoff run`),
 each bench on transistors at the corner and the wire scale, with source and
 drain junctions on every device, and the model on block parameters measured
 the same way. Each cell gives wire scale 1 / wire scale 2, and the worst of
@@ -76,43 +76,47 @@ simulated sensitivities.
 | smallest band overlap in 5 to 7 GHz, % of a step | at least 0 | 305 / 324 | 190 / 203 | 565 / 554 |
 | lane spacing error, worst of 16 seeds, ps | at most 3.0 | 2.32 / 2.32 | 2.67 / 2.70 | 2.03 / 2.29 |
 | lane swing spread, worst of 16 seeds, % | at most 10 | 0.35 / 0.27 | 0.78 / 0.79 | 0.40 / 0.22 |
-| power, mW | at most 20 | – / – | – / – | – / – |
-| tracking bandwidth, MHz | 5 to 10 | 7.87 / 7.88 | 7.25 / 7.70 | 7.82 / 7.90 |
-| jitter peaking, dB | at most 1.0 | 0.83 / 0.68 | 0.74 / 0.89 | 0.68 / 0.67 |
+| power, mW | at most 20 | 5.39 / 5.39 | – / – | – / – |
+| tracking bandwidth, MHz | 5 to 10 | 7.84 / 7.55 | 7.43 / 7.74 | 7.65 / 7.61 |
+| jitter peaking, dB | at most 1.0 | 0.83 / 0.66 | 0.79 / 0.84 | 0.73 / 0.69 |
 | lock time from reset, worst of 200 runs, µs | at most 4.0 | 3.78 / 3.79 | 3.78 / 3.78 | 3.76 / 3.76 |
-| random jitter 10 kHz to 100 MHz, ps (estimate) | at most 4.0 | – / – | 1.00 / 0.99 | – / – |
+| random jitter 10 kHz to 100 MHz, ps (estimate) | at most 4.0 | – / – | 1.06 / 1.01 | – / – |
 | cycle slips in the -40 to 125 °C ramp | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| largest phase error with `lock` high in the ramp, ps (project row) | at most 10 | 15.6 / 13.1 | 10.6 / 24.6 | 17.2 / 7.7 |
+| largest phase error with `lock` high in the ramp, ps (project row) | at most 10 | 9.2 / 11.2 | 11.6 / 12.5 | 8.5 / 12.8 |
+| servo settling from `lock`, µs (project row) | at most 20 | 3.6 / 1.5 | 3.6 / 3.6 | 0.0 / 0.0 |
 | smallest fine step, mean steps | at least 0.25 | 0.91 / 0.93 | 0.95 / 0.98 | 0.91 / 0.91 |
-| reference spur, dBc (stretch) | at most -35 | -164 / -165 | -191 / -167 | -164 / -167 |
+| reference spur, dBc (stretch) | at most -35 | -161 / -169 | -174 / -164 | -172 / -174 |
 
 Every row above is met but the ramp's phase error, which is pending. The
 bandwidth and peaking come from the jitter transfer summed over 8 seeds,
 with the gain servo settled from the counted gain (datasheet, Loop model).
-With every noise input halved or doubled the bandwidth stayed within 7.4 to
-8.2 MHz and the peaking under 1 dB at every corner (`make model-noise`, on
-commit 32dd58b, before the band bank's change). The DCO rows moved with the
-band bank's change (binary plates trimmed so that a carry steps as one unit,
-fixed load 48 to 10 fF a node): the top of the range at ss, 125 °C and wire
-scale 2 is 7.98 GHz, 14% over the limit, and the bottom at ff and -40 °C
-4.51 GHz. The logic bench passes 21 of 21 cases with 0 failures, and the
-reset bench gives 0 unknown outputs after reset. The logic goes through the
-stock OpenROAD flow on asap7 with 0 routing violations and 43.5 ps (slow)
-and 18.3 ps (fast) of worst slack (datasheet, Logic implementation).
+With every noise input halved or doubled the bandwidth stayed within 7.1 to
+7.9 MHz and the peaking under 1 dB at every corner, and the servo settled
+within 20 µs of lock in 10 of those 12 runs (`make model-noise` at commit
+749eef1 on the block parameters of the clean-clone CI run of commit
+94603ef). The DCO rows moved with the band bank's change (binary plates
+trimmed so that a carry steps as one unit, fixed load 48 to 10 fF a node):
+the top of the range at ss, 125 °C and wire scale 2 is 7.98 GHz, 14% over
+the limit, and the bottom at ff and -40 °C 4.51 GHz. The logic bench passes
+22 of 22 cases with 0 failures, and the reset bench gives 0 unknown outputs
+after reset. The logic goes through the stock OpenROAD flow on asap7 with 0
+routing violations and 63.8 ps (slow) and 18.5 ps (fast) of worst slack
+(datasheet, Logic implementation).
 
 Drift moves run gear 2 with a band step learned before lock and at every
 move, carries now step as one unit on transistors, and the model's table
 measures every band that the ramp visits. The largest phase error while
-`lock` is high in the -40 to 125 °C ramp is 7.7 to 24.6 ps
-(`model.ramp_peak_error_ps`, 117 to 137 ps before the repairs) against the
-10 ps lock window, so that row stays pending after five recorded attempts
+`lock` is high in the -40 to 125 °C ramp is 8.5 to 12.8 ps
+(`model.ramp_peak_error_ps`, 7.7 to 24.6 ps before the servo's settled gear
+and 117 to 137 ps before the repairs) against the 10 ps lock window, so that
+row stays pending after five recorded attempts
 (design failures, Drift moves disturbed the lanes while lock was high).
 With its step right to 2 to 3%, a move still peaks at 8 to 14 ps at ss,
 because gear 2's proportional step swings the phase by several ps a cycle.
 
 The `lock` bench runs the two-run form in CI, since the whole settling on
 transistors takes 41 to 54 minutes of CPU a corner. In the clean-clone CI
-run of commit 94603ef both runs use the β and α that the logic counts on the
+run of commit 749eef1 (the same figures as that of commit 94603ef) both runs use the β and α that the logic counts on the
 bench's own fine law (66, 56 and 74 in 1/256 of a code at tt, ss and ff,
 servo held), and start from zero phase error 0.70 MHz below, 0.73 MHz above
 and 0.80 MHz below 6 GHz (4.0, 4.25 and 4.5 proportional steps). The
@@ -183,42 +187,46 @@ which CI prints.
 
 ## CI time and CPU
 
-`time bash .ci/run` on a clean clone of commit 94603ef, with an empty HOME
-and a copy of the shared documents beside it, on 8 cores, took 42 min 34 s
-of wall and 245.2 minutes of CPU (243.2 user and 2.0 system), 4.09
-CPU-hours, and ended SIGNOFF OPEN with 24 of the 25 specification items
+`time bash .ci/run` on a clean clone of commit 749eef1, with an empty HOME
+and a copy of the shared documents beside it, on 8 cores, took 41 min 16 s
+of wall and 220.7 minutes of CPU (218.8 user and 1.9 system), 3.68
+CPU-hours, and ended SIGNOFF OPEN with 25 of the 26 specification items
 met, the ramp's phase error on `signoff/pending`, and the four planted
-faults caught (390 s of wall). The tests gave 932 passed and 1 expected
-failure in 68 s, and the benches took 2092 s of wall. That is over the aim
-of 30 minutes and 3 CPU-hours. On a machine of 2 cores the run would take
-about its CPU time divided by two, 123 minutes, over the 120 minutes after
-which a landing is refused (pending `ci_budget`). The run before it, of
-commit d5c3b34, took 51 min 24 s and 4.93 CPU-hours on the same machine
-and failed on a bug in the `phases` bench's run length; it differs from
-this one by that fix and the order of the benches in `signoff/pll.toml`,
-and the cause of the rest of the difference was not looked into.
+faults caught (326 s of wall). The tests gave 1007 passed and 1 expected
+failure in 54 s, and the benches took 2093 s of wall. That is over the aim
+of 30 minutes and 3 CPU-hours: on a machine of 2 cores the run would take
+about its CPU time divided by two, 110 minutes, inside the 120 minutes after
+which a landing is refused but with little to spare (pending `ci_budget`).
+The run of commit 94603ef took 42 min 34 s and 4.09 CPU-hours on the same
+machine. The `dco` and `phases` jobs took 25 to 45% less CPU than in that
+run with the same figures; the cause was not looked into, so a job's CPU can
+move by that much between runs here. The flow took 14% more for the servo's
+larger logic.
 
-CPU of each job, from the benches' own figures in the run's logs:
+CPU of each job, from the benches' own figures in the run's logs (lock: dco
+points, held run, settling run, transistor check and block runs):
 
-| Bench | Jobs | CPU a job, s | Parts |
-| --- | --- | --- | --- |
-| `dco` | 12 | 95 to 224 | |
-| `phases` | 6 | 269 to 336 | |
-| `model` | 6 | 669 to 808 | blocks 542 to 665, noise 103 to 146, model 24 to 27 |
-| `lock` | 3 | 805, 821, 1062 (tt, ss, ff) | points 111 to 115, held run 126 to 141, settling run 196 to 413, check 262 to 307, model blocks 82 to 83 |
-| `power` | 2 | 1986, 204 | the first job built the routed logic for both (flow 1767 s) |
-| `flow` | 1 | 0.1 | read the power job's routed logic (990 s of wall) |
-| `logic`, `reset` | 1 each | not printed | |
-
-Against the run of commit de6722c (4.44 CPU-hours), the `dco` bench fell
-from 216 to 289 s a job to 95 to 224 s (range ends from short transients of
-their own, the window surveyed on 40 points a cycle, and the bands away from
-it bounded through the nesting of the band cells), and the `lock` bench from
-4064 to 2688 s (a band search from two reference bands and a secant, the
-settled point deck giving the lock code's point, the behavioural deck's
-static ports held through 2.7 kΩ, and shorter tails). The `model` bench's
-block runs now measure every band of the temperature ramp's path and did not
-get cheaper, and the logic's flow adds about 1,770 s.
+- `dco` tt at -40 / 125 °C, wire scale 1: 103 / 85 s; wire scale 2: 105 / 86 s
+- `dco` ss at -40 / 125 °C, wire scale 1: 69 / 63 s; wire scale 2: 71 / 69 s
+- `dco` ff at -40 / 125 °C, wire scale 1: 157 / 132 s; wire scale 2: 160 / 133 s
+- `phases` tt, wire scale 1 / 2: 232 / 223 s (search 33 / 33)
+- `phases` ss, wire scale 1 / 2: 222 / 216 s (search 36 / 31)
+- `phases` ff, wire scale 1 / 2: 264 / 264 s (search 42 / 40)
+- `model` tt, wire scale 1: 709 s (blocks 570, noise 113, model 26)
+- `model` tt, wire scale 2: 705 s (blocks 556, noise 123, model 27)
+- `model` ss, wire scale 1: 593 s (blocks 454, noise 113, model 26)
+- `model` ss, wire scale 2: 589 s (blocks 445, noise 118, model 26)
+- `model` ff, wire scale 1: 696 s (blocks 558, noise 113, model 25)
+- `model` ff, wire scale 2: 689 s (blocks 550, noise 113, model 25)
+- `lock` tt: 801 s (points 113, held 135, settling 199, check 265, blocks 82)
+- `lock` ss: 820 s (points 110, held 131, settling 231, check 258, blocks 83)
+- `lock` ff: 1050 s (points 108, held 150, settling 400, check 299, blocks 86)
+- `power` tt, wire scale 1: 206 s (search 50, run 145)
+- `power` tt, wire scale 2: 2225 s, of which 2021 s built the routed logic
+  for both power jobs and the `flow` bench
+- `flow`: 0.1 s, reading that result (1154 s of wall for the flow)
+- `logic`: 206 s (22 cases in Icarus)
+- `reset`: not printed (one Icarus run)
 
 Every ngspice run takes a core from one pool of lock files, as many as the
 machine has cores, before it starts (`benches/lib/spice_run.py`), and waits
@@ -231,10 +239,10 @@ The two circuit faults run one point each. `band_weight` is aimed at
 rows with the specification's limits at tt, 125 °C and wire scale 1 (the
 `dco` bench) and at tt and wire scale 1 (the `model` bench). The rows that
 they stand for, `band_overlap` and `lock_time`, are still judged at every
-corner and point. In the run of commit 94603ef `band_weight` gave an overlap
-of -100%, `fine_polarity` a lock time at the 10 µs horizon, `gear_stuck` 14
+corner and point. In the run of commit 749eef1 `band_weight` gave an overlap
+of -100%, `fine_polarity` a lock time at the 10 µs horizon, `gear_stuck` 15
 failed logic-bench cases, and `sdc_units` (clock periods in ns) a slow slack
-of -2.11 ns, where the flow bench stops after synthesis.
+of -2.97 ns, where the flow bench stops after synthesis.
 
 The test command is `make test`. `.ci/run` installs the Python packages of
 `requirements.txt`, runs `make test` and then `signoff run signoff/pll.toml`,
