@@ -629,7 +629,11 @@ floor on the reference.
      - 17 / 18
      - 18 / 17
 
-β is in 1/256 of a fine code. The CPU
+β is in 1/256 of a fine code. The reference spur holds only the pattern of
+the fine code at the reference rate, which the DCO turns into a frequency
+modulation: the model has no other coupling at that rate, such as the
+detector's kick-back into the divider or a supply shared with the logic, so
+the figure is a floor and not a prediction of the silicon's spur. The CPU
 times are those of the CI run, with every ngspice run on a core of its own.
 The block CPU was 840 s at tt in the clean-clone CI run of commit cb9ec88,
 with the band grid in 42 single-code runs and the fine curves at four
