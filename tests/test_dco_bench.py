@@ -1,4 +1,5 @@
 import importlib.util
+import re
 import math
 import shutil
 import subprocess
@@ -735,3 +736,164 @@ def test_a_sweep_that_stops_three_times_fails(monkeypatch, tmp_path):
         bench.run_with_retry(sweep, tmp_path / "h.sp", tmp_path / "n.sp", tmp_path / "run")
     assert len(decks) == 3
     assert f".tran {sweep.step / 2:.12g} " in decks[2]
+
+
+# supply pushing
+
+def pushing_law(supply, slope_mhz_per_mv=9.0, bow=0.0):
+    """A ring at 6 GHz at 0.7 V, with slope_mhz_per_mv and a quadratic term of bow MHz/mV^2."""
+    millivolts = (supply - 0.7) * 1e3
+    return 6 * GHZ + (slope_mhz_per_mv * millivolts + bow * millivolts ** 2) * 1e6
+
+
+def runs_on(law, supplies=(0.695, 0.7, 0.705)):
+    return [{"supply_v": supply, "f": law(supply), "run": f"r{index}"} for index, supply in enumerate(supplies)]
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 0, 1), (1, 2, 0)])
+def test_supply_pushing_is_the_centred_difference(order):
+    runs = runs_on(lambda supply: pushing_law(supply, 9.0, bow=0.4))
+    result = bench.supply_pushing([runs[index] for index in order])
+    # the quadratic term cancels in the centred difference and not in the one-sided slopes
+    assert result["pushing_mhz_per_mv"] == pytest.approx(9.0, rel=1e-9)
+    assert result["below_mhz_per_mv"] == pytest.approx(9.0 - 0.4 * 5, rel=1e-9)
+    assert result["above_mhz_per_mv"] == pytest.approx(9.0 + 0.4 * 5, rel=1e-9)
+
+
+def test_supply_pushing_keeps_its_sign_and_scale():
+    falling = bench.supply_pushing(runs_on(lambda supply: pushing_law(supply, -3.0)))
+    assert falling["pushing_mhz_per_mv"] == pytest.approx(-3.0, rel=1e-9)
+    wide = bench.supply_pushing(runs_on(lambda supply: pushing_law(supply, 4.0), (0.69, 0.7, 0.71)))
+    assert wide["pushing_mhz_per_mv"] == pytest.approx(4.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("change", [
+    lambda runs: runs[:2],
+    lambda runs: runs + runs[:1],
+    lambda runs: [dict(runs[0], f=None), *runs[1:]],
+    lambda runs: [dict(runs[0], f=float("nan")), *runs[1:]],
+    lambda runs: [{"f": runs[0]["f"]}, *runs[1:]],
+    lambda runs: [dict(runs[0], supply_v="0.695"), *runs[1:]],
+    lambda runs: [dict(runs[0], supply_v=0.7), *runs[1:]],
+    lambda runs: [dict(runs[0], supply_v=0.69), *runs[1:]],
+])
+def test_supply_pushing_fails_on_a_missing_or_garbled_run(change):
+    with pytest.raises(bench.BenchError):
+        bench.supply_pushing(change(runs_on(pushing_law)))
+
+
+def fine_ranges(bands, middle_at_zero=6.3 * GHZ, band_step=0.1 * GHZ, span=0.4 * GHZ, down=False):
+    ranges = {}
+    for band in bands:
+        middle = middle_at_zero - band_step * band
+        ends = (middle - span / 2, middle + span / 2)
+        ranges[band] = ends[::-1] if down else ends
+    return ranges
+
+
+def test_lock_code_is_the_fine_code_nearest_6ghz_in_the_band_nearest_at_fine_256():
+    # band 3 is at 6.0 GHz at fine 255.5, band 2 0.1 GHz above it
+    band, fine, frequency = bench.lock_code(fine_ranges(range(8)))
+    assert band == 3
+    assert fine == 256
+    assert frequency == pytest.approx(5.8 * GHZ + 0.4 * GHZ * 256 / 511)
+    # moved up 0.06 GHz, band 4 is nearest (5.96 GHz against 6.06 at band 3), 6 GHz at fine 307,
+    # whatever the order of the bands
+    for order in (range(8), reversed(range(8))):
+        ranges = fine_ranges(order, middle_at_zero=6.36 * GHZ)
+        band, fine, _ = bench.lock_code(ranges)
+        assert (band, fine) == (4, round(511 * 0.24 / 0.4)) == (4, 307)
+
+
+def test_lock_code_of_a_bank_tuning_down():
+    band, fine, frequency = bench.lock_code(fine_ranges(range(8), middle_at_zero=6.36 * GHZ, down=True))
+    assert (band, fine) == (4, 511 - 307)
+    assert frequency == pytest.approx(6 * GHZ, abs=0.4 * GHZ / 511)
+
+
+def test_lock_code_takes_a_fine_end_when_no_band_reaches_6ghz():
+    band, fine, _ = bench.lock_code(fine_ranges([0, 1], middle_at_zero=6.6 * GHZ, span=0.1 * GHZ))
+    assert (band, fine) == (1, 0)
+
+
+@pytest.mark.parametrize("ranges", [
+    {},
+    {3: (5.8 * GHZ,)},
+    {3: (5.8 * GHZ, float("nan"))},
+    {3: (5.8 * GHZ, 5.8 * GHZ)},
+    {3: (5.8 * GHZ, -6.2 * GHZ)},
+    {128: (5.8 * GHZ, 6.2 * GHZ)},
+    {"3": (5.8 * GHZ, 6.2 * GHZ)},
+])
+def test_lock_code_fails_on_garbled_ranges(ranges):
+    with pytest.raises(bench.BenchError):
+        bench.lock_code(ranges)
+
+
+def test_the_pushing_deck_moves_vdd_dco_alone():
+    for offset, text in ((-5e-3, "{vdd-0.005}"), (0.0, "{vdd+0}"), (5e-3, "{vdd+0.005}")):
+        sweep = bench.PushingSweep("p", 35, 200, 6 * GHZ, 1 / (40 * 6 * GHZ), offset)
+        deck = sweep.deck.format(title="t", header="h", netlist="n", kit="k", codes=sweep.drivers(), step=1e-12,
+                                 stop=1e-9, osdi="o", raw="r")
+        assert f"Vdco vdd_dco 0 PWL(0 0 500p {text})" in deck
+        assert "Vaux vdd 0 PWL(0 0 500p {vdd})" in deck
+        assert deck.count("vdd_dco 0 PWL") == 1
+
+
+def fake_pushing_ngspice(monkeypatch, law, stalls=()):
+    """ngspice that writes a sine at law(supply), the supply taken from the deck's vdd_dco offset
+    at a 0.7 V corner, on the deck's own step; the deck names in stalls stop on a small step."""
+    decks = []
+
+    def run_counted(argv, cwd, stream, limit_s=None):
+        deck = Path(cwd) / argv[-1]
+        text = deck.read_text()
+        decks.append(deck.name)
+        if deck.name in stalls:
+            stream.write("doAnalyses: TRAN:  Timestep too small; time = 3.2e-09\n")
+            return 0, 0.5
+        offset = float(re.search(r"vdd_dco 0 PWL\(0 0 500p \{vdd([-+][^}]*)\}", text).group(1))
+        step, stop = (float(value) for value in re.search(r"\.tran (\S+) (\S+)", text).groups())
+        supply = 0.7 + offset
+        time = np.linspace(0, stop, round(stop / step) + 1)
+        out = supply / 2 + 0.3 * np.sin(2 * np.pi * law(supply) * time)
+        write_raw(deck.with_suffix(".raw"), time, out, np.full_like(time, supply))
+        return 0, 2.0
+    monkeypatch.setattr(bench.dco_points.spice_run, "run_counted", run_counted)
+    monkeypatch.setattr(bench.dco_points.kitcells, "extract", lambda cells: "* kit\n")
+    return decks
+
+
+def test_pushing_runs_read_the_law_on_one_step(monkeypatch, tmp_path):
+    decks = fake_pushing_ngspice(monkeypatch, lambda supply: pushing_law(supply, 9.0, bow=0.4))
+    runs, cpu, step = bench.pushing_runs(tmp_path / "h.sp", tmp_path / "n.sp", tmp_path / "run", 35, 200, 6 * GHZ)
+    assert sorted(decks) == ["pushing_vdd.sp", "pushing_vdd_minus_5mv.sp", "pushing_vdd_plus_5mv.sp"]
+    assert cpu == pytest.approx(6.0)
+    assert step == pytest.approx(1 / (bench.SURVEY_POINTS * 6 * GHZ))
+    assert sorted(run["supply_v"] for run in runs) == pytest.approx([0.695, 0.7, 0.705], abs=1e-9)
+    assert bench.supply_pushing(runs)["pushing_mhz_per_mv"] == pytest.approx(9.0, rel=2e-3)
+
+
+def test_pushing_runs_go_to_half_the_step_together(monkeypatch, tmp_path):
+    decks = fake_pushing_ngspice(monkeypatch, pushing_law, stalls={"pushing_vdd_plus_5mv.sp"})
+    runs, cpu, step = bench.pushing_runs(tmp_path / "h.sp", tmp_path / "n.sp", tmp_path / "run", 35, 200, 6 * GHZ)
+    assert len(decks) == 6
+    assert sorted(decks[3:]) == ["pushing_vdd_half1.sp", "pushing_vdd_minus_5mv_half1.sp",
+                                 "pushing_vdd_plus_5mv_half1.sp"]
+    assert step == pytest.approx(1 / (2 * bench.SURVEY_POINTS * 6 * GHZ))
+    assert cpu == pytest.approx(2.0 + 2.0 + 0.5 + 3 * 2.0)
+    assert bench.supply_pushing(runs)["pushing_mhz_per_mv"] == pytest.approx(9.0, rel=2e-3)
+
+
+def test_pushing_runs_fail_when_the_ring_runs_slow(monkeypatch, tmp_path):
+    fake_pushing_ngspice(monkeypatch, lambda supply: 0.8 * pushing_law(supply))
+    with pytest.raises(bench.BenchError, match="slower"):
+        bench.pushing_runs(tmp_path / "h.sp", tmp_path / "n.sp", tmp_path / "run", 35, 200, 6 * GHZ)
+
+
+def test_pushing_runs_fail_when_every_step_stalls(monkeypatch, tmp_path):
+    stalls = {f"pushing_{name}{suffix}.sp" for name in ("vdd", "vdd_minus_5mv", "vdd_plus_5mv")
+              for suffix in ("", "_half1")}
+    fake_pushing_ngspice(monkeypatch, pushing_law, stalls=stalls)
+    with pytest.raises(bench.BenchError, match="too small"):
+        bench.pushing_runs(tmp_path / "h.sp", tmp_path / "n.sp", tmp_path / "run", 35, 200, 6 * GHZ)

@@ -28,6 +28,14 @@ The fine curve, its linearity and the band step in fine codes are figures of the
 (fine_dnl_codes, fine_min_step_codes and band_step_codes, at -40 and 125 C), which runs the same
 deck through the fine boundary codes of the band nearest 6 GHz.
 
+The supply pushing is taken at the lock code, the band whose fine 256 is nearest 6 GHz and the
+fine code nearest 6 GHz in it. Both come from the surveyed fine ends of the bands, the frequency
+taken linear in the fine code between them, so no run is spent on finding the code. That code is
+then run three times from the supply ramp, with vdd_dco at the corner's supply and PUSHING_STEP_V
+above and below it, all on the survey's common step. The centred difference of the three gives
+supply_pushing_mhz_per_mv, and the step's error, a smooth function of frequency, largely cancels
+in it.
+
 Accuracy. At tt, ss and ff, -40 and 125 C, wire scale 1 and 2, the bench was run against the
 bench on main at commit 63e493e, which took the range ends from point runs on 100 points a cycle
 and surveyed on 50 (transistors, both). The end runs here have 44 to 119 points a cycle, and
@@ -122,7 +130,24 @@ SCAN_TOLERANCE = 0.02
 END_POINTS = 40
 END_GUESSES_HZ = {(0, FINE_TOP): (7.0e9, 18.5e9), (BAND_TOP, 0): (1.5e9, 5.0e9)}
 
-ORDER = ["fmin_ghz", "fmax_ghz", "overlap_pct", "cpu_s"]
+# supply pushing at the lock code
+# only vdd_dco moves, through the deck's own source, so the code drivers, the enable inverter
+# and c2d stay at the corner's supply
+PUSHING_STEP_V = 5e-3
+PUSHING_OFFSETS_V = (-PUSHING_STEP_V, 0.0, PUSHING_STEP_V)
+# an even count of periods on cubic crossings, read after OPENING_S like the survey's first code.
+# The ring is still speeding up then, but the slope has nearly settled. In the first tt runs of
+# this bench (transistors, -40 C wire scale 1 and 125 C wire scale 2), the slope over pairs of
+# periods moved by under 0.2% from 3.5 ns to the end of the run, while the middle run read 0.1%
+# below the survey at the same code. On the survey's law of the step's error, 40 points a cycle
+# read the slope about 0.6% low, which is not corrected.
+PUSHING_PERIODS = 12
+# the guess is the survey's own reading of the code on the same step, so the hold needs little margin
+PUSHING_MARGIN = 0.97
+SUPPLY_LINE = "Vdco vdd_dco 0 PWL(0 0 500p {{vdd}})"
+
+ORDER = ["fmin_ghz", "fmax_ghz", "overlap_pct", "supply_pushing_mhz_per_mv", "pushing_band", "pushing_fine",
+         "pushing_cpu_s", "cpu_s"]
 
 # the bench's errors and its sweeps' are one kind
 BenchError = dco_points.PointError
@@ -437,6 +462,117 @@ def end_point(header, netlist, folder, band, fine, guesses=END_GUESSES_HZ):
                      f"after {RETRY_ROUNDS} runs")
 
 
+def lock_code(ranges, target=TARGET_HZ):
+    """The band whose fine 256 is nearest target and the fine code nearest target in it, with the
+    frequency there. ranges maps a band to its frequencies at fine 0 and fine 511 (Hz), and the
+    frequency is taken linear in the fine code between them. A band that cannot reach target gives
+    its nearest fine end."""
+    table = {}
+    for band, pair in ranges.items():
+        if isinstance(band, bool) or not isinstance(band, (int, np.integer)) or not 0 <= band <= BAND_TOP:
+            raise BenchError(f"band code {band!r} is not one of 0 to {BAND_TOP}")
+        values = [float(value) for value in pair]
+        if len(values) != 2 or any(not math.isfinite(value) or value <= 0 for value in values):
+            raise BenchError(f"band {band} frequencies {pair!r} are not two finite positive values")
+        if values[0] == values[1]:
+            raise BenchError(f"band {band} has the same frequency at both fine ends")
+        table[int(band)] = values
+    if not table:
+        raise BenchError("no band measured at both fine ends for the lock code")
+
+    def at(band, fine):
+        bottom, top = table[band]
+        return bottom + (top - bottom) * fine / FINE_TOP
+
+    band = min(table, key=lambda code: (abs(at(code, dco_points.FINE_MIDDLE) - target), code))
+    bottom, top = table[band]
+    fine = min(max(round(FINE_TOP * (target - bottom) / (top - bottom)), 0), FINE_TOP)
+    return band, fine, at(band, fine)
+
+
+def supply_pushing(points):
+    """Centred difference of frequency over supply, in MHz/mV, from three runs each with f (Hz)
+    and supply_v (V), in any order. The middle supply must sit halfway between the other two,
+    within 1% of their spacing. Also returns the one-sided slopes below and above it."""
+    if len(points) != 3:
+        raise BenchError(f"supply pushing needs 3 runs, not {len(points)}")
+    values = []
+    for point in points:
+        pair = (point.get("supply_v"), point.get("f"))
+        if any(isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
+               or not value > 0 for value in pair):
+            raise BenchError(f"supply pushing run {point.get('run', '?')} gave supply and frequency {pair!r}")
+        values.append(tuple(float(value) for value in pair))
+    (low_v, low_hz), (middle_v, middle_hz), (high_v, high_hz) = sorted(values)
+    span = high_v - low_v
+    if not span > 0 or abs(middle_v - (low_v + high_v) / 2) > 0.01 * span:
+        raise BenchError(f"supplies {low_v:.6g}, {middle_v:.6g} and {high_v:.6g} V are not evenly spaced")
+    per_mv = 1e-6 / 1e3
+    return {"pushing_mhz_per_mv": (high_hz - low_hz) / span * per_mv,
+            "below_mhz_per_mv": (middle_hz - low_hz) / (middle_v - low_v) * per_mv,
+            "above_mhz_per_mv": (high_hz - middle_hz) / (high_v - middle_v) * per_mv}
+
+
+def supply_deck(offset_v):
+    """The sweep deck with vdd_dco offset_v from the corner's supply."""
+    if dco_points.SWEEP_DECK.count(SUPPLY_LINE) != 1:
+        raise BenchError("the sweep deck has no single vdd_dco source to offset")
+    return dco_points.SWEEP_DECK.replace(SUPPLY_LINE, f"Vdco vdd_dco 0 PWL(0 0 500p {{{{vdd{offset_v:+.6g}}}}})")
+
+
+class PushingSweep(dco_points.Sweep):
+    """One code held from the supply ramp with vdd_dco offset from the corner's supply, measured
+    over an even count of periods from OPENING_S after the ramp. The supply is read back from the
+    waveform."""
+
+    def __init__(self, name, band, fine, guess, step, offset_v):
+        self.offset_v = offset_v
+        self.deck = supply_deck(offset_v)
+        opening = max(START_RISES, math.ceil(OPENING_S * guess))
+        super().__init__(name, [(band, fine, opening)], [guess], step, START_S, PUSHING_PERIODS, PUSHING_MARGIN,
+                         cubic=True, read_after_start=True)
+
+    def results(self, waves):
+        time, supply = waves["time"], waves["v(vdd_dco)"]
+        measured = self.measure(time, waves["v(out)"], supply)
+        read = time >= self.segments[0]["read"]
+        measured[0]["supply_v"] = float(np.mean(supply[read]))
+        return measured
+
+
+def pushing_label(offset_v):
+    millivolts = f"{abs(offset_v) * 1e3:g}mv"
+    return "vdd" if offset_v == 0 else f"vdd_{'plus' if offset_v > 0 else 'minus'}_{millivolts}"
+
+
+def pushing_runs(header, netlist, folder, band, fine, guess, step=1 / (SURVEY_POINTS * TARGET_HZ)):
+    """The three pushing runs side by side on one step. When ngspice stops on a time step too small,
+    all three are run again on half the step, so that they still share it. Returns the runs'
+    points, the CPU of every attempt and the step used."""
+    cpu = 0.0
+    for attempt, attempt_step in enumerate((step, step / 2)):
+        suffix = f"_half{attempt}" if attempt else ""
+        sweeps = [PushingSweep(f"pushing_{pushing_label(offset)}{suffix}", band, fine, guess, attempt_step, offset)
+                  for offset in PUSHING_OFFSETS_V]
+        try:
+            results = spice_run.side_by_side([lambda sweep=sweep: sweep.run(header, netlist, folder)
+                                              for sweep in sweeps], WORKERS)
+        except dco_points.PointError as error:
+            cpu += sum(sweep.cpu for sweep in sweeps)
+            if "too small" in str(error) and attempt == 0:
+                continue
+            raise
+        cpu += sum(seconds for _, seconds in results)
+        points = [measured[0] for measured, _ in results]
+        for point in points:
+            if point["f"] is None:
+                raise BenchError(f"{point['run']}: the ring ran slower than {PUSHING_MARGIN} of its guess "
+                                 f"{guess / 1e9:.4f} GHz")
+            if point["points"] < MIN_POINTS:
+                raise BenchError(f"{point['run']}: {point['points']:.1f} points a cycle, under {MIN_POINTS}")
+        return points, cpu, attempt_step
+
+
 def split_runs(codes, guesses, steps, kinds, max_runs):
     """The code list cut into at most max_runs transients, each on the finest step of its codes,
     to the fewest time points in all. Cuts fall at group starts. The first code of each transient
@@ -571,8 +707,19 @@ def bench(header, netlist, run_dir):
     log.append(f"smallest overlap at bands {overlap['pair'][0]}/{overlap['pair'][1]} of {overlap['pairs']} pairs; "
                f"band order reversed after bands {sorted(set(reversed_pairs)) or 'none'}")
 
+    # supply pushing
+    band, fine, guess = lock_code(ranges)
+    runs, pushing_cpu, step = pushing_runs(header, netlist, folder, band, fine, guess)
+    cpu += pushing_cpu
+    pushing = supply_pushing(runs)
+    log.append(f"supply pushing at band {band} fine {fine} (survey {guess / 1e9:.5f} GHz) on a {step * 1e12:.3g} ps "
+               f"step: " + ", ".join(f"{point['run']} {point['supply_v']:.4f} V {point['f'] / 1e9:.5f} GHz "
+                                     f"{point['points']:.1f} points a cycle" for point in runs)
+               + f"; {pushing['below_mhz_per_mv']:.4g} MHz/mV below and {pushing['above_mhz_per_mv']:.4g} above")
+
     figures = {"fmin_ghz": min(frequencies) / 1e9, "fmax_ghz": max(frequencies) / 1e9,
-               "overlap_pct": overlap["overlap_pct"], "cpu_s": cpu}
+               "overlap_pct": overlap["overlap_pct"], "supply_pushing_mhz_per_mv": pushing["pushing_mhz_per_mv"],
+               "pushing_band": band, "pushing_fine": fine, "pushing_cpu_s": pushing_cpu, "cpu_s": cpu}
     return figures, log
 
 
