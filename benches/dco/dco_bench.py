@@ -136,11 +136,12 @@ END_GUESSES_HZ = {(0, FINE_TOP): (7.0e9, 18.5e9), (BAND_TOP, 0): (1.5e9, 5.0e9)}
 PUSHING_STEP_V = 5e-3
 PUSHING_OFFSETS_V = (-PUSHING_STEP_V, 0.0, PUSHING_STEP_V)
 # an even count of periods on cubic crossings, read after OPENING_S like the survey's first code.
-# The ring is still speeding up then, but the slope has nearly settled. In the first tt runs of
-# this bench (transistors, -40 C wire scale 1 and 125 C wire scale 2), the slope over pairs of
-# periods moved by under 0.2% from 3.5 ns to the end of the run, while the middle run read 0.1%
-# below the survey at the same code. On the survey's law of the step's error, 40 points a cycle
-# read the slope about 0.6% low, which is not corrected.
+# The ring is still speeding up then, but the slope has nearly settled. In the tt run of this
+# bench at commit 90a0ca1 (transistors, -40 C wire scale 1 and 125 C wire scale 2), the slope over
+# pairs of periods moved by under 0.2% from 3.5 ns to the end of the run. In the tt, ss and ff runs
+# at that commit the middle run read 0.11 to 0.25% below the survey at the same code, only partly
+# from that settling. On the survey's law of the step's error, 40 points a cycle read the slope
+# about 0.6% low, which is not corrected.
 PUSHING_PERIODS = 12
 # the guess is the survey's own reading of the code on the same step, so the hold needs little margin
 PUSHING_MARGIN = 0.97
