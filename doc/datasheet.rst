@@ -1067,6 +1067,36 @@ With the band bank's top capacitor written at half weight (the
 band pair out of order and prints an overlap of -100% (clean-clone CI run
 of commit 94603ef).
 
+The bench also gives the DCO's supply pushing for the coming regulator: the
+frequency at the code nearest 6 GHz (taken from the band sweep's fine 0 and
+511 readings, linear in the fine code) with ``vdd_dco`` at the corner's
+supply and 5 mV above and below it, three runs from power-up on the sweep's
+step, read over 12 periods from 3 ns, as a centred difference
+(``supply_pushing_mhz_per_mv``; ``signoff sim signoff/pll.toml dco`` at each
+corner on commit 90a0ca1, transistors). The one-sided slopes agree within
+about 1%, and 40 points a cycle reads the slope about 0.6% low by the
+bench's own error law, which was not corrected.
+
+.. list-table:: Supply pushing at the code nearest 6 GHz, MHz/mV, wire scale 1 / 2
+   :header-rows: 1
+
+   * - Corner
+     - -40 °C
+     - 125 °C
+   * - tt (0.70 V)
+     - 10.53 / 10.39
+     - 8.83 / 8.77
+   * - ss (0.665 V)
+     - 12.70 / 12.26
+     - 10.28 / 9.84
+   * - ff (0.735 V)
+     - 8.76 / 8.76
+     - 7.53 / 7.51
+
+A millivolt on ``vdd_dco`` moves the ring by 13 to 21 fine codes, so the
+regulator's noise and its load steps at the reference rate reach the lanes
+directly; the model holds no supply coupling (see the reference spur).
+
 Lane phases under mismatch
 --------------------------
 
