@@ -1093,7 +1093,7 @@ bench's own error law, which was not corrected.
      - 8.76 / 8.76
      - 7.53 / 7.51
 
-A millivolt on ``vdd_dco`` moves the ring by 13 to 21 fine codes, so the
+A millivolt on ``vdd_dco`` moves the ring by 12 to 17 fine codes, so the
 regulator's noise and its load steps at the reference rate reach the lanes
 directly; the model holds no supply coupling (see the reference spur).
 
