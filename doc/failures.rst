@@ -187,6 +187,20 @@ Divider and lane tails out of saturation at 0.665 V (open)
    with the tails as they are, and the tails' headroom stays open with the
    divider's resizing.
 
+Latches sized for the divider's balance broke the clock-path noise (open)
+   Latch A sized for its load (input and clock pairs 44 fins against 38,
+   hold 28) with the trim bank on both pairs and no fixed capacitor gave a
+   spacing error with no mismatch of 0.01 to 0.12 ps at tt, ss and ff and
+   both wire scales and worst seeds of 1.96 to 2.26 ps (against 2.03 to
+   2.70 ps), on transistors. In the clean-clone CI run of commit 7c30398 the
+   model bench's noise estimate of the clock path read 36.8 ps at tt and
+   11.3 ps at ss with wire scale 1 (0.13 to 0.27 ps elsewhere), because
+   the new trim nodes inside the divider entered the estimate's path of
+   switching nodes, and the servo then drove β to 4 to 6 times its value:
+   2.1 and 3.3 MHz of bandwidth, 6.2 and 3.3 dB of peaking and 4.31 ps of
+   random jitter at ss. The change was taken back out, and the sized
+   latches wait on the noise estimate's handling of the trim nodes.
+
 Feedback divider
 ----------------
 
