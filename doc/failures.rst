@@ -194,9 +194,10 @@ Latches sized for the divider's balance broke the clock-path noise (open)
    both wire scales and worst seeds of 1.96 to 2.26 ps (against 2.03 to
    2.70 ps), on transistors. In the clean-clone CI run of commit 7c30398 the
    model bench's noise estimate of the clock path read 36.8 ps at tt and
-   11.3 ps at ss with wire scale 1 (0.13 to 0.27 ps elsewhere), because
-   the new trim nodes inside the divider entered the estimate's path of
-   switching nodes, and the servo then drove β to 4 to 6 times its value:
+   11.3 ps at ss with wire scale 1 (0.13 to 0.27 ps elsewhere); the
+   estimate traced a node of the new trim bank (``tip2``) on its path of
+   switching nodes, which is the likely cause but was not confirmed. The
+   servo then drove β to 4 to 6 times its value:
    2.1 and 3.3 MHz of bandwidth, 6.2 and 3.3 dB of peaking and 4.31 ps of
    random jitter at ss. The change was taken back out, and the sized
    latches wait on the noise estimate's handling of the trim nodes.
