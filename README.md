@@ -101,7 +101,9 @@ the limit, and the bottom at ff and -40 °C 4.51 GHz. The logic bench passes
 22 of 22 cases with 0 failures, and the reset bench gives 0 unknown outputs
 after reset. The logic goes through the stock OpenROAD flow on asap7 with 0
 routing violations and 63.8 ps (slow) and 18.5 ps (fast) of worst slack
-(datasheet, Logic implementation).
+(datasheet, Logic implementation). The `dco` bench also gives the DCO's supply pushing
+at the code nearest 6 GHz, 7.5 to 12.7 MHz/mV over the corners and
+temperature ends (datasheet, DCO), for the coming regulator.
 
 Drift moves run gear 2 with a band step learned before lock and at every
 move, carries now step as one unit on transistors, and the model's table
