@@ -363,3 +363,56 @@ def test_dco_code_sizes_the_first_run_below_the_law(monkeypatch):
     assert [entry[1:3] for entry in asked[3:]] == [(128, ring(17, 17.3)), (384, ring(17, 17.3))]
     assert (band, runs, cpu) == (17, 5, 5.0)
     assert fine == round(256 + (6.0e9 / ring(17, 17.3) - 1) / 2e-4)
+
+
+def fake_bench(tmp_path, monkeypatch, nominal_waves):
+    """The bench on two seeds with the ngspice runs replaced: every seed's lanes run 1 ps late on
+    lane 2, and the run with no mismatch gives nominal_waves."""
+    header, netlist = tmp_path / "hdr.sp", tmp_path / "cells.sp"
+    header.write_text("* corner\n")
+    netlist.write_text(NETLIST)
+    monkeypatch.setattr(phases.kitcells, "extract", lambda cells: "* kit\n")
+
+    def run_seed(folder):
+        mismatched = "delvtrand" in (folder / "cells.sp").read_text()
+        data = waves(offsets=(0.0, 0.0, 1e-12, 0.0)) if mismatched else nominal_waves
+        return data, 0.35, 2.0
+
+    monkeypatch.setattr(phases, "run_seed", run_seed)
+    return phases.bench(header, netlist, tmp_path / "run", 1, band=40, fine=200, seeds=[1, 2])
+
+
+@pytest.mark.parametrize("late", [0.4e-12, -0.7e-12])
+def test_systematic_spacing_from_the_run_without_mismatch(tmp_path, monkeypatch, late):
+    figures, stopped = fake_bench(tmp_path, monkeypatch, waves(offsets=(0.0, late, 0.0, 0.0)))
+    assert figures["systematic_spacing_ps"] == pytest.approx(abs(late) * 1e12, abs=0.02)
+    assert figures["spacing_error_ps"] == pytest.approx(1.0, abs=0.02)
+    assert figures["cpu_s"] == pytest.approx(6.0)
+    assert not stopped
+    assert "delvtrand" not in (tmp_path / "run" / "nominal" / "cells.sp").read_text()
+    assert "delvtrand" in (tmp_path / "run" / "seed02" / "cells.sp").read_text()
+
+
+def test_systematic_spacing_fails_on_a_stopped_run(tmp_path, monkeypatch):
+    flat = waves()
+    flat["v(lane1p)"] = flat["v(lane1n)"].copy()
+    with pytest.raises(phases.BenchError, match="no mismatch stopped"):
+        fake_bench(tmp_path, monkeypatch, flat)
+
+
+def test_systematic_spacing_fails_on_garbled_waves(tmp_path, monkeypatch):
+    garbled = waves()
+    garbled["v(lane3n)"][200] = np.nan
+    with pytest.raises(phases.BenchError):
+        fake_bench(tmp_path, monkeypatch, garbled)
+    del garbled["v(lane3n)"]
+    with pytest.raises(phases.BenchError):
+        fake_bench(tmp_path, monkeypatch, garbled)
+
+
+@pytest.mark.parametrize("nominal", [{}, {"clock_period_ps": 166.7}, {"clock_period_ps": 140.0, "spacing_error_ps": 0.1},
+                                     {"clock_period_ps": 166.7, "spacing_error_ps": float("nan")},
+                                     {"clock_period_ps": float("nan"), "spacing_error_ps": 0.1}])
+def test_systematic_spacing_rejects(nominal):
+    with pytest.raises(phases.BenchError):
+        phases.systematic_spacing(nominal)

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Lane phase spacing, lane swings and converter duty of the clock path over 16 mismatch seeds.
+"""Lane phase spacing, lane swings and converter duty of the clock path over 16 mismatch seeds,
+and the spacing of one more run with no mismatch.
 
 The deck is pll_top on transistors with the loop open: bias, dco at the code nearest 6.0 GHz,
 c2d, cml_div at trim 8, the four cml_buf lanes with their loads, and tspc_div with bbpd
@@ -337,6 +338,19 @@ def summary(by_seed):
     return result
 
 
+def systematic_spacing(nominal):
+    """Spacing error (ps) of the run with no mismatch. A stopped or garbled run raises, because
+    this figure has no worst seed to fall back on."""
+    if "stopped" in nominal:
+        raise BenchError(f"the run with no mismatch stopped: {nominal['stopped']}")
+    if not abs(nominal.get("clock_period_ps", float("nan")) * 2e-12 / LANE_PERIOD - 1) <= PERIOD_TOLERANCE:
+        raise BenchError(f"the run with no mismatch has a clock period of {nominal.get('clock_period_ps')} ps")
+    value = nominal.get("spacing_error_ps")
+    if not isinstance(value, float) or not math.isfinite(value):
+        raise BenchError(f"the run with no mismatch gave no spacing error: {value!r}")
+    return value
+
+
 def worst(by_seed, key):
     """The seed with the largest magnitude of a figure, and that figure."""
     if not by_seed:
@@ -366,8 +380,9 @@ def stop_time():
 
 
 def write_seed(folder, header, netlist_text, kit_text, band, fine, seed):
+    """One seed's run folder; seed None writes the cells as they are, with no mismatch."""
     folder.mkdir(parents=True, exist_ok=True)
-    cells, count = with_mismatch(netlist_text, seed)
+    cells, count = (netlist_text, 0) if seed is None else with_mismatch(netlist_text, seed)
     (folder / "hdr.sp").write_text(f".include {Path(header).resolve()}\n")
     (folder / "cells.sp").write_text(cells)
     (folder / "kit.sp").write_text(kit_text)
@@ -564,13 +579,16 @@ def bench(header, netlist, folder, workers, band=None, fine=None, seeds=SEEDS):
     kit_text = kitcells.extract(KIT_CELLS)
     folders = {seed: folder / f"seed{seed:02d}" for seed in seeds}
     devices = [write_seed(path, header, netlist_text, kit_text, band, fine, seed) for seed, path in folders.items()]
-    results = spice_run.side_by_side([lambda path=path: measure_seed(path) for path in folders.values()], workers)
+    write_seed(folder / "nominal", header, netlist_text, kit_text, band, fine, None)
+    runs = [lambda path=path: measure_seed(path) for path in [folder / "nominal", *folders.values()]]
+    nominal, *results = spice_run.side_by_side(runs, workers)
     by_seed = dict(zip(folders, results))
     (folder / "phases.json").write_text(json.dumps(
-        {"band": band, "fine": fine, "estimate_hz": estimate, "seeds": by_seed}, indent=1) + "\n")
+        {"band": band, "fine": fine, "estimate_hz": estimate, "nominal": nominal, "seeds": by_seed}, indent=1) + "\n")
     figures = summary(by_seed)
+    figures["systematic_spacing_ps"] = systematic_spacing(nominal)
     figures.update(devices=devices[0], band=band, fine=fine, search_runs=search_runs, search_cpu_s=search_cpu,
-                   cpu_s=search_cpu + sum(result["cpu_s"] for result in results))
+                   cpu_s=search_cpu + nominal["cpu_s"] + sum(result["cpu_s"] for result in results))
     return figures, {seed: result["stopped"] for seed, result in by_seed.items() if "stopped" in result}
 
 
