@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 RUN ?= build/run
 
-.PHONY: test logic logic-bench reset model model-noise lock lock-full blocks dco fine-bank bias cml_buf cml_div tspc_div tspc-chain bbpd crossings headroom junctions power flow phases dco-bench signoff clean
+.PHONY: test logic logic-bench reset model model-noise lock lock-full blocks dco fine-bank bias cml_buf cml_div tspc_div tspc-chain bbpd balance crossings headroom junctions power flow phases dco-bench signoff clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -66,6 +66,9 @@ crossings:
 
 headroom:
 	$(PYTHON) benches/cml_div/headroom.py --run $(RUN)/headroom
+
+balance:
+	$(PYTHON) benches/cml_div/balance.py --run $(RUN)/balance
 
 junctions:
 	$(PYTHON) benches/junctions/junctions.py --run $(RUN)/junctions

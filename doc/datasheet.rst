@@ -75,7 +75,7 @@ Ports
      - fine code, a higher code raises the frequency
    * - ``trim0`` to ``trim3``
      - input
-     - Q-pair trim capacitor, default 8
+     - divider trim capacitor, default 8 (nothing switched in)
    * - ``rstb``
      - input
      - feedback divider reset, active low
@@ -166,7 +166,7 @@ revision).
    * - ``trim``
      - 4
      - output
-     - Q-pair trim of ``cml_div``
+     - I-to-Q trim of ``cml_div``
    * - ``lock``, ``cal_fail``
      - 1, 1
      - output
@@ -427,7 +427,7 @@ the servo of 1/32 a 1,024-decision window that preceded the gears).
      - TRIM
      - [3:0]
      - 8
-     - Q-pair trim of ``cml_div``
+     - I-to-Q trim of ``cml_div``
    * - 8
      - STATUS
      - [0] LOCK, [1] LOL, [2] CAL_FAIL, [6:4] STATE
@@ -1717,6 +1717,43 @@ differs and the same latches give -0.89 ps (-0.85 ps before the junctions).
 The other temperature ends were run on the first cut (before the re-sizing
 of the converter, the bias and the latch balance) and not again. These are
 single runs with no mismatch, so they are not the ``phase_spacing`` row.
+
+The divider's balance is carried by its latches. Latch A drives the
+feedback divider as well as two lanes (about 11.3 fF on each of i and ib
+against 11.0 fF on q and qb, from per-fin capacitances at tt), and its
+input and clock pairs are wider (44 against 38 fins) and its hold pair
+narrower (28) than latch B's, with 250 against 238 µA at equal swings. No
+fixed capacitor balances them. The trim bank sits on both pairs: TRIM bits 0
+to 2 switch 0.1, 0.2 and 0.4 fF onto q and qb when bit 3 is high, and onto i
+and ib when it is low, so code 8 switches nothing in, the off branches load
+both pairs alike, and the trim runs from -0.7 to +0.7 fF in 0.1 fF steps.
+
+.. list-table:: Balance with no mismatch (``make balance``, wire scale 1, transistors, blocks of commit d4e3634)
+   :header-rows: 1
+
+   * - Corner
+     - Latches equal, no fixed load: systematic / worst of 16 seeds
+     - Latches sized: systematic / worst of 16 seeds
+   * - tt, 25 °C
+     - 0.31 / 2.41 ps
+     - 0.06 / 2.07 ps
+   * - ss, 125 °C
+     - 0.61 / 2.57 ps
+     - 0.03 / 2.04 ps
+   * - ff, -40 °C
+     - 0.12 / 2.17 ps
+     - 0.11 / 1.96 ps
+
+The phases bench prints ``systematic_spacing_ps`` beside the 16 seeds (the
+project row ``systematic_spacing`` holds it at 0.5 ps). At the temperature
+ends the sized latches give 0.02 ps at tt and -40 °C, 0.21 / 0.16 ps at tt
+and 125 °C, 0.14 / 0.22 ps at ss and -40 °C and 0.26 / 0.26 ps at ff and
+125 °C (wire scale 1 / 2, run by hand), over the 0.2 ps aim at four of the
+eight points: most of the spread is the converter's clock duty, which
+alone runs from -0.23 ps at ss and 125 °C to +0.29 ps at ff and -40 °C, and
+no sizing of the latches tried (17 of them) held every point under 0.22 ps.
+The divider's tails at ss read -38 and -48 mV of saturation margin with
+this sizing, against -44 and -49 mV before.
 
 Divider headroom (``make headroom``, ``benches/cml_div/headroom.py``: bias,
 c2d, ``cml_div`` at trim 8 driven at 6 GHz, the four ``cml_buf`` lanes with

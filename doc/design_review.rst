@@ -448,8 +448,13 @@ runs to CI.
      - Show the spacing with equal latches, with the present latches, and
        with latches sized for the load and no fixed capacitor, and keep the
        one that balances with the least added load.
-     - Not built yet. It comes with the divider's balance work, on the
-       ``phases`` bench.
+     - ``systematic_spacing_ps`` of the ``phases`` bench under the project
+       row ``systematic_spacing`` (0.5 ps at every corner and both wire
+       scales), and ``make balance`` (``benches/cml_div/balance.py``), which
+       compares equal latches with the sized ones at tt, ss and ff (datasheet,
+       Converter and divider). The fixed capacitors are gone; the 0.2 ps aim
+       is missed at four temperature ends by up to 0.26 ps, through the
+       converter's duty.
    * - K9
      - The transistor check's rule that the error shrinks over its ten
        cycles rejects a correct loop under a frequency step.

@@ -307,7 +307,12 @@ Lane spacing over the 3 ps limit
    against the threshold of the 10/8-fin gain stage behind it (0.31 and
    0.35 ps a σ).
 
-   Fix: 1.5 fF on each output of latch A balance the trim capacitance at
+   Fix, first cut: 1.5 fF on each output of latch A balanced the trim
+   capacitance at code 8 (0.97 ps a fF). Those dummy capacitors are gone:
+   latch A's pairs are now sized for its load, and the trim bank switches
+   nothing in at code 8 (datasheet, Converter and divider). Earlier text of
+   this fix:
+   1.5 fF on each output of latch A balance the trim capacitance at
    code 8 (0.97 ps a fF; the no-mismatch spacing error is then 0.005 ps at
    tt with the first cut's converter, and 0.54 ps at ss with the re-sized
    one). The converter's input stage has four times its

@@ -184,6 +184,7 @@ which CI prints.
 | `make power` | the `power` bench at tt, both wire scales (`signoff sim`) |
 | `make flow` | the logic through OpenROAD-flow-scripts on asap7, its violations and slacks (`signoff sim`) |
 | `make crossings` | each block's shortest bench at the four corner crossings, outside CI |
+| `make balance` | the divider's systematic spacing and worst seed with equal latches and with the sized ones at tt, ss and ff, outside CI |
 | `make headroom` | the divider's and lanes' tail and latch saturation margins at the sign-off corners and the crossings, outside CI |
 | `make junctions` | the junction geometry on every netlist, and its capacitance on one device |
 | `make signoff` | `signoff run signoff/pll.toml`, every check at every corner |
