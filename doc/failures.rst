@@ -187,20 +187,25 @@ Divider and lane tails out of saturation at 0.665 V (open)
    with the tails as they are, and the tails' headroom stays open with the
    divider's resizing.
 
-Latches sized for the divider's balance broke the clock-path noise (open)
+Latches sized for the divider's balance broke the clock-path noise
    Latch A sized for its load (input and clock pairs 44 fins against 38,
    hold 28) with the trim bank on both pairs and no fixed capacitor gave a
    spacing error with no mismatch of 0.01 to 0.12 ps at tt, ss and ff and
    both wire scales and worst seeds of 1.96 to 2.26 ps (against 2.03 to
    2.70 ps), on transistors. In the clean-clone CI run of commit 7c30398 the
    model bench's noise estimate of the clock path read 36.8 ps at tt and
-   11.3 ps at ss with wire scale 1 (0.13 to 0.27 ps elsewhere); the
-   estimate traced a node of the new trim bank (``tip2``) on its path of
-   switching nodes, which is the likely cause but was not confirmed. The
-   servo then drove β to 4 to 6 times its value:
-   2.1 and 3.3 MHz of bandwidth, 6.2 and 3.3 dB of peaking and 4.31 ps of
-   random jitter at ss. The change was taken back out, and the sized
-   latches wait on the noise estimate's handling of the trim nodes.
+   11.3 ps at ss with wire scale 1 (0.13 to 0.27 ps elsewhere), and the
+   servo then drove β to 4 to 6 times its value: 2.1 and 3.3 MHz of
+   bandwidth, 6.2 and 3.3 dB of peaking and 4.31 ps of random jitter at ss.
+   The estimate's path of switching nodes had taken a plate of the new i-side
+   trim bank (``tip2``), which follows ``ip`` through its capacitor behind a
+   switch held off at the default code, and charged it with the off switch's
+   leakage. A node whose every channel is gated by a static node is now a
+   load of the nodes it couples to, not a step of the edge. With that, the
+   ``model`` bench at tt (``signoff sim signoff/pll.toml model --corner tt``)
+   gives a clock-path jitter of 0.10 / 0.19 ps, 7.58 / 7.47 MHz of bandwidth
+   and 0.70 / 0.76 dB of peaking at wire scale 1 / 2, and the sized latches
+   went back in.
 
 Feedback divider
 ----------------

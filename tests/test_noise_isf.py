@@ -58,6 +58,38 @@ def test_probe_keeps_the_cells_own_parameters_and_functions():
     assert edges.neighbours(held.subcircuit(cell, "inv")[1])["y"] == {"a", "vss", "vdd", "m"}
 
 
+TRIMMED = """.subckt out vdd vss a y trim
+Nn y a t vss nmos_slvt l=20n nfin=2
+Nt t clk vss vss nmos_slvt l=20n nfin=2
+Rl vdd y 1k
+Ct y plate 0.4f
+Ns plate trim vss vss nmos_slvt l=20n nfin=1
+.ends out
+"""
+
+
+def test_a_plate_behind_a_static_switch_is_a_load_not_a_step():
+    body = held.subcircuit(TRIMMED, "out")[1]
+    moves = edges.neighbours(body, {"trim", "vdd", "vss"})
+    assert "plate" not in moves
+    assert moves["y"] == {"a", "t", "vdd", "plate"}
+    # the tail keeps its place: one of its channels is gated by the switching clock
+    assert moves["t"] == {"y", "a", "clk", "vss"}
+    assert "plate" in edges.neighbours(body)
+    assert set(edges.neighbours(body, {"trim", "vdd", "vss", "clk", "a"})) == set()
+
+
+def test_static_nodes_by_their_late_swing():
+    time = np.linspace(0.0, 1e-9, 101)
+    nodes = {"Y": 0.35 + 0.3 * np.sin(2e10 * time), "Plate": 0.2 + 0.05 * np.sin(2e10 * time),
+             "late": np.where(time < 0.5e-9, 0.0, 0.6 * np.sin(2e10 * time))}
+    assert edges.static_nodes(time, nodes, 0.0) == {"plate"}
+    nodes["late"] = np.where(time < 0.5e-9, np.sin(2e10 * time), 0.1)
+    assert edges.static_nodes(time, nodes, 0.6e-9) == {"plate", "late"}
+    with pytest.raises(edges.EdgeError):
+        edges.static_nodes(time, nodes, 2e-9)
+
+
 def test_cycle_mean_of_a_known_shape():
     phase = (np.arange(32) + 0.5) / 32
     assert isf.cycle_mean(phase, np.sin(2 * math.pi * phase) ** 2) == pytest.approx(0.5, rel=1e-9)

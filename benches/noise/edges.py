@@ -90,12 +90,15 @@ def node_waves(waves, nets, ports, instance):
     return out
 
 
-def neighbours(body):
+def neighbours(body, static=frozenset()):
     """For each node, the nodes that can move it: the gates and far channel
     ends of the devices whose channel ends on it, and the far ends of its
-    resistors and capacitors. Nodes that no channel drives are left out."""
+    resistors and capacitors. Nodes that no channel drives are left out, and so
+    are nodes whose every channel has its gate on a static node (a trim
+    capacitor's plate behind its switch): such a node only follows what it is
+    coupled to, a load rather than a step of an edge."""
     found = {}
-    driven = set()
+    gates = {}
     for line in held.elements(body):
         fields = line.split()
         nodes = [node.lower() for node in held.element_nodes(line)]
@@ -103,12 +106,22 @@ def neighbours(body):
             drain, gate, source = nodes[:3]
             for near, far in ((drain, source), (source, drain)):
                 found.setdefault(near, set()).update({gate, far})
-                driven.add(near)
+                gates.setdefault(near, set()).add(gate)
         else:
             first, second = nodes
             found.setdefault(first, set()).add(second)
             found.setdefault(second, set()).add(first)
-    return {node: found[node] - {node} for node in driven}
+    static = {node.lower() for node in static}
+    return {node: found[node] - {node} for node, held_by in gates.items() if not held_by <= static}
+
+
+def static_nodes(time, nodes, start):
+    """The nodes that swing less than SMALLEST_SWING_V after start."""
+    late = time >= start
+    if not late.any():
+        raise EdgeError("the chain run ends before the edges are read")
+    return {port.lower() for port, wave in nodes.items()
+            if wave[late].max() - wave[late].min() < SMALLEST_SWING_V}
 
 
 def edge_path(times, moves, input_port, output_port, low, high):
@@ -250,7 +263,8 @@ def estimate(header, netlist, folder, chain=None):
         inputs = set(driven)
         input_port = own[nets.index(input_net)]
         output_port = None if output_net is None else own[nets.index(output_net)]
-        moves = neighbours(held.subcircuit(netlist_text, cell)[1])
+        moves = neighbours(held.subcircuit(netlist_text, cell)[1],
+                           static_nodes(waves["time"], nodes, start))
         points = edge_points(waves, nodes, ports, inputs, input_port, output_port, start, moves)
         noise, noise_cpu = held.noise_at(header, netlist, folder / block, cell,
                                          [(point["values"], [point["node"]]) for point in points], block, WORKERS)
