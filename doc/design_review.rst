@@ -25,11 +25,18 @@ First review
      - serious
      - Count the 1.5 GHz ``fcnt`` tap in Gray code over 32-cycle windows and
        finish with a count of the two nearest bands.
-     - Not built yet: model ``lock_time`` over many start phases and the
-       logic-bench case with the target within one count of a tested band
-       (pending ``pll:spec:lock_time``, ``pll:spec:logic_bench``). ``tspc_div``
-       brings out ``fcnt``, and the ``lock`` bench counts 6 ``fcnt`` edges in
-       every reference cycle.
+     - The logic-bench cases ``boundary_below``, ``boundary_at`` and
+       ``boundary_above`` scale the tuning so that 6 GHz lies half a count
+       below, on and half a count above an odd band that the search tests on
+       its last trial, and pass only when that band is tested, the chosen
+       band's fine range holds 6 GHz and the loop locks within 4 µs. The
+       ``model`` bench gives ``model.lock_time_us`` as the worst of 200 runs
+       from reset at start phases spread over the reference period, under the
+       row ``lock_time`` at every corner and both wire scales, 3.76 to 3.79 µs
+       in the clean-clone CI run of commit 749eef1. ``tspc_div`` brings out
+       ``fcnt``, its block bench prints ``fcnt_per_out``, and the ``lock``
+       bench's transistor check needs six ``fcnt`` edges in every reference
+       cycle.
    * - R2
      - The wide gear hands over 10 to 14 codes from lock and the tracking
        integral takes 1,000 to 3,000 cycles, so lock from reset takes 5.8 to
@@ -38,9 +45,17 @@ First review
      - Step through gears 64/4, 16/1 and 4/¼ for 32 cycles each and load the
        integrator at each shift. The load rule was changed again after the
        second review (S1).
-     - The gear table and the shift rule are in the loop filter and its
-       Icarus testbench (``tests/test_loop_filter.py``). Model ``lock_time``
-       and the logic-bench case timing ACQUIRE to lock are not built yet.
+     - ACQUIRE now also holds a pull-in and a probe of the neighbouring band
+       (datasheet, Logic). The logic-bench cases ``gears_default`` and
+       ``gears_written`` check its whole gear sequence on the RTL at the
+       default and at a written ACQ length. The gear table and the shift rule
+       are checked with known answers in the loop filter's Icarus testbench
+       (``tests/test_loop_filter.py``, ``make logic``) and on the twin in
+       ``tests/test_model_filter.py``. The logic-bench cases ``lock_tt``,
+       ``lock_ss`` and ``lock_ff`` print ``acquire_to_lock_cycles`` and pass
+       only with lock within 4 µs of the start, and the model's lock time is
+       held by the row ``lock_time`` at every corner and both wire scales (see
+       R1).
    * - R3
      - The fine unit in hertz spreads 2.3 to 2.6 over the corners against the
        2 to 1 bandwidth window, and α/β = 1/32 with 1.5 cycles of latency gives
@@ -48,14 +63,19 @@ First review
      - serious
      - Count the fine unit after the search and scale the tracking β and α.
        Design from a self-consistent σ, with α/β between 1/64 and 1/128.
-     - The GAIN state and the logic-bench cases with the DCO gain halved and
-       doubled pass. Model ``tracking_bandwidth`` and ``jitter_peaking`` at
-       every corner and wire scale 1 and 2: the bandwidth is missed at every
-       corner and the peaking at ss and at ff with wire scale 1 (CI run of
-       commit cb9ec88), with the noise estimated from device noise, because
-       the detector's gain falls with the sampling noise and the gain count
-       corrects only the oscillator's gain (pending, see the design
-       failures).
+     - The logic-bench cases ``gain_half`` and ``gain_double`` scale the fine
+       gain by 0.5 and 2 and pass only when the loop locks and the counted β
+       lies in the range that spreads within two counts of the true spread
+       give. The bandwidth was repaired by the gain servo (K5). The ``model``
+       bench holds ``model.bandwidth_mhz`` and ``model.peaking_db`` under the
+       rows ``tracking_bandwidth`` and ``jitter_peaking`` at every corner and
+       both wire scales, met at 7.43 to 7.84 MHz and 0.66 to 0.84 dB in the
+       clean-clone CI run of commit 749eef1. ``make model-noise`` runs the
+       model with every noise input halved and doubled, and the logic-bench
+       cases ``servo_noise_half`` and ``servo_noise_double`` run the servo on
+       the RTL and pass only when the model's transfer at the RTL's β lies
+       within 5 to 10 MHz. α is β/64 by default, and the logic-bench case
+       ``registers`` checks that reset value of TRACK_GEAR.
    * - R4
      - A 50 ± 1% ring duty target alone is 1.67 ps of I-to-Q error, the
        converter skew had no budget line, and the spacing budget summed to 3.7
@@ -64,27 +84,33 @@ First review
      - ``c2d`` couples the ring through a capacitor into a self-biased
        inverter, and duty error plus skew at the clock pairs stays within
        0.8 ps.
-     - ``c2d`` is built that way, and its gain stage is self-biased behind
-       a coupling capacitor of its own, so that the input stage's offset
-       does not set its threshold. The ``phases`` bench over 16 seeds
-       prints ``duty_error_ps`` and ``spacing_error_ps``; with the first
-       cut's converter the worst seed gave 2.9 ps of duty and 5.1 ps of
-       spacing error. After the re-sizing (Design failures, Lane spacing
-       over the 3 ps limit) the runs by hand at commit 0369bdf give about
-       1.0 ps of duty at the worst seed, still over the 0.8 ps line, and
-       ``phase_spacing`` is met at every corner and both wire scales
-       (2.01 / 2.01, 2.37 / 2.41 and 1.74 / 1.84 ps at tt, ss and ff). The
-       crossings give a duty error within 0.8 ps with no mismatch, and a
-       skew of up to 1.27 ps at ff_hot_low (first cut's converter).
+     - ``c2d`` is built that way, and its gain stage is self-biased behind a
+       coupling capacitor of its own. The ``phases`` bench prints
+       ``duty_error_ps`` beside ``spacing_error_ps`` over 16 seeds at every
+       corner and both wire scales. The row ``phase_spacing`` holds the
+       spacing at 3 ps and was met at 2.03 to 2.70 ps in the clean-clone CI
+       run of commit 749eef1. The duty error at the worst seed was 1.06 to
+       1.15 ps in the clean-clone CI run of commit 77877ab, over the 0.8 ps
+       line (datasheet, Lane phases under mismatch). No row holds duty error
+       plus skew to 0.8 ps, so that line of the budget is printed but not
+       judged. The project row ``systematic_spacing`` holds
+       ``systematic_spacing_ps`` at 0.5 ps with no mismatch.
+       ``make crossings`` runs ``c2d`` and ``cml_div`` at the four corner
+       crossings, where the duty error of ckp/ckn stays within 0.62 ps and the
+       skew reaches 1.51 ps at ff_hot_low (commit 9265fa5, datasheet,
+       Crossings). ``tests/test_phases_bench.py`` and
+       ``tests/test_bench_cml_div.py`` test the duty and skew measures.
    * - R5
      - At FF, -40 °C and cap_scale 0.8 the lowest band runs at 5.1 to
        5.5 GHz, and doubled wire loads take 1% more.
      - serious
      - Span 2.55 to 11.2 GHz at TT with 128 bands.
-     - ``dco`` bench, ``dco_low_end`` and ``dco_high_end`` at every corner,
-       -40 and 125 °C and wire scales 1 and 2: the lowest band reaches
-       4.21 GHz at ff and -40 °C, and the top 7.64 GHz at ss, 125 °C and
-       wire scale 2.
+     - The ``dco`` bench holds ``dco.fmin_ghz`` and ``dco.fmax_ghz`` under the
+       rows ``dco_low_end`` and ``dco_high_end`` at every corner, at -40 and
+       125 °C and at wire scales 1 and 2. In the clean-clone CI run of commit
+       749eef1 the lowest band reaches 4.51 GHz at ff and -40 °C, where
+       cap_scale is 0.8, and the top of the range is 7.98 GHz at ss, 125 °C
+       and wire scale 2.
    * - R6
      - A switched 34 aF fine capacitor shares its node with the wire load, so
        its weight falls 36% at wire_scale 2, and a fixed BAND_STEP is off by
@@ -92,22 +118,39 @@ First review
      - serious
      - MOS varactor fine units in 15 equal cells and 5 binary bits, a
        thermometer-coded low band, and BAND_STEP learned after each move.
-     - The fine and band banks are built that way. The ``dco`` bench prints
-       ``band_step_codes`` (71 to 184 codes) and ``fine_dnl_codes`` (at most
-       0.41) at wire scales 1 and 2, and the model's ``temperature_ramp``
-       runs with 0 slips at every corner and both wire scales.
+     - The fine and band banks are built that way. The ``model`` bench
+       measures the fine curve and the band step on transistors at both
+       temperature ends and prints ``model.fine_dnl_codes``,
+       ``model.fine_min_step_codes`` and ``model.band_step_codes`` at every
+       corner and both wire scales, and the project row ``fine_monotonic``
+       holds the smallest step (see C1). BAND_STEP is learned before lock and
+       after every move. The logic-bench case ``drift`` passes only when three
+       moves relearn it within 8 codes of the tuning's own step with no slip
+       and ``lock`` held, and the twin cases ``carry`` and ``carry_near`` of
+       ``tests/test_logic_twin.py`` check a move across a carry on the RTL.
+       The row ``temperature_ramp`` gave 0 slips at every corner and both wire
+       scales in the clean-clone CI run of commit 749eef1. The ramp's largest
+       phase error while ``lock`` is high (``model.ramp_peak_error_ps``,
+       project row ``ramp_peak_error``) is not met (pending
+       ``pll:spec:ramp_peak_error``, see K3).
    * - R7
      - A transistor lock run starting 16 codes off takes about 8,600 cycles,
        or 4.6 hours a corner.
      - serious
      - Start in the tracking gear at the lock code plus 2 with a 20 ps error,
        print the CPU time, and keep a two-run fallback beyond 20 minutes.
-     - ``lock`` bench, which prints ``cpu_s`` at every corner. The whole
-       settling on transistors took 2596 to 3211 s of CPU, so CI runs the
-       two-run form: a settling run with the behavioural oscillator and
-       dividers fitted at the corner, and ten cycles on transistors, whose
-       CPU was 254 to 280 s in the clean-clone CI run of commit 458d444.
-       The whole transistor settling is ``make lock-full``.
+     - The ``lock`` bench prints ``lock.cpu_s`` and the CPU of each of its
+       runs at every corner, and ``tests/test_lock_bench.py`` checks that each
+       part's CPU follows its run. The whole settling on transistors took 2596
+       to 3211 s of CPU a corner in the clean-clone CI run of commit f594bcb
+       (datasheet, The whole settling on transistors), so CI runs the two-run
+       form, a settling run with the behavioural oscillator and dividers
+       fitted at the corner and ten reference cycles on transistors. In the
+       clean-clone CI run of commit 749eef1 the ten cycles on transistors took
+       258 to 299 s of CPU and the whole bench 801 to 1050 s a corner
+       (okapi-quad, CI time and CPU). The start is now a frequency step from
+       zero phase error (K1). The whole transistor settling is
+       ``make lock-full``.
    * - R8
      - A ÷3 output high for a third of its period makes the detector say late
        two times in three while the DCO slips, so the wide gear never locks
@@ -115,19 +158,36 @@ First review
      - serious
      - ``tspc_div`` combines the ÷3 with a copy retimed on the opposite edge,
        so ``fdiv`` has a 50% duty cycle.
-     - ``tspc_div`` is built that way and its block bench prints the duty
-       error, 5.9 to 11.6 ps of a 4 ns period over the corners and
-       crossings. The model's lock from reset over 200 start phases holds
-       it at every corner.
+     - ``tspc_div`` is built that way, and its block bench (``make tspc_div``)
+       prints ``duty_error_ps`` at 2.5, 3.0 and 3.5 GHz of input. At commit
+       9265fa5 the worst ``fdiv`` duty error was 8.5 to 17.3 ps of the 4 ns
+       period over the corners and temperature ends (datasheet, Blocks), and
+       10.0 to 14.8 ps at the four corner crossings (``make crossings``,
+       datasheet, Crossings). ``tests/test_bench_tspc_div.py`` tests the duty
+       measure. The model's detector samples an ``fdiv`` that is high for
+       exactly half its period, so its lock from reset over 200 start phases
+       (row ``lock_time``, see R1) shows that the wide gear locks with the
+       repaired divider, but it does not carry the measured duty error. No run
+       on transistors takes the wide gear through the divider while the DCO
+       slips.
    * - R9
      - With the DCO 100 MHz fast in the tracking gear, lock is declared on a
        slipping loop, and a calibration that cannot succeed loops forever.
      - serious
      - Lock needs 384 ± 1 ``fcnt`` edges in each of two 64-cycle windows, and
        three searches without lock set ``cal_fail``.
-     - Not built yet: lock detect and the logic-bench cases with a fixed
-       100 MHz offset and an unreachable target (pending
-       ``pll:spec:logic_cases``).
+     - Lock detect is built as the fix states. The logic-bench case
+       ``offset_100mhz`` puts the nearest band 100 MHz fast with too short a
+       fine range to reach 6 GHz, and ``unreachable_low`` and
+       ``unreachable_high`` put every band below or above 6 GHz. Each passes
+       only when the logic ends in FAIL with ``cal_fail`` high, ``lock`` never
+       high and the codes frozen, and ``no_fine_gain`` does the same for a
+       fine bank with no gain. The rows ``logic_bench`` and ``logic_cases``
+       judge the bench, which passed 22 of 22 cases in the clean-clone CI run
+       of commit 749eef1. The twin cases ``stuck_detector`` (three searches,
+       then FAIL), ``out_of_range`` and ``slow_slip`` (loss of lock from the
+       phase sum alone) of ``tests/test_logic_twin.py`` compare the RTL with
+       the twin.
 
 Second review
 -------------
@@ -151,10 +211,18 @@ Second review
        last two decision reversals of the gear that ends (the centre of its
        limit cycle), and keeps its value where that gear saw fewer than two
        reversals.
-     - Closed-loop case of the loop-filter testbench: from 84.4 codes off
-       either way the tracking gear starts within 1 code of lock (a
-       32-cycle mean gives 14.7 and 19.1 codes off). The same rule after band
-       moves comes with drift tracking, not built yet.
+     - The closed-loop case of the loop filter's Icarus testbench
+       (``tb/loop_filter/tb_loop_filter.sv``, run by
+       ``tests/test_loop_filter.py`` and ``make logic``) starts 84.4 codes
+       above and below the lock code, checks that the tracking gear starts
+       within 3 codes of it and that the phase error stays within 5 ps over
+       the last 256 cycles, and prints the start that a 32-cycle mean would
+       give beside it. ``tests/test_model_filter.py`` checks the twin's rule
+       (``test_shift_starts_from_mean_of_turning_points``). Drift tracking is
+       built, and the same rule applies at the gear shifts after each band
+       move. The logic-bench case ``drift`` and the row ``temperature_ramp``
+       cover the moves (see R6), and the ramp's largest phase error while
+       ``lock`` is high is not met (pending ``pll:spec:ramp_peak_error``).
    * - S2
      - The divider free-runs through SEARCH and GAIN, so its edge can start
        1.9 ns from the reference. Gear 64/4 then drives the integrator 128
@@ -164,9 +232,21 @@ Second review
      - On entering ACQUIRE the sequencer restarts ``tspc_div`` from a
        reference edge, and the model includes that release and its timing
        uncertainty.
-     - Not built yet: the sequencer and the model (pending row
-       ``divider_restart``). ``tspc_div`` has the ``rstb`` input and a fixed
-       delay from release to its first edge.
+     - The sequencer holds ``div_rstb`` low for two cycles on entering ACQUIRE
+       (datasheet, Logic). The model restarts its divider with the delay from
+       release to the first ``fdiv`` edge that the ``model`` bench measures on
+       transistors at each corner and wire scale (``model.restart_delay_ps``,
+       245 to 481 ps in the clean-clone CI run of commit de6722c, datasheet,
+       Loop model). The logic-bench case ``start_phases`` sweeps that delay
+       over the whole reference period in eight steps and passes only when
+       every run locks within 4 µs, and ``gears_default`` and
+       ``gears_written`` check that the filter waits RESTART_CYCLES plus
+       DECISION_DELAY edges after the load. ``tests/test_model_analog.py``
+       (``test_restart_after_divider_reset``) and
+       ``tests/test_loop_blocks.py`` (``test_divider_known_answer``,
+       ``test_fdiv_running_in_reset_fails``) test the model's restart and the
+       delay's measure. The restart has no row of its own and is judged
+       through the rows ``lock_time`` and ``logic_bench``.
    * - S3
      - A frozen loop passes a lock check that needs only 16 cycles within
        ±10 ps, where the 20 ps start error and the +2-code frequency step
@@ -176,8 +256,20 @@ Second review
        step drives the error further out, and lock needs the error within
        ±10 ps for at least 64 cycles to the end of the run, with decisions of
        both signs there.
-     - ``lock`` bench, and the frozen-loop, one-sided and short-hold cases
-       of ``tests/test_lock_measure.py``.
+     - The ``lock`` bench's verdict needs the phase error within ±10 ps for at
+       least 64 cycles to the end of the run, with decisions of both signs
+       there, and an integrator that has moved by the start step within 1
+       code. In ``tests/test_lock_measure.py`` a frozen loop, one-sided
+       decisions, a short hold and a dead integrator fail it
+       (``test_a_frozen_loop_is_not_locked``,
+       ``test_one_sided_decisions_are_not_locked``,
+       ``test_short_hold_is_not_locked``,
+       ``test_a_loop_whose_integrator_never_moves_is_not_locked``). The start
+       is now a frequency step of 4 to 8 proportional steps from zero phase
+       error (K1), so a frozen loop's error leaves the window. The rows
+       ``lock_typical`` and ``lock_every_corner`` hold ``lock.locked``, and in
+       the clean-clone CI run of commit 749eef1 the settling runs held 55, 62
+       and 96 cycles beyond the 64 needed at tt, ss and ff.
 
 Review of the first cut
 -----------------------
@@ -207,13 +299,18 @@ built. These findings were repaired first.
      - The decode only drives gates, and every varactor line has one final
        inverter with one fin for each 4 varactor fins, so every line moves
        by the same fraction of its swing and the binary weights hold.
-     - ``benches/dco/fine_bank.py`` steps across every 32-code boundary and
-       every low-bit boundary at -40 and 125 °C. Smallest step in mean
-       steps (tt, ss, ff): 0.82, 0.83 and 0.78 at the worse end, largest
-       DNL 0.25 code. The model bench prints ``fine_min_step_codes`` and
-       ``fine_dnl_codes`` at every corner and both wire scales, and the
-       project row ``fine_monotonic`` holds the step at 0.25 or more. The
-       fault ``fine_polarity`` inverts the code lines.
+     - The fine bank is built that way. ``make fine-bank``
+       (``benches/dco/fine_bank.py``) steps across every 32-code and low-bit
+       boundary at -40 and 125 °C. The ``model`` bench measures the same
+       boundaries at both temperature ends of every corner and wire scale and
+       prints ``model.fine_min_step_codes`` and ``model.fine_dnl_codes``. The
+       project row ``fine_monotonic`` holds the smallest step at 0.25 mean
+       steps or more, and was met at 0.91 to 0.98 in the clean-clone CI run of
+       commit 749eef1. ``tests/test_dco_points.py`` catches a backward step
+       and a double step at a cell, and unequal steps in both orders. The
+       fault ``fine_polarity`` inverts the code lines and is aimed at the
+       project row ``lock_time_typical``, which it failed with a lock time at
+       the 10 µs horizon in that run.
    * - C2
      - The ``lock`` verdict hung on one cycle. At tt the error entered the
        ±10 ps window at cycle 44 of 108 and held 65 of the 64 cycles
@@ -234,23 +331,21 @@ built. These findings were repaired first.
        as the closed loop, and a stall reruns the start search, the model
        and the closed loop together at the next cap. A loop whose
        integrator does not move by the start step within 1 code fails.
-     - Done. ``tests/test_lock_bench.py`` covers the bracketing pair (in
-       both orders, a falling or garbled pair, no pair), the next pair's
-       code, the run length, the comparison with the model (a factor of
-       two, both signs, a missing figure), a stall that reruns the search,
-       and the logic's fractional start; ``tests/test_lock_measure.py`` the
-       integrator check; ``tb/loop_filter/tb_lock_logic.sv`` the fractional
-       start in Icarus; ``tests/test_model_loop.py`` the model's. Runs:
-       the ``lock`` bench in the clean-clone CI run of commit f594bcb
-       starts +0.9997, +1.0000 and +0.9999 MHz from 6 GHz at tt, ss
-       and ff, runs 126, 123 and 130 cycles from model settling times of
-       24, 21 and 27 cycles, and holds 38, 39 and 40 cycles beyond the 64
-       needed. The first runs of this form took the model's band point
-       from the sweep, and the model settled 32% and 52% away from the
-       transistors at tt and ss, with 30 spare cycles at tt (see the
-       design failures). In the two-run form that CI now runs (commit
-       458d444), the settling run starts from the same codes, runs the same
-       lengths and holds 39, 39 and 40 cycles beyond the 64.
+     - The bracketing start of this fix was later replaced by the frequency
+       step from zero phase error of K1, and the run length and the integrator
+       check were kept. ``tests/test_lock_bench.py`` covers the start code as
+       a whole code and fraction, a falling law that gives no start, the run
+       length (the model's settling plus a quarter, then 64 and 32 cycles),
+       the comparison with the model in percent and without a figure, a stall
+       that reruns the placement and the loop at the next cap, the start
+       factor held to 4 to 8 steps, and the logic's fractional start.
+       ``tests/test_lock_measure.py`` covers the integrator check,
+       ``tb/loop_filter/tb_lock_logic.sv`` the fractional start in Icarus, and
+       ``tests/test_model_loop.py`` the model's. In the clean-clone CI run of
+       commit 749eef1 the settling runs held 55, 62 and 96 cycles beyond the
+       64 needed at tt, ss and ff. With the whole settling on transistors and
+       the earlier start (``make lock-full``, clean-clone CI run of commit
+       f594bcb) they held 38, 39 and 40 cycles beyond the 64.
    * - C3
      - The whole deck at ff and -40 °C stopped on a stalled time step
        between 1.0 and 2.3 ns at every step cap, and the tt lock run
@@ -266,14 +361,18 @@ built. These findings were repaired first.
        detector deck, so the stall is tied to that part of the model (see
        the design failures). The rerun ladder stays, and each run prints
        its reruns.
-     - Done. The ``lock`` bench locks at tt, ss and ff in the clean-clone
-       CI run of commit f594bcb, with 0 reruns, and the model bench's
-       oscillator runs at both temperature ends of every corner run at
-       the same cap. ``tests/test_bench_solver.py`` holds the one
-       relative tolerance and the one step cap in every deck. Cost: an
-       8 ns tt sweep deck takes 35.5 s of CPU against 24.9 s at 50
-       points, and the whole settling on transistors took 2596 to
-       3211 s, which is why CI runs the two-run form (see R7).
+     - ``tests/test_bench_solver.py`` holds the one relative tolerance in
+       every bench deck and the one step cap in every deck that runs the
+       oscillator, and ``tests/test_lock_bench.py`` checks that a stall reruns
+       the placement and the loop at a lower cap. The ``lock`` bench prints
+       ``lock.retries``, which was 0 at tt, ss and ff with the whole settling
+       on transistors in the clean-clone CI run of commit f594bcb (datasheet,
+       The whole settling on transistors). In the clean-clone CI run of commit
+       749eef1 the two-run form locked at every corner, and the ``model`` and
+       ``dco`` benches ran the oscillator at both temperature ends of every
+       corner. The whole settling on transistors at this cap took 2596 to
+       3211 s of CPU a corner in the run of commit f594bcb, which is why CI
+       runs the two-run form (see R7).
    * - C4
      - The ``tspc_div`` input coupling comment claimed 0.9 of the swing
        where 2 fF into about 1.3 fF of gate passes about 0.6 at the
@@ -282,12 +381,14 @@ built. These findings were repaired first.
      - moderate
      - The comment gives the measured ratio. The divider was run from the
        real ``cml_div`` and ``bias`` and kept at its size.
-     - ``benches/tspc_div/chain.py`` at ss and -40 °C from the real
-       ``c2d``, ``cml_div``, ``bias`` and lane buffers: the gate passes 0.81
-       of the I swing on a full edge, 166 mV with the swing cut by 20%, and
-       the divider counts 12 I cycles and 6 ``fcnt`` edges for every
-       ``fdiv`` period down to a 70% cut (64 mV at the gate). At ff_slow_rc
-       it gets 153 mV with a 20% cut.
+     - ``make tspc-chain`` (``benches/tspc_div/chain.py``) runs the divider at
+       ss and -40 °C from the real ``c2d``, ``cml_div``, ``bias`` and lane
+       buffers. At commit 9265fa5 its input gates received 196 mV, 0.83 of the
+       237 mV I swing, and 162 mV with the swing cut by 20%, and the divider
+       still divided with a 70% cut (66 mV at the gate) and stopped at 80%. At
+       ff_slow_rc the gate swing was 163 mV, and 134 mV with a 20% cut
+       (datasheet, Crossings). ``tests/test_tspc_div_chain.py`` tests the
+       chain's measures.
 
 Review of the corners
 ---------------------
