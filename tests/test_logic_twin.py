@@ -568,15 +568,32 @@ def test_tracking_gains_arithmetic():
 
 
 def test_frequency_preset_arithmetic():
-    # 511 * offset / spread, rounded half up and clamped
-    # the count target is GAIN_COUNT_TARGET, 960
-    assert frequency_preset(958, 8) == 128
-    assert frequency_preset(953, 8) == 447
-    assert frequency_preset(956, 8) == 256
-    assert frequency_preset(959, 6) == 85
-    assert frequency_preset(0, 4095) == 120
+    # 511 c511 (960 - c0) / (960 spread) with c511 = c0 + spread, rounded half
+    # up and clamped, for a count target GAIN_COUNT_TARGET of 960
+    assert frequency_preset(958, 8) == 129
+    assert frequency_preset(956, 8) == 257
+    assert frequency_preset(959, 6) == 86
+    assert frequency_preset(959, 2) == 256
+
+    # interpolated in frequency these would be 256
+    assert frequency_preset(900, 120) == 271
+    assert frequency_preset(840, 240) == 287
+
+    # widest words: c511 of 4095, and c511 * offset equal to 960 spread
+    assert frequency_preset(1, 4094) == 511
+    assert frequency_preset(0, 4095) == 511
+    assert frequency_preset(0, 961) == 511
+    assert frequency_preset(959, 4095) == 1
+
+    # rounding: 255.5 exactly, and 181.49997
+    assert frequency_preset(930, 62) == 256
+    assert frequency_preset(878, 278) == 181
+
+    # clamp edges, offset from 0 to the spread
     assert frequency_preset(960, 8) == 0
     assert frequency_preset(966, 8) == 0
+    assert frequency_preset(959, 961) == 1
+    assert frequency_preset(953, 8) == 448
     assert frequency_preset(952, 8) == 511
     assert frequency_preset(876, 8) == 511
     with pytest.raises(ValueError):
@@ -601,9 +618,18 @@ def run_preset_bench(folder, text):
 def test_rtl_preset_matches_twin(tmp_path):
     pairs = [(c0, spread) for c0 in range(876, 976) for spread in range(1, 80)]
     pairs += [(c0, spread) for c0 in (0, 1, 127, 959, 960, 961, 4095) for spread in (1, 2, 4, 961, 2047, 4095)]
+
+    # c511 of 4095 and the widest spreads, and the rounding edges
+    pairs += [(c0, 4095 - c0) for c0 in range(960)]
+    pairs += [(c0, spread) for c0 in (0, 1, 2, 480, 958, 959) for spread in (4092, 4093, 4094, 4095)]
+    pairs += [(930, 62), (878, 278)]
+
     generator = random.Random(7)
     pairs += [(generator.randrange(4096), generator.randrange(1, 4096)) for _ in range(3000)]
     targets = [0, 1, 230, 4095] + [generator.randrange(4096) for _ in range(12)]
+    for _ in range(2000):
+        c0 = generator.randrange(960)
+        pairs.append((c0, generator.randrange(1, 4096 - c0)))
     cases = [(c0, spread, targets[i % len(targets)]) for i, (c0, spread) in enumerate(pairs)]
     result = run_preset_bench(tmp_path, "".join(f"{c0} {spread} {target}\n" for c0, spread, target in cases))
     lines = result.stdout.splitlines()
