@@ -477,7 +477,7 @@ The band probe's first step follows the preset (open)
    after which the unit move relearns 95. The two checks of that accuracy
    in ``tests/test_logic_twin.py`` are listed as expected failures. A
    probe with its own pull-in settled the stand-in to 104 but took up to
-   0.2 µs more to lock with the fine gain doubled, so it was not kept.
+   0.24 µs more to lock with the fine gain doubled, so it was not kept.
 
 Drift moves disturbed the lanes while lock was high (open)
    A drift move ran gear 0, 256 times the tracking β, from the register's
