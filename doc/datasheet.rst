@@ -1710,11 +1710,13 @@ clocked from a 6 GHz pulse through a kit inverter, loaded by the real
      - 267 / 271 mV (276 / 286 mV)
      - -0.55 ps
 
-The divider divides at every corner. The balance capacitors on latch A were
-set on ``pll_top`` before the junctions, where the ring drove the converter
-and the I-to-Q error with no mismatch was 0.005 ps at tt (commit cb9ec88).
-Driven from a pulse through a kit inverter, as here, the converter's duty
-differs and the same latches give -0.89 ps (-0.85 ps before the junctions).
+The divider divides at every corner. This table is of the earlier latches
+(latch A 5% stronger and slowed back by fixed balance capacitors, set on
+``pll_top`` before the junctions, where the ring drove the converter and the
+I-to-Q error with no mismatch was 0.005 ps at tt, commit cb9ec88). Driven
+from a pulse through a kit inverter, as here, the converter's duty differs
+and those latches gave -0.89 ps (-0.85 ps before the junctions). The sized
+latches that replaced them are below.
 The other temperature ends were run on the first cut (before the re-sizing
 of the converter, the bias and the latch balance) and not again. These are
 single runs with no mismatch, so they are not the ``phase_spacing`` row.
