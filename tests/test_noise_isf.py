@@ -64,30 +64,42 @@ Nt t clk vss vss nmos_slvt l=20n nfin=2
 Rl vdd y 1k
 Ct y plate 0.4f
 Ns plate trim vss vss nmos_slvt l=20n nfin=1
+Cc y gate 2f
+Np gate vss z vdd pmos_slvt l=20n nfin=1
+Nq z gate vss vss nmos_slvt l=20n nfin=1
 .ends out
 """
 
 
-def test_a_plate_behind_a_static_switch_is_a_load_not_a_step():
+def test_a_plate_behind_an_open_switch_is_a_load_not_a_step():
     body = held.subcircuit(TRIMMED, "out")[1]
-    moves = edges.neighbours(body, {"trim", "vdd", "vss"})
+    moves = edges.neighbours(body, {"trim", "vss"}, {"vdd"})
     assert "plate" not in moves
-    assert moves["y"] == {"a", "t", "vdd", "plate"}
-    # the tail keeps its place: one of its channels is gated by the switching clock
+    assert moves["y"] == {"a", "t", "vdd", "plate", "gate"}
+    # a gate biased through a p device held on by vss still steps the edge
+    assert moves["gate"] == {"vss", "z", "y"}
     assert moves["t"] == {"y", "a", "clk", "vss"}
-    assert "plate" in edges.neighbours(body)
-    assert set(edges.neighbours(body, {"trim", "vdd", "vss", "clk", "a"})) == set()
-
-
-def test_static_nodes_by_their_late_swing():
-    time = np.linspace(0.0, 1e-9, 101)
-    nodes = {"Y": 0.35 + 0.3 * np.sin(2e10 * time), "Plate": 0.2 + 0.05 * np.sin(2e10 * time),
-             "late": np.where(time < 0.5e-9, 0.0, 0.6 * np.sin(2e10 * time))}
-    assert edges.static_nodes(time, nodes, 0.0) == {"plate"}
-    nodes["late"] = np.where(time < 0.5e-9, np.sin(2e10 * time), 0.1)
-    assert edges.static_nodes(time, nodes, 0.6e-9) == {"plate", "late"}
+    # the same switch held high is closed, so its plate counts again
+    assert "plate" in edges.neighbours(body, {"vss"}, {"vdd", "trim"})
+    assert "gate" not in edges.neighbours(body, {"trim"}, {"vdd", "vss"})
     with pytest.raises(edges.EdgeError):
-        edges.static_nodes(time, nodes, 2e-9)
+        edges.neighbours(body + ["Nx y a vss vss resistor_model l=20n"])
+
+
+def test_held_off_levels_by_rail_and_swing():
+    time = np.linspace(0.0, 1e-9, 101)
+    flat = np.ones_like(time)
+    nodes = {"vdd": 0.7 * flat, "VSS": 0 * flat, "Trim": 0.02 * flat, "bias": 0.35 * flat,
+             "en": 0.65 * flat, "Y": 0.35 + 0.3 * np.sin(2e10 * time),
+             "late": np.where(time < 0.5e-9, 0.35 + 0.3 * np.sin(2e10 * time), 0.68)}
+    low, high = edges.held_off_levels(time, nodes, 0.0)
+    assert low == {"vss", "trim"} and high == {"vdd", "en"}
+    low, high = edges.held_off_levels(time, nodes, 0.6e-9)
+    assert low == {"vss", "trim"} and high == {"vdd", "en", "late"}
+    with pytest.raises(edges.EdgeError):
+        edges.held_off_levels(time, nodes, 2e-9)
+    with pytest.raises(edges.EdgeError):
+        edges.held_off_levels(time, {name: wave for name, wave in nodes.items() if name != "vdd"}, 0.0)
 
 
 def test_cycle_mean_of_a_known_shape():
@@ -152,6 +164,23 @@ def test_edge_path_follows_the_latest_crossing_back_to_the_input():
     assert [node for node, _ in path] == ["y", "b"]
     times = {"y": [30e-12], "b": [5e-12], "c": [25e-12]}
     assert [node for node, _ in edges.edge_path(times, moves, "a", "y", 0.0, 30e-12)] == ["y", "c"]
+
+
+def test_a_slow_block_takes_its_path_from_the_input_edge_that_set_it_off():
+    # b follows the 5 GHz input 90 ps late and the output 30 ps after b, so the last
+    # input edge before the output's comes 20 ps before it, with no b edge between
+    time = np.arange(0.0, 2e-9, 0.5e-12)
+    wave = lambda delay: 0.35 + 0.35 * np.sin(2 * math.pi * 5e9 * (time - delay))
+    nodes = {"vdd": np.full(time.size, 0.7), "vss": np.zeros(time.size), "a": wave(0.0), "b": wave(90e-12),
+             "y": wave(120e-12)}
+    moves = {"y": {"b", "vdd"}, "b": {"a", "vss"}}
+    points = edges.edge_points({"time": time}, nodes, list(nodes), {"a"}, "a", "y", 0.5e-9, moves)
+    assert [point["node"] for point in points] == ["y", "b"]
+    # with b close behind the input the last input edge holds the path as before
+    nodes.update(b=wave(10e-12), y=wave(40e-12))
+    points = edges.edge_points({"time": time}, nodes, list(nodes), {"a"}, "a", "y", 0.5e-9, moves)
+    assert [point["node"] for point in points] == ["y", "b"]
+    assert points[0]["time"] - points[1]["time"] == pytest.approx(30e-12, abs=1e-12)
 
 
 def test_netlist_includes_are_followed(tmp_path):

@@ -35,6 +35,8 @@ WORKERS = 2
 SMALLEST_SWING_V = 0.15
 # the latch decides within this time of the reference edge
 DETECTOR_WINDOW_S = 60e-12
+# input edges before the last one that may have set off an output edge
+EARLIER_INPUTS = 2
 
 # block: instance in the chain run, input net, output net (None: a fixed window after the input
 # edge), and the ports driven from outside, whose noise belongs to the stage before
@@ -90,38 +92,65 @@ def node_waves(waves, nets, ports, instance):
     return out
 
 
-def neighbours(body, static=frozenset()):
+def neighbours(body, low=frozenset(), high=frozenset()):
     """For each node, the nodes that can move it: the gates and far channel
     ends of the devices whose channel ends on it, and the far ends of its
     resistors and capacitors. Nodes that no channel drives are left out, and so
-    are nodes whose every channel has its gate on a static node (a trim
-    capacitor's plate behind its switch): such a node only follows what it is
-    coupled to, a load rather than a step of an edge."""
+    are nodes whose every channel is held off, an n device gated by a static
+    low node or a p device by a static high one (a trim capacitor's plate
+    behind its open switch): such a node only follows what it is coupled to,
+    a load rather than a step of an edge."""
     found = {}
-    gates = {}
+    live = set()
+    low = {node.lower() for node in low}
+    high = {node.lower() for node in high}
     for line in held.elements(body):
         fields = line.split()
         nodes = [node.lower() for node in held.element_nodes(line)]
         if fields[0][0].lower() in "nm":
             drain, gate, source = nodes[:3]
+            model = fields[5].lower() if len(fields) > 5 else ""
+            if model.startswith("nmos"):
+                off = gate in low
+            elif model.startswith("pmos"):
+                off = gate in high
+            else:
+                raise EdgeError(f"device {fields[0]} is neither nmos nor pmos")
             for near, far in ((drain, source), (source, drain)):
                 found.setdefault(near, set()).update({gate, far})
-                gates.setdefault(near, set()).add(gate)
+                if not off:
+                    live.add(near)
         else:
             first, second = nodes
             found.setdefault(first, set()).add(second)
             found.setdefault(second, set()).add(first)
-    static = {node.lower() for node in static}
-    return {node: found[node] - {node} for node, held_by in gates.items() if not held_by <= static}
+    return {node: found[node] - {node} for node in live}
 
 
-def static_nodes(time, nodes, start):
-    """The nodes that swing less than SMALLEST_SWING_V after start."""
+# a static node within this of a rail holds a device on that rail's side off
+OFF_MARGIN_V = 0.1
+
+
+def held_off_levels(time, nodes, start):
+    """The static nodes (swing under SMALLEST_SWING_V after start) within
+    OFF_MARGIN_V of vss and of vdd: the low and the high set."""
     late = time >= start
     if not late.any():
         raise EdgeError("the chain run ends before the edges are read")
-    return {port.lower() for port, wave in nodes.items()
-            if wave[late].max() - wave[late].min() < SMALLEST_SWING_V}
+    rails = {port.lower(): wave for port, wave in nodes.items() if port.lower() in ("vdd", "vss")}
+    if set(rails) != {"vdd", "vss"}:
+        raise EdgeError("the block has no vdd or no vss port")
+    bottom, top = float(rails["vss"][late].mean()), float(rails["vdd"][late].mean())
+    low, high = set(), set()
+    for port, wave in nodes.items():
+        level = wave[late]
+        if level.max() - level.min() >= SMALLEST_SWING_V:
+            continue
+        if level.max() <= bottom + OFF_MARGIN_V:
+            low.add(port.lower())
+        elif level.min() >= top - OFF_MARGIN_V:
+            high.add(port.lower())
+    return low, high
 
 
 def edge_path(times, moves, input_port, output_port, low, high):
@@ -175,30 +204,40 @@ def edge_points(waves, nodes, ports, inputs, input_port, output_port, start, mov
         if before.size == 0:
             raise EdgeError(f"no {input_port} edge before the {output_port} edge")
         low = before[-1]
-    times, swings = {}, {}
+    swings = {}
     for port in ports:
         if port in inputs or port in ("vdd", "vss") or port.lower() not in moves:
             continue
         level, swing = mid(nodes[port])
-        if swing < SMALLEST_SWING_V:
-            continue
-        times[port.lower()] = [value for value in crossings(time, nodes[port], level)
-                               if low <= value <= high * (1 + 1e-12)]
-        swings[port.lower()] = swing
+        if swing >= SMALLEST_SWING_V:
+            swings[port.lower()] = (level, swing)
+
+    def window(low, high):
+        return {node: [value for value in crossings(time, nodes[by_name[node]], level)
+                       if low <= value <= high * (1 + 1e-12)] for node, (level, _) in swings.items()}
+
+    by_name = {port.lower(): port for port in ports}
     if output_port is None:
         # the first node to cross at the window's end, the latch's decision
+        times = window(low, high)
         ends = [(max(values), node) for node, values in times.items() if values]
         if not ends:
             raise EdgeError(f"no node switches between {low * 1e9:.4f} and {high * 1e9:.4f} ns")
         high, output_port = max(ends)
-    path = edge_path(times, moves, input_port.lower(), output_port.lower(), low, high * (1 + 1e-12))
-    by_name = {port.lower(): port for port in ports}
+        path = edge_path(times, moves, input_port.lower(), output_port.lower(), low, high * (1 + 1e-12))
+    else:
+        # a block slower than half its input's period is set off by an earlier input edge than
+        # the last one, whose window holds the whole path: the longest path of the last few
+        # input edges is taken, the latest edge among equals
+        trials = [edge_path(window(low, high), moves, input_port.lower(), output_port.lower(), low,
+                            high * (1 + 1e-12)) for low in before[::-1][:EARLIER_INPUTS + 1]]
+        path = max(trials, key=len)
     points = []
     for node, instant in path:
         port = by_name[node]
         slew = abs(float(np.interp(instant, time, np.gradient(nodes[port], time))))
         values = {name: float(np.interp(instant, time, nodes[name])) for name in ports}
-        points.append({"node": port, "time": float(instant), "slew": slew, "swing": swings[node],
+        points.append({"node": port, "time": float(instant), "slew": slew, "swing": swings[node][1],
                        "values": values})
     return points
 
@@ -263,8 +302,7 @@ def estimate(header, netlist, folder, chain=None):
         inputs = set(driven)
         input_port = own[nets.index(input_net)]
         output_port = None if output_net is None else own[nets.index(output_net)]
-        moves = neighbours(held.subcircuit(netlist_text, cell)[1],
-                           static_nodes(waves["time"], nodes, start))
+        moves = neighbours(held.subcircuit(netlist_text, cell)[1], *held_off_levels(waves["time"], nodes, start))
         points = edge_points(waves, nodes, ports, inputs, input_port, output_port, start, moves)
         noise, noise_cpu = held.noise_at(header, netlist, folder / block, cell,
                                          [(point["values"], [point["node"]]) for point in points], block, WORKERS)
