@@ -200,12 +200,19 @@ Latches sized for the divider's balance broke the clock-path noise
    The estimate's path of switching nodes had taken a plate of the new i-side
    trim bank (``tip2``), which follows ``ip`` through its capacitor behind a
    switch held off at the default code, and charged it with the off switch's
-   leakage. A node whose every channel is gated by a static node is now a
-   load of the nodes it couples to, not a step of the edge. With that, the
-   ``model`` bench at tt (``signoff sim signoff/pll.toml model --corner tt``)
-   gives a clock-path jitter of 0.10 / 0.19 ps, 7.58 / 7.47 MHz of bandwidth
-   and 0.70 / 0.76 dB of peaking at wire scale 1 / 2, and the sized latches
-   went back in.
+   leakage. A node whose every channel is held off (an n device gated by a
+   static node at vss, or a p device by one at vdd) is now a load of the
+   nodes it couples to, not a step of the edge. A first form of that rule
+   left out every node gated only by static nodes, which also dropped the
+   converter's node behind its always-on pass gate. The same runs showed
+   the feedback divider's path at ss cut to its output node, because at ss
+   the divider is slower than half its input's period and the last input
+   edge before its output came 2.8 ps before it. The path is now traced from
+   the input edge, among the last three, whose window holds the longest
+   path. The divider's edge jitter at ss went from 0.07 / 0.28 ps to
+   0.80 / 0.90 ps at wire scale 1 / 2 with that (``model`` bench at ss,
+   ``signoff sim``, on the merged blocks), and the random jitter at ss is
+   1.05 ps. The sized latches went back in.
 
 Feedback divider
 ----------------
