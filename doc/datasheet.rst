@@ -196,8 +196,7 @@ revision).
      - 3
      - counts 160 cycles at fine 0 and fine 511, divides 16 GAIN_TARGET by
        the spread for the tracking β and presets the fine code for 960
-       edges, interpolated in period (code = 511 c\ :sub:`511` (960 − c\ :sub:`0`)
-       / (960 (c\ :sub:`511` − c\ :sub:`0`)), rounded), one quotient bit a cycle
+       edges, one quotient bit a cycle
      - to ACQUIRE, or to FAIL on a spread below 4 counts
    * - ACQUIRE
      - 4

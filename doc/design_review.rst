@@ -472,7 +472,7 @@ runs to CI.
      - Met in the logic and the model. β has 8 fractional bits and α 14,
        the gain is counted over 160 cycles, and β is rounded half up, so
        that count and rounding stay within 4.8% at every corner (datasheet,
-       Logic). The RTL's long divisions match the twin over 13,928 pairs
+       Logic). The RTL's long division matches the twin over 11,600 pairs
        of count, spread and target, and the twin's arithmetic is tested
        at spreads of 12.375, 12.5 and 12.625 and at both clamps
        (``tests/test_logic_twin.py``).

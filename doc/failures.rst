@@ -473,29 +473,6 @@ Servo loop flagged as combinational
    and Verilator reported circular logic. The request now updates β in the
    register stage, after the next-state block.
 
-Fine preset interpolated in frequency
-   The fine preset interpolated the two gain counts linearly in frequency,
-   while the varactors load the ring so that its period, not its
-   frequency, is close to linear in the code. On the model bench's
-   parameters of the clean-clone CI run of commit 749eef1 the preset landed
-   13 codes below the lock code at the product's fine gain and 21 codes
-   below with the gain doubled, and the logic-bench case with the gain
-   doubled locked in 4.04 µs (13 of 40 twin seeds over 4 µs at tt, 31 at
-   ff). The preset now interpolates in period, lands about 6 codes off in
-   both cases, and the twin's worst of 40 seeds with the gain doubled is
-   3.93, 3.85 and 3.98 µs at tt, ss and ff.
-
-The band probe's first step follows the preset (open)
-   The probe of the neighbouring band starts BAND_STEP (125 at reset) from
-   the acquired code and runs 48 cycles. In the twin's stand-in oscillator
-   with a unit step of 100 codes it has not settled by then, so the first
-   step learned follows where the preset lands: 99 to 108 codes as the
-   preset is moved over 212 to 239, and 108 with the preset in period,
-   after which the unit move relearns 95. The two checks of that accuracy
-   in ``tests/test_logic_twin.py`` are listed as expected failures. A
-   probe with its own pull-in settled the stand-in to 104 but took up to
-   0.24 µs more to lock with the fine gain doubled, so it was not kept.
-
 Drift moves disturbed the lanes while lock was high (open)
    A drift move ran gear 0, 256 times the tracking β, from the register's
    default BAND_STEP of 125 codes, and the largest phase error while

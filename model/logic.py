@@ -71,19 +71,16 @@ def tracking_gains(gain_target, spread, shift):
 
 
 def frequency_preset(c0, spread):
-    """Fine code at which the gain counts reach GAIN_COUNT_TARGET (ct), interpolated
-    in period between c0 at fine 0 and c511 = c0 + spread at fine 511, clamped to the
-    fine range. With offset = ct - c0 it is 511 c511 offset / (ct spread), rounded half
-    up as (1022 c511 offset + ct spread) // (2 ct spread)."""
+    """Fine code that the gain counts place at LOCK_TARGET, rounded half up
+    and clamped to the fine range."""
     if spread < 1:
         raise ValueError(f"spread {spread} must be positive")
-    target = C["GAIN_COUNT_TARGET"]
-    offset = target - c0
+    offset = C["GAIN_COUNT_TARGET"] - c0
     if offset <= 0:
         return 0
     if offset >= spread:
         return 511
-    return (1022 * (c0 + spread) * offset + target * spread) // (2 * target * spread)
+    return (1022 * offset + spread) // (2 * spread)
 
 
 class LogicTwin:

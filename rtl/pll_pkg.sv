@@ -79,31 +79,16 @@ package okapi_pll_pkg;
     STATE_FAIL    = 3'd7
   } state_t;
 
-  // the fine preset is the code at which the gain counts reach GAIN_COUNT_TARGET
-  // (ct), from c0 (the count at fine 0) and spread (c511 - c0, at least
-  // SPREAD_MIN). It is interpolated in period, because the fine bank loads the
-  // ring and moves its period nearly in proportion to the code, and rounded
-  // half up as (1022 * c511 * offset + ct * spread) / (2 * ct * spread) with
-  // offset = ct - c0
-  // ct is a multiple of 64, so the divisor is (ct / 64) * spread shifted up
-  // seven bits, and dropping the numerator's seven low bits leaves the
-  // quotient as it is
-  // between the clamps c511 * offset is at most ct * spread, so the quotient
-  // has nine bits and the top sixteen bits that are left start the division
-  function automatic logic [24:0] preset_numerator(input logic [11:0] c0, input logic [11:0] spread);
-    logic [9:0]  offset;
-    logic [12:0] c511;
-    logic [30:0] product;
-    logic [30:0] half;
-    offset  = 10'(14'(GAIN_COUNT_TARGET) - {2'b00, c0});
-    c511    = {1'b0, c0} + {1'b0, spread};
-    product = 31'(c511) * 31'(offset);
-    half    = (product << 9) - product + 31'(GAIN_COUNT_TARGET / 2) * 31'(spread);
-    return 25'(half >> 6);
-  endfunction
-
-  function automatic logic [15:0] preset_divisor(input logic [11:0] spread);
-    return 16'(GAIN_COUNT_TARGET / 64) * {4'd0, spread};
+  // the fine preset is the code at which the gain counts reach GAIN_COUNT_TARGET,
+  // from c0 (the count at fine 0) and spread (c511 - c0, at least SPREAD_MIN),
+  // rounded half up as (1022 * offset + spread) / (2 * spread) with
+  // offset = GAIN_COUNT_TARGET - c0
+  // between the clamps the offset is below the spread, so the quotient has
+  // nine bits and the numerator's top eleven bits start the long division
+  function automatic logic [19:0] preset_numerator(input logic [11:0] c0, input logic [11:0] spread);
+    logic [9:0] offset;
+    offset = 10'(14'(GAIN_COUNT_TARGET) - {2'b00, c0});
+    return {offset, 10'd0} - {9'd0, offset, 1'b0} + {8'd0, spread};
   endfunction
 
   // one restoring step of a long division: the next remainder and quotient bit
@@ -116,17 +101,6 @@ package okapi_pll_pkg;
     reduced = 13'(shifted - {1'b0, divisor});
     if (shifted >= {1'b0, divisor}) return {reduced, 1'b1};
     return {shifted[12:0], 1'b0};
-  endfunction
-
-  // the same step at the preset's width
-  function automatic logic [16:0] preset_step(input logic [15:0] remainder, input logic bit_in,
-                                              input logic [15:0] divisor);
-    logic [16:0] shifted;
-    logic [15:0] reduced;
-    shifted = {remainder, bit_in};
-    reduced = 16'(shifted - {1'b0, divisor});
-    if (shifted >= {1'b0, divisor}) return {reduced, 1'b1};
-    return {shifted[15:0], 1'b0};
   endfunction
 
   // tracking alpha, (beta << 6) >> shift in 1/2^FRACTION of a code

@@ -186,21 +186,21 @@ module okapi_sequencer
   logic [11:0]        divisor;
   logic [12:0]        beta_remainder;
   logic [17:0]        beta_quotient;
-  logic [15:0]        preset_remainder;
+  logic [12:0]        preset_remainder;
   logic [8:0]         preset_quotient;
   logic               preset_low;
   logic               preset_high;
   logic               divide_start;
   logic               divide_run;
   logic [13:0]        beta_next;
-  logic [16:0]        preset_next;
-  logic [24:0]        numerator;
+  logic [13:0]        preset_next;
+  logic [19:0]        numerator;
   logic [14:0]        beta_gain;
   logic [8:0]         preset;
 
   assign spread      = $signed({1'b0, count_now}) - $signed({1'b0, keep_count});
   assign beta_next   = divide_step(beta_remainder, beta_quotient[17], {divisor, 1'b0});
-  assign preset_next = preset_step(preset_remainder, preset_quotient[8], preset_divisor(divisor));
+  assign preset_next = divide_step(preset_remainder, preset_quotient[8], {divisor, 1'b0});
   assign numerator   = preset_numerator(keep_count, divisor);
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -225,12 +225,12 @@ module okapi_sequencer
 
       // the preset starts a cycle late, from the registered spread
       if (step == 11'd1) begin
-        preset_remainder <= numerator[24:9];
+        preset_remainder <= {2'd0, numerator[19:9]};
         preset_quotient  <= numerator[8:0];
         preset_low       <= keep_count >= 12'(GAIN_COUNT_TARGET);
         preset_high      <= {1'b0, keep_count} + {1'b0, divisor} <= 13'(GAIN_COUNT_TARGET);
       end else if (step <= 11'(PRESET_BITS + 1)) begin
-        preset_remainder <= preset_next[16:1];
+        preset_remainder <= preset_next[13:1];
         preset_quotient  <= {preset_quotient[7:0], preset_next[0]};
       end
     end

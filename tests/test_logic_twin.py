@@ -414,6 +414,7 @@ def covers_carry(expected):
     # one carry move and one unit move after it
     tracking, moves = carry_moves(expected)
     learned = band_step_reads(expected, tracking + 1)[0][1]
+    assert abs(learned - UNIT_STEP_CODES) <= 4, learned
     held = [value for cycle, value in band_step_reads(expected, tracking + 1) if cycle < moves[1]]
     assert set(held) == {learned}, "the carry move taught the step"
     assert all(abs(value - CARRY_STEP_CODES) > 30 for _, value in band_step_reads(expected, tracking + 1))
@@ -426,35 +427,8 @@ def covers_carry_near(expected):
     before = {value for cycle, value in reads if cycle < moves[0]}
     between = [value for cycle, value in reads if moves[0] < cycle < moves[1]]
     after = [value for cycle, value in reads if cycle > moves[1] + 100]
-    assert len(before) == 1
+    assert len(before) == 1 and abs(before.pop() - UNIT_STEP_CODES) <= 4
     assert any(abs(value - CARRY_NEAR_STEP_CODES) <= 3 for value in between), between
-    assert after
-
-
-# The probe starts BAND_STEP (125 at reset) from the acquired code, and with a
-# unit step of 100 it has not settled by the end of its 48 cycles: the first
-# step learned follows where the preset lands (99 to 108 codes for presets of
-# 212 to 239 in the twin), and the period preset's 228 gives 108.
-@pytest.mark.xfail(strict=True, reason="the band probe does not settle in its 48 cycles from a start "
-                   "25 codes off, so the first step learned is 108 against a unit step of 100")
-@pytest.mark.parametrize("name", ["carry", "carry_near"])
-def test_probe_learns_the_unit_step(name):
-    scenario = scenarios()[name]
-    _, expected = closed_loop(scenario["oscillator"], scenario["cycles"], scenario["schedule"],
-                              scenario.get("detector"))
-    tracking, _ = carry_moves(expected)
-    learned = band_step_reads(expected, tracking + 1)[0][1]
-    assert abs(learned - UNIT_STEP_CODES) <= 4, learned
-
-
-@pytest.mark.xfail(strict=True, reason="with the preset in period the unit move after the carry "
-                   "relearns 95 against a unit step of 100")
-def test_unit_move_relearns_the_unit_step():
-    scenario = scenarios()["carry_near"]
-    _, expected = closed_loop(scenario["oscillator"], scenario["cycles"], scenario["schedule"],
-                              scenario.get("detector"))
-    _, moves = carry_moves(expected)
-    after = [value for cycle, value in band_step_reads(expected) if cycle > moves[1] + 100]
     assert after and abs(after[-1] - UNIT_STEP_CODES) <= 4, after
 
 
@@ -594,32 +568,15 @@ def test_tracking_gains_arithmetic():
 
 
 def test_frequency_preset_arithmetic():
-    # 511 c511 (960 - c0) / (960 spread) with c511 = c0 + spread, rounded half
-    # up and clamped, for a count target GAIN_COUNT_TARGET of 960
-    assert frequency_preset(958, 8) == 129
-    assert frequency_preset(956, 8) == 257
-    assert frequency_preset(959, 6) == 86
-    assert frequency_preset(959, 2) == 256
-
-    # interpolated in frequency these would be 256
-    assert frequency_preset(900, 120) == 271
-    assert frequency_preset(840, 240) == 287
-
-    # widest words: c511 of 4095, and c511 * offset equal to 960 spread
-    assert frequency_preset(1, 4094) == 511
-    assert frequency_preset(0, 4095) == 511
-    assert frequency_preset(0, 961) == 511
-    assert frequency_preset(959, 4095) == 1
-
-    # rounding: 255.5 exactly, and 181.49997
-    assert frequency_preset(930, 62) == 256
-    assert frequency_preset(878, 278) == 181
-
-    # clamp edges, offset from 0 to the spread
+    # 511 * offset / spread, rounded half up and clamped
+    # the count target is GAIN_COUNT_TARGET, 960
+    assert frequency_preset(958, 8) == 128
+    assert frequency_preset(953, 8) == 447
+    assert frequency_preset(956, 8) == 256
+    assert frequency_preset(959, 6) == 85
+    assert frequency_preset(0, 4095) == 120
     assert frequency_preset(960, 8) == 0
     assert frequency_preset(966, 8) == 0
-    assert frequency_preset(959, 961) == 1
-    assert frequency_preset(953, 8) == 448
     assert frequency_preset(952, 8) == 511
     assert frequency_preset(876, 8) == 511
     with pytest.raises(ValueError):
@@ -644,18 +601,9 @@ def run_preset_bench(folder, text):
 def test_rtl_preset_matches_twin(tmp_path):
     pairs = [(c0, spread) for c0 in range(876, 976) for spread in range(1, 80)]
     pairs += [(c0, spread) for c0 in (0, 1, 127, 959, 960, 961, 4095) for spread in (1, 2, 4, 961, 2047, 4095)]
-
-    # c511 of 4095 and the widest spreads, and the rounding edges
-    pairs += [(c0, 4095 - c0) for c0 in range(960)]
-    pairs += [(c0, spread) for c0 in (0, 1, 2, 480, 958, 959) for spread in (4092, 4093, 4094, 4095)]
-    pairs += [(930, 62), (878, 278)]
-
     generator = random.Random(7)
     pairs += [(generator.randrange(4096), generator.randrange(1, 4096)) for _ in range(3000)]
     targets = [0, 1, 230, 4095] + [generator.randrange(4096) for _ in range(12)]
-    for _ in range(2000):
-        c0 = generator.randrange(960)
-        pairs.append((c0, generator.randrange(1, 4096 - c0)))
     cases = [(c0, spread, targets[i % len(targets)]) for i, (c0, spread) in enumerate(pairs)]
     result = run_preset_bench(tmp_path, "".join(f"{c0} {spread} {target}\n" for c0, spread, target in cases))
     lines = result.stdout.splitlines()

@@ -14,18 +14,18 @@ module tb_preset;
   int     lines;
 
   function automatic int preset_of(input logic [11:0] first, input logic [11:0] divisor);
-    logic [24:0] numerator;
-    logic [15:0] remainder;
+    logic [19:0] numerator;
+    logic [12:0] remainder;
     logic [8:0]  quotient;
-    logic [16:0] next;
+    logic [13:0] next;
     if (first >= 12'(GAIN_COUNT_TARGET)) return 0;
     if ({1'b0, first} + {1'b0, divisor} <= 13'(GAIN_COUNT_TARGET)) return 511;
     numerator = preset_numerator(first, divisor);
-    remainder = numerator[24:9];
+    remainder = {2'd0, numerator[19:9]};
     quotient  = numerator[8:0];
     repeat (9) begin
-      next      = preset_step(remainder, quotient[8], preset_divisor(divisor));
-      remainder = next[16:1];
+      next      = divide_step(remainder, quotient[8], {divisor, 1'b0});
+      remainder = next[13:1];
       quotient  = {quotient[7:0], next[0]};
     end
     return int'(quotient);
