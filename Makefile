@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 RUN ?= build/run
 
-.PHONY: test logic logic-bench reset model model-noise lock lock-full blocks dco fine-bank bias cml_buf cml_div tspc_div tspc-chain bbpd balance crossings headroom junctions power flow phases dco-bench signoff clean
+.PHONY: test logic logic-bench reset model model-noise case-params lock lock-full blocks dco fine-bank bias cml_buf cml_div tspc_div tspc-chain bbpd balance crossings headroom junctions power flow phases dco-bench signoff clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -27,6 +27,12 @@ NOISE_PARAMS ?= $(wildcard build/signoff/pll/spec/model/tt_wire_scale_*/params_t
 model-noise:
 	@test -n "$(NOISE_PARAMS)" || { echo "no model bench parameters: run make signoff first, or give NOISE_PARAMS" >&2; exit 1; }
 	$(PYTHON) benches/model/noise_scale.py $(NOISE_PARAMS) --out $(RUN)/model_noise/figures.json
+
+# the logic bench's parameter files, from a model bench run of the present
+# blocks at every corner (wire scale 1); commit them with the checkout that ran
+case-params:
+	signoff sim signoff/pll.toml model
+	$(PYTHON) benches/model/case_params.py build/signoff/pll.sim.model/spec/model
 
 lock:
 	signoff sim signoff/pll.toml lock --corner $(CORNER)
