@@ -473,6 +473,40 @@ Servo loop flagged as combinational
    and Verilator reported circular logic. The request now updates β in the
    register stage, after the next-state block.
 
+Lock with the fine gain doubled on the present blocks' parameters (open)
+   The logic bench still runs on parameter files written before the bias
+   and converter were re-sized, with no device-noise estimate. On
+   parameters of the present blocks (``model`` bench at every corner by
+   ``make case-params``, which writes the files), the twin with the fine
+   gain doubled locks in 4.04, 4.02 and 4.05 µs at worst over 40 seeds at
+   tt, ss and ff (15, 16 and 31 seeds over 4 µs), so the logic-bench case
+   ``gain_double`` would fail, and the files were not rewritten. The probe
+   of the neighbouring band starts BAND_STEP (125 at reset) from the
+   acquired code, where the doubled gain puts the step near 60 codes, so
+   the probe ends far from its code while the phase runs out by up to
+   1.5 ns, and the return takes a pull-in of about 50 cycles. Three
+   attempts, on the twin and the same parameters:
+
+   - The fine preset interpolated in period rather than frequency (the
+     varactors make the period, not the frequency, close to linear in the
+     code) landed about 6 codes off rather than 13 to 21, and locked with
+     the gain doubled in 3.93, 3.85 and 3.98 µs (RTL, twin and logic bench
+     built, 22 of 22 cases). On the same seed the servo then took 87.6 µs
+     to settle at ff and wire scale 2 (2 of 12 seeds at ff over 20 µs,
+     against none with the preset in frequency), the ramp's first move
+     peaked at 30.2 ps at ff (8.5 ps before), and the probe's first step in
+     the twin's stand-in oscillator came out 108 codes against 100. It was
+     taken back out.
+   - A pull-in at the start of the probe settled the stand-in's step to
+     104, but locked with the gain doubled in up to 4.20 µs.
+   - A restart of the feedback divider on the return from the probe
+     locked the product's gain 20 to 25 cycles later (the restart leaves
+     the divider's first edge about 0.45 ns late) and the doubled gain in
+     up to 4.02 µs.
+
+   The probe needs a start that follows the band step of the corner
+   (74 to 170 codes over tt, ss and ff), which none of these gives.
+
 Drift moves disturbed the lanes while lock was high (open)
    A drift move ran gear 0, 256 times the tracking β, from the register's
    default BAND_STEP of 125 codes, and the largest phase error while
