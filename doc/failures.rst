@@ -485,22 +485,25 @@ Lock with the fine gain doubled on the present blocks' parameters (open)
    acquired code, where the doubled gain puts the step near 60 codes, so
    the probe ends far from its code while the phase runs out by up to
    1.5 ns, and the return takes a pull-in of about 50 cycles. Three
-   attempts, on the twin and the same parameters:
+   attempts, on the twin over 40 seeds with the parameters of the
+   clean-clone CI run of commit 749eef1 unless said:
 
    - The fine preset interpolated in period rather than frequency (the
      varactors make the period, not the frequency, close to linear in the
      code) landed about 6 codes off rather than 13 to 21, and locked with
-     the gain doubled in 3.93, 3.85 and 3.98 µs (RTL, twin and logic bench
-     built, 22 of 22 cases). On the same seed the servo then took 87.6 µs
-     to settle at ff and wire scale 2 (2 of 12 seeds at ff over 20 µs,
-     against none with the preset in frequency), the ramp's first move
+     the gain doubled in 3.93, 3.85 and 3.98 µs (RTL and twin built, and
+     the logic bench passed 22 of 22 cases on its present files). On the
+     present blocks' parameters the servo then took 87.6 µs to settle at
+     ff and wire scale 2 on the model bench's seed (2 of 12 seeds at ff
+     over 20 µs, against none with the preset in frequency), the ramp's first move
      peaked at 30.2 ps at ff (8.5 ps before), and the probe's first step in
      the twin's stand-in oscillator came out 108 codes against 100. It was
      taken back out.
-   - A pull-in at the start of the probe settled the stand-in's step to
-     104, but locked with the gain doubled in up to 4.20 µs.
+   - A pull-in at the start of the probe (with the period preset) settled
+     the stand-in's step to 104, but locked with the gain doubled in up to
+     4.20 µs.
    - A restart of the feedback divider on the return from the probe
-     locked the product's gain 20 to 25 cycles later (the restart leaves
+     locked the product's gain 13 to 22 cycles later (the restart leaves
      the divider's first edge about 0.45 ns late) and the doubled gain in
      up to 4.02 µs.
 
