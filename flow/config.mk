@@ -26,7 +26,10 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 export CORE_UTILIZATION = 45
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
-export PLACE_DENSITY = 0.65
+# spread over the core, the cells leave the detailed router fewer pin-access
+# violations to repair: 1825 s of CPU (signoff sim, on its own) against 2021 s at
+# 0.65 in the clean-clone CI run of commit 749eef1, at the same slack
+export PLACE_DENSITY = 0.40
 
 # ps, as the Liberty files
 export HOLD_SLACK_MARGIN = 20
