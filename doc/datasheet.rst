@@ -195,16 +195,18 @@ revision).
    * - GAIN
      - 3
      - counts 160 cycles at fine 0 and fine 511, divides 16 GAIN_TARGET by
-       the spread for the tracking β and presets the fine code for 960
-       edges, one quotient bit a cycle
+       the spread for the tracking β, presets the fine code for 960 edges
+       and guesses the band step from the spread and the band, one quotient
+       bit a cycle, and loads BAND_STEP with the guess on leaving
      - to ACQUIRE, or to FAIL on a spread below 4 counts
    * - ACQUIRE
      - 4
      - restarts the feedback divider from a reference edge, pulls the phase
        in with the integrator held and runs gear 0 for ACQ cycles, then
        probes the neighbouring band (gears 0, 1 and 2 for 16 cycles each)
-       and returns with a second pull-in, gear 1 for 16 cycles and gear 2
-       for ACQ cycles, writing BAND_STEP from the two settled codes
+       from the code that the guessed BAND_STEP predicts, and returns with
+       a second pull-in, gear 1 for 16 cycles and gear 2 for ACQ cycles,
+       writing BAND_STEP from the two settled codes
      - to TRACK
    * - TRACK
      - 5
@@ -227,7 +229,18 @@ A drift move must not disturb the lanes while ``lock`` is high, so the band
 step is measured before lock rather than taken from the register's default.
 After gear 0 the loop is loaded into the neighbouring band (band - 1 when
 the integrator sits at or above code 256, else band + 1) at the code the
-register's step predicts, and acquires there through gears 0, 1 and 2. A
+register's step predicts, and acquires there through gears 0, 1 and 2.
+GAIN loads that step with a guess from the spread and the band (BAND_STEP in
+the register table), because the ring's period at lock is close to linear in
+the band with a fixed load of about 24 band units, so a band step moves the
+frequency by about f / (band + 24), while the spread gives the fine code's
+step. On the tuning tables of the present blocks (``model`` bench of the
+clean-clone CI run of commit 749eef1) the guess comes within 2% of the step
+to the band above at tt, ss and ff (115, 157 and 75 codes against 117, 154
+and 75), where the reset value of 125 would start the probe up to 50 codes
+off, and 65 with the fine gain doubled. On the logic bench's parameter
+files, written before the bias and converter were re-sized, it is 133, 201
+and 82 codes against unit steps of 120 to 123, 156 to 161 and 78. A
 neighbour across a carry into the binary cells (band code ending in 111 going
 up, or 000 going down) is taken only when the other side has no room for the
 step, because the moves load a unit step. It then
@@ -420,9 +433,10 @@ the servo of 1/32 a 1,024-decision window that preceded the gears).
      - BAND_STEP
      - [9:0]
      - 125
-     - fine codes a band move shifts the integrator by; written with the
-       step measured by the band probe before lock, and after each drift
-       move with the step learned from it
+     - fine codes a band move shifts the integrator by; loaded on leaving
+       GAIN with the guess round(424000 / (spread × (band + 24))), clamped
+       to 1 to 1023, then written with the step measured by the band probe
+       before lock, and after each drift move with the step learned from it
    * - 7
      - TRIM
      - [3:0]

@@ -83,6 +83,16 @@ def frequency_preset(c0, spread):
     return (1022 * offset + spread) // (2 * spread)
 
 
+def band_step_guess(spread, band):
+    """Fine codes of one band step from the gain spread and the band,
+    K / (spread (band + OFF)) rounded half up and clamped to 1..1023."""
+    if spread < 1:
+        raise ValueError(f"spread {spread} must be positive")
+    product = spread * (band + C["BAND_GUESS_OFFSET"])
+    quotient = (2 * C["BAND_GUESS_NUMERATOR"] + product) // (2 * product)
+    return min(max(quotient, 1), 1023)
+
+
 class LogicTwin:
     def __init__(self, registers=None):
         self.values = {name: reset for name, (_, _, reset) in WRITABLE.items()}
@@ -130,6 +140,7 @@ class LogicTwin:
         self.servo_gear = 0
         self.divided_beta = 1
         self.divided_preset = 0
+        self.divided_guess = 1
         self.filter = filter_state(C["START_FINE"])
         self.gear = 0
 
@@ -279,6 +290,7 @@ class LogicTwin:
         load = 0
         load_fine = C["START_FINE"]
         band_step_write = 0
+        band_guess_write = 0
         lol_set = 0
         to_search = False
         to_fail = False
@@ -331,6 +343,7 @@ class LogicTwin:
                                    code_fine=C["START_FINE"], div_rstb=0, pulling=1)
                         load = 1
                         load_fine = self.divided_preset
+                        band_guess_write = 1
                 elif step == C["COUNT_SETTLE"]:
                     nxt["sample"] = count_ref
                 elif step == GAIN_END:
@@ -343,7 +356,8 @@ class LogicTwin:
                     else:
                         beta, _ = tracking_gains(values["GAIN_TARGET"], spread, values["TRACK_GEAR"])
                         nxt.update(trial=2, divided_beta=beta,
-                                   divided_preset=frequency_preset(self.keep_count, spread))
+                                   divided_preset=frequency_preset(self.keep_count, spread),
+                                   divided_guess=band_step_guess(spread, self.band))
 
             elif state == ACQUIRE:
                 nxt["timer"] = step
@@ -475,11 +489,13 @@ class LogicTwin:
         for name, value in self.pending:
             if name == "STATUS":
                 lol_clear |= (value >> 1) & 1
-            elif name in WRITABLE and not (name == "BAND_STEP" and band_step_write):
+            elif name in WRITABLE and not (name == "BAND_STEP" and (band_step_write or band_guess_write)):
                 self._store(name, value)
         self.pending = []
         if band_step_write:
             values["BAND_STEP"] = learned & 0x3FF
+        elif band_guess_write:
+            values["BAND_STEP"] = self.divided_guess
         self.lol = int(lol_set or (self.lol and not lol_clear))
 
         for name, value in nxt.items():

@@ -62,6 +62,8 @@ module okapi_pll_logic
   logic        lol_clear;
   logic        band_step_write;
   logic [9:0]  band_step_learned;
+  logic        band_guess_write;
+  logic [9:0]  band_guess;
   logic        lol;
   state_t      state;
   logic [11:0] count;

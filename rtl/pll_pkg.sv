@@ -36,6 +36,14 @@ package okapi_pll_pkg;
   localparam int PROBE_CYCLES = 16;
   localparam int MOVE_RUN = 6;
 
+  // band step guess
+  // a band step at lock moves the ring by about f / (band + OFF), OFF being its
+  // fixed load in band units, and the spread counts the fine range in 6.25 MHz
+  // counts, so the step is about K / (spread * (band + OFF)) fine codes, with K
+  // and OFF fitted to the tuning tables at tt, ss and ff
+  localparam int BAND_GUESS_NUMERATOR = 424000;
+  localparam int BAND_GUESS_OFFSET = 24;
+
   // integrator bits below one fine code
   localparam int FRACTION = 14;
 
@@ -101,6 +109,30 @@ package okapi_pll_pkg;
     reduced = 13'(shifted - {1'b0, divisor});
     if (shifted >= {1'b0, divisor}) return {reduced, 1'b1};
     return {shifted[12:0], 1'b0};
+  endfunction
+
+  // the band step guess is (2K + d) / (2d) with d = spread * (band + OFF),
+  // rounded half up, and a quotient of eleven bits or more clamps, so the
+  // numerator's top eleven bits start the long division
+  function automatic logic [19:0] guess_product(input logic [11:0] spread, input logic [6:0] band);
+    logic [7:0] load;
+    load = {1'b0, band} + 8'(BAND_GUESS_OFFSET);
+    return {8'd0, spread} * {12'd0, load};
+  endfunction
+
+  function automatic logic [20:0] guess_numerator(input logic [19:0] product);
+    return 21'(2 * BAND_GUESS_NUMERATOR) + {1'b0, product};
+  endfunction
+
+  // divide_step at the guess's width
+  function automatic logic [21:0] wide_divide_step(input logic [20:0] remainder, input logic bit_in,
+                                                   input logic [20:0] divisor);
+    logic [21:0] shifted;
+    logic [20:0] reduced;
+    shifted = {remainder, bit_in};
+    reduced = 21'(shifted - {1'b0, divisor});
+    if (shifted >= {1'b0, divisor}) return {reduced, 1'b1};
+    return {shifted[20:0], 1'b0};
   endfunction
 
   // tracking alpha, (beta << 6) >> shift in 1/2^FRACTION of a code

@@ -32,6 +32,8 @@ module okapi_registers
   // status
   input  logic        band_step_write,
   input  logic [9:0]  band_step_learned,
+  input  logic        band_guess_write,
+  input  logic [9:0]  band_guess,
   input  logic        lock,
   input  logic        lol,
   input  logic        cal_fail,
@@ -92,9 +94,10 @@ module okapi_registers
       if (write_trim)        trim        <= reg_wdata[3:0];
       if (write_servo)       servo_control <= reg_wdata[8:0];
 
-      // a learned band step overrides a bus write on the same edge
-      if (band_step_write)      band_step <= band_step_learned;
-      else if (write_band_step) band_step <= reg_wdata[9:0];
+      // the sequencer's band steps override a bus write on the same edge
+      if (band_step_write)       band_step <= band_step_learned;
+      else if (band_guess_write) band_step <= band_guess;
+      else if (write_band_step)  band_step <= reg_wdata[9:0];
     end
   end
 

@@ -22,6 +22,8 @@ module okapi_sequencer
   input  logic        lol_clear,
   output logic        band_step_write,
   output logic [9:0]  band_step_learned,
+  output logic        band_guess_write,
+  output logic [9:0]  band_guess,
 
   // counter and loop filter
   input  logic [11:0] count_ref,
@@ -175,12 +177,13 @@ module okapi_sequencer
   end
 
   // tracking gains from the oscillator gain
-  // beta = 16 * GAIN_TARGET / spread, rounded, and the fine preset are long
-  // divisions of one quotient bit a cycle after the second gain count,
-  // because a divider in a single cycle does not meet the reference period
-  // at the slow corner
+  // beta = 16 * GAIN_TARGET / spread, rounded, the fine preset and the band
+  // step guess are long divisions of one quotient bit a cycle after the
+  // second gain count, because a divider in a single cycle does not meet the
+  // reference period at the slow corner
   localparam int BETA_BITS = 18;
   localparam int PRESET_BITS = 9;
+  localparam int GUESS_BITS = 10;
 
   logic signed [12:0] spread;
   logic [11:0]        divisor;
@@ -197,11 +200,21 @@ module okapi_sequencer
   logic [19:0]        numerator;
   logic [14:0]        beta_gain;
   logic [8:0]         preset;
+  logic [20:0]        guess_remainder;
+  logic [9:0]         guess_quotient;
+  logic               guess_high;
+  logic [19:0]        band_product;
+  logic [20:0]        guess_start;
+  logic [21:0]        guess_next;
 
   assign spread      = $signed({1'b0, count_now}) - $signed({1'b0, keep_count});
   assign beta_next   = divide_step(beta_remainder, beta_quotient[17], {divisor, 1'b0});
   assign preset_next = divide_step(preset_remainder, preset_quotient[8], {divisor, 1'b0});
   assign numerator   = preset_numerator(keep_count, divisor);
+
+  assign band_product = guess_product(divisor, band);
+  assign guess_start  = guess_numerator(band_product);
+  assign guess_next   = wide_divide_step(guess_remainder, guess_quotient[9], {band_product, 1'b0});
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -212,6 +225,9 @@ module okapi_sequencer
       preset_quotient  <= '0;
       preset_low       <= 1'b0;
       preset_high      <= 1'b0;
+      guess_remainder  <= '0;
+      guess_quotient   <= '0;
+      guess_high       <= 1'b0;
     end else if (divide_start) begin
       // (32 * target + spread) / (2 * spread) rounds half up
       divisor        <= spread[11:0];
@@ -233,6 +249,17 @@ module okapi_sequencer
         preset_remainder <= preset_next[13:1];
         preset_quotient  <= {preset_quotient[7:0], preset_next[0]};
       end
+
+      // the guess also starts from the registered spread, and the band
+      // holds through GAIN
+      if (step == 11'd1) begin
+        guess_remainder <= {10'd0, guess_start[20:10]};
+        guess_quotient  <= guess_start[9:0];
+        guess_high      <= {10'd0, guess_start[20:10]} >= {band_product, 1'b0};
+      end else if (step <= 11'(GUESS_BITS + 1)) begin
+        guess_remainder <= guess_next[21:1];
+        guess_quotient  <= {guess_quotient[8:0], guess_next[0]};
+      end
     end
   end
 
@@ -240,6 +267,9 @@ module okapi_sequencer
   assign beta_gain = beta_quotient == 18'd0           ? 15'd1
                    : beta_quotient > 18'(BETA_MAX)     ? 15'(BETA_MAX)
                    :                                     15'(beta_quotient);
+  assign band_guess = guess_high             ? 10'd1023
+                    : guess_quotient == 10'd0 ? 10'd1
+                    :                           guess_quotient;
 
   // gain servo
   // the loop filter compares its decisions with a known dither and asks for
@@ -429,6 +459,7 @@ module okapi_sequencer
     load_fine         = 9'(START_FINE);
     band_step_write   = 1'b0;
     band_step_learned = learned_low;
+    band_guess_write  = 1'b0;
 
     to_search    = 1'b0;
     to_fail      = 1'b0;
@@ -512,6 +543,7 @@ module okapi_sequencer
               pulling_next     = 1'b1;
               load             = 1'b1;
               load_fine        = preset;
+              band_guess_write = 1'b1;
             end
           end else if (step == 11'(COUNT_SETTLE)) begin
             sample_next = count_ref;

@@ -87,10 +87,10 @@ def test_synthesis_maps_to_kit_cells_without_latches(tmp_path):
     assert sum(cells.values()) == totals[0]
     assert not [name for name in cells if name.startswith(("DHL", "DLL"))], cells
     # register bits in the RTL: counter 50, register block 94, reset
-    # synchroniser 2, loop filter 165, sequencer 188 and its dividers 67;
+    # synchroniser 2, loop filter 165, sequencer 188 and its dividers 99;
     # synthesis may drop a few that never change
     flops = sum(count for name, count in cells.items() if name.startswith("DFF"))
-    assert 550 <= flops <= 566, cells
+    assert 582 <= flops <= 598, cells
     print(f"mapped cells {totals[0]}, flip-flops {flops}")
 
     text = netlist.read_text()
