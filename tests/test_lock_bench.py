@@ -193,11 +193,18 @@ def plan_params():
                         lane_buffer_jitter_s=0.0)
 
 
+def plan_code(params):
+    """The band and whole fine code nearest 6 GHz of a corner's file."""
+    from model.tuning import Tuning
+    return Tuning(params).lock_code(6.0e9)
+
+
 def test_the_plan_takes_the_shortest_steady_start_within_the_factors():
     params = plan_params()
-    gains = lock.model_loop.tracking_gains(params, 35)
-    step = lock.proportional_step_hz(params, 35, gains.beta, 244)
-    plan = lock.plan_starts(params, 35, gains.beta, gains.alpha, step)
+    band, code = plan_code(params)
+    gains = lock.model_loop.tracking_gains(params, band)
+    step = lock.proportional_step_hz(params, band, gains.beta, code)
+    plan = lock.plan_starts(params, band, gains.beta, gains.alpha, step)
     accepted = [start for start in plan if start.accepted]
     assert accepted and plan[:len(accepted)] == accepted
     best = plan[0]
@@ -206,7 +213,7 @@ def test_the_plan_takes_the_shortest_steady_start_within_the_factors():
     for start in accepted:
         assert start.peak_ps >= lock.PEAK_MARGIN * lock.measure.WINDOW_PS
         assert start.run_cycles == lock.run_cycles(start.settle)
-        frequency = lock.start_frequency(params, 35, start.code + start.fraction / 1024)
+        frequency = lock.start_frequency(params, band, start.code + start.fraction / 1024)
         assert frequency - 6.0e9 == pytest.approx(start.sign * start.factor * step, abs=step / 50)
     # the shortest start settles in about 100 cycles, a start of 8 steps takes several times that
     assert 60 <= best.settle <= 130
@@ -216,12 +223,13 @@ def test_the_plan_takes_the_shortest_steady_start_within_the_factors():
 
 def test_the_direction_rule_holds_for_every_offset_in_the_bound(monkeypatch):
     params = plan_params()
-    gains = lock.model_loop.tracking_gains(params, 35)
-    step = lock.proportional_step_hz(params, 35, gains.beta, 244)
-    best = lock.plan_starts(params, 35, gains.beta, gains.alpha, step)[0]
-    assert lock.direction_holds(params, 35, best.code, best.fraction, gains.beta, gains.alpha, best.sign)
+    band, code = plan_code(params)
+    gains = lock.model_loop.tracking_gains(params, band)
+    step = lock.proportional_step_hz(params, band, gains.beta, code)
+    best = lock.plan_starts(params, band, gains.beta, gains.alpha, step)[0]
+    assert lock.direction_holds(params, band, best.code, best.fraction, gains.beta, gains.alpha, best.sign)
     # the same start judged against the other direction fails
-    assert not lock.direction_holds(params, 35, best.code, best.fraction, gains.beta, gains.alpha, -best.sign)
+    assert not lock.direction_holds(params, band, best.code, best.fraction, gains.beta, gains.alpha, -best.sign)
 
 
 def test_the_run_covers_the_model_settling_and_the_spare_hold():

@@ -197,7 +197,7 @@ def test_flicker_meets_the_white_level_at_its_corner():
     for frequency, ratio in ((1e6, 1.0), (1e5, 10.0)):
         level = np.sum(4 * variance * taus / (1 + (2 * np.pi * frequency * taus) ** 2))
         assert level / white == pytest.approx(ratio, rel=0.25)
-    assert flicker_poles(flat(6e9)).shape == (3, 0)
+    assert flicker_poles(flat(6e9, dco_flicker_corner_hz=0.0)).shape == (3, 0)
 
 
 def test_flicker_adds_slow_wander():

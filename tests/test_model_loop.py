@@ -190,7 +190,10 @@ def test_lock_from_reset_at_tt(tt):
 
 def test_lock_from_reset_out_of_range_fails(tt):
     data = json.loads(tt.to_json())
-    data["band_freq_hz"] = {t: [f / 2 for f in row] for t, row in data["band_freq_hz"].items()}
+    # the whole range, every band and temperature, 10% below 6 GHz
+    top = max(f for table in ("band_freq_hz", "fine_freq_hz") for row in data[table].values() for f in row)
+    for table in ("band_freq_hz", "fine_freq_hz"):
+        data[table] = {t: [f * 0.9 * 6e9 / top for f in row] for t, row in data[table].items()}
     run = loop.lock_from_reset(CornerParams.from_json(json.dumps(data)), 1, 0.0, 1200)
     assert run.lock_us is None
     assert run.states[-1] == 7

@@ -165,6 +165,58 @@ async def lock_ff(dut):
     report("lock_ff", passed, figures)
 
 
+# each corner's full device noise: lock from reset, then the tracking gear
+# with the gain servo through its fast gears and one settled window; the lock
+# checks above must hold at the end, lock must never drop, and the corner's
+# file must carry the device-noise estimate
+
+DEVICE_NOISE = ("detector_noise_s", "divider_jitter_s", "clock_path_jitter_s", "dco_flicker_corner_hz")
+TRACK_GEAR = 3
+SETTLED_WINDOW = 1 << int(SERVO_WINDOW_LOG[SERVO_FINAL_GEAR])
+SERVO_CYCLES_FROM_LOCK = sum(1 << int(log) for log in SERVO_WINDOW_LOG)
+
+
+async def noise_case(dut, name, params, seed):
+    device = all(getattr(params, field) > 0 for field in DEVICE_NOISE)
+    loop, start = await start_loop(dut, params, seed)
+    await loop.run(LOCK_LIMIT_CYCLES + 200, stop=lambda trace: trace["lock"][-1] == 1)
+    await loop.run(SERVO_CYCLES_FROM_LOCK)
+    trace = loop.trace
+    passed, figures = lock_figures(loop, start, params)
+    locked = first_index(trace["lock"], 1, start)
+    tracking = first_index(trace["gear"], TRACK_GEAR, start)
+    settled = trace["phase_error"][-SETTLED_WINDOW:]
+    figures.update({
+        "device_noise": int(device),
+        "edge_noise_ps": math.sqrt(params.detector_noise_s ** 2 + params.divider_jitter_s ** 2
+                                   + params.clock_path_jitter_s ** 2) * 1e12,
+        "track_cycles": -1 if tracking is None else len(trace["gear"]) - tracking,
+        "lock_drops": -1 if locked is None else checks.lock_drops(trace["lock"], start),
+        "end_state": trace["state"][-1],
+        "end_gear": trace["gear"][-1],
+        "beta": trace["track_beta"][-1],
+        "settled_rms_ps": float(np.sqrt(np.mean(np.square(settled)))) * 1e12,
+    })
+    passed = (passed and device and figures["lock_drops"] == 0 and trace["state"][-1] == STATE["LOCKED"]
+              and trace["gear"][-1] == TRACK_GEAR and figures["track_cycles"] >= SERVO_CYCLES_FROM_LOCK)
+    report(name, passed, figures)
+
+
+@cocotb.test()
+async def noise_tt(dut):
+    await noise_case(dut, "noise_tt", corner("tt"), seed=14)
+
+
+@cocotb.test()
+async def noise_ss(dut):
+    await noise_case(dut, "noise_ss", corner("ss"), seed=15)
+
+
+@cocotb.test()
+async def noise_ff(dut):
+    await noise_case(dut, "noise_ff", corner("ff"), seed=16)
+
+
 # dco gain halved and doubled: the tracking beta must equal GAIN_TARGET over
 # the true spread within two counts, and the loop must lock as above
 
