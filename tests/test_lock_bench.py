@@ -980,3 +980,21 @@ def test_held_levels_hold_the_band_and_trim_codes_through_a_resistor():
     for band in (-1, 128):
         with pytest.raises(lock.BenchError):
             lock.held_levels(band, "{vdd}")
+
+
+def test_cycle_table_pads_the_model_and_the_check():
+    reference = np.arange(5) * 4e-9
+    errors = np.array([1, 2, 3, 2, 1]) * 1e-12
+    codes = np.array([256, 256, 255, 255, 255])
+    table = lock.cycle_table(reference, errors, codes, [1e-12, 2.5e-12, 3e-12, 2e-12, 1e-12, 0.5e-12],
+                             [1e-12, 2.1e-12])
+    assert table.shape == (5, 5)
+    assert table[:, 1] == pytest.approx([1, 2, 3, 2, 1])
+    # the model is cut to the settling run, the check filled with NaN after its cycles
+    assert table[:, 3] == pytest.approx([1, 2.5, 3, 2, 1])
+    assert table[:2, 4] == pytest.approx([1, 2.1])
+    assert np.all(np.isnan(table[2:, 4]))
+    # no check in the full form
+    assert np.all(np.isnan(lock.cycle_table(reference, errors, codes, None, None)[:, 4]))
+    with pytest.raises(lock.BenchError):
+        lock.cycle_table(reference, errors[:4], codes, None, None)

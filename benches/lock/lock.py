@@ -447,6 +447,26 @@ def run_cycles(model_settle_cycles, hold=measure.HOLD_CYCLES, spare=HOLD_SPARE, 
     return int(np.ceil(model_settle_cycles * margin)) + hold + spare
 
 
+def padded(values, length):
+    """values as a float column of length, cut or filled with NaN."""
+    values = np.asarray([] if values is None else values, dtype=float)[:length]
+    return np.concatenate([values, np.full(length - values.size, np.nan)])
+
+
+def cycle_table(reference, errors, codes, model_errors, check_errors):
+    """The columns of cycles.csv, one row a reference cycle of the settling run: its edge, phase
+    error (ps) and fine code, the model's phase error from the same start (ps), and the transistor
+    check's phase error over its cycles (ps, NaN after them and in the full form)."""
+    length = len(reference)
+    if len(errors) != length or len(codes) != length:
+        raise BenchError(f"cycle table: {length} edges, {len(errors)} errors and {len(codes)} codes")
+    return np.column_stack([reference, np.asarray(errors, dtype=float) * 1e12, codes,
+                            padded(model_errors, length) * 1e12, padded(check_errors, length) * 1e12])
+
+
+CYCLE_HEADER = "reference_s,error_ps,fine,model_error_ps,check_error_ps"
+
+
 def model_comparison(figures, model_index, model_errors):
     """Settling time and peak phase error of the model against the
     transistors, in percent of the transistors' figure, and the model's own
@@ -945,6 +965,7 @@ class Bench:
         raise BenchError(" / ".join(failures))
 
     def run_at(self, band, plan, band_points, fine_points, blocks, attempt):
+        self.check_errors = None
         start, runs, self.params, self.law, self.step_hz = self.place_start(band, plan, band_points, fine_points,
                                                                              blocks, attempt)
         code, fraction = start.code, start.fraction
@@ -993,6 +1014,7 @@ class Bench:
             (settle_vectors, settle_start), (check_vectors, check_start) = side_by_side([settling, check])
             figures, errors, codes, edges = self.figures(settle_vectors, settle_start)
             _, check_errors, check_early, check_counts, check_codes = self.cycles(check_vectors, check_start)
+            self.check_errors = check_errors
             self.check = measure.check_figures(check_errors, check_early, check_counts, check_codes,
                                                self.start_fine, errors, self.start_sign)
             self.settling_locked = figures.locked
@@ -1009,6 +1031,7 @@ class Bench:
         # the model again from the start that the finished run measured
         index, model = self.model_run(self.params, band, (code, fraction), float(errors[0]), len(errors))
         self.comparison = model_comparison(figures, index, model.phase_error_s)
+        self.model_errors = model.phase_error_s
         return figures, errors, codes, edges
 
     def cycles(self, vectors, start):
@@ -1088,8 +1111,8 @@ def main():
         return 1
 
     np.savetxt(Path(args.dir) / "cycles.csv",
-               np.column_stack([reference, errors * 1e12, codes]),
-               delimiter=",", header="reference_s,error_ps,fine", comments="")
+               cycle_table(reference, errors, codes, bench.model_errors, getattr(bench, "check_errors", None)),
+               delimiter=",", header=CYCLE_HEADER, comments="")
     bench.params.save(Path(args.dir) / "model_params.json")
     comparison = bench.comparison
     print(f"form = {bench.form}")
