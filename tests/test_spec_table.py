@@ -192,3 +192,16 @@ def test_faults_from_the_report_and_the_patches(tmp_path):
     (run / "report.json").write_text(json.dumps(data))
     with pytest.raises(spec_table.TableError):
         spec_table.fault_rows(run, config)
+
+
+def test_figure_table_puts_each_wire_scale_in_its_corner_column(tmp_path):
+    run, _ = run_folder(tmp_path, {("tt", 1): {"bandwidth_mhz": 7.7}, ("tt", 2): {"bandwidth_mhz": 7.5},
+                                   ("ss", 2): {"bandwidth_mhz": 7.9}, ("ss", 1): {"peaking_db": 0.6}})
+    text = spec_table.figures_rst(run, "model", "a run")
+    lines = text.splitlines()
+    row = lines.index("   * - tracking bandwidth, MHz (``bandwidth_mhz``)")
+    # columns in corner order tt, ss; wire scale 1 / 2 in a cell; a figure not printed is a dash
+    assert lines[row + 1:row + 3] == ["     - 7.70 / 7.50", "     - - / 7.90"]
+    assert "     - tt" in lines and lines.index("     - tt") < lines.index("     - ss")
+    with pytest.raises(spec_table.TableError):
+        spec_table.figures_rst(run, "dco", "a run")

@@ -57,6 +57,89 @@ CPU_FIGURES = {
 }
 
 
+# each bench's table of figures in the datasheet: (label, figure, format)
+FIGURE_TABLES = {
+    "dco": [
+        ("lowest frequency, GHz", "fmin_ghz", ".3f"),
+        ("highest frequency, GHz", "fmax_ghz", ".2f"),
+        ("smallest band overlap in 5 to 7 GHz, % of a step", "overlap_pct", ".0f"),
+        ("supply pushing at the lock code, MHz/mV", "supply_pushing_mhz_per_mv", ".2f"),
+        ("CPU, s", "cpu_s", ".0f"),
+    ],
+    "phases": [
+        ("lane spacing error, worst of 16 seeds, ps", "spacing_error_ps", ".2f"),
+        ("lane swing spread, worst of 16 seeds, %", "swing_spread_pct", ".2f"),
+        ("spacing error with no mismatch, ps", "systematic_spacing_ps", ".3f"),
+        ("converter duty error, worst seed, ps", "duty_error_ps", ".2f"),
+        ("CPU, s", "cpu_s", ".0f"),
+    ],
+    "model": [
+        ("tracking bandwidth, MHz", "bandwidth_mhz", ".2f"),
+        ("seeds' spread of the bandwidth, MHz", "bandwidth_spread_mhz", ".2f"),
+        ("jitter peaking, dB", "peaking_db", ".2f"),
+        ("seeds' spread of the peaking, dB", "peaking_spread_db", ".2f"),
+        ("lock time from reset, worst of 200 runs, µs", "lock_time_us", ".3f"),
+        ("slips in the temperature ramp", "slips", ".0f"),
+        ("band moves in the ramp", "ramp_band_moves", ".0f"),
+        ("largest phase error with lock high in the ramp, ps", "ramp_peak_error_ps", ".1f"),
+        ("servo settling from lock, µs", "servo_settle_us", ".1f"),
+        ("reference spur, dBc (fine-code pattern only)", "spur_dbc", ".0f"),
+        ("random jitter 10 kHz to 100 MHz, ps (estimate)", "jitter_ps", ".2f"),
+        ("DCO white period jitter, fs (estimate)", "dco_period_jitter_fs", ".1f"),
+        ("DCO flicker corner, kHz (estimate)", "dco_flicker_corner_khz", ".1f"),
+        ("detector noise, ps rms (estimate)", "detector_noise_ps", ".2f"),
+        ("feedback divider jitter, ps rms (estimate)", "divider_jitter_ps", ".2f"),
+        ("clock path jitter, ps rms (estimate)", "clock_path_jitter_ps", ".2f"),
+        ("lane buffer jitter, ps rms (estimate)", "lane_buffer_jitter_ps", ".3f"),
+        ("smallest fine step, mean steps", "fine_min_step_codes", ".2f"),
+        ("largest fine DNL, mean steps", "fine_dnl_codes", ".2f"),
+        ("band step, fine codes", "band_step_codes", ".0f"),
+        ("fine gain at the lock band, MHz a code", "fine_mhz_per_code", ".3f"),
+        ("counted beta, 1/256 of a code", "track_beta", ".0f"),
+        ("servo's beta after 65,536 cycles, 1/256 of a code", "servo_beta", ".0f"),
+        ("decisions' sign-change rate", "sign_change_rate", ".3f"),
+        ("divider restart delay, ps", "restart_delay_ps", ".0f"),
+        ("detector offset, ps", "detector_offset_ps", "+.2f"),
+        ("detector clock to early, ps", "detector_clk_to_early_ps", ".0f"),
+        ("reference edge to fine code line, ps", "logic_delay_ps", ".0f"),
+        ("CPU of the block runs, s", "blocks_cpu_s", ".0f"),
+        ("CPU of the noise runs, s", "noise_cpu_s", ".0f"),
+        ("CPU of the model, s", "model_cpu_s", ".0f"),
+    ],
+    "lock": [
+        ("locked (settling run and transistor check)", "locked", ".0f"),
+        ("counted beta, 1/256 of a code", "track_beta", ".0f"),
+        ("start offset from 6 GHz, MHz", "start_offset_mhz", "+.3f"),
+        ("start, proportional steps", "start_factor", "+.2f"),
+        ("settling into the 10 ps window, ns", "settle_ns", ".0f"),
+        ("peak phase error after the start cycle, ps", "peak_error_ps", ".1f"),
+        ("hold cycles beyond the 64 needed", "hold_spare_cycles", ".0f"),
+        ("model settling, ns", "model_settle_ns", ".0f"),
+        ("model peak error, ps", "model_peak_error_ps", ".1f"),
+        ("model against the settling run, settling, %", "settle_error_pct", ".1f"),
+        ("model against the settling run, peak, %", "peak_error_pct", ".1f"),
+        ("check against the settling run, largest difference, ps", "check_trajectory_difference_ps", ".2f"),
+        ("check's tolerance, ps", "check_trajectory_tolerance_ps", ".2f"),
+        ("model against the check, rms, ps", "model_check_rms_ps", ".2f"),
+        ("check's fine code move against the step, codes", "check_code_move_codes", ".2f"),
+        ("check's sign-change rate", "check_sign_change_rate", ".2f"),
+        ("model's sign-change rate over the check", "model_check_sign_change_rate", ".2f"),
+        ("CPU, all runs, s", "total_cpu_s", ".0f"),
+    ],
+    "power": [
+        ("total, mW", "total_mw", ".2f"),
+        ("bias, mW", "bias_mw", ".3f"),
+        ("DCO, mW", "dco_mw", ".2f"),
+        ("converter, mW", "c2d_mw", ".3f"),
+        ("CML divider, mW", "cml_div_mw", ".3f"),
+        ("lane buffers, mW", "cml_buf_mw", ".3f"),
+        ("feedback divider, mW", "tspc_div_mw", ".3f"),
+        ("detector, mW", "bbpd_mw", ".3f"),
+        ("logic (OpenSTA, routed), mW", "logic_mw", ".3f"),
+    ],
+}
+
+
 class TableError(RuntimeError):
     pass
 
@@ -324,6 +407,34 @@ def cpu_markdown(jobs, name):
     return "\n".join(lines) + "\n"
 
 
+def figures_rst(run, bench, name):
+    """A bench's figures (FIGURE_TABLES) at every corner: one column a corner and temperature, wire
+    scale 1 / 2 in a cell, a figure that a run did not print as a dash."""
+    found = points(run, bench)
+    if not found:
+        raise TableError(f"no run folder of bench {bench} in {run}")
+    logs = {}
+    for key, folder in found.items():
+        log = folder / "command.log"
+        logs[key] = read_figures(log) if log.is_file() else {}
+    columns = sorted({(corner, temp) for corner, temp, _ in found},
+                     key=lambda column: (CORNERS.index(column[0]), column[1] if column[1] is not None else 0))
+    wires = sorted({wire for _, _, wire in found}, key=lambda wire: -1 if wire is None else wire)
+    scales = " / ".join(f"wire scale {wire}" for wire in wires if wire is not None)
+    lines = [".. " + GENERATED.format(name=name), "", f".. list-table:: ``{bench}`` bench" + (f", {scales}" if scales else ""),
+             "   :header-rows: 1", "", "   * - Figure"]
+    lines += [f"     - {corner}" + (f", {temp:g} °C" if temp is not None else "") for corner, temp in columns]
+    for label, figure, form in FIGURE_TABLES[bench]:
+        lines.append(f"   * - {label} (``{figure}``)")
+        for corner, temp in columns:
+            cells = []
+            for wire in wires:
+                value = logs.get((corner, temp, wire), {}).get(figure)
+                cells.append("-" if value is None else format(value, form))
+            lines.append("     - " + " / ".join(cells))
+    return "\n".join(line.rstrip() for line in lines) + "\n"
+
+
 def replace_between(text, begin, end, block):
     if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
         raise TableError(f"the README needs one {begin!r} and one {end!r} after it")
@@ -340,6 +451,7 @@ def main(argv=None):
     parser.add_argument("--rst", type=Path)
     parser.add_argument("--faults-rst", type=Path)
     parser.add_argument("--readme", type=Path)
+    parser.add_argument("--tables", type=Path, help="folder for each bench's table of figures, BENCH.rst")
     args = parser.parse_args(argv)
     try:
         result = table(args.run, args.config)
@@ -347,6 +459,10 @@ def main(argv=None):
             args.rst.write_text(rst(result, args.name))
         if args.faults_rst:
             args.faults_rst.write_text(faults_rst(fault_rows(args.run, args.config), args.name))
+        if args.tables:
+            args.tables.mkdir(parents=True, exist_ok=True)
+            for bench in FIGURE_TABLES:
+                (args.tables / f"{bench}.rst").write_text(figures_rst(args.run, bench, args.name))
         block = markdown(result, args.name)
         cpu = cpu_markdown(job_cpu(args.run, args.config), args.name)
         if args.readme:
