@@ -2,7 +2,11 @@ PYTHON ?= python3
 CORNER ?= tt
 RUN ?= build/run
 
-.PHONY: test logic logic-bench reset model model-noise case-params lock lock-full blocks dco fine-bank bias cml_buf cml_div tspc_div tspc-chain bbpd balance crossings headroom junctions power flow phases dco-bench signoff clean
+# the run whose figures the tables and plots take, and its name in them
+SIGNOFF_RUN ?= build/signoff/pll
+RUN_NAME ?= the last make signoff
+
+.PHONY: tables plots test logic logic-bench reset model model-noise case-params lock lock-full blocks dco fine-bank bias cml_buf cml_div tspc_div tspc-chain bbpd balance crossings headroom junctions power flow phases dco-bench signoff clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -93,6 +97,17 @@ dco-bench:
 
 signoff:
 	signoff run signoff/pll.toml
+
+# the datasheet's and the README's tables from a whole signoff run
+tables:
+	$(PYTHON) benches/report/spec_table.py --run $(SIGNOFF_RUN) --name "$(RUN_NAME)" --rst doc/spec_table.rst --faults-rst doc/faults_table.rst --tables doc/tables --readme README.md
+
+# the committed plots from a whole signoff run (the layout from the flow's kept result)
+plots:
+	for corner in tt ss ff; do $(PYTHON) benches/model/plot.py $(SIGNOFF_RUN)/spec/model/$${corner}_wire_scale_1/params_$$corner.json doc/plots/tuning_$$corner.png || exit 1; done
+	$(PYTHON) benches/lock/plot.py $(SIGNOFF_RUN)/spec/lock/tt/cycles.csv doc/plots/lock_tt.png --title "settling run, model and transistor check, tt"
+	$(PYTHON) benches/noise/plot.py $(SIGNOFF_RUN)/spec/model/ss_wire_scale_1/noise_spectra_ss.json doc/plots/phase_noise_ss.png
+	$(PYTHON) benches/flow/plot_layout.py
 
 clean:
 	rm -rf build

@@ -190,6 +190,8 @@ which CI prints.
 | `make headroom` | the divider's and lanes' tail and latch saturation margins at the sign-off corners and the crossings, outside CI |
 | `make junctions` | the junction geometry on every netlist, and its capacitance on one device |
 | `make signoff` | `signoff run signoff/pll.toml`, every check at every corner |
+| `make tables` | the datasheet's tables (every row at every point, the planted faults, each bench's figures) and the README's results and CPU blocks, from a whole signoff run (`SIGNOFF_RUN`, named by `RUN_NAME`) |
+| `make plots` | the committed plots from a whole signoff run, and the routed logic from the flow's kept result |
 
 ## CI time and CPU
 
