@@ -57,23 +57,23 @@ CPU_FIGURES = {
 }
 
 
-# each bench's table of figures in the datasheet: (label, figure, format)
+# the datasheet's tables of bench figures: {table: (bench, [(label, figure, format)])}
 FIGURE_TABLES = {
-    "dco": [
+    "dco": ("dco", [
         ("lowest frequency, GHz", "fmin_ghz", ".3f"),
         ("highest frequency, GHz", "fmax_ghz", ".2f"),
         ("smallest band overlap in 5 to 7 GHz, % of a step", "overlap_pct", ".0f"),
         ("supply pushing at the lock code, MHz/mV", "supply_pushing_mhz_per_mv", ".2f"),
         ("CPU, s", "cpu_s", ".0f"),
-    ],
-    "phases": [
+    ]),
+    "phases": ("phases", [
         ("lane spacing error, worst of 16 seeds, ps", "spacing_error_ps", ".2f"),
         ("lane swing spread, worst of 16 seeds, %", "swing_spread_pct", ".2f"),
         ("spacing error with no mismatch, ps", "systematic_spacing_ps", ".3f"),
         ("converter duty error, worst seed, ps", "duty_error_ps", ".2f"),
         ("CPU, s", "cpu_s", ".0f"),
-    ],
-    "model": [
+    ]),
+    "model": ("model", [
         ("tracking bandwidth, MHz", "bandwidth_mhz", ".2f"),
         ("seeds' spread of the bandwidth, MHz", "bandwidth_spread_mhz", ".2f"),
         ("jitter peaking, dB", "peaking_db", ".2f"),
@@ -105,8 +105,21 @@ FIGURE_TABLES = {
         ("CPU of the block runs, s", "blocks_cpu_s", ".0f"),
         ("CPU of the noise runs, s", "noise_cpu_s", ".0f"),
         ("CPU of the model, s", "model_cpu_s", ".0f"),
-    ],
-    "lock": [
+    ]),
+    "jitter": ("model", [
+        ("lane clock jitter 10 kHz to 100 MHz, ps", "jitter_ps", ".2f"),
+        ("DCO alone, ps", "jitter_dco_ps", ".2f"),
+        ("reference alone, ps", "jitter_reference_ps", ".2f"),
+        ("detector alone, ps", "jitter_detector_ps", ".2f"),
+        ("dividers alone, ps", "jitter_dividers_ps", ".2f"),
+        ("converter, CML divider and lane buffer alone, ps", "jitter_clock_path_ps", ".2f"),
+        ("limit cycle and fine steps, no device noise, ps", "jitter_loop_ps", ".2f"),
+        ("DCO phase noise at 1 MHz, free running, dBc/Hz", "dco_pn_1mhz_dbc", ".1f"),
+        ("DCO flicker corner, kHz", "dco_flicker_corner_khz", ".1f"),
+        ("DCO white period jitter, fs", "dco_period_jitter_fs", ".1f"),
+        ("CPU of the noise runs, s", "noise_cpu_s", ".0f"),
+    ]),
+    "lock": ("lock", [
         ("locked (settling run and transistor check)", "locked", ".0f"),
         ("counted beta, 1/256 of a code", "track_beta", ".0f"),
         ("start offset from 6 GHz, MHz", "start_offset_mhz", "+.3f"),
@@ -125,8 +138,8 @@ FIGURE_TABLES = {
         ("check's sign-change rate", "check_sign_change_rate", ".2f"),
         ("model's sign-change rate over the check", "model_check_sign_change_rate", ".2f"),
         ("CPU, all runs, s", "total_cpu_s", ".0f"),
-    ],
-    "power": [
+    ]),
+    "power": ("power", [
         ("total, mW", "total_mw", ".2f"),
         ("bias, mW", "bias_mw", ".3f"),
         ("DCO, mW", "dco_mw", ".2f"),
@@ -136,7 +149,7 @@ FIGURE_TABLES = {
         ("feedback divider, mW", "tspc_div_mw", ".3f"),
         ("detector, mW", "bbpd_mw", ".3f"),
         ("logic (OpenSTA, routed), mW", "logic_mw", ".3f"),
-    ],
+    ]),
 }
 
 
@@ -407,9 +420,10 @@ def cpu_markdown(jobs, name):
     return "\n".join(lines) + "\n"
 
 
-def figures_rst(run, bench, name):
-    """A bench's figures (FIGURE_TABLES) at every corner: one column a corner and temperature, wire
+def figures_rst(run, table, name):
+    """A table of FIGURE_TABLES, its bench's figures at every corner: one column a corner and temperature, wire
     scale 1 / 2 in a cell, a figure that a run did not print as a dash."""
+    bench, rows = FIGURE_TABLES[table]
     found = points(run, bench)
     if not found:
         raise TableError(f"no run folder of bench {bench} in {run}")
@@ -424,7 +438,7 @@ def figures_rst(run, bench, name):
     lines = [".. " + GENERATED.format(name=name), "", f".. list-table:: ``{bench}`` bench" + (f", {scales}" if scales else ""),
              "   :header-rows: 1", "", "   * - Figure"]
     lines += [f"     - {corner}" + (f", {temp:g} °C" if temp is not None else "") for corner, temp in columns]
-    for label, figure, form in FIGURE_TABLES[bench]:
+    for label, figure, form in rows:
         lines.append(f"   * - {label} (``{figure}``)")
         for corner, temp in columns:
             cells = []
@@ -461,8 +475,8 @@ def main(argv=None):
             args.faults_rst.write_text(faults_rst(fault_rows(args.run, args.config), args.name))
         if args.tables:
             args.tables.mkdir(parents=True, exist_ok=True)
-            for bench in FIGURE_TABLES:
-                (args.tables / f"{bench}.rst").write_text(figures_rst(args.run, bench, args.name))
+            for table in FIGURE_TABLES:
+                (args.tables / f"{table}.rst").write_text(figures_rst(args.run, table, args.name))
         block = markdown(result, args.name)
         cpu = cpu_markdown(job_cpu(args.run, args.config), args.name)
         if args.readme:
