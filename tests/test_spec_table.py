@@ -205,3 +205,35 @@ def test_figure_table_puts_each_wire_scale_in_its_corner_column(tmp_path):
     assert "     - tt" in lines and lines.index("     - tt") < lines.index("     - ss")
     with pytest.raises(spec_table.TableError):
         spec_table.figures_rst(run, "dco", "a run")
+
+
+def test_main_writes_the_datasheet_table_and_the_readme_blocks(tmp_path):
+    run, config = run_folder(tmp_path, {("tt", 1): {"bandwidth_mhz": 7.7, "blocks_cpu_s": 500, "noise_cpu_s": 100,
+                                                    "model_cpu_s": 25}})
+    readme = tmp_path / "README.md"
+    readme.write_text(f"top\n{spec_table.README_BEGIN}\nold\n{spec_table.README_END}\nmiddle\n"
+                      f"{spec_table.CPU_BEGIN}\nold\n{spec_table.CPU_END}\nend\n")
+    out = tmp_path / "table.rst"
+    tables = tmp_path / "tables"
+    assert spec_table.main(["--run", str(run), "--config", str(config), "--name", "a run", "--rst", str(out),
+                            "--readme", str(readme)]) == 0
+    assert "``model`` bench" not in out.read_text() and "   * - bandwidth" in out.read_text()
+    text = readme.read_text()
+    assert "old" not in text and "| `bandwidth` | 5 to 10 MHz | 7.7 |" in text and "625 s" in text
+    # a table of a bench that did not run fails the whole command
+    assert spec_table.main(["--run", str(run), "--config", str(config), "--name", "a run",
+                            "--tables", str(tables)]) == 1
+
+
+def test_a_text_line_that_no_table_asks_for_is_left(tmp_path):
+    run, config = run_folder(tmp_path, {("tt", 1): {"bandwidth_mhz": 7.0, "form": "two-run"}})
+    assert by_name(spec_table.table(run, config))["bandwidth"]["worst"]["value"] == pytest.approx(7.0)
+
+
+def test_a_stretch_row_takes_its_verdict_from_the_note(tmp_path):
+    run, config = run_folder(tmp_path, {("tt", 1): {"bandwidth_mhz": 7.0}},
+                             report=[{"name": "jitter", "status": "pass", "text": ""}])
+    data = json.loads((run / "report.json").read_text())
+    data["checks"]["spec"]["notes"] = ["stretch row bandwidth, met: 7 MHz (at least 5) at tt wire_scale=1"]
+    (run / "report.json").write_text(json.dumps(data))
+    assert by_name(spec_table.table(run, config))["bandwidth"]["status"] == "stretch, met"

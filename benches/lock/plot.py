@@ -37,7 +37,7 @@ def main():
     if "check_error_ps" in names and np.any(np.isfinite(table["check_error_ps"])):
         error_axis.plot(time_ns, table["check_error_ps"], "x", markersize=4, label="transistor check")
     if len(names) > 3:
-        error_axis.legend(fontsize=7, loc="upper right")
+        error_axis.legend(fontsize=7, loc="lower right")
     error_axis.axhspan(-10, 10, color="0.9")
     error_axis.set_ylabel("phase error (ps)")
     error_axis.set_title(args.title, fontsize=10)
