@@ -458,9 +458,9 @@ runs to CI.
        (within 2% on transistors, 30 to 70% larger before), and the model
        bench measures every band of the ramp's path. The project row
        ``ramp_peak_error`` holds ``model.ramp_peak_error_ps`` at 10 ps; the
-       clean-clone CI run of commit 94603ef gave 7.7 to 24.6 ps over the
+       clean-clone CI run of commit aea74ac gave 8.0 to 14.5 ps over the
        corners and wire scales (117 to 137 ps before the repairs), with the
-       lock time at 3.76 to 3.79 µs. Five attempts are in the design
+       lock time at 3.75 to 3.80 µs. Five attempts are in the design
        failures (Drift moves disturbed the lanes while lock was high); the
        remaining miss is gear 2's own swing with a step right to 2 to 3%.
    * - K4
@@ -492,11 +492,12 @@ runs to CI.
        testbench checks the dither and each window's request with known
        answers. The transfer is summed over 8 seeds with the seeds' spread
        printed (``model.bandwidth_spread_mhz``, ``model.peaking_spread_db``).
-       In the clean-clone CI run of commit 32dd58b the bandwidth is 7.6 to
-       7.8 MHz and the peaking 0.68 to 0.79 dB at every corner and wire
-       scale (``tracking_bandwidth`` and ``jitter_peaking`` met), and 7.4
-       to 8.2 MHz with
-       every noise input halved or doubled (``make model-noise``). The logic
+       In the clean-clone CI run of commit aea74ac the bandwidth is 7.41 to
+       7.85 MHz and the peaking 0.59 to 0.74 dB at every corner and wire
+       scale (``tracking_bandwidth`` and ``jitter_peaking`` met), and it
+       stays within the specification with every noise input halved or
+       doubled (``make model-noise`` on that run's parameters; datasheet,
+       Loop model). The logic
        bench runs the servo on the RTL with the noise halved and doubled
        (7.8 and 7.5 MHz from the model at the RTL's β) and held at its lower
        bound, still locked.
@@ -541,7 +542,10 @@ runs to CI.
        decoders stayed in the DCO: without them a point run took 16% less
        CPU, too little for a change of the blocks' ports.
        With the junctions, the clean-clone CI run of commit 77877ab took
-       42 min 38 s and 3.82 CPU-hours, about 115 minutes on 2 cores.
+       42 min 38 s and 3.82 CPU-hours, about 115 minutes on 2 cores. The
+       clean-clone CI run of commit aea74ac took 86 min 34 s and 7.54
+       CPU-hours on a machine that runs these jobs at about half the speed,
+       about 226 minutes on 2 cores of that speed.
    * - K8
      - The divider's balance is carried by fixed 1.5 fF capacitors on i and
        ib, while the two latches differ by 5% in current.
@@ -598,7 +602,11 @@ that no bench uses.
      - ``servo_settle_us`` of the ``model`` bench under the project row
        ``servo_settle`` (20 µs at every corner and both wire scales);
        ``make model-noise`` records it with every noise input halved and
-       doubled; the logic-bench case ``servo_settle`` runs the RTL from lock;
+       doubled (on the parameters of the clean-clone CI run of commit
+       aea74ac, 6 of 12 such runs stay over 15% past 20 µs, up to 284 µs:
+       design failures, Gain servo wandered with the noise halved or
+       doubled); the row itself is met, at most 9.7 µs in that run; the
+       logic-bench case ``servo_settle`` runs the RTL from lock;
        the loop filter's Icarus bench and the twin tests cover every gear,
        request size and window length.
    * - T2
@@ -624,8 +632,11 @@ that no bench uses.
        reference edge on the transistor divider's edge and reads the start
        frequency (126 to 141 s of CPU a corner in the clean-clone CI run of
        commit 94603ef). The README lists every job's CPU from the benches'
-       own figures. The budget of 3 CPU-hours is not met (pending
-       ``ci_budget``).
+       own figures, generated from the run by ``benches/report/spec_table.py``
+       (``make tables``, tested in ``tests/test_spec_table.py``). The
+       budget of 3 CPU-hours is not met (pending ``ci_budget``): the
+       clean-clone CI run of commit aea74ac took 7.54 CPU-hours on a machine
+       at about half the speed of the one of commit 749eef1 (3.68).
    * - T4
      - The CML tail's headroom was never shown.
      - moderate

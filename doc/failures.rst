@@ -740,6 +740,28 @@ Gain servo arrived long after lock
    the correlation sets the floor: after 20 µs of decisions at four times
    the dither, the target is known to about 7%.
 
+Gain servo wandered with the noise halved or doubled (open)
+   On the block parameters of the clean-clone CI run of commit aea74ac,
+   with every noise input halved or doubled (``make model-noise`` at tt and
+   ss, ``benches/model/noise_scale.py`` at ff, wire scales 1 and 2, seed 1),
+   β stayed within 15% of its end value from 20 µs after ``lock`` on in 6
+   of 12 runs, against 10 of 12 on the parameters of commit 94603ef. With
+   the noise doubled it took 22 to 120 µs in five runs, and at ff, wire
+   scale 2 with the noise halved 284 µs. The bandwidth and peaking, read
+   after the servo has settled, stayed within the specification in every
+   run, and the ``servo_settle`` row, at the blocks' own noise, is met at
+   every corner (9.7 µs at most). Two likely causes follow from the
+   servo's arithmetic; neither was confirmed by a trace of β, and neither is
+   repaired. The settled gear steps β by a 64th of itself at each
+   4,096-decision window (16 µs), but never by less than one unit of 1/256
+   of a code, so at the β of 36 to 41 that the servo holds at ff with the
+   noise halved each step is 2.4 to 2.8% of β, and a bang-bang walk of such
+   steps can cross 15% of the end value in a few windows. With the noise
+   doubled the end value lies 2.0 to 4.1 times the counted β, while the six
+   fast gears can raise β about 4.2 times at most, and only when every
+   window asks for the largest step; what they leave is taken at 1.6% a
+   window by the settled gear. No repair was tried.
+
 Servo's request on the half-cycle path
    The first RTL of the fast gears judged each window on its last edge, and
    the comparisons of the correlation with the target joined the path from
