@@ -460,9 +460,11 @@ runs to CI.
        ``ramp_peak_error`` holds ``model.ramp_peak_error_ps`` at 10 ps; the
        clean-clone CI run of commit aea74ac gave 8.0 to 14.5 ps over the
        corners and wire scales (117 to 137 ps before the repairs), with the
-       lock time at 3.75 to 3.80 µs. Five attempts are in the design
+       lock time at 3.75 to 3.80 µs. Six attempts are in the design
        failures (Drift moves disturbed the lanes while lock was high); the
-       remaining miss is gear 2's own swing with a step right to 2 to 3%.
+       remaining miss at ss is the band step's accuracy (2 to 3% where about
+       1% is needed), which no gear schedule of the move made up for on the
+       logic's twin.
    * - K4
      - The tracking gain is quantised in 25 to 33% steps, and the spread
        count moves β between 3 and 4 with the start phase alone.

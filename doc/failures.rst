@@ -635,6 +635,18 @@ Drift moves disturbed the lanes while lock was high (open)
       gave 9.2 / 11.2 ps at tt, 11.6 / 12.5 ps at ss and 8.5 / 12.8 ps at
       ff. That change was not aimed at the ramp and is not counted as an
       attempt.
+   6. Gear schedules of the move, on the logic's twin alone (a scratch
+      copy; the RTL was not changed), in the model's ramp (seed 1) on the
+      block parameters of the clean-clone CI run of commit aea74ac, which
+      gives 10.0 / 10.3 ps at tt, 13.6 / 14.5 ps at ss and 8.0 / 8.4 ps at
+      ff (wire scale 1 / 2) as committed. A gear of 4 β (α 16 β) for 32
+      cycles after gear 2, before the tracking gear: 9.7 / 10.4, 13.2 /
+      13.3 and 9.1 / 8.3 ps. The move in that gear, widened to gear 2
+      after 6 equal decisions: 9.1 / 9.5, 12.0 / 15.0 and 5.9 / 7.2 ps;
+      widened after 3 or 10: 9.1 / 10.3, 12.2 / 13.8, 10.3 / 8.0 and 8.0 /
+      7.3, 11.9 / 18.6, 5.9 / 8.0 ps; widened to gear 1: 35 to 186 ps.
+      Every schedule leaves ss at 12 to 19 ps, so there the step's error,
+      not the gear, sets the peak, and none was kept.
 
 Lock check at ss failed on the divider's slow edge
    After the band bank's change the ``lock`` bench's start at ss lay above
