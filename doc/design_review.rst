@@ -460,11 +460,11 @@ runs to CI.
        ``ramp_peak_error`` holds ``model.ramp_peak_error_ps`` at 10 ps; the
        clean-clone CI run of commit aea74ac gave 8.0 to 14.5 ps over the
        corners and wire scales (117 to 137 ps before the repairs), with the
-       lock time at 3.75 to 3.80 µs. Six attempts are in the design
-       failures (Drift moves disturbed the lanes while lock was high); the
-       remaining miss at ss is the band step's accuracy (2 to 3% where about
-       1% is needed), which no gear schedule of the move made up for on the
-       logic's twin.
+       lock time at 3.75 to 3.80 µs. Seven attempts are in the design
+       failures (Drift moves disturbed the lanes while lock was high). On
+       the logic's twin a move gear of 4 β with the step extrapolated from
+       the last two moves came within 10 ps but at the first move at ss
+       (10.7 / 12.5 ps); it is not in the RTL.
    * - K4
      - The tracking gain is quantised in 25 to 33% steps, and the spread
        count moves β between 3 and 4 with the start phase alone.

@@ -645,8 +645,28 @@ Drift moves disturbed the lanes while lock was high (open)
       after 6 equal decisions: 9.1 / 9.5, 12.0 / 15.0 and 5.9 / 7.2 ps;
       widened after 3 or 10: 9.1 / 10.3, 12.2 / 13.8, 10.3 / 8.0 and 8.0 /
       7.3, 11.9 / 18.6, 5.9 / 8.0 ps; widened to gear 1: 35 to 186 ps.
-      Every schedule leaves ss at 12 to 19 ps, so there the step's error,
-      not the gear, sets the peak, and none was kept.
+      Every schedule leaves ss at 12 to 19 ps, and none was kept.
+   7. A trace of each move at ss, wire scale 2 (twin, same parameters)
+      showed what sets the peak. The step used at a move is the one
+      learned at the move before, some 20 K earlier, and the step falls
+      by about 3.4 codes a move as the ramp warms, so every move loads 3.6
+      to 6.2 codes too far. With the step extrapolated from the last two
+      learned steps (the change between them, within an eighth of the
+      step, used only after two moves the same way), the load came within
+      0.1 to 3.8 codes, yet the peak stayed at 13 to 16 ps: in gear 2,
+      whose proportional step is 16 times the servo's β (about 6.6 codes
+      at ss, where the servo holds β near twice the counted one), the
+      fine code swings by ±12 codes and the phase by ±10 to 14 ps. Taking
+      gear 2 from the counted β left ss at 13 to 18 ps and made ff, wire
+      scale 2 26 ps. The move in a gear of 4 β, widened to gear 2 only
+      after 8 equal decisions, with the extrapolated step, gave 7.6 /
+      7.3 ps at tt, 10.7 / 12.5 ps at ss and 5.9 / 7.5 ps at ff; at ss every
+      move but the first stays within 4.0 to 9.7 ps, and the first, which
+      uses the step probed before lock at -40 °C with no trend yet, peaks
+      at 10.7 and 12.5 ps with the load 6 and 4 codes off. This is the
+      nearest schedule yet. It needs a fifth gear and a trend register in
+      the RTL, and a first step good to about 2 codes; it was run on the
+      twin only and is not in the product.
 
 Lock check at ss failed on the divider's slow edge
    After the band bank's change the ``lock`` bench's start at ss lay above

@@ -137,7 +137,7 @@ measures every band that the ramp visits. The largest phase error while
 `lock` is high in the -40 to 125 °C ramp is 8.0 to 14.5 ps
 (`model.ramp_peak_error_ps`: 10.0 / 10.3 ps at tt, 13.6 / 14.5 ps at ss and
 8.0 / 8.4 ps at ff, wire scale 1 / 2) against the 10 ps lock window, so
-that row stays pending after six recorded attempts (design failures, Drift
+that row stays pending after seven recorded attempts (design failures, Drift
 moves disturbed the lanes while lock was high). With its step right to 2 to
 3%, a move still peaks at 8 to 14 ps at ss, because gear 2's proportional
 step swings the phase by several ps a cycle.
