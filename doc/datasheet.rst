@@ -348,7 +348,7 @@ one window each, before it settles in gear 6:
 In a fast gear the dither is four times the settled one, which gives the
 window sixteen times the information, and the step follows the size of the
 error e = ρ_T - ρ against the larger of ρ and the target ρ_T: the largest step
-of the gear from |e| ≥ 6/16, the middle one from 3/16 and the smallest from
+of the gear from \|e\| ≥ 6/16, the middle one from 3/16 and the smallest from
 1/16, with none below. Four times the dither raises the correlation about
 2.9 times at the settled gain rather than four, so the fast gears' target is
 46/16 of the register's at their window length. The settled gear asks for

@@ -577,6 +577,7 @@ Drift moves disturbed the lanes while lock was high (open)
    and wire scale 2 the probe itself went from band 79 to 80, across the
    bit-4 carry, and learned 115 codes where the unit steps are 70 to 74, so
    the first drift move started 40 codes off.
+
    4. The probe now avoids a carry while the other side of the fine range
       has room, and a step is learned only from a move between two
       thermometer codes. The band bank's binary plates carry wire load in
@@ -602,6 +603,7 @@ Drift moves disturbed the lanes while lock was high (open)
       the tracking α 4 to 16 times for the move's second half made the
       peak 30 to 68 ps, and a longer gear 2 (64 and 96 cycles against 32)
       gave 27.5 and 16.4 ps.
+
    5. The model bench now measures every band of the ramp's path at every
       temperature in one chained transient, each code adding cells to the
       one before, read 7 ns after the start and 3.5 ns after any cell
