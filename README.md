@@ -231,7 +231,10 @@ of wall and 452.1 minutes of CPU (448.0 user and 4.2 system), 7.54
 CPU-hours, and ended SIGNOFF OPEN with 26 of the 27 specification items
 met, the ramp's phase error on `signoff/pending`, and the four planted
 faults caught (593 s of wall). The tests gave 1089 passed and 5 expected
-failures in 96 s, and the benches took 4501 s of wall.
+failures in 96 s, and the benches took 4501 s of wall. The commits after
+aea74ac change the tables' generator (`benches/report/spec_table.py`) and
+its tests, the lock plot's legend and the documents; `make test` on them
+gave 1092 passed and 5 expected failures, and CI was not run on them again.
 
 This machine (8 cores of an AMD EPYC of family 23, model 1, under KVM) runs
 the same jobs at about half the speed of the one that ran commit 749eef1
