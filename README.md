@@ -198,6 +198,17 @@ holds each figure to the specification's limits, which are copied unchanged in
 OPEN means that everything that failed is on the open list `signoff/pending`,
 which CI prints.
 
+`signoff run signoff/pll.toml --release` was run once, on a clean clone of
+commit 7ea6f2c (the blocks, benches and logic of commit aea74ac), with an
+empty HOME: it ended SIGNOFF FAIL, with 26 of the 27 specification items
+passed and `ramp_peak_error` failed at 14.51 ps (ss, wire scale 2), since a
+pending row does not stand at a release unless it is shown out of reach,
+and the four planted faults caught (490 s of wall). The stretch row
+`reference_spur` was printed at -159.0 dBc at its worst (ss, wire scale 1).
+It took 77 min 23 s of wall and 381.1 minutes of CPU. Every figure equalled
+that of the CI run. The release is therefore not made: the ramp's row and
+the CI budget are open.
+
 | Command | What it does |
 | --- | --- |
 | `make test` | the project's tests (pytest: measurement code, logic twin, lint and synthesis) |
