@@ -205,8 +205,9 @@ passed and `ramp_peak_error` failed at 14.51 ps (ss, wire scale 2), since a
 pending row does not stand at a release unless it is shown out of reach,
 and the four planted faults caught (490 s of wall). The stretch row
 `reference_spur` was printed at -159.0 dBc at its worst (ss, wire scale 1).
-It took 77 min 23 s of wall and 381.1 minutes of CPU. Every figure equalled
-that of the CI run. The release is therefore not made: the ramp's row and
+It took 77 min 23 s of wall and 381.1 minutes of CPU. Every figure line of
+its 32 jobs but the CPU and wall ones equalled that of the CI run (compared
+job by job). The release is therefore not made: the ramp's row and
 the CI budget are open.
 
 | Command | What it does |
