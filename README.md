@@ -334,12 +334,12 @@ and fails unless the verdict is PASS or OPEN.
 | Folder | Contents |
 | --- | --- |
 | `blocks/` | one subcircuit a file: `bias`, `dco`, `c2d`, `cml_div`, `cml_buf`, `tspc_div`, `bbpd`, and the analog top `pll_top` |
-| `benches/` | block benches, the `lock` and `model` benches, the logic and reset benches, the behavioural oscillator and dividers |
+| `benches/` | block benches, the `lock` and `model` benches, the logic and reset benches, the behavioural oscillator and dividers, and the results tables' generator (`benches/report/`) |
 | `rtl/` | the logic: sequencer, frequency counter, loop filter, registers and their top `okapi_pll_logic` |
 | `model/` | the loop model: tuning tables, analog edges, the logic's twin, noise |
 | `tb/` | Icarus and cocotb testbenches and the d_cosim wrapper of the lock run |
 | `signoff/` | `pll.toml`, the locked `pll.limits.toml`, and `pending` |
-| `doc/` | datasheet, design review, design failures, plots |
+| `doc/` | datasheet, design review, design failures, plots, and the tables generated from a signoff run (`spec_table.rst`, `faults_table.rst`, `tables/`) |
 | `tests/` | pytest, with `cases/` (model parameters written by the model bench) and `faults/` |
 
 The tools are those of the machine: ngspice 45 with OSDI and d_cosim, Icarus
