@@ -1111,7 +1111,7 @@ def main():
         return 1
 
     np.savetxt(Path(args.dir) / "cycles.csv",
-               cycle_table(reference, errors, codes, bench.model_errors, getattr(bench, "check_errors", None)),
+               cycle_table(reference, errors, codes, bench.model_errors, bench.check_errors),
                delimiter=",", header=CYCLE_HEADER, comments="")
     bench.params.save(Path(args.dir) / "model_params.json")
     comparison = bench.comparison

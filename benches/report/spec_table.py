@@ -210,6 +210,12 @@ def read_figures(path):
     return Figures(path, lines)
 
 
+def folder_figures(folder):
+    """The figures of a run folder's command.log; none where the job wrote no log."""
+    log = Path(folder) / "command.log"
+    return read_figures(log) if log.is_file() else Figures(log, {})
+
+
 def points(run, bench):
     """{(corner, temp, wire_scale): folder} of a bench's run folders; temp and wire_scale None
     where the folder's name gives none."""
@@ -340,9 +346,7 @@ def table(run, config):
         for key, folder in points(run, bench).items():
             if not wanted(row, key, info):
                 continue
-            log = folder / "command.log"
-            figures = read_figures(log) if log.is_file() else {}
-            value = figures.get(figure)
+            value = folder_figures(folder).get(figure)
             entries.append({"corner": None if info.get("no_corners") else key[0], "temp": key[1],
                             "wire_scale": key[2], "value": value,
                             "margin": None if value is None else margin(row, value)})
@@ -451,10 +455,7 @@ def figures_rst(run, table, name):
     found = points(run, bench)
     if not found:
         raise TableError(f"no run folder of bench {bench} in {run}")
-    logs = {}
-    for key, folder in found.items():
-        log = folder / "command.log"
-        logs[key] = read_figures(log) if log.is_file() else {}
+    logs = {key: folder_figures(folder) for key, folder in found.items()}
     columns = sorted({(corner, temp) for corner, temp, _ in found},
                      key=lambda column: (CORNERS.index(column[0]), column[1] if column[1] is not None else 0))
     wires = sorted({wire for _, _, wire in found}, key=lambda wire: -1 if wire is None else wire)
