@@ -219,6 +219,60 @@ def test_flattened_missing_file(tmp_path):
         phases.flattened(top)
 
 
+TOP = """.subckt top vdd vss a y0 y1 y2
+Xfirst vdd vss a y0 one
+Xsecond vdd vss y0
++ y1 one $ the second stage
+Xthird vdd vss y1 y2 one
+.ends top
+"""
+
+
+def test_per_instance_draws():
+    cells, top = phases.per_instance(NETLIST, TOP)
+    names = [line.split()[1] for line in cells.splitlines() if line.startswith(".subckt")]
+    assert names == ["one_xfirst", "one_xsecond", "one_xthird"]
+    assert top.splitlines()[1] == "Xfirst vdd vss a y0 one_xfirst"
+    assert top.splitlines()[3] == "+ y1 one_xsecond $ the second stage"
+    assert top.splitlines()[4] == "Xthird vdd vss y1 y2 one_xthird"
+    assert cells.splitlines()[-1] == "Ntop y a 0 0 nmos_lvt l=20n nfin=1"
+
+    # each copy draws its own offsets, where one shared definition gave every instance the same
+    text, count = phases.with_mismatch(cells, 3)
+    assert count == 6
+    offsets = [line.split("delvtrand=")[1].split()[0] for line in text.splitlines() if line.startswith("Nn ")]
+    assert len(offsets) == 3 and len(set(offsets)) == 3
+    assert phases.with_mismatch(NETLIST, 3)[1] == 2
+
+
+def test_per_instance_keeps_a_single_instance():
+    top = "Xonly vdd vss a y one\n"
+    assert phases.per_instance(NETLIST, top) == (NETLIST, top)
+
+
+def test_per_instance_on_the_lanes():
+    blocks = ("bias", "dco", "c2d", "cml_div", "cml_buf", "tspc_div", "bbpd")
+    netlist = "".join((ROOT / "blocks" / f"{cell}.sp").read_text() for cell in blocks)
+    cells, top = phases.per_instance(netlist, (ROOT / "blocks" / "pll_top.sp").read_text())
+    lanes = [line.split()[-1] for line in top.splitlines() if line.startswith("Xlane")]
+    assert lanes == [f"cml_buf_xlane{lane}" for lane in range(4)]
+    buffer = phases.with_mismatch((ROOT / "blocks" / "cml_buf.sp").read_text(), 1)[1]
+    assert phases.with_mismatch(cells, 1)[1] == phases.with_mismatch(netlist, 1)[1] + 3 * buffer
+    assert ".subckt cml_buf " not in cells and "Xdiv " in top and top.count(" cml_div\n") == 1
+
+
+@pytest.mark.parametrize("cells, top", [
+    (NETLIST, TOP.replace("y2 one", "y2 two")),
+    (NETLIST, TOP.replace("y2 one", "y2 one w=2")),
+    (NETLIST.replace("Rl y vss 1k", "Xinner y vss other"), TOP),
+    (NETLIST.replace(".ends one\n", ""), TOP),
+    (NETLIST.replace(".subckt one vdd vss a y\n", ""), TOP),
+])
+def test_per_instance_rejects(cells, top):
+    with pytest.raises(phases.BenchError):
+        phases.per_instance(cells, top)
+
+
 BIAS_LOG = """Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
 en = 6.9999986272e-01
 n.xbias.nn1a#di = 8.9698245671e-02
@@ -368,9 +422,10 @@ def test_dco_code_sizes_the_first_run_below_the_law(monkeypatch):
 def fake_bench(tmp_path, monkeypatch, nominal_waves):
     """The bench on two seeds with the ngspice runs replaced: every seed's lanes run 1 ps late on
     lane 2, and the run with no mismatch gives nominal_waves."""
-    header, netlist = tmp_path / "hdr.sp", tmp_path / "cells.sp"
+    header, netlist, top = tmp_path / "hdr.sp", tmp_path / "cells.sp", tmp_path / "top.sp"
     header.write_text("* corner\n")
     netlist.write_text(NETLIST)
+    top.write_text(TOP)
     monkeypatch.setattr(phases.kitcells, "extract", lambda cells: "* kit\n")
 
     def run_seed(folder):
@@ -379,7 +434,7 @@ def fake_bench(tmp_path, monkeypatch, nominal_waves):
         return data, 0.35, 2.0
 
     monkeypatch.setattr(phases, "run_seed", run_seed)
-    return phases.bench(header, netlist, tmp_path / "run", 1, band=40, fine=200, seeds=[1, 2])
+    return phases.bench(header, netlist, tmp_path / "run", 1, band=40, fine=200, seeds=[1, 2], top=top)
 
 
 @pytest.mark.parametrize("late", [0.4e-12, -0.7e-12])
@@ -391,6 +446,8 @@ def test_systematic_spacing_from_the_run_without_mismatch(tmp_path, monkeypatch,
     assert not stopped
     assert "delvtrand" not in (tmp_path / "run" / "nominal" / "cells.sp").read_text()
     assert "delvtrand" in (tmp_path / "run" / "seed02" / "cells.sp").read_text()
+    assert "one_xthird" in (tmp_path / "run" / "seed02" / "top.sp").read_text()
+    assert figures["devices"] == 6
 
 
 def test_systematic_spacing_fails_on_a_stopped_run(tmp_path, monkeypatch):

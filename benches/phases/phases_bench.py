@@ -4,8 +4,9 @@ and the spacing of one more run with no mismatch.
 
 The deck is pll_top on transistors with the loop open: bias, dco at the code nearest 6.0 GHz,
 c2d, cml_div at trim 8, the four cml_buf lanes with their loads, and tspc_div with bbpd
-behind it on a 250 MHz reference. Every device of the cells carries a threshold offset
-delvtrand drawn from a fixed seed.
+behind it on a 250 MHz reference. Every device of every instance carries its own threshold
+offset delvtrand drawn from a fixed seed, so a cell that the top instances more than once (the
+four cml_buf lanes) runs as one copy an instance.
 
 Spacing is taken against a quarter of the measured lane period, not against 83.33 ps. The
 DCO runs open loop at a code found on the oscillator deck alone, which puts the whole deck a
@@ -38,6 +39,7 @@ import kitcells  # noqa: E402
 import rawfile  # noqa: E402
 import spice_run  # noqa: E402
 
+TOP = ROOT / "blocks" / "pll_top.sp"
 SEEDS = range(1, 17)
 TARGET_HZ = 6.0e9
 LANE_PERIOD = 2 / TARGET_HZ
@@ -161,6 +163,79 @@ def with_mismatch(text, seed):
     if not count:
         raise BenchError("the netlist holds no N device inside a subcircuit")
     return "\n".join(out) + "\n", count
+
+
+def logical_lines(text):
+    """Lists of the physical line indices of each line with its + continuations."""
+    groups = []
+    for index, line in enumerate(text.splitlines()):
+        if line.lstrip().startswith("+") and groups:
+            groups[-1].append(index)
+        else:
+            groups.append([index])
+    return groups
+
+
+def per_instance(cells, top):
+    """The cells and the top with one copy of a cell for each instance of it in the top, named
+    cell_instance, so that every instance draws its own offsets. A cell instanced once keeps its
+    name. A cell that instances another cell, or an instance of a cell not in cells, raises."""
+    cell_lines = cells.splitlines()
+    definitions = {}
+    current = None
+    for index, line in enumerate(cell_lines):
+        words = line.split()
+        word = words[0].lower() if words else ""
+        if word == ".subckt":
+            if current is not None or len(words) < 2:
+                raise BenchError(f"garbled subcircuit line: {line.strip()}")
+            current, start = words[1].lower(), index
+        elif word == ".ends":
+            if current is None:
+                raise BenchError(f".ends outside a subcircuit: {line.strip()}")
+            definitions[current] = (start, index)
+            current = None
+        elif current is not None and word.startswith("x"):
+            raise BenchError(f"cell {current} instances a subcircuit, whose copies would share their draw")
+    if current is not None:
+        raise BenchError(f"cell {current} has no .ends")
+
+    top_lines = top.splitlines()
+    instances = []
+    for group in logical_lines(top):
+        words = " ".join(top_lines[index].lstrip("+") for index in group).split("$")[0].split()
+        if words and words[0].lower().startswith("x"):
+            cell = words[-1].lower()
+            if "=" in cell:
+                raise BenchError(f"{words[0]} passes parameters to its cell")
+            if cell not in definitions:
+                raise BenchError(f"{words[0]} instances {words[-1]}, which the cells do not define")
+            instances.append((group[-1], words[0].lower(), cell))
+    repeated = {cell for _, _, cell in instances if sum(other == cell for _, _, other in instances) > 1}
+
+    for index, instance, cell in instances:
+        if cell in repeated:
+            code, mark, comment = top_lines[index].partition("$")
+            head, _, _ = code.rstrip().rpartition(" ")
+            top_lines[index] = f"{head} {cell}_{instance}" + (f" {mark}{comment}" if mark else "")
+    out = []
+    copies = {}
+    for cell in repeated:
+        start, end = definitions[cell]
+        copies[start] = (end, [(f"{cell}_{instance}", cell_lines[start + 1:end])
+                               for _, instance, name in instances if name == cell])
+    index = 0
+    while index < len(cell_lines):
+        if index in copies:
+            end, bodies = copies[index]
+            ports = cell_lines[index].split()[2:]
+            for name, body in bodies:
+                out += [" ".join([".subckt", name, *ports]), *body, f".ends {name}"]
+            index = end + 1
+        else:
+            out.append(cell_lines[index])
+            index += 1
+    return "\n".join(out) + "\n", "\n".join(top_lines) + "\n"
 
 
 # measurement
@@ -379,14 +454,14 @@ def stop_time():
     return SETTLE + (MIN_CYCLES + 1) * LANE_PERIOD * (1 + PERIOD_TOLERANCE)
 
 
-def write_seed(folder, header, netlist_text, kit_text, band, fine, seed):
+def write_seed(folder, header, netlist_text, top_text, kit_text, band, fine, seed):
     """One seed's run folder; seed None writes the cells as they are, with no mismatch."""
     folder.mkdir(parents=True, exist_ok=True)
     cells, count = (netlist_text, 0) if seed is None else with_mismatch(netlist_text, seed)
     (folder / "hdr.sp").write_text(f".include {Path(header).resolve()}\n")
     (folder / "cells.sp").write_text(cells)
     (folder / "kit.sp").write_text(kit_text)
-    (folder / "top.sp").write_text(f".include {ROOT / 'blocks' / 'pll_top.sp'}\n")
+    (folder / "top.sp").write_text(top_text)
     codes = code_drivers("band", band, 7) + code_drivers("fine", fine, 9) + code_drivers("trim", TRIM_CODE, 4)
     (folder / "codes.sp").write_text("\n".join(codes) + "\n")
     for deck in ("bias_op.sp", "phases_tb.sp"):
@@ -562,13 +637,13 @@ def dco_code(header, netlist, folder, workers):
     return band, fine, estimate, cpu, len(points) + 2
 
 
-def bench(header, netlist, folder, workers, band=None, fine=None, seeds=SEEDS):
+def bench(header, netlist, folder, workers, band=None, fine=None, seeds=SEEDS, top=TOP):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    for path in (header, netlist):
+    for path in (header, netlist, top):
         if not path or not Path(path).is_file():
             raise BenchError(f"no file {path}")
-    netlist_text = flattened(netlist)
+    netlist_text, top_text = per_instance(flattened(netlist), Path(top).read_text())
     with_mismatch(netlist_text, min(seeds))
     search_cpu = 0.0
     search_runs = 0
@@ -578,8 +653,9 @@ def bench(header, netlist, folder, workers, band=None, fine=None, seeds=SEEDS):
 
     kit_text = kitcells.extract(KIT_CELLS)
     folders = {seed: folder / f"seed{seed:02d}" for seed in seeds}
-    devices = [write_seed(path, header, netlist_text, kit_text, band, fine, seed) for seed, path in folders.items()]
-    write_seed(folder / "nominal", header, netlist_text, kit_text, band, fine, None)
+    devices = [write_seed(path, header, netlist_text, top_text, kit_text, band, fine, seed)
+               for seed, path in folders.items()]
+    write_seed(folder / "nominal", header, netlist_text, top_text, kit_text, band, fine, None)
     runs = [lambda path=path: measure_seed(path) for path in [folder / "nominal", *folders.values()]]
     nominal, *results = spice_run.side_by_side(runs, workers)
     by_seed = dict(zip(folders, results))
