@@ -1,4 +1,3 @@
-import re
 import sys
 from pathlib import Path
 
@@ -209,8 +208,8 @@ def test_lane_tails_of_the_deck():
     deck = (ROOT / "benches" / "cml_div" / headroom.DECK).read_text()
     groups = headroom.lane_tails(text, deck)
     assert [instance for instance, *_ in groups] == ["xbuf0", "xbuf1", "xbuf2", "xbuf3"]
-    instance, devices, vector = groups[2]
-    assert devices == [("ntail", "tail", "tail", "vbn", "vss")]
+    instance, rows, vector = groups[2]
+    assert rows == [("ntail", "tail", "tail", "vbn", "vss")]
     assert vector("tail") == "v(xbuf2.tail)"
     assert vector("vbn") == "v(vbn)" and vector("vss") is None
     vectors = headroom.probes(groups)
@@ -220,16 +219,51 @@ def test_lane_tails_of_the_deck():
     assert headroom.device_label("xdiv", "nat") == "nat"
 
 
-def test_lane_tails_refuse_a_garbled_buffer_or_deck():
+BUFFER = """.subckt cml_buf vdd vss vbn inp inn outp outn
+Rp vdd outn 1k
+Rn vdd outp 1k
+Nip outn inp tail vss nmos_rvt l=20n nfin=48
+Nin outp inn tail vss nmos_rvt l=20n nfin=48
+{tail}
+Cw1 tail vss 0.15f
+.ends cml_buf
+"""
+# a three-high stack written out of order, top in the middle
+STACK = ("Ntailc tail_2 vbn vss vss nmos_slvt l=20n nfin=72\n"
+         "Ntail tail vbn tail_1 vss nmos_slvt l=20n nfin=72 $ top\n"
+         "Ntailb tail_1 vbn tail_2 vss nmos_slvt l=20n nfin=72")
+SINGLE = "Ntail tail vbn vss vss nmos_slvt l=20n nfin=24"
+
+
+def test_tail_stack_in_any_order():
+    assert headroom.tail_chain([("ntailc", "tail_2", "vbn", "vss"), ("ntail", "tail", "vbn", "tail_1"),
+                                ("ntailb", "tail_1", "vbn", "tail_2")]) == \
+        [("ntailc", "tail_2", "vbn", "vss"), ("ntailb", "tail_1", "vbn", "tail_2"), ("ntail", "tail", "vbn", "tail_1")]
+    deck = "Xbuf0 vdd 0 vbn ip in l0p l0n cml_buf"
+    (_, rows, _), = headroom.lane_tails(BUFFER.format(tail=STACK), deck)
+    assert rows == [("ntail", "tail", "tail", "vbn", "vss", "ntailc"), ("ntail", "top", "tail", "vbn", "tail_1")]
+    (_, rows, _), = headroom.lane_tails(BUFFER.format(tail=SINGLE), deck)
+    assert rows == [("ntail", "tail", "tail", "vbn", "vss")]
+
+
+@pytest.mark.parametrize("tail, problem", [
+    (SINGLE + "\nNextra tail vbn vss vss nmos_slvt l=20n nfin=24", "2 devices on vbn with the source on vss"),
+    (STACK + "\nNextra tail vbn tail_1 vss nmos_slvt l=20n nfin=72", "2 devices on vbn with the source on tail_1"),
+    (STACK.replace("tail_1 vbn tail_2", "tail_1 vbn tail_9"), "0 devices on vbn with the source on tail_2"),
+    (STACK.replace("Ntail tail vbn tail_1", "Ntail tail_1 vbn tail"), "0 devices on vbn with the source on tail_1"),
+    (STACK.replace("Ntailc tail_2 vbn vss", "Ntailc vss vbn tail_2"), "0 devices on vbn with the source on vss"),
+    (SINGLE.replace("tail vbn vss", "vss vbn vss"), "drain on vss"),
+    (SINGLE.replace("tail vbn vss", "tail vb vss"), "no device on vbn"),
+    ("Ntail tail vbn", "garbled"),
+])
+def test_lane_tails_refuse_a_tail_that_is_not_one_stack(tail, problem):
+    with pytest.raises(headroom.BenchError, match=problem):
+        headroom.lane_tails(BUFFER.format(tail=tail), "Xbuf0 vdd 0 vbn ip in l0p l0n cml_buf")
+
+
+def test_lane_tails_refuse_a_garbled_deck():
     text = (ROOT / "blocks" / "cml_buf.sp").read_text()
     deck = (ROOT / "benches" / "cml_div" / headroom.DECK).read_text()
-    with pytest.raises(headroom.BenchError, match="not one tail"):
-        headroom.lane_tails(text.replace("tail vbn vss vss", "tail vb vss vss"), deck)
-    with pytest.raises(headroom.BenchError, match="not one tail"):
-        headroom.lane_tails(text.replace("Ntail tail vbn vss vss", "Ntail tail vbn vss vss nmos_slvt\n"
-                                         "Nextra tail vbn vss vss"), deck)
-    with pytest.raises(headroom.BenchError, match="garbled"):
-        headroom.lane_tails(re.sub(r"(?m)^Ntail .*$", "Ntail tail vbn", text), deck)
     with pytest.raises(headroom.BenchError, match="no cml_buf lane"):
         headroom.lane_tails(text, deck.replace(" cml_buf\n", " cml_div_buf\n"))
     with pytest.raises(headroom.BenchError, match="nets for"):
@@ -238,31 +272,38 @@ def test_lane_tails_refuse_a_garbled_buffer_or_deck():
         headroom.lane_tails(text.replace("cml_buf", "cml_amp"), deck)
 
 
-def lane_waves(vds_mv):
-    """Waves of a dividing i and one lane tail a lane, whose vds dips 50 mV below its mean over a
-    flat 100 mV vdsat, so each lane's margin is its mean vds less 150 mV."""
+def lane_waves(vds_mv, stack=True):
+    """Waves of a dividing i and one lane tail a lane. The tail node dips 50 mV below its mean.
+    A stack's middle node sits at a flat 100 mV, its bottom device reads 120 mV of vdssat and
+    250 mV of vth and its top device 60 mV and 270 mV, so the stack's margin is the mean less
+    170 mV and the top's the mean less 210 mV. A single device reads 100 mV and 250 mV, so its
+    margin is the mean less 150 mV."""
     time = np.linspace(0, 6 * PERIOD, 6001)
     phase = 2 * np.pi * time / PERIOD
     waves = {"time": time, "v(ip)": 0.5 + 0.15 * np.sin(phase - 0.3), "v(in)": 0.5 - 0.15 * np.sin(phase - 0.3),
              "v(vbn)": 0.36 + 0 * time}
+    outputs = {"ntailc": (0.12, 0.25), "ntail": (0.06, 0.27)} if stack else {"ntail": (0.1, 0.25)}
     for lane, mean in enumerate(vds_mv):
         waves[f"v(xbuf{lane}.tail)"] = mean * 1e-3 + 0.05 * np.cos(phase)
-        waves[f"v(@n.xbuf{lane}.ntail[vdssat])"] = 0.1 + 0 * time
-        waves[f"v(@n.xbuf{lane}.ntail[vth])"] = 0.25 + 0 * time
-        waves[f"i(@n.xbuf{lane}.ntail[ids])"] = 3e-4 + 0 * time
+        if stack:
+            waves[f"v(xbuf{lane}.tail_1)"] = 0.1 + 0 * time
+        for device, (vdsat, vth) in outputs.items():
+            waves[f"v(@n.xbuf{lane}.{device}[vdssat])"] = vdsat + 0 * time
+            waves[f"v(@n.xbuf{lane}.{device}[vth])"] = vth + 0 * time
+            waves[f"i(@n.xbuf{lane}.{device}[ids])"] = 3e-4 + 0 * time
     return waves
 
 
-def lane_groups(count):
-    text = (ROOT / "blocks" / "cml_buf.sp").read_text()
+def lane_groups(count, stack=True):
+    text = BUFFER.format(tail=STACK if stack else SINGLE)
     deck = "\n".join(f"Xbuf{lane} vdd 0 vbn ip in l{lane}p l{lane}n cml_buf" for lane in range(count))
     return headroom.lane_tails(text, deck)
 
 
 def test_lane_tail_margin_known_answer():
     # 220 mV mean less the 50 mV dip over 100 mV vdsat leaves 70 mV, vgs - vth 110 mV
-    figures = headroom.point_figures(lane_waves([220]), lane_groups(1))
-    row = figures["rows"][0]
+    figures = headroom.point_figures(lane_waves([220], stack=False), lane_groups(1, stack=False))
+    row, = figures["rows"]
     assert row["device"] == "xbuf0.ntail" and row["role"] == "tail"
     assert row["margin_mv"] == pytest.approx(70, abs=0.01)
     assert row["vds_mv"] == pytest.approx(170, abs=0.01)
@@ -270,19 +311,39 @@ def test_lane_tail_margin_known_answer():
     assert figures["vbn_mv"] == pytest.approx(360, abs=0.01)
 
 
+def test_stacked_lane_tail_margin_known_answer():
+    # the stack: 170 mV from the tail node to vss over the bottom's 120 mV leaves 50 mV, vgs - vth
+    # 110 mV; the top: 70 mV over its own 60 mV leaves 10 mV, vgs - vth 360 - 100 - 270 = -10 mV
+    figures = headroom.point_figures(lane_waves([220]), lane_groups(1))
+    stack, top = figures["rows"]
+    assert stack["device"] == top["device"] == "xbuf0.ntail"
+    assert (stack["role"], top["role"]) == ("tail", "top")
+    assert stack["margin_mv"] == pytest.approx(50, abs=0.01)
+    assert stack["vds_mv"] == pytest.approx(170, abs=0.01) and stack["vdsat_mv"] == pytest.approx(120, abs=0.01)
+    assert stack["vov_mv"] == pytest.approx(110, abs=0.01)
+    assert top["margin_mv"] == pytest.approx(10, abs=0.01)
+    assert top["vds_mv"] == pytest.approx(70, abs=0.01) and top["vdsat_mv"] == pytest.approx(60, abs=0.01)
+    assert top["vov_mv"] == pytest.approx(-10, abs=0.01)
+
+
 def test_lane_tail_worst_in_both_orders():
     for order in ([230, 190], [190, 230]):
         figures = headroom.point_figures(lane_waves(order), lane_groups(2))
-        low = figures["worst"]
-        assert low["device"] == f"xbuf{order.index(190)}.ntail"
-        assert low["margin_mv"] == pytest.approx(40, abs=0.01)
+        low = headroom.worst([row for row in figures["rows"] if row["role"] == "tail"])
+        assert low["device"] == f"xbuf{order.index(190)}.ntail" and low["role"] == "tail"
+        assert low["margin_mv"] == pytest.approx(20, abs=0.01)
+        assert figures["worst"]["role"] == "top" and figures["worst"]["margin_mv"] == pytest.approx(-20, abs=0.01)
 
 
 def test_lane_tail_missing_wave_fails():
     waves = lane_waves([220, 220])
-    del waves["v(@n.xbuf1.ntail[vdssat])"]
+    del waves["v(@n.xbuf1.ntailc[vdssat])"]
     with pytest.raises(headroom.BenchError, match="xbuf1.ntail: waves lack"):
         headroom.point_figures(waves, lane_groups(2))
+    waves = lane_waves([220])
+    del waves["v(xbuf0.tail_1)"]
+    with pytest.raises(headroom.BenchError, match="lack v\\(xbuf0.tail_1\\)"):
+        headroom.point_figures(waves, lane_groups(1))
     waves = lane_waves([220])
     del waves["v(xbuf0.tail)"]
     with pytest.raises(headroom.BenchError, match="lack v\\(xbuf0.tail\\)"):
@@ -295,13 +356,14 @@ def test_tail_summary_splits_divider_and_lanes_in_both_orders():
                 "vdsat_mv": 150.0 - margin}
     divider = {"point": "ss", "rows": [tail("nat", -44.0), tail("nbt", -49.0),
                                        {**tail("nac2", -190.0), "role": "clock"}]}
-    lanes = {"point": "ss_fast_rc", "rows": [tail("xbuf0.ntail", 12.0), tail("xbuf3.ntail", -5.0)]}
+    lanes = {"point": "ss_fast_rc", "rows": [tail("xbuf0.ntail", 12.0), tail("xbuf3.ntail", -5.0),
+                                             {**tail("xbuf0.ntail", -60.0), "role": "top"}]}
     for results in ([divider, lanes], [lanes, divider]):
         summary = headroom.tail_summary(results)
         assert summary["worst_tail"][0]["device"] == "nbt"
         assert summary["worst_divider_tail"][0]["margin_mv"] == -49.0
         low, text = summary["worst_lane_tail"]
-        assert low["device"] == "xbuf3.ntail" and low["point"] == "ss_fast_rc"
+        assert low["device"] == "xbuf3.ntail" and low["point"] == "ss_fast_rc" and low["role"] == "tail"
         assert "-5.0 mV" in text
     with pytest.raises(headroom.BenchError):
         headroom.tail_summary([divider])

@@ -107,10 +107,14 @@ def node_vectors(subckt_line, instance_line, instance):
 
 
 def lane_tails(text, deck):
-    """The vbn tail of cml_buf in each lane instance of the deck, as [(instance, [device], vector)]
-    in the form of divider_devices."""
+    """The vbn tail of cml_buf in each lane instance of the deck, as [(instance, rows, vector)].
+    A tail of one device is one row in the form of divider_devices. A stack of devices on vbn in
+    series from the tail node to vss gives two rows, both named by the top device: the stack as a
+    whole ("tail"), from the tail node to vss and read through the outputs of its bottom device,
+    and its top device alone ("top"). A row that is read through another device carries that
+    device's name as a sixth item."""
     lines = subcircuit(text, "cml_buf")
-    tails = []
+    devices = []
     for line in lines[1:]:
         words = line.split("$")[0].split()
         if not words or not words[0].upper().startswith("N"):
@@ -118,9 +122,16 @@ def lane_tails(text, deck):
         if len(words) < 5:
             raise BenchError(f"garbled device line: {line}")
         if words[2] == "vbn":
-            tails.append((words[0].lower(), "tail", words[1], words[2], words[3]))
-    if len(tails) != 1:
-        raise BenchError(f"cml_buf holds {len(tails)} devices on vbn, not one tail")
+            devices.append((words[0].lower(), words[1], words[2], words[3]))
+    chain = tail_chain(devices)
+    top, bottom = chain[-1], chain[0]
+    if len(chain) == 1:
+        rows = [(top[0], "tail", *top[1:])]
+    else:
+        # the bottom device has the stack's gate-source voltage. In DC sweeps of the tail node the
+        # stack's current bends where the node reaches that device's vdssat, as a single device's
+        # does at its own, while the top device at its small overdrive reads 40 to 60 mV less margin
+        rows = [(top[0], "tail", top[1], top[2], "vss", bottom[0]), (top[0], "top", *top[1:])]
     lanes = [line for line in deck.splitlines()
              if line[:1].upper() == "X" and line.split()[-1].lower() == "cml_buf"]
     if not lanes:
@@ -128,8 +139,27 @@ def lane_tails(text, deck):
     groups = []
     for line in lanes:
         instance = line.split()[0].lower()
-        groups.append((instance, tails, node_vectors(lines[0], line, instance)))
+        groups.append((instance, rows, node_vectors(lines[0], line, instance)))
     return groups
+
+
+def tail_chain(devices):
+    """Devices (name, drain, gate, source) in series from vss, bottom first, each on the drain of
+    the one below; all of them, or an error."""
+    if not devices:
+        raise BenchError("cml_buf holds no device on vbn, no tail")
+    remaining, chain, node = list(devices), [], "vss"
+    while remaining:
+        below = [device for device in remaining if device[3] == node]
+        if len(below) != 1:
+            raise BenchError(f"cml_buf holds {len(below)} devices on vbn with the source on {node}, "
+                             f"not one tail stack")
+        chain.append(below[0])
+        remaining.remove(below[0])
+        node = below[0][1]
+        if node == "vss":
+            raise BenchError(f"tail device {below[0][0]} has its drain on vss")
+    return chain
 
 
 def device_label(instance, name):
@@ -140,9 +170,10 @@ def probes(groups):
     """Node and device vectors of [(instance, devices, vector)]."""
     nodes, device_vectors = set(), []
     for instance, devices, vector in groups:
-        for name, _, drain, gate, source in devices:
+        for name, _, drain, gate, source, *through in devices:
             nodes.update(v for v in (vector(drain), vector(gate), vector(source)) if v)
-            device_vectors += [f"@n.{instance}.{name}[{output}]" for output in ("vdssat", "vth", "ids")]
+            outputs = through[0] if through else name
+            device_vectors += [f"@n.{instance}.{outputs}[{output}]" for output in ("vdssat", "vth", "ids")]
     return sorted(nodes | {"v(ip)", "v(in)", "v(ckp)", "v(ckn)", "v(vbn)"}) + device_vectors
 
 
@@ -340,13 +371,14 @@ def point_figures(waves, groups):
         def level(node):
             return wave(vector(node)) if vector(node) else np.zeros_like(time)
 
-        for name, role, drain, gate, source in devices:
+        for name, role, drain, gate, source, *through in devices:
             label = device_label(instance, name)
+            outputs = through[0] if through else name
             try:
                 device = {"vds": level(drain) - level(source),
-                          "vdsat": wave(raw_name(f"@n.{instance}.{name}[vdssat]")),
-                          "vov": level(gate) - level(source) - wave(raw_name(f"@n.{instance}.{name}[vth]")),
-                          "ids": wave(raw_name(f"@n.{instance}.{name}[ids]"))}
+                          "vdsat": wave(raw_name(f"@n.{instance}.{outputs}[vdssat]")),
+                          "vov": level(gate) - level(source) - wave(raw_name(f"@n.{instance}.{outputs}[vth]")),
+                          "ids": wave(raw_name(f"@n.{instance}.{outputs}[ids]"))}
                 figures = device_margin(time, device, cycles)
             except BenchError as error:
                 raise BenchError(f"{label}: {error}") from None
