@@ -209,12 +209,13 @@ def test_lane_tails_of_the_deck():
     groups = headroom.lane_tails(text, deck)
     assert [instance for instance, *_ in groups] == ["xbuf0", "xbuf1", "xbuf2", "xbuf3"]
     instance, rows, vector = groups[2]
-    assert rows == [("ntail", "tail", "tail", "vbn", "vss")]
-    assert vector("tail") == "v(xbuf2.tail)"
+    assert rows == [("ntail", "tail", "tail", "vbn", "vss", "ntaild"), ("ntail", "top", "tail", "vbn", "tail_1")]
+    assert vector("tail") == "v(xbuf2.tail)" and vector("tail_1") == "v(xbuf2.tail_1)"
     assert vector("vbn") == "v(vbn)" and vector("vss") is None
     vectors = headroom.probes(groups)
-    assert "v(xbuf3.tail)" in vectors
-    assert "@n.xbuf1.ntail[vdssat]" in vectors and "@n.xbuf0.ntail[ids]" in vectors
+    assert "v(xbuf3.tail)" in vectors and "v(xbuf3.tail_1)" in vectors
+    assert "@n.xbuf1.ntaild[vdssat]" in vectors and "@n.xbuf1.ntail[vdssat]" in vectors
+    assert "@n.xbuf0.ntaild[ids]" in vectors and "@n.xbuf0.ntailc[ids]" not in vectors
     assert headroom.device_label("xbuf2", "ntail") == "xbuf2.ntail"
     assert headroom.device_label("xdiv", "nat") == "nat"
 
