@@ -7,18 +7,17 @@
 .func jperim(n) {2*(n*fin_pitch+diff_len)}
 
 * loads
-Rp vdd outn {1k*res_scale} $ 300 mV swing at 300 uA, about 12 ps into the lane load
+Rp vdd outn {1k*res_scale} $ 0.29 V swing at tt, about 12 ps into the lane load
 Rn vdd outp {1k*res_scale}
 
 * input pair
-Nip outn inp tail vss nmos_rvt l=20n nfin=48 asej={jarea(48)} adej={jarea(48)} psej={jperim(48)} pdej={jperim(48)} $ rvt and wide, so the off side stays off when hot and the tail keeps 0.22 V at ss
+Nip outn inp tail vss nmos_rvt l=20n nfin=48 asej={jarea(48)} adej={jarea(48)} psej={jperim(48)} pdej={jperim(48)} $ rvt and wide, so the off side stays off when hot and the tail node keeps 0.21 V at ss
 Nin outp inn tail vss nmos_rvt l=20n nfin=48 asej={jarea(48)} adej={jarea(48)} psej={jperim(48)} pdej={jperim(48)}
 
 * tail
-* the single 24-fin device had 6 mV of threshold sigma, 5.6% of its current at ff and -40 C,
-* which the swing of its lane took in full. The four-high stack has 15 times the gate area and
-* holds a lane to 1.9%. Its current rises more with temperature than the single device's.
-Ntail tail vbn tail_1 vss nmos_slvt l=20n nfin=88 asej={jarea(88)} adej={jarea(88)} psej={jperim(88)} pdej={jperim(88)} $ 88 fins give 282 uA at tt, 1% under the single device, so that the output at ff_hot_low and ss_fast_rc still moves under 5% with the input swing
+* each lane's swing is its tail current, so the tail is a four-high stack on 15 times the gate
+* area of a single 24-fin device: 1.9% of current a sigma of threshold mismatch against 5.7%
+Ntail tail vbn tail_1 vss nmos_slvt l=20n nfin=88 asej={jarea(88)} adej={jarea(88)} psej={jperim(88)} pdej={jperim(88)} $ 282 uA at tt, one fin under a match to the single device, so that the output follows the input swing by under 5% at ff_hot_low
 Ntailb tail_1 vbn tail_2 vss nmos_slvt l=20n nfin=88 asej={jarea(88)} adej={jarea(88)} psej={jperim(88)} pdej={jperim(88)}
 Ntailc tail_2 vbn tail_3 vss nmos_slvt l=20n nfin=88 asej={jarea(88)} adej={jarea(88)} psej={jperim(88)} pdej={jperim(88)}
 Ntaild tail_3 vbn vss vss nmos_slvt l=20n nfin=88 asej={jarea(88)} adej={jarea(88)} psej={jperim(88)} pdej={jperim(88)}

@@ -651,3 +651,9 @@ that no bench uses.
        and at ss with the fast passives (datasheet, Divider headroom); a
        resize of the bias family by 2 and 3 did not clear them and was not
        taken (design failures).
+   * - T5
+     - Each lane's 24-fin tail (6 mV σ) spread the lane swings 26% at ff,
+       unseen because the four lanes shared one draw.
+     - serious
+     - Four-high 88-fin tail stack, and a draw for every instance.
+     - ``swing_match`` of the ``phases`` bench.

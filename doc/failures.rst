@@ -301,39 +301,27 @@ Lane buffer bench refused a solved operating point
 
 Lane swings spread by the tail's threshold offset
    Each lane's swing is its tail current times its load, and the single
-   24-fin ``Ntail`` had 6 mV σ of threshold. A DC Monte Carlo by hand of the
-   bias block and four lane buffers, each buffer with its own draw and its
-   inputs held switched, gave 4.2% σ of tail current at tt, 2.6% at ss, 5.6%
-   at ff and 5.7% at ss, -40 °C and 0.665 V over 200 fixed seeds. The spread
-   of the four lanes over seeds 1 to 16 reached 18.7, 11.1, 26.0 and 26.8%.
-   The ``phases`` bench does not see this, because it draws one offset for
-   each device line of the netlist, so its four lanes share one draw.
+   24-fin ``Ntail`` had 6 mV σ of threshold. The ``phases`` bench wrote one
+   offset into each subcircuit definition, so the four lanes shared one draw
+   and it gave a swing spread of at most 0.77%. With a copy of ``cml_buf``
+   for each lane the spread reached 26.0 / 26.1% at ff (wire scale 1 / 2,
+   worst of 16 seeds, ``signoff sim`` of the bench, transistors). A DC Monte
+   Carlo by hand (the bias block and four buffers, each with its own draw,
+   inputs held switched, 200 seeds) put the tail current's σ at 4.2% at tt,
+   2.6% at ss, 5.6% at ff and 5.7% at ss, -40 °C and 0.665 V.
 
-   Fix: the tail is a four-high stack of 88-fin devices on ``vbn``, with 15
-   times the gate area. The same Monte Carlo gives 1.4, 0.8, 1.8 and 1.9% σ
-   and a spread over seeds 1 to 16 of 5.3, 3.3, 6.7 and 7.0%. At ff a 1 mV
-   offset moves the current 0.5% on the top device of the stack, which runs
-   at 13 mV of overdrive, and 0.28, 0.18 and 0.14% on the three below it.
-   The stack's current rises more with temperature than the single device's.
-   Against the single device it is 1.2% lower at tt (282 µA), 5.5% lower at
-   -40 °C and 3.5% higher at 125 °C, and 14.5% lower at ff_slow_rc, where
-   the smallest lane swing falls from 201 to 174 mV (``make cml_buf`` and
-   ``run_cml_buf.py --crossing``). More tail current when hot opens the off
-   input device further, so 88 fins rather than the 89 that match tt keep
-   the output within 5% over the input range at ff_hot_low and ss_fast_rc
-   (4.98 and 4.99%, against 4.55 and 4.62% before). The delay grows by 0.05
-   ps at tt and by 0.45 ps at ff_slow_rc, and the rise time by 0.33 ps at
-   most.
-
-   The headroom bench judges the stack from the tail node to vss against the
-   vdssat of its bottom device, which has the stack's gate-source voltage.
-   In DC sweeps of the tail node at tt, ss, ff_hot_low and ss_fast_rc the
-   stack's current bends as the single device's does, and that vdssat puts
-   the knee within 2 mV of the single device's and at the same share of the
-   current. The top device alone, at little overdrive, reads 40 to 60 mV
-   less margin than the current shows. The lane tails read 29, -39 and 108
-   mV at tt, ss and ff, against 26, -43 and 102 mV before.
-
+   Fix: the bench draws every device of every instance, and the tail is a
+   four-high stack of 88-fin devices on 15 times the gate area. The same
+   Monte Carlo gives 1.4, 0.8, 1.8 and 1.9%, led by the stack's top device
+   (0.50% a mV at ff, against 0.28, 0.18 and 0.14% below it), and the
+   ``phases`` bench a worst spread of 6.4, 3.3 and 8.2% at tt, ss and ff and
+   8.8% at ss, -40 °C and 0.665 V (run by hand). Five-high and tapered
+   stacks reached 1.5% but slowed the lane delay by 0.2 to 0.3 ps at ss and
+   -40 °C, where the lane spacing is within 0.1 ps of its limit. The stack
+   carries 5.5% less current than the single device at -40 °C and 3.5% more
+   at 125 °C, and 89 fins, which match tt, let the output follow the input
+   swing by over 5% at ff_hot_low and ss_fast_rc (5.09 and 5.03%, 88 fins
+   4.98 and 4.99%).
 
 Lane phases under mismatch
 --------------------------

@@ -43,9 +43,11 @@ count the servo runs six fast gears at four times its dither, which bring
 β within 15% of its end value a few microseconds after lock. The DCO
 covers 5.0 to 7.0 GHz with overlapping bands at every corner, temperature
 end and wire scale, and the power at the typical corner is a quarter of the
-limit. Over 16 mismatch seeds the lane spacing and the lane swings are
-within the specification at every corner and both wire scales, after the
-bias core and the converter were re-sized against threshold mismatch.
+limit. Over 16 mismatch seeds, with an independent threshold offset on
+every device of every block instance, the lane spacing and the lane swings
+are within the specification at every corner and both wire scales, after
+the bias core, the converter and the lane buffers' tails were re-sized
+against threshold mismatch.
 Every device carries source and drain junction areas and perimeters from
 one stated geometry, which the kit's cards leave to the instance, and the
 ring's fixed load was cut to keep its tuning with them.
@@ -121,7 +123,8 @@ most 0.81 dB) stay within the specification, but the servo stays more than
 Loop model; design failures, Gain servo wandered with the noise halved or
 doubled). The DCO's top at ss, 125 °C and wire scale 2 is
 7.98 GHz, 14% over the limit, and its bottom at ff and -40 °C 4.51 GHz.
-Over 16 mismatch seeds the worst lane spacing error is 2.26 ps, and with no
+Over 16 mismatch seeds the worst lane spacing error is 2.20 ps and the
+worst lane swing spread 8.2%, both at ff, and with no
 mismatch the spacing error is at most 0.12 ps, carried by the divider's
 sized latches with no fixed dummy load. The logic bench passes 25 of 25
 cases, and the reset bench gives 0 unknown outputs after reset. The logic

@@ -16,7 +16,7 @@ The cards set none of these parameters, and neither the blocks nor the kit's own
 | --- | --- | --- | --- | --- | --- |
 | kit cards | 0 | 0 | 0 | 0 | 0.541 fF |
 | junction capacitances zeroed | 0 | 0 | 0 | 0 | 0.541 fF |
-| areas and perimeters added | 1.133 fF | 1.249 fF | 1.205 fF | 0.640 fF | 1.675 fF |
+| areas and perimeters added | 1.133 fF | 1.249 fF | 1.204 fF | 2.263 fF | 1.675 fF |
 | areas added, capacitances zeroed | 0 | 0 | 0 | 0 | 0.541 fF |
 
-The junction adds 1.13 fF to the 48-fin drain reverse-biased near vdd (1.35 fF at zero bias), against the 9 fF of lane route and lane input on the same node. Almost all of it is sidewall, because the perimeter term is 60 times the area term for these defaults. The whole run takes under a second of one core.
+`Ntail` is the top device of the lane tail's four-high stack of 88 fins. The junction adds 1.13 fF to the 48-fin drain reverse-biased near vdd (1.35 fF at zero bias), against the 9 fF of lane route and lane input on the same node. Almost all of it is sidewall, because the perimeter term is 60 times the area term for these defaults. The whole run takes under a second of one core.
