@@ -901,7 +901,13 @@ wire scales. Each lane's swing follows its own tail current, and with the
 four-high tail stack the worst swing spread is 8.2% at ff (Lane buffer
 below). At the crossing of the slow corner with -40 °C and 0.665 V the
 bench gives a swing spread of 8.7 / 8.8% and a spacing error of 2.78 /
-2.90 ps at wire scale 1 / 2 (16 seeds, run by hand at commit d02b3dd). The
+2.90 ps at wire scale 1 / 2 (16 seeds, run by hand at commit d02b3dd).
+The lane-to-lane σ of the swings in these runs is 1.7, 1.0 and 2.2% at tt,
+ss and ff and 2.3% at the crossing, about 1.2 times the σ of the tail
+currents alone in a DC Monte Carlo of the bias block and four buffers over
+200 seeds (run by hand). In that Monte Carlo the worst tail spread of a set
+of 16 seeds reaches 9.1% at ff and 9.4% at the crossing, so another set of
+16 seeds can take the swing spread past the 10% limit there. The
 junctions added 0.3 to 0.6 ps to the worst spacing (1.92 / 2.01, 2.40 /
 2.40 and 1.66 / 1.76 ps at tt, ss and ff in the run of commit 2b8e798),
 since they slow the edges of the converter, the divider latches and the

@@ -315,13 +315,14 @@ Lane swings spread by the tail's threshold offset
    Monte Carlo gives 1.4, 0.8, 1.8 and 1.9%, led by the stack's top device
    (0.50% a mV at ff, against 0.28, 0.18 and 0.14% below it), and the
    ``phases`` bench a worst spread of 6.4, 3.3 and 8.2% at tt, ss and ff and
-   8.8% at ss, -40 °C and 0.665 V (run by hand). Five-high and tapered
-   stacks reached 1.5% but slowed the lane delay by 0.2 to 0.3 ps at ss and
-   -40 °C, where the lane spacing is within 0.1 ps of its limit. The stack
-   carries 5.5% less current than the single device at -40 °C and 3.5% more
-   at 125 °C, and 89 fins, which match tt, let the output follow the input
-   swing by over 5% at ff_hot_low and ss_fast_rc (5.09 and 5.03%, 88 fins
-   4.98 and 4.99%).
+   8.8% at ss, -40 °C and 0.665 V (run by hand), where the single tail gave
+   26.9% and a spacing error of 3.12 ps against 2.90 ps with the stack (wire
+   scale 2). Five-high and tapered stacks reached 1.5% but slowed the lane
+   delay by 0.2 to 0.3 ps at ss and -40 °C, where the lane spacing is within
+   0.1 ps of its limit. At tt the stack carries 5.5% less current than the
+   single device at -40 °C and 3.5% more at 125 °C, and 89 fins, which match
+   tt, let the output follow the input swing by over 5% at ff_hot_low and
+   ss_fast_rc (5.09 and 5.03%, 88 fins 4.98 and 4.99%).
 
 Lane phases under mismatch
 --------------------------
