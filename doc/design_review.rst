@@ -458,7 +458,7 @@ runs to CI.
        (within 2% on transistors, 30 to 70% larger before), and the model
        bench measures every band of the ramp's path. The project row
        ``ramp_peak_error`` holds ``model.ramp_peak_error_ps`` at 10 ps; the
-       clean-clone CI run of commit aea74ac gave 8.0 to 14.5 ps over the
+       clean-clone CI run of commit 1c50e69 gave 7.8 to 17.5 ps over the
        corners and wire scales (117 to 137 ps before the repairs), with the
        lock time at 3.75 to 3.80 µs. Seven attempts are in the design
        failures (Drift moves disturbed the lanes while lock was high). On
@@ -494,12 +494,12 @@ runs to CI.
        testbench checks the dither and each window's request with known
        answers. The transfer is summed over 8 seeds with the seeds' spread
        printed (``model.bandwidth_spread_mhz``, ``model.peaking_spread_db``).
-       In the clean-clone CI run of commit aea74ac the bandwidth is 7.41 to
-       7.85 MHz and the peaking 0.59 to 0.74 dB at every corner and wire
+       In the clean-clone CI run of commit 1c50e69 the bandwidth is 7.42 to
+       7.85 MHz and the peaking 0.64 to 0.75 dB at every corner and wire
        scale (``tracking_bandwidth`` and ``jitter_peaking`` met), and it
        stays within the specification with every noise input halved or
-       doubled (``make model-noise`` on that run's parameters; datasheet,
-       Loop model). The logic
+       doubled (``make model-noise`` on the parameters of the clean-clone CI
+       run of commit aea74ac; datasheet, Loop model). The logic
        bench runs the servo on the RTL with the noise halved and doubled
        (7.8 and 7.5 MHz from the model at the RTL's β) and held at its lower
        bound, still locked.
@@ -545,9 +545,9 @@ runs to CI.
        CPU, too little for a change of the blocks' ports.
        With the junctions, the clean-clone CI run of commit 77877ab took
        42 min 38 s and 3.82 CPU-hours, about 115 minutes on 2 cores. The
-       clean-clone CI run of commit aea74ac took 86 min 34 s and 7.54
-       CPU-hours on a machine that runs these jobs at about half the speed,
-       about 226 minutes on 2 cores of that speed.
+       clean-clone CI run of commit 1c50e69 took 77 min 14 s and 6.73
+       CPU-hours on a machine that runs these jobs at about 0.6 of the speed,
+       about 200 minutes on 2 cores of that speed.
    * - K8
      - The divider's balance is carried by fixed 1.5 fF capacitors on i and
        ib, while the two latches differ by 5% in current.
@@ -637,8 +637,8 @@ that no bench uses.
        own figures, generated from the run by ``benches/report/spec_table.py``
        (``make tables``, tested in ``tests/test_spec_table.py``). The
        budget of 3 CPU-hours is not met (pending ``ci_budget``): the
-       clean-clone CI run of commit aea74ac took 7.54 CPU-hours on a machine
-       at about half the speed of the one of commit 749eef1 (3.68).
+       clean-clone CI run of commit 1c50e69 took 6.73 CPU-hours on a machine
+       at about 0.6 of the speed of the one of commit 749eef1 (3.68).
    * - T4
      - The CML tail's headroom was never shown.
      - moderate
