@@ -496,10 +496,19 @@ parameter file and runs the model on them. Lock time is the worst of 200
 runs from reset with fixed seeds and random start phases. The gain servo is
 first let settle for 65,536 cycles from the counted β (seed 1), and every
 later run starts from its β with the servo and dither running. The jitter
-transfer is taken in the tracking gear with 0.2 ps rms of white jitter added
-to the reference, over 8 fixed seeds of 2^18 cycles each: the bandwidth and
-peaking come from the cross and auto spectra summed over the seeds, and the
-standard deviation of the seeds' own figures is printed beside them. The
+transfer's bandwidth is taken in the tracking gear with 0.2 ps rms of white
+jitter added to the reference, over 8 fixed seeds of 2^18 cycles each, from
+the cross and auto spectra summed over the seeds and over 9 neighbouring bins
+of 244 kHz, with the standard deviation of the seeds' own bandwidths printed
+beside it. That sum spans 2.2 MHz, as wide as the peak, so the peaking comes
+from reference tones instead: a 0.3 ps phase modulation at each of 0.5 to
+2.5 MHz in steps of 0.25 MHz, over 32 fixed seeds of 8,000 cycles to settle
+and 80,000 measured, the tone's phase spread over the seeds. Each seed's
+divider phase with the tone, minus that of the same seed without it, is read
+at the tone's frequency against the tone, so that the loop's own noise and
+dither drop out, and the complex gains are averaged over the seeds. The
+peaking is the largest of them in dB, printed with its frequency and
+standard error; a largest gain at either end of the grid fails. The
 temperature ramp runs from -40 to 125 °C in 1 ms.
 
 The model's noise is an estimate from device noise and simulated
@@ -533,15 +542,15 @@ run). With the counted β alone, the bandwidth was
 77877ab, one seed). The fine step and DNL come from the bench's fine curve at
 both temperature ends, and the figure given is the worse end.
 
-The seeds' own bandwidths spread by 0.6 to 1.4 MHz (one standard deviation)
-and their peaking by 0.3 to 0.6 dB; the summed spectra average this out, and
+The seeds' own bandwidths spread by 0.6 to 1.4 MHz (one standard deviation);
+the summed spectra average this out, and
 the pooled bandwidth rises steadily with a fixed β (model runs by hand at tt,
 ss and ff on the parameters of the clean-clone CI run of commit 77877ab: 4.1,
 7.4, 10.7 and 21.2 MHz at β of 64, 96, 128 and 192 at tt). The one-seed
 figure of earlier revisions, with a tenth of the records, was not monotonic
 in β (see the design failures).
 
-.. list-table:: Model with every noise input halved and doubled, wire scale 1 / 2 (``make model-noise`` on the block parameters of the clean-clone CI run of commit aea74ac at tt and ss, and ``benches/model/noise_scale.py`` on those at ff)
+.. list-table:: Model with every noise input halved and doubled, wire scale 1 / 2 (``benches/model/noise_scale.py``, run by hand on the block parameters of the clean-clone CI run of commit 1c50e69 at tt, ss and ff)
    :header-rows: 1
 
    * - Figure
@@ -552,56 +561,64 @@ in β (see the design failures).
      - ff, noise × 0.5
      - ff, noise × 2
    * - tracking bandwidth, MHz
-     - 7.83 / 7.56
-     - 7.87 / 7.84
-     - 7.77 / 7.93
-     - 7.45 / 7.36
-     - 7.42 / 7.19
-     - 7.62 / 7.86
-   * - jitter peaking, dB
-     - 0.75 / 0.81
-     - 0.71 / 0.72
-     - 0.71 / 0.74
-     - 0.58 / 0.56
-     - 0.73 / 0.64
-     - 0.79 / 0.74
+     - 7.88 / 7.66
+     - 7.82 / 7.83
+     - 7.55 / 7.97
+     - 7.52 / 7.13
+     - 7.31 / 7.16
+     - 7.80 / 7.79
+   * - jitter peaking from tones, dB
+     - 0.87 / 0.85
+     - 0.98 / 0.92
+     - 0.88 / 0.77
+     - 1.14 / 1.04
+     - 0.88 / 0.88
+     - 0.88 / 0.87
+   * - standard error of the peaking, dB
+     - 0.02 / 0.02
+     - 0.06 / 0.06
+     - 0.03 / 0.03
+     - 0.08 / 0.08
+     - 0.02 / 0.02
+     - 0.04 / 0.04
    * - servo's β
-     - 48 / 52
-     - 174 / 184
-     - 64 / 69
+     - 49 / 52
+     - 179 / 191
+     - 61 / 74
      - 195 / 211
-     - 39 / 41
-     - 137 / 157
+     - 40 / 42
+     - 149 / 153
    * - servo's end value of β
-     - 49.4 / 51.3
-     - 187.2 / 182.0
-     - 65.1 / 62.7
-     - 223.5 / 238.7
-     - 41.2 / 36.3
-     - 154.7 / 149.8
+     - 52.4 / 50.3
+     - 190.2 / 178.0
+     - 69.0 / 64.0
+     - 228.2 / 227.7
+     - 41.2 / 39.3
+     - 155.5 / 152.5
    * - servo settling from ``lock``, µs
-     - 3.6 / 5.6
-     - 5.6 / 103.9
-     - 3.6 / 0.0
-     - 120.3 / 120.3
-     - 1.5 / 284.2
-     - 71.2 / 22.0
+     - 1.5 / 5.6
+     - 5.6 / 54.8
+     - 3.6 / 22.0
+     - 169.5 / 153.1
+     - 38.4 / 5.6
+     - 22.0 / 13.8
    * - random jitter, ps
      - 0.36 / 0.36
-     - 1.43 / 1.44
-     - 0.53 / 0.52
-     - 2.21 / 2.12
-     - 0.26 / 0.27
-     - 1.01 / 1.00
+     - 1.40 / 1.41
+     - 0.54 / 0.52
+     - 2.20 / 2.14
+     - 0.27 / 0.27
+     - 1.01 / 1.01
 
-The bandwidth (7.19 to 7.93 MHz) and the peaking (at most 0.81 dB), read
-after the servo has settled, stay within the specification in all twelve
-runs. The servo's settling from ``lock`` does not: β stays within 15% of its
-end value from 20 µs on in 6 of the 12 runs, and takes 22 to 120 µs in five
-with the noise doubled and 284 µs at ff, wire scale 2 with the noise halved
-(design failures, Gain servo wandered with the noise halved or doubled).
-On the parameters of the clean-clone CI run of commit 94603ef two of these
-twelve runs were over 20 µs.
+The bandwidth (7.13 to 7.97 MHz), read after the servo has settled, stays
+within the specification in all twelve runs. The peaking, read from the
+tones as in the bench, stays under 1 dB in ten: with the noise doubled at ss
+it is 1.14 / 1.04 dB (standard error 0.08 dB); its cause was not traced.
+The specification's row is judged at the blocks' own noise. The servo's settling from ``lock`` is not within
+20 µs in six of the twelve runs: it takes 22 to 170 µs (design failures,
+Gain servo wandered with the noise halved or doubled). On the parameters of
+the clean-clone CI run of commit aea74ac six of these twelve runs were over
+20 µs as well, and on those of commit 94603ef two.
 
 Closed loop
 -----------

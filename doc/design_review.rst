@@ -492,8 +492,9 @@ runs to CI.
        equation); RTL and twin agree bit for bit (``tests/test_model_filter.py``,
        ``tests/test_logic_twin.py``, case ``servo``), and the loop filter's
        testbench checks the dither and each window's request with known
-       answers. The transfer is summed over 8 seeds with the seeds' spread
-       printed (``model.bandwidth_spread_mhz``, ``model.peaking_spread_db``).
+       answers. The transfer is summed over 8 seeds with the seeds' spread of
+       the bandwidth printed (``model.bandwidth_spread_mhz``), and the
+       peaking is read from reference tones (T6).
        In the clean-clone CI run of commit 1c50e69 the bandwidth is 7.42 to
        7.85 MHz and the peaking 0.64 to 0.75 dB at every corner and wire
        scale (``tracking_bandwidth`` and ``jitter_peaking`` met), and it
@@ -657,3 +658,10 @@ that no bench uses.
      - serious
      - Four-high 88-fin tail stack, and a draw for every instance.
      - ``swing_match`` of the ``phases`` bench.
+   * - T6
+     - The peaking, read from spectra summed over 2.2 MHz, hid a peak of
+       0.86 to 0.97 dB.
+     - moderate
+     - Read the peaking from paired reference tones.
+     - ``jitter_peaking`` on the tones; damping changes left out (design
+       failures).

@@ -820,6 +820,53 @@ Gain servo wandered with the noise halved or doubled (open)
    window asks for the largest step; what they leave is taken at 1.6% a
    window by the settled gear. No repair was tried.
 
+Jitter peaking flattened by the transfer's smoothing
+   The model bench read the peaking from the white perturbation's cross and
+   auto spectra summed over 9 bins of 244 kHz. That 2.2 MHz span averaged
+   the peak near 1.5 MHz with the flat gain below it and the falling gain
+   above, and gave 0.64 to 0.75 dB (clean-clone CI run of commit 1c50e69).
+   The same spectra summed over 3 bins read up to 1.36 dB, and tones of
+   0.3 ps averaged over 64 seeds up to 1.25 dB at ss. Those tones began at
+   one phase in every seed, so whatever the loop does alike in every seed at
+   the tone's frequency (its dither, for one, is the same sequence from
+   reset) adds to the gain instead of averaging out: at ss and 1.5 MHz over
+   256 seeds the tone at one phase read 1.11 ± 0.04 dB, and at a phase
+   spread over the seeds 0.95 ± 0.04 dB (model, tests' parameters at ss, run
+   by hand).
+
+   Fix: the bench reads the peaking from tones of 0.3 ps at 0.5 to 2.5 MHz
+   in steps of 0.25 MHz over 32 seeds, the phase spread over the seeds, and
+   takes each seed's output with a tone minus that of the same seed without
+   one, so that the loop's own noise and dither drop out (0.95 ± 0.015 dB at
+   that point); a peak at either end of the grid fails. On the block
+   parameters of the clean-clone CI run of commit 1c50e69 it reads 0.86 to
+   0.97 dB at 1.25 to 1.75 MHz, standard error 0.02 to 0.04 dB (model, run
+   by hand): under the 1 dB, with little margin at ss.
+
+   Three changes of the tracking gear's damping were run on those
+   parameters and left out; the ramp figures are medians of seeds 1 to 8
+   against 9.7, 13.5 and 9.4 ps at tt, ss and ff (wire scale 1) and 10.6,
+   15.6 and 8.3 ps (wire scale 2) with the present gear:
+
+   - α = β/128 (ALPHA_SHIFT 7): 0.46 to 0.53 dB, but the ramp's peak
+     error 13 to 34% higher. The tracking integrator pulls in half as fast
+     the frequency error left at the hand-over to tracking and after each
+     band move, so the phase runs further (at tt, seed 2, to -20 ps against
+     -14 ps before ``lock`` rises).
+   - α = β/128, multiplied by 8 after 16 equal decisions (β/16, as now):
+     0.54 to 0.71 dB, the ramp 12 and 14% higher at tt and ss (wire scale
+     1), 26.1 ps at ss with seed 1.
+   - α = β/128, doubled from 8 equal decisions and multiplied by 8 at 16:
+     0.58 to 0.73 dB and the ramp's medians within 9%, but the bench's own
+     seed gave 10.6 ps at ff, wire scale 2, against 7.8 ps (36% more), and
+     the servo's settling 22.0 µs at tt, wire scale 2, over its 20 µs row.
+     Over 16 seeds 7 of 96 settlings exceed 20 µs with this gear and with
+     the present one alike: the row rests on one seed of a spread that
+     both share.
+
+   Multiplying α by 8 from 12 equal decisions held the ramp (medians -4 to
+   +6%) but left 0.85 to 0.96 dB. The loop is unchanged.
+
 Servo's request on the half-cycle path
    The first RTL of the fast gears judged each window on its last edge, and
    the comparisons of the correlation with the target joined the path from

@@ -364,6 +364,119 @@ def pooled_transfer(params, beta, alpha, seeds, cycles, servo=False, counted=0, 
     return pooled
 
 
+# jitter peaking from reference tones
+
+# A tone of phase modulation on the reference, one frequency a run, read at
+# the divider edge. Each seed's run with a tone is paired with the same seed's
+# run without one, so that the loop's own noise and its dither (one sequence
+# from reset in every seed) leave the difference and the gain is read in far
+# fewer cycles than from white perturbation. The tone's phase is spread over
+# the seeds as well, so that what the loop does alike in every seed averages
+# out. Spectra of white perturbation must be summed over bins as wide as the
+# peak before their ratio is steady, which flattens it.
+TONE_AMPLITUDE_S = 0.3e-12
+TONE_SETTLE = 8000
+TONE_CYCLES = 80000
+# 0.5 to 2.5 MHz in steps of 0.25 MHz, each a whole number of periods in TONE_CYCLES
+TONE_FREQUENCIES_HZ = tuple(step * 0.25e6 for step in range(2, 11))
+TONE_SEEDS = range(1, 33)
+
+
+def tone_gain(tone, with_tone, without_tone, frequency_hz, rate_hz):
+    """Complex gain at frequency_hz from a tone to the output it moved: the
+    output with the tone minus the output of the same seed without it,
+    projected on the tone's frequency, over the tone's own projection. The
+    record must hold a whole number of the tone's periods."""
+    tone, with_tone, without_tone = (np.asarray(values, dtype=float) for values in (tone, with_tone, without_tone))
+    if not (tone.ndim == with_tone.ndim == without_tone.ndim == 1):
+        raise ValueError("the tone and the outputs are not one row each")
+    if not 2 <= tone.size == with_tone.size == without_tone.size:
+        raise ValueError(f"the tone and the outputs have {tone.size}, {with_tone.size} and {without_tone.size} values")
+    if not (np.all(np.isfinite(tone)) and np.all(np.isfinite(with_tone)) and np.all(np.isfinite(without_tone))):
+        raise ValueError("the tone or an output is not finite")
+    if not 0 < frequency_hz < rate_hz / 2:
+        raise ValueError(f"a tone at {frequency_hz} Hz is not between 0 and half the rate {rate_hz} Hz")
+    periods = frequency_hz * tone.size / rate_hz
+    if abs(periods - round(periods)) > 1e-6:
+        raise ValueError(f"{tone.size} samples hold {periods:.4f} periods of the tone, not a whole number")
+    turn = np.exp(-2j * np.pi * frequency_hz / rate_hz * np.arange(tone.size))
+    source = np.sum(tone * turn)
+    if abs(source) <= 1e-9 * np.sum(np.abs(tone)) or not np.any(tone):
+        raise ValueError("the tone has no component at its frequency")
+    return complex(np.sum((with_tone - without_tone) * turn) / source)
+
+
+@dataclass
+class TonePeaking:
+    peaking_db: float
+    frequency_hz: float
+    standard_error_db: float
+    frequencies_hz: np.ndarray = field(repr=False)
+    gains: np.ndarray = field(repr=False)
+    errors_db: np.ndarray = field(repr=False)
+
+
+def tone_peaking(frequencies_hz, gains):
+    """The largest magnitude in dB of the seeds' mean complex gains
+    (gains[seed][frequency]), its frequency and its standard error in dB from
+    the seeds' scatter. A peak at the first or last frequency is not
+    bracketed and raises, as do fewer than two seeds or garbled gains."""
+    frequencies_hz = np.asarray(frequencies_hz, dtype=float)
+    gains = np.asarray(gains, dtype=complex)
+    if frequencies_hz.ndim != 1 or frequencies_hz.size < 3 or np.any(np.diff(frequencies_hz) <= 0):
+        raise ValueError("the tone frequencies are not three or more rising values")
+    if gains.ndim != 2 or gains.shape[1] != frequencies_hz.size or gains.shape[0] < 2:
+        raise ValueError(f"gains of shape {gains.shape} are not two seeds or more at {frequencies_hz.size} tones")
+    if not np.all(np.isfinite(gains)):
+        raise ValueError("a tone gain is not finite")
+    mean = gains.mean(axis=0)
+    if np.any(mean == 0):
+        raise ValueError("a mean tone gain is zero")
+    magnitude_db = 20 * np.log10(np.abs(mean))
+    seeds = gains.shape[0]
+    error = np.sqrt(np.sum(np.abs(gains - mean) ** 2, axis=0) / (seeds - 1) / seeds)
+    errors_db = 20 / math.log(10) * error / np.abs(mean)
+    peak = int(np.argmax(magnitude_db))
+    if peak in (0, frequencies_hz.size - 1):
+        raise ValueError(f"the largest tone gain is at the grid's end, {frequencies_hz[peak] / 1e6:g} MHz, "
+                         "so the peak is not bracketed")
+    return TonePeaking(float(magnitude_db[peak]), float(frequencies_hz[peak]), float(errors_db[peak]),
+                       frequencies_hz, mean, errors_db)
+
+
+def tone_transfer(params, beta, alpha, seeds, frequencies_hz=TONE_FREQUENCIES_HZ, amplitude_s=TONE_AMPLITUDE_S,
+                  settle=TONE_SETTLE, cycles=TONE_CYCLES, servo=False, counted=0, shift=C["TRACK_SHIFT_DEFAULT"]):
+    """Jitter peaking of the locked tracking gear from reference tones
+    (tone_gain, tone_peaking): for each seed one run without a tone and one
+    with each tone, noise on, from the lock code as in the white transfer.
+    The tone's phase is fixed for each seed and spread over the seeds."""
+    seeds = list(seeds)
+    if len(seeds) < 2:
+        raise ValueError("a tone transfer needs two seeds at least")
+    if amplitude_s <= 0 or settle < 0 or cycles < 2:
+        raise ValueError("the tone needs a positive amplitude, a settling count and cycles")
+    band, fine = Tuning(params).lock_code(TARGET_HZ)
+    total = settle + cycles
+    edges = np.arange(total + 1)
+    rate = 1 / REFERENCE_PERIOD_S
+
+    def divider(perturbation, seed):
+        run = tracking_run(params, band, fine, 0.0, beta, alpha, total, seed, perturbation_s=perturbation,
+                           servo=servo, counted=counted, shift=shift)
+        errors = run.phase_error_s[settle:]
+        if np.any(np.isnan(errors)):
+            raise ValueError(f"the loop slipped during a tone run of seed {seed}")
+        return run.reference_s[settle:] - np.arange(settle, total) * REFERENCE_PERIOD_S - errors
+
+    gains = np.zeros((len(seeds), len(frequencies_hz)), dtype=complex)
+    for i, (seed, phase) in enumerate(zip(seeds, start_phases(seeds, 2 * np.pi))):
+        quiet = divider(None, seed)
+        for j, frequency in enumerate(frequencies_hz):
+            tone = amplitude_s * np.sin(2 * np.pi * frequency * edges * REFERENCE_PERIOD_S + phase)
+            gains[i, j] = tone_gain(tone[settle:total], divider(tone, seed), quiet, frequency, rate)
+    return tone_peaking(frequencies_hz, gains)
+
+
 SERVO_SETTLE = 1 << 16
 
 

@@ -221,6 +221,8 @@ def stub_runs(monkeypatch, lock_times):
                 pooled_transfer=lambda params, beta, alpha, seeds, cycles, **servo: Stub(
                     bandwidth_mhz=7.2, peaking_db=0.4, bandwidth_spread_mhz=0.8, peaking_spread_db=0.3,
                     unread_seeds=0, runs=[Stub(sign_change_rate=0.36), Stub(sign_change_rate=0.38)]),
+                tone_transfer=lambda params, beta, alpha, seeds, **servo: Stub(
+                    peaking_db=0.62, frequency_hz=1.25e6, standard_error_db=0.04),
                 lock_time_worst=lambda params, seeds, horizon: (max(lock_times), lock_times),
                 temperature_ramp=lambda params, seed: Stub(lock_us=2.9, slips=0, band_moves=5, unlocked_cycles=0,
                                                               peak_error_s=31e-12),
@@ -248,7 +250,10 @@ def test_bench_prints_every_figure(tmp_path, capsys, monkeypatch):
     assert list(lines) == list(model_bench.ORDER)
     assert float(lines["lock_time_us"]) == 2.8 and lines["unlocked_runs"] == "0"
     assert float(lines["bandwidth_mhz"]) == 7.2 and float(lines["spur_dbc"]) == -80.0
-    assert float(lines["bandwidth_spread_mhz"]) == 0.8 and float(lines["peaking_spread_db"]) == 0.3
+    assert float(lines["bandwidth_spread_mhz"]) == 0.8 and "peaking_spread_db" not in lines
+    # the peaking is the tones' and not the white perturbation's smoothed 0.4 dB
+    assert float(lines["peaking_db"]) == 0.62 and float(lines["peaking_mhz"]) == 1.25
+    assert float(lines["peaking_error_db"]) == 0.04
     assert lines["transfer_unread_seeds"] == "0"
     assert lines["servo_beta"] == "40" and lines["track_beta"] == "32"
     assert float(lines["servo_settle_us"]) == 6.2 and float(lines["servo_end_beta"]) == 41.5
@@ -434,6 +439,22 @@ def test_transfer_without_corner_prints_lock_and_names_the_rest(tmp_path, capsys
     assert "-3 dB" in captured.err
 
 
+def test_peak_not_bracketed_leaves_only_the_peaking_out(tmp_path, capsys, monkeypatch):
+    stub_runs(monkeypatch, [2.1, 2.6])
+
+    def at_the_end(*args, **keywords):
+        raise ValueError("the largest tone gain is at the grid's end, 2.5 MHz, so the peak is not bracketed")
+
+    monkeypatch.setattr(model_bench.loop, "tone_transfer", at_the_end)
+    assert run_main(tmp_path, monkeypatch) == 0
+    captured = capsys.readouterr()
+    lines = dict(line.split(" = ") for line in captured.out.splitlines())
+    assert "peaking_db" not in lines and "peaking_mhz" not in lines
+    assert float(lines["bandwidth_mhz"]) == 7.2 and float(lines["ramp_peak_error_ps"]) == pytest.approx(31.0)
+    assert float(lines["jitter_ps"]) == 1.2 and float(lines["spur_dbc"]) == -80.0
+    assert "not bracketed" in captured.err
+
+
 def pooled_with_unread(unread, spread_mhz, spread_db):
     def pooled(*args, **keywords):
         return PooledTransfer(7.04, 0.70, spread_mhz, spread_db, unread, list(range(1, 9)),
@@ -446,8 +467,8 @@ def test_unread_seed_is_counted_beside_the_spreads(tmp_path, capsys, monkeypatch
     monkeypatch.setattr(model_bench.loop, "pooled_transfer", pooled_with_unread(1, 1.9, 0.5))
     assert run_main(tmp_path, monkeypatch) == 0
     out = capsys.readouterr().out.splitlines()
-    assert out[:5] == ["bandwidth_mhz = 7.04", "bandwidth_spread_mhz = 1.9", "peaking_db = 0.7",
-                       "peaking_spread_db = 0.5", "transfer_unread_seeds = 1"]
+    assert out[:4] == ["bandwidth_mhz = 7.04", "bandwidth_spread_mhz = 1.9", "transfer_unread_seeds = 1",
+                       "peaking_db = 0.62"]
     assert [line.split(" = ")[0] for line in out] == list(model_bench.ORDER)
 
 
@@ -457,7 +478,7 @@ def test_spreads_of_fewer_than_two_seeds_are_left_out(tmp_path, capsys, monkeypa
     assert run_main(tmp_path, monkeypatch) == 0
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["bandwidth_mhz"]) == 7.04 and lines["transfer_unread_seeds"] == "7"
-    assert "bandwidth_spread_mhz" not in lines and "peaking_spread_db" not in lines
+    assert "bandwidth_spread_mhz" not in lines and float(lines["peaking_db"]) == 0.62
     assert list(lines) == [name for name in model_bench.ORDER if name not in model_bench.SPREADS]
 
 

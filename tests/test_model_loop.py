@@ -417,3 +417,122 @@ def test_servo_settling_reads_the_last_excursion():
 def test_servo_settling_rejects_what_it_cannot_read(betas, end):
     with pytest.raises(ValueError):
         loop.settle_from_betas(betas, band=0.15, end=end)
+
+
+# jitter peaking from reference tones
+
+TONE_RATE = 250e6
+
+
+def tone_record(frequency_hz, amplitude, size=8000, phase=0.3):
+    return amplitude * np.sin(2 * np.pi * frequency_hz / TONE_RATE * np.arange(size) + phase)
+
+
+@pytest.mark.parametrize("delay", [0, 3])
+def test_tone_gain_reads_a_known_gain_and_delay(delay):
+    # the output moves by half the tone, delay samples late, on top of noise that both runs share
+    frequency = 1.25e6
+    tone = tone_record(frequency, 0.3e-12)
+    noise = 2e-12 * np.random.default_rng(5).standard_normal(tone.size)
+    moved = noise + 0.5 * tone_record(frequency, 0.3e-12, phase=0.3 - 2 * np.pi * frequency / TONE_RATE * delay)
+    gain = loop.tone_gain(tone, moved, noise, frequency, TONE_RATE)
+    assert gain == pytest.approx(0.5 * np.exp(-2j * np.pi * frequency / TONE_RATE * delay), abs=1e-9)
+    # runs swapped give the sign of the tone reversed, and a doubled response reads twice
+    assert loop.tone_gain(tone, noise, moved, frequency, TONE_RATE) == pytest.approx(-gain, abs=1e-9)
+    twice = noise + 2 * (moved - noise)
+    assert loop.tone_gain(tone, twice, noise, frequency, TONE_RATE) == pytest.approx(2 * gain, abs=1e-9)
+
+
+def test_tone_gain_ignores_what_both_runs_share():
+    # a line of the loop's own at the tone's frequency, in both runs, leaves the gain alone
+    frequency = 1.5e6
+    tone = tone_record(frequency, 0.3e-12)
+    own = tone_record(frequency, 0.05e-12, phase=1.1)
+    gain = loop.tone_gain(tone, own + 0.9 * tone, own, frequency, TONE_RATE)
+    assert gain == pytest.approx(0.9, abs=1e-9)
+
+
+@pytest.mark.parametrize("kind", ["short output", "nan output", "not whole periods", "above half the rate",
+                                  "no tone", "two rows"])
+def test_tone_gain_fails_on_garbled_input(kind):
+    frequency, tone = 1.0e6, tone_record(1.0e6, 0.3e-12)
+    moved, quiet = 0.8 * tone, np.zeros(tone.size)
+    if kind == "short output":
+        moved = moved[:-1]
+    elif kind == "nan output":
+        moved = moved.copy()
+        moved[10] = math.nan
+    elif kind == "not whole periods":
+        frequency = 1.01e6
+    elif kind == "above half the rate":
+        frequency = TONE_RATE
+    elif kind == "no tone":
+        tone = np.zeros(tone.size)
+    elif kind == "two rows":
+        tone, moved, quiet = np.vstack([tone, tone]), np.vstack([moved, moved]), np.vstack([quiet, quiet])
+    with pytest.raises(ValueError):
+        loop.tone_gain(tone, moved, quiet, frequency, TONE_RATE)
+
+
+TONE_GRID = (0.5e6, 1.0e6, 1.5e6, 2.0e6)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0)])
+def test_tone_peaking_picks_the_largest_in_either_order(order):
+    # 1.02, 1.12 and 1.06 inside the grid; the seeds scatter by +-0.02 around each mean
+    means = np.array([1.01, 1.02, 1.12, 1.06])
+    frequencies = np.array(TONE_GRID)[list(order)]
+    means = means[list(order)]
+    if order[0] == 3:
+        # keep the frequencies rising: the same values read from the other end of the grid
+        frequencies, means = np.array(TONE_GRID), np.array([1.06, 1.12, 1.02, 1.01])
+    gains = np.vstack([means + 0.02, means - 0.02])
+    result = loop.tone_peaking(frequencies, gains)
+    assert result.peaking_db == pytest.approx(20 * math.log10(1.12), abs=1e-9)
+    assert result.frequency_hz == (1.5e6 if order[0] == 0 else 1.0e6)
+    # two seeds at +-0.02: a standard error of 0.02, 20 log10(e) 0.02 / 1.12 dB
+    assert result.standard_error_db == pytest.approx(20 / math.log(10) * 0.02 / 1.12, rel=1e-9)
+
+
+def test_tone_peaking_of_a_phase_spread_reads_the_mean_not_the_magnitudes():
+    # two seeds of gain 1.2 at +-60 degrees average to 0.6, under the 0.9 beside them
+    half = np.exp(1j * np.pi / 3)
+    gains = np.array([[0.8, 1.2 * half, 0.9, 0.5], [0.8, 1.2 * np.conj(half), 0.9, 0.5]])
+    result = loop.tone_peaking(TONE_GRID, gains)
+    assert result.peaking_db == pytest.approx(20 * math.log10(0.9), abs=1e-9)
+
+
+@pytest.mark.parametrize("kind", ["peak at the start", "peak at the end", "one seed", "nan gain", "falling grid",
+                                  "short grid"])
+def test_tone_peaking_fails_unless_the_peak_is_bracketed_and_read(kind):
+    frequencies = np.array(TONE_GRID)
+    gains = np.array([[1.0, 1.1, 1.05, 0.8], [1.0, 1.1, 1.05, 0.8]], dtype=complex)
+    if kind == "peak at the start":
+        gains[:, 0] = 1.3
+    elif kind == "peak at the end":
+        gains[:, 3] = 1.3
+    elif kind == "one seed":
+        gains = gains[:1]
+    elif kind == "nan gain":
+        gains[1, 2] = math.nan
+    elif kind == "falling grid":
+        frequencies = frequencies[::-1]
+    elif kind == "short grid":
+        frequencies, gains = frequencies[:2], gains[:, :2]
+    with pytest.raises(ValueError):
+        loop.tone_peaking(frequencies, gains)
+
+
+def test_tone_transfer_of_the_loop_repeats_and_reads_near_unity(tt):
+    # two seeds at three tones of a short record: near 0 dB well inside the bandwidth, highest between
+    band, _ = lock_code(tt)
+    gains = loop.tracking_gains(tt, band, seed=1)
+    arguments = dict(frequencies_hz=(0.25e6, 1.0e6, 4.0e6), settle=2000, cycles=8000, servo=True,
+                     counted=gains.beta, shift=C["TRACK_SHIFT_DEFAULT"])
+    first = loop.tone_transfer(tt, gains.beta, gains.alpha, [1, 2], **arguments)
+    again = loop.tone_transfer(tt, gains.beta, gains.alpha, [1, 2], **arguments)
+    assert first.peaking_db == again.peaking_db and first.frequency_hz == 1.0e6
+    assert 0 < first.peaking_db < 3 and np.all(np.abs(20 * np.log10(np.abs(first.gains))) < 3)
+    assert np.all(first.errors_db > 0)
+    with pytest.raises(ValueError):
+        loop.tone_transfer(tt, gains.beta, gains.alpha, [1], **arguments)

@@ -37,6 +37,7 @@ LOCK_HORIZON_CYCLES = 2500
 MODEL_SEED = 1
 TRANSFER_CYCLES = loop.SHORTEST_TRANSFER
 TRANSFER_SEEDS = range(1, 9)
+TONE_SEEDS = loop.TONE_SEEDS
 SPUR_CYCLES = 4096
 REFERENCE_PERIOD = 4e-9
 PROCESSES = {"7nm_tt.pm": "tt", "7nm_ss.pm": "ss", "7nm_ff.pm": "ff"}
@@ -56,9 +57,9 @@ class BenchError(RuntimeError):
 
 
 class IncompleteFigures(BenchError):
-    """A loop that gives no figure past some point (no lock code, no gain count, no lock).
-    Every simulation ran, so the figures made so far are printed and the bench exits 0;
-    each missing figure fails its row in signoff."""
+    """A loop that gives no figure past some point (no lock code, no gain count, no lock),
+    or a peaking that the tones cannot bracket. Every simulation ran, so the figures made
+    are printed and the bench exits 0; each missing figure fails its row in signoff."""
 
     def __init__(self, message, figures):
         super().__init__(message)
@@ -256,13 +257,23 @@ def run_model(params, spectra=None):
     except ValueError as error:
         raise IncompleteFigures(f"jitter transfer: {error}", figures) from None
     figures.update(servo_beta=settled.beta, servo_beta_low=settled.low, servo_beta_high=settled.high,
-                   bandwidth_mhz=transfer.bandwidth_mhz, peaking_db=transfer.peaking_db,
-                   transfer_unread_seeds=transfer.unread_seeds,
+                   bandwidth_mhz=transfer.bandwidth_mhz, transfer_unread_seeds=transfer.unread_seeds,
                    sign_change_rate=float(sum(run.sign_change_rate for run in transfer.runs) / len(transfer.runs)))
 
-    # the spreads are over the seeds whose own transfer has a -3 dB point, and are left out with fewer than two
+    # the spread is over the seeds whose own transfer has a -3 dB point, and is left out with fewer than two
     if transfer.unread_seeds <= len(transfer.runs) - 2:
-        figures.update(bandwidth_spread_mhz=transfer.bandwidth_spread_mhz, peaking_spread_db=transfer.peaking_spread_db)
+        figures["bandwidth_spread_mhz"] = transfer.bandwidth_spread_mhz
+
+    # the peaking from reference tones, since the white perturbation's spectra are summed over bins as
+    # wide as the peak; a peak that is not read leaves its figures out after every other is made
+    peaking_error = None
+    try:
+        tones = loop.tone_transfer(params, settled.beta, settled.alpha, TONE_SEEDS, servo=True, counted=gains.beta,
+                                   shift=shift)
+        figures.update(peaking_db=tones.peaking_db, peaking_mhz=tones.frequency_hz / 1e6,
+                       peaking_error_db=tones.standard_error_db)
+    except ValueError as error:
+        peaking_error = error
     ramp = loop.temperature_ramp(params, MODEL_SEED)
     if ramp.lock_us is None:
         raise IncompleteFigures("the temperature ramp never locked at its start", figures)
@@ -283,6 +294,8 @@ def run_model(params, spectra=None):
             spectra[name] = {"frequency_hz": centres.tolist(),
                              "phase_noise_dbc": jitter.phase_noise_dbc(centres, means, jitter.LANE_HZ).tolist(),
                              "jitter_ps": run.jitter_s * 1e12}
+    if peaking_error is not None:
+        raise IncompleteFigures(f"jitter peaking: {peaking_error}", figures)
     return figures
 
 
@@ -310,7 +323,8 @@ def format_figures(figures, order):
     return lines
 
 
-ORDER = ("bandwidth_mhz", "bandwidth_spread_mhz", "peaking_db", "peaking_spread_db", "transfer_unread_seeds",
+ORDER = ("bandwidth_mhz", "bandwidth_spread_mhz", "transfer_unread_seeds", "peaking_db", "peaking_mhz",
+         "peaking_error_db",
          "lock_time_us", "unlocked_runs", "slips", "ramp_band_moves",
          "ramp_unlocked_cycles", "ramp_peak_error_ps", "spur_dbc", "jitter_ps", "jitter_dco_ps", "jitter_reference_ps",
          "jitter_detector_ps", "jitter_dividers_ps", "jitter_clock_path_ps", "jitter_loop_ps",
@@ -322,7 +336,7 @@ ORDER = ("bandwidth_mhz", "bandwidth_spread_mhz", "peaking_db", "peaking_spread_
          "restart_delay_ps", "detector_offset_ps", "detector_clk_to_early_ps",
          "logic_delay_ps", "blocks_cpu_s", "noise_cpu_s", "model_cpu_s")
 
-SPREADS = ("bandwidth_spread_mhz", "peaking_spread_db")
+SPREADS = ("bandwidth_spread_mhz",)
 
 
 def own_cpu():
@@ -424,7 +438,7 @@ def main():
     except IncompleteFigures as error:
         # a design that does not lock is a measured result, not a failed simulation
         print("\n".join(printable(error.figures, ORDER)))
-        print(f"model bench: figures after this point not measured: {error}", file=sys.stderr)
+        print(f"model bench: not every figure measured: {error}", file=sys.stderr)
         return 0
     except (BenchError, loop_blocks.BlockError, dco_points.PointError, ParamsError, ValueError,
             held.HeldError, isf.IsfError, edges.EdgeError, OSError) as error:

@@ -29,11 +29,14 @@ def scaled_figures(params, scale):
     servo = loop.servo_settle(params, SEED, loop.start_phases([SEED])[0])
     transfer = loop.pooled_transfer(params, settled.beta, settled.alpha, TRANSFER_SEEDS, loop.SHORTEST_TRANSFER,
                                     servo=True, counted=gains.beta, shift=shift)
+    tones = loop.tone_transfer(params, settled.beta, settled.alpha, loop.TONE_SEEDS, servo=True, counted=gains.beta,
+                               shift=shift)
     lane = jitter.lane_jitter(params, settled.beta, settled.alpha, SEED, counted=gains.beta)
     return {"track_beta": gains.beta, "servo_beta": settled.beta, "servo_settle_us": servo.settle_us,
             "servo_end_beta": servo.end_beta, "bandwidth_mhz": transfer.bandwidth_mhz,
-            "bandwidth_spread_mhz": transfer.bandwidth_spread_mhz, "peaking_db": transfer.peaking_db,
-            "peaking_spread_db": transfer.peaking_spread_db, "jitter_ps": lane.jitter_s * 1e12}
+            "bandwidth_spread_mhz": transfer.bandwidth_spread_mhz, "peaking_db": tones.peaking_db,
+            "peaking_mhz": tones.frequency_hz / 1e6, "peaking_error_db": tones.standard_error_db,
+            "jitter_ps": lane.jitter_s * 1e12}
 
 
 def main():

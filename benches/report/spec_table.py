@@ -78,8 +78,9 @@ FIGURE_TABLES = {
     "model": ("model", [
         ("tracking bandwidth, MHz", "bandwidth_mhz", ".2f"),
         ("seeds' spread of the bandwidth, MHz", "bandwidth_spread_mhz", ".2f"),
-        ("jitter peaking, dB", "peaking_db", ".2f"),
-        ("seeds' spread of the peaking, dB", "peaking_spread_db", ".2f"),
+        ("jitter peaking from 0.3 ps reference tones, 32 seeds, dB", "peaking_db", ".2f"),
+        ("frequency of the peaking tone, MHz", "peaking_mhz", ".2f"),
+        ("standard error of the peaking, dB", "peaking_error_db", ".2f"),
         ("lock time from reset, worst of 200 runs, µs", "lock_time_us", ".3f"),
         ("slips in the temperature ramp", "slips", ".0f"),
         ("band moves in the ramp", "ramp_band_moves", ".0f"),

@@ -741,7 +741,7 @@ async def servo_noise_case(dut, name, factor, seed):
         alpha = int(tracking_alpha(beta, package()["TRACK_SHIFT_DEFAULT"]))
         transfer = pooled_transfer(params, beta, alpha, SERVO_SEEDS, SHORTEST_TRANSFER, servo=True,
                                    counted=figures["beta_counted"])
-        figures.update(bandwidth_mhz=transfer.bandwidth_mhz, peaking_db=transfer.peaking_db)
+        figures["bandwidth_mhz"] = transfer.bandwidth_mhz
         low, high = SERVO_BANDWIDTH_MHZ
         passed = low <= transfer.bandwidth_mhz <= high
     report(name, passed, figures)

@@ -37,8 +37,9 @@ runs at each corner and runs the same logic through a bit-exact twin. The
 loop locks in the model at every corner and both wire scales. With its
 noise estimated from device noise and simulated sensitivities, the random
 jitter at the slow corner is within the specification, and the gain servo
-holds the tracking bandwidth near 7.7 MHz with under 1 dB of peaking at
-every corner, also with every noise input halved or doubled. After each gain
+holds the tracking bandwidth near 7.7 MHz at every corner, also with every
+noise input halved or doubled, with under 1 dB of jitter peaking at the
+blocks' own noise (1.14 dB with the noise doubled at ss). After each gain
 count the servo runs six fast gears at four times its dither, which bring
 β within 15% of its end value a few microseconds after lock. The DCO
 covers 5.0 to 7.0 GHz with overlapping bands at every corner, temperature
