@@ -69,8 +69,9 @@ First review
        give. The bandwidth was repaired by the gain servo (K5). The ``model``
        bench holds ``model.bandwidth_mhz`` and ``model.peaking_db`` under the
        rows ``tracking_bandwidth`` and ``jitter_peaking`` at every corner and
-       both wire scales, met at 7.43 to 7.84 MHz and 0.66 to 0.84 dB in the
-       clean-clone CI run of commit 749eef1. ``make model-noise`` runs the
+       both wire scales, met at 7.42 to 7.85 MHz and 0.83 to 0.99 dB (the
+       peaking from reference tones, T6) in the clean-clone CI run of commit
+       10389ef. ``make model-noise`` runs the
        model with every noise input halved and doubled, and the logic-bench
        cases ``servo_noise_half`` and ``servo_noise_double`` run the servo on
        the RTL and pass only when the model's transfer at the RTL's β lies
@@ -458,7 +459,7 @@ runs to CI.
        (within 2% on transistors, 30 to 70% larger before), and the model
        bench measures every band of the ramp's path. The project row
        ``ramp_peak_error`` holds ``model.ramp_peak_error_ps`` at 10 ps; the
-       clean-clone CI run of commit 1c50e69 gave 7.8 to 17.5 ps over the
+       clean-clone CI run of commit 10389ef gave 7.8 to 17.5 ps over the
        corners and wire scales (117 to 137 ps before the repairs), with the
        lock time at 3.75 to 3.80 µs. Seven attempts are in the design
        failures (Drift moves disturbed the lanes while lock was high). On
@@ -495,12 +496,13 @@ runs to CI.
        answers. The transfer is summed over 8 seeds with the seeds' spread of
        the bandwidth printed (``model.bandwidth_spread_mhz``), and the
        peaking is read from reference tones (T6).
-       In the clean-clone CI run of commit 1c50e69 the bandwidth is 7.42 to
-       7.85 MHz and the peaking 0.64 to 0.75 dB at every corner and wire
-       scale (``tracking_bandwidth`` and ``jitter_peaking`` met), and it
-       stays within the specification with every noise input halved or
-       doubled (``make model-noise`` on the parameters of the clean-clone CI
-       run of commit aea74ac; datasheet, Loop model). The logic
+       In the clean-clone CI run of commit 10389ef the bandwidth is 7.42 to
+       7.85 MHz and the peaking 0.83 to 0.99 dB at every corner and wire
+       scale (``tracking_bandwidth`` and ``jitter_peaking`` met). With every
+       noise input halved or doubled the bandwidth stays within 7.13 to
+       7.97 MHz and the peaking under 1 dB but at ss with the noise doubled,
+       1.14 / 1.04 dB (``benches/model/noise_scale.py`` on the parameters of
+       the clean-clone CI run of commit 1c50e69; datasheet, Loop model). The logic
        bench runs the servo on the RTL with the noise halved and doubled
        (7.8 and 7.5 MHz from the model at the RTL's β) and held at its lower
        bound, still locked.
@@ -548,7 +550,8 @@ runs to CI.
        42 min 38 s and 3.82 CPU-hours, about 115 minutes on 2 cores. The
        clean-clone CI run of commit 1c50e69 took 77 min 14 s and 6.73
        CPU-hours on a machine that runs these jobs at about 0.6 of the speed,
-       about 200 minutes on 2 cores of that speed.
+       about 200 minutes on 2 cores of that speed, and that of commit 10389ef
+       52 min 4 s and 4.59 CPU-hours, about 140 minutes on 2 cores.
    * - K8
      - The divider's balance is carried by fixed 1.5 fF capacitors on i and
        ib, while the two latches differ by 5% in current.
@@ -638,8 +641,9 @@ that no bench uses.
        own figures, generated from the run by ``benches/report/spec_table.py``
        (``make tables``, tested in ``tests/test_spec_table.py``). The
        budget of 3 CPU-hours is not met (pending ``ci_budget``): the
-       clean-clone CI run of commit 1c50e69 took 6.73 CPU-hours on a machine
-       at about 0.6 of the speed of the one of commit 749eef1 (3.68).
+       clean-clone CI run of commit 10389ef took 4.59 CPU-hours, that of
+       commit 1c50e69 6.73 on a machine at about 0.6 of the speed of the one
+       of commit 749eef1 (3.68).
    * - T4
      - The CML tail's headroom was never shown.
      - moderate
@@ -660,7 +664,7 @@ that no bench uses.
      - ``swing_match`` of the ``phases`` bench.
    * - T6
      - The peaking, read from spectra summed over 2.2 MHz, hid a peak of
-       0.86 to 0.97 dB.
+       0.83 to 0.99 dB.
      - moderate
      - Read the peaking from paired reference tones.
      - ``jitter_peaking`` on the tones; damping changes left out (design

@@ -838,10 +838,13 @@ Jitter peaking flattened by the transfer's smoothing
    in steps of 0.25 MHz over 32 seeds, the phase spread over the seeds, and
    takes each seed's output with a tone minus that of the same seed without
    one, so that the loop's own noise and dither drop out (0.95 ± 0.015 dB at
-   that point); a peak at either end of the grid fails. On the block
-   parameters of the clean-clone CI run of commit 1c50e69 it reads 0.86 to
-   0.97 dB at 1.25 to 1.75 MHz, standard error 0.02 to 0.04 dB (model, run
-   by hand): under the 1 dB, with little margin at ss.
+   that point); a peak at either end of the grid fails. In the clean-clone
+   CI run of commit 10389ef it reads 0.83 to 0.99 dB at 1.25 to 1.75 MHz,
+   standard error 0.02 to 0.04 dB: under the 1 dB, but by 0.013 dB at ss
+   and wire scale 1, less than one standard error. With every noise input
+   doubled at ss it reads 1.14 / 1.04 dB (wire scale 1 / 2,
+   ``benches/model/noise_scale.py`` by hand on the block parameters of the
+   clean-clone CI run of commit 1c50e69).
 
    Three changes of the tracking gear's damping were run on those
    parameters and left out; the ramp figures are medians of seeds 1 to 8
