@@ -401,7 +401,7 @@ def tone_gain(tone, with_tone, without_tone, frequency_hz, rate_hz):
         raise ValueError(f"{tone.size} samples hold {periods:.4f} periods of the tone, not a whole number")
     turn = np.exp(-2j * np.pi * frequency_hz / rate_hz * np.arange(tone.size))
     source = np.sum(tone * turn)
-    if abs(source) <= 1e-9 * np.sum(np.abs(tone)) or not np.any(tone):
+    if abs(source) <= 1e-9 * np.sum(np.abs(tone)):
         raise ValueError("the tone has no component at its frequency")
     return complex(np.sum((with_tone - without_tone) * turn) / source)
 
