@@ -1435,9 +1435,12 @@ against 11.0 fF on q and qb, from per-fin capacitances at tt), and its
 input and clock pairs are wider (44 against 38 fins) and its hold pair
 narrower (28) than latch B's, with 250 against 238 µA at equal swings. No
 fixed capacitor balances them. The trim bank sits on both pairs: TRIM bits 0
-to 2 switch 0.1, 0.2 and 0.4 fF onto q and qb when bit 3 is high, and onto i
-and ib when it is low, so code 8 switches nothing in, the off branches load
-both pairs alike, and the trim runs from -0.7 to +0.7 fF in 0.1 fF steps.
+to 2 switch 0.1, 0.2 and 0.4 fF onto q and qb, and bit 3 low switches 0.7 fF
+onto i and ib, so the switched q-minus-i capacitance runs from -0.7 fF at
+code 0 through 0 at codes 7 and 8 to +0.7 fF at code 15. Code 8 switches
+nothing in, the off branches load both pairs alike, and the steps of the
+I-to-Q gap are unequal, since each off branch keeps its switch node's wire
+load in series with its capacitor.
 
 .. list-table:: Balance with no mismatch (``make balance``, wire scale 1, transistors, blocks of commit d4e3634)
    :header-rows: 1
