@@ -71,7 +71,7 @@ First review
        rows ``tracking_bandwidth`` and ``jitter_peaking`` at every corner and
        both wire scales, met at 7.42 to 7.85 MHz and 0.83 to 0.99 dB (the
        peaking from reference tones, T6) in the clean-clone CI run of commit
-       10389ef. ``make model-noise`` runs the
+       b4657f1. ``make model-noise`` runs the
        model with every noise input halved and doubled, and the logic-bench
        cases ``servo_noise_half`` and ``servo_noise_double`` run the servo on
        the RTL and pass only when the model's transfer at the RTL's β lies
@@ -459,7 +459,7 @@ runs to CI.
        (within 2% on transistors, 30 to 70% larger before), and the model
        bench measures every band of the ramp's path. The project row
        ``ramp_peak_error`` holds ``model.ramp_peak_error_ps`` at 10 ps; the
-       clean-clone CI run of commit 10389ef gave 7.8 to 17.5 ps over the
+       clean-clone CI run of commit b4657f1 gave 7.8 to 17.5 ps over the
        corners and wire scales (117 to 137 ps before the repairs), with the
        lock time at 3.75 to 3.80 µs. Seven attempts are in the design
        failures (Drift moves disturbed the lanes while lock was high). On
@@ -496,7 +496,7 @@ runs to CI.
        answers. The transfer is summed over 8 seeds with the seeds' spread of
        the bandwidth printed (``model.bandwidth_spread_mhz``), and the
        peaking is read from reference tones (T6).
-       In the clean-clone CI run of commit 10389ef the bandwidth is 7.42 to
+       In the clean-clone CI run of commit b4657f1 the bandwidth is 7.42 to
        7.85 MHz and the peaking 0.83 to 0.99 dB at every corner and wire
        scale (``tracking_bandwidth`` and ``jitter_peaking`` met). With every
        noise input halved or doubled the bandwidth stays within 7.13 to
@@ -550,8 +550,8 @@ runs to CI.
        42 min 38 s and 3.82 CPU-hours, about 115 minutes on 2 cores. The
        clean-clone CI run of commit 1c50e69 took 77 min 14 s and 6.73
        CPU-hours on a machine that runs these jobs at about 0.6 of the speed,
-       about 200 minutes on 2 cores of that speed, and that of commit 10389ef
-       52 min 4 s and 4.59 CPU-hours, about 140 minutes on 2 cores.
+       about 200 minutes on 2 cores of that speed, and that of commit b4657f1
+       51 min 46 s and 4.48 CPU-hours, about 135 minutes on 2 cores.
    * - K8
      - The divider's balance is carried by fixed 1.5 fF capacitors on i and
        ib, while the two latches differ by 5% in current.
@@ -641,7 +641,7 @@ that no bench uses.
        own figures, generated from the run by ``benches/report/spec_table.py``
        (``make tables``, tested in ``tests/test_spec_table.py``). The
        budget of 3 CPU-hours is not met (pending ``ci_budget``): the
-       clean-clone CI run of commit 10389ef took 4.59 CPU-hours, that of
+       clean-clone CI run of commit b4657f1 took 4.48 CPU-hours, that of
        commit 1c50e69 6.73 on a machine at about 0.6 of the speed of the one
        of commit 749eef1 (3.68).
    * - T4
